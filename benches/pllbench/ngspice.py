@@ -1,0 +1,38 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+SPICEINIT = Path(__file__).resolve().parent.parent / "spiceinit"
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def stdcell_include():
+    return ".include " + os.path.expandvars(STDCELLS)
+
+
+def run(deck, folder, name="run"):
+    """Run one ngspice batch job in folder and return its log; raise on any failure."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    shutil.copyfile(SPICEINIT, folder / ".spiceinit")
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+
+    # ngspice can exit 0 after an aborted transient, so read the log as well
+    fatal = ("simulation(s) aborted", "Error:", "error on line", "Timestep too small",
+             "doAnalyses:", "could not find a valid modelname", "unknown subckt")
+    problems = [line for line in log.splitlines() if any(word in line for word in fatal)]
+    if result.returncode != 0 or problems:
+        detail = "; ".join(problems[:5]) or f"exit code {result.returncode}"
+        raise SimulationError(f"ngspice failed in {folder}/{name}.sp: {detail}")
+    return log

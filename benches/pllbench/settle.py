@@ -1,0 +1,129 @@
+"""Settling run of the two-run lock form: behavioural VCO and divider, transistor detector, pump,
+filter and bias."""
+from pathlib import Path
+
+import numpy as np
+
+from . import mash
+from .loopdeck import F_REF, T_REF, channel_word
+from .ngspice import stdcell_include
+
+ROOT = Path(__file__).resolve().parents[2]
+FIRST_EDGE = 3e-9
+EDGE_PHASE = 0.08           # divider edge width in VCO cycles, about 30 ps
+VTUNE_LOAD = 0.2e-12        # varactor gates seen from vtune
+
+
+def fit_vco(vtunes, frequencies):
+    """Quadratic f(vtune) through the measured points, as coefficients for ngspice (lowest first)."""
+    if len(vtunes) < 3:
+        raise ValueError("the VCO fit needs three points or more")
+    return np.polynomial.polynomial.polyfit(np.asarray(vtunes) , np.asarray(frequencies), 2)
+
+
+def divider_edges(channel, cycles, first_count, delay_phase):
+    """Phase of every divider rising edge, in VCO cycles, from the modulator's bit-exact sequence.
+
+    Edge k follows VCO edge first_count + N0 + ... + N(k-1) by delay_phase.
+    """
+    integer, fraction = mash.channel_word(channel)
+    ratios = 16 + np.array(mash.sequence(integer, fraction, cycles + 2))
+    counts = first_count + np.concatenate(([0], np.cumsum(ratios)))[:cycles + 2]
+    return counts + delay_phase, ratios
+
+
+def quantization_mean(channel, cycles):
+    """Mean accumulated quantization error of the modulator from reset, in seconds.
+
+    The pump balances the raw error, so the corrected error settles this far from the bleed's
+    static lead, the other way.
+    """
+    integer, fraction = mash.channel_word(channel)
+    n_avg = integer + fraction / 2**20
+    ratios = 16 + np.array(mash.sequence(integer, fraction, cycles))
+    accumulated = np.concatenate(([0.0], np.cumsum(ratios - n_avg)[:-1])) * T_REF / n_avg
+    return float(np.mean(accumulated))
+
+
+def divider_pwl(edges, ratios, vdd):
+    """ngspice pwl() arguments of a square wave in phase: high for half of each ratio."""
+    # pwl() extends its end segments, so both ends are made flat.
+    points = [(-1.0, 0.0)]
+    for edge, ratio in zip(edges, ratios):
+        fall = edge + ratio / 2
+        points += [(edge - EDGE_PHASE, 0.0), (edge, vdd), (fall - EDGE_PHASE, vdd), (fall, 0.0)]
+    points.append((points[-1][0] + 1.0, 0.0))
+    return ", ".join(f"{phase:.6f}, {level:.3f}" for phase, level in points)
+
+
+def deck(header, netlist, vdd, coefficients, vtune, divider_delay, channel, cycles, lead, raw_name,
+         max_step=10e-12):
+    """Reference lead is the time from the first reference edge to the first divider edge."""
+    f_start = np.polynomial.polynomial.polyval(vtune, coefficients)
+    first_count = round((FIRST_EDGE - divider_delay) * f_start)
+    edges, ratios = divider_edges(channel, cycles, first_count, divider_delay * f_start)
+    stop = FIRST_EDGE - lead + (cycles + 0.5) * T_REF
+    c0, c1, c2 = coefficients
+
+    return f"""piafrac settling run, behavioural VCO and divider, channel {channel}
+.include {header}
+.include {netlist}
+{stdcell_include()}
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* REFERENCE
+vrefsrc refsrc 0 pulse(0 {vdd} {FIRST_EDGE - lead - 50e-12:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})
+rref refsrc refin 50
+xrefbuf ref refin vddd 0 sg13g2_buf_4
+xbpreset preset 0 vddd 0 sg13g2_buf_1
+xben en vddd vddd 0 sg13g2_buf_1
+
+* BIAS, DETECTOR, PUMP AND FILTER AS IN THE PLL CELL
+xbias en ib_vco ib_cp ib_div ib_buf vdda 0 bias
+xloadvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xloaddiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xpresetb presetb preset vdda 0 sg13g2_inv_1
+xpfd ref div presetb up upb dn dnb lockerr vdda 0 pfd
+xcp up upb dn dnb cp ib_cp vdda 0 chargepump
+xlf cp vtune preset vdda 0 loopfilter
+cvtune vtune 0 {VTUNE_LOAD}
+xlockerr lockerr_logic lockerr vddd 0 sg13g2_buf_1
+
+* VCO PHASE IN CYCLES, FITTED AT THIS CORNER
+bfrequency 0 phase i = {c0:.9e} + {c1:.9e}*v(vtune) + {c2:.9e}*v(vtune)*v(vtune)
+cphase phase 0 1
+
+* DIVIDER, FROM THE MODULATOR SEQUENCE AND THE FITTED DELAY
+bdivider divsrc 0 v = pwl(v(phase), {divider_pwl(edges, ratios, vdd)})
+rdivider divsrc div 50
+cdivider div 0 5f
+
+.ic v(phase)=0 v(cp)={vtune} v(vtune)={vtune} v(xlf.c1node)={vtune}
+.ic v(up)=0 v(dn)=0
+.options method=trap rshunt=1e10
+.tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}
+
+.control
+run
+set filetype=binary
+write {raw_name} v(ref) v(div) v(phase) v(vtune) v(xlf.c1node)
+.endc
+.end
+"""
+
+
+def vco_edges(time, phase_cycles):
+    """Times at which the VCO phase passes each whole cycle."""
+    whole = np.arange(np.ceil(phase_cycles[0]), np.floor(phase_cycles[-1]) + 1)
+    return np.interp(whole, phase_cycles, time)
+
+
+def average_ratio(channel):
+    return channel_word(channel)[2]
+
+
+def reference_frequency():
+    return F_REF

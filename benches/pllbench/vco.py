@@ -1,0 +1,336 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .ngspice import run
+
+ROOT = Path(__file__).resolve().parents[2]
+CODES = 16
+MAX_STEP = 8e-12
+F_SLOWEST = 2.0e9
+WINDOW_MARGIN = 0.3
+SEARCH_COUNT = 2.4e6
+NEAR_CHANNEL = 2.44e9
+
+# Curves settle for 25 ns and average 24 cycles. tune() waits longer and averages 64 cycles, so
+# that its result holds to a few kHz.
+SETTLE_TIME = 25e-9
+COUNT = 24
+TUNE_SETTLE_TIME = 80e-9
+TUNE_COUNT = 64
+TUNE_TOLERANCE = 20e3
+TUNE_ITERATIONS = 8
+KVCO_GUESS = 60e6
+KVCO_DELTA = 0.025
+
+# Start-up state. The tail node is started near its average while oscillating (about a quarter of
+# vdd): from its DC value (0.1 V) the step couples through the tail's gate-drain capacitance into
+# the mirror and the frequency then drifts by about 9 MHz for 100 ns.
+KICK = 0.02
+TAIL_START = 0.25
+
+MIXER_LOAD = 150e-15
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+def window(vdd):
+    return WINDOW_MARGIN, vdd - WINDOW_MARGIN
+
+
+def start_ic(vdd, prefix="", core="xvco.xcore."):
+    """Initial conditions that start the VCO close to its steady state, for any deck holding it.
+
+    prefix leads to the tank nets and core to the vco_core instance, for example prefix "xpll."
+    in the loop deck.
+    """
+    return (f".ic v({prefix}tankp)={vdd / 2 + KICK:.4f} v({prefix}tankn)={vdd / 2 - KICK:.4f} "
+            f"v({prefix}{core}tail)={TAIL_START * vdd:.4f}")
+
+
+def _bits(code):
+    if not 0 <= code < CODES:
+        raise ValueError(f"band code {code} outside 0 to {CODES - 1}")
+    return [(code >> k) & 1 for k in range(4)]
+
+
+def load_lines():
+    """What the tank drives in the loop besides the coil, and the VCO's bias."""
+    diode = "sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u"
+    return [
+        "xbias en ib_vco ib_cp ib_div ib_buf vdd 0 bias",
+        "* the pump's input diode",
+        f"xmcpload ib_cp ib_cp 0 0 {diode}",
+        "",
+        "* first divider cell dividing by 2, into its level shifter and the next cell's clock input",
+        "rmodin modin 0 1k",
+        "rp p 0 1k",
+        "xcml23 tankp tankn modin p divp divn modout ib_div vdd 0 cml23",
+        "xcml2cmos divp divn divclk vdd 0 cml2cmos",
+        "cdivclk divclk 0 10f",
+        "cmodout modout 0 5f",
+        "",
+        "* output buffer into the mixer",
+        "xbuf tankp tankn lop lon en vdd 0 buffer",
+        f"clop lop 0 {MIXER_LOAD:.4g}",
+        f"clon lon 0 {MIXER_LOAD:.4g}",
+    ]
+
+
+def deck(header, netlist, vdd, code, vtune, settle=SETTLE_TIME, count=COUNT, max_step=MAX_STEP,
+         power=False):
+    """Free-running VCO at one band and vtune, loaded as in the loop, with period measures.
+
+    With power set, the two leaves are placed on their own and the core gets its own supply.
+    """
+    bits = _bits(code)
+    stop = settle + (count + 3) / F_SLOWEST
+    half = count // 2
+    if power:
+        oscillator = ["xcore tankp tankn ib_vco en vddcore 0 vco_core",
+                      "xtune tankp tankn vtune b0 b1 b2 b3 vdd 0 vco_tune",
+                      f"vddcore vddcore 0 {vdd}"]
+        ic = start_ic(vdd, core="xcore.")
+    else:
+        oscillator = ["xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en vdd 0 vco"]
+        ic = start_ic(vdd)
+    lines = [
+        f"piafrac vco band {code} vtune {vtune:.6f}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/circuits/vco.sp",
+        f".include {ROOT}/benches/coil.sp",
+        "",
+        "* SUPPLY",
+        f"vdd vdd 0 {vdd}",
+        "",
+        "* STATIC CONTROLS",
+        "ren en vdd 1k",
+        *[f"rband{k} b{k} {'vdd' if bit else '0'} 1k" for k, bit in enumerate(bits)],
+        "* vtune through the output section of the loop filter",
+        f"vtunesrc vtunesrc 0 {vtune:.6f}",
+        "rtune vtunesrc vtune 8k",
+        "ctune vtune 0 0.5p",
+        "",
+        "* OSCILLATOR",
+        *oscillator,
+        "xcoil tankp tankn 0 coil coil_q={coil_q}",
+        "",
+        "* LOADS",
+        *load_lines(),
+        "",
+        ic,
+        ".options method=trap",
+        ".save v(tankp) v(tankn)" + (" i(vddcore)" if power else ""),
+        f".tran {max_step:.3e} {stop:.4e} 0 {max_step:.3e}",
+        f".meas tran tfirst when v(tankp)=v(tankn) rise=1 td={settle:.4e}",
+        f".meas tran tmiddle when v(tankp)=v(tankn) rise={1 + half} td={settle:.4e}",
+        f".meas tran tlast when v(tankp)=v(tankn) rise={1 + count} td={settle:.4e}",
+        f".meas tran swing pp v(tankp) from={settle:.4e} to={stop:.4e}",
+    ]
+    if power:
+        lines.append(f".meas tran icore avg i(vddcore) from={settle:.4e} to={stop:.4e}")
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+def read_measures(log, names):
+    values = {}
+    for name in names:
+        match = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+        if match is None:
+            raise MeasurementError(f"measure {name} missing from the ngspice log")
+        values[name] = float(match.group(1))
+    return values
+
+
+def period_frequency(first, middle, last, count):
+    """Average frequency over count cycles, and the relative change from the first half to the second."""
+    if not first < middle < last:
+        raise MeasurementError(f"crossings out of order: {first}, {middle}, {last}")
+    half = count // 2
+    early = half / (middle - first)
+    late = (count - half) / (last - middle)
+    return count / (last - first), (late - early) / early
+
+
+def _measure(code, vtune, header, netlist, vdd, work, settle, count, power=False):
+    name = f"{'power' if power else 'band'}{code:02d}_v{round(vtune * 1e6):07d}_s{round(settle * 1e9)}"
+    log = run(deck(header, netlist, vdd, code, vtune, settle, count, power=power), work, name)
+    names = ["tfirst", "tmiddle", "tlast", "swing"] + (["icore"] if power else [])
+    values = read_measures(log, names)
+    if values["swing"] < 0.1:
+        raise MeasurementError(f"{name}: tank swing {values['swing']:.3f} V, the oscillator did not start")
+    f, _ = period_frequency(values["tfirst"], values["tmiddle"], values["tlast"], count)
+    return f, values
+
+
+def frequency(code, vtune, header, netlist, vdd, work, settle=SETTLE_TIME, count=COUNT):
+    """Free-running frequency in Hz at band code and vtune."""
+    return _measure(code, vtune, header, netlist, vdd, work, settle, count)[0]
+
+
+def core_power(code, vtune, header, netlist, vdd, work):
+    """Average supply power of vco_core in W while oscillating."""
+    _, values = _measure(code, vtune, header, netlist, vdd, work, SETTLE_TIME, COUNT, power=True)
+    return -values["icore"] * vdd
+
+
+def choose_band(target_hz, measure):
+    """Successive approximation over b3..b0 at vdd/2, then the nearer of the last two bands.
+
+    measure(code) gives the frequency at vdd/2; frequency falls as the code rises.
+    """
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if measure(code | bit) >= target_hz:
+            code |= bit
+    candidates = [code] + ([code + 1] if code < CODES - 1 else [])
+    return min(candidates, key=lambda c: abs(measure(c) - target_hz))
+
+
+def secant(target_hz, measure, start, low, high, guess_slope=KVCO_GUESS,
+           tolerance=TUNE_TOLERANCE, iterations=TUNE_ITERATIONS):
+    """vtune at which measure(vtune) is within tolerance of target_hz, by secant steps."""
+    v0, f0 = start, measure(start)
+    if abs(f0 - target_hz) < tolerance:
+        return v0, f0
+    v1 = float(np.clip(v0 + (target_hz - f0) / guess_slope, low, high))
+    for _ in range(iterations):
+        f1 = measure(v1)
+        if abs(f1 - target_hz) < tolerance:
+            return v1, f1
+        if f1 == f0:
+            break
+        v_next = v1 + (target_hz - f1) * (v1 - v0) / (f1 - f0)
+        if not low <= v_next <= high:
+            raise MeasurementError(f"{target_hz / 1e6:.3f} MHz needs vtune {v_next:.3f} V, "
+                                   f"outside {low:.2f} to {high:.2f} V")
+        v0, f0, v1 = v1, f1, v_next
+    raise MeasurementError(f"vtune for {target_hz / 1e6:.3f} MHz not found in {iterations} steps "
+                           f"(last {v1:.4f} V, {f1 / 1e6:.4f} MHz)")
+
+
+def tune(target_hz, header, netlist, vdd, work):
+    """(code, vtune, f_hz) for a target: band as the band search picks it, then vtune within 20 kHz."""
+    work = Path(work)
+    low, high = window(vdd)
+    mid = vdd / 2
+    cache = {}
+
+    def at_mid(code):
+        if code not in cache:
+            cache[code] = frequency(code, mid, header, netlist, vdd, work)
+        return cache[code]
+
+    code = choose_band(target_hz, at_mid)
+
+    def precise(vtune):
+        return frequency(code, vtune, header, netlist, vdd, work, TUNE_SETTLE_TIME, TUNE_COUNT)
+
+    vtune, f = secant(target_hz, precise, mid, low, high)
+    return code, vtune, f
+
+
+def curve_points(vdd, fine=False):
+    low, high = window(vdd)
+    return list(np.linspace(low, high, 5 if fine else 3))
+
+
+def tuning_curves(header, netlist, vdd, work, fine_codes=(0, CODES - 1)):
+    """Frequencies of every band over the pump window: {code: (vtunes, frequencies)}.
+
+    The end bands and the band nearest 2.44 GHz at vdd/2 get five points, the others three.
+    """
+    work = Path(work)
+    curves = {}
+    for code in range(CODES):
+        points = curve_points(vdd, code in fine_codes)
+        curves[code] = (np.array(points), np.array([frequency(code, v, header, netlist, vdd, work)
+                                                    for v in points]))
+    near = nearest_band(curves, vdd)
+    if near not in fine_codes:
+        points = curve_points(vdd, True)
+        known = dict(zip(curves[near][0], curves[near][1]))
+        curves[near] = (np.array(points), np.array([known[v] if v in known else
+                                                    frequency(near, v, header, netlist, vdd, work)
+                                                    for v in points]))
+    return curves
+
+
+def _at(curve, vtune):
+    vtunes, frequencies = curve
+    index = np.flatnonzero(np.isclose(vtunes, vtune, atol=1e-9))
+    if index.size == 0:
+        raise MeasurementError(f"no point at vtune {vtune:.3f} V")
+    return frequencies[index[0]]
+
+
+def nearest_band(curves, vdd, target_hz=NEAR_CHANNEL):
+    return min(curves, key=lambda code: abs(_at(curves[code], vdd / 2) - target_hz))
+
+
+def figures(curves, vdd, kvco_mid):
+    """Range, overlap, gain and band-search margin from the tuning curves.
+
+    kvco_mid is the slope in Hz/V at vdd/2 of the band nearest 2.44 GHz.
+    """
+    codes = sorted(curves)
+    if codes != list(range(CODES)):
+        raise MeasurementError(f"curves for bands {codes}, expected 0 to {CODES - 1}")
+    low, high = window(vdd)
+    mid = vdd / 2
+    f_low = {c: _at(curves[c], low) for c in codes}
+    f_mid = {c: _at(curves[c], mid) for c in codes}
+    f_high = {c: _at(curves[c], high) for c in codes}
+    for c in codes:
+        if not f_low[c] < f_mid[c] < f_high[c]:
+            raise MeasurementError(f"band {c} does not rise with vtune")
+        if c and not f_mid[c] < f_mid[c - 1]:
+            raise MeasurementError(f"band {c} is not below band {c - 1}")
+
+    # ADJACENT BAND OVERLAP
+    overlaps = []
+    for c in codes[:-1]:
+        shared = min(f_high[c], f_high[c + 1]) - max(f_low[c], f_low[c + 1])
+        narrower = min(f_high[c] - f_low[c], f_high[c + 1] - f_low[c + 1])
+        overlaps.append(100 * shared / narrower)
+
+    # GAIN ACROSS THE WINDOW
+    ratios = []
+    for c in codes:
+        vtunes, frequencies = curves[c]
+        if len(vtunes) < 5:
+            continue
+        slopes = np.diff(frequencies) / np.diff(vtunes)
+        if np.any(slopes <= 0):
+            raise MeasurementError(f"band {c} has a falling segment")
+        ratios.append(slopes.max() / slopes.min())
+    if not ratios:
+        raise MeasurementError("no band has enough points for the gain ratio")
+
+    # BAND-SEARCH MARGIN
+    margins = []
+    for c in codes:
+        half_range = min(f_mid[c] - f_low[c], f_high[c] - f_mid[c])
+        step = max(abs(f_mid[n] - f_mid[c]) for n in (c - 1, c + 1) if n in f_mid)
+        margins.append(half_range - step / 2 - SEARCH_COUNT)
+
+    return {
+        "f_low_ghz": f_low[CODES - 1] / 1e9,
+        "f_high_ghz": f_high[0] / 1e9,
+        "overlap_pct": min(overlaps),
+        "kvco_ratio": max(ratios),
+        "kvco_mhz_per_v": kvco_mid / 1e6,
+        "band_margin_mhz": min(margins) / 1e6,
+    }
+
+
+def kvco_at_mid(code, header, netlist, vdd, work, delta=KVCO_DELTA):
+    """Small-signal gain in Hz/V at vdd/2 from two points delta either side."""
+    below = frequency(code, vdd / 2 - delta, header, netlist, vdd, work)
+    above = frequency(code, vdd / 2 + delta, header, netlist, vdd, work)
+    return (above - below) / (2 * delta)

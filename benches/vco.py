@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from pllbench import vco  # noqa: E402
+
+
+def curves_plot(path, curves, vdd, corner):
+    try:
+        import matplotlib
+    except ImportError:
+        print(f"{path.name} not written: matplotlib is not installed", file=sys.stderr)
+        return
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5, 4))
+    for code, (vtunes, frequencies) in sorted(curves.items()):
+        axes.plot(vtunes, frequencies / 1e9, ".-", lw=0.8, ms=3)
+    axes.axhspan(2.39, 2.49, color="0.9", zorder=0)
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"VCO bands 0 to 15 at {corner}, vdd {vdd:.2f} V (schematic)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    work = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    work.mkdir(parents=True, exist_ok=True)
+
+    # TUNING CURVES
+    curves = vco.tuning_curves(header, netlist, vdd, work / "curves")
+    near = vco.nearest_band(curves, vdd)
+    kvco = vco.kvco_at_mid(near, header, netlist, vdd, work / "curves")
+    result = vco.figures(curves, vdd, kvco)
+
+    # CORE POWER
+    power = vco.core_power(near, vdd / 2, header, netlist, vdd, work / "power")
+
+    for code, (vtunes, frequencies) in sorted(curves.items()):
+        points = "  ".join(f"{v:.3f} V {f / 1e6:.2f} MHz" for v, f in zip(vtunes, frequencies))
+        print(f"band {code:2d}: {points}")
+    print(f"band nearest 2440 MHz: {near}")
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+
+    curves_plot(work / "tuning_curves.png", curves, vdd, corner)
+
+
+if __name__ == "__main__":
+    main()

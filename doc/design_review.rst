@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given only
+the requirements and the plan. They worked concrete cases by hand and with short linear-loop and MASH
+scripts. No circuit was simulated in that review. A second reading of the plan against the
+specification added DR9 to DR12. Each finding below was checked against the plan's own numbers, and
+the fix is in the architecture. No limit was eased.
+
+The last column names the test or run that covers the finding. Where that test does not exist yet,
+the row says so and the item is on the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Started 100 ps off, a healthy loop undershoots and recovers along R1 C1. The last 32 cycles
+       still swing by 11 to 16 ps, and pump mismatch adds a static offset of 8 to 27 ps, so an
+       absolute 10 ps window reads a locked loop as unlocked.
+     - high
+     - Start 40 ps off and run 192 cycles. Locked means the last 32 cycles stay within 10 ps of their
+       own mean and that mean moves less than 2 ps from the 32 cycles before. The mean is printed,
+       not judged.
+     - Loop bench lock decision (row lock_typical). Tests of the measurement in tests/test_phase.py
+       on synthetic traces: settled with a 1 ns offset, drifting 3 ps, swapped edges, missing edges.
+   * - DR2
+     - A Kvco spread of 1.78, Kvco/N across channels, bcs passives and a Vth-referenced bias together
+       push the loop gain out of the bandwidth and peaking window (1.50 dB at ff, channel 0).
+     - high
+     - R1 20 k, C1 100 pF, C2 5 pF, Icp 88 uA (window 0.64 to 1.59 of nominal gain). Kvco held to
+       52 to 73 MHz/V over the pump window. The bias sums a falling and a rising current so that
+       Icp R1 spreads by less than 1.3. No count trim.
+     - The vco bench prints kvco_ratio at every corner. The bias spread is measured by
+       benches/bias.sp. The bandwidth and peaking rows need the model, which is not built yet.
+   * - DR3
+     - At 0.64 of nominal gain the error first stays within 10 ps after cycle 222, and a 2.7 us run
+       would take 18 to 37 minutes a corner.
+     - high
+     - The DR1 criterion with a 40 ps start settles within 192 cycles. The first typical run times
+       one step, and a run over 30 minutes moves lock to the two-run form.
+     - The loop bench prints its ngspice CPU time (cpu_min) at every corner.
+   * - DR4
+     - On channel 19 the MASH swings the detector error from -828 to +845 ps, so the pump crosses
+       zero and a 10% mismatch folds shaped noise to 1.7 to 3.2 ps of jitter.
+     - medium
+     - A constant 8 uA bleed keeps the pump on one side over the whole swing.
+     - The loop bench shows the static offset (about 1 ns). The noise bench and the ref_spur_mismatch
+       row are not built yet.
+   * - DR5
+     - An edge-count lock detector moves only when the phase error passes a whole reference period,
+       so lock would be raised 1.33 us after closing while settling to 25 kHz takes 7.9 us.
+     - medium
+     - The pfd gives lockerr. Lock after 128 clean cycles, loss of lock after 4 flagged cycles in 16
+       or a cycle slip. Timing figures come from the model's frequency error, never from the flag.
+     - lockerr is built in the pfd and tested in benches/pfdcp.sp. The lock_detect logic and the
+       logic-bench assertion are not built yet.
+   * - DR6
+     - C1 sits behind R1, so a 0.2 us preset moves it only 11% of the way, and a 20 mV step on vtune
+       alone decays in 4 ns.
+     - medium
+     - The preset switches also tie the C1 node to a gated divider of 400 ohm or less. The
+       frequency-step run puts the same 20 mV on every filter capacitor.
+     - benches/loopfilter.sp measures the preset settling. The frequency-step run is not built yet.
+   * - DR7
+     - During band search the pump keeps driving the preset source and pulls the VCO onto target
+       from a band away, so the nearest-band choice is arbitrary.
+     - medium
+     - The pfd holds both flip-flops in reset while preset is high, and the preset source is 400 ohm
+       or less.
+     - benches/pfdcp.sp checks the reset with en low. The model's band search is not built yet.
+   * - DR8
+     - At ss the step grows to 24.9 MHz and the window leaves 16.9 MHz each side, so a 512-cycle
+       count can leave a channel outside the window.
+     - medium
+     - The final choice uses 1024-cycle counts (2.4 MHz a count), and each band's half-range must
+       exceed half a step plus one count at every corner.
+     - The vco bench prints band_margin_mhz at every corner. The cold_start row is not built yet.
+   * - DR9
+     - The agreement rows compare responses that still hold the static offset of about 0.95 ns.
+       A 20% share of that is 190 ps, while the phase step is 40 ps and the frequency step moves
+       the error by at most 118 ps, so a model that never responds passes.
+     - high
+     - The agreement measure subtracts the settled offset from each response before comparing and
+       divides by the largest transistor deviation from that offset. A model that does not respond
+       must fail a test of the measure.
+     - Not built yet: the model and the agreement measure. The rule stands in the pending rows
+       phase_step_agreement and freq_step_agreement.
+   * - DR10
+     - After a hop the divider can lead by up to about 7 ns, and a lead ends before lockerr samples
+       at 3 ns, so lock is raised 1.33 us after the hop while the frequency is still about 0.6 MHz
+       off. The old lock flag can also survive the preset.
+     - high
+     - lockerr flags leads of the divider as well as lags, lock_detect clears during preset, and
+       lock is held off for the worst-case settling time. The model asserts that lock rises only
+       within 25 kHz.
+     - See the pfd notes for the lead detection. The lock_detect logic and the model assertion are
+       not built yet (pending).
+   * - DR11
+     - The search can drop band 8, 3 MHz from the target, and finish on bands 6 and 7, so the fine
+       count picks band 7 with the channel outside its pump window.
+     - medium
+     - The final pair is the SAR result and its neighbour across the target (K and K+1, clamped at
+       15). The model runs the search for all 40 channels at every corner.
+     - Not built yet: band_search and the model (pending).
+   * - DR12
+     - A table filled at -40 C and used at 105 C can hold a band whose channel has left the pump
+       window, because drift eats the margin of the half-range rule.
+     - medium
+     - The half-range rule includes the measured fixed-code drift over -40 to 105 C, or the table is
+       refilled after a stated temperature change. A case searches cold and hops hot.
+     - Not built yet: channel_table and the model (pending).

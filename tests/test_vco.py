@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+from benches.pllbench.vco import (CODES, MeasurementError, choose_band, figures, period_frequency,
+                                  read_measures, secant)
+
+VDD = 1.2
+MHZ = 1e6
+
+
+# SYNTHETIC BANDS
+
+def bands(step=22 * MHZ, slope=60 * MHZ, top=2.62e9, points=(0.3, 0.6, 0.9), skew=None):
+    curves = {}
+    for code in range(CODES):
+        vtunes = np.array(points)
+        centre = top - 18 * MHZ - code * step
+        frequencies = centre + slope * (vtunes - VDD / 2)
+        if skew is not None and code == skew:
+            frequencies = centre + slope * (vtunes - VDD / 2) + 40 * MHZ * (vtunes - VDD / 2) ** 2
+        curves[code] = (vtunes, frequencies)
+    return curves
+
+
+def fine(curves, codes=(0, 15)):
+    for code in codes:
+        vtunes = np.linspace(0.3, 0.9, 5)
+        centre = curves[code][1][1]
+        slope = (curves[code][1][2] - curves[code][1][0]) / 0.6
+        curves[code] = (vtunes, centre + slope * (vtunes - VDD / 2))
+    return curves
+
+
+# FIGURES
+
+def test_figures_of_linear_bands():
+    result = figures(fine(bands()), VDD, 60 * MHZ)
+    assert result["f_high_ghz"] == pytest.approx(2.62, abs=1e-9)
+    assert result["f_low_ghz"] == pytest.approx((2.62e9 - 36e6 - 15 * 22e6) / 1e9, abs=1e-9)
+    assert result["overlap_pct"] == pytest.approx(100 * (36 - 22) / 36)
+    assert result["kvco_ratio"] == pytest.approx(1.0)
+    assert result["kvco_mhz_per_v"] == pytest.approx(60)
+    assert result["band_margin_mhz"] == pytest.approx(18 - 11 - 2.4)
+
+
+def test_overlap_and_margin_take_the_worst_band_in_either_order():
+    curves = fine(bands())
+    for narrow in (3, 4):
+        changed = {c: (v.copy(), f.copy()) for c, (v, f) in curves.items()}
+        changed[narrow] = (changed[narrow][0], changed[narrow][1][1] + 30 * MHZ * (changed[narrow][0] - 0.6))
+        result = figures(changed, VDD, 60 * MHZ)
+        assert result["overlap_pct"] == pytest.approx(100 * (9 + 18 - 22) / 18)
+        assert result["band_margin_mhz"] == pytest.approx(9 - 11 - 2.4)
+
+
+def test_gain_ratio_sees_a_curved_band():
+    curves = fine(bands(), codes=(0, 15))
+    vtunes = np.linspace(0.3, 0.9, 5)
+    curves[15] = (vtunes, curves[15][1][2] + 80 * MHZ * (vtunes - 0.6) - 50 * MHZ * (vtunes - 0.6) ** 2)
+    slopes = np.diff(curves[15][1]) / 0.15
+    assert figures(curves, VDD, 60 * MHZ)["kvco_ratio"] == pytest.approx(slopes.max() / slopes.min())
+
+
+def test_falling_band_fails():
+    curves = fine(bands())
+    vtunes, frequencies = curves[7]
+    curves[7] = (vtunes, frequencies[::-1])
+    with pytest.raises(MeasurementError):
+        figures(curves, VDD, 60 * MHZ)
+
+
+def test_missing_band_fails():
+    curves = fine(bands())
+    del curves[9]
+    with pytest.raises(MeasurementError):
+        figures(curves, VDD, 60 * MHZ)
+
+
+# PERIOD AND LOG
+
+def test_period_frequency_of_a_known_clock():
+    period = 1 / 2.44e9
+    f, drift = period_frequency(10e-9, 10e-9 + 16 * period, 10e-9 + 32 * period, 32)
+    assert f == pytest.approx(2.44e9, rel=1e-12)
+    assert drift == pytest.approx(0, abs=1e-12)
+
+
+def test_period_frequency_rejects_swapped_crossings():
+    with pytest.raises(MeasurementError):
+        period_frequency(20e-9, 15e-9, 30e-9, 32)
+
+
+def test_read_measures_and_missing_measure():
+    log = "tfirst              =  3.500000e-08 at=  3.500000e-08\nswing = 1.2\n"
+    assert read_measures(log, ["tfirst", "swing"]) == {"tfirst": 3.5e-8, "swing": 1.2}
+    with pytest.raises(MeasurementError):
+        read_measures(log, ["tlast"])
+
+
+# BAND CHOICE AND SECANT
+
+def test_band_choice_picks_the_nearest_band():
+    mids = {c: 2.6e9 - 22 * MHZ * c for c in range(CODES)}
+    assert choose_band(mids[6] - 8 * MHZ, mids.get) == 6
+    assert choose_band(mids[6] - 14 * MHZ, mids.get) == 7
+    assert choose_band(3e9, mids.get) == 0
+    assert choose_band(2e9, mids.get) == 15
+
+
+def test_secant_reaches_target_on_a_curved_band():
+    def band(v):
+        return 2.44e9 + 70 * MHZ * (v - 0.6) - 30 * MHZ * (v - 0.6) ** 2
+
+    vtune, f = secant(2.45e9, band, 0.6, 0.3, 0.9)
+    assert abs(f - 2.45e9) < 20e3
+    assert vtune > 0.6
+
+
+def test_secant_fails_outside_the_window():
+    with pytest.raises(MeasurementError):
+        secant(2.6e9, lambda v: 2.44e9 + 60 * MHZ * (v - 0.6), 0.6, 0.3, 0.9)

@@ -1,0 +1,101 @@
+# piafrac
+
+piafrac is a fractional-N LC frequency synthesizer IP for the local oscillator of a 2.4 GHz
+Bluetooth Low Energy transceiver on IHP SG13G2 at 1.2 V. A 96 MHz reference drives a type-II
+charge-pump loop around a complementary cross-coupled LC VCO. A 4-bit binary-weighted cap_cmim bank
+picks one of 16 bands and inversion-mode PMOS varactors tune inside it, so the VCO gain stays small
+while the bank absorbs process and temperature. A multi-modulus divider (16 to 31) is driven by a
+20-bit MASH 1-1-1, which gives a 91.6 Hz step.
+
+```
+ ref 96 MHz -> pfd -up/dn-> chargepump -> loopfilter -vtune-> vco_tune --+-- tankp/tankn -> buffer -> lop/lon
+                ^                ^             ^ preset    b0..b3 ->      |   vco_core, coil (off-block)
+                | div            | ib          |                          |
+              retimer <- tspc23 x3 <- cml2cmos <- cml23 <-----------------+
+                            ^ p1..p3               ^ p0
+ bias -> 10 uA to chargepump, vco_core, cml23
+ mash111 (clocked by div) -> p0..p3 through kit buffers
+```
+
+The circuits are hand-written ngspice subcircuits on the kit's sg13_lv devices, rppd and cap_cmim,
+one leaf block a file in `circuits/`. The upper levels `vco`, `mmd` and `pll` only instantiate
+leaves. The modulator is `rtl/mash111.sv`, which acts in the transistor loop through ngspice's
+d_cosim with Verilator.
+
+## Results
+
+Every figure below comes from a schematic simulation (no block is drawn yet). Each names the bench
+and corner that made it.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Lock at typical (two-run form) | RESULT_LOCK | locked | loop bench, tt |
+| Power of all analog blocks in lock | RESULT_POWER | 20 mW max | loop bench, tt, transistor run |
+| Lowest frequency, band 15 | 2.291 / 2.238 / 2.338 GHz | 2.39 GHz max | vco bench, tt / ss / ff |
+| Highest frequency, band 0 | 2.620 / 2.574 / 2.659 GHz | 2.49 GHz min | vco bench, tt / ss / ff |
+| Least band overlap | 51.0 / 42.7 / 59.0 % | 20 % min | vco bench, tt / ss / ff |
+| Kvco ratio over the pump window | 1.34 / 1.30 / 1.30 | 1.4 (plan) | vco bench, tt / ss / ff |
+| Kvco at vdd/2, band nearest 2440 MHz | 75.5 / 78.5 / 76.5 MHz/V | 52 to 73 (plan) | vco bench, tt / ss / ff |
+| Band half-range margin | 6.3 / 4.7 / 9.1 MHz | above 0 | vco bench, tt / ss / ff |
+
+RESULT_LOOP_NOTE
+
+![Lock transient at typical](doc/plots/lock_tt.png)
+
+Every row of the specification that is not met yet, and every block, model and planted fault not
+built yet, is listed in `signoff/pending` with its reason. CI prints that list.
+
+## Lock on transistors
+
+A 192-cycle loop run with every block on transistors costs about 15 ms of CPU a time step at tt, or
+RESULT_FULL_ESTIMATE minutes for the 245,000 steps it needs, which is past the 30 minutes a corner that
+the specification allows for one run. The loop bench therefore takes the specification's two-run
+form at every corner:
+
+- The settling run keeps the bias, detector, pump and loop filter on transistors, with the reference
+  through a kit buffer. The VCO is a phase integrator whose frequency is a quadratic fitted to three
+  transistor VCO runs at that corner, and the divider is a phase-domain model whose edges follow the
+  modulator's bit-exact sequence (benches/pllbench/mash.py, checked against the RTL in
+  tests/test_mash.py) and the divider delay measured on transistors at that corner. It starts 40 ps
+  from the settled phase error and runs 192 reference cycles. Locked means that over the last 32
+  cycles the corrected error stays within 10 ps of its own mean and that mean moves less than 2 ps
+  from the 32 cycles before.
+- The transistor run has every analog block on transistors, the modulator in d_cosim, and lasts ten
+  reference cycles. It starts 40 ps beyond the settled error of the first run. It must show that
+  every divider period counts 16 plus the word on p0..p3, and that the net charge put on the filter
+  has the sign that pulls the error back. The power figure is taken from its last four cycles.
+
+The loop bench prints `locked = 1` only when all three hold. The phase error is the divider edge
+minus the reference edge, corrected by the modulator's accumulated quantization error, which is
+computed from the ratios that the divider actually used (VCO edges between divider edges).
+
+## Use
+
+The project needs these tools on the PATH: `ngspice` (45, with the kit's OSDI models), `verilator`,
+`make`, `g++`, Python 3.11 with the packages in `requirements.txt`, the IHP SG13G2 PDK under
+`$PDK_ROOT`, and `signoff`, the sign-off command of this machine, which judges every figure against
+the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run
+ends `SIGNOFF OPEN`, because the items in `signoff/pending` are still open.
+
+Two commands do the whole set-up and work on a fresh machine:
+
+```
+python3 -m pip install -r requirements.txt && make loop    # the loop at typical, with doc/plots/lock_tt.png
+python3 -m pip install -r requirements.txt && make test    # build, unit tests, signoff run, pending list
+```
+
+`make test` builds the RTL lint and the d_cosim library from source, runs the unit tests with
+pytest, runs `signoff run` on every configuration in `signoff/` and prints the pending list. CI runs
+`.ci/run`, which installs the packages and calls `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one leaf block a file, and the upper levels vco, mmd and pll |
+| benches/ | the vco and loop command benches, block testbenches, the coil model and bench support in pllbench/ |
+| benches/dev/ | the development loop that swaps behavioural blocks for transistors one stage at a time |
+| rtl/ | mash111.sv and its d_cosim wrapper |
+| signoff/ | the configuration, the copy of the specification's limits and the pending list |
+| tests/ | unit tests of the measurement code and the modulator model, with inputs in tests/cases/ |
+| doc/ | design review table, design failure notes and plots |

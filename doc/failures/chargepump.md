@@ -1,0 +1,13 @@
+# chargepump
+
+## Mirror drains in triode
+
+The first bias resistors were 1u by 30u (about 8 k), which left the NMOS mirror drains at 58 mV. The sources sat in triode, so the copies followed their drain voltage: up read 90.3 uA against 88.0 uA for down at mid-rail (2.6%), and the bleed moved with out. We made XRn and XRp 0.5u by 40u (about 21 k) and the sources 1u long. The drains now sit near 0.12 V and the mismatch at mid-rail is 0.5%.
+
+Run: schematic DC sweep of out from 0.3 V to vdd-0.3 V with up, then dn, held on, at tt, ss and ff.
+
+## Dump node sag flattened the transfer curve
+
+With 10 uA in each follower and 1.35 pF on dump, dump sagged about 95 mV during a 2 ns up pulse and stayed about 60 mV below out for the rest of the cycle. When dn then steered pd from dump to out, pd took charge from out in proportion to the pulse width, and the slope of the transfer curve fell to 82 to 84 uA. We doubled the follower tails to 20 uA each, narrowed the cascodes to 0.4 of the mirror units at l=0.3u so that pu and pd carry less capacitance, and settled on 2.4 pF for dump. The slope near lock is now about 86.5 uA at every corner. The rest of the shortfall comes from out moving on C2 during the pulse while dump lags. With cp held by a 6 nF capacitor the same circuit reads 88 uA.
+
+Run: schematic transient of benches/pfdcp.sp at tt (transfer curve).
