@@ -16,6 +16,7 @@ START_OFFSET = 40e-12
 WINDOW = 32
 FIT_SPAN = 0.05
 FIRST_RUN = 40e-9
+REFERENCE_BUFFER_DELAY = 85e-12
 
 
 def child_cpu_seconds():
@@ -49,6 +50,45 @@ def lock_plot(path, time, vtune, cycle_time, error, corner):
 def filter_charge(trace, t, capacitors):
     """Charge held on the filter at time t, from the capacitor voltages."""
     return sum(c * np.interp(t, trace["time"], trace[node]) for node, c in capacitors.items())
+
+
+def transistor_run(header, netlist, vdd, code, vtune, n_avg, folder, source_edge):
+    """Ten reference cycles with every block on transistors and the modulator in d_cosim."""
+    threshold = vdd / 2
+    stop = source_edge + (TRANSISTOR_CYCLES + 0.6) * loopdeck.T_REF
+    minutes = timed_run(loopdeck.deck(header, netlist, vdd, code, vtune, CHANNEL, stop, source_edge,
+                                      "loop.raw"), folder, "loop")
+    names = ["v(ref)", "v(div)", "v(tankp)", "v(tankn)", "v(vtune)", "i(vdda)",
+             "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(xpll.cp)", "v(xpll.xlf.c1node)"]
+    trace = raw.read_raw(folder / "loop.raw", names)
+    time = trace["time"]
+    t_ref = phase.rising_edges(time, trace["v(ref)"], threshold)
+    t_div = phase.rising_edges(time, trace["v(div)"], threshold)
+    t_vco = phase.rising_edges(time, trace["v(tankp)"] - trace["v(tankn)"], 0.0)
+    short = phase.corrected_phase_error(t_ref, t_div, t_vco, n_avg)
+
+    # Count: each ratio against the word on p0..p3 1 ns after the divider edge that opens it.
+    paired = t_div[np.searchsorted(t_div, t_ref[short.cycle[0]] - loopdeck.T_REF / 2):][:len(short.ratio)]
+    words = sum((np.interp(paired + 1e-9, time, trace[f"v(p{bit})"]) > threshold).astype(int) << bit
+                for bit in range(4))
+    expected = loopdeck.RATIO_BASE + words
+
+    # Charge is read half a period after the reference edges, when the pump is idle, so the window
+    # holds the pulses of cycles 1 to the last whole.
+    capacitors = {"v(xpll.xlf.c1node)": 100e-12, "v(xpll.cp)": 5e-12, "v(vtune)": 0.5e-12}
+    start = t_ref[short.cycle[0]] + loopdeck.T_REF / 2
+    stop = t_ref[short.cycle[-1]] + loopdeck.T_REF / 2
+    return {
+        "minutes": minutes,
+        "steps": len(time),
+        "ratios": short.ratio.tolist(),
+        "words": expected.tolist(),
+        "count_right": bool(np.array_equal(expected, short.ratio)),
+        "charge": filter_charge(trace, stop, capacitors) - filter_charge(trace, start, capacitors),
+        "error_sum": float(np.sum(short.corrected[1:])),
+        "power": phase.average_power(time, trace["i(vdda)"], vdd, t_ref[short.cycle[-5]],
+                                     t_ref[short.cycle[-1]]),
+    }
 
 
 def main():
@@ -88,8 +128,10 @@ def main():
 
     # SETTLING RUN
     # The corrected error settles near the bleed's lead less the modulator's mean accumulated error.
-    # The run starts 40 ps short of that, on the side away from the pump's own gain error.
-    lead = loopdeck.static_lead() - settle.quantization_mean(CHANNEL, SETTLE_CYCLES) - START_OFFSET
+    # The run starts 40 ps short of that, on the side away from the pump's own gain error, and the
+    # reference buffer's delay is added at its typical value.
+    lead = (loopdeck.static_lead() - settle.quantization_mean(CHANNEL, SETTLE_CYCLES) - START_OFFSET
+            + REFERENCE_BUFFER_DELAY)
     folder = work / "settle"
     settle_minutes = timed_run(settle.deck(header, netlist, vdd, coefficients, vtune, divider_delay,
                                            CHANNEL, SETTLE_CYCLES, lead, "settle.raw"), folder, "settle")
@@ -99,52 +141,36 @@ def main():
     t_vco = settle.vco_edges(trace["time"], trace["v(phase)"])
     result = phase.corrected_phase_error(t_ref, t_div, t_vco, n_avg)
     decision = phase.lock_decision(result.corrected, WINDOW)
-    reference_delay = t_ref[0] - (settle.FIRST_EDGE - lead)
+    reference_delay = t_ref[0] - (settle.first_divider_edge(coefficients, vtune, divider_delay)[1] - lead)
     lock_plot(work / f"lock_{corner}.png", trace["time"], trace["v(vtune)"], t_ref[result.cycle],
               result.corrected, corner)
     print(f"settling run: {len(result.corrected)} cycles, {len(trace['time'])} steps, "
-          f"{settle_minutes:.1f} min, locked {decision.locked}")
+          f"{settle_minutes:.1f} min, reference buffer {reference_delay * 1e12:.1f} ps, "
+          f"locked {decision.locked}")
 
-    # TEN CYCLES ON TRANSISTORS, STARTED AT THE SETTLED OFFSET PLUS THE START OFFSET
-    start_error = decision.mean + START_OFFSET
+    # TEN CYCLES ON TRANSISTORS, STARTED EACH SIDE OF THE SETTLED ERROR
     trace = raw.read_raw(first / "first.raw", ["v(div)"])
     t_div_first = phase.rising_edges(trace["time"], trace["v(div)"], threshold)[0]
-    source_edge = t_div_first - start_error - reference_delay
-    stop = source_edge + (TRANSISTOR_CYCLES + 0.6) * loopdeck.T_REF
-    folder = work / "transistors"
-    transistor_minutes = timed_run(
-        loopdeck.deck(header, netlist, vdd, code, vtune, CHANNEL, stop, source_edge, "loop.raw"),
-        folder, "loop")
-    names = ["v(ref)", "v(div)", "v(tankp)", "v(tankn)", "v(vtune)", "i(vdda)",
-             "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(xpll.cp)", "v(xpll.xlf.c1node)"]
-    trace = raw.read_raw(folder / "loop.raw", names)
-    time = trace["time"]
-    t_ref = phase.rising_edges(time, trace["v(ref)"], threshold)
-    t_div = phase.rising_edges(time, trace["v(div)"], threshold)
-    t_vco = phase.rising_edges(time, trace["v(tankp)"] - trace["v(tankn)"], 0.0)
-    short = phase.corrected_phase_error(t_ref, t_div, t_vco, n_avg)
+    late = transistor_run(header, netlist, vdd, code, vtune, n_avg, work / "transistors_late",
+                          t_div_first - decision.mean - START_OFFSET - reference_delay)
+    early = transistor_run(header, netlist, vdd, code, vtune, n_avg, work / "transistors_early",
+                           t_div_first - decision.mean + START_OFFSET - reference_delay)
 
-    # Count: each ratio against the word on p0..p3 1 ns after the divider edge that opens it.
-    paired = t_div[np.searchsorted(t_div, t_ref[short.cycle[0]] - loopdeck.T_REF / 2):][:len(short.ratio)]
-    words = sum((np.interp(paired + 1e-9, time, trace[f"v(p{bit})"]) > threshold).astype(int) << bit
-                for bit in range(4))
-    expected = loopdeck.RATIO_BASE + words
-    count_right = bool(np.array_equal(expected, short.ratio))
-
-    # Correction: the filter gains charge while the divider lags more than the settled offset.
-    capacitors = {"v(xpll.xlf.c1node)": 100e-12, "v(xpll.cp)": 5e-12, "v(vtune)": 0.5e-12}
-    charge = (filter_charge(trace, t_ref[short.cycle[-1]], capacitors)
-              - filter_charge(trace, t_ref[short.cycle[0]], capacitors))
-    excess = float(np.mean(short.corrected) - decision.mean)
-    correction_right = bool(np.sign(charge) == np.sign(excess) and excess != 0)
-
-    power = phase.average_power(time, trace["i(vdda)"], vdd, t_ref[short.cycle[-5]], t_ref[short.cycle[-1]])
-    step_ms = transistor_minutes * 60e3 / len(time)
+    # The start-up charge is common to both runs, so their difference is the pump's answer alone.
+    count_right = late["count_right"] and early["count_right"]
+    charge = late["charge"] - early["charge"]
+    error = late["error_sum"] - early["error_sum"]
+    correction_right = bool(charge > 0 and error > 0)
+    pump_gain = charge / error if error else float("nan")
+    transistor_minutes = late["minutes"] + early["minutes"]
+    step_ms = late["minutes"] * 60e3 / late["steps"]
     full_minutes = step_ms * (SETTLE_CYCLES * loopdeck.T_REF / 8e-12) / 60e3
 
-    print(f"transistor run: {len(short.ratio)} cycles, ratios {list(short.ratio)}, "
-          f"words {list(expected)}, net filter charge {charge * 1e15:.1f} fC "
-          f"for a mean excess error of {excess * 1e12:.1f} ps")
+    for name, run in (("late", late), ("early", early)):
+        print(f"transistor run, divider {name}: ratios {run['ratios']}, words {run['words']}, "
+              f"filter charge {run['charge'] * 1e15:.1f} fC, error sum {run['error_sum'] * 1e12:.1f} ps")
+    print(f"charge difference {charge * 1e15:.1f} fC for an error difference of {error * 1e12:.1f} ps, "
+          f"so the pump answers with {pump_gain * 1e6:.1f} uA")
     print(f"transistor step {step_ms:.1f} ms, so a {SETTLE_CYCLES}-cycle run on transistors would take "
           f"about {full_minutes:.0f} min")
     print(f"start_offset_ps = {(result.corrected[0] - decision.mean) * 1e12:.1f}")
@@ -157,7 +183,8 @@ def main():
     print(f"count_right = {int(count_right)}")
     print(f"correction_right = {int(correction_right)}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"pump_gain_ua = {pump_gain * 1e6:.2f}")
+    print(f"power_mw = {late['power'] * 1e3:.3f}")
     print(f"locked = {int(decision.locked and count_right and correction_right)}")
 
 

@@ -1,6 +1,7 @@
 .subckt pll ref en preset b0 b1 b2 b3 p0 p1 p2 p3 tankp tankn lop lon div lockerr vtune vdd vss
 
 * BIAS
+* ib_buf stays unloaded, because the output buffer biases itself.
 xbias en ib_vco ib_cp ib_div ib_buf vdd vss bias
 
 * DETECTOR AND PUMP

@@ -36,15 +36,19 @@ the row says so and the item is on the pending list (signoff/pending).
      - R1 20 k, C1 100 pF, C2 5 pF, Icp 88 uA (window 0.64 to 1.59 of nominal gain). Kvco held to
        52 to 73 MHz/V over the pump window. The bias sums a falling and a rising current so that
        Icp R1 spreads by less than 1.3. No count trim.
-     - The vco bench prints kvco_ratio at every corner. The bias spread is measured by
-       benches/bias.sp. The bandwidth and peaking rows need the model, which is not built yet.
+     - The vco bench prints kvco_ratio at every corner (1.30 to 1.34). Kvco itself reads 75 to
+       79 MHz/V at vdd/2, above the plan's 73, which the bandwidth rows will judge.
+       benches/bias.sp gives an Icp R1 spread of 1.15 over the corners and crossings. The
+       bandwidth and peaking rows need the model, which is not built yet.
    * - DR3
      - At 0.64 of nominal gain the error first stays within 10 ps after cycle 222, and a 2.7 us run
        would take 18 to 37 minutes a corner.
      - high
      - The DR1 criterion with a 40 ps start settles within 192 cycles. The first typical run times
        one step, and a run over 30 minutes moves lock to the two-run form.
-     - The loop bench prints its ngspice CPU time (cpu_min) at every corner.
+     - The loop bench prints the CPU time of each run and the estimate for a 192-cycle transistor
+       run (full_run_estimate_min) at every corner. At tt the estimate is 44 minutes, so lock uses
+       the two-run form (README, Lock on transistors).
    * - DR4
      - On channel 19 the MASH swings the detector error from -828 to +845 ps, so the pump crosses
        zero and a 10% mismatch folds shaped noise to 1.7 to 3.2 ps of jitter.
@@ -66,14 +70,17 @@ the row says so and the item is on the pending list (signoff/pending).
      - medium
      - The preset switches also tie the C1 node to a gated divider of 400 ohm or less. The
        frequency-step run puts the same 20 mV on every filter capacitor.
-     - benches/loopfilter.sp measures the preset settling. The frequency-step run is not built yet.
+     - benches/loopfilter.sp measures the preset settling (within 1 mV in 82 to 148 ns over the
+       corners). The frequency-step run is not built yet.
    * - DR7
      - During band search the pump keeps driving the preset source and pulls the VCO onto target
        from a band away, so the nearest-band choice is arbitrary.
      - medium
      - The pfd holds both flip-flops in reset while preset is high, and the preset source is 400 ohm
        or less.
-     - benches/pfdcp.sp checks the reset with en low. The model's band search is not built yet.
+     - The reset is built into the pfd and the preset divider measures 110 to 146 ohm
+       (benches/loopfilter.sp, every corner). No bench holds en low during a search yet, and the
+       model's band search is not built (pending).
    * - DR8
      - At ss the step grows to 24.9 MHz and the window leaves 16.9 MHz each side, so a 512-cycle
        count can leave a channel outside the window.
@@ -99,8 +106,9 @@ the row says so and the item is on the pending list (signoff/pending).
      - lockerr flags leads of the divider as well as lags, lock_detect clears during preset, and
        lock is held off for the worst-case settling time. The model asserts that lock rises only
        within 25 kHz.
-     - See the pfd notes for the lead detection. The lock_detect logic and the model assertion are
-       not built yet (pending).
+     - The pfd now flags a divider lead longer than about 2.5 ns at tt (2.25 to 2.71 ns over the
+       corners) as well as a lag, in benches/pfdcp.sp. Leads shorter than that still pass unflagged.
+       The lock_detect logic and the model assertion are not built yet (pending).
    * - DR11
      - The search can drop band 8, 3 MHz from the target, and finish on bands 6 and 7, so the fine
        count picks band 7 with the channel outside its pump window.
@@ -114,4 +122,7 @@ the row says so and the item is on the pending list (signoff/pending).
      - medium
      - The half-range rule includes the measured fixed-code drift over -40 to 105 C, or the table is
        refilled after a stated temperature change. A case searches cold and hops hot.
-     - Not built yet: channel_table and the model (pending).
+     - The case holds. At tt with band 8 and vtune fixed at 0.692 V the VCO moves from
+       2448.4 MHz at -40 C to 2426.5 MHz at 105 C, a drift of 21.9 MHz against a half-range of
+       about 22 MHz (scratch run of the vco bench's frequency measure, schematic). The fix is not
+       built yet: channel_table and the model (pending).

@@ -56,13 +56,21 @@ def divider_pwl(edges, ratios, vdd):
     return ", ".join(f"{phase:.6f}, {level:.3f}" for phase, level in points)
 
 
+def first_divider_edge(coefficients, vtune, divider_delay):
+    """VCO edge count and time of the first divider edge, which falls at or after FIRST_EDGE."""
+    f_start = np.polynomial.polynomial.polyval(vtune, coefficients)
+    count = int(np.ceil((FIRST_EDGE - divider_delay) * f_start))
+    return count, count / f_start + divider_delay
+
+
 def deck(header, netlist, vdd, coefficients, vtune, divider_delay, channel, cycles, lead, raw_name,
          max_step=10e-12):
-    """Reference lead is the time from the first reference edge to the first divider edge."""
+    """Reference lead is the time from the reference source's first edge to the first divider edge."""
     f_start = np.polynomial.polynomial.polyval(vtune, coefficients)
-    first_count = round((FIRST_EDGE - divider_delay) * f_start)
+    first_count, first_time = first_divider_edge(coefficients, vtune, divider_delay)
     edges, ratios = divider_edges(channel, cycles, first_count, divider_delay * f_start)
-    stop = FIRST_EDGE - lead + (cycles + 0.5) * T_REF
+    source_edge = first_time - lead
+    stop = source_edge + (cycles + 0.5) * T_REF
     c0, c1, c2 = coefficients
 
     return f"""piafrac settling run, behavioural VCO and divider, channel {channel}
@@ -75,7 +83,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
 * REFERENCE
-vrefsrc refsrc 0 pulse(0 {vdd} {FIRST_EDGE - lead - 50e-12:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})
+vrefsrc refsrc 0 pulse(0 {vdd} {source_edge - 50e-12:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})
 rref refsrc refin 50
 xrefbuf ref refin vddd 0 sg13g2_buf_4
 xbpreset preset 0 vddd 0 sg13g2_buf_1

@@ -60,14 +60,29 @@ form at every corner:
   from the settled phase error and runs 192 reference cycles. Locked means that over the last 32
   cycles the corrected error stays within 10 ps of its own mean and that mean moves less than 2 ps
   from the 32 cycles before.
-- The transistor run has every analog block on transistors, the modulator in d_cosim, and lasts ten
-  reference cycles. It starts 40 ps beyond the settled error of the first run. It must show that
-  every divider period counts 16 plus the word on p0..p3, and that the net charge put on the filter
-  has the sign that pulls the error back. The power figure is taken from its last four cycles.
+- The transistor runs have every analog block on transistors and the modulator in d_cosim, and last
+  ten reference cycles each. They start 40 ps either side of the settled error of the first run.
+  Each must show that every divider period counts 16 plus the word on p0..p3. The difference of the
+  charge that the two runs put on the filter must have the sign that pulls the error back, and the
+  bench prints it as a pump gain (charge over summed error, about 88 uA when right). The power
+  figure is taken from the last four cycles of the run started late.
 
-The loop bench prints `locked = 1` only when all three hold. The phase error is the divider edge
+The loop bench prints `locked = 1` only when all of these hold. The phase error is the divider edge
 minus the reference edge, corrected by the modulator's accumulated quantization error, which is
 computed from the ratios that the divider actually used (VCO edges between divider edges).
+
+## Development loop
+
+Before the transistor loop, `benches/dev/swap.py` closed the loop at tt with a phase-domain VCO and
+an ideal fractional divider, and swapped the other blocks for transistors one stage at a time. Each
+stage ran 192 reference cycles from a 40 ps start (schematic, channel 19, no modulator).
+
+| Stage | Settled error | Spread, last 32 cycles | Drift between windows |
+|---|---|---|---|
+| behavioural detector, pump and filter | 945.5 ps | 0.16 ps | -0.04 ps |
+| transistor loop filter | 945.6 ps | 0.18 ps | -0.19 ps |
+| transistor detector and pump | 938.2 ps | 0.26 ps | 0.71 ps |
+| transistor bias | 938.8 ps | 0.25 ps | 0.69 ps |
 
 ## Use
 
