@@ -19,7 +19,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit signoff pending
+test: unit pending signoff
 
 loop: build
 	signoff sim signoff/piafrac.toml loop --corner tt

@@ -29,8 +29,9 @@ and corner that made it.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lock at typical (two-run form) | RESULT_LOCK | locked | loop bench, tt |
-| Power of all analog blocks in lock | RESULT_POWER | 20 mW max | loop bench, tt, transistor run |
+| Lock at typical (two-run form) | locked: spread 0.81 ps, drift -0.64 ps | within 10 ps, under 2 ps | loop bench, tt |
+| Lock at ss and ff (two-run form) | locked at both: spread 0.84 / 1.13 ps, drift 0.81 / -0.62 ps | within 10 ps, under 2 ps | loop bench, ss / ff |
+| Power of all analog blocks in lock | 5.84 mW | 20 mW max | loop bench, tt, transistor run |
 | Lowest frequency, band 15 | 2.291 / 2.238 / 2.338 GHz | 2.39 GHz max | vco bench, tt / ss / ff |
 | Highest frequency, band 0 | 2.620 / 2.574 / 2.659 GHz | 2.49 GHz min | vco bench, tt / ss / ff |
 | Least band overlap | 51.0 / 42.7 / 59.0 % | 20 % min | vco bench, tt / ss / ff |
@@ -38,17 +39,30 @@ and corner that made it.
 | Kvco at vdd/2, band nearest 2440 MHz | 75.5 / 78.5 / 76.5 MHz/V | 52 to 73 (plan) | vco bench, tt / ss / ff |
 | Band half-range margin | 6.3 / 4.7 / 9.1 MHz | above 0 | vco bench, tt / ss / ff |
 
-RESULT_LOOP_NOTE
+The figures come from the whole `signoff run` that `.ci/run` made in a fresh clone, with the vco
+and loop benches at tt, ss and ff. At tt the settled corrected error is 1.644 ns, the settling run started 77 ps from it, and
+the settling run took 9.2 minutes of CPU and the two transistor runs 5.4 minutes. The Kvco of the
+fitted VCO at the channel is 71.2 MHz/V. The measured pump answer in the transistor runs (charge
+difference over summed error difference) is 72, 60 and 103 uA at tt, ss and ff against a pump of
+88 uA; only its sign is judged.
+
+The Kvco at vdd/2 and the core power (2.41 mW against a budget of 2.2 mW) miss the plan's targets,
+and the start-up gain margin in band 15 at ss reads 2.42 against 2.5 in a scratch AC run. These are
+targets of the plan rather than rows of the specification, and doc/failures/vco.md gives the reasons.
+
+![Tuning curves at typical](doc/plots/tuning_curves_tt.png)
 
 ![Lock transient at typical](doc/plots/lock_tt.png)
+
+The loop bench and the vco bench write both plots, and `make loop` and `make vco` copy them into doc/plots/.
 
 Every row of the specification that is not met yet, and every block, model and planted fault not
 built yet, is listed in `signoff/pending` with its reason. CI prints that list.
 
 ## Lock on transistors
 
-A 192-cycle loop run with every block on transistors costs about 15 ms of CPU a time step at tt, or
-RESULT_FULL_ESTIMATE minutes for the 245,000 steps it needs, which is past the 30 minutes a corner that
+A 192-cycle loop run with every block on transistors costs about 10.6 ms of CPU a time step at tt,
+or about 44 minutes for the 250,000 steps it needs, which is past the 30 minutes a corner that
 the specification allows for one run. The loop bench therefore takes the specification's two-run
 form at every corner:
 
@@ -56,8 +70,9 @@ form at every corner:
   through a kit buffer. The VCO is a phase integrator whose frequency is a quadratic fitted to three
   transistor VCO runs at that corner, and the divider is a phase-domain model whose edges follow the
   modulator's bit-exact sequence (benches/pllbench/mash.py, checked against the RTL in
-  tests/test_mash.py) and the divider delay measured on transistors at that corner. It starts 40 ps
-  from the settled phase error and runs 192 reference cycles. Locked means that over the last 32
+  tests/test_mash.py) and the divider delay measured on transistors at that corner. It starts at
+  least 40 ps from the settled phase error (the bench prints start_offset_ps) and runs 192
+  reference cycles. Locked means that over the last 32
   cycles the corrected error stays within 10 ps of its own mean and that mean moves less than 2 ps
   from the 32 cycles before.
 - The transistor runs have every analog block on transistors and the modulator in d_cosim, and last
