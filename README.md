@@ -40,8 +40,9 @@ and corner that made it.
 | Band half-range margin | 6.3 / 4.7 / 9.1 MHz | above 0 | vco bench, tt / ss / ff |
 
 The figures come from the whole `signoff run` that `.ci/run` made in a fresh clone, with the vco
-and loop benches at tt, ss and ff. At tt the settled corrected error is 1.644 ns, the settling run started 77 ps from it, and
-the settling run took 9.2 minutes of CPU and the two transistor runs 5.4 minutes. The Kvco of the
+and loop benches at tt, ss and ff. At tt the settled corrected error is 1.644 ns and the settling run started 77 ps from it. In
+two such runs the settling run took 9.2 and 5.5 minutes of CPU and the two transistor runs 5.4 and
+3.8 minutes, because the step time depends on the load of the machine. The Kvco of the
 fitted VCO at the channel is 71.2 MHz/V. The measured pump answer in the transistor runs (charge
 difference over summed error difference) is 72, 60 and 103 uA at tt, ss and ff against a pump of
 88 uA; only its sign is judged.
@@ -61,8 +62,8 @@ built yet, is listed in `signoff/pending` with its reason. CI prints that list.
 
 ## Lock on transistors
 
-A 192-cycle loop run with every block on transistors costs about 10.6 ms of CPU a time step at tt,
-or about 44 minutes for the 250,000 steps it needs, which is past the 30 minutes a corner that
+A 192-cycle loop run with every block on transistors costs 7.3 to 10.6 ms of CPU a time step at tt
+in the two CI runs, or 30 to 44 minutes for the 250,000 steps it needs, which is past the 30 minutes a corner that
 the specification allows for one run. The loop bench therefore takes the specification's two-run
 form at every corner:
 
