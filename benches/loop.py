@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from pllbench import loopdeck, mash, ngspice, phase, raw, settle, vco  # noqa: E402
+from pllbench import loopdeck, ngspice, phase, raw, settle, vco  # noqa: E402
 
 CHANNEL = 19
 SETTLE_CYCLES = 192
