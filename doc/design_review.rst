@@ -47,8 +47,8 @@ the row says so and the item is on the pending list (signoff/pending).
      - The DR1 criterion with a 40 ps start settles within 192 cycles. The first typical run times
        one step, and a run over 30 minutes moves lock to the two-run form.
      - The loop bench prints the CPU time of each run and the estimate for a 192-cycle transistor
-       run (full_run_estimate_min) at every corner. At tt the estimate was 30 and 44 minutes in two
-       runs, so lock uses the two-run form (README, Lock on transistors).
+       run (full_run_estimate_min) at every corner. At tt the estimate was 44, 30 and 27 minutes in
+       three CI runs, so lock uses the two-run form (README, Lock on transistors).
    * - DR4
      - On channel 19 the MASH swings the detector error from -828 to +845 ps, so the pump crosses
        zero and a 10% mismatch folds shaped noise to 1.7 to 3.2 ps of jitter.

@@ -41,8 +41,9 @@ and corner that made it.
 
 The figures come from the whole `signoff run` that `.ci/run` made in a fresh clone, with the vco
 and loop benches at tt, ss and ff. At tt the settled corrected error is 1.644 ns and the settling run started 77 ps from it. In
-two such runs the settling run took 9.2 and 5.5 minutes of CPU and the two transistor runs 5.4 and
-3.8 minutes, because the step time depends on the load of the machine. The Kvco of the
+three such runs the settling run took 9.2, 5.5 and 5.2 minutes of CPU and the two transistor runs
+5.4, 3.8 and 3.4 minutes, because the step time depends on the load of the machine. The figures
+themselves were the same in every run. The Kvco of the
 fitted VCO at the channel is 71.2 MHz/V. The measured pump answer in the transistor runs (charge
 difference over summed error difference) is 72, 60 and 103 uA at tt, ss and ff against a pump of
 88 uA; only its sign is judged.
@@ -62,10 +63,11 @@ built yet, is listed in `signoff/pending` with its reason. CI prints that list.
 
 ## Lock on transistors
 
-A 192-cycle loop run with every block on transistors costs 7.3 to 10.6 ms of CPU a time step at tt
-in the two CI runs, or 30 to 44 minutes for the 250,000 steps it needs, which is past the 30 minutes a corner that
-the specification allows for one run. The loop bench therefore takes the specification's two-run
-form at every corner:
+A 192-cycle loop run with every block on transistors needs about 250,000 time steps. From the step
+time of the ten-cycle transistor runs, the loop bench estimates it at tt in every run. Three CI runs
+gave 44, 30 and 27 minutes, since the step time follows the load on the machine, where the vco
+and loop benches of all three corners run side by side. That is at or near the 30 minutes a corner that the specification
+allows for one run, so the loop bench takes the specification's two-run form at every corner:
 
 - The settling run keeps the bias, detector, pump and loop filter on transistors, with the reference
   through a kit buffer. The VCO is a phase integrator whose frequency is a quadratic fitted to three

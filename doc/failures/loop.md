@@ -2,7 +2,7 @@
 
 ## A 192-cycle transistor run does not fit 30 minutes
 
-The first timed run of the whole transistor loop (about 300 PSP devices, 1,564 circuit equations) took 15 ms of CPU a time step over its first 40 ns, where the VCO and divider start up, and 10.7 ms a step once running. At 8 ps steps the 192-cycle run needs about 245,000 steps, or 30 to 44 minutes at tt in two runs, as the step time follows the machine's load. Device evaluation was 91% of the time, so solver options could not close the gap. We moved lock to the two-run form: a 192-cycle settling run with a fitted VCO and a phase-domain divider around the transistor detector, pump, filter and bias, and a ten-cycle run with every block on transistors.
+The first timed run of the whole transistor loop (about 300 PSP devices, 1,564 circuit equations) took 15 ms of CPU a time step over its first 40 ns, where the VCO and divider start up, and 10.7 ms a step once running. At 8 ps steps the 192-cycle run needs about 245,000 steps, or 27 to 44 minutes at tt in three CI runs, as the step time follows the machine's load. Device evaluation was 91% of the time, so solver options could not close the gap. We moved lock to the two-run form: a 192-cycle settling run with a fitted VCO and a phase-domain divider around the transistor detector, pump, filter and bias, and a ten-cycle run with every block on transistors.
 
 Run: the loop bench at tt, which prints the step time and the estimate (full_run_estimate_min).
 
