@@ -85,7 +85,12 @@ allows for one run, so the loop bench takes the specification's two-run form at 
   bench prints it as a pump gain (charge over summed error, about 88 uA when right). The power
   figure is taken from the last four cycles of the run started late.
 
-The loop bench prints `locked = 1` only when all of these hold. The phase error is the divider edge
+The loop bench prints `locked = 1` only when all of these hold.
+
+A one-off 192-cycle run at tt, outside CI and with every block on transistors, took 31.1 minutes of
+CPU. It did not meet the lock criterion: its error still crept by 4.2 ps between the last two
+windows (doc/failures/loop.md), so the transistors settle more slowly than the fitted settling run.
+The item stays open in the pending list. The phase error is the divider edge
 minus the reference edge, corrected by the modulator's accumulated quantization error, which is
 computed from the ratios that the divider actually used (VCO edges between divider edges).
 

@@ -17,3 +17,9 @@ Run: scratch settling run at tt, channel 19.
 pwl() in an ngspice B source extends its first segment, so the phase-domain divider read -730 V at zero phase. The detector saw an edge at once, dn stayed high and vtune fell by 50 mV before the first reference edge. Both ends of the table are now flat. The bleed also discharged C2 during the 20 ns before the first reference edge, so the settling run now starts its first divider edge at 3 ns.
 
 Run: scratch settling run at tt, first 20 ns.
+
+## Whole transistor loop still drifting after 192 cycles
+
+A one-off 192-cycle run at tt, outside CI and with every block on transistors, took 31.1 minutes of CPU for 279,126 steps. It did not meet the lock criterion. Started 78 ps from its settled error, it undershot by about 60 ps and then crept back by 4.2 ps between the last two 32-cycle windows, against 2 ps allowed. The spread in the last window was 2.7 ps. The settling run of the two-run form locks from a similar start, so the fitted VCO and divider settle faster than the transistors do. The cause is not found yet. The candidates are the VCO's slow start-up drift, leakage on C1 and the fit's Kvco. The model agreement rows will compare the two once the model exists.
+
+Run: scratch run of the loop deck (benches/pllbench/loopdeck.py) at tt, channel 19, 192 cycles.
