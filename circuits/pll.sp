@@ -1,13 +1,11 @@
 .subckt pll ref en preset b0 b1 b2 b3 p0 p1 p2 p3 tankp tankn lop lon div lockerr vtune vdd vss
 
-* BIAS
-* ib_buf stays unloaded, because the output buffer biases itself.
-xbias en ib_vco ib_cp ib_div ib_buf vdd vss bias
+* BIAS, DETECTOR AND PUMP
+xfront ref div en preset pump ib_vco ib_div lockerr vdd vss pllfront
+* Zero volts: the benches read the pump's output current here.
+vpump pump cp 0
 
-* DETECTOR AND PUMP
-xpresetb presetb preset vdd vss sg13g2_inv_1
-xpfd ref div presetb up upb dn dnb lockerr vdd vss pfd
-xcp up upb dn dnb cp ib_cp vdd vss chargepump
+* FILTER
 xlf cp vtune preset vdd vss loopfilter
 
 * OSCILLATOR, DIVIDER AND OUTPUT

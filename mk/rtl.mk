@@ -28,3 +28,33 @@ $(COSIM_LIBRARY): $(COSIM_SOURCES)
 mash-cosim: $(COSIM_LIBRARY)
 	cp benches/spiceinit $(COSIM_DIR)/.spiceinit
 	cd $(COSIM_DIR) && ngspice -b $(abspath benches/mash_cosim.sp)
+
+# SYNTHESIS
+# Yosys with its built-in slang reader, mapped to the typical sg13g2 cells.
+SYNTH_DIR     := build/synth
+SYNTH_TOP     := piafrac_ctrl
+SYNTH_SOURCES := $(filter-out rtl/mash111_cosim.sv,$(RTL_SOURCES))
+SYNTH_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+.PHONY: synth
+
+synth: $(SYNTH_DIR)/$(SYNTH_TOP).v
+
+$(SYNTH_DIR)/$(SYNTH_TOP).v: $(SYNTH_SOURCES)
+	@test -f $(SYNTH_LIBERTY) || { echo "missing liberty $(SYNTH_LIBERTY)"; exit 1; }
+	mkdir -p $(SYNTH_DIR)
+	yosys -q -l $(SYNTH_DIR)/yosys.log -p "read_slang $(SYNTH_SOURCES); \
+		synth -top $(SYNTH_TOP) -flatten; \
+		dfflibmap -liberty $(SYNTH_LIBERTY); \
+		abc -liberty $(SYNTH_LIBERTY); \
+		opt_clean; \
+		tee -o $(SYNTH_DIR)/stat.txt stat -liberty $(SYNTH_LIBERTY); \
+		write_verilog -noattr $@"
+	@grep -E ' cells$$|Chip area' $(SYNTH_DIR)/stat.txt
+
+# COLD START PLOT
+# Needs the closed-loop testbench of mk/model.mk.
+.PHONY: logic-plot
+
+logic-plot: build/model/Vtb_piafrac
+	$(PYTHON) benches/logic_plot.py build/logic_plot doc/plots/coldstart_logic.png

@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.pllbench.phase import (MeasurementError, average_power, corrected_phase_error,
-                                    lock_decision, rising_edges)
+from benches.pllbench.phase import (MeasurementError, accumulated_quantization, average_power,
+                                    corrected_phase_error, cycle_charges, lock_decision, pump_answer,
+                                    rising_edges)
 from benches.pllbench.raw import RawFileError, read_raw
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -180,6 +181,88 @@ def test_drift_sign_and_limit(step):
 def test_lock_needs_64_cycles():
     with pytest.raises(MeasurementError):
         lock_decision(np.full(63, 1e-9))
+
+
+# PUMP CHARGE A CYCLE
+
+LEAD = 2e-9    # windows open this far ahead of each reference edge
+
+def pump_current(lags, up=88e-6, bleed=8e-6, reset=0.15e-9, start=20e-9, step=2e-12):
+    """Bleed all the time, plus an up pulse of lag + reset after each reference edge (a divider lag)
+    or a down pulse of -lag + reset before it (a divider lead), with the overlap as both on."""
+    t_ref = start + REF_PERIOD * np.arange(len(lags))
+    t = np.arange(0, t_ref[-1] + REF_PERIOD, step)
+    current = np.full(t.size, -bleed)
+    for edge, lag in zip(t_ref, lags):
+        if lag >= 0:
+            current[(t >= edge) & (t < edge + lag + reset)] += up
+            current[(t >= edge + lag) & (t < edge + lag + reset)] -= up
+        else:
+            current[(t >= edge + lag) & (t < edge + reset)] -= up
+            current[(t >= edge) & (t < edge + reset)] += up
+    return t, current, t_ref
+
+
+def test_charge_a_cycle_of_known_pulses():
+    lags = np.array([1.0, 0.5, -0.3, 0.0, 2.0]) * 1e-9
+    t, current, t_ref = pump_current(lags)
+    charge = cycle_charges(t, current, t_ref - LEAD, REF_PERIOD)
+    # Steps of 2 ps put each pulse edge on the grid to within one step.
+    assert charge == pytest.approx(88e-6 * lags - 8e-6 * REF_PERIOD, abs=88e-6 * 2e-12)
+    assert charge[0] > 0 > charge[2]
+
+
+def test_charge_windows_hold_the_pulse_whatever_the_sample_grid():
+    t, current, t_ref = pump_current(np.full(4, 1.5e-9))
+    fine = cycle_charges(t, current, t_ref - LEAD, REF_PERIOD)
+    coarse = cycle_charges(t[::5], current[::5], t_ref - LEAD, REF_PERIOD)
+    assert coarse == pytest.approx(fine, abs=88e-6 * 10e-12)
+
+
+def test_pump_answer_reads_the_slope_and_balance():
+    lags = np.linspace(-0.8, 1.8, 40) * 1e-9
+    t, current, t_ref = pump_current(lags)
+    answer = pump_answer(lags, cycle_charges(t, current, t_ref - LEAD, REF_PERIOD))
+    assert answer.slope == pytest.approx(88e-6, rel=0.01)
+    assert answer.balance == pytest.approx(8 / 88 * REF_PERIOD, abs=3e-12)
+    reversed_answer = pump_answer(lags, -cycle_charges(t, current, t_ref - LEAD, REF_PERIOD))
+    assert reversed_answer.slope == pytest.approx(-88e-6, rel=0.01)
+
+
+def test_half_a_pump_answers_with_half_the_slope():
+    lags = np.linspace(-0.8, 1.8, 40) * 1e-9
+    t, current, t_ref = pump_current(lags, up=44e-6, bleed=4e-6)
+    assert pump_answer(lags, cycle_charges(t, current, t_ref - LEAD, REF_PERIOD)).slope == \
+        pytest.approx(44e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["outside", "nan", "short", "backwards"])
+def test_garbled_charge_input_fails(case):
+    t, current, t_ref = pump_current(np.full(4, 1e-9))
+    if case == "outside":
+        t_ref = t_ref + 10e-9
+    elif case == "nan":
+        current[100] = np.nan
+    elif case == "short":
+        current = current[:-1]
+    else:
+        t = t[::-1]
+    with pytest.raises(MeasurementError):
+        cycle_charges(t, current, t_ref - LEAD, REF_PERIOD)
+
+
+def test_pump_answer_needs_a_spread_of_error():
+    with pytest.raises(MeasurementError):
+        pump_answer(np.full(10, 1e-9), np.linspace(0, 1e-15, 10))
+    with pytest.raises(MeasurementError):
+        pump_answer(np.array([1e-9, 2e-9]), np.array([1e-15, 2e-15]))
+
+
+def test_accumulated_quantization_of_a_known_sequence():
+    period = REF_PERIOD
+    ratios = np.array([25, 26, 25, 26])
+    expected = np.array([0, -0.5, 0, -0.5]) * period / 25.5
+    assert accumulated_quantization(ratios, 25.5, period) == pytest.approx(expected)
 
 
 # SUPPLY POWER

@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[2]
 F_REF = 96e6
 T_REF = 1 / F_REF
 RATIO_BASE = 16
-BLEED_OVER_PUMP = 8 / 88
+BLEED_OVER_PUMP = 7 / 76
 
 
 def channel_word(channel):
@@ -22,13 +22,20 @@ def static_lead():
     return BLEED_OVER_PUMP * T_REF
 
 
-def deck(header, netlist, vdd, code, vtune, channel, stop, ref_delay, raw_name, max_step=8e-12):
+SAVED = ("v(ref) v(div) v(tankp) v(tankn) v(vtune) i(vdda) v(p0) v(p1) v(p2) v(p3) v(xpll.cp) "
+         "v(xpll.xlf.c1node) i(v.xpll.vpump)")
+
+
+def deck(header, netlist, vdd, code, vtune, channel, stop, ref_delay, raw_name, max_step=8e-12,
+         filter_step=0.0):
     """The whole transistor loop: the pll cell with its coil, kit cells for the logic and the modulator.
 
     ref_delay of None holds the reference low, for the run that finds the first divider edge.
+    filter_step (V) is added to every filter capacitor's start, for the frequency step.
     """
     integer, fraction, _ = channel_word(channel)
     bits = [(code >> k) & 1 for k in range(4)]
+    start = vtune + filter_step
 
     if ref_delay is None:
         reference = "vrefsrc refsrc 0 0"
@@ -44,6 +51,7 @@ def deck(header, netlist, vdd, code, vtune, channel, stop, ref_delay, raw_name, 
 .include {netlist}
 .include {ROOT}/circuits/vco.sp
 .include {ROOT}/circuits/mmd.sp
+.include {ROOT}/circuits/pllfront.sp
 .include {ROOT}/circuits/pll.sp
 .include {ROOT}/benches/coil.sp
 {stdcell_include()}
@@ -74,17 +82,17 @@ xdivclock div_logic div vddd 0 sg13g2_buf_1
 
 {mash.cosim_block(integer, fraction, vdd, clock='div_logic')}
 
-.ic v(xpll.cp)={vtune} v(xpll.vtune)={vtune} v(xpll.xlf.c1node)={vtune}
+.ic v(xpll.cp)={start:.6f} v(xpll.vtune)={start:.6f} v(xpll.xlf.c1node)={start:.6f}
 {vco.start_ic(vdd, core='xpll.xvco.xcore.')}
-.ic v(xpll.up)=0 v(xpll.dn)=0
+.ic v(xpll.xfront.up)=0 v(xpll.xfront.dn)=0
 .options method=trap rshunt=1e10
-.save v(ref) v(div) v(tankp) v(tankn) v(vtune) i(vdda) v(p0) v(p1) v(p2) v(p3) v(xpll.cp) v(xpll.xlf.c1node)
+.save {SAVED}
 .tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}
 
 .control
 run
 set filetype=binary
-write {raw_name} v(ref) v(div) v(tankp) v(tankn) v(vtune) i(vdda) v(p0) v(p1) v(p2) v(p3) v(xpll.cp) v(xpll.xlf.c1node)
+write {raw_name} {SAVED}
 .endc
 .end
 """

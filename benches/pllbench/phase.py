@@ -98,10 +98,70 @@ def corrected_phase_error(t_ref, t_div, t_vco, n_avg):
         raise MeasurementError(f"divider cycle {start + k} spans {ratio[k]} VCO cycles, outside "
                                f"{RATIO_RANGE}, so a divider or VCO edge is missing or extra")
 
-    # QUANTIZATION CORRECTION
-    accumulated = np.concatenate(([0.0], np.cumsum(ratio - n_avg)[:-1])) * period / n_avg
     raw = raw[:-1]
-    return PhaseError(np.arange(start, start + count - 1), raw, raw - accumulated, ratio)
+    return PhaseError(np.arange(start, start + count - 1), raw,
+                      raw - accumulated_quantization(ratio, n_avg, period), ratio)
+
+
+def accumulated_quantization(ratio, n_avg, period):
+    """Time (s) by which the modulator's ratios up to each divider edge move it from an ideal
+    divider by n_avg, starting at zero on the first edge."""
+    ratio = np.asarray(ratio, dtype=float)
+    return np.concatenate(([0.0], np.cumsum(ratio - n_avg)[:-1])) * period / n_avg
+
+
+def cycle_charges(t, current, starts, period):
+    """Charge (C) that a current carries in each whole reference period from its start.
+
+    Every window is one period long, so each holds the same share of a constant current; the
+    caller starts them ahead of the reference edges by more than any divider lead, so that every
+    pulse falls wholly inside its own window.
+    """
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    if t.ndim != 1 or current.shape != t.shape or t.size < 2:
+        raise MeasurementError(f"time and current must be 1-D of equal length, "
+                               f"got {t.shape} and {current.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))):
+        raise MeasurementError("time or current holds values that are not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time must increase")
+    if starts.ndim != 1 or starts.size < 1 or not np.all(np.isfinite(starts)):
+        raise MeasurementError("need at least one finite window start")
+    if not period > 0:
+        raise MeasurementError(f"period {period} s")
+    stops = starts + period
+    if starts[0] < t[0] or stops[-1] > t[-1]:
+        raise MeasurementError(f"charge windows {starts[0]:.6e} s to {stops[-1]:.6e} s are outside "
+                               f"the trace ({t[0]:.6e} s to {t[-1]:.6e} s)")
+
+    # CUMULATIVE CHARGE, INTERPOLATED AT THE WINDOW ENDS
+    cumulative = np.concatenate(([0.0], np.cumsum((current[1:] + current[:-1]) * np.diff(t) / 2)))
+    return np.interp(stops, t, cumulative) - np.interp(starts, t, cumulative)
+
+
+class PumpAnswer(NamedTuple):
+    slope: float     # A, charge a cycle over the raw error
+    balance: float   # s, raw error at which the charge a cycle is zero
+    residual: float  # C, largest distance of a cycle from the line
+
+
+def pump_answer(raw, charge):
+    """Straight line through the charge a cycle against the raw error of that cycle."""
+    raw = np.asarray(raw, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    if raw.ndim != 1 or charge.shape != raw.shape or raw.size < 3:
+        raise MeasurementError(f"raw error and charge must be 1-D of equal length of at least 3, "
+                               f"got {raw.shape} and {charge.shape}")
+    if not (np.all(np.isfinite(raw)) and np.all(np.isfinite(charge))):
+        raise MeasurementError("raw error or charge holds values that are not finite")
+    if np.ptp(raw) < 10e-12:
+        raise MeasurementError(f"raw error spans {np.ptp(raw) * 1e12:.2f} ps, too little for a slope")
+    slope, intercept = np.polyfit(raw, charge, 1)
+    residual = float(np.max(np.abs(charge - (slope * raw + intercept))))
+    balance = -intercept / slope if slope else float("nan")
+    return PumpAnswer(float(slope), float(balance), residual)
 
 
 def lock_decision(e, window=LOCK_WINDOW):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from . import mash
-from .loopdeck import F_REF, T_REF, channel_word
+from .loopdeck import T_REF
 from .ngspice import stdcell_include
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -56,9 +56,8 @@ def divider_pwl(edges, ratios, vdd):
     return ", ".join(f"{phase:.6f}, {level:.3f}" for phase, level in points)
 
 
-def first_divider_edge(coefficients, vtune, divider_delay):
+def first_divider_edge(f_start, divider_delay):
     """VCO edge count and time of the first divider edge, which falls at or after FIRST_EDGE."""
-    f_start = np.polynomial.polynomial.polyval(vtune, coefficients)
     count = int(np.ceil((FIRST_EDGE - divider_delay) * f_start))
     return count, count / f_start + divider_delay
 
@@ -67,7 +66,7 @@ def deck(header, netlist, vdd, coefficients, vtune, divider_delay, channel, cycl
          max_step=10e-12):
     """Reference lead is the time from the reference source's first edge to the first divider edge."""
     f_start = np.polynomial.polynomial.polyval(vtune, coefficients)
-    first_count, first_time = first_divider_edge(coefficients, vtune, divider_delay)
+    first_count, first_time = first_divider_edge(f_start, divider_delay)
     edges, ratios = divider_edges(channel, cycles, first_count, divider_delay * f_start)
     source_edge = first_time - lead
     stop = source_edge + (cycles + 0.5) * T_REF
@@ -76,6 +75,7 @@ def deck(header, netlist, vdd, coefficients, vtune, divider_delay, channel, cycl
     return f"""piafrac settling run, behavioural VCO and divider, channel {channel}
 .include {header}
 .include {netlist}
+.include {ROOT}/circuits/pllfront.sp
 {stdcell_include()}
 
 * SUPPLIES
@@ -90,12 +90,11 @@ xbpreset preset 0 vddd 0 sg13g2_buf_1
 xben en vddd vddd 0 sg13g2_buf_1
 
 * BIAS, DETECTOR, PUMP AND FILTER AS IN THE PLL CELL
-xbias en ib_vco ib_cp ib_div ib_buf vdda 0 bias
+* The VCO and divider bias inputs are diodes like their mirrors.
+xfront ref div en preset pump ib_vco ib_div lockerr vdda 0 pllfront
 xloadvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xloaddiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xpresetb presetb preset vdda 0 sg13g2_inv_1
-xpfd ref div presetb up upb dn dnb lockerr vdda 0 pfd
-xcp up upb dn dnb cp ib_cp vdda 0 chargepump
+vpump pump cp 0
 xlf cp vtune preset vdda 0 loopfilter
 cvtune vtune 0 {VTUNE_LOAD}
 xlockerr lockerr_logic lockerr vddd 0 sg13g2_buf_1
@@ -110,14 +109,14 @@ rdivider divsrc div 50
 cdivider div 0 5f
 
 .ic v(phase)=0 v(cp)={vtune} v(vtune)={vtune} v(xlf.c1node)={vtune}
-.ic v(up)=0 v(dn)=0
+.ic v(xfront.up)=0 v(xfront.dn)=0
 .options method=trap rshunt=1e10
 .tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}
 
 .control
 run
 set filetype=binary
-write {raw_name} v(ref) v(div) v(phase) v(vtune) v(xlf.c1node)
+write {raw_name} v(ref) v(div) v(phase) v(vtune) v(xlf.c1node) i(vpump)
 .endc
 .end
 """
@@ -127,11 +126,3 @@ def vco_edges(time, phase_cycles):
     """Times at which the VCO phase passes each whole cycle."""
     whole = np.arange(np.ceil(phase_cycles[0]), np.floor(phase_cycles[-1]) + 1)
     return np.interp(whole, phase_cycles, time)
-
-
-def average_ratio(channel):
-    return channel_word(channel)[2]
-
-
-def reference_frequency():
-    return F_REF

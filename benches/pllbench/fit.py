@@ -1,0 +1,704 @@
+import math
+import os
+import re
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from . import phase, raw, vco
+from .ngspice import run, stdcell_include
+
+ROOT = Path(__file__).resolve().parents[2]
+CODES = vco.CODES
+
+# VCO PLATEAUS
+# One transient a band: start-up at the window's low end, then vtune steps up to vdd/2 and to the
+# high end. Each step is a 1 ns ramp through a 500 ohm source into the 0.5 pF of the loop's output
+# section: with the 8 k of that section the step alone would take about 30 ns to settle. The
+# varactor bias taps and diffusions move by up to 40 mV at start-up and after each step, and they
+# recover with about 8 ns through their 10 k feeds, so each plateau is read after 30 ns of start-up
+# or 22 ns after its step, within about 0.2 MHz of the settled frequency.
+START_TIME = 30e-9
+PLATEAU_SETTLE = 22e-9
+PLATEAU_COUNT = 8
+RAMP_TIME = 1e-9
+TUNE_SOURCE_OHM = 500
+PLATEAU_DRIFT = 1e-4
+
+# TEMPERATURE
+# The other end of the range from each corner's temperature, with the same process, supply and
+# passives. Hot moves the bands down, by about 21.9 MHz across the range at tt.
+TEMP_LOW = -40.0
+TEMP_HIGH = 105.0
+TEMP_SHIFT_MIN = 5e6
+
+# VCO START-UP
+STARTUP_TIME = 30e-9
+STARTUP_KICK = 0.0005
+STARTUP_SHARE = 0.9
+
+# DIVIDER DELAY
+DIVIDER_TIME = 38e-9
+DIVIDER_WORD = 9
+
+# BIAS START-UP
+BIAS_EN_EDGE = 0.1e-6
+BIAS_TIME = 4e-6
+BIAS_SHARE = 0.9
+
+# LOOP FILTER
+FILTER_FREQUENCIES = (1e3, 30e3, 300e3, 1e6, 3e6, 10e6, 30e6, 100e6)
+PRESET_PUSH = 50e-6
+
+REQUIRED = (["bias_start_s", "vco_start_s", "vco_vlow", "vco_vhigh"]
+            + [f"vco_{k}_{code}" for code in range(CODES) for k in ("f0", "f1", "f2")]
+            + [f"vco_other_{k}_{code}" for code in range(CODES) for k in ("f0", "f1", "f2")]
+            + ["div_delay_s", "pfd_reset_s", "lockerr_sample_s", "lockerr_lead_s",
+               "cp_up_a", "cp_dn_a", "cp_bleed_a", "cp_q_offset_c",
+               "lf_r1", "lf_c1", "lf_c2", "lf_r3", "lf_c3", "lf_r_preset", "lf_v_preset", "vdd"])
+
+
+class FitError(RuntimeError):
+    pass
+
+
+class ParamsError(ValueError):
+    pass
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def other_temperature(temp):
+    """The far end of the temperature range: -40 C pairs with 105 C, and 27 C with 105 C."""
+    return TEMP_LOW if temp >= TEMP_HIGH - 1 else TEMP_HIGH
+
+
+# PARAMETER FILE
+
+def write_params(path, params):
+    missing = [name for name in REQUIRED if name not in params]
+    if missing:
+        raise ParamsError(f"{path}: no value for {', '.join(missing[:5])}")
+    unknown = [name for name in params if name not in REQUIRED]
+    if unknown:
+        raise ParamsError(f"{path}: unknown names {', '.join(unknown[:5])}")
+    lines = ["# piafrac model parameters, SI units, fitted at one corner"]
+    for name in REQUIRED:
+        value = float(params[name])
+        if not math.isfinite(value):
+            raise ParamsError(f"{path}: {name} is {value}")
+        lines.append(f"{name} {value:.12e}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ParamsError(f"{path}: no such parameter file") from None
+    params = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+        fields = stripped.split()
+        if len(fields) != 2:
+            raise ParamsError(f"{path}:{number}: expected 'name value', got {stripped!r}")
+        name, value = fields
+        if name not in REQUIRED:
+            raise ParamsError(f"{path}:{number}: unknown name {name!r}")
+        if name in params:
+            raise ParamsError(f"{path}:{number}: {name} given twice")
+        try:
+            params[name] = float(value)
+        except ValueError:
+            raise ParamsError(f"{path}:{number}: {name} value {value!r} is not a number") from None
+        if not math.isfinite(params[name]):
+            raise ParamsError(f"{path}:{number}: {name} value {value!r} is not finite")
+    missing = [name for name in REQUIRED if name not in params]
+    if missing:
+        raise ParamsError(f"{path}: no value for {', '.join(missing[:5])}"
+                          + (f" and {len(missing) - 5} more" if len(missing) > 5 else ""))
+    return params
+
+
+# VCO CURVES
+
+def plateau_points(vdd):
+    low, high = vco.window(vdd)
+    return [low, vdd / 2, high]
+
+
+def plateau_times(count=PLATEAU_COUNT):
+    """(start of measure, end of plateau) for each of the three plateaus."""
+    slowest = 1 / vco.F_SLOWEST
+    length = PLATEAU_SETTLE + (count + 2) * slowest
+    starts = [START_TIME - PLATEAU_SETTLE + k * length for k in range(3)]
+    return [(start + PLATEAU_SETTLE, start + length) for start in starts]
+
+
+def vtune_pwl(points, times):
+    """pwl() of the tuning source: each plateau from its ramp until the next ramp."""
+    pairs = [(0.0, points[0])]
+    for k in range(1, len(points)):
+        edge = times[k - 1][1]
+        pairs += [(edge, points[k - 1]), (edge + RAMP_TIME, points[k])]
+    return " ".join(f"{t:.4e} {v:.6f}" for t, v in pairs)
+
+
+def plateau_deck(header, netlist, vdd, code, temp=None, count=PLATEAU_COUNT):
+    """Free-running VCO, loaded as in the loop, with vtune stepped through the window in plateaus.
+
+    temp overrides the header's temperature for the other end of the range. ngspice prints six
+    digits, which limit crossing times near 80 ns to 0.1 ps and a plateau to about 70 kHz, so the
+    two half-window spans are echoed in ps instead (10 fs).
+    """
+    bits = vco._bits(code)
+    points = plateau_points(vdd)
+    times = plateau_times(count)
+    half = count // 2
+    stop = times[-1][1]
+    measures = []
+    for k, (start, _) in enumerate(times):
+        measures += [f"meas tran p{k}first when v(tankp)=v(tankn) rise=1 td={start:.4e}",
+                     f"meas tran p{k}middle when v(tankp)=v(tankn) rise={1 + half} td={start:.4e}",
+                     f"meas tran p{k}last when v(tankp)=v(tankn) rise={1 + count} td={start:.4e}"]
+    echoes = []
+    for k in range(len(times)):
+        echoes += [f"let early = (p{k}middle - p{k}first) * 1e12",
+                   f"let late = (p{k}last - p{k}middle) * 1e12",
+                   f'echo "plateau {k} $&early $&late"']
+    lines = [
+        f"piafrac vco plateaus band {code}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/circuits/vco.sp",
+        f".include {ROOT}/benches/coil.sp",
+        *([f".temp {temp:g}"] if temp is not None else []),
+        "",
+        "* SUPPLY",
+        f"vdd vdd 0 {vdd}",
+        "",
+        "* STATIC CONTROLS",
+        "ren en vdd 1k",
+        *[f"rband{k} b{k} {'vdd' if bit else '0'} 1k" for k, bit in enumerate(bits)],
+        "* vtune plateaus into the output section's capacitor",
+        f"vtunesrc vtunesrc 0 pwl({vtune_pwl(points, times)})",
+        f"rtune vtunesrc vtune {TUNE_SOURCE_OHM}",
+        "ctune vtune 0 0.5p",
+        "",
+        "* OSCILLATOR",
+        "xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en vdd 0 vco",
+        "xcoil tankp tankn 0 coil coil_q={coil_q}",
+        "",
+        "* LOADS",
+        *vco.load_lines(),
+        "",
+        vco.start_ic(vdd),
+        f".ic v(vtune)={points[0]:.4f}",
+        ".options method=trap",
+        ".save v(tankp) v(tankn)",
+        f".tran {vco.MAX_STEP:.3e} {stop:.4e} 0 {vco.MAX_STEP:.3e}",
+        "",
+        ".control",
+        "run",
+        *measures,
+        f"meas tran swing pp v(tankp) from={times[0][0]:.4e} to={stop:.4e}",
+        *echoes,
+        'echo "tankswing $&swing"',
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def plateau_frequencies(log, count=PLATEAU_COUNT):
+    """Frequency of each plateau from its echoed half-window spans (ps); raises if one is still
+    drifting."""
+    spans = {}
+    swing = None
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields or fields[0] not in ("plateau", "tankswing"):
+            continue
+        try:
+            values = [float(x) for x in fields[1:]]
+        except ValueError:
+            raise FitError(f"garbled line {line.strip()!r}") from None
+        if fields[0] == "tankswing" and len(values) == 1:
+            swing = values[0]
+        elif fields[0] == "plateau" and len(values) == 3 and values[0] in (0, 1, 2):
+            spans[int(values[0])] = values[1:]
+        else:
+            raise FitError(f"garbled line {line.strip()!r}")
+    if swing is None or sorted(spans) != [0, 1, 2]:
+        raise FitError(f"the log holds plateaus {sorted(spans)} and "
+                       f"{'a' if swing is not None else 'no'} swing, expected plateaus 0 to 2 and a swing")
+    if swing < 0.1:
+        raise FitError(f"tank swing {swing:.3f} V, the oscillator did not start")
+    frequencies = []
+    half = count // 2
+    for k in range(3):
+        early, late = (span * 1e-12 for span in spans[k])
+        if not (early > 0 and late > 0):
+            raise FitError(f"plateau {k}: spans of {early:.3e} s and {late:.3e} s")
+        f = count / (early + late)
+        drift = ((count - half) / late - half / early) / f
+        if abs(drift) > PLATEAU_DRIFT:
+            raise FitError(f"plateau {k} still drifts by {drift * f / 1e6:.3f} MHz between its halves")
+        frequencies.append(f)
+    return frequencies
+
+
+def band_curve(header, netlist, vdd, code, work, temp, override=False):
+    """Frequencies at the three plateaus; override sets temp after the header's own."""
+    name = f"band{code:02d}_t{temp:g}"
+    log = run(plateau_deck(header, netlist, vdd, code, temp if override else None), work, name)
+    if abs(temperature_of(log) - temp) > 1e-6:
+        raise FitError(f"{name}: ngspice ran at {temperature_of(log):g} C, not {temp:g} C")
+    return plateau_frequencies(log)
+
+
+def quadratic(vtunes, frequencies):
+    """(f0, f1, f2) of f = f0 + f1 v + f2 v^2 through the points."""
+    vtunes = np.asarray(vtunes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if vtunes.size < 3 or vtunes.shape != frequencies.shape:
+        raise FitError("the quadratic needs three points or more, one frequency each")
+    return tuple(float(c) for c in np.polynomial.polynomial.polyfit(vtunes, frequencies, 2))
+
+
+def temperature_of(log):
+    """Temperature that ngspice reports for the analysis."""
+    match = re.search(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)
+    if match is None:
+        raise FitError("the ngspice log does not state the analysis temperature")
+    return float(match.group(1))
+
+
+# VCO START-UP
+
+def startup_deck(header, netlist, vdd, code):
+    """VCO from its operating point with the bias running, loaded as in the loop, at vdd/2."""
+    bits = vco._bits(code)
+    final_from = STARTUP_TIME - 5e-9
+    return f"""piafrac vco start-up band {code}
+.include {header}
+.include {netlist}
+.include {ROOT}/circuits/vco.sp
+.include {ROOT}/benches/coil.sp
+
+* SUPPLY AND CONTROLS
+vdd vdd 0 {vdd}
+ren en vdd 1k
+{chr(10).join(f"rband{k} b{k} {'vdd' if bit else '0'} 1k" for k, bit in enumerate(bits))}
+vtunesrc vtunesrc 0 {vdd / 2:.4f}
+rtune vtunesrc vtune 8k
+ctune vtune 0 0.5p
+
+* OSCILLATOR AND LOADS
+xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en vdd 0 vco
+xcoil tankp tankn 0 coil coil_q={{coil_q}}
+{chr(10).join(vco.load_lines())}
+
+* A 1 mV imbalance stands in for the noise that starts the oscillation.
+.ic v(tankp)={vdd / 2 + STARTUP_KICK:.4f} v(tankn)={vdd / 2 - STARTUP_KICK:.4f}
+.options method=trap
+
+.control
+tran {vco.MAX_STEP:.3e} {STARTUP_TIME:.4e} 0 {vco.MAX_STEP:.3e}
+let swing = v(tankp) - v(tankn)
+meas tran final max swing from={final_from:.4e} to={STARTUP_TIME:.4e}
+let threshold = {STARTUP_SHARE} * final
+meas tran running when swing=$&threshold rise=1
+print final running
+.endc
+.end
+"""
+
+
+def vco_startup(header, netlist, vdd, code, work):
+    log = run(startup_deck(header, netlist, vdd, code), work, "startup")
+    values = vco.read_measures(log, ["final", "running"])
+    if values["final"] < 0.2:
+        raise FitError(f"VCO start-up: final swing {values['final']:.3f} V, it did not start")
+    return values["running"]
+
+
+# DIVIDER DELAY
+
+def divider_deck(header, netlist, vdd, code, raw_name):
+    """The loop's blocks in the band-search state: filter preset, detector held, word 25 on p0..p3.
+
+    The reference is held low and every control comes through kit cells as in the loop deck.
+    """
+    bits = vco._bits(code)
+    band = "\n".join(f"xbband{k} b{k} {'vddd' if bit else '0'} vddd 0 sg13g2_buf_1"
+                     for k, bit in enumerate(bits))
+    word = "\n".join(f"xbword{k} p{k} {'vddd' if (DIVIDER_WORD >> k) & 1 else '0'} vddd 0 sg13g2_buf_1"
+                     for k in range(4))
+    return f"""piafrac divider delay band {code}
+.include {header}
+.include {netlist}
+.include {ROOT}/circuits/vco.sp
+.include {ROOT}/circuits/mmd.sp
+.include {ROOT}/benches/coil.sp
+{stdcell_include()}
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* CONTROLS
+vrefsrc refsrc 0 0
+rref refsrc refin 50
+xrefbuf ref refin vddd 0 sg13g2_buf_4
+xben en vddd vddd 0 sg13g2_buf_1
+xbpreset preset vddd vddd 0 sg13g2_buf_1
+{band}
+{word}
+
+* BLOCKS AS IN THE PLL CELL
+xbias en ib_vco ib_cp ib_div ib_buf vdda 0 bias
+xpresetb presetb preset vdda 0 sg13g2_inv_1
+xpfd ref div presetb up upb dn dnb lockerr vdda 0 pfd
+xcp up upb dn dnb cp ib_cp vdda 0 chargepump
+xlf cp vtune preset vdda 0 loopfilter
+xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en vdda 0 vco
+xmmd tankp tankn p0 p1 p2 p3 div ib_div vdda 0 mmd
+xbuf tankp tankn lop lon en vdda 0 buffer
+xcoil tankp tankn 0 coil coil_q={{coil_q}}
+clop lop 0 150f
+clon lon 0 150f
+xlockerr lockerr_logic lockerr vddd 0 sg13g2_buf_1
+xdivclock div_logic div vddd 0 sg13g2_buf_1
+
+{vco.start_ic(vdd, core='xvco.xcore.')}
+.options method=trap rshunt=1e10
+.save v(div) v(tankp) v(tankn)
+.tran {vco.MAX_STEP:.3e} {DIVIDER_TIME:.4e} 0 {vco.MAX_STEP:.3e}
+
+.control
+run
+set filetype=binary
+write {raw_name} v(div) v(tankp) v(tankn)
+.endc
+.end
+"""
+
+
+def divider_delay_from(time, div, tankp, tankn, vdd, ratio=16 + DIVIDER_WORD):
+    """Mean delay from the VCO edge before each divider edge, taken modulo a VCO period as in the
+    loop bench; also checks that every divider period counts the word's ratio."""
+    t_div = phase.rising_edges(time, div, vdd / 2)
+    t_vco = phase.rising_edges(time, tankp - tankn, 0.0)
+    if len(t_div) < 3:
+        raise FitError(f"the divider gave {len(t_div)} edges in {time[-1] * 1e9:.0f} ns")
+    period = np.median(np.diff(t_vco))
+    counts = np.diff(t_div[1:]) / period
+    if np.any(np.abs(counts - ratio) > 0.2):
+        raise FitError(f"divider periods of {', '.join(f'{c:.2f}' for c in counts)} VCO cycles, "
+                       f"the word asks for {ratio}")
+    delays = [edge - t_vco[np.searchsorted(t_vco, edge) - 1] for edge in t_div[1:]]
+    return float(np.mean(delays))
+
+
+def divider_delay(header, netlist, vdd, code, work):
+    work = Path(work)
+    run(divider_deck(header, netlist, vdd, code, "divider.raw"), work, "divider")
+    trace = raw.read_raw(work / "divider.raw", ["v(div)", "v(tankp)", "v(tankn)"])
+    return divider_delay_from(trace["time"], trace["v(div)"], trace["v(tankp)"], trace["v(tankn)"], vdd)
+
+
+# LOOP FILTER
+
+def filter_deck(header, netlist, vdd, code, data_name):
+    """Small-signal admittance at cp and the ratios to C1 and vtune, with the idle pump on cp and
+    the VCO's varactors on vtune, biased as in the loop at vdd/2."""
+    bits = vco._bits(code)
+    band = "\n".join(f"rband{k} b{k} {'vdd' if bit else '0'} 1k" for k, bit in enumerate(bits))
+    points = " ".join(f"{f:.6e}" for f in FILTER_FREQUENCIES)
+    return f"""piafrac loop filter small-signal
+.include {header}
+.include {netlist}
+.include {ROOT}/circuits/vco.sp
+.include {ROOT}/benches/coil.sp
+{stdcell_include()}
+
+* SUPPLIES AND CONTROLS
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+xben en vddd vddd 0 sg13g2_buf_1
+xbpreset preset 0 vddd 0 sg13g2_buf_1
+xbup up 0 vddd 0 sg13g2_buf_1
+xbupb upb vddd vddd 0 sg13g2_buf_1
+xbdn dn 0 vddd 0 sg13g2_buf_1
+xbdnb dnb vddd vddd 0 sg13g2_buf_1
+{band}
+
+* PUMP, FILTER AND VCO
+vcp cp 0 dc {vdd / 2:.4f} ac 1
+xbias en ib_vco ib_cp ib_div ib_buf vdd 0 bias
+xcp up upb dn dnb cp ib_cp vdd 0 chargepump
+xlf cp vtune preset vdd 0 loopfilter
+xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en vdd 0 vco
+xcoil tankp tankn 0 coil coil_q={{coil_q}}
+xmdiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+.options rshunt=1e10
+
+.control
+foreach f {points}
+  ac lin 1 $f $f
+  let yr = real(-i(vcp))
+  let yi = imag(-i(vcp))
+  let h1r = real(v(xlf.c1node))
+  let h1i = imag(v(xlf.c1node))
+  let h3r = real(v(vtune))
+  let h3i = imag(v(vtune))
+  echo "filter $f $&yr $&yi $&h1r $&h1i $&h3r $&h3i"
+  destroy all
+end
+.endc
+.end
+"""
+
+
+def read_filter(log):
+    """(frequency, admittance at cp, C1 node over cp, vtune over cp) arrays from the filter lines."""
+    rows = []
+    for line in log.splitlines():
+        if not line.startswith("filter "):
+            continue
+        fields = line.split()
+        if len(fields) != 8:
+            raise FitError(f"garbled filter line {line.strip()!r}")
+        try:
+            rows.append([float(x) for x in fields[1:]])
+        except ValueError:
+            raise FitError(f"garbled filter line {line.strip()!r}") from None
+    if len(rows) != len(FILTER_FREQUENCIES):
+        raise FitError(f"{len(rows)} filter lines in the log, the deck sweeps {len(FILTER_FREQUENCIES)}")
+    table = np.array(rows)
+    return (table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4],
+            table[:, 5] + 1j * table[:, 6])
+
+
+def _time_constant(f, ratio, what):
+    """tau of a first-order low pass v = 1/(1 + s tau), from the points where it has turned."""
+    s = 2j * np.pi * f
+    use = (np.abs(ratio) > 0.05) & (np.abs(ratio) < 0.95)
+    if np.count_nonzero(use) < 2:
+        raise FitError(f"{what}: fewer than two points where the ratio has turned")
+    taus = np.real((1 / ratio[use] - 1) / s[use])
+    if np.ptp(taus) > 0.05 * np.mean(taus):
+        raise FitError(f"{what}: time constants {', '.join(f'{t * 1e9:.3f}' for t in taus)} ns "
+                       "do not agree, the section is not first order")
+    return float(np.mean(taus))
+
+
+def filter_values(f, admittance, c1_ratio, vtune_ratio):
+    """R1, C1, C2, R3, C3 of the loop filter from its small-signal answer.
+
+    The admittance at cp is G + s C2 + s C1 / (1 + s R1 C1) + s C3 / (1 + s R3 C3): the two time
+    constants come from the node ratios and the three capacitors from a least-squares fit.
+    """
+    s = 2j * np.pi * np.asarray(f)
+    tau1 = _time_constant(f, c1_ratio, "C1 node")
+    tau3 = _time_constant(f, vtune_ratio, "vtune")
+    columns = np.stack([np.ones_like(s), 1 / (1 + s * tau1), 1 / (1 + s * tau3), 1 / s], axis=1)
+    scaled = admittance / s
+    weights = 1 / np.abs(scaled)
+    system = np.concatenate([(columns * weights[:, None]).real, (columns * weights[:, None]).imag])
+    target = np.concatenate([(scaled * weights).real, (scaled * weights).imag])
+    c2, c1, c3, conductance = np.linalg.lstsq(system, target, rcond=None)[0]
+    model = columns @ np.array([c2, c1, c3, conductance])
+    error = np.max(np.abs(model - scaled) / np.abs(scaled))
+    if error > 0.02:
+        raise FitError(f"the filter admittance departs {100 * error:.1f}% from the fitted network")
+    if min(c1, c2, c3) <= 0:
+        raise FitError(f"fitted capacitors C1 {c1:.3e}, C2 {c2:.3e}, C3 {c3:.3e} F")
+    return {"lf_r1": float(tau1 / c1), "lf_c1": float(c1), "lf_c2": float(c2),
+            "lf_r3": float(tau3 / c3), "lf_c3": float(c3)}
+
+
+def loop_filter(header, netlist, vdd, code, work):
+    log = run(filter_deck(header, netlist, vdd, code, "filter"), work, "filter")
+    return filter_values(*read_filter(log))
+
+
+# PRESET SOURCE
+
+def preset_deck(header, netlist, vdd):
+    """Preset from an empty filter, read on C1 near the end of its settling."""
+    return f"""piafrac loop filter preset
+.include {header}
+.include {netlist}
+{stdcell_include()}
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+xbpreset preset vddd vddd 0 sg13g2_buf_1
+xlf cp vtune preset vdd 0 loopfilter
+xcpwire cp 0 cparasitic c=20f
+xvtload vtune 0 cparasitic c=0.2p
+.ic v(cp)=0 v(vtune)=0 v(xlf.c1node)=0
+.options method=trap
+
+.control
+tran 0.1n 1u uic
+meas tran final find v(xlf.c1node) at=1u
+let near = 0.9 * final
+let nearer = 0.99 * final
+meas tran tnear when v(xlf.c1node)=$&near rise=1
+meas tran tnearer when v(xlf.c1node)=$&nearer rise=1
+print final tnear tnearer
+.endc
+.end
+"""
+
+
+def preset_source(header, netlist, vdd, work):
+    """Preset voltage and the time constant of C1's settling tail onto it."""
+    log = run(preset_deck(header, netlist, vdd), work, "preset")
+    values = vco.read_measures(log, ["final", "tnear", "tnearer"])
+    tau = (values["tnearer"] - values["tnear"]) / math.log(10)
+    if not tau > 0:
+        raise FitError(f"preset time constant {tau:.3e} s")
+    return values["final"], tau
+
+
+# BIAS START-UP
+
+def bias_deck(header, netlist, vdd):
+    """The bias cell, enabled through a kit buffer, into the pump and diodes like the other mirrors."""
+    return f"""piafrac bias start-up
+.include {header}
+.include {netlist}
+{stdcell_include()}
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+vensrc ensrc 0 pwl(0 0 {BIAS_EN_EDGE:.4e} 0 {BIAS_EN_EDGE + 100e-12:.4e} {vdd})
+xben en ensrc vddd 0 sg13g2_buf_1
+xbias en ib_vco ib_cp ib_div ib_buf vdd 0 bias
+vmeter ib_cp ib_pump 0
+xcp up upb dn dnb cp ib_pump vdd 0 chargepump
+xbup up 0 vddd 0 sg13g2_buf_1
+xbupb upb vddd vddd 0 sg13g2_buf_1
+xbdn dn 0 vddd 0 sg13g2_buf_1
+xbdnb dnb vddd vddd 0 sg13g2_buf_1
+vcp cp 0 {vdd / 2:.4f}
+xmvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmdiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+.options method=trap
+
+.control
+tran 2n {BIAS_TIME:.4e}
+meas tran settled find i(vmeter) at={BIAS_TIME - 10e-9:.4e}
+let threshold = {BIAS_SHARE} * settled
+meas tran ready when i(vmeter)=$&threshold rise=1
+print settled ready
+.endc
+.end
+"""
+
+
+def bias_start(header, netlist, vdd, work):
+    log = run(bias_deck(header, netlist, vdd), work, "bias")
+    values = vco.read_measures(log, ["settled", "ready"])
+    if not values["settled"] > 1e-6:
+        raise FitError(f"bias gives {values['settled'] * 1e6:.2f} uA to the pump, it did not start")
+    return values["ready"] - BIAS_EN_EDGE
+
+
+# FIT AT ONE CORNER
+
+def check_temperature_shift(curves, other_curves, temp, other):
+    """The bands must move the way the temperature does: down when the other end is hotter.
+
+    Returns the mean shift at vdd/2 in Hz, which shows that the override took effect.
+    """
+    shifts = np.array([other_curves[code][1] - curves[code][1] for code in range(CODES)])
+    sign = -1 if other > temp else 1
+    wrong = [code for code in range(CODES) if sign * shifts[code] <= 0]
+    if wrong or abs(np.mean(shifts)) < TEMP_SHIFT_MIN:
+        raise FitError(f"from {temp:g} to {other:g} C the bands move by {np.mean(shifts) / 1e6:.2f} MHz "
+                       f"on average, and bands {wrong} the wrong way: the temperature did not take")
+    return float(np.mean(shifts))
+
+
+def fit(header, netlist, vdd, temp, work, workers=2):
+    """Block runs at the corner of header and the model parameters fitted to them.
+
+    Returns (params, details); details holds the plateau frequencies at both temperatures, the
+    pump bench's own figures, the temperature shift and the CPU time of the runs in seconds.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+
+    from . import pump
+
+    work = Path(work)
+    start = child_cpu_seconds()
+    other = other_temperature(temp)
+    points = plateau_points(vdd)
+
+    # VCO BANDS AT BOTH TEMPERATURES, PUMP, PRESET AND BIAS
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        here = {code: pool.submit(band_curve, header, netlist, vdd, code, work / "vco", temp)
+                for code in range(CODES)}
+        there = {code: pool.submit(band_curve, header, netlist, vdd, code, work / "vco_other", other, True)
+                 for code in range(CODES)}
+        pump_job = pool.submit(pump.measure, header, netlist, vdd, work / "pump")
+        preset_job = pool.submit(preset_source, header, netlist, vdd, work / "preset")
+        bias_job = pool.submit(bias_start, header, netlist, vdd, work / "bias")
+        curves = {code: job.result() for code, job in here.items()}
+        other_curves = {code: job.result() for code, job in there.items()}
+        shift = check_temperature_shift(curves, other_curves, temp, other)
+
+        # BLOCKS NEAR THE MIDDLE CHANNEL
+        near = min(range(CODES), key=lambda code: abs(curves[code][1] - vco.NEAR_CHANNEL))
+        filter_job = pool.submit(loop_filter, header, netlist, vdd, near, work / "filter")
+        startup_job = pool.submit(vco_startup, header, netlist, vdd, near, work / "startup")
+        divider_job = pool.submit(divider_delay, header, netlist, vdd, near, work / "divider")
+        filtered = filter_job.result()
+        preset_voltage, preset_tau = preset_job.result()
+        pumped = pump_job.result()
+        params = {
+            "bias_start_s": bias_job.result(),
+            "vco_start_s": startup_job.result(),
+            "div_delay_s": divider_job.result(),
+        }
+
+    # PARAMETERS
+    params["vco_vlow"], params["vco_vhigh"] = points[0], points[-1]
+    for prefix, table in (("vco", curves), ("vco_other", other_curves)):
+        for code in range(CODES):
+            for power, value in enumerate(quadratic(points, table[code])):
+                params[f"{prefix}_f{power}_{code}"] = value
+    for name in ("pfd_reset_s", "lockerr_sample_s", "lockerr_lead_s", "cp_up_a", "cp_dn_a",
+                 "cp_bleed_a", "cp_q_offset_c"):
+        if name not in pumped:
+            raise FitError(f"the pump bench gives no {name}")
+        params[name] = float(pumped[name])
+    params.update(filtered)
+    # The Thevenin resistance is the one that gives C1 its measured settling.
+    params["lf_v_preset"] = preset_voltage
+    params["lf_r_preset"] = preset_tau / filtered["lf_c1"]
+    params["vdd"] = vdd
+    details = {"curves": curves, "other_curves": other_curves, "other_temp": other, "shift": shift,
+               "near_band": near, "pump": pumped, "cpu_s": child_cpu_seconds() - start}
+    return params, details
+
+
+def fit_from_environment():
+    """fit() at the corner that signoff sets, with the runs in $SIGNOFF_DIR/fit."""
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    work = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    return fit(header, netlist, vdd, temp, work / "fit")

@@ -1,0 +1,475 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import fit, mash, settling, spur
+
+ROOT = Path(__file__).resolve().parents[2]
+TESTBENCH = ROOT / "build" / "model" / "Vtb_piafrac"
+sys.path.insert(0, str(ROOT))
+from model import linear_loop  # noqa: E402
+
+F_REF = 96e6
+CHANNELS = range(40)
+COUNT = 2.4e6               # Hz, one count of the 1024-cycle band choice
+BAND_HZ = settling.BAND
+HOP_LIMIT = 20e-6           # s, a table hop settles within this (specification)
+TRACE_COLUMNS = ("t_s", "f_hz", "vtune", "band", "preset", "locked", "lost", "fault", "state")
+KEYS = ("start_s", "lock_s", "band", "search", "fault_cause")
+
+# RUN LENGTHS
+# Each run goes at least 40 us past the settling point (the architecture, Budgets): cold start
+# budgets 46 us, a hop 20 us, and a fallback hop its timeout plus a search.
+COLD_RUN_US = 110
+HOP_RUN_US = 180
+HOLD_RUN_US = 150
+TEMPERATURE_RUN_US = 260
+TIMEOUT_S = 600
+WORKERS = 2
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# TARGET
+
+def target_hz(channel):
+    """The frequency the loop locks to: the quantized channel word times the reference."""
+    integer, fraction = mash.channel_word(channel)
+    return (integer + fraction / mash.MODULUS) * F_REF
+
+
+# TESTBENCH OUTPUT
+
+def read_trace(path):
+    """The testbench trace as arrays by column; raises on a missing, short or garbled file."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise BenchError(f"{path}: no such trace") from None
+    if not lines:
+        raise BenchError(f"{path}: trace is empty")
+    header = tuple(lines[0].split())
+    if header != TRACE_COLUMNS:
+        raise BenchError(f"{path}: columns {' '.join(header)!r}, expected {' '.join(TRACE_COLUMNS)!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(TRACE_COLUMNS):
+            raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {len(TRACE_COLUMNS)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: a field is not a number: {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise BenchError(f"{path}: {len(rows)} rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: values that are not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise BenchError(f"{path}: time does not increase")
+    return {name: table[:, k] for k, name in enumerate(TRACE_COLUMNS)}
+
+
+def read_events(text):
+    """Key lines of the testbench's stdout, grouped per command: each start_s opens an event.
+
+    Verilator's own notices start with '- ' and the model names its parameter file; any other
+    line that is not 'name = value' fails.
+    """
+    events = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or line.startswith("- ") or line.startswith("model parameters"):
+            continue
+        match = re.fullmatch(r"(\w+)\s*=\s*(\S+)", stripped)
+        if match is None:
+            raise BenchError(f"unparsed testbench line {stripped!r}")
+        name, value = match.groups()
+        if name not in KEYS:
+            continue
+        if name == "start_s":
+            events.append({})
+        elif not events:
+            raise BenchError(f"{name} before any start_s")
+        if name == "fault_cause":
+            events[-1][name] = value
+            continue
+        try:
+            events[-1][name] = float(value)
+        except ValueError:
+            raise BenchError(f"testbench line {stripped!r}: {value!r} is not a number") from None
+    for event in events:
+        missing = [key for key in ("start_s", "lock_s", "band", "search") if key not in event]
+        if missing:
+            raise BenchError(f"event at {event.get('start_s', '?')} s lacks {', '.join(missing)}")
+    return events
+
+
+def run_testbench(scenario, params_path, folder, run_us, **plusargs):
+    """One testbench run: (events, trace)."""
+    if not TESTBENCH.exists():
+        raise BenchError(f"{TESTBENCH.relative_to(ROOT)} is missing: build it with make model-sim")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    trace_path = folder / "trace.txt"
+    arguments = [str(TESTBENCH), f"+params={params_path}", f"+scenario={scenario}",
+                 f"+trace={trace_path}", f"+run_us={run_us}", "+seed=1"]
+    arguments += [f"+{name}={value}" for name, value in plusargs.items()]
+    try:
+        result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{scenario} {plusargs}: no end after {TIMEOUT_S} s") from None
+    (folder / "stdout.txt").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+        raise BenchError(f"{scenario} {plusargs}: exit code {result.returncode}: {' | '.join(tail)}")
+    return read_events(result.stdout), read_trace(trace_path)
+
+
+# TIMING (DR13) AND LOCK FLAG
+
+def settle_after(trace, channel, command):
+    """Settling time from the command, and the time lock first rises after it (or None).
+
+    Raises if the lock flag rises before the frequency has settled.
+    """
+    t = trace["t_s"]
+    error = trace["f_hz"] - target_hz(channel)
+    settled = settling.settle_time(t, error, command)
+    after = np.flatnonzero((t > command) & (trace["locked"] > 0.5))
+    lock = float(t[after[0]]) if after.size else None
+    if lock is not None and lock < command + settled:
+        raise BenchError(f"channel {channel}: lock rises {(lock - command) * 1e6:.3f} us after the "
+                         f"command, before the frequency settles at {settled * 1e6:.3f} us")
+    return settled, lock
+
+
+def check_hold(trace, channel, since):
+    """From since on: locked stays high, lost stays low and every 1 us mean lies within 25 kHz."""
+    t = trace["t_s"]
+    keep = t >= since
+    if not np.any(keep):
+        raise BenchError(f"hold: no samples after {since * 1e6:.3f} us")
+    if np.any(trace["locked"][keep] < 0.5) or np.any(trace["lost"][keep] > 0.5):
+        raise BenchError(f"hold on channel {channel}: lock dropped after {since * 1e6:.3f} us")
+    means = settling.window_means(t, trace["f_hz"] - target_hz(channel))
+    inside = means.end >= since + settling.WINDOW
+    worst = float(np.max(np.abs(means.mean[inside]))) if np.any(inside) else None
+    if worst is None or worst > BAND_HZ:
+        raise BenchError(f"hold on channel {channel}: 1 us mean error reaches "
+                         f"{(worst or float('nan')) / 1e3:.2f} kHz")
+    return worst
+
+
+# BAND CHOICE (DR8, DR16)
+
+def preset_frequencies(params, prefix="vco"):
+    mid = params["vdd"] / 2
+    return np.array([params[f"{prefix}_f0_{b}"] + params[f"{prefix}_f1_{b}"] * mid
+                     + params[f"{prefix}_f2_{b}"] * mid**2 for b in range(fit.CODES)])
+
+
+def band_bound(preset, target):
+    """Half the local band step plus one count, with the step of the two bands around the target."""
+    ordered = np.sort(preset)
+    k = int(np.clip(np.searchsorted(ordered, target), 1, len(ordered) - 1))
+    return (ordered[k] - ordered[k - 1]) / 2 + COUNT
+
+
+def check_band(preset, target, band):
+    """DR8 bound on the chosen band; the nearest band is demanded only where the chosen one is
+    more than two counts farther (DR16). Returns the chosen band's distance in Hz."""
+    distance = abs(preset[band] - target)
+    bound = band_bound(preset, target)
+    if distance > bound:
+        raise BenchError(f"band {band} sits {distance / 1e6:.2f} MHz from {target / 1e6:.3f} MHz, "
+                         f"past the bound of {bound / 1e6:.2f} MHz")
+    nearest = int(np.argmin(np.abs(preset - target)))
+    if distance - abs(preset[nearest] - target) > 2 * COUNT:
+        raise BenchError(f"band {band} sits {distance / 1e6:.2f} MHz from {target / 1e6:.3f} MHz, "
+                         f"more than two counts farther than band {nearest}")
+    return distance
+
+
+def band_vtune(params, band, target, prefix="vco"):
+    """vtune at which band reaches target, or None outside the pump window."""
+    f0, f1, f2 = (params[f"{prefix}_f{k}_{band}"] for k in range(3))
+    low, high = params["vco_vlow"], params["vco_vhigh"]
+    roots = np.roots([f2, f1, f0 - target]) if f2 else np.array([(target - f0) / f1])
+    inside = [float(r.real) for r in np.atleast_1d(roots) if abs(r.imag) < 1e-12 and low <= r.real <= high]
+    return inside[0] if inside else None
+
+
+# SCENARIOS
+
+def spur_channel():
+    """The channel nearest an integer ratio, and its fractional offset in Hz."""
+    offsets = {channel: abs(target_hz(channel) / F_REF - round(target_hz(channel) / F_REF)) * F_REF
+               for channel in CHANNELS}
+    channel = min(offsets, key=offsets.get)
+    return channel, offsets[channel]
+
+
+def hop_pairs(params):
+    """Across the band both ways, and between the channels whose bands sit nearest opposite
+    window ends, both ways."""
+    preset = preset_frequencies(params)
+    vtunes = {}
+    for channel in CHANNELS:
+        target = target_hz(channel)
+        band = int(np.argmin(np.abs(preset - target)))
+        vtune = band_vtune(params, band, target)
+        if vtune is not None:
+            vtunes[channel] = vtune
+    pairs = [(0, 39), (39, 0)]
+    if vtunes:
+        low = min(vtunes, key=vtunes.get)
+        high = max(vtunes, key=vtunes.get)
+        for pair in ((low, high), (high, low)):
+            if pair not in pairs and pair[0] != pair[1]:
+                pairs.append(pair)
+    return pairs
+
+
+def temperature_class(params, band, channel):
+    """Where a band stored at the corner's temperature stands at the other end of the range:
+    'inside' the DR8 bound, 'outside' the pump window, or 'between' (either outcome holds)."""
+    target = target_hz(channel)
+    preset = preset_frequencies(params, "vco_other")
+    if abs(preset[band] - target) <= band_bound(preset, target):
+        return "inside"
+    if band_vtune(params, band, target, "vco_other") is None:
+        return "outside"
+    return "between"
+
+
+def temperature_channels(params):
+    """One channel whose nearest band stays inside the bound at the other temperature and one
+    whose band misses it, each the clearest case of its class."""
+    here = preset_frequencies(params)
+    there = preset_frequencies(params, "vco_other")
+    chosen = {}
+    for channel in CHANNELS:
+        target = target_hz(channel)
+        band = int(np.argmin(np.abs(here - target)))
+        kind = temperature_class(params, band, channel)
+        slack = band_bound(there, target) - abs(there[band] - target)
+        score = slack if kind == "inside" else -slack
+        if kind != "between" and (kind not in chosen or score > chosen[kind][1]):
+            chosen[kind] = (channel, score)
+    return {kind: channel for kind, (channel, _) in chosen.items()}
+
+
+def stored_band(trace, command):
+    """The band a table hop loads: the code on the preset pulse that follows the command."""
+    after = np.flatnonzero((trace["t_s"] > command) & (trace["preset"] > 0.5))
+    if after.size == 0:
+        raise BenchError(f"no preset after the command at {command * 1e6:.3f} us")
+    run = after[:np.argmax(np.diff(np.append(after, after[-1] + 2)) > 1) + 1]
+    return int(trace["band"][run[-1]])
+
+
+def cold_starts(params_path, work, pool):
+    jobs = {channel: pool.submit(run_testbench, "coldstart", params_path, work / f"coldstart_{channel:02d}",
+                                 COLD_RUN_US, channel=channel) for channel in CHANNELS}
+    return {channel: job.result() for channel, job in jobs.items()}
+
+
+def one_event(events, what):
+    if len(events) != 1:
+        raise BenchError(f"{what}: {len(events)} commands in the testbench output, expected one")
+    return events[0]
+
+
+# PLOT
+
+def coldstart_plot(path, trace, channel, start, settled, lock, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    t = (trace["t_s"] - start) * 1e6
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    top.step(t, trace["band"], where="post", lw=0.8)
+    top.set_ylabel("band code")
+    bottom.plot(t, (trace["f_hz"] - target_hz(channel)) / 1e6, lw=0.6)
+    bottom.set_yscale("symlog", linthresh=BAND_HZ / 1e6)
+    bottom.axhspan(-BAND_HZ / 1e6, BAND_HZ / 1e6, color="0.85", zorder=0)
+    bottom.axvline(settled * 1e6, color="C2", lw=0.8, label=f"settled {settled * 1e6:.1f} us")
+    if lock is not None:
+        bottom.axvline((lock - start) * 1e6, color="C3", lw=0.8, ls="--",
+                       label=f"lock flag {(lock - start) * 1e6:.1f} us")
+    bottom.legend(fontsize=7, loc="upper right")
+    bottom.set_ylabel("frequency error (MHz)")
+    bottom.set_xlabel("time from start (us)")
+    top.set_title(f"Cold start on channel {channel} at {corner}: model around the control RTL, "
+                  "fitted to the schematic", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+# MAIN
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    if shutil.which("ngspice") is None:
+        raise SystemExit("ngspice is not on PATH")
+    if not TESTBENCH.exists():
+        raise SystemExit(f"{TESTBENCH.relative_to(ROOT)} is missing: build it with make model-sim")
+
+    # FIT
+    params, details = fit.fit_from_environment()
+    params_path = work / "model.params"
+    fit.write_params(params_path, params)
+    fit.read_params(params_path)
+    print(f"fit at {os.environ['SIGNOFF_TEMP']} C and {details['other_temp']:g} C: bands move by "
+          f"{details['shift'] / 1e6:.2f} MHz on average at vdd/2")
+    for code in range(fit.CODES):
+        here = "  ".join(f"{f / 1e6:.2f}" for f in details["curves"][code])
+        there = "  ".join(f"{f / 1e6:.2f}" for f in details["other_curves"][code])
+        print(f"band {code:2d}: {here} MHz, other temperature {there} MHz")
+    for name in ("bias_start_s", "vco_start_s", "div_delay_s", "cp_up_a", "cp_dn_a", "cp_bleed_a",
+                 "cp_q_offset_c", "pfd_reset_s", "lockerr_sample_s", "lockerr_lead_s", "lf_r1", "lf_c1",
+                 "lf_c2", "lf_r3", "lf_c3", "lf_r_preset", "lf_v_preset"):
+        print(f"fitted {name} {params[name]:.4g}")
+    print(f"fit_cpu_min = {details['cpu_s'] / 60:.2f}")
+
+    # LINEAR LOOP
+    worst = linear_loop.worst(linear_loop.sweep(params))
+    for name, point in zip(("least bandwidth", "greatest bandwidth", "greatest peaking"), worst):
+        print(f"{name}: channel {point.channel}, band {point.band}, vtune {point.vtune:.3f} V, Kvco "
+              f"{point.kvco / 1e6:.1f} MHz/V, bandwidth {point.bandwidth / 1e6:.3f} MHz, peaking "
+              f"{point.peaking:.2f} dB, phase margin {point.phase_margin:.1f} deg")
+    slope = details["pump"].get("slope_lock_a")
+    if slope is not None:
+        alternative = linear_loop.worst(linear_loop.sweep(params, pump_gain=slope))
+        print(f"with the pump bench's transfer slope of {slope * 1e6:.1f} uA: bandwidth "
+              f"{alternative.bandwidth_min.bandwidth / 1e6:.3f} to {alternative.bandwidth_max.bandwidth / 1e6:.3f} "
+              f"MHz, peaking {alternative.peaking.peaking:.2f} dB (printed, not judged)")
+
+    for name, point in (("bw_min", worst.bandwidth_min), ("bw_max", worst.bandwidth_max),
+                        ("peaking", worst.peaking)):
+        print(f"{name}_channel = {point.channel}")
+        print(f"{name}_band = {point.band}")
+    print(f"bw_min_mhz = {worst.bandwidth_min.bandwidth / 1e6:.4f}")
+    print(f"bw_max_mhz = {worst.bandwidth_max.bandwidth / 1e6:.4f}")
+    print(f"peaking_db = {worst.peaking.peaking:.3f}")
+
+    result = simulate(params, params_path, work, corner, details["other_temp"])
+
+    # FIGURES
+    print(f"coldstart_worst_channel = {result['worst_cold']}")
+    print(f"hop_worst_from = {result['worst_hop'][0]}")
+    print(f"hop_worst_to = {result['worst_hop'][1]}")
+    print(f"temperature_inside_locked = {int('inside' in result['outcomes'])}")
+    print(f"temperature_outside_fallback = {int('outside' in result['outcomes'])}")
+    print(f"model_cpu_min = {result['cpu_s'] / 60:.2f}")
+    print(f"hop_settle_us = {result['hop_settle'] * 1e6:.3f}")
+    print(f"coldstart_lock_us = {result['coldstart'] * 1e6:.3f}")
+    print(f"frac_spur_channel = {result['spur_channel']}")
+    print(f"frac_spur_dbc = {result['frac_spur']:.2f}")
+
+
+def simulate(params, params_path, work, corner, other_temp):
+    """The model around the RTL: cold starts, hops, hold and the temperature case, with asserts."""
+    start_cpu = fit.child_cpu_seconds()
+    preset = preset_frequencies(params)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        # COLD START ON EVERY CHANNEL
+        colds = cold_starts(params_path, work / "model", pool)
+        cold = {}
+        for channel, (events, trace) in colds.items():
+            event = one_event(events, f"cold start on channel {channel}")
+            band = int(event["band"])
+            distance = check_band(preset, target_hz(channel), band)
+            settled, lock = settle_after(trace, channel, event["start_s"])
+            if lock is None:
+                raise BenchError(f"cold start on channel {channel}: lock never rises")
+            entry = settling.first_entry(trace["t_s"], trace["f_hz"] - target_hz(channel), event["start_s"])
+            cold[channel] = (settled, lock - event["start_s"], band)
+            print(f"cold start channel {channel:2d}: band {band:2d} ({distance / 1e6:5.2f} MHz from the "
+                  f"channel at vdd/2), settled {settled * 1e6:6.2f} us, first entry {entry * 1e6:6.2f} us, "
+                  f"lock flag {(lock - event['start_s']) * 1e6:6.2f} us")
+        worst_cold = max(cold, key=lambda c: cold[c][0])
+
+        # HOPS
+        pairs = hop_pairs(params)
+        hop_jobs = {pair: pool.submit(run_testbench, "hop", params_path, work / "model" / f"hop_{pair[0]:02d}_{pair[1]:02d}",
+                                      HOP_RUN_US, **{"from": pair[0], "to": pair[1]}) for pair in pairs}
+        near_integer, offset = spur_channel()
+        hold_job = pool.submit(run_testbench, "hold", params_path, work / "model" / "hold", HOLD_RUN_US,
+                               channel=near_integer)
+        temperature = temperature_channels(params)
+        temperature_jobs = {kind: pool.submit(run_testbench, "temperature", params_path,
+                                              work / "model" / f"temperature_{kind}", TEMPERATURE_RUN_US,
+                                              **{"from": 39 if channel < 20 else 0, "to": channel})
+                            for kind, channel in temperature.items()}
+        hops = {}
+        for pair, job in hop_jobs.items():
+            events, trace = job.result()
+            event = one_event(events, f"hop {pair[0]} to {pair[1]}")
+            if event["search"]:
+                raise BenchError(f"hop {pair[0]} to {pair[1]}: the table hop started a search")
+            settled, lock = settle_after(trace, pair[1], event["start_s"])
+            if lock is None:
+                raise BenchError(f"hop {pair[0]} to {pair[1]}: lock never rises")
+            hops[pair] = settled
+            print(f"hop {pair[0]:2d} to {pair[1]:2d}: band {int(event['band'])}, settled "
+                  f"{settled * 1e6:.2f} us, lock flag {(lock - event['start_s']) * 1e6:.2f} us")
+        worst_hop = max(hops, key=hops.get)
+
+        # HOLD AND FRACTIONAL SPUR
+        events, trace = hold_job.result()
+        event = one_event(events, "hold")
+        settled, lock = settle_after(trace, near_integer, event["start_s"])
+        if lock is None:
+            raise BenchError(f"hold on channel {near_integer}: lock never rises")
+        held = check_hold(trace, near_integer, lock)
+        locked_part = trace["t_s"] >= lock
+        frac_spur = spur.frac_spur_dbc(trace["f_hz"][locked_part], target_hz(near_integer), offset)
+        print(f"hold on channel {near_integer}: locked from {(lock - event['start_s']) * 1e6:.2f} us to "
+              f"{trace['t_s'][-1] * 1e6:.1f} us, 1 us mean error within {held / 1e3:.2f} kHz, "
+              f"fractional spur {frac_spur:.1f} dBc at {offset / 1e6:.3f} MHz")
+
+        # SEARCH AT ONE TEMPERATURE, HOP AT THE OTHER (DR17)
+        outcomes = {}
+        for kind, job in temperature_jobs.items():
+            channel = temperature[kind]
+            events, trace = job.result()
+            event = one_event(events, f"temperature hop on channel {channel}")
+            stored = stored_band(trace, event["start_s"])
+            actual = temperature_class(params, stored, channel)
+            settled, lock = settle_after(trace, channel, event["start_s"])
+            if lock is None:
+                raise BenchError(f"temperature hop on channel {channel}: lock never rises")
+            if actual == "inside" and (event["search"] or settled > HOP_LIMIT):
+                raise BenchError(f"temperature hop on channel {channel}: band {stored} lies inside the "
+                                 f"bound but the hop {'searched' if event['search'] else 'settled late'}")
+            if actual == "outside" and not event["search"]:
+                raise BenchError(f"temperature hop on channel {channel}: band {stored} misses the channel "
+                                 "but no fallback search ran")
+            outcomes[actual] = channel
+            print(f"temperature hop on channel {channel}: stored band {stored} is {actual} at "
+                  f"{other_temp:g} C, search {int(event['search'])}, final band "
+                  f"{int(event['band'])}, settled {settled * 1e6:.2f} us, lock flag "
+                  f"{(lock - event['start_s']) * 1e6:.2f} us")
+    model_cpu = fit.child_cpu_seconds() - start_cpu
+
+    # PLOT
+    events, trace = colds[worst_cold]
+    coldstart_plot(work / f"coldstart_{corner}.png", trace, worst_cold, events[-1]["start_s"],
+                   cold[worst_cold][0], cold[worst_cold][1] + events[-1]["start_s"], corner)
+    return {"worst_cold": worst_cold, "coldstart": cold[worst_cold][0], "worst_hop": worst_hop,
+            "hop_settle": hops[worst_hop], "outcomes": outcomes, "frac_spur": frac_spur,
+            "spur_channel": near_integer, "cpu_s": model_cpu}

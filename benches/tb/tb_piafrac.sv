@@ -1,0 +1,863 @@
+`timescale 1ns/1fs
+// Closed-loop testbench of piafrac_ctrl around the real-number model.
+module tb_piafrac;
+
+  // REGISTER MAP
+  localparam logic [7:0] ADDRESS_CONTROL     = 8'h00;
+  localparam logic [7:0] ADDRESS_CHANNEL     = 8'h04;
+  localparam logic [7:0] ADDRESS_WORD        = 8'h08;
+  localparam logic [7:0] ADDRESS_TABLE_INDEX = 8'h0C;
+  localparam logic [7:0] ADDRESS_TABLE_ENTRY = 8'h10;
+  localparam logic [7:0] ADDRESS_STATUS      = 8'h14;
+  localparam logic [7:0] ADDRESS_IRQ         = 8'h18;
+
+  localparam logic [31:0] CONTROL_ENABLE      = 32'h01;
+  localparam logic [31:0] CONTROL_START       = 32'h02;
+  localparam logic [31:0] CONTROL_HOP         = 32'h04;
+  localparam logic [31:0] CONTROL_RECALIBRATE = 32'h08;
+  localparam logic [31:0] CONTROL_DIRECT      = 32'h10;
+
+  localparam logic [31:0] WORD_MIN   = 32'h018E_5605;
+  localparam logic [31:0] WORD_MAX   = 32'h019F_020C;
+  localparam logic [31:0] WORD_RESET = 32'h0196_AAAB;
+
+  // SEQUENCER STATES
+  localparam int OFF       = 0;
+  localparam int BIAS      = 1;
+  localparam int VCO_START = 2;
+  localparam int PRESET    = 3;
+  localparam int SEARCH    = 4;
+  localparam int CLOSE     = 5;
+  localparam int WAIT_LOCK = 6;
+  localparam int LOCKED    = 7;
+  localparam int FAULT     = 8;
+
+  // TIMING OF THE LOGIC AND THE PLAN
+  localparam real NOMINAL_PERIOD_NS = 1.0e3 / 96.0;
+  localparam int  HOLDOFF_CYCLES    = 960;
+  localparam int  FALLBACK_CYCLES   = 1472;
+  localparam real LOCK_BAND_HZ      = 25.0e3;
+  localparam real BAND_STEP_HZ      = 22.0e6;   // plan default of the model
+
+  // CLOCK AND RESET
+  real  ref_period_ns = NOMINAL_PERIOD_NS;
+  logic clk_ref = 1'b0;
+  logic rst_n   = 1'b0;
+
+  // The period may change during a run (off-range cases)
+  /* verilator lint_off ZERODLY */
+  always #(ref_period_ns / 2.0) clk_ref = !clk_ref;
+  /* verilator lint_on ZERODLY */
+
+  // DUT AND MODEL
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [7:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
+  logic [31:0] prdata;
+  logic        pready, pslverr;
+  logic        en, preset, locked, fault, irq;
+  logic [3:0]  band, p;
+  logic        div, lockerr;
+  real         vtune, vco_phase, vco_freq;
+  logic        other_temp = 1'b0;
+
+  // Disturbances of the logic's inputs only, the model runs on
+  logic        swallow = 1'b0;
+  logic        lockerr_inject = 1'b0;
+  logic        clk_div, lockerr_seen;
+
+  assign clk_div      = div && !swallow;
+  assign lockerr_seen = lockerr || lockerr_inject;
+
+  piafrac_ctrl dut (
+      .clk_ref (clk_ref),
+      .rst_n   (rst_n),
+      .clk_div (clk_div),
+      .psel    (psel),
+      .penable (penable),
+      .pwrite  (pwrite),
+      .paddr   (paddr),
+      .pwdata  (pwdata),
+      .prdata  (prdata),
+      .pready  (pready),
+      .pslverr (pslverr),
+      .lockerr (lockerr_seen),
+      .en      (en),
+      .preset  (preset),
+      .band    (band),
+      .p       (p),
+      .locked  (locked),
+      .fault   (fault),
+      .irq     (irq)
+  );
+
+  pll_model model (
+      .ref_clk    (clk_ref),
+      .en         (en),
+      .preset     (preset),
+      .band       (band),
+      .p          (p),
+      .other_temp (other_temp),
+      .div        (div),
+      .lockerr    (lockerr),
+      .vtune      (vtune),
+      .vco_phase  (vco_phase),
+      .vco_freq   (vco_freq)
+  );
+
+  // INTERNAL VIEW
+  logic [3:0]  state;
+  logic [24:0] word_active;
+  logic [5:0]  channel_active;
+  logic        lost_status;
+  logic [2:0]  cause;
+  logic        table_fill;
+
+  assign state          = dut.state_code;
+  assign word_active    = dut.word_active;
+  assign channel_active = dut.channel_active;
+  assign lost_status    = dut.lost;
+  assign cause          = dut.cause;
+  assign table_fill     = dut.table_fill;
+
+  // REFERENCE-EDGE MONITOR
+  // The model's phase is exact at the times it changes, but at some reference
+  // edges it is brought up to date only later, so averages are taken between
+  // recorded phase changes rather than between samples at the edges.
+  localparam int EVENTS = 4096;
+
+  real    event_time  [EVENTS];
+  real    event_phase [EVENTS];
+  int     event_total = 0;
+  int     edge_event = -1;        // last phase change before the previous edge
+  real    f_hz = 0.0;
+  int     trace_file = 0;
+  real    band_freq [16];
+  bit     band_seen [16];
+  int     searches = 0;
+  int     fills = 0;
+  int     last_fill_index = -1;
+  int     lock_rises = 0;
+  int     early_locks = 0;        // lock before the hold-off ended
+  int     offset_locks = 0;       // lock with the 1 us mean off by 25 kHz or more
+  int     preset_locked = 0;      // cycles with locked and preset both high
+  real    preset_fall_s = 0.0;
+  real    lock_rise_s = -1.0;
+  real    worst_lock_offset_hz = 0.0;
+  real    shortest_holdoff_s = 1.0;
+  int     previous_state = 0;
+  logic   previous_locked = 1'b0;
+  logic   previous_preset = 1'b0;
+
+  // $realtime is copied before scaling because this Verilator release rounds
+  // it to the time unit inside a product.
+  function automatic real now_s();
+    real time_ns;
+    time_ns = $realtime;
+    return time_ns * 1.0e-9;
+  endfunction
+
+  function automatic real target_hz();
+    return real'(word_active) / 1048576.0 * 1.0e9 / ref_period_ns;
+  endfunction
+
+  // Index of the last phase change at or before time t, or -1
+  function automatic int event_before(input real t);
+    int oldest;
+    oldest = event_total > EVENTS ? event_total - EVENTS : 0;
+    for (int index = event_total - 1; index >= oldest; index--)
+      if (event_time[index % EVENTS] <= t) return index;
+    return -1;
+  endfunction
+
+  // Mean frequency between two recorded phase changes about `window_s` apart
+  function automatic real mean_freq_hz(input real window_s);
+    int last, first;
+    last  = event_total - 1;
+    first = last < 0 ? -1 : event_before(event_time[last % EVENTS] - window_s);
+    if (first < 0 || first == last) return 0.0;
+    return (event_phase[last % EVENTS] - event_phase[first % EVENTS])
+         / (event_time[last % EVENTS] - event_time[first % EVENTS]);
+  endfunction
+
+  always @(vco_phase) begin
+    event_time[event_total % EVENTS]  = now_s();
+    event_phase[event_total % EVENTS] = vco_phase;
+    event_total++;
+  end
+
+  // The model brings its outputs up to date within the time step of the
+  // edge, so the monitor reads them 1 fs later.
+  real edge_s, lock_offset_hz, lock_holdoff_s;
+  int  last_event;
+
+  always @(posedge clk_ref) begin
+    edge_s = now_s();
+    #(1.0e-6);
+    last_event = event_total - 1;
+    if (last_event > edge_event && edge_event >= 0)
+      f_hz = (event_phase[last_event % EVENTS] - event_phase[edge_event % EVENTS])
+           / (event_time[last_event % EVENTS] - event_time[edge_event % EVENTS]);
+    else
+      f_hz = vco_freq;
+    edge_event = last_event;
+
+    if (trace_file != 0)
+      $fdisplay(trace_file, "%.12e %.3f %.6f %0d %0d %0d %0d %0d %0d", edge_s, f_hz,
+                vtune, band, preset, locked, lost_status, fault, state);
+
+    // search and table activity
+    if (int'(state) == SEARCH && previous_state != SEARCH) searches++;
+    if (int'(state) == SEARCH && preset) begin
+      band_freq[band] = f_hz;
+      band_seen[band] = 1'b1;
+    end
+    if (table_fill) begin
+      fills++;
+      last_fill_index = int'(channel_active);
+    end
+    previous_state = int'(state);
+
+    // lock flag against preset and frequency
+    if (previous_preset && !preset) preset_fall_s = edge_s;
+    if (preset && locked) preset_locked++;
+    if (locked && !previous_locked) begin
+      lock_rises++;
+      lock_rise_s = edge_s;
+      lock_offset_hz = mean_freq_hz(1.0e-6) - target_hz();
+      lock_holdoff_s = edge_s - preset_fall_s;
+      if (lock_offset_hz < 0.0) lock_offset_hz = -lock_offset_hz;
+      if (lock_offset_hz > worst_lock_offset_hz) worst_lock_offset_hz = lock_offset_hz;
+      if (lock_holdoff_s < shortest_holdoff_s) shortest_holdoff_s = lock_holdoff_s;
+      if (lock_offset_hz >= LOCK_BAND_HZ) offset_locks++;
+      if (lock_holdoff_s < real'(HOLDOFF_CYCLES) * ref_period_ns * 1.0e-9) early_locks++;
+    end
+    previous_locked = locked;
+    previous_preset = preset;
+  end
+
+  // BUS
+  task automatic apb_write(input logic [7:0] address, input logic [31:0] data,
+                           output logic error);
+    @(posedge clk_ref);
+    #1;
+    psel    = 1'b1;
+    penable = 1'b0;
+    pwrite  = 1'b1;
+    paddr   = address;
+    pwdata  = data;
+    @(posedge clk_ref);
+    #1;
+    penable = 1'b1;
+    #1;
+    error = pslverr;
+    @(posedge clk_ref);
+    #1;
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [7:0] address, output logic [31:0] data,
+                          output logic error);
+    @(posedge clk_ref);
+    #1;
+    psel    = 1'b1;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+    paddr   = address;
+    @(posedge clk_ref);
+    #1;
+    penable = 1'b1;
+    #1;
+    data  = prdata;
+    error = pslverr;
+    @(posedge clk_ref);
+    #1;
+    psel    = 1'b0;
+    penable = 1'b0;
+  endtask
+
+  // Bus errors where none is expected count as failures of the case at hand
+  int bus_errors = 0;
+
+  task automatic write_register(input logic [7:0] address, input logic [31:0] data);
+    logic error;
+    apb_write(address, data, error);
+    if (error) bus_errors++;
+  endtask
+
+  task automatic read_register(input logic [7:0] address, output logic [31:0] data);
+    logic error;
+    apb_read(address, data, error);
+    if (error) bus_errors++;
+  endtask
+
+  task automatic read_entry(input int channel, output bit valid, output int code);
+    logic [31:0] data;
+    write_register(ADDRESS_TABLE_INDEX, 32'(channel));
+    read_register(ADDRESS_TABLE_ENTRY, data);
+    valid = data[8];
+    code  = int'(data[3:0]);
+  endtask
+
+  // COMMANDS
+  real command_s = 0.0;
+  int  command_searches = 0;
+
+  task automatic command(input int channel, input logic [31:0] control);
+    for (int index = 0; index < 16; index++) band_seen[index] = 1'b0;
+    write_register(ADDRESS_CHANNEL, 32'(channel));
+    command_searches = searches;
+    write_register(ADDRESS_CONTROL, CONTROL_ENABLE | control);
+    command_s = now_s();
+  endtask
+
+  // Returns the absolute time of the first lock rise after the command, or -1
+  task automatic wait_lock(input real timeout_us, output real lock_s);
+    real deadline;
+    deadline = now_s() + timeout_us * 1.0e-6;
+    lock_s   = -1.0;
+    while (now_s() < deadline && !(locked && lock_rise_s >= command_s)) @(posedge clk_ref);
+    if (locked && lock_rise_s >= command_s) lock_s = lock_rise_s;
+  endtask
+
+  task automatic wait_state(input int code, input real timeout_us, output bit reached);
+    real deadline;
+    deadline = now_s() + timeout_us * 1.0e-6;
+    while (now_s() < deadline && int'(state) != code) @(posedge clk_ref);
+    reached = int'(state) == code;
+  endtask
+
+  task automatic run_for(input real time_us);
+    real deadline;
+    deadline = now_s() + time_us * 1.0e-6;
+    while (now_s() < deadline) @(posedge clk_ref);
+  endtask
+
+  // Flags lockerr on one reference cycle in every `spacing` for `cycles`
+  task automatic inject_lockerr(input int spacing, input int cycles);
+    for (int cycle = 0; cycle < cycles; cycle++) begin
+      @(posedge clk_ref);
+      #3;
+      lockerr_inject = cycle % spacing == 0;
+    end
+    @(posedge clk_ref);
+    #3;
+    lockerr_inject = 1'b0;
+  endtask
+
+  // Hides `edges` rising edges of the divider from the logic; it starts and
+  // ends on a falling edge so that no extra edge appears.
+  task automatic swallow_edges(input int edges);
+    @(negedge div);
+    swallow = 1'b1;
+    repeat (edges) @(negedge div);
+    swallow = 1'b0;
+  endtask
+
+  // BAND CHECK
+  // Preset frequency of a band: as seen in the last search, else the plan's
+  // nominal curve at the given temperature.
+  function automatic real preset_hz(input int code);
+    if (band_seen[code]) return band_freq[code];
+    return 2620.0e6 - BAND_STEP_HZ * real'(code) - (other_temp ? 21.9e6 : 0.0);
+  endfunction
+
+  // The bound of the architecture: within half a step plus one final count,
+  // and the nearer of the two bands that straddle the channel wherever their
+  // distances differ by more than two counts.
+  function automatic bit band_ok(input int code, input real channel_hz, output string detail);
+    real count_hz, distance, bound, upper_distance, lower_distance;
+    int  upper;
+    bit  ok;
+    count_hz = channel_hz / 1024.0;
+    distance = preset_hz(code) - channel_hz;
+    if (distance < 0.0) distance = -distance;
+    bound = BAND_STEP_HZ / 2.0 + count_hz;
+    ok    = distance <= bound;
+
+    upper = -1;
+    for (int candidate = 0; candidate < 16; candidate++)
+      if (preset_hz(candidate) >= channel_hz) upper = candidate;
+    if (upper >= 0 && upper < 15) begin
+      upper_distance = preset_hz(upper) - channel_hz;
+      lower_distance = channel_hz - preset_hz(upper + 1);
+      if (upper_distance - lower_distance > 2.0 * count_hz && code != upper + 1) ok = 1'b0;
+      if (lower_distance - upper_distance > 2.0 * count_hz && code != upper) ok = 1'b0;
+    end
+    detail = $sformatf("band %0d at %.2f MHz, channel %.2f MHz, %.2f MHz off, bound %.2f",
+                       code, preset_hz(code) * 1.0e-6, channel_hz * 1.0e-6,
+                       distance * 1.0e-6, bound * 1.0e-6);
+    return ok;
+  endfunction
+
+  // REPORT
+  int errors = 0;
+
+  task automatic report(input string name, input bit ok, input string detail);
+    if (bus_errors != 0) begin
+      ok     = 1'b0;
+      detail = $sformatf("%s, %0d unexpected bus errors", detail, bus_errors);
+    end
+    bus_errors = 0;
+    if (!ok) errors++;
+    $display("%s %s: %s", ok ? "PASS" : "FAIL", name, detail);
+  endtask
+
+  // LOGIC SCENARIO CASES
+  task automatic case_reset();
+    logic [31:0] status, word, channel;
+    read_register(ADDRESS_STATUS, status);
+    read_register(ADDRESS_WORD, word);
+    read_register(ADDRESS_CHANNEL, channel);
+    report("reset", status[6:0] == '0 && !en && !preset && !locked && !fault && !irq
+                    && word == WORD_RESET && channel == 32'd19,
+           $sformatf("status %h, word %h, channel %0d, en %b preset %b", status, word,
+                     channel, en, preset));
+  endtask
+
+  task automatic case_cold_start(input int channel);
+    real lock_s, bias_s, vco_s, close_s;
+    int  order [$];
+    bit  valid, ordered;
+    int  code;
+    logic [31:0] status;
+    command(channel, CONTROL_START);
+    bias_s = -1.0;
+    vco_s  = -1.0;
+    close_s = -1.0;
+    while (now_s() < command_s + 80.0e-6 && int'(state) != LOCKED && int'(state) != FAULT) begin
+      @(posedge clk_ref);
+      if (int'(state) != OFF && (order.size() == 0 || order[$] != int'(state))) begin
+        order.push_back(int'(state));
+        if (int'(state) == BIAS) bias_s = now_s();
+        if (int'(state) == VCO_START) vco_s = now_s();
+        if (int'(state) == CLOSE) close_s = now_s();
+      end
+    end
+    wait_lock(1.0, lock_s);
+    read_entry(channel, valid, code);
+    read_register(ADDRESS_STATUS, status);
+    ordered = order.size() == 7 && order[0] == BIAS && order[1] == VCO_START
+           && order[2] == PRESET && order[3] == SEARCH && order[4] == CLOSE
+           && order[5] == WAIT_LOCK && order[6] == LOCKED;
+    report("cold_start", ordered && lock_s > 0.0 && lock_s - command_s < 60.0e-6
+                         && vco_s - bias_s >= 0.99e-6 && valid && code == int'(band)
+                         && int'(status[15:12]) == int'(band) && status[4] && en,
+           $sformatf("states %p, bias %.2f us, closed at %.2f us, lock at %.2f us, entry %0b/%0d, band %0d",
+                     order, (vco_s - bias_s) * 1.0e6, (close_s - command_s) * 1.0e6,
+                     (lock_s - command_s) * 1.0e6, valid, code, band));
+  endtask
+
+  task automatic case_band(input string name, input int channel, input bit searched);
+    string detail;
+    bit    ok;
+    ok = band_ok(int'(band), target_hz(), detail);
+    report(name, ok && searched && int'(channel_active) == channel && locked,
+           $sformatf("channel %0d, %s", channel, detail));
+  endtask
+
+  task automatic case_register_range();
+    logic [31:0] status_before, status_after, channel, word, index;
+    logic        channel_error, word_low_error, word_high_error, index_error, status_error;
+    logic        unmapped_error, word_max_error, word_min_error;
+    bit          valid_before, valid_after;
+    int          code_before, code_after, fills_before;
+    fills_before = fills;
+    read_register(ADDRESS_STATUS, status_before);
+    read_entry(int'(channel_active), valid_before, code_before);
+    apb_write(ADDRESS_CHANNEL, 32'd40, channel_error);
+    apb_write(ADDRESS_WORD, WORD_MIN - 1, word_low_error);
+    apb_write(ADDRESS_WORD, WORD_MAX + 1, word_high_error);
+    apb_write(ADDRESS_TABLE_INDEX, 32'd40, index_error);
+    apb_write(ADDRESS_STATUS, 32'hFFFF_FFFF, status_error);
+    apb_write(8'h40, 32'h0000_000F, unmapped_error);
+    read_register(ADDRESS_CHANNEL, channel);
+    read_register(ADDRESS_WORD, word);
+    read_register(ADDRESS_TABLE_INDEX, index);
+    read_register(ADDRESS_STATUS, status_after);
+    read_entry(int'(channel_active), valid_after, code_after);
+    apb_write(ADDRESS_WORD, WORD_MAX, word_max_error);
+    apb_write(ADDRESS_WORD, WORD_MIN, word_min_error);
+    write_register(ADDRESS_WORD, WORD_RESET);
+    report("register_range", channel_error && word_low_error && word_high_error && index_error
+                             && status_error && unmapped_error && !word_max_error
+                             && !word_min_error && int'(channel) == int'(channel_active)
+                             && word == WORD_RESET && index == 32'(channel_active)
+                             && status_after == status_before && valid_after == valid_before
+                             && code_after == code_before && fills == fills_before
+                             && int'(state) == LOCKED,
+           $sformatf("errors %b%b%b%b%b%b, limits accepted %b%b, status %h -> %h",
+                     channel_error, word_low_error, word_high_error, index_error, status_error,
+                     unmapped_error, !word_max_error, !word_min_error, status_before,
+                     status_after));
+  endtask
+
+  task automatic search_hop(input string name, input int channel);
+    real lock_s;
+    command(channel, CONTROL_HOP);
+    wait_lock(80.0, lock_s);
+    case_band(name, channel, searches > command_searches);
+  endtask
+
+  task automatic case_table_hop(input int first, input int second);
+    real first_lock_s, second_lock_s;
+    bit  first_valid, second_valid;
+    int  first_code, second_code, first_band, second_band, first_searches, second_searches;
+    read_entry(first, first_valid, first_code);
+    read_entry(second, second_valid, second_code);
+    command(first, CONTROL_HOP);
+    wait_lock(40.0, first_lock_s);
+    first_searches = searches - command_searches;
+    first_band     = int'(band);
+    first_lock_s   = first_lock_s - command_s;
+    command(second, CONTROL_HOP);
+    wait_lock(40.0, second_lock_s);
+    second_searches = searches - command_searches;
+    second_band     = int'(band);
+    second_lock_s   = second_lock_s - command_s;
+    report("table_hop", first_valid && second_valid && first_searches == 0
+                        && second_searches == 0 && first_band == first_code
+                        && second_band == second_code && first_lock_s > 0.0
+                        && second_lock_s > 0.0,
+           $sformatf("hop to %0d band %0d lock %.2f us searches %0d, hop to %0d band %0d lock %.2f us searches %0d",
+                     first, first_band, first_lock_s * 1.0e6, first_searches, second,
+                     second_band, second_lock_s * 1.0e6, second_searches));
+  endtask
+
+  task automatic case_hold();
+    int rises_before;
+    rises_before = lock_rises;
+    run_for(20.0);
+    inject_lockerr(6, 320);
+    run_for(5.0);
+    report("hold", locked && !lost_status && lock_rises == rises_before
+                   && int'(state) == LOCKED,
+           "20 us locked, then lockerr in 3 of 16 cycles for 320 cycles");
+  endtask
+
+  // Loss of lock by the given disturbance, then a search of the same channel
+  task automatic case_loss(input string name, input bit slip);
+    real lock_s, loss_s;
+    int  channel, searches_before, fills_before;
+    bit  valid, lost_seen;
+    int  code;
+    channel         = int'(channel_active);
+    searches_before = searches;
+    fills_before    = fills;
+    command_s       = now_s();
+    if (slip) swallow_edges(2);
+    else inject_lockerr(4, 32);
+    loss_s = now_s();
+    while (!lost_status && now_s() < loss_s + 1.0e-6) @(posedge clk_ref);
+    lost_seen = lost_status;
+    wait_lock(80.0, lock_s);
+    read_entry(channel, valid, code);
+    report(name, lost_seen && lock_s > 0.0 && searches > searches_before
+                 && fills == fills_before + 1 && last_fill_index == channel
+                 && valid && code == int'(band) && int'(channel_active) == channel,
+           $sformatf("lost %b, search %0d, refill of channel %0d to band %0d, relock %.2f us after loss",
+                     lost_seen, searches - searches_before, last_fill_index, code,
+                     (lock_s - loss_s) * 1.0e6));
+  endtask
+
+  task automatic case_retune_during_search(input string name, input int first,
+                                           input int second, input bit recalibrate);
+    real   lock_s;
+    bit    reached, first_valid, second_valid, others_valid, ok;
+    int    first_code, second_code, code, fills_before, searches_before;
+    string detail;
+    fills_before = fills;
+    command(first, CONTROL_HOP);
+    searches_before = command_searches;
+    wait_state(SEARCH, 10.0, reached);
+    run_for(3.0);
+    reached = reached && int'(state) == SEARCH;
+    if (recalibrate) begin
+      command_s = now_s();
+      write_register(ADDRESS_CONTROL, CONTROL_ENABLE | CONTROL_RECALIBRATE);
+    end else begin
+      command(second, CONTROL_HOP);
+    end
+    wait_lock(80.0, lock_s);
+    ok = band_ok(int'(band), target_hz(), detail);
+    read_entry(first, first_valid, first_code);
+    read_entry(second, second_valid, second_code);
+    others_valid = 1'b0;
+    if (recalibrate) begin
+      for (int channel = 0; channel < 40; channel++) begin
+        bit valid;
+        if (channel != second) begin
+          read_entry(channel, valid, code);
+          others_valid = others_valid || valid;
+        end
+      end
+    end
+    report(name, reached && ok && lock_s > 0.0 && int'(channel_active) == second
+                 && second_valid && second_code == int'(band)
+                 && (recalibrate || !first_valid) && !others_valid
+                 && fills == fills_before + 1 && last_fill_index == second
+                 && searches - searches_before == 2,
+           $sformatf("searches %0d, entry %0d valid %b, entry %0d %b/%0d, other entries %b, %s",
+                     searches - searches_before, first, first_valid, second, second_valid,
+                     second_code, others_valid, detail));
+  endtask
+
+  // Table hop with the VCO at the other temperature end. A band within the
+  // bound must lock without a search. A loop that cannot acquire must fall
+  // back at its own timeout, search that channel and refill the entry. The
+  // model's pump keeps its current up to the rails, so a hop outside the
+  // pump window still locks there; the testbench holds lockerr high from the
+  // close to stand for the loop that cannot acquire.
+  task automatic temperature_hop(input int channel, input bit hold_lockerr, output bit ok,
+                                 output bit fell_back, output string detail);
+    real   lock_s, offset_hz, close_s, search_s;
+    bit    valid, reached, band_fits;
+    int    code, stored, fills_before;
+    string band_detail, outcome;
+    read_entry(channel, valid, stored);
+    fills_before = fills;
+    command(channel, CONTROL_HOP);
+    wait_state(CLOSE, 5.0, reached);
+    close_s        = now_s();
+    offset_hz      = f_hz - target_hz();
+    lockerr_inject = hold_lockerr;
+    wait_state(SEARCH, 20.0, fell_back);
+    lockerr_inject = 1'b0;
+    search_s = now_s();
+    wait_lock(80.0, lock_s);
+    band_fits = band_ok(int'(band), target_hz(), band_detail);
+    read_entry(channel, valid, code);
+    ok = reached && valid && lock_s > 0.0 && (band_fits || !fell_back && !hold_lockerr)
+      && (!fell_back || search_s - close_s >= real'(FALLBACK_CYCLES) * ref_period_ns * 1.0e-9
+                        && fills == fills_before + 1 && last_fill_index == channel
+                        && code == int'(band));
+    if (fell_back)
+      outcome = $sformatf("fallback search %.2f us after close", (search_s - close_s) * 1.0e6);
+    else
+      outcome = "no search";
+    if (hold_lockerr) outcome = {"lockerr held, ", outcome};
+    detail = $sformatf("channel %0d band %0d preset %.2f MHz off, %s, %s, lock %.2f us",
+                       channel, stored, offset_hz * 1.0e-6, outcome, band_detail,
+                       (lock_s - command_s) * 1.0e6);
+  endtask
+
+  task automatic case_temperature(input int near_channel, input int far_channel);
+    bit    near_ok, far_ok, held_ok, near_search, far_search, held_search;
+    string near_detail, far_detail, held_detail, fit_detail;
+    bit    near_fits;
+    real   lock_s;
+    command(near_channel, CONTROL_HOP);
+    wait_lock(80.0, lock_s);
+    command(far_channel, CONTROL_HOP);
+    wait_lock(80.0, lock_s);
+    other_temp = 1'b1;
+    temperature_hop(near_channel, 1'b0, near_ok, near_search, near_detail);
+    near_fits = band_ok(int'(band), target_hz(), fit_detail);
+    temperature_hop(far_channel, 1'b0, far_ok, far_search, far_detail);
+    temperature_hop(far_channel, 1'b1, held_ok, held_search, held_detail);
+    other_temp = 1'b0;
+    // the near hop must also sit within the bound at the new temperature
+    report("temperature", near_ok && !near_search && far_ok && held_ok && held_search
+                          && near_fits,
+           $sformatf("%s; %s; %s", near_detail, far_detail, held_detail));
+  endtask
+
+  // Direct word: searched every time and never written to the table
+  task automatic case_direct_word(input logic [31:0] word);
+    real   lock_s;
+    bit    ok;
+    int    fills_before, searches_before;
+    string detail;
+    fills_before    = fills;
+    searches_before = searches;
+    write_register(ADDRESS_WORD, word);
+    command_searches = searches;
+    write_register(ADDRESS_CONTROL, CONTROL_ENABLE | CONTROL_HOP | CONTROL_DIRECT);
+    command_s = now_s();
+    for (int index = 0; index < 16; index++) band_seen[index] = 1'b0;
+    wait_lock(80.0, lock_s);
+    ok = band_ok(int'(band), target_hz(), detail);
+    report("direct_word", ok && lock_s > 0.0 && word_active == word[24:0]
+                          && searches == searches_before + 1 && fills == fills_before,
+           $sformatf("word %h, searches %0d, fills %0d, %s", word, searches - searches_before,
+                     fills - fills_before, detail));
+    write_register(ADDRESS_WORD, WORD_RESET);
+  endtask
+
+  // Divider clock held off: the word is never acknowledged
+  task automatic case_no_divider();
+    bit          reached;
+    logic [31:0] status;
+    write_register(ADDRESS_CONTROL, 32'd0);
+    @(negedge div);
+    swallow = 1'b1;
+    command(19, CONTROL_START);
+    wait_state(FAULT, 10.0, reached);
+    read_register(ADDRESS_STATUS, status);
+    report("no_divider", reached && fault && int'(status[10:8]) == 3 && searches == command_searches
+                         && preset && !locked,
+           $sformatf("state %0d, cause %0d, fault %.2f us after start", state, status[10:8],
+                     (now_s() - command_s) * 1.0e6));
+    write_register(ADDRESS_CONTROL, 32'd0);
+    @(negedge div);
+    swallow = 1'b0;
+  endtask
+
+  // Reference period at which no band reaches the channel
+  bit offrange_ok = 1'b1;
+
+  task automatic case_offrange(input string name, input real period_ns, input int end_code,
+                               input int expected_cause);
+    bit          reached;
+    logic [31:0] status, pending;
+    write_register(ADDRESS_CONTROL, 32'd0);
+    ref_period_ns = period_ns;
+    write_register(ADDRESS_IRQ, 32'h0000_0407);
+    command(19, CONTROL_START);
+    wait_state(FAULT, 80.0, reached);
+    run_for(0.1);
+    read_register(ADDRESS_STATUS, status);
+    read_register(ADDRESS_IRQ, pending);
+    report(name, reached && fault && status[6] && int'(status[10:8]) == expected_cause
+                 && int'(band) == end_code && searches > command_searches && !locked
+                 && irq && pending[2],
+           $sformatf("reference %.3f ns, channel at %.1f MHz, state %0d, band %0d, cause %0d, irq %b",
+                     period_ns, target_hz() * 1.0e-6, state, band, status[10:8], irq));
+    if (!(reached && fault && status[6] && int'(status[10:8]) == expected_cause
+          && int'(band) == end_code)) offrange_ok = 1'b0;
+    write_register(ADDRESS_IRQ, 32'h0000_0007);
+    ref_period_ns = NOMINAL_PERIOD_NS;
+  endtask
+
+  // A hop out of the fault state goes through preset and a new search
+  task automatic case_fault_recovery(input int channel);
+    int          order [$];
+    bit          started;
+    logic [31:0] status;
+    started = int'(state) == FAULT;
+    command(channel, CONTROL_HOP);
+    while (now_s() < command_s + 80.0e-6 && int'(state) != LOCKED) begin
+      @(posedge clk_ref);
+      if (int'(state) != FAULT && (order.size() == 0 || order[$] != int'(state)))
+        order.push_back(int'(state));
+    end
+    read_register(ADDRESS_STATUS, status);
+    report("fault_recovery", started && order.size() == 5 && order[0] == PRESET
+                             && order[1] == SEARCH && order[2] == CLOSE && order[3] == WAIT_LOCK
+                             && order[4] == LOCKED && !fault && status[10:8] == 3'd0
+                             && status[4],
+           $sformatf("from fault, states %p, status %h", order, status));
+  endtask
+
+  task automatic logic_scenario();
+    case_reset();
+    case_cold_start(20);
+    case_band("band_boundary", 20, searches > command_searches);
+    case_register_range();
+    search_hop("band_midpoint", 15);
+    case_table_hop(20, 15);
+    case_hold();
+    case_loss("loss_lockerr", 1'b0);
+    case_loss("loss_slip", 1'b1);
+    case_retune_during_search("hop_during_search", 30, 35, 1'b0);
+    case_retune_during_search("recalibrate_during_search", 10, 10, 1'b1);
+    case_temperature(5, 15);
+    case_direct_word(32'h0198_5555);
+    case_no_divider();
+    report("lock_holdoff", lock_rises > 0 && early_locks == 0 && preset_locked == 0,
+           $sformatf("%0d lock rises, shortest %.2f us after preset, %0d early, %0d cycles locked in preset",
+                     lock_rises, shortest_holdoff_s * 1.0e6, early_locks, preset_locked));
+    report("lock_frequency", lock_rises > 0 && offset_locks == 0,
+           $sformatf("%0d lock rises, worst 1 us mean offset %.1f kHz", lock_rises,
+                     worst_lock_offset_hz * 1.0e-3));
+    case_offrange("offrange_high", 1.0e3 / 111.0, 0, 1);
+    case_offrange("offrange_low", 1.0e3 / 80.0, 15, 2);
+    case_fault_recovery(19);
+    $display("errors = %0d", errors);
+    $display("offrange_fault = %0d", offrange_ok ? 1 : 0);
+  endtask
+
+  // MODEL SCENARIOS
+  // Key lines describe the last command: start_s and lock_s are absolute
+  // times, search is 1 when a search ran after it.
+  task automatic key_lines(input real run_us);
+    real lock_s;
+    wait_lock(run_us, lock_s);
+    run_for(run_us - (now_s() - command_s) * 1.0e6);
+    $display("start_s = %.9e", command_s);
+    $display("lock_s = %.9e", lock_s);
+    $display("band = %0d", band);
+    $display("search = %0d", searches > command_searches ? 1 : 0);
+    $display("fault_cause = %0d", cause);
+  endtask
+
+  task automatic settle_on(input int channel, input logic [31:0] control);
+    real lock_s;
+    command(channel, control);
+    wait_lock(100.0, lock_s);
+    if (lock_s < 0.0) $fatal(1, "no lock on channel %0d while preparing the scenario", channel);
+  endtask
+
+  // MAIN
+  string scenario, trace_name;
+  int    channel = 19, from_channel = 0, to_channel = 39;
+  real   run_us = 100.0;
+
+  initial begin
+    real period;
+    if ($value$plusargs("ref_period_ns=%f", period)) ref_period_ns = period;
+    if (!$value$plusargs("scenario=%s", scenario)) scenario = "logic";
+    void'($value$plusargs("channel=%d", channel));
+    void'($value$plusargs("from=%d", from_channel));
+    void'($value$plusargs("to=%d", to_channel));
+    void'($value$plusargs("run_us=%f", run_us));
+    if ($value$plusargs("trace=%s", trace_name)) begin
+      trace_file = $fopen(trace_name, "w");
+      if (trace_file == 0) $fatal(1, "cannot open trace file %s", trace_name);
+      $fdisplay(trace_file, "t_s f_hz vtune band preset locked lost fault state");
+    end
+
+    #100;
+    rst_n = 1'b1;
+    repeat (4) @(posedge clk_ref);
+
+    case (scenario)
+      "logic": logic_scenario();
+      "coldstart": begin
+        command(channel, CONTROL_START);
+        key_lines(run_us);
+      end
+      "hop": begin
+        settle_on(to_channel, CONTROL_START);
+        settle_on(from_channel, CONTROL_HOP);
+        command(to_channel, CONTROL_HOP);
+        key_lines(run_us);
+      end
+      "hold": begin
+        command(channel, CONTROL_START);
+        key_lines(run_us);
+        $display("lost = %0d", lost_status);
+      end
+      "temperature": begin
+        settle_on(to_channel, CONTROL_START);
+        settle_on(from_channel, CONTROL_HOP);
+        other_temp = 1'b1;
+        command(to_channel, CONTROL_HOP);
+        key_lines(run_us);
+      end
+      default: $fatal(1, "unknown scenario %s", scenario);
+    endcase
+
+    if (trace_file != 0) $fclose(trace_file);
+    $finish;
+  end
+
+  // WATCHDOG
+  initial begin
+    #(5.0e6);
+    $fatal(1, "watchdog: the %s scenario ran past 5 ms", scenario);
+  end
+
+endmodule

@@ -1,0 +1,233 @@
+import numpy as np
+import pytest
+
+from benches.pllbench import fit
+from benches.pllbench.fit import FitError, ParamsError
+
+VDD = 1.2
+
+
+def plan_params():
+    params = {name: 1.0 for name in fit.REQUIRED}
+    for code in range(fit.CODES):
+        params[f"vco_f0_{code}"] = 2584e6 - 22e6 * code
+        params[f"vco_f1_{code}"] = 60e6
+        params[f"vco_f2_{code}"] = -5e6
+    params.update(lf_r1=20e3, lf_c1=100e-12, cp_q_offset_c=-1.5e-15, vdd=VDD)
+    return params
+
+
+# PARAMETER FILE
+
+def test_params_round_trip(tmp_path):
+    params = plan_params()
+    path = tmp_path / "model.params"
+    fit.write_params(path, params)
+    back = fit.read_params(path)
+    assert back.keys() == params.keys()
+    for name, value in params.items():
+        assert back[name] == pytest.approx(value, rel=1e-11)
+
+
+def test_params_missing_file(tmp_path):
+    with pytest.raises(ParamsError, match="no such parameter file"):
+        fit.read_params(tmp_path / "absent.params")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("lf_r1 twenty", "lf_r1 value 'twenty' is not a number"),
+    ("lf_r1 20e3 ohm", "expected 'name value'"),
+    ("lf_r9 20e3", "unknown name 'lf_r9'"),
+    ("lf_r1 nan", "not finite"),
+    ("lf_r1 2.0e4\nlf_r1 2.1e4", "lf_r1 given twice"),
+])
+def test_params_garbled_line(tmp_path, line, message):
+    path = tmp_path / "model.params"
+    fit.write_params(path, plan_params())
+    kept = [text for text in path.read_text().splitlines() if not text.startswith("lf_r1 ")]
+    path.write_text("\n".join(kept + [line]) + "\n")
+    with pytest.raises(ParamsError, match=message):
+        fit.read_params(path)
+
+
+def test_params_incomplete(tmp_path):
+    path = tmp_path / "model.params"
+    fit.write_params(path, plan_params())
+    kept = [line for line in path.read_text().splitlines() if not line.startswith("lf_c2 ")]
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(ParamsError, match="no value for lf_c2"):
+        fit.read_params(path)
+
+
+def test_write_refuses_incomplete_and_unknown(tmp_path):
+    params = plan_params()
+    del params["vdd"]
+    with pytest.raises(ParamsError, match="no value for vdd"):
+        fit.write_params(tmp_path / "a.params", params)
+    params = plan_params() | {"vdd_typo": 1.2}
+    with pytest.raises(ParamsError, match="unknown names vdd_typo"):
+        fit.write_params(tmp_path / "b.params", params)
+
+
+# QUADRATIC
+
+def test_quadratic_on_known_points():
+    vtunes = [0.3, 0.6, 0.9]
+    f0, f1, f2 = 2.40e9, 75e6, -12e6
+    frequencies = [f0 + f1 * v + f2 * v * v for v in vtunes]
+    assert fit.quadratic(vtunes, frequencies) == pytest.approx((f0, f1, f2), rel=1e-9)
+
+
+def test_quadratic_needs_three_points():
+    with pytest.raises(FitError):
+        fit.quadratic([0.3, 0.9], [2.4e9, 2.44e9])
+
+
+# PLATEAU MEASURE
+
+def plateau_log(frequencies, count=fit.PLATEAU_COUNT, drift=0.0, missing=None):
+    times = fit.plateau_times(count)
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    for k, ((start, _), f) in enumerate(zip(times, frequencies)):
+        half = count // 2
+        first = start + 0.1e-9
+        middle = first + half / f
+        last = middle + (count - half) / (f * (1 + drift))
+        lines.append(f"p{k}first             =  {first:.5e}")
+        if k != missing:
+            lines.append(f"plateau {k} {(middle - first) * 1e12:.6g} {(last - middle) * 1e12:.6g}")
+    lines.append("swing               =  9.3e-01 from=  3.0e-08 to=  8.9e-08")
+    lines.append("tankswing 9.3e-01")
+    return "\n".join(lines)
+
+
+def test_plateau_frequencies_known_answer():
+    frequencies = [2.4012e9, 2.4237e9, 2.4431e9]
+    measured = fit.plateau_frequencies(plateau_log(frequencies))
+    assert measured == pytest.approx(frequencies, abs=10e3)
+
+
+def test_plateau_still_drifting_fails():
+    with pytest.raises(FitError, match="still drifts"):
+        fit.plateau_frequencies(plateau_log([2.40e9, 2.42e9, 2.44e9], drift=2e-4))
+
+
+def test_plateau_missing_or_garbled_fails():
+    with pytest.raises(FitError, match=r"plateaus \[0, 2\]"):
+        fit.plateau_frequencies(plateau_log([2.40e9, 2.42e9, 2.44e9], missing=1))
+    log = plateau_log([2.40e9, 2.42e9, 2.44e9]).replace("plateau 2 ", "plateau 2 x")
+    with pytest.raises(FitError, match="garbled"):
+        fit.plateau_frequencies(log)
+
+
+def test_plateau_dead_oscillator_fails():
+    log = plateau_log([2.40e9, 2.42e9, 2.44e9]).replace("tankswing 9.3e-01", "tankswing 2.0e-03")
+    with pytest.raises(FitError, match="did not start"):
+        fit.plateau_frequencies(log)
+
+
+def test_vtune_steps_hold_through_each_measure():
+    points = fit.plateau_points(VDD)
+    times = fit.plateau_times()
+    pairs = np.array([float(x) for x in fit.vtune_pwl(points, times).split()]).reshape(-1, 2)
+    for (start, end), v in zip(times, points):
+        window = np.linspace(start - fit.PLATEAU_SETTLE + fit.RAMP_TIME, end, 50)
+        assert np.interp(window, pairs[:, 0], pairs[:, 1]) == pytest.approx(v)
+    assert points == pytest.approx([0.3, 0.6, 0.9])
+
+
+def test_plateau_deck_overrides_temperature_after_header():
+    deck = fit.plateau_deck("/h.spice", "/n.spice", VDD, 5, temp=105.0)
+    lines = deck.splitlines()
+    assert lines.index(".temp 105") > lines.index(".include /h.spice")
+    assert ".temp" not in fit.plateau_deck("/h.spice", "/n.spice", VDD, 5)
+
+
+# TEMPERATURE
+
+def test_other_temperature():
+    assert fit.other_temperature(27.0) == 105.0
+    assert fit.other_temperature(105.0) == -40.0
+    assert fit.other_temperature(-40.0) == 105.0
+
+
+def test_temperature_of_log():
+    assert fit.temperature_of("Doing analysis at TEMP = 105.000000 and TNOM = 27.000000") == 105.0
+    with pytest.raises(FitError):
+        fit.temperature_of("no temperature here")
+
+
+def curves(shift):
+    return {code: [2.40e9 - 22e6 * code + shift, 2.42e9 - 22e6 * code + shift, 2.44e9 - 22e6 * code + shift]
+            for code in range(fit.CODES)}
+
+
+def test_temperature_shift_direction():
+    assert fit.check_temperature_shift(curves(0), curves(-13e6), 27.0, 105.0) == pytest.approx(-13e6)
+    assert fit.check_temperature_shift(curves(0), curves(20e6), 105.0, -40.0) == pytest.approx(20e6)
+    with pytest.raises(FitError, match="did not take"):
+        fit.check_temperature_shift(curves(0), curves(13e6), 27.0, 105.0)
+    with pytest.raises(FitError, match="did not take"):
+        fit.check_temperature_shift(curves(0), curves(-1e6), 27.0, 105.0)
+
+
+# LOOP FILTER
+
+def network(f, r1, c1, c2, r3, c3, g=0.0):
+    s = 2j * np.pi * np.asarray(f)
+    y = g + s * c2 + s * c1 / (1 + s * r1 * c1) + s * c3 / (1 + s * r3 * c3)
+    return y, 1 / (1 + s * r1 * c1), 1 / (1 + s * r3 * c3)
+
+
+def test_filter_values_known_network():
+    f = np.array(fit.FILTER_FREQUENCIES)
+    values = dict(lf_r1=21e3, lf_c1=96e-12, lf_c2=5.3e-12, lf_r3=7.6e3, lf_c3=0.83e-12)
+    result = fit.filter_values(f, *network(f, *values.values(), g=4e-7))
+    for name, value in values.items():
+        assert result[name] == pytest.approx(value, rel=1e-6)
+
+
+def test_filter_values_wrong_order_fails():
+    f = np.array(fit.FILTER_FREQUENCIES)
+    y, c1_ratio, vtune_ratio = network(f, 20e3, 100e-12, 5e-12, 8e3, 0.8e-12)
+    second_order = vtune_ratio * vtune_ratio
+    with pytest.raises(FitError, match="not first order|departs"):
+        fit.filter_values(f, y, c1_ratio, second_order)
+
+
+def test_read_filter_log():
+    f = np.array(fit.FILTER_FREQUENCIES)
+    y, h1, h3 = network(f, 20e3, 100e-12, 5e-12, 8e3, 0.8e-12)
+    log = "\n".join(f"filter {a:.6e} {b.real:.9e} {b.imag:.9e} {c.real:.9e} {c.imag:.9e} "
+                    f"{d.real:.9e} {d.imag:.9e}" for a, b, c, d in zip(f, y, h1, h3))
+    frequencies, admittance, _, _ = fit.read_filter(log)
+    assert frequencies == pytest.approx(f)
+    assert admittance == pytest.approx(y, rel=1e-8)
+    with pytest.raises(FitError, match="garbled"):
+        fit.read_filter(log.replace("filter 1.000000e+03", "filter 1.000000e+03 x"))
+    with pytest.raises(FitError, match="filter lines"):
+        fit.read_filter("\n".join(log.splitlines()[:-1]))
+
+
+# DIVIDER DELAY
+
+def divider_trace(delay, ratio=25, f_vco=2.44e9, edges=5, step=2e-12):
+    time = np.arange(0, (edges * ratio + 3) / f_vco, step)
+    tank = 0.4 * np.sin(2 * np.pi * f_vco * time)
+    div = np.zeros_like(time)
+    vco_edges = np.arange(1, edges * ratio + 2) / f_vco   # rising zero crossings of the tank
+    for k in range(edges):
+        rise = vco_edges[k * ratio] + delay
+        div[(time >= rise) & (time < rise + ratio / 2 / f_vco)] = VDD
+    return time, div, 0.6 + tank / 2, 0.6 - tank / 2
+
+
+def test_divider_delay_known_answer():
+    time, div, tankp, tankn = divider_trace(0.23e-9)
+    assert fit.divider_delay_from(time, div, tankp, tankn, VDD) == pytest.approx(0.23e-9, abs=4e-12)
+
+
+def test_divider_wrong_count_fails():
+    time, div, tankp, tankn = divider_trace(0.23e-9, ratio=24)
+    with pytest.raises(FitError, match="the word asks for 25"):
+        fit.divider_delay_from(time, div, tankp, tankn, VDD)

@@ -1,0 +1,97 @@
+import pytest
+
+from benches import logic
+
+
+def scenario_output(failed=(), errors=None, offrange="1"):
+    lines = ["model parameters: plan values"]
+    for name in logic.CASES:
+        verdict = "FAIL" if name in failed else "PASS"
+        lines.append(f"{verdict} {name}: detail with numbers 1.25 us, band 8")
+    lines.append(f"errors = {len(failed) if errors is None else errors}")
+    lines.append(f"offrange_fault = {offrange}")
+    lines.append("- tb_piafrac.sv:800: Verilog $finish")
+    return "\n".join(lines) + "\n"
+
+
+# KNOWN OUTPUT
+def test_clean_run_gives_its_figures():
+    assert logic.parse_logic(scenario_output()) == {"errors": 0, "offrange_fault": 1}
+
+
+def test_failed_cases_are_counted():
+    text = scenario_output(failed=("band_boundary", "temperature"), offrange="0")
+    assert logic.parse_logic(text) == {"errors": 2, "offrange_fault": 0}
+
+
+def test_reset_count():
+    assert logic.parse_reset("reset_unknowns = 3\nreset_test.sv:107: $finish\n") == 3
+
+
+# MISSING OR GARBLED
+def test_missing_errors_line_fails():
+    text = scenario_output().replace("errors = 0\n", "")
+    with pytest.raises(logic.BenchError):
+        logic.parse_logic(text)
+
+
+def test_missing_offrange_line_fails():
+    text = scenario_output().replace("offrange_fault = 1\n", "")
+    with pytest.raises(logic.BenchError):
+        logic.parse_logic(text)
+
+
+@pytest.mark.parametrize("value", ["1x", "-1", "nan", "", "0.5"])
+def test_garbled_errors_fails(value):
+    with pytest.raises(logic.BenchError):
+        logic.parse_logic(scenario_output(errors=value))
+
+
+def test_offrange_outside_zero_and_one_fails():
+    with pytest.raises(logic.BenchError):
+        logic.parse_logic(scenario_output(offrange="2"))
+
+
+def test_missing_case_line_fails():
+    text = "\n".join(line for line in scenario_output().splitlines()
+                     if not line.startswith("PASS loss_slip"))
+    with pytest.raises(logic.BenchError):
+        logic.parse_logic(text)
+
+
+def test_repeated_case_line_fails():
+    text = scenario_output() + "PASS hold: again\n"
+    with pytest.raises(logic.BenchError):
+        logic.parse_logic(text)
+
+
+def test_errors_that_disagree_with_case_lines_fail():
+    with pytest.raises(logic.BenchError):
+        logic.parse_logic(scenario_output(failed=("hold",), errors="0"))
+    with pytest.raises(logic.BenchError):
+        logic.parse_logic(scenario_output(errors="1"))
+
+
+def test_repeated_figure_fails():
+    text = scenario_output() + "errors = 0\n"
+    with pytest.raises(logic.BenchError):
+        logic.parse_logic(text)
+
+
+@pytest.mark.parametrize("text", ["", "reset_unknowns = \n", "reset_unknowns = x\n",
+                                  "reset_unknowns = 0\nreset_unknowns = 0\n"])
+def test_garbled_reset_count_fails(text):
+    with pytest.raises(logic.BenchError):
+        logic.parse_reset(text)
+
+
+# TOOLS
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "SIMULATOR", tmp_path / "absent" / "Vtb_piafrac")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
+    assert logic.main() == 1
+
+
+def test_failing_tool_fails(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.run(["false"], tmp_path, "false.log")

@@ -1,0 +1,225 @@
+import numpy as np
+import pytest
+
+from benches.pllbench import modelbench
+from benches.pllbench.modelbench import BenchError
+
+T_REF = 1 / 96e6
+STEP = 22e6
+COUNT = modelbench.COUNT
+
+
+# SYNTHETIC TRACES
+
+def write_trace(path, t, f_hz, locked, band=8, preset=None):
+    preset = np.zeros_like(t) if preset is None else preset
+    band = np.broadcast_to(band, t.shape)
+    rows = [" ".join(modelbench.TRACE_COLUMNS)]
+    for k in range(t.size):
+        rows.append(f"{t[k]:.12e} {f_hz[k]:.3f} 0.600000 {int(band[k])} {int(preset[k])} {int(locked[k])} 0 0 7")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def ringing(channel, command, run=80e-6, offset=3e6, tau=2e-6):
+    """A damped ringing frequency error whose 1 us mean crosses zero early."""
+    t = np.arange(1, int(run / T_REF)) * T_REF
+    after = np.clip(t - command, 0, None)
+    error = np.where(t < command, offset, offset * np.exp(-after / tau) * np.cos(2 * np.pi * after / 3e-6))
+    return t, modelbench.target_hz(channel) + error
+
+
+def test_read_trace_round_trip(tmp_path):
+    t, f = ringing(19, 1e-6)
+    write_trace(tmp_path / "trace.txt", t, f, np.zeros_like(t))
+    trace = modelbench.read_trace(tmp_path / "trace.txt")
+    assert set(trace) == set(modelbench.TRACE_COLUMNS)
+    assert trace["t_s"] == pytest.approx(t, abs=1e-15)
+    assert trace["f_hz"] == pytest.approx(f, abs=1e-3)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace(" 0.600000 ", " 0.6o0000 ", 1), "not a number"),
+    (lambda text: text.replace(" 0 0 7\n", " 0 7\n", 1), "fields, expected 9"),
+    (lambda text: text.replace("f_hz", "freq", 1), "columns"),
+    (lambda text: "", "trace is empty"),
+])
+def test_read_trace_garbled_fails(tmp_path, damage, message):
+    t, f = ringing(19, 1e-6)
+    path = tmp_path / "trace.txt"
+    write_trace(path, t, f, np.zeros_like(t))
+    path.write_text(damage(path.read_text()))
+    with pytest.raises(BenchError, match=message):
+        modelbench.read_trace(path)
+
+
+def test_read_trace_missing_fails(tmp_path):
+    with pytest.raises(BenchError, match="no such trace"):
+        modelbench.read_trace(tmp_path / "absent.txt")
+
+
+# TESTBENCH OUTPUT
+
+STDOUT = """model parameters from /run/model.params
+start_s = 2.041249870e-07
+lock_s = 4.759895529e-05
+band = 9
+search = 1
+fault_cause = 0
+- benches/tb/tb_piafrac.sv:762: Verilog $finish
+"""
+
+
+def test_read_events():
+    events = modelbench.read_events(STDOUT)
+    assert len(events) == 1
+    assert events[0]["start_s"] == pytest.approx(2.041249870e-07)
+    assert events[0]["band"] == 9 and events[0]["search"] == 1
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text + "something odd happened\n", "unparsed"),
+    (lambda text: text.replace("band = 9", "band = nine"), "not a number"),
+    (lambda text: text.replace("search = 1\n", ""), "lacks search"),
+    (lambda text: text.replace("start_s = 2.041249870e-07\n", ""), "before any start_s"),
+])
+def test_read_events_garbled_fails(damage, message):
+    with pytest.raises(BenchError, match=message):
+        modelbench.read_events(damage(STDOUT))
+
+
+# TIMING AND LOCK FLAG
+
+def test_settle_after_reads_the_last_window_out(tmp_path):
+    command = 2e-6
+    t, f = ringing(19, command)
+    lock_at = command + 15e-6
+    write_trace(tmp_path / "trace.txt", t, f, t >= lock_at)
+    settled, lock = modelbench.settle_after(modelbench.read_trace(tmp_path / "trace.txt"), 19, command)
+    # 3 MHz decaying with 2 us into 25 kHz: the last 1 us mean outside ends near 9 to 10 us
+    assert 7e-6 < settled < 11e-6
+    assert lock == pytest.approx(lock_at, abs=T_REF)
+
+
+def test_lock_before_settle_fires(tmp_path):
+    command = 2e-6
+    t, f = ringing(19, command)
+    write_trace(tmp_path / "trace.txt", t, f, t >= command + 3e-6)
+    with pytest.raises(BenchError, match="before the frequency settles"):
+        modelbench.settle_after(modelbench.read_trace(tmp_path / "trace.txt"), 19, command)
+
+
+def test_short_run_fails(tmp_path):
+    command = 2e-6
+    t, f = ringing(19, command, run=30e-6)
+    write_trace(tmp_path / "trace.txt", t, f, np.zeros_like(t))
+    with pytest.raises(Exception, match="short of the 40 us"):
+        modelbench.settle_after(modelbench.read_trace(tmp_path / "trace.txt"), 19, command)
+
+
+def test_hold(tmp_path):
+    t = np.arange(1, int(60e-6 / T_REF)) * T_REF
+    f = modelbench.target_hz(5) + 10e3 * np.sin(2 * np.pi * t / 7e-6)
+    locked = t >= 5e-6
+    write_trace(tmp_path / "trace.txt", t, f, locked)
+    trace = modelbench.read_trace(tmp_path / "trace.txt")
+    assert modelbench.check_hold(trace, 5, 5e-6) == pytest.approx(10e3, rel=0.1)
+    trace["locked"][3000] = 0
+    with pytest.raises(BenchError, match="lock dropped"):
+        modelbench.check_hold(trace, 5, 5e-6)
+    trace["locked"][3000] = 1
+    trace["f_hz"] = trace["f_hz"] + 30e3
+    with pytest.raises(BenchError, match="reaches"):
+        modelbench.check_hold(trace, 5, 5e-6)
+
+
+# BAND CHOICE
+
+PRESET = 2590e6 - STEP * np.arange(16)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_band_bound_unequal_distances_both_orders(sign):
+    # target 3 MHz from band 8 on one side, 19 MHz from its neighbour on the other
+    target = PRESET[8] + sign * 3e6
+    neighbour = 7 if sign > 0 else 9
+    assert modelbench.check_band(PRESET, target, 8) == pytest.approx(3e6)
+    with pytest.raises(BenchError, match="more than two counts farther|past the bound"):
+        modelbench.check_band(PRESET, target, neighbour)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_band_within_two_counts_of_nearest_passes(sign):
+    # near the midpoint the farther band is accepted (DR16), past the bound it is not
+    target = (PRESET[8] + PRESET[7]) / 2 + sign * 1.5e6
+    farther = 8 if sign > 0 else 7
+    assert modelbench.check_band(PRESET, target, farther) == pytest.approx(STEP / 2 + 1.5e6)
+    with pytest.raises(BenchError, match="past the bound|more than two counts"):
+        modelbench.check_band(PRESET, target, farther + (1 if farther == 8 else -1))
+
+
+def test_band_bound_is_half_step_plus_count():
+    target = PRESET[8] + 5e6
+    assert modelbench.band_bound(PRESET, target) == pytest.approx(STEP / 2 + COUNT)
+
+
+def plan(shift_other=-21.9e6):
+    params = {"vdd": 1.2, "vco_vlow": 0.3, "vco_vhigh": 0.9}
+    for band in range(16):
+        for prefix, shift in (("vco", 0.0), ("vco_other", shift_other)):
+            params[f"{prefix}_f0_{band}"] = PRESET[band] - 60e6 * 0.6 + shift
+            params[f"{prefix}_f1_{band}"] = 60e6
+            params[f"{prefix}_f2_{band}"] = 0.0
+    return params
+
+
+def test_band_vtune_and_window():
+    params = plan()
+    params["vco_f2_3"] = 20e6
+    target = params["vco_f0_3"] + params["vco_f1_3"] * 0.7 + 20e6 * 0.49
+    assert modelbench.band_vtune(params, 3, target) == pytest.approx(0.7, abs=1e-9)
+    assert modelbench.band_vtune(params, 3, target + 40e6) is None
+
+
+def test_temperature_class():
+    params = plan()
+    channel = 19
+    target = modelbench.target_hz(channel)
+    band = int(np.argmin(np.abs(PRESET - target)))
+    kind = modelbench.temperature_class(params, band, channel)
+    distance = abs(PRESET[band] - 21.9e6 - target)
+    if distance <= STEP / 2 + COUNT:
+        assert kind == "inside"
+    elif distance > 18e6:
+        assert kind == "outside"
+    else:
+        assert kind == "between"
+    assert modelbench.temperature_class(plan(shift_other=0.0), band, channel) == "inside"
+    assert modelbench.temperature_class(plan(shift_other=-40e6), band, channel) == "outside"
+
+
+def test_temperature_channels_find_both_classes():
+    chosen = modelbench.temperature_channels(plan())
+    assert set(chosen) == {"inside", "outside"}
+    assert modelbench.temperature_class(plan(), int(np.argmin(np.abs(PRESET - modelbench.target_hz(
+        chosen["outside"])))), chosen["outside"]) == "outside"
+
+
+def test_hop_pairs():
+    pairs = modelbench.hop_pairs(plan())
+    assert pairs[:2] == [(0, 39), (39, 0)]
+    assert len(pairs) == 4 and pairs[2] == pairs[3][::-1]
+
+
+def test_stored_band_is_the_code_on_the_first_preset():
+    t = np.arange(1, 200) * T_REF
+    preset = ((t > 50 * T_REF) & (t < 70 * T_REF)) | (t > 150 * T_REF)
+    band = np.where(t < 60 * T_REF, 3, np.where(t < 150 * T_REF, 11, 6))
+    trace = {"t_s": t, "preset": preset.astype(float), "band": band.astype(float)}
+    assert modelbench.stored_band(trace, 40 * T_REF) == 11
+    with pytest.raises(BenchError, match="no preset"):
+        modelbench.stored_band({**trace, "preset": np.zeros_like(t)}, 40 * T_REF)
+
+
+def test_target_is_the_quantized_channel_word():
+    assert modelbench.target_hz(19) == pytest.approx(2440e6, abs=50)
+    assert modelbench.target_hz(0) == pytest.approx(2402e6, abs=50)

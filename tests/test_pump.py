@@ -1,0 +1,133 @@
+import numpy as np
+import pytest
+
+from benches.pllbench.pump import (MeasurementError, derive, pump_currents, read_currents,
+                                   read_transfer)
+
+UA = 1e-6
+NS = 1e-9
+FC = 1e-15
+PERIOD = 1 / 96e6
+VDD = 1.2
+
+
+# STATIC CURRENTS
+
+def sweep_log(up=88 * UA, down=86 * UA, bleed=8 * UA):
+    """Ammeters read the current into each pump: bleed when idle, bleed - up, bleed + down."""
+    lines = ["Circuit: piafrac pump currents over the compliance window", ""]
+    for label, scale in (("low", 0.98), ("mid", 1.0), ("high", 1.01)):
+        lines.append(f"idle_{label}            =  {bleed * scale:.6e}")
+        lines.append(f"up_{label}              =  {(bleed - up) * scale:.6e}")
+        lines.append(f"dn_{label}              =  {(bleed + down) * scale:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_currents_come_out_with_their_signs():
+    result = pump_currents(read_currents(sweep_log()))
+    assert result["cp_up_a"] == pytest.approx(88 * UA)
+    assert result["cp_dn_a"] == pytest.approx(86 * UA)
+    assert result["cp_bleed_a"] == pytest.approx(8 * UA)
+    assert result["up_low_a"] == pytest.approx(0.98 * 88 * UA)
+    assert result["dn_high_a"] == pytest.approx(1.01 * 86 * UA)
+    assert result["bleed_high_a"] == pytest.approx(1.01 * 8 * UA)
+
+
+def test_up_and_down_are_not_swapped():
+    result = pump_currents(read_currents(sweep_log(up=80 * UA, down=90 * UA)))
+    assert result["cp_up_a"] == pytest.approx(80 * UA)
+    assert result["cp_dn_a"] == pytest.approx(90 * UA)
+
+
+def test_a_pump_that_sources_on_down_fails():
+    with pytest.raises(MeasurementError, match="dn_low_a"):
+        pump_currents(read_currents(sweep_log(down=-10 * UA)))
+
+
+def test_missing_or_garbled_measure_fails():
+    log = sweep_log()
+    with pytest.raises(MeasurementError, match="up_high"):
+        read_currents(log.replace("up_high", "up_hihg"))
+    garbled = "\n".join("dn_mid = failed" if line.startswith("dn_mid") else line
+                         for line in log.splitlines())
+    with pytest.raises(MeasurementError, match="not a number"):
+        read_currents(garbled)
+
+
+# TRANSFER RUNS
+
+def transfer_log(lags, charges, lead=2.5 * NS):
+    lines = ["Circuit: piafrac pump and detector transfer curve"]
+    for k, (lag, charge) in enumerate(zip(lags, charges)):
+        lines.append(f"transfer {k} {lag:.6e} {charge:.6e} 0 {lag + 0.29 * NS:.6e} 2.9E-10 3.01E-09")
+        if lag <= -3 * NS:
+            lines.append(f"lead {k} {lead:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+LAGS = np.array([-4, -3, 0, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25, 1.35, 4]) * NS
+
+
+def linear_charges(slope=86.5 * UA, balance=0.95 * NS):
+    return slope * (LAGS - balance)
+
+
+def test_transfer_lines_parse_in_run_order():
+    records = read_transfer(transfer_log(LAGS, linear_charges()), LAGS.size)
+    assert [r["lag"] for r in records] == pytest.approx(LAGS)
+    assert records[0]["lead"] == pytest.approx(2.5 * NS)
+    assert "lead" not in records[2]
+    assert records[5]["sample"] == pytest.approx(3.01 * NS)
+
+
+def test_missing_duplicated_or_garbled_transfer_line_fails():
+    log = transfer_log(LAGS, linear_charges())
+    lines = log.splitlines()
+    with pytest.raises(MeasurementError, match="no transfer line for runs \\[4\\]"):
+        read_transfer("\n".join(line for line in lines if not line.startswith("transfer 4 ")),
+                      LAGS.size)
+    with pytest.raises(MeasurementError, match="twice"):
+        read_transfer(log + lines[3] + "\n", LAGS.size)
+    with pytest.raises(MeasurementError, match="garbled"):
+        read_transfer(log.replace("transfer 6 ", "transfer 6 1 "), LAGS.size)
+    garbled = [line.replace(" 0 ", " failed ") if line.startswith("transfer 7 ") else line
+               for line in lines]
+    with pytest.raises(MeasurementError, match="not a number"):
+        read_transfer("\n".join(garbled), LAGS.size)
+
+
+def currents(up=88 * UA, down=88 * UA, bleed=8 * UA):
+    return {"cp_up_a": up, "cp_dn_a": down, "cp_bleed_a": bleed}
+
+
+def test_slope_offset_and_model_charge_of_a_linear_pump():
+    records = read_transfer(transfer_log(LAGS, linear_charges()), LAGS.size)
+    result = derive(currents(), records, VDD)
+    assert result["slope_lock_a"] == pytest.approx(86.5 * UA, rel=1e-5)
+    assert result["static_offset_s"] == pytest.approx(0.95 * NS, abs=0.01e-12)
+    assert result["pfd_reset_s"] == pytest.approx(0.29 * NS)
+    assert result["lockerr_lead_s"] == pytest.approx(2.5 * NS)
+    # Model at the balance: 88 uA * (0.95 + 0.29) ns - 88 uA * 0.29 ns - 8 uA * T + q = 0
+    expected = 8 * UA * PERIOD - 88 * UA * 0.95 * NS
+    assert result["cp_q_offset_c"] == pytest.approx(expected, abs=1e-3 * FC)
+    assert expected < 0
+
+
+def test_model_charge_follows_a_pump_mismatch_in_both_directions():
+    records = read_transfer(transfer_log(LAGS, linear_charges()), LAGS.size)
+    high = derive(currents(up=90 * UA), records, VDD)["cp_q_offset_c"]
+    low = derive(currents(down=90 * UA), records, VDD)["cp_q_offset_c"]
+    assert high == pytest.approx(8 * UA * PERIOD - 90 * UA * 1.24 * NS + 88 * UA * 0.29 * NS)
+    assert low == pytest.approx(8 * UA * PERIOD - 88 * UA * 1.24 * NS + 90 * UA * 0.29 * NS)
+
+
+def test_falling_transfer_curve_fails():
+    records = read_transfer(transfer_log(LAGS, -linear_charges()), LAGS.size)
+    with pytest.raises(MeasurementError, match="does not rise"):
+        derive(currents(), records, VDD)
+
+
+def test_balance_outside_the_lock_runs_fails():
+    records = read_transfer(transfer_log(LAGS, linear_charges(balance=2 * NS)), LAGS.size)
+    with pytest.raises(MeasurementError, match="outside the lock runs"):
+        derive(currents(), records, VDD)

@@ -11,3 +11,9 @@ Run: schematic DC sweep of out from 0.3 V to vdd-0.3 V with up, then dn, held on
 With 10 uA in each follower and 1.35 pF on dump, dump sagged about 95 mV during a 2 ns up pulse and stayed about 60 mV below out for the rest of the cycle. When dn then steered pd from dump to out, pd took charge from out in proportion to the pulse width, and the slope of the transfer curve fell to 82 to 84 uA. We doubled the follower tails to 20 uA each, narrowed the cascodes to 0.4 of the mirror units at l=0.3u so that pu and pd carry less capacitance, and settled on 2.4 pF for dump. The slope near lock is now about 86.5 uA at every corner. The rest of the shortfall comes from out moving on C2 during the pulse while dump lags. With cp held by a 6 nF capacitor the same circuit reads 88 uA.
 
 Run: schematic transient of benches/pfdcp.sp at tt (transfer curve).
+
+## Loop gain at the top of the peaking window
+
+The measured VCO gain is 75 to 79 MHz/V at vdd/2, about 25% above the plan, and the bands' curves are S-shaped, with the slope near 0.55 V about 1.15 times the mean over the pump window. A linear estimate with the tt tuning curves, the pump's transfer slope of 86.5 uA and the filter at its passive corners read 1.01 to 1.28 MHz of bandwidth over the corners, with 1.42 dB of peaking at ss and 1.59 dB once the bias spread of Icp R1 (about 7.5%) is added. The R1 C2 pole falls to 1.31 MHz at wcs passives and meets the crossover. We cut the pump to 38 units (76 uA) and the bleed to 7 uA, so the static lead stays near 0.95 ns. The same estimate then gives 0.82 to 1.21 MHz and at most 1.30 dB. No pump setting buys more than about 0.2 dB of margin, because the peaking rises at both ends of the gain range. Cutting the varactors instead would shrink the band margin at ss from 4.7 MHz to about 2 MHz.
+
+Run: linear-loop estimate (model/linear_loop.py) on the vco bench's tt curves, with ss and ff scaled from their Kvco at vdd/2. The model bench's bandwidth_min, bandwidth_max and peaking rows judge the resized pump at every corner.

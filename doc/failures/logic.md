@@ -1,0 +1,43 @@
+# logic
+
+## Time read as whole nanoseconds
+
+The first testbench gave reference edges at whole nanoseconds in its trace and band frequencies 100 MHz off. Verilator 5.046 rounds `$realtime` to the time unit when it appears inside a product (`$realtime * 1.0e-9`), although the simulation itself kept femtosecond edges. The time is now copied to a real variable before it is scaled.
+
+Run: `Vtb_piafrac +scenario=coldstart +channel=20` with a trace, first build of the testbench.
+
+## VCO phase stale at some reference edges
+
+With the model in the loop, the per-period frequency swung by up to 150 MHz and the 1 us mean at lock rise read up to 4.5 MHz off, so lock_frequency failed. The model advances `vco_phase` at a reference edge only when its solver wakes for it, and at about two edges in five it still held the phase of the last divider count edge. Reading 1 fs after the edge did not help. The testbench now records the phase at every change, where the model makes it exact, and takes both the trace frequency and the 1 us mean between recorded changes. The worst mean offset at lock rise is now 15 kHz.
+
+Run: logic scenario, model of 23:45, built by `make -f mk/model.mk build/model/Vtb_piafrac`.
+
+## Lock offset changed when a display was added
+
+The worst 1 us offset at lock rise read 4555 kHz in one build and 14 kHz in the same build with one `$display` added. The monitor declared its variables inside the `always` block that waits 1 fs after the edge, and Verilator did not keep them reliably across that wait. They are now module variables, and both builds agree.
+
+Run: logic scenario, before and after the change.
+
+## Icarus rejects parts of the RTL
+
+Icarus 13 has no `inside` operator and wants a cast where a ternary of two enum values is assigned to an enum. The preset decode and the PRESET and WAIT_LOCK exits are now written with plain compares and `if` chains. Verilator also rejected the port name `abort` (a C++ word) under `-Wall`, so the band search input is `cancel`.
+
+Run: `iverilog -g2012` on rtl/*.sv and `verilator --lint-only -Wall` on each file.
+
+## Temperature fallback not reached through the model alone
+
+A table hop with the VCO 21.9 MHz lower (other_temp) leaves channel 15 31.9 MHz below its stored band, outside the pump window. The model's pump keeps its current up to the rails, so vtune settles near 1.13 V and the loop locks in 11.6 us with no search. The silicon pump stops about 0.3 V from the rails, which is the case the fallback exists for. The temperature case therefore makes a second hop to that channel with lockerr held high from the close, as a loop that cannot acquire would show. The sequencer then falls back 15.55 us after the close, searches band 8 at the new temperature and refills the entry. The first hop is still run and printed, and it must not search before the fallback timeout.
+
+Run: logic scenario, temperature case.
+
+## One hidden divider edge can read as a slip
+
+A first hold case hid one divider edge from the logic and expected the lock to stay. In lock the divider edge sits within about 2 ns of the reference edge, so the synchronised edge count alternates between two values. A baseline taken on the higher value then sees a drift of 2 after a single lost edge, which the architecture's rule reads as a cycle slip. The rule is kept, because a real slip moves the count by a whole cycle either way, and the hold case now checks lockerr in 3 of 16 cycles instead. The slip case hides two edges.
+
+Run: logic scenario, hold case.
+
+## Edge count conversion too slow at the slow corner
+
+OpenSTA on the first synthesised netlist at the slow library (1.08 V, 125 C, 10.4 ns, ideal clocks) gave -1.23 ns on a reference-domain path. The Gray to binary conversion of the divider edge count is a chain of 11 XOR gates, and it fed the window subtraction, the distance and the band choice in the same cycle. The converted count now has its own register. Both ends of every count window see the same extra cycle, so no count changes. The worst setup path in the reference domain then has 4.07 ns of slack and the divider domain 3.03 ns. The recovery checks of the reset nets still fail in this netlist, because it has no buffering of the reset fan-out, which the place and route flow adds.
+
+Run: `make synth`, then `sta` with the typical netlist read against sg13g2_stdcell_slow_1p08V_125C.lib.

@@ -1,0 +1,21 @@
+# Model bench design failures
+
+## VCO plateaus read low after a vtune step
+
+The first plateau deck stepped vtune by 0.3 V and read each plateau 14 ns after its step. On band 0 at tt the plateaus at vdd/2 and at the top of the window read 0.29 and 0.31 MHz below separate runs. A 220 ns run of bands 8 and 15 with long plateaus showed why: the varactor bias taps and the AC-coupled diffusions move by up to 40 mV when the swing builds up and again at each step, and they recover through their 10 kohm feeds with about 8 ns. The frequency is 0.65 MHz low 22 ns after start-up and 0.22 MHz low 20 ns after a step, and it takes about 60 ns and 30 ns to come within 0.05 MHz. We now drive the step through 500 ohm instead of the loop's 8 k and read the first plateau after 30 ns and the others 22 ns after their steps, which leaves them about 0.2 to 0.35 MHz low at a cost of about 48 s a band. The separate runs of the VCO bench read 25 ns after start-up, so they are themselves 0.3 to 0.65 MHz low. Runs: scratch plateau decks and the 220 ns runs of bands 8 and 15 at tt, against the VCO bench's tt curves.
+
+## Crossing times printed with six digits
+
+ngspice prints measures and echoed vectors with six significant digits, so a crossing near 80 ns is known to 0.1 ps. Over an 8-cycle plateau that is about 70 kHz, and the half-window drift check tripped on steps of 0.15 MHz that were only rounding. The deck now subtracts the crossings inside ngspice and echoes the two half-window spans in ps (10 fs). Run: the first tt fit.
+
+## Temperature override
+
+The header sets the corner's temperature, and a later `.temp` line in the deck overrides it: ngspice reports "Doing analysis at TEMP = 105" and the bands move down by about 13 MHz from 27 C. The fit checks both the reported temperature of every run and that all bands move the way the temperature does. Run: band 8 at tt, 27 C and 105 C.
+
+## Model traces the timing measure refused
+
+Two faults outside the bench showed first as refusals of the settling measure, not as slow settling, which is why the measure refuses a trace rather than reading it. The testbench's trace times came from `$realtime * 1e-9`, which Verilator rounded to whole ns, so samples were 10 or 11 ns apart and the 1 us means were off by up to 2.4 MHz. With times fixed, the VCO phase was read at the reference edge before the model brought it up to date, so the 1 us means jumped by exactly one VCO cycle (1 MHz). Both were fixed in the testbench. Runs: cold start on channel 5 with the plan's parameters.
+
+## Model locks a band whose pump window misses the channel
+
+In the temperature case on channel 4 with the plan's curves, the band stored at 27 C needs 1.13 V at 105 C, beyond the 0.9 V end of the pump window. The model's pump keeps its full current up to the rail and the VCO curve is extrapolated, so the loop locked at 1.13 V without the fallback search, where the circuit's pump would have lost its current near vdd - 0.3 V. The bench keeps its assertion that such a hop falls back; the model needs the pump's compliance. Run: the temperature case with the plan's parameters.
