@@ -6,8 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: build
 
 include mk/rtl.mk
+include mk/model.mk
 
-build: lint cosim
+build: lint cosim model-sim synth
 
 unit: build
 	$(PYTHON) -m pytest -q tests

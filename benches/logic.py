@@ -105,12 +105,13 @@ def logic_scenario(work):
     return parse_logic(output)
 
 
-def reset_test(work):
+def reset_test(work, rtl=ROOT / "rtl"):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")
-                     if path.name != "mash111_cosim.sv")
+    sources = sorted(str(path) for path in rtl.glob("*.sv") if path.name != "mash111_cosim.sv")
+    if not sources:
+        raise BenchError(f"no RTL sources in {rtl}")
     image = work / "reset_test.vvp"
     run(["iverilog", "-g2012", "-s", "reset_test", "-o", str(image), str(RESET_TEST), *sources],
         work, "reset_build.log")

@@ -165,6 +165,7 @@ module loopfilter (
       v_preset = get("lf_v_preset");
       build(0);
       build(1);
+      // empty at power-up, unless the step bench gives the start voltages
       v = '{0.0, 0.0, 0.0};
       void'($value$plusargs("v_c1=%f", v[0]));
       void'($value$plusargs("v_cp=%f", v[1]));

@@ -28,14 +28,13 @@ module mmd (
   int   read_seen = -1;
   logic edge_seen = 1'b0;
   logic running_seen = 1'b0;
+  bit   set_up = 0;
 
   initial begin
     div = 1'b0;
     count_target = NEVER;
     count_open = 0.0;
   end
-
-  bit set_up = 0;
 
   task automatic read_after(real delay_ns);
     fork

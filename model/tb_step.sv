@@ -5,6 +5,7 @@ module tb_step;
   localparam real T_REF = 1.0 / 96e6;
 
   // SETTINGS
+  // +v_c1, +v_cp and +v_vtune are read by the loop filter itself.
   int    band_code = 8;
   int    integer_word = 25;
   int    fraction_word = 0;
@@ -100,6 +101,8 @@ module tb_step;
   end
 
   // OUT FILE
+  // The first divider edge comes 25 VCO cycles after time 0 plus the divider delay: a period opens
+  // when the VCO starts and reads the modulator's reset word (9) 1 ns later.
   // Row k: reference edge k, the divider edge paired with it (the first one at or after half a
   // period before reference edge 0, then in order), the VCO cycles from that divider edge to the
   // next, and vtune at the reference edge.

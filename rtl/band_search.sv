@@ -24,7 +24,8 @@ module band_search #(
   typedef enum logic [1:0] {
     IDLE,
     SETTLE,
-    MEASURE
+    MEASURE,
+    FINISH                               // chosen band settles before the close
   } phase_t;
 
   localparam int STEP_FINAL     = 4;
@@ -38,6 +39,7 @@ module band_search #(
   logic [COUNT_BITS-1:0]   edges;
   logic [COUNT_BITS-1:0]   result_distance;
   logic                    result_slow;
+  logic                    failed;
 
   // WINDOW ARITHMETIC
   logic [10:0]           window;
@@ -92,6 +94,7 @@ module band_search #(
       first_count     <= '0;
       result_distance <= '0;
       result_slow     <= 1'b0;
+      failed          <= 1'b0;
       done            <= 1'b0;
       fault           <= 1'b0;
       too_slow        <= 1'b0;
@@ -130,23 +133,30 @@ module band_search #(
                 // keep the bit while the VCO is still at or above the channel
                 result <= slow ? result : band;
                 band   <= (slow ? result : band) | (trial_bit >> 1);
-                step <= step + 1'b1;
+                step   <= step + 1'b1;
               end else if (step == 3'(STEP_FINAL) && has_neighbour) begin
                 result_distance <= distance;
                 result_slow     <= slow;
                 band            <= neighbour;
                 step            <= 3'(STEP_NEIGHBOUR);
               end else begin
-                phase    <= IDLE;
+                phase    <= FINISH;
                 band     <= choice;
-                done     <= !choice_at_end;
-                fault    <= choice_at_end;
+                failed   <= choice_at_end;
                 too_slow <= choice_slow;
               end
             end
           end
 
-          default: phase <= IDLE;
+          FINISH: begin
+            timer <= timer + 1'b1;
+            if (timer == 11'(SETTLE_CYCLES - 1)) begin
+              phase <= IDLE;
+              done  <= !failed;
+              fault <= failed;
+            end
+          end
+
         endcase
       end
     end

@@ -1,6 +1,11 @@
+import shutil
+from pathlib import Path
+
 import pytest
 
 from benches import logic
+
+RTL = Path(__file__).resolve().parent.parent / "rtl"
 
 
 def scenario_output(failed=(), errors=None, offrange="1"):
@@ -95,3 +100,31 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
 def test_failing_tool_fails(tmp_path):
     with pytest.raises(logic.BenchError):
         logic.run(["false"], tmp_path, "false.log")
+
+
+# RESET TEST IN ICARUS
+def copy_rtl(destination):
+    destination.mkdir()
+    for source in RTL.glob("*.sv"):
+        shutil.copy(source, destination / source.name)
+    return destination
+
+
+def test_reset_test_of_the_design_finds_nothing(tmp_path):
+    assert logic.reset_test(tmp_path, copy_rtl(tmp_path / "rtl")) == 0
+
+
+def test_reset_test_counts_a_band_left_out_of_reset(tmp_path):
+    rtl = copy_rtl(tmp_path / "rtl")
+    sequencer = rtl / "sequencer.sv"
+    text = sequencer.read_text()
+    reset_line = "      band   <= 4'b1000;\n      locked <= 1'b0;\n"
+    assert text.count(reset_line) == 1
+    sequencer.write_text(text.replace(reset_line, "      locked <= 1'b0;\n"))
+    assert logic.reset_test(tmp_path, rtl) == 4
+
+
+def test_reset_test_without_sources_fails(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    with pytest.raises(logic.BenchError):
+        logic.reset_test(tmp_path, tmp_path / "rtl")

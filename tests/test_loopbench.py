@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches.pllbench import fit
-from benches.pllbench.loopbench import model_error, model_params, read_step
+from benches.pllbench.loopbench import analysis_minutes, model_error, model_params, read_step
 from benches.pllbench.phase import MeasurementError
 
 REF_PERIOD = 1 / 96e6
@@ -80,3 +80,14 @@ def test_parameter_file_holds_the_measured_entries(tmp_path):
     assert read["lf_c1"] == pytest.approx(99.7e-12)
     assert read["vco_vlow"] == pytest.approx(0.3)
     assert read["vco_vhigh"] == pytest.approx(0.9)
+
+
+def test_run_time_comes_from_the_ngspice_log():
+    log = "No. of Data Rows : 54123\n\nTransient analysis time = 843.25\n\nTransient timepoints = 54123\n"
+    assert analysis_minutes(log) == pytest.approx(843.25 / 60)
+
+
+@pytest.mark.parametrize("log", ["No. of Data Rows : 54123\n", "Transient analysis time = soon\n"])
+def test_missing_or_garbled_run_time_fails(log):
+    with pytest.raises(MeasurementError):
+        analysis_minutes(log)

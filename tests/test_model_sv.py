@@ -26,8 +26,9 @@ for _k in range(16):
 
 @pytest.fixture(scope="module")
 def built():
-    result = subprocess.run(["make", "-s", "-f", "mk/model.mk", str(STEP.relative_to(ROOT)), str(CASES.relative_to(ROOT))],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    targets = [str(binary.relative_to(ROOT)) for binary in (STEP, CASES)]
+    result = subprocess.run(["make", "-s", "-f", "mk/model.mk", *targets], cwd=ROOT, capture_output=True,
+                            text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
 
 
@@ -35,7 +36,8 @@ def write_params(path, **changes):
     unknown = set(changes) - set(PLAN)
     assert not unknown, unknown
     values = PLAN | changes
-    path.write_text("# test parameters\n" + "".join(f"{name} {value!r}\n" for name, value in values.items()))
+    lines = [f"{name} {number!r}" for name, number in values.items()]
+    path.write_text("# test parameters\n" + "\n".join(lines) + "\n")
     return path
 
 
@@ -69,7 +71,8 @@ CURVE = {"vco_f0_5": 2.0e9, "vco_f1_5": 1.5e8, "vco_f2_5": 4e7,
 ])
 def test_vco_frequency_from_the_fitted_curve(built, tmp_path, vtune, other, expected):
     params = write_params(tmp_path / "p.txt", **CURVE)
-    out = run(CASES, "+case=vco", f"+params={params}", "+band=5", f"+vtune={vtune}", f"+other={other}").stdout
+    out = run(CASES, "+case=vco", f"+params={params}", "+band=5", f"+vtune={vtune}",
+              f"+other={other}").stdout
     assert value(out, "freq_hz") == pytest.approx(expected, rel=1e-9)
     assert value(out, "phase_rate_hz") == pytest.approx(expected, rel=1e-9)
 
@@ -195,19 +198,22 @@ def test_divider_counts_sixteen_plus_word(built, tmp_path, p_delay_ns, word_read
 
 
 # PARAMETER FILE
+R1_LINE = "lf_r1 20000.0"
+
+
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("lf_r1 20000.0", "lf_r1 2O000"), ":{line}: value '2O000' of 'lf_r1' is not a number"),
-    (lambda text: text.replace("lf_r1 20000.0", "lf_r1 nan"), "is not a number"),
-    (lambda text: text.replace("lf_r1 20000.0", "lf_resistor 20000.0"), ":{line}: unknown parameter name 'lf_resistor'"),
-    (lambda text: text.replace("lf_r1 20000.0\n", ""), "required parameter 'lf_r1' is missing"),
-    (lambda text: text.replace("lf_r1 20000.0", "lf_r1"), ":{line}: no value for 'lf_r1'"),
-    (lambda text: text.replace("lf_r1 20000.0", "lf_r1 20000.0 30000.0"), ":{line}: more than one value"),
+    (lambda text: text.replace(R1_LINE, "lf_r1 2O000"), ":{line}: value '2O000' of 'lf_r1' is not a number"),
+    (lambda text: text.replace(R1_LINE, "lf_r1 nan"), "is not a number"),
+    (lambda text: text.replace(R1_LINE, "lf_resistor 20000.0"), ":{line}: unknown parameter name 'lf_resistor'"),
+    (lambda text: text.replace(R1_LINE + "\n", ""), "required parameter 'lf_r1' is missing"),
+    (lambda text: text.replace(R1_LINE, "lf_r1"), ":{line}: no value for 'lf_r1'"),
+    (lambda text: text.replace(R1_LINE, "lf_r1 20000.0 30000.0"), ":{line}: more than one value"),
     (lambda text: text + "lf_r1 1.0\n", "'lf_r1' repeats line {line}"),
 ])
 def test_bad_parameter_file_fails_with_file_and_line(built, tmp_path, edit, message):
     path = write_params(tmp_path / "p.txt")
     text = path.read_text()
-    line = text.splitlines().index("lf_r1 20000.0") + 1
+    line = text.splitlines().index(R1_LINE) + 1
     path.write_text(edit(text))
     result = run(CASES, "+case=vco", f"+params={path}", check=False)
     assert result.returncode != 0

@@ -198,10 +198,14 @@ def test_temperature_class():
 
 
 def test_temperature_channels_find_both_classes():
-    chosen = modelbench.temperature_channels(plan())
+    params = plan(shift_other=-13.5e6)
+    chosen = modelbench.temperature_channels(params)
     assert set(chosen) == {"inside", "outside"}
-    assert modelbench.temperature_class(plan(), int(np.argmin(np.abs(PRESET - modelbench.target_hz(
-        chosen["outside"])))), chosen["outside"]) == "outside"
+    for kind, channel in chosen.items():
+        distances = np.sort(np.abs(PRESET - modelbench.target_hz(channel)))
+        assert distances[1] - distances[0] > 2 * COUNT
+        band = int(np.argmin(np.abs(PRESET - modelbench.target_hz(channel))))
+        assert modelbench.temperature_class(params, band, channel) == kind
 
 
 def test_hop_pairs():
@@ -223,3 +227,34 @@ def test_stored_band_is_the_code_on_the_first_preset():
 def test_target_is_the_quantized_channel_word():
     assert modelbench.target_hz(19) == pytest.approx(2440e6, abs=50)
     assert modelbench.target_hz(0) == pytest.approx(2402e6, abs=50)
+
+
+def test_needed_vtune_beyond_the_window():
+    params = plan()
+    target = params["vco_f0_4"] + 60e6 * 1.05
+    assert modelbench.needed_vtune(params, 4, target) == pytest.approx(1.05)
+    assert modelbench.band_vtune(params, 4, target) is None
+
+
+def test_temperature_hop_outcomes():
+    params = plan()
+    inside = next(c for c in modelbench.CHANNELS if modelbench.temperature_class(
+        params, int(np.argmin(np.abs(PRESET - modelbench.target_hz(c)))), c) == "inside")
+    band = int(np.argmin(np.abs(PRESET - modelbench.target_hz(inside))))
+    assert modelbench.check_temperature_hop(params, inside, band, band, False, 8e-6) == \
+        ("inside", "locked without a search")
+    with pytest.raises(BenchError, match="but the hop searched"):
+        modelbench.check_temperature_hop(params, inside, band, band, True, 8e-6)
+    with pytest.raises(BenchError, match="settled after 25.00 us"):
+        modelbench.check_temperature_hop(params, inside, band, band, False, 25e-6)
+
+    outside = modelbench.temperature_channels(params)["outside"]
+    stored = int(np.argmin(np.abs(PRESET - modelbench.target_hz(outside))))
+    hot = modelbench.preset_frequencies(params, "vco_other")
+    refill = int(np.argmin(np.abs(hot - modelbench.target_hz(outside))))
+    assert modelbench.check_temperature_hop(params, outside, stored, refill, True, 60e-6) == \
+        ("outside", "fell back and refilled")
+    with pytest.raises(BenchError, match="past the bound|more than two counts"):
+        modelbench.check_temperature_hop(params, outside, stored, stored, True, 60e-6)
+    assert modelbench.check_temperature_hop(params, outside, stored, stored, False, 12e-6)[1] == \
+        "locked without a search"

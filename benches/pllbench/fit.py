@@ -17,8 +17,9 @@ CODES = vco.CODES
 # high end. Each step is a 1 ns ramp through a 500 ohm source into the 0.5 pF of the loop's output
 # section: with the 8 k of that section the step alone would take about 30 ns to settle. The
 # varactor bias taps and diffusions move by up to 40 mV at start-up and after each step, and they
-# recover with about 8 ns through their 10 k feeds, so each plateau is read after 30 ns of start-up
-# or 22 ns after its step, within about 0.2 MHz of the settled frequency.
+# recover with about 8 ns through their 10 k feeds. The first plateau is read after 30 ns of start-up
+# and the others 22 ns after their steps, which leaves them 0.35, 0.19 and 0.07 MHz below the
+# settled frequency (bands 8 and 15 at tt, against 220 ns runs).
 START_TIME = 30e-9
 PLATEAU_SETTLE = 22e-9
 PLATEAU_COUNT = 8
@@ -28,7 +29,7 @@ PLATEAU_DRIFT = 1e-4
 
 # TEMPERATURE
 # The other end of the range from each corner's temperature, with the same process, supply and
-# passives. Hot moves the bands down, by about 21.9 MHz across the range at tt.
+# passives. Hot moves the bands down, by about 13.5 MHz from 27 C to 105 C at tt.
 TEMP_LOW = -40.0
 TEMP_HIGH = 105.0
 TEMP_SHIFT_MIN = 5e6
@@ -49,7 +50,6 @@ BIAS_SHARE = 0.9
 
 # LOOP FILTER
 FILTER_FREQUENCIES = (1e3, 30e3, 300e3, 1e6, 3e6, 10e6, 30e6, 100e6)
-PRESET_PUSH = 50e-6
 
 REQUIRED = (["bias_start_s", "vco_start_s", "vco_vlow", "vco_vhigh"]
             + [f"vco_{k}_{code}" for code in range(CODES) for k in ("f0", "f1", "f2")]

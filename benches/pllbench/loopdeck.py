@@ -91,6 +91,7 @@ xdivclock div_logic div vddd 0 sg13g2_buf_1
 
 .control
 run
+rusage trantime
 set filetype=binary
 write {raw_name} {SAVED}
 .endc

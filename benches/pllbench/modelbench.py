@@ -200,13 +200,21 @@ def check_band(preset, target, band):
     return distance
 
 
+def needed_vtune(params, band, target, prefix="vco"):
+    """vtune at which the band's fitted curve reaches target, nearest vdd/2 (may lie outside the
+    pump window), or None if the curve never does."""
+    f0, f1, f2 = (params[f"{prefix}_f{k}_{band}"] for k in range(3))
+    roots = np.roots([f2, f1, f0 - target]) if f2 else np.array([(target - f0) / f1])
+    real = [float(r.real) for r in np.atleast_1d(roots) if abs(r.imag) < 1e-9 * max(1.0, abs(r.real))]
+    return min(real, key=lambda v: abs(v - params["vdd"] / 2)) if real else None
+
+
 def band_vtune(params, band, target, prefix="vco"):
     """vtune at which band reaches target, or None outside the pump window."""
-    f0, f1, f2 = (params[f"{prefix}_f{k}_{band}"] for k in range(3))
-    low, high = params["vco_vlow"], params["vco_vhigh"]
-    roots = np.roots([f2, f1, f0 - target]) if f2 else np.array([(target - f0) / f1])
-    inside = [float(r.real) for r in np.atleast_1d(roots) if abs(r.imag) < 1e-12 and low <= r.real <= high]
-    return inside[0] if inside else None
+    vtune = needed_vtune(params, band, target, prefix)
+    if vtune is None or not params["vco_vlow"] <= vtune <= params["vco_vhigh"]:
+        return None
+    return vtune
 
 
 # SCENARIOS
@@ -252,14 +260,41 @@ def temperature_class(params, band, channel):
     return "between"
 
 
+def check_temperature_hop(params, channel, stored, final, searched, settled):
+    """Outcome of a table hop at the other temperature, raising where it breaks DR17.
+
+    A stored band inside the DR8 bound must lock within 20 us with no search. A hop that falls
+    back must refill a band inside the bound at that temperature. A band outside the bound that
+    still reaches the channel may lock without a search, and then within 20 us as any table hop.
+    """
+    kind = temperature_class(params, stored, channel)
+    if searched:
+        if kind == "inside":
+            raise BenchError(f"temperature hop on channel {channel}: band {stored} lies inside the "
+                             "bound at the other temperature, but the hop searched")
+        check_band(preset_frequencies(params, "vco_other"), target_hz(channel), final)
+        return kind, "fell back and refilled"
+    if settled > HOP_LIMIT:
+        raise BenchError(f"temperature hop on channel {channel}: band {stored} ({kind}) locked without "
+                         f"a search but settled after {settled * 1e6:.2f} us")
+    return kind, "locked without a search"
+
+
 def temperature_channels(params):
     """One channel whose nearest band stays inside the bound at the other temperature and one
-    whose band misses it, each the clearest case of its class."""
+    whose band misses it, each the clearest case of its class.
+
+    Only channels whose nearest band is nearer by more than two counts are taken, because there
+    the search must pick it (DR16) and the stored band is known before the run.
+    """
     here = preset_frequencies(params)
     there = preset_frequencies(params, "vco_other")
     chosen = {}
     for channel in CHANNELS:
         target = target_hz(channel)
+        first, second = np.sort(np.abs(here - target))[:2]
+        if second - first <= 2 * COUNT:
+            continue
         band = int(np.argmin(np.abs(here - target)))
         kind = temperature_class(params, band, channel)
         slack = band_bound(there, target) - abs(there[band] - target)
@@ -301,14 +336,17 @@ def coldstart_plot(path, trace, channel, start, settled, lock, corner):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     top.step(t, trace["band"], where="post", lw=0.8)
     top.set_ylabel("band code")
-    bottom.plot(t, (trace["f_hz"] - target_hz(channel)) / 1e6, lw=0.6)
+    error = trace["f_hz"] - target_hz(channel)
+    means = settling.window_means(trace["t_s"], error)
+    bottom.plot(t, error / 1e6, color="0.7", lw=0.3, label="each reference cycle")
+    bottom.plot((means.end - start) * 1e6, means.mean / 1e6, color="C0", lw=0.8, label="1 us mean")
     bottom.set_yscale("symlog", linthresh=BAND_HZ / 1e6)
     bottom.axhspan(-BAND_HZ / 1e6, BAND_HZ / 1e6, color="0.85", zorder=0)
     bottom.axvline(settled * 1e6, color="C2", lw=0.8, label=f"settled {settled * 1e6:.1f} us")
     if lock is not None:
         bottom.axvline((lock - start) * 1e6, color="C3", lw=0.8, ls="--",
                        label=f"lock flag {(lock - start) * 1e6:.1f} us")
-    bottom.legend(fontsize=7, loc="upper right")
+    bottom.legend(fontsize=7, loc="lower right")
     bottom.set_ylabel("frequency error (MHz)")
     bottom.set_xlabel("time from start (us)")
     top.set_title(f"Cold start on channel {channel} at {corner}: model around the control RTL, "
@@ -372,8 +410,8 @@ def main():
     print(f"coldstart_worst_channel = {result['worst_cold']}")
     print(f"hop_worst_from = {result['worst_hop'][0]}")
     print(f"hop_worst_to = {result['worst_hop'][1]}")
-    print(f"temperature_inside_locked = {int('inside' in result['outcomes'])}")
-    print(f"temperature_outside_fallback = {int('outside' in result['outcomes'])}")
+    print(f"temperature_locked_without_search = {int('locked without a search' in result['outcomes'])}")
+    print(f"temperature_fell_back = {int('fell back and refilled' in result['outcomes'])}")
     print(f"model_cpu_min = {result['cpu_s'] / 60:.2f}")
     print(f"hop_settle_us = {result['hop_settle'] * 1e6:.3f}")
     print(f"coldstart_lock_us = {result['coldstart'] * 1e6:.3f}")
@@ -449,19 +487,15 @@ def simulate(params, params_path, work, corner, other_temp):
             events, trace = job.result()
             event = one_event(events, f"temperature hop on channel {channel}")
             stored = stored_band(trace, event["start_s"])
-            actual = temperature_class(params, stored, channel)
             settled, lock = settle_after(trace, channel, event["start_s"])
             if lock is None:
                 raise BenchError(f"temperature hop on channel {channel}: lock never rises")
-            if actual == "inside" and (event["search"] or settled > HOP_LIMIT):
-                raise BenchError(f"temperature hop on channel {channel}: band {stored} lies inside the "
-                                 f"bound but the hop {'searched' if event['search'] else 'settled late'}")
-            if actual == "outside" and not event["search"]:
-                raise BenchError(f"temperature hop on channel {channel}: band {stored} misses the channel "
-                                 "but no fallback search ran")
-            outcomes[actual] = channel
-            print(f"temperature hop on channel {channel}: stored band {stored} is {actual} at "
-                  f"{other_temp:g} C, search {int(event['search'])}, final band "
+            kind, outcome = check_temperature_hop(params, channel, stored, int(event["band"]),
+                                                  bool(event["search"]), settled)
+            outcomes[outcome] = channel
+            vtune = needed_vtune(params, stored, target_hz(channel), "vco_other")
+            print(f"temperature hop on channel {channel}: stored band {stored} is {kind} at "
+                  f"{other_temp:g} C (it needs vtune {vtune:.3f} V), {outcome}, final band "
                   f"{int(event['band'])}, settled {settled * 1e6:.2f} us, lock flag "
                   f"{(lock - event['start_s']) * 1e6:.2f} us")
     model_cpu = fit.child_cpu_seconds() - start_cpu

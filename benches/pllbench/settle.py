@@ -115,6 +115,7 @@ cdivider div 0 5f
 
 .control
 run
+rusage trantime
 set filetype=binary
 write {raw_name} v(ref) v(div) v(phase) v(vtune) v(xlf.c1node) i(vpump)
 .endc

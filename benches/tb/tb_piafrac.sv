@@ -766,15 +766,15 @@ module tb_piafrac;
     case_temperature(5, 15);
     case_direct_word(32'h0198_5555);
     case_no_divider();
+    case_offrange("offrange_high", 1.0e3 / 111.0, 0, 1);
+    case_offrange("offrange_low", 1.0e3 / 80.0, 15, 2);
+    case_fault_recovery(19);
     report("lock_holdoff", lock_rises > 0 && early_locks == 0 && preset_locked == 0,
            $sformatf("%0d lock rises, shortest %.2f us after preset, %0d early, %0d cycles locked in preset",
                      lock_rises, shortest_holdoff_s * 1.0e6, early_locks, preset_locked));
     report("lock_frequency", lock_rises > 0 && offset_locks == 0,
            $sformatf("%0d lock rises, worst 1 us mean offset %.1f kHz", lock_rises,
                      worst_lock_offset_hz * 1.0e-3));
-    case_offrange("offrange_high", 1.0e3 / 111.0, 0, 1);
-    case_offrange("offrange_low", 1.0e3 / 80.0, 15, 2);
-    case_fault_recovery(19);
     $display("errors = %0d", errors);
     $display("offrange_fault = %0d", offrange_ok ? 1 : 0);
   endtask

@@ -38,6 +38,6 @@ Run: logic scenario, hold case.
 
 ## Edge count conversion too slow at the slow corner
 
-OpenSTA on the first synthesised netlist at the slow library (1.08 V, 125 C, 10.4 ns, ideal clocks) gave -1.23 ns on a reference-domain path. The Gray to binary conversion of the divider edge count is a chain of 11 XOR gates, and it fed the window subtraction, the distance and the band choice in the same cycle. The converted count now has its own register. Both ends of every count window see the same extra cycle, so no count changes. The worst setup path in the reference domain then has 4.07 ns of slack and the divider domain 3.03 ns. The recovery checks of the reset nets still fail in this netlist, because it has no buffering of the reset fan-out, which the place and route flow adds.
+OpenSTA on the first synthesised netlist at the slow library (1.08 V, 125 C, 10.4 ns, ideal clocks) gave -1.23 ns on a reference-domain path. The Gray to binary conversion of the divider edge count is a chain of 11 XOR gates, and it fed the window subtraction, the distance and the band choice in the same cycle. The converted count now has its own register. Both ends of every count window see the same extra cycle, so no count changes. On the final netlist the worst setup path in the reference domain has 4.30 ns of slack and the divider domain 3.06 ns, and the worst hold path at the fast library (1.32 V, -40 C) 0.12 ns, all with ideal clocks. The recovery checks of the reset nets still fail in this netlist, because it has no buffering of the reset fan-out, which the place and route flow adds.
 
 Run: `make synth`, then `sta` with the typical netlist read against sg13g2_stdcell_slow_1p08V_125C.lib.

@@ -18,8 +18,20 @@ pwl() in an ngspice B source extends its first segment, so the phase-domain divi
 
 Run: scratch settling run at tt, first 20 ns.
 
+## Pump answer read from the filter's voltages
+
+The ten-cycle transistor runs took the pump's answer as the difference of the charge held on the filter (C1, C2 and C3 times their node voltages, read half a period after a reference edge) between a run started late and one started early, over the difference of their summed errors. It read 72, 60 and 103 uA at tt, ss and ff, and 36 to 98 uA at tt on channels 0, 19 and 39, against a pump bench slope of about 86.5 uA. vtune carries about 52 mV peak to peak of ripple at the VCO's harmonics, so C3 times v(vtune) read at one instant is off by up to 13 fC, and four such readings went into a difference of about 60 fC. The pump is now read from its own output current: a zero-volt source between the pump and the filter in the pll upper level, integrated over whole reference periods that open 1.5 ns ahead of each reference edge, and the answer is the slope of a straight line through the charge of each cycle against the raw error of that cycle. The first four cycles, where the pump's dump node is still leaving its operating point (14 fC off the line in the second cycle), are left out. At tt (the 76 uA pump) the phase-step and frequency-step runs read 76.13 and 76.12 uA against the pump bench's transfer slope of 75.12 uA (+1.3%), with every cycle within 0.66 fC of the line, and they balance at a raw error of 0.9334 and 0.9336 ns against the bench's 0.9336 ns. The bench now gates the answer within 10% of the pump bench's slope.
+
+Run: the loop bench at tt, channel 19.
+
 ## Whole transistor loop still drifting after 192 cycles
 
-A one-off 192-cycle run at tt, outside CI and with every block on transistors, took 31.1 minutes of CPU for 279,126 steps. It did not meet the lock criterion. Started 78 ps from its settled error, it undershot by about 60 ps and then crept back by 4.2 ps between the last two 32-cycle windows, against 2 ps allowed. The spread in the last window was 2.7 ps. The settling run of the two-run form locks from a similar start, so the fitted VCO and divider settle faster than the transistors do. The cause is not found yet. The candidates are the VCO's slow start-up drift, leakage on C1 and the fit's Kvco. The model agreement rows will compare the two once the model exists.
+A one-off 192-cycle run at tt, outside CI and with every block on transistors, took 31.1 minutes of CPU for 279,126 steps. It did not meet the lock criterion. Started 78 ps from its settled error, it undershot by about 60 ps and then crept back by 4.2 ps between the last two 32-cycle windows, against 2 ps allowed. The spread in the last window was 2.7 ps. The settling run of the two-run form locks from a similar start.
 
-Run: scratch run of the loop deck (benches/pllbench/loopdeck.py) at tt, channel 19, 192 cycles.
+Cause. The filter started about 6 mV above the loop's own lock point. The start comes from the VCO bench, where the tank drives one divider cell held at divide-by-2; in the loop it drives the whole divider. At the same vtune the loop's VCO runs 0.46 and 0.51 MHz faster on average in two 40-cycle runs (0.22 to 0.81 MHz over single divider periods once the start-up has passed), which at 71 MHz/V is about 6 mV on C1, and the plan's 1.1 ns of summed error a millivolt puts about 7 ns into the R1 C1 tail of 2 us, the length of the run. Two 40-cycle runs from the VCO bench's vtune showed it: started 52 ps and 10 ps from the settled error, they ended 94 ps and 223 ps below it and still falling. Which of the two loads moves the VCO was not separated.
+
+Ruled out. The VCO's start-up: a 1.2 us free-running run (tt, band 8, the tuned vtune) comes within 0.06 MHz of its final frequency after 50 ns and stays within 5 kHz of it from 100 ns on, and the tuned frequency read from 80 ns is 11 kHz low, which is 0.15 mV. Leakage on C1: the settling run holds the same filter, pump and bias, and it locks with a drift of 0.64 ps. Kvco: over the 50 mV that vtune crossed in those runs, the offset moved by 0.7 and 4.1 MHz/V against a gain of 71 MHz/V, so the fit's gain is the loop's to within 6%.
+
+Fix. This is a bench fault, not a circuit one. The loop bench now runs eight cycles on transistors near the expected error before the settling run, measures the loop's VCO against the fit after its first three periods, moves the fit by that offset and starts the settling run and both 40-cycle runs at the lock point that gives. At tt the offset read +0.403 MHz and the lock point 5.57 mV below the VCO bench's vtune; in the 40-cycle runs from there the loop's VCO then sat +0.039 and +0.077 MHz from the moved fit. The 192-cycle run was not repeated (31 minutes, about 74 at today's step time).
+
+Run: scratch 40-cycle runs of the loop deck at tt, channel 19, and a scratch 1.2 us run of the VCO bench's deck; the loop bench at tt for the fix.

@@ -16,6 +16,6 @@ The header sets the corner's temperature, and a later `.temp` line in the deck o
 
 Two faults outside the bench showed first as refusals of the settling measure, not as slow settling, which is why the measure refuses a trace rather than reading it. The testbench's trace times came from `$realtime * 1e-9`, which Verilator rounded to whole ns, so samples were 10 or 11 ns apart and the 1 us means were off by up to 2.4 MHz. With times fixed, the VCO phase was read at the reference edge before the model brought it up to date, so the 1 us means jumped by exactly one VCO cycle (1 MHz). Both were fixed in the testbench. Runs: cold start on channel 5 with the plan's parameters.
 
-## Model locks a band whose pump window misses the channel
+## Temperature case assumed every band outside the bound falls back
 
-In the temperature case on channel 4 with the plan's curves, the band stored at 27 C needs 1.13 V at 105 C, beyond the 0.9 V end of the pump window. The model's pump keeps its full current up to the rail and the VCO curve is extrapolated, so the loop locked at 1.13 V without the fallback search, where the circuit's pump would have lost its current near vdd - 0.3 V. The bench keeps its assertion that such a hop falls back; the model needs the pump's compliance. Run: the temperature case with the plan's parameters.
+The first temperature case demanded a fallback search whenever the stored band could not reach the channel inside the pump window at the other temperature. At tt the clearest such case (channel 10, band 9 stored at 27 C) needs 0.928 V at 105 C, 28 mV past the 0.9 V window end, and the model locked there in 10.3 us with no search: its pump keeps full current up to the rail and its VCO curve is extrapolated past the window. No band at tt misses its channel by more than that, so the fallback never fires at tt. The case now asserts what DR17 and the sequencer promise: a band inside the bound locks within 20 us with no search, a hop that falls back refills a band inside the bound, and one outside the bound that still locks does so within 20 us like any table hop. The printout gives the vtune each stored band needs, so a lock past the window end is visible. Whether the circuit's pump holds its current 28 mV past its compliance window is not shown by the model, which has no compliance. Runs: the temperature case with the plan's parameters and with the tt fit.
