@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test unit signoff pending loop vco clean
+.PHONY: all build test unit signoff pending loop model vco clean
 
 all: build
 
@@ -26,6 +26,11 @@ loop: build
 	signoff sim signoff/piafrac.toml loop --corner tt
 	mkdir -p doc/plots
 	cp build/signoff/piafrac.sim.loop/spec/loop/tt/lock_tt.png doc/plots/lock_tt.png
+
+model: build
+	signoff sim signoff/piafrac.toml model --corner tt
+	mkdir -p doc/plots
+	cp build/signoff/piafrac.sim.model/spec/model/tt/coldstart_tt.png doc/plots/coldstart_tt.png
 
 vco:
 	signoff sim signoff/piafrac.toml vco --corner tt

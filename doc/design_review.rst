@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who were given only
 the requirements and the plan. They worked concrete cases by hand and with short linear-loop and MASH
 scripts. No circuit was simulated in that review. A second reading of the plan against the
-specification added DR9 to DR12. Each finding below was checked against the plan's own numbers, and
-the fix is in the architecture. No limit was eased.
+specification added DR9 to DR12, and a review of the revised logic and model plan added DR13 to
+DR17. Each finding below was checked against the plan's own numbers, and the fix is in the
+architecture. No limit was eased.
 
 The last column names the test or run that covers the finding. Where that test does not exist yet,
 the row says so and the item is on the pending list (signoff/pending).
@@ -87,42 +88,84 @@ the row says so and the item is on the pending list (signoff/pending).
      - medium
      - The final choice uses 1024-cycle counts (2.4 MHz a count), and each band's half-range must
        exceed half a step plus one count at every corner.
-     - The vco bench prints band_margin_mhz at every corner. The cold_start row is not built yet.
+     - The vco bench prints band_margin_mhz at every corner. The model bench checks the band that
+       each of the 40 cold starts chooses against the bound with the fitted curves at every corner
+       (row cold_start).
    * - DR9
      - The agreement rows compare responses that still hold the static offset of about 0.95 ns.
        A 20% share of that is 190 ps, while the phase step is 40 ps and the frequency step moves
        the error by at most 118 ps, so a model that never responds passes.
      - high
-     - The agreement measure subtracts the settled offset from each response before comparing and
-       divides by the largest transistor deviation from that offset. A model that does not respond
-       must fail a test of the measure.
-     - Not built yet: the model and the agreement measure. The rule stands in the pending rows
-       phase_step_agreement and freq_step_agreement.
+     - Each response is taken from its own equilibrium and the largest per-cycle difference is
+       divided by the largest transistor deviation (DR15).
+     - benches/pllbench/agreement.py, run by the loop bench (rows phase_step_agreement and
+       freq_step_agreement). tests/test_agreement.py: a model that does not respond scores 100%
+       and fails.
    * - DR10
      - After a hop the divider can lead by up to about 7 ns, and a lead ends before lockerr samples
        at 3 ns, so lock is raised 1.33 us after the hop while the frequency is still about 0.6 MHz
        off. The old lock flag can also survive the preset.
      - high
-     - lockerr flags leads of the divider as well as lags, lock_detect clears during preset, and
-       lock is held off for the worst-case settling time. The model asserts that lock rises only
-       within 25 kHz.
-     - The pfd now flags a divider lead longer than about 2.5 ns at tt (2.25 to 2.71 ns over the
-       corners) as well as a lag, in benches/pfdcp.sp. Leads shorter than that still pass unflagged.
-       The lock_detect logic and the model assertion are not built yet (pending).
+     - lockerr flags leads of the divider as well as lags. lock_detect is cleared while preset is
+       high and holds lock off for 960 reference cycles (10 us) before it counts 128 clean cycles.
+     - The pfd flags a divider lead longer than 2.25 to 2.71 ns over the corners (benches/pfdcp.sp).
+       The logic bench cases lock_holdoff and lock_frequency, and the model bench, which fails when
+       the lock flag rises before the settling point of DR13 in any cold start or hop.
    * - DR11
      - The search can drop band 8, 3 MHz from the target, and finish on bands 6 and 7, so the fine
        count picks band 7 with the channel outside its pump window.
      - medium
-     - The final pair is the SAR result and its neighbour across the target (K and K+1, clamped at
-       15). The model runs the search for all 40 channels at every corner.
-     - Not built yet: band_search and the model (pending).
+     - The final pair is the SAR result and its neighbour across the target, compared by
+       1024-cycle counts.
+     - The logic bench case band_boundary, the planted fault band_search_last_pair (caught by
+       logic_bench), and the model bench's cold start on all 40 channels at every corner.
    * - DR12
      - A table filled at -40 C and used at 105 C can hold a band whose channel has left the pump
        window, because drift eats the margin of the half-range rule.
+     - high
+     - A table hop that shows no lock by its own fallback timeout searches that channel again and
+       refills the entry (DR14).
+     - The logic bench case temperature and the model bench's temperature case (DR17). At tt with
+       band 8 and vtune fixed at 0.692 V the VCO moves from 2448.4 MHz at -40 C to 2426.5 MHz at
+       105 C (scratch run of the vco bench's frequency measure, schematic).
+   * - DR13
+     - After a hop the 1 us average of a ringing error passes through zero, so the first entry
+       into 25 kHz reads up to 7 times fast.
+     - high
+     - Settled is the end of the last 1 us window whose mean error exceeds 25 kHz, in a run that
+       goes on at least 40 us past it.
+     - benches/pllbench/settling.py, used by the model bench for hop_settle and cold_start.
+       tests/test_settling.py: a ringing error whose average crosses zero early reads the late
+       settling, and a run that ends 39 us after settling fails.
+   * - DR14
+     - Lock cannot rise before the hold-off plus 128 cycles, so a fallback on no lock within the
+       hold-off re-searches every healthy hop.
+     - high
+     - The fallback timeout is 1472 reference cycles (15.3 us), beyond the earliest healthy lock
+       at 1088 cycles (11.3 us).
+     - The logic bench case table_hop asserts that a table hop at a fixed temperature starts no
+       search, and the case temperature forces the fallback.
+   * - DR15
+     - Subtracting the transistor equilibrium from both responses leaves the model's own
+       equilibrium shift in the figure, so a model with correct dynamics can fail.
+     - high
+     - Each response is taken from its own equilibrium, the model's from its own settling run
+       started the same way. The equilibria's difference is printed, and the pump bench gives the
+       model its charge a cycle at the lock pulse widths.
+     - The loop bench (equilibrium_shift_ps) and tests/test_agreement.py: a model offset by a
+       constant passes, one with twice the loop gain fails.
+   * - DR16
+     - Near the midpoint of two bands a count error under one count picks the farther band in
+       about 3% of searches, so a check that demands the nearest band fails a correct design.
      - medium
-     - The half-range rule includes the measured fixed-code drift over -40 to 105 C, or the table is
-       refilled after a stated temperature change. A case searches cold and hops hot.
-     - The case holds. At tt with band 8 and vtune fixed at 0.692 V the VCO moves from
-       2448.4 MHz at -40 C to 2426.5 MHz at 105 C, a drift of 21.9 MHz against a half-range of
-       about 22 MHz (scratch run of the vco bench's frequency measure, schematic). The fix is not
-       built yet: channel_table and the model (pending).
+     - The check is the DR8 bound. The nearest band is demanded only where the two distances differ
+       by more than two counts.
+     - The logic bench cases band_boundary and band_midpoint, and the model bench's 40 cold starts
+       at every corner.
+   * - DR17
+     - Each corner fits the VCO at one temperature, so the cold-search hot-hop case would borrow
+       another corner's fit.
+     - medium
+     - The model bench also fits all 16 bands at the other end of the temperature range with the
+       same process, supply and passives.
+     - The model bench's temperature case at every corner.

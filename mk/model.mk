@@ -2,7 +2,7 @@ MODEL_DIR       := build/model
 MODEL_PACKAGE   := model/model_params.sv
 MODEL_BLOCKS    := $(MODEL_PACKAGE) $(filter-out $(MODEL_PACKAGE) model/tb_step.sv,$(wildcard model/*.sv))
 MODEL_RTL       := $(filter-out rtl/mash111_cosim.sv,$(wildcard rtl/*.sv))
-MODEL_VERILATOR := verilator --binary --timing --timescale 1ns/1fs -O2
+MODEL_VERILATOR := verilator --binary --timing --timescale 1ns/1fs -O2 --build-jobs 4
 
 .PHONY: model-sim
 

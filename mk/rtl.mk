@@ -51,10 +51,3 @@ $(SYNTH_DIR)/$(SYNTH_TOP).v: $(SYNTH_SOURCES)
 		tee -o $(SYNTH_DIR)/stat.txt stat -liberty $(SYNTH_LIBERTY); \
 		write_verilog -noattr $@"
 	@grep -E ' cells$$|Chip area' $(SYNTH_DIR)/stat.txt
-
-# COLD START PLOT
-# Needs the closed-loop testbench of mk/model.mk.
-.PHONY: logic-plot
-
-logic-plot: build/model/Vtb_piafrac
-	$(PYTHON) benches/logic_plot.py build/logic_plot doc/plots/coldstart_logic.png

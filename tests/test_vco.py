@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from benches.pllbench.vco import (CODES, MeasurementError, choose_band, figures, period_frequency,
-                                  read_measures, secant)
+from benches.pllbench.vco import (CODES, MeasurementError, choose_band, figures, loaded_check,
+                                  loaded_deck, period_frequency, read_measures, secant)
 
 VDD = 1.2
 MHZ = 1e6
@@ -119,3 +119,46 @@ def test_secant_reaches_target_on_a_curved_band():
 def test_secant_fails_outside_the_window():
     with pytest.raises(MeasurementError):
         secant(2.6e9, lambda v: 2.44e9 + 60 * MHZ * (v - 0.6), 0.6, 0.3, 0.9)
+
+
+# LOADED VCO
+
+def test_loaded_check_passes_a_settled_run_at_its_ratio():
+    f = 2.44e9
+    assert loaded_check(f, 1e-6, 8 * 25 / f, 25, 8) == f
+
+
+@pytest.mark.parametrize("ratio_seen", [26, 24, 12.5, 50])
+def test_loaded_check_rejects_a_divider_at_another_ratio(ratio_seen):
+    f = 2.44e9
+    with pytest.raises(MeasurementError, match="divides by"):
+        loaded_check(f, 0.0, 8 * ratio_seen / f, 25, 8)
+
+
+@pytest.mark.parametrize("change", [30e3 / 2.44e9, -30e3 / 2.44e9])
+def test_loaded_check_rejects_a_frequency_still_moving(change):
+    f = 2.44e9
+    with pytest.raises(MeasurementError, match="still moving"):
+        loaded_check(f, change, 8 * 25 / f, 25, 8)
+
+
+def test_loaded_deck_sets_the_word_and_counts_whole_divider_periods():
+    deck = loaded_deck("h.spice", "n.spice", VDD, 8, 0.69, 25, settle=100e-9, periods=8)
+    # ratio 25 is word 9: p0 and p3 high
+    assert "xbword0 p0 vddd vddd 0 sg13g2_buf_1" in deck
+    assert "xbword1 p1 0 vddd 0 sg13g2_buf_1" in deck
+    assert "xbword2 p2 0 vddd 0 sg13g2_buf_1" in deck
+    assert "xbword3 p3 vddd vddd 0 sg13g2_buf_1" in deck
+    # band 8: b3 high only
+    assert "xbband3 b3 vddd vddd 0 sg13g2_buf_1" in deck
+    assert "xbband0 b0 0 vddd 0 sg13g2_buf_1" in deck
+    assert "rise=201 td=1.0000e-07" in deck
+    assert "rise=101 td=1.0000e-07" in deck
+    assert "xmmd tankp tankn p0 p1 p2 p3 div ib_div vdd 0 mmd" in deck
+    assert "vtunesrc vtunesrc 0 0.690000" in deck
+
+
+@pytest.mark.parametrize("ratio", [15, 32])
+def test_loaded_deck_rejects_a_ratio_the_divider_cannot_take(ratio):
+    with pytest.raises(ValueError):
+        loaded_deck("h.spice", "n.spice", VDD, 8, 0.69, ratio)

@@ -1,5 +1,3 @@
-"""Pump and detector bench: pump currents over the compliance window, the transfer curve around the
-lock pulse widths, the static offset, the reset delay and the lock error's sample and lead times."""
 import re
 from pathlib import Path
 
@@ -287,7 +285,10 @@ def derive(currents, records, vdd, period=T_REF):
 
 
 def measure(header, netlist, vdd, work):
-    """Pump and detector figures at the corner of header, from two ngspice runs in work."""
+    """Pump and detector figures at the corner of header, from two ngspice runs in work: pump
+    currents over the compliance window, the transfer curve around the lock pulse widths, the
+    static offset, the model's charge offset, the reset delay and the lock error's sample and lead
+    times."""
     work = Path(work)
     currents = pump_currents(read_currents(run(current_deck(header, netlist, vdd), work, "currents")))
     lags = sorted(set(WIDE_LAGS) | set(LOCK_LAGS))

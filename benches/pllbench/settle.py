@@ -104,9 +104,12 @@ bfrequency 0 phase i = {c0:.9e} + {c1:.9e}*v(vtune) + {c2:.9e}*v(vtune)*v(vtune)
 cphase phase 0 1
 
 * DIVIDER, FROM THE MODULATOR SEQUENCE AND THE FITTED DELAY
+* A kit buffer gives the edge a gate's slope, as the retimer's: behind 50 ohm alone the detector
+* balanced 14 ps later than in the transistor loop. The second buffer stands in for the clock buffer.
 bdivider divsrc 0 v = pwl(v(phase), {divider_pwl(edges, ratios, vdd)})
-rdivider divsrc div 50
-cdivider div 0 5f
+rdivider divsrc divin 50
+xdivbuf div divin vddd 0 sg13g2_buf_1
+xdivload divload div vddd 0 sg13g2_buf_1
 
 .ic v(phase)=0 v(cp)={vtune} v(vtune)={vtune} v(xlf.c1node)={vtune}
 .ic v(xfront.up)=0 v(xfront.dn)=0

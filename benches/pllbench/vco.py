@@ -1,9 +1,10 @@
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from .ngspice import run
+from .ngspice import run, stdcell_include
 
 ROOT = Path(__file__).resolve().parents[2]
 CODES = 16
@@ -31,6 +32,13 @@ KICK = 0.02
 TAIL_START = 0.25
 
 MIXER_LOAD = 150e-15
+
+# Loaded curve: the tank drives the whole divider at a static ratio. The frequency is averaged
+# over whole divider periods, since the divider's load moves it within each one.
+RATIO_BASE = 16
+LOADED_SETTLE_TIME = 100e-9
+LOADED_PERIODS = 8
+LOADED_DRIFT = 20e3
 
 
 class MeasurementError(RuntimeError):
@@ -334,3 +342,111 @@ def kvco_at_mid(code, header, netlist, vdd, work, delta=KVCO_DELTA):
     below = frequency(code, vdd / 2 - delta, header, netlist, vdd, work)
     above = frequency(code, vdd / 2 + delta, header, netlist, vdd, work)
     return (above - below) / (2 * delta)
+
+
+# VCO LOADED AS IN THE LOOP
+
+def loaded_deck(header, netlist, vdd, code, vtune, ratio, settle=LOADED_SETTLE_TIME,
+                periods=LOADED_PERIODS, max_step=MAX_STEP):
+    """VCO with the whole divider at a static ratio, the buffer into the mixer and the bias.
+
+    The word on p0..p3 comes from kit cells as the modulator's does, the divider output drives
+    the loop's two kit buffers (clock and detector input), and vtune comes through the output
+    section of the loop filter.
+    """
+    bits = _bits(code)
+    word = ratio - RATIO_BASE
+    if not 0 <= word < CODES:
+        raise ValueError(f"divider ratio {ratio} outside {RATIO_BASE} to {RATIO_BASE + CODES - 1}")
+    count = ratio * periods
+    half = ratio * (periods // 2)
+    stop = settle + (count + 3) / F_SLOWEST
+    return "\n".join([
+        f"piafrac loaded vco band {code} vtune {vtune:.6f} ratio {ratio}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/circuits/vco.sp",
+        f".include {ROOT}/circuits/mmd.sp",
+        f".include {ROOT}/benches/coil.sp",
+        stdcell_include(),
+        "",
+        "* SUPPLIES",
+        f"vdd vdd 0 {vdd}",
+        f"vddd vddd 0 {vdd}",
+        "",
+        "* STATIC CONTROLS",
+        "xben en vddd vddd 0 sg13g2_buf_1",
+        *[f"xbband{k} b{k} {'vddd' if bit else '0'} vddd 0 sg13g2_buf_1" for k, bit in enumerate(bits)],
+        "* divider word",
+        *[f"xbword{k} p{k} {'vddd' if (word >> k) & 1 else '0'} vddd 0 sg13g2_buf_1" for k in range(4)],
+        "* vtune through the output section of the loop filter",
+        f"vtunesrc vtunesrc 0 {vtune:.6f}",
+        "rtune vtunesrc vtune 8k",
+        "ctune vtune 0 0.5p",
+        "",
+        "* OSCILLATOR",
+        "xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en vdd 0 vco",
+        "xcoil tankp tankn 0 coil coil_q={coil_q}",
+        "",
+        "* LOADS",
+        "xbias en ib_vco ib_cp ib_div ib_buf vdd 0 bias",
+        "* the pump's input diode",
+        "xmcpload ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
+        "xmmd tankp tankn p0 p1 p2 p3 div ib_div vdd 0 mmd",
+        "* clock buffer and detector input",
+        "xdivclock div_logic div vddd 0 sg13g2_buf_1",
+        "xdivpfd div_pfd div vddd 0 sg13g2_buf_1",
+        "xbuf tankp tankn lop lon en vdd 0 buffer",
+        f"clop lop 0 {MIXER_LOAD:.4g}",
+        f"clon lon 0 {MIXER_LOAD:.4g}",
+        "",
+        start_ic(vdd),
+        "* the kit cells' inputs tied to a rail leave floating internal nodes at DC",
+        ".options method=trap rshunt=1e10",
+        ".save v(tankp) v(tankn) v(div) v(vtune)",
+        f".tran {max_step:.3e} {stop:.4e} 0 {max_step:.3e}",
+        f".meas tran tfirst when v(tankp)=v(tankn) rise=1 td={settle:.4e}",
+        f".meas tran tmiddle when v(tankp)=v(tankn) rise={1 + half} td={settle:.4e}",
+        f".meas tran tlast when v(tankp)=v(tankn) rise={1 + count} td={settle:.4e}",
+        f".meas tran swing pp v(tankp) from={settle:.4e} to={stop:.4e}",
+        f".meas tran dfirst when v(div)={vdd / 2:.4f} rise=1 td={settle:.4e}",
+        f".meas tran dlast when v(div)={vdd / 2:.4f} rise={1 + periods} td={settle:.4e}",
+        f".meas tran vtune_mean avg v(vtune) from={settle:.4e} to={stop:.4e}",
+        ".end",
+        "",
+    ])
+
+
+def loaded_frequency(code, vtune, ratio, header, netlist, vdd, work, settle=LOADED_SETTLE_TIME,
+                     periods=LOADED_PERIODS):
+    """Frequency in Hz of the VCO loaded as in the loop, over whole divider periods.
+
+    Fails if the divider does not divide by ratio or the frequency still moves by more than
+    LOADED_DRIFT between the two halves of the count.
+    """
+    name = f"loaded{code:02d}_r{ratio}_v{round(vtune * 1e6):07d}"
+    log = run(loaded_deck(header, netlist, vdd, code, vtune, ratio, settle, periods), work, name)
+    values = read_measures(log, ["tfirst", "tmiddle", "tlast", "swing", "dfirst", "dlast"])
+    if values["swing"] < 0.1:
+        raise MeasurementError(f"{name}: tank swing {values['swing']:.3f} V, the oscillator did not start")
+    count = ratio * periods
+    f, change = period_frequency(values["tfirst"], values["tmiddle"], values["tlast"], count)
+    return loaded_check(f, change, values["dlast"] - values["dfirst"], ratio, periods, name)
+
+
+def loaded_check(f, change, divider_time, ratio, periods, name="loaded"):
+    """The loaded frequency, once its divider and its settling are checked."""
+    measured_ratio = f * divider_time / periods
+    if abs(measured_ratio - ratio) > 0.05:
+        raise MeasurementError(f"{name}: the divider divides by {measured_ratio:.3f}, not {ratio}")
+    if abs(change * f) > LOADED_DRIFT:
+        raise MeasurementError(f"{name}: frequency still moving by {change * f / 1e3:.1f} kHz "
+                               f"between the halves of the count")
+    return f
+
+
+def loaded_curve(code, vtunes, ratio, header, netlist, vdd, work, jobs=2):
+    """Loaded frequencies at each vtune, jobs runs at a time."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return [job.result() for job in [pool.submit(loaded_frequency, code, v, ratio, header, netlist,
+                                                     vdd, work) for v in vtunes]]

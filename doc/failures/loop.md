@@ -35,3 +35,21 @@ Ruled out. The VCO's start-up: a 1.2 us free-running run (tt, band 8, the tuned 
 Fix. This is a bench fault, not a circuit one. The loop bench now runs eight cycles on transistors near the expected error before the settling run, measures the loop's VCO against the fit after its first three periods, moves the fit by that offset and starts the settling run and both 40-cycle runs at the lock point that gives. At tt the offset read +0.403 MHz and the lock point 5.57 mV below the VCO bench's vtune; in the 40-cycle runs from there the loop's VCO then sat +0.039 and +0.077 MHz from the moved fit. The 192-cycle run was not repeated (31 minutes, about 74 at today's step time).
 
 Run: scratch 40-cycle runs of the loop deck at tt, channel 19, and a scratch 1.2 us run of the VCO bench's deck; the loop bench at tt for the fix.
+
+## Settling run balanced 14 ps late
+
+The settling run drove the detector's divider input from its phase-domain source behind 50 ohm and 5 fF. Its pump balanced at a raw error of 0.9477 ns, against 0.9336 ns on the pump bench and 0.9334 ns in the transistor runs, where the divider edge comes from the retimer's gate, so the settled error it handed to the transistor runs and to the agreement sat about 16 ps high (1.6344 ns). The source now drives the detector through a kit buffer, with a second one as the clock buffer's load. A scratch settling run at tt then balanced at 0.9356 ns and settled at 1.6181 ns (spread 1.13 ps, drift -0.01 ps).
+
+Run: the loop bench at tt and a scratch settling run from the same start with the buffer.
+
+## Model's settling run too short for the frequency step
+
+The model's equilibrium was first taken from 192 cycles of the step bench, as the transistor settling run is. Started with 20 mV on every filter capacitor, the model was still moving at the end (the R1 C1 tail), and its two runs gave equilibria 60 ps apart, one of them drifting by 12 ps. The model runs now go on for 1920 cycles, ten R1 C1 time constants, which costs under a second; both starts then settle at 1.6163 ns with a drift of 0.01 ps.
+
+Run: the loop bench at tt and the step bench by hand from the same starts.
+
+## Model misses the step agreement
+
+At tt the loop bench scored 192.8% on the phase step and 84.3% on the frequency step. With the two fixes above, the settling run and both 40-cycle runs repeated by hand at tt (settled error 1.6181 ns) and 1920-cycle model runs, it scores 288.5% and 79.6%, with the equilibria 1.7 ps apart, so the miss is the response itself: the model's phase step drifts up to 104 ps while the transistors' falls to -38 ps. The model's VCO is the cause. The channel's band curve is a quadratic through three plateaus at 0.3, 0.6 and 0.9 V, which at the lock point lies 0.86 MHz below the VCO bench's tuned frequency and has a gain of 65.9 MHz/V against 71.2 MHz/V, and the loop's VCO runs another 0.40 MHz above the VCO bench's. Started at the transistor runs' filter voltage, the model's VCO is about 1.3 MHz slow, a frequency step of its own about as large as the 20 mV one. With the settling run's three-point fit moved to the loop's VCO in place of the band curve, the bench's first transistor runs against that settled error give 23.2% and 8.8%; that curve takes its offset from a loop run, so it is a diagnosis and not a model parameter. The fix belongs to the VCO fit and the VCO bench's loads: points around each band's lock region, a plateau settling time past the VCO's start-up (0.3 MHz low at 30 ns, 0.06 MHz at 50 ns), and the whole divider on the tank. Not done here.
+
+Run: the loop bench at tt; scratch repeats of its settling and 40-cycle runs with the fixes; the step bench by hand on the bench's parameter file.

@@ -18,4 +18,8 @@ Two faults outside the bench showed first as refusals of the settling measure, n
 
 ## Temperature case assumed every band outside the bound falls back
 
-The first temperature case demanded a fallback search whenever the stored band could not reach the channel inside the pump window at the other temperature. At tt the clearest such case (channel 10, band 9 stored at 27 C) needs 0.928 V at 105 C, 28 mV past the 0.9 V window end, and the model locked there in 10.3 us with no search: its pump keeps full current up to the rail and its VCO curve is extrapolated past the window. No band at tt misses its channel by more than that, so the fallback never fires at tt. The case now asserts what DR17 and the sequencer promise: a band inside the bound locks within 20 us with no search, a hop that falls back refills a band inside the bound, and one outside the bound that still locks does so within 20 us like any table hop. The printout gives the vtune each stored band needs, so a lock past the window end is visible. Whether the circuit's pump holds its current 28 mV past its compliance window is not shown by the model, which has no compliance. Runs: the temperature case with the plan's parameters and with the tt fit.
+The first temperature case demanded a fallback search whenever the stored band could not reach the channel inside the pump window at the other temperature. At tt the clearest such case (channel 10, band 9 stored at 27 C) needs 0.928 V at 105 C, 28 mV past the 0.9 V window end, and the model locked there in 10.3 us with no search: its pump keeps full current up to the rail and its VCO curve is extrapolated past the window. No band at tt misses its channel by more than that, so the fallback never fires at tt. The case now asserts what DR17 and the sequencer promise: a band inside the bound locks within 20 us with no search, a hop that falls back refills a band inside the bound, and one outside the bound that still locks does so within 20 us like any table hop. The printout gives the vtune each stored band needs, so a lock past the window end is visible. At ff the clearest case (channel 32, band 9 stored at -40 C) needs 1.074 V at 105 C, 114 mV past the 0.96 V window end, and the model locked there as well. Whether the circuit's pump holds its current that far past its compliance window is not shown by the model, which has no compliance, so this case stays open until the pump model gets one. Runs: the temperature case with the plan's parameters and with the tt fit.
+
+## Planted pump fault that stopped the bench instead of failing a row
+
+The first planted fault drew the pump's up source at the down sink's width, which halves the up current and should have taken the least bandwidth to about 0.45 MHz. The run stopped in the pump bench instead: with the bleed unchanged the pump balances at a 2.16 ns lag, outside the lock runs (0.54 to 1.34 ns) where the pump bench measures, and a bench that stops catches nothing. Any fault of the up source alone that is large enough to move a loop row moves the balance point that far, because the bleed's share moves with it. The planted fault is now the pump's NMOS reference unit drawn at half width, which scales the up, down and bleed currents together: the balance point stays put and the loop gain doubles. Runs: the model bench at tt on a patched copy of the tree.
