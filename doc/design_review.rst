@@ -150,8 +150,8 @@ the row says so and the item is on the pending list (signoff/pending).
        equilibrium shift in the figure, so a model with correct dynamics can fail.
      - high
      - Each response is taken from its own equilibrium, the model's from its own settling run
-       started the same way. The equilibria's difference is printed, and the pump bench gives the
-       model its charge a cycle at the lock pulse widths.
+       started the same way (1920 cycles, ten R1 C1 time constants). The equilibria's difference is
+       printed, and the pump bench gives the model its charge a cycle at the lock pulse widths.
      - The loop bench (equilibrium_shift_ps) and tests/test_agreement.py: a model offset by a
        constant passes, one with twice the loop gain fails.
    * - DR16
@@ -168,4 +168,7 @@ the row says so and the item is on the pending list (signoff/pending).
      - medium
      - The model bench also fits all 16 bands at the other end of the temperature range with the
        same process, supply and passives.
-     - The model bench's temperature case at every corner.
+     - The model bench's temperature case at every corner. In every run so far each stored band
+       locked again without a search, because the pump model keeps its current up to the rails, so
+       the fallback outcome is exercised only by the logic bench, which forces it by holding lockerr
+       (pending item model_pump_compliance).

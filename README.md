@@ -52,10 +52,12 @@ that made it; the model bench figures come from `signoff sim` runs at each corne
 | Static offset, corrected / raw | 1.634 / 0.956 ns at tt | printed | loop bench, schematic |
 | Kvco at vdd/2, band nearest 2440 MHz | 75.5 / 78.5 / 76.5 MHz/V | 52 to 73 (plan) | vco bench, schematic |
 
-The agreement rows miss at tt, so they stand in `signoff/pending` with their attempts. The model's
-VCO curve for the channel's band, fitted from plateau runs with one divider cell on the tank, sits
-about 1.3 MHz below the loop's own VCO at the lock point, and the model's response walks away from
-the transistors' by that much (doc/failures/loop.md).
+The agreement rows miss, so they stand in `signoff/pending` with three recorded attempts. The
+model's VCO curve for the channel's band is fitted in VCO runs that take 8 ps steps throughout,
+while the loop cuts its steps at every edge, and the trapezoidal rule runs an LC oscillator slow by
+about (2 pi f h)^2 / 12. The loop's VCO therefore reads about 0.4 MHz faster than the fit at the same
+vtune, and the model's phase-step response walks away from the transistors' by that much. A scratch
+fit at the loop's rms step gave 45.4% and 12.2% (doc/failures/loop.md).
 
 The bandwidth and peaking rows are judged over every band that the search can choose for each of the
 40 channels. The measured Kvco sits about 25% above the plan, and a linear estimate with the first

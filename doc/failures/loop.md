@@ -53,3 +53,15 @@ Run: the loop bench at tt and the step bench by hand from the same starts.
 At tt the loop bench scored 192.8% on the phase step and 84.3% on the frequency step. With the two fixes above, the settling run and both 40-cycle runs repeated by hand at tt (settled error 1.6181 ns) and 1920-cycle model runs, it scores 288.5% and 79.6%, with the equilibria 1.7 ps apart, so the miss is the response itself: the model's phase step drifts up to 104 ps while the transistors' falls to -38 ps. The model's VCO is the cause. The channel's band curve is a quadratic through three plateaus at 0.3, 0.6 and 0.9 V, which at the lock point lies 0.86 MHz below the VCO bench's tuned frequency and has a gain of 65.9 MHz/V against 71.2 MHz/V, and the loop's VCO runs another 0.40 MHz above the VCO bench's. Started at the transistor runs' filter voltage, the model's VCO is about 1.3 MHz slow, a frequency step of its own about as large as the 20 mV one. With the settling run's three-point fit moved to the loop's VCO in place of the band curve, the bench's first transistor runs against that settled error give 23.2% and 8.8%; that curve takes its offset from a loop run, so it is a diagnosis and not a model parameter. The fix belongs to the VCO fit and the VCO bench's loads: points around each band's lock region, a plateau settling time past the VCO's start-up (0.3 MHz low at 30 ns, 0.06 MHz at 50 ns), and the whole divider on the tank. Not done here.
 
 Run: the loop bench at tt; scratch repeats of its settling and 40-cycle runs with the fixes; the step bench by hand on the bench's parameter file.
+
+## Model's VCO fitted in a VCO bench that steps more coarsely than the loop
+
+The model's band curve comes from three plateaus of the VCO bench, with one divider cell held at divide-by-2 on the tank. The note above put the loop's faster VCO down to the whole divider on the tank. It is not the divider. A scratch block run with the loop's loads showed it: the VCO, the bias, the whole divider dividing by 25 (the ratio the modulator gives most on channel 19) with its word from kit cells, the divider into the loop's two kit buffers, the buffer into the mixer load, and vtune through 8 kohm and 0.5 pF. It settles for 100 ns and then counts 8 divider periods. At tt, 8 ps steps, 0.6519, 0.6919 and 0.7319 V, it gives 2437.063, 2439.917 and 2442.718 MHz. That is 0.09 MHz below the VCO bench at the tuned point. Set against the two 40-cycle transistor runs divider period by divider period, with vtune averaged over each period, the loop's VCO runs 0.538 and 0.540 MHz faster than this fit (standard deviation 0.12 MHz). The offset is 0.45 to 0.68 MHz at every ratio from 23 to 28. The agreement with this fit was 128.1% on the phase step and 34.7% on the frequency step.
+
+Cause. The trapezoidal rule runs an LC oscillator slow by about (2 pi f h)^2 / 12. At 8 ps steps and 2.44 GHz that is 0.125%, or 3 MHz. The block run steps at its 8 ps maximum throughout: at a 6 ps maximum it took 33,592 points in 201.5 ns, and it ran 1.340 MHz faster, which is the rule's 1.34 MHz, or 47.9 kHz per ps^2. The loop cuts its steps at the edges of the reference, detector, pump and modulator. It spends 32% of its time below 8 ps, with a time-weighted mean square step of 55.9 ps^2 against 64. At 47.9 kHz per ps^2 that puts the loop about 0.39 MHz above the block run. Neither the vtune node (0.23 mV below its source in the block run) nor the start-up (the halves of the count agree) accounts for the rest.
+
+Third attempt, scratch only. The loaded block run took the loop's rms step, 7.48 ps, as its maximum step. It gives 2437.449, 2440.334 and 2443.106 MHz, a gain of 71.1 MHz/V, and at the probe's lock point (0.68617 V) 0.071 MHz below the channel. In the 40-cycle runs the loop's VCO then sits 0.122 and 0.127 MHz above the fit. The agreement is 45.4% on the phase step and 12.2% on the frequency step. The 7.48 ps comes from the loop's own runs, and it changes whenever the loop deck's events change, so the loop bench does not take it up: the bench still fits the model's band from the plateau runs, and the agreement rows stay open with these three attempts. The loaded fit also costs about 12.6 minutes of CPU a corner. A lasting fix needs the loop and the block runs on one step regime, for example a fixed step in both, which costs CPU in the loop.
+
+Still missing. The phase step moves the VCO by only a few hundred kHz, so 0.1 MHz of offset already costs about 20 percentage points. With the fit moved onto the loop's VCO, as a diagnosis only, the figures are 22.2% and 8.6%. Two differences in the transistor runs' start state remain, and the model has neither of them. First, the VCO's first three divider periods run 2.6, 0.9 and 0.3 MHz slow while the tank leaves its initial condition. This holds the transistor error about 10 ps higher over cycles 1 to 5. Second, the VCO's start-up returns about 30 fC to the filter. This is the filter's charge less the pump's integrated current: +36 fC at 12 ns and +30 fC at 54 ns. It lifts vtune by 15 mV in the first cycle and C1 by about 0.3 mV, and it puts the transistor error about 10 ps lower from cycle 20 on. Beside these, a steady current of about 30 to 40 nA leaves the vtune node into the VCO: 0.23 mV across 8 kohm in the block run, and 13 fC over 330 ns in the loop. The model's filter has no such path.
+
+Runs: loaded block runs at tt at 8, 7.48 and 6 ps (scratch); the phase and frequency 40-cycle transistor runs of the previous note, read again; 1920-cycle step-bench runs on the loop bench's parameter file with the band 8 curve replaced (scratch).
