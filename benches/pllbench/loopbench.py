@@ -360,7 +360,6 @@ def main():
         runs = {name: job.result() for name, job in jobs.items()}
     for name, run in runs.items():
         cpu[f"{name}_step"] = run["minutes"]
-    cpu["blocks"] = child_cpu_minutes() - sum(cpu.values())
 
     # MODEL FROM THE SAME STARTS
     before = child_cpu_minutes()
@@ -440,7 +439,6 @@ def main():
     print(f"phase_step_cpu_min = {cpu['phase_step']:.2f}")
     print(f"frequency_step_cpu_min = {cpu['frequency_step']:.2f}")
     print(f"transistor_cpu_min = {transistor_minutes:.2f}")
-    print(f"block_cpu_min = {cpu['blocks']:.2f}")
     print(f"model_cpu_min = {cpu['model']:.2f}")
     print(f"bench_cpu_min = {cpu['total']:.2f}")
     print(f"full_run_estimate_min = {full_minutes:.1f}")

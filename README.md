@@ -26,12 +26,14 @@ d_cosim with Verilator.
 
 Every figure below comes from a simulation of the schematic (no block is drawn yet) or from the
 real-number model fitted to schematic block runs at that corner. Each names the bench and corner
-that made it; the model bench figures come from `signoff sim` runs at each corner.
+that made it. They come from the whole `signoff run` that `.ci/run` made in a fresh clone, except
+the vco bench's, which come from the previous such run (in the last run it outlasted its 20-minute
+time-out under the load of the other benches, and its time-out is now 90 minutes).
 
 | Figure | Value (tt / ss / ff) | Limit | Run |
 |---|---|---|---|
 | Lock, two-run form | locked at every corner | within 10 ps, under 2 ps | loop bench, schematic |
-| Power of all analog blocks in lock | 5.86 mW at tt | 20 mW max | loop bench, tt, transistor run |
+| Power of all analog blocks in lock | 5.86 / 4.81 / 6.92 mW | 20 mW max (at tt) | loop bench, transistor run |
 | Lowest frequency, band 15 | 2.291 / 2.238 / 2.338 GHz | 2.39 GHz max | vco bench, schematic |
 | Highest frequency, band 0 | 2.620 / 2.574 / 2.659 GHz | 2.49 GHz min | vco bench, schematic |
 | Least band overlap | 51.0 / 42.7 / 59.0 % | 20 % min | vco bench, schematic |
@@ -41,15 +43,17 @@ that made it; the model bench figures come from `signoff sim` runs at each corne
 | Greatest closed-loop bandwidth | 1.033 / 1.073 / 0.964 MHz | 1.5 MHz max | model bench, model |
 | Greatest peaking | 1.11 / 1.23 / 1.28 dB | 1.5 dB max | model bench, model |
 | Fractional spur, channel 0 (2 MHz offset) | -88.7 / -89.1 / -87.8 dBc | -45 dBc max (stretch) | model bench, model |
-| Model against transistors, phase step | 192.8 % at tt | 20 % max | loop bench, model and schematic |
-| Model against transistors, frequency step | 84.3 % at tt | 20 % max | loop bench, model and schematic |
+| Model against transistors, phase step | 289.3 / 54.2 / 201.4 % | 20 % max | loop bench, model and schematic |
+| Model against transistors, frequency step | 79.7 / 18.4 / 57.7 % | 20 % max | loop bench, model and schematic |
+| Difference of the equilibria, model less transistors | -2.1 / 10.1 / 11.4 ps | printed | loop bench |
 | Logic bench failures | 0 | 0 | logic bench, model at the plan's values |
 | Fault status on an off-range reference | raised | raised | logic bench |
 | Outputs unknown after reset | 0 | 0 | logic bench, Icarus |
-| Pump up, down, bleed at vdd/2 | 77.4 / 72.7 / 82.3 uA up, 7.0 / 6.6 / 7.45 uA bleed | 76 uA and 7 uA (design) | pump bench (benches/pllbench/pump.py), schematic |
+| Pump up current and bleed at vdd/2 | 77.4 / 72.7 / 82.3 uA and 6.99 / 6.60 / 7.45 uA | 76 uA and 7 uA (design) | pump bench (benches/pllbench/pump.py), schematic |
 | Pump transfer slope near lock | 75.1 / 70.7 / 79.8 uA | | pump bench, schematic |
-| Pump answer in the transistor step runs | 76.1 uA at tt | within 10 % of the slope | loop bench, schematic |
-| Static offset, corrected / raw | 1.634 / 0.956 ns at tt | printed | loop bench, schematic |
+| Pump answer in the transistor step runs | 76.1 / 71.8 / 80.5 uA | within 10 % of the slope | loop bench, schematic |
+| Static offset, corrected / raw | 1.619 / 1.594 / 1.620 ns and 0.940 / 0.915 / 0.941 ns | printed | loop bench, schematic |
+| Settling run's start from its settled error | 19.9 / 41.1 / 20.0 ps | 40 ps (plan) | loop bench, schematic |
 | Kvco at vdd/2, band nearest 2440 MHz | 75.5 / 78.5 / 76.5 MHz/V | 52 to 73 (plan) | vco bench, schematic |
 
 The agreement rows miss, so they stand in `signoff/pending` with three recorded attempts. The
@@ -161,8 +165,8 @@ of CPU a corner, so the loop bench takes the specification's two-run form at eve
 
 The loop bench prints `locked = 1` only when all of these hold. The corrected error is the divider
 edge minus the reference edge less the modulator's accumulated quantization error, computed from
-the ratios that the divider used. Its settled value (static_offset_ns, 1.634 ns at tt) holds the
-pump's balance (raw_static_offset_ns, 0.956 ns at tt, close to the bleed's lead) plus the
+the ratios that the divider used. Its settled value (static_offset_ns, 1.619 ns at tt) holds the
+pump's balance (raw_static_offset_ns, 0.940 ns at tt, close to the bleed's lead) plus the
 modulator's start latency: for four cycles after reset the modulator gives its reset word, so the
 accumulated error starts about four VCO periods times the fraction away, and this part moves with
 the channel.
@@ -172,6 +176,10 @@ its own block runs, takes each response from its own equilibrium (the model's fr
 run of its own), and prints the largest per-cycle difference over the first 40 cycles as a share
 of the largest transistor deviation (phase_step_error_pct, freq_step_error_pct), with the
 difference of the equilibria.
+
+The settling run is placed from the probe's lock point and the pump bench's balance. At tt and
+ff it started only about 20 ps from its settled error, not the plan's 40 ps, so the lock shown
+there is from a smaller step. This stands in the pending list.
 
 A one-off 192-cycle run at tt with every block on transistors took 31.1 minutes of CPU and crept by
 4.2 ps between its last two windows. It had been started about 6 mV above the loop's lock point,
