@@ -32,7 +32,7 @@ time-out under the load of the other benches, and its time-out is now 90 minutes
 
 | Figure | Value (tt / ss / ff) | Limit | Run |
 |---|---|---|---|
-| Lock, two-run form | locked at every corner | within 10 ps, under 2 ps | loop bench, schematic |
+| Lock, two-run form | locked: spread 1.12 / 1.02 / 1.46 ps, drift -0.10 / -0.22 / 0.08 ps | within 10 ps, under 2 ps | loop bench, schematic |
 | Power of all analog blocks in lock | 5.86 / 4.81 / 6.92 mW | 20 mW max (at tt) | loop bench, transistor run |
 | Lowest frequency, band 15 | 2.291 / 2.238 / 2.338 GHz | 2.39 GHz max | vco bench, schematic |
 | Highest frequency, band 0 | 2.620 / 2.574 / 2.659 GHz | 2.49 GHz min | vco bench, schematic |
