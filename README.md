@@ -26,9 +26,9 @@ d_cosim with Verilator.
 
 Every figure below comes from a simulation of the schematic (no block is drawn yet) or from the
 real-number model fitted to schematic block runs at that corner. Each names the bench and corner
-that made it. They come from the whole `signoff run` that `.ci/run` made in a fresh clone, except
-the vco bench's, which come from the previous such run (in the last run it outlasted its 20-minute
-time-out under the load of the other benches, and its time-out is now 90 minutes).
+that made it. They come from the whole `signoff run` that `.ci/run` made in a fresh clone. The vco
+bench's come from a second such run, because in the first it outlasted its 20-minute time-out under
+the load of the other benches (it took about 28 minutes in the second, with a time-out of 90).
 
 | Figure | Value (tt / ss / ff) | Limit | Run |
 |---|---|---|---|
