@@ -158,7 +158,6 @@ def plateau_deck(header, netlist, vdd, code, temp=None, count=PLATEAU_COUNT):
     digits, which limit crossing times near 80 ns to 0.1 ps and a plateau to about 70 kHz, so the
     two half-window spans are echoed in ps instead (10 fs).
     """
-    bits = vco._bits(code)
     points = plateau_points(vdd)
     times = plateau_times(count)
     half = count // 2
@@ -174,29 +173,9 @@ def plateau_deck(header, netlist, vdd, code, temp=None, count=PLATEAU_COUNT):
                    f"let late = (p{k}last - p{k}middle) * 1e12",
                    f'echo "plateau {k} $&early $&late"']
     lines = [
-        f"piafrac vco plateaus band {code}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/circuits/vco.sp",
-        f".include {ROOT}/benches/coil.sp",
-        *([f".temp {temp:g}"] if temp is not None else []),
-        "",
-        "* SUPPLY",
-        f"vdd vdd 0 {vdd}",
-        "",
-        "* STATIC CONTROLS",
-        "ren en vdd 1k",
-        *[f"rband{k} b{k} {'vdd' if bit else '0'} 1k" for k, bit in enumerate(bits)],
-        "* vtune plateaus into the output section's capacitor",
-        f"vtunesrc vtunesrc 0 pwl({vtune_pwl(points, times)})",
-        f"rtune vtunesrc vtune {TUNE_SOURCE_OHM}",
-        "ctune vtune 0 0.5p",
-        "",
-        "* OSCILLATOR",
-        "xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en vdd 0 vco",
-        "xcoil tankp tankn 0 coil coil_q={coil_q}",
-        "",
-        "* LOADS",
+        *vco.head(f"piafrac vco plateaus band {code}", header, netlist, vdd, code,
+                  "* vtune plateaus into the output section's capacitor",
+                  f"pwl({vtune_pwl(points, times)})", TUNE_SOURCE_OHM, temp),
         *vco.load_lines(),
         "",
         vco.start_ic(vdd),

@@ -88,13 +88,54 @@ def load_lines():
     ]
 
 
+OSCILLATOR = ["xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en vdd 0 vco"]
+
+
+def head(title, header, netlist, vdd, code, tune_comment, tune_source, tune_ohm="8k", temp=None,
+         oscillator=OSCILLATOR, kit_cells=False, word=None):
+    """Title, includes, supplies, band controls, the vtune source and the oscillator with its coil.
+
+    The controls are resistors to the rails, or with kit_cells the kit buffers that drive them in
+    the loop, which also drive a divider word when one is given.
+    """
+    bits = _bits(code)
+    lines = [title, f".include {header}", f".include {netlist}", f".include {ROOT}/circuits/vco.sp"]
+    if kit_cells:
+        lines.append(f".include {ROOT}/circuits/mmd.sp")
+    lines.append(f".include {ROOT}/benches/coil.sp")
+    if kit_cells:
+        lines += [stdcell_include(), "", "* SUPPLIES", f"vdd vdd 0 {vdd}", f"vddd vddd 0 {vdd}", "",
+                  "* STATIC CONTROLS", "xben en vddd vddd 0 sg13g2_buf_1",
+                  *[f"xbband{k} b{k} {'vddd' if bit else '0'} vddd 0 sg13g2_buf_1"
+                    for k, bit in enumerate(bits)]]
+        if word is not None:
+            lines += ["* divider word",
+                      *[f"xbword{k} p{k} {'vddd' if (word >> k) & 1 else '0'} vddd 0 sg13g2_buf_1"
+                        for k in range(4)]]
+    else:
+        lines += [*([f".temp {temp:g}"] if temp is not None else []), "", "* SUPPLY",
+                  f"vdd vdd 0 {vdd}", "", "* STATIC CONTROLS", "ren en vdd 1k",
+                  *[f"rband{k} b{k} {'vdd' if bit else '0'} 1k" for k, bit in enumerate(bits)]]
+    return lines + [
+        tune_comment,
+        f"vtunesrc vtunesrc 0 {tune_source}",
+        f"rtune vtunesrc vtune {tune_ohm}",
+        "ctune vtune 0 0.5p",
+        "",
+        "* OSCILLATOR",
+        *oscillator,
+        "xcoil tankp tankn 0 coil coil_q={coil_q}",
+        "",
+        "* LOADS",
+    ]
+
+
 def deck(header, netlist, vdd, code, vtune, settle=SETTLE_TIME, count=COUNT, max_step=MAX_STEP,
          power=False):
     """Free-running VCO at one band and vtune, loaded as in the loop, with period measures.
 
     With power set, the two leaves are placed on their own and the core gets its own supply.
     """
-    bits = _bits(code)
     stop = settle + (count + 3) / F_SLOWEST
     half = count // 2
     if power:
@@ -103,31 +144,12 @@ def deck(header, netlist, vdd, code, vtune, settle=SETTLE_TIME, count=COUNT, max
                       f"vddcore vddcore 0 {vdd}"]
         ic = start_ic(vdd, core="xcore.")
     else:
-        oscillator = ["xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en vdd 0 vco"]
+        oscillator = OSCILLATOR
         ic = start_ic(vdd)
     lines = [
-        f"piafrac vco band {code} vtune {vtune:.6f}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/circuits/vco.sp",
-        f".include {ROOT}/benches/coil.sp",
-        "",
-        "* SUPPLY",
-        f"vdd vdd 0 {vdd}",
-        "",
-        "* STATIC CONTROLS",
-        "ren en vdd 1k",
-        *[f"rband{k} b{k} {'vdd' if bit else '0'} 1k" for k, bit in enumerate(bits)],
-        "* vtune through the output section of the loop filter",
-        f"vtunesrc vtunesrc 0 {vtune:.6f}",
-        "rtune vtunesrc vtune 8k",
-        "ctune vtune 0 0.5p",
-        "",
-        "* OSCILLATOR",
-        *oscillator,
-        "xcoil tankp tankn 0 coil coil_q={coil_q}",
-        "",
-        "* LOADS",
+        *head(f"piafrac vco band {code} vtune {vtune:.6f}", header, netlist, vdd, code,
+              "* vtune through the output section of the loop filter", f"{vtune:.6f}",
+              oscillator=oscillator),
         *load_lines(),
         "",
         ic,
@@ -354,7 +376,6 @@ def loaded_deck(header, netlist, vdd, code, vtune, ratio, settle=LOADED_SETTLE_T
     the loop's two kit buffers (clock and detector input), and vtune comes through the output
     section of the loop filter.
     """
-    bits = _bits(code)
     word = ratio - RATIO_BASE
     if not 0 <= word < CODES:
         raise ValueError(f"divider ratio {ratio} outside {RATIO_BASE} to {RATIO_BASE + CODES - 1}")
@@ -362,33 +383,9 @@ def loaded_deck(header, netlist, vdd, code, vtune, ratio, settle=LOADED_SETTLE_T
     half = ratio * (periods // 2)
     stop = settle + (count + 3) / F_SLOWEST
     return "\n".join([
-        f"piafrac loaded vco band {code} vtune {vtune:.6f} ratio {ratio}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/circuits/vco.sp",
-        f".include {ROOT}/circuits/mmd.sp",
-        f".include {ROOT}/benches/coil.sp",
-        stdcell_include(),
-        "",
-        "* SUPPLIES",
-        f"vdd vdd 0 {vdd}",
-        f"vddd vddd 0 {vdd}",
-        "",
-        "* STATIC CONTROLS",
-        "xben en vddd vddd 0 sg13g2_buf_1",
-        *[f"xbband{k} b{k} {'vddd' if bit else '0'} vddd 0 sg13g2_buf_1" for k, bit in enumerate(bits)],
-        "* divider word",
-        *[f"xbword{k} p{k} {'vddd' if (word >> k) & 1 else '0'} vddd 0 sg13g2_buf_1" for k in range(4)],
-        "* vtune through the output section of the loop filter",
-        f"vtunesrc vtunesrc 0 {vtune:.6f}",
-        "rtune vtunesrc vtune 8k",
-        "ctune vtune 0 0.5p",
-        "",
-        "* OSCILLATOR",
-        "xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en vdd 0 vco",
-        "xcoil tankp tankn 0 coil coil_q={coil_q}",
-        "",
-        "* LOADS",
+        *head(f"piafrac loaded vco band {code} vtune {vtune:.6f} ratio {ratio}", header, netlist,
+              vdd, code, "* vtune through the output section of the loop filter", f"{vtune:.6f}",
+              kit_cells=True, word=word),
         "xbias en ib_vco ib_cp ib_div ib_buf vdd 0 bias",
         "* the pump's input diode",
         "xmcpload ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
