@@ -1,14 +1,15 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test unit signoff pending loop model vco clean
+.PHONY: all build test unit signoff pending loop model vco noise crossings crossings-vco clean
 
 all: build
 
 include mk/rtl.mk
 include mk/model.mk
+include mk/layout.mk
 
-build: lint cosim model-sim synth
+build: lint cosim model-sim synth layout
 
 unit: build
 	$(PYTHON) -m pytest -q tests
@@ -32,10 +33,21 @@ model: build
 	mkdir -p doc/plots
 	cp build/signoff/piafrac.sim.model/spec/model/tt/coldstart_tt.png doc/plots/coldstart_tt.png
 
-vco:
+vco: layout
 	signoff sim signoff/piafrac.toml vco --corner tt
 	mkdir -p doc/plots
 	cp build/signoff/piafrac.sim.vco/spec/vco/tt/tuning_curves.png doc/plots/tuning_curves_tt.png
+
+noise: build
+	signoff sim signoff/piafrac.toml noise --corner ff
+	mkdir -p doc/plots
+	cp build/signoff/piafrac.sim.noise/spec/noise/ff/phase_noise.png doc/plots/phase_noise_ff.png
+
+crossings:
+	$(PYTHON) benches/crossings.py
+
+crossings-vco: layout
+	signoff sim benches/crossings.toml vco --corner ss_cold,ff_hot,ss_bcs,ff_wcs -j 2 --out build/crossings/vco
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from pllbench import vco  # noqa: E402
 
 
-def curves_plot(path, curves, vdd, corner):
+def curves_plot(path, curves, vdd, corner, view):
     try:
         import matplotlib
     except ImportError:
@@ -22,7 +22,7 @@ def curves_plot(path, curves, vdd, corner):
     axes.axhspan(2.39, 2.49, color="0.9", zorder=0)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"VCO bands 0 to 15 at {corner}, vdd {vdd:.2f} V (schematic)")
+    axes.set_title(f"VCO bands 0 to 15 at {corner}, vdd {vdd:.2f} V ({view} bank)")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -36,6 +36,8 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     # TUNING CURVES
+    view = vco.bank_view(netlist)
+    print(f"vco_tune netlist: {view}")
     curves = vco.tuning_curves(header, netlist, vdd, work / "curves")
     near = vco.nearest_band(curves, vdd)
     kvco = vco.kvco_at_mid(near, header, netlist, vdd, work / "curves")
@@ -52,7 +54,7 @@ def main():
         print(f"{name} = {value:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
 
-    curves_plot(work / "tuning_curves.png", curves, vdd, corner)
+    curves_plot(work / "tuning_curves.png", curves, vdd, corner, view)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 
 * NMOS BIAS
 * ib enters a diode-connected cascode pair. The drop on XRn puts every NMOS mirror drain near
-* 0.12 V, so the 76 uA copies match the reference with only 0.3 V left at out.
+* 0.12 V, so the 88 uA copies match the reference with only 0.3 V left at out.
 XMnref nbx nbg vss vss sg13_lv_nmos w=10u l=1u ng=5 as=2.1p ad=2.1p ps=14.1u pd=14.1u $ 10 uA, unit of 2u fingers
 XMncref nbg ib nbx vss sg13_lv_nmos w=4u l=0.3u ng=5 as=0.84p ad=0.84p ps=6.9u pd=6.9u $ same density as the output cascodes
 XRn ib nbg vss rppd w=0.5u l=40u b=0 $ about 21 k
@@ -16,20 +16,20 @@ XMpref pbx pbg vdd vdd sg13_lv_pmos w=20u l=1u ng=5 as=4.2p ad=4.2p ps=26.1u pd=
 XMpcref pbg pbc pbx vdd sg13_lv_pmos w=8u l=0.3u ng=5 as=1.68p ad=1.68p ps=11.7u pd=11.7u
 
 * UP SOURCE
-XMpsrc psx pbg vdd vdd sg13_lv_pmos w=152u l=1u ng=38 as=29.68p ad=28.88p ps=174.8u pd=166.4u $ 76 uA, 38 units, sets the loop gain
-XMpcas pu pbc psx vdd sg13_lv_pmos w=60.8u l=0.3u ng=38 as=11.87p ad=11.55p ps=78.84u pd=75.24u $ narrow to keep pu light
-XMpout out upb pu vdd sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u $ 0.13 V drop at 76 uA
+XMpsrc psx pbg vdd vdd sg13_lv_pmos w=176u l=1u ng=44 as=34.24p ad=33.44p ps=201.12u pd=192.72u $ 88 uA, 44 units, sets the loop gain
+XMpcas pu pbc psx vdd sg13_lv_pmos w=70.4u l=0.3u ng=44 as=13.70p ad=13.38p ps=90.72u pd=87.12u $ narrow to keep pu light
+XMpout out upb pu vdd sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u $ 0.15 V drop at 88 uA
 XMpdump dump up pu vdd sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 
 * DOWN SINK
-XMnsrc nsx nbg vss vss sg13_lv_nmos w=76u l=1u ng=38 as=14.84p ad=14.44p ps=94.84u pd=90.44u $ 76 uA, 38 units
-XMncas pd ib nsx vss sg13_lv_nmos w=30.4u l=0.3u ng=38 as=5.936p ad=5.776p ps=46.84u pd=44.84u $ narrow to keep pd light
+XMnsrc nsx nbg vss vss sg13_lv_nmos w=88u l=1u ng=44 as=17.12p ad=16.72p ps=109.12u pd=104.72u $ 88 uA, 44 units
+XMncas pd ib nsx vss sg13_lv_nmos w=35.2u l=0.3u ng=44 as=6.848p ad=6.688p ps=53.92u pd=51.92u $ narrow to keep pd light
 XMnout out dn pd vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XMndump dump dnb pd vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 
 * BLEED
-XMnbl blx nbg vss vss sg13_lv_nmos w=7u l=1u ng=4 as=1.68p ad=1.33p ps=12.42u pd=8.52u $ 7 uA, 4 fingers of 1.75u, 0.092 of the pump
-XMncbl out ib blx vss sg13_lv_nmos w=2.8u l=0.3u ng=4 as=0.672p ad=0.532p ps=6.12u pd=4.32u
+XMnbl blx nbg vss vss sg13_lv_nmos w=8u l=1u ng=4 as=1.92p ad=1.52p ps=13.92u pd=9.52u $ 8 uA, 4 fingers of 2u, 0.091 of the pump
+XMncbl out ib blx vss sg13_lv_nmos w=3.2u l=0.3u ng=4 as=0.768p ad=0.608p ps=6.72u pd=4.72u
 
 * DUMP FOLLOWER
 * Two five-transistor followers with complementary inputs share the dump node, so one of them
@@ -44,8 +44,8 @@ XMp1 pa out ptail vdd sg13_lv_pmos w=8u l=0.25u as=2.32p ad=2.32p ps=16.58u pd=1
 XMp2 dump dump ptail vdd sg13_lv_pmos w=8u l=0.25u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 XMnl1 pa pa vss vss sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMnl2 dump pa vss vss sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-* The followers can give only 40 uA, so XCdump carries the 76 uA that the idle side draws from
-* dump while the other side drives out. It sags about 32 mV in a 1 ns pulse.
+* The followers can give only 40 uA, so XCdump carries the 88 uA that the idle side draws from
+* dump while the other side drives out. It sags about 37 mV in a 1 ns pulse.
 XCdump dump vss cap_cmim w=40u l=40u $ 2.4 pF
 
 * OUTPUT WIRE

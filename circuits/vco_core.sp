@@ -7,8 +7,12 @@ XMENN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.5
 
 * TAIL MIRROR
 XMD ib ib vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ one tail finger, moderate inversion
-XRF ib gate vss rppd w=0.5u l=5u b=0 $ about 2.8 kohm
-XCF gate vss cap_cmim w=26u l=26u $ 1 pF, keeps the 2f ripple off the diode
+* The mirror copies the diode's and the bias cell's flicker noise 220 times into the tail, and the
+* tail current moves the frequency by about 18 kHz/uA through the tank's common mode. A 0.8 MHz
+* corner cuts that noise where the loop stops correcting it, and its 0.2 us time constant still
+* settles within the sequencer's 1 us of VCO start.
+XRF ib gate vss rppd w=0.5u l=77u b=0 $ about 40 kohm
+XCF gate vss cap_cmim w=57.7u l=57.7u $ 5 pF, also keeps the 2f ripple off the diode
 XMOFF gate enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ tail off while en is low
 * The tail has 220 fingers instead of 180 because before start-up it sits at 0.1 to 0.2 V of
 * drain voltage and loses about a fifth of its current there.

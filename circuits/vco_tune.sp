@@ -2,7 +2,8 @@
 * Multi-finger junctions are region estimates: as=ad=w*0.29u/2 and ps=pd=w.
 
 * FIXED TANK CAPACITANCE
-XCFIX tankp tankn cap_cmim w=24.9u l=24.9u $ centres code 8 near 2.44 GHz
+XCFIXP tankp tankn cap_cmim w=17.2u l=17.2u $ two halves, 0.89 pF in all: centres the range between ss with bcs and ff with wcs passives
+XCFIXN tankn tankp cap_cmim w=17.2u l=17.2u $ turned over, so each side has one bottom plate
 
 * BAND BIT 0
 XMIP0 bb0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -67,5 +68,6 @@ XRVN2 sn2 vb2 vss rppd w=0.5u l=19u b=0
 XRD0 vdd vb2 vss rppd w=3u l=3.6u b=0
 XRD1 vb2 vb1 vss rppd w=3u l=14.4u b=0
 XRD2 vb1 vb0 vss rppd w=3u l=15.6u b=0
-XRD3 vb0 vss vss rppd w=3u l=86.4u b=0
+XRD3A vb0 vd3 vss rppd w=3u l=43.2u b=0 $ 86.4 um as two segments, to fit the block's height
+XRD3B vd3 vss vss rppd w=3u l=43.2u b=0
 .ends vco_tune

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.pllbench.vco import (CODES, MeasurementError, choose_band, figures, loaded_check,
+from benches.pllbench.vco import (CODES, MeasurementError, bank_view, choose_band, figures, loaded_check,
                                   loaded_deck, period_frequency, read_measures, secant)
 
 VDD = 1.2
@@ -162,3 +162,22 @@ def test_loaded_deck_sets_the_word_and_counts_whole_divider_periods():
 def test_loaded_deck_rejects_a_ratio_the_divider_cannot_take(ratio):
     with pytest.raises(ValueError):
         loaded_deck("h.spice", "n.spice", VDD, 8, 0.69, ratio)
+
+
+# NETLIST VIEW
+
+def test_bank_view(tmp_path):
+    from benches.pllbench.vco import ROOT
+    schematic = (ROOT / "circuits" / "vco_tune.sp").read_text()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench noise\n* vco_tune\n" + schematic)
+    assert bank_view(netlist) == "schematic"
+    first = next(line for line in schematic.splitlines() if line.upper().startswith("X"))
+    name, port = first.split()[:2]
+    extracted = schematic.replace(f"{name} {port} ", f"{name} {port}_1 ", 1)
+    assert extracted != schematic
+    netlist.write_text("* vco_tune\n" + extracted)
+    assert bank_view(netlist) == "extracted"
+    netlist.write_text("* no bank here\n")
+    with pytest.raises(MeasurementError):
+        bank_view(netlist)

@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[2]
 F_REF = 96e6
 T_REF = 1 / F_REF
 RATIO_BASE = 16
-BLEED_OVER_PUMP = 7 / 76
+BLEED_OVER_PUMP = 8 / 88
 
 
 def channel_word(channel):

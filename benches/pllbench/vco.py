@@ -447,3 +447,26 @@ def loaded_curve(code, vtunes, ratio, header, netlist, vdd, work, jobs=2):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return [job.result() for job in [pool.submit(loaded_frequency, code, v, ratio, header, netlist,
                                                      vdd, work) for v in vtunes]]
+
+
+# NETLIST VIEW
+
+def _device_lines(text):
+    lines = set()
+    for line in text.splitlines():
+        line = line.split("$")[0].split(";")[0].strip().lower()
+        if line and not line.startswith("*") and not line.startswith("."):
+            lines.add(" ".join(line.split()))
+    return lines
+
+
+def bank_view(netlist):
+    """'schematic' when the netlist's vco_tune holds the schematic's devices, else 'extracted'."""
+    text = Path(netlist).read_text()
+    start = text.lower().find(".subckt vco_tune ")
+    if start < 0:
+        raise MeasurementError(f"{netlist} holds no vco_tune")
+    end = text.lower().find(".ends", start)
+    body = text[start:end]
+    schematic = (ROOT / "circuits" / "vco_tune.sp").read_text()
+    return "schematic" if _device_lines(body) == _device_lines(schematic) else "extracted"

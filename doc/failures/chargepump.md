@@ -17,3 +17,9 @@ Run: schematic transient of benches/pfdcp.sp at tt (transfer curve).
 The measured VCO gain is 75 to 79 MHz/V at vdd/2, about 25% above the plan, and the bands' curves are S-shaped, with the slope near 0.55 V about 1.15 times the mean over the pump window. A linear estimate with the tt tuning curves, the pump's transfer slope of 86.5 uA and the filter at its passive corners read 1.01 to 1.28 MHz of bandwidth over the corners, with 1.42 dB of peaking at ss and 1.59 dB once the bias spread of Icp R1 (about 7.5%) is added. The R1 C2 pole falls to 1.31 MHz at wcs passives and meets the crossover. We cut the pump to 38 units (76 uA) and the bleed to 7 uA, so the static lead stays near 0.95 ns. The same estimate then gives 0.82 to 1.21 MHz and at most 1.30 dB. No pump setting buys more than about 0.2 dB of margin, because the peaking rises at both ends of the gain range. Cutting the varactors instead would shrink the band margin at ss from 4.7 MHz to about 2 MHz.
 
 Run: linear-loop estimate (model/linear_loop.py) on the vco bench's tt curves, with ss and ff scaled from their Kvco at vdd/2. The model bench's bandwidth_min, bandwidth_max and peaking rows judge the resized pump at every corner.
+
+## Loop gain at the bottom of the peaking window with the drawn bank
+
+The drawn bank tunes about 17% less than the schematic (63.8 MHz/V at vdd/2 at tt, 62.9 at ff), because Magic gives the varactors' shared diffusions about twice the schematic's area. With the 76 uA pump the loop gain then sat near the low end of its window. The noise bench at ff read 1.44 dB of peaking on channel 19 (band 10, 54 MHz/V), and a linear estimate with that run's filter put the peaking above 1.5 dB for any band tuning below about 51 MHz/V, which the S-shaped curves reach at the ends of the pump window. We set the pump back to the plan's 88 uA (44 units) with an 8 uA bleed, so the static lead stays at the plan's 0.95 ns. The same estimate then keeps 1.5 dB down to about 45 MHz/V, and a doubled gain at the top band still sits above 1.5 MHz of bandwidth, which the planted reference-width fault relies on.
+
+Run: noise bench at ff with the extracted bank (before the change), then the linear-loop estimate (model/linear_loop.py) with that run's fitted filter. The model bench's rows judge the change at every corner.

@@ -1,0 +1,40 @@
+# Band bank and varactor layout failures
+
+## pSD of the inverter's substrate tie too close to its gate
+
+The first GDS failed pSD.j in the kit's KLayout deck at four places. The ptap1 under each bit's inverter had its pSD 0.27 um from the NMOS gate, against 0.30 um. We moved the tie 0.1 um down. The run was the kit's run_drc.py on the first build, without density.
+
+## Notch between a cap's top plate and the tank spine
+
+The same run failed TM1.b at twelve places. We had drawn the TopMetal1 strap from each cap_cmim up to the spine with the 0.48 um inset that the PCell uses on a 6 um cap, but on the 18 um caps the PCell's top plate is wider, so its corners stood 0.3 um outside the strap and left a 1.28 um notch under the spine. The strap now takes the width of the PCell's own plate.
+
+## Bands moved down by the drawn wiring
+
+On the first extracted netlist the bank's differential capacitance at 2.44 GHz, vtune at vdd/2, was 72 fF above the schematic's at code 0, 61 fF at code 8 and 51 fF at code 15 (1114, 1327 and 1512 fF against 1042, 1266 and 1461 fF, tt). About 16 fF comes from each tank spine and its straps to the substrate, 9 fF from the spines to each other, and the rest from the unit and varactor nodes, where Magic's source and drain areas are larger than the schematic's estimates. That would have lowered every band by about 45 MHz. We cut the fixed capacitor from 0.93 to 0.87 pF, which puts code 8 of the extracted bank at 1263 fF against 1266 fF before. The run was a scratch AC deck of codes 0, 8 and 15 through `signoff sim` on the extracted and the schematic netlists. With that change the vco bench on the extracted bank gives a lowest frequency of 2.299, 2.247 and 2.343 GHz and a highest of 2.603, 2.561 and 2.636 GHz at tt, ss and ff, against 2.291, 2.238 and 2.338 GHz and 2.620, 2.574 and 2.659 GHz on the schematic in the last CI run. The range is a little narrower at both ends because the off units gained more capacitance than the on units.
+
+## Fixed capacitor loaded only one tank side
+
+With one 24.9 um cap_cmim, the bottom plate and its Metal5 run to the spine sat on tankn, which then had 31.2 fF to the substrate against 23.6 fF on tankp. We split it into two 17 um caps, the second turned over, so that each side carries one bottom plate. The extracted loads are now 31.7 and 31.2 fF.
+
+## One row of TopVia1 under a spine
+
+The via array helper took its corners in the order given, and for the mirrored half of the fixed capacitor it drew one row of TopVia1 instead of seventeen. LVS still matched, since one row connects, so only a count of the vias in the GDS showed it. The helpers now order the corners before they place cuts.
+
+## Varactor swing lost to the extracted diffusions
+
+Across the pump window (0.3 V to vdd - 0.3 V) at code 8 the extracted bank swings 65 fF at tt against 78 fF in the schematic (60 against 72 at ss, 68 against 82 at ff). Magic gives the varactors' shared diffusions about twice the schematic's area, and that junction capacitance sits on the coupling node. The VCO gain falls by about the same 17%, which brings it inside the plan's 52 to 73 MHz/V, but the band-search margin at ss shrinks. The runs were a scratch AC deck of code 8 at both ends of the window, extracted and schematic.
+
+On the extracted bank the vco bench gives a least band overlap of 44.4, 34.8 and 53.6% at tt, ss and ff (51.0, 42.7 and 59.0% on the schematic), a band-search margin of 4.2, 2.8 and 6.5 MHz, and a gain at vdd/2 of 63.8, 65.9 and 62.9 MHz/V. The overlap holds its 20% row but falls short of the 40% that the plan designs for at ss. Widening the varactors by about 10% would win most of it back and push the gain to about 70 MHz/V. We did not make that change, because each corner of the vco bench takes about 35 minutes and the three could not be run again in the time left.
+
+
+## Band 15 above 2.39 GHz at ss with bcs passives
+
+The crossing run at ss, 105 C and 1.14 V with bcs passives started band 15 at 2395.4 MHz, 5.4 MHz above the range's low limit, while ff with wcs passives left 21 MHz above the high limit. We raised the fixed capacitor from two 17 um halves to two 17.2 um halves (about 20 fF more across the tank), which moves every band down by about 14 MHz near 2.4 GHz and leaves both crossings near 8 MHz of margin. DRC and LVS pass on the new drawing (11,610 um2).
+
+Run: vco bench at the ss_bcs crossing (benches/crossings.toml, extracted bank) before the change; `signoff run signoff/vco_tune.toml` after it.
+
+## Second planted circuit fault
+
+Band bit 0 drawn and netlisted with the capacitors of bit 1 still passes LVS, so only a figure of the bank can catch it. The lsb_step row reads 50.0 to 61.2 fF over the corners under that slip, against 40 fF at most, with DRC and LVS clean (tests/faults/vco_tune_bit0_as_bit1.patch).
+
+Run: `signoff run signoff/vco_tune.toml --only drc,lvs,spec` on a patched copy.
