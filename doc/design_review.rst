@@ -37,10 +37,11 @@ the row says so and the item is on the pending list (signoff/pending).
      - R1 20 k, C1 100 pF, C2 5 pF, Icp 88 uA (window 0.64 to 1.59 of nominal gain). Kvco held to
        52 to 73 MHz/V over the pump window. The bias sums a falling and a rising current so that
        Icp R1 spreads by less than 1.3. No count trim.
-     - The vco bench prints kvco_ratio at every corner (1.30 to 1.34). Kvco itself reads 75 to
-       79 MHz/V at vdd/2, above the plan's 73, which the bandwidth rows will judge.
-       benches/bias.sp gives an Icp R1 spread of 1.15 over the corners and crossings. The
-       bandwidth and peaking rows need the model, which is not built yet.
+     - The model bench's bandwidth_min, bandwidth_max and peaking rows, over every band that the
+       search can pick for each channel at every corner. The schematic bank read 75 to 79 MHz/V at
+       vdd/2 and the pump went to 76 uA. The drawn bank reads about 17% less, and the pump is back
+       at 88 uA (doc/failures/chargepump.md). benches/bias.sp gives an Icp R1 spread of 1.15 over
+       the corners and crossings.
    * - DR3
      - At 0.64 of nominal gain the error first stays within 10 ps after cycle 222, and a 2.7 us run
        would take 18 to 37 minutes a corner.
@@ -55,16 +56,18 @@ the row says so and the item is on the pending list (signoff/pending).
        zero and a 10% mismatch folds shaped noise to 1.7 to 3.2 ps of jitter.
      - medium
      - A constant 8 uA bleed keeps the pump on one side over the whole swing.
-     - The loop bench shows the static offset (about 1 ns). The noise bench and the ref_spur_mismatch
-       row are not built yet.
+     - The loop bench shows the static offset (about 1 ns), and the spur bench the balance over five
+       mismatch samples (ref_spur_mismatch). The noise bench does not model the folding of the
+       modulator's noise by pump mismatch, so that part of the jitter is not estimated.
    * - DR5
      - An edge-count lock detector moves only when the phase error passes a whole reference period,
        so lock would be raised 1.33 us after closing while settling to 25 kHz takes 7.9 us.
      - medium
      - The pfd gives lockerr. Lock after 128 clean cycles, loss of lock after 4 flagged cycles in 16
        or a cycle slip. Timing figures come from the model's frequency error, never from the flag.
-     - lockerr is built in the pfd and tested in benches/pfdcp.sp. The lock_detect logic and the
-       logic-bench assertion are not built yet.
+     - lockerr is built in the pfd and tested in benches/pfdcp.sp. rtl/lock_detect.sv holds the
+       counts, and the model bench fails a run whose lock flag rises before the frequency has
+       settled.
    * - DR6
      - C1 sits behind R1, so a 0.2 us preset moves it only 11% of the way, and a 20 mV step on vtune
        alone decays in 4 ns.
@@ -72,7 +75,7 @@ the row says so and the item is on the pending list (signoff/pending).
      - The preset switches also tie the C1 node to a gated divider of 400 ohm or less. The
        frequency-step run puts the same 20 mV on every filter capacitor.
      - benches/loopfilter.sp measures the preset settling (within 1 mV in 82 to 148 ns over the
-       corners). The frequency-step run is not built yet.
+       corners). The loop bench's frequency-step run puts 20 mV on every filter capacitor.
    * - DR7
      - During band search the pump keeps driving the preset source and pulls the VCO onto target
        from a band away, so the nearest-band choice is arbitrary.
@@ -80,8 +83,8 @@ the row says so and the item is on the pending list (signoff/pending).
      - The pfd holds both flip-flops in reset while preset is high, and the preset source is 400 ohm
        or less.
      - The reset is built into the pfd and the preset divider measures 110 to 146 ohm
-       (benches/loopfilter.sp, every corner). No bench holds en low during a search yet, and the
-       model's band search is not built (pending).
+       (benches/loopfilter.sp, every corner). The model holds the detector in reset while preset
+       is high, and the model bench's cold starts on all 40 channels search with it.
    * - DR8
      - At ss the step grows to 24.9 MHz and the window leaves 16.9 MHz each side, so a 512-cycle
        count can leave a channel outside the window.

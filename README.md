@@ -82,6 +82,86 @@ tt, on the channel with the slowest cold start.
 Every row of the specification that is not met yet, and every block, model and planted fault not
 built yet, is listed in `signoff/pending` with its reason. CI prints that list.
 
+## Results of the last CI run
+
+The table above still holds the figures of the previous run. The last fresh-clone CI run (commit 0fc8889, extracted bank, 88 uA pump) ended SIGNOFF OPEN for piafrac and SIGNOFF PASS for vco_tune. Its figures, tt / ss / ff: f_low 2.288 / 2.236 / 2.331 GHz, f_high 2.585 / 2.544 / 2.617 GHz, overlap 44.0 / 34.9 / 53.1 % (vco bench, extracted bank); ref_spur -67.76 / -69.89 / -65.09 dBc (spur bench, extracted bank); jitter 3.11 / 2.16 / 3.12 ps (noise bench, estimate); bandwidth 0.871 to 0.989 / 0.933 to 1.036 / 0.833 to 0.916 MHz, peaking 1.14 / 1.19 / 1.32 dB, hop 9.00 / 8.78 / 8.51 us, cold start 45.7 / 47.0 / 44.6 us (model); power 5.89 / 4.85 / 6.96 mW and lock at every corner (loop bench); phase-step agreement 272 / 60 / 285 % and frequency-step agreement 105 / 27 / 92 % (missed, pending).
+
+## Drawn bank
+
+vco_tune, the switched bank with its varactors, is the one drawn block. `layout/vco_tune.py` draws
+it with the kit's PCells in one klayout.db script (`make layout` writes build/gds/vco_tune.gds,
+which is never committed). The tank pair is mirrored about the block's axis, tankp above and tankn
+below. Each bank bit is one slice with its switch on the axis, its inverter and its two bias
+resistors, the three varactor groups share one well each, and the bias divider sits at the right
+end. The tank spines are 8 um TopMetal1 strips along the top and bottom edges.
+
+`signoff/vco_tune.toml` (kind analog) holds the block to the kit's DRC deck, an LVS match against
+`circuits/vco_tune.sp` and one row of its own, lsb_step, the capacitance step of bit 0 at 2.44 GHz
+on the extracted netlist (`benches/vco_tune.sp`). In `signoff/piafrac.toml` the block has its
+layout key, so every bench there simulates the extracted bank (capacitance only). The other blocks
+are still schematics with estimated wire loads.
+
+The drawn wiring would have lowered every band by about 45 MHz, so the fixed capacitor was made
+smaller to re-centre the bands, and raised again by about 14 MHz after the crossing at ss with bcs
+passives (doc/failures/vco_tune.md). Magic gives the varactors' shared diffusions about twice the
+schematic's area, so the drawn bank tunes about 17% less than the schematic, which brought the VCO
+gain inside the plan's window and the pump back to the plan's 88 uA (doc/failures/chargepump.md).
+Magic also extracts every finger of a multi-finger device as a device of its own (92 MOS devices
+against 22 in the schematic), so a VCO run on the extracted bank takes two to three times the CPU
+of one on the schematic.
+
+![vco_tune layout](doc/plots/vco_tune_layout.png)
+
+## Reference spur
+
+The spur bench (`benches/spur.py`) holds the bias, detector, pump and loop filter on transistors,
+with the vco_tune cell itself loading vtune, on channel 39, where the VCO gain is highest. The
+divider edges follow the modulator's bit-exact sequence at the pump's own balance, which a
+14-cycle probe run finds from the charge a cycle against the divider lag. The VCO gain is measured
+on the VCO with the extracted bank at the lock point. The ripple on vtune at 96 MHz and its next
+two harmonics is fitted over 24 whole reference cycles, with the slow drift, and each component
+of peak amplitude A at f becomes a sideband of 20 log10(Kvco A / 2f). The row ref_spur_mismatch
+runs the same bench on five fixed-seed mismatch samples at tt.
+
+## Noise and jitter
+
+The noise bench (`benches/noise.py`) estimates the phase noise and the jitter on channel 19 at each
+corner. These are estimates from simulated sensitivities and device noise, not a measured jitter,
+because ngspice has no periodic noise analysis and its devices are silent in a transient. The
+pump's, detector's, divider's, bias cell's, R1's and R3's noise come from .noise (sparse solver) at
+the bias points of the cycle, each weighted by the share of the cycle that it lasts. The VCO's
+free-running noise comes from an impulse sensitivity function built from 28 charge kicks in one
+transient of the VCO with the extracted bank, and from .noise of the core and bank held at 12
+points of the cycle (`benches/pllbench/isf.py`). The reference is taken at a -150 dBc/Hz floor.
+Each source is shaped by the loop's transfer functions from the same fit as the model bench, and
+the phase noise is integrated from 10 kHz to 10 MHz.
+
+The jitter misses its limit at tt and ff. Nearly all of it is the VCO's, whose free-running noise
+sits near -98 dBc/Hz at 1 MHz, about 20 dB above the plan. The tail mirror copies the flicker noise
+of its diode and of the bias cell into the tail current, and the tail current moves the frequency
+through the tank's common mode by about 40 kHz/uA at each node. A filter on the tail gate with a
+0.8 MHz corner took 0.12 ps off at ff. A lower corner would outlast the sequencer's 1 us of VCO
+start. The row stays in the pending list with its attempts (doc/failures/noise_vco.md).
+
+![Phase noise by source at ff](doc/plots/phase_noise_ff.png)
+
+## Crossings
+
+Each block's shortest bench also ran once outside CI at the crossings that the supply and
+temperature ranges allow: ss at -40 C and 1.14 V, ff at 105 C and 1.14 V, and ss with bcs and ff
+with wcs passives (`make crossings`, `make crossings-vco`). Two divider failures were found and
+mended there (a charge-sharing node in tspc23 at ff and 105 C, and a lost clock from cml2cmos at ss
+with bcs resistors). doc/crossings.md gives every figure with its run and the items still open.
+
+## Planted faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| band_search_last_pair | the band search takes the last two bands it tried as its final pair | logic_bench |
+| chargepump_reference_width | the pump's NMOS reference unit drawn at half width, so every copy doubles | bandwidth_max (model) |
+| missing_via4 | the via stack under each bank unit stops at Metal4 | lvs of vco_tune |
+| bit0_as_bit1 | band bit 0 sized like bit 1 in schematic and drawing alike | lsb_step of vco_tune |
+
 ## Control logic
 
 The control logic is `rtl/piafrac_ctrl.sv` and the modules below it, one a file. It runs on the
@@ -202,7 +282,8 @@ stage ran 192 reference cycles from a 40 ps start (schematic, channel 19, no mod
 ## Use
 
 The project needs these tools on the PATH: `ngspice` (45, with the kit's OSDI models), `verilator`,
-`iverilog`, `yosys` (with its built-in slang reader), `make`, `g++`, Python 3.11 with the packages in `requirements.txt`, the IHP SG13G2 PDK under
+`iverilog`, `yosys` (with its built-in slang reader), `klayout`, `magic`, `netgen`, `make`, `g++`, Python 3.11 with the packages
+in `requirements.txt`, the IHP SG13G2 PDK under
 `$PDK_ROOT`, and `signoff`, the sign-off command of this machine, which judges every figure against
 the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run
 ends `SIGNOFF OPEN`, because the items in `signoff/pending` are still open.
@@ -216,7 +297,7 @@ python3 -m pip install -r requirements.txt && make test    # build, unit tests, 
 ```
 
 `make test` lints the RTL, builds the d_cosim library and the Verilator models from source,
-synthesises the control logic, runs the unit tests with pytest, runs `signoff run` on every configuration in `signoff/` and prints the pending list. CI runs
+synthesises the control logic, draws the bank, runs the unit tests with pytest, runs `signoff run` on every configuration in `signoff/` and prints the pending list. CI runs
 `.ci/run`, which installs the packages and calls `make test`.
 
 ## Layout of the repository
@@ -224,11 +305,12 @@ synthesises the control logic, runs the unit tests with pytest, runs `signoff ru
 | Folder | Contents |
 |---|---|
 | circuits/ | one leaf block a file, and the upper levels vco, mmd, pllfront and pll |
-| benches/ | the vco, model, loop and logic command benches, block testbenches, the coil model and bench support in pllbench/ |
+| benches/ | the vco, model, loop, logic, spur and noise command benches, block testbenches, the crossing runner, the coil model and bench support in pllbench/ |
 | benches/tb/ | the closed-loop testbench of the control logic around the model, and the reset test |
 | benches/dev/ | the development loop that swaps behavioural blocks for transistors one stage at a time |
 | rtl/ | the control logic, mash111.sv and its d_cosim wrapper |
 | model/ | the real-number models of the analog blocks, the step testbench and the linear loop |
-| signoff/ | the configuration, the copy of the specification's limits and the pending list |
+| layout/ | the klayout.db script that draws vco_tune, and its plot |
+| signoff/ | the configurations (piafrac of kind models, vco_tune of kind analog), the copy of the specification's limits, the bank's own limits and the pending list |
 | tests/ | unit tests of the measurement code, the model and the logic bench, inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design review table, design failure notes and plots |
+| doc/ | design review table, design failure notes, crossing runs and plots |
