@@ -141,11 +141,7 @@ def spur_run(header, netlist, vdd, code, vtune, lags, folder, name):
 
 
 def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    work = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    header, netlist, work, corner, vdd, _temp = ngspice.bench_env()
     print(f"corner {corner}, seed {os.environ.get('SIGNOFF_SEED', 'not set')}, "
           f"vco_tune netlist: {vco.bank_view(netlist)}")
 

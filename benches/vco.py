@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from pllbench import vco  # noqa: E402
+from pllbench.ngspice import bench_env  # noqa: E402
 
 
 def curves_plot(path, curves, vdd, corner, view):
@@ -28,11 +28,7 @@ def curves_plot(path, curves, vdd, corner, view):
 
 
 def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    work = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    header, netlist, work, corner, vdd, _temp = bench_env()
     work.mkdir(parents=True, exist_ok=True)
 
     # TUNING CURVES

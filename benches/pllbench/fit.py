@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import resource
 from pathlib import Path
@@ -7,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import phase, raw, vco
-from .ngspice import run, stdcell_include
+from .ngspice import bench_env, run, stdcell_include
 
 ROOT = Path(__file__).resolve().parents[2]
 CODES = vco.CODES
@@ -675,9 +674,5 @@ def fit(header, netlist, vdd, temp, work, workers=2):
 
 def fit_from_environment():
     """fit() at the corner that signoff sets, with the runs in $SIGNOFF_DIR/fit."""
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    work = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
+    header, netlist, work, _corner, vdd, temp = bench_env()
     return fit(header, netlist, vdd, temp, work / "fit")

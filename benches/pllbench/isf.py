@@ -242,6 +242,25 @@ def coil_inductance():
     return float(match.group(1)) * 1e-9
 
 
+def tank_run(vdd, step, stop, raw_name):
+    """The tail of a VCO deck: start, a trapezoidal transient at the fixed step (text) to stop,
+    and the tank written to raw_name."""
+    return [
+        vco.start_ic(vdd),
+        ".options method=trap",
+        ".save v(tankp) v(tankn)",
+        f".tran {step} {stop:.4e} 0 {step}",
+        "",
+        ".control",
+        "run",
+        "set filetype=binary",
+        f"write {raw_name} v(tankp) v(tankn)",
+        ".endc",
+        ".end",
+        "",
+    ]
+
+
 def kick_deck(header, netlist, vdd, code, vtune, times, charges, f_hz, raw_name):
     """The VCO bench's deck with the kicks and 200 steps a cycle, writing the tank."""
     step = 1 / (f_hz * STEPS_PER_CYCLE)
@@ -259,18 +278,7 @@ def kick_deck(header, netlist, vdd, code, vtune, times, charges, f_hz, raw_name)
         "* charge triangles into tankp",
         "ikick 0 tankp pwl(" + " ".join(points) + ")",
         "",
-        vco.start_ic(vdd),
-        ".options method=trap",
-        ".save v(tankp) v(tankn)",
-        f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-        "",
-        ".control",
-        "run",
-        "set filetype=binary",
-        f"write {raw_name} v(tankp) v(tankn)",
-        ".endc",
-        ".end",
-        "",
+        *tank_run(vdd, f"{step:.4e}", stop, raw_name),
     ])
 
 
@@ -286,18 +294,7 @@ def push_deck(header, netlist, vdd, code, vtune, current, raw_name):
         f"ipushp 0 tankp dc {current:.4e}",
         f"ipushn 0 tankn dc {current:.4e}",
         "",
-        vco.start_ic(vdd),
-        ".options method=trap",
-        ".save v(tankp) v(tankn)",
-        f".tran {vco.MAX_STEP:.3e} {stop:.4e} 0 {vco.MAX_STEP:.3e}",
-        "",
-        ".control",
-        "run",
-        "set filetype=binary",
-        f"write {raw_name} v(tankp) v(tankn)",
-        ".endc",
-        ".end",
-        "",
+        *tank_run(vdd, f"{vco.MAX_STEP:.3e}", stop, raw_name),
     ])
 
 

@@ -1,4 +1,3 @@
-import os
 import re
 import resource
 import subprocess
@@ -233,12 +232,7 @@ def model_step(params_path, code, start, ref_first, cycles, folder, name):
 
 
 def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    work = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
+    header, netlist, work, corner, vdd, temp = ngspice.bench_env()
     n_avg = loopdeck.channel_word(CHANNEL)[2]
     threshold = vdd / 2
     cpu = {}

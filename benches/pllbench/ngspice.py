@@ -2,6 +2,7 @@ import os
 import shutil
 import subprocess
 from pathlib import Path
+from typing import NamedTuple
 
 SPICEINIT = Path(__file__).resolve().parent.parent / "spiceinit"
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -9,6 +10,22 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 
 class SimulationError(RuntimeError):
     pass
+
+
+class BenchEnv(NamedTuple):
+    header: str         # the corner's model header that signoff writes
+    netlist: str        # the cells' netlist (schematic or extracted)
+    work: Path          # this bench's run folder
+    corner: str
+    vdd: float
+    temp: float
+
+
+def bench_env():
+    """The corner that signoff sets for a command bench; a missing variable raises KeyError."""
+    return BenchEnv(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                    Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"],
+                    float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
 
 
 def stdcell_include():

@@ -1,6 +1,4 @@
 import math
-import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,7 +8,8 @@ import numpy as np
 from scipy import optimize
 
 from . import fit, pump, vco
-from .ngspice import run, stdcell_include
+from .fit import child_cpu_seconds
+from .ngspice import bench_env, run, stdcell_include
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -51,11 +50,6 @@ TOTAL_TOLERANCE = 0.02                  # device totals against ngspice's own ou
 
 class NoiseError(RuntimeError):
     pass
-
-
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # READING .noise OUTPUT
@@ -405,14 +399,7 @@ def pump_noise_deck(header, netlist, vdd, cp):
     blocks = []
     runs = []
     for k, (name, (up, dn)) in enumerate(PUMP_STATES.items()):
-        blocks.append(f"""xbias{name} en ib_vco{name} ib_cp{name} ib_div{name} ib_buf{name} vdda 0 bias
-xloadvco{name} ib_vco{name} ib_vco{name} 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xloaddiv{name} ib_div{name} ib_div{name} 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xup{name} up{name} {'vddd' if up else '0'} vddd 0 sg13g2_buf_1
-xupb{name} upb{name} {'0' if up else 'vddd'} vddd 0 sg13g2_buf_1
-xdn{name} dn{name} {'vddd' if dn else '0'} vddd 0 sg13g2_buf_1
-xdnb{name} dnb{name} {'0' if dn else 'vddd'} vddd 0 sg13g2_buf_1
-xcp{name} up{name} upb{name} dn{name} dnb{name} out{name} ib_cp{name} vdda 0 chargepump
+        blocks.append(pump.held_pump(name, up, dn) + f"""
 v{name} out{name} out 0
 h{name} sense{name} 0 v{name} 1""")
         runs.append(f"""noise v(sense{name}) vout {_sweep(SWEEP_PUMP_HIGH)}
@@ -858,12 +845,7 @@ def plot(path, f, sources, corner, view, jitter):
 def main():
     from . import isf
 
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    work = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
+    header, netlist, work, corner, vdd, temp = bench_env()
     work.mkdir(parents=True, exist_ok=True)
     start = child_cpu_seconds()
     view = vco.bank_view(netlist)

@@ -110,6 +110,19 @@ end
 """
 
 
+def held_pump(name, up, dn):
+    """One pump with its own bias cell, its switches held up or down by kit cells, driving
+    out{name}; the bias cell's other outputs carry their diode loads."""
+    return f"""xbias{name} en ib_vco{name} ib_cp{name} ib_div{name} ib_buf{name} vdda 0 bias
+xloadvco{name} ib_vco{name} ib_vco{name} 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xloaddiv{name} ib_div{name} ib_div{name} 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xup{name} up{name} {'vddd' if up else '0'} vddd 0 sg13g2_buf_1
+xupb{name} upb{name} {'0' if up else 'vddd'} vddd 0 sg13g2_buf_1
+xdn{name} dn{name} {'vddd' if dn else '0'} vddd 0 sg13g2_buf_1
+xdnb{name} dnb{name} {'0' if dn else 'vddd'} vddd 0 sg13g2_buf_1
+xcp{name} up{name} upb{name} dn{name} dnb{name} out{name} ib_cp{name} vdda 0 chargepump"""
+
+
 def current_deck(header, netlist, vdd):
     """Three pumps with their switches held by kit cells (idle, up on, down on), each with its own
     bias cell, swept together over the output voltage."""
@@ -117,15 +130,7 @@ def current_deck(header, netlist, vdd):
     states = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1)}
     pumps = []
     for name, (up, dn) in states.items():
-        pumps.append(f"""xbias{name} en ib_vco{name} ib_cp{name} ib_div{name} ib_buf{name} vdda 0 bias
-xloadvco{name} ib_vco{name} ib_vco{name} 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xloaddiv{name} ib_div{name} ib_div{name} 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xup{name} up{name} {'vddd' if up else '0'} vddd 0 sg13g2_buf_1
-xupb{name} upb{name} {'0' if up else 'vddd'} vddd 0 sg13g2_buf_1
-xdn{name} dn{name} {'vddd' if dn else '0'} vddd 0 sg13g2_buf_1
-xdnb{name} dnb{name} {'0' if dn else 'vddd'} vddd 0 sg13g2_buf_1
-xcp{name} up{name} upb{name} dn{name} dnb{name} out{name} ib_cp{name} vdda 0 chargepump
-v{name} out out{name} 0""")
+        pumps.append(held_pump(name, up, dn) + f"\nv{name} out out{name} 0")
     measures = []
     for name in states:
         for label, v in (("low", low), ("mid", vdd / 2), ("high", high)):
