@@ -8,6 +8,7 @@ all: build
 include mk/rtl.mk
 include mk/model.mk
 include mk/layout.mk
+include mk/flow.mk
 
 build: lint cosim model-sim synth layout
 

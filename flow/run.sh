@@ -1,0 +1,12 @@
+#!/bin/sh
+# Takes the control logic piafrac_ctrl through the stock OpenROAD flow scripts
+# ($FLOW_HOME) for IHP SG13G2, from synthesis to the final report, in a build
+# folder outside the sources that is emptied first. Three cores.
+set -eu
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow
+: "${FLOW_HOME:?FLOW_HOME must name the stock OpenROAD flow scripts}"
+rm -rf "$work"
+mkdir -p "$work"
+exec make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" \
+  WORK_HOME="$work" NUM_CORES=3 finish

@@ -167,8 +167,9 @@ with bcs resistors). doc/crossings.md gives every figure with its run and the it
 The control logic is `rtl/piafrac_ctrl.sv` and the modules below it, one a file. It runs on the
 96 MHz reference, except `mash111`, which runs on the retimed divider output. The channel word
 crosses into the divider domain by a request and acknowledge pair, and the divider edge count comes
-back as a 12-bit Gray count through two flops. Yosys (`make synth`, typical sg13g2 cells) maps it to
-3,656 cells and 63,844 um2, of which 713 are flops.
+back as a 12-bit Gray count through two flops. Yosys alone (`make synth`, typical sg13g2 cells, as
+built by `.ci/run`) maps it to 3,656 cells and 63,844 um2, of which 713 are flops; the routed figures
+of the stock flow are under Control logic through the flow.
 
 | Address | Register | Fields | Reset | Access |
 |---|---|---|---|---|
@@ -186,9 +187,13 @@ ended at band 0 or 15 with the count still below or above its window, 3 for a ch
 divider domain never acknowledged, and 4 for a searched band that did not lock.
 
 The sequencer steps through off, bias (1 us), VCO start (1 us), preset (0.2 us), search or table
-load, close, wait for lock and locked. A hop from any running state goes back through preset, and a
-hop or recalibrate written during a search restarts it with the new channel, so no entry mixes two
-channels. The search is a SAR over b3..b0 with 256-cycle counts of divider edges, then the SAR result
+load, close, wait for lock and locked. A hop written in the bias or VCO-start state restarts that
+1 us wait with the new channel; from any later state it goes back through preset. A hop or
+recalibrate written during a search ends that search and starts over with the new channel (by a
+table load where its entry is valid), so no entry mixes two channels. Every write to CONTROL sets
+enable and direct word too, so software writes them with each pulse (a write of 0x04 alone turns
+the synthesizer off); every write to IRQ sets the enables too. The integrator's datasheet is
+doc/datasheet.md. The search is a SAR over b3..b0 with 256-cycle counts of divider edges, then the SAR result
 and its neighbour across the target are compared by 1024-cycle counts and the nearer is kept. Each
 band change is followed by 0.3 us of settling. lock_detect is cleared while preset is high, holds
 off for 960 cycles (10 us, the worst-case settling) and then asks for 128 clean cycles of lockerr.
@@ -197,6 +202,27 @@ edge count, and the sequencer then searches that channel again and refills its e
 that has not locked after 1472 cycles (15.3 us, the hold-off plus 512) falls back to a search and
 refills the entry, so a table filled at another temperature mends itself. A table hop at a fixed
 temperature never starts a search.
+
+## Control logic through the flow
+
+`make flow` (`flow/run.sh`) takes piafrac_ctrl through the stock OpenROAD flow scripts for IHP
+SG13G2 into `build/flow/`, with its settings in `flow/config.mk` and its constraints in
+`flow/piafrac_ctrl.sdc`. The reference clock is constrained at 10.4 ns and the divider clock at
+7.5 ns. Only the four crossings (the word request, the word bus, the acknowledge and the Gray count)
+and the asynchronous reset are bounded rather than timed between the two clocks. p0..p3 must
+settle within 1.14 ns of the divider edge, 1 ns before the first cell reads p0 six input cycles
+after it at 2.8 GHz. The flow repairs and reports the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners with a 5% derate. The flow bench (`benches/flow.py`) runs the script from an empty
+build folder and reads the worst slack of each corner and the router's violations from the flow's
+own reports.
+
+| Cells (no fill) | Cell area | Utilisation | Worst setup | Worst hold | Route violations | Flow time |
+|---|---|---|---|---|---|---|
+| 4,395 (713 flops, 451 repair buffers, 222 clock buffers and inverters) | 82,033 um2 in a 186,778 um2 core | 44% | 0.659 ns, slow (`modulator.p[0]` to port `p[0]`) | 0.107 ns, fast (`pwdata[14]` to `registers.word[14]`) | 0 | 6.1 min wall, 13.9 min CPU on 3 cores |
+
+These figures come from `signoff sim signoff/piafrac.toml flow` on 2026-12-22 (routed layout, the
+flow's own extraction). The flow's power estimate for the logic, with its default switching
+activity at the slow corner, is 6.24 mW; it is not a simulated figure.
 
 ## Model
 
@@ -282,13 +308,14 @@ stage ran 192 reference cycles from a 40 ps start (schematic, channel 19, no mod
 ## Use
 
 The project needs these tools on the PATH: `ngspice` (45, with the kit's OSDI models), `verilator`,
-`iverilog`, `yosys` (with its built-in slang reader), `klayout`, `magic`, `netgen`, `make`, `g++`, Python 3.11 with the packages
+`iverilog`, `yosys` (with its built-in slang reader), `klayout`, `magic`, `netgen`, `openroad` with
+the stock OpenROAD flow scripts at `$FLOW_HOME`, `make`, `g++`, Python 3.11 with the packages
 in `requirements.txt`, the IHP SG13G2 PDK under
 `$PDK_ROOT`, and `signoff`, the sign-off command of this machine, which judges every figure against
 the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run
 ends `SIGNOFF OPEN`, because the items in `signoff/pending` are still open.
 
-Two commands do the whole set-up and work on a fresh machine:
+Three commands do the whole set-up and work on a fresh machine:
 
 ```
 python3 -m pip install -r requirements.txt && make loop    # the loop at typical, with doc/plots/lock_tt.png
