@@ -33,6 +33,7 @@ model: build
 	signoff sim signoff/piafrac.toml model --corner tt
 	mkdir -p doc/plots
 	cp build/signoff/piafrac.sim.model/spec/model/tt/coldstart_tt.png doc/plots/coldstart_tt.png
+	cp build/signoff/piafrac.sim.model/spec/model/tt/hop_worst_tt.png doc/plots/hop_worst_tt.png
 
 vco: layout
 	signoff sim signoff/piafrac.toml vco --corner tt

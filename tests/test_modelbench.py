@@ -1,7 +1,9 @@
+import subprocess
+
 import numpy as np
 import pytest
 
-from benches.pllbench import modelbench
+from benches.pllbench import ble, modelbench
 from benches.pllbench.modelbench import BenchError
 
 T_REF = 1 / 96e6
@@ -258,3 +260,183 @@ def test_temperature_hop_outcomes():
         modelbench.check_temperature_hop(params, outside, stored, stored, True, 60e-6)
     assert modelbench.check_temperature_hop(params, outside, stored, stored, False, 12e-6)[1] == \
         "locked without a search"
+
+
+# SWEEPS OF TABLE HOPS
+
+def test_sweep_plans_reach_every_channel():
+    plans = modelbench.sweep_plans()
+    far, far_groups = plans["far"]
+    timed = [(far[k], far[k + 1]) for k, group in enumerate(far_groups) if group == "far"]
+    assert sorted(end for _, end in timed) == list(range(40))
+    assert all(start == (39 if end < 20 else 0) for start, end in timed)
+    assert all(far[k] != far[k + 1] for k in range(len(far) - 1))
+
+    neighbour, groups = plans["neighbour"]
+    pairs = list(zip(neighbour[:-1], neighbour[1:]))
+    assert sorted(end for _, end in pairs) == list(range(40))
+    assert all(abs(start - end) == 1 for start, end in pairs) and len(groups) == 40
+
+    sequence, groups = plans["sequence"]
+    assert sequence[1:] == ble.hop_sequence() and sequence[0] == sequence[-1]
+    assert len(groups) == 40
+
+
+def test_sweep_plans_refuse_a_sequence_that_misses_a_channel():
+    with pytest.raises(BenchError, match="does not visit every channel"):
+        modelbench.sweep_plans([0] + list(range(39)))
+
+
+AMPLITUDE = 2e6
+WINDOW = 1e-6
+BAND = 25e3
+
+
+def decay_settle(tau):
+    """End of the last 1 us window whose mean of AMPLITUDE exp(-t/tau) exceeds 25 kHz."""
+    return tau * np.log(AMPLITUDE * tau * (np.exp(WINDOW / tau) - 1) / (WINDOW * BAND))
+
+
+def sweep_case(visits, taus, lock_after=11.5e-6, every=4, spacing=80e-6):
+    """A sweep trace of mean frequencies over every `every` cycles and its testbench events."""
+    step = every * T_REF
+    commands = [2e-6 + round(k * spacing / step) * step for k in range(len(visits) - 1)]
+    t = np.arange(1, int((commands[-1] + spacing) / step)) * step
+    f = np.full(t.shape, modelbench.target_hz(visits[0]))
+    for k, command in enumerate(commands):
+        after = t > command + step / 2
+        start = t - step - command
+        mean = AMPLITUDE * taus[k] / step * (np.exp(-start / taus[k]) - np.exp(-(start + step) / taus[k]))
+        f[after] = modelbench.target_hz(visits[k + 1]) + mean[after]
+    events = []
+    for k, command in enumerate(commands):
+        band = int(np.argmin(np.abs(PRESET - modelbench.target_hz(visits[k + 1]))))
+        events.append({"start_s": command, "lock_s": command + lock_after, "band": float(band),
+                       "search": 0.0, "fault_cause": "0", "channel": float(visits[k + 1])})
+    return events, {"t_s": t, "f_hz": f}
+
+
+def test_sweep_hops_known_settling():
+    visits = [39, 0, 20]
+    events, trace = sweep_case(visits, [2e-6, 1.5e-6])
+    hops = modelbench.sweep_hops(events, trace, visits, ["far", "far"], PRESET)
+    assert [(hop.start, hop.end) for hop in hops] == [(39, 0), (0, 20)]
+    assert hops[0].settled == pytest.approx(decay_settle(2e-6), abs=0.05e-6)
+    assert hops[1].settled == pytest.approx(decay_settle(1.5e-6), abs=0.05e-6)
+    assert 9.0e-6 < hops[0].settled < 9.6e-6 and 6.8e-6 < hops[1].settled < 7.4e-6
+    assert hops[0].lock == pytest.approx(11.5e-6)
+
+
+@pytest.mark.parametrize("taus, slowest", [([2e-6, 1.5e-6], (39, 0)), ([1.5e-6, 2e-6], (0, 20))])
+def test_worst_hop_both_orders(taus, slowest):
+    visits = [39, 0, 20]
+    events, trace = sweep_case(visits, taus)
+    hops = modelbench.sweep_hops(events, trace, visits, ["far", "return"], PRESET)
+    worst = modelbench.worst_hop(hops)
+    assert (worst.start, worst.end) == slowest
+    assert worst.settled == pytest.approx(decay_settle(2e-6), abs=0.05e-6)
+    lines = modelbench.group_lines(hops)
+    assert len(lines) == 2 and lines[0].startswith("hop group far: 1 hops")
+
+
+def test_worst_hop_of_nothing_fails():
+    with pytest.raises(BenchError, match="no timed hops"):
+        modelbench.worst_hop([])
+
+
+def test_late_hop_is_returned_for_the_row():
+    visits = [39, 0]
+    events, trace = sweep_case(visits, [5e-6], lock_after=30e-6)
+    hop, = modelbench.sweep_hops(events, trace, visits, ["far"], PRESET)
+    assert hop.settled > modelbench.HOP_LIMIT
+    assert hop.settled == pytest.approx(decay_settle(5e-6), abs=0.05e-6)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda events: events[1].update(search=1.0), "started a search"),
+    (lambda events: events[1].update(lock_s=-1.0), "lock never rises"),
+    (lambda events: events[0].update(lock_s=events[0]["start_s"] + 4e-6), "before the frequency settles"),
+    (lambda events: events[1].update(channel=21.0), "reports channel 21"),
+    (lambda events: events[1].pop("channel"), "reports channel None"),
+    (lambda events: events.pop(), "1 commands"),
+    (lambda events: events[1].update(band=2.0), "past the bound|more than two counts"),
+    (lambda events: events[1].update(start_s=events[0]["start_s"]), "not after this one"),
+])
+def test_sweep_hops_failures(damage, message):
+    visits = [39, 0, 20]
+    events, trace = sweep_case(visits, [2e-6, 1.5e-6])
+    damage(events)
+    with pytest.raises(BenchError, match=message):
+        modelbench.sweep_hops(events, trace, visits, ["far", "far"], PRESET)
+
+
+def test_sweep_that_ends_early_fails():
+    visits = [39, 0]
+    events, trace = sweep_case(visits, [2e-6], spacing=40e-6)
+    with pytest.raises(Exception, match="short of the 40 us"):
+        modelbench.sweep_hops(events, trace, visits, ["far"], PRESET)
+
+
+def test_sweep_with_a_gap_fails():
+    visits = [39, 0]
+    events, trace = sweep_case(visits, [2e-6])
+    keep = np.ones(trace["t_s"].size, bool)
+    keep[1000] = False
+    with pytest.raises(Exception, match="missing or extra"):
+        modelbench.sweep_hops(events, {name: column[keep] for name, column in trace.items()}, visits,
+                              ["far"], PRESET)
+
+
+def test_sweep_trace_columns(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text("t_s f_hz\n1.0e-8 2440000000.0\n2.0e-8 2440000001.5\n")
+    trace = modelbench.read_trace(path, modelbench.SWEEP_COLUMNS)
+    assert trace["f_hz"][1] == pytest.approx(2440000001.5)
+    with pytest.raises(BenchError, match="columns"):
+        modelbench.read_trace(path)
+    path.write_text("t_s f_hz\n1.0e-8 2440000000.0\n2.0e-8\n")
+    with pytest.raises(BenchError, match="fields, expected 2"):
+        modelbench.read_trace(path, modelbench.SWEEP_COLUMNS)
+
+
+def test_verilator_cpu():
+    report = "- Verilator: $finish at 2ms\n- Verilator: cpu 4.319 s on 1 threads; allocated 7 MB\n"
+    assert modelbench.verilator_cpu(report) == pytest.approx(4.319)
+    with pytest.raises(BenchError, match="0 CPU reports"):
+        modelbench.verilator_cpu("- Verilator: $finish at 2ms\n")
+    with pytest.raises(BenchError, match="2 CPU reports"):
+        modelbench.verilator_cpu(report + report)
+
+
+def test_events_carry_the_channel():
+    events = modelbench.read_events(STDOUT + "channel = 17\n")
+    assert events[0]["channel"] == 17
+
+
+# SWEEP IN THE TESTBENCH
+
+@pytest.fixture(scope="module")
+def testbench():
+    target = str(modelbench.TESTBENCH.relative_to(modelbench.ROOT))
+    result = subprocess.run(["make", "-s", "-f", "mk/model.mk", target], cwd=modelbench.ROOT,
+                            capture_output=True, text=True, timeout=900)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_sweep_in_the_testbench(testbench, tmp_path):
+    # the model's plan values (2620 MHz less 22 MHz a band at vdd/2), two hops after the table fill
+    visits = [1, 0, 1]
+    preset = 2620e6 - 22e6 * np.arange(16)
+    hops, cpu = modelbench.run_sweep(visits, ["neighbour"] * 2, None, tmp_path / "sweep", preset)
+    assert [(hop.start, hop.end) for hop in hops] == [(1, 0), (0, 1)]
+    assert all(0 < hop.settled <= hop.lock < modelbench.HOP_LIMIT for hop in hops)
+    assert 0 < cpu < 60
+
+
+@pytest.mark.parametrize("content, message", [("39\n0\nx1\n", "not a channel"), ("39\n45\n", "holds channel 45"),
+                                              ("39\n", "holds 1 channels")])
+def test_sweep_hop_list_garbled_fails(testbench, tmp_path, content, message):
+    (tmp_path / "hops.txt").write_text(content)
+    with pytest.raises(BenchError, match=message):
+        modelbench.run_testbench("sweep", None, tmp_path, 80, modelbench.SWEEP_COLUMNS,
+                                 hops=tmp_path / "hops.txt", hop_us=80, trace_every=4)

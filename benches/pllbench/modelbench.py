@@ -3,12 +3,14 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
-from . import fit, mash, settling, spur
+from . import ble, fit, mash, settling, spur, vco
 
 ROOT = Path(__file__).resolve().parents[2]
 TESTBENCH = ROOT / "build" / "model" / "Vtb_piafrac"
@@ -21,7 +23,8 @@ COUNT = 2.4e6               # Hz, one count of the 1024-cycle band choice
 BAND_HZ = settling.BAND
 HOP_LIMIT = 20e-6           # s, a table hop settles within this (specification)
 TRACE_COLUMNS = ("t_s", "f_hz", "vtune", "band", "preset", "locked", "lost", "fault", "state")
-KEYS = ("start_s", "lock_s", "band", "search", "fault_cause")
+SWEEP_COLUMNS = ("t_s", "f_hz")
+KEYS = ("start_s", "lock_s", "band", "search", "fault_cause", "channel")
 
 # RUN LENGTHS
 # Each run goes at least 40 us past the settling point (the architecture, Budgets): cold start
@@ -32,6 +35,14 @@ HOLD_RUN_US = 150
 TEMPERATURE_RUN_US = 260
 TIMEOUT_S = 600
 WORKERS = 2
+
+# SWEEPS
+# A sweep hop gets the 20 us limit, the 40 us that timing needs past the settling point, and
+# 20 us more, so a hop that misses the limit still shows by how much. The sweep trace holds the
+# mean frequency over every 4 reference cycles, 24 samples a 1 us window.
+SWEEP_HOP_US = 80
+SWEEP_EVERY = 4
+CPU_LINE = re.compile(r"^- Verilator: cpu ([0-9.eE+-]+) s", re.MULTILINE)
 
 
 class BenchError(RuntimeError):
@@ -48,7 +59,7 @@ def target_hz(channel):
 
 # TESTBENCH OUTPUT
 
-def read_trace(path):
+def read_trace(path, columns=TRACE_COLUMNS):
     """The testbench trace as arrays by column; raises on a missing, short or garbled file."""
     path = Path(path)
     try:
@@ -58,13 +69,13 @@ def read_trace(path):
     if not lines:
         raise BenchError(f"{path}: trace is empty")
     header = tuple(lines[0].split())
-    if header != TRACE_COLUMNS:
-        raise BenchError(f"{path}: columns {' '.join(header)!r}, expected {' '.join(TRACE_COLUMNS)!r}")
+    if header != tuple(columns):
+        raise BenchError(f"{path}: columns {' '.join(header)!r}, expected {' '.join(columns)!r}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         fields = line.split()
-        if len(fields) != len(TRACE_COLUMNS):
-            raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {len(TRACE_COLUMNS)}")
+        if len(fields) != len(columns):
+            raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
@@ -76,7 +87,7 @@ def read_trace(path):
         raise BenchError(f"{path}: values that are not finite")
     if np.any(np.diff(table[:, 0]) <= 0):
         raise BenchError(f"{path}: time does not increase")
-    return {name: table[:, k] for k, name in enumerate(TRACE_COLUMNS)}
+    return {name: table[:, k] for k, name in enumerate(columns)}
 
 
 def read_events(text):
@@ -114,15 +125,17 @@ def read_events(text):
     return events
 
 
-def run_testbench(scenario, params_path, folder, run_us, **plusargs):
-    """One testbench run: (events, trace)."""
+def run_testbench(scenario, params_path, folder, run_us, columns=TRACE_COLUMNS, **plusargs):
+    """One testbench run: (events, trace). Without a parameter file the model takes its plan values."""
     if not TESTBENCH.exists():
         raise BenchError(f"{TESTBENCH.relative_to(ROOT)} is missing: build it with make model-sim")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     trace_path = folder / "trace.txt"
-    arguments = [str(TESTBENCH), f"+params={params_path}", f"+scenario={scenario}",
-                 f"+trace={trace_path}", f"+run_us={run_us}", "+seed=1"]
+    arguments = [str(TESTBENCH), f"+scenario={scenario}", f"+trace={trace_path}", f"+run_us={run_us}",
+                 "+seed=1"]
+    if params_path is not None:
+        arguments.append(f"+params={params_path}")
     arguments += [f"+{name}={value}" for name, value in plusargs.items()]
     try:
         result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
@@ -132,7 +145,7 @@ def run_testbench(scenario, params_path, folder, run_us, **plusargs):
     if result.returncode != 0:
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
         raise BenchError(f"{scenario} {plusargs}: exit code {result.returncode}: {' | '.join(tail)}")
-    return read_events(result.stdout), read_trace(trace_path)
+    return read_events(result.stdout), read_trace(trace_path, columns)
 
 
 # TIMING (DR13) AND LOCK FLAG
@@ -248,6 +261,132 @@ def hop_pairs(params):
     return pairs
 
 
+# SWEEPS OF TABLE HOPS
+
+class Hop(NamedTuple):
+    group: str
+    start: int
+    end: int
+    band: int
+    command: float          # s
+    settled: float          # s from the command (DR13)
+    lock: float             # s from the command to the lock flag
+    t: np.ndarray           # s, the trace around the hop
+    f_hz: np.ndarray
+
+
+def farthest(channel):
+    return 39 if channel < 20 else 0
+
+
+def sweep_plans(sequence=None):
+    """The channels each sweep visits, its first the start, and the group of every hop.
+
+    far: every channel from the farthest one, with the hop back in between (return).
+    neighbour: every channel from the one below it, and channel 0 from channel 1.
+    sequence: every channel in the order a connection first reaches it.
+    """
+    far, far_groups = [39], []
+    for channel in CHANNELS:
+        if far[-1] != farthest(channel):
+            far.append(farthest(channel))
+            far_groups.append("return")
+        far.append(channel)
+        far_groups.append("far")
+
+    neighbour = [1] + list(CHANNELS)
+    neighbour_groups = ["neighbour"] * (len(neighbour) - 1)
+
+    sequence = ble.hop_sequence() if sequence is None else list(sequence)
+    if sorted(sequence) != list(CHANNELS):
+        raise BenchError(f"hop sequence {sequence} does not visit every channel once")
+    sequence = [sequence[-1]] + sequence
+    return {"far": (far, far_groups), "neighbour": (neighbour, neighbour_groups),
+            "sequence": (sequence, ["sequence"] * (len(sequence) - 1))}
+
+
+def sweep_hops(events, trace, visits, groups, preset):
+    """The timed hops of one sweep, each cut from the trace between its command and the next.
+
+    Raises on a hop that searches, never raises the lock flag, raises it before the frequency
+    settles or holds a band outside the DR8 bound; a hop that settles late is returned and judged
+    by the row.
+    """
+    if len(events) != len(visits) - 1 or len(groups) != len(events):
+        raise BenchError(f"sweep of {len(visits) - 1} hops: {len(events)} commands in the testbench output")
+    t = trace["t_s"]
+    hops = []
+    for k, event in enumerate(events):
+        start, end = visits[k], visits[k + 1]
+        what = f"{groups[k]} hop {start} to {end}"
+        if event.get("channel") != end:
+            raise BenchError(f"{what}: the testbench reports channel {event.get('channel')}")
+        if event["search"]:
+            raise BenchError(f"{what}: the table hop started a search")
+        command = event["start_s"]
+        later = events[k + 1]["start_s"] if k + 1 < len(events) else np.inf
+        if later <= command:
+            raise BenchError(f"{what}: the next command comes at {later * 1e6:.3f} us, not after this one")
+        keep = (t >= command - settling.WINDOW) & (t < later)
+        if np.count_nonzero(keep) < 2:
+            raise BenchError(f"{what}: no trace around the command at {command * 1e6:.3f} us")
+        error = trace["f_hz"][keep] - target_hz(end)
+        settled = settling.settle_time(t[keep], error, command)
+        if event["lock_s"] < 0:
+            raise BenchError(f"{what}: lock never rises")
+        lock = event["lock_s"] - command
+        if lock < settled:
+            raise BenchError(f"{what}: lock rises {lock * 1e6:.3f} us after the command, before the "
+                             f"frequency settles at {settled * 1e6:.3f} us")
+        band = int(event["band"])
+        check_band(preset, target_hz(end), band)
+        hops.append(Hop(groups[k], start, end, band, command, settled, lock, t[keep], trace["f_hz"][keep]))
+    return hops
+
+
+def verilator_cpu(text):
+    """CPU seconds of a Verilator run, from its own report."""
+    found = CPU_LINE.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} CPU reports in the testbench output, expected one")
+    return float(found[0])
+
+
+def run_sweep(visits, groups, params_path, folder, preset):
+    """One sweep in the testbench and its hops; returns (hops, cpu_s) with the simulator's CPU
+    and this thread's CPU for reading and timing."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "hops.txt").write_text("".join(f"{channel}\n" for channel in visits))
+    begin = time.thread_time()
+    events, trace = run_testbench("sweep", params_path, folder, SWEEP_HOP_US, SWEEP_COLUMNS,
+                                  hops=folder / "hops.txt", hop_us=SWEEP_HOP_US, trace_every=SWEEP_EVERY)
+    hops = sweep_hops(events, trace, visits, groups, preset)
+    simulator = verilator_cpu((folder / "stdout.txt").read_text())
+    return hops, simulator + time.thread_time() - begin
+
+
+def worst_hop(hops):
+    """The hop that settles last; the first of equals."""
+    if not hops:
+        raise BenchError("no timed hops")
+    return max(hops, key=lambda hop: hop.settled)
+
+
+def group_lines(hops):
+    """One line per group, in the order the groups first appear."""
+    lines = []
+    for group in dict.fromkeys(hop.group for hop in hops):
+        members = [hop for hop in hops if hop.group == group]
+        worst = worst_hop(members)
+        settled = np.array([hop.settled for hop in members]) * 1e6
+        lines.append(f"hop group {group}: {len(members)} hops, settled {np.min(settled):.2f} to "
+                     f"{np.max(settled):.2f} us (median {np.median(settled):.2f}), worst {worst.start} to "
+                     f"{worst.end} on band {worst.band}, lock flag at most "
+                     f"{max(hop.lock for hop in members) * 1e6:.2f} us")
+    return lines
+
+
 def temperature_class(params, band, channel):
     """Where a band stored at the corner's temperature stands at the other end of the range:
     'inside' the DR8 bound, 'outside' the pump window, or 'between' (either outcome holds)."""
@@ -327,7 +466,7 @@ def one_event(events, what):
 
 # PLOT
 
-def coldstart_plot(path, trace, channel, start, settled, lock, corner):
+def coldstart_plot(path, trace, channel, start, settled, lock, corner, view):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -350,7 +489,35 @@ def coldstart_plot(path, trace, channel, start, settled, lock, corner):
     bottom.set_ylabel("frequency error (MHz)")
     bottom.set_xlabel("time from start (us)")
     top.set_title(f"Cold start on channel {channel} at {corner}: model around the control RTL, "
-                  "fitted to the schematic", fontsize=8)
+                  f"fitted to block runs ({view} bank)", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def hop_plot(path, hop, corner, view):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    error = hop.f_hz - target_hz(hop.end)
+    means = settling.window_means(hop.t, error)
+    shown = means.end >= hop.command
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.plot((hop.t - hop.command) * 1e6, error / 1e6, color="0.7", lw=0.3, label="trace samples")
+    axis.plot((means.end[shown] - hop.command) * 1e6, means.mean[shown] / 1e6, color="C0", lw=0.8,
+              label="1 us mean")
+    axis.set_yscale("symlog", linthresh=BAND_HZ / 1e6)
+    axis.axhspan(-BAND_HZ / 1e6, BAND_HZ / 1e6, color="0.85", zorder=0)
+    axis.axvline(hop.settled * 1e6, color="C2", lw=0.8, label=f"settled {hop.settled * 1e6:.2f} us")
+    axis.axvline(hop.lock * 1e6, color="C3", lw=0.8, ls="--", label=f"lock flag {hop.lock * 1e6:.2f} us")
+    axis.axvline(HOP_LIMIT * 1e6, color="k", lw=0.6, ls=":", label="limit 20 us")
+    axis.set_xlim(-1, (HOP_LIMIT + settling.TAIL) * 1e6)
+    axis.legend(fontsize=7, loc="upper right")
+    axis.set_ylabel("frequency error (MHz)")
+    axis.set_xlabel("time from the hop command (us)")
+    axis.set_title(f"Slowest table hop at {corner}: channel {hop.start} to {hop.end} on band {hop.band} "
+                   f"({hop.group})\nmodel around the control RTL, fitted to block runs ({view} bank)", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
@@ -365,6 +532,9 @@ def main():
         raise SystemExit("ngspice is not on PATH")
     if not TESTBENCH.exists():
         raise SystemExit(f"{TESTBENCH.relative_to(ROOT)} is missing: build it with make model-sim")
+
+    view = vco.bank_view(os.environ["SIGNOFF_NETLIST"])
+    print(f"vco_tune netlist: {view}")
 
     # FIT
     params, details = fit.fit_from_environment()
@@ -404,7 +574,7 @@ def main():
     print(f"bw_max_mhz = {worst.bandwidth_max.bandwidth / 1e6:.4f}")
     print(f"peaking_db = {worst.peaking.peaking:.3f}")
 
-    result = simulate(params, params_path, work, corner, details["other_temp"])
+    result = simulate(params, params_path, work, corner, details["other_temp"], view)
 
     # FIGURES
     print(f"coldstart_worst_channel = {result['worst_cold']}")
@@ -413,14 +583,16 @@ def main():
     print(f"temperature_locked_without_search = {int('locked without a search' in result['outcomes'])}")
     print(f"temperature_fell_back = {int('fell back and refilled' in result['outcomes'])}")
     print(f"model_cpu_min = {result['cpu_s'] / 60:.2f}")
+    print(f"hop_sweep_cpu_min = {result['sweep_cpu_s'] / 60:.2f}")
     print(f"hop_settle_us = {result['hop_settle'] * 1e6:.3f}")
     print(f"coldstart_lock_us = {result['coldstart'] * 1e6:.3f}")
     print(f"frac_spur_channel = {result['spur_channel']}")
     print(f"frac_spur_dbc = {result['frac_spur']:.2f}")
 
 
-def simulate(params, params_path, work, corner, other_temp):
-    """The model around the RTL: cold starts, hops, hold and the temperature case, with asserts."""
+def simulate(params, params_path, work, corner, other_temp, view):
+    """The model around the RTL: cold starts, hops (pairs and sweeps over every channel), hold and the
+    temperature case, with asserts."""
     start_cpu = fit.child_cpu_seconds()
     preset = preset_frequencies(params)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -445,6 +617,10 @@ def simulate(params, params_path, work, corner, other_temp):
         pairs = hop_pairs(params)
         hop_jobs = {pair: pool.submit(run_testbench, "hop", params_path, work / "model" / f"hop_{pair[0]:02d}_{pair[1]:02d}",
                                       HOP_RUN_US, **{"from": pair[0], "to": pair[1]}) for pair in pairs}
+        plans = sweep_plans()
+        sweep_jobs = {name: pool.submit(run_sweep, visits, groups, params_path,
+                                        work / "model" / f"sweep_{name}", preset)
+                      for name, (visits, groups) in plans.items()}
         near_integer, offset = spur_channel()
         hold_job = pool.submit(run_testbench, "hold", params_path, work / "model" / "hold", HOLD_RUN_US,
                                channel=near_integer)
@@ -453,7 +629,7 @@ def simulate(params, params_path, work, corner, other_temp):
                                               work / "model" / f"temperature_{kind}", TEMPERATURE_RUN_US,
                                               **{"from": 39 if channel < 20 else 0, "to": channel})
                             for kind, channel in temperature.items()}
-        hops = {}
+        hops = []
         for pair, job in hop_jobs.items():
             events, trace = job.result()
             event = one_event(events, f"hop {pair[0]} to {pair[1]}")
@@ -462,10 +638,28 @@ def simulate(params, params_path, work, corner, other_temp):
             settled, lock = settle_after(trace, pair[1], event["start_s"])
             if lock is None:
                 raise BenchError(f"hop {pair[0]} to {pair[1]}: lock never rises")
-            hops[pair] = settled
+            hops.append(Hop("pairs", pair[0], pair[1], int(event["band"]), event["start_s"], settled,
+                            lock - event["start_s"], trace["t_s"], trace["f_hz"]))
             print(f"hop {pair[0]:2d} to {pair[1]:2d}: band {int(event['band'])}, settled "
                   f"{settled * 1e6:.2f} us, lock flag {(lock - event['start_s']) * 1e6:.2f} us")
-        worst_hop = max(hops, key=hops.get)
+
+        # SWEEPS OVER ALL 40 CHANNELS
+        sweep_cpu = 0.0
+        for name, job in sweep_jobs.items():
+            found, cpu = job.result()
+            hops += found
+            sweep_cpu += cpu
+        with open(work / f"hops_{corner}.txt", "w") as table:
+            table.write("group from to band settled_us lock_us\n")
+            for hop in hops:
+                table.write(f"{hop.group} {hop.start} {hop.end} {hop.band} {hop.settled * 1e6:.3f} "
+                            f"{hop.lock * 1e6:.3f}\n")
+        for line in group_lines(hops):
+            print(line)
+        print(f"hop sequence: {' '.join(str(channel) for channel in plans['sequence'][0])}")
+        print(f"sweeps: {len(hops) - len(pairs)} table hops in {len(plans)} runs, "
+              f"{sweep_cpu / 60:.2f} CPU-min (simulator, reading and timing)")
+        slowest = worst_hop(hops)
 
         # HOLD AND FRACTIONAL SPUR
         events, trace = hold_job.result()
@@ -500,10 +694,12 @@ def simulate(params, params_path, work, corner, other_temp):
                   f"{(lock - event['start_s']) * 1e6:.2f} us")
     model_cpu = fit.child_cpu_seconds() - start_cpu
 
-    # PLOT
+    # PLOTS
     events, trace = colds[worst_cold]
     coldstart_plot(work / f"coldstart_{corner}.png", trace, worst_cold, events[-1]["start_s"],
-                   cold[worst_cold][0], cold[worst_cold][1] + events[-1]["start_s"], corner)
-    return {"worst_cold": worst_cold, "coldstart": cold[worst_cold][0], "worst_hop": worst_hop,
-            "hop_settle": hops[worst_hop], "outcomes": outcomes, "frac_spur": frac_spur,
-            "spur_channel": near_integer, "cpu_s": model_cpu}
+                   cold[worst_cold][0], cold[worst_cold][1] + events[-1]["start_s"], corner, view)
+    hop_plot(work / f"hop_worst_{corner}.png", slowest, corner, view)
+    return {"worst_cold": worst_cold, "coldstart": cold[worst_cold][0],
+            "worst_hop": (slowest.start, slowest.end), "hop_settle": slowest.settled,
+            "outcomes": outcomes, "frac_spur": frac_spur, "spur_channel": near_integer,
+            "cpu_s": model_cpu, "sweep_cpu_s": sweep_cpu}

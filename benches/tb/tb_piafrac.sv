@@ -132,6 +132,12 @@ module tb_piafrac;
   int     edge_event = -1;        // last phase change before the previous edge
   real    f_hz = 0.0;
   int     trace_file = 0;
+  bit     trace_on = 1'b1;
+  int     trace_every = 0;        // a sweep's decimation, 0 for the full trace
+  int     trace_cycles = 0;
+  real    trace_phase = 0.0;
+  real    trace_time = 0.0;
+  real    previous_edge_s = 0.0;
   real    band_freq [16];
   bit     band_seen [16];
   int     searches = 0;
@@ -202,9 +208,23 @@ module tb_piafrac;
       f_hz = vco_freq;
     edge_event = last_event;
 
-    if (trace_file != 0)
+    // A sweep writes the mean over every trace_every cycles, which keeps the phase that the
+    // 1 us means are built from.
+    if (trace_file != 0 && trace_on && trace_every == 0)
       $fdisplay(trace_file, "%.12e %.3f %.6f %0d %0d %0d %0d %0d %0d", edge_s, f_hz,
                 vtune, band, preset, locked, lost_status, fault, state);
+    if (trace_file != 0 && trace_on && trace_every > 0) begin
+      trace_phase += f_hz * (edge_s - previous_edge_s);
+      trace_time  += edge_s - previous_edge_s;
+      trace_cycles++;
+      if (trace_cycles == trace_every) begin
+        $fdisplay(trace_file, "%.12e %.3f", edge_s, trace_phase / trace_time);
+        trace_cycles = 0;
+        trace_phase  = 0.0;
+        trace_time   = 0.0;
+      end
+    end
+    previous_edge_s = edge_s;
 
     // search and table activity
     if (int'(state) == SEARCH && previous_state != SEARCH) searches++;
@@ -800,10 +820,51 @@ module tb_piafrac;
     if (lock_s < 0.0) $fatal(1, "no lock on channel %0d while preparing the scenario", channel);
   endtask
 
+  // SWEEP
+  // The band table is filled by a search of every channel, then the loop hops through the list
+  // from its first channel, each hop a table hop timed over hop_us.
+  int  hop_list [$];
+  real hop_us = 80.0;
+
+  // Read as words, because %d would take x or z as a digit
+  task automatic read_hop_list(input string name);
+    int    file, value;
+    string word;
+    file = $fopen(name, "r");
+    if (file == 0) $fatal(1, "cannot open hop list %s", name);
+    while ($fscanf(file, "%s", word) == 1) begin
+      if (word.len() == 0 || word.len() > 2) $fatal(1, "hop list %s holds %s, not a channel", name, word);
+      for (int index = 0; index < word.len(); index++)
+        if (word[index] < "0" || word[index] > "9")
+          $fatal(1, "hop list %s holds %s, not a channel", name, word);
+      value = word.atoi();
+      if (value > 39) $fatal(1, "hop list %s holds channel %0d", name, value);
+      hop_list.push_back(value);
+    end
+    $fclose(file);
+    if (hop_list.size() < 2) $fatal(1, "hop list %s holds %0d channels", name, hop_list.size());
+  endtask
+
+  task automatic sweep();
+    settle_on(0, CONTROL_START);
+    for (int index = 1; index < 40; index++) settle_on(index, CONTROL_HOP);
+    $display("fill_searches = %0d", searches);
+    settle_on(hop_list[0], CONTROL_HOP);
+    run_for(18.0);
+    trace_on = 1'b1;
+    run_for(2.0);
+    for (int index = 1; index < hop_list.size(); index++) begin
+      command(hop_list[index], CONTROL_HOP);
+      key_lines(hop_us);
+      $display("channel = %0d", hop_list[index]);
+    end
+  endtask
+
   // MAIN
-  string scenario, trace_name;
+  string scenario, trace_name, hop_name;
   int    channel = 19, from_channel = 0, to_channel = 39;
   real   run_us = 100.0;
+  real   watchdog_ns = 5.0e6;
 
   initial begin
     real period;
@@ -813,10 +874,20 @@ module tb_piafrac;
     void'($value$plusargs("from=%d", from_channel));
     void'($value$plusargs("to=%d", to_channel));
     void'($value$plusargs("run_us=%f", run_us));
+    void'($value$plusargs("hop_us=%f", hop_us));
+    if (scenario == "sweep") begin
+      if (!$value$plusargs("hops=%s", hop_name)) $fatal(1, "the sweep needs +hops=FILE");
+      read_hop_list(hop_name);
+      if (!$value$plusargs("trace_every=%d", trace_every) || trace_every < 1)
+        $fatal(1, "the sweep needs +trace_every of 1 or more");
+      trace_on    = 1'b0;
+      watchdog_ns = watchdog_ns + real'(hop_list.size()) * hop_us * 1.0e3;
+    end
     if ($value$plusargs("trace=%s", trace_name)) begin
       trace_file = $fopen(trace_name, "w");
       if (trace_file == 0) $fatal(1, "cannot open trace file %s", trace_name);
-      $fdisplay(trace_file, "t_s f_hz vtune band preset locked lost fault state");
+      if (trace_every > 0) $fdisplay(trace_file, "t_s f_hz");
+      else $fdisplay(trace_file, "t_s f_hz vtune band preset locked lost fault state");
     end
 
     #100;
@@ -847,6 +918,7 @@ module tb_piafrac;
         command(to_channel, CONTROL_HOP);
         key_lines(run_us);
       end
+      "sweep": sweep();
       default: $fatal(1, "unknown scenario %s", scenario);
     endcase
 
@@ -855,9 +927,11 @@ module tb_piafrac;
   end
 
   // WATCHDOG
+  // The limit is read after the main block has taken its plusargs at time zero
   initial begin
-    #(5.0e6);
-    $fatal(1, "watchdog: the %s scenario ran past 5 ms", scenario);
+    #1;
+    #(watchdog_ns - 1.0);
+    $fatal(1, "watchdog: the %s scenario ran past %.2f ms", scenario, watchdog_ns * 1.0e-6);
   end
 
 endmodule

@@ -239,6 +239,19 @@ delay, an AC fit of the loop filter and the bias start-up), writes them to its r
 both ways, hold, and a search at one temperature followed by hops at the other. Without a
 parameter file the model takes the plan's values, which the logic bench uses.
 
+It then makes 159 table hops in three long runs, each of which first fills the band table by a
+search of every channel: every channel from the farthest one (with the hop back between them),
+every channel from its neighbour, and the 40 channels in the order a Bluetooth LE link first
+reaches them. That order is advertising on 37, 38 and 39, then Channel Selection algorithm #2
+(Bluetooth Core Specification, Vol 6, Part B, Section 4.5.8.3) from event counter 0 for the access
+address 0x8E89BED6, each channel at its first appearance (`benches/pllbench/ble.py`, tested against
+the standard's sample data in Vol 6, Part C). The bench fails on a hop that searches, holds a band
+outside the DR8 bound or never raises the lock flag; hop_settle_us is the slowest of these and the
+four hops across the band, and the bench prints the slowest of each group. The runs add about one
+CPU-minute a corner. `make model` copies the slowest hop at tt to doc/plots/hop_worst_tt.png.
+
+![Slowest table hop at typical](doc/plots/hop_worst_tt.png)
+
 Hop and cold-start times are read from the model's frequency error, never from the lock flag.
 Settled is the end of the last 1 us window whose mean error exceeds 25 kHz, in a run that goes on
 at least 40 us past it, and the bench fails if the lock flag rises before that point. The

@@ -1,0 +1,456 @@
+# piafrac datasheet
+
+piafrac is a fractional-N synthesizer IP for the local oscillator of a 2.4 GHz Bluetooth Low Energy
+transceiver on IHP SG13G2 at 1.2 V. A 96 MHz reference drives a type-II charge-pump loop around a
+complementary cross-coupled LC VCO, which covers 2.39 to 2.49 GHz at the three CI corners. A 4-bit
+binary-weighted cap_cmim bank picks one of 16 bands, and inversion-mode PMOS varactors tune inside
+the band, so the VCO gain stays small while the bank absorbs process and temperature. A
+multi-modulus divider (16 to 31) is driven by a 20-bit MASH 1-1-1, which gives a 91.55 Hz step.
+Control logic on the reference clock searches the band, keeps a band code for each of the 40 BLE
+channels so that a hop skips the search, and reports lock and loss of lock. The chip team receives
+the circuits (ngspice subcircuits on the kit's devices), the control logic (SystemVerilog, top
+piafrac_ctrl) and a real-number model of every analog block. The coil is not part of the IP.
+
+The IP is not signed off. The last full CI run ends SIGNOFF OPEN, and every open item is listed
+under "Not yet verified" at the end of this sheet with its best figure.
+
+## Runs cited
+
+Every figure in this sheet names one of these runs, or the document section that records it.
+
+| Run | What was run | Source of the figures |
+|---|---|---|
+| CI 0fc8889 | `signoff run` of both configurations in a fresh clone of commit 0fc8889, 2026-12-22, 07:43 to about 09:55 UTC | vco, spur and noise benches on the extracted bank, model bench (model), loop bench (transistors), logic bench |
+| tt blocks 2026-12-22 | the block decks benches/bias.sp, buffer.sp, loopfilter.sp, pfdcp.sp and mmd.sp, each one ngspice-45 run with one thread, corner tt (mos_tt, res_typ, cap_typ, 1.20 V, 27 C), circuits of commit eaac620, 2026-12-22, 15:04 to 15:07 UTC, 3 minutes of CPU in all | schematic |
+| bank before re-centring | the vco bench on the extracted bank before the fixed capacitor was raised, which moved every band down by about 14 MHz (design note "Band bank and varactor layout failures", Varactor swing lost to the extracted diffusions) | extracted bank |
+| crossings | the one-off runs outside CI at ss -40 C, ff 105 C 1.14 V, ss with bcs and ff with wcs passives (Crossing corners, Results) | schematic blocks, extracted bank in the VCO rows |
+| flow sim 2026-12-22 | `signoff sim signoff/piafrac.toml flow` on commit fca2527's sources, 2026-12-22, about 15:35 to 15:41 UTC: the stock OpenROAD flow on piafrac_ctrl from an empty build folder, 6.1 min wall | routed layout of the logic, the flow's own extraction and reports |
+| model sims 2026-12-22 | `signoff sim signoff/piafrac.toml model --corner tt`, then ss and ff, 2026-12-22, 15:30 to 16:12 UTC, with the 40-channel hop runs | model around the RTL, fitted at each corner |
+| temperature drift | a scratch run of the vco bench's frequency measure at tt, band 8, vtune fixed at 0.692 V, at -40 and 105 C (the design review, DR12) | schematic |
+
+## Block diagram
+
+```
+               +------------------------------- pll (analog top) -------------------------------+
+ref 96 MHz --->| pfd --up/dn--> chargepump --> loopfilter --vtune--> vco_tune + vco_core ---+   |<--> tankp, tankn (coil)
+               |  ^  (reset by    ^ ib          ^ preset            ^ b0..b3   ^ en         |   |
+               |  |   preset)                                                               |   |
+               |  | div                                                                     |   |
+               | retimer <-- tspc23 x3 <-- cml2cmos <-- cml23 <-----------------------------+   |
+               |                ^ p1..p3                 ^ p0                               |   |
+               | bias: 10 uA to chargepump, vco_core, cml23             buffer <------------+   |---> lop, lon
+               +--------------------------------------------------------------------------------+
+                   | div     | lockerr           ^ en, preset, b0..b3, p0..p3
+                   v         v                   |   (through kit buffers)
+               +--------------------------- piafrac_ctrl (logic top) ---------------------------+
+APB <--------->| clk_ref: regs, sequencer, band_search, channel_table, lock_detect              |
+               | clk_div: word_crossing, divider edge count, mash111 --> p[3:0]                 |
+               +--------------------------------------------------------------------------------+
+```
+
+The same 96 MHz clock drives the analog ref pin, the logic's clk_ref and the APB. The divider output
+div clocks the modulator (clk_div) and is counted by the band search and the lock detector.
+
+## Pins and supplies
+
+### Analog top (pll)
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| vdd | supply | 1.2 V +-5% | every analog block |
+| vss | supply | ground | every analog block and the bank |
+| ref | in | 96 MHz, CMOS levels | reference into the detector (rising edges) |
+| en | in | from the logic | bias, VCO core and output buffer on. Low turns them off |
+| preset | in | from the logic | while high, the detector is held in reset and the loop filter is tied to its vdd/2 divider |
+| b0..b3 | in | from the logic, static while locked | band code, b0 the least significant bit. A higher code gives a lower frequency |
+| p0..p3 | in | divider domain | modulus word, ratio = 16 + p, set by the modulator after each div edge |
+| tankp, tankn | in/out | RF, 2.4 GHz | tank nodes, for the coil. No other load may be added |
+| lop, lon | out | RF, 2.4 GHz, rail to rail | LO outputs, designed for the mixer's 150 fF per side |
+| div | out | divider domain, 82 to 119 MHz in lock, up to 133 MHz during a search | retimed divider output, to clk_div of the logic |
+| lockerr | out | reference domain | high when a detector pulse is still on 3 ns after the reference edge, or when the divider leads by more than about 2.5 ns |
+| vtune | out | analog | loop filter output (the VCO control voltage), for observation only. Leave it open or probe it at high impedance, because any load or leakage here moves the loop |
+
+The coil belongs to the integrator. The benches use a pi model of a 2.5 nH differential coil with
+Q of 10 to 12 at 2.44 GHz (40 fF and 500 ohm to the substrate on each side), and every figure in
+this sheet holds for that coil only. The VCO (ports tankp tankn vtune b0..b3 ib en vdd vss) and the
+divider (ports inp inn p0..p3 div ib vdd vss) are the two upper levels under pll, each with its
+own bench.
+
+### Logic top (piafrac_ctrl)
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| clk_ref | in | reference, 96 MHz (constrained at 10.4 ns) | clock of every module except the modulator, and of the APB |
+| clk_div | in | divider, up to 2.8 GHz / 21 = 133 MHz (constrained at 7.5 ns) | div from the pll, clocks the modulator and the divider edge count |
+| rst_n | in | asynchronous, active low | asserts at once, releases on the second edge of each clock. The divider domain stays in reset until div runs |
+| psel, penable, pwrite | in | reference | APB control |
+| paddr[7:0] | in | reference | APB byte address |
+| pwdata[31:0] | in | reference | APB write data |
+| prdata[31:0] | out | reference | APB read data, zero outside a read access |
+| pready | out | constant | tied high, no wait states |
+| pslverr | out | reference, combinational | error answer in the access phase (see Register map) |
+| lockerr | in | reference | from the pll. Settles about 3 ns after the reference edge and is sampled on the next one, about 7.4 ns later |
+| en | out | reference, from a flop | to pll en |
+| preset | out | reference, from a flop | to pll preset |
+| band[3:0] | out | reference, from flops | to pll b3..b0 |
+| p[3:0] | out | divider, from flops | to pll p3..p0. p must settle 1 ns before the earliest point at which the cells read it in a 21-cycle period (the architecture, Control logic) |
+| locked | out | reference | the sequencer is in its locked state (STATUS.locked) |
+| fault | out | reference | the sequencer is in its fault state (STATUS.fault) |
+| irq | out | reference, level | any pending and enabled interrupt |
+
+en, preset and band come straight from flops and do not glitch. In every bench the logic drives
+p0..p3, b0..b3 and preset through sg13g2 buffer cells, and the integrator should keep such buffers
+at the analog boundary.
+
+## Frequency plan
+
+BLE channel k (0 to 39) sits at 2402 + 2k MHz. The logic turns the channel number into the divider
+ratio N = (2402 + 2k) / 96 with a 20-bit fraction, rounded to the nearest step, so N runs from
+25.021 to 25.833 (word 0x1905555 to 0x19D5555). The step is 96 MHz / 2^20 = 91.55 Hz. The MASH
+1-1-1 with LSB dither adds -3 to +4 to the integer part, so the divider runs at 21 to 29 inside its
+16 to 31 range. In direct mode the word comes from the WORD register instead, anywhere from 24.896
+to 25.938 (2390.0 to 2490.0 MHz).
+
+## Start-up sequence
+
+Software writes CHANNEL, then CONTROL = 0x03 (enable and start), and waits for the lock interrupt
+or polls STATUS. The sequencer then steps through the states below on its own. Cycles are
+reference cycles of 10.417 ns, and the times follow from the RTL's counts to within two cycles.
+
+| State (STATUS.state) | en | preset | Length | Time from the start write |
+|---|---|---|---|---|
+| OFF (0) | 0 | 0 | until enable and start, or enable and hop | |
+| BIAS (1) | 1 | 1 | 96 cycles, 1.00 us | 0 to 1.00 us |
+| VCO_START (2) | 1 | 1 | 96 cycles, 1.00 us | 1.00 to 2.00 us |
+| PRESET (3) | 1 | 1 | 20 cycles (0.21 us) and until the divider domain has taken the word. Fault (cause 3) after 192 cycles, 2.0 us, without it | 2.00 to 2.21 us |
+| SEARCH (4) | 1 | 1 | 3,275 cycles (34.11 us) at most. Skipped when the table holds a valid entry for the channel | 2.21 to 36.32 us |
+| CLOSE (5) | 1 | 0 | 1 cycle | 36.32 us |
+| WAIT_LOCK (6) | 1 | 0 | until the lock flag, at the earliest 1,088 cycles (11.33 us). After 1,472 cycles (15.33 us) without it, fault (cause 4) on a searched band, a new search on a stored one | lock flag from about 47.7 us |
+| LOCKED (7) | 1 | 0 | until loss of lock or a command | |
+| FAULT (8) | 1 | 1 | until enable is cleared or a new command | |
+
+The budget behind these counts is in the architecture, Budgets: bias and VCO start 2 us, search
+34 us, loop settling 10 us. When en rises with the supply already up, the bias output reaches 90%
+of its final current in 45 ns at tt (tt blocks 2026-12-22, bias.sp) and in 15 to 78 ns at the
+crossings. With en following a 1 us supply ramp it takes 0.78 us at tt and 0.75 to 0.87 us at the
+crossings. Both fit the 1 us BIAS state.
+
+The search is a SAR over b3..b0 with the filter preset and the detector held in reset. Each of the
+four SAR steps waits 29 cycles (0.3 us) for the bank and then counts divider edges over 256
+reference cycles, one count being about 9.5 MHz. The SAR result K and its neighbour across the
+target (K+1 when K's count is above the target, else K-1) are then counted over 1,024 cycles each,
+one count being 2440 MHz / 1024 = 2.38 MHz, and the nearer is kept. The chosen band settles for
+another 29 cycles before the loop closes. The chosen band's preset frequency lies within half a
+step plus one count of the channel (the architecture, Control logic, band_search). A search that
+ends on band 0 or 15 more than 7 counts (about 17 MHz) from the channel raises the fault with cause
+1 or 2.
+
+The lock detector is cleared while preset is high. It holds off for 960 cycles (10 us, the
+worst-case settling) and then asks for 128 cycles in a row with lockerr low. The cold-start figure
+of the model (below) is taken from the frequency error, never from the flag, and the model bench
+fails any run whose flag rises before the frequency has settled.
+
+## Register map
+
+APB without wait states, byte addresses, one 32-bit register every 4 bytes. Only the seven
+addresses below decode.
+
+| Offset | Register | Access | Reset |
+|---|---|---|---|
+| 0x00 | CONTROL | read and write, three bits are pulses | 0x00000000 |
+| 0x04 | CHANNEL | read and write | 0x00000013 (channel 19) |
+| 0x08 | WORD | read and write | 0x0196AAAB (N = 25.4167, 2440 MHz) |
+| 0x0C | TABLE_INDEX | read and write | 0x00000000 |
+| 0x10 | TABLE_ENTRY | read and write, entry at TABLE_INDEX | 0x00000000 for every entry (invalid, band 0) |
+| 0x14 | STATUS | read only | 0x00138000 (OFF, band 8, channel 19) |
+| 0x18 | IRQ | read and write, pending bits clear on a 1 | 0x00000000 |
+
+### Fields
+
+| Register | Bits | Field | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| CONTROL | 0 | enable | RW | 0 | 0 sends the sequencer to OFF at once |
+| CONTROL | 1 | start | W, reads 0 | 0 | cold start on CHANNEL (or WORD in direct mode) |
+| CONTROL | 2 | hop | W, reads 0 | 0 | move to CHANNEL (or WORD) through preset. From OFF it acts as start |
+| CONTROL | 3 | recalibrate | W, reads 0 | 0 | clear every table entry, then search CHANNEL again if running |
+| CONTROL | 4 | direct | RW | 0 | 1 takes the ratio from WORD instead of the channel, with a search every time and no table use |
+| CHANNEL | 5:0 | channel | RW | 19 | BLE channel 0 to 39, taken at the next start, hop or recalibrate |
+| WORD | 24:20 | integer | RW | 25 | integer part of N |
+| WORD | 19:0 | fraction | RW | 0xAAAAB | fraction of N, in units of 2^-20. The whole register must lie within 0x018E5605 to 0x019F020C (24.896 to 25.938) |
+| TABLE_INDEX | 5:0 | entry | RW | 0 | table entry 0 to 39 that TABLE_ENTRY reads and writes |
+| TABLE_ENTRY | 3:0 | band | RW | 0 | band code of the entry |
+| TABLE_ENTRY | 8 | valid | RW | 0 | the entry is used by a hop |
+| STATUS | 3:0 | state | R | 0 | sequencer state, coded as in the start-up table |
+| STATUS | 4 | locked | R | 0 | in LOCKED |
+| STATUS | 5 | lost | R | 0 | a loss of lock has been seen since the last command |
+| STATUS | 6 | fault | R | 0 | in FAULT |
+| STATUS | 10:8 | cause | R | 0 | 1: search ended at band 0 with the VCO still too slow (channel above the range). 2: ended at band 15 with the VCO still too fast (channel below the range). 3: the divider domain never took the word (no div clock). 4: a searched band did not lock. 0 after each command |
+| STATUS | 15:12 | band | R | 8 | code on b3..b0 now, trial codes included during a search |
+| STATUS | 21:16 | channel | R | 19 | channel of the last command |
+| IRQ | 0 | lock pending | R, W1C | 0 | set when locked rises |
+| IRQ | 1 | lost pending | R, W1C | 0 | set when lost rises |
+| IRQ | 2 | fault pending | R, W1C | 0 | set when fault rises |
+| IRQ | 10:8 | enables | RW | 0 | enable of the pending bits 2:0, in the same order |
+
+Every other bit reads 0.
+
+### Writes that are refused
+
+A refused access answers with PSLVERR high in its access phase (PSEL and PENABLE high), in the same
+cycle, since PREADY is always high. A refused write changes nothing: no field, no table entry and
+no command pulse. The rules are these:
+
+- CHANNEL and TABLE_INDEX compare the whole 32-bit write data with 40. A value of 40 or more is
+  refused, so a write with any bit above bit 5 set is refused too.
+- WORD compares the whole 32-bit write data with 0x018E5605 and 0x019F020C. A value outside, or any
+  bit above bit 24, is refused.
+- A write to STATUS is refused. A read of STATUS is answered normally.
+- Any read or write of an address other than the seven above is refused, and a refused read
+  returns 0.
+- CONTROL, TABLE_ENTRY and IRQ refuse nothing. Bits outside their fields are ignored, and every
+  band code 0 to 15 is accepted.
+
+Two registers are rewritten whole on every write. Every CONTROL write sets enable and direct from
+the data, so a hop is written as 0x05 (0x15 in direct mode), and a write of 0x04 alone turns the
+synthesizer off. Every IRQ write sets the enables from bits 10:8, so a write that clears pending
+bits must carry the enables it wants to keep. A pending bit whose event arrives in the same cycle
+as its clearing write stays set.
+
+A TABLE_ENTRY write wins over a fill by the search and over a recalibrate clear in the same cycle.
+The table survives enable low and is cleared as a whole only by rst_n or recalibrate. Software can therefore
+save the 40 entries and write them back, subject to the temperature limit below.
+
+## Mode timing
+
+The logic times follow from the RTL's counts. The settling figures come from the model bench
+(CI 0fc8889), which reads them from the model's frequency error: settled is the end of the last
+1 us window whose mean error exceeds 25 kHz (the architecture, Budgets).
+
+| Mode | What the sequencer does | Lock flag after the command (RTL) | Settled within 25 kHz, tt / ss / ff (model, CI 0fc8889) |
+|---|---|---|---|
+| Cold start | BIAS, VCO_START, PRESET, SEARCH, CLOSE, WAIT_LOCK | 47.7 us at the earliest | 45.66 / 47.01 / 44.58 us, worst of the 40 channels (limit 60 us) |
+| Start on a stored channel | as above, without SEARCH | 13.6 us at the earliest | not run |
+| Hop, table hit | PRESET (0.21 us), CLOSE, WAIT_LOCK | 11.6 us at the earliest | 9.78 / 11.06 / 8.51 us, worst of 163 table hops over all 40 channels (model sims 2026-12-22; limit 20 us) |
+| Hop, no valid entry (the first hop to each channel after a recalibrate), or direct mode | PRESET, SEARCH, CLOSE, WAIT_LOCK, and fills the entry | 45.7 us at the earliest | not run separately |
+| Hold | LOCKED, watched by lockerr and the edge counts | | held (see below) |
+| Loss of lock | LOCKED to PRESET, SEARCH, refill, WAIT_LOCK. STATUS.lost and the lost interrupt rise | 45.7 us after the loss | not run |
+| Recalibrate | clears all 40 entries, then PRESET, SEARCH, refill on CHANNEL (in OFF it only clears) | 45.7 us at the earliest | not run |
+| Table hop with no lock (fallback) | WAIT_LOCK times out after 1,472 cycles, then PRESET, SEARCH, refill, WAIT_LOCK | 61.2 us at the earliest | not exercised by the fitted model (see Not yet verified) |
+
+Hops over all 40 channels (model sims 2026-12-22, model around the RTL fitted to the schematic
+blocks and the extracted bank at each corner). 159 table hops in three runs, each after a search of
+every channel fills the table: every channel from the farthest one, every channel from its
+neighbour, and the 40 channels in the order a Bluetooth LE link first reaches them (37, 38, 39, then
+Channel Selection algorithm #2 from event counter 0). None of them started a search, and every one
+raised the lock flag after it had settled. The slowest, with the four hops across the band:
+
+| Group | tt | ss | ff |
+|---|---|---|---|
+| across the band (4) | 9.00 us (39 to 0) | 8.78 us (7 to 36) | 8.51 us (23 to 38) |
+| from the farthest channel (40) | 9.49 us (39 to 19) | 10.97 us (39 to 16) | 8.18 us (39 to 14) |
+| back to the farthest (39) | 9.21 us (21 to 0) | 8.98 us (19 to 0) | 7.70 us (21 to 0) |
+| from the neighbour (40) | 9.71 us (18 to 19) | 11.06 us (5 to 6) | 8.36 us (13 to 14) |
+| BLE order (40) | 9.78 us (28 to 37) | 11.00 us (25 to 16) | 8.39 us (8 to 6) |
+
+The slowest hops at ss settle about 0.5 us before the lock flag rises, 11.56 us after the command.
+
+Hold. Loss of lock is reported after 4 flagged cycles of lockerr in any 16, or when the divider
+edge count drifts by 2 against the reference count (a cycle slip). The sequencer is back in
+PRESET two reference cycles after the fourth flagged sample. In CI 0fc8889 the model bench's hold
+case on the near-integer channel ran to 150 us after its start at each corner and kept the lock flag
+high, the loss flag low and every 1 us mean error within 25 kHz from the lock on. The bench stops on a failed hold before it prints the
+fractional spur of the same run, and it printed that spur at every corner.
+
+Commands during a sequence. A hop or recalibrate during SEARCH cancels the search and starts
+again from PRESET with the new channel, so no entry ever holds a band found for another channel.
+A hop during BIAS or VCO_START takes the new channel and restarts that state's 1 us wait. A start
+always restarts from BIAS. In FAULT the VCO runs with the filter preset until software writes
+CONTROL, and clearing enable is the way to stop it drawing current.
+
+Preset current. The loop filter's vdd/2 divider draws 2.44 mA (2.92 mW) whenever preset is high
+(tt blocks 2026-12-22, loopfilter.sp), that is in BIAS, VCO_START, PRESET, SEARCH and FAULT. A cold
+start therefore draws about 2.9 mW more than the locked figure below for about 36 us.
+
+### Temperature change after which software should recalibrate
+
+We derive the figure from two quantities. The VCO moves by 21.9 MHz from -40 to 105 C at a fixed
+band and vtune (tt, band 8, from 2448.4 to 2426.5 MHz, run temperature drift, schematic), so it
+drifts by
+
+  21.9 MHz / 145 C = 0.151 MHz/C,
+
+falling as the temperature rises. The search keeps a band whose preset frequency lies within half a
+step plus one count of the channel (the architecture, Control logic, band_search):
+
+  step / 2 + count = 22 MHz / 2 + 2.4 MHz = 13.4 MHz,
+
+with the step of about 22 MHz from the architecture, Frequency plan, and the count of a 1,024-cycle
+window of 2.4 MHz. The band the search stores is the nearer of the final pair, within half a step
+of the channel, so a stored entry keeps one count of room before it leaves the bound that the logic
+itself accepts. Near the midpoint of two bands the count error can store the farther one, up to
+the whole bound away (the design review, DR16), and such an entry has no room to the bound. The
+room of a nearest-band entry is used up after
+
+  2.4 MHz / 0.151 MHz/C = 15.9 C.
+
+Software should therefore recalibrate (CONTROL.recalibrate, or clear the entries by TABLE_ENTRY
+writes) once the die temperature has moved by 15 C since the table was filled. The figure does not
+depend on the step, only on the count and the drift.
+
+Whether a stored band still locks depends on the band-search margin, the half-range of the band
+over the pump window less half a step and one count, which the vco bench prints at every corner.
+An entry at the edge of the bound locks without a search as long as the drift stays within that
+margin. The margin measured 4.2 / 2.8 / 6.5 MHz at tt / ss / ff (bank before re-centring), or 28 /
+18 / 43 C of drift at the tt rate, and 1.50 MHz, or 10 C, at ss and -40 C (crossings, bank before
+re-centring). A nearest-band entry has one count more, 3.9 MHz or 26 C at that crossing. The drift
+was measured at tt only, on the schematic bank, and the margin on the final bank is not recorded.
+
+Past the limit nothing fails. A table hop that does not lock falls back to a search for that
+channel after 15.33 us and refills its entry, so the hop locks after about 61 us instead of about
+12 us. A table hop at a fixed temperature never starts a search.
+
+## Loop parameters
+
+| Quantity | Value | Source |
+|---|---|---|
+| Reference | 96 MHz. The noise estimate takes a crystal oscillator with a -150 dBc/Hz floor | the architecture, Budgets |
+| Pump current, design | 88 uA (44 units), with a constant 8 uA bleed | chargepump circuit |
+| Pump current, measured | up 89.4 uA, down 89.0 uA and bleed 8.15 uA at vdd/2. Up 89.4 / 88.9 uA and down 87.6 / 89.2 uA at 0.3 V / 0.9 V | tt blocks 2026-12-22, pfdcp.sp, schematic |
+| Pump transfer slope near lock | 86.7 uA | same run |
+| Static lead (pump balance) | 0.962 ns at tt | same run |
+| lockerr | sampled 3.04 ns after the reference edge, divider lead flagged beyond 2.49 ns, clear at 1 ns leads and set at 4 ns either way | same run |
+| Loop filter | R1 20 kohm, C1 100 pF, C2 5 pF, R3 8 kohm, C3 0.5 pF (rppd, cap_cmim) | loopfilter circuit |
+| Zero, second and third pole | 79.6 kHz, 1.67 MHz, 39.8 MHz | computed from the filter values |
+| Preset | 597.5 mV through 126 ohm, C1 within 1 mV in 108 ns, 2.44 mA while preset is high | tt blocks 2026-12-22, loopfilter.sp, schematic |
+| Kvco at vdd/2, band nearest 2440 MHz | 63.8 / 65.9 / 62.9 MHz/V at tt / ss / ff (plan 52 to 73 MHz/V). The schematic bank read 75.5 / 78.5 / 76.5 MHz/V | bank before re-centring, extracted; the architecture, Loop parameters |
+| VCO core | 1.8 mA NMOS tail, 16 bands of about 22 MHz, code 0 highest | the architecture, Blocks and ports |
+| Tuning range | 2.288 to 2.585 / 2.236 to 2.544 / 2.331 to 2.617 GHz | CI 0fc8889, vco bench, extracted bank |
+| Divider | ratios 16 to 31 (four 2/3 cells), 21 to 29 in use. Counts 16 and 31 at 2.8 GHz, 351 ps delay at 2.2 and 2.8 GHz, 19.4 fF on each tank node | tt blocks 2026-12-22, mmd.sp, schematic |
+| Modulator | MASH 1-1-1, 20-bit fraction, 91.55 Hz step, LSB dither from x^23 + x^18 + 1, output -3 to +4 | mash111 RTL |
+| Closed-loop bandwidth | 0.871 to 0.989 / 0.933 to 1.036 / 0.833 to 0.916 MHz over every band the search can pick for each channel | CI 0fc8889, model bench, model |
+| Peaking | 1.135 / 1.185 / 1.320 dB | same run |
+
+## Results
+
+Corners: tt is tt, 1.20 V, 27 C, typical passives, coil Q 11. ss is ss, 1.14 V, 105 C, wcs
+passives, Q 10. ff is ff, 1.26 V, -40 C, bcs passives, Q 12. The bank vco_tune is the only drawn
+block, and every bench of CI 0fc8889 simulates it extracted (capacitance only). The other blocks
+are schematics with estimated wire loads.
+
+| Figure | tt | ss | ff | Limit | Source | Run |
+|---|---|---|---|---|---|---|
+| Lowest frequency (band 15) | 2.288 GHz | 2.236 GHz | 2.331 GHz | 2.39 GHz max | vco bench, extracted bank | CI 0fc8889 |
+| Highest frequency (band 0) | 2.585 GHz | 2.544 GHz | 2.617 GHz | 2.49 GHz min | vco bench, extracted bank | CI 0fc8889 |
+| Least band overlap | 44.0% | 34.9% | 53.1% | 20% min | vco bench, extracted bank | CI 0fc8889 |
+| Worst table hop, 163 hops over all 40 channels | 9.78 us (28 to 37) | 11.06 us (5 to 6) | 8.51 us (23 to 38) | 20 us max | model bench, model | model sims 2026-12-22 |
+| Worst cold start | 45.66 us | 47.01 us | 44.58 us | 60 us max | model bench, model | CI 0fc8889 |
+| Least closed-loop bandwidth | 0.871 MHz | 0.933 MHz | 0.833 MHz | 0.6 MHz min | model bench, model | CI 0fc8889 |
+| Greatest closed-loop bandwidth | 0.989 MHz | 1.036 MHz | 0.916 MHz | 1.5 MHz max | model bench, model | CI 0fc8889 |
+| Greatest peaking | 1.135 dB | 1.185 dB | 1.320 dB | 1.5 dB max | model bench, model | CI 0fc8889 |
+| Integrated jitter, 10 kHz to 10 MHz, channel 19 | 3.11 ps (missed) | 2.16 ps | 3.12 ps (missed) | 3 ps max | noise bench, estimate from .noise and the VCO's impulse sensitivity, extracted bank | CI 0fc8889 |
+| Reference spur, channel 39 | -67.76 dBc | -69.89 dBc | -65.09 dBc | -40 dBc max | spur bench, schematic detector and pump, extracted bank gain. Five mismatch samples also met at tt | CI 0fc8889 |
+| Fractional spur, near-integer channel, 2 MHz offset (stretch) | -89.0 dBc | -89.2 dBc | -88.4 dBc | -45 dBc max | model bench, model | CI 0fc8889 |
+| Power of all analog blocks in lock | 5.89 mW | 4.85 mW | 6.96 mW | 20 mW max at tt | loop bench, transistor run | CI 0fc8889 |
+| Lock, two-run form | locked | locked | locked | locked | loop bench: settling run with the VCO and divider fitted at the corner, two 40-cycle runs on transistors, extracted bank | CI 0fc8889 |
+| Model against transistors, phase step | 272% (missed) | 60% (missed) | 285% (missed) | 20% max | loop bench, model and transistors | CI 0fc8889 |
+| Model against transistors, frequency step | 105% (missed) | 27% (missed) | 92% (missed) | 20% max | loop bench, model and transistors | CI 0fc8889 |
+| Bank DRC and LVS | 0 errors, match | | | 0, match | signoff run of the bank's own configuration | CI 0fc8889 |
+| Bank least-bit capacitance step | within 20 to 40 fF at every corner | | | 20 to 40 fF | extracted bank | CI 0fc8889 |
+| Logic bench failures | 0 | | | 0 | logic bench, RTL around the model at the plan's values (Verilator) | CI 0fc8889 |
+| Fault on an off-range reference | raised | | | raised | logic bench | CI 0fc8889 |
+| Outputs unknown after reset | 0 | | | 0 | reset test (Icarus) | CI 0fc8889 |
+
+The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no
+periodic noise analysis and its devices are silent in a transient. Nearly all of it is the VCO's
+free-running noise (about -98 dBc/Hz at 1 MHz), from the flicker noise of the tail mirror and the
+bias cell. The estimate takes the reference as a 96 MHz crystal oscillator with a -150 dBc/Hz
+floor, which reaches the output in band at about -122 dBc/Hz (N squared, 28 dB), so a noisier
+reference adds to it.
+
+The control logic, routed by the stock OpenROAD flow (flow sim 2026-12-22, routed layout with the
+flow's own extraction, 5% derate):
+
+| Figure | Value | Limit |
+|---|---|---|
+| Worst setup slack, slow corner (1.08 V, 125 C) | 0.659 ns (`modulator.p[0]` to port `p[0]`) | 0 ns min |
+| Worst hold slack, fast corner (1.32 V, -40 C) | 0.107 ns (`pwdata[14]` to `registers.word[14]`) | 0 ns min |
+| Violations after detailed routing | 0 | 0 max |
+
+## Power
+
+Power by block at tt. The decks drive the buffer and the divider from sine sources behind 200 ohm
+rather than from the tank, so their sum need not equal the loop bench's figure for the whole
+analog part, which is the one the specification judges.
+
+| Block | Power at tt | Conditions | Source | Run |
+|---|---|---|---|---|
+| vco_core | 2.39 mW | in the vco bench (2.04 mW at ss, 2.77 mW at ff) | extracted bank | CI 0fc8889 |
+| buffer | 1.69 mW | 2.44 GHz, 0.4 V peak on each tank node, 150 fF on each output | schematic | tt blocks 2026-12-22, buffer.sp |
+| cml23, cml2cmos, tspc23 x3, retimer (mmd) | 1.36 mW at 2.2 GHz, 1.42 mW at 2.8 GHz | modulus sequence 25, 22, 29, 21, 27, 24, with its 10 uA bias | schematic | tt blocks 2026-12-22, mmd.sp |
+| pfd and chargepump | 0.239 mW | 1 ns reference lead. Detector 43.4 uA, pump 146.0 uA, with its 10 uA bias | schematic | tt blocks 2026-12-22, pfdcp.sp |
+| bias | 0.029 mW | own current, without its four 10 uA outputs (0.078 mW with them) | schematic | tt blocks 2026-12-22, bias.sp |
+| loopfilter | 1.3 nA leakage in lock. 2.44 mA (2.92 mW) while preset is high | | schematic | tt blocks 2026-12-22, loopfilter.sp |
+| Sum of the blocks in lock | 5.71 to 5.77 mW | mmd at 2.2 or 2.8 GHz | | |
+| All analog blocks in lock | 5.89 / 4.85 / 6.96 mW at tt / ss / ff | one transistor run of the whole loop | schematic, extracted bank | CI 0fc8889, loop bench |
+
+The control logic is not simulated for power. The flow's own estimate for piafrac_ctrl, with its
+default switching activity at the slow corner, is 6.24 mW (flow sim 2026-12-22); it is not a
+simulated figure and the specification's power row does not count the logic.
+
+Not measured: the control logic with the modulator, the kit buffers between the logic and the pll,
+the split of the divider's power between its CML and TSPC cells, and the supply current of the
+whole IP with en low. With en low the buffer draws 28.5 nA (buffer.sp) and the bias outputs fall to
+0.04 nA (bias.sp), both in tt blocks 2026-12-22. The other blocks' off current is not measured.
+
+## Area
+
+| Part | Area | Basis |
+|---|---|---|
+| vco_tune, the drawn bank with its varactors | 11,610 um2 | drawn, DRC and LVS clean (CI 0fc8889) |
+| Loop filter capacitors C1, C2, C3 | about 70,200 um2 of cap_cmim plate, about 71,300 um2 with the kit's 0.6 um MIM spacing | estimate, not drawn |
+| Other large capacitors: VCO tail filter 5 pF, pump dump node 2.4 pF | about 4,900 um2 of plate | estimate, not drawn |
+| Control logic (piafrac_ctrl) | 82,033 um2 of cells (4,395 cells without fill, 713 of them flops) in a 186,778 um2 core, 44% utilisation | placed and routed by the stock OpenROAD flow (flow sim 2026-12-22) |
+| Other analog blocks | not estimated | not drawn |
+| Coil | not part of the IP | |
+
+The capacitor estimate uses the kit's cap_cmim model at typical, 1.5 fF/um2 of area and 40 aF/um of
+perimeter (ngspice model library of the kit, cap_typ). C1 is 20 units of 50 by 66.5 um, each
+3,325 um2 and 5.00 pF, C2 one such unit and C3 one of 18 by 18.5 um (333 um2, 0.50 pF), so the
+plates add up to 70,160 um2, close to the 105.5 pF / 1.5 fF/um2 = 70,300 um2 that the values alone
+give. Each unit stays under the kit's largest MIM device of 5,625 um2 (rule MIM.g of the kit's
+KLayout DRC deck), and the spacing is rule MIM.b of the same deck. The spacing figure assumes
+C1 as a 4 by 5 array and leaves out the resistors, the preset switches and the divider, the Metal5
+enclosure and the wiring. The tail filter (57.7 by 57.7 um) and the dump capacitor (40 by 40 um) are
+sized the same way.
+
+## Not yet verified
+
+Every item that CI still lists as open, in plain words, with its best figure so far.
+
+- Model against transistors, phase step. The model's response to a 40 ps phase step differs from
+  the transistors' by 272 / 60 / 285% at tt / ss / ff (CI 0fc8889), against 20%. The best figure is
+  45.4% at tt, from a scratch fit of the VCO at the loop's own time step (Loop design failures). The
+  model's VCO is fitted in runs with coarser steps than the loop, and the trapezoidal rule then reads
+  the oscillator in the loop about 0.4 MHz faster. Three attempts are recorded.
+- Model against transistors, frequency step. 105 / 27 / 92% (CI 0fc8889), against 20%. The best
+  figure is 12.2% at tt, within the limit, from the same scratch fit, which the bench does not use.
+- Integrated jitter. 3.11 / 2.16 / 3.12 ps (CI 0fc8889, estimate), over 3 ps at tt and ff, so the
+  best figure at the worst corner is 3.12 ps. Earlier
+  attempts gave 3.32 / 2.89 / 3.65 ps, and 3.53 ps at ff with the tail gate filtered at 0.8 MHz. The
+  VCO's free-running noise is about 20 dB above the plan.
+- Crossings. Three items remain from the one-off runs at the crossings (Crossing corners). Band 15
+  started at 2.3954 GHz at ss with bcs passives, against 2.39 GHz, and the fixed capacitor was then
+  raised by about 14 MHz worth without a rerun there. With preset low the loop filter sources 230 nA
+  into the pump output at ff, 105 C and 1.14 V, against a criterion of 70 nA, which moves the static
+  lead by about 31 ps. The detector and pump deck finds no operating point at ss, -40 C and 1.14 V,
+  so those figures are missing there.
+- Fallback in the model. The pump model keeps its full current up to the rails, so in the model
+  bench's temperature case every stored band locked again without a search at tt, ss and ff, and
+  the fallback (search, refill, settle) has not been exercised by the fitted model. The logic bench
+  covers it by holding lockerr high.
+- Lock of the whole transistor loop. The one 192-cycle run with every block on transistors, at tt,
+  crept by 4.2 ps between its last two 32-cycle windows, against 2 ps. It started about 6 mV above
+  the loop's own lock point, which the loop bench now finds first. The run has not been repeated.
+- Start of the lock run. The settling run of the loop bench started 19.9 / 41.1 / 20.0 ps from its
+  settled error at tt / ss / ff, against the 40 ps of the lock form, so the lock shown at tt and ff
+  is from a smaller step.
