@@ -130,14 +130,17 @@ the row says so and the item is on the pending list (signoff/pending).
        refills the entry (DR14).
      - The logic bench case temperature and the model bench's temperature case (DR17). At tt with
        band 8 and vtune fixed at 0.692 V the VCO moves from 2448.4 MHz at -40 C to 2426.5 MHz at
-       105 C (scratch run of the vco bench's frequency measure, schematic).
+       105 C (scratch run of the vco bench's frequency measure, schematic). The drift has not
+       been measured again on the drawn bank; the datasheet derives its recalibration step from it.
    * - DR13
      - After a hop the 1 us average of a ringing error passes through zero, so the first entry
        into 25 kHz reads up to 7 times fast.
      - high
      - Settled is the end of the last 1 us window whose mean error exceeds 25 kHz, in a run that
        goes on at least 40 us past it.
-     - benches/pllbench/settling.py, used by the model bench for hop_settle and cold_start.
+     - benches/pllbench/settling.py, used by the model bench for cold_start and for hop_settle
+       over 163 table hops that reach every channel from the farthest, from its neighbour and in
+       Bluetooth LE order. At ss the slowest of them settle about 0.5 us before the lock flag rises.
        tests/test_settling.py: a ringing error whose average crosses zero early reads the late
        settling, and a run that ends 39 us after settling fails.
    * - DR14

@@ -24,50 +24,56 @@ d_cosim with Verilator.
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (no block is drawn yet) or from the
-real-number model fitted to schematic block runs at that corner. Each names the bench and corner
-that made it. They come from the whole `signoff run` that `.ci/run` made in a fresh clone. The vco
-bench's come from a second such run, because in the first it outlasted its 20-minute time-out under
-the load of the other benches (it took about 28 minutes in the second, with a time-out of 90).
+Each figure below names the bench that made it and its source: the real-number model fitted to
+block runs at that corner, the schematic, or the extracted layout of the drawn bank (vco_tune, the
+one drawn block; every bench of `signoff run` simulates its extracted netlist). Unless the Run
+column says otherwise, the figures come from the whole `signoff run` that `.ci/run` made in a fresh
+clone of commit 93145b4 on 2026-12-22 (CI 93145b4). The integrator's datasheet is
+`doc/datasheet.md`.
 
-| Figure | Value (tt / ss / ff) | Limit | Run |
+| Figure | Value (tt / ss / ff) | Limit | Bench and source |
 |---|---|---|---|
-| Lock, two-run form | locked: spread 1.12 / 1.02 / 1.46 ps, drift -0.10 / -0.22 / 0.08 ps | within 10 ps, under 2 ps | loop bench, schematic |
-| Power of all analog blocks in lock | 5.86 / 4.81 / 6.92 mW | 20 mW max (at tt) | loop bench, transistor run |
-| Lowest frequency, band 15 | 2.291 / 2.238 / 2.338 GHz | 2.39 GHz max | vco bench, schematic |
-| Highest frequency, band 0 | 2.620 / 2.574 / 2.659 GHz | 2.49 GHz min | vco bench, schematic |
-| Least band overlap | 51.0 / 42.7 / 59.0 % | 20 % min | vco bench, schematic |
-| Hop across the band, settled within 25 kHz | 9.43 (29 to 1) / 9.36 (39 to 0) / 7.22 (33 to 15) us | 20 us max | model bench, model |
-| Cold start to settled | 45.96 (ch 20) / 46.92 (ch 35) / 44.32 (ch 31) us | 60 us max | model bench, model |
-| Least closed-loop bandwidth | 0.904 / 0.958 / 0.877 MHz | 0.6 MHz min | model bench, model |
-| Greatest closed-loop bandwidth | 1.033 / 1.073 / 0.964 MHz | 1.5 MHz max | model bench, model |
-| Greatest peaking | 1.11 / 1.23 / 1.28 dB | 1.5 dB max | model bench, model |
-| Fractional spur, channel 0 (2 MHz offset) | -88.7 / -89.1 / -87.8 dBc | -45 dBc max (stretch) | model bench, model |
-| Model against transistors, phase step | 289.3 / 54.2 / 201.4 % | 20 % max | loop bench, model and schematic |
-| Model against transistors, frequency step | 79.7 / 18.4 / 57.7 % | 20 % max | loop bench, model and schematic |
-| Difference of the equilibria, model less transistors | -2.1 / 10.1 / 11.4 ps | printed | loop bench |
-| Logic bench failures | 0 | 0 | logic bench, model at the plan's values |
-| Fault status on an off-range reference | raised | raised | logic bench |
-| Outputs unknown after reset | 0 | 0 | logic bench, Icarus |
-| Pump up current and bleed at vdd/2 | 77.4 / 72.7 / 82.3 uA and 6.99 / 6.60 / 7.45 uA | 76 uA and 7 uA (design) | pump bench (benches/pllbench/pump.py), schematic |
-| Pump transfer slope near lock | 75.1 / 70.7 / 79.8 uA | | pump bench, schematic |
-| Pump answer in the transistor step runs | 76.1 / 71.8 / 80.5 uA | within 10 % of the slope | loop bench, schematic |
-| Static offset, corrected / raw | 1.619 / 1.594 / 1.620 ns and 0.940 / 0.915 / 0.941 ns | printed | loop bench, schematic |
-| Settling run's start from its settled error | 19.9 / 41.1 / 20.0 ps | 40 ps (plan) | loop bench, schematic |
-| Kvco at vdd/2, band nearest 2440 MHz | 75.5 / 78.5 / 76.5 MHz/V | 52 to 73 (plan) | vco bench, schematic |
+| Lowest frequency, band 15 | 2.288 / 2.236 / 2.331 GHz | 2.39 GHz max | vco, extracted bank |
+| Highest frequency, band 0 | 2.585 / 2.544 / 2.617 GHz | 2.49 GHz min | vco, extracted bank |
+| Least band overlap | 44.0 / 34.9 / 53.1 % | 20 % min | vco, extracted bank |
+| Kvco at vdd/2, band nearest 2440 MHz | 62.1 / 65.7 / 62.9 MHz/V | 52 to 73 (plan) | vco, extracted bank |
+| VCO core power | 2.39 / 2.04 / 2.77 mW | | vco, extracted bank |
+| Reference spur, channel 39 | -67.76 / -69.89 / -65.09 dBc | -40 dBc max | spur, schematic detector, pump and filter with the extracted bank |
+| Reference spur, 5 mismatch samples at tt | -67.78 to -67.20 dBc | -40 dBc max | spur, as above (signoff sim at tt on 2026-12-22; the CI run met the row) |
+| Integrated jitter, 10 kHz to 10 MHz, channel 19 | 3.11 / 2.16 / 3.12 ps (VCO 3.02 / 1.98 / 3.03, pump 0.71 / 0.77 / 0.67) | 3 ps max (missed at tt and ff) | noise, estimate from .noise and the VCO's impulse sensitivity, extracted bank |
+| Phase noise at 1 MHz | -98.0 / -100.5 / -97.5 dBc/Hz | | noise, estimate, extracted bank |
+| Worst table hop, 163 hops over all 40 channels, settled within 25 kHz | 9.78 (28 to 37) / 11.06 (5 to 6) / 8.51 (23 to 38) us | 20 us max | model |
+| Worst cold start to settled | 45.66 (ch 28) / 47.01 (ch 35) / 44.58 (ch 22) us | 60 us max | model |
+| Least closed-loop bandwidth | 0.871 / 0.933 / 0.833 MHz | 0.6 MHz min | model (linear loop, every band and channel) |
+| Greatest closed-loop bandwidth | 0.989 / 1.036 / 0.916 MHz | 1.5 MHz max | model |
+| Greatest peaking | 1.135 / 1.185 / 1.320 dB | 1.5 dB max | model |
+| Fractional spur, channel 0, 2 MHz offset | -89.0 / -89.2 / -88.4 dBc | -45 dBc max (stretch) | model |
+| Lock, two-run form | locked: spread 0.93 / 0.75 / 1.22 ps, drift -0.52 / -0.32 / -0.31 ps | within 10 ps, under 2 ps | loop, settling run (fitted VCO and divider) and two 40-cycle runs on transistors with the extracted bank |
+| Power of all analog blocks in lock | 5.89 / 4.85 / 6.96 mW | 20 mW max (at tt) | loop, transistor run, schematic with the extracted bank |
+| Model against transistors, phase step | 272.3 / 60.1 / 285.0 % | 20 % max (missed) | loop, model and transistors |
+| Model against transistors, frequency step | 104.7 / 26.7 / 91.7 % | 20 % max (missed) | loop, model and transistors |
+| Difference of the equilibria, model less transistors | -9.0 / 13.0 / 7.2 ps | printed | loop |
+| Pump answer in the transistor runs, and its transfer slope near lock | 88.0 / 83.0 / 93.1 uA and 86.8 / 81.6 / 92.1 uA | within 10 % of each other | loop, schematic |
+| Static offset, corrected / raw | 1.634 / 1.602 / 1.626 ns and 0.955 / 0.923 / 0.947 ns | printed | loop, schematic |
+| Settling run's start from its settled error | -8.1 / 20.5 / 0.6 ps | 40 ps (plan) | loop, settling run |
+| Logic bench failures, fault on an off-range reference, unknowns after reset | 0, raised, 0 | 0, raised, 0 | logic (Verilator around the model at the plan's values; Icarus) |
+| Worst setup slack, slow and fast Liberty corners, 5% derate | 0.659 ns (slow) | 0 ns min | flow, routed logic with the flow's own extraction |
+| Worst hold slack, as above | 0.107 ns (fast) | 0 ns min | flow |
+| Violations after detailed routing | 0 | 0 max | flow |
+| vco_tune DRC errors, LVS, least-bit capacitance step | 0, match, in 20 to 40 fF | 0, match, 20 to 40 fF | signoff run of signoff/vco_tune.toml, extracted bank |
 
 The agreement rows miss, so they stand in `signoff/pending` with three recorded attempts. The
 model's VCO curve for the channel's band is fitted in VCO runs that take 8 ps steps throughout,
 while the loop cuts its steps at every edge, and the trapezoidal rule runs an LC oscillator slow by
 about (2 pi f h)^2 / 12. The loop's VCO therefore reads about 0.4 MHz faster than the fit at the same
 vtune, and the model's phase-step response walks away from the transistors' by that much. A scratch
-fit at the loop's rms step gave 45.4% and 12.2% (doc/failures/loop.md).
+fit at the loop's rms step gave 45.4% and 12.2% (doc/failures/loop.md). The jitter row misses at tt
+and ff and stands in `signoff/pending` with its attempts (Noise and jitter, below).
 
 The bandwidth and peaking rows are judged over every band that the search can choose for each of the
-40 channels. The measured Kvco sits about 25% above the plan, and a linear estimate with the first
-pump (88 uA) put the peaking at ss at 1.42 dB, or 1.59 dB with the bias spread of Icp R1. The pump
-is now 76 uA with a 7 uA bleed (doc/failures/chargepump.md), which keeps the static lead near
-0.95 ns.
+40 channels. The pump is 88 uA (44 units) with an 8 uA bleed. With the drawn bank the VCO gain came
+down into the plan's window, which brought the pump back to the plan's value from the 76 uA it had
+with the schematic bank (doc/failures/chargepump.md).
 
 ![Tuning curves at typical](doc/plots/tuning_curves_tt.png)
 
@@ -75,16 +81,19 @@ is now 76 uA with a 7 uA bleed (doc/failures/chargepump.md), which keeps the sta
 
 ![Cold start at typical](doc/plots/coldstart_tt.png)
 
-The loop bench, the vco bench and the model bench write these plots, and `make loop`, `make vco`
-and `make model` copy them into doc/plots/. The cold start is the model around the control RTL at
-tt, on the channel with the slowest cold start.
+The loop bench, the vco bench and the model bench write these plots. The ones here were copied from
+the run folders of CI 93145b4 (extracted bank); `make loop`, `make vco` and `make model` copy the
+same plots from a `signoff sim` run at tt instead, which simulates the schematic bank. The cold
+start is the model around the control RTL at tt, on the channel with the slowest cold start.
 
-Every row of the specification that is not met yet, and every block, model and planted fault not
-built yet, is listed in `signoff/pending` with its reason. CI prints that list.
+Every row of the specification that is not met yet, and every item of the specification not built
+yet, is listed in `signoff/pending` with its reason. CI prints that list.
 
-## Results of the last CI run
-
-The table above still holds the figures of the previous run. The last fresh-clone CI run (commit 0fc8889, extracted bank, 88 uA pump) ended SIGNOFF OPEN for piafrac and SIGNOFF PASS for vco_tune. Its figures, tt / ss / ff: f_low 2.288 / 2.236 / 2.331 GHz, f_high 2.585 / 2.544 / 2.617 GHz, overlap 44.0 / 34.9 / 53.1 % (vco bench, extracted bank); ref_spur -67.76 / -69.89 / -65.09 dBc (spur bench, extracted bank); jitter 3.11 / 2.16 / 3.12 ps (noise bench, estimate); bandwidth 0.871 to 0.989 / 0.933 to 1.036 / 0.833 to 0.916 MHz, peaking 1.14 / 1.19 / 1.32 dB, hop 9.00 / 8.78 / 8.51 us, cold start 45.7 / 47.0 / 44.6 us (model); power 5.89 / 4.85 / 6.96 mW and lock at every corner (loop bench); phase-step agreement 272 / 60 / 285 % and frequency-step agreement 105 / 27 / 92 % (missed, pending).
+CI 93145b4 ended SIGNOFF OPEN for piafrac (spec: 19 of 22 items passed in 2,582 s, the three
+misses being the two agreement rows and jitter, all pending; faults: 2 of 2 caught in 755 s) and
+SIGNOFF PASS for vco_tune (DRC, LVS, pex, lsb_step at 23.5 fF, and both faults caught), with exit 0
+after 57.6 minutes of wall time on 8 cores, over the 30 minutes aimed at. A `signoff run --release`
+of piafrac ran on the same machine at low priority during most of it.
 
 ## Drawn bank
 
@@ -248,9 +257,11 @@ address 0x8E89BED6, each channel at its first appearance (`benches/pllbench/ble.
 the standard's sample data in Vol 6, Part C). The bench fails on a hop that searches, holds a band
 outside the DR8 bound or never raises the lock flag; hop_settle_us is the slowest of these and the
 four hops across the band, and the bench prints the slowest of each group. The runs add about one
-CPU-minute a corner. `make model` copies the slowest hop at tt to doc/plots/hop_worst_tt.png.
+CPU-minute a corner. The plot is the slowest hop of all three corners, at ss, from the run folder of
+CI 93145b4 (model fitted with the extracted bank); `make model` copies the slowest hop of a
+`signoff sim` run at tt to doc/plots/hop_worst_tt.png.
 
-![Slowest table hop at typical](doc/plots/hop_worst_tt.png)
+![Slowest table hop, at ss](doc/plots/hop_worst_ss.png)
 
 Hop and cold-start times are read from the model's frequency error, never from the lock flag.
 Settled is the end of the last 1 us window whose mean error exceeds 25 kHz, in a run that goes on

@@ -20,12 +20,10 @@ Every figure in this sheet names one of these runs, or the document section that
 
 | Run | What was run | Source of the figures |
 |---|---|---|
-| CI 0fc8889 | `signoff run` of both configurations in a fresh clone of commit 0fc8889, 2026-12-22, 07:43 to about 09:55 UTC | vco, spur and noise benches on the extracted bank, model bench (model), loop bench (transistors), logic bench |
+| CI 93145b4 | `signoff run` of both configurations by `.ci/run` in a fresh clone of commit 93145b4, 2026-12-22, from 16:14 UTC; its figures of the analog benches are the same as those of the run of commit 0fc8889 earlier that day | vco, spur and noise benches on the extracted bank, model bench (model, with the 159 hops over all 40 channels), loop bench (transistors with the extracted bank), logic bench, flow bench (routed logic) |
 | tt blocks 2026-12-22 | the block decks benches/bias.sp, buffer.sp, loopfilter.sp, pfdcp.sp and mmd.sp, each one ngspice-45 run with one thread, corner tt (mos_tt, res_typ, cap_typ, 1.20 V, 27 C), circuits of commit eaac620, 2026-12-22, 15:04 to 15:07 UTC, 3 minutes of CPU in all | schematic |
 | bank before re-centring | the vco bench on the extracted bank before the fixed capacitor was raised, which moved every band down by about 14 MHz (design note "Band bank and varactor layout failures", Varactor swing lost to the extracted diffusions) | extracted bank |
 | crossings | the one-off runs outside CI at ss -40 C, ff 105 C 1.14 V, ss with bcs and ff with wcs passives (Crossing corners, Results) | schematic blocks, extracted bank in the VCO rows |
-| flow sim 2026-12-22 | `signoff sim signoff/piafrac.toml flow` on commit fca2527's sources, 2026-12-22, about 15:35 to 15:41 UTC: the stock OpenROAD flow on piafrac_ctrl from an empty build folder, 6.1 min wall | routed layout of the logic, the flow's own extraction and reports |
-| model sims 2026-12-22 | `signoff sim signoff/piafrac.toml model --corner tt`, then ss and ff, 2026-12-22, 15:30 to 16:12 UTC, with the 40-channel hop runs | model around the RTL, fitted at each corner |
 | temperature drift | a scratch run of the vco bench's frequency measure at tt, band 8, vtune fixed at 0.692 V, at -40 and 105 C (the design review, DR12) | schematic |
 
 ## Block diagram
@@ -223,21 +221,21 @@ save the 40 entries and write them back, subject to the temperature limit below.
 ## Mode timing
 
 The logic times follow from the RTL's counts. The settling figures come from the model bench
-(CI 0fc8889), which reads them from the model's frequency error: settled is the end of the last
+(CI 93145b4), which reads them from the model's frequency error: settled is the end of the last
 1 us window whose mean error exceeds 25 kHz (the architecture, Budgets).
 
-| Mode | What the sequencer does | Lock flag after the command (RTL) | Settled within 25 kHz, tt / ss / ff (model, CI 0fc8889) |
+| Mode | What the sequencer does | Lock flag after the command (RTL) | Settled within 25 kHz, tt / ss / ff (model, CI 93145b4) |
 |---|---|---|---|
 | Cold start | BIAS, VCO_START, PRESET, SEARCH, CLOSE, WAIT_LOCK | 47.7 us at the earliest | 45.66 / 47.01 / 44.58 us, worst of the 40 channels (limit 60 us) |
 | Start on a stored channel | as above, without SEARCH | 13.6 us at the earliest | not run |
-| Hop, table hit | PRESET (0.21 us), CLOSE, WAIT_LOCK | 11.6 us at the earliest | 9.78 / 11.06 / 8.51 us, worst of 163 table hops over all 40 channels (model sims 2026-12-22; limit 20 us) |
+| Hop, table hit | PRESET (0.21 us), CLOSE, WAIT_LOCK | 11.6 us at the earliest | 9.78 / 11.06 / 8.51 us, worst of 163 table hops over all 40 channels (CI 93145b4; limit 20 us) |
 | Hop, no valid entry (the first hop to each channel after a recalibrate), or direct mode | PRESET, SEARCH, CLOSE, WAIT_LOCK, and fills the entry | 45.7 us at the earliest | not run separately |
 | Hold | LOCKED, watched by lockerr and the edge counts | | held (see below) |
 | Loss of lock | LOCKED to PRESET, SEARCH, refill, WAIT_LOCK. STATUS.lost and the lost interrupt rise | 45.7 us after the loss | not run |
 | Recalibrate | clears all 40 entries, then PRESET, SEARCH, refill on CHANNEL (in OFF it only clears) | 45.7 us at the earliest | not run |
 | Table hop with no lock (fallback) | WAIT_LOCK times out after 1,472 cycles, then PRESET, SEARCH, refill, WAIT_LOCK | 61.2 us at the earliest | not exercised by the fitted model (see Not yet verified) |
 
-Hops over all 40 channels (model sims 2026-12-22, model around the RTL fitted to the schematic
+Hops over all 40 channels (CI 93145b4, model around the RTL fitted to the schematic
 blocks and the extracted bank at each corner). 159 table hops in three runs, each after a search of
 every channel fills the table: every channel from the farthest one, every channel from its
 neighbour, and the 40 channels in the order a Bluetooth LE link first reaches them (37, 38, 39, then
@@ -256,7 +254,7 @@ The slowest hops at ss settle about 0.5 us before the lock flag rises, 11.56 us 
 
 Hold. Loss of lock is reported after 4 flagged cycles of lockerr in any 16, or when the divider
 edge count drifts by 2 against the reference count (a cycle slip). The sequencer is back in
-PRESET two reference cycles after the fourth flagged sample. In CI 0fc8889 the model bench's hold
+PRESET two reference cycles after the fourth flagged sample. In CI 93145b4 the model bench's hold
 case on the near-integer channel ran to 150 us after its start at each corner and kept the lock flag
 high, the loss flag low and every 1 us mean error within 25 kHz from the lock on. The bench stops on a failed hold before it prints the
 fractional spur of the same run, and it printed that spur at every corner.
@@ -322,43 +320,43 @@ channel after 15.33 us and refills its entry, so the hop locks after about 61 us
 | Loop filter | R1 20 kohm, C1 100 pF, C2 5 pF, R3 8 kohm, C3 0.5 pF (rppd, cap_cmim) | loopfilter circuit |
 | Zero, second and third pole | 79.6 kHz, 1.67 MHz, 39.8 MHz | computed from the filter values |
 | Preset | 597.5 mV through 126 ohm, C1 within 1 mV in 108 ns, 2.44 mA while preset is high | tt blocks 2026-12-22, loopfilter.sp, schematic |
-| Kvco at vdd/2, band nearest 2440 MHz | 63.8 / 65.9 / 62.9 MHz/V at tt / ss / ff (plan 52 to 73 MHz/V). The schematic bank read 75.5 / 78.5 / 76.5 MHz/V | bank before re-centring, extracted; the architecture, Loop parameters |
+| Kvco at vdd/2, band nearest 2440 MHz | 62.1 / 65.7 / 62.9 MHz/V at tt / ss / ff (plan 52 to 73 MHz/V). The bank before re-centring read 63.8 / 65.9 / 62.9 MHz/V, and the schematic bank 75.5 / 78.5 / 76.5 MHz/V | CI 93145b4, vco bench, extracted bank; bank before re-centring; the architecture, Loop parameters |
 | VCO core | 1.8 mA NMOS tail, 16 bands of about 22 MHz, code 0 highest | the architecture, Blocks and ports |
-| Tuning range | 2.288 to 2.585 / 2.236 to 2.544 / 2.331 to 2.617 GHz | CI 0fc8889, vco bench, extracted bank |
+| Tuning range | 2.288 to 2.585 / 2.236 to 2.544 / 2.331 to 2.617 GHz | CI 93145b4, vco bench, extracted bank |
 | Divider | ratios 16 to 31 (four 2/3 cells), 21 to 29 in use. Counts 16 and 31 at 2.8 GHz, 351 ps delay at 2.2 and 2.8 GHz, 19.4 fF on each tank node | tt blocks 2026-12-22, mmd.sp, schematic |
 | Modulator | MASH 1-1-1, 20-bit fraction, 91.55 Hz step, LSB dither from x^23 + x^18 + 1, output -3 to +4 | mash111 RTL |
-| Closed-loop bandwidth | 0.871 to 0.989 / 0.933 to 1.036 / 0.833 to 0.916 MHz over every band the search can pick for each channel | CI 0fc8889, model bench, model |
+| Closed-loop bandwidth | 0.871 to 0.989 / 0.933 to 1.036 / 0.833 to 0.916 MHz over every band the search can pick for each channel | CI 93145b4, model bench, model |
 | Peaking | 1.135 / 1.185 / 1.320 dB | same run |
 
 ## Results
 
 Corners: tt is tt, 1.20 V, 27 C, typical passives, coil Q 11. ss is ss, 1.14 V, 105 C, wcs
 passives, Q 10. ff is ff, 1.26 V, -40 C, bcs passives, Q 12. The bank vco_tune is the only drawn
-block, and every bench of CI 0fc8889 simulates it extracted (capacitance only). The other blocks
+block, and every bench of CI 93145b4 simulates it extracted (capacitance only). The other blocks
 are schematics with estimated wire loads.
 
 | Figure | tt | ss | ff | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency (band 15) | 2.288 GHz | 2.236 GHz | 2.331 GHz | 2.39 GHz max | vco bench, extracted bank | CI 0fc8889 |
-| Highest frequency (band 0) | 2.585 GHz | 2.544 GHz | 2.617 GHz | 2.49 GHz min | vco bench, extracted bank | CI 0fc8889 |
-| Least band overlap | 44.0% | 34.9% | 53.1% | 20% min | vco bench, extracted bank | CI 0fc8889 |
-| Worst table hop, 163 hops over all 40 channels | 9.78 us (28 to 37) | 11.06 us (5 to 6) | 8.51 us (23 to 38) | 20 us max | model bench, model | model sims 2026-12-22 |
-| Worst cold start | 45.66 us | 47.01 us | 44.58 us | 60 us max | model bench, model | CI 0fc8889 |
-| Least closed-loop bandwidth | 0.871 MHz | 0.933 MHz | 0.833 MHz | 0.6 MHz min | model bench, model | CI 0fc8889 |
-| Greatest closed-loop bandwidth | 0.989 MHz | 1.036 MHz | 0.916 MHz | 1.5 MHz max | model bench, model | CI 0fc8889 |
-| Greatest peaking | 1.135 dB | 1.185 dB | 1.320 dB | 1.5 dB max | model bench, model | CI 0fc8889 |
-| Integrated jitter, 10 kHz to 10 MHz, channel 19 | 3.11 ps (missed) | 2.16 ps | 3.12 ps (missed) | 3 ps max | noise bench, estimate from .noise and the VCO's impulse sensitivity, extracted bank | CI 0fc8889 |
-| Reference spur, channel 39 | -67.76 dBc | -69.89 dBc | -65.09 dBc | -40 dBc max | spur bench, schematic detector and pump, extracted bank gain. Five mismatch samples also met at tt | CI 0fc8889 |
-| Fractional spur, near-integer channel, 2 MHz offset (stretch) | -89.0 dBc | -89.2 dBc | -88.4 dBc | -45 dBc max | model bench, model | CI 0fc8889 |
-| Power of all analog blocks in lock | 5.89 mW | 4.85 mW | 6.96 mW | 20 mW max at tt | loop bench, transistor run | CI 0fc8889 |
-| Lock, two-run form | locked | locked | locked | locked | loop bench: settling run with the VCO and divider fitted at the corner, two 40-cycle runs on transistors, extracted bank | CI 0fc8889 |
-| Model against transistors, phase step | 272% (missed) | 60% (missed) | 285% (missed) | 20% max | loop bench, model and transistors | CI 0fc8889 |
-| Model against transistors, frequency step | 105% (missed) | 27% (missed) | 92% (missed) | 20% max | loop bench, model and transistors | CI 0fc8889 |
-| Bank DRC and LVS | 0 errors, match | | | 0, match | signoff run of the bank's own configuration | CI 0fc8889 |
-| Bank least-bit capacitance step | within 20 to 40 fF at every corner | | | 20 to 40 fF | extracted bank | CI 0fc8889 |
-| Logic bench failures | 0 | | | 0 | logic bench, RTL around the model at the plan's values (Verilator) | CI 0fc8889 |
-| Fault on an off-range reference | raised | | | raised | logic bench | CI 0fc8889 |
-| Outputs unknown after reset | 0 | | | 0 | reset test (Icarus) | CI 0fc8889 |
+| Lowest frequency (band 15) | 2.288 GHz | 2.236 GHz | 2.331 GHz | 2.39 GHz max | vco bench, extracted bank | CI 93145b4 |
+| Highest frequency (band 0) | 2.585 GHz | 2.544 GHz | 2.617 GHz | 2.49 GHz min | vco bench, extracted bank | CI 93145b4 |
+| Least band overlap | 44.0% | 34.9% | 53.1% | 20% min | vco bench, extracted bank | CI 93145b4 |
+| Worst table hop, 163 hops over all 40 channels | 9.78 us (28 to 37) | 11.06 us (5 to 6) | 8.51 us (23 to 38) | 20 us max | model bench, model | CI 93145b4 |
+| Worst cold start | 45.66 us | 47.01 us | 44.58 us | 60 us max | model bench, model | CI 93145b4 |
+| Least closed-loop bandwidth | 0.871 MHz | 0.933 MHz | 0.833 MHz | 0.6 MHz min | model bench, model | CI 93145b4 |
+| Greatest closed-loop bandwidth | 0.989 MHz | 1.036 MHz | 0.916 MHz | 1.5 MHz max | model bench, model | CI 93145b4 |
+| Greatest peaking | 1.135 dB | 1.185 dB | 1.320 dB | 1.5 dB max | model bench, model | CI 93145b4 |
+| Integrated jitter, 10 kHz to 10 MHz, channel 19 | 3.11 ps (missed) | 2.16 ps | 3.12 ps (missed) | 3 ps max | noise bench, estimate from .noise and the VCO's impulse sensitivity, extracted bank | CI 93145b4 |
+| Reference spur, channel 39 | -67.76 dBc | -69.89 dBc | -65.09 dBc | -40 dBc max | spur bench, schematic detector and pump, extracted bank gain. Five mismatch samples also met at tt | CI 93145b4 |
+| Fractional spur, near-integer channel, 2 MHz offset (stretch) | -89.0 dBc | -89.2 dBc | -88.4 dBc | -45 dBc max | model bench, model | CI 93145b4 |
+| Power of all analog blocks in lock | 5.89 mW | 4.85 mW | 6.96 mW | 20 mW max at tt | loop bench, transistor run | CI 93145b4 |
+| Lock, two-run form | locked | locked | locked | locked | loop bench: settling run with the VCO and divider fitted at the corner, two 40-cycle runs on transistors, extracted bank | CI 93145b4 |
+| Model against transistors, phase step | 272% (missed) | 60% (missed) | 285% (missed) | 20% max | loop bench, model and transistors | CI 93145b4 |
+| Model against transistors, frequency step | 105% (missed) | 27% (missed) | 92% (missed) | 20% max | loop bench, model and transistors | CI 93145b4 |
+| Bank DRC and LVS | 0 errors, match | | | 0, match | signoff run of the bank's own configuration | CI 93145b4 |
+| Bank least-bit capacitance step | within 20 to 40 fF at every corner | | | 20 to 40 fF | extracted bank | CI 93145b4 |
+| Logic bench failures | 0 | | | 0 | logic bench, RTL around the model at the plan's values (Verilator) | CI 93145b4 |
+| Fault on an off-range reference | raised | | | raised | logic bench | CI 93145b4 |
+| Outputs unknown after reset | 0 | | | 0 | reset test (Icarus) | CI 93145b4 |
 
 The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no
 periodic noise analysis and its devices are silent in a transient. Nearly all of it is the VCO's
@@ -367,7 +365,7 @@ bias cell. The estimate takes the reference as a 96 MHz crystal oscillator with 
 floor, which reaches the output in band at about -122 dBc/Hz (N squared, 28 dB), so a noisier
 reference adds to it.
 
-The control logic, routed by the stock OpenROAD flow (flow sim 2026-12-22, routed layout with the
+The control logic, routed by the stock OpenROAD flow (CI 93145b4, routed layout with the
 flow's own extraction, 5% derate):
 
 | Figure | Value | Limit |
@@ -384,17 +382,17 @@ analog part, which is the one the specification judges.
 
 | Block | Power at tt | Conditions | Source | Run |
 |---|---|---|---|---|
-| vco_core | 2.39 mW | in the vco bench (2.04 mW at ss, 2.77 mW at ff) | extracted bank | CI 0fc8889 |
+| vco_core | 2.39 mW | in the vco bench (2.04 mW at ss, 2.77 mW at ff) | extracted bank | CI 93145b4 |
 | buffer | 1.69 mW | 2.44 GHz, 0.4 V peak on each tank node, 150 fF on each output | schematic | tt blocks 2026-12-22, buffer.sp |
 | cml23, cml2cmos, tspc23 x3, retimer (mmd) | 1.36 mW at 2.2 GHz, 1.42 mW at 2.8 GHz | modulus sequence 25, 22, 29, 21, 27, 24, with its 10 uA bias | schematic | tt blocks 2026-12-22, mmd.sp |
 | pfd and chargepump | 0.239 mW | 1 ns reference lead. Detector 43.4 uA, pump 146.0 uA, with its 10 uA bias | schematic | tt blocks 2026-12-22, pfdcp.sp |
 | bias | 0.029 mW | own current, without its four 10 uA outputs (0.078 mW with them) | schematic | tt blocks 2026-12-22, bias.sp |
 | loopfilter | 1.3 nA leakage in lock. 2.44 mA (2.92 mW) while preset is high | | schematic | tt blocks 2026-12-22, loopfilter.sp |
 | Sum of the blocks in lock | 5.71 to 5.77 mW | mmd at 2.2 or 2.8 GHz | | |
-| All analog blocks in lock | 5.89 / 4.85 / 6.96 mW at tt / ss / ff | one transistor run of the whole loop | schematic, extracted bank | CI 0fc8889, loop bench |
+| All analog blocks in lock | 5.89 / 4.85 / 6.96 mW at tt / ss / ff | one transistor run of the whole loop | schematic, extracted bank | CI 93145b4, loop bench |
 
 The control logic is not simulated for power. The flow's own estimate for piafrac_ctrl, with its
-default switching activity at the slow corner, is 6.24 mW (flow sim 2026-12-22); it is not a
+default switching activity at the slow corner, is 6.24 mW (CI 93145b4); it is not a
 simulated figure and the specification's power row does not count the logic.
 
 Not measured: the control logic with the modulator, the kit buffers between the logic and the pll,
@@ -406,10 +404,10 @@ whole IP with en low. With en low the buffer draws 28.5 nA (buffer.sp) and the b
 
 | Part | Area | Basis |
 |---|---|---|
-| vco_tune, the drawn bank with its varactors | 11,610 um2 | drawn, DRC and LVS clean (CI 0fc8889) |
+| vco_tune, the drawn bank with its varactors | 11,610 um2 | drawn, DRC and LVS clean (CI 93145b4) |
 | Loop filter capacitors C1, C2, C3 | about 70,200 um2 of cap_cmim plate, about 71,300 um2 with the kit's 0.6 um MIM spacing | estimate, not drawn |
 | Other large capacitors: VCO tail filter 5 pF, pump dump node 2.4 pF | about 4,900 um2 of plate | estimate, not drawn |
-| Control logic (piafrac_ctrl) | 82,033 um2 of cells (4,395 cells without fill, 713 of them flops) in a 186,778 um2 core, 44% utilisation | placed and routed by the stock OpenROAD flow (flow sim 2026-12-22) |
+| Control logic (piafrac_ctrl) | 82,033 um2 of cells (4,395 cells without fill, 713 of them flops) in a 186,778 um2 core, 44% utilisation | placed and routed by the stock OpenROAD flow (CI 93145b4) |
 | Other analog blocks | not estimated | not drawn |
 | Coil | not part of the IP | |
 
@@ -428,13 +426,13 @@ sized the same way.
 Every item that CI still lists as open, in plain words, with its best figure so far.
 
 - Model against transistors, phase step. The model's response to a 40 ps phase step differs from
-  the transistors' by 272 / 60 / 285% at tt / ss / ff (CI 0fc8889), against 20%. The best figure is
+  the transistors' by 272 / 60 / 285% at tt / ss / ff (CI 93145b4), against 20%. The best figure is
   45.4% at tt, from a scratch fit of the VCO at the loop's own time step (Loop design failures). The
   model's VCO is fitted in runs with coarser steps than the loop, and the trapezoidal rule then reads
   the oscillator in the loop about 0.4 MHz faster. Three attempts are recorded.
-- Model against transistors, frequency step. 105 / 27 / 92% (CI 0fc8889), against 20%. The best
+- Model against transistors, frequency step. 105 / 27 / 92% (CI 93145b4), against 20%. The best
   figure is 12.2% at tt, within the limit, from the same scratch fit, which the bench does not use.
-- Integrated jitter. 3.11 / 2.16 / 3.12 ps (CI 0fc8889, estimate), over 3 ps at tt and ff, so the
+- Integrated jitter. 3.11 / 2.16 / 3.12 ps (CI 93145b4, estimate), over 3 ps at tt and ff, so the
   best figure at the worst corner is 3.12 ps. Earlier
   attempts gave 3.32 / 2.89 / 3.65 ps, and 3.53 ps at ff with the tail gate filtered at 0.8 MHz. The
   VCO's free-running noise is about 20 dB above the plan.
