@@ -60,7 +60,7 @@ clone of commit 93145b4 on 2026-12-22 (CI 93145b4). The integrator's datasheet i
 | Worst setup slack, slow and fast Liberty corners, 5% derate | 0.659 ns (slow) | 0 ns min | flow, routed logic with the flow's own extraction |
 | Worst hold slack, as above | 0.107 ns (fast) | 0 ns min | flow |
 | Violations after detailed routing | 0 | 0 max | flow |
-| vco_tune DRC errors, LVS, least-bit capacitance step | 0, match, in 20 to 40 fF | 0, match, 20 to 40 fF | signoff run of signoff/vco_tune.toml, extracted bank |
+| vco_tune DRC errors, LVS, least-bit capacitance step | 0, match, 23.5 to 29.3 fF (23.5 at ff) | 0, match, 20 to 40 fF | signoff run of signoff/vco_tune.toml, extracted bank |
 
 The agreement rows miss, so they stand in `signoff/pending` with three recorded attempts. The
 model's VCO curve for the channel's band is fitted in VCO runs that take 8 ps steps throughout,
@@ -91,7 +91,7 @@ yet, is listed in `signoff/pending` with its reason. CI prints that list.
 
 CI 93145b4 ended SIGNOFF OPEN for piafrac (spec: 19 of 22 items passed in 2,582 s, the three
 misses being the two agreement rows and jitter, all pending; faults: 2 of 2 caught in 755 s) and
-SIGNOFF PASS for vco_tune (DRC, LVS, pex, lsb_step at 23.5 fF, and both faults caught), with exit 0
+SIGNOFF PASS for vco_tune (DRC, LVS, pex, lsb_step at 23.5 to 29.3 fF, and both faults caught), with exit 0
 after 57.6 minutes of wall time on 8 cores, over the 30 minutes aimed at. A `signoff run --release`
 of piafrac ran on the same machine at low priority during most of it.
 

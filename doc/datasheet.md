@@ -353,7 +353,7 @@ are schematics with estimated wire loads.
 | Model against transistors, phase step | 272% (missed) | 60% (missed) | 285% (missed) | 20% max | loop bench, model and transistors | CI 93145b4 |
 | Model against transistors, frequency step | 105% (missed) | 27% (missed) | 92% (missed) | 20% max | loop bench, model and transistors | CI 93145b4 |
 | Bank DRC and LVS | 0 errors, match | | | 0, match | signoff run of the bank's own configuration | CI 93145b4 |
-| Bank least-bit capacitance step | within 20 to 40 fF at every corner | | | 20 to 40 fF | extracted bank | CI 93145b4 |
+| Bank least-bit capacitance step | 23.5 to 29.3 fF over the corners (23.5 at ff) | | | 20 to 40 fF | extracted bank | CI 93145b4 |
 | Logic bench failures | 0 | | | 0 | logic bench, RTL around the model at the plan's values (Verilator) | CI 93145b4 |
 | Fault on an off-range reference | raised | | | raised | logic bench | CI 93145b4 |
 | Outputs unknown after reset | 0 | | | 0 | reset test (Icarus) | CI 93145b4 |
