@@ -66,3 +66,11 @@ The CPU column is the whole bench. At ff the VCO's phase noise took 7.7 of the 1
 
 The bench does not model the pump's mismatch folding the modulator's noise, the reference's close-in noise above its floor, or supply noise.
 
+
+## Attempts on the jitter row
+
+1. First cut (table above, 76 uA pump, tail gate RC at 57 MHz): 3.32 / 2.89 / 3.65 ps at tt / ss / ff.
+2. Tail gate filter raised to a 0.8 MHz corner (doc/failures/noise_vco.md): 3.53 ps at ff, still over 3 ps.
+3. Pump back to 88 uA with the 8 uA bleed, with the same filter: 3.11 / 2.16 / 3.12 ps in the CI runs of commits 0fc8889 and 93145b4 (identical figures). The VCO gives 3.02 / 1.98 / 3.03 ps of it and the pump 0.71 / 0.77 / 0.67 ps; the free-running VCO sits at -98.0 / -100.5 / -97.5 dBc/Hz at 1 MHz.
+
+Best figure at the worst corner: 3.12 ps at ff, against 3 ps. A lower tail filter corner would outlast the sequencer's 1 us of VCO start, so the next step is in vco_core itself (a tail diode of larger area with a smaller mirror ratio, or less common-mode pushing in the tank), which is a redesign of that block and is not started.
