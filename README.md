@@ -227,11 +227,13 @@ own reports.
 
 | Cells (no fill) | Cell area | Utilisation | Worst setup | Worst hold | Route violations | Flow time |
 |---|---|---|---|---|---|---|
-| 4,395 (713 flops, 451 repair buffers, 222 clock buffers and inverters) | 82,033 um2 in a 186,778 um2 core | 44% | 0.659 ns, slow (`modulator.p[0]` to port `p[0]`) | 0.107 ns, fast (`pwdata[14]` to `registers.word[14]`) | 0 | 6.1 min wall, 13.9 min CPU on 3 cores |
+| 4,395 (713 flops, 451 repair buffers, 222 clock buffers and inverters) | 82,033 um2 in a 186,778 um2 core | 44% | 0.659 ns, slow (`modulator.p[0]` to port `p[0]`) | 0.107 ns, fast (`pwdata[14]` to `registers.word[14]`) | 0 | 7.3 min wall, 14.6 min CPU on 3 cores |
 
-These figures come from `signoff sim signoff/piafrac.toml flow` on 2026-12-22 (routed layout, the
-flow's own extraction). The flow's power estimate for the logic, with its default switching
-activity at the slow corner, is 6.24 mW; it is not a simulated figure.
+These figures come from the flow bench in CI 93145b4 (routed layout, the flow's own extraction);
+a `signoff sim` of the bench earlier that day gave the same slacks. Corner by corner, the worst
+setup and hold slack are 0.659 and 0.269 ns at slow and 0.938 and 0.107 ns at fast. The flow's
+power estimate for the logic, with its default switching activity at the slow corner, is 6.24 mW;
+it is not a simulated figure.
 
 ## Model
 
