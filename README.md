@@ -95,6 +95,33 @@ SIGNOFF PASS for vco_tune (DRC, LVS, pex, lsb_step at 23.5 to 29.3 fF, and both 
 after 57.6 minutes of wall time on 8 cores, over the 30 minutes aimed at. A `signoff run --release`
 of piafrac ran on the same machine at low priority during most of it.
 
+## Release run
+
+`signoff run signoff/piafrac.toml --release` and the same for vco_tune ran once, in a fresh clone of
+commit fca2527 (the flow bench in, the 40-channel hops not yet), 2026-12-22 from 15:46 to 17:31
+UTC, at low priority beside other runs. With `--release` the pending list excuses nothing. It
+listed:
+
+- piafrac, SIGNOFF FAIL. spec: 19 of 22 items passed in 5,482 s. The three that failed are
+  phase_step_agreement (285.02 % at ff, 60.12 to 285.02 % over the corners, limit 20),
+  freq_step_agreement (104.67 % at tt, 26.73 to 104.67 %, limit 20) and jitter (3.1175 ps at ff,
+  2.1553 to 3.1175 ps, limit 3). It also noted the stretch rows: frac_spur met (-88.44 dBc at
+  worst) and jitter_stretch missed (3.1175 ps against 2.5). faults: 2 of 2 caught. Every other
+  row, the three flow rows among them, passed.
+- vco_tune, SIGNOFF FAIL. DRC, LVS, pex, lock and spec passed. faults: 1 of 2, because
+  bit0_as_bit1 was not caught. Its layout build had raced the other fault's build in the kit's
+  PCell loader (doc/failures/vco_tune.md). The layout rule now gives each KLayout run its own
+  temporary folder and fails when no GDS is written. A second `signoff run
+  signoff/vco_tune.toml --release` after that fix, on the working tree of commit 1cb3073 with the
+  new rule, ended SIGNOFF PASS with both faults caught.
+
+The three failed rows stand in `signoff/pending`, each with three recorded attempts and its best
+figure (phase step 45.4 % and frequency step 12.2 % at tt from a scratch fit that the bench does
+not use, jitter 3.12 ps at ff). Under the rules of sign-off they can stand at a release only with
+an out_of_reach entry in the locked limits, which the project does not write. The project's own
+open items (crossing_corners, model_pump_compliance, full_transistor_lock, lock_start_offset) are
+not checks of `signoff` and are listed in `signoff/pending` with their reasons.
+
 ## Drawn bank
 
 vco_tune, the switched bank with its varactors, is the one drawn block. `layout/vco_tune.py` draws
@@ -160,7 +187,10 @@ Each block's shortest bench also ran once outside CI at the crossings that the s
 temperature ranges allow: ss at -40 C and 1.14 V, ff at 105 C and 1.14 V, and ss with bcs and ff
 with wcs passives (`make crossings`, `make crossings-vco`). Two divider failures were found and
 mended there (a charge-sharing node in tspc23 at ff and 105 C, and a lost clock from cml2cmos at ss
-with bcs resistors). doc/crossings.md gives every figure with its run and the items still open.
+with bcs resistors). Band 15 missed 2.39 GHz by 5.4 MHz at ss with bcs passives; the bank's fixed
+capacitor was raised, and a rerun of that crossing on the recentred bank gives 2.3842 GHz. The loop
+filter's leakage at ff, 105 C and 1.14 V and the detector deck's operating point at ss, -40 C and
+1.14 V stay open. doc/crossings.md gives every figure with its run and the items still open.
 
 ## Planted faults
 

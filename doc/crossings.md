@@ -173,8 +173,9 @@ conditions.
 
 ## Listed, not mended
 
-- VCO range at ss_bcs. With ss transistors at 105 C and bcs capacitors, band 15 of the extracted
-  bank starts at 2395.4 MHz, 5.4 MHz above the 2.39 GHz that the range must reach. The other three
+- VCO range at ss_bcs (mended since, see the end of this note). With ss transistors at 105 C and
+  bcs capacitors, band 15 of the extracted bank started at 2395.4 MHz, 5.4 MHz above the 2.39 GHz
+  that the range must reach. The other three
   crossings and the CI corners cover the range. The bank and its fixed capacitor are in vco_tune,
   which we did not edit. Moving the range down by about 10 MHz (for example a slightly larger fixed
   capacitor, with the margin at ff_wcs of 21 MHz at the top) is left to the bank's owner.
@@ -195,4 +196,4 @@ conditions.
   detector and pump figures at ss_cold are therefore missing. The deck needs the shunt and a
   defined start of the detector, which belongs to the deck's owner.
 
-After these runs the fixed capacitor of the bank was raised from two 17 um halves to two 17.2 um halves, about 14 MHz lower near 2.4 GHz, to bring band 15 under 2.39 GHz at ss_bcs (doc/failures/vco_tune.md). The VCO figures above are from the bank before that change, and the crossing has not been rerun on the new one.
+After these runs the fixed capacitor of the bank was raised from two 17 um halves to two 17.2 um halves, about 14 MHz lower near 2.4 GHz, to bring band 15 under 2.39 GHz at ss_bcs (doc/failures/vco_tune.md). The VCO figures above are from the bank before that change. The ss_bcs crossing was then rerun on the new bank (`signoff sim benches/crossings.toml vco --corner ss_bcs --out build/crossings/vco_ss_bcs`, 2026-12-22, commit 1cb3073's sources, extracted bank): f_low_ghz 2.3842 (met, 5.8 MHz under 2.39), f_high_ghz 2.6820, overlap_pct 41.1, band_margin_mhz 3.04, kvco_mhz_per_v 60.3, power_mw 2.42. The other three crossings were not rerun on the new bank; the CI corners were (CI 93145b4).

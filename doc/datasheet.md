@@ -436,9 +436,9 @@ Every item that CI still lists as open, in plain words, with its best figure so 
   best figure at the worst corner is 3.12 ps. Earlier
   attempts gave 3.32 / 2.89 / 3.65 ps, and 3.53 ps at ff with the tail gate filtered at 0.8 MHz. The
   VCO's free-running noise is about 20 dB above the plan.
-- Crossings. Three items remain from the one-off runs at the crossings (Crossing corners). Band 15
-  started at 2.3954 GHz at ss with bcs passives, against 2.39 GHz, and the fixed capacitor was then
-  raised by about 14 MHz worth without a rerun there. With preset low the loop filter sources 230 nA
+- Crossings. Two items remain from the one-off runs at the crossings (Crossing corners). Band 15
+  at ss with bcs passives, which had started at 2.3954 GHz, starts at 2.3842 GHz on the recentred
+  bank (rerun of that crossing on 2026-12-22, extracted bank). With preset low the loop filter sources 230 nA
   into the pump output at ff, 105 C and 1.14 V, against a criterion of 70 nA, which moves the static
   lead by about 31 ps. The detector and pump deck finds no operating point at ss, -40 C and 1.14 V,
   so those figures are missing there.

@@ -38,3 +38,9 @@ Run: vco bench at the ss_bcs crossing (benches/crossings.toml, extracted bank) b
 Band bit 0 drawn and netlisted with the capacitors of bit 1 still passes LVS, so only a figure of the bank can catch it. The lsb_step row reads 50.0 to 61.2 fF over the corners under that slip, against 40 fF at most, with DRC and LVS clean (tests/faults/vco_tune_bit0_as_bit1.patch).
 
 Run: `signoff run signoff/vco_tune.toml --only drc,lvs,spec` on a patched copy.
+
+## A fault build that raced another KLayout run
+
+In the `signoff run --release` of commit fca2527 (2026-12-22, 17:31 UTC) the planted fault bit0_as_bit1 was not caught: lsb_step read 23.49 fF, the unpatched bank's value, although the patch had applied. The two faults of vco_tune build their layouts side by side, and the second build's log shows the kit's PCell library failing to load (`FileNotFoundError` for the preprocessed copy of `via_stack_code.py`). The library writes each preprocessed module to the temporary folder under a fixed name and deletes it once loaded, so the first build deleted the second's file. `make layout` still passed, and lsb_step read exactly the unpatched value, so the fault run extracted a GDS without the patch, most likely the one copied from the unpatched build (not checked further). The CI run of commit 93145b4 an hour earlier had caught the same fault (49.98 to 61.18 fF), so the failure depends on timing.
+
+Fix: the layout rule (mk/layout.mk) gives each KLayout run a temporary folder of its own through TMPDIR, removes the old GDS first, and fails when the run writes none. Nine side-by-side runs before the fix did not reproduce the race, so the fix was checked by rerunning the vco_tune configuration, not by a forced collision.
