@@ -375,12 +375,14 @@ Three commands do the whole set-up and work on a fresh machine:
 
 ```
 python3 -m pip install -r requirements.txt && make loop    # the loop at typical, with doc/plots/lock_tt.png
-python3 -m pip install -r requirements.txt && make model   # the model at typical, with doc/plots/coldstart_tt.png
+python3 -m pip install -r requirements.txt && make model   # the model at typical, with doc/plots/coldstart_tt.png and hop_worst_tt.png
 python3 -m pip install -r requirements.txt && make test    # build, unit tests, signoff run, pending list
 ```
 
 `make test` lints the RTL, builds the d_cosim library and the Verilator models from source,
-synthesises the control logic, draws the bank, runs the unit tests with pytest, runs `signoff run` on every configuration in `signoff/` and prints the pending list. CI runs
+synthesises the control logic, draws the bank, runs the unit tests with pytest, runs `signoff run` on
+every configuration in `signoff/` (the flow bench takes the logic through the stock OpenROAD flow
+there) and prints the pending list. `make flow` runs the flow alone. CI runs
 `.ci/run`, which installs the packages and calls `make test`.
 
 ## Layout of the repository
@@ -388,12 +390,13 @@ synthesises the control logic, draws the bank, runs the unit tests with pytest, 
 | Folder | Contents |
 |---|---|
 | circuits/ | one leaf block a file, and the upper levels vco, mmd, pllfront and pll |
-| benches/ | the vco, model, loop, logic, spur and noise command benches, block testbenches, the crossing runner, the coil model and bench support in pllbench/ |
+| benches/ | the vco, model, loop, logic, flow, spur and noise command benches, block testbenches, the crossing runner, the coil model and bench support in pllbench/ |
 | benches/tb/ | the closed-loop testbench of the control logic around the model, and the reset test |
 | benches/dev/ | the development loop that swaps behavioural blocks for transistors one stage at a time |
 | rtl/ | the control logic, mash111.sv and its d_cosim wrapper |
 | model/ | the real-number models of the analog blocks, the step testbench and the linear loop |
 | layout/ | the klayout.db script that draws vco_tune, and its plot |
+| flow/ | the stock OpenROAD flow's settings, constraints and hooks for piafrac_ctrl, and the script that runs it |
 | signoff/ | the configurations (piafrac of kind models, vco_tune of kind analog), the copy of the specification's limits, the bank's own limits and the pending list |
 | tests/ | unit tests of the measurement code, the model and the logic bench, inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design review table, design failure notes, crossing runs and plots |
+| doc/ | the integrator's datasheet, design review table, design failure notes, crossing runs and plots |
