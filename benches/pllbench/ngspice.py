@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 from typing import NamedTuple
 
@@ -32,13 +33,28 @@ def stdcell_include():
     return ".include " + os.path.expandvars(STDCELLS)
 
 
+def place_spiceinit(folder):
+    """Put the .spiceinit (which loads the kit's OSDI models) into folder. Several runs share a
+    folder from parallel threads, and a copy in place would truncate the file under an ngspice
+    that is reading it, which then starts without the models. The file is written under a name of
+    its own and renamed over the old one, so a reader sees the whole file, old or new."""
+    target = folder / ".spiceinit"
+    text = SPICEINIT.read_text()
+    if target.is_file() and target.read_text() == text:
+        return
+    fd, temporary = tempfile.mkstemp(dir=folder, prefix=".spiceinit.")
+    with os.fdopen(fd, "w") as handle:
+        handle.write(text)
+    os.replace(temporary, target)
+
+
 def run(deck, folder, name="run"):
     """Run one ngspice batch job in folder and return its log; raise on any failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
-    shutil.copyfile(SPICEINIT, folder / ".spiceinit")
+    place_spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                             capture_output=True, text=True)

@@ -23,3 +23,9 @@ The first temperature case demanded a fallback search whenever the stored band c
 ## Planted pump fault that stopped the bench instead of failing a row
 
 The first planted fault drew the pump's up source at the down sink's width, which halves the up current and should have taken the least bandwidth to about 0.45 MHz. The run stopped in the pump bench instead: with the bleed unchanged the pump balances at a 2.16 ns lag, outside the lock runs (0.54 to 1.34 ns) where the pump bench measures, and a bench that stops catches nothing. Any fault of the up source alone that is large enough to move a loop row moves the balance point that far, because the bleed's share moves with it. The planted fault is now the pump's NMOS reference unit drawn at half width, which scales the up, down and bleed currents together: the balance point stays put and the loop gain doubles. Runs: the model bench at tt on a patched copy of the tree.
+
+## A fit run started without the kit's models
+
+In a fresh-clone CI run of commit 5cf84ab (2026-12-22) the model bench stopped at ss: ngspice read the VCO plateau deck of band 6 at 105 C with "Unknown model type psp103va" and an empty netlist. The fit runs its VCO decks from parallel threads in one folder, and each run copied the .spiceinit (which loads the kit's OSDI models) into that folder in place. A copy truncates the file first, so an ngspice starting at that moment read an empty .spiceinit. The run of commit 93145b4 an hour earlier, with the same bench code, did not hit it.
+
+Fix: benches/pllbench/ngspice.py writes the .spiceinit under a name of its own and renames it over the old one, and skips the write when the file is already whole, so a starting ngspice sees the whole file (tests/test_ngspice.py).
