@@ -94,6 +94,11 @@ misses being the two agreement rows and jitter, all pending; faults: 2 of 2 caug
 SIGNOFF PASS for vco_tune (DRC, LVS, pex, lsb_step at 23.5 to 29.3 fF, and both faults caught), with exit 0
 after 57.6 minutes of wall time on 8 cores, over the 30 minutes aimed at. A `signoff run --release`
 of piafrac ran on the same machine at low priority during most of it.
+A later run of commit 5cf84ab stopped with spec ERROR: at ss an ngspice of the model bench's fit
+read its .spiceinit truncated by a parallel run in the same folder, and so had no kit models. The
+file is now placed by rename (doc/failures/model_bench.md). In the fresh-clone run of that fix,
+commit e53626b, spec gave the same figures and the same three misses (19 of 22 items passed in
+2,256 s).
 
 ## Release run
 
