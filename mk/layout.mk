@@ -10,7 +10,7 @@ layout: $(GDS_DIR)/vco_tune.gds
 # The kit's PCell library writes each preprocessed module to the temporary
 # folder under a fixed name and deletes it after loading, so two KLayout runs
 # at once (two fault builds side by side) can delete each other's file and
-# leave a run without PCells that still exits 0. Each run gets a folder of its
+# leave a run without PCells under a build that still passed. Each run gets a folder of its
 # own, the old GDS is removed first, and a run that writes none fails.
 $(GDS_DIR)/vco_tune.gds: layout/vco_tune.py
 	mkdir -p $(GDS_DIR)
