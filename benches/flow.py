@@ -67,6 +67,7 @@ def main():
         print(f"worst {name} path: {path.start} -> {path.end}, {path.slack_ns:.4f} ns "
               f"at {path.corner}")
     print(f"flow wall {wall:.0f} s, cpu {cpu:.0f} s")
+    print(f"bench_cpu_min = {cpu / 60:.2f}")
     print(f"setup_slack_ns = {setup.slack_ns:.4f}")
     print(f"hold_slack_ns = {hold.slack_ns:.4f}")
     print(f"route_violations = {violations}")

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -131,6 +132,8 @@ def main():
     print(f"errors = {figures['errors']}")
     print(f"offrange_fault = {figures['offrange_fault']}")
     print(f"reset_unknowns = {unknowns}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
     return 0
 
 

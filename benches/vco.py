@@ -4,6 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from pllbench import vco  # noqa: E402
+from pllbench import ngspice  # noqa: E402
 from pllbench.ngspice import bench_env  # noqa: E402
 
 
@@ -49,6 +50,11 @@ def main():
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
+
+    # CPU AND STEPS
+    for line in ngspice.profile_lines("vco"):
+        print(line)
+    print(f"bench_cpu_min = {ngspice.cpu_minutes():.2f}")
 
     curves_plot(work / "tuning_curves.png", curves, vdd, corner, view)
 

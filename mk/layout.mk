@@ -1,11 +1,13 @@
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 GDS_DIR := build/gds
+EXTRACTED_DIR := build/extracted
+MERGED_DIR := build/layout
 
 .PHONY: layout layout-plot
 
 # DRAWN BLOCKS
-layout: $(GDS_DIR)/vco_tune.gds
+layout: $(GDS_DIR)/vco_tune.gds $(MERGED_DIR)/vco_tune_merged.spice
 
 # The kit's PCell library writes each preprocessed module to the temporary
 # folder under a fixed name and deletes it after loading, so two KLayout runs
@@ -17,6 +19,18 @@ $(GDS_DIR)/vco_tune.gds: layout/vco_tune.py
 	rm -f $@
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -rd out=$@ -r layout/vco_tune.py; \
 	status=$$?; rm -rf $$tmp; test $$status -eq 0 && test -s $@
+
+# MERGED EXTRACTION
+# Magic gives every finger as a device of its own; the benches of the synthesizer simulate the
+# bank with parallel fingers merged and every wiring capacitor kept (signoff `extracted` key).
+# Magic's netlist comes from the bank's own configuration, which keeps it.
+$(EXTRACTED_DIR)/vco_tune.spice: $(GDS_DIR)/vco_tune.gds
+	rm -f $@
+	signoff extract signoff/vco_tune.toml vco_tune
+	test -s $@
+
+$(MERGED_DIR)/vco_tune_merged.spice: $(EXTRACTED_DIR)/vco_tune.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 # LAYOUT PLOT FOR THE DATASHEET
 layout-plot: doc/plots/vco_tune_layout.png

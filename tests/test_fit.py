@@ -231,3 +231,68 @@ def test_divider_wrong_count_fails():
     time, div, tankp, tankn = divider_trace(0.23e-9, ratio=24)
     with pytest.raises(FitError, match="the word asks for 25"):
         fit.divider_delay_from(time, div, tankp, tankn, VDD)
+
+
+# SINGLE PLATEAU AND SHARED VARACTOR CURVE
+
+def test_single_plateau_log():
+    log = plateau_log([2.4237e9])
+    assert fit.plateau_frequencies(log, plateaus=1) == pytest.approx([2.4237e9], abs=10e3)
+    # a log of three plateaus is not one of a single plateau, nor the reverse
+    with pytest.raises(FitError, match="garbled"):
+        fit.plateau_frequencies(plateau_log([2.40e9, 2.42e9, 2.44e9]), plateaus=1)
+    with pytest.raises(FitError, match=r"plateaus \[0\]"):
+        fit.plateau_frequencies(log)
+
+
+def test_single_plateau_deck_measures_at_its_point():
+    deck = fit.plateau_deck("h.spice", "n.spice", VDD, 8, points=[VDD / 2])
+    start, stop = fit.plateau_times(plateaus=1)[0]
+    assert start == pytest.approx(fit.START_TIME)
+    assert f"pwl(0.0000e+00 {VDD / 2:.6f})" in deck
+    assert f".ic v(vtune)={VDD / 2:.4f}" in deck
+    assert "plateau 1" not in deck and f"{stop:.4e}" in deck
+
+
+def tank(capacitance, varactor):
+    """Frequency of a 2.5 nH tank."""
+    return 1 / (2 * np.pi * np.sqrt(2.5e-9 * (capacitance + varactor)))
+
+
+def test_shared_curves_exact_for_a_linear_tank():
+    # varactor capacitance at the window's low end, vdd/2 and its high end
+    varactor = (380e-15, 330e-15, 290e-15)
+    fixed = {code: 1.30e-12 + 22e-15 * code for code in range(16)}
+    truth = {code: [tank(fixed[code], c) for c in varactor] for code in range(16)}
+    references = {code: truth[code] for code in fit.REFERENCE_BANDS}
+    middles = {code: truth[code][1] for code in range(16)}
+    curves = fit.shared_curves(middles, references)
+    for code in range(16):
+        assert curves[code] == pytest.approx(truth[code], abs=1e3)
+
+
+def test_shared_curves_interpolate_between_references():
+    # the varactor term grows by 4% from band 0 to band 15; band 4 lies halfway from 0 to 8
+    def curve(code):
+        scale = 1 + 0.04 * code / 15
+        y = tank(1.30e-12 + 22e-15 * code, 330e-15) ** -2
+        return [(y + scale * d) ** -0.5 for d in (0.0025e-18, 0.0, -0.0023e-18)]
+
+    references = {code: curve(code) for code in (0, 8, 15)}
+    curves = fit.shared_curves({4: curve(4)[1], 0: curve(0)[1]}, references)
+    assert curves[0] == references[0]
+    # within 10 kHz of the truth, while band 0's varactor term alone is 0.1 MHz off at the ends
+    assert curves[4] == pytest.approx(curve(4), abs=10e3)
+    y = curve(4)[1] ** -2
+    borrowed = (y + references[0][0] ** -2 - references[0][1] ** -2) ** -0.5
+    assert abs(borrowed - curve(4)[0]) > 100e3
+
+
+def test_shared_curves_refuse_bands_outside_or_falling_references():
+    references = {0: [2.58e9, 2.60e9, 2.62e9], 15: [2.28e9, 2.30e9, 2.32e9]}
+    with pytest.raises(FitError, match="outside"):
+        fit.shared_curves({7: 2.65e9}, references)
+    with pytest.raises(FitError, match="does not rise"):
+        fit.shared_curves({7: 2.45e9}, {0: [2.62e9, 2.60e9, 2.58e9], 15: references[15]})
+    with pytest.raises(FitError, match="two reference bands"):
+        fit.shared_curves({7: 2.45e9}, {0: references[0]})

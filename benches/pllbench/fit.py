@@ -12,19 +12,29 @@ ROOT = Path(__file__).resolve().parents[2]
 CODES = vco.CODES
 
 # VCO PLATEAUS
-# One transient a band: start-up at the window's low end, then vtune steps up to vdd/2 and to the
-# high end. Each step is a 1 ns ramp through a 500 ohm source into the 0.5 pF of the loop's output
-# section: with the 8 k of that section the step alone would take about 30 ns to settle. The
-# varactor bias taps and diffusions move by up to 40 mV at start-up and after each step, and they
-# recover with about 8 ns through their 10 k feeds. The first plateau is read after 30 ns of start-up
-# and the others 22 ns after their steps, which leaves them 0.35, 0.19 and 0.07 MHz below the
-# settled frequency (bands 8 and 15 at tt, against 220 ns runs).
+# Each run starts up at one plateau and steps vtune to the next. Each step is a 1 ns ramp through a
+# 500 ohm source into the 0.5 pF of the loop's output section: with the 8 k of that section the
+# step alone would take about 30 ns to settle. The varactor bias taps and diffusions move at
+# start-up and after each step and recover with about 8 ns through their 10 k feeds. On the merged
+# bank (band 8 at tt, against 60 ns plateaus) a plateau read 30 ns after start-up is 0.11 to 0.17
+# MHz low, and one read 18 ns after a step 0.07 to 0.17 MHz low.
 START_TIME = 30e-9
-PLATEAU_SETTLE = 22e-9
+PLATEAU_SETTLE = 18e-9
 PLATEAU_COUNT = 8
 RAMP_TIME = 1e-9
 TUNE_SOURCE_OHM = 500
 PLATEAU_DRIFT = 1e-4
+
+# SHARED VARACTOR CURVE
+# The band code adds fixed capacitance across the tank and the varactors add the same
+# vtune-dependent part in every band, so 1/f^2 at a vtune is the band's 1/f^2 at vdd/2 plus a
+# varactor term. That term moves by a few percent from band to band with the tank's swing and the
+# switches' own junctions, so it is measured over the window on four bands spread over the range
+# and taken for the others by linear interpolation in 1/f^2 at vdd/2, which every band measures on
+# its own plateau. Against whole-window runs of all 16 bands (merged bank, tt, one mismatch
+# sample) the interpolated plateau points lie within 0.11 MHz and the gain within 0.9%; with
+# bands 0, 8 and 15 alone, 0.2 MHz and 1.6%.
+REFERENCE_BANDS = (0, 5, 10, 15)
 
 # TEMPERATURE
 # The other end of the range from each corner's temperature, with the same process, supply and
@@ -133,11 +143,11 @@ def plateau_points(vdd):
     return [low, vdd / 2, high]
 
 
-def plateau_times(count=PLATEAU_COUNT):
-    """(start of measure, end of plateau) for each of the three plateaus."""
+def plateau_times(count=PLATEAU_COUNT, plateaus=3):
+    """(start of measure, end of plateau) for each plateau."""
     slowest = 1 / vco.F_SLOWEST
     length = PLATEAU_SETTLE + (count + 2) * slowest
-    starts = [START_TIME - PLATEAU_SETTLE + k * length for k in range(3)]
+    starts = [START_TIME - PLATEAU_SETTLE + k * length for k in range(plateaus)]
     return [(start + PLATEAU_SETTLE, start + length) for start in starts]
 
 
@@ -150,15 +160,16 @@ def vtune_pwl(points, times):
     return " ".join(f"{t:.4e} {v:.6f}" for t, v in pairs)
 
 
-def plateau_deck(header, netlist, vdd, code, temp=None, count=PLATEAU_COUNT):
-    """Free-running VCO, loaded as in the loop, with vtune stepped through the window in plateaus.
+def plateau_deck(header, netlist, vdd, code, temp=None, count=PLATEAU_COUNT, points=None):
+    """Free-running VCO, loaded as in the loop, with vtune stepped through points in plateaus
+    (the window's low end, vdd/2 and its high end unless given).
 
     temp overrides the header's temperature for the other end of the range. ngspice prints six
     digits, which limit crossing times near 80 ns to 0.1 ps and a plateau to about 70 kHz, so the
     two half-window spans are echoed in ps instead (10 fs).
     """
-    points = plateau_points(vdd)
-    times = plateau_times(count)
+    points = plateau_points(vdd) if points is None else list(points)
+    times = plateau_times(count, len(points))
     half = count // 2
     stop = times[-1][1]
     measures = []
@@ -196,7 +207,7 @@ def plateau_deck(header, netlist, vdd, code, temp=None, count=PLATEAU_COUNT):
     return "\n".join(lines)
 
 
-def plateau_frequencies(log, count=PLATEAU_COUNT):
+def plateau_frequencies(log, count=PLATEAU_COUNT, plateaus=3):
     """Frequency of each plateau from its echoed half-window spans (ps); raises if one is still
     drifting."""
     spans = {}
@@ -211,18 +222,19 @@ def plateau_frequencies(log, count=PLATEAU_COUNT):
             raise FitError(f"garbled line {line.strip()!r}") from None
         if fields[0] == "tankswing" and len(values) == 1:
             swing = values[0]
-        elif fields[0] == "plateau" and len(values) == 3 and values[0] in (0, 1, 2):
+        elif fields[0] == "plateau" and len(values) == 3 and values[0] in range(plateaus):
             spans[int(values[0])] = values[1:]
         else:
             raise FitError(f"garbled line {line.strip()!r}")
-    if swing is None or sorted(spans) != [0, 1, 2]:
+    if swing is None or sorted(spans) != list(range(plateaus)):
         raise FitError(f"the log holds plateaus {sorted(spans)} and "
-                       f"{'a' if swing is not None else 'no'} swing, expected plateaus 0 to 2 and a swing")
+                       f"{'a' if swing is not None else 'no'} swing, expected plateaus 0 to "
+                       f"{plateaus - 1} and a swing")
     if swing < 0.1:
         raise FitError(f"tank swing {swing:.3f} V, the oscillator did not start")
     frequencies = []
     half = count // 2
-    for k in range(3):
+    for k in range(plateaus):
         early, late = (span * 1e-12 for span in spans[k])
         if not (early > 0 and late > 0):
             raise FitError(f"plateau {k}: spans of {early:.3e} s and {late:.3e} s")
@@ -234,13 +246,48 @@ def plateau_frequencies(log, count=PLATEAU_COUNT):
     return frequencies
 
 
-def band_curve(header, netlist, vdd, code, work, temp, override=False):
-    """Frequencies at the three plateaus; override sets temp after the header's own."""
-    name = f"band{code:02d}_t{temp:g}"
-    log = run(plateau_deck(header, netlist, vdd, code, temp if override else None), work, name)
+def band_curve(header, netlist, vdd, code, work, temp, override=False, points=None):
+    """Frequencies at the plateaus (the window's ends and vdd/2 unless given); override sets temp
+    after the header's own."""
+    points = plateau_points(vdd) if points is None else list(points)
+    name = f"band{code:02d}_t{temp:g}" + ("" if len(points) == 3 else f"_p{len(points)}")
+    log = run(plateau_deck(header, netlist, vdd, code, temp if override else None, points=points),
+              work, name)
     if abs(temperature_of(log) - temp) > 1e-6:
         raise FitError(f"{name}: ngspice ran at {temperature_of(log):g} C, not {temp:g} C")
-    return plateau_frequencies(log)
+    return plateau_frequencies(log, plateaus=len(points))
+
+
+def shared_curves(middles, references):
+    """Every band's frequencies at the three plateau points from its own frequency at vdd/2 and
+    the whole-window runs of the reference bands (SHARED VARACTOR CURVE).
+
+    middles maps each code to its frequency at vdd/2; references maps each reference code to its
+    three frequencies. A band outside the references' span of 1/f^2 at vdd/2 raises.
+    """
+    if len(references) < 2:
+        raise FitError("the shared varactor curve needs two reference bands or more")
+    rows = []
+    for code, (low, middle, high) in references.items():
+        if not low < middle < high:
+            raise FitError(f"reference band {code} does not rise with vtune")
+        rows.append((middle ** -2, low ** -2 - middle ** -2, high ** -2 - middle ** -2))
+    rows.sort()
+    spans = np.array(rows)
+    if np.any(np.diff(spans[:, 0]) <= 0):
+        raise FitError("two reference bands share one frequency at vdd/2")
+    curves = {}
+    for code, middle in middles.items():
+        if code in references:
+            curves[code] = list(references[code])
+            continue
+        y = middle ** -2
+        if not spans[0, 0] <= y <= spans[-1, 0]:
+            raise FitError(f"band {code} at {middle / 1e6:.2f} MHz lies outside the reference bands")
+        low = np.interp(y, spans[:, 0], spans[:, 1])
+        high = np.interp(y, spans[:, 0], spans[:, 2])
+        curves[code] = [float((y + low) ** -0.5), float(middle), float((y + high) ** -0.5)]
+    return curves
 
 
 def quadratic(vtunes, frequencies):
@@ -625,16 +672,30 @@ def fit(header, netlist, vdd, temp, work, workers=2):
     points = plateau_points(vdd)
 
     # VCO BANDS AT BOTH TEMPERATURES, PUMP, PRESET AND BIAS
+    # The reference bands run over the whole window, the others at vdd/2 alone.
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        here = {code: pool.submit(band_curve, header, netlist, vdd, code, work / "vco", temp)
-                for code in range(CODES)}
-        there = {code: pool.submit(band_curve, header, netlist, vdd, code, work / "vco_other", other, True)
-                 for code in range(CODES)}
+        def bands(folder, at, override):
+            whole = {code: pool.submit(band_curve, header, netlist, vdd, code, work / folder, at,
+                                       override) for code in REFERENCE_BANDS}
+            middle = {code: pool.submit(band_curve, header, netlist, vdd, code, work / folder, at,
+                                        override, [points[1]])
+                      for code in range(CODES) if code not in REFERENCE_BANDS}
+            return whole, middle
+
+        here = bands("vco", temp, False)
+        there = bands("vco_other", other, True)
         pump_job = pool.submit(pump.measure, header, netlist, vdd, work / "pump")
         preset_job = pool.submit(preset_source, header, netlist, vdd, work / "preset")
         bias_job = pool.submit(bias_start, header, netlist, vdd, work / "bias")
-        curves = {code: job.result() for code, job in here.items()}
-        other_curves = {code: job.result() for code, job in there.items()}
+
+        def collect(whole, middle):
+            references = {code: job.result() for code, job in whole.items()}
+            middles = {code: job.result()[0] for code, job in middle.items()}
+            middles.update({code: curve[1] for code, curve in references.items()})
+            return shared_curves(dict(sorted(middles.items())), references)
+
+        curves = collect(*here)
+        other_curves = collect(*there)
         shift = check_temperature_shift(curves, other_curves, temp, other)
 
         # BLOCKS NEAR THE MIDDLE CHANNEL

@@ -10,7 +10,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import ble, fit, mash, settling, spur, vco
+from . import ble, fit, mash, ngspice, settling, spur, vco
 
 ROOT = Path(__file__).resolve().parents[2]
 TESTBENCH = ROOT / "build" / "model" / "Vtb_piafrac"
@@ -552,6 +552,8 @@ def main():
                  "lf_c2", "lf_r3", "lf_c3", "lf_r_preset", "lf_v_preset"):
         print(f"fitted {name} {params[name]:.4g}")
     print(f"fit_cpu_min = {details['cpu_s'] / 60:.2f}")
+    plateaus = ngspice.profile(prefix="band")
+    print(f"fit_plateau_cpu_min = {plateaus.cpu_s / 60:.2f}")
 
     # LINEAR LOOP
     worst = linear_loop.worst(linear_loop.sweep(params))
@@ -588,6 +590,7 @@ def main():
     print(f"coldstart_lock_us = {result['coldstart'] * 1e6:.3f}")
     print(f"frac_spur_channel = {result['spur_channel']}")
     print(f"frac_spur_dbc = {result['frac_spur']:.2f}")
+    print(f"bench_cpu_min = {ngspice.cpu_minutes():.2f}")
 
 
 def simulate(params, params_path, work, corner, other_temp, view):

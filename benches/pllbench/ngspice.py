@@ -1,7 +1,10 @@
 import os
+import re
+import resource
 import shutil
 import subprocess
 import tempfile
+import threading
 from pathlib import Path
 from typing import NamedTuple
 
@@ -11,6 +14,28 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 
 class SimulationError(RuntimeError):
     pass
+
+
+class RunProfile(NamedTuple):
+    name: str
+    cpu_s: float        # the ngspice process's own user and system time
+    steps: int          # time points written by every analysis of the run
+
+
+class Profile(NamedTuple):
+    runs: int
+    cpu_s: float
+    steps: int
+
+    @property
+    def ms_per_step(self):
+        return 1e3 * self.cpu_s / self.steps if self.steps else float("nan")
+
+
+# Every run of this process, in the order they ended; runs come from several threads
+_LEDGER = []
+_LEDGER_LOCK = threading.Lock()
+DATA_ROWS = re.compile(r"^\s*No\. of Data Rows\s*:\s*(\d+)\s*$", re.MULTILINE)
 
 
 class BenchEnv(NamedTuple):
@@ -48,24 +73,83 @@ def place_spiceinit(folder):
     os.replace(temporary, target)
 
 
+def steps_of(log):
+    """Points of every analysis in an ngspice log (time points of a transient); a log without
+    any raises."""
+    rows = DATA_ROWS.findall(log)
+    if not rows:
+        raise SimulationError("the ngspice log gives no data rows")
+    return sum(int(row) for row in rows)
+
+
+def profile(since=0, prefix=""):
+    """Runs, CPU seconds and steps of the runs of this process from ledger entry since on, of
+    those whose name starts with prefix."""
+    with _LEDGER_LOCK:
+        entries = [entry for entry in _LEDGER[since:] if entry.name.startswith(prefix)]
+    return Profile(len(entries), sum(e.cpu_s for e in entries), sum(e.steps for e in entries))
+
+
+def ledger_size():
+    with _LEDGER_LOCK:
+        return len(_LEDGER)
+
+
+def profile_lines(prefix="ngspice", since=0):
+    """Figures of the ngspice runs: count, CPU minutes, steps and ms a step."""
+    total = profile(since)
+    if total.runs == 0:
+        raise SimulationError("no ngspice run to profile")
+    return [f"{prefix}_runs = {total.runs}", f"{prefix}_cpu_min = {total.cpu_s / 60:.3f}",
+            f"{prefix}_steps = {total.steps}", f"{prefix}_ms_per_step = {total.ms_per_step:.3f}"]
+
+
+def cpu_minutes():
+    """CPU minutes of every child process so far, ngspice and the rest."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def _execute(folder, name):
+    """ngspice on name.sp in folder: (exit code, log, CPU seconds of that process alone)."""
+    with tempfile.TemporaryFile(dir=folder) as output, tempfile.TemporaryFile(dir=folder) as errors:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                   stdout=output, stderr=errors)
+        # wait4 reaps this child alone, so parallel runs keep their own CPU time
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log = ""
+        for stream in (output, errors):
+            stream.seek(0)
+            log += stream.read().decode(errors="replace")
+    return process.returncode, log, usage.ru_utime + usage.ru_stime
+
+
 def run(deck, folder, name="run"):
-    """Run one ngspice batch job in folder and return its log; raise on any failure."""
+    """Run one ngspice batch job in folder and return its log; raise on any failure.
+
+    Each run that ends well enters the ledger with its CPU time and steps (profile()).
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     place_spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    returncode, log, cpu_s = _execute(folder, name)
     (folder / f"{name}.log").write_text(log)
 
     # ngspice can exit 0 after an aborted transient, so read the log as well
     fatal = ("simulation(s) aborted", "Error:", "error on line", "Timestep too small",
              "doAnalyses:", "could not find a valid modelname", "unknown subckt")
     problems = [line for line in log.splitlines() if any(word in line for word in fatal)]
-    if result.returncode != 0 or problems:
-        detail = "; ".join(problems[:5]) or f"exit code {result.returncode}"
+    if returncode != 0 or problems:
+        detail = "; ".join(problems[:5]) or f"exit code {returncode}"
         raise SimulationError(f"ngspice failed in {folder}/{name}.sp: {detail}")
+    try:
+        steps = steps_of(log)
+    except SimulationError as error:
+        raise SimulationError(f"{folder}/{name}.sp: {error}") from None
+    with _LEDGER_LOCK:
+        _LEDGER.append(RunProfile(name, cpu_s, steps))
     return log

@@ -7,7 +7,7 @@ from typing import NamedTuple
 import numpy as np
 from scipy import optimize
 
-from . import fit, pump, vco
+from . import fit, ngspice, pump, vco
 from .fit import child_cpu_seconds
 from .ngspice import bench_env, run, stdcell_include
 
@@ -921,3 +921,6 @@ def main():
     for name, value in sorted(jitters.items()):
         print(f"jitter_{name.lower()}_ps = {value:.4f}")
     print(f"noise_cpu_min = {cpu:.2f}")
+    for line in ngspice.profile_lines("noise"):
+        print(line)
+    print(f"bench_cpu_min = {ngspice.cpu_minutes():.2f}")

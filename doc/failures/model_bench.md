@@ -29,3 +29,11 @@ The first planted fault drew the pump's up source at the down sink's width, whic
 In a fresh-clone CI run of commit 5cf84ab (2026-12-22) the model bench stopped at ss: ngspice read the VCO plateau deck of band 6 at 105 C with "Unknown model type psp103va" and an empty netlist. The fit runs its VCO decks from parallel threads in one folder, and each run copied the .spiceinit (which loads the kit's OSDI models) into that folder in place. A copy truncates the file first, so an ngspice starting at that moment read an empty .spiceinit. The run of commit 93145b4 an hour earlier, with the same bench code, did not hit it.
 
 Fix: benches/pllbench/ngspice.py writes the .spiceinit under a name of its own and renames it over the old one, and skips the write when the file is already whole, so a starting ngspice sees the whole file (tests/test_ngspice.py).
+
+## Fit over its CPU budget
+
+The fit took about 27 CPU minutes a corner (the design review, DR20 and DR24), against 10, and the pump fault reruns it at three corners. Its 32 plateau runs (16 bands at two temperatures, three plateaus each) took two thirds of that: each ran 87.5 ns at 8 ps, about 11,100 steps, at 3.4 ms a step on Magic's netlist of the bank, whose 92 fingers are simulated one by one. The pump, divider, start-up, filter, preset and bias runs take about 2 CPU minutes together. At 22 ns a step of settling each plateau run cannot come under about 0.4 CPU minutes, so 32 of them cannot fit in 10 minutes.
+
+Fix, with the same physics and the same checks. The bank is simulated with its parallel fingers merged, which brings a plateau run from 37.7 s to 24.9 s of CPU (band 8, both netlists in one load). The varactor bias taps recover faster on the merged bank, so a plateau is read 18 ns after its step instead of 22 ns, no less settled than before (0.07 to 0.17 MHz low against 0.07 to 0.19 MHz). Only four bands (0, 5, 10 and 15) run over the whole window at each temperature; the other twelve run one plateau at vdd/2 from start-up, and their window ends come from the shared varactor term of 1/f^2, interpolated between the four in 1/f^2 at vdd/2. The drift check holds on every plateau that is measured. Against whole-window runs of all 16 bands at tt the interpolated points lie within 0.11 MHz and the gain within 0.9% (0.2 MHz and 1.6% with three reference bands). The loop bench and the noise bench still take their own band from a whole-window run.
+
+Runs: one plateau run of band 8 on each netlist; 190 ns runs of bands 8 and 15 with 60 ns plateaus for the settling; whole-window runs of all 16 bands at tt on the merged bank; `signoff sim signoff/piafrac.toml model --corner tt` (build/signoff/ci-model-tt).

@@ -44,3 +44,11 @@ Run: `signoff run signoff/vco_tune.toml --only drc,lvs,spec` on a patched copy.
 In the `signoff run --release` of commit fca2527 (2026-12-22, 17:31 UTC) the planted fault bit0_as_bit1 was not caught: lsb_step read 23.49 fF, the unpatched bank's value, although the patch had applied. The two faults of vco_tune build their layouts side by side, and the second build's log shows the kit's PCell library failing to load (`FileNotFoundError` for the preprocessed copy of `via_stack_code.py`). The library writes each preprocessed module to the temporary folder under a fixed name and deletes it once loaded, so the first build deleted the second's file. `make layout` still passed, and lsb_step read exactly the unpatched value, so the fault run extracted a GDS without the patch, most likely the one copied from the unpatched build (not checked further). The CI run of commit 93145b4 an hour earlier had caught the same fault (49.98 to 61.18 fF), so the failure depends on timing.
 
 Fix: the layout rule (mk/layout.mk) gives each KLayout run a temporary folder of its own through TMPDIR, removes the old GDS first, and fails when the run writes none. Nine side-by-side runs before the fix did not reproduce the race, so the fix was checked by rerunning the vco_tune configuration, not by a forced collision.
+
+## Magic's fingers simulated with the kit's estimated diffusions
+
+Magic gives each finger of a multi-finger device as a device of its own (92 MOS in the bank against 18 in the schematic), and it puts each shared diffusion's whole area and perimeter on one finger and writes as=0 ps=0 on the others. The kit's sg13_lv_pmos and sg13_lv_nmos take as=0 as "not given" and put their own estimate on both the source and the drain of that finger, dropping the drawn ad as well. Every varactor therefore ran with 1.5 to 1.7 times its drawn diffusion area (26.4 against 16.0 um2 for the widest pair, 13.5 against 8.9 um2 for the narrowest), and this junction capacitance sits on the AC-coupled node. It explains part of the varactor swing that the extracted bank lost against the schematic (Varactor swing lost to the extracted diffusions, above), and every VCO run carried 74 device evaluations that added nothing.
+
+Fix: the piafrac configuration now simulates Magic's extraction with parallel fingers merged (layout/merge_fingers.py, built by mk/layout.mk from the GDS): one device per group of fingers with the same model, length, gate, bulk and source-drain pair, with the summed width, ng the finger count and the summed drawn areas and perimeters, so the kit uses the drawn diffusions. Every wiring capacitor is kept (470.4 fF, all of Magic's). The bank's own configuration keeps Magic's netlist for its rows. Netgen matches the merged netlist to the schematic uniquely.
+
+Effect at tt (vco bench, 8 ps steps): the lowest frequency moves from 2.2878 to 2.2948 GHz, the highest from 2.5849 to 2.6032 GHz, the least overlap from 44.0 to 45.3%, the gain at vdd/2 from 62.1 to 64.7 MHz/V and the band-search margin from 4.12 to 4.54 MHz. Band 8 in the fit's plateau runs moves up by about 13 MHz (2414.3 to 2427.5 MHz at vdd/2). The ss with bcs crossing read band 15's lowest frequency at 2.3842 GHz on Magic's netlist, 5.8 MHz under the 2.39 GHz limit; a move like the 7 MHz at tt would take it past the limit. That crossing was not rerun on the merged bank and stays open; about 20 fF more fixed capacitance moves every band down by about 14 MHz (Band 15 above 2.39 GHz at ss with bcs passives), while the high end, which the merge moved up by 18 MHz at tt, has room for it. Runs: `signoff sim signoff/piafrac.toml vco --corner tt` before (build/signoff/ci-vco-tt-magic) and after (build/signoff/ci-vco-tt) the change, and single plateau runs of band 8 on both netlists.
