@@ -232,7 +232,7 @@ def main():
     for k in range(1, refspur.WORST_OF + 1):
         print(f"ripple{k}_uv = {amplitudes[k - 1] * 1e6:.3f}")
     print(f"spur_harmonic = {harmonic}")
-    for line in ngspice.profile_lines("spur"):
+    for line in ngspice.profile_lines("spur_ngspice"):
         print(line)
     print(f"bench_cpu_min = {cpu:.2f}")
     print(f"ref_spur_dbc = {worst:.2f}")

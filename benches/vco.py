@@ -52,7 +52,7 @@ def main():
     print(f"power_mw = {power * 1e3:.4f}")
 
     # CPU AND STEPS
-    for line in ngspice.profile_lines("vco"):
+    for line in ngspice.profile_lines("vco_ngspice"):
         print(line)
     print(f"bench_cpu_min = {ngspice.cpu_minutes():.2f}")
 

@@ -4,10 +4,15 @@ GDS_DIR := build/gds
 EXTRACTED_DIR := build/extracted
 MERGED_DIR := build/layout
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-merged layout-plot
 
 # DRAWN BLOCKS
-layout: $(GDS_DIR)/vco_tune.gds $(MERGED_DIR)/vco_tune_merged.spice
+layout: $(GDS_DIR)/vco_tune.gds
+
+# The merged netlist stays out of `layout`: the bank's LVS fault builds that target, and an
+# extraction that no longer matches must fail in lvs, not in the build.
+layout-merged: $(MERGED_DIR)/vco_tune_merged.spice
+build vco: layout-merged
 
 # The kit's PCell library writes each preprocessed module to the temporary
 # folder under a fixed name and deletes it after loading, so two KLayout runs

@@ -921,6 +921,6 @@ def main():
     for name, value in sorted(jitters.items()):
         print(f"jitter_{name.lower()}_ps = {value:.4f}")
     print(f"noise_cpu_min = {cpu:.2f}")
-    for line in ngspice.profile_lines("noise"):
+    for line in ngspice.profile_lines("noise_ngspice"):
         print(line)
     print(f"bench_cpu_min = {ngspice.cpu_minutes():.2f}")
