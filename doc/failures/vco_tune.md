@@ -52,3 +52,7 @@ Magic gives each finger of a multi-finger device as a device of its own (92 MOS 
 Fix: the piafrac configuration now simulates Magic's extraction with parallel fingers merged (layout/merge_fingers.py, built by mk/layout.mk from the GDS): one device per group of fingers with the same model, length, gate, bulk and source-drain pair, with the summed width, ng the finger count and the summed drawn areas and perimeters, so the kit uses the drawn diffusions. Every wiring capacitor is kept (470.4 fF, all of Magic's). The bank's own configuration keeps Magic's netlist for its rows. Netgen matches the merged netlist to the schematic uniquely.
 
 Effect at tt (vco bench, 8 ps steps): the lowest frequency moves from 2.2878 to 2.2948 GHz, the highest from 2.5849 to 2.6032 GHz, the least overlap from 44.0 to 45.3%, the gain at vdd/2 from 62.1 to 64.7 MHz/V and the band-search margin from 4.12 to 4.54 MHz. Band 8 in the fit's plateau runs moves up by about 13 MHz (2414.3 to 2427.5 MHz at vdd/2). The ss with bcs crossing read band 15's lowest frequency at 2.3842 GHz on Magic's netlist, 5.8 MHz under the 2.39 GHz limit; a move like the 7 MHz at tt would take it past the limit. That crossing was not rerun on the merged bank and stays open; about 20 fF more fixed capacitance moves every band down by about 14 MHz (Band 15 above 2.39 GHz at ss with bcs passives), while the high end, which the merge moved up by 18 MHz at tt, has room for it. Runs: `signoff sim signoff/piafrac.toml vco --corner tt` before (build/signoff/ci-vco-tt-magic) and after (build/signoff/ci-vco-tt) the change, and single plateau runs of band 8 on both netlists.
+
+## Merged netlist first built by the layout target
+
+The first rule built the merged netlist as part of `make layout`, which is also the build of the bank's planted fault missing_via4. On a copy of the tree with that patch applied, `make layout` stopped in the extraction step (`signoff extract` refuses a layout that does not match: 38 nets against 30), so the fault run would have ended in a failed build, which counts as no catch, instead of in lvs. The merged netlist now has a target of its own (layout-merged), which `make build` and `make vco` take and the fault builds do not. Run: `make layout` on a patched copy of the tree, before and after the change.
