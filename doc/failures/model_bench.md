@@ -32,8 +32,10 @@ Fix: benches/pllbench/ngspice.py writes the .spiceinit under a name of its own a
 
 ## Fit over its CPU budget
 
-The fit took about 27 CPU minutes a corner (the design review, DR20 and DR24), against 10, and the pump fault reruns it at three corners. Its 32 plateau runs (16 bands at two temperatures, three plateaus each) took two thirds of that: each ran 87.5 ns at 8 ps, about 11,100 steps, at 3.4 ms a step on Magic's netlist of the bank, whose 92 fingers are simulated one by one. The pump, divider, start-up, filter, preset and bias runs take about 2 CPU minutes together. At 22 ns a step of settling each plateau run cannot come under about 0.4 CPU minutes, so 32 of them cannot fit in 10 minutes.
+The fit took about 27 CPU minutes a corner in CI (the design review, DR20 and DR24) and 21.4 in a rerun of the old runs at tt on Magic's netlist, against 10, and the pump fault reruns it at three corners. Its 32 plateau runs (16 bands at two temperatures, three plateaus each) took two thirds of that: each ran 87.5 ns at 8 ps, about 11,100 steps, at 3.4 ms a step on Magic's netlist of the bank, whose 92 fingers are simulated one by one. The pump, divider, start-up, filter, preset and bias runs take about 2 CPU minutes together. At 22 ns a step of settling each plateau run cannot come under about 0.4 CPU minutes, so 32 of them cannot fit in 10 minutes.
 
 Fix, with the same physics and the same checks. The bank is simulated with its parallel fingers merged, which brings a plateau run from 37.7 s to 24.9 s of CPU (band 8, both netlists in one load). The varactor bias taps recover faster on the merged bank, so a plateau is read 18 ns after its step instead of 22 ns, no less settled than before (0.07 to 0.17 MHz low against 0.07 to 0.19 MHz). Only four bands (0, 5, 10 and 15) run over the whole window at each temperature; the other twelve run one plateau at vdd/2 from start-up, and their window ends come from the shared varactor term of 1/f^2, interpolated between the four in 1/f^2 at vdd/2. The drift check holds on every plateau that is measured. Against whole-window runs of all 16 bands at tt the interpolated points lie within 0.11 MHz and the gain within 0.9% (0.2 MHz and 1.6% with three reference bands). The loop bench and the noise bench still take their own band from a whole-window run.
 
-Runs: one plateau run of band 8 on each netlist; 190 ns runs of bands 8 and 15 with 60 ns plateaus for the settling; whole-window runs of all 16 bands at tt on the merged bank; `signoff sim signoff/piafrac.toml model --corner tt` (build/signoff/ci-model-tt).
+The fit now takes 9.2 CPU minutes at tt (7.2 of them in plateau runs, 5.4 minutes of wall time for the whole model bench), and every model row at tt still holds (least bandwidth 0.904 MHz, greatest 1.014 MHz, peaking 1.12 dB, hop 9.76 us, cold start 45.7 us).
+
+Runs: one plateau run of band 8 on each netlist; 190 ns runs of bands 8 and 15 with 60 ns plateaus for the settling; whole-window runs of all 16 bands at tt on the merged bank; the old fit at tt on Magic's netlist; `signoff sim signoff/piafrac.toml model --corner tt` (build/signoff/ci-model-tt-final).
