@@ -752,8 +752,8 @@ def simulate(params, params_path, work, corner, other_temp, view):
         for kind, channel in temperature.items():
             print(temperature_margins(params, channel, candidates[channel], other_temp))
         if "unreachable" not in temperature:
-            print(f"temperature: no stored band misses its channel at {other_temp:g} C at this corner, "
-                  "so the fallback is not exercised (margins above)")
+            print(f"temperature: no stored band lies past its reach at {other_temp:g} C at this corner, "
+                  "so no hop must fall back (margins above)")
         temperature_jobs = {kind: pool.submit(run_testbench, "temperature", params_path,
                                               work / "model" / f"temperature_{kind}", TEMPERATURE_RUN_US,
                                               **{"from": 39 if channel < 20 else 0, "to": channel})
