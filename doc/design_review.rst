@@ -5,8 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 the requirements and the plan. They worked concrete cases by hand and with short linear-loop and MASH
 scripts. No circuit was simulated in that review. A second reading of the plan against the
 specification added DR9 to DR12, and a review of the revised logic and model plan added DR13 to
-DR17. Each finding below was checked against the plan's own numbers, and the fix is in the
-architecture. No limit was eased.
+DR17. A review of the built specification, which read the netlists, the benches' logs and plots,
+the pending list and the failure notes, reran CI in a fresh clone and ran checks of its own, added
+DR18 to DR20, and a reading of the plan revised after it added DR21 to DR24. Each finding below was
+checked against the plan's own numbers, and the fix is in the architecture. No limit was eased.
 
 The last column names the test or run that covers the finding. Where that test does not exist yet,
 the row says so and the item is on the pending list (signoff/pending).
@@ -50,7 +52,7 @@ the row says so and the item is on the pending list (signoff/pending).
        one step, and a run over 30 minutes moves lock to the two-run form.
      - The loop bench prints the CPU time of each run and the estimate for a 192-cycle transistor
        run (full_run_estimate_min) at every corner. At tt the estimate was 44, 30 and 27 minutes in
-       three CI runs, so lock uses the two-run form (README, Lock on transistors).
+       three CI runs, so lock uses the two-run form (the design notes, Lock on transistors).
    * - DR4
      - On channel 19 the MASH swings the detector error from -828 to +845 ps, so the pump crosses
        zero and a 10% mismatch folds shaped noise to 1.7 to 3.2 ps of jitter.
@@ -178,3 +180,78 @@ the row says so and the item is on the pending list (signoff/pending).
        locked again without a search, because the pump model keeps its current up to the rails, so
        the fallback outcome is exercised only by the logic bench, which forces it by holding lockerr
        (pending item model_pump_compliance).
+   * - DR18
+     - The model started at the transistors' filter voltage, where its fitted band sits 0.5 to 1.3
+       MHz off the channel. The trapezoidal rule runs the loop's LC oscillator about 0.4 MHz faster
+       than the 8 ps block runs, and the fitted quadratic reads another 0.86 MHz low at tt. The
+       model then runs a frequency step of its own about as large as the 20 mV one, and the phase
+       step scores 60 to 289%. The transistor runs also carry start effects that the model lacks,
+       the tank's first divider periods running slow and about 30 fC returned to the filter.
+     - not graded
+     - Each side starts from its own lock state with the same perturbation, the model at the filter
+       voltage where its band curve gives the channel. With the twin subtraction of DR22 this
+       start matters little, but it keeps the model inside its own operating range.
+     - The loop bench's rows phase_step_agreement and freq_step_agreement at every corner, with the
+       model's VCO offset printed; unit tests in tests/test_agreement.py.
+   * - DR19
+     - vco_core mirrors the bias cell's 10 uA 1:220 into its tail through a gate filter at 0.8 MHz.
+       The flicker noise of the mirror's diode and of the bias cell passes below that corner, and
+       the tank moves 18 to 40 kHz per uA of tail current through its common mode, so the VCO sits
+       near -98 dBc/Hz at 1 MHz against a budget of -117, and the jitter reaches 3.11 / 2.16 /
+       3.12 ps at tt / ss / ff.
+     - not graded
+     - A mirror reference of at least 100 uA (1:20 or less), mirror and tail at twice the minimum
+       length or more, and a tail gate filter with its corner at or below 20 kHz whose resistor is
+       bypassed while preset is high.
+     - Not yet built. The jitter row stands in the pending list.
+   * - DR20
+     - CI took 50 to 63 minutes of wall time against 30. The extracted bank makes every VCO run about
+       three times slower, the loop bench spends 47 to 72 CPU minutes a corner and the model bench's
+       fit 27, and the pump fault reruns that fit at three corners.
+     - not graded
+     - A CPU budget a corner for each bench from measured step counts, faults included, with the
+       bench's own profile printed. Runs are made cheaper with the same physics and never by
+       weaker checks.
+     - Each bench's printed CPU minutes and steps, and the CI wall time in
+       `the history of runs <runs.md>`__.
+   * - DR21
+     - A 20 kHz tail gate filter needs about 1.6 Mohm on 5 pF. A few nA of leakage on the gate node
+       at ff, 105 C and 1.14 V sags it by about 5 mV once preset falls, which moves the VCO 1.7 to
+       3.8 MHz against a band-search margin of 2.05 MHz at ss. Search and fallback both run with the
+       bypass closed and keep choosing the same band, so a hot hop can cycle through fallbacks
+       without a fault.
+     - not graded
+     - No leaking device on the filtered side of the gate. The off pull-down and every switch
+       junction sit on the diode side, the bypass stays closed while en is low, and leakage times
+       the resistor stays under 0.1 mV.
+     - Not yet built.
+   * - DR22
+     - A pre-roll of a few cycles before each step leaves the 30 fC of the tank's start in the
+       compared cycles, because it leaves only through R1 C1, and the settling run's VCO sits 0.04
+       to 0.08 MHz off the loop's. A perfect model would score 25 to 40%.
+     - not graded
+     - Each response is the stepped run less an unstepped twin from the identical start, on both
+       sides, with no pre-roll. One twin serves both steps, and the three transistor runs go side
+       by side.
+     - The loop bench's rows phase_step_agreement and freq_step_agreement at every corner, with the
+       model's VCO offset printed; unit tests in tests/test_agreement.py.
+   * - DR23
+     - Above its corner the tail filter's resistor adds current noise of gm^2 4kTR (fc/f)^2. With
+       1.6 Mohm and 5 pF at ss that is about -111 dBc/Hz at 1 MHz, 1.6 to 2 ps of jitter, and below
+       about 2 pF it alone breaks 3 ps.
+     - not graded
+     - R C^2 of at least 4e-16 s F at a tail gm of 20 mS, scaling with gm^2 (for example 47 pF and
+       170 kohm), or a lower gm by degeneration.
+     - Not yet built. The jitter row stands in the pending list.
+   * - DR24
+     - The revised loop bench's three transistor runs cost 33 to 40 CPU minutes a corner at 15.9 ms
+       a step against a first budget of 25, the noise bench 12.4 to 17.6 against 8 and the model
+       fit 27 against 10, and the serial chain of one corner alone takes 20 to 30 minutes of wall
+       time.
+     - not graded
+     - Budgets from measured step counts with the faults counted, the three transistor runs side by
+       side, a step time near 7 ms on a lighter extracted netlist before the loop's budget is
+       adopted, and the model fit at 10 CPU minutes or less. CI aims at 30 minutes and stays under
+       40.
+     - Each bench's printed CPU minutes and steps, and the CI wall time in
+       `the history of runs <runs.md>`__.

@@ -16,7 +16,9 @@ under "Not yet verified" at the end of this sheet with its best figure.
 
 ## Runs cited
 
-Every figure in this sheet names one of these runs, or the document section that records it.
+Every figure in this sheet names one of these runs, or the document section that records it. The
+[history of runs](runs.md) gives every run with its commit, date, wall time and verdict, and the
+[design notes](design.md) say how each bench measures its figures.
 
 | Run | What was run | Source of the figures |
 |---|---|---|

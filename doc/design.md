@@ -1,0 +1,262 @@
+# piafrac design notes
+
+The loop is built from hand-written ngspice subcircuits on the kit's devices, one drawn block (the
+bank vco_tune), control logic in SystemVerilog and a real-number model that each bench fits at its
+own corner. These notes say how each bench measures its figures and why the blocks are as they are.
+A figure names the run that made it and whether it comes from the model, the schematic or the
+extracted bank. Unless another run is named, it comes from CI 93145b4 in the
+[history of runs](runs.md). The integrator's material (pins, registers, modes, power and area) is in
+the [datasheet](datasheet.md), and each design failure has a note of its own under
+[failures](failures/).
+
+## Misses and the pump
+
+The agreement rows miss, so they stand in `signoff/pending` with three recorded attempts. The
+model's VCO curve for the channel's band is fitted in VCO runs that take 8 ps steps throughout,
+while the loop cuts its steps at every edge, and the trapezoidal rule runs an LC oscillator slow by
+about (2 pi f h)^2 / 12. The loop's VCO therefore reads about 0.4 MHz faster than the fit at the same
+vtune, and the model's phase-step response walks away from the transistors' by that much. A scratch
+fit at the loop's rms step gave 45.4% and 12.2% ([Loop design failures](failures/loop.md)). The jitter row misses at tt
+and ff and stands in `signoff/pending` with its attempts ([Noise and jitter](#noise-and-jitter), below).
+
+The bandwidth and peaking rows are judged over every band that the search can choose for each of the
+40 channels. The pump is 88 uA (44 units) with an 8 uA bleed. With the drawn bank the VCO gain came
+down into the plan's window, which brought the pump back to the plan's value from the 76 uA it had
+with the schematic bank ([chargepump failures](failures/chargepump.md)).
+
+## Drawn bank
+
+vco_tune, the switched bank with its varactors, is the one drawn block. `layout/vco_tune.py` draws
+it with the kit's PCells in one klayout.db script (`make layout` writes build/gds/vco_tune.gds,
+which is never committed). The tank pair is mirrored about the block's axis, tankp above and tankn
+below. Each bank bit is one slice with its switch on the axis, its inverter and its two bias
+resistors, the three varactor groups share one well each, and the bias divider sits at the right
+end. The tank spines are 8 um TopMetal1 strips along the top and bottom edges.
+
+`signoff/vco_tune.toml` (kind analog) holds the block to the kit's DRC deck, an LVS match against
+`circuits/vco_tune.sp` and one row of its own, lsb_step, the capacitance step of bit 0 at 2.44 GHz
+on the extracted netlist (`benches/vco_tune.sp`). In `signoff/piafrac.toml` the block has its
+layout key, so every bench there simulates the extracted bank (capacitance only). The other blocks
+are still schematics with estimated wire loads.
+
+The drawn wiring would have lowered every band by about 45 MHz, so the fixed capacitor was made
+smaller to re-centre the bands, and raised again by about 14 MHz after the crossing at ss with bcs
+passives ([Band bank and varactor layout failures](failures/vco_tune.md)). Magic gives the varactors' shared diffusions about twice the
+schematic's area, so the drawn bank tunes about 17% less than the schematic, which brought the VCO
+gain inside the plan's window and the pump back to the plan's 88 uA ([chargepump failures](failures/chargepump.md)).
+Magic also extracts every finger of a multi-finger device as a device of its own (92 MOS devices
+against 22 in the schematic), so a VCO run on the extracted bank takes two to three times the CPU
+of one on the schematic.
+
+![vco_tune layout](plots/vco_tune_layout.png)
+
+The plot is drawn from the GDS that `make layout` writes (`make layout-plot`); it shows the
+drawn layout and no simulated figure.
+
+## Reference spur
+
+The spur bench (`benches/spur.py`) holds the bias, detector, pump and loop filter on transistors,
+with the vco_tune cell itself loading vtune, on channel 39, where the VCO gain is highest. The
+divider edges follow the modulator's bit-exact sequence at the pump's own balance, which a
+14-cycle probe run finds from the charge a cycle against the divider lag. The VCO gain is measured
+on the VCO with the extracted bank at the lock point. The ripple on vtune at 96 MHz and its next
+two harmonics is fitted over 24 whole reference cycles, with the slow drift, and each component
+of peak amplitude A at f becomes a sideband of 20 log10(Kvco A / 2f). The row ref_spur_mismatch
+runs the same bench on five fixed-seed mismatch samples at tt.
+
+## Noise and jitter
+
+The noise bench (`benches/noise.py`) estimates the phase noise and the jitter on channel 19 at each
+corner. These are estimates from simulated sensitivities and device noise, not a measured jitter,
+because ngspice has no periodic noise analysis and its devices are silent in a transient. The
+pump's, detector's, divider's, bias cell's, R1's and R3's noise come from .noise (sparse solver) at
+the bias points of the cycle, each weighted by the share of the cycle that it lasts. The VCO's
+free-running noise comes from an impulse sensitivity function built from 28 charge kicks in one
+transient of the VCO with the extracted bank, and from .noise of the core and bank held at 12
+points of the cycle (`benches/pllbench/isf.py`). The reference is taken at a -150 dBc/Hz floor.
+Each source is shaped by the loop's transfer functions from the same fit as the model bench, and
+the phase noise is integrated from 10 kHz to 10 MHz.
+
+The jitter misses its limit at tt and ff. Nearly all of it is the VCO's, whose free-running noise
+sits near -98 dBc/Hz at 1 MHz, about 20 dB above the plan. The tail mirror copies the flicker noise
+of its diode and of the bias cell into the tail current, and the tail current moves the frequency
+through the tank's common mode by about 40 kHz/uA at each node. A filter on the tail gate with a
+0.8 MHz corner took 0.12 ps off at ff. A lower corner would outlast the sequencer's 1 us of VCO
+start. The row stays in the pending list with its attempts ([VCO phase noise failures](failures/noise_vco.md)).
+
+![Phase noise by source at ff](plots/phase_noise_ff.png)
+
+The noise bench wrote this plot at ff in the CI run of commit 0fc8889, the first on the drawn bank
+(estimate from .noise and the impulse sensitivity, extracted bank). Its figures are the same as
+those of CI 93145b4.
+
+## Crossings
+
+Each block's shortest bench also ran once outside CI at the crossings that the supply and
+temperature ranges allow: ss at -40 C and 1.14 V, ff at 105 C and 1.14 V, and ss with bcs and ff
+with wcs passives (`make crossings`, `make crossings-vco`). Two divider failures were found and
+mended there (a charge-sharing node in tspc23 at ff and 105 C, and a lost clock from cml2cmos at ss
+with bcs resistors). Band 15 missed 2.39 GHz by 5.4 MHz at ss with bcs passives; the bank's fixed
+capacitor was raised, and a rerun of that crossing on the recentred bank gives 2.3842 GHz. The loop
+filter's leakage at ff, 105 C and 1.14 V and the detector deck's operating point at ss, -40 C and
+1.14 V stay open. The note [Crossing corners](crossings.md) gives every figure with its run and the items still open.
+
+## Control logic
+
+The control logic is `rtl/piafrac_ctrl.sv` and the modules below it, one a file. It runs on the
+96 MHz reference, except `mash111`, which runs on the retimed divider output. The channel word
+crosses into the divider domain by a request and acknowledge pair, and the divider edge count comes
+back as a 12-bit Gray count through two flops. Yosys alone (`make synth`, typical sg13g2 cells, as
+built by `.ci/run`) maps it to 3,656 cells and 63,844 um2, of which 713 are flops; the routed figures
+of the stock flow are under Control logic through the flow.
+
+| Address | Register | Fields | Reset | Access |
+|---|---|---|---|---|
+| 0x00 | CONTROL | enable (0), start (1), hop (2), recalibrate (3), direct word (4) | 0 | start, hop and recalibrate are pulses that read 0 |
+| 0x04 | CHANNEL | channel (5:0), 0 to 39 | 19 | read and write |
+| 0x08 | WORD | integer (24:20), fraction (19:0), 0x18E5605 to 0x19F020C (24.896 to 25.938) | 0x196AAAB | read and write |
+| 0x0C | TABLE_INDEX | entry (5:0), 0 to 39 | 0 | read and write |
+| 0x10 | TABLE_ENTRY | band (3:0), valid (8) of the entry at TABLE_INDEX | invalid | read and write |
+| 0x14 | STATUS | state (3:0), locked (4), lost (5), fault (6), cause (10:8), band (15:12), channel (21:16) | 0x00138000 | read only |
+| 0x18 | IRQ | pending lock, lost, fault (2:0), write 1 to clear; enables (10:8) | 0 | read and write |
+
+A write outside a field's range, a write to STATUS and any access to another address answer with
+PSLVERR and change nothing. PREADY is always high. The fault causes are 1 and 2 for a search that
+ended at band 0 or 15 with the count still below or above its window, 3 for a channel word that the
+divider domain never acknowledged, and 4 for a searched band that did not lock.
+
+The sequencer steps through off, bias (1 us), VCO start (1 us), preset (0.2 us), search or table
+load, close, wait for lock and locked. A hop written in the bias or VCO-start state restarts that
+1 us wait with the new channel; from any later state it goes back through preset. A hop or
+recalibrate written during a search ends that search and starts over with the new channel (by a
+table load where its entry is valid), so no entry mixes two channels. Every write to CONTROL sets
+enable and direct word too, so software writes them with each pulse (a write of 0x04 alone turns
+the synthesizer off); every write to IRQ sets the enables too. The integrator's [datasheet](datasheet.md)
+has the full register map. The search is a SAR over b3..b0 with 256-cycle counts of divider edges, then the SAR result
+and its neighbour across the target are compared by 1024-cycle counts and the nearer is kept. Each
+band change is followed by 0.3 us of settling. lock_detect is cleared while preset is high, holds
+off for 960 cycles (10 us, the worst-case settling) and then asks for 128 clean cycles of lockerr.
+It reports loss of lock after 4 flagged cycles in 16 or a drift of 2 in the divider-minus-reference
+edge count, and the sequencer then searches that channel again and refills its entry. A table hop
+that has not locked after 1472 cycles (15.3 us, the hold-off plus 512) falls back to a search and
+refills the entry, so a table filled at another temperature mends itself. A table hop at a fixed
+temperature never starts a search.
+
+## Control logic through the flow
+
+`make flow` (`flow/run.sh`) takes piafrac_ctrl through the stock OpenROAD flow scripts for IHP
+SG13G2 into `build/flow/`, with its settings in `flow/config.mk` and its constraints in
+`flow/piafrac_ctrl.sdc`. The reference clock is constrained at 10.4 ns and the divider clock at
+7.5 ns. Only the four crossings (the word request, the word bus, the acknowledge and the Gray count)
+and the asynchronous reset are bounded rather than timed between the two clocks. p0..p3 must
+settle within 1.14 ns of the divider edge, 1 ns before the first cell reads p0 six input cycles
+after it at 2.8 GHz. The flow repairs and reports the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners with a 5% derate. The flow bench (`benches/flow.py`) runs the script from an empty
+build folder and reads the worst slack of each corner and the router's violations from the flow's
+own reports.
+
+| Cells (no fill) | Cell area | Utilisation | Worst setup | Worst hold | Route violations | Flow time |
+|---|---|---|---|---|---|---|
+| 4,395 (713 flops, 451 repair buffers, 222 clock buffers and inverters) | 82,033 um2 in a 186,778 um2 core | 44% | 0.659 ns, slow (`modulator.p[0]` to port `p[0]`) | 0.107 ns, fast (`pwdata[14]` to `registers.word[14]`) | 0 | 7.3 min wall, 14.6 min CPU on 3 cores |
+
+These figures come from the flow bench in CI 93145b4 (routed layout, the flow's own extraction);
+a `signoff sim` of the bench earlier that day gave the same slacks. Corner by corner, the worst
+setup and hold slack are 0.659 and 0.269 ns at slow and 0.938 and 0.107 ns at fast. The flow's
+power estimate for the logic, with its default switching activity at the slow corner, is 6.24 mW;
+it is not a simulated figure.
+
+## Model
+
+`model/` holds a real-number model of every analog block, one a file: bias (start-up time), vco
+(phase integrated from the fitted band curves f(band, vtune), with a second set fitted at the other
+end of the temperature range), mmd (ratio 16 + p, read 1 ns after the divider edge, and the fitted
+delay), pfd (reset delay, lockerr sample and lead window), chargepump (up, down and bleed currents
+and the charge a cycle that places the balance where the pump bench finds it) and loopfilter (the
+exact state of R1, C1, C2, R3 and C3, with the preset source). `model/pll_model.sv` closes them into
+the analog loop. Each model bench run fits the parameters from its own block runs at the corner
+(all 16 bands over the pump window at both temperatures, the pump and detector bench, the divider
+delay, an AC fit of the loop filter and the bias start-up), writes them to its run folder and runs
+`piafrac_ctrl` around the model in Verilator: cold start on all 40 channels, hops across the band
+both ways, hold, and a search at one temperature followed by hops at the other. Without a
+parameter file the model takes the plan's values, which the logic bench uses.
+
+It then makes 159 table hops in three long runs, each of which first fills the band table by a
+search of every channel: every channel from the farthest one (with the hop back between them),
+every channel from its neighbour, and the 40 channels in the order a Bluetooth LE link first
+reaches them. That order is advertising on 37, 38 and 39, then Channel Selection algorithm #2
+(Bluetooth Core Specification, Vol 6, Part B, Section 4.5.8.3) from event counter 0 for the access
+address 0x8E89BED6, each channel at its first appearance (`benches/pllbench/ble.py`, tested against
+the standard's sample data in Vol 6, Part C). The bench fails on a hop that searches, holds a band
+outside the DR8 bound or never raises the lock flag; hop_settle_us is the slowest of these and the
+four hops across the band, and the bench prints the slowest of each group. The runs add about one
+CPU-minute a corner. The plot is the slowest hop of all three corners, at ss, from the run folder of
+CI 93145b4 (model fitted with the extracted bank); `make model` copies the slowest hop of a
+`signoff sim` run at tt to doc/plots/hop_worst_tt.png.
+
+![Slowest table hop, at ss](plots/hop_worst_ss.png)
+
+Hop and cold-start times are read from the model's frequency error, never from the lock flag.
+Settled is the end of the last 1 us window whose mean error exceeds 25 kHz, in a run that goes on
+at least 40 us past it, and the bench fails if the lock flag rises before that point. The
+bandwidth and peaking come from the linear loop (`model/linear_loop.py`) with the same fitted
+parameters, over every band the search can pick for each channel.
+
+## Lock on transistors
+
+A 192-cycle loop run with every block on transistors needs about 250,000 time steps, over 30 minutes
+of CPU a corner, so the loop bench takes the specification's two-run form at every corner:
+
+- The settling run keeps the bias, detector, pump and loop filter on transistors (the shared upper
+  level `circuits/pllfront.sp` and the loop filter), with the reference and the divider edge through
+  kit buffers. The VCO is a phase integrator whose frequency is a quadratic fitted to transistor VCO
+  runs at that corner, and the divider follows the modulator's bit-exact sequence
+  (benches/pllbench/mash.py, checked against the RTL in tests/test_mash.py) with the divider delay
+  measured on transistors at that corner. It runs 192 reference cycles. Locked means that over the
+  last 32 cycles the corrected error stays within 10 ps of its own mean and that mean moves less
+  than 2 ps from the 32 cycles before.
+- Before it, eight cycles on transistors find the loop's own lock point. At the same vtune the VCO
+  in the loop runs about 0.4 MHz faster than in the VCO bench, where it drives one divider cell, and
+  a start 6 mV off that point leaves a tail that outlasts a 192-cycle run ([Loop design failures](failures/loop.md)).
+- Two 40-cycle runs have every analog block on transistors and the modulator in d_cosim. The phase
+  step starts 40 ps off the settled error, and the frequency step starts at the settled error with
+  20 mV more on every filter capacitor. Each must show that every divider period counts 16 plus the
+  word on p0..p3. The pump's charge is read from its own output current (a zero-volt source between
+  the pump and the filter in the pll upper level), over whole reference cycles, and its slope
+  against the raw error must lie within 10% of the pump bench's transfer slope, which also fixes the
+  correction's sign. The power figure is taken from the last cycles of the phase-step run.
+
+The loop bench prints `locked = 1` only when all of these hold. The corrected error is the divider
+edge minus the reference edge less the modulator's accumulated quantization error, computed from
+the ratios that the divider used. Its settled value (static_offset_ns, 1.619 ns at tt) holds the
+pump's balance (raw_static_offset_ns, 0.940 ns at tt, close to the bleed's lead) plus the
+modulator's start latency: for four cycles after reset the modulator gives its reset word, so the
+accumulated error starts about four VCO periods times the fraction away, and this part moves with
+the channel.
+
+The same bench runs the model (`build/model/Vtb_step`) from the same starts with parameters from
+its own block runs, takes each response from its own equilibrium (the model's from a 1920-cycle
+run of its own), and prints the largest per-cycle difference over the first 40 cycles as a share
+of the largest transistor deviation (phase_step_error_pct, freq_step_error_pct), with the
+difference of the equilibria.
+
+The settling run is placed from the probe's lock point and the pump bench's balance. At tt and
+ff it started only about 20 ps from its settled error, not the plan's 40 ps, so the lock shown
+there is from a smaller step. This stands in the pending list.
+
+A one-off 192-cycle run at tt with every block on transistors took 31.1 minutes of CPU and crept by
+4.2 ps between its last two windows. It had been started about 6 mV above the loop's lock point,
+which the probe above now corrects. The run was not repeated after the fix, so the item stays in
+the pending list.
+
+## Development loop
+
+Before the transistor loop, `benches/dev/swap.py` closed the loop at tt with a phase-domain VCO and
+an ideal fractional divider, and swapped the other blocks for transistors one stage at a time. Each
+stage ran 192 reference cycles from a 40 ps start (schematic, channel 19, no modulator).
+
+| Stage | Settled error | Spread, last 32 cycles | Drift between windows |
+|---|---|---|---|
+| behavioural detector, pump and filter | 945.5 ps | 0.16 ps | -0.04 ps |
+| transistor loop filter | 945.6 ps | 0.18 ps | -0.19 ps |
+| transistor detector and pump | 938.2 ps | 0.26 ps | 0.71 ps |
+| transistor bias | 938.8 ps | 0.25 ps | 0.69 ps |

@@ -1,0 +1,105 @@
+# History of runs
+
+Every CI run and release run below is a whole `signoff run` of the project's configurations. A CI
+run is `.ci/run` in a fresh clone of the named commit, with an empty HOME, on the 8-core machine
+that the other runs share. It builds everything, runs the unit tests and then `signoff run` on every
+configuration in `signoff/`. The architecture, Budgets, aims CI at 30 minutes of wall time and holds
+it under 40, so each run's wall time is given here. Times are UTC. Where a source does not give a
+field, the table says "not recorded".
+
+The verdict gives the last line of each configuration, piafrac's first and vco_tune's once the bank
+was drawn. Only `SIGNOFF PASS` signs a configuration off. `SIGNOFF OPEN` means that every check that
+failed stands in `signoff/pending` with its reason, and the run still exits 0.
+
+## CI runs
+
+| Run | Commit | Date and time | Wall time | Verdict |
+|---|---|---|---|---|
+| First full run of the first-cut loop | not recorded | 2026-12-21 | 22.7 min, with other simulations on the machine | not recorded |
+| Last run of the first-cut loop | not recorded | 2026-12-21 | 14.6 min | SIGNOFF OPEN, exit 0 |
+| Acceptance CI, first-cut loop | not recorded | not recorded | 838 s (14.0 min) | passed |
+| Control logic and model, first run | 45955a8 | 2026-12-22, 01:47 to 02:57 | 70 min | SIGNOFF FAIL (spec ERROR) |
+| Control logic and model, second run | 1421f6f | 2026-12-22, 02:57 to 04:00 | 63 min | SIGNOFF OPEN, exit 0 |
+| Acceptance CI, control logic and model | not recorded | not recorded | 3,837 s (64.0 min) | passed |
+| Drawn bank | 0fc8889 | 2026-12-22 | about 2 h 10 min, on a machine shared with other runs | SIGNOFF OPEN for piafrac, SIGNOFF PASS for vco_tune |
+| Acceptance CI, drawn bank, spur and noise | not recorded | not recorded | 5,848 s (97.5 min) | passed |
+| CI 93145b4 | 93145b4 | 2026-12-22, 16:14 to 17:12 | 57.6 min | SIGNOFF OPEN for piafrac, SIGNOFF PASS for vco_tune, exit 0 |
+| Layout rule fix | 5cf84ab | 2026-12-22 | not recorded, stopped before the end | spec ERROR, no verdict line |
+| Fit folder fix | e53626b | 2026-12-22, from 18:38 | 50.6 min (3,036 s) | SIGNOFF OPEN for piafrac, SIGNOFF PASS for vco_tune, exit 0 |
+| Acceptance CI, flow, 40-channel hops and datasheet | not recorded | not recorded | 2,765 s (46.1 min) | passed |
+
+The acceptance rows are the CI runs recorded when each stage of the work was accepted. Their
+records give the wall time and that CI passed, but neither the commit nor the last lines.
+
+We note below what each run showed.
+
+- First-cut loop. The first full run took 22.7 minutes while other simulations shared the machine.
+  The last ran the build, 71 unit tests and `signoff run` with the vco and loop benches at three
+  corners side by side in 14.6 minutes. It met lock_typical, lock at tt, ss and ff in the two-run
+  form, the power row and the three range rows, on the schematic. Over five CI runs the loop bench
+  estimated a 192-cycle run with every block on transistors at 44, 30, 27, 29 and 26 minutes of
+  CPU, as the step time follows the machine's load, and lock therefore takes the two-run form.
+- 45955a8. The spec check reported ERROR because the vco bench outlasted its 20-minute time-out
+  under the load of the other benches (it had taken 17 minutes alone). Every other row behaved as
+  listed, and both faults were caught. The bench's time-out was then raised to 90 minutes.
+- 1421f6f. spec passed 14 of 22 items in 2,791 s, with every failing row on the pending list, and
+  the vco bench met range_low, range_high and band_overlap in about 28 minutes. faults passed 2 of 2
+  in 840 s. The loop bench (47 to 72 minutes of CPU a corner) and the model bench's fit (about 26
+  minutes a corner, run again at three corners for the pump fault) dominate.
+- 0fc8889. The first run on the drawn bank, whose analog figures are identical to those of CI
+  93145b4. It took about 2 h 10 min on a machine shared with other runs.
+- CI 93145b4. piafrac's spec passed 19 of 22 items in 2,582 s. The three misses are
+  phase_step_agreement, freq_step_agreement and jitter, all pending. Its faults passed 2 of 2 in
+  755 s. vco_tune passed DRC, LVS, pex, lsb_step (23.5 to 29.3 fF) and both faults. 480 unit tests
+  passed. A `signoff run --release` of commit fca2527 ran beside it at low priority. The README's
+  results table and the datasheet come from this run.
+- 5cf84ab. The run stopped with spec ERROR. At ss an ngspice of the model bench's fit read an empty
+  .spiceinit, truncated by a parallel run copying it into the same folder, and so had no kit models.
+  The failure was latent in every earlier run. The run was stopped, and commit e53626b places the
+  file by rename ([Model bench design failures](failures/model_bench.md)).
+- e53626b. spec gave the same figures and the same three pending misses, 19 of 22 items in
+  2,256 s. faults passed 2 of 2 in 680 s, and vco_tune passed with both faults caught. The commits
+  after it, up to 46b52a8, change two README paragraphs and one comment in the layout rule.
+
+## Release run
+
+`signoff run --release` ran once on both configurations, in a fresh clone of commit fca2527 (the
+flow bench in, the 40-channel hops not yet), at low priority beside other runs. With `--release`
+the pending list excuses nothing.
+
+| Run | Commit | Date and time | Wall time | Verdict |
+|---|---|---|---|---|
+| Release, both configurations | fca2527 | 2026-12-22, 15:46 to 17:31 | 105 min | SIGNOFF FAIL for piafrac, SIGNOFF FAIL for vco_tune |
+| Release, vco_tune after the layout rule fix | working tree of 1cb3073 with the new rule | 2026-12-22 | not recorded | SIGNOFF PASS |
+
+- piafrac. spec passed 19 of 22 items in 5,482 s. The three that failed are phase_step_agreement
+  (285.02 % at ff, 60.12 to 285.02 % over the corners, limit 20), freq_step_agreement (104.67 % at
+  tt, 26.73 to 104.67 %, limit 20) and jitter (3.1175 ps at ff, 2.1553 to 3.1175 ps, limit 3). It
+  noted the stretch rows too, frac_spur met (-88.44 dBc at worst) and jitter_stretch missed
+  (3.1175 ps against 2.5). faults passed 2 of 2. Every other row, the three flow rows among them,
+  passed.
+- vco_tune. DRC, LVS, pex, lock and spec passed, but faults passed 1 of 2, because bit0_as_bit1
+  was not caught. Its layout build had raced the other fault's build in the kit's PCell loader
+  ([Band bank and varactor layout failures](failures/vco_tune.md)). The layout rule now gives each
+  KLayout run its own temporary folder and fails when no GDS is written, and the second release
+  run of vco_tune with that rule caught both faults.
+
+The three failed rows of piafrac stand in `signoff/pending`, each with three recorded attempts and
+its best figure (phase step 45.4 % and frequency step 12.2 % at tt from a scratch fit that the
+bench does not use, jitter 3.12 ps at ff). Under the rules of sign-off they can stand at a release
+only with an out_of_reach entry in the locked limits, which the project does not write. The
+project's own open items (crossing_corners, model_pump_compliance, full_transistor_lock,
+lock_start_offset) are not checks of `signoff` and are listed in `signoff/pending` with their
+reasons.
+
+## Runs outside CI
+
+| Run | Commit | Date | Time | Result |
+|---|---|---|---|---|
+| 192 cycles at tt with every block on transistors | not recorded | 2026-12-21 | 31.1 min of CPU, 279,126 steps | not locked |
+
+Started 78 ps from its settled error, the run still crept by 4.2 ps between its last two 32-cycle
+windows, against 2 ps, with a spread of 2.7 ps. It had started about 6 mV above the loop's own lock
+point, which the loop bench now finds first with a short probe. It has not been repeated, so
+full_transistor_lock stays pending ([Loop design failures](failures/loop.md)). The one-off runs at
+the crossings are recorded in [Crossing corners](crossings.md).
