@@ -48,7 +48,7 @@ noise: build
 crossings:
 	$(PYTHON) benches/crossings.py
 
-crossings-vco: layout
+crossings-vco: layout-merged
 	signoff sim benches/crossings.toml vco --corner ss_cold,ff_hot,ss_bcs,ff_wcs -j 2 --out build/crossings/vco
 
 clean:
