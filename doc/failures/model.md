@@ -37,3 +37,16 @@ In the model bench's temperature case every stored band locked without a search 
 Fix: the pump bench sweeps each current from rail to rail and the model takes up, down and bleed at 0, 50, 100, 150, 200 and 300 mV from each rail, each as a share of its value at the window's end (model/chargepump.sv). Past the window the VCO's gain falls by e every 0.14 V (model/vco.sv). The temperature case now sorts each stored band at the other temperature into inside the DR8 bound, between, or unreachable: past the band's curve at 0 V, or past the highest vtune at which the up pulse that balances the bleed still ends before the lock error's sample (1.152 V at tt, 1.215 V at ff). An unreachable band must fall back. At tt no candidate channel's band is unreachable, and the bench prints the margins: the farthest case, channel 18 on band 7 at 105 C, needs 0.976 V and keeps 3.25 MHz of reach, and it locked without a search in 7.66 us. At ff the stored band of channel 21 (band 9 from -40 C) misses its channel by 4.69 MHz at 105 C. The hop fell back, refilled band 7 and settled 58.15 us after the command. No candidate stays inside the bound at ff, because the bands move by 24.2 MHz there. At ss (bands up 19.0 MHz at -40 C) the farthest case, channel 38 on band 2, needs 0.054 V and keeps 0.61 MHz of reach. There the gain has fallen to about a sixth of its value at the window's end, the loop did not lock within the fallback timeout, and the hop fell back, refilled band 3 and settled 58.56 us after the command. The varactor's fall-off width is one number from the tt runs. Band 9 at ff and 105 C gave 0.16 to 0.21 V against the model's 0.14 V, and 9.2 MHz from the window's end to the rail against the model's 7.2. At that width the ff case would still be about 3 MHz short of its channel.
 
 Runs: build/signoff/model-model-tt, build/signoff/model-model-ss and build/signoff/model-model-ff (the model fitted to block runs on the extracted bank), plus scratch pump sweeps and plateau runs past the window at tt, and band 9 at ff and 105 C.
+
+## Width past the window fitted at each corner, and a lock flag on a slowly slipping band
+
+The model's gain past the pump window falls by e every 0.14 V at every corner, a width taken once from plateau runs at tt and 27 C. We tried fitting it at each corner: bands 5 and 10, which bracket the channels' bands, ran one more plateau at the rail toward which the temperature case tunes (vdd when the other end of the range is hotter, 0 V when colder), and the width of the model's form was solved through each band's window end, its slope there and that point. At 105 C the runs gave 0.206 and 0.187 V at tt (0.197 V for the model) and 0.228 and 0.210 V at ff (0.219 V), all wider than the constant; at ss, toward 0 V at -40 C, 0.173 and 0.152 V (0.162 V). The fit took 8.65, 9.18 and 8.51 CPU minutes at tt, ff and ss.
+
+With these widths the model bench stopped at ff and at ss on its assertion that the lock flag rises only once the frequency is within 25 kHz. At ff the stored band of channel 18 (band 10 from -40 C) reached to 1.33 MHz short of its channel at 105 C instead of 4.69 MHz. The railed loop then slips by about 6 ps a reference cycle, so the up pulse grows from zero to the lock error's 3 ns sample over about 500 cycles with lockerr clean, the lock flag rose 14.49 us after the hop, and only the loss of lock that followed started the fallback, which settled at 55.0 us. At ss channel 35 on band 3 at -40 C needs 0.109 V, where the gain past the window has fallen to a small share of its value at the window's end, so the loop settled only at 17.29 us while the lock flag rose at 11.56 us, the earliest it can.
+
+Cause. lockerr and the edge count cannot tell a slow slip or a loop of collapsed gain from lock: the clean stretch of a slip grows as the offset shrinks, and the hold-off assumes the loop gain of the pump window. This is a fault of the lock detection, which the constant width hides at ff and ss, not of the fit.
+
+Not fixed here. The fix belongs to the design, for example a comparator pair that tells the logic when vtune leaves the pump window, so that lock_detect withholds lock and the sequencer falls back. Until then the bench keeps the constant width, which is plainly less accurate past the window at ff and ss, and the row model_pump_compliance stays pending with these figures.
+
+Runs: the model bench at tt, ff and ss with the per-corner width (signoff sim on the extracted bank, scratch branch).
+
