@@ -111,3 +111,111 @@ def garbled(case):
 def test_garbled_input_fails(case):
     with pytest.raises(MeasurementError):
         agreement_pct(*garbled(case))
+
+
+# TWIN RESPONSES
+
+from benches.pllbench.agreement import (PHASE_STEP, frequency_step_drift, step_agreement,  # noqa: E402
+                                        step_bounds, twin_response)
+
+KVCO = 62e6
+F_CHANNEL = 2440e6
+DRIFT = frequency_step_drift(KVCO, 0.02, F_CHANNEL, T_REF)
+
+
+def start_transient(cycles=48):
+    """The tank leaving its initial condition and the charge it returns to the filter: about 30 ps
+    high over the first cycles, then about 10 ps low along the R1 C1 tail."""
+    k = np.arange(cycles)
+    return 30 * PS * np.exp(-k / 3) - 10 * PS * (1 - np.exp(-k / 8)) * np.exp(-k / 190)
+
+
+def twins(kind, gain=1.0, transient=True, equilibrium=TRANSISTOR_EQ):
+    twin = equilibrium + (start_transient() if transient else np.zeros(48))
+    return twin + step_response(gain=gain, kind=kind), twin
+
+
+def bounds(kind):
+    return step_bounds(kind, DRIFT if kind == "frequency" else None)
+
+
+@pytest.mark.parametrize("kind", ["phase", "frequency"])
+def test_common_start_transient_leaves_the_response_unchanged(kind):
+    stepped, twin = twins(kind)
+    assert twin_response(stepped, twin, bounds(kind), "run") == pytest.approx(step_response(kind=kind),
+                                                                              abs=1e-18)
+    model_stepped, model_twin = twins(kind, transient=False, equilibrium=TRANSISTOR_EQ + 25 * PS)
+    result = step_agreement(stepped, twin, model_stepped, model_twin, bounds(kind), bounds(kind))
+    assert result.error_pct == pytest.approx(0, abs=1e-6)
+    # without its twin the same transient costs the figure far more than 20%
+    alone = agreement_pct(stepped, model_stepped, TRANSISTOR_EQ, TRANSISTOR_EQ + 25 * PS)
+    assert alone.error_pct > 40
+
+
+@pytest.mark.parametrize("kind", ["phase", "frequency"])
+def test_twice_the_loop_gain_or_none_fails_the_figure(kind):
+    stepped, twin = twins(kind)
+    doubled = twins(kind, gain=2, transient=False)
+    assert step_agreement(stepped, twin, *doubled, bounds(kind), bounds(kind)).error_pct > 20
+    flat = np.full(48, TRANSISTOR_EQ)
+    assert step_agreement(stepped, twin, flat, flat, bounds(kind), bounds(kind)).error_pct == \
+        pytest.approx(100, abs=1e-9)
+    close = twins(kind, gain=1.05, transient=False)
+    assert step_agreement(stepped, twin, *close, bounds(kind), bounds(kind)).error_pct < 10
+
+
+def test_response_sign_is_stepped_less_twin():
+    stepped, twin = twins("phase")
+    assert twin_response(stepped, twin, bounds("phase"), "run")[0] == pytest.approx(PHASE_STEP)
+    swapped = step_agreement(stepped, twin, twin, stepped, bounds("phase"), bounds("phase"))
+    assert swapped.error_pct == pytest.approx(200, rel=1e-6)
+
+
+def test_step_bounds():
+    assert step_bounds("phase") == pytest.approx(np.full(3, 60 * PS))
+    # 20 mV at 62 MHz/V is 1.24 MHz, 5.29 ps a reference period at 2440 MHz
+    assert DRIFT == pytest.approx(5.293 * PS, rel=1e-3)
+    assert step_bounds("frequency", DRIFT) == pytest.approx(DRIFT * 1.5 * np.array([1, 2, 3]))
+    with pytest.raises(MeasurementError):
+        step_bounds("frequency")
+    with pytest.raises(MeasurementError):
+        step_bounds("amplitude", DRIFT)
+    with pytest.raises(MeasurementError):
+        frequency_step_drift(-KVCO, 0.02, F_CHANNEL, T_REF)
+
+
+@pytest.mark.parametrize("kind", ["phase", "frequency"])
+def test_twin_of_another_length_fails(kind):
+    stepped, twin = twins(kind)
+    with pytest.raises(MeasurementError, match="twin"):
+        twin_response(stepped, twin[:-1], bounds(kind), "run")
+    model_stepped, model_twin = twins(kind, transient=False)
+    with pytest.raises(MeasurementError, match="twin"):
+        step_agreement(stepped, twin, model_stepped, model_twin[:40], bounds(kind), bounds(kind))
+
+
+@pytest.mark.parametrize("kind, shift", [("phase", 25 * PS), ("phase", -110 * PS),
+                                         ("frequency", 9 * PS), ("frequency", -9 * PS)])
+def test_twin_from_another_start_fails(kind, shift):
+    stepped, twin = twins(kind)
+    # a twin started elsewhere: its first cycles differ from the stepped run's by more than the step
+    other = twin - shift * np.exp(-np.arange(48) / 20)
+    with pytest.raises(MeasurementError, match="did not start alike"):
+        twin_response(stepped, other, bounds(kind), "run")
+
+
+def test_frequency_twin_with_a_filter_start_twice_the_step_fails():
+    stepped, twin = twins("frequency")
+    drift = DRIFT * np.arange(1, 49)
+    assert twin_response(twin - drift, twin, bounds("frequency"), "run") is not None
+    with pytest.raises(MeasurementError, match="cycle 0"):
+        twin_response(twin - 2 * drift, twin, bounds("frequency"), "run")
+
+
+def test_garbled_twins_fail():
+    stepped, twin = twins("phase")
+    twin[3] = np.nan
+    with pytest.raises(MeasurementError):
+        twin_response(stepped, twin, bounds("phase"), "run")
+    with pytest.raises(MeasurementError):
+        twin_response(stepped[:2], stepped[:2] - PS, bounds("phase"), "run")

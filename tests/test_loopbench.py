@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from benches.pllbench import fit
-from benches.pllbench.loopbench import analysis_minutes, model_error, model_params, read_step
+from benches.pllbench.loopbench import (analysis_minutes, model_error, model_params, model_start,
+                                        read_step, run_cost)
 from benches.pllbench.phase import MeasurementError
 
 REF_PERIOD = 1 / 96e6
@@ -91,3 +92,52 @@ def test_run_time_comes_from_the_ngspice_log():
 def test_missing_or_garbled_run_time_fails(log):
     with pytest.raises(MeasurementError):
         analysis_minutes(log)
+
+
+# MODEL'S OWN LOCK POINT
+
+CHANNEL_HZ = 2440e6
+BAND = (2440e6 - 0.6 * 62e6 - 0.6 ** 2 * 8e6, 62e6, 8e6)   # the channel at 0.6 V
+
+
+def test_model_starts_where_its_own_band_gives_the_channel():
+    assert model_start(BAND, CHANNEL_HZ, 1.2, 0.6) == pytest.approx(0.6, abs=1e-9)
+    # a model VCO 1 MHz slow starts about 1 MHz / Kvco higher, at its own lock point
+    slow = (BAND[0] - 1e6, BAND[1], BAND[2])
+    start = model_start(slow, CHANNEL_HZ, 1.2, 0.6)
+    assert np.polynomial.polynomial.polyval(start, slow) == pytest.approx(CHANNEL_HZ, abs=1.0)
+    assert start - 0.6 == pytest.approx(1e6 / (62e6 + 2 * 8e6 * 0.6), rel=0.02)
+    fast = (BAND[0] + 1e6, BAND[1], BAND[2])
+    assert model_start(fast, CHANNEL_HZ, 1.2, 0.6) < 0.6
+    # the guess (the transistors' lock point) does not move it
+    assert model_start(slow, CHANNEL_HZ, 1.2, 0.35) == pytest.approx(start, abs=1e-12)
+
+
+def test_model_start_takes_the_rising_root_in_the_window():
+    # f = f_ch + k (v - 0.5)(v - 1.1) rises only above 0.8 V and reaches the channel at 1.1 V,
+    # outside the window, and falls through it at 0.5 V
+    k = 100e6
+    curve = (CHANNEL_HZ + k * 0.55, -k * 1.6, k)
+    with pytest.raises(MeasurementError):
+        model_start(curve, CHANNEL_HZ, 1.2, 0.5)
+    with pytest.raises(MeasurementError):
+        model_start((2.0e9, 62e6, 0.0), CHANNEL_HZ, 1.2, 0.6)
+    with pytest.raises(MeasurementError):
+        model_start((np.nan, 62e6, 0.0), CHANNEL_HZ, 1.2, 0.6)
+    assert model_start((CHANNEL_HZ - 0.6 * 62e6, 62e6, 0.0), CHANNEL_HZ, 1.2, 0.6) == pytest.approx(0.6)
+
+
+def test_run_cost_comes_from_the_ngspice_log():
+    log = "No. of Data Rows : 54123\n\nTransient analysis time = 843.25\n"
+    cost = run_cost(log)
+    assert cost.steps == 54123
+    assert cost.minutes == pytest.approx(843.25 / 60)
+    assert cost.ms_per_step == pytest.approx(843.25e3 / 54123)
+
+
+@pytest.mark.parametrize("log", ["Transient analysis time = 843.25\n",
+                                 "No. of Data Rows : many\nTransient analysis time = 843.25\n",
+                                 "No. of Data Rows : 1\nTransient analysis time = 843.25\n"])
+def test_missing_or_garbled_step_count_fails(log):
+    with pytest.raises(MeasurementError):
+        run_cost(log)

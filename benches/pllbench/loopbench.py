@@ -1,8 +1,10 @@
 import re
 import resource
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -25,6 +27,17 @@ PULSE_LEAD = 1.5e-9         # charge windows open this far ahead of each referen
 PUMP_SKIP = 4               # cycles of the pump's own start, off the pump answer's line
 PROBE_CYCLES = 8
 PROBE_SKIP = 3              # divider periods of the VCO's start-up, off its offset
+SHORT_CYCLES = 128          # fitted run that finds the settling run's own settled error
+PARALLEL_RUNS = 3           # ngspice runs at a time
+
+# SETTLING RUN STEP
+# The settling run's VCO is a phase integrator, so only the detector, pump and divider edges need
+# short steps: the reference's breakpoints and the settling deck's edge grid place them. A 10 ps
+# limit took about 1,060 steps a reference cycle, 25 ps with the grid about 570, with the settled
+# error, spread and drift within a fraction of a ps of the 10 ps run at tt. At 50 ps the pump's
+# charge moved by 1 to 2 fC a cycle and the settled error by 17 ps (the loop design failures,
+# Settling run step).
+SETTLE_STEP = 25e-12
 
 # PUMP ANSWER BAND
 # The pump's charge a cycle against the raw error of that cycle, over a transistor run, must lie
@@ -53,10 +66,52 @@ def analysis_minutes(log):
     return seconds / 60
 
 
+class RunCost(NamedTuple):
+    minutes: float   # CPU of the transient, from its own log
+    steps: int       # time points of the transient
+
+    @property
+    def ms_per_step(self):
+        return self.minutes * 60e3 / self.steps
+
+
+def run_cost(log):
+    """Transient CPU minutes and time points of one ngspice run, from its log."""
+    minutes = analysis_minutes(log)
+    match = re.search(r"^\s*No\. of Data Rows\s*:\s*(\S+)", log, re.MULTILINE)
+    if match is None:
+        raise phase.MeasurementError("the ngspice log gives no count of data rows")
+    try:
+        steps = int(match.group(1))
+    except ValueError:
+        raise phase.MeasurementError(f"data rows {match.group(1)!r}") from None
+    if steps < 2:
+        raise phase.MeasurementError(f"the transient has {steps} time points")
+    return RunCost(minutes, steps)
+
+
 def timed_run(deck, folder, name):
-    """Run a deck that reports its transient time, and return that time in minutes. Runs go two
-    at a time, so each takes its time from its own log."""
-    return analysis_minutes(ngspice.run(deck, folder, name))
+    """Run a deck that reports its transient time, and return its cost. Runs go side by side, so
+    each takes its time from its own log."""
+    return run_cost(ngspice.run(deck, folder, name))
+
+
+def model_start(band_curve, f_channel, vdd, guess):
+    """Filter voltage at which the model's band curve gives the channel: the model's own lock point.
+
+    Of the roots inside the pump window on a rising stretch of the curve, the one nearest guess.
+    """
+    low, high = vco.window(vdd)
+    f0, f1, f2 = (float(c) for c in band_curve)
+    if not all(np.isfinite((f0, f1, f2, f_channel, guess))):
+        raise phase.MeasurementError(f"band curve {band_curve}, channel {f_channel}, guess {guess}")
+    roots = np.polynomial.polynomial.polyroots([f0 - f_channel, f1, f2])
+    real = [float(r.real) for r in np.atleast_1d(roots) if abs(r.imag) < 1e-9 * max(1.0, abs(r.real))]
+    rising = [v for v in real if low <= v <= high and f1 + 2 * f2 * v > 0]
+    if not rising:
+        raise phase.MeasurementError(f"the band curve does not reach {f_channel / 1e6:.3f} MHz on a rising "
+                                     f"stretch between {low:.3f} and {high:.3f} V")
+    return min(rising, key=lambda v: abs(v - guess))
 
 
 def model_blocks(header, netlist, vdd, temp, code, work):
@@ -97,9 +152,9 @@ def steps_plot(path, runs, corner):
         axis.axhline(0, color="0.6", lw=0.5)
         axis.set_title(title, fontsize=8)
         axis.set_xlabel("reference cycle")
-    axes[0].set_ylabel("corrected error less its equilibrium (ps)")
+    axes[0].set_ylabel("stepped run less its twin (ps)")
     axes[0].legend(fontsize=7)
-    figure.suptitle(f"Step responses at {corner}, channel {CHANNEL}: schematic against the fitted model",
+    figure.suptitle(f"Step responses at {corner}, channel {CHANNEL}: transistor runs against the fitted model",
                     fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
@@ -112,8 +167,8 @@ def transistor_run(header, netlist, vdd, code, vtune, n_avg, coefficients, folde
     """Reference cycles with every block on transistors and the modulator in d_cosim."""
     threshold = vdd / 2
     stop = source_edge + (cycles + 1.6) * loopdeck.T_REF
-    minutes = timed_run(loopdeck.deck(header, netlist, vdd, code, vtune, CHANNEL, stop, source_edge,
-                                      "loop.raw", TRANSISTOR_STEP, filter_step), folder, "loop")
+    cost = timed_run(loopdeck.deck(header, netlist, vdd, code, vtune, CHANNEL, stop, source_edge,
+                                   "loop.raw", TRANSISTOR_STEP, filter_step), folder, "loop")
     trace = raw.read_raw(folder / "loop.raw", loopdeck.SAVED.split())
     time = trace["time"]
     t_ref = phase.rising_edges(time, trace["v(ref)"], threshold)
@@ -142,8 +197,7 @@ def transistor_run(header, netlist, vdd, code, vtune, n_avg, coefficients, folde
                        for a, b in zip(paired[:-1], paired[1:])])
 
     return {
-        "minutes": minutes,
-        "steps": len(time),
+        "cost": cost,
         "corrected": error.corrected[:cycles],
         "raw": error.raw[:cycles],
         "ratios": error.ratio.tolist(),
@@ -231,14 +285,61 @@ def model_step(params_path, code, start, ref_first, cycles, folder, name):
     return read_step(out)
 
 
+def settle_error(folder, raw_name, n_avg, threshold):
+    """Trace, reference edges and corrected error of a settling-deck run."""
+    trace = raw.read_raw(folder / raw_name, ["v(ref)", "v(div)", "v(phase)", "v(vtune)", "i(vpump)"])
+    t_ref = phase.rising_edges(trace["time"], trace["v(ref)"], threshold)
+    t_div = phase.rising_edges(trace["time"], trace["v(div)"], threshold)
+    t_vco = settle.vco_edges(trace["time"], trace["v(phase)"])
+    return trace, t_ref, phase.corrected_phase_error(t_ref, t_div, t_vco, n_avg)
+
+
+def settling(header, netlist, vdd, coefficients, v_lock, divider_delay, lead, n_avg, folder):
+    """Settling run started START_OFFSET short of its own settled error, which a shorter run of the
+    same deck finds first."""
+    threshold = vdd / 2
+
+    # SHORT FITTED RUN
+    short_cost = timed_run(settle.deck(header, netlist, vdd, coefficients, v_lock, divider_delay, CHANNEL,
+                                       SHORT_CYCLES, lead, "short.raw", SETTLE_STEP), folder, "short")
+    short = settle_error(folder, "short.raw", n_avg, threshold)[2]
+    short_settled = phase.lock_decision(short.corrected, WINDOW).mean
+
+    # SETTLING RUN
+    # A later reference source edge moves every error by the same time, so the start is set from
+    # the short run's first error.
+    lead += short_settled - START_OFFSET - short.corrected[0]
+    cost = timed_run(settle.deck(header, netlist, vdd, coefficients, v_lock, divider_delay, CHANNEL,
+                                 SETTLE_CYCLES, lead, "settle.raw", SETTLE_STEP), folder, "settle")
+    return {"short_cost": short_cost, "cost": cost, "lead": lead, "short_settled": short_settled,
+            "short_start": float(short.corrected[0])}
+
+
+def model_run(params_path, code, start, ref_first, folder, name, n_avg):
+    """Corrected error and lock decision of one model run."""
+    step = model_step(params_path, code, start, ref_first, MODEL_SETTLE_CYCLES, folder, name)
+    error = model_error(step, n_avg)
+    return {"error": error, "decision": phase.lock_decision(error, WINDOW)}
+
+
+def print_cost(name, cost, cycles=None):
+    per_cycle = f", {cost.steps / cycles:.0f} steps a reference cycle" if cycles else ""
+    print(f"run {name}: {cost.steps} steps, {cost.minutes:.2f} min, {cost.ms_per_step:.2f} ms a step{per_cycle}")
+    print(f"{name}_steps = {cost.steps}")
+    print(f"{name}_ms_per_step = {cost.ms_per_step:.3f}")
+
+
 def main():
+    wall_start = time.monotonic()
     header, netlist, work, corner, vdd, temp = ngspice.bench_env()
     n_avg = loopdeck.channel_word(CHANNEL)[2]
+    f_channel = n_avg * loopdeck.F_REF
     threshold = vdd / 2
     cpu = {}
+    costs = {}
 
     # BAND AND FILTER VOLTAGE FOR THE CHANNEL
-    code, vtune, f_tuned = vco.tune(n_avg * loopdeck.F_REF, header, netlist, vdd, work / "tune")
+    code, vtune, f_tuned = vco.tune(f_channel, header, netlist, vdd, work / "tune")
     print(f"channel {CHANNEL}: band {code}, vtune {vtune:.4f} V, free-running {f_tuned / 1e6:.3f} MHz")
 
     # VCO FIT FOR THE SETTLING RUN
@@ -251,54 +352,73 @@ def main():
     print(f"VCO fit: {', '.join(f'{f / 1e6:.3f}' for f in frequencies)} MHz, Kvco {kvco / 1e6:.1f} MHz/V")
     cpu["tune_and_fit"] = child_cpu_minutes()
 
-    # FIRST DIVIDER EDGE AND DIVIDER DELAY, TRANSISTORS, REFERENCE HELD
-    first = work / "first"
-    cpu["first"] = timed_run(loopdeck.deck(header, netlist, vdd, code, vtune, CHANNEL, FIRST_RUN, None,
-                                           "first.raw"), first, "first")
-    trace = raw.read_raw(first / "first.raw", ["v(div)", "v(tankp)", "v(tankn)"])
-    t_div = phase.rising_edges(trace["time"], trace["v(div)"], threshold)
-    t_vco = phase.rising_edges(trace["time"], trace["v(tankp)"] - trace["v(tankn)"], 0.0)
-    if len(t_div) < 3:
-        raise SystemExit(f"the divider gave {len(t_div)} edges in {FIRST_RUN * 1e9:.0f} ns")
-    # Delay from the VCO edge before each divider edge, taken modulo a VCO period.
-    delays = [edge - t_vco[np.searchsorted(t_vco, edge) - 1] for edge in t_div[1:]]
-    divider_delay = float(np.mean(delays))
-    t_div_first = t_div[0]
-    print(f"first divider edge {t_div_first * 1e9:.3f} ns, divider delay {divider_delay * 1e12:.1f} ps")
-
-    # LOCK POINT OF THE LOADED VCO
-    # In the VCO bench the tank drives a divider cell held at divide-by-2, in the loop the whole
-    # divider, so the two VCOs differ at the same vtune. A short closed-loop run near the expected
-    # error measures the loop's VCO against the fit, once its start-up has passed, and the fit and
-    # the filter's start move to the loop's own lock point.
-    estimate = loopdeck.static_lead() - settle.quantization_mean(CHANNEL, SETTLE_CYCLES)
-    probe = transistor_run(header, netlist, vdd, code, vtune, n_avg, coefficients, work / "probe",
-                           t_div_first - estimate - REFERENCE_BUFFER_DELAY, cycles=PROBE_CYCLES)
-    cpu["probe"] = probe["minutes"]
-    vco_offset = float(np.mean(probe["vco_offset"][PROBE_SKIP:]))
-    coefficients = coefficients + np.array([vco_offset, 0.0, 0.0])
-    v_lock = vtune
-    for _ in range(3):
-        slope = coefficients[1] + 2 * coefficients[2] * v_lock
-        v_lock -= (np.polynomial.polynomial.polyval(v_lock, coefficients) - n_avg * loopdeck.F_REF) / slope
-    print(f"loop VCO against the VCO bench: {', '.join(f'{x / 1e6:+.3f}' for x in probe['vco_offset'])} "
-          f"MHz by divider period, {vco_offset / 1e6:+.3f} MHz after the first {PROBE_SKIP}; "
-          f"lock point {v_lock:.5f} V ({(v_lock - vtune) * 1e3:+.2f} mV from the VCO bench)")
-
-    # SETTLING RUN, WITH THE MODEL'S BLOCK RUNS BESIDE IT
-    # The corrected error settles near the bleed's lead less the modulator's mean accumulated error.
-    # The run starts 40 ps short of that, on the side away from the pump's own gain error, and the
-    # reference buffer's delay is added at its typical value.
-    lead = (loopdeck.static_lead() - settle.quantization_mean(CHANNEL, SETTLE_CYCLES) - START_OFFSET
-            + REFERENCE_BUFFER_DELAY)
-    folder = work / "settle"
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        settle_job = pool.submit(timed_run, settle.deck(header, netlist, vdd, coefficients, v_lock,
-                                                        divider_delay, CHANNEL, SETTLE_CYCLES, lead,
-                                                        "settle.raw"), folder, "settle")
+    pool = ThreadPoolExecutor(max_workers=PARALLEL_RUNS)
+    try:
+        # MODEL'S BLOCK RUNS, BESIDE THE SERIAL RUNS BELOW
         blocks_job = pool.submit(model_blocks, header, netlist, vdd, temp, code, work)
-        cpu["settle"] = settle_job.result()
+
+        # FIRST DIVIDER EDGE AND DIVIDER DELAY, TRANSISTORS, REFERENCE HELD
+        first = work / "first"
+        costs["first"] = timed_run(loopdeck.deck(header, netlist, vdd, code, vtune, CHANNEL, FIRST_RUN,
+                                                 None, "first.raw"), first, "first")
+        trace = raw.read_raw(first / "first.raw", ["v(div)", "v(tankp)", "v(tankn)"])
+        t_div = phase.rising_edges(trace["time"], trace["v(div)"], threshold)
+        t_vco = phase.rising_edges(trace["time"], trace["v(tankp)"] - trace["v(tankn)"], 0.0)
+        if len(t_div) < 3:
+            raise SystemExit(f"the divider gave {len(t_div)} edges in {FIRST_RUN * 1e9:.0f} ns")
+        # Delay from the VCO edge before each divider edge, taken modulo a VCO period.
+        delays = [edge - t_vco[np.searchsorted(t_vco, edge) - 1] for edge in t_div[1:]]
+        divider_delay = float(np.mean(delays))
+        t_div_first = t_div[0]
+        print(f"first divider edge {t_div_first * 1e9:.3f} ns, divider delay {divider_delay * 1e12:.1f} ps")
+
+        # LOCK POINT OF THE LOADED VCO
+        # In the VCO bench the tank drives a divider cell held at divide-by-2, in the loop the whole
+        # divider, so the two VCOs differ at the same vtune. A short closed-loop run near the expected
+        # error measures the loop's VCO against the fit, once its start-up has passed, and the fit
+        # and the filter's start move to the loop's own lock point.
+        estimate = loopdeck.static_lead() - settle.quantization_mean(CHANNEL, SETTLE_CYCLES)
+        probe = transistor_run(header, netlist, vdd, code, vtune, n_avg, coefficients, work / "probe",
+                               t_div_first - estimate - REFERENCE_BUFFER_DELAY, cycles=PROBE_CYCLES)
+        costs["probe"] = probe["cost"]
+        vco_offset = float(np.mean(probe["vco_offset"][PROBE_SKIP:]))
+        coefficients = coefficients + np.array([vco_offset, 0.0, 0.0])
+        v_lock = vtune
+        for _ in range(3):
+            slope = coefficients[1] + 2 * coefficients[2] * v_lock
+            v_lock -= (np.polynomial.polynomial.polyval(v_lock, coefficients) - f_channel) / slope
+        print(f"loop VCO against the VCO bench: {', '.join(f'{x / 1e6:+.3f}' for x in probe['vco_offset'])} "
+              f"MHz by divider period, {vco_offset / 1e6:+.3f} MHz after the first {PROBE_SKIP}; "
+              f"lock point {v_lock:.5f} V ({(v_lock - vtune) * 1e3:+.2f} mV from the VCO bench)")
+
+        # TRANSISTOR RUNS AND SETTLING RUN, SIDE BY SIDE
+        # One start near the lock point: the probe's lock point and its error estimate. The twin is
+        # unstepped; the phase step places the reference 40 ps early; the frequency step adds 20 mV
+        # to every filter capacitor. The settling run starts 40 ps short of its own settled error,
+        # on the side away from the pump's own gain error, with the reference buffer's typical delay.
+        source_edge = t_div_first - estimate - REFERENCE_BUFFER_DELAY
+        jobs = {
+            "twin": pool.submit(transistor_run, header, netlist, vdd, code, v_lock, n_avg, coefficients,
+                                work / "twin", source_edge),
+            "phase": pool.submit(transistor_run, header, netlist, vdd, code, v_lock, n_avg, coefficients,
+                                 work / "phase_step", source_edge - agreement.PHASE_STEP),
+            "frequency": pool.submit(transistor_run, header, netlist, vdd, code, v_lock, n_avg,
+                                     coefficients, work / "frequency_step", source_edge, FILTER_STEP),
+        }
+        settle_folder = work / "settle"
+        settle_job = pool.submit(settling, header, netlist, vdd, coefficients, v_lock, divider_delay,
+                                 estimate + REFERENCE_BUFFER_DELAY, n_avg, settle_folder)
+        runs = {name: job.result() for name, job in jobs.items()}
+        settled = settle_job.result()
         pump_figures, band_curve, filter_values = blocks_job.result()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    before_model = child_cpu_minutes()
+    for name, run in runs.items():
+        costs[name] = run["cost"]
+    costs["settle_short"] = settled["short_cost"]
+    costs["settle"] = settled["cost"]
+    cpu["blocks"] = before_model - cpu["tune_and_fit"] - sum(cost.minutes for cost in costs.values())
 
     pump.transfer_plot(work / f"pump_{corner}.png", pump_figures, corner)
     print(f"pump bench: up {pump_figures['cp_up_a'] * 1e6:.2f} uA, down {pump_figures['cp_dn_a'] * 1e6:.2f} uA, "
@@ -318,44 +438,27 @@ def main():
           f"Kvco {band_kvco / 1e6:.1f} MHz/V and {band_error / 1e6:+.3f} MHz from the tuned frequency")
     print("filter: " + ", ".join(f"{name} {value:.4g}" for name, value in filter_values.items()))
 
-    trace = raw.read_raw(folder / "settle.raw", ["v(ref)", "v(div)", "v(phase)", "v(vtune)", "i(vpump)"])
-    t_ref = phase.rising_edges(trace["time"], trace["v(ref)"], threshold)
-    t_div = phase.rising_edges(trace["time"], trace["v(div)"], threshold)
-    t_vco = settle.vco_edges(trace["time"], trace["v(phase)"])
-    result = phase.corrected_phase_error(t_ref, t_div, t_vco, n_avg)
+    # SETTLING RUN
+    trace, t_ref, result = settle_error(settle_folder, "settle.raw", n_avg, threshold)
     decision = phase.lock_decision(result.corrected, WINDOW)
     raw_static = float(np.mean(result.raw[-WINDOW:]))
     settle_answer = phase.pump_answer(result.raw[PUMP_SKIP:], phase.cycle_charges(
         trace["time"], trace["i(vpump)"], t_ref[result.cycle[PUMP_SKIP:]] - PULSE_LEAD, loopdeck.T_REF))
     f_start = np.polynomial.polynomial.polyval(v_lock, coefficients)
-    reference_delay = t_ref[0] - (settle.first_divider_edge(f_start, divider_delay)[1] - lead)
+    reference_delay = t_ref[0] - (settle.first_divider_edge(f_start, divider_delay)[1] - settled["lead"])
+    start_offset = result.corrected[0] - decision.mean
     lock_plot(work / f"lock_{corner}.png", trace["time"], trace["v(vtune)"], t_ref[result.cycle],
               result.corrected, corner)
-    print(f"settling run: {len(result.corrected)} cycles, {len(trace['time'])} steps, "
-          f"{cpu['settle']:.1f} min, reference buffer {reference_delay * 1e12:.1f} ps, "
-          f"locked {decision.locked}")
+    print(f"settling run: short run of {SHORT_CYCLES} cycles from {settled['short_start'] * 1e9:.4f} ns "
+          f"settled at {settled['short_settled'] * 1e9:.4f} ns; the {SETTLE_CYCLES}-cycle run starts at "
+          f"{result.corrected[0] * 1e9:.4f} ns and settles at {decision.mean * 1e9:.4f} ns "
+          f"({start_offset * 1e12:+.1f} ps), reference buffer {reference_delay * 1e12:.1f} ps, "
+          f"max step {SETTLE_STEP * 1e12:.0f} ps, locked {decision.locked}")
     print(f"settling run: pump answer {settle_answer.slope * 1e6:.2f} uA, balance at a "
           f"{settle_answer.balance * 1e9:.4f} ns raw error, largest cycle off the line "
           f"{settle_answer.residual * 1e15:.2f} fC")
 
-    # TRANSISTOR STEP RUNS, SIDE BY SIDE
-    # Phase step: the reference placed 40 ps early, so the divider starts 40 ps behind the settled
-    # error. Frequency step: the settled error, with 20 mV more on every filter capacitor.
-    equilibrium = decision.mean
-    phase_start = equilibrium + START_OFFSET
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {
-            "phase": pool.submit(transistor_run, header, netlist, vdd, code, v_lock, n_avg, coefficients,
-                                 work / "phase_step", t_div_first - phase_start - reference_delay),
-            "frequency": pool.submit(transistor_run, header, netlist, vdd, code, v_lock, n_avg,
-                                     coefficients, work / "frequency_step",
-                                     t_div_first - equilibrium - reference_delay, FILTER_STEP),
-        }
-        runs = {name: job.result() for name, job in jobs.items()}
-    for name, run in runs.items():
-        cpu[f"{name}_step"] = run["minutes"]
-
-    # MODEL FROM THE SAME STARTS
+    # MODEL, EACH RUN FROM ITS OWN LOCK STATE
     before = child_cpu_minutes()
     params_path = work / "model_params.txt"
     fit.write_params(params_path, model_params(band_curve, code, pump_figures, divider_delay,
@@ -366,75 +469,120 @@ def main():
                    "the plan's values, which the step bench does not read\n")
     folder = work / "model"
     folder.mkdir(parents=True, exist_ok=True)
-    # The model's VCO starts at phase 0 at time 0, so its first divider edge is its own. The
-    # probe's reference follows that edge, so the pump cannot move it. Each model run then starts
-    # with the filter and the first error that its transistor run had.
-    estimate = mash.RESET_INTEGER / np.polynomial.polynomial.polyval(v_lock, band_curve) + divider_delay
-    probe_edge = estimate + 1e-9
-    model_first = model_step(params_path, code, v_lock, probe_edge, 2, folder, "first")["t_div"][0]
+    # The model's filter starts where its own band curve gives the channel. Its offset from the
+    # loop's VCO at the transistors' lock point is reported, not used.
+    v_model = model_start(band_curve, f_channel, vdd, v_lock)
+    model_vco_offset = np.polynomial.polynomial.polyval(v_lock, band_curve) - f_channel
+    band_kvco_model = band_curve[1] + 2 * band_curve[2] * v_model
+    # The model's VCO starts at phase 0 at time 0, so its first divider edge is its own; the first
+    # reference edge is placed from it. A first run from the transistors' error estimate finds the
+    # model's settled error, and its twin and steps start there.
+    probe_edge = mash.RESET_INTEGER / f_channel + divider_delay + 1e-9
+    model_first = model_step(params_path, code, v_model, probe_edge, 2, folder, "first")["t_div"][0]
     if not probe_edge - loopdeck.T_REF / 2 < model_first < probe_edge:
         raise phase.MeasurementError(f"the model's first divider edge at {model_first * 1e9:.3f} ns "
                                      f"does not precede the probe's reference edge at "
                                      f"{probe_edge * 1e9:.3f} ns")
-    starts = {"phase": (v_lock, model_first - runs["phase"]["corrected"][0]),
-              "frequency": (v_lock + FILTER_STEP, model_first - runs["frequency"]["corrected"][0])}
-    model = {}
-    for name, (start, ref_first) in starts.items():
-        step = model_step(params_path, code, start, ref_first, MODEL_SETTLE_CYCLES, folder, f"{name}_step")
-        error = model_error(step, n_avg)
-        model[name] = {"error": error, "decision": phase.lock_decision(error, WINDOW)}
+    model_lock = model_run(params_path, code, v_model, model_first - estimate, folder, "lock", n_avg)
+    model_settled = model_lock["decision"].mean
+    ref_first = model_first - model_settled
+    model = {"twin": model_run(params_path, code, v_model, ref_first, folder, "twin", n_avg),
+             "phase": model_run(params_path, code, v_model, ref_first - agreement.PHASE_STEP, folder,
+                                "phase_step", n_avg),
+             "frequency": model_run(params_path, code, v_model + FILTER_STEP, ref_first, folder,
+                                    "frequency_step", n_avg)}
     cpu["model"] = child_cpu_minutes() - before
 
-    figures = {}
-    for name, run in runs.items():
-        figures[name] = agreement.agreement_pct(run["corrected"], model[name]["error"][:STEP_CYCLES],
-                                                equilibrium, model[name]["decision"].mean)
+    # AGREEMENT OF THE TWIN RESPONSES
+    transistor_drift = agreement.frequency_step_drift(kvco, FILTER_STEP, f_channel, loopdeck.T_REF)
+    model_drift = agreement.frequency_step_drift(band_kvco_model, FILTER_STEP, f_channel, loopdeck.T_REF)
+    bounds = {"phase": (agreement.step_bounds("phase"), agreement.step_bounds("phase")),
+              "frequency": (agreement.step_bounds("frequency", transistor_drift),
+                            agreement.step_bounds("frequency", model_drift))}
+    responses = {}
+    for name in ("phase", "frequency"):
+        responses[name] = (runs[name]["corrected"] - runs["twin"]["corrected"],
+                           model[name]["error"] - model["twin"]["error"])
+        print(f"{name} step responses, first cycles (ps): transistors "
+              f"{', '.join(f'{x * 1e12:+.2f}' for x in responses[name][0][:6])}; model "
+              f"{', '.join(f'{x * 1e12:+.2f}' for x in responses[name][1][:6])}")
+    figures = {name: agreement.step_agreement(runs[name]["corrected"], runs["twin"]["corrected"],
+                                              model[name]["error"], model["twin"]["error"],
+                                              *bounds[name])
+               for name in ("phase", "frequency")}
     steps_plot(work / f"steps_{corner}.png",
-               [(f"{name} step", runs[name]["corrected"] - equilibrium,
-                 model[name]["error"][:STEP_CYCLES] - model[name]["decision"].mean)
+               [(f"{name} step", responses[name][0], responses[name][1][:STEP_CYCLES])
                 for name in ("phase", "frequency")], corner)
 
     # JUDGEMENT
     slope = pump_figures["slope_lock_a"]
-    count_right = all(run["count_right"] for run in runs.values())
-    correction_right = all(run["answer"].slope > 0 for run in runs.values())
-    pump_right = all(abs(run["answer"].slope / slope - 1) <= PUMP_BAND for run in runs.values())
-    transistor_minutes = sum(run["minutes"] for run in runs.values())
-    step_ms = runs["phase"]["minutes"] * 60e3 / runs["phase"]["steps"]
+    stepped = {name: runs[name] for name in ("phase", "frequency")}
+    count_right = all(run["count_right"] for run in stepped.values())
+    correction_right = all(run["answer"].slope > 0 for run in stepped.values())
+    pump_right = all(abs(run["answer"].slope / slope - 1) <= PUMP_BAND for run in stepped.values())
+    transistor_minutes = sum(run["cost"].minutes for run in runs.values())
+    step_ms = runs["twin"]["cost"].ms_per_step
     full_minutes = step_ms * (SETTLE_CYCLES * loopdeck.T_REF / TRANSISTOR_STEP) / 60e3
+    for name, cost in costs.items():
+        cpu[name] = cost.minutes
     cpu["total"] = child_cpu_minutes()
+    model_static = model["twin"]["decision"]
 
     for name, run in runs.items():
         answer = run["answer"]
         offset = run["vco_offset"]
-        print(f"{name} step on transistors: ratios {run['ratios']}, words {run['words']}")
-        print(f"{name} step on transistors: pump answer {answer.slope * 1e6:.2f} uA "
+        print(f"{name} run on transistors: ratios {run['ratios']}, words {run['words']}")
+        print(f"{name} run on transistors: pump answer {answer.slope * 1e6:.2f} uA "
               f"({100 * (answer.slope / slope - 1):+.1f}% from the pump bench), balance at a "
               f"{answer.balance * 1e9:.4f} ns raw error, largest cycle off the line "
               f"{answer.residual * 1e15:.2f} fC, charge {np.sum(run['charge']) * 1e15:+.1f} fC over "
-              f"{STEP_CYCLES} cycles, C1 {run['c1'][0]:.5f} to {run['c1'][-1]:.5f} V")
-        print(f"{name} step on transistors: VCO against the settling run's fit, first three periods "
+              f"{STEP_CYCLES} cycles, C1 {run['c1'][0]:.5f} to {run['c1'][-1]:.5f} V, last 8 cycles "
+              f"at {np.mean(run['corrected'][-8:]) * 1e9:.4f} ns")
+        print(f"{name} run on transistors: VCO against the settling run's fit, first three periods "
               f"{', '.join(f'{x / 1e6:+.3f}' for x in offset[:3])} MHz, then "
               f"{np.mean(offset[3:]) / 1e6:+.3f} MHz on average")
+    for name in ("phase", "frequency"):
         print(f"{name} step agreement: {figures[name].error_pct:.1f}% at cycle {figures[name].cycle}, "
-              f"largest transistor deviation {figures[name].deviation * 1e12:.1f} ps, model equilibrium "
-              f"{model[name]['decision'].mean * 1e9:.4f} ns (spread {model[name]['decision'].spread * 1e12:.2f} ps, "
-              f"drift {model[name]['decision'].drift * 1e12:.2f} ps)")
+              f"largest transistor deviation {figures[name].deviation * 1e12:.1f} ps")
+    for name, run in model.items():
+        print(f"model {name} run: settled at {run['decision'].mean * 1e9:.4f} ns (spread "
+              f"{run['decision'].spread * 1e12:.2f} ps, drift {run['decision'].drift * 1e12:.2f} ps)")
+    print(f"model start: {v_model:.5f} V, where band {code} gives the channel (Kvco {band_kvco_model / 1e6:.1f} "
+          f"MHz/V), {(v_model - v_lock) * 1e3:+.2f} mV from the transistors' lock point, where the band "
+          f"curve is {model_vco_offset / 1e6:+.3f} MHz from the channel")
+    print(f"static offsets: transistors {decision.mean * 1e9:.4f} ns (settling run), model "
+          f"{model_static.mean * 1e9:.4f} ns, difference {(model_static.mean - decision.mean) * 1e12:+.2f} ps")
     print(f"transistor step {step_ms:.1f} ms, so a {SETTLE_CYCLES}-cycle run on transistors would take "
           f"about {full_minutes:.0f} min")
+    for name, cost in costs.items():
+        cycles = {"settle": SETTLE_CYCLES, "settle_short": SHORT_CYCLES, "probe": PROBE_CYCLES}.get(
+            name, STEP_CYCLES if name in runs else None)
+        print_cost(name, cost, cycles)
     print("cpu: " + ", ".join(f"{name} {minutes:.2f} min" for name, minutes in cpu.items()))
-    print(f"start_offset_ps = {(result.corrected[0] - decision.mean) * 1e12:.1f}")
+    print(f"start_offset_ps = {start_offset * 1e12:.1f}")
     print(f"static_offset_ns = {decision.mean * 1e9:.4f}")
+    print(f"model_static_offset_ns = {model_static.mean * 1e9:.4f}")
+    print(f"static_offset_difference_ps = {(model_static.mean - decision.mean) * 1e12:.2f}")
     print(f"raw_static_offset_ns = {raw_static * 1e9:.4f}")
     print(f"pump_static_offset_ns = {pump_figures['static_offset_s'] * 1e9:.4f}")
     print(f"spread_ps = {decision.spread * 1e12:.3f}")
     print(f"drift_ps = {decision.drift * 1e12:.3f}")
+    print(f"model_vco_offset_mhz = {model_vco_offset / 1e6:.3f}")
+    print(f"model_start_v = {v_model:.5f}")
+    print(f"lock_point_v = {v_lock:.5f}")
+    print(f"tune_fit_cpu_min = {cpu['tune_and_fit']:.2f}")
+    print(f"blocks_cpu_min = {cpu['blocks']:.2f}")
+    print(f"first_cpu_min = {cpu['first']:.2f}")
+    print(f"probe_cpu_min = {cpu['probe']:.2f}")
+    print(f"settle_short_cpu_min = {cpu['settle_short']:.2f}")
     print(f"settle_cpu_min = {cpu['settle']:.2f}")
-    print(f"phase_step_cpu_min = {cpu['phase_step']:.2f}")
-    print(f"frequency_step_cpu_min = {cpu['frequency_step']:.2f}")
+    print(f"twin_cpu_min = {cpu['twin']:.2f}")
+    print(f"phase_step_cpu_min = {cpu['phase']:.2f}")
+    print(f"frequency_step_cpu_min = {cpu['frequency']:.2f}")
     print(f"transistor_cpu_min = {transistor_minutes:.2f}")
     print(f"model_cpu_min = {cpu['model']:.2f}")
     print(f"bench_cpu_min = {cpu['total']:.2f}")
+    print(f"bench_wall_min = {(time.monotonic() - wall_start) / 60:.2f}")
     print(f"full_run_estimate_min = {full_minutes:.1f}")
     print(f"count_right = {int(count_right)}")
     print(f"correction_right = {int(correction_right)}")
@@ -444,9 +592,11 @@ def main():
     print(f"pump_gain_frequency_ua = {runs['frequency']['answer'].slope * 1e6:.2f}")
     print(f"pump_gain_settle_ua = {settle_answer.slope * 1e6:.2f}")
     print(f"pump_right = {int(pump_right)}")
-    print(f"equilibrium_shift_ps = {figures['phase'].equilibrium_shift * 1e12:.2f}")
-    print(f"equilibrium_shift_frequency_ps = {figures['frequency'].equilibrium_shift * 1e12:.2f}")
+    print(f"equilibrium_shift_ps = {(model['phase']['decision'].mean - decision.mean) * 1e12:.2f}")
+    print(f"equilibrium_shift_frequency_ps = {(model['frequency']['decision'].mean - decision.mean) * 1e12:.2f}")
+    print(f"phase_step_worst_cycle = {figures['phase'].cycle}")
+    print(f"freq_step_worst_cycle = {figures['frequency'].cycle}")
     print(f"phase_step_error_pct = {figures['phase'].error_pct:.2f}")
     print(f"freq_step_error_pct = {figures['frequency'].error_pct:.2f}")
-    print(f"power_mw = {runs['phase']['power'] * 1e3:.3f}")
+    print(f"power_mw = {runs['twin']['power'] * 1e3:.3f}")
     print(f"locked = {int(decision.locked and count_right and correction_right and pump_right)}")

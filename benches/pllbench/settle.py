@@ -13,6 +13,18 @@ FIRST_EDGE = 3e-9
 EDGE_PHASE = 0.08           # divider edge width in VCO cycles, about 30 ps
 VTUNE_LOAD = 0.2e-12        # varactor gates seen from vtune
 
+# EDGE GRID
+# Between edges the settling run is quiet and steps at its maximum. The divider edge comes from a
+# B source of the VCO phase, which gives ngspice no breakpoint, and its truncation error control
+# does not see a kit buffer's edge (about 1 fC of gate charge, under the charge tolerance), so a
+# coarse step jumps over it and the edge moves by up to half a step. Breakpoints every 20 ps
+# around each expected divider and reference edge hold the steps there at 10 ps or less (ngspice
+# restarts at a tenth of the gap after each breakpoint), as in a run stepped at 10 ps throughout.
+# The divider window covers the buffer's delay and the error's excursion from its start.
+EDGE_GRID = 20e-12
+DIVIDER_WINDOW = (-100e-12, 300e-12)    # about the edge at the start frequency
+REFERENCE_WINDOW = (-50e-12, 250e-12)   # about the start of the source's rise
+
 
 def fit_vco(vtunes, frequencies):
     """Quadratic f(vtune) through the measured points, as coefficients for ngspice (lowest first)."""
@@ -62,6 +74,20 @@ def first_divider_edge(f_start, divider_delay):
     return count, count / f_start + divider_delay
 
 
+def edge_grid(times, window, step=EDGE_GRID):
+    """Times every step over window about each time, merged and sorted."""
+    offsets = np.arange(window[0], window[1] + step / 2, step)
+    grid = np.unique(np.round((np.asarray(times)[:, None] + offsets[None, :]).ravel() / 1e-12) * 1e-12)
+    return grid[grid > 0]
+
+
+def grid_source(times):
+    """A voltage source whose pwl corners are breakpoints at times, and nothing else."""
+    points = ["0 0"] + [f"{t:.9e} 0" for t in times]
+    lines = [" ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
+    return "vgrid grid 0 pwl(" + "\n+ ".join(lines) + ")\nrgrid grid 0 1meg"
+
+
 def deck(header, netlist, vdd, coefficients, vtune, divider_delay, channel, cycles, lead, raw_name,
          max_step=10e-12):
     """Reference lead is the time from the reference source's first edge to the first divider edge."""
@@ -71,6 +97,10 @@ def deck(header, netlist, vdd, coefficients, vtune, divider_delay, channel, cycl
     source_edge = first_time - lead
     stop = source_edge + (cycles + 0.5) * T_REF
     c0, c1, c2 = coefficients
+    reference_starts = source_edge - 50e-12 + T_REF * np.arange(cycles + 1)
+    grid = np.union1d(edge_grid(edges / f_start, DIVIDER_WINDOW),
+                      edge_grid(reference_starts, REFERENCE_WINDOW))
+    grid = grid[grid < stop]
 
     return f"""piafrac settling run, behavioural VCO and divider, channel {channel}
 .include {header}
@@ -110,6 +140,9 @@ bdivider divsrc 0 v = pwl(v(phase), {divider_pwl(edges, ratios, vdd)})
 rdivider divsrc divin 50
 xdivbuf div divin vddd 0 sg13g2_buf_1
 xdivload divload div vddd 0 sg13g2_buf_1
+
+* EDGE GRID
+{grid_source(grid)}
 
 .ic v(phase)=0 v(cp)={vtune} v(vtune)={vtune} v(xlf.c1node)={vtune}
 .ic v(xfront.up)=0 v(xfront.dn)=0

@@ -65,3 +65,39 @@ Third attempt, scratch only. The loaded block run took the loop's rms step, 7.48
 Still missing. The phase step moves the VCO by only a few hundred kHz, so 0.1 MHz of offset already costs about 20 percentage points. With the fit moved onto the loop's VCO, as a diagnosis only, the figures are 22.2% and 8.6%. Two differences in the transistor runs' start state remain, and the model has neither of them. First, the VCO's first three divider periods run 2.6, 0.9 and 0.3 MHz slow while the tank leaves its initial condition. This holds the transistor error about 10 ps higher over cycles 1 to 5. Second, the VCO's start-up returns about 30 fC to the filter. This is the filter's charge less the pump's integrated current: +36 fC at 12 ns and +30 fC at 54 ns. It lifts vtune by 15 mV in the first cycle and C1 by about 0.3 mV, and it puts the transistor error about 10 ps lower from cycle 20 on. Beside these, a steady current of about 30 to 40 nA leaves the vtune node into the VCO: 0.23 mV across 8 kohm in the block run, and 13 fC over 330 ns in the loop. The model's filter has no such path.
 
 Runs: loaded block runs at tt at 8, 7.48 and 6 ps (scratch); the phase and frequency 40-cycle transistor runs of the previous note, read again; 1920-cycle step-bench runs on the loop bench's parameter file with the band 8 curve replaced (scratch).
+
+## Agreement from twin runs, each side from its own lock state
+
+The three attempts above compared runs that each carried a start the other side lacked. The bench now follows the architecture's Agreement paragraph (Model and benches). The three 40-cycle transistor runs start together from one state near the lock point, the probe's lock point with its error estimate: an unstepped twin, the phase step (reference 40 ps early) and the frequency step (20 mV more on every filter capacitor). The model starts where its own band curve gives the channel, never at the transistors' filter voltage. It first settles from the transistors' error estimate over 1920 cycles, and its twin and both steps then start at the settled error it found. Each response is the stepped run less its twin, cycle by cycle, so the tank's start, the charge it returns to the filter and any residual offset from lock cancel on each side. The figure is unchanged: the largest per-cycle difference of the two responses over the first 40 cycles, as a share of the largest transistor deviation. Before subtracting, the bench checks that the twin has the stepped run's length and that the first three cycles differ by no more than the step allows. For the phase step that is 40 ps. For the frequency step it is k + 1 times the drift that 20 mV of Kvco gives in a reference period for cycle k, 4.6 ps a cycle at 56.5 MHz/V. Both carry a margin of 50%.
+
+At tt (channel 19, band 7, the signoff schematic view; two runs gave the same figures): 1.45% on the phase step (worst at cycle 20, largest transistor deviation 40.0 ps) and 1.94% on the frequency step (cycle 0, 115.3 ps). The model's band curve lies 1.390 MHz below the channel at the transistors' lock point (0.71447 V), so the model starts at 0.74034 V, 25.9 mV higher. The equilibria are printed, not judged: the transistor settling run settles at 1.6356 ns and the model at 1.6246 ns, 11.0 ps apart. The stepped transistor runs pass the count, sign and pump checks (88.04 and 88.01 uA against the pump bench's 86.75, +1.5%). The first of the two runs did not lock, for the reason given in the next section; the second locked.
+
+Runs: the loop bench at tt, twice.
+
+## Settling run step
+
+The settling run stepped at most 10 ps, about 1,060 steps a reference cycle, although its VCO is a phase integrator and only the edges need short steps.
+
+First attempt: a 50 ps limit alone, 224 steps a cycle. The run did not lock: spread 13.9 ps, drift -2.2 ps. Each divider edge crossed mid-supply inside one whole 50 ps step. Cause: the divider edge comes from a B source of the VCO phase, which gives ngspice no breakpoint. Its truncation error control does not see a kit buffer's edge either, since the buffer's gate charge (about 1 fC) lies under the charge tolerance (10 fC). The edge therefore moved by up to half a step each cycle. A 1 nF capacitor on a copy of the edges, or the charge tolerance at 1 fC or 0.1 fC, still left 20 to 50 ps steps at the crossing. At 20 ps without a grid the spread was 4.9 ps.
+
+Fix: the settling deck carries a source whose pwl corners are breakpoints every 20 ps. They cover -100 to +300 ps about each divider edge's time at the start frequency (the crossings fell 13 to 124 ps after it at tt) and -50 to +250 ps about each reference rise. The crossings then step by 1 to 9 ps. With a 50 ps limit, 40 cycles stayed within 2.4 ps of a 10 ps run. Over 192 cycles, though, the pump's charge a cycle moved by 1 to 2 fC from cycle 40 to 100, and the settled error by 16.8 ps. So 50 ps is too coarse for the pump between edges, and the bench takes 25 ps.
+
+Comparison at tt, from the same deck and start (the first run's settling deck, 192 cycles):
+
+| Max step, grid | Steps (a cycle) | CPU min | Settled error ns | Spread ps | Drift ps | Largest cycle difference from 10 ps |
+|---|---|---|---|---|---|---|
+| 10 ps, none (as before) | 203,065 (1,058) | 6.66 | 1.63724 | 1.167 | -1.379 | |
+| 10 ps, grid | 224,850 (1,171) | 7.83 | 1.63681 | 1.092 | -1.507 | 1.17 ps |
+| 25 ps, grid (adopted) | 109,195 (569) | 4.11 | 1.63652 | 0.876 | -1.217 | 1.92 ps |
+| 50 ps, grid | 72,569 (378) | 2.65 | 1.62046 | 1.152 | 0.129 | 18.97 ps |
+| 50 ps, none (first attempt) | 42,971 (224) | 1.74 | 1.63016 | 13.856 | -2.198 | 24.76 ps |
+
+Against the 10 ps run, the adopted step moves the settled error by 0.72 ps, the spread by 0.29 ps and the drift by 0.16 ps. The lock criterion is unchanged.
+
+Runs: scratch reruns at tt of the loop bench's settling deck (first run), with the step and grid above.
+
+## Settling run started from its own settled error
+
+The settling run used to start from the probe's lock point and the pump bench's balance, which left it -8.1, 20.5 and 0.6 ps from its settled error at tt, ss and ff, against the 40 ps of the lock form. A 128-cycle run of the same deck now starts from that estimate. The mean of its last 32 cycles gives the deck's settled error. The 192-cycle run's reference then moves so that its first error lies 40 ps below that, taken from the short run's own first error. At tt the settling run started -38.6 ps from its own settled error with the 50 ps step of the first run, and -45.8 ps with the 25 ps step and the grid. The second figure misses by 5.8 ps. Cause: the short run started 35.1 ps above its settled error (1.6649 ns), and after 128 cycles it still lay on the R1 C1 tail. Its last 32 cycles read 1.6298 ns against the 192-cycle run's 1.6356 ns. Not yet fixed. A short run started closer, for example from the probe's own corrected error, or a longer short run would close it.
+
+Runs: the loop bench at tt, twice.
