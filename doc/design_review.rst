@@ -192,7 +192,8 @@ the row says so and the item is on the pending list (signoff/pending).
        voltage where its band curve gives the channel. With the twin subtraction of DR22 this
        start matters little, but it keeps the model inside its own operating range.
      - The loop bench's rows phase_step_agreement and freq_step_agreement at every corner, with the
-       model's VCO offset printed; unit tests in tests/test_agreement.py.
+       model's VCO offset printed (model_vco_offset_mhz). tests/test_loopbench.py: a model whose
+       band curve is 1 MHz off starts where its own curve gives the channel.
    * - DR19
      - vco_core mirrors the bias cell's 10 uA 1:220 into its tail through a gate filter at 0.8 MHz.
        The flicker noise of the mirror's diode and of the bias cell passes below that corner, and
@@ -233,8 +234,10 @@ the row says so and the item is on the pending list (signoff/pending).
      - Each response is the stepped run less an unstepped twin from the identical start, on both
        sides, with no pre-roll. One twin serves both steps, and the three transistor runs go side
        by side.
-     - The loop bench's rows phase_step_agreement and freq_step_agreement at every corner, with the
-       model's VCO offset printed; unit tests in tests/test_agreement.py.
+     - The loop bench's rows phase_step_agreement and freq_step_agreement at every corner.
+       tests/test_agreement.py: a start transient common to a stepped run and its twin leaves the
+       response unchanged, twice the loop gain or none fails, and a twin of another length or from
+       another start fails.
    * - DR23
      - Above its corner the tail filter's resistor adds current noise of gm^2 4kTR (fc/f)^2. With
        1.6 Mohm and 5 pF at ss that is about -111 dBc/Hz at 1 MHz, 1.6 to 2 ps of jitter, and below

@@ -28,7 +28,7 @@ PUMP_SKIP = 4               # cycles of the pump's own start, off the pump answe
 PROBE_CYCLES = 8
 PROBE_SKIP = 3              # divider periods of the VCO's start-up, off its offset
 SHORT_CYCLES = 128          # fitted run that finds the settling run's own settled error
-PARALLEL_RUNS = 3           # ngspice runs at a time
+PARALLEL_RUNS = 4           # the three transistor runs and the settling chain side by side
 
 # SETTLING RUN STEP
 # The settling run's VCO is a phase integrator, so only the detector, pump and divider edges need

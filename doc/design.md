@@ -44,9 +44,15 @@ smaller to re-centre the bands, and raised again by about 14 MHz after the cross
 passives ([Band bank and varactor layout failures](failures/vco_tune.md)). Magic gives the varactors' shared diffusions about twice the
 schematic's area, so the drawn bank tunes about 17% less than the schematic, which brought the VCO
 gain inside the plan's window and the pump back to the plan's 88 uA ([chargepump failures](failures/chargepump.md)).
-Magic also extracts every finger of a multi-finger device as a device of its own (92 MOS devices
-against 22 in the schematic), so a VCO run on the extracted bank takes two to three times the CPU
-of one on the schematic.
+Magic extracts every finger of a multi-finger device as a device of its own (92 MOS devices
+against 18 in the schematic), with each shared diffusion's whole area on one finger and as=0 on the
+others, which the kit reads as not given and replaces by its own estimate. The piafrac configuration
+therefore simulates Magic's extraction with parallel fingers merged (`layout/merge_fingers.py`,
+built by `make build` through the signoff `extracted` key): one device per group of fingers, with
+the drawn areas, and every wiring capacitor kept (470.4 fF, all of Magic's). It matches the
+schematic in netgen, costs about a third less CPU in a VCO run, and moves the bands up by 7 MHz at
+the bottom and 18 MHz at the top at tt ([Band bank and varactor layout failures](failures/vco_tune.md)).
+The bank's own configuration keeps Magic's netlist for its rows.
 
 ![vco_tune layout](plots/vco_tune_layout.png)
 
