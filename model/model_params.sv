@@ -2,10 +2,6 @@
 // Runtime parameters of the analog models: the plan's values, or the file named by +params.
 package model_params;
 
-  // Distance from the rail (mV) of the pump's compliance points; the last is the window's end.
-  localparam int RAIL_POINTS = 6;
-  localparam int RAIL_MV [RAIL_POINTS] = '{0, 50, 100, 150, 200, 300};
-
   real value [string];     // in use
   real plan  [string];     // plan values, also the list of known names
   bit  loaded = 0;
@@ -16,7 +12,6 @@ package model_params;
     plan["vco_start_s"]      = 1.0e-6;
     plan["vco_vlow"]         = 0.3;
     plan["vco_vhigh"]        = 0.9;
-    plan["vco_tail_v"]       = 0.14;
     for (int k = 0; k < 16; k++) begin
       // f(0.6 V) = 2620 MHz - 22 MHz a band, 60 MHz/V
       plan[$sformatf("vco_f0_%0d", k)]       = 2620e6 - 22e6 * k - 0.6 * 60e6;
@@ -34,17 +29,6 @@ package model_params;
     plan["cp_dn_a"]          = 88e-6;
     plan["cp_bleed_a"]       = 8e-6;
     plan["cp_q_offset_c"]    = 0.0;
-    // Compliance: a side leaves saturation 0.2 V from its own rail (square law), and keeps its
-    // full current toward the other rail.
-    foreach (RAIL_MV[k]) begin
-      real near = RAIL_MV[k] >= 200 ? 1.0 : 1.0 - (1.0 - RAIL_MV[k] / 200.0) ** 2;
-      plan[$sformatf("cp_up_low_%0dmv_a", RAIL_MV[k])]     = 88e-6;
-      plan[$sformatf("cp_up_high_%0dmv_a", RAIL_MV[k])]    = 88e-6 * near;
-      plan[$sformatf("cp_dn_low_%0dmv_a", RAIL_MV[k])]     = 88e-6 * near;
-      plan[$sformatf("cp_dn_high_%0dmv_a", RAIL_MV[k])]    = 88e-6;
-      plan[$sformatf("cp_bleed_low_%0dmv_a", RAIL_MV[k])]  = 8e-6 * near;
-      plan[$sformatf("cp_bleed_high_%0dmv_a", RAIL_MV[k])] = 8e-6;
-    end
     plan["lf_r1"]            = 20e3;
     plan["lf_c1"]            = 100e-12;
     plan["lf_c2"]            = 5e-12;

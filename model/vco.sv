@@ -31,19 +31,15 @@ module vco #(
   real start_s, vdd, v_low, v_high;
 
   // BAND CURVES
-  // f = f0 + f1 v + f2 v^2 inside the pump window [v_low, v_high]. Past the window the varactors
-  // run out of capacitance swing, so the gain falls from its value at the window's end by e every
-  // vco_tail_v; straight on would give about twice what the circuit tunes there. v is held to
-  // [0, vdd], which the filter cannot leave.
+  // f = f0 + f1 v + f2 v^2 inside the pump window [v_low, v_high]. Outside it the curve is an
+  // extrapolation: straight on with the slope at the window end, with v held to [0, vdd].
   real f0 [2][16], f1 [2][16], f2 [2][16];
-  real tail_v;
 
   initial begin
     start_s = get("vco_start_s");
     vdd     = get("vdd");
     v_low   = get("vco_vlow");
     v_high  = get("vco_vhigh");
-    tail_v  = get("vco_tail_v");
     for (int k = 0; k < 16; k++) begin
       f0[0][k] = get($sformatf("vco_f0_%0d", k));
       f1[0][k] = get($sformatf("vco_f1_%0d", k));
@@ -57,10 +53,8 @@ module vco #(
   function automatic real curve(int set, int k, real v);
     real v_rail = v < 0.0 ? 0.0 : v > vdd ? vdd : v;
     real v_end = v_rail < v_low ? v_low : v_rail > v_high ? v_high : v_rail;
-    real past = absolute(v_rail - v_end);
-    real sense = v_rail < v_end ? -1.0 : 1.0;
     return f0[set][k] + f1[set][k] * v_end + f2[set][k] * v_end * v_end
-           + sense * (f1[set][k] + 2.0 * f2[set][k] * v_end) * tail_v * (1.0 - $exp(-past / tail_v));
+           + (f1[set][k] + 2.0 * f2[set][k] * v_end) * (v_rail - v_end);
   endfunction
 
   // START-UP

@@ -69,28 +69,6 @@ def test_write_refuses_incomplete_and_unknown(tmp_path):
         fit.write_params(tmp_path / "b.params", params)
 
 
-def test_every_compliance_point_is_required():
-    names = fit.PUMP_COMPLIANCE
-    assert len(names) == len(set(names)) == 3 * 2 * 6
-    assert {"cp_up_high_50mv_a", "cp_dn_low_0mv_a", "cp_bleed_low_300mv_a"} <= set(names)
-    assert set(names) <= set(fit.REQUIRED)
-    assert "vco_tail_v" in fit.REQUIRED
-
-
-@pytest.mark.parametrize("name", ["cp_up_high_50mv_a", "cp_bleed_low_100mv_a", "vco_tail_v"])
-def test_params_without_a_compliance_entry_fail(tmp_path, name):
-    path = tmp_path / "model.params"
-    fit.write_params(path, plan_params())
-    text = path.read_text()
-    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith(name + " ")) + "\n")
-    with pytest.raises(ParamsError, match=f"no value for {name}"):
-        fit.read_params(path)
-    path.write_text("\n".join(f"{name} 8.8uA" if line.startswith(name + " ") else line
-                              for line in text.splitlines()) + "\n")
-    with pytest.raises(ParamsError, match="not a number"):
-        fit.read_params(path)
-
-
 # QUADRATIC
 
 def test_quadratic_on_known_points():

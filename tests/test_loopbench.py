@@ -67,9 +67,6 @@ def test_parameter_file_holds_the_measured_entries(tmp_path):
     pump = {"cp_up_a": 89e-6, "cp_dn_a": 88.5e-6, "cp_bleed_a": 8.1e-6, "cp_q_offset_c": 0.5e-15,
             "pfd_reset_s": 0.29e-9, "lockerr_sample_s": 3.0e-9, "lockerr_lead_s": 2.5e-9,
             "slope_lock_a": 86.5e-6}
-    # the compliance points each a value of their own, so that a swapped name shows
-    for k, name in enumerate(fit.PUMP_COMPLIANCE):
-        pump[name] = (1 + k) * 1e-6
     filter_values = {"lf_r1": 20.1e3, "lf_c1": 99.7e-12, "lf_c2": 5.0e-12, "lf_r3": 8.05e3,
                      "lf_c3": 0.71e-12}
     params = model_params((2.3e9, 75e6, 4e6), 7, pump, 0.31e-9, filter_values, 1.2)
@@ -84,20 +81,6 @@ def test_parameter_file_holds_the_measured_entries(tmp_path):
     assert read["lf_c1"] == pytest.approx(99.7e-12)
     assert read["vco_vlow"] == pytest.approx(0.3)
     assert read["vco_vhigh"] == pytest.approx(0.9)
-    assert read["vco_tail_v"] == pytest.approx(fit.VARACTOR_TAIL_V)
-    for k, name in enumerate(fit.PUMP_COMPLIANCE):
-        assert read[name] == pytest.approx((1 + k) * 1e-6), name
-
-
-def test_parameter_file_without_a_compliance_point_fails():
-    pump = {"cp_up_a": 89e-6, "cp_dn_a": 88.5e-6, "cp_bleed_a": 8.1e-6, "cp_q_offset_c": 0.5e-15,
-            "pfd_reset_s": 0.29e-9, "lockerr_sample_s": 3.0e-9, "lockerr_lead_s": 2.5e-9}
-    for name in fit.PUMP_COMPLIANCE[:-1]:
-        pump[name] = 80e-6
-    filter_values = {"lf_r1": 20.1e3, "lf_c1": 99.7e-12, "lf_c2": 5.0e-12, "lf_r3": 8.05e3,
-                     "lf_c3": 0.71e-12}
-    with pytest.raises(KeyError, match=fit.PUMP_COMPLIANCE[-1]):
-        model_params((2.3e9, 75e6, 4e6), 7, pump, 0.31e-9, filter_values, 1.2)
 
 
 def test_run_time_comes_from_the_ngspice_log():

@@ -17,13 +17,6 @@ PLAN = {
     "cp_q_offset_c": 0.0, "lf_r1": 20e3, "lf_c1": 100e-12, "lf_c2": 5e-12, "lf_r3": 8e3,
     "lf_c3": 0.7e-12, "lf_r_preset": 150.0, "lf_v_preset": 0.6, "vdd": 1.2,
 }
-PLAN["vco_tail_v"] = 0.14
-RAIL_MV = (0, 50, 100, 150, 200, 300)
-for _mv in RAIL_MV:
-    _near = 1.0 if _mv >= 200 else 1.0 - (1.0 - _mv / 200) ** 2
-    PLAN |= {f"cp_up_low_{_mv}mv_a": 88e-6, f"cp_up_high_{_mv}mv_a": 88e-6 * _near,
-             f"cp_dn_low_{_mv}mv_a": 88e-6 * _near, f"cp_dn_high_{_mv}mv_a": 88e-6,
-             f"cp_bleed_low_{_mv}mv_a": 8e-6 * _near, f"cp_bleed_high_{_mv}mv_a": 8e-6}
 for _k in range(16):
     _f0 = 2620e6 - 22e6 * _k - 0.6 * 60e6
     PLAN |= {f"vco_f0_{_k}": _f0, f"vco_f1_{_k}": 60e6, f"vco_f2_{_k}": 0.0,
@@ -63,31 +56,18 @@ def value(text, name):
 
 
 # VCO
-CURVE = {"vco_f0_5": 2.0e9, "vco_f1_5": 1.5e8, "vco_f2_5": 4e7, "vco_tail_v": 0.12,
+CURVE = {"vco_f0_5": 2.0e9, "vco_f1_5": 1.5e8, "vco_f2_5": 4e7,
          "vco_other_f0_5": 1.9e9, "vco_other_f1_5": 1.2e8, "vco_other_f2_5": -2e7}
-TOP = 2.0e9 + 1.5e8 * 0.9 + 4e7 * 0.81           # at the window's high end
-TOP_SLOPE = 1.5e8 + 2 * 4e7 * 0.9
-BOTTOM = 2.0e9 + 1.5e8 * 0.3 + 4e7 * 0.09        # at the low end
-BOTTOM_SLOPE = 1.5e8 + 2 * 4e7 * 0.3
-
-
-def past(distance):
-    """Tuning past the window's end: the gain falls by e every vco_tail_v."""
-    return 0.12 * (1 - np.exp(-distance / 0.12))
 
 
 @pytest.mark.parametrize("vtune, other, expected", [
     (0.5, 0, 2.0e9 + 1.5e8 * 0.5 + 4e7 * 0.25),
     (0.5, 1, 1.9e9 + 1.2e8 * 0.5 - 2e7 * 0.25),
-    (0.9, 0, TOP),
-    # above the window: the gain falls off from the slope at 0.9 V
-    (1.05, 0, TOP + TOP_SLOPE * past(0.15)),
+    # above the window: straight on from 0.9 V with the slope there
+    (1.05, 0, 2.0e9 + 1.5e8 * 0.9 + 4e7 * 0.81 + (1.5e8 + 2 * 4e7 * 0.9) * 0.15),
     # beyond vdd: held at vdd
-    (1.2, 0, TOP + TOP_SLOPE * past(0.3)),
-    (1.5, 0, TOP + TOP_SLOPE * past(0.3)),
-    (0.1, 0, BOTTOM - BOTTOM_SLOPE * past(0.2)),
-    (-0.3, 0, BOTTOM - BOTTOM_SLOPE * past(0.3)),
-    (1.05, 1, 1.9e9 + 1.2e8 * 0.9 - 2e7 * 0.81 + (1.2e8 - 2 * 2e7 * 0.9) * past(0.15)),
+    (1.5, 0, 2.0e9 + 1.5e8 * 0.9 + 4e7 * 0.81 + (1.5e8 + 2 * 4e7 * 0.9) * 0.3),
+    (0.1, 0, 2.0e9 + 1.5e8 * 0.3 + 4e7 * 0.09 - (1.5e8 + 2 * 4e7 * 0.3) * 0.2),
 ])
 def test_vco_frequency_from_the_fitted_curve(built, tmp_path, vtune, other, expected):
     params = write_params(tmp_path / "p.txt", **CURVE)
@@ -95,16 +75,6 @@ def test_vco_frequency_from_the_fitted_curve(built, tmp_path, vtune, other, expe
               f"+other={other}").stdout
     assert value(out, "freq_hz") == pytest.approx(expected, rel=1e-9)
     assert value(out, "phase_rate_hz") == pytest.approx(expected, rel=1e-9)
-
-
-def test_vco_held_near_the_window_end(built, tmp_path):
-    """Past the window the band tunes far less than straight on: 0.3 V past gives about 0.9 of
-    one tail's worth of the end slope, not 0.3 V of it."""
-    params = write_params(tmp_path / "p.txt", **CURVE)
-    out = run(CASES, "+case=vco", f"+params={params}", "+band=5", "+vtune=1.2").stdout
-    gained = value(out, "freq_hz") - TOP
-    assert gained == pytest.approx(TOP_SLOPE * 0.12 * (1 - np.exp(-2.5)), rel=1e-6)
-    assert gained < 0.5 * TOP_SLOPE * 0.3
 
 
 # DETECTOR AND PUMP
@@ -122,52 +92,6 @@ def test_pump_charge_a_cycle(built, tmp_path, lead, flagged):
                 - PUMP["cp_bleed_a"] * T_REF + PUMP["cp_q_offset_c"])
     assert value(out, "charge_c") == pytest.approx(expected, abs=1e-18)
     assert value(out, "lockerr") == flagged
-
-
-# PUMP COMPLIANCE
-# Each current falls toward its own rail by its own shape, so that a swapped side, current or
-# point shows.
-COMPLIANCE = {"cp_up_a": 90e-6, "cp_dn_a": 80e-6, "cp_bleed_a": 7e-6}
-for _k, _mv in enumerate(RAIL_MV):
-    COMPLIANCE |= {f"cp_up_high_{_mv}mv_a": 85e-6 * (0.0, 0.3, 0.6, 0.8, 0.95, 1.0)[_k],
-                   f"cp_dn_low_{_mv}mv_a": 81e-6 * (0.0, 0.5, 0.7, 0.9, 1.0, 1.0)[_k],
-                   f"cp_bleed_low_{_mv}mv_a": 7.5e-6 * (0.0, 0.6, 0.8, 0.95, 1.0, 1.0)[_k],
-                   f"cp_up_low_{_mv}mv_a": 91e-6, f"cp_dn_high_{_mv}mv_a": 79e-6,
-                   f"cp_bleed_high_{_mv}mv_a": 7.2e-6}
-
-
-@pytest.mark.parametrize("up, dn, v, expected", [
-    # mid-supply and across the window: the vdd/2 currents
-    (1, 0, 0.6, 90e-6 - 7e-6),
-    (0, 1, 0.6, -80e-6 - 7e-6),
-    (0, 0, 0.31, -7e-6),
-    (1, 0, 0.89, 90e-6 - 7e-6),
-    # toward vdd the up current falls, the down current and the bleed do not
-    (1, 0, 1.2 - 0.075, 90e-6 * 0.45 - 7e-6),
-    (1, 0, 1.2 - 0.25, 90e-6 * 0.975 - 7e-6),
-    (1, 0, 1.2, -7e-6),
-    (1, 0, 1.3, -7e-6),
-    (0, 1, 1.2, -80e-6 - 7e-6),
-    # toward vss the down current and the bleed fall, the up current does not
-    (0, 1, 0.075, -80e-6 * 0.6 - 7e-6 * 0.7),
-    (0, 0, 0.025, -7e-6 * 0.3),
-    (1, 0, 0.0, 90e-6),
-    (0, 1, -0.1, 0.0),
-])
-def test_pump_current_against_the_cp_voltage(built, tmp_path, up, dn, v, expected):
-    params = write_params(tmp_path / "p.txt", **COMPLIANCE)
-    out = run(CASES, "+case=pump_held", f"+params={params}", f"+up={up}", f"+dn={dn}",
-              f"+v_pump={v}").stdout
-    assert value(out, "current_a") == pytest.approx(expected, abs=1e-12)
-
-
-def test_pump_without_a_compliance_point_fails(built, tmp_path):
-    path = write_params(tmp_path / "p.txt", **COMPLIANCE)
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("cp_up_high_50mv_a ")]
-    path.write_text("\n".join(lines) + "\n")
-    result = run(CASES, "+case=pump_held", f"+params={path}", check=False)
-    assert result.returncode != 0
-    assert "cp_up_high_50mv_a" in result.stdout + result.stderr
 
 
 # LOOP FILTER

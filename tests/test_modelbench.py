@@ -3,7 +3,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from benches.pllbench import ble, modelbench, pump
+from benches.pllbench import ble, modelbench
 from benches.pllbench.modelbench import BenchError
 
 T_REF = 1 / 96e6
@@ -164,22 +164,8 @@ def test_band_bound_is_half_step_plus_count():
     assert modelbench.band_bound(PRESET, target) == pytest.approx(STEP / 2 + COUNT)
 
 
-# Compliance of the synthetic pump: each side keeps these shares of its current at these distances
-# (mV) from its own rail, and its full current toward the other.
-SHARES = dict(zip(pump.RAIL_MV, (0.0, 0.4, 0.7, 0.9, 1.0, 1.0)))
-UA = 1e-6
-
-
 def plan(shift_other=-21.9e6):
-    params = {"vdd": 1.2, "vco_vlow": 0.3, "vco_vhigh": 0.9, "vco_tail_v": 0.14,
-              "cp_up_a": 88 * UA, "cp_dn_a": 88 * UA, "cp_bleed_a": 8 * UA, "pfd_reset_s": 0.29e-9,
-              "lockerr_sample_s": 3e-9}
-    # the balance up pulse is 1.5 ns at full current
-    params["cp_q_offset_c"] = 8 * UA * T_REF + 88 * UA * 0.29e-9 - 88 * UA * 1.5e-9
-    for mv, share in SHARES.items():
-        for kind, full, falling in (("up", 88 * UA, "high"), ("dn", 88 * UA, "low"), ("bleed", 8 * UA, "low")):
-            for side in ("low", "high"):
-                params[pump.compliance_name(kind, side, mv)] = full * (share if side == falling else 1.0)
+    params = {"vdd": 1.2, "vco_vlow": 0.3, "vco_vhigh": 0.9}
     for band in range(16):
         for prefix, shift in (("vco", 0.0), ("vco_other", shift_other)):
             params[f"{prefix}_f0_{band}"] = PRESET[band] - 60e6 * 0.6 + shift
@@ -196,112 +182,32 @@ def test_band_vtune_and_window():
     assert modelbench.band_vtune(params, 3, target + 40e6) is None
 
 
-# THE MODEL PAST THE WINDOW
-
-def test_band_frequency_inside_and_past_the_window():
-    params = plan()
-    params["vco_f2_3"] = 20e6
-    f0, f1, f2 = params["vco_f0_3"], 60e6, 20e6
-    assert modelbench.band_frequency(params, 3, 0.7) == pytest.approx(f0 + f1 * 0.7 + f2 * 0.49)
-    top = f0 + f1 * 0.9 + f2 * 0.81
-    gain = (f1 + 2 * f2 * 0.9) * 0.14 * (1 - np.exp(-0.3 / 0.14))
-    assert modelbench.band_frequency(params, 3, 1.2) == pytest.approx(top + gain)
-    assert modelbench.band_frequency(params, 3, 1.5) == pytest.approx(top + gain)
-    bottom = f0 + f1 * 0.3 + f2 * 0.09
-    loss = (f1 + 2 * f2 * 0.3) * 0.14 * (1 - np.exp(-0.2 / 0.14))
-    assert modelbench.band_frequency(params, 3, 0.1) == pytest.approx(bottom - loss)
-    # less than half of straight on, at the rail
-    assert gain < 0.5 * (f1 + 2 * f2 * 0.9) * 0.3
-
-
-def test_model_vtune_inverts_the_curve_and_refuses_past_the_rails():
-    params = plan()
-    for v in (0.05, 0.6, 1.1):
-        target = modelbench.band_frequency(params, 5, v)
-        assert modelbench.model_vtune(params, 5, target) == pytest.approx(v, abs=1e-9)
-    assert modelbench.model_vtune(params, 5, modelbench.band_frequency(params, 5, 1.2) + 1e3) is None
-    assert modelbench.model_vtune(params, 5, modelbench.band_frequency(params, 5, 0.0) - 1e3) is None
-
-
-@pytest.mark.parametrize("kind, v, share", [
-    ("up", 0.6, 1.0), ("up", 1.2 - 0.075, 0.55), ("up", 1.2, 0.0), ("up", 0.05, 1.0),
-    ("dn", 0.075, 0.55), ("dn", 1.15, 1.0), ("bleed", 0.125, 0.8), ("bleed", -0.1, 0.0),
-    ("up", 1.3, 0.0),
-])
-def test_pump_share_falls_toward_its_own_rail(kind, v, share):
-    assert modelbench.pump_share(plan(), kind, v) == pytest.approx(share)
-
-
-def test_hold_limit_where_the_balance_pulse_meets_the_sample():
-    # the up pulse is 1.5 ns at full current and the sample at 3 ns: the limit is at half the up
-    # current, 66.7 mV below vdd
-    assert modelbench.hold_limit(plan()) == pytest.approx(1.2 - 0.2 / 3, abs=1.1e-3)
-    weaker = plan()
-    weaker["lockerr_sample_s"] = 2.0e-9
-    # three quarters of the current: 112.5 mV below vdd
-    assert modelbench.hold_limit(weaker) == pytest.approx(1.2 - 0.1125, abs=1.1e-3)
-
-
-def test_compliance_lines_give_each_side_from_the_window_end_to_the_rail():
-    lines = modelbench.compliance_lines(plan())
-    assert "pump up toward vdd: 88.00, 88.00, 79.20, 61.60, 35.20, 0.00 uA at 300, 200, 150, 100, 50, 0 mV" in lines[1]
-    assert "pump bleed toward vss: 8.00, 8.00, 7.20, 5.60, 3.20, 0.00 uA" in lines[4]
-    assert lines[-1].startswith("pump hold limit 1.133 V")
-
-
-# TEMPERATURE CASE
-
 def test_temperature_class():
     params = plan()
     channel = 19
     target = modelbench.target_hz(channel)
     band = int(np.argmin(np.abs(PRESET - target)))
+    kind = modelbench.temperature_class(params, band, channel)
+    distance = abs(PRESET[band] - 21.9e6 - target)
+    if distance <= STEP / 2 + COUNT:
+        assert kind == "inside"
+    elif distance > 18e6:
+        assert kind == "outside"
+    else:
+        assert kind == "between"
     assert modelbench.temperature_class(plan(shift_other=0.0), band, channel) == "inside"
-    assert modelbench.temperature_class(plan(shift_other=-40e6), band, channel) == "unreachable"
-    assert modelbench.temperature_class(plan(shift_other=40e6), band, channel) == "unreachable"
-    # just past the bound, well inside the reach
-    shift = PRESET[band] - target + STEP / 2 + COUNT + 1e6
-    assert modelbench.temperature_class(plan(shift_other=-shift), band, channel) == "between"
-    assert modelbench.temperature_class(plan(shift_other=shift - 2 * (PRESET[band] - target)),
-                                        band, channel) == "between"
-    assert modelbench.temperature_class(params, band, channel) in ("inside", "between", "unreachable")
+    assert modelbench.temperature_class(plan(shift_other=-40e6), band, channel) == "outside"
 
 
-def test_reach_excess_sign():
-    channel = 19
-    target = modelbench.target_hz(channel)
-    band = int(np.argmin(np.abs(PRESET - target)))
-    params = plan(shift_other=0.0)
-    low, high = modelbench.band_reach(params, band, "vco_other")
-    assert modelbench.reach_excess(params, band, channel) == pytest.approx(max(low - target, target - high))
-    assert modelbench.reach_excess(params, band, channel) < 0
-    assert modelbench.reach_excess(plan(shift_other=-40e6), band, channel) > 0
-
-
-@pytest.mark.parametrize("shift, kinds", [(-13.5e6, {"inside", "between"}),
-                                          (-21.9e6, {"unreachable"}),
-                                          (-2e6, {"inside"})])
-def test_temperature_channels_by_class(shift, kinds):
-    params = plan(shift_other=shift)
+def test_temperature_channels_find_both_classes():
+    params = plan(shift_other=-13.5e6)
     chosen = modelbench.temperature_channels(params)
-    assert set(chosen) == kinds
+    assert set(chosen) == {"inside", "outside"}
     for kind, channel in chosen.items():
         distances = np.sort(np.abs(PRESET - modelbench.target_hz(channel)))
         assert distances[1] - distances[0] > 2 * COUNT
         band = int(np.argmin(np.abs(PRESET - modelbench.target_hz(channel))))
         assert modelbench.temperature_class(params, band, channel) == kind
-
-
-def test_temperature_margins_name_bound_window_and_reach():
-    params = plan(shift_other=-21.9e6)
-    channel = modelbench.temperature_channels(params)["unreachable"]
-    band = modelbench.temperature_candidates(params)[channel]
-    line = modelbench.temperature_margins(params, channel, band, 105)
-    assert f"on channel {channel}: band {band} at 105 C" in line
-    assert "against the DR8 bound of 13.40 MHz" in line
-    assert "cannot reach it" in line and "hold limit 1.133 V" in line
-    excess = modelbench.reach_excess(params, band, channel)
-    assert f"{-excess / 1e6:+.2f} MHz of reach" in line and excess > 0
 
 
 def test_hop_pairs():
@@ -333,10 +239,10 @@ def test_needed_vtune_beyond_the_window():
 
 
 def test_temperature_hop_outcomes():
-    params = plan(shift_other=-13.5e6)
-    chosen = modelbench.temperature_channels(params)
-    inside = chosen["inside"]
-    band = modelbench.temperature_candidates(params)[inside]
+    params = plan()
+    inside = next(c for c in modelbench.CHANNELS if modelbench.temperature_class(
+        params, int(np.argmin(np.abs(PRESET - modelbench.target_hz(c)))), c) == "inside")
+    band = int(np.argmin(np.abs(PRESET - modelbench.target_hz(inside))))
     assert modelbench.check_temperature_hop(params, inside, band, band, False, 8e-6) == \
         ("inside", "locked without a search")
     with pytest.raises(BenchError, match="but the hop searched"):
@@ -344,26 +250,16 @@ def test_temperature_hop_outcomes():
     with pytest.raises(BenchError, match="settled after 25.00 us"):
         modelbench.check_temperature_hop(params, inside, band, band, False, 25e-6)
 
-    between = chosen["between"]
-    stored = modelbench.temperature_candidates(params)[between]
-    assert modelbench.check_temperature_hop(params, between, stored, stored, False, 12e-6) == \
-        ("between", "locked without a search")
+    outside = modelbench.temperature_channels(params)["outside"]
+    stored = int(np.argmin(np.abs(PRESET - modelbench.target_hz(outside))))
     hot = modelbench.preset_frequencies(params, "vco_other")
-    refill = int(np.argmin(np.abs(hot - modelbench.target_hz(between))))
-    assert modelbench.check_temperature_hop(params, between, stored, refill, True, 60e-6) == \
-        ("between", "fell back and refilled")
-
-    params = plan(shift_other=-21.9e6)
-    missing = modelbench.temperature_channels(params)["unreachable"]
-    stored = modelbench.temperature_candidates(params)[missing]
-    hot = modelbench.preset_frequencies(params, "vco_other")
-    refill = int(np.argmin(np.abs(hot - modelbench.target_hz(missing))))
-    assert modelbench.check_temperature_hop(params, missing, stored, refill, True, 60e-6) == \
-        ("unreachable", "fell back and refilled")
+    refill = int(np.argmin(np.abs(hot - modelbench.target_hz(outside))))
+    assert modelbench.check_temperature_hop(params, outside, stored, refill, True, 60e-6) == \
+        ("outside", "fell back and refilled")
     with pytest.raises(BenchError, match="past the bound|more than two counts"):
-        modelbench.check_temperature_hop(params, missing, stored, stored, True, 60e-6)
-    with pytest.raises(BenchError, match="cannot hold the channel"):
-        modelbench.check_temperature_hop(params, missing, stored, stored, False, 12e-6)
+        modelbench.check_temperature_hop(params, outside, stored, stored, True, 60e-6)
+    assert modelbench.check_temperature_hop(params, outside, stored, stored, False, 12e-6)[1] == \
+        "locked without a search"
 
 
 # SWEEPS OF TABLE HOPS

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import phase, pump, raw, vco
+from . import phase, raw, vco
 from .ngspice import bench_env, run, stdcell_include
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -43,15 +43,6 @@ TEMP_LOW = -40.0
 TEMP_HIGH = 105.0
 TEMP_SHIFT_MIN = 5e6
 
-# VCO PAST THE PUMP WINDOW
-# The varactors run out of capacitance swing past the window: the gain falls from its value at the
-# window's end by e every VARACTOR_TAIL_V. Plateau runs of bands 8 and 15 at tt from 0 to 0.3 V
-# and from 0.9 to 1.2 V gave 0.11 to 0.16 V, and 6 to 7 MHz from the window's end to the rail,
-# where straight on would have given 14 to 17 MHz; band 9 at ff and 105 C gave 0.16 to 0.21 V
-# (9.2 MHz to the rail, 7.2 in the model). Not measured at each corner: the plateau runs stay
-# inside the window.
-VARACTOR_TAIL_V = 0.14
-
 # VCO START-UP
 STARTUP_TIME = 30e-9
 STARTUP_KICK = 0.0005
@@ -69,16 +60,12 @@ BIAS_SHARE = 0.9
 # LOOP FILTER
 FILTER_FREQUENCIES = (1e3, 30e3, 300e3, 1e6, 3e6, 10e6, 30e6, 100e6)
 
-PUMP_COMPLIANCE = [pump.compliance_name(kind, side, mv) for kind in ("up", "dn", "bleed")
-                   for side in ("low", "high") for mv in pump.RAIL_MV]
-
-REQUIRED = (["bias_start_s", "vco_start_s", "vco_vlow", "vco_vhigh", "vco_tail_v"]
+REQUIRED = (["bias_start_s", "vco_start_s", "vco_vlow", "vco_vhigh"]
             + [f"vco_{k}_{code}" for code in range(CODES) for k in ("f0", "f1", "f2")]
             + [f"vco_other_{k}_{code}" for code in range(CODES) for k in ("f0", "f1", "f2")]
             + ["div_delay_s", "pfd_reset_s", "lockerr_sample_s", "lockerr_lead_s",
-               "cp_up_a", "cp_dn_a", "cp_bleed_a", "cp_q_offset_c"]
-            + PUMP_COMPLIANCE
-            + ["lf_r1", "lf_c1", "lf_c2", "lf_r3", "lf_c3", "lf_r_preset", "lf_v_preset", "vdd"])
+               "cp_up_a", "cp_dn_a", "cp_bleed_a", "cp_q_offset_c",
+               "lf_r1", "lf_c1", "lf_c2", "lf_r3", "lf_c3", "lf_r_preset", "lf_v_preset", "vdd"])
 
 
 class FitError(RuntimeError):
@@ -677,6 +664,8 @@ def fit(header, netlist, vdd, temp, work, workers=2):
     """
     from concurrent.futures import ThreadPoolExecutor
 
+    from . import pump
+
     work = Path(work)
     start = child_cpu_seconds()
     other = other_temperature(temp)
@@ -725,13 +714,12 @@ def fit(header, netlist, vdd, temp, work, workers=2):
 
     # PARAMETERS
     params["vco_vlow"], params["vco_vhigh"] = points[0], points[-1]
-    params["vco_tail_v"] = VARACTOR_TAIL_V
     for prefix, table in (("vco", curves), ("vco_other", other_curves)):
         for code in range(CODES):
             for power, value in enumerate(quadratic(points, table[code])):
                 params[f"{prefix}_f{power}_{code}"] = value
-    for name in ["pfd_reset_s", "lockerr_sample_s", "lockerr_lead_s", "cp_up_a", "cp_dn_a",
-                 "cp_bleed_a", "cp_q_offset_c"] + PUMP_COMPLIANCE:
+    for name in ("pfd_reset_s", "lockerr_sample_s", "lockerr_lead_s", "cp_up_a", "cp_dn_a",
+                 "cp_bleed_a", "cp_q_offset_c"):
         if name not in pumped:
             raise FitError(f"the pump bench gives no {name}")
         params[name] = float(pumped[name])

@@ -219,7 +219,7 @@ def model_params(band_curve, code, pump_figures, divider_delay, filter_values, v
     values; the step bench reads none of them."""
     low, high = vco.window(vdd)
     params = {"bias_start_s": 1.0e-6, "vco_start_s": 1.0e-6, "vco_vlow": low, "vco_vhigh": high,
-              "vco_tail_v": fit.VARACTOR_TAIL_V, "lf_r_preset": 150.0, "lf_v_preset": vdd / 2, "vdd": vdd, "div_delay_s": divider_delay}
+              "lf_r_preset": 150.0, "lf_v_preset": vdd / 2, "vdd": vdd, "div_delay_s": divider_delay}
     for k in range(vco.CODES):
         centre = 2620e6 - 22e6 * k
         plan = (centre - 60e6 * 0.6, 60e6, 0.0)
@@ -228,8 +228,8 @@ def model_params(band_curve, code, pump_figures, divider_delay, filter_values, v
             params[f"vco_{name}_{k}"] = value
         for name, value in zip(("f0", "f1", "f2"), (plan[0] - 21.9e6, plan[1], plan[2])):
             params[f"vco_other_{name}_{k}"] = value
-    for name in ["cp_up_a", "cp_dn_a", "cp_bleed_a", "cp_q_offset_c", "pfd_reset_s",
-                 "lockerr_sample_s", "lockerr_lead_s"] + fit.PUMP_COMPLIANCE:
+    for name in ("cp_up_a", "cp_dn_a", "cp_bleed_a", "cp_q_offset_c", "pfd_reset_s",
+                 "lockerr_sample_s", "lockerr_lead_s"):
         params[name] = pump_figures[name]
     params.update(filter_values)
     return params

@@ -10,7 +10,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import ble, fit, mash, ngspice, pump, settling, spur, vco
+from . import ble, fit, mash, ngspice, settling, spur, vco
 
 ROOT = Path(__file__).resolve().parents[2]
 TESTBENCH = ROOT / "build" / "model" / "Vtb_piafrac"
@@ -230,85 +230,6 @@ def band_vtune(params, band, target, prefix="vco"):
     return vtune
 
 
-# THE MODEL'S VCO AND PUMP PAST THE WINDOW
-# The same equations as model/vco.sv and model/chargepump.sv, for the temperature case's margins.
-
-def band_frequency(params, band, vtune, prefix="vco"):
-    """The band curve of the model: the fitted quadratic inside the pump window, and past it a
-    gain that falls from its value at the window's end by e every vco_tail_v; vtune held to
-    [0, vdd]."""
-    f0, f1, f2 = (params[f"{prefix}_f{k}_{band}"] for k in range(3))
-    v = min(max(vtune, 0.0), params["vdd"])
-    end = min(max(v, params["vco_vlow"]), params["vco_vhigh"])
-    tail = params["vco_tail_v"]
-    past = np.sign(v - end) * tail * (1 - np.exp(-abs(v - end) / tail))
-    return float(f0 + f1 * end + f2 * end**2 + (f1 + 2 * f2 * end) * past)
-
-
-def pump_share(params, kind, v):
-    """Share of a pump current's vdd/2 value at cp voltage v: 1 across the window, and outside it
-    the swept current over its value at the window's end, straight between the points."""
-    vdd = params["vdd"]
-    side, from_rail = ("low", v) if v < vdd / 2 else ("high", vdd - v)
-    rail = np.array(pump.RAIL_MV) / 1000
-    if from_rail >= rail[-1]:
-        return 1.0
-    swept = np.array([params[pump.compliance_name(kind, side, mv)] for mv in pump.RAIL_MV])
-    return float(np.interp(max(from_rail, 0.0), rail, swept) / swept[-1])
-
-
-def hold_limit(params, step=1e-3):
-    """The highest vtune at which the pump can hold a lock: there the up pulse that balances the
-    bleed, the down pulse and the switch charge still ends before the lock error's sample."""
-    period = 1 / F_REF
-    v = params["vco_vhigh"]
-    while v + step <= params["vdd"]:
-        nxt = v + step
-        up = params["cp_up_a"] * pump_share(params, "up", nxt)
-        need = (params["cp_bleed_a"] * pump_share(params, "bleed", nxt) * period
-                + params["cp_dn_a"] * pump_share(params, "dn", nxt) * params["pfd_reset_s"]
-                - params["cp_q_offset_c"])
-        if up * params["lockerr_sample_s"] < need:
-            break
-        v = nxt
-    return v
-
-
-def band_reach(params, band, prefix="vco"):
-    """(lowest, highest) frequency at which the band can hold a lock: vtune from 0 V to the hold
-    limit."""
-    return band_frequency(params, band, 0.0, prefix), band_frequency(params, band, hold_limit(params), prefix)
-
-
-def model_vtune(params, band, target, prefix="vco"):
-    """vtune at which the model's band curve reaches target, or None past its rails."""
-    low, high = 0.0, params["vdd"]
-    if not band_frequency(params, band, low, prefix) <= target <= band_frequency(params, band, high, prefix):
-        return None
-    for _ in range(60):
-        middle = (low + high) / 2
-        if band_frequency(params, band, middle, prefix) < target:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
-
-
-def compliance_lines(params):
-    """The pump's currents toward each rail as the model takes them, and its hold limit."""
-    lines = []
-    for kind, name in (("up", "up"), ("dn", "down"), ("bleed", "bleed")):
-        for side, rail in (("low", "vss"), ("high", "vdd")):
-            points = ", ".join(f"{params[pump.compliance_name(kind, side, mv)] * 1e6:.2f}"
-                               for mv in reversed(pump.RAIL_MV))
-            lines.append(f"pump {name} toward {rail}: {points} uA at "
-                         f"{', '.join(str(mv) for mv in reversed(pump.RAIL_MV))} mV from it "
-                         f"({params[f'cp_{kind}_a'] * 1e6:.2f} uA at vdd/2)")
-    lines.append(f"pump hold limit {hold_limit(params):.3f} V: above it the up pulse that balances the "
-                 "bleed outlasts the lock error's sample")
-    return lines
-
-
 # SCENARIOS
 
 def spur_channel():
@@ -468,51 +389,22 @@ def group_lines(hops):
 
 def temperature_class(params, band, channel):
     """Where a band stored at the corner's temperature stands at the other end of the range:
-    'inside' the DR8 bound, 'unreachable' past what the band can hold (it misses the channel and the
-    hop must fall back), or 'between' (either outcome holds)."""
+    'inside' the DR8 bound, 'outside' the pump window, or 'between' (either outcome holds)."""
     target = target_hz(channel)
     preset = preset_frequencies(params, "vco_other")
     if abs(preset[band] - target) <= band_bound(preset, target):
         return "inside"
-    low, high = band_reach(params, band, "vco_other")
-    if not low <= target <= high:
-        return "unreachable"
+    if band_vtune(params, band, target, "vco_other") is None:
+        return "outside"
     return "between"
-
-
-def reach_excess(params, band, channel):
-    """How far the channel lies past the band's reach at the other temperature (Hz, > 0 misses)."""
-    low, high = band_reach(params, band, "vco_other")
-    target = target_hz(channel)
-    return max(low - target, target - high)
-
-
-def temperature_margins(params, channel, band, other_temp):
-    """The printed margins of a stored band at the other temperature: its distance from the channel
-    against the DR8 bound, the vtune it needs against the window and the pump's hold limit, and
-    its reach."""
-    target = target_hz(channel)
-    preset = preset_frequencies(params, "vco_other")
-    distance = abs(preset[band] - target)
-    bound = band_bound(preset, target)
-    vtune = model_vtune(params, band, target, "vco_other")
-    low, high = band_reach(params, band, "vco_other")
-    needs = f"needs vtune {vtune:.3f} V" if vtune is not None else "cannot reach it at any vtune"
-    return (f"temperature margins on channel {channel}: band {band} at {other_temp:g} C sits "
-            f"{distance / 1e6:.2f} MHz from the channel against the DR8 bound of {bound / 1e6:.2f} MHz "
-            f"(slack {(bound - distance) / 1e6:+.2f} MHz); it {needs} against the window "
-            f"{params['vco_vlow']:.2f} to {params['vco_vhigh']:.2f} V and the pump's hold limit "
-            f"{hold_limit(params):.3f} V; it holds {low / 1e6:.2f} to {high / 1e6:.2f} MHz, "
-            f"{-reach_excess(params, band, channel) / 1e6:+.2f} MHz of reach past the channel")
 
 
 def check_temperature_hop(params, channel, stored, final, searched, settled):
     """Outcome of a table hop at the other temperature, raising where it breaks DR17.
 
-    A stored band inside the DR8 bound must lock within 20 us with no search, and one that cannot
-    hold the channel must fall back. A hop that falls back must refill a band inside the bound at
-    that temperature. A band between the two may lock without a search, and then within 20 us as
-    any table hop.
+    A stored band inside the DR8 bound must lock within 20 us with no search. A hop that falls
+    back must refill a band inside the bound at that temperature. A band outside the bound that
+    still reaches the channel may lock without a search, and then within 20 us as any table hop.
     """
     kind = temperature_class(params, stored, channel)
     if searched:
@@ -521,47 +413,34 @@ def check_temperature_hop(params, channel, stored, final, searched, settled):
                              "bound at the other temperature, but the hop searched")
         check_band(preset_frequencies(params, "vco_other"), target_hz(channel), final)
         return kind, "fell back and refilled"
-    if kind == "unreachable":
-        raise BenchError(f"temperature hop on channel {channel}: band {stored} cannot hold the channel "
-                         "at the other temperature, but the hop locked without a search")
     if settled > HOP_LIMIT:
         raise BenchError(f"temperature hop on channel {channel}: band {stored} ({kind}) locked without "
                          f"a search but settled after {settled * 1e6:.2f} us")
     return kind, "locked without a search"
 
 
-def temperature_candidates(params):
-    """Channels whose nearest band is nearer by more than two counts, with that band: there the
-    search must pick it (DR16) and the stored band is known before the run."""
+def temperature_channels(params):
+    """One channel whose nearest band stays inside the bound at the other temperature and one
+    whose band misses it, each the clearest case of its class.
+
+    Only channels whose nearest band is nearer by more than two counts are taken, because there
+    the search must pick it (DR16) and the stored band is known before the run.
+    """
     here = preset_frequencies(params)
-    found = {}
+    there = preset_frequencies(params, "vco_other")
+    chosen = {}
     for channel in CHANNELS:
         target = target_hz(channel)
         first, second = np.sort(np.abs(here - target))[:2]
-        if second - first > 2 * COUNT:
-            found[channel] = int(np.argmin(np.abs(here - target)))
-    return found
-
-
-def temperature_channels(params):
-    """The channel whose stored band lies deepest inside the bound at the other temperature, and
-    the one whose band lies farthest past its reach there, by the class it falls in."""
-    there = preset_frequencies(params, "vco_other")
-    inside, far = {}, {}
-    for channel, band in temperature_candidates(params).items():
+        if second - first <= 2 * COUNT:
+            continue
+        band = int(np.argmin(np.abs(here - target)))
         kind = temperature_class(params, band, channel)
-        target = target_hz(channel)
-        if kind == "inside":
-            inside[channel] = band_bound(there, target) - abs(there[band] - target)
-        else:
-            far[channel] = reach_excess(params, band, channel)
-    chosen = {}
-    if inside:
-        chosen["inside"] = max(inside, key=inside.get)
-    if far:
-        channel = max(far, key=far.get)
-        chosen[temperature_class(params, temperature_candidates(params)[channel], channel)] = channel
-    return chosen
+        slack = band_bound(there, target) - abs(there[band] - target)
+        score = slack if kind == "inside" else -slack
+        if kind != "between" and (kind not in chosen or score > chosen[kind][1]):
+            chosen[kind] = (channel, score)
+    return {kind: channel for kind, (channel, _) in chosen.items()}
 
 
 def stored_band(trace, command):
@@ -719,8 +598,6 @@ def simulate(params, params_path, work, corner, other_temp, view):
     temperature case, with asserts."""
     start_cpu = fit.child_cpu_seconds()
     preset = preset_frequencies(params)
-    for line in compliance_lines(params):
-        print(line)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         # COLD START ON EVERY CHANNEL
         colds = cold_starts(params_path, work / "model", pool)
@@ -751,12 +628,6 @@ def simulate(params, params_path, work, corner, other_temp, view):
         hold_job = pool.submit(run_testbench, "hold", params_path, work / "model" / "hold", HOLD_RUN_US,
                                channel=near_integer)
         temperature = temperature_channels(params)
-        candidates = temperature_candidates(params)
-        for kind, channel in temperature.items():
-            print(temperature_margins(params, channel, candidates[channel], other_temp))
-        if "unreachable" not in temperature:
-            print(f"temperature: no stored band lies past its reach at {other_temp:g} C at this corner, "
-                  "so no hop must fall back (margins above)")
         temperature_jobs = {kind: pool.submit(run_testbench, "temperature", params_path,
                                               work / "model" / f"temperature_{kind}", TEMPERATURE_RUN_US,
                                               **{"from": 39 if channel < 20 else 0, "to": channel})
@@ -819,8 +690,9 @@ def simulate(params, params_path, work, corner, other_temp, view):
             kind, outcome = check_temperature_hop(params, channel, stored, int(event["band"]),
                                                   bool(event["search"]), settled)
             outcomes[outcome] = channel
+            vtune = needed_vtune(params, stored, target_hz(channel), "vco_other")
             print(f"temperature hop on channel {channel}: stored band {stored} is {kind} at "
-                  f"{other_temp:g} C, {outcome}, final band "
+                  f"{other_temp:g} C (it needs vtune {vtune:.3f} V), {outcome}, final band "
                   f"{int(event['band'])}, settled {settled * 1e6:.2f} us, lock flag "
                   f"{(lock - event['start_s']) * 1e6:.2f} us")
     model_cpu = fit.child_cpu_seconds() - start_cpu

@@ -80,19 +80,6 @@ module model_cases;
       .q_out (q_out)
   );
 
-  // A pump with its switches held, at a forced cp voltage
-  logic held_up = 1'b0, held_dn = 1'b0;
-  real  held_v = 0.6, held_i, held_q;
-
-  chargepump held_pump (
-      .up    (held_up),
-      .dn    (held_dn),
-      .ready (1'b1),
-      .v_out (held_v),
-      .i_out (held_i),
-      .q_out (held_q)
-  );
-
   // Charge from the pump: the integral of its current plus its impulses
   real i_last = 0.0, t_last = 0.0;
 
@@ -174,7 +161,7 @@ module model_cases;
   end
 
   // CASES
-  int band_code = 0, other = 0, up_held = 0, dn_held = 0;
+  int band_code = 0, other = 0;
 
   initial begin
     void'($value$plusargs("case=%s", case_name));
@@ -183,9 +170,6 @@ module model_cases;
     void'($value$plusargs("vtune=%f", vtune_set));
     void'($value$plusargs("lead_s=%f", lead_s));
     void'($value$plusargs("p_delay_ns=%f", p_delay_ns));
-    void'($value$plusargs("up=%d", up_held));
-    void'($value$plusargs("dn=%d", dn_held));
-    void'($value$plusargs("v_pump=%f", held_v));
     band = 4'(band_code);
     other_temp = other != 0;
     traj_a[0] = vtune_set;
@@ -211,11 +195,6 @@ module model_cases;
           end
           begin #((20e-9 + T_REF) * 1e9 - 0.5) $display("lockerr = %0d", lockerr); end
         join
-      end
-      "pump_held": begin
-        held_up = up_held != 0;
-        held_dn = dn_held != 0;
-        #1 $display("current_a = %.9e", held_i);
       end
       "filter_impulse": begin
         #10 filter_q = 50e-15;

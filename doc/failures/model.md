@@ -34,7 +34,7 @@ Run: tests/test_model_sv.py::test_filter_preset_pulls_every_node.
 
 In the model bench's temperature case every stored band locked without a search at tt, ss and ff, and the fallback (search, refill, settle) was only ever shown by the logic bench holding lockerr. Two omissions in the model let any band reach its channel: the pump kept its full current up to the rails, and the VCO curve ran straight on past the pump window with the slope at the window's end. The circuit does neither. A DC sweep of the pump at tt gives the up current 86.0 uA at vdd - 0.2 V, 64.5 at vdd - 0.1 V and 38.1 at vdd - 0.05 V, and the down current 70.1 uA at 0.1 V and 44.4 at 0.05 V (89.6 and 89.2 uA at vdd/2). Plateau runs at tt tuned bands 8 and 15 by 7.1 and 6.0 MHz from 0.9 V to 1.2 V and band 8 by 7.0 MHz from 0.3 V to 0 V, where the straight extrapolation gave 15.6, 14.0 and 17.2 MHz.
 
-Fix: the pump bench sweeps each current from rail to rail and the model takes up, down and bleed at 0, 50, 100, 150, 200 and 300 mV from each rail, each as a share of its value at the window's end (model/chargepump.sv). Past the window the VCO's gain falls by e every 0.14 V (model/vco.sv). The temperature case now sorts each stored band at the other temperature into inside the DR8 bound, between, or unreachable: past the band's curve at 0 V, or past the highest vtune at which the up pulse that balances the bleed still ends before the lock error's sample (1.152 V at tt, 1.215 V at ff). An unreachable band must fall back. At tt no candidate channel's band is unreachable, and the bench prints the margins: the farthest case, channel 18 on band 7 at 105 C, needs 0.976 V and keeps 3.25 MHz of reach, and it locked without a search in 7.66 us. At ff the stored band of channel 21 (band 9 from -40 C) misses its channel by 4.69 MHz at 105 C. The hop fell back, refilled band 7 and settled 58.15 us after the command. No candidate stays inside the bound at ff, because the bands move by 24.2 MHz there. At ss (bands up 19.0 MHz at -40 C) the farthest case, channel 38 on band 2, needs 0.054 V and keeps 0.61 MHz of reach. There the gain has fallen to about a sixth of its value at the window's end, the loop did not lock within the fallback timeout, and the hop fell back, refilled band 3 and settled 58.56 us after the command. The varactor's fall-off width is one number from the tt runs. Band 9 at ff and 105 C gave 0.16 to 0.21 V against the model's 0.14 V, and 9.2 MHz from the window's end to the rail against the model's 7.2. At that width the ff case would still be about 3 MHz short of its channel.
+First attempt, not kept. The pump bench swept each current from rail to rail and the model took up, down and bleed at 0, 50, 100, 150, 200 and 300 mV from each rail, each as a share of its value at the window's end. Past the window the VCO's gain fell by e every 0.14 V, a width from the tt runs. The temperature case sorted each stored band at the other temperature into inside the DR8 bound, between, or unreachable: past the band's curve at 0 V, or past the highest vtune at which the up pulse that balances the bleed still ends before the lock error's sample (1.152 V at tt, 1.215 V at ff). An unreachable band had to fall back. On Magic's extraction of the bank, at tt no candidate channel's band was unreachable, and the bench printed the margins: the farthest case, channel 18 on band 7 at 105 C, needed 0.976 V, kept 3.25 MHz of reach and locked without a search in 7.66 us. At ff the stored band of channel 21 (band 9 from -40 C) missed its channel by 4.69 MHz at 105 C, and the hop fell back, refilled band 7 and settled 58.15 us after the command. At ss (bands up 19.0 MHz at -40 C) channel 38 on band 2 needed 0.054 V, did not lock within the fallback timeout, fell back, refilled band 3 and settled 58.56 us after the command. Band 9 at ff and 105 C gave a fall-off width of 0.16 to 0.21 V against the model's 0.14 V.
 
 Runs: build/signoff/model-model-tt, build/signoff/model-model-ss and build/signoff/model-model-ff (the model fitted to block runs on the extracted bank), plus scratch pump sweeps and plateau runs past the window at tt, and band 9 at ff and 105 C.
 
@@ -46,7 +46,9 @@ With these widths the model bench stopped at ff and at ss on its assertion that 
 
 Cause. lockerr and the edge count cannot tell a slow slip or a loop of collapsed gain from lock: the clean stretch of a slip grows as the offset shrinks, and the hold-off assumes the loop gain of the pump window. This is a fault of the lock detection, which the constant width hides at ff and ss, not of the fit.
 
-Not fixed here. The fix belongs to the design, for example a comparator pair that tells the logic when vtune leaves the pump window, so that lock_detect withholds lock and the sequencer falls back. Until then the bench keeps the constant width, which is plainly less accurate past the window at ff and ss, and the row model_pump_compliance stays pending with these figures.
+The same happened with the constant width once the bench simulated the merged extraction of the bank, whose bands sit 7 to 18 MHz higher. In the CI run of commit 1681879 the model bench stopped at ff (channel 18: lock flag 13.15 us after the hop, frequency settled at 53.22 us) and at ss (channel 35: 12.13 us against 27.76 us), so every model row at those corners failed.
+
+Not fixed. The fix belongs to the design, for example a comparator pair that tells the logic when vtune leaves the pump window, so that lock_detect withholds lock and the sequencer falls back, or a short count of the stored band before a table hop closes the loop. Both change the architecture and its hop timing, and need their review. Until then the model keeps its earlier form, a pump at full current up to the rails and a VCO curve that runs straight on past the window, under which every stored band reaches its channel, and the row model_pump_compliance stays pending with these attempts.
 
 Runs: the model bench at tt, ff and ss with the per-corner width (signoff sim on the extracted bank, scratch branch).
 
