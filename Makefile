@@ -15,15 +15,8 @@ build: lint cosim model-sim synth layout
 unit: build
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, and each one's report is printed whole when it ends.
-SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
-.PHONY: $(SIGNOFF_RUNS)
-
 signoff: build
-	@$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
-
-$(SIGNOFF_RUNS): signoff-%:
-	signoff run signoff/$*.toml
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
 	@echo "Open items (signoff/pending):"

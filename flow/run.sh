@@ -1,9 +1,7 @@
 #!/bin/sh
 # Takes the control logic piafrac_ctrl through the stock OpenROAD flow scripts
 # ($FLOW_HOME) for IHP SG13G2, from synthesis to the final report, in a build
-# folder outside the sources that is emptied first. The flow bench runs last in
-# a sign-off run, when the other benches have left the cores free, so it takes
-# them all.
+# folder outside the sources that is emptied first. Three cores.
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
@@ -11,4 +9,4 @@ work=$root/build/flow
 rm -rf "$work"
 mkdir -p "$work"
 exec make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" \
-  WORK_HOME="$work" NUM_CORES="$(nproc)" finish
+  WORK_HOME="$work" NUM_CORES=3 finish

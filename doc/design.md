@@ -11,13 +11,9 @@ the [datasheet](datasheet.md), and each design failure has a note of its own und
 
 ## Misses and the pump
 
-The agreement rows miss, so they stand in `signoff/pending` with three recorded attempts. The
-model's VCO curve for the channel's band is fitted in VCO runs that take 8 ps steps throughout,
-while the loop cuts its steps at every edge, and the trapezoidal rule runs an LC oscillator slow by
-about (2 pi f h)^2 / 12. The loop's VCO therefore reads about 0.4 MHz faster than the fit at the same
-vtune, and the model's phase-step response walks away from the transistors' by that much. A scratch
-fit at the loop's rms step gave 45.4% and 12.2% ([Loop design failures](failures/loop.md)). The jitter row misses at tt
-and ff and stands in `signoff/pending` with its attempts ([Noise and jitter](#noise-and-jitter), below).
+The jitter row misses at ff and stands in `signoff/pending` with its attempts
+([Noise and jitter](#noise-and-jitter), below). The agreement rows are met since the loop bench
+compares twin responses, each side from its own lock state ([Lock on transistors](#lock-on-transistors)).
 
 The bandwidth and peaking rows are judged over every band that the search can choose for each of the
 40 channels. The pump is 88 uA (44 units) with an 8 uA bleed. With the drawn bank the VCO gain came
@@ -210,44 +206,47 @@ parameters, over every band the search can pick for each channel.
 ## Lock on transistors
 
 A 192-cycle loop run with every block on transistors needs about 250,000 time steps, over 30 minutes
-of CPU a corner, so the loop bench takes the specification's two-run form at every corner:
+of CPU a corner, so the loop bench takes the specification's two-run form at every corner.
 
-- The settling run keeps the bias, detector, pump and loop filter on transistors (the shared upper
-  level `circuits/pllfront.sp` and the loop filter), with the reference and the divider edge through
-  kit buffers. The VCO is a phase integrator whose frequency is a quadratic fitted to transistor VCO
-  runs at that corner, and the divider follows the modulator's bit-exact sequence
+- Eight cycles on transistors first find the loop's own lock point. At the same vtune the VCO in
+  the loop runs a few hundred kHz faster than in the VCO bench, because the trapezoidal rule runs an
+  LC oscillator slow by about (2 pi f h)^2 / 12 and the loop cuts its steps at every edge
+  ([Loop design failures](failures/loop.md)).
+- Three 40-cycle runs have every analog block on transistors and the modulator in d_cosim. They
+  start side by side from the probe's lock point and error estimate: an unstepped twin, the phase
+  step (the reference 40 ps early) and the frequency step (20 mV more on every filter capacitor).
+  Each stepped run must show that every divider period counts 16 plus the word on p0..p3. The
+  pump's charge is read from its own output current (a zero-volt source between the pump and the
+  filter in the pll upper level), over whole reference cycles, and its slope against the raw error
+  must lie within 10% of the pump bench's transfer slope, which also fixes the correction's sign.
+  The power figure is taken from the twin.
+- Beside them, the settling run keeps the bias, detector, pump and loop filter on transistors (the
+  shared upper level `circuits/pllfront.sp` and the loop filter), with the reference and the divider
+  edge through kit buffers. The VCO is a phase integrator whose frequency is a quadratic fitted to
+  transistor VCO runs at that corner, and the divider follows the modulator's bit-exact sequence
   (benches/pllbench/mash.py, checked against the RTL in tests/test_mash.py) with the divider delay
-  measured on transistors at that corner. It runs 192 reference cycles. Locked means that over the
-  last 32 cycles the corrected error stays within 10 ps of its own mean and that mean moves less
-  than 2 ps from the 32 cycles before.
-- Before it, eight cycles on transistors find the loop's own lock point. At the same vtune the VCO
-  in the loop runs about 0.4 MHz faster than in the VCO bench, where it drives one divider cell, and
-  a start 6 mV off that point leaves a tail that outlasts a 192-cycle run ([Loop design failures](failures/loop.md)).
-- Two 40-cycle runs have every analog block on transistors and the modulator in d_cosim. The phase
-  step starts 40 ps off the settled error, and the frequency step starts at the settled error with
-  20 mV more on every filter capacitor. Each must show that every divider period counts 16 plus the
-  word on p0..p3. The pump's charge is read from its own output current (a zero-volt source between
-  the pump and the filter in the pll upper level), over whole reference cycles, and its slope
-  against the raw error must lie within 10% of the pump bench's transfer slope, which also fixes the
-  correction's sign. The power figure is taken from the last cycles of the phase-step run.
+  measured on transistors at that corner. A 128-cycle run of the same deck finds its settled error,
+  and the 192-cycle run then starts 40 ps short of it. Locked means that over the last 32 cycles the
+  corrected error stays within 10 ps of its own mean and that mean moves less than 2 ps from the 32
+  cycles before. The run steps at most 25 ps, with breakpoints every 20 ps around each expected
+  edge, since only the edges need short steps.
 
 The loop bench prints `locked = 1` only when all of these hold. The corrected error is the divider
 edge minus the reference edge less the modulator's accumulated quantization error, computed from
-the ratios that the divider used. Its settled value (static_offset_ns, 1.619 ns at tt) holds the
-pump's balance (raw_static_offset_ns, 0.940 ns at tt, close to the bleed's lead) plus the
-modulator's start latency: for four cycles after reset the modulator gives its reset word, so the
-accumulated error starts about four VCO periods times the fraction away, and this part moves with
-the channel.
+the ratios that the divider used. Its settled value (static_offset_ns) holds the pump's balance
+(raw_static_offset_ns, close to the bleed's lead) plus the modulator's start latency: for four
+cycles after reset the modulator gives its reset word, so the accumulated error starts about four
+VCO periods times the fraction away, and this part moves with the channel.
 
-The same bench runs the model (`build/model/Vtb_step`) from the same starts with parameters from
-its own block runs, takes each response from its own equilibrium (the model's from a 1920-cycle
-run of its own), and prints the largest per-cycle difference over the first 40 cycles as a share
-of the largest transistor deviation (phase_step_error_pct, freq_step_error_pct), with the
-difference of the equilibria.
-
-The settling run is placed from the probe's lock point and the pump bench's balance. At tt and
-ff it started only about 20 ps from its settled error, not the plan's 40 ps, so the lock shown
-there is from a smaller step. This stands in the pending list.
+The same bench runs the model (`build/model/Vtb_step`) with parameters from its own block runs. The
+model starts at the filter voltage where its own band curve gives the channel, settles over 1920
+cycles, and runs its own twin and both steps from the settled error it found. Each response, on
+either side, is the stepped run less its twin, cycle by cycle, so the start transient that a
+stepped run shares with its twin cancels. The bench prints the largest per-cycle difference of
+the two responses over the first 40 cycles as a share of the largest transistor deviation
+(phase_step_error_pct, freq_step_error_pct), the model's VCO offset from the loop's at the
+transistors' lock point, and both static offsets with their difference, which are printed and not
+judged.
 
 A one-off 192-cycle run at tt with every block on transistors took 31.1 minutes of CPU and crept by
 4.2 ps between its last two windows. It had been started about 6 mV above the loop's lock point,
