@@ -28,6 +28,7 @@ loop: build
 	signoff sim signoff/piafrac.toml loop --corner tt
 	mkdir -p doc/plots
 	cp build/signoff/piafrac.sim.loop/spec/loop/tt/lock_tt.png doc/plots/lock_tt.png
+	cp build/signoff/piafrac.sim.loop/spec/loop/tt/steps_tt.png doc/plots/steps_tt.png
 
 model: build
 	signoff sim signoff/piafrac.toml model --corner tt

@@ -4,7 +4,7 @@ The loop is built from hand-written ngspice subcircuits on the kit's devices, on
 bank vco_tune), control logic in SystemVerilog and a real-number model that each bench fits at its
 own corner. These notes say how each bench measures its figures and why the blocks are as they are.
 A figure names the run that made it and whether it comes from the model, the schematic or the
-extracted bank. Unless another run is named, it comes from CI 93145b4 in the
+extracted bank. Unless another run is named, it comes from CI 7d5f075 in the
 [history of runs](runs.md). The integrator's material (pins, registers, modes, power and area) is in
 the [datasheet](datasheet.md), and each design failure has a note of its own under
 [failures](failures/).
@@ -79,8 +79,10 @@ points of the cycle (`benches/pllbench/isf.py`). The reference is taken at a -15
 Each source is shaped by the loop's transfer functions from the same fit as the model bench, and
 the phase noise is integrated from 10 kHz to 10 MHz.
 
-The jitter misses its limit at tt and ff. Nearly all of it is the VCO's, whose free-running noise
-sits near -98 dBc/Hz at 1 MHz, about 20 dB above the plan. The tail mirror copies the flicker noise
+The jitter misses its limit at ff (2.72 / 2.20 / 3.11 ps at tt / ss / ff). Nearly all of it is the
+VCO's (2.61 / 2.04 / 3.02 ps), whose free-running noise sits near -98 dBc/Hz at 1 MHz, about 20 dB
+above the plan. The merged extraction of the bank took the figure at tt under the limit (3.11 ps
+on Magic's extraction in CI 93145b4). The tail mirror copies the flicker noise
 of its diode and of the bias cell into the tail current, and the tail current moves the frequency
 through the tank's common mode by about 40 kHz/uA at each node. A filter on the tail gate with a
 0.8 MHz corner took 0.12 ps off at ff. A lower corner would outlast the sequencer's 1 us of VCO
@@ -88,9 +90,8 @@ start. The row stays in the pending list with its attempts ([VCO phase noise fai
 
 ![Phase noise by source at ff](plots/phase_noise_ff.png)
 
-The noise bench wrote this plot at ff in the CI run of commit 0fc8889, the first on the drawn bank
-(estimate from .noise and the impulse sensitivity, extracted bank). Its figures are the same as
-those of CI 93145b4.
+The noise bench wrote this plot at ff in CI 7d5f075 (estimate from .noise and the impulse
+sensitivity, extracted bank).
 
 ## Crossings
 
@@ -161,7 +162,7 @@ own reports.
 |---|---|---|---|---|---|---|
 | 4,395 (713 flops, 451 repair buffers, 222 clock buffers and inverters) | 82,033 um2 in a 186,778 um2 core | 44% | 0.659 ns, slow (`modulator.p[0]` to port `p[0]`) | 0.107 ns, fast (`pwdata[14]` to `registers.word[14]`) | 0 | 7.3 min wall, 14.6 min CPU on 3 cores |
 
-These figures come from the flow bench in CI 93145b4 (routed layout, the flow's own extraction);
+These figures come from the flow bench in CI 93145b4 (routed layout, the flow's own extraction; CI 7d5f075 gave the same slacks);
 a `signoff sim` of the bench earlier that day gave the same slacks. Corner by corner, the worst
 setup and hold slack are 0.659 and 0.269 ns at slow and 0.938 and 0.107 ns at fast. The flow's
 power estimate for the logic, with its default switching activity at the slow corner, is 6.24 mW;
@@ -192,7 +193,7 @@ the standard's sample data in Vol 6, Part C). The bench fails on a hop that sear
 outside the DR8 bound or never raises the lock flag; hop_settle_us is the slowest of these and the
 four hops across the band, and the bench prints the slowest of each group. The runs add about one
 CPU-minute a corner. The plot is the slowest hop of all three corners, at ss, from the run folder of
-CI 93145b4 (model fitted with the extracted bank); `make model` copies the slowest hop of a
+CI 7d5f075 (model fitted with the extracted bank); `make model` copies the slowest hop of a
 `signoff sim` run at tt to doc/plots/hop_worst_tt.png.
 
 ![Slowest table hop, at ss](plots/hop_worst_ss.png)

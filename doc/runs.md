@@ -27,6 +27,9 @@ failed stands in `signoff/pending` with its reason, and the run still exits 0.
 | Layout rule fix | 5cf84ab | 2026-12-22 | not recorded, stopped before the end | spec ERROR, no verdict line |
 | Fit folder fix | e53626b | 2026-12-22, from 18:38 | 50.6 min (3,036 s) | SIGNOFF OPEN for piafrac, SIGNOFF PASS for vco_tune, exit 0 |
 | Acceptance CI, flow, 40-channel hops and datasheet | not recorded | not recorded | 2,765 s (46.1 min) | passed |
+| Model items and twin runs, first run | 1681879 | 2026-12-23, 00:17 to 00:55 | 37.9 min (2,276 s), vco_tune not run | SIGNOFF FAIL for piafrac (spec ERROR) |
+| Configurations side by side | a6a2330 | 2026-12-23, 00:59 to 01:32 | 33.3 min (1,999 s) | SIGNOFF FAIL for piafrac (spec ERROR), SIGNOFF PASS for vco_tune |
+| CI 7d5f075 | 7d5f075 | 2026-12-23, 01:38 to 02:14 | 35.9 min (2,154 s) | SIGNOFF OPEN for piafrac, SIGNOFF PASS for vco_tune, exit 0 |
 
 The acceptance rows are the CI runs recorded when each stage of the work was accepted. Their
 records give the wall time and that CI passed, but neither the commit nor the last lines.
@@ -60,6 +63,44 @@ We note below what each run showed.
 - e53626b. spec gave the same figures and the same three pending misses, 19 of 22 items in
   2,256 s. faults passed 2 of 2 in 680 s, and vco_tune passed with both faults caught. The commits
   after it, up to 46b52a8, change two README paragraphs and one comment in the layout rule.
+
+- 1681879. The first run with the twin agreement, the merged extraction of the bank, the cheaper
+  model fit and the pump and VCO models that fall off toward the rails. spec passed 16 of 22 items
+  in 1,807 s: the model bench stopped at ss and ff on its assertion that the lock flag rises only
+  once the frequency has settled, in the temperature case (channel 18 at ff, 13.15 us against
+  53.22 us; channel 35 at ss, 12.13 us against 27.76 us), so every model row failed there. faults
+  passed 1 of 2 in 370 s. The model went back to its earlier form and the fault stands in the
+  pending list ([Model design failures](failures/model.md)).
+- a6a2330. The two configurations ran side by side under one make with two jobs. vco_tune passed
+  in under a minute. piafrac's spec passed 18 of 22 items in 1,591 s and its faults 2 of 2 in 294 s,
+  but the flow bench failed: the outer make's jobserver reached the stock flow's own make through
+  the bench, which then ran its steps in parallel and missed a rule (`2_1_floorplan.sdc`). The
+  configurations run one after the other again, and the flow keeps three cores.
+- CI 7d5f075. spec passed 21 of 22 items in 1,780 s, the miss being jitter at ff (3.11 ps, pending),
+  and faults 2 of 2 in 264 s, 12% of the run. vco_tune passed every check and caught both faults.
+  537 unit tests passed. The README's results table comes from this run.
+
+### CPU of each bench in CI 7d5f075
+
+Each bench prints its own CPU minutes (`bench_cpu_min`, from the operating system's count for its
+child processes). The loop bench also prints, for each ngspice run, its steps and its transient
+time as ngspice reports it. Under the load of a whole CI run (about 18 processes on 8 cores) that
+time follows the wall clock, so its ms a step (16 to 18) reads about twice the 7.1 to 7.2 ms that a
+loop bench alone at tt measured on the merged bank.
+
+| Bench | tt | ss | ff | Runs in CI, faults counted | CPU min in CI |
+|---|---|---|---|---|---|
+| loop | 40.0 (25.5 min wall) | 35.1 (23.6) | 48.1 (28.2) | 3 | 123 |
+| model (fit 8.2 / 8.0 / 8.9) | 9.2 | 9.0 | 9.9 | 3, and 3 for chargepump_reference_width | about 56 |
+| vco | 9.3 | 8.8 | 9.7 | 3 | 28 |
+| noise | 4.7 | 5.6 | 6.4 | 3 | 17 |
+| spur | 1.7 | 1.6 | 1.6 | 3, and 5 mismatch samples at tt (1.3 to 1.5 each) | 12 |
+| flow | 12.8 | | | 1 | 13 |
+| logic | 0.02 | | | 1, and 1 for band_search_last_pair after a model rebuild | under 3 |
+
+The loop bench's three corners are the critical path: they start first and end last, at 23.6 to
+28.2 minutes of wall time each. The whole of spec needs about 220 CPU minutes, 28 minutes on 8 cores
+at full use, so the aim of 30 minutes needs the loop bench's CPU lower still.
 
 ## Release run
 
