@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -27,11 +26,6 @@ MAX_STEP = 40e-12           # ripple within 0.2% and balance within 2 ps of a 10
 SAMPLE_MATCH = 1e-9         # relative, pump current at the operating point of two runs of one sample
 LOCK_WINDOW = 2.5e-9        # lag either way at which the lock detector flags a cycle
 SAVED = "v(ref) v(div) v(vtune) v(cp) i(vpump)"
-
-
-def child_cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def replace_line(text, start, lines):
@@ -172,7 +166,7 @@ def main():
     code = vco.choose_band(target, lambda c: short_run(c, vdd / 2))
     v_lock, f_lock = vco.secant(target, lambda v: short_run(code, v), vdd / 2, low, high,
                                 tolerance=TUNE_TOLERANCE)
-    tune_minutes = child_cpu_minutes()
+    tune_minutes = ngspice.cpu_minutes()
     print(f"band {code}, vtune {v_lock:.4f} V for {f_lock / 1e6:.3f} MHz")
 
     # VCO GAIN AT THE LOCK POINT
@@ -180,7 +174,7 @@ def main():
     # vco.frequency() length (66.0), and save about a CPU minute.
     f_below, f_above = (gain_frequency(code, v_lock + step, header, netlist, vdd, work / "gain")
                         for step in (-KVCO_STEP, KVCO_STEP))
-    gain_minutes = child_cpu_minutes() - tune_minutes
+    gain_minutes = ngspice.cpu_minutes() - tune_minutes
 
     # PUMP BALANCE FROM THE CIRCUIT
     # A short run with the modulator's sequence, started from the design's bleed share of the
@@ -188,7 +182,7 @@ def main():
     start_lag = loopdeck.static_lead() - np.mean(quantization[:PROBE_CYCLES])
     probe = spur_run(header, netlist, vdd, code, v_lock, start_lag + quantization[:PROBE_CYCLES],
                      work / "probe", "probe")
-    probe_minutes = child_cpu_minutes() - tune_minutes - gain_minutes
+    probe_minutes = ngspice.cpu_minutes() - tune_minutes - gain_minutes
     kvco = (f_above - f_below) / (2 * KVCO_STEP)
     print(f"Kvco {kvco / 1e6:.2f} MHz/V at {v_lock:.4f} V ({f_below / 1e6:.3f} and {f_above / 1e6:.3f} MHz "
           f"at {KVCO_STEP * 1e3:.0f} mV either side)")
@@ -203,7 +197,7 @@ def main():
     # Both runs must be one mismatch sample: their decks differ only in the divider's edge times.
     offset = balance - probe["skew"] - np.mean(quantization[window])
     run = spur_run(header, netlist, vdd, code, v_lock, offset + quantization, work / "lock", "lock")
-    lock_minutes = child_cpu_minutes() - tune_minutes - gain_minutes - probe_minutes
+    lock_minutes = ngspice.cpu_minutes() - tune_minutes - gain_minutes - probe_minutes
     if abs(run["start_current"] / probe["start_current"] - 1) > SAMPLE_MATCH:
         raise phase.MeasurementError(f"the pump current at the operating point reads "
                                      f"{probe['start_current'] * 1e6:.6f} uA in the probe and "
@@ -223,7 +217,7 @@ def main():
     for k, level in enumerate(levels, 1):
         print(f"{k * F_REF / 1e6:.0f} MHz: vtune ripple {amplitudes[k - 1] * 1e6:.2f} uV peak "
               f"(cp {cp_amplitudes[k - 1] * 1e6:.1f} uV), sideband {level:.2f} dBc")
-    cpu = child_cpu_minutes()
+    cpu = ngspice.cpu_minutes()
     print(f"cpu: band and lock point {tune_minutes:.2f} min, gain {gain_minutes:.2f} min, probe {probe_minutes:.2f} min "
           f"({probe['steps']} steps), lock run {lock_minutes:.2f} min ({run['steps']} steps), total {cpu:.2f} min")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.3f}")

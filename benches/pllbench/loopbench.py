@@ -1,5 +1,4 @@
 import re
-import resource
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -49,11 +48,6 @@ SETTLE_STEP = 25e-12
 PUMP_BAND = 0.10
 
 
-def child_cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
-
-
 def analysis_minutes(log):
     """CPU minutes of the transient, as ngspice reports them for its own run."""
     match = re.search(r"^\s*Transient analysis time\s*=\s*(\S+)", log, re.MULTILINE)
@@ -78,13 +72,10 @@ class RunCost(NamedTuple):
 def run_cost(log):
     """Transient CPU minutes and time points of one ngspice run, from its log."""
     minutes = analysis_minutes(log)
-    match = re.search(r"^\s*No\. of Data Rows\s*:\s*(\S+)", log, re.MULTILINE)
-    if match is None:
-        raise phase.MeasurementError("the ngspice log gives no count of data rows")
     try:
-        steps = int(match.group(1))
-    except ValueError:
-        raise phase.MeasurementError(f"data rows {match.group(1)!r}") from None
+        steps = ngspice.steps_of(log)
+    except ngspice.SimulationError as error:
+        raise phase.MeasurementError(str(error)) from None
     if steps < 2:
         raise phase.MeasurementError(f"the transient has {steps} time points")
     return RunCost(minutes, steps)
@@ -350,7 +341,7 @@ def main():
     coefficients = settle.fit_vco(points, frequencies)
     kvco = (frequencies[2] - frequencies[0]) / (2 * FIT_SPAN)
     print(f"VCO fit: {', '.join(f'{f / 1e6:.3f}' for f in frequencies)} MHz, Kvco {kvco / 1e6:.1f} MHz/V")
-    cpu["tune_and_fit"] = child_cpu_minutes()
+    cpu["tune_and_fit"] = ngspice.cpu_minutes()
 
     pool = ThreadPoolExecutor(max_workers=PARALLEL_RUNS)
     try:
@@ -413,7 +404,7 @@ def main():
         pump_figures, band_curve, filter_values = blocks_job.result()
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
-    before_model = child_cpu_minutes()
+    before_model = ngspice.cpu_minutes()
     for name, run in runs.items():
         costs[name] = run["cost"]
     costs["settle_short"] = settled["short_cost"]
@@ -459,7 +450,7 @@ def main():
           f"{settle_answer.residual * 1e15:.2f} fC")
 
     # MODEL, EACH RUN FROM ITS OWN LOCK STATE
-    before = child_cpu_minutes()
+    before = ngspice.cpu_minutes()
     params_path = work / "model_params.txt"
     fit.write_params(params_path, model_params(band_curve, code, pump_figures, divider_delay,
                                                filter_values, vdd))
@@ -491,7 +482,7 @@ def main():
                                 "phase_step", n_avg),
              "frequency": model_run(params_path, code, v_model + FILTER_STEP, ref_first, folder,
                                     "frequency_step", n_avg)}
-    cpu["model"] = child_cpu_minutes() - before
+    cpu["model"] = ngspice.cpu_minutes() - before
 
     # AGREEMENT OF THE TWIN RESPONSES
     transistor_drift = agreement.frequency_step_drift(kvco, FILTER_STEP, f_channel, loopdeck.T_REF)
@@ -525,7 +516,7 @@ def main():
     full_minutes = step_ms * (SETTLE_CYCLES * loopdeck.T_REF / TRANSISTOR_STEP) / 60e3
     for name, cost in costs.items():
         cpu[name] = cost.minutes
-    cpu["total"] = child_cpu_minutes()
+    cpu["total"] = ngspice.cpu_minutes()
     model_static = model["twin"]["decision"]
 
     for name, run in runs.items():
