@@ -30,6 +30,7 @@ failed stands in `signoff/pending` with its reason, and the run still exits 0.
 | Model items and twin runs, first run | 1681879 | 2026-12-23, 00:17 to 00:55 | 37.9 min (2,276 s), vco_tune not run | SIGNOFF FAIL for piafrac (spec ERROR) |
 | Configurations side by side | a6a2330 | 2026-12-23, 00:59 to 01:32 | 33.3 min (1,999 s) | SIGNOFF FAIL for piafrac (spec ERROR), SIGNOFF PASS for vco_tune |
 | CI 7d5f075 | 7d5f075 | 2026-12-23, 01:38 to 02:14 | 35.9 min (2,154 s) | SIGNOFF OPEN for piafrac, SIGNOFF PASS for vco_tune, exit 0 |
+| CI a5960ef | a5960ef | 2026-12-23, 02:38 to 03:13 | 35.4 min (2,123 s) | SIGNOFF OPEN for piafrac, SIGNOFF PASS for vco_tune, exit 0 |
 
 The acceptance rows are the CI runs recorded when each stage of the work was accepted. Their
 records give the wall time and that CI passed, but neither the commit nor the last lines.
@@ -79,6 +80,10 @@ We note below what each run showed.
 - CI 7d5f075. spec passed 21 of 22 items in 1,780 s, the miss being jitter at ff (3.11 ps, pending),
   and faults 2 of 2 in 264 s, 12% of the run. vco_tune passed every check and caught both faults.
   537 unit tests passed. The README's results table comes from this run.
+- CI a5960ef. The loop and spur benches take their CPU minutes and step counts from the shared
+  ngspice helpers. spec passed 21 of 22 items in 1,711 s with every figure equal to CI 7d5f075's,
+  and faults 2 of 2 in 302 s. Bench CPU minutes: loop 36.9 / 32.0 / 44.7, model 9.1 / 8.9 / 9.6,
+  vco 9.3 / 8.8 / 9.7, noise 4.7 / 4.8 / 5.4, spur 1.4 / 1.4 / 1.4 (tt / ss / ff), flow 13.8.
 
 ### CPU of each bench in CI 7d5f075
 
