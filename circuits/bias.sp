@@ -33,8 +33,8 @@ XMPA1 pa pa vdd vdd sg13_lv_pmos w=10u l=2u as=2.9p ad=2.9p ps=20.58u pd=20.58u
 XMPA2 y pa vdd vdd sg13_lv_pmos w=10u l=2u as=2.9p ad=2.9p ps=20.58u pd=20.58u
 
 * OUTPUTS
-XMO1 ib_vco pa vdd vdd sg13_lv_pmos w=10u l=2u as=2.9p ad=2.9p ps=20.58u pd=20.58u $ 1:1 with MPA1
-XMO2 ib_cp pa vdd vdd sg13_lv_pmos w=10u l=2u as=2.9p ad=2.9p ps=20.58u pd=20.58u
+XMO1 ib_vco pa vdd vdd sg13_lv_pmos w=110u l=2u ng=11 as=16p ad=16p ps=110u pd=110u $ 11:1 with MPA1, 110 uA: the VCO tail's mirror reference
+XMO2 ib_cp pa vdd vdd sg13_lv_pmos w=10u l=2u as=2.9p ad=2.9p ps=20.58u pd=20.58u $ 1:1 with MPA1
 XMO3 ib_div pa vdd vdd sg13_lv_pmos w=10u l=2u as=2.9p ad=2.9p ps=20.58u pd=20.58u
 XMO4 ib_buf pa vdd vdd sg13_lv_pmos w=10u l=2u as=2.9p ad=2.9p ps=20.58u pd=20.58u
 .ends bias

@@ -9,7 +9,7 @@ vpump pump cp 0
 xlf cp vtune preset vdd vss loopfilter
 
 * OSCILLATOR, DIVIDER AND OUTPUT
-xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en vdd vss vco
+xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en preset vdd vss vco
 xmmd tankp tankn p0 p1 p2 p3 div ib_div vdd vss mmd
 xbuf tankp tankn lop lon en vdd vss buffer
 

@@ -322,13 +322,15 @@ def startup_deck(header, netlist, vdd, code):
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
 ren en vdd 1k
+* preset high: the sequencer starts the VCO with the tail filter bypassed
+rpreset preset vdd 1k
 {chr(10).join(f"rband{k} b{k} {'vdd' if bit else '0'} 1k" for k, bit in enumerate(bits))}
 vtunesrc vtunesrc 0 {vdd / 2:.4f}
 rtune vtunesrc vtune 8k
 ctune vtune 0 0.5p
 
 * OSCILLATOR AND LOADS
-xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en vdd 0 vco
+xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en preset vdd 0 vco
 xcoil tankp tankn 0 coil coil_q={{coil_q}}
 {chr(10).join(vco.load_lines())}
 
@@ -395,7 +397,7 @@ xpresetb presetb preset vdda 0 sg13g2_inv_1
 xpfd ref div presetb up upb dn dnb lockerr vdda 0 pfd
 xcp up upb dn dnb cp ib_cp vdda 0 chargepump
 xlf cp vtune preset vdda 0 loopfilter
-xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en vdda 0 vco
+xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en preset vdda 0 vco
 xmmd tankp tankn p0 p1 p2 p3 div ib_div vdda 0 mmd
 xbuf tankp tankn lop lon en vdda 0 buffer
 xcoil tankp tankn 0 coil coil_q={{coil_q}}
@@ -472,7 +474,7 @@ vcp cp 0 dc {vdd / 2:.4f} ac 1
 xbias en ib_vco ib_cp ib_div ib_buf vdd 0 bias
 xcp up upb dn dnb cp ib_cp vdd 0 chargepump
 xlf cp vtune preset vdd 0 loopfilter
-xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en vdd 0 vco
+xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en preset vdd 0 vco
 xcoil tankp tankn 0 coil coil_q={{coil_q}}
 xmdiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 .options rshunt=1e10

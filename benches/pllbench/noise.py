@@ -477,7 +477,7 @@ rhold hold cp 1e9
 xcpwire cp 0 cparasitic c=20f
 xlf cp vtune preset vdd 0 loopfilter
 xbias en ib_vco ib_cp ib_div ib_buf vdd 0 bias
-xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en vdd 0 vco
+xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en preset vdd 0 vco
 xcoil tankp tankn 0 coil coil_q={{coil_q}}
 xmcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmdiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u

@@ -88,15 +88,16 @@ def load_lines():
     ]
 
 
-OSCILLATOR = ["xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en vdd 0 vco"]
+OSCILLATOR = ["xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en preset vdd 0 vco"]
 
 
 def head(title, header, netlist, vdd, code, tune_comment, tune_source, tune_ohm="8k", temp=None,
-         oscillator=OSCILLATOR, kit_cells=False, word=None):
+         oscillator=OSCILLATOR, kit_cells=False, word=None, preset=False):
     """Title, includes, supplies, band controls, the vtune source and the oscillator with its coil.
 
     The controls are resistors to the rails, or with kit_cells the kit buffers that drive them in
-    the loop, which also drive a divider word when one is given.
+    the loop, which also drive a divider word when one is given. preset is low, as in lock, unless
+    preset is set: it closes the bypass of the tail's gate filter.
     """
     bits = _bits(code)
     lines = [title, f".include {header}", f".include {netlist}", f".include {ROOT}/circuits/vco.sp"]
@@ -106,6 +107,7 @@ def head(title, header, netlist, vdd, code, tune_comment, tune_source, tune_ohm=
     if kit_cells:
         lines += [stdcell_include(), "", "* SUPPLIES", f"vdd vdd 0 {vdd}", f"vddd vddd 0 {vdd}", "",
                   "* STATIC CONTROLS", "xben en vddd vddd 0 sg13g2_buf_1",
+                  f"xbpreset preset {'vddd' if preset else '0'} vddd 0 sg13g2_buf_1",
                   *[f"xbband{k} b{k} {'vddd' if bit else '0'} vddd 0 sg13g2_buf_1"
                     for k, bit in enumerate(bits)]]
         if word is not None:
@@ -115,6 +117,7 @@ def head(title, header, netlist, vdd, code, tune_comment, tune_source, tune_ohm=
     else:
         lines += [*([f".temp {temp:g}"] if temp is not None else []), "", "* SUPPLY",
                   f"vdd vdd 0 {vdd}", "", "* STATIC CONTROLS", "ren en vdd 1k",
+                  f"rpreset preset {'vdd' if preset else '0'} 1k",
                   *[f"rband{k} b{k} {'vdd' if bit else '0'} 1k" for k, bit in enumerate(bits)]]
     return lines + [
         tune_comment,
@@ -139,7 +142,7 @@ def deck(header, netlist, vdd, code, vtune, settle=SETTLE_TIME, count=COUNT, max
     stop = settle + (count + 3) / F_SLOWEST
     half = count // 2
     if power:
-        oscillator = ["xcore tankp tankn ib_vco en vddcore 0 vco_core",
+        oscillator = ["xcore tankp tankn ib_vco en preset vddcore 0 vco_core",
                       "xtune tankp tankn vtune b0 b1 b2 b3 vdd 0 vco_tune",
                       f"vddcore vddcore 0 {vdd}"]
         ic = start_ic(vdd, core="xcore.")
