@@ -22,10 +22,11 @@ XMPB2 bypn enb norm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58
 * junction on the gate side has no voltage across it.
 XMOFF ib enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ tail off while en is low, on the diode side
 XMD ib ib vss vss sg13_lv_nmos w=11u l=0.3u ng=11 as=1.6p ad=1.6p ps=11u pd=11u $ 11 tail fingers: 1:20 mirror
-* Filter: 220 kohm and 56 pF, a corner of 13 kHz. Above it the resistor's own noise reaches the
-* tail as gm^2 4kT / (w^2 R C^2): R C^2 = 6.9e-16 s F at tt, about 5.3e-16 with bcs passives,
-* against the 4e-16 that a 20 mS tail needs, scaled to this tail's 22 mS (4.8e-16).
-XRF ib gate vss rppd w=0.5u l=490u b=0 $ 220 kohm at tt, 198 kohm bcs
+* Filter: 470 kohm and 56 pF, a corner of 6 kHz. Above it the resistor's own noise reaches the
+* tail as gm^2 4kT / (w^2 R C^2), so R C^2 is sized to the tail's gm as 4e-16 s F at 20 mS
+* scaled by gm^2: 21 / 13 / 27 mS at tt / ss / ff needs 4.2 / 1.7 / 7.5e-16, and 470 kohm on
+* 56 pF gives 14.8 / 20 / 10.7e-16 with the corner's passives (419 kohm and 50.5 pF at ff).
+XRF ib gate vss rppd w=0.5u l=925u b=0 $ 470 kohm at tt: leakage on the gate times R stays near 50 uV at ff
 XCF1 gate vss cap_cmim w=68.3u l=68.3u $ eight times 7 pF: 56 pF
 XCF2 gate vss cap_cmim w=68.3u l=68.3u
 XCF3 gate vss cap_cmim w=68.3u l=68.3u
