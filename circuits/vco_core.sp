@@ -26,7 +26,7 @@ XMD ib ib vss vss sg13_lv_nmos w=11u l=0.3u ng=11 as=1.6p ad=1.6p ps=11u pd=11u 
 * tail as gm^2 4kT / (w^2 R C^2), so R C^2 is sized to the tail's gm as 4e-16 s F at 20 mS
 * scaled by gm^2: 21 / 13 / 27 mS at tt / ss / ff needs 4.2 / 1.7 / 7.5e-16, and 470 kohm on
 * 56 pF gives 14.8 / 20 / 10.7e-16 with the corner's passives (419 kohm and 50.5 pF at ff).
-XRF ib gate vss rppd w=0.5u l=925u b=0 $ 470 kohm at tt: leakage on the gate times R stays near 50 uV at ff
+XRF ib gate vss rppd w=0.5u l=925u b=0 $ 470 kohm at tt: gate 35 / 21 / 54 uV below the diode with the bypass open (tt / ss / ff)
 XCF1 gate vss cap_cmim w=68.3u l=68.3u $ eight times 7 pF: 56 pF
 XCF2 gate vss cap_cmim w=68.3u l=68.3u
 XCF3 gate vss cap_cmim w=68.3u l=68.3u
