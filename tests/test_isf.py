@@ -266,8 +266,115 @@ def test_noise_deck_plots():
     assert ".options sparse" in deck
     assert not [line for line in deck.lower().splitlines() if "klu" in line and not line.startswith("*")]
     prints = [line.split()[1] for line in deck.splitlines() if line.startswith("print ")]
-    # each noise run makes a spectrum and an integrated plot
-    assert prints == ["noise1.onoise_spectrum", "noise3.onoise_spectrum", "noise5.onoise_spectrum",
-                      "noise7.onoise_spectrum", "noise9.onoise_spectrum", "noise11.onoise_spectrum",
+    # each noise run makes a spectrum and an integrated plot; the common-mode runs are written whole
+    assert prints == ["noise1.onoise_spectrum", "noise5.onoise_spectrum", "noise9.onoise_spectrum",
                       "noise13.onoise_spectrum"]
+    lines = deck.splitlines()
+    written = [(lines[k - 2].split()[1], lines[k - 1].split()[1], line.split()[1])
+               for k, line in enumerate(lines) if line.startswith("write ")]
+    assert written == [("v(sensecm)", "noise3", "held00_cm.raw"), ("v(sensecm)", "noise7", "held01_cm.raw"),
+                       ("v(sensecm)", "noise11", "held02_cm.raw")]
+    assert "set filetype=ascii" in lines
+    # device contributions are kept only with a summary every point
+    assert all(lines[k - 2].endswith(" 1") for k, line in enumerate(lines) if line.startswith("write "))
     assert "alter vholdp dc=0.300000" in deck and "alter vholdn dc=0.900000" in deck
+
+
+# BASEBAND GROUPS
+
+def test_group_baseband_known_answer():
+    theta = np.linspace(0, 2 * np.pi, 12, endpoint=False)
+    common = 0.4 + 0.1 * np.cos(2 * theta)
+    resistor = np.full((12, 2), 2e-22)
+    device = np.full((12, 2), 4e-22)
+    terms = isf.group_baseband(common, {"filter_resistor": resistor, "tail_device": device})
+    # mean of the ISF is 0.4, so each term is 0.16 times its density; twice the density, twice the term
+    assert terms["filter_resistor"] == pytest.approx([0.16 * 2e-22] * 2, rel=1e-9)
+    assert terms["tail_device"] == pytest.approx(2 * terms["filter_resistor"], rel=1e-9)
+    # together they give what weighted_terms gives for their sum when both are stationary
+    _, together = isf.weighted_terms(np.zeros(12), common, np.zeros(12), np.zeros(12), resistor + device, 0.0)
+    assert together == pytest.approx(terms["filter_resistor"] + terms["tail_device"], rel=1e-9)
+
+
+def test_group_baseband_follows_the_isf_sign():
+    # noise only where the common-mode ISF is negative: the same term as where it is positive
+    theta = np.linspace(0, 2 * np.pi, 12, endpoint=False)
+    common = np.where(theta < np.pi, 0.5, -0.5)
+    high = np.where(theta < np.pi, 1e-21, 0.0)[:, None] * np.ones((1, 3))
+    low = np.where(theta < np.pi, 0.0, 1e-21)[:, None] * np.ones((1, 3))
+    terms = isf.group_baseband(common, {"high": high, "low": low, "both": high + low})
+    assert terms["high"] == pytest.approx([0.0625e-21] * 3, rel=1e-9)
+    assert terms["low"] == pytest.approx(terms["high"], rel=1e-9)
+    # spread evenly over an ISF of both signs, the slow noise cancels
+    assert terms["both"] == pytest.approx([0.0] * 3, abs=1e-40)
+
+
+def test_group_baseband_bad_inputs_fail():
+    common = np.full(4, 0.4)
+    with pytest.raises(IsfError, match="no device groups"):
+        isf.group_baseband(common, {})
+    with pytest.raises(IsfError, match="one row a phase"):
+        isf.group_baseband(common, {"tail_device": np.ones((3, 2))})
+    with pytest.raises(IsfError, match="finite"):
+        isf.group_baseband(common, {"tail_device": np.full((4, 2), np.nan)})
+    with pytest.raises(IsfError, match="finite"):
+        isf.group_baseband(common, {"tail_device": np.full((4, 2), -1e-22)})
+
+
+def held_raw(vectors, frequencies=(1e3, 1e6, 1e10)):
+    names = ["frequency", *vectors]
+    lines = ["Title: held", "Date: today", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(frequencies)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for i, f in enumerate(frequencies):
+        lines.append(f" {i}\t{f:.6e}")
+        lines += [f"\t{vectors[name][i]:.6e}" for name in vectors]
+    return "\n".join(lines) + "\n"
+
+
+def held_vectors():
+    resistor = np.array([2e-11, 2e-11, 2e-11])
+    tail = np.array([3e-11, 1e-11, 1e-11])
+    diode = np.array([1e-11, 1e-12, 1e-12])
+    bias = np.array([1e-11, 1e-12, 1e-12])
+    pair = np.array([1e-12, 1e-12, 4e-11])
+    bypass = np.array([1e-13, 1e-13, 1e-13])
+    return {
+        "inoise_spectrum": np.ones(3),
+        "onoise_n.xcore.xrf.nr1": resistor,
+        "onoise_n.xcore.xrf.nr1_body thermal noise": resistor,
+        "onoise_n.xcore.xmt.nsg13_lv_nmos": tail,
+        "onoise_n.xcore.xmt.nsg13_lv_nmos_flicker": tail * 0.9,
+        "onoise_n.xcore.xmd.nsg13_lv_nmos": diode,
+        "onoise_n.xbias.xmo1.nsg13_lv_pmos": bias,
+        "onoise_n.xcore.xmn1.nsg13_lv_nmos": pair,
+        "onoise_n.xcore.xmp2.nsg13_lv_pmos": pair,
+        "onoise_n.xcore.xmbyp.nsg13_lv_pmos": bypass,
+        "onoise_spectrum": np.sqrt(resistor**2 + tail**2 + diode**2 + bias**2 + 2 * pair**2 + bypass**2),
+    }
+
+
+def test_held_run_groups_the_tail(tmp_path):
+    from benches.pllbench.noise import grouped_psd, read_noise
+    path = tmp_path / "held00_cm.raw"
+    path.write_text(held_raw(held_vectors()))
+    _, columns = read_noise(path)
+    groups = grouped_psd(columns, isf.BASEBAND_GROUPS)
+    assert groups["filter_resistor"] == pytest.approx([4e-22] * 3, rel=1e-5)
+    assert groups["tail_device"] == pytest.approx([9e-22, 1e-22, 1e-22], rel=1e-5)
+    assert groups["mirror_diode"] == pytest.approx([1e-22, 1e-24, 1e-24], rel=1e-5)
+    assert groups["bias_cell"] == pytest.approx([1e-22, 1e-24, 1e-24], rel=1e-5)
+    assert groups["cross_coupled_pairs"] == pytest.approx([2e-24, 2e-24, 3.2e-21], rel=1e-5)
+    assert groups["other"] == pytest.approx([1e-26] * 3, rel=1e-5)
+
+
+def test_held_run_without_the_filter_resistor_fails(tmp_path):
+    from benches.pllbench.noise import NoiseError, grouped_psd, read_noise
+    vectors = {name.replace("xcore.xrf.", "xcore.xr9."): value for name, value in held_vectors().items()}
+    path = tmp_path / "held00_cm.raw"
+    path.write_text(held_raw(vectors))
+    with pytest.raises(NoiseError, match="no device in group filter_resistor"):
+        grouped_psd(read_noise(path)[1], isf.BASEBAND_GROUPS)
+    with pytest.raises(NoiseError, match="no such"):
+        read_noise(tmp_path / "held01_cm.raw")

@@ -7,7 +7,7 @@ import pytest
 from benches.pllbench.noise import (BAND, F_REF, NoiseError, _echo, device_totals, edge_psd,
                                     gated_psd, grouped_psd, jitter_ps, largest, mash_noise, pump_noise,
                                     read_noise, reference_noise, state_shares, state_signs, timing_noise,
-                                    total, unity_gain)
+                                    plan_met, total, unity_gain, vco_figures)
 
 CARRIER = 2.44e9
 GRID = np.geomspace(1e3, 40e6, 461)
@@ -292,3 +292,65 @@ def test_solver_check_refuses_klu():
         _solver_check("Using KLU as Direct Linear Solver\n", "deck")
     with pytest.raises(NoiseError):
         _solver_check("no solver line\n", "deck")
+
+
+def test_empty_group_fails(tmp_path):
+    path = tmp_path / "pump.raw"
+    path.write_text(raw_text([1e3, 1e6, 1e9], noise_vectors()))
+    with pytest.raises(NoiseError, match="no device in group r1"):
+        grouped_psd(read_noise(path)[1], {"r1": ("xlf.xr1.",), "other": ("",)})
+
+
+# VCO FREE RUNNING
+
+def free_running(offsets=GRID):
+    """L(f) of a VCO whose parts fall as 1/f^2 (white) and 1/f^3 (baseband), known at 1 MHz."""
+    white = -120.0 - 20 * np.log10(offsets / 1e6)
+    baseband = -110.0 - 30 * np.log10(offsets / 1e6)
+    total_level = 10 * np.log10(10 ** (white / 10) + 10 ** (baseband / 10))
+    return {"offsets_hz": offsets, "l_dbc_hz": total_level, "l_white_dbc_hz": white,
+            "l_baseband_dbc_hz": baseband,
+            "l_groups_dbc_hz": {"filter_resistor": baseband - 20.0, "tail_device": baseband - 17.0,
+                                "other": baseband - 0.5}}
+
+
+def test_vco_figures_at_one_megahertz():
+    figures = vco_figures(free_running())
+    assert figures["vco_l_1mhz_dbc_hz"] == pytest.approx(10 * math.log10(1e-12 + 1e-11), abs=0.01)
+    assert figures["vco_white_1mhz_dbc_hz"] == pytest.approx(-120.0, abs=0.01)
+    assert figures["vco_baseband_1mhz_dbc_hz"] == pytest.approx(-110.0, abs=0.01)
+    assert figures["vco_filter_resistor_1mhz_dbc_hz"] == pytest.approx(-130.0, abs=0.01)
+    assert figures["vco_tail_device_1mhz_dbc_hz"] == pytest.approx(-127.0, abs=0.01)
+    assert "vco_other_1mhz_dbc_hz" not in figures
+    # a decade lower the baseband part rises by 30 dB and the white by 20
+    lower = vco_figures(free_running(), offset=100e3)
+    assert lower["vco_baseband_0.1mhz_dbc_hz"] == pytest.approx(-80.0, abs=0.01)
+    assert lower["vco_white_0.1mhz_dbc_hz"] == pytest.approx(-100.0, abs=0.01)
+
+
+def test_vco_figures_missing_or_garbled_fail():
+    free = free_running()
+    del free["l_groups_dbc_hz"]
+    with pytest.raises(NoiseError, match="lacks l_groups_dbc_hz"):
+        vco_figures(free)
+    free = free_running()
+    free["l_groups_dbc_hz"]["tail_device"] = free["l_groups_dbc_hz"]["tail_device"].copy()
+    free["l_groups_dbc_hz"]["tail_device"][300] = np.nan
+    with pytest.raises(NoiseError, match="tail_device"):
+        vco_figures(free)
+    free = free_running()
+    free["l_white_dbc_hz"] = free["l_white_dbc_hz"][:-1]
+    with pytest.raises(NoiseError, match="white"):
+        vco_figures(free)
+    with pytest.raises(NoiseError, match="outside"):
+        vco_figures(free_running(), offset=100e6)
+
+
+@pytest.mark.parametrize("level, met", [(-118.0, True), (-117.0, True), (-116.9, False), (-98.0, False)])
+def test_plan_met_on_both_sides(level, met):
+    assert plan_met(level) is met
+
+
+def test_plan_met_refuses_a_missing_level():
+    with pytest.raises(NoiseError):
+        plan_met(float("nan"))

@@ -7,6 +7,7 @@ import numpy as np
 from . import phase, raw, vco
 from .fit import child_cpu_seconds
 from .ngspice import run
+from .noise import grouped_psd, read_noise
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -57,6 +58,19 @@ NOISE_PHASES = 12
 NOISE_PER_DECADE = 5
 # The bias gives the core about 10 uA once started; the held operating point must have it.
 BIAS_STARTED = 5e-6
+
+# BASEBAND GROUPS
+# Device groups of the common-mode run, by instance path in the held deck: the tail's filter
+# resistor and device, its mirror, the bias cell and the cross-coupled pairs. Each group alone
+# gives a baseband term of its own, printed beside the total.
+BASEBAND_GROUPS = {
+    "filter_resistor": ("xcore.xrf.",),
+    "tail_device": ("xcore.xmt.",),
+    "mirror_diode": ("xcore.xmd.",),
+    "bias_cell": ("xbias.",),
+    "cross_coupled_pairs": ("xcore.xmn1.", "xcore.xmn2.", "xcore.xmp1.", "xcore.xmp2."),
+    "other": ("",),
+}
 
 
 class IsfError(RuntimeError):
@@ -232,6 +246,26 @@ def weighted_terms(differential, common, s_diff, s_cm, s_cm_baseband, s_coil):
     return float(harmonic), baseband
 
 
+def group_baseband(common, s_groups):
+    """{group: baseband term} of each device group alone, as weighted_terms forms it.
+
+    common is the common-mode ISF at the held phases, s_groups maps a group to its common-mode
+    densities at each offset (phases along the first axis).
+    """
+    common = np.asarray(common, dtype=float)
+    if not s_groups:
+        raise IsfError("no device groups")
+    result = {}
+    for name, density in s_groups.items():
+        density = np.asarray(density, dtype=float)
+        if density.ndim != 2 or density.shape[0] != common.size:
+            raise IsfError(f"group {name}: baseband densities need one row a phase")
+        if np.any(~np.isfinite(density)) or np.any(density < 0):
+            raise IsfError(f"group {name}: densities must be finite and not negative")
+        result[name] = np.mean(common[:, None] * np.sqrt(density), axis=0) ** 2
+    return result
+
+
 # KICK RUN
 
 def coil_inductance():
@@ -361,10 +395,12 @@ def noise_deck(header, netlist, vdd, code, vtune, held, low, high):
     for k, (vp, vn) in enumerate(zip(tankp, tankn)):
         runs += [f"alter vholdp dc={vp:.6f}", f"alter vholdn dc={vn:.6f}", "op",
                  "let ibias = i(vbiassense)", f'echo "held {k} $&ibias"']
-        # each noise run adds a spectrum plot and an integrated one
-        for mode, plot in (("diff", 4 * k + 1), ("cm", 4 * k + 3)):
-            runs += [f"noise v(sense{mode}) vholdp dec {NOISE_PER_DECADE} {low:.4e} {high:.4e}",
-                     f"print noise{plot}.onoise_spectrum > held{k:02d}_{mode}.txt"]
+        # each noise run adds a spectrum plot and an integrated one; the common-mode run keeps
+        # every device's contribution (a summary every point), for the baseband groups
+        runs += [f"noise v(sensediff) vholdp dec {NOISE_PER_DECADE} {low:.4e} {high:.4e}",
+                 f"print noise{4 * k + 1}.onoise_spectrum > held{k:02d}_diff.txt",
+                 f"noise v(sensecm) vholdp dec {NOISE_PER_DECADE} {low:.4e} {high:.4e} 1",
+                 f"setplot noise{4 * k + 3}", f"write held{k:02d}_cm.raw"]
     coil_plot = 4 * len(tankp) + 1
     return "\n".join([
         f"piafrac vco held noise band {code} vtune {vtune:.6f}",
@@ -405,6 +441,7 @@ def noise_deck(header, netlist, vdd, code, vtune, held, low, high):
         "* KLU breaks .noise",
         ".options sparse",
         ".control",
+        "set filetype=ascii",
         *runs,
         f"noise v(coilsense) vcoilp dec {NOISE_PER_DECADE} {low:.4e} {high:.4e}",
         f"print noise{coil_plot}.onoise_spectrum > coil.txt",
@@ -477,7 +514,8 @@ def vco_phase_noise(header, netlist, vdd, code, vtune, work, offsets_hz):
 
     Returns offsets_hz, l_dbc_hz, f0_hz, isf_rms (of the differential ISF), isf_dc (of the
     common-mode ISF, from the static pushing), qmax_c, kicks, noise_a2_hz (the differential
-    density that, with isf_rms, gives the white part), cpu_s and the working figures.
+    density that, with isf_rms, gives the white part), l_groups_dbc_hz (what each of
+    BASEBAND_GROUPS alone gives through the common-mode baseband), cpu_s and the working figures.
     """
     work = Path(work)
     offsets = np.asarray(offsets_hz, dtype=float)
@@ -524,19 +562,24 @@ def vco_phase_noise(header, netlist, vdd, code, vtune, work, offsets_hz):
     # HELD NOISE
     held = held_points(time, tankp, tankn, crossings, times[0])
     low, high = noise_frequencies(offsets, f0)
-    for stale in [*work.glob("held*.txt"), work / "coil.txt"]:
+    for stale in [*work.glob("held*.txt"), *work.glob("held*.raw"), work / "coil.txt"]:
         stale.unlink(missing_ok=True)
     log = run(noise_deck(header, netlist, vdd, code, vtune, held, low, high), work, "held")
     bias_currents = check_bias(log, len(held[0]))
     s_diff, s_cm, s_cm_baseband = [], [], []
+    s_groups = {name: [] for name in BASEBAND_GROUPS}
     for k in range(len(held[0])):
         s_diff.append(at_frequencies(read_spectrum(work / f"held{k:02d}_diff.txt"), f0)[0])
-        spectrum = read_spectrum(work / f"held{k:02d}_cm.txt")
+        frequency, columns = read_noise(work / f"held{k:02d}_cm.raw")
+        spectrum = (frequency, columns["onoise_spectrum"] ** 2)
         s_cm.append(at_frequencies(spectrum, f0)[0])
         s_cm_baseband.append(at_frequencies(spectrum, offsets))
+        for name, density in grouped_psd(columns, BASEBAND_GROUPS).items():
+            s_groups[name].append(at_frequencies((frequency, density), offsets))
     s_coil = float(at_frequencies(read_spectrum(work / "coil.txt"), f0)[0])
     at_held = (fourier_eval(differential, held[0]), fourier_eval(common, held[0]))
     harmonic, baseband = weighted_terms(*at_held, s_diff, s_cm, np.array(s_cm_baseband), s_coil)
+    groups = group_baseband(at_held[1], {name: np.array(rows) for name, rows in s_groups.items()})
     l_dbc_hz = phase_noise(offsets, qmax, harmonic, baseband)
     coil_part = isf_rms ** 2 * s_coil
 
@@ -567,6 +610,9 @@ def vco_phase_noise(header, netlist, vdd, code, vtune, work, offsets_hz):
         "l_white_dbc_hz": phase_noise(offsets, qmax, harmonic),
         "l_coil_dbc_hz": phase_noise(offsets, qmax, coil_part),
         "l_baseband_dbc_hz": phase_noise(offsets, qmax, 0.0, baseband),
+        "baseband_groups_a2_hz": groups,
+        "l_groups_dbc_hz": {name: phase_noise(offsets, qmax, 0.0, term) for name, term in groups.items()},
+        "noise_cm_groups_a2_hz": {name: np.mean(rows, axis=0) for name, rows in s_groups.items()},
         "held_phases": held[0],
         "held_bias_a": bias_currents,
         "cpu_s": child_cpu_seconds() - start,

@@ -22,6 +22,8 @@ OFFSETS = np.geomspace(1e3, 40e6, 461)  # Hz, 100 points a decade, below the ref
 REFERENCE_FLOOR = -150.0                # dBc/Hz, the crystal oscillator's datasheet floor at 96 MHz
 MASH_ORDER = 3
 WORKERS = 2
+VCO_PLAN = -117.0                       # dBc/Hz at 1 MHz, the architecture's free-running figure
+VCO_OFFSET = 1e6                        # Hz
 
 # NOISE SWEEPS
 # The pump and filter runs cover the offsets and the reference's harmonics, where the pump's
@@ -138,16 +140,22 @@ def grouped_psd(columns, groups):
     """{group: PSD in V^2/Hz} from the device totals; groups maps a label to path prefixes, tried
     in order, and a device that matches none goes to the label of the prefix "".
 
-    The device totals must add up to ngspice's output noise, so that a lost device shows.
+    The device totals must add up to ngspice's output noise, so that a lost device shows, and
+    every group must hold a device, so that a renamed one shows.
     """
     totals = device_totals(columns)
     result = {label: np.zeros_like(columns["onoise_spectrum"]) for label in groups}
+    members = {label: 0 for label in groups}
     for path, density in totals.items():
         label = next((label for label, prefixes in groups.items()
                       if any(path.startswith(prefix) for prefix in prefixes)), None)
         if label is None:
             raise NoiseError(f"device {path} belongs to no group")
         result[label] = result[label] + density**2
+        members[label] += 1
+    empty = [label for label, count in members.items() if not count]
+    if empty:
+        raise NoiseError(f"no device in group {', '.join(empty)}")
     summed = sum(result.values())
     output = columns["onoise_spectrum"] ** 2
     error = np.max(np.abs(summed - output) / np.maximum(output, 1e-300))
@@ -241,6 +249,35 @@ def largest(jitters):
         raise NoiseError(f"source jitter of {', '.join(bad)} is not a finite positive figure")
     name = max(sorted(jitters), key=lambda key: jitters[key])
     return name, jitters[name]
+
+
+# VCO FREE RUNNING
+
+def vco_figures(free, offset=VCO_OFFSET):
+    """{figure: dBc/Hz} of the free-running VCO at offset: the total, its white and common-mode
+    baseband parts, and what each device group alone gives through the baseband."""
+    parts = {"l": "l_dbc_hz", "white": "l_white_dbc_hz", "baseband": "l_baseband_dbc_hz"}
+    missing = [key for key in ("offsets_hz", "l_groups_dbc_hz", *parts.values()) if key not in free]
+    if missing:
+        raise NoiseError(f"the VCO's phase noise lacks {', '.join(missing)}")
+    levels = {name: free[key] for name, key in parts.items()}
+    levels.update({name: level for name, level in free["l_groups_dbc_hz"].items() if name != "other"})
+    label = f"{offset / 1e6:g}mhz"
+    figures = {}
+    for name, level in levels.items():
+        level = np.asarray(level, dtype=float)
+        if level.shape != np.shape(free["offsets_hz"]) or not np.all(np.isfinite(level)):
+            raise NoiseError(f"the VCO's {name} phase noise is not a finite spectrum on the offsets")
+        value = float(dbc(resample(free["offsets_hz"], 10 ** (level / 10), [offset]))[0])
+        figures[f"vco_{name}_{label}_dbc_hz"] = value
+    return figures
+
+
+def plan_met(level, plan=VCO_PLAN):
+    """Whether a free-running level in dBc/Hz meets the plan's figure."""
+    if not np.isfinite(level):
+        raise NoiseError(f"free-running level of {level} dBc/Hz")
+    return bool(level <= plan)
 
 
 # LOOP
@@ -893,11 +930,25 @@ def main():
     if vco_l.shape != OFFSETS.shape or not np.all(np.isfinite(vco_l)):
         raise NoiseError(f"the VCO's phase noise has shape {vco_l.shape} and must be finite on "
                          f"{OFFSETS.size} offsets")
-    parts = ", ".join(f"{label} {float(np.interp(np.log(1e6), np.log(OFFSETS), free[key])):.1f}"
-                      for label, key in (("white", "l_white_dbc_hz"), ("common-mode baseband", "l_baseband_dbc_hz"))
-                      if key in free)
-    print(f"VCO free running: {float(dbc(resample(OFFSETS, 10 ** (vco_l / 10), [1e6]))[0]):.1f} dBc/Hz at 1 MHz"
-          + (f" ({parts})" if parts else ""))
+    free_figures = vco_figures(free)
+    level = free_figures["vco_l_1mhz_dbc_hz"]
+    print(f"VCO free running: {level:.1f} dBc/Hz at 1 MHz (white {free_figures['vco_white_1mhz_dbc_hz']:.1f}, "
+          f"common-mode baseband {free_figures['vco_baseband_1mhz_dbc_hz']:.1f}); the architecture's "
+          f"{VCO_PLAN:.0f} dBc/Hz or better is {'MET' if plan_met(level) else 'NOT MET'} "
+          f"({VCO_PLAN - level:+.1f} dB)")
+    # DEVICE GROUPS OF THE BASEBAND TERM
+    # The density is the cycle's mean of half the summed tank currents; each group alone is
+    # weighted by the common-mode ISF as the whole.
+    baseband = free_figures["vco_baseband_1mhz_dbc_hz"]
+    density = {name: float(resample(OFFSETS, value, [VCO_OFFSET])[0])
+               for name, value in free["noise_cm_groups_a2_hz"].items()}
+    for name in isf.BASEBAND_GROUPS:
+        line = f"  common mode at 1 MHz, {name.replace('_', ' '):19s} {density[name]:.3e} A^2/Hz"
+        if name != "other":
+            alone = free_figures[f"vco_{name}_1mhz_dbc_hz"]
+            line += (f", {alone:.1f} dBc/Hz alone, {100 * 10 ** ((alone - baseband) / 10):.1f}% of the "
+                     "baseband term")
+        print(line)
     for line in isf.summary_lines(free)[:4]:
         print(line)
 
@@ -918,6 +969,9 @@ def main():
           + (f", of which {free['cpu_s'] / 60:.2f} min for the VCO's phase noise" if "cpu_s" in free else ""))
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    for name, value in free_figures.items():
+        print(f"{name} = {value:.2f}")
+    print(f"vco_l_1mhz_margin_db = {VCO_PLAN - level:.2f}")
     for name, value in sorted(jitters.items()):
         print(f"jitter_{name.lower()}_ps = {value:.4f}")
     print(f"noise_cpu_min = {cpu:.2f}")
