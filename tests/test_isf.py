@@ -273,7 +273,7 @@ def test_noise_deck_plots():
     written = [(lines[k - 2].split()[1], lines[k - 1].split()[1], line.split()[1])
                for k, line in enumerate(lines) if line.startswith("write ")]
     assert written == [("v(sensecm)", "noise3", "held00_cm.raw"), ("v(sensecm)", "noise7", "held01_cm.raw"),
-                       ("v(sensecm)", "noise11", "held02_cm.raw")]
+                       ("v(sensecm)", "noise11", "held02_cm.raw"), ("v(xcore.gate)", "noise15", "gate.raw")]
     assert "set filetype=ascii" in lines
     # device contributions are kept only with a summary every point
     assert all(lines[k - 2].endswith(" 1") for k, line in enumerate(lines) if line.startswith("write "))
@@ -378,3 +378,67 @@ def test_held_run_without_the_filter_resistor_fails(tmp_path):
         grouped_psd(read_noise(path)[1], isf.BASEBAND_GROUPS)
     with pytest.raises(NoiseError, match="no such"):
         read_noise(tmp_path / "held01_cm.raw")
+
+
+# TAIL GATE
+
+def test_gate_sensitivity_sign_and_order():
+    # 3 mV more on the gate, 3 MHz lower: -1 GHz/V, whichever run is read first
+    assert isf.gate_sensitivity(2.441e9, 2.438e9, 0.462, 0.465) == pytest.approx(-1e9, rel=1e-9)
+    assert isf.gate_sensitivity(2.438e9, 2.441e9, 0.465, 0.462) == pytest.approx(-1e9, rel=1e-9)
+    assert isf.gate_sensitivity(2.438e9, 2.441e9, 0.462, 0.465) == pytest.approx(1e9, rel=1e-9)
+
+
+def test_gate_sensitivity_needs_a_step():
+    with pytest.raises(IsfError, match="moved the tail's gate"):
+        isf.gate_sensitivity(2.441e9, 2.438e9, 0.4620, 0.46205)
+    with pytest.raises(IsfError):
+        isf.gate_sensitivity(float("nan"), 2.438e9, 0.462, 0.465)
+
+
+def test_gate_phase_noise_known_answer():
+    # 1 GHz/V and 1e-18 V^2/Hz at 1 MHz: 1e18 1e-18 / (2 1e12) = 5e-13, -123.01 dBc/Hz
+    level = isf.gate_phase_noise([1e6], 1e9, 1e-18)
+    assert 10 * math.log10(level[0]) == pytest.approx(-123.01, abs=0.01)
+    # twice the sensitivity, 6 dB more; the sign does not count; a decade out, 20 dB less
+    assert isf.gate_phase_noise([1e6], -2e9, 1e-18)[0] == pytest.approx(4 * level[0], rel=1e-12)
+    assert isf.gate_phase_noise([1e7], 1e9, 1e-18)[0] == pytest.approx(level[0] / 100, rel=1e-12)
+
+
+def test_gate_phase_noise_bad_inputs_fail():
+    with pytest.raises(IsfError):
+        isf.gate_phase_noise([0.0], 1e9, 1e-18)
+    with pytest.raises(IsfError):
+        isf.gate_phase_noise([1e6], float("nan"), 1e-18)
+    with pytest.raises(IsfError):
+        isf.gate_phase_noise([1e6], 1e9, -1e-18)
+
+
+def test_gate_referred_tail_device():
+    # the device gives four times the resistor's density at the held nodes at every phase, so at
+    # the gate it counts four times the resistor's
+    resistor_cm = np.array([[1e-22, 2e-22], [2e-22, 4e-22], [3e-22, 6e-22]])
+    device_cm = 4 * resistor_cm
+    gate = np.array([6e-19, 1e-19])
+    assert isf.gate_referred(device_cm, resistor_cm, gate) == pytest.approx(4 * gate, rel=1e-12)
+    assert isf.gate_referred(resistor_cm, device_cm, gate) == pytest.approx(gate / 4, rel=1e-12)
+
+
+def test_gate_referred_bad_inputs_fail():
+    resistor_cm = np.full((3, 2), 1e-22)
+    with pytest.raises(IsfError, match="no noise to refer"):
+        isf.gate_referred(resistor_cm, np.zeros((3, 2)), np.full(2, 1e-19))
+    with pytest.raises(IsfError, match="must match"):
+        isf.gate_referred(resistor_cm, resistor_cm, np.full(3, 1e-19))
+    with pytest.raises(IsfError, match="finite"):
+        isf.gate_referred(np.full((3, 2), np.nan), resistor_cm, np.full(2, 1e-19))
+
+
+def test_push_deck_steps_the_reference_and_saves_the_gate():
+    deck = isf.push_deck("header.spice", "cells.spice", 1.2, 8, 0.6, 0.0, "r.raw", reference=2e-6)
+    lines = deck.splitlines()
+    # into ib_vco from ground, which raises the diode's current
+    assert "ireference 0 ib_vco dc 2.0000e-06" in lines
+    assert f".save v(tankp) v(tankn) v({isf.TAIL_GATE})" in lines
+    assert f"write r.raw v(tankp) v(tankn) v({isf.TAIL_GATE})" in lines
+    assert "ipushp 0 tankp dc 0.0000e+00" in lines

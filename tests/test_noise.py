@@ -354,3 +354,13 @@ def test_plan_met_on_both_sides(level, met):
 def test_plan_met_refuses_a_missing_level():
     with pytest.raises(NoiseError):
         plan_met(float("nan"))
+
+
+def test_group_of_takes_the_first_match():
+    from benches.pllbench.noise import group_of
+    groups = {"r1": ("xlf.xr1.",), "filter": ("xlf.",), "other": ("",)}
+    assert group_of("xlf.xr1.nr1", groups) == "r1"
+    assert group_of("xlf.xr3.nr1", groups) == "filter"
+    assert group_of("xcp.xmnref.nsg13_lv_nmos", groups) == "other"
+    with pytest.raises(NoiseError, match="belongs to no group"):
+        group_of("xcp.xmnref.nsg13_lv_nmos", {"r1": ("xlf.xr1.",)})

@@ -7,12 +7,13 @@ import numpy as np
 from . import phase, raw, vco
 from .fit import child_cpu_seconds
 from .ngspice import run
-from .noise import grouped_psd, read_noise
+from .noise import device_totals, group_of, grouped_psd, read_noise
 
 ROOT = Path(__file__).resolve().parents[2]
 
 METHOD = ("estimate: ISF from charge kicks in one transient, device noise from .noise at held "
-          "bias points of the cycle, phase noise by Hajimiri and Lee")
+          "bias points of the cycle, phase noise by Hajimiri and Lee; the tail's gate noise through "
+          "a static gate sensitivity")
 
 # KICK TRANSIENT
 # Trap at 200 steps a cycle, as for jitter. The kicks start once the amplitude has settled and are
@@ -50,6 +51,16 @@ PUSH_CURRENT = 20e-6
 PUSH_SETTLE = 30e-9
 PUSH_WINDOW = 10e-9
 
+# TAIL GATE SENSITIVITY
+# Slow noise on the tail's gate moves the tail current, and with it the tank's common mode and
+# its amplitude. The held runs see that current at fixed tank voltages only, and read this path
+# 5 to 6 dB low (the phase noise failures of the VCO, on the tail's gate). The frequency moved by
+# a static step of the mirror's reference current, over the step it gives the tail's gate, is the
+# sensitivity instead; it takes the window of the pushing runs, beside the unpushed run.
+REFERENCE_STEP = 2e-6
+TAIL_GATE = "xvco.xcore.gate"
+GATE_STEP_MIN = 0.2e-3                  # V, below which the step did not reach the gate
+
 # DEVICE NOISE
 # The tank nodes are held at NOISE_PHASES instantaneous voltages of one free-running cycle, and
 # .noise gives the short-circuit differential and common-mode currents at each. The coil is
@@ -71,6 +82,13 @@ BASEBAND_GROUPS = {
     "cross_coupled_pairs": ("xcore.xmn1.", "xcore.xmn2.", "xcore.xmp1.", "xcore.xmp2."),
     "other": ("",),
 }
+# The groups that reach the tank through the tail's gate, taken from the gate's own noise run and
+# the gate sensitivity; the tail device's noise is referred to its gate through the filter
+# resistor's, since both reach the held tank nodes through the same transconductance.
+TAIL_PATH = ("filter_resistor", "tail_device", "mirror_diode", "bias_cell")
+GATE_NODE = "xcore.gate"
+GATE_GROUPS = {"filter_resistor": ("xcore.xrf.",), "mirror_diode": ("xcore.xmd.",),
+               "bias_cell": ("xbias.",), "other": ("",)}
 
 
 class IsfError(RuntimeError):
@@ -246,11 +264,52 @@ def weighted_terms(differential, common, s_diff, s_cm, s_cm_baseband, s_coil):
     return float(harmonic), baseband
 
 
-def group_baseband(common, s_groups):
-    """{group: baseband term} of each device group alone, as weighted_terms forms it.
+def gate_sensitivity(f_free, f_step, gate_free, gate_step):
+    """Frequency moved by the tail's gate voltage (Hz/V), from a run without and one with a step."""
+    values = (f_free, f_step, gate_free, gate_step)
+    if not all(math.isfinite(v) for v in values) or f_free <= 0 or f_step <= 0:
+        raise IsfError(f"frequencies {f_free} and {f_step} Hz, gate at {gate_free} and {gate_step} V")
+    if abs(gate_step - gate_free) < GATE_STEP_MIN:
+        raise IsfError(f"the reference step moved the tail's gate by {1e3 * (gate_step - gate_free):.3f} mV")
+    return (f_step - f_free) / (gate_step - gate_free)
 
-    common is the common-mode ISF at the held phases, s_groups maps a group to its common-mode
-    densities at each offset (phases along the first axis).
+
+def gate_referred(s_device_cm, s_resistor_cm, s_resistor_gate):
+    """A tail device's density referred to the tail's gate (V^2/Hz at each offset), from its own and
+    the filter resistor's held common-mode densities (phases along the first axis) and the
+    resistor's density at the gate."""
+    s_device_cm, s_resistor_cm = (np.asarray(x, dtype=float) for x in (s_device_cm, s_resistor_cm))
+    s_resistor_gate = np.asarray(s_resistor_gate, dtype=float)
+    if s_device_cm.shape != s_resistor_cm.shape or s_device_cm.ndim != 2 \
+            or s_resistor_gate.shape != s_device_cm.shape[1:]:
+        raise IsfError("held and gate densities must match, one row a phase")
+    for values in (s_device_cm, s_resistor_cm, s_resistor_gate):
+        if np.any(~np.isfinite(values)) or np.any(values < 0):
+            raise IsfError("densities must be finite and not negative")
+    if np.any(s_resistor_cm <= 0) or np.any(s_resistor_gate <= 0):
+        raise IsfError("the filter resistor gives no noise to refer the tail device to")
+    return np.mean(s_device_cm / s_resistor_cm, axis=0) * s_resistor_gate
+
+
+def gate_phase_noise(offsets_hz, sensitivity, density):
+    """SSB phase noise (linear, per Hz) of a slow voltage density (single-sided, V^2/Hz) at a node
+    that moves the frequency by sensitivity (Hz/V): L = K^2 S_v / (2 df^2)."""
+    offsets = np.asarray(offsets_hz, dtype=float)
+    density = np.broadcast_to(np.asarray(density, dtype=float), offsets.shape)
+    if offsets.size == 0 or np.any(~np.isfinite(offsets)) or np.any(offsets <= 0):
+        raise IsfError("offsets must be positive and finite")
+    if not math.isfinite(sensitivity):
+        raise IsfError(f"gate sensitivity of {sensitivity} Hz/V")
+    if np.any(~np.isfinite(density)) or np.any(density < 0):
+        raise IsfError("gate densities must be finite and not negative")
+    return sensitivity ** 2 * density / (2 * offsets ** 2)
+
+
+def group_baseband(common, s_groups):
+    """{source: baseband term} of each source alone, as weighted_terms forms it.
+
+    common is the common-mode ISF at the held phases, s_groups maps a source (a device or a group
+    taken as one) to its common-mode densities at each offset (phases along the first axis).
     """
     common = np.asarray(common, dtype=float)
     if not s_groups:
@@ -276,19 +335,20 @@ def coil_inductance():
     return float(match.group(1)) * 1e-9
 
 
-def tank_run(vdd, step, stop, raw_name):
+def tank_run(vdd, step, stop, raw_name, probes=()):
     """The tail of a VCO deck: start, a trapezoidal transient at the fixed step (text) to stop,
-    and the tank written to raw_name."""
+    and the tank with any probes written to raw_name."""
+    vectors = " ".join(["v(tankp)", "v(tankn)", *probes])
     return [
         vco.start_ic(vdd),
         ".options method=trap",
-        ".save v(tankp) v(tankn)",
+        f".save {vectors}",
         f".tran {step} {stop:.4e} 0 {step}",
         "",
         ".control",
         "run",
         "set filetype=binary",
-        f"write {raw_name} v(tankp) v(tankn)",
+        f"write {raw_name} {vectors}",
         ".endc",
         ".end",
         "",
@@ -316,8 +376,9 @@ def kick_deck(header, netlist, vdd, code, vtune, times, charges, f_hz, raw_name)
     ])
 
 
-def push_deck(header, netlist, vdd, code, vtune, current, raw_name):
-    """The VCO bench's deck with a static current into each tank node, writing the tank."""
+def push_deck(header, netlist, vdd, code, vtune, current, raw_name, reference=0.0):
+    """The VCO bench's deck with a static current into each tank node and a static step of the
+    mirror's reference current, writing the tank and the tail's gate."""
     stop = PUSH_SETTLE + PUSH_WINDOW
     return "\n".join([
         *vco.head(f"piafrac vco pushed band {code} vtune {vtune:.6f}", header, netlist, vdd, code,
@@ -328,7 +389,10 @@ def push_deck(header, netlist, vdd, code, vtune, current, raw_name):
         f"ipushp 0 tankp dc {current:.4e}",
         f"ipushn 0 tankn dc {current:.4e}",
         "",
-        *tank_run(vdd, f"{vco.MAX_STEP:.3e}", stop, raw_name),
+        "* REFERENCE STEP",
+        f"ireference 0 ib_vco dc {reference:.4e}",
+        "",
+        *tank_run(vdd, f"{vco.MAX_STEP:.3e}", stop, raw_name, probes=(f"v({TAIL_GATE})",)),
     ])
 
 
@@ -342,16 +406,21 @@ def window_frequency(crossings, start, stop):
     return 1 / period
 
 
-def pushed_frequency(header, netlist, vdd, code, vtune, current, work):
-    name = f"push{round(current * 1e9):+07d}n"
+def pushed_frequency(header, netlist, vdd, code, vtune, current, work, reference=0.0):
+    """(frequency, mean tail gate voltage) over the window of a static run."""
+    name = (f"push{round(current * 1e9):+07d}n" if not reference
+            else f"reference{round(reference * 1e9):+07d}n")
     (work / f"{name}.raw").unlink(missing_ok=True)
-    run(push_deck(header, netlist, vdd, code, vtune, current, f"{name}.raw"), work, name)
-    trace = raw.read_raw(work / f"{name}.raw", ["v(tankp)", "v(tankn)"])
+    run(push_deck(header, netlist, vdd, code, vtune, current, f"{name}.raw", reference), work, name)
+    gate = f"v({TAIL_GATE})"
+    trace = raw.read_raw(work / f"{name}.raw", ["v(tankp)", "v(tankn)", gate])
     vd = trace["v(tankp)"] - trace["v(tankn)"]
+    window = (trace["time"] >= PUSH_SETTLE) & (trace["time"] <= PUSH_SETTLE + PUSH_WINDOW)
     if np.ptp(vd[trace["time"] >= PUSH_SETTLE]) < 0.2:
         raise IsfError(f"{name}: the oscillator did not start")
     crossings = phase.rising_edges(trace["time"], vd, 0.0)
-    return window_frequency(crossings, PUSH_SETTLE, PUSH_SETTLE + PUSH_WINDOW)
+    return (window_frequency(crossings, PUSH_SETTLE, PUSH_SETTLE + PUSH_WINDOW),
+            float(np.mean(trace[gate][window])))
 
 
 def held_points(time, tankp, tankn, crossings, before, count=NOISE_PHASES):
@@ -384,7 +453,8 @@ def noise_frequencies(offsets, f0):
 
 
 def noise_deck(header, netlist, vdd, code, vtune, held, low, high):
-    """The core, bank, loads and bias with the tank held, and the coil on its own held pair.
+    """The core, bank, loads and bias with the tank held, the coil on its own held pair, and a run
+    with the tail's gate as output.
 
     The loads are those of the kick run. vtune comes from an ideal source, because the loop
     filter's noise is budgeted on its own.
@@ -402,6 +472,7 @@ def noise_deck(header, netlist, vdd, code, vtune, held, low, high):
                  f"noise v(sensecm) vholdp dec {NOISE_PER_DECADE} {low:.4e} {high:.4e} 1",
                  f"setplot noise{4 * k + 3}", f"write held{k:02d}_cm.raw"]
     coil_plot = 4 * len(tankp) + 1
+    gate_plot = coil_plot + 2
     return "\n".join([
         f"piafrac vco held noise band {code} vtune {vtune:.6f}",
         f".include {header}",
@@ -445,6 +516,10 @@ def noise_deck(header, netlist, vdd, code, vtune, held, low, high):
         *runs,
         f"noise v(coilsense) vcoilp dec {NOISE_PER_DECADE} {low:.4e} {high:.4e}",
         f"print noise{coil_plot}.onoise_spectrum > coil.txt",
+        "* the tail's gate at the last held point, every device's contribution kept",
+        f"noise v({GATE_NODE}) vholdp dec {NOISE_PER_DECADE} {low:.4e} {high:.4e} 1",
+        f"setplot noise{gate_plot}",
+        "write gate.raw",
         ".endc",
         ".end",
         "",
@@ -514,8 +589,11 @@ def vco_phase_noise(header, netlist, vdd, code, vtune, work, offsets_hz):
 
     Returns offsets_hz, l_dbc_hz, f0_hz, isf_rms (of the differential ISF), isf_dc (of the
     common-mode ISF, from the static pushing), qmax_c, kicks, noise_a2_hz (the differential
-    density that, with isf_rms, gives the white part), l_groups_dbc_hz (what each of
-    BASEBAND_GROUPS alone gives through the common-mode baseband), cpu_s and the working figures.
+    density that, with isf_rms, gives the white part), l_baseband_dbc_hz (the slow part: the held
+    common-mode term of every device off the tail path, and the tail path's gate noise through the
+    gate sensitivity), l_groups_dbc_hz (what each of BASEBAND_GROUPS alone gives, the tail path's
+    through the gate and the rest through the held runs; l_groups_held_dbc_hz has the held reading
+    of every group), cpu_s and the working figures.
     """
     work = Path(work)
     offsets = np.asarray(offsets_hz, dtype=float)
@@ -524,8 +602,12 @@ def vco_phase_noise(header, netlist, vdd, code, vtune, work, offsets_hz):
     start = child_cpu_seconds()
 
     # COMMON-MODE PUSHING, WHICH ALSO PLANS THE KICKS
-    f_free = pushed_frequency(header, netlist, vdd, code, vtune, 0.0, work)
-    f_pushed = pushed_frequency(header, netlist, vdd, code, vtune, PUSH_CURRENT, work)
+    f_free, gate_free = pushed_frequency(header, netlist, vdd, code, vtune, 0.0, work)
+    f_pushed, _ = pushed_frequency(header, netlist, vdd, code, vtune, PUSH_CURRENT, work)
+
+    # TAIL GATE SENSITIVITY
+    f_step, gate_step = pushed_frequency(header, netlist, vdd, code, vtune, 0.0, work, REFERENCE_STEP)
+    sensitivity = gate_sensitivity(f_free, f_step, gate_free, gate_step)
 
     # KICKS
     times, charges = kick_plan(f_free)
@@ -562,12 +644,13 @@ def vco_phase_noise(header, netlist, vdd, code, vtune, work, offsets_hz):
     # HELD NOISE
     held = held_points(time, tankp, tankn, crossings, times[0])
     low, high = noise_frequencies(offsets, f0)
-    for stale in [*work.glob("held*.txt"), *work.glob("held*.raw"), work / "coil.txt"]:
+    for stale in [*work.glob("held*.txt"), *work.glob("held*.raw"), work / "coil.txt", work / "gate.raw"]:
         stale.unlink(missing_ok=True)
     log = run(noise_deck(header, netlist, vdd, code, vtune, held, low, high), work, "held")
     bias_currents = check_bias(log, len(held[0]))
     s_diff, s_cm, s_cm_baseband = [], [], []
     s_groups = {name: [] for name in BASEBAND_GROUPS}
+    s_devices = {}
     for k in range(len(held[0])):
         s_diff.append(at_frequencies(read_spectrum(work / f"held{k:02d}_diff.txt"), f0)[0])
         frequency, columns = read_noise(work / f"held{k:02d}_cm.raw")
@@ -576,11 +659,37 @@ def vco_phase_noise(header, netlist, vdd, code, vtune, work, offsets_hz):
         s_cm_baseband.append(at_frequencies(spectrum, offsets))
         for name, density in grouped_psd(columns, BASEBAND_GROUPS).items():
             s_groups[name].append(at_frequencies((frequency, density), offsets))
+        totals = device_totals(columns)
+        if k and set(totals) != set(s_devices):
+            raise IsfError(f"held point {k} lists other devices than held point 0")
+        for path, density in totals.items():
+            s_devices.setdefault(path, []).append(at_frequencies((frequency, density ** 2), offsets))
     s_coil = float(at_frequencies(read_spectrum(work / "coil.txt"), f0)[0])
+    s_groups = {name: np.array(rows) for name, rows in s_groups.items()}
+
+    # TAIL PATH AT THE GATE
+    gate_f, gate_columns = read_noise(work / "gate.raw")
+    s_gate = {name: at_frequencies((gate_f, density), offsets)
+              for name, density in grouped_psd(gate_columns, GATE_GROUPS).items() if name != "other"}
+    s_gate["tail_device"] = gate_referred(s_groups["tail_device"], s_groups["filter_resistor"],
+                                          s_gate["filter_resistor"])
+    tail = {name: gate_phase_noise(offsets, sensitivity, s_gate[name]) for name in TAIL_PATH}
+
+    # HELD TERMS BY DEVICE
+    # Devices are uncorrelated, so their slow terms add as powers, each device weighted by its own
+    # noise-modulating function; the tail path's devices count through the gate instead.
     at_held = (fourier_eval(differential, held[0]), fourier_eval(common, held[0]))
-    harmonic, baseband = weighted_terms(*at_held, s_diff, s_cm, np.array(s_cm_baseband), s_coil)
-    groups = group_baseband(at_held[1], {name: np.array(rows) for name, rows in s_groups.items()})
-    l_dbc_hz = phase_noise(offsets, qmax, harmonic, baseband)
+    harmonic, _ = weighted_terms(*at_held, s_diff, s_cm, np.array(s_cm_baseband), s_coil)
+    by_device = group_baseband(at_held[1], {path: np.array(rows) for path, rows in s_devices.items()})
+    held_groups = {name: np.zeros(offsets.shape) for name in BASEBAND_GROUPS}
+    for path, term in by_device.items():
+        held_groups[group_of(path, BASEBAND_GROUPS)] += term
+    baseband = sum(held_groups[name] for name in BASEBAND_GROUPS if name not in TAIL_PATH)
+    scale = 2 * qmax ** 2 * (2 * np.pi * offsets) ** 2
+    slow = baseband / scale + sum(tail.values())
+    l_dbc_hz = 10 * np.log10(harmonic / scale + slow)
+    l_groups = {name: 10 * np.log10(tail[name]) if name in tail
+                else phase_noise(offsets, qmax, 0.0, held_groups[name]) for name in BASEBAND_GROUPS}
     coil_part = isf_rms ** 2 * s_coil
 
     return {
@@ -609,10 +718,14 @@ def vco_phase_noise(header, netlist, vdd, code, vtune, work, offsets_hz):
         "baseband_a2_hz": baseband,
         "l_white_dbc_hz": phase_noise(offsets, qmax, harmonic),
         "l_coil_dbc_hz": phase_noise(offsets, qmax, coil_part),
-        "l_baseband_dbc_hz": phase_noise(offsets, qmax, 0.0, baseband),
-        "baseband_groups_a2_hz": groups,
-        "l_groups_dbc_hz": {name: phase_noise(offsets, qmax, 0.0, term) for name, term in groups.items()},
+        "l_baseband_dbc_hz": 10 * np.log10(slow),
+        "l_groups_dbc_hz": l_groups,
+        "l_groups_held_dbc_hz": {name: phase_noise(offsets, qmax, 0.0, term)
+                                 for name, term in held_groups.items()},
         "noise_cm_groups_a2_hz": {name: np.mean(rows, axis=0) for name, rows in s_groups.items()},
+        "noise_gate_v2_hz": s_gate,
+        "gate_sensitivity_hz_per_v": sensitivity,
+        "gate_step_v": gate_step - gate_free,
         "held_phases": held[0],
         "held_bias_a": bias_currents,
         "cpu_s": child_cpu_seconds() - start,

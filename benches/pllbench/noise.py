@@ -136,6 +136,15 @@ def device_totals(columns):
     return totals
 
 
+def group_of(path, groups):
+    """Label of the first group whose prefixes match a device path."""
+    label = next((label for label, prefixes in groups.items()
+                  if any(path.startswith(prefix) for prefix in prefixes)), None)
+    if label is None:
+        raise NoiseError(f"device {path} belongs to no group")
+    return label
+
+
 def grouped_psd(columns, groups):
     """{group: PSD in V^2/Hz} from the device totals; groups maps a label to path prefixes, tried
     in order, and a device that matches none goes to the label of the prefix "".
@@ -147,10 +156,7 @@ def grouped_psd(columns, groups):
     result = {label: np.zeros_like(columns["onoise_spectrum"]) for label in groups}
     members = {label: 0 for label in groups}
     for path, density in totals.items():
-        label = next((label for label, prefixes in groups.items()
-                      if any(path.startswith(prefix) for prefix in prefixes)), None)
-        if label is None:
-            raise NoiseError(f"device {path} belongs to no group")
+        label = group_of(path, groups)
         result[label] = result[label] + density**2
         members[label] += 1
     empty = [label for label, count in members.items() if not count]
@@ -933,21 +939,30 @@ def main():
     free_figures = vco_figures(free)
     level = free_figures["vco_l_1mhz_dbc_hz"]
     print(f"VCO free running: {level:.1f} dBc/Hz at 1 MHz (white {free_figures['vco_white_1mhz_dbc_hz']:.1f}, "
-          f"common-mode baseband {free_figures['vco_baseband_1mhz_dbc_hz']:.1f}); the architecture's "
+          f"baseband {free_figures['vco_baseband_1mhz_dbc_hz']:.1f}); the architecture's "
           f"{VCO_PLAN:.0f} dBc/Hz or better is {'MET' if plan_met(level) else 'NOT MET'} "
           f"({VCO_PLAN - level:+.1f} dB)")
-    # DEVICE GROUPS OF THE BASEBAND TERM
-    # The density is the cycle's mean of half the summed tank currents; each group alone is
-    # weighted by the common-mode ISF as the whole.
+    # DEVICE GROUPS OF THE BASEBAND PART
+    # The held density is the cycle's mean of half the summed tank currents. The tail path's
+    # groups count through the gate sensitivity, the others through the held runs.
     baseband = free_figures["vco_baseband_1mhz_dbc_hz"]
-    density = {name: float(resample(OFFSETS, value, [VCO_OFFSET])[0])
-               for name, value in free["noise_cm_groups_a2_hz"].items()}
+    print(f"tail gate: {free['gate_sensitivity_hz_per_v'] / 1e6:.1f} MHz/V from a "
+          f"{isf.REFERENCE_STEP * 1e6:.0f} uA step of the mirror's reference "
+          f"({free['gate_step_v'] * 1e3:.3f} mV at the gate)")
+    at_offset = {kind: {name: float(resample(OFFSETS, value, [VCO_OFFSET])[0])
+                        for name, value in free[key].items()}
+                 for kind, key in (("held", "noise_cm_groups_a2_hz"), ("gate", "noise_gate_v2_hz"))}
+    held = {name: float(dbc(resample(OFFSETS, 10 ** (value / 10), [VCO_OFFSET]))[0])
+            for name, value in free["l_groups_held_dbc_hz"].items()}
     for name in isf.BASEBAND_GROUPS:
-        line = f"  common mode at 1 MHz, {name.replace('_', ' '):19s} {density[name]:.3e} A^2/Hz"
+        line = f"  at 1 MHz, {name.replace('_', ' '):19s} held {at_offset['held'][name]:.3e} A^2/Hz"
+        if name in at_offset["gate"]:
+            line += f", gate {at_offset['gate'][name]:.3e} V^2/Hz"
         if name != "other":
             alone = free_figures[f"vco_{name}_1mhz_dbc_hz"]
-            line += (f", {alone:.1f} dBc/Hz alone, {100 * 10 ** ((alone - baseband) / 10):.1f}% of the "
-                     "baseband term")
+            path = "through the gate" if name in isf.TAIL_PATH else "held"
+            line += (f": {alone:.1f} dBc/Hz alone ({path}; held reading {held[name]:.1f}), "
+                     f"{100 * 10 ** ((alone - baseband) / 10):.1f}% of the baseband part")
         print(line)
     for line in isf.summary_lines(free)[:4]:
         print(line)
