@@ -9,11 +9,13 @@ XMncref nbg ib nbx vss sg13_lv_nmos w=4u l=0.3u ng=5 as=0.84p ad=0.84p ps=6.9u p
 XRn ib nbg vss rppd w=0.5u l=40u b=0 $ about 21 k
 
 * PMOS BIAS
-XMnpb npx nbg vss vss sg13_lv_nmos w=10u l=1u ng=5 as=2.1p ad=2.1p ps=14.1u pd=14.1u $ 10 uA copy
-XMncpb pbc ib npx vss sg13_lv_nmos w=4u l=0.3u ng=5 as=0.84p ad=0.84p ps=6.9u pd=6.9u
-XRp pbg pbc vss rppd w=0.5u l=40u b=0
-XMpref pbx pbg vdd vdd sg13_lv_pmos w=20u l=1u ng=5 as=4.2p ad=4.2p ps=26.1u pd=26.1u $ unit of 4u fingers
-XMpcref pbg pbc pbx vdd sg13_lv_pmos w=8u l=0.3u ng=5 as=1.68p ad=1.68p ps=11.7u pd=11.7u
+* The up source copies this branch's flicker noise. At 40 uA and 20 units it is copied 2.2 times
+* instead of 8.8, which cuts its share of the up current's noise by 6 dB at the same densities.
+XMnpb npx nbg vss vss sg13_lv_nmos w=40u l=1u ng=20 as=8.0p ad=7.6p ps=52.0u pd=47.6u $ 40 uA copy, 20 units
+XMncpb pbc ib npx vss sg13_lv_nmos w=16u l=0.3u ng=20 as=3.2p ad=3.04p ps=25.6u pd=23.6u
+XRp pbg pbc vss rppd w=2u l=40u b=0 $ a quarter of XRn at four times its current, the same drop
+XMpref pbx pbg vdd vdd sg13_lv_pmos w=80u l=1u ng=20 as=16.0p ad=15.2p ps=96.0u pd=87.6u $ 20 units of 4u fingers
+XMpcref pbg pbc pbx vdd sg13_lv_pmos w=32u l=0.3u ng=20 as=6.4p ad=6.08p ps=43.2u pd=39.6u
 
 * UP SOURCE
 XMpsrc psx pbg vdd vdd sg13_lv_pmos w=176u l=1u ng=44 as=34.24p ad=33.44p ps=201.12u pd=192.72u $ 88 uA, 44 units, sets the loop gain
