@@ -67,10 +67,22 @@ The CPU column is the whole bench. At ff the VCO's phase noise took 7.7 of the 1
 The bench does not model the pump's mismatch folding the modulator's noise, the reference's close-in noise above its floor, or supply noise.
 
 
+## Pump reference branch copied 8.8 times
+
+Cause. With the quiet VCO tail the pump became the largest source of jitter, 0.72 / 0.78 / 0.67 ps at tt / ss / ff, and the total reached 1.02 / 0.99 / 1.09 ps against the design's 1 ps aim. In the up state 94% of the pump's own noise at 10 kHz came from the flicker noise of its PMOS reference branch (XMnpb and XMpref at 10 uA), which the up source copies 8.8 times.
+
+Fix. The branch runs at 40 uA on 20 units instead of 10 uA on 5, at the same current densities (XMnpb, XMncpb, XMpref and XMpcref four times as wide, XRp a quarter of its resistance), so that the up source copies it 2.2 times. The branch's share of the up current's noise falls by 6 dB; the pump's jitter fell to 0.55 / 0.59 / 0.51 ps. What is left of the pump's noise is shared by the rest of the branch, the up source XMpsrc and the bleed XMnbl, which runs for the whole period.
+
+Cost. 30 uA more supply current (pump bench at tt: 146.0 to 176.4 uA, 239 to 276 uW with the detector), about 90 um^2 more gate area, and no loss of headroom, since every device keeps its current density. The copies are unchanged: up current 89.40 to 89.38 uA at mid-rail, up/down mismatch 0.46 to 0.44%, transfer slope near lock 86.7 to 87.1 uA (the stiffer PMOS bias node sags less during a pulse), static offset 0.962 to 0.961 ns, pulse widths and skew unchanged. The reference spur at tt reads -67.03 dBc (-67.24 to -66.69 over five mismatch samples).
+
+Run: pump bench (benches/pfdcp.sp) at tt before and after, the noise bench at tt, ss and ff, and the spur bench at tt.
+
 ## Attempts on the jitter row
 
 1. First cut (table above, 76 uA pump, tail gate RC at 57 MHz): 3.32 / 2.89 / 3.65 ps at tt / ss / ff.
 2. Tail gate filter raised to a 0.8 MHz corner (doc/failures/noise_vco.md): 3.53 ps at ff, still over 3 ps.
 3. Pump back to 88 uA with the 8 uA bleed, with the same filter: 3.11 / 2.16 / 3.12 ps in the CI runs of commits 0fc8889 and 93145b4 (identical figures). The VCO gives 3.02 / 1.98 / 3.03 ps of it and the pump 0.71 / 0.77 / 0.67 ps; the free-running VCO sits at -98.0 / -100.5 / -97.5 dBc/Hz at 1 MHz.
+4. Quiet VCO tail (110 uA reference copied 1:20, gate filter of 220 kohm and 56 pF), with the tail path counted through its gate (the VCO phase noise failures, on the held runs): 1.02 / 0.99 / 1.09 ps. The VCO gives 0.65 / 0.51 / 0.81 ps of it and the pump 0.72 / 0.78 / 0.67 ps; the free-running VCO sits at -113.6 / -114.9 / -112.6 dBc/Hz at 1 MHz.
+5. Pump reference branch at 40 uA (section above): 0.90 / 0.85 / 0.99 ps, the VCO 0.65 / 0.51 / 0.80 ps and the pump 0.55 / 0.59 / 0.51 ps. The 3 ps row and the 2.5 ps stretch row are met at every corner, and the 1 ps aim just holds at ff.
 
-Best figure at the worst corner: 3.12 ps at ff, against 3 ps. A lower tail filter corner would outlast the sequencer's 1 us of VCO start, so the next step is in vco_core itself (a tail diode of larger area with a smaller mirror ratio, or less common-mode pushing in the tank), which is a redesign of that block and is not started.
+Before these two, the best figure at the worst corner was 3.12 ps at ff, against 3 ps. A lower tail filter corner alone would have outlasted the sequencer's 1 us of VCO start, so the fix was the redesigned tail of attempt 4, whose filter is bypassed while preset is high. The VCO is again the largest source at tt and ff; its free-running noise still misses the plan's -117 dBc/Hz at 1 MHz by 2.1 to 4.4 dB, mostly through the tail device's own flicker noise.
