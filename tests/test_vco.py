@@ -181,3 +181,222 @@ def test_bank_view(tmp_path):
     netlist.write_text("* no bank here\n")
     with pytest.raises(MeasurementError):
         bank_view(netlist)
+
+
+# TAIL PUSHING AND GATE FILTER
+
+from benches.pllbench import vco  # noqa: E402
+
+
+def tail_log(f=2.44e9, count=32, swing=0.93, gate=(0.463714, 0.0170021, -0.000968, -2.2), tail=0.3356):
+    half = count // 2
+    early, late = half / f * 1e12, (count - half) / f * 1e12
+    return (f"spans {early:.6f} {late:.6f}\n"
+            f"tankswing {swing}\n"
+            "gate " + " ".join(f"{value:g}" for value in gate) + "\n"
+            f"tailnode {tail}\n")
+
+
+def test_tail_deck_takes_the_current_from_the_tail_node_and_sets_preset():
+    added = vco.tail_deck("h.spice", "n.spice", VDD, 8, 0.6, 20e-6, preset=True)
+    assert "ipushtail xvco.xcore.tail 0 dc 2.0000e-05" in added
+    assert "rpreset preset vdd 1k" in added
+    alone = vco.tail_deck("h.spice", "n.spice", VDD, 8, 0.6)
+    assert "ipushtail xvco.xcore.tail 0 dc 0.0000e+00" in alone
+    assert "rpreset preset 0 1k" in alone
+    assert "bgatebelow gatebelow 0 v=1e3*(v(ib_vco)-v(xvco.xcore.gate))" in alone
+    assert f"rise={1 + vco.TAIL_COUNT} td=4.0000e-08" in alone
+    assert "v(xvco.xcore.tail)=0.3000" in alone
+    started = vco.tail_deck("h.spice", "n.spice", VDD, 8, 0.6, tail_start=0.3356)
+    assert "v(xvco.xcore.tail)=0.3356" in started
+
+
+def test_read_tail_run_of_a_known_clock_and_gate():
+    result = vco.read_tail_run(tail_log())
+    assert result["f_hz"] == pytest.approx(2.44e9, rel=1e-9)
+    assert result["drift_hz"] == pytest.approx(0, abs=50)
+    assert result["gate_v"] == pytest.approx(0.463714)
+    # mV in the log, uV out
+    assert result["gate_below_diode_op_uv"] == pytest.approx(17.0021)
+    assert result["gate_below_diode_uv"] == pytest.approx(-0.968)
+    assert result["gate_drift_uv"] == pytest.approx(-2.2)
+    assert result["tail_mean_v"] == pytest.approx(0.3356)
+
+
+def test_read_tail_run_counts_the_cycles_it_was_given():
+    # the same spans read as 16 cycles give half the frequency
+    assert vco.read_tail_run(tail_log(count=32), count=16)["f_hz"] == pytest.approx(1.22e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "spans 6557.4 6557.4\ntankswing 0.9\n",
+    "spans 6557.4 6557.4\ngate 0.46 0.017 0.0 -2.2\n",
+    "tankswing 0.9\ngate 0.46 0.017 0.0 -2.2\n",
+    "spans 6557.4 nan\ntankswing 0.9\ngate 0.46 0.017 0.0 -2.2\n",
+    "spans 6557.4 6557.4x\ntankswing 0.9\ngate 0.46 0.017 0.0 -2.2\n",
+    "spans 6557.4\ntankswing 0.9\ngate 0.46 0.017 0.0 -2.2\n",
+    "spans 6557.4 6557.4\ntankswing 0.9\ngate 0.46 0.017 0.0\n",
+    "spans 6557.4 6557.4\nspans 6557.4 6557.4\ntankswing 0.9\ngate 0.46 0.017 0.0 -2.2\n",
+    "spans -6557.4 6557.4\ntankswing 0.9\ngate 0.46 0.017 0.0 -2.2\n",
+    "spans 6557.4 6557.4\ntankswing 0.02\ngate 0.46 0.017 0.0 -2.2\n",
+    "spans 6557.4 6557.4\ntankswing 0.9\ngate 0.46 0.017 0.0 -2.2\ntailnode\n",
+    "spans 6557.4 6557.4\ntankswing 0.9\ngate 0.46 0.017 0.0 -2.2\ntailnode 0.3 0.3\n",
+])
+def test_read_tail_run_rejects_a_missing_or_garbled_log(log):
+    with pytest.raises(MeasurementError):
+        vco.read_tail_run(log)
+    # the same log with a good tail line, where it lacked one, still fails
+    if "tailnode" not in log:
+        with pytest.raises(MeasurementError):
+            vco.read_tail_run(log + "tailnode 0.3356\n")
+
+
+def test_tail_run_rejects_a_frequency_still_moving(monkeypatch, tmp_path):
+    f = 2.44e9
+    half = vco.TAIL_COUNT // 2
+    early = half / f
+    late = half / (f + 3 * vco.TAIL_DRIFT)
+    log = (f"spans {early * 1e12:.6f} {late * 1e12:.6f}\ntankswing 0.9\ngate 0.46 0.017 0.0 -2.2\n"
+           "tailnode 0.3356\n")
+    monkeypatch.setattr(vco, "run", lambda deck, work, name: log)
+    with pytest.raises(MeasurementError, match="still moving"):
+        vco.tail_run(8, 0.6, "h", "n", VDD, tmp_path)
+    monkeypatch.setattr(vco, "run", lambda deck, work, name: tail_log())
+    assert vco.tail_run(8, 0.6, "h", "n", VDD, tmp_path)["f_hz"] == pytest.approx(f)
+
+
+def test_pushing_known_answer_sign_and_scale():
+    # 20 uA more tail current, 0.8 MHz lower: -40 kHz/uA, which is -4e10 Hz/A
+    assert vco.pushing(2.4392e9, 2.4400e9, 20e-6) == pytest.approx(-4e10)
+    assert vco.pushing(2.4408e9, 2.4400e9, 20e-6) == pytest.approx(4e10)
+    assert vco.pushing(2.4392e9, 2.4400e9, 40e-6) == pytest.approx(-2e10)
+    with pytest.raises(ValueError):
+        vco.pushing(2.4392e9, 2.4400e9, -20e-6)
+
+
+def test_preset_shift_is_low_less_high_in_either_order():
+    assert vco.preset_shift(2.4400e9, 2.4403e9) == pytest.approx(0.3e6)
+    assert vco.preset_shift(2.4403e9, 2.4400e9) == pytest.approx(-0.3e6)
+
+
+@pytest.mark.parametrize("shift", [0.0, 0.15e6, -0.15e6, 0.2e6, -0.2e6])
+def test_preset_verdict_passes_a_shift_within_the_limit(shift):
+    assert vco.preset_verdict(shift) is None
+
+
+@pytest.mark.parametrize("shift", [0.21e6, -0.21e6, 0.4e6, -3e6, float("nan"), float("inf")])
+def test_preset_verdict_fails_a_shift_over_the_limit(shift):
+    assert vco.preset_verdict(shift) is not None
+
+
+def fake_tail_runs(monkeypatch, f_high, f_added, f_low, calls=None, tail_mean=0.3356):
+    def fake(code, vtune, header, netlist, vdd, work, tail_current=0.0, preset=False,
+             tail_start=None):
+        if calls is not None:
+            calls.append((tail_current, preset, tail_start))
+        if preset:
+            f = f_added if tail_current > 0 else f_high
+        else:
+            if tail_current != 0:
+                raise AssertionError("pushing is measured with preset high")
+            f = f_low
+        return {"f_hz": f, "drift_hz": 1e3, "swing_v": 0.9, "gate_v": 0.46,
+                "gate_below_diode_op_uv": 0.0 if preset else 17.0, "gate_below_diode_uv": -1.0,
+                "gate_drift_uv": -2.0, "tail_mean_v": tail_mean if tail_start is None else tail_start}
+    monkeypatch.setattr(vco, "tail_run", fake)
+
+
+def test_tail_figures_take_pushing_with_preset_high_and_the_shift_low_less_high(monkeypatch, tmp_path):
+    calls = []
+    fake_tail_runs(monkeypatch, 2.4400e9, 2.4392e9, 2.4401e9, calls)
+    result = vco.tail_figures(8, 0.6, "h", "n", VDD, tmp_path)
+    # a probe with preset high from the usual start, then three runs from its tail mean
+    assert calls[0] == (0.0, True, None)
+    assert sorted(calls[1:]) == sorted([(0.0, True, 0.3356), (20e-6, True, 0.3356), (0.0, False, 0.3356)])
+    assert result["tail_start_v"] == pytest.approx(0.3356)
+    assert result["pushing_hz_per_a"] == pytest.approx(-4e10)
+    assert result["preset_shift_hz"] == pytest.approx(0.1e6)
+    fake_tail_runs(monkeypatch, 2.4401e9, 2.4393e9, 2.4400e9)
+    result = vco.tail_figures(8, 0.6, "h", "n", VDD, tmp_path)
+    assert result["preset_shift_hz"] == pytest.approx(-0.1e6)
+
+
+@pytest.mark.parametrize("tail_mean", [0.0, -0.1, VDD, 1.5])
+def test_tail_figures_reject_a_probe_tail_outside_the_rails(monkeypatch, tmp_path, tail_mean):
+    fake_tail_runs(monkeypatch, 2.4400e9, 2.4392e9, 2.4401e9, tail_mean=tail_mean)
+    with pytest.raises(MeasurementError, match="outside the rails"):
+        vco.tail_figures(8, 0.6, "h", "n", VDD, tmp_path)
+
+
+# BENCH REPORT
+
+def load_bench():
+    import importlib.util
+    from benches.pllbench.vco import ROOT
+    spec = importlib.util.spec_from_file_location("vco_bench", ROOT / "benches" / "vco.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_bench(monkeypatch, tmp_path, capsys, tail):
+    bench = load_bench()
+    from benches.pllbench.ngspice import BenchEnv
+    monkeypatch.setattr(bench, "bench_env", lambda: BenchEnv("h", "n", tmp_path, "tt", VDD, 27.0))
+    monkeypatch.setattr(bench.vco, "bank_view", lambda netlist: "extracted")
+    curves = fine(bands())
+    monkeypatch.setattr(bench.vco, "tuning_curves", lambda *args, **kw: curves)
+    monkeypatch.setattr(bench.vco, "kvco_at_mid", lambda *args, **kw: 60 * MHZ)
+    monkeypatch.setattr(bench.vco, "core_power", lambda *args, **kw: 2.4e-3)
+    monkeypatch.setattr(bench.vco, "tail_figures", tail)
+    monkeypatch.setattr(bench.ngspice, "profile_lines", lambda prefix: [f"{prefix}_runs = 3"])
+    monkeypatch.setattr(bench, "curves_plot", lambda *args: None)
+    code = 0
+    try:
+        bench.main()
+    except SystemExit as stop:
+        code = stop.code
+    return code, capsys.readouterr().out
+
+
+def bench_tail(shift_hz):
+    def tail(*args, **kw):
+        run = {"f_hz": 2.44e9, "drift_hz": 1e3, "swing_v": 0.9, "gate_v": 0.46,
+               "gate_below_diode_op_uv": 17.0, "gate_below_diode_uv": -1.0, "gate_drift_uv": -2.0}
+        low = dict(run, f_hz=2.44e9 + shift_hz)
+        return {"runs": {"preset_high": run, "added": dict(run, f_hz=2.4392e9), "preset_low": low},
+                "pushing_hz_per_a": -4e10, "preset_shift_hz": shift_hz, "tail_start_v": 0.3356}
+    return tail
+
+
+def test_bench_prints_the_tail_figures_and_passes_a_small_shift(monkeypatch, tmp_path, capsys):
+    code, out = run_bench(monkeypatch, tmp_path, capsys, bench_tail(0.05e6))
+    assert code == 0
+    assert "tail_pushing_khz_per_ua = -40.0000" in out
+    assert "f_preset_high_mhz = 2440.0000" in out
+    assert "f_preset_low_mhz = 2440.0500" in out
+    assert "preset_shift_mhz = 0.0500" in out
+    assert "gate_below_diode_uv = 17.000" in out
+    assert "FAIL" not in out
+
+
+@pytest.mark.parametrize("shift", [0.3e6, -0.3e6])
+def test_bench_fails_a_large_shift_with_every_figure_printed(monkeypatch, tmp_path, capsys, shift):
+    code, out = run_bench(monkeypatch, tmp_path, capsys, bench_tail(shift))
+    assert code == 1
+    for name in ("f_low_ghz", "f_high_ghz", "overlap_pct", "power_mw", "preset_shift_mhz"):
+        assert f"{name} = " in out
+    assert "FAIL: the frequency with preset low differs" in out
+
+
+def test_bench_fails_when_the_tail_runs_fail(monkeypatch, tmp_path, capsys):
+    # the script imports the package under its own name, with its own error class
+    error = load_bench().vco.MeasurementError
+
+    def broken(*args, **kw):
+        raise error("tank swing 0.010 V, the oscillator did not start")
+    code, out = run_bench(monkeypatch, tmp_path, capsys, broken)
+    assert code == 1
+    assert "f_low_ghz = " in out
+    assert "FAIL: the tail runs failed" in out

@@ -49,14 +49,15 @@ def window(vdd):
     return WINDOW_MARGIN, vdd - WINDOW_MARGIN
 
 
-def start_ic(vdd, prefix="", core="xvco.xcore."):
+def start_ic(vdd, prefix="", core="xvco.xcore.", tail=None):
     """Initial conditions that start the VCO close to its steady state, for any deck holding it.
 
     prefix leads to the tank nets and core to the vco_core instance, for example prefix "xpll."
-    in the loop deck.
+    in the loop deck. tail (V) replaces the tail node's start of a quarter of vdd.
     """
+    tail = TAIL_START * vdd if tail is None else tail
     return (f".ic v({prefix}tankp)={vdd / 2 + KICK:.4f} v({prefix}tankn)={vdd / 2 - KICK:.4f} "
-            f"v({prefix}{core}tail)={TAIL_START * vdd:.4f}")
+            f"v({prefix}{core}tail)={tail:.4f}")
 
 
 def _bits(code):
@@ -367,6 +368,181 @@ def kvco_at_mid(code, header, netlist, vdd, work, delta=KVCO_DELTA):
     below = frequency(code, vdd / 2 - delta, header, netlist, vdd, work)
     above = frequency(code, vdd / 2 + delta, header, netlist, vdd, work)
     return (above - below) / (2 * delta)
+
+
+# TAIL AND GATE FILTER
+# A static current taken from the tail node adds to the tail current that the pairs carry, as the
+# tail's own noise current does. Each run echoes its two half-count spans in ps (10 fs), since
+# crossing times printed to six digits limit a 24-cycle count to about 25 kHz. The tail node
+# starts at its mean while oscillating, taken from a probe run: from a quarter of vdd it moves by
+# up to 20 mV (ss, ff) as the tank starts, which the tail's gate-drain capacitance puts on the
+# filtered gate as up to 44 uV, and with the bypass open that stays for the whole run.
+TAIL_PUSH_CURRENT = 20e-6
+TAIL_SETTLE_TIME = 40e-9
+TAIL_COUNT = 32
+TAIL_DRIFT = 100e3
+PRESET_SHIFT_LIMIT = 0.2e6
+GATE = "xvco.xcore.gate"
+TAIL = "xvco.xcore.tail"
+DIODE = "ib_vco"
+
+
+def tail_deck(header, netlist, vdd, code, vtune, tail_current=0.0, preset=False, tail_start=None,
+              settle=TAIL_SETTLE_TIME, count=TAIL_COUNT, max_step=MAX_STEP):
+    """Free-running VCO loaded as in the loop, with a static current tail_current (A) taken from
+    the tail node and preset high or low; echoes the spans, the swing, the gate against the diode
+    and the tail node's mean. tail_start (V) is the tail node's start.
+
+    With preset low the operating point is the gate filter's settled state: no current in the
+    resistor but the gate's leakage. The transient starts from it.
+    """
+    stop = settle + (count + 3) / F_SLOWEST
+    half = count // 2
+    return "\n".join([
+        *head(f"piafrac vco tail band {code} vtune {vtune:.6f} current {tail_current:.3e} "
+              f"preset {int(preset)}", header, netlist, vdd, code,
+              "* vtune through the output section of the loop filter", f"{vtune:.6f}",
+              preset=preset),
+        *load_lines(),
+        "",
+        "* STATIC CURRENT TAKEN FROM THE TAIL NODE",
+        f"ipushtail {TAIL} 0 dc {tail_current:.4e}",
+        "",
+        "* GATE BELOW THE DIODE IN MV, SO THAT SIX PRINTED DIGITS REACH 10 NV",
+        f"bgatebelow gatebelow 0 v=1e3*(v({DIODE})-v({GATE}))",
+        "",
+        start_ic(vdd, tail=tail_start),
+        ".options method=trap",
+        f".save v(tankp) v(tankn) v({GATE}) v(gatebelow) v({TAIL})",
+        f".tran {max_step:.3e} {stop:.4e} 0 {max_step:.3e}",
+        "",
+        ".control",
+        "run",
+        f"meas tran tfirst when v(tankp)=v(tankn) rise=1 td={settle:.4e}",
+        f"meas tran tmiddle when v(tankp)=v(tankn) rise={1 + half} td={settle:.4e}",
+        f"meas tran tlast when v(tankp)=v(tankn) rise={1 + count} td={settle:.4e}",
+        f"meas tran swing pp v(tankp) from={settle:.4e} to={stop:.4e}",
+        f"meas tran gateop find v({GATE}) at=0",
+        "meas tran belowop find v(gatebelow) at=0",
+        "* the tail node's ripple reaches the gate, so the gate is averaged over whole cycles",
+        "meas tran belowmean avg v(gatebelow) from=$&tfirst to=$&tlast",
+        f"meas tran gateearly avg v({GATE}) from=$&tfirst to=$&tmiddle",
+        f"meas tran gatelate avg v({GATE}) from=$&tmiddle to=$&tlast",
+        f"meas tran tailmean avg v({TAIL}) from=$&tfirst to=$&tlast",
+        "let early = (tmiddle - tfirst) * 1e12",
+        "let late = (tlast - tmiddle) * 1e12",
+        'echo "spans $&early $&late"',
+        'echo "tankswing $&swing"',
+        "let drift = (gatelate - gateearly) * 1e6",
+        'echo "gate $&gateop $&belowop $&belowmean $&drift"',
+        'echo "tailnode $&tailmean"',
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_tail_run(log, count=TAIL_COUNT):
+    """Frequency, drift between the halves of the count (Hz), swing and gate figures of one tail
+    run from its echoed lines. The gate figures are its voltage at the operating point, how far
+    it sits below the diode there and over the count (uV), and its drift over the count (uV): its
+    mean over the second half of the count less that over the first."""
+    found = {}
+    shapes = {"spans": 2, "tankswing": 1, "gate": 4, "tailnode": 1}
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields or fields[0] not in shapes:
+            continue
+        try:
+            values = [float(x) for x in fields[1:]]
+        except ValueError:
+            raise MeasurementError(f"garbled line {line.strip()!r}") from None
+        if len(values) != shapes[fields[0]] or not np.all(np.isfinite(values)):
+            raise MeasurementError(f"garbled line {line.strip()!r}")
+        if fields[0] in found:
+            raise MeasurementError(f"line {fields[0]!r} twice in the log")
+        found[fields[0]] = values
+    missing = sorted(set(shapes) - set(found))
+    if missing:
+        raise MeasurementError(f"lines {', '.join(missing)} missing from the ngspice log")
+    swing = found["tankswing"][0]
+    if swing < 0.1:
+        raise MeasurementError(f"tank swing {swing:.3f} V, the oscillator did not start")
+    early, late = (span * 1e-12 for span in found["spans"])
+    if not (early > 0 and late > 0):
+        raise MeasurementError(f"spans of {early:.3e} s and {late:.3e} s")
+    f, change = period_frequency(0.0, early, early + late, count)
+    # gate in V, its depth below the diode in mV, its drift in uV
+    gate, below_op, below_mean, drift = found["gate"]
+    return {"f_hz": f, "drift_hz": change * f, "swing_v": swing, "gate_v": gate,
+            "gate_below_diode_op_uv": below_op * 1e3, "gate_below_diode_uv": below_mean * 1e3,
+            "gate_drift_uv": drift, "tail_mean_v": found["tailnode"][0]}
+
+
+def tail_run(code, vtune, header, netlist, vdd, work, tail_current=0.0, preset=False,
+             tail_start=None):
+    """One tail run; fails if the frequency still moves by more than TAIL_DRIFT."""
+    name = (f"tail{code:02d}_i{round(tail_current * 1e9):+07d}n_p{int(preset)}"
+            + ("_probe" if tail_start is None else ""))
+    log = run(tail_deck(header, netlist, vdd, code, vtune, tail_current, preset, tail_start),
+              work, name)
+    result = read_tail_run(log)
+    if abs(result["drift_hz"]) > TAIL_DRIFT:
+        raise MeasurementError(f"{name}: frequency still moving by {result['drift_hz'] / 1e3:.1f} kHz "
+                               f"between the halves of the count")
+    return result
+
+
+def pushing(f_added, f_alone, current):
+    """Tail pushing in Hz/A from a run with current added to the tail and one without."""
+    if not current > 0:
+        raise ValueError(f"push current {current} must be positive")
+    return (f_added - f_alone) / current
+
+
+def preset_shift(f_preset_high, f_preset_low):
+    """Frequency with the bypass open (preset low) less with it closed (preset high), Hz."""
+    return f_preset_low - f_preset_high
+
+
+def preset_verdict(shift_hz, limit=PRESET_SHIFT_LIMIT):
+    """None when the bypass moves the frequency by limit or less, else the failure to print."""
+    if not np.isfinite(shift_hz):
+        return f"the preset shift is {shift_hz}, not a number"
+    if abs(shift_hz) <= limit:
+        return None
+    return (f"the frequency with preset low differs from that with preset high by "
+            f"{shift_hz / 1e6:+.4f} MHz, more than {limit / 1e6:.1f} MHz: the filtered tail gate "
+            f"does not sit at the diode's voltage, and search and lock would run at different "
+            f"frequencies")
+
+
+def tail_figures(code, vtune, header, netlist, vdd, work, current=TAIL_PUSH_CURRENT, jobs=2):
+    """Pushing and the bypass's frequency shift at band code and vtune, jobs runs at a time.
+
+    Pushing comes from current added to the tail against none, both with preset high: with the
+    bypass closed the gate follows the diode, as it does at DC once the filter has settled, while
+    with it open the start's step on the tail node stays on the gate for the whole run. The shift
+    is preset low less preset high with no added current. The three runs start the tail node at
+    its mean in a probe run with preset high, and share that start, so that its transient cancels
+    in both differences.
+    """
+    probe = tail_run(code, vtune, header, netlist, vdd, work, 0.0, True)
+    start = probe["tail_mean_v"]
+    if not 0 < start < vdd:
+        raise MeasurementError(f"tail node mean {start:.4f} V outside the rails")
+    cases = {"preset_high": (0.0, True), "added": (current, True), "preset_low": (0.0, False)}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        jobs_by_case = {case: pool.submit(tail_run, code, vtune, header, netlist, vdd, work, i, p,
+                                          start)
+                        for case, (i, p) in cases.items()}
+        runs = {case: job.result() for case, job in jobs_by_case.items()}
+    return {
+        "runs": runs,
+        "tail_start_v": start,
+        "pushing_hz_per_a": pushing(runs["added"]["f_hz"], runs["preset_high"]["f_hz"], current),
+        "preset_shift_hz": preset_shift(runs["preset_high"]["f_hz"], runs["preset_low"]["f_hz"]),
+    }
 
 
 # VCO LOADED AS IN THE LOOP

@@ -21,3 +21,50 @@ Three targets of the plan are not met by this first cut, and none of them is a r
 - The start-up gain margin at ss with Q 10 is 2.42 in band 15 against 2.5 (3.19 in band 0, 2.68 in band 8), from a scratch AC run at vtune = vdd/2.
 
 Runs: the vco bench at tt, ss and ff, and the scratch start-up margin deck at ss.
+
+## Gate drift read from the tail's ripple
+
+The vco bench's tail runs first read the filtered gate's drift as its value at the end of the count less that at its start. At tt they printed 57 to 60 uV in every run, preset high and low alike, against a gate that does not move: the tail node swings at twice the carrier, and through the tail's gate-drain capacitance the gate carries a ripple of about 100 uV, so two single points read its phase. Averaged over whole cycles (the second half of the count against the first) the same run drifts by 0.5 uV, and the bench now reads the gate, its depth below the diode and its drift that way.
+
+Run: the vco bench at tt (extracted bank), then its preset-low tail run rerun in scratch with the averages.
+
+## Start step held on the filtered gate
+
+Every VCO deck starts the tail node at a quarter of vdd. While oscillating it sits 20 mV higher at ff (0.3356 V against 0.315 V), and the step that the start makes reaches the gate through the same capacitance as 44 uV (the diode moves by 0.5 uV). With the bypass closed that charge leaves in about 0.2 us; with it open it stays for 12 us, so the preset-low run measured a gate 44 uV above its settled value, 16 uV above the diode's mean over the count where the operating point put it 28 uV below. The frequency difference read 5.5 kHz at ff. The tail runs now start the tail node at its mean from a probe run with preset high: the gate then sits 24.1 uV below the diode's mean over the count against 27.8 uV at the operating point, and the difference reads 35 kHz, in the sense that the leakage sets: a lower gate, less tail current and a higher frequency. At tt and ss the gate sits 14.8 and -6.2 uV below the diode's mean against 17.0 and 8.3 uV at the operating point. The 14.5 uV left at ss remain with the tail node started at its mean; with a tail gm of 20 to 30 mS and -36 kHz/uA they are worth 10 to 15 kHz, against the 0.2 MHz that the plan allows.
+
+Run: scratch tail runs at ff (band 10, vtune 0.63 V) on the corner's netlist, before and after; then the vco bench at tt, ss and ff.
+
+## Pushing with the bypass open
+
+A first pushing run took the 20 uA from the tail node with preset low. The added current moves the tail node's mean, and the start step then left a different charge on the gate than in the run without it: at tt it gave -42.8 kHz/uA where the same pair with preset high gives -43.8 kHz/uA. The bench measures pushing with preset high, where the gate follows the diode as it does at DC once the filter has settled.
+
+Run: scratch tail runs at tt (band 8, vtune 0.6 V).
+
+## Tail figures
+
+From `signoff sim signoff/piafrac.toml vco` at each corner, extracted bank with every other block on its schematic, on the band nearest 2440 MHz at vdd/2. Pushing is the frequency change for 20 uA taken from the tail node, which adds to the current that the pairs carry, with preset high. The preset-low run starts from its operating point, the filter's state after many time constants, in which the resistor carries only the gate's leakage.
+
+| Corner | Band | Pushing (kHz/uA) | Preset high (MHz) | Preset low (MHz) | Low less high (kHz) | Gate below the diode, operating point / over the count (uV) | Gate drift over the count (uV) | Bench CPU (min), steps |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7 | -43.88 | 2444.7786 | 2444.7954 | +16.8 | 17.0 / 14.8 | +0.5 | 11.04, 303,581 |
+| ss | 5 | -36.14 | 2438.8274 | 2438.8329 | +5.6 | 8.3 / -6.2 | +2.1 | 11.06, 303,581 |
+| ff | 10 | -44.26 | 2432.2763 | 2432.3114 | +35.1 | 27.8 / 24.1 | +0.8 | 13.64, 303,628 |
+
+The four tail runs (a probe and three measured) take 28,784 of those steps, 9.5% of the bench. The CPU minutes were taken with the machine loaded by other runs (2.18 to 2.69 ms a step).
+
+## No slip in the new tail reaches a locked row
+
+A planted slip in the new tail was meant to push the jitter row past 3 ps or move a range row of the vco bench. The table has the slips tried, each a one-line change to circuits/vco_core.sp, with the noise bench's jitter (channel 19, extracted bank) and the VCO figures that bear on the vco bench's rows. The clean tail gives 0.92 ps at tt, of which the VCO 0.49 ps, at -114.3 dBc/Hz at 1 MHz.
+
+| Slip | Change | Jitter (ps) | VCO at 1 MHz (dBc/Hz) | Other figures |
+|---|---|---|---|---|
+| bypass polarity | XMBYP drawn as an NMOS: closed in lock, open while preset is high | 2.40 tt, 2.67 ff | -98.9 tt, -97.9 ff | the filter is gone in lock; the gate still starts at the diode's voltage in the benches |
+| filter capacitor, one side a tenth | units of 68.3 x 6.83 um, 5.6 pF | 1.49 tt | -110.6 tt | corner 130 kHz |
+| filter capacitor, both sides a tenth | units of 6.83 x 6.83 um, 0.56 pF | 2.29 tt | -101.6 tt | corner 1.3 MHz |
+| mirror ratio of the first cut | diode of one finger, 1:220 from the 110 uA reference | 0.76 tt | -119.3 tt | band 0 at vdd - 0.3 V: 2506.7 MHz tt, 2497.4 MHz ss (range_high needs 2490 MHz); band 15 at 0.3 V: 2218.6 MHz tt; core 5.14 mW tt; Kvco 46.8 MHz/V |
+| off pull-down on the filtered gate | XMOFF drain on gate | | | preset low less high: +13.0 kHz ss, gate 20.4 uV below the diode (8.3 uV clean) |
+| bypass n-well on vdd | XMBYP bulk on vdd | | | preset low less high: -0.286 MHz ss (gate 430 uV above the diode), +33 kHz ff |
+
+Even with no filter in lock the jitter stays 0.33 ps under the limit at ff, of which the loop's own sources give about 0.8 ps in quadrature; a tail with the first cut's mirror ratio runs quieter and 65 to 96 MHz lower at the top of the range (ss, tt), still 7 MHz inside range_high at ss. Only the bypass's n-well on vdd breaks a figure: the vco bench's difference between preset low and high, at ss, where the bench fails and says why. That figure is not a locked row, and a bench that stops is no caught fault, so no tail slip is planted. Should the difference become a row of the specification, the n-well slip is the fault for it, aimed at the vco bench.
+
+Run: noise bench on patched copies in scratch at tt and ff (4.7 to 5.7 CPU minutes each); single VCO runs at the range ends at tt and ss on the mirror slip's netlist; the vco bench's tail runs at ss and ff on the pull-down and n-well slips' netlists.
