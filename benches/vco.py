@@ -96,7 +96,6 @@ def main():
 
     curves_plot(work / "tuning_curves.png", curves, vdd, corner, view)
     if verdict is not None:
-        print(f"FAIL: {verdict}")
         print(f"FAIL: {verdict}", file=sys.stderr)
         sys.exit(1)
 

@@ -357,7 +357,8 @@ def run_bench(monkeypatch, tmp_path, capsys, tail):
         bench.main()
     except SystemExit as stop:
         code = stop.code
-    return code, capsys.readouterr().out
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
 
 
 def bench_tail(shift_hz):
@@ -371,23 +372,23 @@ def bench_tail(shift_hz):
 
 
 def test_bench_prints_the_tail_figures_and_passes_a_small_shift(monkeypatch, tmp_path, capsys):
-    code, out = run_bench(monkeypatch, tmp_path, capsys, bench_tail(0.05e6))
+    code, out, err = run_bench(monkeypatch, tmp_path, capsys, bench_tail(0.05e6))
     assert code == 0
     assert "tail_pushing_khz_per_ua = -40.0000" in out
     assert "f_preset_high_mhz = 2440.0000" in out
     assert "f_preset_low_mhz = 2440.0500" in out
     assert "preset_shift_mhz = 0.0500" in out
     assert "gate_below_diode_uv = 17.000" in out
-    assert "FAIL" not in out
+    assert "FAIL" not in out + err
 
 
 @pytest.mark.parametrize("shift", [0.3e6, -0.3e6])
 def test_bench_fails_a_large_shift_with_every_figure_printed(monkeypatch, tmp_path, capsys, shift):
-    code, out = run_bench(monkeypatch, tmp_path, capsys, bench_tail(shift))
+    code, out, err = run_bench(monkeypatch, tmp_path, capsys, bench_tail(shift))
     assert code == 1
     for name in ("f_low_ghz", "f_high_ghz", "overlap_pct", "power_mw", "preset_shift_mhz"):
         assert f"{name} = " in out
-    assert "FAIL: the frequency with preset low differs" in out
+    assert "FAIL: the frequency with preset low differs" in err
 
 
 def test_bench_fails_when_the_tail_runs_fail(monkeypatch, tmp_path, capsys):
@@ -396,7 +397,7 @@ def test_bench_fails_when_the_tail_runs_fail(monkeypatch, tmp_path, capsys):
 
     def broken(*args, **kw):
         raise error("tank swing 0.010 V, the oscillator did not start")
-    code, out = run_bench(monkeypatch, tmp_path, capsys, broken)
+    code, out, err = run_bench(monkeypatch, tmp_path, capsys, broken)
     assert code == 1
     assert "f_low_ghz = " in out
-    assert "FAIL: the tail runs failed" in out
+    assert "FAIL: the tail runs failed" in err

@@ -63,8 +63,8 @@ A planted slip in the new tail was meant to push the jitter row past 3 ps or mov
 | filter capacitor, both sides a tenth | units of 6.83 x 6.83 um, 0.56 pF | 2.29 tt | -101.6 tt | corner 1.3 MHz |
 | mirror ratio of the first cut | diode of one finger, 1:220 from the 110 uA reference | 0.76 tt | -119.3 tt | band 0 at vdd - 0.3 V: 2506.7 MHz tt, 2497.4 MHz ss (range_high needs 2490 MHz); band 15 at 0.3 V: 2218.6 MHz tt; core 5.14 mW tt; Kvco 46.8 MHz/V |
 | off pull-down on the filtered gate | XMOFF drain on gate | | | preset low less high: +13.0 kHz ss, gate 20.4 uV below the diode (8.3 uV clean) |
-| bypass n-well on vdd | XMBYP bulk on vdd | | | preset low less high: -0.286 MHz ss (gate 430 uV above the diode), +33 kHz ff |
+| bypass n-well on vdd | XMBYP bulk on vdd | | | preset low less high: -0.286 MHz ss (gate 430 uV above the diode), +33 kHz ff. The whole vco bench at ss prints every figure and exits 1 with the failure, and signoff then reports the three range rows as not measured (11.5 CPU minutes) |
 
 Even with no filter in lock the jitter stays 0.33 ps under the limit at ff, of which the loop's own sources give about 0.8 ps in quadrature; a tail with the first cut's mirror ratio runs quieter and 65 to 96 MHz lower at the top of the range (ss, tt), still 7 MHz inside range_high at ss. Only the bypass's n-well on vdd breaks a figure: the vco bench's difference between preset low and high, at ss, where the bench fails and says why. That figure is not a locked row, and a bench that stops is no caught fault, so no tail slip is planted. Should the difference become a row of the specification, the n-well slip is the fault for it, aimed at the vco bench.
 
-Run: noise bench on patched copies in scratch at tt and ff (4.7 to 5.7 CPU minutes each); single VCO runs at the range ends at tt and ss on the mirror slip's netlist; the vco bench's tail runs at ss and ff on the pull-down and n-well slips' netlists.
+Run: noise bench on patched copies in scratch at tt and ff (4.7 to 5.7 CPU minutes each); single VCO runs at the range ends at tt and ss on the mirror slip's netlist; the vco bench's tail runs at ss and ff on the pull-down and n-well slips' netlists, and the whole vco bench at ss on a patched copy with the n-well slip.
