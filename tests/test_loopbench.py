@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
-from benches.pllbench import fit
-from benches.pllbench.loopbench import (analysis_minutes, model_error, model_params, model_start,
-                                        read_step, run_cost)
+from benches.pllbench import fit, loopdeck
+from benches.pllbench.loopbench import (analysis_minutes, block_powers, model_error, model_params,
+                                        model_start, read_step, run_cost)
+from benches.pllbench.loopdeck import DeckError, Meter, metered_levels
 from benches.pllbench.phase import MeasurementError
 
 REF_PERIOD = 1 / 96e6
@@ -141,3 +142,89 @@ def test_run_cost_comes_from_the_ngspice_log():
 def test_missing_or_garbled_step_count_fails(log):
     with pytest.raises(MeasurementError):
         run_cost(log)
+
+
+# POWER BY BLOCK
+TOP = """.subckt top a b vdd vss
+xm a b vdd vss middle
+xl a vdd_other vdd vss leaf
+vsense b c 0
+.ends top
+"""
+MIDDLE = """.subckt middle a b vdd vss
+X0 a b vdd vss leaf
+X1 b vdd vdd vss leaf w=2
+.ends middle
+"""
+
+
+def test_every_leaf_gets_its_own_supply_meter():
+    text, meters = metered_levels([TOP, MIDDLE], top="top", prefix="xtop", leaves=("leaf",))
+    assert meters == [Meter("i(v.xtop.xm.vsupply_x0)", "leaf", "xtop.xm.x0"),
+                      Meter("i(v.xtop.xm.vsupply_x1)", "leaf", "xtop.xm.x1"),
+                      Meter("i(v.xtop.vsupply_xl)", "leaf", "xtop.xl")]
+    lines = text.splitlines()
+    # only the supply moves: a signal port tied to vdd stays, and so do parameters
+    assert "X1 b vdd vdd_x1 vss leaf w=2" in lines
+    assert "xl a vdd_other vdd_xl vss leaf" in lines
+    assert "vsupply_x0 vdd vdd_x0 0" in lines
+    # upper levels keep their own supply and their other lines
+    assert "xm a b vdd vss middle" in lines and "vsense b c 0" in lines
+    assert text.count(".subckt") == 2 and text.count(".ends") == 2
+
+
+@pytest.mark.parametrize("case", ["unknown cell", "no ends", "supply", "no top"])
+def test_a_hierarchy_that_cannot_be_metered_fails(case):
+    top, middle = TOP, MIDDLE
+    if case == "unknown cell":
+        middle = middle.replace("X0 a b vdd vss leaf", "X0 a b vdd vss stranger")
+    elif case == "no ends":
+        middle = middle.replace(".ends middle\n", "")
+    elif case == "supply":
+        middle = middle.replace("X0 a b vdd vss leaf", "X0 a b vss vdd leaf")
+    with pytest.raises(DeckError):
+        metered_levels([top, middle], top="nothing" if case == "no top" else "top", prefix="xtop",
+                       leaves=("leaf",))
+
+
+def test_the_pll_cell_meters_each_leaf_once():
+    text, meters = loopdeck.pll_levels()
+    paths = [meter.path for meter in meters]
+    assert len(paths) == len(set(paths)) == 14
+    assert sorted({meter.block for meter in meters}) == sorted(loopdeck.LEAVES)
+    assert [meter.block for meter in meters].count("tspc23") == 3
+    assert text.count("vsupply_") == 14
+
+
+def power_trace(currents, vdd=1.2):
+    time = np.linspace(0, 100e-9, 201)
+    trace = {"time": time}
+    for name, current in currents.items():
+        trace[name] = np.full(time.size, current)
+    return trace
+
+
+METERS = [Meter("i(v.a)", "vco_core", "x.a"), Meter("i(v.b)", "tspc23", "x.b"),
+          Meter("i(v.c)", "tspc23", "x.c")]
+
+
+def test_block_power_sums_instances_of_a_cell():
+    trace = power_trace({"i(v.a)": 2.0e-3, "i(v.b)": 0.1e-3, "i(v.c)": 0.3e-3})
+    powers = block_powers(trace["time"], trace, METERS, 1.2, 10e-9, 90e-9, 1.2 * 2.4e-3)
+    assert powers["vco_core"] == pytest.approx(2.4e-3, rel=1e-12)
+    assert powers["tspc23"] == pytest.approx(0.48e-3, rel=1e-12)
+
+
+@pytest.mark.parametrize("case", ["sign", "missing", "double"])
+def test_block_power_that_misses_the_supply_fails(case):
+    currents = {"i(v.a)": 2.0e-3, "i(v.b)": 0.1e-3, "i(v.c)": 0.3e-3}
+    total = 1.2 * 2.4e-3
+    if case == "sign":
+        currents["i(v.a)"] = -2.0e-3
+    elif case == "missing":
+        del currents["i(v.c)"]
+    else:
+        total *= 2
+    trace = power_trace(currents)
+    with pytest.raises(MeasurementError):
+        block_powers(trace["time"], trace, METERS, 1.2, 10e-9, 90e-9, total)

@@ -28,6 +28,7 @@ PROBE_CYCLES = 8
 PROBE_SKIP = 3              # divider periods of the VCO's start-up, off its offset
 SHORT_CYCLES = 128          # fitted run that finds the settling run's own settled error
 PARALLEL_RUNS = 4           # the three transistor runs and the settling chain side by side
+POWER_CLOSURE = 1e-3        # the blocks' sum against the supply's own figure, as a share
 
 # SETTLING RUN STEP
 # The settling run's VCO is a phase integrator, so only the detector, pump and divider edges need
@@ -151,6 +152,24 @@ def steps_plot(path, runs, corner):
     figure.savefig(path, dpi=90)
 
 
+# POWER BY BLOCK
+
+def block_powers(time, trace, meters, vdd, t_start, t_stop, total):
+    """Mean power (W) of each leaf cell over the window, instances of one cell summed, from the
+    supply meters of the loop deck (positive while the block draws). The sum must meet the
+    supply's own figure total, or a block is off its meter."""
+    powers = {}
+    for meter in meters:
+        if meter.current not in trace:
+            raise phase.MeasurementError(f"the trace has no {meter.current}")
+        power = phase.average_power(time, -trace[meter.current], vdd, t_start, t_stop)
+        powers[meter.block] = powers.get(meter.block, 0.0) + power
+    if not total > 0 or abs(sum(powers.values()) / total - 1) > POWER_CLOSURE:
+        raise phase.MeasurementError(f"the blocks draw {sum(powers.values()) * 1e3:.4f} mW, the supply "
+                                     f"gives {total * 1e3:.4f} mW")
+    return powers
+
+
 # TRANSISTOR STEP RUNS
 
 def transistor_run(header, netlist, vdd, code, vtune, n_avg, coefficients, folder, source_edge,
@@ -160,7 +179,8 @@ def transistor_run(header, netlist, vdd, code, vtune, n_avg, coefficients, folde
     stop = source_edge + (cycles + 1.6) * loopdeck.T_REF
     cost = timed_run(loopdeck.deck(header, netlist, vdd, code, vtune, CHANNEL, stop, source_edge,
                                    "loop.raw", TRANSISTOR_STEP, filter_step), folder, "loop")
-    trace = raw.read_raw(folder / "loop.raw", loopdeck.SAVED.split())
+    meters = loopdeck.pll_levels()[1]
+    trace = raw.read_raw(folder / "loop.raw", loopdeck.SAVED.split() + [m.current for m in meters])
     time = trace["time"]
     t_ref = phase.rising_edges(time, trace["v(ref)"], threshold)
     t_div = phase.rising_edges(time, trace["v(div)"], threshold)
@@ -187,6 +207,7 @@ def transistor_run(header, netlist, vdd, code, vtune, n_avg, coefficients, folde
     vtunes = np.array([np.mean(np.interp(np.linspace(a, b, 64), time, trace["v(vtune)"]))
                        for a, b in zip(paired[:-1], paired[1:])])
 
+    power = phase.average_power(time, trace["i(vdda)"], vdd, edges[-5], edges[-1])
     return {
         "cost": cost,
         "corrected": error.corrected[:cycles],
@@ -198,7 +219,8 @@ def transistor_run(header, netlist, vdd, code, vtune, n_avg, coefficients, folde
         "answer": answer,
         "vco_offset": frequency - np.polynomial.polynomial.polyval(vtunes, coefficients),
         "c1": np.interp(edges, time, trace["v(xpll.xlf.c1node)"]),
-        "power": phase.average_power(time, trace["i(vdda)"], vdd, edges[-5], edges[-1]),
+        "power": power,
+        "blocks": block_powers(time, trace, meters, vdd, edges[-5], edges[-1], power),
     }
 
 
@@ -589,5 +611,7 @@ def main():
     print(f"freq_step_worst_cycle = {figures['frequency'].cycle}")
     print(f"phase_step_error_pct = {figures['phase'].error_pct:.2f}")
     print(f"freq_step_error_pct = {figures['frequency'].error_pct:.2f}")
+    for block, power in runs["twin"]["blocks"].items():
+        print(f"power_{block}_mw = {power * 1e3:.4f}")
     print(f"power_mw = {runs['twin']['power'] * 1e3:.3f}")
     print(f"locked = {int(decision.locked and count_right and correction_right and pump_right)}")

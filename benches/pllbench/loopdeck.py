@@ -1,4 +1,6 @@
+import re
 from pathlib import Path
+from typing import NamedTuple
 
 from . import mash, vco
 from .ngspice import stdcell_include
@@ -26,6 +28,112 @@ SAVED = ("v(ref) v(div) v(tankp) v(tankn) v(vtune) i(vdda) v(p0) v(p1) v(p2) v(p
          "v(xpll.xlf.c1node) i(v.xpll.vpump)")
 
 
+# SUPPLY METERS
+# The loop deck reads the power of each block: every leaf instance under the pll cell takes vdd
+# through a zero-volt source of its own. The upper levels are read from circuits/ and written into
+# the deck with only the leaf instances' supply node renamed, so they cannot drift from the files.
+UPPER_LEVELS = ("pll", "pllfront", "vco", "mmd")
+LEAVES = ("bias", "pfd", "chargepump", "loopfilter", "vco_core", "vco_tune", "cml23", "cml2cmos",
+          "tspc23", "retimer", "buffer", "sg13g2_inv_1")
+TOP_INSTANCE = "xpll"
+
+
+class DeckError(ValueError):
+    pass
+
+
+class Meter(NamedTuple):
+    current: str        # the saved branch current, positive while the block draws from vdd
+    block: str          # the leaf cell behind it
+    path: str           # its instance path
+
+
+def _subckts(text):
+    """Bodies of the subcircuits in text, by name: the header's ports and the body lines."""
+    found = {}
+    name = None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            if name is not None or len(fields) < 2:
+                raise DeckError(f"unexpected line {line.strip()!r}")
+            name, lines = fields[1].lower(), [line]
+        elif fields and fields[0].lower() == ".ends":
+            if name is None:
+                raise DeckError(".ends outside a subcircuit")
+            found[name] = lines + [line]
+            name = None
+        elif name is not None:
+            lines.append(line)
+    if name is not None:
+        raise DeckError(f"subcircuit {name} has no .ends")
+    return found
+
+
+def _instance(line):
+    """(instance name, nodes, cell) of an x line, or None for any other line."""
+    fields = line.split()
+    if not fields or fields[0][0].lower() != "x":
+        return None
+    positional = [field for field in fields[1:] if "=" not in field]
+    if len(positional) < 3:
+        raise DeckError(f"instance line {line.strip()!r} has no supply pair")
+    return fields[0], positional[:-1], positional[-1].lower()
+
+
+def metered_levels(texts, top="pll", prefix=TOP_INSTANCE, leaves=LEAVES):
+    """The upper levels in texts, with a supply meter on every leaf instance under top.
+
+    Leaf cells end their ports with vdd and vss, so the last node but one is the supply; a signal
+    port tied to vdd elsewhere on the line is kept. Returns (subcircuit text, meters). An instance
+    of a cell that is neither an upper level in texts nor a leaf raises.
+    """
+    bodies = {}
+    for text in texts:
+        bodies.update(_subckts(text))
+    if top not in bodies:
+        raise DeckError(f"no subcircuit {top} among the upper levels")
+    written = {}
+    meters = []
+
+    def visit(name, path):
+        if name not in bodies:
+            raise DeckError(f"no subcircuit {name} among the upper levels")
+        ports = bodies[name][0].split()[2:]
+        if len(ports) < 2 or ports[-2].lower() != "vdd":
+            raise DeckError(f"subcircuit {name} does not end its ports with vdd and vss")
+        lines = []
+        for line in bodies[name]:
+            parsed = _instance(line)
+            if parsed is None:
+                lines.append(line)
+                continue
+            instance, nodes, cell = parsed
+            if cell in bodies:
+                visit(cell, f"{path}.{instance.lower()}")
+                lines.append(line)
+            elif cell in leaves:
+                if nodes[-2].lower() != "vdd":
+                    raise DeckError(f"{instance} in {name}: supply node {nodes[-2]}, expected vdd")
+                node = f"vdd_{instance.lower()}"
+                source = f"vsupply_{instance.lower()}"
+                lines.append(" ".join([instance, *nodes[:-2], node, nodes[-1],
+                                       *line.split()[len(nodes) + 1:]]))
+                lines.append(f"{source} vdd {node} 0")
+                meters.append(Meter(f"i(v.{path}.{source})", cell, f"{path}.{instance.lower()}"))
+            else:
+                raise DeckError(f"{instance} in {name}: cell {cell} is neither a leaf nor an upper level")
+        written[name] = "\n".join(lines)
+
+    visit(top, prefix)
+    return "\n\n".join(written[name] for name in bodies if name in written), meters
+
+
+def pll_levels():
+    """The metered upper levels of the pll cell from circuits/."""
+    return metered_levels([(ROOT / "circuits" / f"{name}.sp").read_text() for name in UPPER_LEVELS])
+
+
 def deck(header, netlist, vdd, code, vtune, channel, stop, ref_delay, raw_name, max_step=8e-12,
          filter_step=0.0):
     """The whole transistor loop: the pll cell with its coil, kit cells for the logic and the modulator.
@@ -45,16 +153,17 @@ def deck(header, netlist, vdd, code, vtune, channel, stop, ref_delay, raw_name, 
 
     band = "\n".join(f"xbband{k} b{k} {'vddd' if bit else '0'} vddd 0 sg13g2_buf_1"
                      for k, bit in enumerate(bits))
+    levels, meters = pll_levels()
+    saved = " ".join([SAVED, *(meter.current for meter in meters)])
 
     return f"""piafrac loop on transistors, channel {channel}
 .include {header}
 .include {netlist}
-.include {ROOT}/circuits/vco.sp
-.include {ROOT}/circuits/mmd.sp
-.include {ROOT}/circuits/pllfront.sp
-.include {ROOT}/circuits/pll.sp
 .include {ROOT}/benches/coil.sp
 {stdcell_include()}
+
+* UPPER LEVELS, EACH LEAF ON A SUPPLY METER
+{levels}
 
 * SUPPLIES
 * The analog blocks sit alone on vdda, so its current is their power.
@@ -86,14 +195,14 @@ xdivclock div_logic div vddd 0 sg13g2_buf_1
 {vco.start_ic(vdd, core='xpll.xvco.xcore.')}
 .ic v(xpll.xfront.up)=0 v(xpll.xfront.dn)=0
 .options method=trap rshunt=1e10
-.save {SAVED}
+.save {saved}
 .tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}
 
 .control
 run
 rusage trantime
 set filetype=binary
-write {raw_name} {SAVED}
+write {raw_name} {saved}
 .endc
 .end
 """
