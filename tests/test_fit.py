@@ -296,3 +296,86 @@ def test_shared_curves_refuse_bands_outside_or_falling_references():
         fit.shared_curves({7: 2.45e9}, {0: [2.62e9, 2.60e9, 2.58e9], 15: references[15]})
     with pytest.raises(FitError, match="two reference bands"):
         fit.shared_curves({7: 2.45e9}, {0: references[0]})
+
+
+# VCO START-UP
+EN_EDGE = 10e-9
+
+
+def startup_traces(reference_at=150e-9, onset=450e-9, tau=60e-9, settled=0.92, stop=1.01e-6,
+                   gate_tau=40e-9):
+    """en rising at EN_EDGE; a reference current that steps to 110 uA at reference_at; a 2.4 GHz
+    swing whose envelope rises as settled (1 - exp(-(t - onset) / tau)) after onset, so that it
+    reaches 90% at onset + tau ln 10; a gate that charges exponentially from reference_at."""
+    time = np.arange(0.0, stop, 5e-12)
+    en = np.clip((time - EN_EDGE) / 100e-12 + 0.5, 0, 1) * VDD
+    reference = np.where(time >= EN_EDGE + reference_at, 110e-6, 5e-6)
+    envelope = settled * np.clip(1 - np.exp(-(time - EN_EDGE - onset) / tau), 0, 1)
+    swing = envelope * np.sin(2 * np.pi * 2.4e9 * time)
+    gate = 0.46 * (1 - np.exp(-np.clip(time - EN_EDGE - reference_at, 0, None) / gate_tau))
+    return time, en, swing, reference, gate
+
+
+def test_startup_times_known_answer():
+    times = fit.startup_times(*startup_traces(), VDD, 0.92)
+    assert times["reference_ready_s"] == pytest.approx(150e-9, abs=10e-12)
+    # the first sample of the sine at 90% of the envelope, within a quarter period of it
+    assert times["running_s"] == pytest.approx(450e-9 + 60e-9 * np.log(10), abs=0.11e-9)
+    assert times["gate_settled_s"] == pytest.approx(150e-9 + 40e-9 * np.log(100), abs=10e-12)
+    assert times["reference_a"] == pytest.approx(110e-6)
+
+
+def test_startup_times_scale_with_the_settled_swing():
+    # the same tank against a settled swing of half its own reaches 90% far sooner
+    late = fit.startup_times(*startup_traces(), VDD, 0.92)["running_s"]
+    early = fit.startup_times(*startup_traces(), VDD, 0.46)["running_s"]
+    assert early == pytest.approx(450e-9 + 60e-9 * np.log(1 / (1 - 0.45)), abs=0.11e-9)
+    assert late - early > 80e-9
+
+
+@pytest.mark.parametrize("case, message", [
+    ("tank before reference", "before its reference"),
+    ("short run", "does not reach 90% of its settled swing"),
+    ("no bias", "gives 0.00 uA"),
+    ("reference reversed", "reference ends at -0.00011, not above zero"),
+    ("gate moving", "gate has not settled"),
+    ("en high", "en must start low"),
+    ("garbled", "not finite"),
+    ("lengths", "one length"),
+])
+def test_startup_times_that_cannot_be_judged_fail(case, message):
+    traces = list(startup_traces())
+    if case == "tank before reference":
+        traces = list(startup_traces(reference_at=700e-9))
+    elif case == "short run":
+        traces = list(startup_traces(onset=900e-9))
+    elif case == "no bias":
+        traces[3] = traces[3] * 0 + 1e-9
+    elif case == "reference reversed":
+        traces[3] = -traces[3]
+    elif case == "gate moving":
+        traces[4] = 0.46 * traces[0] / traces[0][-1]
+    elif case == "en high":
+        traces[1] = np.full_like(traces[1], VDD)
+    elif case == "garbled":
+        traces[2] = traces[2].copy()
+        traces[2][500] = np.nan
+    else:
+        traces[3] = traces[3][:-1]
+    with pytest.raises(FitError, match=message):
+        fit.startup_times(*traces, VDD, 0.92)
+
+
+def test_startup_deck_starts_from_en_low_with_preset_high():
+    deck = fit.startup_deck("h.spice", "n.spice", VDD, 9, 2.4412e9, "s.raw")
+    assert f"vensrc ensrc 0 pwl(0 0 {fit.STARTUP_EN_EDGE:.4e} 0" in deck
+    assert "xben en ensrc vddd 0 sg13g2_buf_1" in deck
+    assert "xbpreset preset vddd vddd 0 sg13g2_buf_1" in deck
+    # band 9 through kit cells, the reference current on its meter, the seed at the band's frequency
+    assert "xbband0 b0 vddd" in deck and "xbband3 b3 vddd" in deck and "xbband1 b1 0" in deck
+    assert "vreference ib_bias ib_vco 0" in deck and "xbias en ib_bias ib_cp" in deck
+    assert f"iseed tankp tankn sin(0 {fit.STARTUP_SEED:.4e} 2.441200e+09)" in deck
+    # no initial condition: the run starts from the operating point with en low
+    assert ".ic" not in deck
+    stop = fit.STARTUP_EN_EDGE + fit.STARTUP_RUN
+    assert f".tran 10p {stop:.4e} 0 {fit.STARTUP_MAX_STEP:.3e}" in deck

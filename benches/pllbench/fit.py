@@ -44,9 +44,32 @@ TEMP_HIGH = 105.0
 TEMP_SHIFT_MIN = 5e6
 
 # VCO START-UP
-STARTUP_TIME = 30e-9
-STARTUP_KICK = 0.0005
+# The sequencer starts the VCO with en rising and preset high, so one run from en low holds the
+# bias cell's start, the tail gate's charge through the filter's bypass and the tank's growth. The
+# VCO's start is the time from its reference current (ib_vco) reaching 90% of its final value to
+# the tank reaching 90% of its settled swing; the model adds it to the bias cell's own start.
+# The settled swing comes from the same oscillator started from its operating point with a 1 mV
+# kick, which settles in 30 ns.
+SWING_TIME = 30e-9
+SWING_KICK = 0.0005
 STARTUP_SHARE = 0.9
+REFERENCE_SHARE = 0.9
+STARTUP_EN_EDGE = 10e-9
+# The 90% point lies 0.57 to 0.83 us after en at the three corners, the tail gate within 1% of
+# its final value by 0.62 to 0.93 us; the sequencer's VCO step is 1 us.
+STARTUP_RUN = 1.0e-6
+STARTUP_FINAL_WINDOW = 10e-9
+STARTUP_SETTLED = 0.002      # largest change of the final value over the last window
+# Until the tail conducts the tank holds only its seed, and steps of up to 100 ps serve; once the
+# tank grows, ngspice's own error control takes about 30 ps steps. At tt (band 8) the 90% point
+# came 7 ns later than in a run limited to 25 ps, which took twice the steps; a 1 ns limit holds
+# the growth back and put it 90 ns late.
+STARTUP_MAX_STEP = 100e-12
+# A 0.1 uA current at the band's frequency between the tank nodes stands in for the noise that
+# starts the oscillation: before the tail conducts it holds about 40 uV across the tank, near
+# the tank's thermal level sqrt(kT/C) of about 50 uV. Ten times the seed moved the 90% point by
+# 1 ns at tt, since the tail's slow approach to its current, not the growth, sets it.
+STARTUP_SEED = 0.1e-6
 
 # DIVIDER DELAY
 DIVIDER_TIME = 38e-9
@@ -309,11 +332,12 @@ def temperature_of(log):
 
 # VCO START-UP
 
-def startup_deck(header, netlist, vdd, code):
-    """VCO from its operating point with the bias running, loaded as in the loop, at vdd/2."""
+def swing_deck(header, netlist, vdd, code):
+    """VCO from its operating point with the bias running and preset high, loaded as in the loop,
+    at vdd/2: its settled swing."""
     bits = vco._bits(code)
-    final_from = STARTUP_TIME - 5e-9
-    return f"""piafrac vco start-up band {code}
+    final_from = SWING_TIME - 5e-9
+    return f"""piafrac vco swing band {code}
 .include {header}
 .include {netlist}
 .include {ROOT}/circuits/vco.sp
@@ -335,27 +359,160 @@ xcoil tankp tankn 0 coil coil_q={{coil_q}}
 {chr(10).join(vco.load_lines())}
 
 * A 1 mV imbalance stands in for the noise that starts the oscillation.
-.ic v(tankp)={vdd / 2 + STARTUP_KICK:.4f} v(tankn)={vdd / 2 - STARTUP_KICK:.4f}
+.ic v(tankp)={vdd / 2 + SWING_KICK:.4f} v(tankn)={vdd / 2 - SWING_KICK:.4f}
 .options method=trap
 
 .control
-tran {vco.MAX_STEP:.3e} {STARTUP_TIME:.4e} 0 {vco.MAX_STEP:.3e}
+tran {vco.MAX_STEP:.3e} {SWING_TIME:.4e} 0 {vco.MAX_STEP:.3e}
 let swing = v(tankp) - v(tankn)
-meas tran final max swing from={final_from:.4e} to={STARTUP_TIME:.4e}
-let threshold = {STARTUP_SHARE} * final
-meas tran running when swing=$&threshold rise=1
-print final running
+meas tran final max swing from={final_from:.4e} to={SWING_TIME:.4e}
+print final
 .endc
 .end
 """
 
 
-def vco_startup(header, netlist, vdd, code, work):
-    log = run(startup_deck(header, netlist, vdd, code), work, "startup")
-    values = vco.read_measures(log, ["final", "running"])
-    if values["final"] < 0.2:
-        raise FitError(f"VCO start-up: final swing {values['final']:.3f} V, it did not start")
-    return values["running"]
+def settled_swing(header, netlist, vdd, code, work):
+    log = run(swing_deck(header, netlist, vdd, code), work, "swing")
+    final = vco.read_measures(log, ["final"])["final"]
+    if final < 0.2:
+        raise FitError(f"VCO swing: {final:.3f} V from its operating point, it did not start")
+    return final
+
+
+STARTUP_SAVED = "v(en) v(tankp) v(tankn) i(vreference) v(xvco.xcore.gate)"
+
+
+def startup_deck(header, netlist, vdd, code, f_seed, raw_name):
+    """The VCO, loaded as in the loop at vdd/2, from en low to STARTUP_RUN after en rises, with
+    preset high; en, preset and the band come through kit cells as from the logic."""
+    bits = vco._bits(code)
+    band = "\n".join(f"xbband{k} b{k} {'vddd' if bit else '0'} vddd 0 sg13g2_buf_1"
+                     for k, bit in enumerate(bits))
+    stop = STARTUP_EN_EDGE + STARTUP_RUN
+    loads = [line.replace("xbias en ib_vco ", "xbias en ib_bias ") for line in vco.load_lines()]
+    if sum("ib_bias" in line for line in loads) != 1:
+        raise FitError("the VCO's loads no longer hold the bias cell on ib_vco")
+    return f"""piafrac vco start from enable band {code}
+.include {header}
+.include {netlist}
+.include {ROOT}/circuits/vco.sp
+.include {ROOT}/benches/coil.sp
+{stdcell_include()}
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+
+* CONTROLS
+* en rises with preset high, as the sequencer starts the VCO
+vensrc ensrc 0 pwl(0 0 {STARTUP_EN_EDGE:.4e} 0 {STARTUP_EN_EDGE + 100e-12:.4e} {vdd})
+xben en ensrc vddd 0 sg13g2_buf_1
+xbpreset preset vddd vddd 0 sg13g2_buf_1
+{band}
+vtunesrc vtunesrc 0 {vdd / 2:.4f}
+rtune vtunesrc vtune 8k
+ctune vtune 0 0.5p
+
+* OSCILLATOR AND LOADS
+* Zero volts: the VCO's reference current from the bias cell.
+vreference ib_bias ib_vco 0
+xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en preset vdd 0 vco
+xcoil tankp tankn 0 coil coil_q={{coil_q}}
+{chr(10).join(loads)}
+
+* NOISE STAND-IN
+iseed tankp tankn sin(0 {STARTUP_SEED:.4e} {f_seed:.6e})
+
+.options method=trap
+.save {STARTUP_SAVED}
+.tran 10p {stop:.4e} 0 {STARTUP_MAX_STEP:.3e}
+
+.control
+run
+set filetype=binary
+write {raw_name} {STARTUP_SAVED}
+.endc
+.end
+"""
+
+
+def startup_times(time, en, swing, reference, gate, vdd, settled):
+    """Times after en rises (s): the reference current at REFERENCE_SHARE of its final value, the
+    tank at STARTUP_SHARE of its settled swing and the tail gate within 1% of its final value.
+
+    swing is v(tankp) - v(tankn), reference the current from the bias cell into the VCO, gate the
+    tail's gate; settled is the swing from the operating point. The run must reach the swing, and
+    the reference and the gate must have settled: their means over the last two windows agree to
+    STARTUP_SETTLED.
+    """
+    arrays = [np.asarray(x, dtype=float) for x in (time, en, swing, reference, gate)]
+    time, en, swing, reference, gate = arrays
+    if time.ndim != 1 or time.size < 100 or any(x.shape != time.shape for x in arrays):
+        raise FitError("start-up traces must be 1-D of one length, 100 points or more")
+    if not np.all(np.isfinite(np.stack(arrays))) or np.any(np.diff(time) <= 0):
+        raise FitError("start-up traces hold values that are not finite, or time does not increase")
+    if not settled > 0.2:
+        raise FitError(f"settled swing {settled:.3f} V")
+
+    # EN EDGE
+    rising = np.flatnonzero((en[:-1] < vdd / 2) & (en[1:] >= vdd / 2))
+    if rising.size != 1 or en[0] > 0.1 * vdd:
+        raise FitError(f"en must start low and rise once, it rises {rising.size} times")
+    k = rising[0]
+    edge = time[k] + (vdd / 2 - en[k]) / (en[k + 1] - en[k]) * (time[k + 1] - time[k])
+    if time[-1] - edge < 20 * STARTUP_FINAL_WINDOW:
+        raise FitError("the run ends too soon after en rises")
+
+    # FINAL VALUES
+    last = time > time[-1] - STARTUP_FINAL_WINDOW
+    before = (time > time[-1] - 2 * STARTUP_FINAL_WINDOW) & ~last
+    finals = {}
+    for name, trace in (("reference", reference), ("gate", gate)):
+        final, earlier = float(np.mean(trace[last])), float(np.mean(trace[before]))
+        if not final > 0:
+            raise FitError(f"the {name} ends at {final:.4g}, not above zero")
+        if abs(earlier / final - 1) > STARTUP_SETTLED:
+            raise FitError(f"the {name} has not settled by the end of the run: {earlier:.4g} then "
+                           f"{final:.4g}")
+        finals[name] = final
+    if finals["reference"] < 1e-6:
+        raise FitError(f"the bias cell gives {finals['reference'] * 1e6:.2f} uA to the VCO")
+
+    # CROSSINGS AFTER EN
+    after = time >= edge
+
+    def first(mask, what):
+        hits = np.flatnonzero(mask & after)
+        if hits.size == 0:
+            raise FitError(f"{what} by the end of the run")
+        return float(time[hits[0]] - edge)
+
+    ready = first(reference >= REFERENCE_SHARE * finals["reference"],
+                  f"the reference current does not reach {100 * REFERENCE_SHARE:.0f}% of its final value")
+    running = first(np.abs(swing) >= STARTUP_SHARE * settled,
+                    f"the tank does not reach {100 * STARTUP_SHARE:.0f}% of its settled swing "
+                    f"({np.max(np.abs(swing[after])) / settled:.1%})")
+    outside = np.flatnonzero(after & (np.abs(gate - finals["gate"]) > 0.01 * finals["gate"]))
+    gate_settled = float(time[outside[-1] + 1] - edge) if outside.size else 0.0
+    if running <= ready:
+        raise FitError(f"the tank reaches its swing {running * 1e9:.1f} ns after en, before its "
+                       f"reference current ({ready * 1e9:.1f} ns)")
+    return {"reference_ready_s": ready, "running_s": running, "gate_settled_s": gate_settled,
+            "reference_a": finals["reference"]}
+
+
+def vco_startup(header, netlist, vdd, code, f_seed, work):
+    """The VCO's start from en low: the times of startup_times and its start after the reference."""
+    work = Path(work)
+    settled = settled_swing(header, netlist, vdd, code, work)
+    run(startup_deck(header, netlist, vdd, code, f_seed, "startup.raw"), work, "startup")
+    trace = raw.read_raw(work / "startup.raw", STARTUP_SAVED.split())
+    times = startup_times(trace["time"], trace["v(en)"], trace["v(tankp)"] - trace["v(tankn)"],
+                          trace["i(vreference)"], trace["v(xvco.xcore.gate)"], vdd, settled)
+    times["settled_swing_v"] = settled
+    times["vco_start_s"] = times["running_s"] - times["reference_ready_s"]
+    return times
 
 
 # DIVIDER DELAY
@@ -703,14 +860,16 @@ def fit(header, netlist, vdd, temp, work, workers=2):
         # BLOCKS NEAR THE MIDDLE CHANNEL
         near = min(range(CODES), key=lambda code: abs(curves[code][1] - vco.NEAR_CHANNEL))
         filter_job = pool.submit(loop_filter, header, netlist, vdd, near, work / "filter")
-        startup_job = pool.submit(vco_startup, header, netlist, vdd, near, work / "startup")
+        startup_job = pool.submit(vco_startup, header, netlist, vdd, near, curves[near][1],
+                                  work / "startup")
         divider_job = pool.submit(divider_delay, header, netlist, vdd, near, work / "divider")
         filtered = filter_job.result()
         preset_voltage, preset_tau = preset_job.result()
         pumped = pump_job.result()
+        startup = startup_job.result()
         params = {
             "bias_start_s": bias_job.result(),
-            "vco_start_s": startup_job.result(),
+            "vco_start_s": startup["vco_start_s"],
             "div_delay_s": divider_job.result(),
         }
 
@@ -731,7 +890,8 @@ def fit(header, netlist, vdd, temp, work, workers=2):
     params["lf_r_preset"] = preset_tau / filtered["lf_c1"]
     params["vdd"] = vdd
     details = {"curves": curves, "other_curves": other_curves, "other_temp": other, "shift": shift,
-               "near_band": near, "pump": pumped, "cpu_s": child_cpu_seconds() - start}
+               "near_band": near, "pump": pumped, "startup": startup,
+               "cpu_s": child_cpu_seconds() - start}
     return params, details
 
 

@@ -551,9 +551,20 @@ def main():
                  "cp_q_offset_c", "pfd_reset_s", "lockerr_sample_s", "lockerr_lead_s", "lf_r1", "lf_c1",
                  "lf_c2", "lf_r3", "lf_c3", "lf_r_preset", "lf_v_preset"):
         print(f"fitted {name} {params[name]:.4g}")
+    start = details["startup"]
+    print(f"VCO start from en low with preset high (band {details['near_band']}): reference current "
+          f"{start['reference_a'] * 1e6:.1f} uA, at 90% {start['reference_ready_s'] * 1e6:.3f} us after en; "
+          f"tail gate within 1% at {start['gate_settled_s'] * 1e6:.3f} us; tank at 90% of its "
+          f"{start['settled_swing_v']:.3f} V swing at {start['running_s'] * 1e6:.3f} us; the model's VCO "
+          f"runs {(params['bias_start_s'] + params['vco_start_s']) * 1e6:.3f} us after en")
+    print(f"vco_running_us = {start['running_s'] * 1e6:.4f}")
+    print(f"vco_gate_settled_us = {start['gate_settled_s'] * 1e6:.4f}")
     print(f"fit_cpu_min = {details['cpu_s'] / 60:.2f}")
     plateaus = ngspice.profile(prefix="band")
     print(f"fit_plateau_cpu_min = {plateaus.cpu_s / 60:.2f}")
+    startup = ngspice.profile(prefix="startup")
+    print(f"fit_startup_cpu_min = {startup.cpu_s / 60:.2f}")
+    print(f"fit_startup_steps = {startup.steps}")
 
     # LINEAR LOOP
     worst = linear_loop.worst(linear_loop.sweep(params))
