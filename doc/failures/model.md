@@ -52,3 +52,13 @@ Not fixed. The fix belongs to the design, for example a comparator pair that tel
 
 Runs: the model bench at tt, ff and ss with the per-corner width (signoff sim on the extracted bank, scratch branch).
 
+
+## VCO start taken from its operating point
+
+On the quiet tail (a 110 uA reference copied 1:20, the gate filtered by 220 kohm and 56 pF and bypassed while preset is high) the model bench still fitted the VCO's start from a 30 ns run that began at the operating point with en high, so the bias cell was already running and the tail gate already at its final value. It gave vco_start_s = 3.2 ns at tt, and the model's VCO ran 0.24 us after en, while the circuit's tank reaches 90% of its swing 0.68 us after en: after the bias cell starts, the gate charges through the bypass for about 0.5 us.
+
+Cause. The deck's start state: it left out the bias cell's start and the gate's charge.
+
+Fix. The start-up run begins as the sequencer starts the VCO: en low, preset high, then en rising through a kit buffer, with a 0.1 uA current at the band's frequency across the tank standing in for its noise. vco_start_s is the time from the VCO's reference current reaching 90% of its final value to the tank reaching 90% of the swing that the same oscillator settles to from its operating point. At tt (band 7) the reference is at 90% 0.225 us after en, the gate within 1% at 0.756 us and the tank at 90% at 0.684 us, so vco_start_s = 0.459 us, and the model's VCO runs bias_start_s + vco_start_s = 0.691 us after en. The run goes to 1 us after en with steps of at most 100 ps and costs 1.4 CPU minutes (25,486 steps), against 0.15 before.
+
+Runs: the model bench at tt before and after the change (signoff sim on the extracted bank).
