@@ -317,18 +317,19 @@ def startup_traces(reference_at=150e-9, onset=450e-9, tau=60e-9, settled=0.92, s
 
 
 def test_startup_times_known_answer():
-    times = fit.startup_times(*startup_traces(), VDD, 0.92)
+    time, en, swing, reference, _ = startup_traces()
+    times = fit.startup_times(time, en, swing, reference, VDD, 0.92)
     assert times["reference_ready_s"] == pytest.approx(150e-9, abs=10e-12)
     # the first sample of the sine at 90% of the envelope, within a quarter period of it
     assert times["running_s"] == pytest.approx(450e-9 + 60e-9 * np.log(10), abs=0.11e-9)
-    assert times["gate_settled_s"] == pytest.approx(150e-9 + 40e-9 * np.log(100), abs=10e-12)
     assert times["reference_a"] == pytest.approx(110e-6)
 
 
 def test_startup_times_scale_with_the_settled_swing():
     # the same tank against a settled swing of half its own reaches 90% far sooner
-    late = fit.startup_times(*startup_traces(), VDD, 0.92)["running_s"]
-    early = fit.startup_times(*startup_traces(), VDD, 0.46)["running_s"]
+    time, en, swing, reference, _ = startup_traces()
+    late = fit.startup_times(time, en, swing, reference, VDD, 0.92)["running_s"]
+    early = fit.startup_times(time, en, swing, reference, VDD, 0.46)["running_s"]
     assert early == pytest.approx(450e-9 + 60e-9 * np.log(1 / (1 - 0.45)), abs=0.11e-9)
     assert late - early > 80e-9
 
@@ -338,7 +339,7 @@ def test_startup_times_scale_with_the_settled_swing():
     ("short run", "does not reach 90% of its settled swing"),
     ("no bias", "gives 0.00 uA"),
     ("reference reversed", "reference ends at -0.00011, not above zero"),
-    ("gate moving", "gate has not settled"),
+    ("reference moving", "reference has not settled"),
     ("en high", "en must start low"),
     ("garbled", "not finite"),
     ("lengths", "one length"),
@@ -353,8 +354,8 @@ def test_startup_times_that_cannot_be_judged_fail(case, message):
         traces[3] = traces[3] * 0 + 1e-9
     elif case == "reference reversed":
         traces[3] = -traces[3]
-    elif case == "gate moving":
-        traces[4] = 0.46 * traces[0] / traces[0][-1]
+    elif case == "reference moving":
+        traces[3] = 110e-6 * traces[0] / traces[0][-1]
     elif case == "en high":
         traces[1] = np.full_like(traces[1], VDD)
     elif case == "garbled":
@@ -363,11 +364,40 @@ def test_startup_times_that_cannot_be_judged_fail(case, message):
     else:
         traces[3] = traces[3][:-1]
     with pytest.raises(FitError, match=message):
-        fit.startup_times(*traces, VDD, 0.92)
+        fit.startup_times(*traces[:4], VDD, 0.92)
+
+
+def test_gate_settling_known_answer():
+    time, en, _, _, gate = startup_traces()
+    held = 1e-3 * np.sin(2 * np.pi * 2.4e9 * time)
+    assert fit.gate_settling(time, en, held, gate, VDD) == pytest.approx(
+        150e-9 + 40e-9 * np.log(100), abs=10e-12)
+    # the slower gate ends 26 ppm short of its asymptote, which moves its 1% point by 0.2 ns
+    slower = startup_traces(gate_tau=80e-9)[4]
+    assert fit.gate_settling(time, en, held, slower, VDD) == pytest.approx(
+        150e-9 + 80e-9 * np.log(100), abs=0.3e-9)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("oscillating", "held tank swings by 50.0 mV"),
+    ("gate moving", "gate has not settled"),
+    ("gate negative", "gate ends at"),
+])
+def test_gate_settling_that_cannot_be_judged_fails(case, message):
+    time, en, _, _, gate = startup_traces()
+    held = 1e-3 * np.sin(2 * np.pi * 2.4e9 * time)
+    if case == "oscillating":
+        held = held * 50
+    elif case == "gate moving":
+        gate = 0.46 * time / time[-1]
+    else:
+        gate = -gate
+    with pytest.raises(FitError, match=message):
+        fit.gate_settling(time, en, held, gate, VDD)
 
 
 def test_startup_deck_starts_from_en_low_with_preset_high():
-    deck = fit.startup_deck("h.spice", "n.spice", VDD, 9, 2.4412e9, "s.raw")
+    deck = fit.startup_deck("h.spice", "n.spice", VDD, 9, 2.4412e9, 0.8e-6, "s.raw")
     assert f"vensrc ensrc 0 pwl(0 0 {fit.STARTUP_EN_EDGE:.4e} 0" in deck
     assert "xben en ensrc vddd 0 sg13g2_buf_1" in deck
     assert "xbpreset preset vddd vddd 0 sg13g2_buf_1" in deck
@@ -375,7 +405,16 @@ def test_startup_deck_starts_from_en_low_with_preset_high():
     assert "xbband0 b0 vddd" in deck and "xbband3 b3 vddd" in deck and "xbband1 b1 0" in deck
     assert "vreference ib_bias ib_vco 0" in deck and "xbias en ib_bias ib_cp" in deck
     assert f"iseed tankp tankn sin(0 {fit.STARTUP_SEED:.4e} 2.441200e+09)" in deck
+    assert "rhold" not in deck
     # no initial condition: the run starts from the operating point with en low
     assert ".ic" not in deck
-    stop = fit.STARTUP_EN_EDGE + fit.STARTUP_RUN
+    stop = fit.STARTUP_EN_EDGE + 0.8e-6
     assert f".tran 10p {stop:.4e} 0 {fit.STARTUP_MAX_STEP:.3e}" in deck
+
+
+def test_held_deck_holds_the_tank_at_coarse_steps():
+    deck = fit.startup_deck("h.spice", "n.spice", VDD, 9, 2.4412e9, fit.HOLD_RUN, "s.raw", held=True)
+    assert f"rhold tankp tankn {fit.HOLD_OHM}" in deck
+    assert "iseed" not in deck
+    stop = fit.STARTUP_EN_EDGE + fit.HOLD_RUN
+    assert f".tran 10p {stop:.4e} 0 {fit.HOLD_MAX_STEP:.3e}" in deck

@@ -44,22 +44,30 @@ TEMP_HIGH = 105.0
 TEMP_SHIFT_MIN = 5e6
 
 # VCO START-UP
-# The sequencer starts the VCO with en rising and preset high, so one run from en low holds the
-# bias cell's start, the tail gate's charge through the filter's bypass and the tank's growth. The
-# VCO's start is the time from its reference current (ib_vco) reaching 90% of its final value to
-# the tank reaching 90% of its settled swing; the model adds it to the bias cell's own start.
-# The settled swing comes from the same oscillator started from its operating point with a 1 mV
-# kick, which settles in 30 ns.
+# The sequencer starts the VCO with en rising and preset high, so the runs start from en low and
+# hold the bias cell's start, the tail gate's charge through the filter's bypass and the tank's
+# growth. The VCO's start is the time from its reference current (ib_vco) reaching 90% of its
+# final value to the tank reaching 90% of its settled swing; the model adds it to the bias cell's
+# own start. The settled swing comes from the same oscillator started from its operating point
+# with a 1 mV kick, which settles in 30 ns.
 SWING_TIME = 30e-9
 SWING_KICK = 0.0005
 STARTUP_SHARE = 0.9
 REFERENCE_SHARE = 0.9
+GATE_SHARE = 0.01
 STARTUP_EN_EDGE = 10e-9
-# The 90% point lies 0.57 to 0.83 us after en at the three corners, the tail gate within 1% of
-# its final value by 0.62 to 0.93 us; the sequencer's VCO step is 1 us.
-STARTUP_RUN = 1.0e-6
 STARTUP_FINAL_WINDOW = 10e-9
-STARTUP_SETTLED = 0.002      # largest change of the final value over the last window
+STARTUP_SETTLED = 0.002      # largest change of a final value over the last window
+# The tank's run is the costly one, about 30 ps a step once it oscillates, so it ends soon after
+# the tail gate has settled: a first run with the tank held by 50 ohm across it (its swing must
+# stay under 10 mV) charges the gate alone at coarse steps, and the tank's run ends 40 ns after
+# that run's gate is within 1%. In runs to 1 us after en the tank reached 90% of its swing 60 to
+# 76 ns before the gate settled, at all three corners.
+HOLD_OHM = 50
+HOLD_RUN = 1.5e-6
+HOLD_MAX_STEP = 1e-9
+HOLD_SWING = 0.01
+STARTUP_MARGIN = 40e-9
 # Until the tail conducts the tank holds only its seed, and steps of up to 100 ps serve; once the
 # tank grows, ngspice's own error control takes about 30 ps steps. At tt (band 8) the 90% point
 # came 7 ns later than in a run limited to 25 ps, which took twice the steps; a 1 ns limit holds
@@ -383,17 +391,27 @@ def settled_swing(header, netlist, vdd, code, work):
 STARTUP_SAVED = "v(en) v(tankp) v(tankn) i(vreference) v(xvco.xcore.gate)"
 
 
-def startup_deck(header, netlist, vdd, code, f_seed, raw_name):
-    """The VCO, loaded as in the loop at vdd/2, from en low to STARTUP_RUN after en rises, with
-    preset high; en, preset and the band come through kit cells as from the logic."""
+def startup_deck(header, netlist, vdd, code, f_seed, run_time, raw_name, held=False):
+    """The VCO, loaded as in the loop at vdd/2, from en low to run_time after en rises, with preset
+    high; en, preset and the band come through kit cells as from the logic.
+
+    With held set, HOLD_OHM across the tank keeps it from oscillating and the steps are coarse:
+    the tail gate's charge alone.
+    """
     bits = vco._bits(code)
     band = "\n".join(f"xbband{k} b{k} {'vddd' if bit else '0'} vddd 0 sg13g2_buf_1"
                      for k, bit in enumerate(bits))
-    stop = STARTUP_EN_EDGE + STARTUP_RUN
+    stop = STARTUP_EN_EDGE + run_time
     loads = [line.replace("xbias en ib_vco ", "xbias en ib_bias ") for line in vco.load_lines()]
     if sum("ib_bias" in line for line in loads) != 1:
         raise FitError("the VCO's loads no longer hold the bias cell on ib_vco")
-    return f"""piafrac vco start from enable band {code}
+    if held:
+        tank = ["* TANK HELD", f"rhold tankp tankn {HOLD_OHM}"]
+        max_step = HOLD_MAX_STEP
+    else:
+        tank = ["* NOISE STAND-IN", f"iseed tankp tankn sin(0 {STARTUP_SEED:.4e} {f_seed:.6e})"]
+        max_step = STARTUP_MAX_STEP
+    return f"""piafrac vco start from enable band {code}{', tank held' if held else ''}
 .include {header}
 .include {netlist}
 .include {ROOT}/circuits/vco.sp
@@ -421,12 +439,11 @@ xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en preset vdd 0 vco
 xcoil tankp tankn 0 coil coil_q={{coil_q}}
 {chr(10).join(loads)}
 
-* NOISE STAND-IN
-iseed tankp tankn sin(0 {STARTUP_SEED:.4e} {f_seed:.6e})
+{chr(10).join(tank)}
 
 .options method=trap
 .save {STARTUP_SAVED}
-.tran 10p {stop:.4e} 0 {STARTUP_MAX_STEP:.3e}
+.tran 10p {stop:.4e} 0 {max_step:.3e}
 
 .control
 run
@@ -437,25 +454,15 @@ write {raw_name} {STARTUP_SAVED}
 """
 
 
-def startup_times(time, en, swing, reference, gate, vdd, settled):
-    """Times after en rises (s): the reference current at REFERENCE_SHARE of its final value, the
-    tank at STARTUP_SHARE of its settled swing and the tail gate within 1% of its final value.
-
-    swing is v(tankp) - v(tankn), reference the current from the bias cell into the VCO, gate the
-    tail's gate; settled is the swing from the operating point. The run must reach the swing, and
-    the reference and the gate must have settled: their means over the last two windows agree to
-    STARTUP_SETTLED.
-    """
-    arrays = [np.asarray(x, dtype=float) for x in (time, en, swing, reference, gate)]
-    time, en, swing, reference, gate = arrays
+def _startup_traces(time, en, *traces, vdd):
+    """Checked arrays, the time at which en rises through vdd/2, and masks of the last window and
+    the one before it."""
+    arrays = [np.asarray(x, dtype=float) for x in (time, en, *traces)]
+    time, en = arrays[:2]
     if time.ndim != 1 or time.size < 100 or any(x.shape != time.shape for x in arrays):
         raise FitError("start-up traces must be 1-D of one length, 100 points or more")
     if not np.all(np.isfinite(np.stack(arrays))) or np.any(np.diff(time) <= 0):
         raise FitError("start-up traces hold values that are not finite, or time does not increase")
-    if not settled > 0.2:
-        raise FitError(f"settled swing {settled:.3f} V")
-
-    # EN EDGE
     rising = np.flatnonzero((en[:-1] < vdd / 2) & (en[1:] >= vdd / 2))
     if rising.size != 1 or en[0] > 0.1 * vdd:
         raise FitError(f"en must start low and rise once, it rises {rising.size} times")
@@ -463,23 +470,48 @@ def startup_times(time, en, swing, reference, gate, vdd, settled):
     edge = time[k] + (vdd / 2 - en[k]) / (en[k + 1] - en[k]) * (time[k + 1] - time[k])
     if time[-1] - edge < 20 * STARTUP_FINAL_WINDOW:
         raise FitError("the run ends too soon after en rises")
-
-    # FINAL VALUES
     last = time > time[-1] - STARTUP_FINAL_WINDOW
     before = (time > time[-1] - 2 * STARTUP_FINAL_WINDOW) & ~last
-    finals = {}
-    for name, trace in (("reference", reference), ("gate", gate)):
-        final, earlier = float(np.mean(trace[last])), float(np.mean(trace[before]))
-        if not final > 0:
-            raise FitError(f"the {name} ends at {final:.4g}, not above zero")
-        if abs(earlier / final - 1) > STARTUP_SETTLED:
-            raise FitError(f"the {name} has not settled by the end of the run: {earlier:.4g} then "
-                           f"{final:.4g}")
-        finals[name] = final
-    if finals["reference"] < 1e-6:
-        raise FitError(f"the bias cell gives {finals['reference'] * 1e6:.2f} uA to the VCO")
+    return arrays, edge, last, before
 
-    # CROSSINGS AFTER EN
+
+def _final(trace, last, before, name):
+    """Mean over the last window, which must be above zero and agree with the window before."""
+    final, earlier = float(np.mean(trace[last])), float(np.mean(trace[before]))
+    if not final > 0:
+        raise FitError(f"the {name} ends at {final:.4g}, not above zero")
+    if abs(earlier / final - 1) > STARTUP_SETTLED:
+        raise FitError(f"the {name} has not settled by the end of the run: {earlier:.4g} then {final:.4g}")
+    return final
+
+
+def gate_settling(time, en, swing, gate, vdd):
+    """Time after en rises (s) from which the tail gate stays within GATE_SHARE of its final value,
+    in the run with the tank held, whose swing must stay under HOLD_SWING."""
+    (time, en, swing, gate), edge, last, before = _startup_traces(time, en, swing, gate, vdd=vdd)
+    if np.max(np.abs(swing)) > HOLD_SWING:
+        raise FitError(f"the held tank swings by {np.max(np.abs(swing)) * 1e3:.1f} mV")
+    final = _final(gate, last, before, "gate")
+    outside = np.flatnonzero((time >= edge) & (np.abs(gate - final) > GATE_SHARE * final))
+    return float(time[outside[-1] + 1] - edge) if outside.size else 0.0
+
+
+def startup_times(time, en, swing, reference, vdd, settled):
+    """Times after en rises (s): the reference current at REFERENCE_SHARE of its final value and the
+    tank at STARTUP_SHARE of its settled swing.
+
+    swing is v(tankp) - v(tankn), reference the current from the bias cell into the VCO, settled
+    the swing from the operating point. The run must reach the swing, the reference must have
+    settled (its means over the last two windows agree to STARTUP_SETTLED), and the tank cannot
+    run before its reference is there.
+    """
+    (time, en, swing, reference), edge, last, before = _startup_traces(time, en, swing, reference,
+                                                                       vdd=vdd)
+    if not settled > 0.2:
+        raise FitError(f"settled swing {settled:.3f} V")
+    final = _final(reference, last, before, "reference")
+    if final < 1e-6:
+        raise FitError(f"the bias cell gives {final * 1e6:.2f} uA to the VCO")
     after = time >= edge
 
     def first(mask, what):
@@ -488,28 +520,32 @@ def startup_times(time, en, swing, reference, gate, vdd, settled):
             raise FitError(f"{what} by the end of the run")
         return float(time[hits[0]] - edge)
 
-    ready = first(reference >= REFERENCE_SHARE * finals["reference"],
+    ready = first(reference >= REFERENCE_SHARE * final,
                   f"the reference current does not reach {100 * REFERENCE_SHARE:.0f}% of its final value")
     running = first(np.abs(swing) >= STARTUP_SHARE * settled,
                     f"the tank does not reach {100 * STARTUP_SHARE:.0f}% of its settled swing "
                     f"({np.max(np.abs(swing[after])) / settled:.1%})")
-    outside = np.flatnonzero(after & (np.abs(gate - finals["gate"]) > 0.01 * finals["gate"]))
-    gate_settled = float(time[outside[-1] + 1] - edge) if outside.size else 0.0
     if running <= ready:
         raise FitError(f"the tank reaches its swing {running * 1e9:.1f} ns after en, before its "
                        f"reference current ({ready * 1e9:.1f} ns)")
-    return {"reference_ready_s": ready, "running_s": running, "gate_settled_s": gate_settled,
-            "reference_a": finals["reference"]}
+    return {"reference_ready_s": ready, "running_s": running, "reference_a": final}
 
 
 def vco_startup(header, netlist, vdd, code, f_seed, work):
-    """The VCO's start from en low: the times of startup_times and its start after the reference."""
+    """The VCO's start from en low: the tail gate's settling with the tank held, then the times of
+    startup_times in a run that ends STARTUP_MARGIN after it, and the start after the reference."""
     work = Path(work)
     settled = settled_swing(header, netlist, vdd, code, work)
-    run(startup_deck(header, netlist, vdd, code, f_seed, "startup.raw"), work, "startup")
+    run(startup_deck(header, netlist, vdd, code, f_seed, HOLD_RUN, "held.raw", held=True), work, "held")
+    trace = raw.read_raw(work / "held.raw", STARTUP_SAVED.split())
+    gate = gate_settling(trace["time"], trace["v(en)"], trace["v(tankp)"] - trace["v(tankn)"],
+                         trace["v(xvco.xcore.gate)"], vdd)
+    run(startup_deck(header, netlist, vdd, code, f_seed, gate + STARTUP_MARGIN, "startup.raw"), work,
+        "startup")
     trace = raw.read_raw(work / "startup.raw", STARTUP_SAVED.split())
     times = startup_times(trace["time"], trace["v(en)"], trace["v(tankp)"] - trace["v(tankn)"],
-                          trace["i(vreference)"], trace["v(xvco.xcore.gate)"], vdd, settled)
+                          trace["i(vreference)"], vdd, settled)
+    times["gate_settled_s"] = gate
     times["settled_swing_v"] = settled
     times["vco_start_s"] = times["running_s"] - times["reference_ready_s"]
     return times

@@ -553,18 +553,19 @@ def main():
         print(f"fitted {name} {params[name]:.4g}")
     start = details["startup"]
     print(f"VCO start from en low with preset high (band {details['near_band']}): reference current "
-          f"{start['reference_a'] * 1e6:.1f} uA, at 90% {start['reference_ready_s'] * 1e6:.3f} us after en; "
-          f"tail gate within 1% at {start['gate_settled_s'] * 1e6:.3f} us; tank at 90% of its "
-          f"{start['settled_swing_v']:.3f} V swing at {start['running_s'] * 1e6:.3f} us; the model's VCO "
-          f"runs {(params['bias_start_s'] + params['vco_start_s']) * 1e6:.3f} us after en")
+          f"{start['reference_a'] * 1e6:.1f} uA, at 90% {start['reference_ready_s'] * 1e6:.3f} us after "
+          f"en; tail gate within 1% at {start['gate_settled_s'] * 1e6:.3f} us with the tank held; tank "
+          f"at 90% of its {start['settled_swing_v']:.3f} V swing at {start['running_s'] * 1e6:.3f} us; "
+          f"the model's VCO runs {(params['bias_start_s'] + params['vco_start_s']) * 1e6:.3f} us after en")
     print(f"vco_running_us = {start['running_s'] * 1e6:.4f}")
     print(f"vco_gate_settled_us = {start['gate_settled_s'] * 1e6:.4f}")
     print(f"fit_cpu_min = {details['cpu_s'] / 60:.2f}")
     plateaus = ngspice.profile(prefix="band")
     print(f"fit_plateau_cpu_min = {plateaus.cpu_s / 60:.2f}")
-    startup = ngspice.profile(prefix="startup")
-    print(f"fit_startup_cpu_min = {startup.cpu_s / 60:.2f}")
-    print(f"fit_startup_steps = {startup.steps}")
+    for name in ("held", "startup"):
+        cost = ngspice.profile(prefix=name)
+        print(f"fit_{name}_cpu_min = {cost.cpu_s / 60:.2f}")
+        print(f"fit_{name}_steps = {cost.steps}")
 
     # LINEAR LOOP
     worst = linear_loop.worst(linear_loop.sweep(params))
