@@ -59,6 +59,8 @@ On the quiet tail (a 110 uA reference copied 1:20, the gate filtered by 220 kohm
 
 Cause. The deck's start state: it left out the bias cell's start and the gate's charge.
 
-Fix. The start-up run begins as the sequencer starts the VCO: en low, preset high, then en rising through a kit buffer, with a 0.1 uA current at the band's frequency across the tank standing in for its noise. vco_start_s is the time from the VCO's reference current reaching 90% of its final value to the tank reaching 90% of the swing that the same oscillator settles to from its operating point. At tt (band 7) the reference is at 90% 0.225 us after en, the gate within 1% at 0.756 us and the tank at 90% at 0.684 us, so vco_start_s = 0.459 us, and the model's VCO runs bias_start_s + vco_start_s = 0.691 us after en. The run goes to 1 us after en with steps of at most 100 ps and costs 1.4 CPU minutes (25,486 steps), against 0.15 before.
+Fix. The start-up run begins as the sequencer starts the VCO: en low, preset high, then en rising through a kit buffer, with a 0.1 uA current at the band's frequency across the tank standing in for its noise. vco_start_s is the time from the VCO's reference current reaching 90% of its final value to the tank reaching 90% of the swing that the same oscillator settles to from its operating point. At tt (band 7) the reference is at 90% 0.225 us after en, the gate within 1% at 0.756 us and the tank at 90% at 0.684 us, so vco_start_s = 0.459 us, and the model's VCO runs bias_start_s + vco_start_s = 0.691 us after en.
 
-Runs: the model bench at tt before and after the change (signoff sim on the extracted bank).
+Run to 1 us after en with steps of at most 100 ps, the start-up cost 1.40 / 1.16 / 2.80 CPU minutes at tt / ss / ff (25,486 / 19,456 / 41,329 steps, against 3,758 before), which put the fit at 12.0 CPU minutes at ff, over its budget of 10. Once the tank oscillates ngspice takes about 30 ps steps, and at ff it oscillated for 0.44 us after its 90% point. The tank's run now ends 40 ns after the tail gate is within 1%, a time taken from a run with the tank held by 50 ohm at 1 ns steps (1,554 steps at ff); in the runs to 1 us the tank reached 90% 60 to 76 ns before the gate settled. At ff the start-up then took 0.97 + 0.05 CPU minutes (17,757 + 1,554 steps) with every figure unchanged.
+
+Runs: the model bench at tt, ss and ff before and after each change (signoff sim on the extracted bank).
