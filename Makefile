@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test unit signoff pending loop model vco noise crossings crossings-vco clean
+.PHONY: all build test unit signoff pending loop model vco noise tail-check crossings crossings-vco clean
 
 all: build
 
@@ -45,6 +45,10 @@ noise: build
 	signoff sim signoff/piafrac.toml noise --corner ff
 	mkdir -p doc/plots
 	cp build/signoff/piafrac.sim.noise/spec/noise/ff/phase_noise.png doc/plots/phase_noise_ff.png
+
+# the tail gate filter's leakage check at the hot slow corner, on the schematic
+tail-check:
+	$(PYTHON) benches/tailcheck.py
 
 crossings:
 	$(PYTHON) benches/crossings.py
