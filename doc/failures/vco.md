@@ -42,6 +42,8 @@ Run: scratch tail runs at tt (band 8, vtune 0.6 V).
 
 ## Tail figures
 
+These runs, and the slips below, had the filter resistor at 220 kohm; it is now 470 kohm, which doubles the leakage times R (the CI figures are in the history of runs).
+
 From `signoff sim signoff/piafrac.toml vco` at each corner, extracted bank with every other block on its schematic, on the band nearest 2440 MHz at vdd/2. Pushing is the frequency change for 20 uA taken from the tail node, which adds to the current that the pairs carry, with preset high. The preset-low run starts from its operating point, the filter's state after many time constants, in which the resistor carries only the gate's leakage.
 
 | Corner | Band | Pushing (kHz/uA) | Preset high (MHz) | Preset low (MHz) | Low less high (kHz) | Gate below the diode, operating point / over the count (uV) | Gate drift over the count (uV) | Bench CPU (min), steps |
@@ -65,6 +67,12 @@ A planted slip in the new tail was meant to push the jitter row past 3 ps or mov
 | off pull-down on the filtered gate | XMOFF drain on gate | | | preset low less high: +13.0 kHz ss, gate 20.4 uV below the diode (8.3 uV clean) |
 | bypass n-well on vdd | XMBYP bulk on vdd | | | preset low less high: -0.286 MHz ss (gate 430 uV above the diode), +33 kHz ff. The whole vco bench at ss prints every figure and exits 1 with the failure, and signoff then reports the three range rows as not measured (11.5 CPU minutes) |
 
-Even with no filter in lock the jitter stays 0.33 ps under the limit at ff, of which the loop's own sources give about 0.8 ps in quadrature; a tail with the first cut's mirror ratio runs quieter and 65 to 96 MHz lower at the top of the range (ss, tt), still 7 MHz inside range_high at ss. Only the bypass's n-well on vdd breaks a figure: the vco bench's difference between preset low and high, at ss, where the bench fails and says why. That figure is not a locked row, and a bench that stops is no caught fault, so no tail slip is planted. Should the difference become a row of the specification, the n-well slip is the fault for it, aimed at the vco bench.
+Even with no filter in lock the jitter stays 0.33 ps under the limit at ff, of which the loop's own sources give about 0.8 ps in quadrature; a tail with the first cut's mirror ratio runs quieter and 65 to 96 MHz lower at the top of the range (ss, tt), still 7 MHz inside range_high at ss. Only the bypass's n-well on vdd breaks a figure: the vco bench's difference between preset low and high, at ss, where the bench fails and says why. That figure is not a locked row, and a bench that stops is no caught fault for a row, so the slip is planted against a check of its own (next section).
 
 Run: noise bench on patched copies in scratch at tt and ff (4.7 to 5.7 CPU minutes each); single VCO runs at the range ends at tt and ss on the mirror slip's netlist; the vco bench's tail runs at ss and ff on the pull-down and n-well slips' netlists, and the whole vco bench at ss on a patched copy with the n-well slip.
+
+## The n-well slip planted against the tail check
+
+`make tail-check` (benches/tailcheck.py) runs the vco bench's three tail runs alone at the hot slow corner (ss, 105 C, 1.14 V, wcs passives) on the schematic bank, band 8 at vdd/2, and fails when preset low and high differ by more than 0.2 MHz. It takes about 1 CPU minute. The fault vco_bypass_well_vdd (tests/faults/vco_bypass_well_vdd.patch) ties the bypass's n-well to vdd, and signoff's faults check expects the check to fail with its message. With the 470 kohm resistor the clean check reads +9.1 kHz (gate 15.6 uV below the diode) and the patched copy -0.497 MHz (gate 811 uV above the diode).
+
+Run: `make tail-check` in the repository and in a patched copy, before CI.
