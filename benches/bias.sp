@@ -17,7 +17,8 @@ Xbias en ib_vco ib_cp ib_div ib_buf vdd 0 bias
 
 * CONSUMER DIODES
 vmeter ib_cp cp_diode 0
-XLVCO ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* the VCO's 110 uA into a copy of the tail mirror's diode
+XLVCO ib_vco ib_vco 0 0 sg13_lv_nmos w=11u l=0.3u ng=11 as=1.6p ad=1.6p ps=11u pd=11u
 XLCP cp_diode cp_diode 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XLDIV ib_div ib_div 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XLBUF ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -35,7 +36,7 @@ let ib_buf_ua = @n.xlbuf.nsg13_lv_nmos[ids]*1e6
 let r1_kohm = -0.2/i(vrsense)/1e3
 let icp_r1_v = i(vmeter)*r1_kohm*1e3
 let supply_ua = -i(vsup)*1e6
-let own_power_uw = (-i(vsup)-i(vmeter)*4)*v(vdd)*1e6
+let own_power_uw = (supply_ua - ib_cp_ua - ib_vco_ua - ib_div_ua - ib_buf_ua)*v(vdd)
 print ib_cp_ua ib_vco_ua ib_div_ua ib_buf_ua r1_kohm icp_r1_v supply_ua own_power_uw
 
 tran 2n 14u uic
