@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches.pllbench import fit, loopdeck
-from benches.pllbench.loopbench import (analysis_minutes, block_powers, model_error, model_params,
+from benches.pllbench.loopbench import (block_powers, model_error, model_params,
                                         model_start, read_step, run_cost)
 from benches.pllbench.loopdeck import DeckError, Meter, metered_levels
 from benches.pllbench.phase import MeasurementError
@@ -84,17 +84,6 @@ def test_parameter_file_holds_the_measured_entries(tmp_path):
     assert read["vco_vhigh"] == pytest.approx(0.9)
 
 
-def test_run_time_comes_from_the_ngspice_log():
-    log = "No. of Data Rows : 54123\n\nTransient analysis time = 843.25\n\nTransient timepoints = 54123\n"
-    assert analysis_minutes(log) == pytest.approx(843.25 / 60)
-
-
-@pytest.mark.parametrize("log", ["No. of Data Rows : 54123\n", "Transient analysis time = soon\n"])
-def test_missing_or_garbled_run_time_fails(log):
-    with pytest.raises(MeasurementError):
-        analysis_minutes(log)
-
-
 # MODEL'S OWN LOCK POINT
 
 CHANNEL_HZ = 2440e6
@@ -128,12 +117,13 @@ def test_model_start_takes_the_rising_root_in_the_window():
     assert model_start((CHANNEL_HZ - 0.6 * 62e6, 62e6, 0.0), CHANNEL_HZ, 1.2, 0.6) == pytest.approx(0.6)
 
 
-def test_run_cost_comes_from_the_ngspice_log():
-    log = "No. of Data Rows : 54123\n\nTransient analysis time = 843.25\n"
-    cost = run_cost(log)
+def test_run_cost_takes_the_process_cpu_and_the_logged_steps():
+    log = "No. of Data Rows : 54123\n\nTransient analysis time = 1843.25\n"
+    cost = run_cost(log, 843.25)
     assert cost.steps == 54123
     assert cost.minutes == pytest.approx(843.25 / 60)
     assert cost.ms_per_step == pytest.approx(843.25e3 / 54123)
+    assert run_cost(log, 2 * 843.25).ms_per_step == pytest.approx(2 * 843.25e3 / 54123)
 
 
 @pytest.mark.parametrize("log", ["Transient analysis time = 843.25\n",
@@ -141,7 +131,13 @@ def test_run_cost_comes_from_the_ngspice_log():
                                  "No. of Data Rows : 1\nTransient analysis time = 843.25\n"])
 def test_missing_or_garbled_step_count_fails(log):
     with pytest.raises(MeasurementError):
-        run_cost(log)
+        run_cost(log, 843.25)
+
+
+@pytest.mark.parametrize("cpu_s", [0.0, -1.0, float("nan")])
+def test_a_run_without_cpu_time_fails(cpu_s):
+    with pytest.raises(MeasurementError):
+        run_cost("No. of Data Rows : 54123\n", cpu_s)
 
 
 # POWER BY BLOCK

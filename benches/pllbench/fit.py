@@ -851,7 +851,7 @@ def check_temperature_shift(curves, other_curves, temp, other):
     return float(np.mean(shifts))
 
 
-def fit(header, netlist, vdd, temp, work, workers=2):
+def fit(header, netlist, vdd, temp, work, workers=6):
     """Block runs at the corner of header and the model parameters fitted to them.
 
     Returns (params, details); details holds the plateau frequencies at both temperatures, the

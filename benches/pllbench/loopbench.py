@@ -1,4 +1,3 @@
-import re
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -49,20 +48,8 @@ SETTLE_STEP = 25e-12
 PUMP_BAND = 0.10
 
 
-def analysis_minutes(log):
-    """CPU minutes of the transient, as ngspice reports them for its own run."""
-    match = re.search(r"^\s*Transient analysis time\s*=\s*(\S+)", log, re.MULTILINE)
-    if match is None:
-        raise phase.MeasurementError("the ngspice log gives no transient analysis time")
-    try:
-        seconds = float(match.group(1))
-    except ValueError:
-        raise phase.MeasurementError(f"transient analysis time {match.group(1)!r}") from None
-    return seconds / 60
-
-
 class RunCost(NamedTuple):
-    minutes: float   # CPU of the transient, from its own log
+    minutes: float   # CPU of the ngspice process
     steps: int       # time points of the transient
 
     @property
@@ -70,9 +57,11 @@ class RunCost(NamedTuple):
         return self.minutes * 60e3 / self.steps
 
 
-def run_cost(log):
-    """Transient CPU minutes and time points of one ngspice run, from its log."""
-    minutes = analysis_minutes(log)
+def run_cost(log, cpu_s):
+    """CPU minutes and time points of one ngspice run, from its process's CPU seconds and its log."""
+    if not (np.isfinite(cpu_s) and cpu_s > 0):
+        raise phase.MeasurementError(f"run CPU {cpu_s} s")
+    minutes = cpu_s / 60
     try:
         steps = ngspice.steps_of(log)
     except ngspice.SimulationError as error:
@@ -83,9 +72,10 @@ def run_cost(log):
 
 
 def timed_run(deck, folder, name):
-    """Run a deck that reports its transient time, and return its cost. Runs go side by side, so
-    each takes its time from its own log."""
-    return run_cost(ngspice.run(deck, folder, name))
+    """Run a deck and return its cost. Runs go side by side, so each takes the CPU of its own
+    ngspice process from the ledger; ngspice's own transient time counts the waits for a core."""
+    log = ngspice.run(deck, folder, name)
+    return run_cost(log, ngspice.last_entry().cpu_s)
 
 
 def model_start(band_curve, f_channel, vdd, guess):
@@ -355,25 +345,30 @@ def main():
     code, vtune, f_tuned = vco.tune(f_channel, header, netlist, vdd, work / "tune")
     print(f"channel {CHANNEL}: band {code}, vtune {vtune:.4f} V, free-running {f_tuned / 1e6:.3f} MHz")
 
-    # VCO FIT FOR THE SETTLING RUN
-    # Three points 50 mV apart around the lock point.
-    points = [vtune - FIT_SPAN, vtune, vtune + FIT_SPAN]
-    frequencies = [vco.frequency(code, v, header, netlist, vdd, work / "fit") if v != vtune else f_tuned
-                   for v in points]
-    coefficients = settle.fit_vco(points, frequencies)
-    kvco = (frequencies[2] - frequencies[0]) / (2 * FIT_SPAN)
-    print(f"VCO fit: {', '.join(f'{f / 1e6:.3f}' for f in frequencies)} MHz, Kvco {kvco / 1e6:.1f} MHz/V")
-    cpu["tune_and_fit"] = ngspice.cpu_minutes()
-
     pool = ThreadPoolExecutor(max_workers=PARALLEL_RUNS)
     try:
-        # MODEL'S BLOCK RUNS, BESIDE THE SERIAL RUNS BELOW
+        # VCO FIT FOR THE SETTLING RUN, AND THE MODEL'S BLOCK RUNS, BESIDE THE FIRST RUN
+        # Three points 50 mV apart around the lock point.
+        points = [vtune - FIT_SPAN, vtune, vtune + FIT_SPAN]
+
+        def fit_point(v):
+            f = vco.frequency(code, v, header, netlist, vdd, work / "fit")
+            return f, ngspice.last_entry().cpu_s / 60
+
+        tune_minutes = ngspice.cpu_minutes()
+        fit_jobs = [pool.submit(fit_point, v) for v in (points[0], points[2])]
         blocks_job = pool.submit(model_blocks, header, netlist, vdd, temp, code, work)
 
         # FIRST DIVIDER EDGE AND DIVIDER DELAY, TRANSISTORS, REFERENCE HELD
         first = work / "first"
         costs["first"] = timed_run(loopdeck.deck(header, netlist, vdd, code, vtune, CHANNEL, FIRST_RUN,
                                                  None, "first.raw"), first, "first")
+        (f_low, low_minutes), (f_high, high_minutes) = (job.result() for job in fit_jobs)
+        cpu["tune_and_fit"] = tune_minutes + low_minutes + high_minutes
+        frequencies = [f_low, f_tuned, f_high]
+        coefficients = settle.fit_vco(points, frequencies)
+        kvco = (frequencies[2] - frequencies[0]) / (2 * FIT_SPAN)
+        print(f"VCO fit: {', '.join(f'{f / 1e6:.3f}' for f in frequencies)} MHz, Kvco {kvco / 1e6:.1f} MHz/V")
         trace = raw.read_raw(first / "first.raw", ["v(div)", "v(tankp)", "v(tankn)"])
         t_div = phase.rising_edges(trace["time"], trace["v(div)"], threshold)
         t_vco = phase.rising_edges(trace["time"], trace["v(tankp)"] - trace["v(tankn)"], 0.0)

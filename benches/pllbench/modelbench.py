@@ -34,7 +34,7 @@ HOP_RUN_US = 180
 HOLD_RUN_US = 150
 TEMPERATURE_RUN_US = 260
 TIMEOUT_S = 600
-WORKERS = 2
+WORKERS = 4
 
 # SWEEPS
 # A sweep hop gets the 20 us limit, the 40 us that timing needs past the settling point, and

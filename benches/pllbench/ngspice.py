@@ -1,3 +1,5 @@
+import contextlib
+import fcntl
 import os
 import re
 import resource
@@ -5,6 +7,7 @@ import shutil
 import subprocess
 import tempfile
 import threading
+import time
 from pathlib import Path
 from typing import NamedTuple
 
@@ -32,9 +35,50 @@ class Profile(NamedTuple):
         return 1e3 * self.cpu_s / self.steps if self.steps else float("nan")
 
 
+# CORE TOKENS
+# Every bench of a sign-off run starts its own ngspice processes side by side, and together they
+# asked for about 20 cores of 8; time-sliced, the large decks then took a third more CPU for the
+# same steps. Each run therefore holds one of as many tokens as the machine has cores, a lock on a
+# file that every bench on the machine shares; the kernel drops a lock whose process has died.
+TOKEN_FOLDER = Path(tempfile.gettempdir()) / f"piafrac-cores-{os.getuid()}"
+TOKEN_POLL = 0.05
+
+
+def token_count():
+    return max(1, os.cpu_count() or 1)
+
+
+@contextlib.contextmanager
+def core_token(folder=TOKEN_FOLDER, count=None, poll=TOKEN_POLL):
+    """Hold one of count machine-wide tokens while the block runs; wait while all are held."""
+    count = token_count() if count is None else count
+    if count < 1:
+        raise SimulationError(f"{count} core tokens")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    handles = [open(folder / f"core{k}", "a") for k in range(count)]
+    try:
+        while True:
+            for handle in handles:
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    continue
+                try:
+                    yield folder / Path(handle.name).name
+                finally:
+                    fcntl.flock(handle, fcntl.LOCK_UN)
+                return
+            time.sleep(poll)
+    finally:
+        for handle in handles:
+            handle.close()
+
+
 # Every run of this process, in the order they ended; runs come from several threads
 _LEDGER = []
 _LEDGER_LOCK = threading.Lock()
+_LAST = threading.local()
 DATA_ROWS = re.compile(r"^\s*No\. of Data Rows\s*:\s*(\d+)\s*$", re.MULTILINE)
 
 
@@ -95,6 +139,14 @@ def ledger_size():
         return len(_LEDGER)
 
 
+def last_entry():
+    """The ledger entry of the last run that ended in the calling thread; none raises."""
+    entry = getattr(_LAST, "entry", None)
+    if entry is None:
+        raise SimulationError("no ngspice run has ended in this thread")
+    return entry
+
+
 def profile_lines(prefix="ngspice", since=0):
     """Figures of the ngspice runs: count, CPU minutes, steps and ms a step."""
     total = profile(since)
@@ -136,7 +188,8 @@ def run(deck, folder, name="run"):
         raise SimulationError("ngspice is not on PATH")
     place_spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck)
-    returncode, log, cpu_s = _execute(folder, name)
+    with core_token():
+        returncode, log, cpu_s = _execute(folder, name)
     (folder / f"{name}.log").write_text(log)
 
     # ngspice can exit 0 after an aborted transient, so read the log as well
@@ -150,6 +203,8 @@ def run(deck, folder, name="run"):
         steps = steps_of(log)
     except SimulationError as error:
         raise SimulationError(f"{folder}/{name}.sp: {error}") from None
+    entry = RunProfile(name, cpu_s, steps)
     with _LEDGER_LOCK:
-        _LEDGER.append(RunProfile(name, cpu_s, steps))
+        _LEDGER.append(entry)
+    _LAST.entry = entry
     return log
