@@ -204,7 +204,14 @@ the row says so and the item is on the pending list (signoff/pending).
      - A mirror reference of at least 100 uA (1:20 or less), mirror and tail at twice the minimum
        length or more, and a tail gate filter with its corner at or below 20 kHz whose resistor is
        bypassed while preset is high.
-     - Not yet built. The jitter row stands in the pending list.
+     - Built in vco_core: a 110 uA reference from the bias cell mirrored 1:20, mirror and tail at
+       0.3 um, and a gate filter of 470 kohm and 56 pF (a 6 kHz corner) bypassed while preset is
+       high or en is low. CI 07919eb, noise bench (estimate): jitter 0.83 / 0.81 / 0.89 ps at tt / ss
+       / ff, met at every corner. The VCO's free-running noise at 1 MHz reads -113.8 / -115.0 /
+       -112.8 dBc/Hz, still short of the plan's -117 (pending row vco_free_running_noise: the tail
+       device's own flicker noise and the white part). The vco bench's range rows hold on the new
+       core with the extracted bank, and the model bench's cold start (45.67 / 47.07 / 44.31 us)
+       takes the VCO's start from a run that begins with en low and preset high.
    * - DR20
      - CI took 50 to 63 minutes of wall time against 30. The extracted bank makes every VCO run about
        three times slower, the loop bench spends 47 to 72 CPU minutes a corner and the model bench's
@@ -225,7 +232,12 @@ the row says so and the item is on the pending list (signoff/pending).
      - No leaking device on the filtered side of the gate. The off pull-down and every switch
        junction sit on the diode side, the bypass stays closed while en is low, and leakage times
        the resistor stays under 0.1 mV.
-     - Not yet built.
+     - Built: the off pull-down sits on the diode side, and the bypass is a PMOS whose n-well is
+       tied to the diode side. CI 07919eb, vco bench: the frequency with preset low less that with
+       preset high is +31.8 / +9.3 / +68.4 kHz at tt / ss / ff, with the gate 32 / 16 / 52 uV
+       below the diode, within 0.2 MHz. The tail check (make tail-check, ss, 105 C, 1.14 V) and
+       its planted fault vco_bypass_well_vdd (the n-well on vdd: -0.497 MHz) guard it. The
+       crossings have not been rerun on the new core.
    * - DR22
      - A pre-roll of a few cycles before each step leaves the 30 fC of the tank's start in the
        compared cycles, because it leaves only through R1 C1, and the settling run's VCO sits 0.04
@@ -245,7 +257,9 @@ the row says so and the item is on the pending list (signoff/pending).
      - not graded
      - R C^2 of at least 4e-16 s F at a tail gm of 20 mS, scaling with gm^2 (for example 47 pF and
        170 kohm), or a lower gm by degeneration.
-     - Not yet built. The jitter row stands in the pending list.
+     - Built: 470 kohm and 56 pF give R C^2 of 14.8 / 20 / 10.7e-16 s F with the corner's passives
+       at tt / ss / ff, against 4.2 / 1.7 / 7.5e-16 at the tail's gm of 21 / 13 / 27 mS. CI 07919eb,
+       noise bench: the filter resistor alone gives -128.7 / -132.4 / -126.0 dBc/Hz at 1 MHz.
    * - DR24
      - The revised loop bench's three transistor runs cost 33 to 40 CPU minutes a corner at 15.9 ms
        a step against a first budget of 25, the noise bench 12.4 to 17.6 against 8 and the model

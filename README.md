@@ -13,7 +13,7 @@ while the bank absorbs process and temperature. A multi-modulus divider (16 to 3
                 | div            | ib          |                          |
               retimer <- tspc23 x3 <- cml2cmos <- cml23 <-----------------+
                             ^ p1..p3               ^ p0
- bias -> 10 uA to chargepump, vco_core, cml23
+ bias -> 10 uA to chargepump and cml23, 110 uA to vco_core's tail mirror
  mash111 (clocked by div) -> p0..p3 through kit buffers
 ```
 
@@ -29,45 +29,51 @@ block runs at that corner, the schematic, or the extracted layout of the drawn b
 one drawn block). Every bench of the piafrac configuration simulates the bank's extraction with
 its parallel fingers merged and every wiring capacitor kept; the other blocks are schematics with
 estimated wire loads. Unless a row says otherwise, the figures come from the whole `signoff run`
-that `.ci/run` made in a fresh clone of commit 7d5f075 on 2026-12-23 (CI 7d5f075). The integrator's
-[datasheet](doc/datasheet.md) still quotes the earlier CI 93145b4, on Magic's own extraction.
+that `.ci/run` made in a fresh clone of commit 07919eb on 2026-12-23 (CI 07919eb), which also fed the
+integrator's [datasheet](doc/datasheet.md).
 
 | Figure | Value (tt / ss / ff) | Limit | Bench and source |
 |---|---|---|---|
-| Lowest frequency, band 15 | 2.2948 / 2.2438 / 2.3372 GHz | 2.39 GHz max | vco, extracted bank |
-| Highest frequency, band 0 | 2.6032 / 2.5622 / 2.6352 GHz | 2.49 GHz min | vco, extracted bank |
-| Least band overlap | 45.3 / 36.4 / 54.2 % | 20 % min | vco, extracted bank |
-| Kvco at vdd/2, band nearest 2440 MHz | 64.7 / 66.9 / 64.1 MHz/V | 52 to 73 (plan) | vco, extracted bank |
-| VCO core power | 2.38 / 2.04 / 2.78 mW | | vco, extracted bank |
-| Reference spur, channel 39 | -67.05 / -69.25 / -64.52 dBc | -40 dBc max | spur, schematic detector, pump and filter with the extracted bank |
-| Reference spur, 5 mismatch samples at tt | -67.31 to -66.84 dBc | -40 dBc max | spur, as above |
-| Integrated jitter, 10 kHz to 10 MHz, channel 19 | 2.72 / 2.20 / 3.11 ps (VCO 2.61 / 2.04 / 3.02, pump 0.72 / 0.78 / 0.67) | 3 ps max (missed at ff) | noise, estimate from .noise and the VCO's impulse sensitivity, extracted bank |
-| Phase noise at 1 MHz | -98.4 / -100.2 / -97.4 dBc/Hz | | noise, estimate, extracted bank |
-| Worst table hop, 163 hops over all 40 channels, settled within 25 kHz | 9.76 (7 to 8) / 11.12 (22 to 23) / 8.43 (23 to 36) us | 20 us max | model |
-| Worst cold start to settled | 45.66 (ch 15) / 47.07 (ch 32) / 44.33 (ch 27) us | 60 us max | model |
-| Least closed-loop bandwidth | 0.904 / 0.966 / 0.865 MHz | 0.6 MHz min | model (linear loop, every band and channel) |
-| Greatest closed-loop bandwidth | 1.014 / 1.063 / 0.949 MHz | 1.5 MHz max | model |
-| Greatest peaking | 1.115 / 1.219 / 1.290 dB | 1.5 dB max | model |
-| Fractional spur, channel 0, 2 MHz offset | -88.2 / -89.2 / -84.9 dBc | -45 dBc max (stretch) | model |
-| Lock, two-run form | locked: spread 0.90 / 0.77 / 0.93 ps, drift -0.25 / -0.19 / -0.76 ps | within 10 ps, under 2 ps | loop, settling run (fitted VCO and divider) and three 40-cycle runs on transistors with the extracted bank |
-| Settling run's start from its settled error | -45.6 / -41.8 / -47.0 ps | 40 ps (plan) | loop, settling run |
-| Power of all analog blocks in lock | 5.89 / 4.85 / 6.96 mW | 20 mW max (at tt) | loop, transistor twin run |
-| Model against transistors, phase step (worst cycle) | 5.97 (32) / 3.75 (36) / 4.08 (31) % | 20 % max | loop, twin responses of the model and the transistors |
-| Model against transistors, frequency step (worst cycle) | 6.03 (28) / 4.94 (30) / 3.95 (33) % | 20 % max | loop, as above |
-| Model's VCO against the loop's at the transistors' lock point | -0.33 / -0.58 / -1.93 MHz | printed | loop |
-| Static offset, transistors / model / difference | 1.6182 / 1.6246 ns / +6.4 ps, 1.6156 / 1.6145 ns / -1.1 ps, 1.6363 / 1.6335 ns / -2.9 ps | printed | loop (settling run and the model's own settling) |
-| Pump answer in the stepped runs, and its transfer slope near lock | 87.9 / 83.1 / 93.3 uA and 86.8 / 81.6 / 92.1 uA | within 10 % of each other | loop, schematic |
+| Lowest frequency, band 15 | 2.2953 / 2.2442 / 2.3372 GHz | 2.39 GHz max | vco, extracted bank |
+| Highest frequency, band 0 | 2.6025 / 2.5620 / 2.6335 GHz | 2.49 GHz min | vco, extracted bank |
+| Least band overlap | 45.0 / 36.2 / 53.9 % | 20 % min | vco, extracted bank |
+| Kvco at vdd/2, band nearest 2440 MHz | 64.2 / 66.4 / 63.6 MHz/V | 52 to 73 (plan) | vco, extracted bank |
+| VCO core power | 2.38 / 2.05 / 2.77 mW | | vco, extracted bank |
+| VCO tail pushing (20 uA taken from the tail node) | -43.9 / -36.1 / -44.3 kHz/uA | printed | vco, extracted bank |
+| VCO frequency with preset low less with preset high (the tail filter's bypass open against closed) | +31.8 / +9.3 / +68.4 kHz | 0.2 MHz (plan) | vco, from the filter's settled state, extracted bank |
+| Reference spur, channel 39 | -67.03 / -69.24 / -64.59 dBc | -40 dBc max | spur, schematic detector, pump and filter with the extracted bank |
+| Reference spur, 5 mismatch samples at tt | -67.24 to -66.69 dBc | -40 dBc max | spur, as above |
+| Integrated jitter, 10 kHz to 10 MHz, channel 19 | 0.83 / 0.81 / 0.89 ps (VCO 0.55 / 0.45 / 0.67, pump 0.55 / 0.59 / 0.51) | 3 ps max, 2.5 ps stretch | noise, estimate from .noise and the VCO's impulse sensitivity, extracted bank |
+| Phase noise at 1 MHz, in the loop | -107.2 / -106.7 / -107.8 dBc/Hz | | noise, estimate, extracted bank |
+| VCO free-running noise at 1 MHz (white part, slow part) | -113.8 (-118.0, -115.9) / -115.0 (-118.4, -117.7) / -112.8 (-117.6, -114.6) dBc/Hz | -117 dBc/Hz (plan, missed) | noise, estimate, extracted bank |
+| What the tail filter's resistor and the tail device each give alone at 1 MHz | -128.7 and -117.9 / -132.4 and -119.6 / -126.0 and -117.2 dBc/Hz | printed | noise, estimate |
+| Worst table hop, 163 hops over all 40 channels, settled within 25 kHz | 9.82 / 11.19 / 8.42 us | 20 us max | model |
+| Worst cold start to settled | 45.67 (ch 24) / 47.07 (ch 33) / 44.31 (ch 1) us | 60 us max | model |
+| Least closed-loop bandwidth | 0.904 / 0.969 / 0.861 MHz | 0.6 MHz min | model (linear loop, every band and channel) |
+| Greatest closed-loop bandwidth | 1.008 / 1.063 / 0.938 MHz | 1.5 MHz max | model |
+| Greatest peaking | 1.115 / 1.219 / 1.293 dB | 1.5 dB max | model |
+| Fractional spur, channel 0, 2 MHz offset | -88.2 / -89.2 / -85.0 dBc | -45 dBc max (stretch) | model |
+| Lock, two-run form | locked: spread 0.96 / 0.78 / 0.92 ps, drift -0.25 / -0.18 / -0.84 ps | within 10 ps, under 2 ps | loop, settling run (fitted VCO and divider) and three 40-cycle runs on transistors with the extracted bank |
+| Settling run's start from its settled error | -45.6 / -41.9 / -47.5 ps | 40 ps (plan) | loop, settling run |
+| Power of all analog blocks in lock | 6.04 / 4.98 / 7.13 mW (vco_core 2.38 / 2.04 / 2.76, buffer 1.71 / 1.36 / 1.96) | 20 mW max (at tt) | loop, transistor twin run, a supply meter on each leaf |
+| Model against transistors, phase step | 5.60 / 5.09 / 4.12 % | 20 % max | loop, twin responses of the model and the transistors |
+| Model against transistors, frequency step | 6.02 / 4.62 / 3.50 % | 20 % max | loop, as above |
+| Model's VCO against the loop's at the transistors' lock point | -0.55 / -0.69 / -2.17 MHz | printed | loop |
+| Static offset, transistors / model / difference | 1.6173 / 1.6236 ns / +6.3 ps, 1.6129 / 1.6144 ns / +1.4 ps, 1.6337 / 1.6327 ns / -1.0 ps | printed | loop (settling run and the model's own settling) |
+| Pump answer in the stepped runs, and its transfer slope near lock | 87.6 / 82.9 / 93.3 uA and 87.1 / 81.8 / 92.6 uA | within 10 % of each other | loop, schematic |
 | Logic bench failures, fault on an off-range reference, unknowns after reset | 0, raised, 0 | 0, raised, 0 | logic (Verilator around the model at the plan's values; Icarus) |
 | Worst setup slack, slow and fast Liberty corners, 5% derate | 0.659 ns | 0 ns min | flow, routed logic with the flow's own extraction |
 | Worst hold slack, as above | 0.107 ns | 0 ns min | flow |
 | Violations after detailed routing | 0 | 0 max | flow |
 | vco_tune DRC errors, LVS, least-bit capacitance step | 0, match, 23.5 to 29.3 fF (23.5 at ff) | 0, match, 20 to 40 fF | signoff run of signoff/vco_tune.toml, Magic's extraction |
 
-The jitter row misses at ff and stands in `signoff/pending` with its attempts
-([Noise and jitter](doc/design.md#noise-and-jitter)). The agreement rows compare twin responses,
-each side started from its own lock state ([Lock on transistors](doc/design.md#lock-on-transistors)).
-Every other item that is not met yet or not built yet is listed in `signoff/pending` with its
-reason, and CI prints that list.
+Every row of the specification is met at every corner. The jitter row is met since the VCO's tail
+mirrors a 110 uA reference 1:20 through a gate filter with a 6 kHz corner, bypassed while preset
+is high ([Noise and jitter](doc/design.md#noise-and-jitter)); the VCO's free-running noise still
+misses the plan's -117 dBc/Hz. The agreement rows compare twin responses, each side started from its
+own lock state ([Lock on transistors](doc/design.md#lock-on-transistors)). Every item that is not
+met yet or not built yet, the plan's figures and the one-off runs included, is listed in
+`signoff/pending` with its reason, and CI prints that list.
 
 ![Tuning curves at typical](doc/plots/tuning_curves_tt.png)
 
@@ -78,15 +84,15 @@ reason, and CI prints that list.
 ![Cold start at typical](doc/plots/coldstart_tt.png)
 
 The vco, loop and model benches write these plots, and the ones here come from the run folders of
-CI 7d5f075. The step responses are each stepped run less its unstepped twin, on transistors and on
+CI 07919eb. The step responses are each stepped run less its unstepped twin, on transistors and on
 the model. `make loop`, `make vco` and `make model` copy the same plots from a `signoff sim` run at
 tt. The cold start is the model around the control RTL at tt, on the channel with the slowest cold
 start.
 
-CI 7d5f075 ended SIGNOFF OPEN for piafrac (spec 21 of 22 items in 1,780 s, the miss being jitter at
-ff; faults 2 of 2 in 264 s) and SIGNOFF PASS for vco_tune, with exit 0 after 35.9 minutes of wall
-time on 8 cores. The [history of runs](doc/runs.md) gives every CI run, the release run and the
-failed runs, each with its commit, date, wall time and verdict, and the CPU of each bench.
+CI 07919eb ended SIGNOFF PASS for piafrac (spec 22 of 22 items in 1,815 s, faults 3 of 3 in 351 s)
+and SIGNOFF PASS for vco_tune, with exit 0 after 38.0 minutes of wall time on 8 cores. The
+[history of runs](doc/runs.md) gives every CI run, the release run and the failed runs, each with
+its commit, date, wall time and verdict, and the CPU of each bench.
 
 ## Use
 
@@ -96,7 +102,10 @@ the stock OpenROAD flow scripts at `$FLOW_HOME`, `make`, `g++`, Python 3.11 with
 in `requirements.txt`, the IHP SG13G2 PDK under
 `$PDK_ROOT`, and `signoff`, the sign-off command of this machine, which judges every figure against
 the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run
-ends `SIGNOFF OPEN`, because the items in `signoff/pending` are still open.
+ends `SIGNOFF PASS` for both configurations: every row of the specification is met. The items in
+`signoff/pending` are the project's own, outside the specification's rows (the plan's free-running
+VCO noise, the one-off crossing runs, the model's pump compliance and the one long transistor
+run), and they stay open.
 
 Three commands do the whole set-up and work on a fresh machine:
 
@@ -118,6 +127,7 @@ there) and prints the pending list. `make flow` runs the flow alone. CI runs
 |---|---|---|
 | band_search_last_pair | the band search takes the last two bands it tried as its final pair | logic_bench |
 | chargepump_reference_width | the pump's NMOS reference unit drawn at half width, so every copy doubles | bandwidth_max (model) |
+| vco_bypass_well_vdd | the tail filter's bypass PMOS with its n-well on vdd, which leaks into the filtered gate | `make tail-check` (the vco bench's preset-high-to-low frequency check at ss) |
 | missing_via4 | the via stack under each bank unit stops at Metal4 | lvs of vco_tune |
 | bit0_as_bit1 | band bit 0 sized like bit 1 in schematic and drawing alike | lsb_step of vco_tune |
 

@@ -11,8 +11,9 @@ channels so that a hop skips the search, and reports lock and loss of lock. The 
 the circuits (ngspice subcircuits on the kit's devices), the control logic (SystemVerilog, top
 piafrac_ctrl) and a real-number model of every analog block. The coil is not part of the IP.
 
-The IP is not signed off. The last full CI run ends SIGNOFF OPEN, and every open item is listed
-under "Not yet verified" at the end of this sheet with its best figure.
+The last full CI run (CI 07919eb) ends SIGNOFF PASS for both configurations: every row of the
+specification is met at every corner. The items that stay open are outside the specification's
+rows, and each is listed under "Not yet verified" at the end of this sheet with its best figure.
 
 ## Runs cited
 
@@ -22,8 +23,9 @@ Every figure in this sheet names one of these runs, or the document section that
 
 | Run | What was run | Source of the figures |
 |---|---|---|
-| CI 93145b4 | `signoff run` of both configurations by `.ci/run` in a fresh clone of commit 93145b4, 2026-12-22, from 16:14 UTC; its figures of the analog benches are the same as those of the run of commit 0fc8889 earlier that day | vco, spur and noise benches on the extracted bank, model bench (model, with the 159 hops over all 40 channels), loop bench (transistors with the extracted bank), logic bench, flow bench (routed logic) |
+| CI 07919eb | `signoff run` of both configurations by `.ci/run` in a fresh clone of commit 07919eb, 2026-12-23, from 07:28 UTC (the history of runs) | vco, spur and noise benches on the extracted bank with its parallel fingers merged, model bench (model, with the 159 hops over all 40 channels), loop bench (transistors with the extracted bank), logic bench, flow bench (routed logic) |
 | tt blocks 2026-12-22 | the block decks benches/bias.sp, buffer.sp, loopfilter.sp, pfdcp.sp and mmd.sp, each one ngspice-45 run with one thread, corner tt (mos_tt, res_typ, cap_typ, 1.20 V, 27 C), circuits of commit eaac620, 2026-12-22, 15:04 to 15:07 UTC, 3 minutes of CPU in all | schematic |
+| tt blocks 2026-12-23 | the block decks benches/bias.sp (as in commit 6840c83, its VCO load a copy of the tail mirror's diode) and pfdcp.sp, each one ngspice-45 run, corner tt (mos_tt, res_typ, cap_typ, 1.20 V, 27 C), circuits of commit 7b1c7e0, 2026-12-23 at about 06:24 UTC, under a minute of CPU | schematic |
 | bank before re-centring | the vco bench on the extracted bank before the fixed capacitor was raised, which moved every band down by about 14 MHz (design note "Band bank and varactor layout failures", Varactor swing lost to the extracted diffusions) | extracted bank |
 | crossings | the one-off runs outside CI at ss -40 C, ff 105 C 1.14 V, ss with bcs and ff with wcs passives (Crossing corners, Results) | schematic blocks, extracted bank in the VCO rows |
 | temperature drift | a scratch run of the vco bench's frequency measure at tt, band 8, vtune fixed at 0.692 V, at -40 and 105 C (the design review, DR12) | schematic |
@@ -38,7 +40,7 @@ ref 96 MHz --->| pfd --up/dn--> chargepump --> loopfilter --vtune--> vco_tune + 
                |  | div                                                                     |   |
                | retimer <-- tspc23 x3 <-- cml2cmos <-- cml23 <-----------------------------+   |
                |                ^ p1..p3                 ^ p0                               |   |
-               | bias: 10 uA to chargepump, vco_core, cml23             buffer <------------+   |---> lop, lon
+               | bias: 10 uA to chargepump, cml23; 110 uA to vco_core   buffer <------------+   |---> lop, lon
                +--------------------------------------------------------------------------------+
                    | div     | lockerr           ^ en, preset, b0..b3, p0..p3
                    v         v                   |   (through kit buffers)
@@ -61,7 +63,7 @@ div clocks the modulator (clk_div) and is counted by the band search and the loc
 | vss | supply | ground | every analog block and the bank |
 | ref | in | 96 MHz, CMOS levels | reference into the detector (rising edges) |
 | en | in | from the logic | bias, VCO core and output buffer on. Low turns them off |
-| preset | in | from the logic | while high, the detector is held in reset and the loop filter is tied to its vdd/2 divider |
+| preset | in | from the logic | while high, the detector is held in reset, the loop filter is tied to its vdd/2 divider and the resistor of the VCO tail's gate filter is bypassed |
 | b0..b3 | in | from the logic, static while locked | band code, b0 the least significant bit. A higher code gives a lower frequency |
 | p0..p3 | in | divider domain | modulus word, ratio = 16 + p, set by the modulator after each div edge |
 | tankp, tankn | in/out | RF, 2.4 GHz | tank nodes, for the coil. No other load may be added |
@@ -72,7 +74,7 @@ div clocks the modulator (clk_div) and is counted by the band search and the loc
 
 The coil belongs to the integrator. The benches use a pi model of a 2.5 nH differential coil with
 Q of 10 to 12 at 2.44 GHz (40 fF and 500 ohm to the substrate on each side), and every figure in
-this sheet holds for that coil only. The VCO (ports tankp tankn vtune b0..b3 ib en vdd vss) and the
+this sheet holds for that coil only. The VCO (ports tankp tankn vtune b0..b3 ib en preset vdd vss) and the
 divider (ports inp inn p0..p3 div ib vdd vss) are the two upper levels under pll, each with its
 own bench.
 
@@ -131,9 +133,16 @@ reference cycles of 10.417 ns, and the times follow from the RTL's counts to wit
 
 The budget behind these counts is in the architecture, Budgets: bias and VCO start 2 us, search
 34 us, loop settling 10 us. When en rises with the supply already up, the bias output reaches 90%
-of its final current in 45 ns at tt (tt blocks 2026-12-22, bias.sp) and in 15 to 78 ns at the
-crossings. With en following a 1 us supply ramp it takes 0.78 us at tt and 0.75 to 0.87 us at the
-crossings. Both fit the 1 us BIAS state.
+of its final current in 172 ns at tt, and with en following a 1 us supply ramp in 0.84 us (tt
+blocks 2026-12-23, bias.sp). Both fit the 1 us BIAS state. The crossings were run before the VCO's
+output of the bias cell was raised from 10 to 110 uA, which added gate capacitance to its mirror,
+and gave 15 to 78 ns and 0.75 to 0.87 us then; they have not been rerun. In VCO_START the tail
+gate's filter is bypassed: in the model bench's start-up run, which begins with en low and preset
+high and raises en through a kit buffer, the tank reaches 90% of its swing 0.68 / 0.82 / 0.56 us
+after en and the tail gate settles within 1% at 0.76 / 0.93 / 0.62 us at tt / ss / ff (CI 07919eb,
+schematic VCO core with the extracted bank), and the model's VCO runs from that point on. When
+preset falls the bypass opens and the filter keeps the gate where it was: the frequency with
+preset low differs from that with preset high by +31.8 / +9.3 / +68.4 kHz (vco bench, CI 07919eb).
 
 The search is a SAR over b3..b0 with the filter preset and the detector held in reset. Each of the
 four SAR steps waits 29 cycles (0.3 us) for the bank and then counts divider edges over 256
@@ -223,21 +232,21 @@ save the 40 entries and write them back, subject to the temperature limit below.
 ## Mode timing
 
 The logic times follow from the RTL's counts. The settling figures come from the model bench
-(CI 93145b4), which reads them from the model's frequency error: settled is the end of the last
+(CI 07919eb), which reads them from the model's frequency error: settled is the end of the last
 1 us window whose mean error exceeds 25 kHz (the architecture, Budgets).
 
-| Mode | What the sequencer does | Lock flag after the command (RTL) | Settled within 25 kHz, tt / ss / ff (model, CI 93145b4) |
+| Mode | What the sequencer does | Lock flag after the command (RTL) | Settled within 25 kHz, tt / ss / ff (model, CI 07919eb) |
 |---|---|---|---|
-| Cold start | BIAS, VCO_START, PRESET, SEARCH, CLOSE, WAIT_LOCK | 47.7 us at the earliest | 45.66 / 47.01 / 44.58 us, worst of the 40 channels (limit 60 us) |
+| Cold start | BIAS, VCO_START, PRESET, SEARCH, CLOSE, WAIT_LOCK | 47.7 us at the earliest | 45.67 / 47.07 / 44.31 us, worst of the 40 channels (limit 60 us) |
 | Start on a stored channel | as above, without SEARCH | 13.6 us at the earliest | not run |
-| Hop, table hit | PRESET (0.21 us), CLOSE, WAIT_LOCK | 11.6 us at the earliest | 9.78 / 11.06 / 8.51 us, worst of 163 table hops over all 40 channels (CI 93145b4; limit 20 us) |
+| Hop, table hit | PRESET (0.21 us), CLOSE, WAIT_LOCK | 11.6 us at the earliest | 9.82 / 11.19 / 8.42 us, worst of 163 table hops over all 40 channels (CI 07919eb; limit 20 us) |
 | Hop, no valid entry (the first hop to each channel after a recalibrate), or direct mode | PRESET, SEARCH, CLOSE, WAIT_LOCK, and fills the entry | 45.7 us at the earliest | not run separately |
 | Hold | LOCKED, watched by lockerr and the edge counts | | held (see below) |
 | Loss of lock | LOCKED to PRESET, SEARCH, refill, WAIT_LOCK. STATUS.lost and the lost interrupt rise | 45.7 us after the loss | not run |
 | Recalibrate | clears all 40 entries, then PRESET, SEARCH, refill on CHANNEL (in OFF it only clears) | 45.7 us at the earliest | not run |
 | Table hop with no lock (fallback) | WAIT_LOCK times out after 1,472 cycles, then PRESET, SEARCH, refill, WAIT_LOCK | 61.2 us at the earliest | not exercised by the fitted model (see Not yet verified) |
 
-Hops over all 40 channels (CI 93145b4, model around the RTL fitted to the schematic
+Hops over all 40 channels (CI 07919eb, model around the RTL fitted to the schematic
 blocks and the extracted bank at each corner). 159 table hops in three runs, each after a search of
 every channel fills the table: every channel from the farthest one, every channel from its
 neighbour, and the 40 channels in the order a Bluetooth LE link first reaches them (37, 38, 39, then
@@ -246,17 +255,17 @@ raised the lock flag after it had settled. The slowest, with the four hops acros
 
 | Group | tt | ss | ff |
 |---|---|---|---|
-| across the band (4) | 9.00 us (39 to 0) | 8.78 us (7 to 36) | 8.51 us (23 to 38) |
-| from the farthest channel (40) | 9.49 us (39 to 19) | 10.97 us (39 to 16) | 8.18 us (39 to 14) |
-| back to the farthest (39) | 9.21 us (21 to 0) | 8.98 us (19 to 0) | 7.70 us (21 to 0) |
-| from the neighbour (40) | 9.71 us (18 to 19) | 11.06 us (5 to 6) | 8.36 us (13 to 14) |
-| BLE order (40) | 9.78 us (28 to 37) | 11.00 us (25 to 16) | 8.39 us (8 to 6) |
+| across the band (4) | 9.82 us (26 to 35) | 9.77 us (39 to 0) | 8.37 us (11 to 19) |
+| from the farthest channel (40) | 9.31 us (39 to 16) | 10.65 us (39 to 3) | 8.18 us (39 to 19) |
+| back to the farthest (39) | 7.89 us (20 to 0) | 10.12 us (23 to 0) | 7.96 us (21 to 0) |
+| from the neighbour (40) | 9.65 us (33 to 34) | 10.96 us (32 to 33) | 8.42 us (35 to 36) |
+| BLE order (40) | 9.51 us (38 to 25) | 11.19 us (32 to 33) | 8.42 us (23 to 36) |
 
-The slowest hops at ss settle about 0.5 us before the lock flag rises, 11.56 us after the command.
+The slowest hops at ss settle about 0.4 us before the lock flag rises, 11.56 us after the command.
 
 Hold. Loss of lock is reported after 4 flagged cycles of lockerr in any 16, or when the divider
 edge count drifts by 2 against the reference count (a cycle slip). The sequencer is back in
-PRESET two reference cycles after the fourth flagged sample. In CI 93145b4 the model bench's hold
+PRESET two reference cycles after the fourth flagged sample. In CI 07919eb the model bench's hold
 case on the near-integer channel ran to 150 us after its start at each corner and kept the lock flag
 high, the loss flag low and every 1 us mean error within 25 kHz from the lock on. The bench stops on a failed hold before it prints the
 fractional spur of the same run, and it printed that spur at every corner.
@@ -315,59 +324,65 @@ channel after 15.33 us and refills its entry, so the hop locks after about 61 us
 |---|---|---|
 | Reference | 96 MHz. The noise estimate takes a crystal oscillator with a -150 dBc/Hz floor | the architecture, Budgets |
 | Pump current, design | 88 uA (44 units), with a constant 8 uA bleed | chargepump circuit |
-| Pump current, measured | up 89.4 uA, down 89.0 uA and bleed 8.15 uA at vdd/2. Up 89.4 / 88.9 uA and down 87.6 / 89.2 uA at 0.3 V / 0.9 V | tt blocks 2026-12-22, pfdcp.sp, schematic |
-| Pump transfer slope near lock | 86.7 uA | same run |
-| Static lead (pump balance) | 0.962 ns at tt | same run |
+| Pump current, measured | up 89.4 uA, down 89.0 uA and bleed 8.15 uA at vdd/2. Up 89.4 / 88.9 uA and down 87.6 / 89.2 uA at 0.3 V / 0.9 V | tt blocks 2026-12-23, pfdcp.sp, schematic |
+| Pump transfer slope near lock | 87.1 uA | same run |
+| Static lead (pump balance) | 0.961 ns at tt | same run |
 | lockerr | sampled 3.04 ns after the reference edge, divider lead flagged beyond 2.49 ns, clear at 1 ns leads and set at 4 ns either way | same run |
 | Loop filter | R1 20 kohm, C1 100 pF, C2 5 pF, R3 8 kohm, C3 0.5 pF (rppd, cap_cmim) | loopfilter circuit |
 | Zero, second and third pole | 79.6 kHz, 1.67 MHz, 39.8 MHz | computed from the filter values |
 | Preset | 597.5 mV through 126 ohm, C1 within 1 mV in 108 ns, 2.44 mA while preset is high | tt blocks 2026-12-22, loopfilter.sp, schematic |
-| Kvco at vdd/2, band nearest 2440 MHz | 62.1 / 65.7 / 62.9 MHz/V at tt / ss / ff (plan 52 to 73 MHz/V). The bank before re-centring read 63.8 / 65.9 / 62.9 MHz/V, and the schematic bank 75.5 / 78.5 / 76.5 MHz/V | CI 93145b4, vco bench, extracted bank; bank before re-centring; the architecture, Loop parameters |
-| VCO core | 1.8 mA NMOS tail, 16 bands of about 22 MHz, code 0 highest | the architecture, Blocks and ports |
-| Tuning range | 2.288 to 2.585 / 2.236 to 2.544 / 2.331 to 2.617 GHz | CI 93145b4, vco bench, extracted bank |
+| Kvco at vdd/2, band nearest 2440 MHz | 64.2 / 66.4 / 63.6 MHz/V at tt / ss / ff (plan 52 to 73 MHz/V). The bank before re-centring read 63.8 / 65.9 / 62.9 MHz/V, and the schematic bank 75.5 / 78.5 / 76.5 MHz/V | CI 07919eb, vco bench, extracted bank; bank before re-centring; the architecture, Loop parameters |
+| VCO core | NMOS tail mirrored 1:20 from the bias cell's 110 uA, about 2 mA while oscillating; its gate filtered by 470 kohm and 56 pF (a 6 kHz corner), whose resistor is bypassed while preset is high or en is low. 16 bands of about 22 MHz, code 0 highest | vco_core circuit; the architecture, Blocks and ports |
+| Tuning range | 2.295 to 2.603 / 2.244 to 2.562 / 2.337 to 2.634 GHz | CI 07919eb, vco bench, extracted bank |
+| VCO tail pushing | -43.9 / -36.1 / -44.3 kHz per uA taken from the tail node | CI 07919eb, vco bench, extracted bank |
+| VCO frequency with preset low less with preset high | +31.8 / +9.3 / +68.4 kHz (plan: within 0.2 MHz) | CI 07919eb, vco bench, from the tail filter's settled state |
 | Divider | ratios 16 to 31 (four 2/3 cells), 21 to 29 in use. Counts 16 and 31 at 2.8 GHz, 351 ps delay at 2.2 and 2.8 GHz, 19.4 fF on each tank node | tt blocks 2026-12-22, mmd.sp, schematic |
 | Modulator | MASH 1-1-1, 20-bit fraction, 91.55 Hz step, LSB dither from x^23 + x^18 + 1, output -3 to +4 | mash111 RTL |
-| Closed-loop bandwidth | 0.871 to 0.989 / 0.933 to 1.036 / 0.833 to 0.916 MHz over every band the search can pick for each channel | CI 93145b4, model bench, model |
-| Peaking | 1.135 / 1.185 / 1.320 dB | same run |
+| Closed-loop bandwidth | 0.904 to 1.008 / 0.969 to 1.063 / 0.861 to 0.938 MHz over every band the search can pick for each channel | CI 07919eb, model bench, model |
+| Peaking | 1.115 / 1.219 / 1.293 dB | same run |
 
 ## Results
 
 Corners: tt is tt, 1.20 V, 27 C, typical passives, coil Q 11. ss is ss, 1.14 V, 105 C, wcs
 passives, Q 10. ff is ff, 1.26 V, -40 C, bcs passives, Q 12. The bank vco_tune is the only drawn
-block, and every bench of CI 93145b4 simulates it extracted (capacitance only). The other blocks
+block, and every bench of CI 07919eb simulates its extraction (capacitance only, parallel fingers merged). The other blocks
 are schematics with estimated wire loads.
 
 | Figure | tt | ss | ff | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency (band 15) | 2.288 GHz | 2.236 GHz | 2.331 GHz | 2.39 GHz max | vco bench, extracted bank | CI 93145b4 |
-| Highest frequency (band 0) | 2.585 GHz | 2.544 GHz | 2.617 GHz | 2.49 GHz min | vco bench, extracted bank | CI 93145b4 |
-| Least band overlap | 44.0% | 34.9% | 53.1% | 20% min | vco bench, extracted bank | CI 93145b4 |
-| Worst table hop, 163 hops over all 40 channels | 9.78 us (28 to 37) | 11.06 us (5 to 6) | 8.51 us (23 to 38) | 20 us max | model bench, model | CI 93145b4 |
-| Worst cold start | 45.66 us | 47.01 us | 44.58 us | 60 us max | model bench, model | CI 93145b4 |
-| Least closed-loop bandwidth | 0.871 MHz | 0.933 MHz | 0.833 MHz | 0.6 MHz min | model bench, model | CI 93145b4 |
-| Greatest closed-loop bandwidth | 0.989 MHz | 1.036 MHz | 0.916 MHz | 1.5 MHz max | model bench, model | CI 93145b4 |
-| Greatest peaking | 1.135 dB | 1.185 dB | 1.320 dB | 1.5 dB max | model bench, model | CI 93145b4 |
-| Integrated jitter, 10 kHz to 10 MHz, channel 19 | 3.11 ps (missed) | 2.16 ps | 3.12 ps (missed) | 3 ps max | noise bench, estimate from .noise and the VCO's impulse sensitivity, extracted bank | CI 93145b4 |
-| Reference spur, channel 39 | -67.76 dBc | -69.89 dBc | -65.09 dBc | -40 dBc max | spur bench, schematic detector and pump, extracted bank gain. Five mismatch samples also met at tt | CI 93145b4 |
-| Fractional spur, near-integer channel, 2 MHz offset (stretch) | -89.0 dBc | -89.2 dBc | -88.4 dBc | -45 dBc max | model bench, model | CI 93145b4 |
-| Power of all analog blocks in lock | 5.89 mW | 4.85 mW | 6.96 mW | 20 mW max at tt | loop bench, transistor run | CI 93145b4 |
-| Lock, two-run form | locked | locked | locked | locked | loop bench: settling run with the VCO and divider fitted at the corner, two 40-cycle runs on transistors, extracted bank | CI 93145b4 |
-| Model against transistors, phase step | 272% (missed) | 60% (missed) | 285% (missed) | 20% max | loop bench, model and transistors | CI 93145b4 |
-| Model against transistors, frequency step | 105% (missed) | 27% (missed) | 92% (missed) | 20% max | loop bench, model and transistors | CI 93145b4 |
-| Bank DRC and LVS | 0 errors, match | | | 0, match | signoff run of the bank's own configuration | CI 93145b4 |
-| Bank least-bit capacitance step | 23.5 to 29.3 fF over the corners (23.5 at ff) | | | 20 to 40 fF | extracted bank | CI 93145b4 |
-| Logic bench failures | 0 | | | 0 | logic bench, RTL around the model at the plan's values (Verilator) | CI 93145b4 |
-| Fault on an off-range reference | raised | | | raised | logic bench | CI 93145b4 |
-| Outputs unknown after reset | 0 | | | 0 | reset test (Icarus) | CI 93145b4 |
+| Lowest frequency (band 15) | 2.2953 GHz | 2.2442 GHz | 2.3372 GHz | 2.39 GHz max | vco bench, extracted bank | CI 07919eb |
+| Highest frequency (band 0) | 2.6025 GHz | 2.5620 GHz | 2.6335 GHz | 2.49 GHz min | vco bench, extracted bank | CI 07919eb |
+| Least band overlap | 45.0% | 36.2% | 53.9% | 20% min | vco bench, extracted bank | CI 07919eb |
+| Worst table hop, 163 hops over all 40 channels | 9.82 us (26 to 35) | 11.19 us (32 to 33) | 8.42 us (35 to 36) | 20 us max | model bench, model | CI 07919eb |
+| Worst cold start | 45.67 us (channel 24) | 47.07 us (channel 33) | 44.31 us (channel 1) | 60 us max | model bench, model | CI 07919eb |
+| Least closed-loop bandwidth | 0.904 MHz | 0.969 MHz | 0.861 MHz | 0.6 MHz min | model bench, model | CI 07919eb |
+| Greatest closed-loop bandwidth | 1.008 MHz | 1.063 MHz | 0.938 MHz | 1.5 MHz max | model bench, model | CI 07919eb |
+| Greatest peaking | 1.115 dB | 1.219 dB | 1.293 dB | 1.5 dB max | model bench, model | CI 07919eb |
+| Integrated jitter, 10 kHz to 10 MHz, channel 19 | 0.83 ps | 0.81 ps | 0.89 ps | 3 ps max (2.5 ps stretch) | noise bench, estimate from .noise and the VCO's impulse sensitivity, extracted bank | CI 07919eb |
+| Reference spur, channel 39 | -67.03 dBc | -69.24 dBc | -64.59 dBc | -40 dBc max | spur bench, schematic detector and pump, extracted bank gain. Five mismatch samples at tt: -67.24 to -66.69 dBc | CI 07919eb |
+| Fractional spur, near-integer channel, 2 MHz offset (stretch) | -88.2 dBc | -89.2 dBc | -85.0 dBc | -45 dBc max | model bench, model | CI 07919eb |
+| Power of all analog blocks in lock | 6.04 mW | 4.98 mW | 7.13 mW | 20 mW max at tt | loop bench, transistor run | CI 07919eb |
+| Lock, two-run form | locked | locked | locked | locked | loop bench: settling run with the VCO and divider fitted at the corner, three 40-cycle runs on transistors, extracted bank | CI 07919eb |
+| Model against transistors, phase step | 5.60% | 5.09% | 4.12% | 20% max | loop bench, twin responses of the model and the transistors | CI 07919eb |
+| Model against transistors, frequency step | 6.02% | 4.62% | 3.50% | 20% max | loop bench, as above | CI 07919eb |
+| Bank DRC and LVS | 0 errors, match | | | 0, match | signoff run of the bank's own configuration | CI 07919eb |
+| Bank least-bit capacitance step | 23.5 to 29.3 fF over the corners (23.5 at ff) | | | 20 to 40 fF | extracted bank | CI 07919eb |
+| Logic bench failures | 0 | | | 0 | logic bench, RTL around the model at the plan's values (Verilator) | CI 07919eb |
+| Fault on an off-range reference | raised | | | raised | logic bench | CI 07919eb |
+| Outputs unknown after reset | 0 | | | 0 | reset test (Icarus) | CI 07919eb |
 
 The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no
-periodic noise analysis and its devices are silent in a transient. Nearly all of it is the VCO's
-free-running noise (about -98 dBc/Hz at 1 MHz), from the flicker noise of the tail mirror and the
-bias cell. The estimate takes the reference as a 96 MHz crystal oscillator with a -150 dBc/Hz
-floor, which reaches the output in band at about -122 dBc/Hz (N squared, 28 dB), so a noisier
-reference adds to it.
+periodic noise analysis and its devices are silent in a transient. Its three largest sources are
+the VCO 0.55 ps, the pump 0.55 ps and the modulator 0.18 ps at tt; the pump 0.59, the VCO 0.45 and
+the bias cell 0.17 ps at ss; the VCO 0.67, the pump 0.51 and the modulator 0.19 ps at ff (CI 07919eb).
+The VCO's free-running noise at 1 MHz is -113.8 / -115.0 / -112.8 dBc/Hz at tt / ss / ff, short of
+the plan's -117 dBc/Hz: its white part alone is -118.0 / -118.4 / -117.6 dBc/Hz, and the slow part
+comes mostly from the tail device's own flicker noise (-117.9 / -119.6 / -117.2 dBc/Hz alone), with
+the tail filter's resistor far below (-128.7 / -132.4 / -126.0 dBc/Hz alone). The estimate takes
+the reference as a 96 MHz crystal oscillator with a -150 dBc/Hz floor, which reaches the output in
+band at about -122 dBc/Hz (N squared, 28 dB), so a noisier reference adds to it.
 
-The control logic, routed by the stock OpenROAD flow (CI 93145b4, routed layout with the
+The control logic, routed by the stock OpenROAD flow (CI 07919eb, routed layout with the
 flow's own extraction, 5% derate):
 
 | Figure | Value | Limit |
@@ -378,38 +393,56 @@ flow's own extraction, 5% derate):
 
 ## Power
 
-Power by block at tt. The decks drive the buffer and the divider from sine sources behind 200 ohm
-rather than from the tank, so their sum need not equal the loop bench's figure for the whole
-analog part, which is the one the specification judges.
+Power by block in lock, from the loop bench's twin run with every block on transistors and a zero-volt
+supply meter on each leaf of the pll cell (CI 07919eb, schematic blocks with the extracted bank). The
+meters' sum equals the supply's figure within 0.1%, which the bench checks. The bias cell's figure
+includes the currents that its outputs source into the other blocks (10 uA each to the pump, the
+divider and the buffer, 110 uA to the VCO's tail mirror).
+
+| Block | tt | ss | ff |
+|---|---|---|---|
+| vco_core | 2.378 mW | 2.041 mW | 2.759 mW |
+| buffer | 1.712 mW | 1.355 mW | 1.956 mW |
+| cml23 | 0.806 mW | 0.680 mW | 0.951 mW |
+| cml2cmos | 0.416 mW | 0.268 mW | 0.628 mW |
+| chargepump | 0.211 mW | 0.187 mW | 0.239 mW |
+| bias | 0.186 mW | 0.166 mW | 0.207 mW |
+| vco_tune | 0.137 mW | 0.111 mW | 0.170 mW |
+| tspc23 x3 | 0.123 mW | 0.108 mW | 0.140 mW |
+| pfd | 0.052 mW | 0.046 mW | 0.060 mW |
+| retimer | 0.015 mW | 0.014 mW | 0.017 mW |
+| loopfilter and the detector's enable inverter | under 0.1 uW | under 0.1 uW | under 0.1 uW |
+| All analog blocks in lock | 6.035 mW | 4.976 mW | 7.126 mW |
+
+The block decks at tt give the same blocks on their own. They drive the buffer and the divider from
+sine sources behind 200 ohm rather than from the tank, so their figures differ from the loop's.
 
 | Block | Power at tt | Conditions | Source | Run |
 |---|---|---|---|---|
-| vco_core | 2.39 mW | in the vco bench (2.04 mW at ss, 2.77 mW at ff) | extracted bank | CI 93145b4 |
+| vco_core | 2.38 mW | in the vco bench (2.05 mW at ss, 2.77 mW at ff) | extracted bank | CI 07919eb |
 | buffer | 1.69 mW | 2.44 GHz, 0.4 V peak on each tank node, 150 fF on each output | schematic | tt blocks 2026-12-22, buffer.sp |
 | cml23, cml2cmos, tspc23 x3, retimer (mmd) | 1.36 mW at 2.2 GHz, 1.42 mW at 2.8 GHz | modulus sequence 25, 22, 29, 21, 27, 24, with its 10 uA bias | schematic | tt blocks 2026-12-22, mmd.sp |
-| pfd and chargepump | 0.239 mW | 1 ns reference lead. Detector 43.4 uA, pump 146.0 uA, with its 10 uA bias | schematic | tt blocks 2026-12-22, pfdcp.sp |
-| bias | 0.029 mW | own current, without its four 10 uA outputs (0.078 mW with them) | schematic | tt blocks 2026-12-22, bias.sp |
+| pfd and chargepump | 0.276 mW | 1 ns reference lead. Detector 43.4 uA, pump 176.4 uA (its PMOS reference branch at 40 uA, for less flicker noise), with its 10 uA bias | schematic | tt blocks 2026-12-23, pfdcp.sp |
+| bias | 0.029 mW | own current, without its outputs of 10, 10, 10 and 110 uA (0.198 mW with them) | schematic | tt blocks 2026-12-23, bias.sp |
 | loopfilter | 1.3 nA leakage in lock. 2.44 mA (2.92 mW) while preset is high | | schematic | tt blocks 2026-12-22, loopfilter.sp |
-| Sum of the blocks in lock | 5.71 to 5.77 mW | mmd at 2.2 or 2.8 GHz | | |
-| All analog blocks in lock | 5.89 / 4.85 / 6.96 mW at tt / ss / ff | one transistor run of the whole loop | schematic, extracted bank | CI 93145b4, loop bench |
 
 The control logic is not simulated for power. The flow's own estimate for piafrac_ctrl, with its
-default switching activity at the slow corner, is 6.24 mW (CI 93145b4); it is not a
+default switching activity at the slow corner, is 6.24 mW (CI 07919eb); it is not a
 simulated figure and the specification's power row does not count the logic.
 
 Not measured: the control logic with the modulator, the kit buffers between the logic and the pll,
 the split of the divider's power between its CML and TSPC cells, and the supply current of the
-whole IP with en low. With en low the buffer draws 28.5 nA (buffer.sp) and the bias outputs fall to
-0.04 nA (bias.sp), both in tt blocks 2026-12-22. The other blocks' off current is not measured.
+whole IP with en low. With en low the buffer draws 28.5 nA (buffer.sp, tt blocks 2026-12-22) and the bias outputs fall to
+0.04 nA (bias.sp, tt blocks 2026-12-23). The other blocks' off current is not measured; the VCO tail's gate falls through its bypass to about the PMOS threshold and then through the filter resistor.
 
 ## Area
 
 | Part | Area | Basis |
 |---|---|---|
-| vco_tune, the drawn bank with its varactors | 11,610 um2 | drawn, DRC and LVS clean (CI 93145b4) |
+| vco_tune, the drawn bank with its varactors | 11,610 um2 | drawn, DRC and LVS clean (CI 07919eb) |
 | Loop filter capacitors C1, C2, C3 | about 70,200 um2 of cap_cmim plate, about 71,300 um2 with the kit's 0.6 um MIM spacing | estimate, not drawn |
-| Other large capacitors: VCO tail filter 5 pF, pump dump node 2.4 pF | about 4,900 um2 of plate | estimate, not drawn |
-| Control logic (piafrac_ctrl) | 82,033 um2 of cells (4,395 cells without fill, 713 of them flops) in a 186,778 um2 core, 44% utilisation | placed and routed by the stock OpenROAD flow (CI 93145b4) |
+| Other large capacitors: VCO tail filter 56 pF, pump dump node 2.4 pF | about 38,900 um2 of plate | estimate, not drawn |
+| Control logic (piafrac_ctrl) | 82,033 um2 of cells (4,395 cells without fill, 713 of them flops) in a 186,778 um2 core, 44% utilisation | placed and routed by the stock OpenROAD flow (CI 07919eb) |
 | Other analog blocks | not estimated | not drawn |
 | Coil | not part of the IP | |
 
@@ -420,30 +453,24 @@ plates add up to 70,160 um2, close to the 105.5 pF / 1.5 fF/um2 = 70,300 um2 tha
 give. Each unit stays under the kit's largest MIM device of 5,625 um2 (rule MIM.g of the kit's
 KLayout DRC deck), and the spacing is rule MIM.b of the same deck. The spacing figure assumes
 C1 as a 4 by 5 array and leaves out the resistors, the preset switches and the divider, the Metal5
-enclosure and the wiring. The tail filter (57.7 by 57.7 um) and the dump capacitor (40 by 40 um) are
+enclosure and the wiring. The tail filter (eight units of 68.3 by 68.3 um, 4,665 um2 and 7.0 pF each) and the dump capacitor (40 by 40 um) are
 sized the same way.
 
 ## Not yet verified
 
 Every item that CI still lists as open, in plain words, with its best figure so far.
 
-- Model against transistors, phase step. The model's response to a 40 ps phase step differs from
-  the transistors' by 272 / 60 / 285% at tt / ss / ff (CI 93145b4), against 20%. The best figure is
-  45.4% at tt, from a scratch fit of the VCO at the loop's own time step (Loop design failures). The
-  model's VCO is fitted in runs with coarser steps than the loop, and the trapezoidal rule then reads
-  the oscillator in the loop about 0.4 MHz faster. Three attempts are recorded.
-- Model against transistors, frequency step. 105 / 27 / 92% (CI 93145b4), against 20%. The best
-  figure is 12.2% at tt, within the limit, from the same scratch fit, which the bench does not use.
-- Integrated jitter. 3.11 / 2.16 / 3.12 ps (CI 93145b4, estimate), over 3 ps at tt and ff, so the
-  best figure at the worst corner is 3.12 ps. Earlier
-  attempts gave 3.32 / 2.89 / 3.65 ps, and 3.53 ps at ff with the tail gate filtered at 0.8 MHz. The
-  VCO's free-running noise is about 20 dB above the plan.
+- VCO free-running noise. -113.8 / -115.0 / -112.8 dBc/Hz at 1 MHz at tt / ss / ff (CI 07919eb,
+  estimate), against the plan's -117 dBc/Hz, although the jitter row is met with margin. One
+  attempt is recorded: the quiet tail took the slow part from about -98 to -115.9 / -117.7 / -114.6
+  dBc/Hz. The white part alone is -118.0 / -118.4 / -117.6 dBc/Hz, so -117 needs a lower white part
+  as well as a quieter tail device and cross-coupled pairs.
 - Crossings. Two items remain from the one-off runs at the crossings (Crossing corners). Band 15
   at ss with bcs passives, which had started at 2.3954 GHz, starts at 2.3842 GHz on the recentred
   bank (rerun of that crossing on 2026-12-22, extracted bank). With preset low the loop filter sources 230 nA
   into the pump output at ff, 105 C and 1.14 V, against a criterion of 70 nA, which moves the static
   lead by about 31 ps. The detector and pump deck finds no operating point at ss, -40 C and 1.14 V,
-  so those figures are missing there.
+  so those figures are missing there. The crossings have not been rerun on the VCO's new tail.
 - Fallback in the model. The pump model keeps its full current up to the rails, so in the model
   bench's temperature case every stored band locked again without a search at tt, ss and ff, and
   the fallback (search, refill, settle) has not been exercised by the fitted model. The logic bench
@@ -451,6 +478,3 @@ Every item that CI still lists as open, in plain words, with its best figure so 
 - Lock of the whole transistor loop. The one 192-cycle run with every block on transistors, at tt,
   crept by 4.2 ps between its last two 32-cycle windows, against 2 ps. It started about 6 mV above
   the loop's own lock point, which the loop bench now finds first. The run has not been repeated.
-- Start of the lock run. The settling run of the loop bench started 19.9 / 41.1 / 20.0 ps from its
-  settled error at tt / ss / ff, against the 40 ps of the lock form, so the lock shown at tt and ff
-  is from a smaller step.

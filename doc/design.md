@@ -11,12 +11,15 @@ the [datasheet](datasheet.md), and each design failure has a note of its own und
 
 ## Misses and the pump
 
-The jitter row misses at ff and stands in `signoff/pending` with its attempts
-([Noise and jitter](#noise-and-jitter), below). The agreement rows are met since the loop bench
+Every row of the specification is met at every corner since CI 07919eb: the jitter row with the VCO's
+new tail ([Noise and jitter](#noise-and-jitter), below), and the agreement rows since the loop bench
 compares twin responses, each side from its own lock state ([Lock on transistors](#lock-on-transistors)).
+The VCO's free-running noise still misses the plan's figure and stands in `signoff/pending`.
 
 The bandwidth and peaking rows are judged over every band that the search can choose for each of the
-40 channels. The pump is 88 uA (44 units) with an 8 uA bleed. With the drawn bank the VCO gain came
+40 channels. The pump is 88 uA (44 units) with an 8 uA bleed; its PMOS reference branch runs at
+40 uA on 20 units, so the up source copies the branch's flicker noise 2.2 times rather than 8.8
+([noise failures](failures/noise.md)). With the drawn bank the VCO gain came
 down into the plan's window, which brought the pump back to the plan's value from the 76 uA it had
 with the schematic bank ([chargepump failures](failures/chargepump.md)).
 
@@ -79,19 +82,30 @@ points of the cycle (`benches/pllbench/isf.py`). The reference is taken at a -15
 Each source is shaped by the loop's transfer functions from the same fit as the model bench, and
 the phase noise is integrated from 10 kHz to 10 MHz.
 
-The jitter misses its limit at ff (2.72 / 2.20 / 3.11 ps at tt / ss / ff). Nearly all of it is the
-VCO's (2.61 / 2.04 / 3.02 ps), whose free-running noise sits near -98 dBc/Hz at 1 MHz, about 20 dB
-above the plan. The merged extraction of the bank took the figure at tt under the limit (3.11 ps
-on Magic's extraction in CI 93145b4). The tail mirror copies the flicker noise
-of its diode and of the bias cell into the tail current, and the tail current moves the frequency
-through the tank's common mode by about 40 kHz/uA at each node. A filter on the tail gate with a
-0.8 MHz corner took 0.12 ps off at ff. A lower corner would outlast the sequencer's 1 us of VCO
-start. The row stays in the pending list with its attempts ([VCO phase noise failures](failures/noise_vco.md)).
+The VCO's tail was the largest source (design review DR19, DR21, DR23). vco_core now mirrors a
+110 uA reference from the bias cell 1:20 into its tail, both devices at 0.3 um, and filters the
+tail gate with 470 kohm and 56 pF, a 6 kHz corner, far below the loop bandwidth. A wide PMOS
+bypasses the resistor while preset is high or en is low, so the gate settles within the
+sequencer's 1 us VCO step (0.76 / 0.93 / 0.62 us after en at tt / ss / ff, model bench's start-up
+run) and again at every preset. Nothing that leaks sits on the filtered gate: the off pull-down is
+on the diode side, and the bypass's n-well is tied to the diode side, so its gate-side junction
+has no voltage across it. The vco bench reads the frequency with preset low, from the filter's
+settled state, +31.8 / +9.3 / +68.4 kHz from that with preset high, and `make tail-check` holds
+that difference to 0.2 MHz at ss, 105 C, with a planted fault (the n-well on vdd: -0.497 MHz).
+
+The noise bench reads the tail's noise through the frequency moved by a step at its gate, and the
+other devices' noise one device at a time ([VCO phase noise failures](failures/noise_vco.md)). The
+jitter is 0.83 / 0.81 / 0.89 ps at tt / ss / ff (CI 07919eb): the VCO 0.55 / 0.45 / 0.67 ps, the pump
+0.55 / 0.59 / 0.51 ps, the modulator and the bias cell under 0.2 ps. The VCO's free-running noise
+at 1 MHz is -113.8 / -115.0 / -112.8 dBc/Hz against the plan's -117: the white part alone is
+-118.0 / -118.4 / -117.6, the tail device's own flicker noise -117.9 / -119.6 / -117.2 and the
+cross-coupled pairs -121.0 / -122.6 / -119.1 dBc/Hz alone, and the filter resistor -128.7 / -132.4
+/ -126.0 dBc/Hz. That figure stays in the pending list with its first attempt.
 
 ![Phase noise by source at ff](plots/phase_noise_ff.png)
 
-The noise bench wrote this plot at ff in CI 7d5f075 (estimate from .noise and the impulse
-sensitivity, extracted bank).
+The noise bench wrote this plot at ff, the worst corner, in CI 07919eb (estimate from .noise and the
+impulse sensitivity, extracted bank).
 
 ## Crossings
 
@@ -178,7 +192,9 @@ and the charge a cycle that places the balance where the pump bench finds it) an
 exact state of R1, C1, C2, R3 and C3, with the preset source). `model/pll_model.sv` closes them into
 the analog loop. Each model bench run fits the parameters from its own block runs at the corner
 (all 16 bands over the pump window at both temperatures, the pump and detector bench, the divider
-delay, an AC fit of the loop filter and the bias start-up), writes them to its run folder and runs
+delay, an AC fit of the loop filter, the bias start-up and the VCO's start: a run that begins with
+en low and preset high, raises en through a kit buffer and ends 40 ns after the tail gate has
+settled, which a cheaper run with the tank held finds first), writes them to its run folder and runs
 `piafrac_ctrl` around the model in Verilator: cold start on all 40 channels, hops across the band
 both ways, hold, and a search at one temperature followed by hops at the other. Without a
 parameter file the model takes the plan's values, which the logic bench uses.
@@ -193,7 +209,7 @@ the standard's sample data in Vol 6, Part C). The bench fails on a hop that sear
 outside the DR8 bound or never raises the lock flag; hop_settle_us is the slowest of these and the
 four hops across the band, and the bench prints the slowest of each group. The runs add about one
 CPU-minute a corner. The plot is the slowest hop of all three corners, at ss, from the run folder of
-CI 7d5f075 (model fitted with the extracted bank); `make model` copies the slowest hop of a
+CI 07919eb (model fitted with the extracted bank); `make model` copies the slowest hop of a
 `signoff sim` run at tt to doc/plots/hop_worst_tt.png.
 
 ![Slowest table hop, at ss](plots/hop_worst_ss.png)

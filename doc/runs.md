@@ -31,6 +31,8 @@ failed stands in `signoff/pending` with its reason, and the run still exits 0.
 | Configurations side by side | a6a2330 | 2026-12-23, 00:59 to 01:32 | 33.3 min (1,999 s) | SIGNOFF FAIL for piafrac (spec ERROR), SIGNOFF PASS for vco_tune |
 | CI 7d5f075 | 7d5f075 | 2026-12-23, 01:38 to 02:14 | 35.9 min (2,154 s) | SIGNOFF OPEN for piafrac, SIGNOFF PASS for vco_tune, exit 0 |
 | CI a5960ef | a5960ef | 2026-12-23, 02:38 to 03:13 | 35.4 min (2,123 s) | SIGNOFF OPEN for piafrac, SIGNOFF PASS for vco_tune, exit 0 |
+| Quiet VCO tail, first run | 7b1c7e0 | 2026-12-23, 06:21 to 07:12 | 50.7 min (3,040 s), over the 40-minute budget | SIGNOFF PASS for piafrac, SIGNOFF PASS for vco_tune, exit 0 |
+| CI 07919eb | 07919eb | 2026-12-23, 07:28 to 08:07 | 38.0 min (2,282 s) | SIGNOFF PASS for piafrac, SIGNOFF PASS for vco_tune, exit 0 |
 
 The acceptance rows are the CI runs recorded when each stage of the work was accepted. Their
 records give the wall time and that CI passed, but neither the commit nor the last lines.
@@ -84,6 +86,41 @@ We note below what each run showed.
   ngspice helpers. spec passed 21 of 22 items in 1,711 s with every figure equal to CI 7d5f075's,
   and faults 2 of 2 in 302 s. Bench CPU minutes: loop 36.9 / 32.0 / 44.7, model 9.1 / 8.9 / 9.6,
   vco 9.3 / 8.8 / 9.7, noise 4.7 / 4.8 / 5.4, spur 1.4 / 1.4 / 1.4 (tt / ss / ff), flow 13.8.
+- Quiet VCO tail, first run. spec passed 22 of 22 items in 2,206 s, and faults 3 of 3 in 728 s:
+  piafrac signed off for the first time, but the run took 50.7 minutes. Bench CPU minutes: loop
+  48.9 / 38.6 / 58.4, model 10.3 / 10.3 / 12.9, vco 11.9 / 11.2 / 13.4, noise 5.6 / 7.4 / 7.9, spur
+  1.8 to 2.1 a run (tt / ss / ff), flow 16.8. The benches together started about 20 ngspice
+  processes on the 8 cores, and time-sliced the loop bench took a third more CPU for the same steps
+  than alone (36.4 minutes at tt). The flow bench, last in the queue, started at 30 minutes and
+  ended the spec part at 38. The fault on the pump reran the model bench with two at a time, so
+  its three corners ran in two batches of about six minutes. The loop bench's per-run CPU, taken
+  from ngspice's transient time, read more than the bench's own count (its blocks figure came out
+  negative). The fix: every ngspice run holds one of as many machine-wide tokens as there are
+  cores, the loop bench takes each run's CPU from its own process, its VCO fit runs beside the
+  first transistor run, and the model bench's fit and model runs go six and four at a time.
+- CI 07919eb. spec passed 22 of 22 items in 1,815 s, every figure equal to the first run's, and
+  faults 3 of 3 in 351 s; vco_tune passed every check. 634 unit tests passed. The README's results
+  table, the datasheet and the plots come from this run. With at most 8 ngspice processes at a time
+  the loop bench took 35.8 / 29.7 / 45.1 CPU minutes (25.2 / 24.1 / 26.3 minutes of wall time).
+  The spec part ended with the flow bench, which started at 26.1 minutes, last in the queue, and
+  ran 5.9 minutes; the pump fault's model bench ran its three corners in two batches of 3.2 and
+  2.6 minutes. CI stays under 40 minutes, but over the aim of 30.
+
+### CPU of each bench in CI 07919eb
+
+| Bench | tt | ss | ff | Runs in CI, faults counted | CPU min in CI |
+|---|---|---|---|---|---|
+| loop | 35.8 (25.2 min wall) | 29.7 (24.1) | 45.1 (26.3) | 3 | 111 |
+| model | 9.9 | 10.2 | 10.2 | 3, and 3 for chargepump_reference_width (9.1 / 9.1 / 9.6) | 58 |
+| vco | 10.5 | 10.0 | 11.7 | 3 | 32 |
+| noise | 5.0 | 5.1 | 5.7 | 3 | 16 |
+| spur | 1.4 | 1.3 | 1.3 | 3, and 5 mismatch samples at tt (1.35 to 1.45 each) | 11 |
+| flow | 13.5 (5.9 min wall) | | | 1 | 13.5 |
+| tail check | 0.8 | | | 1 for vco_bypass_well_vdd, and once on the clean copy | under 2 |
+| logic | 0.02 | | | 1, and 1 for band_search_last_pair after a model rebuild | under 3 |
+
+The whole of spec took about 214 CPU minutes, 27 minutes on 8 cores at full use. The aim of 30
+minutes needs the flow bench to start earlier or the loop bench's CPU lower.
 
 ### CPU of each bench in CI 7d5f075
 

@@ -67,3 +67,11 @@ Noise bench, channel 19, extracted bank, dBc/Hz at 1 MHz. The tail path's groups
 The shares in brackets are of the baseband part. The held runs alone read the filter resistor at -132.3 / -136.2 / -129.6 and the tail device at -124.2 / -126.2 / -123.5 dBc/Hz. The gate sensitivity is -986 / -664 / -1304 MHz/V. The plan's -117 dBc/Hz is missed by 2.1 to 4.4 dB. The white part alone leaves -122.5 to -126.2 dBc/Hz for every slow source together, against -114.2 to -117.5 now, so meeting the plan needs a lower white part as well as a quieter tail device (2.3e-18 to 4.9e-18 V^2/Hz at its gate at 1 MHz, on 220u by 0.3u) and quieter pairs. The filter resistor is not the limit.
 
 Run: noise bench at tt, ss and ff on the new core with the pump's reference branch at 40 uA (`signoff sim signoff/piafrac.toml noise --corner C`), 5.0 / 5.3 / 6.5 CPU minutes.
+
+## Filter resistor raised to 470 kohm
+
+Cause. The 220 kohm resistor above met the design review's R C^2 of 4e-16 s F at 20 mS (DR23) at tt, but not at ff once scaled by the tail's gm squared: the tail's gm at its operating point is 21 / 13 / 27 mS at tt / ss / ff, which needs 4.2 / 1.7 / 7.5e-16, and 220 kohm and 56 pF with bcs passives (198 kohm, 50.5 pF) gave about 5.1e-16.
+
+Fix. XRF is 470 kohm at tt (419 kohm with bcs passives), so R C^2 is 14.8 / 20 / 10.7e-16 with each corner's passives, and the corner falls to 6 kHz. The leakage times R doubles: the gate sits 32 / 16 / 52 uV below the diode with preset low, and the frequency differs from that with preset high by +31.8 / +9.3 / +68.4 kHz, within 0.2 MHz. In the noise bench the resistor alone reads -128.7 / -132.4 / -126.0 dBc/Hz at 1 MHz against -126.0 / -129.7 / -123.2 above, the free-running noise -113.8 / -115.0 / -112.8 dBc/Hz and the jitter 0.83 / 0.81 / 0.89 ps.
+
+Run: the CI run of commit 7b1c7e0 (noise and vco benches at every corner, extracted bank).
