@@ -67,18 +67,16 @@ def main():
 
     # PRESET HIGH AGAINST LOW
     tail = vco.tail_figures(BAND, vdd / 2, str(header), str(netlist), vdd, work / "runs")
-    runs = tail["runs"]
-    print(f"tail check at {CORNER['name']}, band {BAND}, vtune {vdd / 2:.3f} V, schematic bank")
-    print(f"f_preset_high_mhz = {runs['preset_high']['f_hz'] / 1e6:.4f}")
-    print(f"f_preset_low_mhz = {runs['preset_low']['f_hz'] / 1e6:.4f}")
-    print(f"preset_shift_mhz = {tail['preset_shift_hz'] / 1e6:.4f}")
-    print(f"gate_below_diode_uv = {runs['preset_low']['gate_below_diode_op_uv']:.3f}")
+    print(f"tail check at {CORNER['name']}, schematic bank")
+    for line in vco.tail_lines(tail, BAND, vdd):
+        print(line)
     print(f"tail_check_cpu_min = {ngspice.cpu_minutes():.2f}")
     verdict = vco.preset_verdict(tail["preset_shift_hz"])
     if verdict is not None:
         print(f"FAIL: {verdict}")
         sys.exit(1)
-    print("PASS: the frequency with preset low is within 0.2 MHz of that with preset high")
+    print(f"PASS: the frequency with preset low is within {vco.PRESET_SHIFT_LIMIT / 1e6:.1f} MHz of "
+          f"that with preset high")
 
 
 if __name__ == "__main__":

@@ -28,34 +28,6 @@ def curves_plot(path, curves, vdd, corner, view):
     figure.savefig(path, dpi=90)
 
 
-def tail_lines(tail, code, vdd):
-    runs = tail["runs"]
-    current = vco.TAIL_PUSH_CURRENT
-    # the operating point with preset low is the filter after many time constants: no current
-    # in its resistor but the gate's leakage
-    lines = [f"tail runs on band {code} at vtune {vdd / 2:.3f} V, {vco.TAIL_COUNT} cycles after "
-             f"{vco.TAIL_SETTLE_TIME * 1e9:.0f} ns, each from its operating point with the tail node "
-             f"at {tail['tail_start_v']:.4f} V, its mean in a probe run:"]
-    for case, label in (("preset_high", "preset high"),
-                        ("added", f"preset high, {current * 1e6:.0f} uA more tail current"),
-                        ("preset_low", "preset low, from the filter's settled state")):
-        result = runs[case]
-        lines.append(f"  {label}: {result['f_hz'] / 1e6:.4f} MHz, {result['drift_hz'] / 1e3:+.1f} kHz "
-                     f"between the halves, gate {result['gate_v']:.6f} V, "
-                     f"{result['gate_below_diode_op_uv']:.3f} uV below the diode at the operating "
-                     f"point, {result['gate_below_diode_uv']:.3f} uV below its mean over the count, "
-                     f"drift {result['gate_drift_uv']:+.2f} uV over the count")
-    low = runs["preset_low"]
-    return lines + [
-        f"tail_pushing_khz_per_ua = {tail['pushing_hz_per_a'] * 1e-9:.4f}",
-        f"f_preset_high_mhz = {runs['preset_high']['f_hz'] / 1e6:.4f}",
-        f"f_preset_low_mhz = {low['f_hz'] / 1e6:.4f}",
-        f"preset_shift_mhz = {tail['preset_shift_hz'] / 1e6:.4f}",
-        f"gate_below_diode_uv = {low['gate_below_diode_op_uv']:.3f}",
-        f"gate_drift_uv = {low['gate_drift_uv']:.2f}",
-    ]
-
-
 def main():
     header, netlist, work, corner, vdd, _temp = bench_env()
     work.mkdir(parents=True, exist_ok=True)
@@ -85,7 +57,7 @@ def main():
     except (vco.MeasurementError, ngspice.SimulationError) as error:
         verdict = f"the tail runs failed: {error}"
     else:
-        for line in tail_lines(tail, near, vdd):
+        for line in vco.tail_lines(tail, near, vdd):
             print(line)
         verdict = vco.preset_verdict(tail["preset_shift_hz"])
 
