@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test unit signoff pending loop model vco noise tail-check crossings crossings-vco clean
+.PHONY: all build test unit signoff pending loop model vco noise tail-check crossings crossings-vco crossings-model crossings-loop crossings-noise crossings-spur clean
 
 all: build
 
@@ -53,8 +53,13 @@ tail-check:
 crossings:
 	$(PYTHON) benches/crossings.py
 
+# every bench with corners, at the four crossings, outside CI (benches/crossings.toml)
+CROSSING_CORNERS := ss_cold,ff_hot,ss_bcs,ff_wcs
 crossings-vco: layout-merged
-	signoff sim benches/crossings.toml vco --corner ss_cold,ff_hot,ss_bcs,ff_wcs -j 2 --out build/crossings/vco
+	signoff sim benches/crossings.toml vco --corner $(CROSSING_CORNERS) -j 2 --out build/crossings/vco
+
+crossings-model crossings-loop crossings-noise crossings-spur: crossings-%: build
+	signoff sim benches/crossings.toml $* --corner $(CROSSING_CORNERS) -j 2 --out build/crossings/$*
 
 clean:
 	rm -rf build
