@@ -54,6 +54,7 @@ integrator's [datasheet](doc/datasheet.md).
 | Greatest peaking | 1.115 / 1.219 / 1.293 dB | 1.5 dB max | model |
 | Fractional spur, channel 0, 2 MHz offset | -88.2 / -89.2 / -85.0 dBc | -45 dBc max (stretch) | model |
 | Lock, two-run form | locked: spread 0.96 / 0.78 / 0.92 ps, drift -0.25 / -0.18 / -0.84 ps | within 10 ps, under 2 ps | loop, settling run (fitted VCO and divider) and three 40-cycle runs on transistors with the extracted bank |
+| Lock, 192 cycles with every block on transistors (one-off, tt only) | locked: spread 1.04 ps, drift +0.07 ps, settled 1.6158 ns (settling run 1.6173 ns), 6.02 mW, 33.3 CPU min for 287,993 steps | within 10 ps, under 2 ps | `python3 benches/dev/full_lock.py` in the environment of `signoff sim signoff/piafrac.toml loop --corner tt`, 2026-12-23, commit 409b02a, schematics with the extracted bank, from the loop bench's probe start ([Loop design failures](doc/failures/loop.md#whole-transistor-loop-from-the-probes-lock-point)) |
 | Settling run's start from its settled error | -45.6 / -41.9 / -47.5 ps | 40 ps (plan) | loop, settling run |
 | Power of all analog blocks in lock | 6.04 / 4.98 / 7.13 mW (vco_core 2.38 / 2.04 / 2.76, buffer 1.71 / 1.36 / 1.96) | 20 mW max (at tt) | loop, transistor twin run, a supply meter on each leaf |
 | Model against transistors, phase step | 5.60 / 5.09 / 4.12 % | 20 % max | loop, twin responses of the model and the transistors |

@@ -36,6 +36,21 @@ Fix. This is a bench fault, not a circuit one. The loop bench now runs eight cyc
 
 Run: scratch 40-cycle runs of the loop deck at tt, channel 19, and a scratch 1.2 us run of the VCO bench's deck; the loop bench at tt for the fix.
 
+## Whole transistor loop from the probe's lock point
+
+The 192-cycle run with every block on transistors was repeated at tt from the loop bench's own start, and it meets the lock criterion. The start is the one the bench hands its 40-cycle runs: band 7 tuned to 0.5251 V, the three-point fit, the first run, the eight-cycle probe (the loop's VCO +0.937 MHz from the VCO bench), the lock point 0.51103 V (14.08 mV below the VCO bench's vtune), and the reference placed at the bleed's lead less the modulator's mean quantization error. The deck is the 40-cycle twin's with 192 cycles. The bench's settling chain ran beside it from the same start.
+
+| Figure | Whole loop on transistors | Settling run |
+|---|---|---|
+| Spread of the last 32 cycles | 1.04 ps | 0.96 ps |
+| Drift between the last two windows | +0.07 ps | -0.25 ps |
+| Settled error | 1.6158 ns | 1.6173 ns |
+| Start from the settled error | +8.9 ps | -45.6 ps |
+
+The window means were 1.5901, 1.5888, 1.6125, 1.6163, 1.6158 and 1.6158 ns. The dip of about 27 ps over the first 64 cycles is the tank's start: the VCO ran 3.93, 1.17 and 0.40 MHz below the moved fit over its first three divider periods, and then 0.084 MHz below it on average (0.120 MHz over the last window), which is 1.3 to 1.9 mV at 64.7 MHz/V, against 6 mV in the earlier run. C1 went from 0.51101 V to 0.51199 V and still rose by 0.11 and 0.14 mV over the last two windows, the end of that millivolt's R1 C1 tail, which moves the error by well under the 2 ps allowed. Every ratio matched the word on p0..p3, and the pump answered 87.63 uA. The loop drew 6.023 mW over the last window (31 reference periods): vco_core 2.379, buffer 1.713, cml23 0.791, cml2cmos 0.416, chargepump 0.211, bias 0.186, vco_tune 0.137, tspc23 0.122, pfd 0.052 and retimer 0.015 mW. The run took 33.28 minutes of CPU for 287,993 steps (6.93 ms a step, 1,500 steps a reference cycle). The whole script took 43.15 minutes of CPU and 37.5 minutes of wall time.
+
+Run: benches/dev/full_lock.py at tt, channel 19, on commit 409b02a, in the header and netlist that `signoff sim signoff/piafrac.toml loop --corner tt` writes (schematics, with the merged extraction of the bank).
+
 ## Settling run balanced 14 ps late
 
 The settling run drove the detector's divider input from its phase-domain source behind 50 ohm and 5 fF. Its pump balanced at a raw error of 0.9477 ns, against 0.9336 ns on the pump bench and 0.9334 ns in the transistor runs, where the divider edge comes from the retimer's gate, so the settled error it handed to the transistor runs and to the agreement sat about 16 ps high (1.6344 ns). The source now drives the detector through a kit buffer, with a second one as the clock buffer's load. A scratch settling run at tt then balanced at 0.9356 ns and settled at 1.6181 ns (spread 1.13 ps, drift -0.01 ps).
