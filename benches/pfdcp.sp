@@ -7,6 +7,10 @@ pfd and chargepump: pump currents, transfer curve, static offset, pulse widths, 
 .include ../circuits/chargepump.sp
 .include ../circuits/loopfilter.sp
 .param vdd=1.2
+* The detector's stacks leave nodes with no DC path and the OSDI junctions add no gmin, so at ss
+* and -40 C the static sweep finds its operating point only with a 10 Gohm shunt on every node,
+* 0.1 nA a volt against the pump's 88 uA.
+.options rshunt=1e10
 .param period=10.4167n edge=80p first=5n offset=0 enable=1
 
 * SUPPLIES

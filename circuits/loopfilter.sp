@@ -1,12 +1,12 @@
 .subckt loopfilter cp vtune preset vdd vss
 * Multi-finger junctions are region estimates: as=ad=w*0.145u and ps=pd=w.
 
-* DIVIDER ENABLE
-* The preset gates open while preset is still near 1 V, ahead of the footer and of the header
-* behind this inverter, so the divider turning off does not reach C1. Tied straight to C1, the
-* divider dumped about 0.3 pC into it through the header-footer skew.
-XMI1P pb1 preset vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ drives the 60u header
+* RELEASE COMPENSATION
+* Closing the preset gates takes their channel and overlap charge from C1, 0.5 to 0.8 mV. pb1 rises
+* once the gates are off and returns about the same charge through XCK.
+XMI1P pb1 preset vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMI1N pb1 preset vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XCK c1node pb1 cap_cmim w=6.3u l=6.3u $ 60 fF, 68 fC at 1.14 V
 
 * FILTER
 XR1 cp c1node vss rppd w=1u l=77.6u b=0 $ 20 k
@@ -37,12 +37,13 @@ XC1U19 c1node vss cap_cmim w=50u l=66.5u
 XC1U20 c1node vss cap_cmim w=50u l=66.5u
 
 * PRESET DIVIDER
-XMHP top pb1 vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=8.7p ad=8.7p ps=60u pd=60u $ about 35 ohm
+* Only the footer switches. While preset is low the divider rests at vdd, so the off gates see a
+* negative gate-source voltage and C1 is tied to no leaking device. A gated header leaked 230 nA
+* into C1 at ff, 105 C and 1.14 V through the keeper resistor that then held mid at C1.
+XMHP top vss vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=8.7p ad=8.7p ps=60u pd=60u $ always on, about 35 ohm, tracks the footer
 XRDT top mid vss rppd w=10u l=8u b=0 $ 215 ohm
 XRDB mid bot vss rppd w=10u l=8u b=0
 XMFN bot preset vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=2.9p ad=2.9p ps=20u pd=20u $ matches the header drop
-* Keeps mid, top and bot defined while the divider is off.
-XRK mid c1node vss rppd w=0.5u l=38u b=0 $ 20 k
 
 * PRESET GATES
 * NMOS alone, at l=0.25u: near mid-rail the PMOS adds little, and at ss and -40 C a

@@ -7,6 +7,9 @@ XMn1u xu rst vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.5
 XMp3u yu xu vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ drives y high on reset
 XMn2u yu ref bu vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ evaluate on ref rise
 XMn3u bu xu vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* yu floats while ref is low. Without the keeper its leakage at ss and -40 C drifts it low, and with
+* both flip-flops set the reset loop has only a mid-rail operating point.
+XMku yu up vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.044p ad=0.044p ps=0.88u pd=0.88u $ keeper, about 1% of the evaluate stack
 
 * UP AND UPB
 XMpau yau yu vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u $ 0.6 of the output size, sets the skew
@@ -25,6 +28,7 @@ XMn1d xd rst vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.5
 XMp3d yd xd vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMn2d yd div bd vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMn3d bd xd vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMkd yd dn vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.044p ad=0.044p ps=0.88u pd=0.88u $ keeper, as on the reference side
 
 * DN AND DNB
 XMpad yad yd vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u

@@ -17,3 +17,11 @@ Run: schematic transients of the detector with the pump as load at tt, ss and ff
 With the delay on rppd and cap_cmim alone, sample came 2.37 ns after ref at ff and 3.69 ns at ss, against 2.98 ns at tt. rppd and cap_cmim move the same way, so their product spans 0.81 to 1.21 of typical. About two thirds of the capacitance is now the gate of a 4u by 3u NMOS beside 54 fF of cap_cmim. The delay then spans 2.64 to 3.39 ns.
 
 Run: schematic transient of benches/pfdcp.sp at ss and ff (sample_delay_ns).
+
+## No operating point at ss, -40 C and 1.14 V
+
+While ref is low and en high, yu (and yd) is held only by an off PMOS and an off NMOS. At tt the PMOS leakage wins and yu rests near 0.9 V, but at ss and -40 C the NMOS side wins: yu drifts low, up and dn both rise, and the reset loop through rst pulls yu back up. The only DC solution was then a mid-rail state of the whole loop (up and dn near 0.33 V), which gmin and source stepping could not reach, so the detector and pump deck stopped before its first figure and the model bench's pump transfer run stopped there as well. A 0.15u by 1u PMOS keeper from vdd to yu, gated by up (and one to yd, gated by dn), now holds the idle state; the evaluate stack outdrives it about a hundredfold. The detector now starts idle, and the transfer curve runs through both 4 ns leads.
+
+The static sweep of the deck still stopped at its 0.3 V point ("trouble with node ib"), although the operating point at mid-rail converges: the detector's stacks leave nodes with no DC path and the OSDI junctions add no gmin. The deck now has the same 10 Gohm shunt on every node as the divider deck. Its figures at ss, -40 C agree within 0.02% with a scratch run that reached its operating point without the shunt.
+
+Run: scratch operating points of the detector and pump deck at ss, -40 C (the detector alone, the pump alone, both, with and without the keeper), then the pfdcp deck of the crossing runs at the CI corners and the crossings.
