@@ -75,7 +75,9 @@ def transfer_deck(header, netlist, vdd, lags):
 
 {_front(vdd)}
 .ic v(cp)={half} v(vtune)={half} v(xlf.c1node)={half}
-.options method=trap
+* A 10 Gohm shunt on every node, as in the loop deck: at ss, -40 C and 1.14 V the initial
+* operating point under the forced filter voltages fails without it. 0.1 nA a volt against 88 uA.
+.options method=trap rshunt=1e10
 
 .control
 let k = 0
