@@ -254,6 +254,19 @@ def test_single_plateau_deck_measures_at_its_point():
     assert "plateau 1" not in deck and f"{stop:.4e}" in deck
 
 
+def test_window_deck_starts_later_from_the_low_end():
+    deck = fit.plateau_deck("h.spice", "n.spice", VDD, 0)
+    low = fit.plateau_times(start_time=fit.START_TIME_LOW)
+    assert fit.START_TIME_LOW > fit.START_TIME
+    assert low[0][0] == pytest.approx(fit.START_TIME_LOW)
+    for k, (start, _) in enumerate(low):
+        assert f"meas tran p{k}first when v(tankp)=v(tankn) rise=1 td={start:.4e}" in deck
+    assert f"{low[-1][1]:.4e}" in deck
+    # started at vdd/2, the first plateau is measured from the shorter start
+    high_first = fit.plateau_deck("h.spice", "n.spice", VDD, 0, points=[VDD / 2, 0.9 * VDD])
+    assert f"rise=1 td={fit.START_TIME:.4e}" in high_first
+
+
 def tank(capacitance, varactor):
     """Frequency of a 2.5 nH tank."""
     return 1 / (2 * np.pi * np.sqrt(2.5e-9 * (capacitance + varactor)))

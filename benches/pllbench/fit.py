@@ -19,6 +19,10 @@ CODES = vco.CODES
 # bank (band 8 at tt, against 60 ns plateaus) a plateau read 30 ns after start-up is 0.11 to 0.17
 # MHz low, and one read 18 ns after a step 0.07 to 0.17 MHz low.
 START_TIME = 30e-9
+# A run that starts below vdd/2, where the varactors hold the most charge, settles 10 ns longer:
+# at ff, 105 C and 1.14 V band 0 read at 30 ns on 0.3 V still fell by 0.28 MHz between the halves
+# of its count, and from 40 ns on it held within 20 kHz.
+START_TIME_LOW = 40e-9
 PLATEAU_SETTLE = 18e-9
 PLATEAU_COUNT = 8
 RAMP_TIME = 1e-9
@@ -174,11 +178,11 @@ def plateau_points(vdd):
     return [low, vdd / 2, high]
 
 
-def plateau_times(count=PLATEAU_COUNT, plateaus=3):
-    """(start of measure, end of plateau) for each plateau."""
+def plateau_times(count=PLATEAU_COUNT, plateaus=3, start_time=START_TIME):
+    """(start of measure, end of plateau) for each plateau; the first is measured from start_time."""
     slowest = 1 / vco.F_SLOWEST
     length = PLATEAU_SETTLE + (count + 2) * slowest
-    starts = [START_TIME - PLATEAU_SETTLE + k * length for k in range(plateaus)]
+    starts = [start_time - PLATEAU_SETTLE + k * length for k in range(plateaus)]
     return [(start + PLATEAU_SETTLE, start + length) for start in starts]
 
 
@@ -200,7 +204,7 @@ def plateau_deck(header, netlist, vdd, code, temp=None, count=PLATEAU_COUNT, poi
     two half-window spans are echoed in ps instead (10 fs).
     """
     points = plateau_points(vdd) if points is None else list(points)
-    times = plateau_times(count, len(points))
+    times = plateau_times(count, len(points), START_TIME_LOW if points[0] < vdd / 2 else START_TIME)
     half = count // 2
     stop = times[-1][1]
     measures = []

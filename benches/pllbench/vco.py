@@ -376,9 +376,12 @@ def kvco_at_mid(code, header, netlist, vdd, work, delta=KVCO_DELTA):
 # crossing times printed to six digits limit a 24-cycle count to about 25 kHz. The tail node
 # starts at its mean while oscillating, taken from a probe run: from a quarter of vdd it moves by
 # up to 20 mV (ss, ff) as the tank starts, which the tail's gate-drain capacitance puts on the
-# filtered gate as up to 44 uV, and with the bypass open that stays for the whole run.
+# filtered gate as up to 44 uV, and with the bypass open that stays for the whole run. The count
+# starts 60 ns in: at ff, 1.26 V, -40 C with wcs passives, vtune behind the output section and the
+# lowest varactor tap recover from the start with 15 to 20 ns, and from 40 ns the frequency still
+# moved by 124 kHz between the halves of the count.
 TAIL_PUSH_CURRENT = 20e-6
-TAIL_SETTLE_TIME = 40e-9
+TAIL_SETTLE_TIME = 60e-9
 TAIL_COUNT = 32
 TAIL_DRIFT = 100e3
 PRESET_SHIFT_LIMIT = 0.2e6
