@@ -205,7 +205,8 @@ def test_tail_deck_takes_the_current_from_the_tail_node_and_sets_preset():
     assert "ipushtail xvco.xcore.tail 0 dc 0.0000e+00" in alone
     assert "rpreset preset 0 1k" in alone
     assert "bgatebelow gatebelow 0 v=1e3*(v(ib_vco)-v(xvco.xcore.gate))" in alone
-    assert f"rise={1 + vco.TAIL_COUNT} td=4.0000e-08" in alone
+    assert f"rise={1 + vco.TAIL_COUNT} td={vco.TAIL_SETTLE_TIME:.4e}" in alone
+    assert vco.TAIL_SETTLE_TIME == pytest.approx(60e-9)
     assert "v(xvco.xcore.tail)=0.3000" in alone
     started = vco.tail_deck("h.spice", "n.spice", VDD, 8, 0.6, tail_start=0.3356)
     assert "v(xvco.xcore.tail)=0.3356" in started
