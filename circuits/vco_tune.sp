@@ -2,8 +2,8 @@
 * Multi-finger junctions are region estimates: as=ad=w*0.29u/2 and ps=pd=w.
 
 * FIXED TANK CAPACITANCE
-XCFIXP tankp tankn cap_cmim w=17.2u l=17.2u $ two halves, 0.89 pF in all: centres the range between ss with bcs and ff with wcs passives
-XCFIXN tankn tankp cap_cmim w=17.2u l=17.2u $ turned over, so each side has one bottom plate
+XCFIXP tankp tankn cap_cmim w=17.35u l=17.35u $ two halves, 0.9 pF in all: centres the range between ss with bcs and ff with wcs passives
+XCFIXN tankn tankp cap_cmim w=17.35u l=17.35u $ turned over, so each side has one bottom plate
 
 * BAND BIT 0
 XMIP0 bb0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u

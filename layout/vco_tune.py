@@ -119,9 +119,9 @@ def bias_resistor_pair(x, y_head, l):
 
 # FIXED CAPACITOR
 def fixed_cap(x0):
-    # Two 17.2 um caps across the axis, the second turned over, so that each tank
+    # Two 17.35 um caps across the axis, the second turned over, so that each tank
     # side has one top plate and one bottom plate with its Metal5 run to the spine
-    w = 17.2
+    w = 17.35
     cell = pcell("cmim", x0 + 0.6, -w / 2, w=f"{w}u", l=f"{w}u")
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.M0, x0 + 0.6 + w + 1.2 + GAP, w / 2)))
     for k, sign in enumerate((1, -1)):
