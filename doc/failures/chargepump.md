@@ -23,3 +23,9 @@ Run: linear-loop estimate (model/linear_loop.py) on the vco bench's tt curves, w
 The drawn bank tunes about 17% less than the schematic (63.8 MHz/V at vdd/2 at tt, 62.9 at ff), because Magic gives the varactors' shared diffusions about twice the schematic's area. With the 76 uA pump the loop gain then sat near the low end of its window. The noise bench at ff read 1.44 dB of peaking on channel 19 (band 10, 54 MHz/V), and a linear estimate with that run's filter put the peaking above 1.5 dB for any band tuning below about 51 MHz/V, which the S-shaped curves reach at the ends of the pump window. We set the pump back to the plan's 88 uA (44 units) with an 8 uA bleed, so the static lead stays at the plan's 0.95 ns. The same estimate then keeps 1.5 dB down to about 45 MHz/V, and a doubled gain at the top band still sits above 1.5 MHz of bandwidth, which the planted reference-width fault relies on.
 
 Run: noise bench at ff with the extracted bank (before the change), then the linear-loop estimate (model/linear_loop.py) with that run's fitted filter. The model bench's rows judge the change at every corner.
+
+## No operating point for the pump's transfer run at ss, -40 C and 1.14 V
+
+At the ss_cold crossing the noise bench stopped in the pump's transfer run ("Transient op failed, timestep too small"), the operating point that the detector-pump deck also fails to find there (Crossing corners, Listed, not mended). The jitter row at ss_cold is not measured until the pump and its decks find it.
+
+Run: `signoff sim benches/crossings.toml noise --corner ss_cold,ff_hot,ss_bcs,ff_wcs -j 2 --out build/crossings/cross-noise` (commit 409b02a).

@@ -64,3 +64,13 @@ Fix. The start-up run begins as the sequencer starts the VCO: en low, preset hig
 Run to 1 us after en with steps of at most 100 ps, the start-up cost 1.40 / 1.16 / 2.80 CPU minutes at tt / ss / ff (25,486 / 19,456 / 41,329 steps, against 3,758 before), which put the fit at 12.0 CPU minutes at ff, over its budget of 10. Once the tank oscillates ngspice takes about 30 ps steps, and at ff it oscillated for 0.44 us after its 90% point. The tank's run now ends 40 ns after the tail gate is within 1%, a time taken from a run with the tank held by 50 ohm at 1 ns steps (1,554 steps at ff); in the runs to 1 us the tank reached 90% 60 to 76 ns before the gate settled. At ff the start-up then took 0.97 + 0.05 CPU minutes (17,757 + 1,554 steps) with every figure unchanged.
 
 Runs: the model bench at tt, ss and ff before and after each change (signoff sim on the extracted bank).
+
+## Lock flag before settling in the temperature case at ff with wcs passives
+
+At the ff_wcs crossing the model bench met its cold start on 40 channels (worst 46.79 us), its 163 hops (worst 11.30 us) and the hold (channel 0, 3.56 kHz, fractional spur -90.0 dBc), then stopped in the temperature case: on channel 37, searched at -40 C and hopped at 105 C, the lock flag rose 11.56 us after the command and the frequency settled at 12.70 us. At 105 C the fitted bands sit 20 to 24 MHz below their -40 C frequencies.
+
+Cause. The lock detection fault above (Lock flag before the frequency settles): a hop whose stored band barely reaches its channel settles slowly with lockerr clean, and the flag rises at the hold-off plus 128 cycles.
+
+What remains. The design change to lock detection listed above. Until then hop_settle, cold_start, the bandwidth rows, peaking and frac_spur at ff_wcs are not printed, although the runs before the temperature case met them.
+
+Run: `signoff sim benches/crossings.toml model --corner ff_hot,ss_bcs,ff_wcs -j 1 --out build/crossings/cross-model` (commit 409b02a).

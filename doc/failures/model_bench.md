@@ -39,3 +39,13 @@ Fix, with the same physics and the same checks. The bank is simulated with its p
 The fit now takes 9.2 CPU minutes at tt (7.2 of them in plateau runs, 5.4 minutes of wall time for the whole model bench), and every model row at tt still holds (least bandwidth 0.904 MHz, greatest 1.014 MHz, peaking 1.12 dB, hop 9.76 us, cold start 45.7 us).
 
 Runs: one plateau run of band 8 on each netlist; 190 ns runs of bands 8 and 15 with 60 ns plateaus for the settling; whole-window runs of all 16 bands at tt on the merged bank; the old fit at tt on Magic's netlist; `signoff sim signoff/piafrac.toml model --corner tt` (build/signoff/ci-model-tt-final).
+
+## Fit plateau still drifting at ff, 105 C and 1.14 V
+
+At the ff_hot crossing the model bench's fit stopped in its first whole-window run (band 0): plateau 0 read spans of 1548.38 and 1548.55 ps for the two halves of its 8 cycles, a fall of 0.284 MHz, where the fit allows 1e-4 (0.258 MHz at 2.58 GHz). Every other band and plateau of the same run settled within the limit.
+
+Cause. The same start transient as the vco bench's tail probe at ff_wcs (VCO design failures, Tail probe still settling at ff with wcs passives): a scratch run of the band 0 deck held at 0.3 V reads 2582.75 MHz over the cycles from 20 ns, 2583.20 from 30 ns and 2583.12 to 2583.14 from 40 to 130 ns, so plateau 0, read 30 ns after start-up, still carries the last of an overshoot of the varactor taps and vtune. The window's first plateau is the one at the lowest vtune, where the varactors' charge moves most.
+
+What remains. The fit's first plateau needs a few more nanoseconds of settling at this crossing (START_TIME in the fit), at a small CPU cost; its drift criterion stays. Until then the model rows at ff_hot are not measured.
+
+Run: `signoff sim benches/crossings.toml model --corner ff_hot,ss_bcs,ff_wcs -j 1 --out build/crossings/cross-model` (commit 409b02a), then a 200 ns scratch run of the band 0 deck.

@@ -76,3 +76,13 @@ Run: noise bench on patched copies in scratch at tt and ff (4.7 to 5.7 CPU minut
 `make tail-check` (benches/tailcheck.py) runs the vco bench's three tail runs alone at the hot slow corner (ss, 105 C, 1.14 V, wcs passives) on the schematic bank, band 8 at vdd/2, and fails when preset low and high differ by more than 0.2 MHz. It takes about 1 CPU minute. The fault vco_bypass_well_vdd (tests/faults/vco_bypass_well_vdd.patch) ties the bypass's n-well to vdd, and signoff's faults check expects the check to fail with its message. With the 470 kohm resistor the clean check reads +9.1 kHz (gate 15.6 uV below the diode) and the patched copy -0.497 MHz (gate 811 uV above the diode).
 
 Run: `make tail-check` in the repository and in a patched copy, before CI.
+
+## Tail probe still settling at ff with wcs passives
+
+At the ff_wcs crossing (ff, 1.26 V, -40 C, wcs) the vco bench measured every band and range figure and then stopped in its first tail run, the probe with preset high: the frequency moved by 123.6 kHz between the halves of its 32-cycle count, against the bench's 100 kHz. The other crossings read 78.0 (ss_cold), 14.9 (ff_hot) and 18.6 kHz (ss_bcs) in the same run.
+
+Cause. Not the tail node's start: the probe deck rerun with the tail node started at its mean (0.392 V instead of a quarter of vdd) still moves by 112 kHz. A 160 ns run of the same deck shows the tank at 2447.84 / 2448.27 / 2448.50 / 2448.58 MHz over 16-cycle windows from 30, 40, 60 and 100 ns. Two nodes are still moving at 40 ns: vtune, fed through the filter's output section, is pulled 4 mV low by the varactor gates' charge as the swing builds and comes back with about 20 ns (0.6258 V at 20 ns, 0.6288 at 40 ns, 0.6298 at 100 ns, at 70 MHz/V), and the lowest varactor bias tap sp0 falls from 0.923 to 0.903 V with about 15 ns. The swing is largest at ff with 1.26 V and the wcs resistors are slowest, so only this crossing outlasts the 40 ns.
+
+What remains. This is the bench's start, not the product, where the tank runs for 1 us before the loop closes. The tail runs need a start that has settled at every corner and crossing (a longer settle, or a start from a first run's vtune and tap voltages), in the vco bench's tail deck; the drift criterion stays. Until then the tail figures at ff_wcs are missing.
+
+Runs: the vco bench at the four crossings (build/crossings/cross-vco, commit 409b02a), then scratch reruns of its ff_wcs probe deck (tail start 0.392 V; 160 ns with the tap and vtune averages).

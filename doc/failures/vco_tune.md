@@ -56,3 +56,13 @@ Effect at tt (vco bench, 8 ps steps): the lowest frequency moves from 2.2878 to 
 ## Merged netlist first built by the layout target
 
 The first rule built the merged netlist as part of `make layout`, which is also the build of the bank's planted fault missing_via4. On a copy of the tree with that patch applied, `make layout` stopped in the extraction step (`signoff extract` refuses a layout that does not match: 38 nets against 30), so the fault run would have ended in a failed build, which counts as no catch, instead of in lvs. The merged netlist now has a target of its own (layout-merged), which `make build` and `make vco` take and the fault builds do not. Run: `make layout` on a patched copy of the tree, before and after the change.
+
+## Band 15 above 2.39 GHz again at ss with bcs passives, on the merged bank and the quiet tail
+
+The ss_bcs crossing on the merged extraction and the new tail starts band 15 at 2.3926 GHz, 2.6 MHz above the range's low limit (range_low missed). The same crossing read 2.3842 GHz on Magic's netlist with the old tail, so the bands moved up by 8.4 MHz there, as the merge had foretold (7 MHz at tt). The high end keeps room: f_high_ghz reads 2.5106 GHz at ff_wcs, 20.6 MHz above 2.49, and 2.5843 to 2.7022 at the other crossings.
+
+Cause. The merged netlist gives the varactors their drawn diffusions (less junction capacitance than Magic's netlist simulated), which raised every band; the 8 MHz of margin left by the last recentring did not cover it.
+
+What remains. The fixed capacitor must grow again, by about 15 fF (about 11 MHz down near 2.4 GHz, which leaves about 9 MHz each side, at ss_bcs low and at ff_wcs high), then DRC, LVS, the bank's configuration and the vco bench at every corner and crossing. Not done here: the bank is the drawn block.
+
+Run: `signoff sim benches/crossings.toml vco --corner ss_cold,ff_hot,ss_bcs,ff_wcs -j 2 --out build/crossings/cross-vco` (commit 409b02a, merged extraction of the bank).
