@@ -84,25 +84,31 @@ row's limit. Every figure comes from the schematic blocks and the extracted bank
 | range_low | 2.39 GHz max | 2.2573 met (bench) | 2.3312 met (bench) | 2.3926 missed (bench) | 2.2057 met (bench) | vco |
 | range_high | 2.49 GHz min | 2.5843 met (bench) | 2.6212 met (bench) | 2.7022 met (bench) | 2.5106 met (bench) | vco |
 | band_overlap | 20% min | 37.4 met (bench) | 47.4 met (bench) | 42.1 met (bench) | 48.2 met (bench) | vco |
-| lock | 1 | not run | not run | not run | not run | loop: waits for the loop filter and pump mends |
+| lock | 1 | not run | not run | not run | not run | loop: the mends came with too little time left for about 40 CPU minutes a crossing |
 | lock_typical, power | tt only | no crossing | no crossing | no crossing | no crossing | rows at tt alone |
 | phase_step_agreement | 20% max | not run | not run | not run | not run | loop, as lock |
 | freq_step_agreement | 20% max | not run | not run | not run | not run | loop, as lock |
-| hop_settle | 20 us max | not run | not measured | 8.535 met | 11.30 met (bench) | model |
-| cold_start | 60 us max | not run | not measured | 44.51 met | 46.79 met (bench) | model |
-| bandwidth_min | 0.6 MHz min | not run | not measured | 0.9029 met | 0.8920 met (bench) | model |
-| bandwidth_max | 1.5 MHz max | not run | not measured | 1.0779 met | 0.9371 met (bench) | model |
-| peaking | 1.5 dB max | not run | not measured | 1.235 met | 1.079 met (bench) | model |
-| frac_spur | -45 dBc max | not run | not measured | -83.73 met | -90.0 on channel 0 in the hold (bench) | model |
-| jitter, jitter_stretch | 3 ps, 2.5 ps max | not measured | 0.8001 met | 0.7567 met | not measured | noise |
+| hop_settle | 20 us max | 10.78 met (bench, B) | not measured | 8.535 met | 11.30 met (bench) | model |
+| cold_start | 60 us max | 46.60 met (bench, B) | not measured | 44.51 met | 46.79 met (bench) | model |
+| bandwidth_min | 0.6 MHz min | 0.8304 met (bench, B) | not measured | 0.9029 met | 0.8920 met (bench) | model |
+| bandwidth_max | 1.5 MHz max | 1.1418 met (bench, B) | not measured | 1.0779 met | 0.9371 met (bench) | model |
+| peaking | 1.5 dB max | 1.293 met (bench, B) | not measured | 1.235 met | 1.079 met (bench) | model |
+| frac_spur | -45 dBc max | -89.0 in the hold (bench, B) | not measured | -83.73 met | -90.0 on channel 0 in the hold (bench) | model |
+| jitter, jitter_stretch | 3 ps, 2.5 ps max | 0.801 met (B) | 0.8001 met | 0.7567 met | 0.9041 met (B) | noise |
 | ref_spur | -40 dBc max | -68.82 met | -65.08 met | -64.19 met | -70.44 met | spur |
 | ref_spur_mismatch | -40 dBc max | -68.05 worst met | -63.66 worst met | -63.46 worst met | -69.02 worst met | spur, five samples a crossing |
 | logic and flow rows | | no corners | | | | the logic bench runs once around the model, the flow at its own Liberty corners |
 
+(B) marks a run on merge commit ae787dd, after the loop filter's leak and the detector-pump
+operating point were mended (After the loop filter and detector mends, below); every other figure is
+from commit 409b02a.
+
 Why a row is not run or not measured:
 
-- ss_cold, model: the pump's transfer run finds no operating point there (pfd and chargepump,
-  Listed, not mended); the model bench waits for that mend.
+- ss_cold, model, on 409b02a: the pump's transfer run found no operating point there. On ae787dd the
+  bench met cold start on 40 channels, 163 hops, the linear loop and the hold on channel 0, then
+  stopped in the temperature case on channel 32 (lock flag at 11.56 us, settled at 12.36 us), the
+  fault it shows at ff_wcs.
 - ff_hot, model: the fit's first plateau (band 0, lowest vtune) still drifts by 0.284 MHz between
   its halves, against 0.258 MHz (Model bench design failures, Fit plateau still drifting at ff, 105 C
   and 1.14 V). No row printed.
@@ -111,9 +117,10 @@ Why a row is not run or not measured:
   temperature case at ff with wcs passives). The rows above come from the runs before it: cold start
   on 40 channels, 163 hops, the linear loop at every band and channel and the hold on channel 0; the
   frac_spur row's own near-integer channel was not reached, the hold's spur stands in.
-- ss_cold, noise: the same pump operating point as the model bench.
-- ff_wcs, noise: the edge-slew deck loses the first reference edge, because the detector starts with
-  up and dn at mid-rail (pfd failures, Detector start at ff with wcs passives).
+- ss_cold, noise, on 409b02a: the same pump operating point as the model bench; met on ae787dd.
+- ff_wcs, noise, on 409b02a: the edge-slew deck lost the first reference edge, because the detector
+  started with up and dn at mid-rail (pfd failures, Detector start at ff with wcs passives); met on
+  ae787dd, whose detector keepers hold the idle state.
 - ff_wcs, vco: every range figure was printed, then the tail probe still moved by 123.6 kHz between
   the halves of its count, against 100 kHz (VCO design failures, Tail probe still settling at ff with
   wcs passives). One failed crossing leaves signoff's three vco rows not measured.
@@ -215,6 +222,57 @@ every criterion at all seven conditions. Icp R1 spreads by 1.153 over them.
 The bias cell now gives the VCO its 110 uA line (94 to 130 uA over the seven conditions); its other
 figures are those of the first run. The deck folds div_delay_ps into one input period, so a delay
 longer than a period reads short (ss: 9.5 ps at 2.2 GHz stands for 464 ps).
+
+## After the loop filter and detector mends
+
+The loop filter's off divider now rests at vdd through an always-on header, and the detector's
+flip-flops have keepers on their dynamic nodes, with a 10 Gohm node shunt in the detector-pump deck
+and the pump's transfer run. These runs are on merge commit ae787dd (2026-12-23), schematic blocks
+and the extracted bank.
+
+| Run | Command | Out folder | CPU minutes |
+|---|---|---|---|
+| model at ss_cold | `signoff sim benches/crossings.toml model --corner ss_cold -j 1` | build/crossings/cross-model-b | fit 9.62, then stopped in the temperature case |
+| noise at ss_cold, ff_wcs | `signoff sim benches/crossings.toml noise --corner ss_cold,ff_wcs -j 2` | build/crossings/cross-noise-b | 5.53, 5.69 |
+| decks | `python3 benches/crossings.py --decks loopfilter,pfdcp --corners all --jobs 2` | build/crossings/cross-decks-b | about 8 minutes of wall time |
+
+The loopfilter and pfdcp decks met every criterion at all seven conditions, ss_cold included.
+
+| Figure | tt | ss | ff | ss_cold | ff_hot | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|
+| loopfilter: leak_low_na, leak_high_na | 0.001, 0.037 | -0.013, 0.026 | 0.003, 0.090 | 0.000, 0.003 | -0.452, 0.237 | -0.013, 0.026 | 0.003, 0.090 |
+| loopfilter: settle_ns | 107.7 | 147.1 | 81.2 | 144.4 | 92.8 | 109.0 | 114.1 |
+| loopfilter: c1_error_mv | 0.006 | 0.122 | 0.000 | 0.118 | 0.001 | 0.008 | 0.009 |
+| loopfilter: release_step_mv | -0.050 | 0.120 | -0.278 | 0.144 | -0.164 | 0.044 | -0.121 |
+| pfdcp: up_mid_ua, dn_mid_ua | 89.4, 89.0 | 89.2, 88.8 | 89.6, 89.1 | 87.8, 87.9 | 92.6, 91.5 | 90.4, 89.3 | 89.2, 88.9 |
+| pfdcp: up_window_pct, dn_window_pct | 99.4, 98.4 | 98.5, 98.0 | 99.6, 98.6 | 99.4, 99.4 | 99.0, 97.3 | 98.4, 96.9 | 99.6, 98.9 |
+| pfdcp: mismatch_mid_pct | 0.44 | 0.38 | 0.57 | -0.02 | 1.26 | 1.25 | 0.37 |
+| pfdcp: slope_lock_ua | 87.1 | 86.7 | 87.0 | 86.3 | 88.7 | 87.6 | 86.8 |
+| pfdcp: static_offset_ns | 0.962 | 0.960 | 0.962 | 0.959 | 0.958 | 0.956 | 0.964 |
+| pfdcp: skew_max_ps | 6.1 | 7.6 | 4.3 | 8.6 | 5.7 | 7.8 | 4.2 |
+| pfdcp: sample_delay_ns, lead_delay_ns | 3.04, 2.49 | 3.45, 2.71 | 2.68, 2.25 | 3.26, 2.71 | 2.92, 2.28 | 2.84, 2.18 | 3.31, 2.86 |
+| pfdcp: lockerr at 1 ns / 4 ns, both leads | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 |
+| pfdcp: power_uw | 276 | 255 | 299 | 247 | 272 | 259 | 297 |
+
+Noise bench:
+
+| Figure | ss_cold | ff_wcs |
+|---|---|---|
+| jitter_ps | 0.801 | 0.904 |
+| L at 100 kHz / 1 MHz / 10 MHz (dBc/Hz) | -99.3 / -107.3 / -125.1 | -97.5 / -107.1 / -125.9 |
+| vco_l_1mhz_dbc_hz, margin against -117 | -116.34, -0.66 | -113.06, -3.94 |
+| tail device, cross-coupled pairs, filter resistor | -120.1, -123.8, -132.2 | -117.1, -119.5, -128.6 |
+| jitter by source: VCO, pump, MASH, divider, bias (ps) | 0.412, 0.615, 0.163, 0.138, 0.155 | 0.650, 0.567, 0.144, 0.121, 0.114 |
+
+Model bench at ss_cold, before the temperature case: least bandwidth 0.8304 MHz, greatest 1.1418
+MHz, peaking 1.293 dB, worst hop 10.78 us (32 to 33, band 5), worst cold start 46.60 us, hold on
+channel 0 within 5.72 kHz with a fractional spur of -89.0 dBc at 2 MHz. The VCO's start was slow
+there: vco_running_us 1.27 and vco_gate_settled_us 1.32, beyond the sequencer's 1 us VCO step (VCO
+design failures, Gate settling beyond the VCO step at ss, -40 C).
+
+The loop bench was not run at the crossings: the mends arrived with too little time left for its
+40 CPU minutes a crossing. The vco bench was not rerun, since neither mend touches the VCO's
+netlist.
 
 ## Results of the first crossing runs
 
@@ -336,8 +394,13 @@ After these runs the fixed capacitor of the bank was raised from two 17 um halve
   against 0.258 MHz, from the same start transient, 30 ns after start-up.
 - model bench at ff_wcs: the temperature case stops on channel 37 (lock flag at 11.56 us, settled at
   12.70 us), the lock-detection fault already listed for the CI corners.
-- noise bench at ff_wcs: the detector starts with up and dn at mid-rail and loses the first
-  reference edge of the edge-slew deck.
-- noise and model benches at ss_cold: the pump's operating point, as in the detector-pump deck.
+- noise bench at ff_wcs: the detector started with up and dn at mid-rail and lost the first
+  reference edge of the edge-slew deck; cleared by the detector's keepers (ae787dd).
+- noise and model benches at ss_cold: the pump's operating point, as in the detector-pump deck;
+  cleared by the node shunt and the keepers (ae787dd). The model bench at ss_cold then stops in the
+  temperature case on channel 32, as at ff_wcs.
+- VCO start at ss_cold: the tail gate settles 1.32 us after en, beyond the sequencer's 1 us VCO step.
+- The loop filter's leak at ff_hot and the detector-pump deck at ss_cold above are mended (ae787dd):
+  0.45 nA at most, and every detector and pump criterion met at all seven conditions.
 
 Each is in the failure notes of its block, with its cause and what remains.

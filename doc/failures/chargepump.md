@@ -26,6 +26,6 @@ Run: noise bench at ff with the extracted bank (before the change), then the lin
 
 ## No operating point for the pump's transfer run at ss, -40 C and 1.14 V
 
-At the ss_cold crossing the noise bench stopped in the pump's transfer run ("Transient op failed, timestep too small"), the operating point that the detector-pump deck also fails to find there (Crossing corners, Listed, not mended). The jitter row at ss_cold is not measured until the pump and its decks find it.
+At the ss_cold crossing the noise bench stopped in the pump's transfer run ("Transient op failed, timestep too small"), the operating point that the detector-pump deck also fails to find there (Crossing corners, Listed, not mended). The node shunt now in the pump's transfer run and the detector's keepers (pfd failures, No operating point at ss, -40 C and 1.14 V) cleared it: the noise bench met the jitter row there (0.801 ps, merge commit ae787dd, build/crossings/cross-noise-b).
 
 Run: `signoff sim benches/crossings.toml noise --corner ss_cold,ff_hot,ss_bcs,ff_wcs -j 2 --out build/crossings/cross-noise` (commit 409b02a).

@@ -71,6 +71,6 @@ At the ff_wcs crossing the model bench met its cold start on 40 channels (worst 
 
 Cause. The lock detection fault above (Lock flag before the frequency settles): a hop whose stored band barely reaches its channel settles slowly with lockerr clean, and the flag rises at the hold-off plus 128 cycles.
 
-What remains. The design change to lock detection listed above. Until then hop_settle, cold_start, the bandwidth rows, peaking and frac_spur at ff_wcs are not printed, although the runs before the temperature case met them.
+What remains. The design change to lock detection listed above. The model bench at ss_cold stops the same way on channel 32 (lock flag at 11.56 us, settled at 12.36 us; merge commit ae787dd, build/crossings/cross-model-b). Until then hop_settle, cold_start, the bandwidth rows, peaking and frac_spur at ff_wcs and ss_cold are not printed, although the runs before the temperature case met them.
 
 Run: `signoff sim benches/crossings.toml model --corner ff_hot,ss_bcs,ff_wcs -j 1 --out build/crossings/cross-model` (commit 409b02a).

@@ -32,6 +32,6 @@ At the ff_wcs crossing the noise bench stopped in its edge-slew deck: the second
 
 Cause. The detector's flip-flops had no defined start: the operating point left their TSPC nodes at mid-rail, as in the detector-pump deck at ss_cold (No operating point at ss, -40 C and 1.14 V, above), whose keepers now hold the idle state.
 
-What remains. A defined start of the detector (a reset that holds while en is low and releases cleanly), which belongs to the detector; the edge-slew deck's measures stay. Until then the jitter row at ff_wcs is not measured.
+Fix. The keepers of the section above hold the idle state; the noise bench at ff_wcs then met the jitter row (0.904 ps, merge commit ae787dd, build/crossings/cross-noise-b).
 
 Run: `signoff sim benches/crossings.toml noise --corner ss_cold,ff_hot,ss_bcs,ff_wcs -j 2 --out build/crossings/cross-noise` (commit 409b02a), then the edge-slew deck with extra measures in scratch.

@@ -86,3 +86,11 @@ Cause. Not the tail node's start: the probe deck rerun with the tail node starte
 What remains. This is the bench's start, not the product, where the tank runs for 1 us before the loop closes. The tail runs need a start that has settled at every corner and crossing (a longer settle, or a start from a first run's vtune and tap voltages), in the vco bench's tail deck; the drift criterion stays. Until then the tail figures at ff_wcs are missing.
 
 Runs: the vco bench at the four crossings (build/crossings/cross-vco, commit 409b02a), then scratch reruns of its ff_wcs probe deck (tail start 0.392 V; 160 ns with the tap and vtune averages).
+
+## Gate settling beyond the VCO step at ss, -40 C
+
+At the ss_cold crossing the model bench's start-up run read vco_running_us 1.27 and vco_gate_settled_us 1.32 (0.60 and 0.68 at ss_bcs, 0.80 and 0.88 at ff_wcs), beyond the sequencer's 1 us VCO step, which the plan asks the gate to meet. The bypass PMOS has its source at the diode's 0.54 V there, and its threshold is highest when cold. The cold start still settled within 46.60 us on every channel, since the search's first window follows, but the first SAR counts may read a VCO still moving.
+
+What remains. A stronger bypass at the cold corners (wider, or an NMOS beside the PMOS) or a longer VCO step in the sequencer. Not a row of the specification.
+
+Run: `signoff sim benches/crossings.toml model --corner ss_cold -j 1 --out build/crossings/cross-model-b` (merge commit ae787dd).
