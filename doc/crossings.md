@@ -270,6 +270,12 @@ channel 0 within 5.72 kHz with a fractional spur of -89.0 dBc at 2 MHz. The VCO'
 there: vco_running_us 1.27 and vco_gate_settled_us 1.32, beyond the sequencer's 1 us VCO step (VCO
 design failures, Gate settling beyond the VCO step at ss, -40 C).
 
+Spur bench at ss_cold and ff_hot (`signoff sim benches/crossings.toml spur --corner ss_cold,ff_hot
+-j 2`, build/crossings/cross-spur-b): ref_spur_dbc -68.82 and -65.08, as on 409b02a, so the filter's
+former leak did not set the spur at ff_hot; mismatch samples -67.99 worst of five at ss_cold and
+-63.58 worst of the four that had finished at ff_hot when this note was written. 1.6 to 2.2 CPU
+minutes a run.
+
 The loop bench was not run at the crossings: the mends arrived with too little time left for its
 40 CPU minutes a crossing. The vco bench was not rerun, since neither mend touches the VCO's
 netlist.
