@@ -25,3 +25,13 @@ While ref is low and en high, yu (and yd) is held only by an off PMOS and an off
 The static sweep of the deck still stopped at its 0.3 V point ("trouble with node ib"), although the operating point at mid-rail converges: the detector's stacks leave nodes with no DC path and the OSDI junctions add no gmin. The deck now has the same 10 Gohm shunt on every node as the divider deck. Its figures at ss, -40 C agree within 0.02% with a scratch run that reached its operating point without the shunt.
 
 Run: scratch operating points of the detector and pump deck at ss, -40 C (the detector alone, the pump alone, both, with and without the keeper), then the pfdcp deck of the crossing runs at the CI corners and the crossings.
+
+## Detector start at ff with wcs passives
+
+At the ff_wcs crossing the noise bench stopped in its edge-slew deck: the second rise of up was never found within the 20 ns run. A scratch copy of the deck shows up and dn both at about 0.68 V at 1 ns, out of the operating point, and both clearing at 5.4 ns, after the first reference edge (4.95 ns), so that edge is lost and up rises only once, at 15.58 ns.
+
+Cause. The detector's flip-flops had no defined start: the operating point left their TSPC nodes at mid-rail, as in the detector-pump deck at ss_cold (No operating point at ss, -40 C and 1.14 V, above), whose keepers now hold the idle state.
+
+Fix. The keepers of the section above hold the idle state; the noise bench at ff_wcs then met the jitter row (0.904 ps, merge commit ae787dd, build/crossings/cross-noise-b).
+
+Run: `signoff sim benches/crossings.toml noise --corner ss_cold,ff_hot,ss_bcs,ff_wcs -j 2 --out build/crossings/cross-noise` (commit 409b02a), then the edge-slew deck with extra measures in scratch.
