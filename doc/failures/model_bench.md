@@ -46,6 +46,6 @@ At the ff_hot crossing the model bench's fit stopped in its first whole-window r
 
 Cause. The same start transient as the vco bench's tail probe at ff_wcs (VCO design failures, Tail probe still settling at ff with wcs passives): a scratch run of the band 0 deck held at 0.3 V reads 2582.75 MHz over the cycles from 20 ns, 2583.20 from 30 ns and 2583.12 to 2583.14 from 40 to 130 ns, so plateau 0, read 30 ns after start-up, still carries the last of an overshoot of the varactor taps and vtune. The window's first plateau is the one at the lowest vtune, where the varactors' charge moves most.
 
-What remains. The fit's first plateau needs a few more nanoseconds of settling at this crossing (START_TIME in the fit), at a small CPU cost; its drift criterion stays. Until then the model rows at ff_hot are not measured.
+Fix. A fit run that starts below vdd/2, which is every whole-window run, now reads its first plateau 40 ns after start-up instead of 30 ns; runs that start at vdd/2 keep 30 ns, and the drift criterion stays. The model bench at ff_hot then met every row and assertion (commit 4f44597, `signoff sim benches/crossings.toml model --corner ff_hot --out build/crossings/lead-model-ff_hot`): hop 8.627 us, cold start 44.631 us, bandwidth 0.9454 to 1.0315 MHz, peaking 1.215 dB, frac_spur -87.5 dBc, the temperature case locked without a search.
 
 Run: `signoff sim benches/crossings.toml model --corner ff_hot,ss_bcs,ff_wcs -j 1 --out build/crossings/cross-model` (commit 409b02a), then a 200 ns scratch run of the band 0 deck.

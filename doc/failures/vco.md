@@ -83,9 +83,9 @@ At the ff_wcs crossing (ff, 1.26 V, -40 C, wcs) the vco bench measured every ban
 
 Cause. Not the tail node's start: the probe deck rerun with the tail node started at its mean (0.392 V instead of a quarter of vdd) still moves by 112 kHz. A 160 ns run of the same deck shows the tank at 2447.84 / 2448.27 / 2448.50 / 2448.58 MHz over 16-cycle windows from 30, 40, 60 and 100 ns. Two nodes are still moving at 40 ns: vtune, fed through the filter's output section, is pulled 4 mV low by the varactor gates' charge as the swing builds and comes back with about 20 ns (0.6258 V at 20 ns, 0.6288 at 40 ns, 0.6298 at 100 ns, at 70 MHz/V), and the lowest varactor bias tap sp0 falls from 0.923 to 0.903 V with about 15 ns. The swing is largest at ff with 1.26 V and the wcs resistors are slowest, so only this crossing outlasts the 40 ns.
 
-What remains. This is the bench's start, not the product, where the tank runs for 1 us before the loop closes. The tail runs need a start that has settled at every corner and crossing (a longer settle, or a start from a first run's vtune and tap voltages), in the vco bench's tail deck; the drift criterion stays. Until then the tail figures at ff_wcs are missing.
+Fix. This is the bench's start, not the product, where the tank runs for 1 us before the loop closes. The tail runs now count from 60 ns instead of 40 ns; the drift criterion stays at 100 kHz. At ff_wcs on the new bank (commit 16fea6e) the tail runs then read preset_shift_mhz +0.059, tail_pushing -52.2 kHz/uA and gate_below_diode 43.4 uV; at ss_bcs -0.011 MHz. The tail check at ss, 105 C and 1.14 V still passes with the longer start (`make tail-check` on commit 4f44597, gate 15.6 uV below the diode); its planted fault runs in CI.
 
-Runs: the vco bench at the four crossings (build/crossings/cross-vco, commit 409b02a), then scratch reruns of its ff_wcs probe deck (tail start 0.392 V; 160 ns with the tap and vtune averages).
+Runs: the vco bench at the four crossings (build/crossings/cross-vco, commit 409b02a), then scratch reruns of its ff_wcs probe deck (tail start 0.392 V; 160 ns with the tap and vtune averages); after the fix, `signoff sim benches/crossings.toml vco --corner ss_bcs,ff_wcs -j 2 --out build/crossings/lead-vco` (commit 16fea6e).
 
 ## Gate settling beyond the VCO step at ss, -40 C
 

@@ -63,6 +63,6 @@ The ss_bcs crossing on the merged extraction and the new tail starts band 15 at 
 
 Cause. The merged netlist gives the varactors their drawn diffusions (less junction capacitance than Magic's netlist simulated), which raised every band; the 8 MHz of margin left by the last recentring did not cover it.
 
-What remains. The fixed capacitor must grow again, by about 15 fF (about 11 MHz down near 2.4 GHz, which leaves about 9 MHz each side, at ss_bcs low and at ff_wcs high), then DRC, LVS, the bank's configuration and the vco bench at every corner and crossing. Not done here: the bank is the drawn block.
+Fix. The two halves of the fixed capacitor grew from 17.2 to 17.35 um (0.89 to 0.90 pF), about 10 MHz down. The bank's own configuration passes its DRC, LVS, extraction and rows (`signoff run signoff/vco_tune.toml`, 11,629 um2). The vco bench on the new bank reads 2.3835 GHz at ss_bcs (6.5 MHz under 2.39) and 2.4982 GHz at the top of ff_wcs (8.2 MHz over 2.49); the CI corners are in the CI run of the same commit.
 
-Run: `signoff sim benches/crossings.toml vco --corner ss_cold,ff_hot,ss_bcs,ff_wcs -j 2 --out build/crossings/cross-vco` (commit 409b02a, merged extraction of the bank).
+Runs: `signoff sim benches/crossings.toml vco --corner ss_cold,ff_hot,ss_bcs,ff_wcs -j 2 --out build/crossings/cross-vco` (commit 409b02a, merged extraction of the bank) before; `signoff sim benches/crossings.toml vco --corner ss_bcs,ff_wcs -j 2 --out build/crossings/lead-vco` (commit 16fea6e) after.
