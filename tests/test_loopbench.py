@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from benches.pllbench import fit, loopdeck
-from benches.pllbench.loopbench import (block_powers, model_error, model_params,
-                                        model_start, read_step, run_cost)
+from benches.pllbench.loopbench import (block_powers, first_edge, lock_point, model_error,
+                                        model_params, model_start, read_step, run_cost)
 from benches.pllbench.loopdeck import DeckError, Meter, metered_levels
 from benches.pllbench.phase import MeasurementError
 
@@ -224,3 +224,60 @@ def test_block_power_that_misses_the_supply_fails(case):
     trace = power_trace(currents)
     with pytest.raises(MeasurementError):
         block_powers(trace["time"], trace, METERS, 1.2, 10e-9, 90e-9, total)
+
+
+# FIRST DIVIDER EDGE AND LOCK POINT
+
+def write_ascii_raw(path, columns):
+    names = list(columns)
+    points = len(columns["time"])
+    lines = ["Title: first", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{k}\t{name}\t{'time' if name == 'time' else 'voltage'}" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for k in range(points):
+        lines.append(f" {k}\t{columns[names[0]][k]:.15e}")
+        lines += [f"\t{columns[name][k]:.15e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def divider_trace(path, first_div, delay, f_vco=2.4e9, divide=25, count=4):
+    """Tank crossings every VCO period, divider rising delay after every divide-th one."""
+    t = np.arange(0, first_div + count * divide / f_vco + 1e-9, 1e-12)
+    tank = np.sin(2 * np.pi * f_vco * t)
+    div = np.zeros_like(t)
+    for k in range(count):
+        rise = first_div + k * divide / f_vco
+        div[(t >= rise) & (t < rise + 0.5 * divide / f_vco)] = 1.2
+    write_ascii_raw(path, {"time": t, "v(div)": div, "v(tankp)": tank / 2, "v(tankn)": -tank / 2})
+
+
+def test_first_edge_gives_the_edge_and_the_delay(tmp_path):
+    # the tank rises at whole periods, so a divider edge 100 ps after one reads 100 ps
+    period = 1 / 2.4e9
+    first = 10 * period + 100e-12
+    divider_trace(tmp_path / "first.raw", first, 100e-12)
+    edge, delay = first_edge(tmp_path / "first.raw", 0.6)
+    assert edge == pytest.approx(first, abs=2e-12)
+    assert delay == pytest.approx(100e-12, abs=2e-12)
+
+
+def test_first_edge_needs_three_divider_edges(tmp_path):
+    divider_trace(tmp_path / "first.raw", 5e-9, 100e-12, count=2)
+    with pytest.raises(SystemExit, match="2 edges"):
+        first_edge(tmp_path / "first.raw", 0.6)
+
+
+def test_first_edge_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(Exception, match="no such file"):
+        first_edge(tmp_path / "first.raw", 0.6)
+
+
+def test_lock_point_solves_the_quadratic():
+    # f = 2.4 GHz + 60 MHz/V (v - 0.5) + 10 MHz/V^2 (v - 0.5)^2, channel 2.406 GHz
+    coefficients = np.array([2.4e9 - 30e6 + 2.5e6, 60e6 - 10e6, 10e6])
+    v = lock_point(coefficients, 2.406e9, 0.5)
+    assert np.polynomial.polynomial.polyval(v, coefficients) == pytest.approx(2.406e9, abs=1.0)
+    assert v == pytest.approx(0.5984, abs=1e-4)
+    # below the fit's frequency at the guess the lock point moves down
+    assert lock_point(coefficients, 2.394e9, 0.5) < 0.5

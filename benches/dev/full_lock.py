@@ -73,13 +73,7 @@ def main():
         print(f"VCO fit: {', '.join(f'{f / 1e6:.3f}' for f in frequencies)} MHz, Kvco {kvco / 1e6:.1f} MHz/V")
 
         # FIRST DIVIDER EDGE AND DIVIDER DELAY
-        trace = raw.read_raw(first / "first.raw", ["v(div)", "v(tankp)", "v(tankn)"])
-        t_div = phase.rising_edges(trace["time"], trace["v(div)"], threshold)
-        t_vco = phase.rising_edges(trace["time"], trace["v(tankp)"] - trace["v(tankn)"], 0.0)
-        if len(t_div) < 3:
-            raise SystemExit(f"the divider gave {len(t_div)} edges in {loopbench.FIRST_RUN * 1e9:.0f} ns")
-        divider_delay = float(np.mean([edge - t_vco[np.searchsorted(t_vco, edge) - 1] for edge in t_div[1:]]))
-        t_div_first = t_div[0]
+        t_div_first, divider_delay = loopbench.first_edge(first / "first.raw", threshold)
         print(f"first divider edge {t_div_first * 1e9:.3f} ns, divider delay {divider_delay * 1e12:.1f} ps")
 
         # LOCK POINT OF THE LOADED VCO, FROM THE TRANSISTOR PROBE
@@ -89,10 +83,7 @@ def main():
                                          work / "probe", source_edge, cycles=loopbench.PROBE_CYCLES)
         vco_offset = float(np.mean(probe["vco_offset"][loopbench.PROBE_SKIP:]))
         coefficients = coefficients + np.array([vco_offset, 0.0, 0.0])
-        v_lock = vtune
-        for _ in range(3):
-            slope = coefficients[1] + 2 * coefficients[2] * v_lock
-            v_lock -= (np.polynomial.polynomial.polyval(v_lock, coefficients) - f_channel) / slope
+        v_lock = loopbench.lock_point(coefficients, f_channel, vtune)
         print(f"probe: loop VCO {vco_offset / 1e6:+.3f} MHz from the VCO bench after the first "
               f"{loopbench.PROBE_SKIP} periods; lock point {v_lock:.5f} V ({(v_lock - vtune) * 1e3:+.2f} mV)")
 

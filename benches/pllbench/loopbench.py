@@ -216,6 +216,27 @@ def transistor_run(header, netlist, vdd, code, vtune, n_avg, coefficients, folde
 
 # MODEL
 
+def first_edge(raw_path, threshold):
+    """(first divider edge, divider delay) of the run with the reference held (s). The delay is taken
+    from the VCO edge before each later divider edge, modulo a VCO period."""
+    trace = raw.read_raw(raw_path, ["v(div)", "v(tankp)", "v(tankn)"])
+    t_div = phase.rising_edges(trace["time"], trace["v(div)"], threshold)
+    t_vco = phase.rising_edges(trace["time"], trace["v(tankp)"] - trace["v(tankn)"], 0.0)
+    if len(t_div) < 3:
+        raise SystemExit(f"the divider gave {len(t_div)} edges in {FIRST_RUN * 1e9:.0f} ns")
+    delays = [edge - t_vco[np.searchsorted(t_vco, edge) - 1] for edge in t_div[1:]]
+    return float(t_div[0]), float(np.mean(delays))
+
+
+def lock_point(coefficients, f_channel, guess):
+    """vtune (V) where the fitted quadratic reaches f_channel, by three Newton steps from guess."""
+    v = guess
+    for _ in range(3):
+        slope = coefficients[1] + 2 * coefficients[2] * v
+        v -= (np.polynomial.polynomial.polyval(v, coefficients) - f_channel) / slope
+    return float(v)
+
+
 def model_params(band_curve, code, pump_figures, divider_delay, filter_values, vdd):
     """Parameter file entries: the channel's band, pump, divider and filter from this corner's block
     runs. Bands other than the channel's and the start-up and preset entries keep the plan's
@@ -369,15 +390,7 @@ def main():
         coefficients = settle.fit_vco(points, frequencies)
         kvco = (frequencies[2] - frequencies[0]) / (2 * FIT_SPAN)
         print(f"VCO fit: {', '.join(f'{f / 1e6:.3f}' for f in frequencies)} MHz, Kvco {kvco / 1e6:.1f} MHz/V")
-        trace = raw.read_raw(first / "first.raw", ["v(div)", "v(tankp)", "v(tankn)"])
-        t_div = phase.rising_edges(trace["time"], trace["v(div)"], threshold)
-        t_vco = phase.rising_edges(trace["time"], trace["v(tankp)"] - trace["v(tankn)"], 0.0)
-        if len(t_div) < 3:
-            raise SystemExit(f"the divider gave {len(t_div)} edges in {FIRST_RUN * 1e9:.0f} ns")
-        # Delay from the VCO edge before each divider edge, taken modulo a VCO period.
-        delays = [edge - t_vco[np.searchsorted(t_vco, edge) - 1] for edge in t_div[1:]]
-        divider_delay = float(np.mean(delays))
-        t_div_first = t_div[0]
+        t_div_first, divider_delay = first_edge(first / "first.raw", threshold)
         print(f"first divider edge {t_div_first * 1e9:.3f} ns, divider delay {divider_delay * 1e12:.1f} ps")
 
         # LOCK POINT OF THE LOADED VCO
@@ -391,10 +404,7 @@ def main():
         costs["probe"] = probe["cost"]
         vco_offset = float(np.mean(probe["vco_offset"][PROBE_SKIP:]))
         coefficients = coefficients + np.array([vco_offset, 0.0, 0.0])
-        v_lock = vtune
-        for _ in range(3):
-            slope = coefficients[1] + 2 * coefficients[2] * v_lock
-            v_lock -= (np.polynomial.polynomial.polyval(v_lock, coefficients) - f_channel) / slope
+        v_lock = lock_point(coefficients, f_channel, vtune)
         print(f"loop VCO against the VCO bench: {', '.join(f'{x / 1e6:+.3f}' for x in probe['vco_offset'])} "
               f"MHz by divider period, {vco_offset / 1e6:+.3f} MHz after the first {PROBE_SKIP}; "
               f"lock point {v_lock:.5f} V ({(v_lock - vtune) * 1e3:+.2f} mV from the VCO bench)")
