@@ -52,6 +52,71 @@ The decks print figures without limits, so the script holds them to the figures 
 | mmd | missing, errors_next at 2.2 and 2.8 GHz | 0 | the divider counts each word from 2.2 to 2.8 GHz |
 | mmd | count at ratios 16 and 31 | 16, 31 | the ends of the ratio range |
 
+## Results on the design as it stands
+
+These are the latest runs at each crossing, made after the mends that the runs below found: the loop
+filter's off divider at rest through an always-on header, keepers on the detector's flip-flops,
+10 Gohm node shunts in the detector-pump deck and the pump's transfer run, the fit's whole-window
+runs read 40 ns after start-up, the vco bench's tail runs counted from 60 ns, and the bank's fixed
+capacitor grown from 17.2 to 17.35 um halves (about 10 MHz lower). Every run is a schematic of the
+other blocks with the bank's merged extraction, on 2026-12-23.
+
+| Run | Command | Out folder | Commit | CPU minutes |
+|---|---|---|---|---|
+| vco at ss_bcs, ff_wcs | `signoff sim benches/crossings.toml vco --corner ss_bcs,ff_wcs -j 2` | build/crossings/lead-vco | 16fea6e | 11.73, 12.09 |
+| vco at ss_cold, ff_hot | `signoff sim benches/crossings.toml vco --corner ss_cold,ff_hot -j 2` | build/crossings/lead-vco2 | 16fea6e | 9.49, 10.11 |
+| loop at the four crossings | `signoff sim benches/crossings.toml loop --corner ss_cold,ff_hot,ss_bcs,ff_wcs -j 4` | build/crossings/lead-loop | 16fea6e | stopped, stopped, 26.77, 40.96 |
+| model at ff_hot | `signoff sim benches/crossings.toml model --corner ff_hot` | build/crossings/lead-model-ff_hot | 4f44597 | 15.29 |
+| model at ss_cold | `signoff sim benches/crossings.toml model --corner ss_cold -j 1` | build/crossings/cross-model-b | ae787dd | fit 9.62, then stopped |
+| model at ss_bcs, ff_wcs | `signoff sim benches/crossings.toml model --corner ff_hot,ss_bcs,ff_wcs -j 1` | build/crossings/cross-model | 409b02a | 8.94; fit 8.21, then stopped |
+| noise at ss_cold, ff_wcs | `signoff sim benches/crossings.toml noise --corner ss_cold,ff_wcs -j 2` | build/crossings/lead-noise | 4f44597 | 6.9 a run |
+| noise at ff_hot, ss_bcs | `signoff sim benches/crossings.toml noise --corner ss_cold,ff_hot,ss_bcs,ff_wcs -j 2` | build/crossings/cross-noise | 409b02a | 4.47, 4.30 |
+| spur at the four crossings | `signoff sim benches/crossings.toml spur --corner ...` | build/crossings/cross-spur, cross-spur-b | 409b02a, ae787dd | 1.2 to 2.2 a run |
+| block decks | `python3 benches/crossings.py --decks ... --corners all` | build/crossings/cross-decks, cross-decks-b | 409b02a, ae787dd | about 19 minutes of wall time |
+
+The model runs on 409b02a and ae787dd predate the fit's later start and the bank's last 10 MHz; the
+noise runs on 409b02a and the spur runs at ss_bcs and ff_wcs predate the detector's keepers; the
+spur runs at ss_cold and ff_hot were repeated after them with the same ref_spur_dbc.
+
+### Every row at every crossing
+
+| Row | Limit | ss_cold | ff_hot | ss_bcs | ff_wcs | Run |
+|---|---|---|---|---|---|---|
+| range_low | 2.39 GHz max | 2.2479 met | 2.3228 met | 2.3835 met | 2.1972 met | vco, 16fea6e |
+| range_high | 2.49 GHz min | 2.5707 met | 2.6093 met | 2.6892 met | 2.4982 met | vco, 16fea6e |
+| band_overlap | 20% min | 37.7 met | 47.4 met | 42.3 met | 48.3 met | vco, 16fea6e |
+| lock | locked | not measured: frequency step's start | not measured: first window before time zero | locked (spread 1.25 ps, drift -1.18 ps) | locked (spread 0.74 ps, drift +0.17 ps) | loop, 16fea6e |
+| phase_step_agreement | 20% max | not measured | not measured | 1.72 met | 6.76 met | loop, 16fea6e |
+| freq_step_agreement | 20% max | not measured | not measured | 4.00 met | 7.57 met | loop, 16fea6e |
+| lock_typical, power | tt only | | | (5.645 mW printed) | (6.410 mW printed) | rows at tt alone |
+| hop_settle | 20 us max | 10.78 met (bench) | 8.627 met | 8.535 met | 11.30 met (bench) | model |
+| cold_start | 60 us max | 46.60 met (bench) | 44.631 met | 44.51 met | 46.79 met (bench) | model |
+| bandwidth_min | 0.6 MHz min | 0.8304 met (bench) | 0.9454 met | 0.9029 met | 0.8920 met (bench) | model |
+| bandwidth_max | 1.5 MHz max | 1.1418 met (bench) | 1.0315 met | 1.0779 met | 0.9371 met (bench) | model |
+| peaking | 1.5 dB max | 1.293 met (bench) | 1.215 met | 1.235 met | 1.079 met (bench) | model |
+| frac_spur | -45 dBc max | -89.0 in the hold (bench) | -87.5 met | -83.73 met | -90.0 in the hold (bench) | model |
+| jitter, jitter_stretch | 3 ps, 2.5 ps max | 0.801 met | 0.800 met | 0.757 met | 0.906 met | noise |
+| ref_spur | -40 dBc max | -68.82 met | -65.08 met | -64.19 met | -70.44 met | spur |
+| ref_spur_mismatch | -40 dBc max | -67.99 worst met | -63.66 worst met | -63.46 worst met | -69.02 worst met | spur, five samples |
+| logic and flow rows | | no corners | | | | the logic bench runs once around the model, the flow at its own Liberty corners |
+
+(bench) marks a figure that the bench printed before it stopped on a later assertion, so signoff
+reports the row as not measured there; it is judged here against the row's limit. The vco bench's
+tail figures at the crossings: preset_shift_mhz +0.017 / +0.022 / -0.011 / +0.059 (0.2 MHz max),
+tail_pushing -35.6 / -36.8 / -31.9 / -52.2 kHz/uA, the preset-high probe moving 3.7 / 0.0 / 0.0 /
+22.3 kHz between the halves of its count (100 kHz max), in the order ss_cold, ff_hot, ss_bcs, ff_wcs.
+
+What is still not met at the crossings:
+
+- Model bench at ss_cold and ff_wcs: the temperature case stops on channel 32 (ss_cold) and 37
+  (ff_wcs), where the lock flag rises before the frequency settles (Model design failures, Lock flag
+  before settling in the temperature case at ff with wcs passives). This is the lock-detection fault
+  of the pending item on the model's pump compliance; it needs a design change to lock detection.
+- Loop bench at ss_cold and ff_hot: the bench's start, not the loop (Loop design failures, Loop bench
+  starts at two crossings).
+- The VCO's tail gate settles 1.32 us after en at ss_cold, beyond the sequencer's 1 us VCO step (VCO
+  design failures, Gate settling beyond the VCO step at ss, -40 C). Not a row of the specification.
+
 ## Results on the quiet tail
 
 The runs of 2026-12-23 are on commit 409b02a: vco_core with the 110 uA reference copied 1:20, its
@@ -219,8 +284,8 @@ every criterion at all seven conditions. Icp R1 spreads by 1.153 over them.
 | mmd: div_delay_ps at 2.2 GHz | 351 | 9.5 (464) | 275 | 431 | 342 | 450 | 293 |
 | mmd: power_mw at 2.8 GHz | 1.42 | 1.16 | 1.76 | 1.15 | 1.37 | 1.17 | 1.72 |
 
-The bias cell now gives the VCO its 110 uA line (94 to 130 uA over the seven conditions); its other
-figures are those of the first run. The deck folds div_delay_ps into one input period, so a delay
+The bias cell now gives the VCO its 110 uA line (94 to 130 uA over the seven conditions); every
+figure of the table comes from this run. The deck folds div_delay_ps into one input period, so a delay
 longer than a period reads short (ss: 9.5 ps at 2.2 GHz stands for 464 ps).
 
 ## After the loop filter and detector mends

@@ -116,3 +116,14 @@ Runs: scratch reruns at tt of the loop bench's settling deck (first run), with t
 The settling run used to start from the probe's lock point and the pump bench's balance, which left it -8.1, 20.5 and 0.6 ps from its settled error at tt, ss and ff, against the 40 ps of the lock form. A 128-cycle run of the same deck now starts from that estimate. The mean of its last 32 cycles gives the deck's settled error. The 192-cycle run's reference then moves so that its first error lies 40 ps below that, taken from the short run's own first error. At tt the settling run started -38.6 ps from its own settled error with the 50 ps step of the first run, and -45.8 ps with the 25 ps step and the grid. The second figure misses by 5.8 ps. Cause: the short run started 35.1 ps above its settled error (1.6649 ns), and after 128 cycles it still lay on the R1 C1 tail. Its last 32 cycles read 1.6298 ns against the 192-cycle run's 1.6356 ns. A short run started closer, for example from the probe's own corrected error, or a longer short run would close it. We have not done that: the lock form asks for a settling run started 40 ps from its own settled error, and the start now lies 40 ps from the settled error that a run of the same deck finds, which the 4 to 6 ps of the short run's tail only enlarges. On the merged extraction of the bank the start read -45.6 ps at tt (spread 0.90 ps, drift -0.25 ps, locked), so the item has left the pending list.
 
 Runs: the loop bench at tt, twice, and once more on the merged extraction of the bank.
+
+## Loop bench starts at two crossings
+
+The loop bench ran once at the four crossings (`signoff sim benches/crossings.toml loop --corner ss_cold,ff_hot,ss_bcs,ff_wcs -j 4 --out build/crossings/lead-loop`, 2026-12-23, commit 16fea6e, schematic blocks and the extracted bank). At two of them it stopped on its own checks of its start, before any row was printed:
+
+- ff_hot (ff, 105 C, 1.14 V). The first run, with the reference held, put the first divider edge at 2.151 ns (4.6 to 5.5 ns at the other crossings). The probe places the first reference edge the expected error (about 1.6 ns) ahead of it, and its first charge window opens 1.5 ns ahead of that, at -0.98 ns, before the trace starts, so the charge measure refused the run. Where the divider's first edge falls within a reference period depends on the VCO's start and the divider's initial count, so any corner can land there.
+- ss_cold (ss, -40 C, 1.14 V). The probe, the settling run (locked, spread within the criterion, -39.9 ps start) and the phase step were sound (first cycles +40.00, +39.93, +39.72 ps against the model's +40.00, +39.91, +39.71 ps). The frequency step's first cycle differed from its twin by -413.55 ps against the 9.15 ps that the step allows, and stayed about 414 to 427 ps below it. 413 ps is one VCO period at 2.44 GHz: with 20 mV more on the filter the VCO starts a little faster, and the divider's first count takes one VCO cycle more than the twin's, so the two runs did not start alike and the bench refused the comparison.
+
+Cause. Both are the bench's start, not the loop: a first reference window that can fall before time zero, and a first divider count that can differ by one VCO cycle between two runs that start at different filter voltages. The bench's checks caught both, as they should.
+
+What remains. The start needs a first divider edge at least 3.2 ns in, for example by holding the divider's count until a fixed time, and twin and stepped runs whose first divider count is the same, for example by stepping the filter after the first divider edge instead of at time zero. Until then the loop rows (lock, phase and frequency step agreement) are not measured at ff_hot and ss_cold. Not done here.
