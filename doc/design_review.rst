@@ -236,8 +236,9 @@ the row says so and the item is on the pending list (signoff/pending).
        tied to the diode side. CI 07919eb, vco bench: the frequency with preset low less that with
        preset high is +31.8 / +9.3 / +68.4 kHz at tt / ss / ff, with the gate 32 / 16 / 52 uV
        below the diode, within 0.2 MHz. The tail check (make tail-check, ss, 105 C, 1.14 V) and
-       its planted fault vco_bypass_well_vdd (the n-well on vdd: -0.497 MHz) guard it. The
-       crossings have not been rerun on the new core.
+       its planted fault vco_bypass_well_vdd (the n-well on vdd: -0.497 MHz) guard it. At the
+       four crossings the difference is +0.017 / +0.022 / -0.011 / +0.059 MHz (ss -40 C, ff
+       105 C 1.14 V, ss bcs, ff wcs; vco bench, commit 16fea6e, doc/crossings.md).
    * - DR22
      - A pre-roll of a few cycles before each step leaves the 30 fC of the tank's start in the
        compared cycles, because it leaves only through R1 C1, and the settling run's VCO sits 0.04

@@ -105,8 +105,8 @@ in `requirements.txt`, the IHP SG13G2 PDK under
 the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run
 ends `SIGNOFF PASS` for both configurations: every row of the specification is met. The items in
 `signoff/pending` are the project's own, outside the specification's rows (the plan's free-running
-VCO noise, the one-off crossing runs, the model's pump compliance and the one long transistor
-run), and they stay open.
+VCO noise, what remains of the one-off crossing runs, and the model's pump compliance), and they
+stay open.
 
 Three commands do the whole set-up and work on a fresh machine:
 

@@ -136,7 +136,8 @@ The budget behind these counts is in the architecture, Budgets: bias and VCO sta
 of its final current in 172 ns at tt, and with en following a 1 us supply ramp in 0.84 us (tt
 blocks 2026-12-23, bias.sp). Both fit the 1 us BIAS state. The crossings were run before the VCO's
 output of the bias cell was raised from 10 to 110 uA, which added gate capacitance to its mirror,
-and gave 15 to 78 ns and 0.75 to 0.87 us then; they have not been rerun. In VCO_START the tail
+and gave 15 to 78 ns and 0.75 to 0.87 us then; rerun on the new bias (2026-12-23, commit 409b02a,
+bias.sp), they give 139 to 204 ns and 0.79 to 0.93 us. In VCO_START the tail
 gate's filter is bypassed: in the model bench's start-up run, which begins with en low and preset
 high and raises en through a kit buffer, the tank reaches 90% of its swing 0.68 / 0.82 / 0.56 us
 after en and the tail gate settles within 1% at 0.76 / 0.93 / 0.62 us at tt / ss / ff (CI 07919eb,
@@ -439,7 +440,7 @@ whole IP with en low. With en low the buffer draws 28.5 nA (buffer.sp, tt blocks
 
 | Part | Area | Basis |
 |---|---|---|
-| vco_tune, the drawn bank with its varactors | 11,610 um2 | drawn, DRC and LVS clean (CI 07919eb) |
+| vco_tune, the drawn bank with its varactors | 11,629 um2 | drawn, DRC and LVS clean (CI of commit 7a11a0f) |
 | Loop filter capacitors C1, C2, C3 | about 70,200 um2 of cap_cmim plate, about 71,300 um2 with the kit's 0.6 um MIM spacing | estimate, not drawn |
 | Other large capacitors: VCO tail filter 56 pF, pump dump node 2.4 pF | about 38,900 um2 of plate | estimate, not drawn |
 | Control logic (piafrac_ctrl) | 82,033 um2 of cells (4,395 cells without fill, 713 of them flops) in a 186,778 um2 core, 44% utilisation | placed and routed by the stock OpenROAD flow (CI 07919eb) |
@@ -465,12 +466,14 @@ Every item that CI still lists as open, in plain words, with its best figure so 
   attempt is recorded: the quiet tail took the slow part from about -98 to -115.9 / -117.7 / -114.6
   dBc/Hz. The white part alone is -118.0 / -118.4 / -117.6 dBc/Hz, so -117 needs a lower white part
   as well as a quieter tail device and cross-coupled pairs.
-- Crossings. Two items remain from the one-off runs at the crossings (Crossing corners). Band 15
-  at ss with bcs passives, which had started at 2.3954 GHz, starts at 2.3842 GHz on the recentred
-  bank (rerun of that crossing on 2026-12-22, extracted bank). With preset low the loop filter sources 230 nA
-  into the pump output at ff, 105 C and 1.14 V, against a criterion of 70 nA, which moves the static
-  lead by about 31 ps. The detector and pump deck finds no operating point at ss, -40 C and 1.14 V,
-  so those figures are missing there. The crossings have not been rerun on the VCO's new tail.
+- Crossings. Every bench of the specification ran once at the four crossings on 2026-12-23
+  (Crossing corners, Results on the design as it stands; schematic blocks, extracted bank). Every
+  row measured there is met, among them range_low 2.3835 GHz at ss with bcs passives and
+  range_high 2.4982 GHz at ff with wcs passives on the bank with 17.35 um fixed halves. Not measured
+  there: the model rows at ss, -40 C and at ff with wcs passives, whose temperature case stops on
+  the lock-detection fault below (every figure printed before it meets its limit), and the loop
+  rows at ss, -40 C and ff, 105 C, where the loop bench stops on its own start checks. At ss,
+  -40 C the VCO's tail gate settles 1.32 us after en, beyond the sequencer's 1 us VCO step.
 - Fallback in the model. The pump model keeps its full current up to the rails, so in the model
   bench's temperature case every stored band locked again without a search at tt, ss and ff, and
   the fallback (search, refill, settle) has not been exercised by the fitted model. The logic bench

@@ -114,9 +114,17 @@ temperature ranges allow: ss at -40 C and 1.14 V, ff at 105 C and 1.14 V, and ss
 with wcs passives (`make crossings`, `make crossings-vco`). Two divider failures were found and
 mended there (a charge-sharing node in tspc23 at ff and 105 C, and a lost clock from cml2cmos at ss
 with bcs resistors). Band 15 missed 2.39 GHz by 5.4 MHz at ss with bcs passives; the bank's fixed
-capacitor was raised, and a rerun of that crossing on the recentred bank gives 2.3842 GHz. The loop
-filter's leakage at ff, 105 C and 1.14 V and the detector deck's operating point at ss, -40 C and
-1.14 V stay open. The note [Crossing corners](crossings.md) gives every figure with its run and the items still open.
+capacitor was raised, and a rerun of that crossing on the recentred bank gives 2.3842 GHz. On the
+quiet tail every bench of the specification ran at the four crossings (`benches/crossings.toml`,
+which is the CI configuration with the crossings added). They found and mended: the loop filter's
+off divider leaking 230 nA into C1 at ff, 105 C and 1.14 V (the divider now rests at vdd through an
+always-on header, 0.45 nA); the detector's flip-flops with no defined idle state at ss, -40 C
+(keepers); band 15 again above 2.39 GHz at ss with bcs passives on the merged bank (the fixed
+capacitor's halves from 17.2 to 17.35 um); and two bench starts that had not settled (the vco bench's
+tail runs, the fit's first plateau). Still open: the model bench's temperature case at ss, -40 C and
+at ff with wcs passives, which stops on the known lock-detection fault; the loop bench's own start at
+ss, -40 C and ff, 105 C; and the VCO's tail gate settling 1.32 us after en at ss, -40 C. The note
+[Crossing corners](crossings.md) gives every row at every crossing with its run.
 
 ## Control logic
 
@@ -267,8 +275,10 @@ judged.
 
 A one-off 192-cycle run at tt with every block on transistors took 31.1 minutes of CPU and crept by
 4.2 ps between its last two windows. It had been started about 6 mV above the loop's lock point,
-which the probe above now corrects. The run was not repeated after the fix, so the item stays in
-the pending list.
+which the probe above now corrects. Repeated from the loop bench's own start (the probe's lock
+point, `benches/dev/full_lock.py`, tt, commit 409b02a, schematic blocks and the extracted bank), the
+192-cycle run locks: spread 1.04 ps, drift +0.07 ps, settled error 1.6158 ns against the settling
+run's 1.6173 ns, 6.02 mW, 33.3 CPU minutes for 287,993 steps ([Loop design failures](failures/loop.md)).
 
 ## Development loop
 
