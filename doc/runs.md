@@ -180,9 +180,11 @@ reasons.
 | Run | Commit | Date | Time | Result |
 |---|---|---|---|---|
 | 192 cycles at tt with every block on transistors | not recorded | 2026-12-21 | 31.1 min of CPU, 279,126 steps | not locked |
+| 192 cycles at tt with every block on transistors, from the loop bench's probe start (`benches/dev/full_lock.py`) | 409b02a | 2026-12-23 | 33.3 min of CPU, 287,993 steps (43.2 for the whole script) | locked: spread 1.04 ps, drift +0.07 ps |
+| every bench of the specification at the four crossings (`benches/crossings.toml`) | 409b02a to 16fea6e | 2026-12-23 | 9 to 41 min of CPU a bench and crossing | every measured row met; see Crossing corners |
 
-Started 78 ps from its settled error, the run still crept by 4.2 ps between its last two 32-cycle
-windows, against 2 ps, with a spread of 2.7 ps. It had started about 6 mV above the loop's own lock
-point, which the loop bench now finds first with a short probe. It has not been repeated, so
-full_transistor_lock stays pending ([Loop design failures](failures/loop.md)). The one-off runs at
-the crossings are recorded in [Crossing corners](crossings.md).
+The first 192-cycle run started 78 ps from its settled error and still crept by 4.2 ps between its
+last two 32-cycle windows, against 2 ps, with a spread of 2.7 ps. It had started about 6 mV above the
+loop's own lock point, which the loop bench now finds first with a short probe. The repeat from that
+start locks, and full_transistor_lock has left the pending list ([Loop design failures](failures/loop.md)).
+The runs at the crossings, with what they found and what stays open, are in [Crossing corners](crossings.md).
