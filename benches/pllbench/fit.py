@@ -23,7 +23,9 @@ START_TIME = 30e-9
 # at ff, 105 C and 1.14 V band 0 read at 30 ns on 0.3 V still fell by 0.28 MHz between the halves
 # of its count, and from 40 ns on it held within 20 kHz.
 START_TIME_LOW = 40e-9
-PLATEAU_SETTLE = 18e-9
+# A plateau after a step is read 24 ns after it: at ff and 105 C band 15 read 18 ns after the step to
+# the window's high end still moved by 1.17e-4 between the halves of its count, and at 24 ns by 0.12e-4.
+PLATEAU_SETTLE = 24e-9
 PLATEAU_COUNT = 8
 RAMP_TIME = 1e-9
 TUNE_SOURCE_OHM = 500
