@@ -440,7 +440,7 @@ whole IP with en low. With en low the buffer draws 28.5 nA (buffer.sp, tt blocks
 
 | Part | Area | Basis |
 |---|---|---|
-| vco_tune, the drawn bank with its varactors | 11,629 um2 | drawn, DRC and LVS clean (CI of commit 3cf1993) |
+| vco_tune, the drawn bank with its varactors | 11,629 um2 | drawn, DRC and LVS clean (CI of commit 37aa02f) |
 | Loop filter capacitors C1, C2, C3 | about 70,200 um2 of cap_cmim plate, about 71,300 um2 with the kit's 0.6 um MIM spacing | estimate, not drawn |
 | Other large capacitors: VCO tail filter 56 pF, pump dump node 2.4 pF | about 38,900 um2 of plate | estimate, not drawn |
 | Control logic (piafrac_ctrl) | 82,033 um2 of cells (4,395 cells without fill, 713 of them flops) in a 186,778 um2 core, 44% utilisation | placed and routed by the stock OpenROAD flow (CI 07919eb) |

@@ -49,3 +49,13 @@ Cause. The same start transient as the vco bench's tail probe at ff_wcs (VCO des
 Fix. A fit run that starts below vdd/2, which is every whole-window run, now reads its first plateau 40 ns after start-up instead of 30 ns; runs that start at vdd/2 keep 30 ns, and the drift criterion stays. The model bench at ff_hot then met every row and assertion (commit 4f44597, `signoff sim benches/crossings.toml model --corner ff_hot --out build/crossings/lead-model-ff_hot`): hop 8.627 us, cold start 44.631 us, bandwidth 0.9454 to 1.0315 MHz, peaking 1.215 dB, frac_spur -87.5 dBc, the temperature case locked without a search.
 
 Run: `signoff sim benches/crossings.toml model --corner ff_hot,ss_bcs,ff_wcs -j 1 --out build/crossings/cross-model` (commit 409b02a), then a 200 ns scratch run of the band 0 deck.
+
+## Fit plateau after a step still moving at ff and 105 C
+
+In the CI run of commit 3cf1993 the model bench at ff stopped in its fit: band 15 at the other temperature (105 C, ff, 1.26 V, bcs passives) read its third plateau, 18 ns after the step to the window's high end, 1.17e-4 apart between the halves of its count, where the fit allows 1e-4. The same run of CI 07919eb had passed on the bank before its fixed capacitor grew and with the first plateau at 30 ns; which of the two changes moved it past the limit was not separated.
+
+Cause. The step into the loop's output section and the varactor taps' recovery after it were still settling at 18 ns. A scratch run of the same deck in that run's header and netlist read 1.17e-4 with plateaus read 18 ns after each step and 0.12e-4 with 24 ns.
+
+Fix. Every plateau after a step is now read 24 ns after it; the drift criterion stays.
+
+Runs: the CI run of commit 3cf1993 (stopped after its spec part), then the band 15 deck at 105 C with 18 and 24 ns (scratch, the same run's header and netlist).
