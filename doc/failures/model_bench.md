@@ -52,7 +52,7 @@ Run: `signoff sim benches/crossings.toml model --corner ff_hot,ss_bcs,ff_wcs -j 
 
 ## Fit plateau after a step still moving at ff and 105 C
 
-In the CI run of commit 3cf1993 the model bench at ff stopped in its fit: band 15 at the other temperature (105 C, ff, 1.26 V, bcs passives) read its third plateau, 18 ns after the step to the window's high end, 1.17e-4 apart between the halves of its count, where the fit allows 1e-4. The same run of CI 07919eb had passed on the bank before its fixed capacitor grew and with the first plateau at 30 ns; which of the two changes moved it past the limit was not separated.
+In the CI run of commit 3cf1993 the model bench at ff stopped in its fit: band 15 at the other temperature (105 C, ff, 1.26 V, bcs passives) read its third plateau, 18 ns after the step to the window's high end, 1.17e-4 apart between the halves of its count, where the fit allows 1e-4. The model bench at ff had passed in CI 07919eb, on the bank before its fixed capacitor grew and with the first plateau at 30 ns; which of the two changes moved it past the limit was not separated.
 
 Cause. The step into the loop's output section and the varactor taps' recovery after it were still settling at 18 ns. A scratch run of the same deck in that run's header and netlist read 1.17e-4 with plateaus read 18 ns after each step and 0.12e-4 with 24 ns.
 
