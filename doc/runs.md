@@ -33,6 +33,7 @@ failed stands in `signoff/pending` with its reason, and the run still exits 0.
 | CI a5960ef | a5960ef | 2026-12-23, 02:38 to 03:13 | 35.4 min (2,123 s) | SIGNOFF OPEN for piafrac, SIGNOFF PASS for vco_tune, exit 0 |
 | Quiet VCO tail, first run | 7b1c7e0 | 2026-12-23, 06:21 to 07:12 | 50.7 min (3,040 s), over the 40-minute budget | SIGNOFF PASS for piafrac, SIGNOFF PASS for vco_tune, exit 0 |
 | CI 07919eb | 07919eb | 2026-12-23, 07:28 to 08:07 | 38.0 min (2,282 s) | SIGNOFF PASS for piafrac, SIGNOFF PASS for vco_tune, exit 0 |
+| CI 37aa02f | 37aa02f | 2026-12-23, 14:02 to 14:36 | 33.5 min (2,010 s; spec 1,538 s, faults 376 s) | SIGNOFF PASS for piafrac, SIGNOFF PASS for vco_tune, exit 0 |
 
 The acceptance rows are the CI runs recorded when each stage of the work was accepted. Their
 records give the wall time and that CI passed, but neither the commit nor the last lines.
