@@ -90,3 +90,15 @@ def test_last_entry_is_the_calling_threads_own():
         del ngspice._LAST.entry
     with pytest.raises(ngspice.SimulationError):
         ngspice.last_entry()
+
+
+def test_token_count_follows_the_cores_allowed():
+    import os
+
+    allowed = os.sched_getaffinity(0)
+    try:
+        os.sched_setaffinity(0, {min(allowed)})
+        assert ngspice.token_count() == 1
+    finally:
+        os.sched_setaffinity(0, allowed)
+    assert ngspice.token_count() == len(allowed)

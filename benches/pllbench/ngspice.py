@@ -45,7 +45,12 @@ TOKEN_POLL = 0.05
 
 
 def token_count():
-    return max(1, os.cpu_count() or 1)
+    """Cores this process may run on: under taskset that is the set allowed, not the machine's."""
+    try:
+        allowed = len(os.sched_getaffinity(0))
+    except (AttributeError, OSError):
+        allowed = os.cpu_count() or 1
+    return max(1, allowed)
 
 
 @contextlib.contextmanager
