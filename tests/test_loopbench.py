@@ -281,3 +281,10 @@ def test_lock_point_solves_the_quadratic():
     assert v == pytest.approx(0.5984, abs=1e-4)
     # below the fit's frequency at the guess the lock point moves down
     assert lock_point(coefficients, 2.394e9, 0.5) < 0.5
+
+
+def test_loop_deck_solves_with_klu_and_runs_no_noise():
+    text = loopdeck.deck("header.spice", "cells.spice", 1.2, 7, 0.69, 19, 50e-9, 4.6e-9, "loop.raw")
+    options = [line for line in text.splitlines() if line.startswith(".options")]
+    assert options == [".options method=trap rshunt=1e10 klu"]
+    assert not [line for line in text.lower().splitlines() if line.split()[:1] in ([".noise"], ["noise"])]

@@ -55,3 +55,10 @@ def test_grid_ends_before_the_run_does():
     stop = float(re.search(r"^\.tran \S+ (\S+)", text, re.MULTILINE).group(1))
     assert times[-1] < stop
     assert times[0] == 0 and times[1] > 0
+
+
+def test_settling_deck_solves_with_klu_and_runs_no_noise():
+    text = settle_deck()
+    options = [line for line in text.splitlines() if line.startswith(".options")]
+    assert options == [".options method=trap rshunt=1e10 klu"]
+    assert not [line for line in text.lower().splitlines() if line.split()[:1] in ([".noise"], ["noise"])]

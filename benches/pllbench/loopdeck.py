@@ -194,7 +194,8 @@ xdivclock div_logic div vddd 0 sg13g2_buf_1
 .ic v(xpll.cp)={start:.6f} v(xpll.vtune)={start:.6f} v(xpll.xlf.c1node)={start:.6f}
 {vco.start_ic(vdd, core='xpll.xvco.xcore.')}
 .ic v(xpll.xfront.up)=0 v(xpll.xfront.dn)=0
-.options method=trap rshunt=1e10
+* KLU takes the same iterations as the default solver for less CPU; the deck has no .noise.
+.options method=trap rshunt=1e10 klu
 .save {saved}
 .tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}
 

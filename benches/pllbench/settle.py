@@ -146,7 +146,8 @@ xdivload divload div vddd 0 sg13g2_buf_1
 
 .ic v(phase)=0 v(cp)={vtune} v(vtune)={vtune} v(xlf.c1node)={vtune}
 .ic v(xfront.up)=0 v(xfront.dn)=0
-.options method=trap rshunt=1e10
+* KLU takes the same iterations as the default solver for less CPU; the deck has no .noise.
+.options method=trap rshunt=1e10 klu
 .tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}
 
 .control
