@@ -38,21 +38,36 @@ def replace_line(text, start, lines):
     return "\n".join(rows) + "\n"
 
 
-def gain_frequency(code, vtune, header, netlist, vdd, work):
+def short_frequency(code, vtune, header, netlist, vdd, work):
     """Frequency of the VCO bench's short run, from the span of its count measured in one step.
 
     The log prints each crossing to six digits, 0.1 ps in 12 ns, which would leave the gain over
     50 mV in steps of about 2 MHz/V; the span alone is printed to 0.01 ps.
     """
-    text = vco.deck(header, netlist, vdd, code, vtune, TUNE_SETTLE, TUNE_COUNT)
-    text = replace_line(text, ".end", [".meas tran span param='tlast - tfirst'", ".end"])
-    log = ngspice.run(text, work, f"gain{code:02d}_v{round(vtune * 1e6):07d}")
-    values = vco.read_measures(log, ["span", "swing"])
-    if values["swing"] < 0.1:
-        raise vco.MeasurementError(f"tank swing {values['swing']:.3f} V, the oscillator did not start")
-    if not values["span"] > 0:
-        raise vco.MeasurementError(f"a count of {TUNE_COUNT} cycles spans {values['span']} s")
-    return TUNE_COUNT / values["span"]
+    return vco.frequency(code, vtune, header, netlist, vdd, work, TUNE_SETTLE, TUNE_COUNT, span=True)
+
+
+def lock_gain(v_lock, points, measure, step=KVCO_STEP, centre=None):
+    """VCO gain (Hz/V) at v_lock and the two vtunes it comes from.
+
+    points maps the vtunes already run on the lock band to their frequencies, v_lock among them.
+    The nearest other point between step / 2 and 2 step away gives a chord with v_lock; without
+    one, measure(v) runs a point step away from v_lock, toward centre.
+    """
+    if v_lock not in points:
+        raise vco.MeasurementError(f"no run at the lock point {v_lock:.4f} V")
+    others = [v for v in points if v != v_lock and step / 2 <= abs(v - v_lock) <= 2 * step]
+    if others:
+        other = min(others, key=lambda v: abs(v - v_lock))
+        f_other = points[other]
+    else:
+        other = v_lock + (step if centre is None or v_lock <= centre else -step)
+        f_other = measure(other)
+    gain = (f_other - points[v_lock]) / (other - v_lock)
+    if not gain > 0:
+        raise vco.MeasurementError(f"the VCO gain between {v_lock:.4f} and {other:.4f} V is "
+                                   f"{gain / 1e6:.2f} MHz/V")
+    return gain, tuple(sorted((v_lock, other)))
 
 
 # DECK
@@ -159,8 +174,7 @@ def main():
 
     def short_run(code, vtune):
         if (code, vtune) not in measured:
-            measured[code, vtune] = vco.frequency(code, vtune, header, netlist, vdd, work / "tune",
-                                                  TUNE_SETTLE, TUNE_COUNT)
+            measured[code, vtune] = short_frequency(code, vtune, header, netlist, vdd, work / "tune")
         return measured[code, vtune]
 
     code = vco.choose_band(target, lambda c: short_run(c, vdd / 2))
@@ -171,9 +185,12 @@ def main():
 
     # VCO GAIN AT THE LOCK POINT
     # The short runs read 66.8 MHz/V at tt (extracted bank), 1.2% above runs of tune()'s
-    # vco.frequency() length (66.0), and save about a CPU minute.
-    f_below, f_above = (gain_frequency(code, v_lock + step, header, netlist, vdd, work / "gain")
-                        for step in (-KVCO_STEP, KVCO_STEP))
+    # vco.frequency() length (66.0). The secant's last step on the lock band, or one run 25 mV
+    # from the lock point, gives the chord; the gain moves by about 0.07 MHz/V a mV.
+    kvco, (v_below, v_above) = lock_gain(
+        v_lock, {v: f for (c, v), f in measured.items() if c == code},
+        lambda v: short_run(code, v), centre=vdd / 2)
+    f_below, f_above = measured[code, v_below], measured[code, v_above]
     gain_minutes = ngspice.cpu_minutes() - tune_minutes
 
     # PUMP BALANCE FROM THE CIRCUIT
@@ -183,9 +200,8 @@ def main():
     probe = spur_run(header, netlist, vdd, code, v_lock, start_lag + quantization[:PROBE_CYCLES],
                      work / "probe", "probe")
     probe_minutes = ngspice.cpu_minutes() - tune_minutes - gain_minutes
-    kvco = (f_above - f_below) / (2 * KVCO_STEP)
     print(f"Kvco {kvco / 1e6:.2f} MHz/V at {v_lock:.4f} V ({f_below / 1e6:.3f} and {f_above / 1e6:.3f} MHz "
-          f"at {KVCO_STEP * 1e3:.0f} mV either side)")
+          f"at {v_below:.4f} and {v_above:.4f} V)")
     balance = probe["answer"].balance
     print(f"probe: pump answer {probe['answer'].slope * 1e6:.2f} uA, balance at a {balance * 1e9:.4f} ns "
           f"divider lag at the detector, largest cycle off the line {probe['answer'].residual * 1e15:.2f} fC, "

@@ -37,11 +37,10 @@ def main():
     print(f"vco_tune netlist: {view}")
     curves = vco.tuning_curves(header, netlist, vdd, work / "curves")
     near = vco.nearest_band(curves, vdd)
-    kvco = vco.kvco_at_mid(near, header, netlist, vdd, work / "curves")
-    result = vco.figures(curves, vdd, kvco)
 
-    # CORE POWER
-    power = vco.core_power(near, vdd / 2, header, netlist, vdd, work / "power")
+    # GAIN, CORE POWER AND THE TAIL NODE'S MEAN
+    core = vco.gain_and_core(near, header, netlist, vdd, work / "gain")
+    result = vco.figures(curves, vdd, core["kvco_hz_per_v"])
 
     for code, (vtunes, frequencies) in sorted(curves.items()):
         points = "  ".join(f"{v:.3f} V {f / 1e6:.2f} MHz" for v, f in zip(vtunes, frequencies))
@@ -49,11 +48,12 @@ def main():
     print(f"band nearest 2440 MHz: {near}")
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
-    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"power_mw = {core['power_w'] * 1e3:.4f}")
 
     # TAIL PUSHING AND GATE FILTER
     try:
-        tail = vco.tail_figures(near, vdd / 2, header, netlist, vdd, work / "tail")
+        tail = vco.tail_figures(near, vdd / 2, header, netlist, vdd, work / "tail",
+                                start=core["tail_mean_v"])
     except (vco.MeasurementError, ngspice.SimulationError) as error:
         verdict = f"the tail runs failed: {error}"
     else:

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from benches.pllbench.pump import (MeasurementError, derive, pump_currents, read_currents,
-                                   read_transfer)
+from benches.pllbench.pump import (MeasurementError, derive, lock_line, pump_currents,
+                                   read_currents, read_transfer)
 
 UA = 1e-6
 NS = 1e-9
@@ -131,3 +131,41 @@ def test_balance_outside_the_lock_runs_fails():
     records = read_transfer(transfer_log(LAGS, linear_charges(balance=2 * NS)), LAGS.size)
     with pytest.raises(MeasurementError, match="outside the lock runs"):
         derive(currents(), records, VDD)
+
+
+# LOCK RUNS ALONE
+
+def test_lock_line_of_the_lock_runs_alone_matches_the_whole_curve():
+    near = (LAGS > 0.45 * NS) & (LAGS < 1.45 * NS)
+    whole = derive(currents(), read_transfer(transfer_log(LAGS, linear_charges()), LAGS.size), VDD)
+    records = read_transfer(transfer_log(LAGS[near], linear_charges()[near]), int(near.sum()))
+    slope, static, residual, reset = lock_line(records)
+    assert slope == pytest.approx(86.5 * UA, rel=1e-5) == pytest.approx(whole["slope_lock_a"])
+    assert static == pytest.approx(0.95 * NS, abs=0.01e-12)
+    assert reset == pytest.approx(0.29 * NS) == pytest.approx(whole["pfd_reset_s"])
+    assert residual == pytest.approx(0, abs=1e-3 * FC)
+    with pytest.raises(MeasurementError, match="does not rise"):
+        lock_line(read_transfer(transfer_log(LAGS[near], -linear_charges()[near]), int(near.sum())))
+    with pytest.raises(MeasurementError, match="need 3"):
+        lock_line(records[:2])
+
+
+def test_measure_lock_runs_the_lock_lags_alone(monkeypatch, tmp_path):
+    from benches.pllbench import pump
+    lags = np.array(pump.LOCK_LAGS)
+    decks = {}
+
+    def fake_run(deck, work, name):
+        decks[name] = deck
+        if name == "currents":
+            return sweep_log(up=88 * UA, down=86 * UA)
+        return transfer_log(lags, 86.5 * UA * (lags - 0.95 * NS))
+    monkeypatch.setattr(pump, "run", fake_run)
+    result = pump.measure_lock("h", "n", VDD, tmp_path)
+    assert "foreach source " + " ".join(f"{lag * 1e9:.4f}" for lag in lags) in decks["transfer"]
+    assert result["slope_lock_a"] == pytest.approx(86.5 * UA, rel=1e-5)
+    assert result["static_offset_s"] == pytest.approx(0.95 * NS, abs=0.01e-12)
+    assert result["cp_up_a"] == pytest.approx(88 * UA) and result["cp_dn_a"] == pytest.approx(86 * UA)
+    monkeypatch.setattr(pump, "run", lambda deck, work, name: sweep_log() if name == "currents" else "")
+    with pytest.raises(MeasurementError, match="no transfer line"):
+        pump.measure_lock("h", "n", VDD, tmp_path)

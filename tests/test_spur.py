@@ -60,3 +60,49 @@ def test_missing_or_garbled_trace_fails(case):
 def test_missing_trace_fails():
     with pytest.raises(MeasurementError):
         frac_spur_dbc(None, CARRIER, 750e3)
+
+
+# VCO GAIN AT THE LOCK POINT
+
+def load_spur_bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "benches" / "spur.py"
+    spec = importlib.util.spec_from_file_location("spur_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def line(v, slope=66e6):
+    return 2.48e9 + slope * (v - 0.4674)
+
+
+def test_lock_gain_takes_the_secants_last_step_as_its_chord():
+    bench = load_spur_bench()
+    runs = []
+    points = {v: line(v) for v in (0.6, 0.4507, 0.4674)}
+    gain, pair = bench.lock_gain(0.4674, points, lambda v: runs.append(v) or line(v), centre=0.6)
+    assert gain == pytest.approx(66e6) and pair == (0.4507, 0.4674)
+    assert runs == []
+
+
+@pytest.mark.parametrize("points, expected", [({0.6: None}, 0.625), ({0.6: None, 0.66: None}, 0.625),
+                                              ({0.6: None, 0.592: None}, 0.625)])
+def test_lock_gain_runs_one_point_toward_the_centre_without_a_near_step(points, expected):
+    bench = load_spur_bench()
+    runs = []
+    points = {v: line(v, 70e6) for v in points}
+    gain, pair = bench.lock_gain(0.6, points, lambda v: runs.append(v) or line(v, 70e6), centre=0.6)
+    assert runs == [pytest.approx(expected)]
+    assert gain == pytest.approx(70e6) and pair == (0.6, pytest.approx(expected))
+    bench.lock_gain(0.7, {0.7: 2.48e9}, lambda v: runs.append(v) or 2.47e9, centre=0.6)
+    assert runs[-1] == pytest.approx(0.675)
+
+
+def test_lock_gain_fails_without_the_lock_run_or_with_a_falling_band():
+    bench = load_spur_bench()
+    with pytest.raises(bench.vco.MeasurementError, match="no run at the lock point"):
+        bench.lock_gain(0.5, {0.6: 2.48e9}, line)
+    with pytest.raises(bench.vco.MeasurementError, match="gain"):
+        bench.lock_gain(0.6, {0.6: line(0.6), 0.58: line(0.6) + 1e6}, line)

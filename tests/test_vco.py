@@ -323,6 +323,18 @@ def test_tail_figures_take_pushing_with_preset_high_and_the_shift_low_less_high(
     assert result["preset_shift_hz"] == pytest.approx(-0.1e6)
 
 
+def test_tail_figures_from_a_given_start_run_no_probe(monkeypatch, tmp_path):
+    calls = []
+    fake_tail_runs(monkeypatch, 2.4400e9, 2.4392e9, 2.4401e9, calls)
+    result = vco.tail_figures(8, 0.6, "h", "n", VDD, tmp_path, start=0.3120)
+    assert sorted(calls) == sorted([(0.0, True, 0.3120), (20e-6, True, 0.3120), (0.0, False, 0.3120)])
+    assert result["tail_start_v"] == pytest.approx(0.3120)
+    assert result["tail_start_from"] == "the gain runs"
+    assert result["preset_shift_hz"] == pytest.approx(0.1e6)
+    with pytest.raises(MeasurementError, match="outside the rails"):
+        vco.tail_figures(8, 0.6, "h", "n", VDD, tmp_path, start=VDD)
+
+
 @pytest.mark.parametrize("tail_mean", [0.0, -0.1, VDD, 1.5])
 def test_tail_figures_reject_a_probe_tail_outside_the_rails(monkeypatch, tmp_path, tail_mean):
     fake_tail_runs(monkeypatch, 2.4400e9, 2.4392e9, 2.4401e9, tail_mean=tail_mean)
@@ -348,8 +360,8 @@ def run_bench(monkeypatch, tmp_path, capsys, tail):
     monkeypatch.setattr(bench.vco, "bank_view", lambda netlist: "extracted")
     curves = fine(bands())
     monkeypatch.setattr(bench.vco, "tuning_curves", lambda *args, **kw: curves)
-    monkeypatch.setattr(bench.vco, "kvco_at_mid", lambda *args, **kw: 60 * MHZ)
-    monkeypatch.setattr(bench.vco, "core_power", lambda *args, **kw: 2.4e-3)
+    monkeypatch.setattr(bench.vco, "gain_and_core", lambda *args, **kw: {
+        "kvco_hz_per_v": 60 * MHZ, "power_w": 2.4e-3, "tail_mean_v": 0.3356})
     monkeypatch.setattr(bench.vco, "tail_figures", tail)
     monkeypatch.setattr(bench.ngspice, "profile_lines", lambda prefix: [f"{prefix}_runs = 3"])
     monkeypatch.setattr(bench, "curves_plot", lambda *args: None)
@@ -367,8 +379,10 @@ def bench_tail(shift_hz):
         run = {"f_hz": 2.44e9, "drift_hz": 1e3, "swing_v": 0.9, "gate_v": 0.46,
                "gate_below_diode_op_uv": 17.0, "gate_below_diode_uv": -1.0, "gate_drift_uv": -2.0}
         low = dict(run, f_hz=2.44e9 + shift_hz)
+        assert kw["start"] == pytest.approx(0.3356)
         return {"runs": {"preset_high": run, "added": dict(run, f_hz=2.4392e9), "preset_low": low},
-                "pushing_hz_per_a": -4e10, "preset_shift_hz": shift_hz, "tail_start_v": 0.3356}
+                "pushing_hz_per_a": -4e10, "preset_shift_hz": shift_hz, "tail_start_v": 0.3356,
+                "tail_start_from": "the gain runs"}
     return tail
 
 
@@ -380,6 +394,9 @@ def test_bench_prints_the_tail_figures_and_passes_a_small_shift(monkeypatch, tmp
     assert "f_preset_low_mhz = 2440.0500" in out
     assert "preset_shift_mhz = 0.0500" in out
     assert "gate_below_diode_uv = 17.000" in out
+    assert "power_mw = 2.4000" in out
+    assert "tail node at 0.3356 V, its mean in the gain runs" in out
+    assert "kvco_mhz_per_v = 60.0000" in out
     assert "FAIL" not in out + err
 
 
@@ -402,3 +419,80 @@ def test_bench_fails_when_the_tail_runs_fail(monkeypatch, tmp_path, capsys):
     assert code == 1
     assert "f_low_ghz = " in out
     assert "FAIL: the tail runs failed" in err
+
+
+# GAIN, CORE AND CURVES
+
+def core_log(vtune, icore=-1.98e-3, tail=0.3014, count=vco.COUNT, kvco=64e6, span=None):
+    f = 2.434e9 + kvco * (vtune - 0.6)
+    first = 25.1e-9
+    log = (f"tfirst = {first:.6e}\ntmiddle = {first + (count // 2) / f:.6e}\n"
+           f"tlast = {first + count / f:.6e}\nswing = 9.2e-01\n")
+    if span is not None:
+        log += f"span = {span(count / f):.8e}\n"
+    return log + f"icore = {icore:.6e}\n" + (f"tailmean = {tail:.6e}\n" if tail is not None else "")
+
+
+def vtune_of(deck):
+    return float(deck.splitlines()[0].split("vtune")[1])
+
+
+def test_gain_and_core_take_the_two_gain_runs(monkeypatch, tmp_path):
+    decks = []
+
+    def fake(deck, work, name):
+        decks.append(deck)
+        v = vtune_of(deck)
+        return core_log(v, icore=-2e-3 - 0.2e-3 * (v - 0.6) / 0.025, tail=0.30 + (v - 0.6))
+    monkeypatch.setattr(vco, "run", fake)
+    result = vco.gain_and_core(7, "h", "n", VDD, tmp_path)
+    assert sorted(vtune_of(deck) for deck in decks) == pytest.approx([0.575, 0.625])
+    # 64 MHz/V within the crossings' six digits; the supply's current reads negative
+    assert result["kvco_hz_per_v"] == pytest.approx(64e6, rel=2e-3)
+    assert result["power_w"] == pytest.approx(2e-3 * VDD)
+    assert result["tail_mean_v"] == pytest.approx(0.30)
+    assert all(".meas tran tailmean avg v(xcore.tail)" in deck and "vddcore vddcore 0 1.2" in deck
+               for deck in decks)
+    monkeypatch.setattr(vco, "run", lambda deck, work, name: core_log(vtune_of(deck), tail=None))
+    with pytest.raises(MeasurementError, match="tailmean"):
+        vco.gain_and_core(7, "h", "n", VDD, tmp_path)
+
+
+def test_span_reading_is_checked_against_the_crossings(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco, "run", lambda deck, work, name: core_log(0.6, span=lambda s: s))
+    f = vco.frequency(7, 0.6, "h", "n", VDD, tmp_path, span=True)
+    assert f == pytest.approx(2.434e9, rel=1e-7)
+    for garbled in (lambda s: 2 * s, lambda s: -s, lambda s: s + 1e-12):
+        monkeypatch.setattr(vco, "run", lambda deck, work, name: core_log(0.6, span=garbled))
+        with pytest.raises(MeasurementError, match="span"):
+            vco.frequency(7, 0.6, "h", "n", VDD, tmp_path, span=True)
+    monkeypatch.setattr(vco, "run", lambda deck, work, name: core_log(0.6))
+    with pytest.raises(MeasurementError, match="span"):
+        vco.frequency(7, 0.6, "h", "n", VDD, tmp_path, span=True)
+    assert ".meas tran span param='tlast - tfirst'" in vco.deck("h", "n", VDD, 7, 0.6, span=True)
+    assert "span" not in vco.deck("h", "n", VDD, 7, 0.6)
+
+
+def test_transient_decks_take_klu():
+    for deck in (vco.deck("h", "n", VDD, 7, 0.6), vco.tail_deck("h", "n", VDD, 7, 0.6)):
+        assert ".options klu" in deck
+        assert ".options sparse" not in deck
+
+
+def test_tuning_curves_take_the_short_runs(monkeypatch, tmp_path):
+    calls = []
+    truth = fine(bands(), codes=(0, 7, 15))
+
+    def fake(code, vtune, header, netlist, vdd, work, settle=vco.SETTLE_TIME, count=vco.COUNT,
+             span=False):
+        calls.append((code, round(vtune, 3), settle, count, span))
+        vtunes, frequencies = truth[code]
+        return float(np.interp(vtune, vtunes, frequencies))
+    monkeypatch.setattr(vco, "frequency", fake)
+    curves = vco.tuning_curves("h", "n", VDD, tmp_path)
+    assert {call[2:] for call in calls} == {(vco.CURVE_SETTLE_TIME, vco.CURVE_COUNT, True)}
+    assert vco.CURVE_SETTLE_TIME == pytest.approx(10e-9) and vco.CURVE_COUNT == 8
+    # bands 0 and 15 and the band nearest 2.44 GHz get five points, each band and point run once
+    near = vco.nearest_band(curves, VDD)
+    assert sorted(code for code in curves if len(curves[code][0]) == 5) == sorted({0, 15, near})
+    assert len(calls) == len(set(calls)) == 13 * 3 + 3 * 5

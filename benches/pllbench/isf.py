@@ -342,6 +342,7 @@ def tank_run(vdd, step, stop, raw_name, probes=()):
     return [
         vco.start_ic(vdd),
         ".options method=trap",
+        vco.SOLVER,
         f".save {vectors}",
         f".tran {step} {stop:.4e} 0 {step}",
         "",

@@ -792,7 +792,7 @@ def channel_band(header, netlist, vdd, temp, target, work):
     def at_mid(code):
         if code not in swings:
             f, values = vco._measure(code, vdd / 2, header, netlist, vdd, work / "bands",
-                                     vco.SETTLE_TIME, vco.COUNT)
+                                     vco.CURVE_SETTLE_TIME, vco.CURVE_COUNT, span=True)
             swings[code] = (f, values["swing"])
         return swings[code][0]
 
@@ -897,7 +897,9 @@ def main():
 
     # BAND, PUMP AND FILTER
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        pump_job = pool.submit(pump.measure, header, netlist, vdd, work / "pump")
+        # the transfer near lock alone: the wide lags give the lock detector's timing, which no
+        # figure here needs
+        pump_job = pool.submit(pump.measure_lock, header, netlist, vdd, work / "pump")
         code, vtune, kvco, swing = channel_band(header, netlist, vdd, temp, carrier, work / "band")
         filter_job = pool.submit(fit.loop_filter, header, netlist, vdd, code, work / "filter")
         pumped = pump_job.result()

@@ -242,16 +242,12 @@ def pump_currents(values):
     return result
 
 
-def derive(currents, records, vdd, period=T_REF):
-    """Transfer-curve figures and the model's charge offset from the runs and the static currents.
-
-    The model pump delivers i = Iup*up - Idn*dn - Ibleed, so at a divider lag x > 0 it puts
-    Iup*(x + t_reset) - Idn*t_reset - Ibleed*T on the filter a cycle. cp_q_offset_c is the charge
-    that, added once a cycle, makes that zero at the measured static offset.
-    """
+def lock_line(records):
+    """Slope (A), static offset (s), largest charge off the line (C) and reset delay (s) from the
+    runs whose lag lies near the lock pulse widths."""
     lags = np.array([r["lag"] for r in records])
     charges = np.array([r["charge"] for r in records])
-    lock = np.array([r["lag"] > 0.45e-9 and r["lag"] < 1.45e-9 for r in records])
+    lock = (lags > 0.45e-9) & (lags < 1.45e-9)
     if np.count_nonzero(lock) < 3:
         raise MeasurementError(f"{np.count_nonzero(lock)} runs near the lock lag, need 3")
 
@@ -265,9 +261,22 @@ def derive(currents, records, vdd, period=T_REF):
         raise MeasurementError(f"the pump balances at a {static * 1e9:.3f} ns lag, outside the "
                                f"lock runs ({lags[lock].min() * 1e9:.2f} to {lags[lock].max() * 1e9:.2f} ns)")
     residual = float(np.max(np.abs(charges[lock] - (slope * lags[lock] + intercept))))
+    reset = float(np.mean([r["dn_width"] for r, near in zip(records, lock) if near]))
+    return float(slope), float(static), residual, reset
+
+
+def derive(currents, records, vdd, period=T_REF):
+    """Transfer-curve figures and the model's charge offset from the runs and the static currents.
+
+    The model pump delivers i = Iup*up - Idn*dn - Ibleed, so at a divider lag x > 0 it puts
+    Iup*(x + t_reset) - Idn*t_reset - Ibleed*T on the filter a cycle. cp_q_offset_c is the charge
+    that, added once a cycle, makes that zero at the measured static offset.
+    """
+    lags = np.array([r["lag"] for r in records])
+    charges = np.array([r["charge"] for r in records])
+    slope, static, residual, reset = lock_line(records)
 
     # DETECTOR TIMING
-    reset = float(np.mean([r["dn_width"] for r, near in zip(records, lock) if near]))
     sample = float(np.mean([r["sample"] for r in records]))
     leads = [r["lead"] for r in records if "lead" in r]
     if not leads:
@@ -301,6 +310,17 @@ def measure(header, netlist, vdd, work):
     lags = sorted(set(WIDE_LAGS) | set(LOCK_LAGS))
     log = run(transfer_deck(header, netlist, vdd, lags), work, "transfer")
     return derive(currents, read_transfer(log, len(lags)), vdd)
+
+
+def measure_lock(header, netlist, vdd, work):
+    """The pump currents, and the transfer's slope, static offset and reset delay from the runs
+    near lock alone (LOCK_LAGS), in work."""
+    work = Path(work)
+    currents = pump_currents(read_currents(run(current_deck(header, netlist, vdd), work, "currents")))
+    log = run(transfer_deck(header, netlist, vdd, LOCK_LAGS), work, "transfer")
+    slope, static, residual, reset = lock_line(read_transfer(log, len(LOCK_LAGS)))
+    return {**currents, "slope_lock_a": slope, "linearity_c": residual, "static_offset_s": static,
+            "pfd_reset_s": reset}
 
 
 def transfer_plot(path, result, corner):

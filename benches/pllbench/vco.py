@@ -14,10 +14,16 @@ WINDOW_MARGIN = 0.3
 SEARCH_COUNT = 2.4e6
 NEAR_CHANNEL = 2.44e9
 
-# Curves settle for 25 ns and average 24 cycles. tune() waits longer and averages 64 cycles, so
-# that its result holds to a few kHz.
+# Runs for gain and power settle for 25 ns and average 24 cycles. tune() waits longer and averages
+# 64 cycles, so that its result holds to a few kHz.
 SETTLE_TIME = 25e-9
 COUNT = 24
+# The tuning curves and the band search take short runs, 8 cycles after 10 ns, read from the span
+# of the count. The varactors' diffusions recover from the start through their 10 k feeds, so such
+# a run reads 1.5 to 2.0 MHz below one of 24 cycles after 25 ns (band 7 at tt), by much the same
+# amount over the window.
+CURVE_SETTLE_TIME = 10e-9
+CURVE_COUNT = 8
 TUNE_SETTLE_TIME = 80e-9
 TUNE_COUNT = 64
 TUNE_TOLERANCE = 20e3
@@ -32,6 +38,10 @@ KICK = 0.02
 TAIL_START = 0.25
 
 MIXER_LOAD = 150e-15
+
+# KLU gives the sparse solver's figures on these decks. The devices take about 86% of a step
+# and the factoring most of the rest, so it saves a few percent. It breaks .noise.
+SOLVER = ".options klu"
 
 # Loaded curve: the tank drives the whole divider at a static ratio. The frequency is averaged
 # over whole divider periods, since the divider's load moves it within each one.
@@ -135,10 +145,11 @@ def head(title, header, netlist, vdd, code, tune_comment, tune_source, tune_ohm=
 
 
 def deck(header, netlist, vdd, code, vtune, settle=SETTLE_TIME, count=COUNT, max_step=MAX_STEP,
-         power=False):
+         power=False, span=False):
     """Free-running VCO at one band and vtune, loaded as in the loop, with period measures.
 
-    With power set, the two leaves are placed on their own and the core gets its own supply.
+    With power set, the two leaves are placed on their own and the core gets its own supply. With
+    span set, the log also gives the span of the count, to 0.01 ps where a crossing gets 0.1 ps.
     """
     stop = settle + (count + 3) / F_SLOWEST
     half = count // 2
@@ -158,15 +169,19 @@ def deck(header, netlist, vdd, code, vtune, settle=SETTLE_TIME, count=COUNT, max
         "",
         ic,
         ".options method=trap",
-        ".save v(tankp) v(tankn)" + (" i(vddcore)" if power else ""),
+        SOLVER,
+        ".save v(tankp) v(tankn)" + (" i(vddcore) v(xcore.tail)" if power else ""),
         f".tran {max_step:.3e} {stop:.4e} 0 {max_step:.3e}",
         f".meas tran tfirst when v(tankp)=v(tankn) rise=1 td={settle:.4e}",
         f".meas tran tmiddle when v(tankp)=v(tankn) rise={1 + half} td={settle:.4e}",
         f".meas tran tlast when v(tankp)=v(tankn) rise={1 + count} td={settle:.4e}",
         f".meas tran swing pp v(tankp) from={settle:.4e} to={stop:.4e}",
     ]
+    if span:
+        lines.append(".meas tran span param='tlast - tfirst'")
     if power:
-        lines.append(f".meas tran icore avg i(vddcore) from={settle:.4e} to={stop:.4e}")
+        lines += [f".meas tran icore avg i(vddcore) from={settle:.4e} to={stop:.4e}",
+                  f".meas tran tailmean avg v(xcore.tail) from={settle:.4e} to={stop:.4e}"]
     lines += [".end", ""]
     return "\n".join(lines)
 
@@ -191,26 +206,43 @@ def period_frequency(first, middle, last, count):
     return count / (last - first), (late - early) / early
 
 
-def _measure(code, vtune, header, netlist, vdd, work, settle, count, power=False):
-    name = f"{'power' if power else 'band'}{code:02d}_v{round(vtune * 1e6):07d}_s{round(settle * 1e9)}"
-    log = run(deck(header, netlist, vdd, code, vtune, settle, count, power=power), work, name)
-    names = ["tfirst", "tmiddle", "tlast", "swing"] + (["icore"] if power else [])
+def span_frequency(values, count):
+    """Frequency from the span of the count, once it agrees with the crossings it was taken from."""
+    span = values["span"]
+    # the crossings are printed to six digits
+    if not abs(span - (values["tlast"] - values["tfirst"])) <= 1e-5 * abs(values["tlast"]):
+        raise MeasurementError(f"a span of {span:.6e} s against crossings {values['tfirst']:.6e} "
+                               f"and {values['tlast']:.6e} s")
+    return count / span
+
+
+def _measure(code, vtune, header, netlist, vdd, work, settle, count, power=False, span=False):
+    name = (f"{'power' if power else 'band'}{code:02d}_v{round(vtune * 1e6):07d}_s{round(settle * 1e9)}"
+            f"_c{count}")
+    log = run(deck(header, netlist, vdd, code, vtune, settle, count, power=power, span=span), work, name)
+    names = (["tfirst", "tmiddle", "tlast", "swing"] + (["span"] if span else [])
+             + (["icore", "tailmean"] if power else []))
     values = read_measures(log, names)
     if values["swing"] < 0.1:
         raise MeasurementError(f"{name}: tank swing {values['swing']:.3f} V, the oscillator did not start")
     f, _ = period_frequency(values["tfirst"], values["tmiddle"], values["tlast"], count)
-    return f, values
+    return (span_frequency(values, count) if span else f), values
 
 
-def frequency(code, vtune, header, netlist, vdd, work, settle=SETTLE_TIME, count=COUNT):
-    """Free-running frequency in Hz at band code and vtune."""
-    return _measure(code, vtune, header, netlist, vdd, work, settle, count)[0]
+def frequency(code, vtune, header, netlist, vdd, work, settle=SETTLE_TIME, count=COUNT, span=False):
+    """Free-running frequency in Hz at band code and vtune; span reads it from the span of the count."""
+    return _measure(code, vtune, header, netlist, vdd, work, settle, count, span=span)[0]
 
 
-def core_power(code, vtune, header, netlist, vdd, work):
-    """Average supply power of vco_core in W while oscillating."""
-    _, values = _measure(code, vtune, header, netlist, vdd, work, SETTLE_TIME, COUNT, power=True)
-    return -values["icore"] * vdd
+def gain_and_core(code, header, netlist, vdd, work, delta=KVCO_DELTA):
+    """Small-signal gain (Hz/V) at vdd/2 from two runs delta either side, and the mean over those
+    two runs of vco_core's supply power (W) and of its tail node (V) while oscillating."""
+    runs = [_measure(code, vdd / 2 + side * delta, header, netlist, vdd, work, SETTLE_TIME, COUNT,
+                     power=True) for side in (-1, 1)]
+    (below, low), (above, high) = runs
+    return {"kvco_hz_per_v": (above - below) / (2 * delta),
+            "power_w": -vdd * (low["icore"] + high["icore"]) / 2,
+            "tail_mean_v": (low["tailmean"] + high["tailmean"]) / 2}
 
 
 def choose_band(target_hz, measure):
@@ -274,23 +306,26 @@ def curve_points(vdd, fine=False):
     return list(np.linspace(low, high, 5 if fine else 3))
 
 
-def tuning_curves(header, netlist, vdd, work, fine_codes=(0, CODES - 1)):
+def tuning_curves(header, netlist, vdd, work, fine_codes=(0, CODES - 1), settle=CURVE_SETTLE_TIME,
+                  count=CURVE_COUNT):
     """Frequencies of every band over the pump window: {code: (vtunes, frequencies)}.
 
     The end bands and the band nearest 2.44 GHz at vdd/2 get five points, the others three.
     """
     work = Path(work)
+
+    def measure(code, vtune):
+        return frequency(code, vtune, header, netlist, vdd, work, settle, count, span=True)
+
     curves = {}
     for code in range(CODES):
         points = curve_points(vdd, code in fine_codes)
-        curves[code] = (np.array(points), np.array([frequency(code, v, header, netlist, vdd, work)
-                                                    for v in points]))
+        curves[code] = (np.array(points), np.array([measure(code, v) for v in points]))
     near = nearest_band(curves, vdd)
     if near not in fine_codes:
         points = curve_points(vdd, True)
         known = dict(zip(curves[near][0], curves[near][1]))
-        curves[near] = (np.array(points), np.array([known[v] if v in known else
-                                                    frequency(near, v, header, netlist, vdd, work)
+        curves[near] = (np.array(points), np.array([known[v] if v in known else measure(near, v)
                                                     for v in points]))
     return curves
 
@@ -363,13 +398,6 @@ def figures(curves, vdd, kvco_mid):
     }
 
 
-def kvco_at_mid(code, header, netlist, vdd, work, delta=KVCO_DELTA):
-    """Small-signal gain in Hz/V at vdd/2 from two points delta either side."""
-    below = frequency(code, vdd / 2 - delta, header, netlist, vdd, work)
-    above = frequency(code, vdd / 2 + delta, header, netlist, vdd, work)
-    return (above - below) / (2 * delta)
-
-
 # TAIL AND GATE FILTER
 # A static current taken from the tail node adds to the tail current that the pairs carry, as the
 # tail's own noise current does. Each run echoes its two half-count spans in ps (10 fs), since
@@ -416,6 +444,7 @@ def tail_deck(header, netlist, vdd, code, vtune, tail_current=0.0, preset=False,
         "",
         start_ic(vdd, tail=tail_start),
         ".options method=trap",
+        SOLVER,
         f".save v(tankp) v(tankn) v({GATE}) v(gatebelow) v({TAIL})",
         f".tran {max_step:.3e} {stop:.4e} 0 {max_step:.3e}",
         "",
@@ -520,18 +549,20 @@ def preset_verdict(shift_hz, limit=PRESET_SHIFT_LIMIT):
             f"frequencies")
 
 
-def tail_figures(code, vtune, header, netlist, vdd, work, current=TAIL_PUSH_CURRENT, jobs=2):
+def tail_figures(code, vtune, header, netlist, vdd, work, current=TAIL_PUSH_CURRENT, jobs=2,
+                 start=None, start_from="the gain runs"):
     """Pushing and the bypass's frequency shift at band code and vtune, jobs runs at a time.
 
     Pushing comes from current added to the tail against none, both with preset high: with the
     bypass closed the gate follows the diode, as it does at DC once the filter has settled, while
     with it open the start's step on the tail node stays on the gate for the whole run. The shift
     is preset low less preset high with no added current. The three runs start the tail node at
-    its mean in a probe run with preset high, and share that start, so that its transient cancels
-    in both differences.
+    its mean while oscillating, start (V) as start_from measured it, or else from a probe run with
+    preset high, and share that start, so that its transient cancels in both differences.
     """
-    probe = tail_run(code, vtune, header, netlist, vdd, work, 0.0, True)
-    start = probe["tail_mean_v"]
+    if start is None:
+        start = tail_run(code, vtune, header, netlist, vdd, work, 0.0, True)["tail_mean_v"]
+        start_from = "a probe run"
     if not 0 < start < vdd:
         raise MeasurementError(f"tail node mean {start:.4f} V outside the rails")
     cases = {"preset_high": (0.0, True), "added": (current, True), "preset_low": (0.0, False)}
@@ -543,6 +574,7 @@ def tail_figures(code, vtune, header, netlist, vdd, work, current=TAIL_PUSH_CURR
     return {
         "runs": runs,
         "tail_start_v": start,
+        "tail_start_from": start_from,
         "pushing_hz_per_a": pushing(runs["added"]["f_hz"], runs["preset_high"]["f_hz"], current),
         "preset_shift_hz": preset_shift(runs["preset_high"]["f_hz"], runs["preset_low"]["f_hz"]),
     }
@@ -556,7 +588,7 @@ def tail_lines(tail, code, vdd):
     # in its resistor but the gate's leakage
     lines = [f"tail runs on band {code} at vtune {vdd / 2:.3f} V, {TAIL_COUNT} cycles after "
              f"{TAIL_SETTLE_TIME * 1e9:.0f} ns, each from its operating point with the tail node "
-             f"at {tail['tail_start_v']:.4f} V, its mean in a probe run:"]
+             f"at {tail['tail_start_v']:.4f} V, its mean in {tail['tail_start_from']}:"]
     for case, label in (("preset_high", "preset high"),
                         ("added", f"preset high, {current * 1e6:.0f} uA more tail current"),
                         ("preset_low", "preset low, from the filter's settled state")):
