@@ -22,7 +22,8 @@ TUNE_TOLERANCE = 0.5e6
 TUNE_SETTLE = 12e-9         # short VCO runs for the band and lock point: 1 MHz is plenty against a 22 MHz step
 TUNE_COUNT = 12
 KVCO_STEP = vco.KVCO_DELTA
-MAX_STEP = 40e-12           # ripple within 0.2% and balance within 2 ps of a 10 ps run (tt)
+MAX_STEP = 60e-12           # the spur within 0.01 dB and balance within 0.2 ps of a 40 ps run, itself
+                            # within 0.2% and 2 ps of a 10 ps run (tt)
 SAMPLE_MATCH = 1e-9         # relative, pump current at the operating point of two runs of one sample
 LOCK_WINDOW = 2.5e-9        # lag either way at which the lock detector flags a cycle
 SAVED = "v(ref) v(div) v(vtune) v(cp) i(vpump)"

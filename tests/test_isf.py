@@ -257,7 +257,7 @@ def test_kick_deck_charge():
     assert line.split()[1:3] == ["0", "tankp"]
     values = np.array(line[line.index("(") + 1:line.rindex(")")].split(), dtype=float).reshape(-1, 2)
     assert np.trapezoid(values[:, 1], values[:, 0]) == pytest.approx(charges.sum(), rel=1e-4)
-    assert f".tran {PERIOD / 200:.4e}" in deck
+    assert f".tran {PERIOD / 150:.4e}" in deck
 
 
 def test_noise_deck_plots():

@@ -16,13 +16,14 @@ METHOD = ("estimate: ISF from charge kicks in one transient, device noise from .
           "a static gate sensitivity")
 
 # KICK TRANSIENT
-# Trap at 200 steps a cycle, as for jitter. The kicks start once the amplitude has settled and are
-# spaced by a whole number of cycles plus the golden fraction, so that their phases spread evenly
-# over the cycle whatever the exact period. Each kick is a triangle of charge, short against the
-# cycle, pushed into tankp alone: by the symmetry of the tank the same run gives the response to a
-# differential and to a common-mode charge.
-STEPS_PER_CYCLE = 200
-SETTLE_CYCLES = 30
+# Trap at 150 steps a cycle. The kicks start once the amplitude has settled and are spaced by a
+# whole number of cycles plus the golden fraction, so that their phases spread evenly over the
+# cycle whatever the exact period. Each kick is a triangle of charge, short against the cycle,
+# pushed into tankp alone: by the symmetry of the tank the same run gives the response to a
+# differential and to a common-mode charge. Against 200 steps a cycle and 30 cycles of settling,
+# 150 and 20 moved the VCO's noise at 1 MHz by 0.02 dB and the jitter by 0.001 ps (tt).
+STEPS_PER_CYCLE = 150
+SETTLE_CYCLES = 20
 KICKS = 28
 SPACING_CYCLES = 9 + (math.sqrt(5) - 1) / 2
 KICK_WIDTH = 8e-12
@@ -34,8 +35,8 @@ LINEARITY_LIMIT = 0.1
 
 # PHASE STEP OF ONE KICK
 # Crossings of the differential tank voltage: PRE before the kick, then POST once RECOVERY cycles
-# have let the amplitude settle back. The period still drifts by about 0.01 ps a cycle after
-# 30 cycles, so period, drift and step are fitted through both sets together.
+# have let the amplitude settle back. The period still drifts by about 0.01 ps a cycle 30 cycles
+# in, so period, drift and step are fitted through both sets together.
 PRE = 5
 RECOVERY = 4
 POST = 5
