@@ -7,7 +7,7 @@ import numpy as np
 from . import phase, raw, vco
 from .fit import child_cpu_seconds
 from .ngspice import run
-from .noise import device_totals, group_of, grouped_psd, read_noise
+from .noisefile import device_totals, group_of, grouped_psd, read_noise
 
 ROOT = Path(__file__).resolve().parents[2]
 
