@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test unit signoff pending loop model vco noise tail-check crossings crossings-vco crossings-model crossings-loop crossings-noise crossings-spur clean
+.PHONY: all build test unit signoff pending loop model vco noise tail-check loop-channels crossings crossings-vco crossings-model crossings-loop crossings-noise crossings-spur clean
 
 all: build
 
@@ -45,6 +45,14 @@ noise: build
 	signoff sim signoff/piafrac.toml noise --corner ff
 	mkdir -p doc/plots
 	cp build/signoff/piafrac.sim.noise/spec/noise/ff/phase_noise.png doc/plots/phase_noise_ff.png
+
+# the loop bench on the channels at the band's ends at every CI corner, outside CI
+LOOP_CHANNELS := 0 39
+loop-channels: build
+	@status=0; for channel in $(LOOP_CHANNELS); do \
+		signoff sim signoff/piafrac.toml loop -D channel=$$channel --corner tt,ss,ff -j 3 \
+			--out build/channels/loop$$channel || status=1; \
+	done; exit $$status
 
 # the tail gate filter's leakage check at the hot slow corner, on the schematic
 tail-check:

@@ -151,7 +151,7 @@ def main():
           f"to {quantization.max() * 1e9:+.3f} ns")
 
     # BAND AND LOCK POINT
-    # The band search and secant of tune(), on shorter runs and to 0.5 MHz: Kvco moves by about
+    # The band search and vtune search of tune(), on shorter runs and to 0.5 MHz: Kvco moves by about
     # 0.2% over the 7 mV that this leaves, and tune() itself would cost about 3.5 CPU minutes.
     target = mash.channel_frequency_mhz(CHANNEL) * 1e6
     low, high = vco.window(vdd)
@@ -164,7 +164,7 @@ def main():
         return measured[code, vtune]
 
     code = vco.choose_band(target, lambda c: short_run(c, vdd / 2))
-    v_lock, f_lock = vco.secant(target, lambda v: short_run(code, v), vdd / 2, low, high,
+    v_lock, f_lock = vco.search_vtune(target, lambda v: short_run(code, v), vdd / 2, low, high,
                                 tolerance=TUNE_TOLERANCE)
     tune_minutes = ngspice.cpu_minutes()
     print(f"band {code}, vtune {v_lock:.4f} V for {f_lock / 1e6:.3f} MHz")

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches.pllbench.vco import (CODES, MeasurementError, bank_view, choose_band, figures, loaded_check,
-                                  loaded_deck, period_frequency, read_measures, secant)
+                                  loaded_deck, period_frequency, read_measures, search_vtune)
 
 VDD = 1.2
 MHZ = 1e6
@@ -97,7 +97,7 @@ def test_read_measures_and_missing_measure():
         read_measures(log, ["tlast"])
 
 
-# BAND CHOICE AND SECANT
+# BAND CHOICE AND VTUNE SEARCH
 
 def test_band_choice_picks_the_nearest_band():
     mids = {c: 2.6e9 - 22 * MHZ * c for c in range(CODES)}
@@ -107,18 +107,109 @@ def test_band_choice_picks_the_nearest_band():
     assert choose_band(2e9, mids.get) == 15
 
 
-def test_secant_reaches_target_on_a_curved_band():
+def test_search_reaches_target_on_a_curved_band():
     def band(v):
         return 2.44e9 + 70 * MHZ * (v - 0.6) - 30 * MHZ * (v - 0.6) ** 2
 
-    vtune, f = secant(2.45e9, band, 0.6, 0.3, 0.9)
+    vtune, f = search_vtune(2.45e9, band, 0.6, 0.3, 0.9)
     assert abs(f - 2.45e9) < 20e3
-    assert vtune > 0.6
+    assert vtune == pytest.approx(0.6 + 10 / 70 * (1 + 3 / 7 * 10 / 70), abs=2e-3)
 
 
-def test_secant_fails_outside_the_window():
-    with pytest.raises(MeasurementError):
-        secant(2.6e9, lambda v: 2.44e9 + 60 * MHZ * (v - 0.6), 0.6, 0.3, 0.9)
+def test_search_fails_outside_the_window():
+    with pytest.raises(MeasurementError, match="outside"):
+        search_vtune(2.6e9, lambda v: 2.44e9 + 60 * MHZ * (v - 0.6), 0.6, 0.3, 0.9)
+
+
+def test_search_refuses_a_falling_band():
+    with pytest.raises(MeasurementError, match="fall"):
+        search_vtune(2.45e9, lambda v: 2.44e9 - 60 * MHZ * (v - 0.6), 0.6, 0.3, 0.9)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_search_refuses_a_garbled_measure(value):
+    with pytest.raises(MeasurementError, match="measure gave"):
+        search_vtune(2.45e9, lambda v: value, 0.6, 0.3, 0.9)
+
+
+def test_search_passes_on_a_missing_measure():
+    def missing(v):
+        raise MeasurementError("measure tfirst missing from the ngspice log")
+
+    with pytest.raises(MeasurementError, match="tfirst"):
+        search_vtune(2.45e9, missing, 0.6, 0.3, 0.9)
+
+
+@pytest.mark.parametrize("arguments", [dict(tolerance=0), dict(iterations=0), dict(guess_slope=-60e6),
+                                       dict(start=1.0), dict(low=0.9, high=0.3)])
+def test_search_refuses_bad_settings(arguments):
+    settings = dict(target_hz=2.45e9, measure=lambda v: 2.44e9 + 60 * MHZ * (v - 0.6), start=0.6,
+                    low=0.3, high=0.9) | arguments
+    with pytest.raises(ValueError):
+        search_vtune(**settings)
+
+
+def test_search_stops_after_its_steps():
+    calls = []
+
+    def stuck(v):
+        calls.append(v)
+        return 2.44e9 + 60 * MHZ * (v - 0.6) + (1 if len(calls) % 2 else -1) * 30e3
+
+    with pytest.raises(MeasurementError, match="not found in 3 steps"):
+        search_vtune(2.44e9, stuck, 0.6, 0.3, 0.9, iterations=3)
+    assert len(calls) == 4
+
+
+# SEARCH WITH THE COUNT'S SCATTER
+# Bands of 52 to 73 MHz/V with curvature, their roots across the window, measured with a scatter
+# of 18 kHz rms that depends on vtune alone, as a count's rounding and step grid do. The secant
+# that the search replaced takes its slope from the last two points: on band 28 it went from
+# -61 and -56 kHz at 0.77493 and 0.77581 V to a 6 MHz/V slope and +683 kHz, and it misses 5 of
+# the 400 bands.
+
+def scattered_band(seed, rms=18e3):
+    draw = np.random.default_rng(seed)
+    root, gain, curvature = draw.uniform(0.35, 0.85), draw.uniform(52, 73) * MHZ, draw.uniform(-40, 40) * MHZ
+
+    def measure(v):
+        scatter = np.random.default_rng([seed, int(round(v * 1e9))]).normal(0, rms)
+        return 2.44e9 + gain * (v - root) + curvature * (v - root) ** 2 + scatter
+
+    return measure
+
+
+def replaced_secant(target_hz, measure, start, low, high, guess_slope=60 * MHZ, tolerance=20e3,
+                    iterations=8):
+    v0, f0 = start, measure(start)
+    if abs(f0 - target_hz) < tolerance:
+        return v0
+    v1 = float(np.clip(v0 + (target_hz - f0) / guess_slope, low, high))
+    for _ in range(iterations):
+        f1 = measure(v1)
+        if abs(f1 - target_hz) < tolerance:
+            return v1
+        v_next = v1 + (target_hz - f1) * (v1 - v0) / (f1 - f0)
+        if not low <= v_next <= high:
+            return None
+        v0, f0, v1 = v1, f1, v_next
+    return None
+
+
+def test_search_converges_through_the_counts_scatter():
+    bands = [scattered_band(seed) for seed in range(400)]
+    failed = [k for k, band in enumerate(bands) if replaced_secant(2.44e9, band, 0.6, 0.3, 0.9) is None]
+    assert len(failed) >= 3, "the bands must be hard enough to defeat the replaced secant"
+    calls = 0
+    for band in bands:
+        def counted(v, band=band):
+            nonlocal calls
+            calls += 1
+            return band(v)
+
+        vtune, f = search_vtune(2.44e9, counted, 0.6, 0.3, 0.9)
+        assert abs(f - 2.44e9) < 20e3
+    assert calls / len(bands) < 4.5
 
 
 # LOADED VCO

@@ -105,7 +105,7 @@ def model_blocks(header, netlist, vdd, temp, code, work):
     return pump_figures, band_curve, filter_values
 
 
-def lock_plot(path, time, vtune, cycle_time, error, corner):
+def lock_plot(path, time, vtune, cycle_time, error, corner, channel=CHANNEL):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -116,13 +116,13 @@ def lock_plot(path, time, vtune, cycle_time, error, corner):
     bottom.plot(cycle_time * 1e6, error * 1e12, ".-", ms=2, lw=0.6)
     bottom.set_ylabel("corrected error (ps)")
     bottom.set_xlabel("time (us)")
-    top.set_title(f"Settling run at {corner}, channel {CHANNEL}: transistor detector, pump, "
+    top.set_title(f"Settling run at {corner}, channel {channel}: transistor detector, pump, "
                   "filter and bias, fitted VCO and divider", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
 
-def steps_plot(path, runs, corner):
+def steps_plot(path, runs, corner, channel=CHANNEL):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -136,7 +136,7 @@ def steps_plot(path, runs, corner):
         axis.set_xlabel("reference cycle")
     axes[0].set_ylabel("stepped run less its twin (ps)")
     axes[0].legend(fontsize=7)
-    figure.suptitle(f"Step responses at {corner}, channel {CHANNEL}: transistor runs against the fitted model",
+    figure.suptitle(f"Step responses at {corner}, channel {channel}: transistor runs against the fitted model",
                     fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
@@ -163,11 +163,11 @@ def block_powers(time, trace, meters, vdd, t_start, t_stop, total):
 # TRANSISTOR STEP RUNS
 
 def transistor_run(header, netlist, vdd, code, vtune, n_avg, coefficients, folder, source_edge,
-                   filter_step=0.0, cycles=STEP_CYCLES):
+                   filter_step=0.0, cycles=STEP_CYCLES, channel=CHANNEL):
     """Reference cycles with every block on transistors and the modulator in d_cosim."""
     threshold = vdd / 2
     stop = source_edge + (cycles + 1.6) * loopdeck.T_REF
-    cost = timed_run(loopdeck.deck(header, netlist, vdd, code, vtune, CHANNEL, stop, source_edge,
+    cost = timed_run(loopdeck.deck(header, netlist, vdd, code, vtune, channel, stop, source_edge,
                                    "loop.raw", TRANSISTOR_STEP, filter_step), folder, "loop")
     meters = loopdeck.pll_levels()[1]
     trace = raw.read_raw(folder / "loop.raw", loopdeck.SAVED.split() + [m.current for m in meters])
@@ -226,6 +226,20 @@ def first_edge(raw_path, threshold):
         raise SystemExit(f"the divider gave {len(t_div)} edges in {FIRST_RUN * 1e9:.0f} ns")
     delays = [edge - t_vco[np.searchsorted(t_vco, edge) - 1] for edge in t_div[1:]]
     return float(t_div[0]), float(np.mean(delays))
+
+
+def reference_start(t_div_first, estimate):
+    """Source edge of the reference whose first edge leads the first divider edge by the error
+    estimate. Refuses a start whose first charge window, with the phase step's earlier reference,
+    would open before time zero: the divider's hold must place its first edge later."""
+    source_edge = t_div_first - estimate - REFERENCE_BUFFER_DELAY
+    if not (np.isfinite(source_edge) and estimate > 0):
+        raise phase.MeasurementError(f"first divider edge {t_div_first} s, estimate {estimate} s")
+    opening = source_edge + REFERENCE_BUFFER_DELAY - agreement.PHASE_STEP - PULSE_LEAD
+    if opening < 0:
+        raise phase.MeasurementError(f"the first divider edge at {t_div_first * 1e9:.3f} ns puts the first "
+                                     f"charge window at {opening * 1e9:.3f} ns, before the trace starts")
+    return source_edge
 
 
 def lock_point(coefficients, f_channel, guess):
@@ -291,11 +305,11 @@ def model_error(step, n_avg):
     return raw_error - phase.accumulated_quantization(step["ratio"], n_avg, period)
 
 
-def model_step(params_path, code, start, ref_first, cycles, folder, name):
+def model_step(params_path, code, start, ref_first, cycles, folder, name, channel=CHANNEL):
     """One Vtb_step run from a filter voltage and a first reference edge."""
     if not STEP_BENCH.is_file():
         raise FileNotFoundError(f"{STEP_BENCH} is missing, build it with make model")
-    integer, fraction = loopdeck.channel_word(CHANNEL)[:2]
+    integer, fraction = loopdeck.channel_word(channel)[:2]
     out = Path(folder) / f"{name}.txt"
     command = [str(STEP_BENCH), f"+params={params_path}", f"+band={code}", f"+integer={integer}",
                f"+fraction={fraction}", f"+v_c1={start:.6f}", f"+v_cp={start:.6f}",
@@ -318,13 +332,14 @@ def settle_error(folder, raw_name, n_avg, threshold):
     return trace, t_ref, phase.corrected_phase_error(t_ref, t_div, t_vco, n_avg)
 
 
-def settling(header, netlist, vdd, coefficients, v_lock, divider_delay, lead, n_avg, folder):
+def settling(header, netlist, vdd, coefficients, v_lock, divider_delay, lead, n_avg, folder,
+             channel=CHANNEL):
     """Settling run started START_OFFSET short of its own settled error, which a shorter run of the
     same deck finds first."""
     threshold = vdd / 2
 
     # SHORT FITTED RUN
-    short_cost = timed_run(settle.deck(header, netlist, vdd, coefficients, v_lock, divider_delay, CHANNEL,
+    short_cost = timed_run(settle.deck(header, netlist, vdd, coefficients, v_lock, divider_delay, channel,
                                        SHORT_CYCLES, lead, "short.raw", SETTLE_STEP), folder, "short")
     short = settle_error(folder, "short.raw", n_avg, threshold)[2]
     short_settled = phase.lock_decision(short.corrected, WINDOW).mean
@@ -333,15 +348,15 @@ def settling(header, netlist, vdd, coefficients, v_lock, divider_delay, lead, n_
     # A later reference source edge moves every error by the same time, so the start is set from
     # the short run's first error.
     lead += short_settled - START_OFFSET - short.corrected[0]
-    cost = timed_run(settle.deck(header, netlist, vdd, coefficients, v_lock, divider_delay, CHANNEL,
+    cost = timed_run(settle.deck(header, netlist, vdd, coefficients, v_lock, divider_delay, channel,
                                  SETTLE_CYCLES, lead, "settle.raw", SETTLE_STEP), folder, "settle")
     return {"short_cost": short_cost, "cost": cost, "lead": lead, "short_settled": short_settled,
             "short_start": float(short.corrected[0])}
 
 
-def model_run(params_path, code, start, ref_first, folder, name, n_avg):
+def model_run(params_path, code, start, ref_first, folder, name, n_avg, channel=CHANNEL):
     """Corrected error and lock decision of one model run."""
-    step = model_step(params_path, code, start, ref_first, MODEL_SETTLE_CYCLES, folder, name)
+    step = model_step(params_path, code, start, ref_first, MODEL_SETTLE_CYCLES, folder, name, channel)
     error = model_error(step, n_avg)
     return {"error": error, "decision": phase.lock_decision(error, WINDOW)}
 
@@ -353,10 +368,10 @@ def print_cost(name, cost, cycles=None):
     print(f"{name}_ms_per_step = {cost.ms_per_step:.3f}")
 
 
-def main():
+def main(channel=CHANNEL):
     wall_start = time.monotonic()
     header, netlist, work, corner, vdd, temp = ngspice.bench_env()
-    n_avg = loopdeck.channel_word(CHANNEL)[2]
+    n_avg = loopdeck.channel_word(channel)[2]
     f_channel = n_avg * loopdeck.F_REF
     threshold = vdd / 2
     cpu = {}
@@ -364,7 +379,7 @@ def main():
 
     # BAND AND FILTER VOLTAGE FOR THE CHANNEL
     code, vtune, f_tuned = vco.tune(f_channel, header, netlist, vdd, work / "tune")
-    print(f"channel {CHANNEL}: band {code}, vtune {vtune:.4f} V, free-running {f_tuned / 1e6:.3f} MHz")
+    print(f"channel {channel}: band {code}, vtune {vtune:.4f} V, free-running {f_tuned / 1e6:.3f} MHz")
 
     pool = ThreadPoolExecutor(max_workers=PARALLEL_RUNS)
     try:
@@ -382,7 +397,7 @@ def main():
 
         # FIRST DIVIDER EDGE AND DIVIDER DELAY, TRANSISTORS, REFERENCE HELD
         first = work / "first"
-        costs["first"] = timed_run(loopdeck.deck(header, netlist, vdd, code, vtune, CHANNEL, FIRST_RUN,
+        costs["first"] = timed_run(loopdeck.deck(header, netlist, vdd, code, vtune, channel, FIRST_RUN,
                                                  None, "first.raw"), first, "first")
         (f_low, low_minutes), (f_high, high_minutes) = (job.result() for job in fit_jobs)
         cpu["tune_and_fit"] = tune_minutes + low_minutes + high_minutes
@@ -398,9 +413,10 @@ def main():
         # divider, so the two VCOs differ at the same vtune. A short closed-loop run near the expected
         # error measures the loop's VCO against the fit, once its start-up has passed, and the fit
         # and the filter's start move to the loop's own lock point.
-        estimate = loopdeck.static_lead() - settle.quantization_mean(CHANNEL, SETTLE_CYCLES)
+        estimate = loopdeck.static_lead() - settle.quantization_mean(channel, SETTLE_CYCLES)
+        source_edge = reference_start(t_div_first, estimate)
         probe = transistor_run(header, netlist, vdd, code, vtune, n_avg, coefficients, work / "probe",
-                               t_div_first - estimate - REFERENCE_BUFFER_DELAY, cycles=PROBE_CYCLES)
+                               source_edge, cycles=PROBE_CYCLES, channel=channel)
         costs["probe"] = probe["cost"]
         vco_offset = float(np.mean(probe["vco_offset"][PROBE_SKIP:]))
         coefficients = coefficients + np.array([vco_offset, 0.0, 0.0])
@@ -414,18 +430,18 @@ def main():
         # unstepped; the phase step places the reference 40 ps early; the frequency step adds 20 mV
         # to every filter capacitor. The settling run starts 40 ps short of its own settled error,
         # on the side away from the pump's own gain error, with the reference buffer's typical delay.
-        source_edge = t_div_first - estimate - REFERENCE_BUFFER_DELAY
         jobs = {
             "twin": pool.submit(transistor_run, header, netlist, vdd, code, v_lock, n_avg, coefficients,
-                                work / "twin", source_edge),
+                                work / "twin", source_edge, channel=channel),
             "phase": pool.submit(transistor_run, header, netlist, vdd, code, v_lock, n_avg, coefficients,
-                                 work / "phase_step", source_edge - agreement.PHASE_STEP),
+                                 work / "phase_step", source_edge - agreement.PHASE_STEP, channel=channel),
             "frequency": pool.submit(transistor_run, header, netlist, vdd, code, v_lock, n_avg,
-                                     coefficients, work / "frequency_step", source_edge, FILTER_STEP),
+                                     coefficients, work / "frequency_step", source_edge, FILTER_STEP,
+                                     channel=channel),
         }
         settle_folder = work / "settle"
         settle_job = pool.submit(settling, header, netlist, vdd, coefficients, v_lock, divider_delay,
-                                 estimate + REFERENCE_BUFFER_DELAY, n_avg, settle_folder)
+                                 estimate + REFERENCE_BUFFER_DELAY, n_avg, settle_folder, channel)
         runs = {name: job.result() for name, job in jobs.items()}
         settled = settle_job.result()
         pump_figures, band_curve, filter_values = blocks_job.result()
@@ -466,7 +482,7 @@ def main():
     reference_delay = t_ref[0] - (settle.first_divider_edge(f_start, divider_delay)[1] - settled["lead"])
     start_offset = result.corrected[0] - decision.mean
     lock_plot(work / f"lock_{corner}.png", trace["time"], trace["v(vtune)"], t_ref[result.cycle],
-              result.corrected, corner)
+              result.corrected, corner, channel)
     print(f"settling run: short run of {SHORT_CYCLES} cycles from {settled['short_start'] * 1e9:.4f} ns "
           f"settled at {settled['short_settled'] * 1e9:.4f} ns; the {SETTLE_CYCLES}-cycle run starts at "
           f"{result.corrected[0] * 1e9:.4f} ns and settles at {decision.mean * 1e9:.4f} ns "
@@ -496,19 +512,19 @@ def main():
     # reference edge is placed from it. A first run from the transistors' error estimate finds the
     # model's settled error, and its twin and steps start there.
     probe_edge = mash.RESET_INTEGER / f_channel + divider_delay + 1e-9
-    model_first = model_step(params_path, code, v_model, probe_edge, 2, folder, "first")["t_div"][0]
+    model_first = model_step(params_path, code, v_model, probe_edge, 2, folder, "first", channel)["t_div"][0]
     if not probe_edge - loopdeck.T_REF / 2 < model_first < probe_edge:
         raise phase.MeasurementError(f"the model's first divider edge at {model_first * 1e9:.3f} ns "
                                      f"does not precede the probe's reference edge at "
                                      f"{probe_edge * 1e9:.3f} ns")
-    model_lock = model_run(params_path, code, v_model, model_first - estimate, folder, "lock", n_avg)
+    model_lock = model_run(params_path, code, v_model, model_first - estimate, folder, "lock", n_avg, channel)
     model_settled = model_lock["decision"].mean
     ref_first = model_first - model_settled
-    model = {"twin": model_run(params_path, code, v_model, ref_first, folder, "twin", n_avg),
+    model = {"twin": model_run(params_path, code, v_model, ref_first, folder, "twin", n_avg, channel),
              "phase": model_run(params_path, code, v_model, ref_first - agreement.PHASE_STEP, folder,
-                                "phase_step", n_avg),
+                                "phase_step", n_avg, channel),
              "frequency": model_run(params_path, code, v_model + FILTER_STEP, ref_first, folder,
-                                    "frequency_step", n_avg)}
+                                    "frequency_step", n_avg, channel)}
     cpu["model"] = ngspice.cpu_minutes() - before
 
     # AGREEMENT OF THE TWIN RESPONSES
@@ -530,7 +546,7 @@ def main():
                for name in ("phase", "frequency")}
     steps_plot(work / f"steps_{corner}.png",
                [(f"{name} step", responses[name][0], responses[name][1][:STEP_CYCLES])
-                for name in ("phase", "frequency")], corner)
+                for name in ("phase", "frequency")], corner, channel)
 
     # JUDGEMENT
     slope = pump_figures["slope_lock_a"]

@@ -134,12 +134,34 @@ def pll_levels():
     return metered_levels([(ROOT / "circuits" / f"{name}.sp").read_text() for name in UPPER_LEVELS])
 
 
+# DIVIDER HOLD
+# The divider's count at time zero is the operating point's, and the tank starts from a 40 mV kick.
+# Left free, the first divider edge fell anywhere from 2.2 to 5.5 ns, and at ss, -40 C and 1.14 V
+# the first count of two runs 20 mV apart on the filter differed by one VCO cycle while the tank
+# was still growing. The level shifter's inner node is held at vdd, so its output, the clock of the
+# divider's TSPC cells and retimer, stays low and the count stands still until release; after it
+# the switch is 1 Tohm. Every transistor run holds it alike, so the twin and its steps share it.
+DIVIDER_RELEASE = 3.5e-9
+HOLD_NODE = "xpll.xmmd.xconv.amp"
+
+
+def divider_hold(release, vdd, node=HOLD_NODE):
+    """Switch from vdda to node, closed from the operating point until release (s)."""
+    if not release > 0:
+        raise DeckError(f"divider release at {release} s")
+    return (f"* DIVIDER HOLD\n"
+            f"sdivhold vdda {node} divhold 0 divhold\n"
+            f"vdivhold divhold 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 20e-12:.6e} 0)\n"
+            f".model divhold sw vt={vdd / 2:.4f} vh=0.1 ron=100 roff=1e12")
+
+
 def deck(header, netlist, vdd, code, vtune, channel, stop, ref_delay, raw_name, max_step=8e-12,
-         filter_step=0.0):
+         filter_step=0.0, release=DIVIDER_RELEASE):
     """The whole transistor loop: the pll cell with its coil, kit cells for the logic and the modulator.
 
     ref_delay of None holds the reference low, for the run that finds the first divider edge.
-    filter_step (V) is added to every filter capacitor's start, for the frequency step.
+    filter_step (V) is added to every filter capacitor's start, for the frequency step. The
+    divider's clock is held low until release (s).
     """
     integer, fraction, _ = channel_word(channel)
     bits = [(code >> k) & 1 for k in range(4)]
@@ -190,6 +212,8 @@ xlockerr lockerr_logic lockerr vddd 0 sg13g2_buf_1
 xdivclock div_logic div vddd 0 sg13g2_buf_1
 
 {mash.cosim_block(integer, fraction, vdd, clock='div_logic')}
+
+{divider_hold(release, vdd)}
 
 .ic v(xpll.cp)={start:.6f} v(xpll.vtune)={start:.6f} v(xpll.xlf.c1node)={start:.6f}
 {vco.start_ic(vdd, core='xpll.xvco.xcore.')}

@@ -22,6 +22,8 @@ TUNE_SETTLE_TIME = 80e-9
 TUNE_COUNT = 64
 TUNE_TOLERANCE = 20e3
 TUNE_ITERATIONS = 8
+SLOPE_SPAN = 10     # tolerances the points must span before their own slope replaces the guess
+NEAR_SPAN = 5       # tolerances from the target within which points are averaged
 KVCO_GUESS = 60e6
 KVCO_DELTA = 0.025
 
@@ -226,26 +228,54 @@ def choose_band(target_hz, measure):
     return min(candidates, key=lambda c: abs(measure(c) - target_hz))
 
 
-def secant(target_hz, measure, start, low, high, guess_slope=KVCO_GUESS,
-           tolerance=TUNE_TOLERANCE, iterations=TUNE_ITERATIONS):
-    """vtune at which measure(vtune) is within tolerance of target_hz, by secant steps."""
-    v0, f0 = start, measure(start)
-    if abs(f0 - target_hz) < tolerance:
-        return v0, f0
-    v1 = float(np.clip(v0 + (target_hz - f0) / guess_slope, low, high))
+def search_vtune(target_hz, measure, start, low, high, guess_slope=KVCO_GUESS,
+                 tolerance=TUNE_TOLERANCE, iterations=TUNE_ITERATIONS):
+    """(vtune, f) at which measure(vtune) lies within tolerance of target_hz.
+
+    A measured point scatters by up to about the tolerance, so two close points can give any slope.
+    Each step takes the slope of the least-squares line through every point measured, once they
+    span SLOPE_SPAN tolerances (the guess before), and goes to the mean of the roots that this slope
+    gives through each point within NEAR_SPAN tolerances of the target, which averages their
+    scatter; with none that near, through the nearest point. A step from the guess stops at the
+    window's ends; one from measured points that leaves the window raises.
+    """
+    if not (tolerance > 0 and iterations >= 1 and guess_slope > 0 and low < high):
+        raise ValueError(f"search with tolerance {tolerance}, {iterations} steps, slope {guess_slope} "
+                         f"and window {low} to {high}")
+    if not low <= start <= high:
+        raise ValueError(f"start {start} outside the window {low} to {high}")
+    vtunes, frequencies = [], []
+
+    def point(v):
+        f = float(measure(v))
+        if not np.isfinite(f):
+            raise MeasurementError(f"the measure gave {f} Hz at vtune {v:.4f} V")
+        vtunes.append(v)
+        frequencies.append(f)
+        return abs(f - target_hz) < tolerance
+
+    if point(start):
+        return start, frequencies[-1]
     for _ in range(iterations):
-        f1 = measure(v1)
-        if abs(f1 - target_hz) < tolerance:
-            return v1, f1
-        if f1 == f0:
-            break
-        v_next = v1 + (target_hz - f1) * (v1 - v0) / (f1 - f0)
+        v = np.array(vtunes)
+        f = np.array(frequencies)
+        measured = np.ptp(f) >= SLOPE_SPAN * tolerance and np.ptp(v) > 0
+        slope = np.polynomial.polynomial.polyfit(v, f, 1)[1] if measured else guess_slope
+        if not slope > 0:
+            raise MeasurementError(f"the points measured fall with vtune ({slope / 1e6:.1f} MHz/V)")
+        roots = v + (target_hz - f) / slope
+        near = np.abs(f - target_hz) <= NEAR_SPAN * tolerance
+        v_next = float(np.mean(roots[near]) if near.any() else roots[np.argmin(np.abs(f - target_hz))])
         if not low <= v_next <= high:
-            raise MeasurementError(f"{target_hz / 1e6:.3f} MHz needs vtune {v_next:.3f} V, "
-                                   f"outside {low:.2f} to {high:.2f} V")
-        v0, f0, v1 = v1, f1, v_next
+            if measured:
+                raise MeasurementError(f"{target_hz / 1e6:.3f} MHz needs vtune {v_next:.3f} V, "
+                                       f"outside {low:.2f} to {high:.2f} V")
+            v_next = float(np.clip(v_next, low, high))
+        if point(v_next):
+            return v_next, frequencies[-1]
+    nearest = int(np.argmin(np.abs(np.array(frequencies) - target_hz)))
     raise MeasurementError(f"vtune for {target_hz / 1e6:.3f} MHz not found in {iterations} steps "
-                           f"(last {v1:.4f} V, {f1 / 1e6:.4f} MHz)")
+                           f"(nearest {vtunes[nearest]:.4f} V, {frequencies[nearest] / 1e6:.4f} MHz)")
 
 
 def tune(target_hz, header, netlist, vdd, work):
@@ -265,7 +295,7 @@ def tune(target_hz, header, netlist, vdd, work):
     def precise(vtune):
         return frequency(code, vtune, header, netlist, vdd, work, TUNE_SETTLE_TIME, TUNE_COUNT)
 
-    vtune, f = secant(target_hz, precise, mid, low, high)
+    vtune, f = search_vtune(target_hz, precise, mid, low, high)
     return code, vtune, f
 
 
