@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from benches.pllbench import fit, loopdeck
-from benches.pllbench.loopbench import (block_powers, first_edge, lock_point, model_error,
-                                        model_params, model_start, read_step, run_cost)
+from benches.pllbench.loopbench import (PULSE_LEAD, REFERENCE_BUFFER_DELAY, block_powers, first_edge,
+                                        lock_point, model_error, model_params, model_start, read_step,
+                                        reference_start, run_cost)
 from benches.pllbench.loopdeck import DeckError, Meter, metered_levels
 from benches.pllbench.phase import MeasurementError
 
@@ -281,3 +282,77 @@ def test_lock_point_solves_the_quadratic():
     assert v == pytest.approx(0.5984, abs=1e-4)
     # below the fit's frequency at the guess the lock point moves down
     assert lock_point(coefficients, 2.394e9, 0.5) < 0.5
+
+
+# START OF THE TRANSISTOR RUNS
+
+def test_reference_start_leads_the_first_divider_edge_by_the_estimate():
+    source = reference_start(5e-9, 1.6e-9)
+    assert source == pytest.approx(5e-9 - 1.6e-9 - REFERENCE_BUFFER_DELAY)
+    # the reference edge, after its buffer, precedes the divider edge
+    assert source + REFERENCE_BUFFER_DELAY < 5e-9
+
+
+def test_reference_start_refuses_a_charge_window_before_time_zero():
+    # ff, 105 C and 1.14 V once put the first divider edge at 2.151 ns
+    with pytest.raises(MeasurementError, match="before the trace starts"):
+        reference_start(2.151e-9, 1.6e-9)
+    # the least first edge: estimate, phase step and the charge window's lead
+    least = 1.6e-9 + 40e-12 + PULSE_LEAD
+    reference_start(least + 1e-12, 1.6e-9)
+    with pytest.raises(MeasurementError):
+        reference_start(least - 1e-12, 1.6e-9)
+
+
+@pytest.mark.parametrize("edge, estimate", [(float("nan"), 1.6e-9), (5e-9, -1.6e-9), (5e-9, float("inf"))])
+def test_reference_start_refuses_garbled_times(edge, estimate):
+    with pytest.raises(MeasurementError):
+        reference_start(edge, estimate)
+
+
+def test_divider_hold_closes_from_the_operating_point_until_release():
+    lines = loopdeck.divider_hold(3.5e-9, 1.2).splitlines()
+    switch = next(line for line in lines if line.startswith("sdivhold"))
+    assert switch.split()[1:3] == ["vdda", loopdeck.HOLD_NODE]
+    control = next(line for line in lines if line.startswith("vdivhold"))
+    assert "pwl(0 1.2 3.500000e-09 1.2 3.520000e-09 0)" in control
+    model = next(line for line in lines if line.startswith(".model divhold"))
+    assert "roff=1e12" in model and "vt=0.6000" in model
+
+
+def test_divider_hold_needs_a_release_time():
+    with pytest.raises(DeckError):
+        loopdeck.divider_hold(0.0, 1.2)
+
+
+def test_every_transistor_deck_holds_the_divider():
+    text = loopdeck.deck("header.spice", "cells.spice", 1.2, 8, 0.6, 19, 40e-9, None, "first.raw")
+    assert text.count("sdivhold vdda xpll.xmmd.xconv.amp divhold 0 divhold") == 1
+    # the held node is the level shifter's inner node, which drives the divider's clock
+    assert "Xconv out0p out0n clk1 vdd vss cml2cmos" in (loopdeck.ROOT / "circuits" / "mmd.sp").read_text()
+    assert "XMn out amp vss vss" in (loopdeck.ROOT / "circuits" / "cml2cmos.sp").read_text()
+
+
+# CHANNEL INPUT
+
+def test_loop_bench_runs_channel_19_unless_told():
+    from benches import loop
+    assert loop.arguments(["loop"]).channel == 19
+    assert loop.arguments(["loop", "--channel", "0"]).channel == 0
+    assert loop.arguments(["loop", "--channel", "39"]).channel == 39
+    assert loop.arguments(["model"]).channel is None
+
+
+@pytest.mark.parametrize("argv", [["loop", "--channel", "40"], ["loop", "--channel", "-1"],
+                                  ["loop", "--channel", "x"], ["model", "--channel", "0"], [],
+                                  ["noise"]])
+def test_loop_bench_refuses_a_bad_channel(argv):
+    from benches import loop
+    with pytest.raises(SystemExit):
+        loop.arguments(argv)
+
+
+def test_ci_runs_channel_19():
+    text = (loopdeck.ROOT / "signoff" / "piafrac.toml").read_text()
+    assert 'channel = "19"' in text
+    assert 'command = "python3 benches/loop.py loop --channel $channel"' in text

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from benches.pllbench.vco import (CODES, MeasurementError, bank_view, choose_band, figures, loaded_check,
-                                  loaded_deck, period_frequency, read_measures, search_vtune)
+                                  loaded_deck, period_frequency, read_measures, search_vtune,
+                                  span_frequency, deck)
 
 VDD = 1.2
 MHZ = 1e6
@@ -83,6 +84,47 @@ def test_period_frequency_of_a_known_clock():
     f, drift = period_frequency(10e-9, 10e-9 + 16 * period, 10e-9 + 32 * period, 32)
     assert f == pytest.approx(2.44e9, rel=1e-12)
     assert drift == pytest.approx(0, abs=1e-12)
+
+
+def printed(value):
+    """A value as ngspice prints a measure: six significant digits."""
+    return float(f"{value:.5e}")
+
+
+def printed_span(span):
+    """A span (s) as the deck prints it: whole ps and the fraction, each to six digits."""
+    whole = np.floor(span * 1e12)
+    return (printed(whole) + printed(span * 1e12 - whole)) * 1e-12
+
+
+def test_spans_resolve_what_printed_crossings_do_not():
+    # 64 cycles counted from 80 ns at ss, -40 C: the last crossing lies past 100 ns
+    errors = {"spans": [], "crossings": []}
+    for f_true in 2.44e9 + np.linspace(-50e3, 50e3, 41):
+        period = 1 / f_true
+        first, middle, last = 80.0123e-9, 80.0123e-9 + 32 * period, 80.0123e-9 + 64 * period
+        f, drift = span_frequency(printed_span(middle - first), printed_span(last - middle), 64)
+        errors["spans"].append(f - f_true)
+        assert drift == pytest.approx(0, abs=1e-5)
+        errors["crossings"].append(period_frequency(printed(first), printed(middle), printed(last), 64)[0]
+                                   - f_true)
+    assert max(np.abs(errors["spans"])) < 10
+    assert max(np.abs(errors["crossings"])) > 40e3
+
+
+@pytest.mark.parametrize("early, late", [(float("nan"), 1e-8), (1e-8, float("inf")), (-1e-8, 1e-8),
+                                         (1e-8, 0.0)])
+def test_span_frequency_refuses_garbled_spans(early, late):
+    with pytest.raises(MeasurementError):
+        span_frequency(early, late, 64)
+
+
+def test_deck_measures_spans_only_when_asked():
+    plain = deck("h.spice", "n.spice", VDD, 5, 0.6, 80e-9, 64)
+    precise = deck("h.spice", "n.spice", VDD, 5, 0.6, 80e-9, 64, spans=True)
+    assert "earlywhole" not in plain
+    assert ".meas tran earlywhole param='floor((tmiddle-tfirst)*1e12)'" in precise
+    assert ".meas tran latepart param='(tlast-tmiddle)*1e12-floor((tlast-tmiddle)*1e12)'" in precise
 
 
 def test_period_frequency_rejects_swapped_crossings():

@@ -137,10 +137,12 @@ def head(title, header, netlist, vdd, code, tune_comment, tune_source, tune_ohm=
 
 
 def deck(header, netlist, vdd, code, vtune, settle=SETTLE_TIME, count=COUNT, max_step=MAX_STEP,
-         power=False):
+         power=False, spans=False):
     """Free-running VCO at one band and vtune, loaded as in the loop, with period measures.
 
-    With power set, the two leaves are placed on their own and the core gets its own supply.
+    With power set, the two leaves are placed on their own and the core gets its own supply. With
+    spans set, the two half-count spans are measured in ps, whole and fraction apart: ngspice
+    prints a measure to six digits, which is 1 ps for a crossing past 100 ns.
     """
     stop = settle + (count + 3) / F_SLOWEST
     half = count // 2
@@ -167,6 +169,10 @@ def deck(header, netlist, vdd, code, vtune, settle=SETTLE_TIME, count=COUNT, max
         f".meas tran tlast when v(tankp)=v(tankn) rise={1 + count} td={settle:.4e}",
         f".meas tran swing pp v(tankp) from={settle:.4e} to={stop:.4e}",
     ]
+    if spans:
+        for span, difference in (("early", "tmiddle-tfirst"), ("late", "tlast-tmiddle")):
+            lines += [f".meas tran {span}whole param='floor(({difference})*1e12)'",
+                      f".meas tran {span}part param='({difference})*1e12-floor(({difference})*1e12)'"]
     if power:
         lines.append(f".meas tran icore avg i(vddcore) from={settle:.4e} to={stop:.4e}")
     lines += [".end", ""]
@@ -193,20 +199,32 @@ def period_frequency(first, middle, last, count):
     return count / (last - first), (late - early) / early
 
 
-def _measure(code, vtune, header, netlist, vdd, work, settle, count, power=False):
+def _measure(code, vtune, header, netlist, vdd, work, settle, count, power=False, spans=False):
     name = f"{'power' if power else 'band'}{code:02d}_v{round(vtune * 1e6):07d}_s{round(settle * 1e9)}"
-    log = run(deck(header, netlist, vdd, code, vtune, settle, count, power=power), work, name)
-    names = ["tfirst", "tmiddle", "tlast", "swing"] + (["icore"] if power else [])
+    log = run(deck(header, netlist, vdd, code, vtune, settle, count, power=power, spans=spans), work, name)
+    names = (["tfirst", "tmiddle", "tlast", "swing"] + (["icore"] if power else [])
+             + (["earlywhole", "earlypart", "latewhole", "latepart"] if spans else []))
     values = read_measures(log, names)
     if values["swing"] < 0.1:
         raise MeasurementError(f"{name}: tank swing {values['swing']:.3f} V, the oscillator did not start")
-    f, _ = period_frequency(values["tfirst"], values["tmiddle"], values["tlast"], count)
+    if spans:
+        f, _ = span_frequency((values["earlywhole"] + values["earlypart"]) * 1e-12,
+                              (values["latewhole"] + values["latepart"]) * 1e-12, count)
+    else:
+        f, _ = period_frequency(values["tfirst"], values["tmiddle"], values["tlast"], count)
     return f, values
 
 
-def frequency(code, vtune, header, netlist, vdd, work, settle=SETTLE_TIME, count=COUNT):
+def span_frequency(early, late, count):
+    """period_frequency from the two half-count spans (s)."""
+    if not (np.isfinite(early) and np.isfinite(late)):
+        raise MeasurementError(f"spans of {early} s and {late} s")
+    return period_frequency(0.0, early, early + late, count)
+
+
+def frequency(code, vtune, header, netlist, vdd, work, settle=SETTLE_TIME, count=COUNT, spans=False):
     """Free-running frequency in Hz at band code and vtune."""
-    return _measure(code, vtune, header, netlist, vdd, work, settle, count)[0]
+    return _measure(code, vtune, header, netlist, vdd, work, settle, count, spans=spans)[0]
 
 
 def core_power(code, vtune, header, netlist, vdd, work):
@@ -292,8 +310,9 @@ def tune(target_hz, header, netlist, vdd, work):
 
     code = choose_band(target_hz, at_mid)
 
+    # Crossing times past 100 ns print to 1 ps, about 93 kHz over the 64-cycle count.
     def precise(vtune):
-        return frequency(code, vtune, header, netlist, vdd, work, TUNE_SETTLE_TIME, TUNE_COUNT)
+        return frequency(code, vtune, header, netlist, vdd, work, TUNE_SETTLE_TIME, TUNE_COUNT, spans=True)
 
     vtune, f = search_vtune(target_hz, precise, mid, low, high)
     return code, vtune, f
