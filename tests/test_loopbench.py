@@ -313,7 +313,7 @@ def test_reference_start_refuses_garbled_times(edge, estimate):
 def test_divider_hold_closes_from_the_operating_point_until_release():
     lines = loopdeck.divider_hold(3.5e-9, 1.2).splitlines()
     switch = next(line for line in lines if line.startswith("sdivhold"))
-    assert switch.split()[1:3] == ["vdda", loopdeck.HOLD_NODE]
+    assert switch.split()[1:3] == [loopdeck.HOLD_NODE, "0"]
     control = next(line for line in lines if line.startswith("vdivhold"))
     assert "pwl(0 1.2 3.500000e-09 1.2 3.520000e-09 0)" in control
     model = next(line for line in lines if line.startswith(".model divhold"))
@@ -327,8 +327,8 @@ def test_divider_hold_needs_a_release_time():
 
 def test_every_transistor_deck_holds_the_divider():
     text = loopdeck.deck("header.spice", "cells.spice", 1.2, 8, 0.6, 19, 40e-9, None, "first.raw")
-    assert text.count("sdivhold vdda xpll.xmmd.xconv.amp divhold 0 divhold") == 1
-    # the held node is the level shifter's inner node, which drives the divider's clock
+    assert text.count("sdivhold xpll.xmmd.xconv.amp 0 divhold 0 divhold") == 1
+    # the held node is the level shifter's inner node, whose inverter drives the divider's clock
     assert "Xconv out0p out0n clk1 vdd vss cml2cmos" in (loopdeck.ROOT / "circuits" / "mmd.sp").read_text()
     assert "XMn out amp vss vss" in (loopdeck.ROOT / "circuits" / "cml2cmos.sp").read_text()
 

@@ -136,21 +136,23 @@ def pll_levels():
 
 # DIVIDER HOLD
 # The divider's count at time zero is the operating point's, and the tank starts from a 40 mV kick.
-# Left free, the first divider edge fell anywhere from 2.2 to 5.5 ns, and at ss, -40 C and 1.14 V
-# the first count of two runs 20 mV apart on the filter differed by one VCO cycle while the tank
-# was still growing. The level shifter's inner node is held at vdd, so its output, the clock of the
-# divider's TSPC cells and retimer, stays low and the count stands still until release; after it
-# the switch is 1 Tohm. Every transistor run holds it alike, so the twin and its steps share it.
+# Left free, the first divider edge fell anywhere from 2.2 to 5.6 ns, too early at ff, 105 C and
+# 1.14 V for the first charge window, and at ss, -40 C and 1.14 V the first count of two runs 20 mV
+# apart on the filter once differed by one VCO cycle. The level shifter's inner node is held at
+# ground, so the clock of the divider's TSPC cells and retimer stays high and the count stands
+# still until release, after which the switch is 1 Tohm; the first edge then falls 4.4 to 4.6 ns
+# later. Held low, the cells rested in a state at ff, 105 C whose first edge came at release and
+# whose next period counted 21 for a word of 25. Every transistor run holds it alike.
 DIVIDER_RELEASE = 3.5e-9
 HOLD_NODE = "xpll.xmmd.xconv.amp"
 
 
 def divider_hold(release, vdd, node=HOLD_NODE):
-    """Switch from vdda to node, closed from the operating point until release (s)."""
+    """Switch from node to ground, closed from the operating point until release (s)."""
     if not release > 0:
         raise DeckError(f"divider release at {release} s")
     return (f"* DIVIDER HOLD\n"
-            f"sdivhold vdda {node} divhold 0 divhold\n"
+            f"sdivhold {node} 0 divhold 0 divhold\n"
             f"vdivhold divhold 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 20e-12:.6e} 0)\n"
             f".model divhold sw vt={vdd / 2:.4f} vh=0.1 ron=100 roff=1e12")
 
@@ -161,7 +163,7 @@ def deck(header, netlist, vdd, code, vtune, channel, stop, ref_delay, raw_name, 
 
     ref_delay of None holds the reference low, for the run that finds the first divider edge.
     filter_step (V) is added to every filter capacitor's start, for the frequency step. The
-    divider's clock is held low until release (s).
+    divider's clock is held high until release (s).
     """
     integer, fraction, _ = channel_word(channel)
     bits = [(code >> k) & 1 for k in range(4)]
