@@ -126,4 +126,19 @@ The loop bench ran once at the four crossings (`signoff sim benches/crossings.to
 
 Cause. Both are the bench's start, not the loop: a first reference window that can fall before time zero, and a first divider count that can differ by one VCO cycle between two runs that start at different filter voltages. The bench's checks caught both, as they should.
 
-What remains. The start needs a first divider edge at least 3.2 ns in, for example by holding the divider's count until a fixed time, and twin and stepped runs whose first divider count is the same, for example by stepping the filter after the first divider edge instead of at time zero. Until then the loop rows (lock, phase and frequency step agreement) are not measured at ff_hot and ss_cold. Not done here.
+Mend. Every transistor run of the loop bench (the first run with the reference held, the probe, the twin and both steps) now holds the divider's clock from the operating point until 3.5 ns. A switch from the level shifter's inner node to ground keeps the clock of the TSPC cells and the retimer high, and opens to 1 Tohm at 3.5 ns. The tank runs from time zero as before. No divider edge can come before release, so the first falls well past 3.2 ns, and the twin's and the steps' dividers start counting at one instant from one state, with tanks less than a hundredth of a cycle apart (20 mV at about 65 MHz/V is 1.3 MHz, over 3.5 ns). The steps keep the architecture's definition: the phase step's reference is 40 ps early from the run's start, the frequency step's 20 mV sit on every filter capacitor from time zero, and the VCO runs at the stepped frequency through the hold, so the divider's edges carry the phase it gains there. The model side is therefore unchanged. The bench also refuses a start whose first charge window, with the phase step's earlier reference, would open before time zero. In held-reference scratch runs of the first deck on channel 19, near the middle of the channel's band, the first divider edge fell at 5.85 ns at ff_hot (2.15 ns free), 8.00 ns at ss_cold (5.13 ns), 7.95 ns at tt (4.65 ns), 8.09 ns at ss (5.61 ns) and 7.86 ns at ff (4.56 ns), and every period counted its word.
+
+Runs after the mend: `signoff sim benches/crossings.toml loop --corner ss_cold,ff_hot -j 2 --out build/crossings/loop` (2026-12-23, commit d531b42, schematic blocks with the extracted bank). Both locked and met both agreement rows. At ss_cold the first divider edge fell at 8.000 ns, and the run gave spread 0.785 ps, drift -0.496 ps, phase 2.67% and frequency 4.33%, with the frequency step's first cycles -4.78, -10.87 and -16.89 ps against the model's -5.66, -11.31 and -16.90 ps (32.88 CPU minutes). At ff_hot the first edge fell at 5.849 ns, and the run gave spread 1.202 ps, drift -0.954 ps, phase 3.02% and frequency 5.07% (33.24 CPU minutes). Every divider period of the stepped runs counted its word, and both pump answers lay within 1.5% of the pump bench. The hold changes the start of every transistor run at tt, ss and ff too. Those corners were not rerun on channel 19 here; CI reruns them.
+
+## Divider held with its clock low
+
+The first form of the hold above kept the divider's clock low (the level shifter's inner node at vdd). In the loop bench at ff_hot (`signoff sim benches/crossings.toml loop --corner ss_cold,ff_hot -j 2`, 2026-12-23, commit 1bd9d6d, schematic blocks with the extracted bank, 33.27 CPU minutes) the first divider edge came at 3.786 ns, just after release, and the period after it counted 21 VCO cycles for a word of 25. Every transistor run therefore started four VCO cycles (1.6 ns) off lock. The count check failed and lock read 0. The agreement rows (19.45% phase, 14.37% frequency) came from runs that were slewing, not from a response about lock. Cause: with the clock held low, the TSPC cells' dynamic nodes rest in the state that the operating point leaves, here one at the end of a count. Held-reference scratch runs at ff_hot, ss_cold, tt, ss and ff showed the same. With the clock low, ff_hot counted 21 for 25, and the first edge came at 11.2 to 11.7 ns at the other four. With the clock high, every period counted its word, and the first edge came 4.4 to 4.6 ns after release. The hold now keeps the clock high. The same run at ss_cold, with the clock low, locked: first divider edge 11.695 ns, spread 0.703 ps, drift -0.418 ps, settling run -40.6 ps from its settled error. The frequency step's first cycles read -6.93, -12.98 and -18.97 ps against its twin, against the model's -5.66, -11.31 and -16.90. Phase agreement was 2.52% and frequency agreement 4.87%, for 38.44 CPU minutes. That run is kept for the record and superseded by the run above.
+
+## Tuning search through the count's print resolution
+
+The loop bench tunes the channel's vtune until a 64-cycle count, 80 ns after start, reads within 20 kHz of the channel. The count took its frequency from three crossing times that ngspice prints to six digits, and a crossing past 100 ns prints to 1 ps. That is about 93 kHz over the 26 ns of the count, so the count moved in steps up to about 93 kHz as vtune moved, which is more than its 20 kHz tolerance. The secant took its slope from its last two points, and two close points turned that scatter into a wild slope. An earlier run on channel 0 or 39 at one corner stopped after eight secant steps, 34 kHz from the target. At ss_cold on commit 1bd9d6d, the tune took nine 80 ns runs. Three of its points, at 0.468267, 0.468398 and 0.469020 V, read -36.45, +28.67 and +75.18 kHz from the crossings. Rerun reading the spans (below), they read -8.55, +0.98 and +45.32 kHz, a straight line of 72 MHz/V. Two fixes, neither touching the tolerance:
+
+- The count reads its two half-count spans as measures of their own, whole ps and fraction apart, each printed to six digits. That is 1e-6 ps, so the print no longer limits the count.
+- The search (vco.search_vtune) takes its slope from a least-squares line through every point measured, once the points span 200 kHz (the guess of 60 MHz/V before that). Its next point is the mean of the roots that this slope gives through each point within 100 kHz of the target, which averages their scatter. With no point that near, it steps from the nearest point. A falling slope or a root outside the window raises, as before.
+
+Unit tests: 400 synthetic bands of 52 to 73 MHz/V with curvature and a scatter of 18 kHz rms that depends on vtune alone. The replaced secant misses 5 of them: on one it went from -61 and -56 kHz at two points 0.9 mV apart to a 6 MHz/V slope and +683 kHz. The search meets all 400 in 4.0 runs on average. With the spans, tune took 4 runs at ss_cold and 3 at ff_hot (commit d531b42).
