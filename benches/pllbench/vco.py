@@ -28,6 +28,8 @@ TUNE_SETTLE_TIME = 80e-9
 TUNE_COUNT = 64
 TUNE_TOLERANCE = 20e3
 TUNE_ITERATIONS = 8
+SLOPE_SPAN = 10     # tolerances the points must span before their own slope replaces the guess
+NEAR_SPAN = 5       # tolerances from the target within which points are averaged
 KVCO_GUESS = 60e6
 KVCO_DELTA = 0.025
 
@@ -145,11 +147,13 @@ def head(title, header, netlist, vdd, code, tune_comment, tune_source, tune_ohm=
 
 
 def deck(header, netlist, vdd, code, vtune, settle=SETTLE_TIME, count=COUNT, max_step=MAX_STEP,
-         power=False, span=False):
+         power=False, span=False, spans=False):
     """Free-running VCO at one band and vtune, loaded as in the loop, with period measures.
 
     With power set, the two leaves are placed on their own and the core gets its own supply. With
-    span set, the log also gives the span of the count, to 0.01 ps where a crossing gets 0.1 ps.
+    span set, the log also gives the span of the count, to 0.01 ps where a crossing gets 0.1 ps. With
+    spans set, the two half-count spans are measured in ps, whole and fraction apart: ngspice
+    prints a measure to six digits, which is 1 ps for a crossing past 100 ns.
     """
     stop = settle + (count + 3) / F_SLOWEST
     half = count // 2
@@ -179,6 +183,10 @@ def deck(header, netlist, vdd, code, vtune, settle=SETTLE_TIME, count=COUNT, max
     ]
     if span:
         lines.append(".meas tran span param='tlast - tfirst'")
+    if spans:
+        for half, difference in (("early", "tmiddle-tfirst"), ("late", "tlast-tmiddle")):
+            lines += [f".meas tran {half}whole param='floor(({difference})*1e12)'",
+                      f".meas tran {half}part param='({difference})*1e12-floor(({difference})*1e12)'"]
     if power:
         lines += [f".meas tran icore avg i(vddcore) from={settle:.4e} to={stop:.4e}",
                   f".meas tran tailmean avg v(xcore.tail) from={settle:.4e} to={stop:.4e}"]
@@ -216,22 +224,38 @@ def span_frequency(values, count):
     return count / span
 
 
-def _measure(code, vtune, header, netlist, vdd, work, settle, count, power=False, span=False):
+def half_span_frequency(early, late, count):
+    """period_frequency from the two half-count spans (s)."""
+    if not (np.isfinite(early) and np.isfinite(late)):
+        raise MeasurementError(f"spans of {early} s and {late} s")
+    return period_frequency(0.0, early, early + late, count)
+
+
+def _measure(code, vtune, header, netlist, vdd, work, settle, count, power=False, span=False,
+             spans=False):
     name = (f"{'power' if power else 'band'}{code:02d}_v{round(vtune * 1e6):07d}_s{round(settle * 1e9)}"
             f"_c{count}")
-    log = run(deck(header, netlist, vdd, code, vtune, settle, count, power=power, span=span), work, name)
+    log = run(deck(header, netlist, vdd, code, vtune, settle, count, power=power, span=span, spans=spans),
+              work, name)
     names = (["tfirst", "tmiddle", "tlast", "swing"] + (["span"] if span else [])
-             + (["icore", "tailmean"] if power else []))
+             + (["icore", "tailmean"] if power else [])
+             + (["earlywhole", "earlypart", "latewhole", "latepart"] if spans else []))
     values = read_measures(log, names)
     if values["swing"] < 0.1:
         raise MeasurementError(f"{name}: tank swing {values['swing']:.3f} V, the oscillator did not start")
-    f, _ = period_frequency(values["tfirst"], values["tmiddle"], values["tlast"], count)
+    if spans:
+        f, _ = half_span_frequency((values["earlywhole"] + values["earlypart"]) * 1e-12,
+                                   (values["latewhole"] + values["latepart"]) * 1e-12, count)
+    else:
+        f, _ = period_frequency(values["tfirst"], values["tmiddle"], values["tlast"], count)
     return (span_frequency(values, count) if span else f), values
 
 
-def frequency(code, vtune, header, netlist, vdd, work, settle=SETTLE_TIME, count=COUNT, span=False):
-    """Free-running frequency in Hz at band code and vtune; span reads it from the span of the count."""
-    return _measure(code, vtune, header, netlist, vdd, work, settle, count, span=span)[0]
+def frequency(code, vtune, header, netlist, vdd, work, settle=SETTLE_TIME, count=COUNT, span=False,
+              spans=False):
+    """Free-running frequency in Hz at band code and vtune; span reads it from the span of the
+    count, spans from its two halves."""
+    return _measure(code, vtune, header, netlist, vdd, work, settle, count, span=span, spans=spans)[0]
 
 
 def gain_and_core(code, header, netlist, vdd, work, delta=KVCO_DELTA):
@@ -258,26 +282,54 @@ def choose_band(target_hz, measure):
     return min(candidates, key=lambda c: abs(measure(c) - target_hz))
 
 
-def secant(target_hz, measure, start, low, high, guess_slope=KVCO_GUESS,
-           tolerance=TUNE_TOLERANCE, iterations=TUNE_ITERATIONS):
-    """vtune at which measure(vtune) is within tolerance of target_hz, by secant steps."""
-    v0, f0 = start, measure(start)
-    if abs(f0 - target_hz) < tolerance:
-        return v0, f0
-    v1 = float(np.clip(v0 + (target_hz - f0) / guess_slope, low, high))
+def search_vtune(target_hz, measure, start, low, high, guess_slope=KVCO_GUESS,
+                 tolerance=TUNE_TOLERANCE, iterations=TUNE_ITERATIONS):
+    """(vtune, f) at which measure(vtune) lies within tolerance of target_hz.
+
+    A measured point scatters by up to about the tolerance, so two close points can give any slope.
+    Each step takes the slope of the least-squares line through every point measured, once they
+    span SLOPE_SPAN tolerances (the guess before), and goes to the mean of the roots that this slope
+    gives through each point within NEAR_SPAN tolerances of the target, which averages their
+    scatter; with none that near, through the nearest point. A step from the guess stops at the
+    window's ends; one from measured points that leaves the window raises.
+    """
+    if not (tolerance > 0 and iterations >= 1 and guess_slope > 0 and low < high):
+        raise ValueError(f"search with tolerance {tolerance}, {iterations} steps, slope {guess_slope} "
+                         f"and window {low} to {high}")
+    if not low <= start <= high:
+        raise ValueError(f"start {start} outside the window {low} to {high}")
+    vtunes, frequencies = [], []
+
+    def point(v):
+        f = float(measure(v))
+        if not np.isfinite(f):
+            raise MeasurementError(f"the measure gave {f} Hz at vtune {v:.4f} V")
+        vtunes.append(v)
+        frequencies.append(f)
+        return abs(f - target_hz) < tolerance
+
+    if point(start):
+        return start, frequencies[-1]
     for _ in range(iterations):
-        f1 = measure(v1)
-        if abs(f1 - target_hz) < tolerance:
-            return v1, f1
-        if f1 == f0:
-            break
-        v_next = v1 + (target_hz - f1) * (v1 - v0) / (f1 - f0)
+        v = np.array(vtunes)
+        f = np.array(frequencies)
+        measured = np.ptp(f) >= SLOPE_SPAN * tolerance and np.ptp(v) > 0
+        slope = np.polynomial.polynomial.polyfit(v, f, 1)[1] if measured else guess_slope
+        if not slope > 0:
+            raise MeasurementError(f"the points measured fall with vtune ({slope / 1e6:.1f} MHz/V)")
+        roots = v + (target_hz - f) / slope
+        near = np.abs(f - target_hz) <= NEAR_SPAN * tolerance
+        v_next = float(np.mean(roots[near]) if near.any() else roots[np.argmin(np.abs(f - target_hz))])
         if not low <= v_next <= high:
-            raise MeasurementError(f"{target_hz / 1e6:.3f} MHz needs vtune {v_next:.3f} V, "
-                                   f"outside {low:.2f} to {high:.2f} V")
-        v0, f0, v1 = v1, f1, v_next
+            if measured:
+                raise MeasurementError(f"{target_hz / 1e6:.3f} MHz needs vtune {v_next:.3f} V, "
+                                       f"outside {low:.2f} to {high:.2f} V")
+            v_next = float(np.clip(v_next, low, high))
+        if point(v_next):
+            return v_next, frequencies[-1]
+    nearest = int(np.argmin(np.abs(np.array(frequencies) - target_hz)))
     raise MeasurementError(f"vtune for {target_hz / 1e6:.3f} MHz not found in {iterations} steps "
-                           f"(last {v1:.4f} V, {f1 / 1e6:.4f} MHz)")
+                           f"(nearest {vtunes[nearest]:.4f} V, {frequencies[nearest] / 1e6:.4f} MHz)")
 
 
 def tune(target_hz, header, netlist, vdd, work):
@@ -294,10 +346,11 @@ def tune(target_hz, header, netlist, vdd, work):
 
     code = choose_band(target_hz, at_mid)
 
+    # Crossing times past 100 ns print to 1 ps, about 93 kHz over the 64-cycle count.
     def precise(vtune):
-        return frequency(code, vtune, header, netlist, vdd, work, TUNE_SETTLE_TIME, TUNE_COUNT)
+        return frequency(code, vtune, header, netlist, vdd, work, TUNE_SETTLE_TIME, TUNE_COUNT, spans=True)
 
-    vtune, f = secant(target_hz, precise, mid, low, high)
+    vtune, f = search_vtune(target_hz, precise, mid, low, high)
     return code, vtune, f
 
 
