@@ -141,4 +141,4 @@ The loop bench tunes the channel's vtune until a 64-cycle count, 80 ns after sta
 - The count reads its two half-count spans as measures of their own, whole ps and fraction apart, each printed to six digits. That is 1e-6 ps, so the print no longer limits the count.
 - The search (vco.search_vtune) takes its slope from a least-squares line through every point measured, once the points span 200 kHz (the guess of 60 MHz/V before that). Its next point is the mean of the roots that this slope gives through each point within 100 kHz of the target, which averages their scatter. With no point that near, it steps from the nearest point. A falling slope or a root outside the window raises, as before.
 
-Unit tests: 400 synthetic bands of 52 to 73 MHz/V with curvature and a scatter of 18 kHz rms that depends on vtune alone. The replaced secant misses 5 of them: on one it went from -61 and -56 kHz at two points 0.9 mV apart to a 6 MHz/V slope and +683 kHz. The search meets all 400 in 4.0 runs on average. With the spans, tune took 4 runs at ss_cold and 3 at ff_hot (commit d531b42).
+Unit tests: 400 synthetic bands of 52 to 73 MHz/V with curvature and a scatter of 18 kHz rms that depends on vtune alone. The replaced secant misses 5 of them: on one it went from -61 and -56 kHz at two points 0.9 mV apart to a 6 MHz/V slope and +683 kHz. The search meets all 400 in 4.0 runs on average. With the spans, tune took 4 runs at ss_cold and 3 at ff_hot, and 3 or 4 on channels 0 and 39 at tt, ss and ff, where the loop bench locked and met both agreement rows at every corner (`make loop-channels`, commit d531b42).
