@@ -267,6 +267,114 @@ def test_window_deck_starts_later_from_the_low_end():
     assert f"rise=1 td={fit.START_TIME:.4e}" in high_first
 
 
+# RESTARTED PLATEAUS
+
+def settling_trace(drift, ends=None, f=2.4e9, swing=0.3, dc=0.86):
+    """A settling run: the coil's voltage crosses zero falling at whole periods, and a varactor
+    net, at its DC value at time 0, then rides on it with an offset that falls by drift (V/s)."""
+    ends = fit.restart_ends(1) if ends is None else ends
+    time = np.arange(0, ends[-1] + 1e-12, 4e-12)
+    phase = 2 * np.pi * f * time
+    coil = -np.sin(phase)
+    varactor = dc + 0.05 - drift * time + swing * np.cos(phase)
+    varactor[0] = dc
+    return {"time": time, "v(tankp)": 0.6 + 0.5 * coil, "v(xcoil.mid)": 0.6 - 0.5 * coil,
+            "v(tankn)": 0.6 - 0.5 * coil, "v(vdd)": np.full_like(time, VDD),
+            f"v({fit.TUNE_NETS}sp0)": varactor,
+            f"v({fit.TUNE_NETS}x17.1)": 0.6 + 0.5 * coil + 0.01,
+            "v(n.xvco.xtune.x15.nsg13_lv_pmos#dint)": np.full_like(time, 0.7)}
+
+
+def test_restart_state_known_answer():
+    ends = fit.restart_ends(1)
+    for drift in (0.0, 4e6):
+        [state] = fit.restart_states(settling_trace(drift), ends)
+        # the last peak of the coil current before the end, where the varactor net's AC part is at
+        # its crest; its mean is moved onto its DC value, trend and all
+        assert state[f"{fit.TUNE_NETS}sp0"] == pytest.approx(0.86 + 0.3, abs=5e-4)
+        assert state["tankp"] == pytest.approx(0.6, abs=1e-3)
+        # only the nets of vco_tune are moved; the coil's middle, the sources and device nodes stay out
+        assert state[f"{fit.TUNE_NETS}x17.1"] == pytest.approx(0.61, abs=1e-3)
+        assert not {"xcoil.mid", "vdd"} & set(state)
+        assert not any("#" in node for node in state)
+
+
+def test_restart_state_sign_and_size_of_the_shift():
+    # An offset of 50 mV left in, or doubled, misses by far more than the tolerance above.
+    [state] = fit.restart_states(settling_trace(0.0), fit.restart_ends(1))
+    value = state[f"{fit.TUNE_NETS}sp0"]
+    assert abs(value - (0.86 + 0.3 + 0.05)) > 0.04 and abs(value - (0.86 + 0.3 - 0.05)) > 0.04
+
+
+def test_restart_state_per_plateau_and_failures():
+    ends = fit.restart_ends(3)
+    states = fit.restart_states(settling_trace(0.0, ends), ends)
+    assert len(states) == 3
+    trace = settling_trace(0.0)
+    del trace["v(xcoil.mid)"]
+    with pytest.raises(FitError, match="no v\\(xcoil.mid\\)"):
+        fit.restart_states(trace, fit.restart_ends(1))
+    trace = settling_trace(0.0)
+    trace["v(xcoil.mid)"] = trace["v(tankp)"]
+    with pytest.raises(FitError, match="peaks of the coil current"):
+        fit.restart_states(trace, fit.restart_ends(1))
+    trace = settling_trace(0.0)
+    del trace[f"v({fit.TUNE_NETS}sp0)"]
+    with pytest.raises(FitError, match="no net of vco_tune"):
+        fit.restart_states(trace, fit.restart_ends(1))
+
+
+def test_settling_deck_holds_each_plateau_to_its_end():
+    points = fit.plateau_points(VDD)
+    deck = fit.settling_deck("h.spice", "n.spice", VDD, 5, points, temp=105.0, raw_name="s.raw")
+    ends = fit.restart_ends(3)
+    pwl = deck.split("pwl(")[1].split(")")[0]
+    pairs = np.array([float(x) for x in pwl.split()]).reshape(-1, 2)
+    begins = [fit.RAMP_TIME] + [end + fit.RAMP_TIME for end in ends[:-1]]
+    for begin, end, v in zip(begins, ends, points):
+        assert np.interp(np.linspace(begin, end, 20), pairs[:, 0], pairs[:, 1]) == pytest.approx(v)
+    lines = deck.splitlines()
+    assert lines.index(".temp 105") > lines.index(".include h.spice")
+    assert ".save all" in lines and "write s.raw" in lines
+    assert f".tran {fit.vco.MAX_STEP:.3e} {ends[-1]:.4e} 0 {fit.vco.MAX_STEP:.3e}" in lines
+
+
+def test_count_deck_restarts_from_the_state():
+    state = {"tankp": 0.61, f"{fit.TUNE_NETS}sp0": 1.16}
+    deck = fit.count_deck("h.spice", "n.spice", VDD, 8, 0.3, state)
+    assert ".ic v(tankp)=0.6100000" in deck and f".ic v({fit.TUNE_NETS}sp0)=1.1600000" in deck
+    assert "vtunesrc vtunesrc 0 0.300000" in deck and ".temp" not in deck
+    assert f"meas tran p0first when v(tankp)=v(tankn) rise=1 td={fit.RESTART_SETTLE:.4e}" in deck
+    assert "plateau 1" not in deck
+    stop = fit.RESTART_SETTLE + (fit.PLATEAU_COUNT + 2) / fit.vco.F_SLOWEST
+    assert f"{stop:.4e}" in deck
+
+
+def test_interpolated_state_known_answer():
+    bank = f"{fit.TUNE_NETS}dp3"
+    references = {code: {"tankp": 0.6 + 0.01 * code, f"{fit.TUNE_NETS}sp0": 1.0 - 0.002 * code,
+                         bank: 1.2 if code < 8 else 0.01 * code}
+                  for code in fit.REFERENCE_BANDS}
+    state = fit.interpolated_state(7, references)
+    # linear in the code between bands 5 and 10
+    assert state["tankp"] == pytest.approx(0.67)
+    assert state[f"{fit.TUNE_NETS}sp0"] == pytest.approx(0.986)
+    # bit 3 is clear in band 7: its switch nets come from band 5, the nearest with bit 3 clear
+    assert state[bank] == pytest.approx(1.2)
+    assert fit.interpolated_state(8, references)[bank] == pytest.approx(0.10)
+    assert fit.interpolated_state(10, references) == pytest.approx(references[10])
+
+
+def test_interpolated_state_failures():
+    references = {5: {"tankp": 0.6}, 10: {"tankp": 0.7}}
+    with pytest.raises(FitError, match="outside the reference bands"):
+        fit.interpolated_state(2, references)
+    with pytest.raises(FitError, match="not of band 10"):
+        fit.interpolated_state(7, {5: {"tankp": 0.6, "vtune": 0.6}, 10: {"tankp": 0.7}})
+    with pytest.raises(FitError, match="no reference band sets bit 0"):
+        fit.interpolated_state(1, {0: {f"{fit.TUNE_NETS}bb0": 1.2}, 2: {f"{fit.TUNE_NETS}bb0": 1.2}})
+
+
 def tank(capacitance, varactor):
     """Frequency of a 2.5 nH tank."""
     return 1 / (2 * np.pi * np.sqrt(2.5e-9 * (capacitance + varactor)))
@@ -423,6 +531,18 @@ def test_startup_deck_starts_from_en_low_with_preset_high():
     assert ".ic" not in deck
     stop = fit.STARTUP_EN_EDGE + 0.8e-6
     assert f".tran 10p {stop:.4e} 0 {fit.STARTUP_MAX_STEP:.3e}" in deck
+    assert "stop when" not in deck
+
+
+def test_startup_deck_halts_at_the_swing():
+    deck = fit.startup_deck("h.spice", "n.spice", VDD, 9, 2.4412e9, 0.8e-6, "s.raw", halt_swing=0.85)
+    lines = deck.splitlines()
+    assert "eswing swing 0 tankp tankn 1" in lines
+    assert lines.index("stop when v(swing) > 0.850000") < lines.index("run")
+    # a halted run still reports its rows for the step count, a whole run only its own
+    assert '  echo "No. of Data Rows : $&rows"' in lines
+    stop = fit.STARTUP_EN_EDGE + 0.8e-6
+    assert f"if last < {stop * (1 - 1e-6):.6e}" in lines
 
 
 def test_held_deck_holds_the_tank_at_coarse_steps():

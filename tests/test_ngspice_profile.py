@@ -56,3 +56,36 @@ def test_runs_enter_the_ledger_with_their_steps(tmp_path):
     assert fine.cpu_s >= coarse.cpu_s >= 0
     lines = ngspice.profile_lines("rc", since)
     assert lines[0] == "rc_runs = 2" and lines[2] == f"rc_steps = {fine.steps}"
+
+
+HALT_DECK = """rc halted
+v1 a 0 pwl(0 0 10n 1)
+r1 a b 1k
+c1 b 0 1p
+.tran 0.1n 100n 0 0.1n
+.control
+stop when v(b) > {level}
+run
+let rows = length(time)
+let last = time[rows - 1]
+if last < 99.9n
+  echo "No. of Data Rows : $&rows"
+end
+.endc
+.end
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_a_halted_run_passes_only_when_told(tmp_path):
+    since = ngspice.ledger_size()
+    log = ngspice.run(HALT_DECK.format(level=0.5), tmp_path, "halted", halt=True)
+    assert "condition met" in log
+    # halted near 5.5 ns of 100 ns: far fewer rows than the whole run
+    halted = ngspice.profile(since)
+    assert 20 < halted.steps < 200
+    with pytest.raises(ngspice.SimulationError, match="doAnalyses"):
+        ngspice.run(HALT_DECK.format(level=0.5), tmp_path, "unexpected")
+    # a run whose condition is never met ends as usual, its rows counted once
+    ngspice.run(HALT_DECK.format(level=2), tmp_path, "whole", halt=True)
+    assert ngspice.profile(ngspice.ledger_size() - 1).steps > 900

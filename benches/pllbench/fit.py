@@ -68,7 +68,9 @@ STARTUP_SETTLED = 0.002      # largest change of a final value over the last win
 # the tail gate has settled: a first run with the tank held by 50 ohm across it (its swing must
 # stay under 10 mV) charges the gate alone at coarse steps, and the tank's run ends 40 ns after
 # that run's gate is within 1%. In runs to 1 us after en the tank reached 90% of its swing 60 to
-# 76 ns before the gate settled, at all three corners.
+# 76 ns before the gate settled, at all three corners. The tank's run also halts where its swing
+# first reaches STARTUP_SHARE of the settled swing, the last point that startup_times reads: at tt
+# it then took 12,205 steps instead of 18,721 and gave the same 90% point.
 HOLD_OHM = 50
 HOLD_RUN = 1.5e-6
 HOLD_MAX_STEP = 1e-9
@@ -207,18 +209,7 @@ def plateau_deck(header, netlist, vdd, code, temp=None, count=PLATEAU_COUNT, poi
     """
     points = plateau_points(vdd) if points is None else list(points)
     times = plateau_times(count, len(points), START_TIME_LOW if points[0] < vdd / 2 else START_TIME)
-    half = count // 2
     stop = times[-1][1]
-    measures = []
-    for k, (start, _) in enumerate(times):
-        measures += [f"meas tran p{k}first when v(tankp)=v(tankn) rise=1 td={start:.4e}",
-                     f"meas tran p{k}middle when v(tankp)=v(tankn) rise={1 + half} td={start:.4e}",
-                     f"meas tran p{k}last when v(tankp)=v(tankn) rise={1 + count} td={start:.4e}"]
-    echoes = []
-    for k in range(len(times)):
-        echoes += [f"let early = (p{k}middle - p{k}first) * 1e12",
-                   f"let late = (p{k}last - p{k}middle) * 1e12",
-                   f'echo "plateau {k} $&early $&late"']
     lines = [
         *vco.head(f"piafrac vco plateaus band {code}", header, netlist, vdd, code,
                   "* vtune plateaus into the output section's capacitor",
@@ -233,15 +224,30 @@ def plateau_deck(header, netlist, vdd, code, temp=None, count=PLATEAU_COUNT, poi
         "",
         ".control",
         "run",
-        *measures,
-        f"meas tran swing pp v(tankp) from={times[0][0]:.4e} to={stop:.4e}",
-        *echoes,
-        'echo "tankswing $&swing"',
+        *count_lines(times, count),
         ".endc",
         ".end",
         "",
     ]
     return "\n".join(lines)
+
+
+def count_lines(times, count=PLATEAU_COUNT):
+    """Measures of the control section: count cycles of each plateau from its start, its two
+    half-window spans echoed in ps, and the tank's swing from the first start to the last end."""
+    half = count // 2
+    measures = []
+    for k, (start, _) in enumerate(times):
+        measures += [f"meas tran p{k}first when v(tankp)=v(tankn) rise=1 td={start:.4e}",
+                     f"meas tran p{k}middle when v(tankp)=v(tankn) rise={1 + half} td={start:.4e}",
+                     f"meas tran p{k}last when v(tankp)=v(tankn) rise={1 + count} td={start:.4e}"]
+    echoes = []
+    for k in range(len(times)):
+        echoes += [f"let early = (p{k}middle - p{k}first) * 1e12",
+                   f"let late = (p{k}last - p{k}middle) * 1e12",
+                   f'echo "plateau {k} $&early $&late"']
+    return [*measures, f"meas tran swing pp v(tankp) from={times[0][0]:.4e} to={times[-1][1]:.4e}",
+            *echoes, 'echo "tankswing $&swing"']
 
 
 def plateau_frequencies(log, count=PLATEAU_COUNT, plateaus=3):
@@ -293,6 +299,202 @@ def band_curve(header, netlist, vdd, code, work, temp, override=False, points=No
     if abs(temperature_of(log) - temp) > 1e-6:
         raise FitError(f"{name}: ngspice ran at {temperature_of(log):g} C, not {temp:g} C")
     return plateau_frequencies(log, plateaus=len(points))
+
+
+# RESTARTED PLATEAUS
+# The model bench's plateaus come from two short runs instead. In steady state the cycle mean of
+# every net inside vco_tune equals its DC value, since each reaches the rest of the circuit only
+# through capacitors and its linear feeds. A settling run brings the tank to its swing on each
+# plateau, and its state at the last peak of the coil current before the plateau ends, with those
+# nets shifted so that their cycle means sit at their DC values (the run's own values at time 0),
+# starts a count run that counts after RESTART_SETTLE. At that peak the coil's voltage is zero, so
+# the operating point under .ic gives the coil its current. Only the reference bands have settling
+# runs; the others restart from the reference states at vdd/2 (interpolated_state). Merged bank,
+# tt, against runs to 70 ns: reference plateaus read within 0.08 MHz and bands 7 and 8 restarted
+# from bands 5 and 10 within 0.1 MHz, where a plateau read 30 ns after the plain start lay 0.1 to
+# 0.2 MHz low; a restart without the shift still drifted by 0.3 MHz.
+RESTART_FIRST = 6e-9        # first plateau of the settling run, from the plain start
+RESTART_NEXT = 4e-9         # each later plateau, from its step
+RESTART_SETTLE = 2e-9       # from the restart to the count
+RESTART_CYCLES = 2          # cycles in each mean, one period of the first divider cell
+COIL_MID = "xcoil.mid"      # between the coil's inductance and its series resistance
+TUNE_NETS = "xvco.xtune."
+BANK_NET = re.compile(r"xvco\.xtune\.(dp|dn|bb)(\d)")
+SOURCE_NETS = ("vdd", "vtunesrc")
+
+
+def restart_ends(plateaus):
+    """End of each plateau of the settling run (s); each later plateau's ramp starts there."""
+    return [RESTART_FIRST + k * RESTART_NEXT for k in range(plateaus)]
+
+
+def settling_deck(header, netlist, vdd, code, points, temp=None, raw_name="settling.raw"):
+    """The plateau deck's oscillator and loads from the plain start through points, each held
+    until its end in restart_ends, with every vector written for restart_states."""
+    points = list(points)
+    ends = restart_ends(len(points))
+    pairs = [(0.0, points[0])]
+    for k in range(1, len(points)):
+        pairs += [(ends[k - 1], points[k - 1]), (ends[k - 1] + RAMP_TIME, points[k])]
+    pwl = " ".join(f"{t:.4e} {v:.6f}" for t, v in pairs)
+    lines = [
+        *vco.head(f"piafrac vco settling run band {code}", header, netlist, vdd, code,
+                  "* vtune plateaus into the output section's capacitor", f"pwl({pwl})",
+                  TUNE_SOURCE_OHM, temp),
+        *vco.load_lines(),
+        "",
+        vco.start_ic(vdd),
+        f".ic v(vtune)={points[0]:.4f}",
+        ".options method=trap",
+        ".save all",
+        f".tran {vco.MAX_STEP:.3e} {ends[-1]:.4e} 0 {vco.MAX_STEP:.3e}",
+        "",
+        ".control",
+        "run",
+        "set filetype=binary",
+        f"write {raw_name}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def _cycle_mean(time, values, start, end):
+    """Mean of values from start to end (s), from the integral between the samples."""
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+    return float((np.interp(end, time, integral) - np.interp(start, time, integral)) / (end - start))
+
+
+def restart_states(trace, ends, cycles=RESTART_CYCLES):
+    """For each plateau ending at ends (s), the node voltages at the last peak of the coil current
+    before it, each net inside vco_tune shifted by its value at time 0 less its cycle mean at that
+    peak. The mean is taken over the last cycles and carried forward by its change from the
+    cycles before.
+
+    trace maps 'time' and every v(node) of the settling run to arrays.
+    """
+    try:
+        time, tankp, mid = (np.asarray(trace[name], dtype=float)
+                            for name in ("time", "v(tankp)", f"v({COIL_MID})"))
+    except KeyError as error:
+        raise FitError(f"the settling run holds no {error.args[0]}") from None
+    coil = tankp - mid
+    falls = np.flatnonzero((coil[:-1] > 0) & (coil[1:] <= 0))
+    crossings = time[falls] + coil[falls] / (coil[falls] - coil[falls + 1]) * (time[falls + 1] - time[falls])
+    states = []
+    begin = 0.0
+    for end in ends:
+        inside = np.flatnonzero((crossings > begin) & (crossings < end))
+        if inside.size < 2 * cycles + 1:
+            raise FitError(f"the settling run shows {inside.size} peaks of the coil current from "
+                           f"{begin * 1e9:.1f} to {end * 1e9:.1f} ns, fewer than {2 * cycles + 1}")
+        k = falls[inside[-1]]
+        share = coil[k] / (coil[k] - coil[k + 1])
+        at, middle, early = (crossings[inside[-1 - n * cycles]] for n in range(3))
+        state, shifted = {}, 0
+        for name, values in trace.items():
+            if not (name.startswith("v(") and name.endswith(")")) or name.startswith("v(n.") or "#" in name:
+                continue
+            node = name[2:-1]
+            if node in SOURCE_NETS or node == COIL_MID:
+                continue
+            values = np.asarray(values, dtype=float)
+            value = values[k] + share * (values[k + 1] - values[k])
+            if node.startswith(TUNE_NETS) and "." not in node[len(TUNE_NETS):]:
+                last = _cycle_mean(time, values, middle, at)
+                before = _cycle_mean(time, values, early, middle)
+                value += values[0] - (last + (last - before) / 2)
+                shifted += 1
+            state[node] = float(value)
+        if not shifted:
+            raise FitError("the settling run holds no net of vco_tune")
+        states.append(state)
+        begin = end
+    return states
+
+
+def count_deck(header, netlist, vdd, code, vtune, state, temp=None, count=PLATEAU_COUNT):
+    """The plateau deck's oscillator and loads with vtune held, restarted from state (node to
+    volts), counting from RESTART_SETTLE as a plateau of plateau_frequencies."""
+    times = [(RESTART_SETTLE, RESTART_SETTLE + (count + 2) / vco.F_SLOWEST)]
+    lines = [
+        *vco.head(f"piafrac vco count band {code}", header, netlist, vdd, code,
+                  "* vtune held at its plateau", f"{vtune:.6f}", TUNE_SOURCE_OHM, temp),
+        *vco.load_lines(),
+        "",
+        "* STATE OF THE SETTLING RUN",
+        *(f".ic v({node})={value:.7f}" for node, value in state.items()),
+        ".options method=trap",
+        ".save v(tankp) v(tankn)",
+        f".tran {vco.MAX_STEP:.3e} {times[-1][1]:.4e} 0 {vco.MAX_STEP:.3e}",
+        "",
+        ".control",
+        "run",
+        *count_lines(times, count),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def _checked(log, temp, what):
+    if abs(temperature_of(log) - temp) > 1e-6:
+        raise FitError(f"{what}: ngspice ran at {temperature_of(log):g} C, not {temp:g} C")
+    return log
+
+
+def count_frequency(header, netlist, vdd, code, vtune, state, work, name, temp, override=False):
+    """Frequency of the count run from state at vtune."""
+    log = run(count_deck(header, netlist, vdd, code, vtune, state, temp if override else None), work, name)
+    return plateau_frequencies(_checked(log, temp, name), plateaus=1)[0]
+
+
+def reference_curve(header, netlist, vdd, code, work, temp, override=False):
+    """A reference band over the window: (frequencies, restart states) at the plateau points,
+    from a settling run and one count run a plateau (RESTARTED PLATEAUS)."""
+    work = Path(work)
+    points = plateau_points(vdd)
+    name = f"band{code:02d}_t{temp:g}"
+    raw_name = f"{name}_settling.raw"
+    log = run(settling_deck(header, netlist, vdd, code, points, temp if override else None, raw_name),
+              work, f"{name}_settling")
+    _checked(log, temp, f"{name}_settling")
+    states = restart_states(raw.read_raw(work / raw_name), restart_ends(len(points)))
+    (work / raw_name).unlink()
+    frequencies = [count_frequency(header, netlist, vdd, code, vtune, state, work, f"{name}_count{k}",
+                                   temp, override)
+                   for k, (vtune, state) in enumerate(zip(points, states))]
+    return frequencies, states
+
+
+def interpolated_state(code, references):
+    """Restart state of a band at vdd/2 from those of the reference bands (code to state): each
+    node's voltage interpolated linearly in the code between the references on either side. The
+    switch nets of each bank bit come from the nearest reference whose bit is set alike, since
+    the bit's switch, not the code, sets how they swing."""
+    codes = sorted(references)
+    below = [c for c in codes if c <= code]
+    above = [c for c in codes if c >= code]
+    if not below or not above:
+        raise FitError(f"band {code} lies outside the reference bands {codes}")
+    low, high = below[-1], above[0]
+    share = 0.0 if high == low else (code - low) / (high - low)
+    state = {}
+    for node, value in references[low].items():
+        if node not in references[high]:
+            raise FitError(f"node {node} is in the state of band {low}, not of band {high}")
+        bit = BANK_NET.fullmatch(node)
+        if bit is None:
+            state[node] = (1 - share) * value + share * references[high][node]
+            continue
+        k = int(bit.group(2))
+        alike = [c for c in codes if (c >> k) & 1 == (code >> k) & 1]
+        if not alike:
+            raise FitError(f"no reference band sets bit {k} as band {code} does")
+        state[node] = references[min(alike, key=lambda c: (abs(c - code), c))][node]
+    return state
 
 
 def shared_curves(middles, references):
@@ -397,12 +599,13 @@ def settled_swing(header, netlist, vdd, code, work):
 STARTUP_SAVED = "v(en) v(tankp) v(tankn) i(vreference) v(xvco.xcore.gate)"
 
 
-def startup_deck(header, netlist, vdd, code, f_seed, run_time, raw_name, held=False):
+def startup_deck(header, netlist, vdd, code, f_seed, run_time, raw_name, held=False, halt_swing=None):
     """The VCO, loaded as in the loop at vdd/2, from en low to run_time after en rises, with preset
     high; en, preset and the band come through kit cells as from the logic.
 
     With held set, HOLD_OHM across the tank keeps it from oscillating and the steps are coarse:
-    the tail gate's charge alone.
+    the tail gate's charge alone. With halt_swing (V) the run halts once v(tankp) - v(tankn)
+    exceeds it.
     """
     bits = vco._bits(code)
     band = "\n".join(f"xbband{k} b{k} {'vddd' if bit else '0'} vddd 0 sg13g2_buf_1"
@@ -417,6 +620,14 @@ def startup_deck(header, netlist, vdd, code, f_seed, run_time, raw_name, held=Fa
     else:
         tank = ["* NOISE STAND-IN", f"iseed tankp tankn sin(0 {STARTUP_SEED:.4e} {f_seed:.6e})"]
         max_step = STARTUP_MAX_STEP
+    saved, halt = STARTUP_SAVED, ""
+    if halt_swing is not None:
+        tank += ["* SWING FOR THE HALT", "eswing swing 0 tankp tankn 1"]
+        saved += " v(swing)"
+        # A halted run prints no row count of its own.
+        halt = "\n".join([f"stop when v(swing) > {halt_swing:.6f}", "run", "let rows = length(time)",
+                          "let last = time[rows - 1]", f"if last < {stop * (1 - 1e-6):.6e}",
+                          '  echo "No. of Data Rows : $&rows"', "end"])
     return f"""piafrac vco start from enable band {code}{', tank held' if held else ''}
 .include {header}
 .include {netlist}
@@ -448,11 +659,11 @@ xcoil tankp tankn 0 coil coil_q={{coil_q}}
 {chr(10).join(tank)}
 
 .options method=trap
-.save {STARTUP_SAVED}
+.save {saved}
 .tran 10p {stop:.4e} 0 {max_step:.3e}
 
 .control
-run
+{halt or "run"}
 set filetype=binary
 write {raw_name} {STARTUP_SAVED}
 .endc
@@ -539,15 +750,16 @@ def startup_times(time, en, swing, reference, vdd, settled):
 
 def vco_startup(header, netlist, vdd, code, f_seed, work):
     """The VCO's start from en low: the tail gate's settling with the tank held, then the times of
-    startup_times in a run that ends STARTUP_MARGIN after it, and the start after the reference."""
+    startup_times in a run that ends STARTUP_MARGIN after it or once the tank reaches
+    STARTUP_SHARE of its settled swing, and the start after the reference."""
     work = Path(work)
     settled = settled_swing(header, netlist, vdd, code, work)
     run(startup_deck(header, netlist, vdd, code, f_seed, HOLD_RUN, "held.raw", held=True), work, "held")
     trace = raw.read_raw(work / "held.raw", STARTUP_SAVED.split())
     gate = gate_settling(trace["time"], trace["v(en)"], trace["v(tankp)"] - trace["v(tankn)"],
                          trace["v(xvco.xcore.gate)"], vdd)
-    run(startup_deck(header, netlist, vdd, code, f_seed, gate + STARTUP_MARGIN, "startup.raw"), work,
-        "startup")
+    run(startup_deck(header, netlist, vdd, code, f_seed, gate + STARTUP_MARGIN, "startup.raw",
+                     halt_swing=STARTUP_SHARE * settled), work, "startup", halt=True)
     trace = raw.read_raw(work / "startup.raw", STARTUP_SAVED.split())
     times = startup_times(trace["time"], trace["v(en)"], trace["v(tankp)"] - trace["v(tankn)"],
                           trace["i(vreference)"], vdd, settled)
@@ -873,27 +1085,34 @@ def fit(header, netlist, vdd, temp, work, workers=6):
     points = plateau_points(vdd)
 
     # VCO BANDS AT BOTH TEMPERATURES, PUMP, PRESET AND BIAS
-    # The reference bands run over the whole window, the others at vdd/2 alone.
+    # The reference bands run over the whole window, the others at vdd/2 alone, each restarted
+    # from the reference bands' states once those are known.
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        def bands(folder, at, override):
-            whole = {code: pool.submit(band_curve, header, netlist, vdd, code, work / folder, at,
-                                       override) for code in REFERENCE_BANDS}
-            middle = {code: pool.submit(band_curve, header, netlist, vdd, code, work / folder, at,
-                                        override, [points[1]])
-                      for code in range(CODES) if code not in REFERENCE_BANDS}
-            return whole, middle
+        def references(folder, at, override):
+            return {code: pool.submit(reference_curve, header, netlist, vdd, code, work / folder, at,
+                                      override) for code in REFERENCE_BANDS}
 
-        here = bands("vco", temp, False)
-        there = bands("vco_other", other, True)
+        def middles(jobs, folder, at, override):
+            done = {code: job.result() for code, job in jobs.items()}
+            starts = {code: states[1] for code, (_, states) in done.items()}
+            middle = {code: pool.submit(count_frequency, header, netlist, vdd, code, points[1],
+                                        interpolated_state(code, starts), work / folder,
+                                        f"band{code:02d}_t{at:g}_p1_count0", at, override)
+                      for code in range(CODES) if code not in REFERENCE_BANDS}
+            return {code: frequencies for code, (frequencies, _) in done.items()}, middle
+
+        here = references("vco", temp, False)
+        there = references("vco_other", other, True)
         pump_job = pool.submit(pump.measure, header, netlist, vdd, work / "pump")
         preset_job = pool.submit(preset_source, header, netlist, vdd, work / "preset")
         bias_job = pool.submit(bias_start, header, netlist, vdd, work / "bias")
+        here = middles(here, "vco", temp, False)
+        there = middles(there, "vco_other", other, True)
 
         def collect(whole, middle):
-            references = {code: job.result() for code, job in whole.items()}
-            middles = {code: job.result()[0] for code, job in middle.items()}
-            middles.update({code: curve[1] for code, curve in references.items()})
-            return shared_curves(dict(sorted(middles.items())), references)
+            frequencies = {code: job.result() for code, job in middle.items()}
+            frequencies.update({code: curve[1] for code, curve in whole.items()})
+            return shared_curves(dict(sorted(frequencies.items())), whole)
 
         curves = collect(*here)
         other_curves = collect(*there)

@@ -560,10 +560,10 @@ def main():
     print(f"vco_running_us = {start['running_s'] * 1e6:.4f}")
     print(f"vco_gate_settled_us = {start['gate_settled_s'] * 1e6:.4f}")
     print(f"fit_cpu_min = {details['cpu_s'] / 60:.2f}")
-    plateaus = ngspice.profile(prefix="band")
-    print(f"fit_plateau_cpu_min = {plateaus.cpu_s / 60:.2f}")
-    for name in ("held", "startup"):
-        cost = ngspice.profile(prefix=name)
+    for name, prefix in (("plateau", "band"), ("held", "held"), ("startup", "startup"), ("swing", "swing"),
+                         ("pump", "transfer"), ("pump_currents", "currents"), ("divider", "divider"),
+                         ("filter", "filter"), ("preset", "preset"), ("bias", "bias")):
+        cost = ngspice.profile(prefix=prefix)
         print(f"fit_{name}_cpu_min = {cost.cpu_s / 60:.2f}")
         print(f"fit_{name}_steps = {cost.steps}")
 

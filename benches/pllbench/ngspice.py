@@ -177,10 +177,13 @@ def _execute(folder, name):
     return process.returncode, log, usage.ru_utime + usage.ru_stime
 
 
-def run(deck, folder, name="run"):
+def run(deck, folder, name="run", halt=False):
     """Run one ngspice batch job in folder and return its log; raise on any failure.
 
-    Each run that ends well enters the ledger with its CPU time and steps (profile()).
+    Each run that ends well enters the ledger with its CPU time and steps (profile()). With halt
+    set the deck may end its transient with ngspice's stop command. ngspice reports the halt on
+    the line after "condition met" as "doAnalyses: pause requested", or in a large deck as
+    "doAnalyses: Too many iterations without convergence"; that line alone is then no failure.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -195,7 +198,12 @@ def run(deck, folder, name="run"):
     # ngspice can exit 0 after an aborted transient, so read the log as well
     fatal = ("simulation(s) aborted", "Error:", "error on line", "Timestep too small",
              "doAnalyses:", "could not find a valid modelname", "unknown subckt")
-    problems = [line for line in log.splitlines() if any(word in line for word in fatal)]
+    lines = log.splitlines()
+    pause = ("doAnalyses: pause requested", "doAnalyses: Too many iterations without convergence")
+    halted = {k + 1 for k, line in enumerate(lines[:-1])
+              if halt and "condition met: stop" in line and lines[k + 1].strip() in pause}
+    problems = [line for k, line in enumerate(lines)
+                if k not in halted and any(word in line for word in fatal)]
     if returncode != 0 or problems:
         detail = "; ".join(problems[:5]) or f"exit code {returncode}"
         raise SimulationError(f"ngspice failed in {folder}/{name}.sp: {detail}")
