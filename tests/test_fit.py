@@ -540,7 +540,8 @@ def test_startup_deck_halts_at_the_swing():
     assert "eswing swing 0 tankp tankn 1" in lines
     assert lines.index("stop when v(swing) > 0.850000") < lines.index("run")
     # a halted run still reports its rows for the step count, a whole run only its own
-    assert '  echo "No. of Data Rows : $&rows"' in lines
+    rows = lines.index('  echo "No. of Data Rows : $&rows"')
+    assert lines[rows - 1] == "  echo"
     stop = fit.STARTUP_EN_EDGE + 0.8e-6
     assert f"if last < {stop * (1 - 1e-6):.6e}" in lines
 

@@ -69,6 +69,7 @@ run
 let rows = length(time)
 let last = time[rows - 1]
 if last < 99.9n
+  echo
   echo "No. of Data Rows : $&rows"
 end
 .endc

@@ -624,9 +624,10 @@ def startup_deck(header, netlist, vdd, code, f_seed, run_time, raw_name, held=Fa
     if halt_swing is not None:
         tank += ["* SWING FOR THE HALT", "eswing swing 0 tankp tankn 1"]
         saved += " v(swing)"
-        # A halted run prints no row count of its own.
+        # A halted run prints no row count of its own. The bare echo ends the progress line,
+        # which ngspice ends with a carriage return alone.
         halt = "\n".join([f"stop when v(swing) > {halt_swing:.6f}", "run", "let rows = length(time)",
-                          "let last = time[rows - 1]", f"if last < {stop * (1 - 1e-6):.6e}",
+                          "let last = time[rows - 1]", f"if last < {stop * (1 - 1e-6):.6e}", "  echo",
                           '  echo "No. of Data Rows : $&rows"', "end"])
     return f"""piafrac vco start from enable band {code}{', tank held' if held else ''}
 .include {header}
