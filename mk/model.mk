@@ -2,7 +2,10 @@ MODEL_DIR       := build/model
 MODEL_PACKAGE   := model/model_params.sv
 MODEL_BLOCKS    := $(MODEL_PACKAGE) $(filter-out $(MODEL_PACKAGE) model/tb_step.sv,$(wildcard model/*.sv))
 MODEL_RTL       := $(filter-out rtl/mash111_cosim.sv,$(wildcard rtl/*.sv))
-MODEL_VERILATOR := verilator --binary --timing --timescale 1ns/1fs -O2 --build-jobs 4
+# Verilator compiles its hot code at -Os unless told: at -O2 a 40-hop sweep of the model bench ran
+# in 13.7 s of CPU instead of 19.1 s, with the same trace to the last digit.
+MODEL_VERILATOR := verilator --binary --timing --timescale 1ns/1fs -O2 --build-jobs 4 \
+                   -MAKEFLAGS "OPT_FAST=-O2 OPT_GLOBAL=-O2"
 
 .PHONY: model-sim
 

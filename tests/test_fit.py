@@ -288,7 +288,8 @@ def settling_trace(drift, ends=None, f=2.4e9, swing=0.3, dc=0.86):
 def test_restart_state_known_answer():
     ends = fit.restart_ends(1)
     for drift in (0.0, 4e6):
-        [state] = fit.restart_states(settling_trace(drift), ends)
+        [(state, period)] = fit.restart_states(settling_trace(drift), ends)
+        assert period == pytest.approx(1 / 2.4e9, rel=1e-4)
         # the last peak of the coil current before the end, where the varactor net's AC part is at
         # its crest; its mean is moved onto its DC value, trend and all
         assert state[f"{fit.TUNE_NETS}sp0"] == pytest.approx(0.86 + 0.3, abs=5e-4)
@@ -301,7 +302,7 @@ def test_restart_state_known_answer():
 
 def test_restart_state_sign_and_size_of_the_shift():
     # An offset of 50 mV left in, or doubled, misses by far more than the tolerance above.
-    [state] = fit.restart_states(settling_trace(0.0), fit.restart_ends(1))
+    [(state, _)] = fit.restart_states(settling_trace(0.0), fit.restart_ends(1))
     value = state[f"{fit.TUNE_NETS}sp0"]
     assert abs(value - (0.86 + 0.3 + 0.05)) > 0.04 and abs(value - (0.86 + 0.3 - 0.05)) > 0.04
 
@@ -341,13 +342,13 @@ def test_settling_deck_holds_each_plateau_to_its_end():
 
 def test_count_deck_restarts_from_the_state():
     state = {"tankp": 0.61, f"{fit.TUNE_NETS}sp0": 1.16}
-    deck = fit.count_deck("h.spice", "n.spice", VDD, 8, 0.3, state)
+    deck = fit.count_deck("h.spice", "n.spice", VDD, 8, 0.3, fit.Restart(state, 0.4e-9))
     assert ".ic v(tankp)=0.6100000" in deck and f".ic v({fit.TUNE_NETS}sp0)=1.1600000" in deck
     assert "vtunesrc vtunesrc 0 0.300000" in deck and ".temp" not in deck
     assert f"meas tran p0first when v(tankp)=v(tankn) rise=1 td={fit.RESTART_SETTLE:.4e}" in deck
     assert "plateau 1" not in deck
-    stop = fit.RESTART_SETTLE + (fit.PLATEAU_COUNT + 2) / fit.vco.F_SLOWEST
-    assert f"{stop:.4e}" in deck
+    stop = fit.RESTART_SETTLE + (fit.PLATEAU_COUNT + 2) * 0.4e-9
+    assert f".tran {fit.vco.MAX_STEP:.3e} {stop:.4e} 0 {fit.vco.MAX_STEP:.3e}" in deck
 
 
 def test_interpolated_state_known_answer():
@@ -363,6 +364,11 @@ def test_interpolated_state_known_answer():
     assert state[bank] == pytest.approx(1.2)
     assert fit.interpolated_state(8, references)[bank] == pytest.approx(0.10)
     assert fit.interpolated_state(10, references) == pytest.approx(references[10])
+    restarts = {code: fit.Restart(state, 0.40e-9 + 0.001e-9 * code) for code, state in references.items()}
+    restart = fit.interpolated_restart(7, restarts)
+    assert restart.period == pytest.approx(0.407e-9) and restart.state == pytest.approx(state)
+    with pytest.raises(FitError, match="outside"):
+        fit.interpolated_restart(16, restarts)
 
 
 def test_interpolated_state_failures():

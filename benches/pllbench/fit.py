@@ -2,6 +2,7 @@ import math
 import re
 import resource
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -323,6 +324,11 @@ BANK_NET = re.compile(r"xvco\.xtune\.(dp|dn|bb)(\d)")
 SOURCE_NETS = ("vdd", "vtunesrc")
 
 
+class Restart(NamedTuple):
+    state: dict             # node to volts at the restart
+    period: float           # s, of the tank at the restart
+
+
 def restart_ends(plateaus):
     """End of each plateau of the settling run (s); each later plateau's ramp starts there."""
     return [RESTART_FIRST + k * RESTART_NEXT for k in range(plateaus)]
@@ -367,10 +373,10 @@ def _cycle_mean(time, values, start, end):
 
 
 def restart_states(trace, ends, cycles=RESTART_CYCLES):
-    """For each plateau ending at ends (s), the node voltages at the last peak of the coil current
-    before it, each net inside vco_tune shifted by its value at time 0 less its cycle mean at that
-    peak. The mean is taken over the last cycles and carried forward by its change from the
-    cycles before.
+    """For each plateau ending at ends (s), a Restart: the node voltages at the last peak of the
+    coil current before it, each net inside vco_tune shifted by its value at time 0 less its cycle
+    mean at that peak, and the period over the last cycles. The mean is taken over the last cycles
+    and carried forward by its change from the cycles before.
 
     trace maps 'time' and every v(node) of the settling run to arrays.
     """
@@ -409,22 +415,23 @@ def restart_states(trace, ends, cycles=RESTART_CYCLES):
             state[node] = float(value)
         if not shifted:
             raise FitError("the settling run holds no net of vco_tune")
-        states.append(state)
+        states.append(Restart(state, float((at - middle) / cycles)))
         begin = end
     return states
 
 
-def count_deck(header, netlist, vdd, code, vtune, state, temp=None, count=PLATEAU_COUNT):
-    """The plateau deck's oscillator and loads with vtune held, restarted from state (node to
-    volts), counting from RESTART_SETTLE as a plateau of plateau_frequencies."""
-    times = [(RESTART_SETTLE, RESTART_SETTLE + (count + 2) / vco.F_SLOWEST)]
+def count_deck(header, netlist, vdd, code, vtune, restart, temp=None, count=PLATEAU_COUNT):
+    """The plateau deck's oscillator and loads with vtune held, restarted from a Restart,
+    counting from RESTART_SETTLE as a plateau of plateau_frequencies. The run ends two of the
+    restart's periods after the count's last edge would come, at the latest."""
+    times = [(RESTART_SETTLE, RESTART_SETTLE + (count + 2) * restart.period)]
     lines = [
         *vco.head(f"piafrac vco count band {code}", header, netlist, vdd, code,
                   "* vtune held at its plateau", f"{vtune:.6f}", TUNE_SOURCE_OHM, temp),
         *vco.load_lines(),
         "",
         "* STATE OF THE SETTLING RUN",
-        *(f".ic v({node})={value:.7f}" for node, value in state.items()),
+        *(f".ic v({node})={value:.7f}" for node, value in restart.state.items()),
         ".options method=trap",
         ".save v(tankp) v(tankn)",
         f".tran {vco.MAX_STEP:.3e} {times[-1][1]:.4e} 0 {vco.MAX_STEP:.3e}",
@@ -445,14 +452,15 @@ def _checked(log, temp, what):
     return log
 
 
-def count_frequency(header, netlist, vdd, code, vtune, state, work, name, temp, override=False):
-    """Frequency of the count run from state at vtune."""
-    log = run(count_deck(header, netlist, vdd, code, vtune, state, temp if override else None), work, name)
+def count_frequency(header, netlist, vdd, code, vtune, restart, work, name, temp, override=False):
+    """Frequency of the count run from a Restart at vtune."""
+    log = run(count_deck(header, netlist, vdd, code, vtune, restart, temp if override else None), work,
+              name)
     return plateau_frequencies(_checked(log, temp, name), plateaus=1)[0]
 
 
 def reference_curve(header, netlist, vdd, code, work, temp, override=False):
-    """A reference band over the window: (frequencies, restart states) at the plateau points,
+    """A reference band over the window: (frequencies, Restarts) at the plateau points,
     from a settling run and one count run a plateau (RESTARTED PLATEAUS)."""
     work = Path(work)
     points = plateau_points(vdd)
@@ -463,10 +471,23 @@ def reference_curve(header, netlist, vdd, code, work, temp, override=False):
     _checked(log, temp, f"{name}_settling")
     states = restart_states(raw.read_raw(work / raw_name), restart_ends(len(points)))
     (work / raw_name).unlink()
-    frequencies = [count_frequency(header, netlist, vdd, code, vtune, state, work, f"{name}_count{k}",
+    frequencies = [count_frequency(header, netlist, vdd, code, vtune, restart, work, f"{name}_count{k}",
                                    temp, override)
-                   for k, (vtune, state) in enumerate(zip(points, states))]
+                   for k, (vtune, restart) in enumerate(zip(points, states))]
     return frequencies, states
+
+
+def interpolated_restart(code, references):
+    """Restart of a band at vdd/2 from those of the reference bands (code to Restart): the state
+    of interpolated_state and the period interpolated as its voltages are."""
+    codes = sorted(references)
+    low = max((c for c in codes if c <= code), default=None)
+    high = min((c for c in codes if c >= code), default=None)
+    if low is None or high is None:
+        raise FitError(f"band {code} lies outside the reference bands {codes}")
+    share = 0.0 if high == low else (code - low) / (high - low)
+    period = (1 - share) * references[low].period + share * references[high].period
+    return Restart(interpolated_state(code, {c: r.state for c, r in references.items()}), period)
 
 
 def interpolated_state(code, references):
@@ -1097,7 +1118,7 @@ def fit(header, netlist, vdd, temp, work, workers=6):
             done = {code: job.result() for code, job in jobs.items()}
             starts = {code: states[1] for code, (_, states) in done.items()}
             middle = {code: pool.submit(count_frequency, header, netlist, vdd, code, points[1],
-                                        interpolated_state(code, starts), work / folder,
+                                        interpolated_restart(code, starts), work / folder,
                                         f"band{code:02d}_t{at:g}_p1_count0", at, override)
                       for code in range(CODES) if code not in REFERENCE_BANDS}
             return {code: frequencies for code, (frequencies, _) in done.items()}, middle
