@@ -312,7 +312,7 @@ def band_curve(header, netlist, vdd, code, work, temp, override=False, points=No
 # the operating point under .ic gives the coil its current. Only the reference bands have settling
 # runs; the others restart from the reference states at vdd/2 (interpolated_state). Merged bank,
 # tt, against runs to 70 ns: reference plateaus read within 0.08 MHz and bands 7 and 8 restarted
-# from bands 5 and 10 within 0.1 MHz, where a plateau read 30 ns after the plain start lay 0.1 to
+# from bands 5 and 10 within 0.12 MHz, where a plateau read 30 ns after the plain start lay 0.1 to
 # 0.2 MHz low; a restart without the shift still drifted by 0.3 MHz.
 RESTART_FIRST = 6e-9        # first plateau of the settling run, from the plain start
 RESTART_NEXT = 4e-9         # each later plateau, from its step

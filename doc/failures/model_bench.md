@@ -59,3 +59,12 @@ Cause. The step into the loop's output section and the varactor taps' recovery a
 Fix. Every plateau after a step is now read 24 ns after it; the drift criterion stays.
 
 Runs: the CI run of commit 3cf1993 (stopped after its spec part), then the band 15 deck at 105 C with 18 and 24 ns (scratch, the same run's header and netlist).
+
+## Halted start-up run without a row count
+
+The VCO start-up run now halts with ngspice's stop command once its swing reaches 90% of the settled swing. Its first run in the model bench at tt stopped the bench twice. ngspice reports the halt of this deck as "doAnalyses: Too many iterations without convergence" on the line after "condition met" (a small RC deck says "pause requested"), which the run helper took for a failure; and a halted run prints no "No. of Data Rows", while the row count that the deck echoes itself came after ngspice's progress line, which ends in a carriage return alone, so it did not start a line and the step count was refused.
+
+Fix. The run helper excuses either halt message on the line after "condition met", and only for a run that is told it may halt; the deck ends the progress line with a bare echo before its row count, and echoes the count only when the run ended before its stop time. The halted run gives the same 90% point as the whole run (0.6820 us at tt) in 12,205 steps instead of 18,721.
+
+Runs: `signoff sim signoff/piafrac.toml model --corner tt` on commits 0452b8f (stopped) and 4702ab5, and the start-up deck of main's tt run with and without the halt (scratch).
+
