@@ -66,5 +66,5 @@ The VCO start-up run now halts with ngspice's stop command once its swing reache
 
 Fix. The run helper excuses either halt message on the line after "condition met", and only for a run that is told it may halt; the deck ends the progress line with a bare echo before its row count, and echoes the count only when the run ended before its stop time. The halted run gives the same 90% point as the whole run (0.6820 us at tt) in 12,205 steps instead of 18,721.
 
-Runs: `signoff sim signoff/piafrac.toml model --corner tt` on commits 0452b8f (stopped) and 4702ab5, and the start-up deck of main's tt run with and without the halt (scratch).
+Runs: `signoff sim signoff/piafrac.toml model --corner tt` on the uncommitted tree after 5bcdaf0 and on commit 0452b8f (each stopped), then on 4702ab5; the start-up deck of main's tt run with and without the halt (scratch).
 
