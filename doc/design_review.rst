@@ -7,7 +7,9 @@ scripts. No circuit was simulated in that review. A second reading of the plan a
 specification added DR9 to DR12, and a review of the revised logic and model plan added DR13 to
 DR17. A review of the built specification, which read the netlists, the benches' logs and plots,
 the pending list and the failure notes, reran CI in a fresh clone and ran checks of its own, added
-DR18 to DR20, and a reading of the plan revised after it added DR21 to DR24. Each finding below was
+DR18 to DR20, and a reading of the plan revised after it added DR21 to DR24. A review of the plan
+beyond the specification (lock detection, CI time, the drawn core and the quadrature variant)
+added DR25 to DR32. Each finding below was
 checked against the plan's own numbers, and the fix is in the architecture. No limit was eased.
 
 The last column names the test or run that covers the finding. Where that test does not exist yet,
@@ -273,3 +275,57 @@ the row says so and the item is on the pending list (signoff/pending).
        40.
      - Each bench's printed CPU minutes and steps, and the CI wall time in
        `the history of runs <runs.md>`__.
+   * - DR25
+     - In the model bench's temperature case at ss with -40 C and at ff with wcs passives, a stored
+       band that barely reaches its channel leaves the loop near a rail, where it slips a few ps a
+       cycle with lockerr clean, and the lock flag rose before the frequency settled.
+     - not graded
+     - A window comparator (tunewin) on the filter's C1 node. Lock needs the window in for the 128
+       clean cycles, a table hop whose window stays out falls back to a search, drift in lock is a
+       status bit.
+     - Not built yet: the rows window_threshold, window_threshold_mismatch, lock_after_settle and
+       stale_table_fallback stand in signoff/pending.
+   * - DR26
+     - The worst table hop settles in 11.28 us at ss and 11.30 us at ff with wcs passives, while the
+       flag may rise at the 10 us hold-off plus 128 cycles.
+     - not graded
+     - The hold-off is a register whose reset value exceeds the longest settling at every corner and
+       crossing by 20% or more.
+     - Not built yet: lock_after_settle in signoff/pending.
+   * - DR27
+     - At ss and -40 C the tail gate settles 1.32 us after en, past the sequencer's 1 us VCO step.
+     - not graded
+     - The VCO step lasts 2 us.
+     - Not built yet: crossing_corners in signoff/pending.
+   * - DR28
+     - In the quadrature variant only I carries the first divider cell's input, so I lags Q by
+       about 6 degrees.
+     - not graded
+     - Q carries a copy of cml23's input load.
+     - Not built yet: quadrature_variant in signoff/pending.
+   * - DR29
+     - CI took 267 CPU minutes and 139 minutes of wall time in a fresh clone held to two cores,
+       against CI's limit of 120 minutes on a machine that may have only two cores.
+     - not graded
+     - The whole of CI fits 180 CPU minutes, build and tests included, with a table of every bench
+       and fault kept and summed against 180. Cheaper runs of the same physics, never weaker checks.
+     - The CPU budget in `the history of runs <runs.md>`__: each bench's printed CPU in the CI runs
+       held to two cores and on six cores, summed against 180, each cut with its paired runs.
+   * - DR30
+     - The temperature case sorted hops by the search margin, not by the pump window, so it asked
+       for a fallback where the loop correctly locks.
+     - not graded
+     - Each hop is sorted by its stored band's fitted curve at the hop temperature.
+     - Not built yet: it comes with the window comparator (lock_after_settle and
+       stale_table_fallback in signoff/pending).
+   * - DR31
+     - A fallback watched in hold would preset and search a locked LO that drifts past a window end.
+     - not graded
+     - The window triggers a fallback only between the loop's closing and its first lock.
+     - Not built yet: it comes with the window comparator in the logic.
+   * - DR32
+     - The drawn core's configuration had no locked limits.
+     - not graded
+     - vco_core.limits.toml is locked with the tank swing and the core current.
+     - The locked file is copied into signoff/. The drawn core is not built yet: vco_core_drawn in
+       signoff/pending.

@@ -145,6 +145,445 @@ The loop bench's three corners are the critical path: they start first and end l
 28.2 minutes of wall time each. The whole of spec needs about 220 CPU minutes, 28 minutes on 8 cores
 at full use, so the aim of 30 minutes needs the loop bench's CPU lower still.
 
+## CPU budget
+
+CI may run on a machine of only two cores, whose limit is 120 minutes, so the whole of `.ci/run`
+must fit in 180 CPU minutes, build and unit tests included (the architecture, CI time). The table
+below gives every bench and fault at every corner from the bench's own printed CPU
+(`bench_cpu_min`), and the build, the unit tests and the logic and layout configurations from
+their own timings, summed against 180. The whole run's own CPU (user plus system time of
+`.ci/run` under /usr/bin/time) stands beside the sum. It is larger, since contention slows every
+process: on this 8-core machine a step of the loop deck took 7.2 ms with the machine lightly
+loaded and 9.7 ms with eight ngspice processes beside each other. Every later change that adds a
+bench or a configuration adds its line here.
+
+CPU_TABLE
+
+### Cuts
+
+Each cut below is a cheaper run of the same physics. Where a run's step count or length came down,
+a rerun at both settings shows every figure it feeds moving by less than a tenth of its margin to
+the limit. The runs of each record shared the machine with other benches, so their CPU minutes are
+given as printed and the step counts are the fair comparison. One cut that failed that test, xtrtol
+on the loop deck, was taken out again.
+
+### Loop bench: KLU, xtrtol and the settling run's step
+
+Runs: `signoff sim signoff/piafrac.toml loop --corner C --out build/signoff/rN_C`, the three corners
+side by side on the 8-core machine under the load of other benches (load average 8 to 10), schematic blocks with the extracted bank.
+Old setting: the loop bench at tt on 4c44f69 (same code as 37aa02f, under load, 38.91 CPU min), and
+CI 37aa02f at ss and ff. The loop bench is deterministic, so equal figures mean equal runs.
+
+CPU under load is not comparable between runs: the ss runs with and without xtrtol took 31.74 and 35.30 CPU
+minutes for the same step counts (to within a few steps), against 25.1 in CI 37aa02f, and
+one settling deck took 1.93 and 2.34 ms a step in two runs of the same 109,2xx steps. Step counts
+and iterations are therefore the measure of each cut below; CPU is given as printed.
+
+#### xtrtol on the loop deck (commit 5bcdaf0; not adopted)
+
+Run r1: commit 5bcdaf0 with KLU on the loop deck (the loop deck of 6011903; its settling deck
+still on the default solver).
+
+The modulator's d_cosim makes ngspice cut trtol to 1 for the whole transistor loop; `set xtrtol=7`
+restores the default. Steps of each transistor run (old, then r1):
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| first (40 ns, reference held) | 5,636 / 5,022 | 5,022 / 5,022 | 6,674 / 5,022 |
+| probe (8 cycles) | 14,618 / 13,030 | 13,146 / 13,147 | 17,452 / 13,020 |
+| twin, 40 cycles | 61,991 / 55,168 | 55,285 / 55,285 | 73,886 / 55,158 |
+| phase step | 61,984 / 55,163 | 55,277 / 55,280 | 73,923 / 55,153 |
+| frequency step | 61,983 / 55,168 | 55,283 / 55,285 | 73,968 / 55,158 |
+| transistor CPU min (three runs) | 24.23 / 21.02 | 21.26 / 18.97 | 37.44 / 21.03 |
+| bench_cpu_min | 38.91 / 34.77 | 35.30 / 31.74 | 54.35 / 35.02 |
+
+Old steps and CPU at tt from the 4c44f69 run, at ss and ff from run r2 (KLU, no xtrtol, the same
+steps as the sparse solver to within a few tenths of a percent); all under load.
+
+At ss the cut changes nothing (trtol 1 did not limit the step there); at tt it takes 11% of the
+transistor runs' steps, and at ff 25%.
+
+Figures, old against r1, and the move against a tenth of the margin to the limit:
+
+| Figure (limit) | tt old / r1 | ss old / r1 | ff old / r1 | Largest move, tenth of margin |
+|---|---|---|---|---|
+| spread_ps (10) | 0.911 / 0.819 | 0.66 / 0.663 | 0.97 / 0.973 | 0.092 at tt, 0.909 |
+| drift_ps (2) | -0.572 / -0.627 | -0.25 / -0.248 | -0.70 / -0.842 | **0.142 at ff, 0.130** |
+| phase_step_error_pct (20) | 2.71 / 2.24 | 2.14 / 2.20 | 6.00 / 5.19 | 0.81 at ff, 1.40 |
+| freq_step_error_pct (20) | 3.09 / 2.59 | 4.45 / 4.46 | 6.92 / 6.31 | 0.61 at ff, 1.31 |
+| power_mw (20) | 6.037 / 6.036 | 4.972 / 4.972 | 7.123 / 7.124 | 0.001 |
+| pump answer against the pump bench's slope (10 %) | 88.01 against 87.13 uA, +1.01 % / 88.02 against 87.13, +1.02 % | 82.63 against 81.85 (r2) / 82.63 against 81.85, +0.95 % | 92.94 against 92.54, +0.43 % (r2) / 92.98 against 92.54, +0.48 % | 0.05 points at ff, 0.96 |
+| locked, count, sign | 1, 1, 1 / 1, 1, 1 | 1 / 1, 1, 1 | 1 / 1, 1, 1 | |
+| start_offset_ps (printed) | -45.2 / -46.0 | / -43.1 | / -48.1 | |
+| lock_point_v (printed) | 0.67728 / 0.68653 | 0.45271 (r2) / 0.45271 | 0.62278 (r2) / 0.64094 | |
+
+The drift at ff moves by 0.142 ps against 0.130 ps allowed, so xtrtol is not adopted and commit
+f0d50d8 takes it out again. Every other figure at every corner moves by less than a tenth of its
+margin. The drift moves because the loop's VCO runs slower with xtrtol, so the probe's lock point
+and the settling run's start move (by 18 mV at ff); the settling deck itself is unchanged.
+
+#### KLU on the loop and settling decks (commit 6011903; adopted)
+
+`.options klu` on both decks. The settling chain rerun from the bench's own decks (scratch: the
+short deck regenerated identically from run r1's deck, then `loopbench.settling` with KLU) gave
+the same time points and figures as the default solver at tt and ss:
+
+| Corner | Short run steps | 192-cycle run steps | start_offset_ps | spread_ps | drift_ps | pump_gain_settle_ua |
+|---|---|---|---|---|---|---|
+| tt, sparse (r1) / KLU | 72,975 / 72,975 | 109,248 / 109,248 | -46.0 / -46.01 | 0.819 / 0.819 | -0.627 / -0.627 | 88.07 / 88.07 |
+| ss, sparse (r1) / KLU | 72,946 / 72,946 | 109,195 / 109,195 | -43.1 / -43.06 | 0.663 / 0.663 | -0.248 / -0.248 | 82.68 / 82.68 |
+
+On a 32-cycle cut of the tt short deck run alone, KLU took the same 52,440 transient iterations in
+40.8 s of CPU against 42.0 s (3%). On the loop deck a scratch rerun of the tt probe gave identical iteration
+counts and figures and 4.5% less CPU. Run r2 below is the adopted code (KLU, no xtrtol) at all
+three corners.
+
+Run r2, the adopted code (commit f0d50d8: KLU, no xtrtol), against the old setting:
+
+| Figure (limit) | tt old / r2 | ss old / r2 | ff old / r2 | Largest move, tenth of margin |
+|---|---|---|---|---|
+| spread_ps (10) | 0.911 / 0.934 | 0.66 / 0.663 | 0.97 / 0.980 | 0.023 at tt, 0.909 |
+| drift_ps (2) | -0.572 / -0.567 | -0.25 / -0.248 | -0.70 / -0.664 | 0.036 at ff, 0.130 |
+| phase_step_error_pct (20) | 2.71 / 2.82 | 2.14 / 2.14 | 6.00 / 6.40 | 0.40 at ff, 1.40 |
+| freq_step_error_pct (20) | 3.09 / 2.98 | 4.45 / 4.45 | 6.92 / 6.89 | 0.11 at tt, 1.69 |
+| power_mw (20) | 6.037 / 6.037 | 4.972 / 4.972 | 7.123 / 7.123 | 0 |
+| pump answer, phase step, against the slope | 88.01 against 87.13 uA / 88.01 against 87.13 | 82.63 against 81.85 (r2) | 92.94 against 92.54 (r2) | |
+| locked | 1 / 1 | 1 / 1 | 1 / 1 | |
+| Steps: first, probe, twin, phase, frequency | 5,636, 14,618, 61,991, 61,984, 61,983 / 5,636, 14,612, 61,997, 62,001, 61,972 | 5,022, 13,146, 55,285, 55,277, 55,283 (r2) | 6,674, 17,452, 73,886, 73,923, 73,968 (r2) | |
+| Steps: short and 192-cycle settling runs | 72,978, 109,277 / 72,978, 109,279 | 72,946, 109,195 (r2) | 73,135, 109,378 (r2) | |
+| bench_cpu_min | 38.91 / 38.51 | 25.1 (CI) / 35.30 | 39.8 (CI) / 54.35 | |
+
+The r2 runs ran beside r1's scratch reruns and other benches: ff took 54.35 CPU
+minutes (transistor runs 10.2 ms a step) against 39.8 in CI for the same code less KLU, so its CPU
+says nothing about CI. With the sparse solver the ss figures repeat CI 37aa02f's; KLU is not
+bit-identical on the loop deck (at tt the probe's per-period VCO offsets differ by up to 5 kHz from
+the old run's), and at ff its figures move by at most 0.40 points of agreement and 0.036 ps of
+drift, each within a tenth of its margin. At tt r2 took the old run's step counts to within 0.05%
+and 38.51 CPU minutes against 38.91 (transistor runs 23.81 against 24.23), both under load.
+
+Against r2 at ff (same solver), xtrtol moves the drift by 0.178 ps (-0.664 to -0.842) against a
+tenth of the margin of 0.134 ps: the same verdict. It cut the ff transistor runs from 73,886 to
+55,158 steps (25%) and their CPU from 37.44 to 21.03 minutes (both runs under load).
+
+#### Settling run at a 30 ps step (not adopted)
+
+The same scratch chain with KLU and a 30 ps limit instead of 25 ps (the grid unchanged), against
+the 25 ps chain of run r1 (KLU gives that chain's figures exactly, above):
+
+| Corner | Steps, short + 192-cycle (25 ps / 30 ps) | spread_ps | drift_ps | start_offset_ps | Tenth of the drift's margin |
+|---|---|---|---|---|---|
+| tt | 182,223 / 161,760 (-11.2%) | 0.819 / 0.877 | -0.627 / -0.979 | -46.0 / -46.5 | 0.143 |
+| ss | 182,141 / 161,623 | 0.663 / 0.620 | -0.248 / -0.258 | -43.1 / -43.3 | 0.175 |
+| ff | 182,401 / 161,670 | 0.973 / 1.259 | -0.842 / -0.500 | -48.1 / -47.2 | 0.130 |
+
+The drift moves by 0.35 ps at tt and 0.34 ps at ff, so 30 ps is not adopted.
+
+#### Why a settling step costs 2 ms, and what else was looked at
+
+- The settling deck (32 cycles of the tt short deck, sparse solver): 18,580 steps, 52,440
+  iterations (2.8 a step), 0 rejected, 41.5 s, of which device loading 38.0 s (92%), factor and
+  solve 1.8 s. That is 0.72 ms an iteration for the about 150 kit transistors of the bias,
+  detector, pump, filter switches and kit cells (PSP through OSDI). Neither the iterations nor the
+  grid dominate: without the grid the same cycles take 13,980 steps (25% fewer) at 0.68 ms an
+  iteration (6% less), and the grid is what holds the edges (Settling run step). `.options
+  bypass=1` changed nothing (same iterations).
+- The short run cannot be shorter: its last 32 cycles read 1.5988, 1.6194, 1.6224 and 1.6228 ns at
+  64, 96, 112 and 128 cycles (tt, 4c44f69) against the 192-cycle run's 1.6280 ns, so a shorter run
+  moves the start by up to 29 ps. The pump bench's balance had left the start -8.1 to 20.5 ps off
+  (Settling run started from its own settled error).
+- The three 40-cycle runs step at 1,379 to 1,382 steps a reference cycle with xtrtol, against 1,302
+  at their 8 ps limit: a coarser step leaves the block runs' step regime that the agreement needs
+  (Model's VCO fitted in a VCO bench that steps more coarsely than the loop). Their last 1.6 cycles
+  give the 41st ratio of the count check, so they were not cut.
+- vco.tune (5 runs of 80 ns and 4 of 25 ns at tt, 2.5 to 3.4 CPU min), the first run and the probe
+  were left alone here; the tuning search changed with the loop bench's start (below).
+
+### Model bench
+
+The model bench (`python3 benches/loop.py model`) was cut from 11.79 / 9.84 / 11.75 to 5.92 / 5.72 / 6.17
+CPU minutes at tt / ss / ff (`bench_cpu_min`). The two sets of runs were made on different machine
+loads, which the comparison below explains. Four cuts: plateaus from restarted short runs, a start-up run
+that halts at its swing, count runs ended by the tank's own period, and the model's testbench
+compiled at -O2. Nothing judged was removed. Every row, both temperatures, all 16 bands, the
+drift check of every plateau, the 40 cold starts, every hop and sweep, the hold and the linear loop
+at every band and channel still run, with their checks as before.
+
+Runs, all `signoff sim signoff/piafrac.toml model --corner C`, schematics with the extracted bank,
+2026-12-23:
+
+| Run | Commit | Time (UTC) | Conditions |
+|---|---|---|---|
+| Old setting, tt, ss, ff | 5bcdaf0 (model bench as in CI 37aa02f) | 20:15 to 20:32, one corner after the other | other benches on the machine, load 8 to 9 on 8 cores |
+| Cuts 1 and 2, tt, ss, ff | 4702ab5 | 22:17 to 22:22, three corners side by side | load falling from about 8 to 1 |
+| All four cuts, tt, ss, ff | 6477a56 (HEAD 65d1806 differs in a comment and a failure note) | 22:29 to 22:32, side by side | load 3 to 6 |
+| Pump fault, tt | 4702ab5 with tests/faults/chargepump_reference_width.patch, scratch copy | 22:26 to 22:28 | as above |
+
+The old setting gave the figures of CI 37aa02f to the last digit at all three corners.
+
+#### Figures, old setting (5bcdaf0) against all cuts (6477a56)
+
+| Figure | tt old, new | ss old, new | ff old, new | Tenth of the margin (tt / ss / ff) |
+|---|---|---|---|---|
+| Worst hop (us, limit 20) | 9.777, 9.753 | 11.276, 11.153 | 8.365, 8.462 | 1.02 / 0.87 / 1.16 |
+| Worst cold start (us, limit 60) | 45.560, 45.919 | 46.803, 47.133 | 44.574, 44.472 | 1.44 / 1.32 / 1.54 |
+| Least bandwidth (MHz, limit 0.6) | 0.9010, 0.8931 | 0.9643, 0.9588 | 0.8592, 0.8563 | 0.030 / 0.036 / 0.026 |
+| Greatest bandwidth (MHz, limit 1.5) | 1.0124, 1.0163 | 1.0629, 1.0673 | 0.9474, 0.9519 | 0.049 / 0.044 / 0.055 |
+| Greatest peaking (dB, limit 1.5) | 1.117, 1.121 | 1.219, 1.226 | 1.296, 1.298 | 0.038 / 0.028 / 0.020 |
+| Fractional spur (dBc, limit -45) | -88.67, -88.70 | -88.77, -88.78 | -88.09, -88.06 | 4.4 / 4.4 / 4.3 |
+
+Every figure moved by less than a tenth of its margin. The largest moves against that tenth were
+the least bandwidth at tt (0.0079 MHz against 0.030) and the cold start at tt (0.36 us against 1.44).
+The bandwidth rows kept their channels and bands. The temperature case locked without a search at
+every corner. The worst cold-start channel changed (tt 38 to 12, ss 6 to 7, ff 38 to 6), and so did
+the worst hop at ss and ff (ss 37 to 38 became 36 to 38, ff 5 to 6 became 20 to 31). The slowest
+cold starts lie within a few tenths of a us of each other (at tt the old run's four slowest
+spanned 45.40 to 45.56 us), so the worst channel changes with small shifts. The fitted
+band frequencies moved by -0.08 to +0.45 MHz (new less old). The commit with cuts 1 and 2 alone
+(4702ab5) gave the same band frequencies and the same model figures as 6477a56 at all three corners.
+
+Pump fault: bandwidth_max missed, 1.7617 MHz against 1.5 at tt, so the fault is still caught
+(bench_cpu_min 6.67).
+
+#### CPU minutes and steps
+
+| | tt old, new | ss old, new | ff old, new |
+|---|---|---|---|
+| bench_cpu_min | 11.79, 5.92 | 9.84, 5.72 | 11.75, 6.17 |
+| fit_cpu_min | 10.90, 5.09 | 9.00, 4.87 | 10.77, 5.26 |
+| plateaus (fit_plateau_cpu_min; steps) | 7.86, 2.45; 208,352, 51,388 | 6.50, 2.28; 208,352, 51,709 | 7.55, 2.46; 208,352, 51,061 |
+| start-up run (fit_startup_cpu_min; steps) | 1.17, 0.51; 18,721, 10,741 | 0.87, 0.57; 18,456, 12,299 | 1.11, 0.54; 17,832, 10,825 |
+| model runs in Verilator (model_cpu_min) | 0.89, 0.84 | 0.85, 0.84 | 0.98, 0.91 |
+
+The fit's other block runs were left as they were. The bench now prints their CPU and steps too,
+at 6477a56 (tt / ss / ff): pump transfer 1.31 / 1.17 / 1.36 (27,687 steps), divider 0.53 / 0.57 /
+0.59 (4,758), swing 0.13 / 0.12 / 0.14 (3,758), held tank 0.05 / 0.05 / 0.06 (1,550), and filter,
+preset and bias together about 0.1.
+
+The old runs were made on a fully loaded machine, the new ones on a lighter one, so their CPU
+minutes are not like for like. The step counts are. In CI 37aa02f the old bench read 10.2 / 9.9 /
+10.1, against 11.79 / 9.84 / 11.75 here. ff read 6.17 in the run of all four cuts, just over 6.
+
+#### Cut 1: plateaus from restarted short runs
+
+Old: 32 plateau runs a corner, from a plain start. At each temperature, bands 0, 5, 10 and 15 ran
+over the whole window (the first plateau read at 40 ns, each later one 24 ns after its step, 12,895
+steps). The other twelve bands ran one plateau at vdd/2, read at 30 ns (4,383 steps). That is
+208,352 steps at 8 ps. Nearly all of that time went on the slow recovery of the varactor
+diffusions and the bank's switch nets through their 10 kohm feeds, about 8 ns. In steady state
+the cycle mean of every net inside vco_tune equals its DC value.
+
+New: each reference band has one settling run (1,770 steps): 6 ns on its first plateau, then 4 ns
+after each step. The state at the last peak of the coil current before each plateau ends starts a
+count run. In that state every net of vco_tune is shifted onto its DC mean. That mean is taken
+over the last two cycles and carried forward by its change from the two before. At the peak the
+coil's voltage is zero, so the operating point under .ic gives the coil its current. Each count
+run reads the same 8-cycle count and drift check 2 ns after the restart. The other twelve bands
+have no settling run: they restart from the reference states at vdd/2, interpolated in the band
+code. Each bank bit's switch nets come from the nearest reference band that sets that bit alike.
+The result is 8 settling runs and 48 count runs a corner.
+
+Accuracy against scratch runs to 60 to 80 ns from the plain start (tt, main's tt header):
+
+| Plateau | Long run | Old | New |
+|---|---|---|---|
+| band 0 at 0.3 / 0.6 / 0.9 V (MHz) | 2551.14 / 2571.32 / 2590.09 | 2551.09 / 2571.23 / 2590.04 | 2551.10 / 2571.32 / 2590.01 |
+| band 7 at 0.6 V | 2434.27 | 2434.06 | 2434.39 |
+| band 8 at 0.6 V | 2418.04 | 2417.82 | 2418.07 |
+| band 15 at 0.6 V | 2302.15 | 2302.07 | 2302.15 |
+
+Without the shift onto the DC means, a restart from the state of band 8 drifted by 0.3 MHz.
+Accuracy against long runs was measured at tt only.
+
+#### Cut 2: start-up run halted at its swing
+
+Old: the VCO's start from en low ran until 40 ns after the held-tank run's gate settled. New: the
+same deck halts (ngspice `stop when`) where v(tankp) - v(tankn) first exceeds 90% of the settled
+swing, the last point that the start-up measure reads. On main's tt deck the halted run gave the
+identical 90% point (0.6820 us) in 12,205 steps against 18,721. In the bench, vco_running_us moved
+from 0.6820 / 0.8219 / 0.5624 to 0.6832 / 0.8222 / 0.5628 us, because the run's seed follows the
+band's new frequency at vdd/2. The run function now accepts ngspice's halt message for a run that is
+told it may halt ([Model bench design failures](failures/model_bench.md#halted-start-up-run-without-a-row-count)).
+
+#### Cut 3: count runs ended by their own period
+
+A count run ended at 2 ns plus ten periods of the slowest band (2 GHz). It now ends at 2 ns plus
+ten periods of its own tank: from the settling run for the reference plateaus, and interpolated
+like the state for the other bands. The measured edges are the same. Between 4702ab5 and 6477a56
+the plateau steps at tt went from 56,544 to 51,388, and every band frequency and model figure
+stayed the same at all three corners.
+
+#### Cut 4: the model's testbench compiled at -O2
+
+Verilator compiled its generated code at -Os by default. mk/model.mk now passes OPT_FAST=-O2 and
+OPT_GLOBAL=-O2. The far sweep of tt (79 hops) ran in 13.7 s of CPU against 19.1 s, and its trace
+was the same to the last character. model_cpu_min fell from 0.99 / 0.97 / 0.99 (4702ab5) to 0.84
+/ 0.84 / 0.91 (6477a56), and the model figures stayed the same. The build of the three model
+binaries takes more CPU: 3.50 CPU minutes at -O2 against 2.96 at -Os, measured on different loads.
+CI builds them once, and the band_search_last_pair fault rebuilds Vtb_piafrac. Over the six model
+bench runs of CI the net gain is about 0.5 to 1 CPU minute.
+
+#### Tried and not kept
+
+- `.options klu` on the pump's transfer deck and on the divider deck: same output, 81.7 s against
+  91.8 s and 36.3 s against 38.3 s, each pair run side by side under load. Not used.
+- The 12 single-plateau bands from their own settling runs instead of the interpolated state,
+  uncommitted, tt: plateaus took 4.09 CPU minutes, and the figures were within 0.0004 MHz and 0.12
+  us of the kept version's.
+
+#### Not done
+
+- The pump's transfer deck, the divider run and the swing run are unchanged. The pump deck is shared
+  with the loop and noise benches, which run it too.
+- The loop and noise benches still take their band curve from the plain plateau runs.
+- The new fit was not run at the crossings.
+- The pump fault ran at tt only, on 4702ab5's bench code. 6477a56 changes only where the count runs
+  end and how the testbench is compiled.
+
+### vco, noise and spur benches
+
+Commits df680bb and d95853c. Every run below is `signoff sim
+signoff/piafrac.toml BENCH --corner C` on the extracted bank, with the old setting run from a
+clean export of commit 5bcdaf0 (whose vco, noise and spur figures equal those of CI 37aa02f at
+tt) or, where marked, taken from CI 37aa02f. All runs shared the 8 cores with other benches
+(load 8 to 12), so CPU minutes read 10 to 30% over a quiet machine and are given as measured;
+ngspice's Newton iterations a time point are the same in the old and the new curve decks (3.32,
+`.options acct`, band 7 at tt), so a bench's CPU goes with its steps, and the CI estimate is
+CI 37aa02f's CPU times the ratio of steps.
+
+**vco bench.** Three cuts, no check removed:
+
+- The tuning curves (54 runs) take short runs, 8 cycles after 10 ns read from the span of the
+  count (0.01 ps), in place of 24 cycles after 25 ns: 1,938 steps a run against 4,821. The
+  varactors' diffusions recover from the start through their 10 k feeds with about 8 ns, and a
+  step in vtune settles no faster than a fresh start (band 7 at tt: 185 kHz left 25 ns after a
+  step, 171 to 353 kHz 25 ns after a start), so several points in one run save nothing. A short
+  run reads 1.5 to 2.0 MHz below the old one at every band and vtune, so the overlap moves little.
+- The kvco runs (vdd/2 +-25 mV, 24 cycles after 25 ns, unchanged) run on the deck with the core
+  on its own supply and give the core power and the tail node's mean as the mean of the two. The
+  separate power run at vdd/2 and the tail check's probe run (60 ns, 32 cycles) go; the three
+  tail runs start from the gain runs' tail mean (0.3015 V at tt against the probe's 0.3014 V).
+  `make tail-check` keeps its probe.
+- KLU in every transient VCO deck (curves, gain, tail, kicks, pushes). The figures are the
+  sparse solver's; factoring is about a tenth of a step here, so it saves a few percent.
+
+| Figure (tt) | limit | old (5bcdaf0) | new (df680bb) | move | a tenth of the margin |
+|---|---|---|---|---|---|
+| f_low_ghz | 2.39 max | 2.2865 | 2.2850 | -1.5 MHz | 10.4 MHz |
+| f_high_ghz | 2.49 min | 2.5899 | 2.5882 | -1.7 MHz | 10.0 MHz |
+| overlap_pct | 20 min | 45.13 | 45.43 | +0.30 | 2.51 |
+| preset_shift_mhz | 0.2 (the bench's check) | 0.0296 | 0.0296 | 0 | 0.017 |
+| kvco_mhz_per_v | 52 to 73 (plan) | 63.685 | 63.685 | 0 | 0.93 |
+| kvco_ratio | printed | 1.303 | 1.337 | +0.034 | |
+| band_margin_mhz | printed | 4.50 | 4.73 | +0.23 | |
+| power_mw | printed | 2.3874 | 2.3864 | -0.04% | |
+| tail_pushing_khz_per_ua | printed | -43.59 | -43.41 | +0.4% | |
+| gate_below_diode_uv | printed | 32.065 | 32.077 | +0.01 | |
+| runs, steps | | 61, 313,581 | 59, 143,814 (46%) | | |
+| CPU min, measured | | 10.58 (2.02 ms a step) | 5.68 (2.37 ms a step) | | |
+| CPU min, CI estimate | 5 (aim) | 9.6 / 9.3 / 10.2 (CI 37aa02f) | 4.4 / 4.3 / 4.7 | | |
+
+An intermediate setting, 12 cycles after 12 ns with the power run kept as the tail probe's
+source, gave at tt f_low 2.2854, f_high 2.5887, overlap 45.44, band_margin 4.90, preset shift
+0.0315 MHz in 175,635 steps (6.66 CPU min); it would not have met 5 minutes at ff.
+
+At ss (df680bb against 5bcdaf0): f_low 2.2349 to 2.2335 (-1.4 MHz; a tenth of the margin 15.5),
+f_high 2.5487 to 2.5467 (-2.0 MHz; 5.9), overlap 36.31 to 36.44 (+0.14; 1.63), preset shift
+0.0075 to 0.0094 MHz (+1.9 kHz; 19), kvco 67.361 (equal), power 2.0466 to 2.0455 mW, pushing
+-36.59 to -36.40 kHz/uA, gate below the diode 15.659 to 15.679 uV. The printed kvco_ratio moves
+from 1.286 to 1.424 and band_margin_mhz from 3.13 to 2.52: at ss the short runs read the middle
+of the window 0.3 to 0.4 MHz further below the old runs than its ends, which bends the 5-point
+bands. Neither has a limit, but both are now a coarser design figure than before. 143,814 steps,
+5.09 CPU min measured at 2.12 ms a step (the old run 11.14 at 2.13).
+
+At ff (df680bb against 5bcdaf0): f_low 2.3289 to 2.3275 (-1.4 MHz; a tenth of the margin 6.1),
+f_high 2.6217 to 2.6203 (-1.4 MHz; 13.2), overlap 53.94 to 54.38 (+0.44; 3.39), preset shift
+0.0632 to 0.0651 MHz (+1.9 kHz; 13.7), kvco 63.944 (equal), kvco_ratio 1.288 to 1.334,
+band_margin_mhz 6.69 to 7.07, power 2.7611 to 2.7587 mW, pushing -44.51 (equal), gate below
+the diode 52.504 to 52.511 uV. 143,825 steps, 6.17 CPU min measured at 2.57 ms a step (the old
+run 12.96 at 2.48). Every judged figure moved by less than a third of a tenth of its margin.
+
+**noise bench.** Four cuts:
+
+- The pump is measured at its nine lock lags alone (`pump.measure_lock`): the eight wide lags
+  give the lock detector's sample and lead times, which no figure of the noise bench uses. The
+  slope, static offset and reset come from the same nine runs as before, so they are identical
+  (27,687 to 14,661 steps).
+- The band search takes the vco bench's short runs (4 x 1,938 steps against 4 x 4,821); the
+  band is the same at tt, and the tank swing it gives the edge slews moved the divider
+  jitter by 0.0001 ps at tt.
+- The kick run takes 150 steps a cycle after 20 cycles in place of 200 after 30 (60,410 to
+  about 45,000 steps).
+- KLU in the kick and push runs (not in any .noise deck; the held-noise deck keeps `.options
+  sparse` and its solver check).
+
+| Figure (tt) | old (5bcdaf0) | new (d95853c) |
+|---|---|---|
+| jitter_ps (limit 3; a tenth of the margin 0.21) | 0.8598 | 0.8605 |
+| vco_l_1mhz_dbc_hz (plan -117, missed by 3.55 dB) | -113.45 | -113.43 |
+| vco_white_1mhz_dbc_hz | -117.83 | -117.81 |
+| vco_baseband_1mhz_dbc_hz | -115.42 | -115.39 |
+| vco_cross_coupled_pairs_1mhz_dbc_hz | -120.52 | -120.45 |
+| jitter_vco_ps, jitter_pump_ps | 0.602, 0.5455 | 0.6031, 0.5455 |
+| l_1mhz_dbc_hz (in the loop) | -107.38 | -107.37 |
+| band, lock point, Kvco, pump slope and offset | 7, 0.7032 V, 55.78 MHz/V, 87.13 uA, 0.944 ns | the same |
+| steps | 140,510 | 99,443 (71%) |
+| CPU min, measured | 5.09 (2.17 ms a step) | 4.66 (2.81 ms a step, under heavier load) |
+
+At ss and ff (d95853c against CI 37aa02f): jitter 0.8044 / 0.8719 ps against 0.804 / 0.871, VCO
+free-running noise at 1 MHz -115.30 / -113.06 dBc/Hz against -115.31 / -113.06 (white -118.52 /
+-117.72, baseband -118.11 / -114.87), jitter_vco_ps 0.4272 / 0.6447, jitter_pump_ps 0.5951 /
+0.5152; 99,413 / 99,500 steps, 3.96 / 4.63 CPU min measured (2.39 / 2.79 ms a step).
+
+At tt the band search, pump and kick cuts alone (before the kick change) gave every figure equal
+to the old run's to the printed digit but jitter_divider_ps (0.1004 to 0.1003), in 115,980 steps.
+CI estimate from the old tt run's CPU of each deck (kicks 113 s, transfer 69 s, band runs 40 s,
+pushes 32 s, plateau run 26 s, edge slews 17 s, the rest 25 s): 73% of the old, so 3.4 / 3.3 /
+3.7 CPU minutes against CI 37aa02f's 4.6 / 4.5 / 5.1: tt and ss meet 3.5, ff does not yet.
+
+**spur bench.** Two cuts:
+
+- The gain at the lock point is the chord between the lock point's own short run and the
+  secant's previous point on the lock band when that lies 12.5 to 50 mV away (16.6 mV at tt),
+  or else one short run 25 mV from the lock point toward vdd/2, in place of two runs 25 mV
+  either side. The short runs now read the span of the count (0.01 ps), as the gain runs did.
+  kvco 66.53 to 66.04 MHz/V at tt (-0.7%), which moves the spur by 0.06 dB.
+- The probe and lock runs at a 60 ps step in place of 40 ps.
+
+| Figure | old tt / ss / ff (5bcdaf0 at tt, CI 37aa02f at ss and ff) | new tt / ss / ff (d95853c) |
+|---|---|---|
+| ref_spur_dbc (limit -40; a tenth of the margin 2.5 to 2.8 dB) | -67.62 / -69.74 / -64.83 | -67.68 / -69.79 / -64.88 |
+| ref spur, 5 mismatch samples | -67.76 to -66.35 at tt | -67.81 to -66.26 at tt (-70.50 to -69.29 at ss, -65.01 to -63.77 at ff) |
+| kvco_mhz_per_v | 66.526 at tt | 66.042 / 68.076 / 67.194 |
+| static_offset_ns, balance_error_ps | 0.9331, -0.03 at tt | 0.9323, -0.18 / 0.9281, -1.08 / 0.9411, +0.04 |
+| ripple1_uv, ripple2_uv, ripple3_uv | 1200.4, 287.51, 126.00 at tt | 1200.2, 287.32, 125.74 at tt |
+| runs, steps | 10, 35,148 at tt | 8, 25,871 / 25,677 / 26,114 (74%); samples 25,885 to 28,335 |
+| CPU min, measured | 1.53 at tt (2.61 ms a step) | 1.20 / 1.06 / 1.44 (2.77 / 2.46 / 3.31 ms a step); samples 1.20 to 1.27 at tt |
+
+CI estimate: 74% of CI 37aa02f's 1.2 to 1.3, so 0.9 to 1.0 a run.
+
+With the gain cut alone (40 ps) the spur read -67.68 dBc at tt in 30,257 steps and the samples
+-67.81 to -66.26 dBc, one sample taking the extra gain run.
+
+**Checks.** `make tail-check` after the change: PASS, preset shift +0.0072 MHz, 1.61 CPU min
+(its probe kept). The fault vco_bypass_well_vdd applied to a scratch copy: "FAIL: the frequency
+with preset low differs from that with preset high by -0.4887 MHz". Unit tests: 651 passed.
+
+**Not done.** The noise bench at ff needs about 5% more: the push runs' 30 ns of settling is
+the next candidate. A trial at 20 ns at tt (on top of d95853c) gave jitter 0.8569 ps, VCO noise
+-113.49 dBc/Hz (white -117.83, baseband -115.48) in 95,693 steps, 3.82 CPU min; it is not
+committed, since ss and ff were not run. The noise bench's plateau run (fit.band_curve, 12,895 steps) is the model bench's
+function and keeps its drift check. The tail runs keep 60 ns and 32 cycles: at ff their drift
+check needs them.
+
+### Core tokens under taskset
+
+Every ngspice run holds one of as many machine-wide tokens as there are cores. The count came from
+os.cpu_count(), which gives the machine's cores under taskset, so a run held to two cores started
+eight ngspice processes that time-sliced on two. The count now follows the cores that the process
+may run on (os.sched_getaffinity), which is the machine's count on a machine of two cores. The
+flow bench still counts the machine's cores for its detailed route (getconf), so under taskset its
+router starts eight threads.
+
 ## Release run
 
 `signoff run --release` ran once on both configurations, in a fresh clone of commit fca2527 (the
@@ -189,3 +628,39 @@ last two 32-cycle windows, against 2 ps, with a spread of 2.7 ps. It had started
 loop's own lock point, which the loop bench now finds first with a short probe. The repeat from that
 start locks, and full_transistor_lock has left the pending list ([Loop design failures](failures/loop.md)).
 The runs at the crossings, with what they found and what stays open, are in [Crossing corners](crossings.md).
+
+### Loop bench on channels 0 and 39
+
+`make loop-channels` runs `signoff sim signoff/piafrac.toml loop -D channel=N --corner tt,ss,ff -j 3 --out build/channels/loopN` for N = 0 and 39, outside CI. CI's loop bench still runs channel 19 (the configuration's channel variable). The runs were made on 2026-12-23 on commit d531b42, with schematic blocks and the extracted bank, while other loop benches shared the 8 core tokens. Channel 0 ran from the make target. Channel 39 ran by hand with the target's own command, started at 7879251, which changes only documents. Each bench printed its own CPU minutes. Lock takes the two-run form. Agreement is the twin-response figure. The first divider edge is that of the held-reference first run, with the divider's clock held until 3.5 ns.
+
+| Channel | Corner | Band | Lock (spread, drift) | Phase step % | Frequency step % | Power mW | First divider edge | CPU min |
+|---|---|---|---|---|---|---|---|---|
+| 0 | tt | 9 | locked (0.743 ps, -0.346 ps) | 5.00 | 6.15 | 5.998 | 8.033 ns | 33.18 |
+| 0 | ss | 6 | locked (0.557 ps, 0.131 ps) | 3.52 | 5.72 | 4.942 | 8.150 ns | 31.29 |
+| 0 | ff | 11 | locked (1.208 ps, -0.759 ps) | 5.67 | 7.34 | 7.064 | 7.952 ns | 32.34 |
+| 39 | tt | 5 | locked (0.794 ps, -1.061 ps) | 0.87 | 1.17 | 6.026 | 7.787 ns | 33.63 |
+| 39 | ss | 2 | locked (0.555 ps, 0.060 ps) | 1.28 | 4.14 | 4.962 | 7.905 ns | 30.33 |
+| 39 | ff | 6 | locked (1.148 ps, -0.881 ps) | 4.17 | 6.12 | 7.105 | 7.709 ns | 33.06 |
+
+Every divider period of the stepped runs counted its word, and every pump answer lay within 10% of the pump bench. Each tune took 3 or 4 precise 80 ns runs.
+
+### Loop bench at ss_cold and ff_hot
+
+`signoff sim benches/crossings.toml loop --corner ss_cold,ff_hot -j 2 --out build/crossings/loop` ran on 2026-12-23 on commit d531b42, with schematic blocks and the extracted bank. The table gives every row that the loop bench prints there.
+
+| Row | Limit | ss_cold | ff_hot |
+|---|---|---|---|
+| lock | locked | locked (spread 0.785 ps, drift -0.496 ps) | locked (spread 1.202 ps, drift -0.954 ps) |
+| lock_typical (judged at tt in CI) | locked | locked | locked |
+| power | 20 mW max | 4.762 | 6.031 |
+| phase_step_agreement | 20% max | 2.67 | 3.02 |
+| freq_step_agreement | 20% max | 4.33 | 5.07 |
+| printed: settling run's start from its settled error | 40 ps (plan) | -39.9 ps | -48.5 ps |
+| printed: static offset, transistors / model | | 1.6118 / 1.6197 ns | 1.6151 / 1.6282 ns |
+| printed: pump answer, phase / frequency step, and the pump bench's slope | within 10% | 80.61 / 80.69 and 80.53 uA | 95.23 / 95.24 and 93.90 uA |
+| printed: first divider edge (reference held) | at least 3.2 ns | 8.000 ns | 5.849 ns (2.151 ns before the hold) |
+| bench_cpu_min | | 32.88 | 33.24 |
+
+Earlier runs, superseded and kept in the loop design failures:
+- Commit 1bd9d6d held the divider's clock low. At ss_cold that run locked (spread 0.703 ps, drift -0.418 ps; 2.52% phase, 4.87% frequency; 38.44 CPU minutes). At ff_hot its first divider period counted 21 for a word of 25, so lock read 0 (19.45% and 14.37% came from slewing runs; 33.27 CPU minutes).
+- Commit 16fea6e stopped at both crossings on the bench's start checks.
