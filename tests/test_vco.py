@@ -629,3 +629,28 @@ def test_tuning_curves_take_the_short_runs(monkeypatch, tmp_path):
     near = vco.nearest_band(curves, VDD)
     assert sorted(code for code in curves if len(curves[code][0]) == 5) == sorted({0, 15, near})
     assert len(calls) == len(set(calls)) == 13 * 3 + 3 * 5
+
+
+def test_tune_searches_the_bands_with_the_short_runs(monkeypatch, tmp_path):
+    calls = []
+
+    def fake(code, vtune, header, netlist, vdd, work, settle=vco.SETTLE_TIME, count=vco.COUNT,
+             span=False, spans=False):
+        calls.append((code, settle, count, span, spans))
+        return 2620 * MHZ - 22 * MHZ * code + 60 * MHZ * (vtune - VDD / 2)
+    monkeypatch.setattr(vco, "frequency", fake)
+    code, vtune, f = vco.tune(2452 * MHZ, "h", "n", VDD, tmp_path)
+    # 2452 MHz lies 8 MHz above band 8 and 14 MHz below band 7 at vdd/2
+    assert code == 8
+    assert vtune == pytest.approx(VDD / 2 + 8 / 60, abs=20e3 / 60e6)
+    assert abs(f - 2452 * MHZ) < vco.TUNE_TOLERANCE
+    search = [call for call in calls if call[1:] == (vco.CURVE_SETTLE_TIME, vco.CURVE_COUNT, True, False)]
+    precise = [call for call in calls if call[1:] == (vco.TUNE_SETTLE_TIME, vco.TUNE_COUNT, False, True)]
+    assert len(search) + len(precise) == len(calls)
+    assert sorted(call[0] for call in search) == [4, 6, 7, 8]
+    assert precise and {call[0] for call in precise} == {8}
+    # a search that reads the bands in the wrong order picks the wrong band
+    monkeypatch.setattr(vco, "frequency", lambda code, vtune, *args, **kwargs:
+                        2290 * MHZ + 22 * MHZ * code + 60 * MHZ * (vtune - VDD / 2))
+    with pytest.raises(MeasurementError):
+        vco.tune(2452 * MHZ, "h", "n", VDD, tmp_path)

@@ -339,9 +339,11 @@ def tune(target_hz, header, netlist, vdd, work):
     mid = vdd / 2
     cache = {}
 
+    # The band search takes the tuning curves' short runs, as the noise bench's does.
     def at_mid(code):
         if code not in cache:
-            cache[code] = frequency(code, mid, header, netlist, vdd, work)
+            cache[code] = frequency(code, mid, header, netlist, vdd, work, CURVE_SETTLE_TIME, CURVE_COUNT,
+                                    span=True)
         return cache[code]
 
     code = choose_band(target_hz, at_mid)
