@@ -83,6 +83,16 @@ def test_parameter_file_holds_the_measured_entries(tmp_path):
     assert read["lf_c1"] == pytest.approx(99.7e-12)
     assert read["vco_vlow"] == pytest.approx(0.3)
     assert read["vco_vhigh"] == pytest.approx(0.9)
+    # the lock error's timing, which the step bench does not read, holds the plan's values
+    pump.update({"lockerr_sample_s": 4.1e-9, "lockerr_lead_s": 1.1e-9})
+    params = model_params((2.3e9, 75e6, 4e6), 7, pump, 0.31e-9, filter_values, 1.2)
+    assert params["lockerr_sample_s"] == pytest.approx(3.0e-9)
+    assert params["lockerr_lead_s"] == pytest.approx(2.5e-9)
+    del pump["lockerr_sample_s"], pump["lockerr_lead_s"]
+    assert model_params((2.3e9, 75e6, 4e6), 7, pump, 0.31e-9, filter_values, 1.2)["cp_up_a"] == pytest.approx(89e-6)
+    del pump["cp_q_offset_c"]
+    with pytest.raises(KeyError):
+        model_params((2.3e9, 75e6, 4e6), 7, pump, 0.31e-9, filter_values, 1.2)
 
 
 # MODEL'S OWN LOCK POINT

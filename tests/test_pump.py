@@ -166,6 +166,13 @@ def test_measure_lock_runs_the_lock_lags_alone(monkeypatch, tmp_path):
     assert result["slope_lock_a"] == pytest.approx(86.5 * UA, rel=1e-5)
     assert result["static_offset_s"] == pytest.approx(0.95 * NS, abs=0.01e-12)
     assert result["cp_up_a"] == pytest.approx(88 * UA) and result["cp_dn_a"] == pytest.approx(86 * UA)
+    # the model's charge at the balance, as derive() gives it from the whole curve
+    up, down, bleed = (result[name] for name in ("cp_up_a", "cp_dn_a", "cp_bleed_a"))
+    reset = result["pfd_reset_s"]
+    assert result["cp_q_offset_c"] == pytest.approx(bleed * PERIOD - up * (0.95 * NS + reset) + down * reset,
+                                                    abs=1e-3 * FC)
+    assert result["transfer_lag_s"] == pytest.approx(list(lags), abs=1e-15)
+    assert len(result["transfer_charge_c"]) == lags.size
     monkeypatch.setattr(pump, "run", lambda deck, work, name: sweep_log() if name == "currents" else "")
     with pytest.raises(MeasurementError, match="no transfer line"):
         pump.measure_lock("h", "n", VDD, tmp_path)

@@ -97,8 +97,9 @@ def model_start(band_curve, f_channel, vdd, guess):
 
 
 def model_blocks(header, netlist, vdd, temp, code, work):
-    """Pump and detector, the channel's band curve over the pump window and the loop filter."""
-    pump_figures = pump.measure(header, netlist, vdd, work / "pump")
+    """Pump and detector at the lock lags, the channel's band curve over the pump window and the
+    loop filter."""
+    pump_figures = pump.measure_lock(header, netlist, vdd, work / "pump")
     band_curve = fit.quadratic(fit.plateau_points(vdd),
                                fit.band_curve(header, netlist, vdd, code, work / "band", temp))
     filter_values = fit.loop_filter(header, netlist, vdd, code, work / "filter")
@@ -251,10 +252,15 @@ def lock_point(coefficients, f_channel, guess):
     return float(v)
 
 
+# The lock error flag's sample and lead times feed nothing that the step bench writes (the same
+# step files with 3.0 and 6.0 ns, 2.5 and 0.5 ns), so the plan's values stand for them.
+PLAN_LOCK_ERROR = {"lockerr_sample_s": 3.0e-9, "lockerr_lead_s": 2.5e-9}
+
+
 def model_params(band_curve, code, pump_figures, divider_delay, filter_values, vdd):
     """Parameter file entries: the channel's band, pump, divider and filter from this corner's block
-    runs. Bands other than the channel's and the start-up and preset entries keep the plan's
-    values; the step bench reads none of them."""
+    runs. Bands other than the channel's, the start-up and preset entries and the lock error's
+    timing keep the plan's values; the step bench reads none of them."""
     low, high = vco.window(vdd)
     params = {"bias_start_s": 1.0e-6, "vco_start_s": 1.0e-6, "vco_vlow": low, "vco_vhigh": high,
               "lf_r_preset": 150.0, "lf_v_preset": vdd / 2, "vdd": vdd, "div_delay_s": divider_delay}
@@ -266,9 +272,9 @@ def model_params(band_curve, code, pump_figures, divider_delay, filter_values, v
             params[f"vco_{name}_{k}"] = value
         for name, value in zip(("f0", "f1", "f2"), (plan[0] - 21.9e6, plan[1], plan[2])):
             params[f"vco_other_{name}_{k}"] = value
-    for name in ("cp_up_a", "cp_dn_a", "cp_bleed_a", "cp_q_offset_c", "pfd_reset_s",
-                 "lockerr_sample_s", "lockerr_lead_s"):
+    for name in ("cp_up_a", "cp_dn_a", "cp_bleed_a", "cp_q_offset_c", "pfd_reset_s"):
         params[name] = pump_figures[name]
+    params.update(PLAN_LOCK_ERROR)
     params.update(filter_values)
     return params
 
@@ -462,9 +468,7 @@ def main(channel=CHANNEL):
           f"{pump_figures['bleed_high_a'] * 1e6:.3f} uA from 0.3 V to vdd-0.3 V")
     print(f"pump bench: slope {pump_figures['slope_lock_a'] * 1e6:.2f} uA near lock, balance at a "
           f"{pump_figures['static_offset_s'] * 1e9:.4f} ns divider lag, model charge "
-          f"{pump_figures['cp_q_offset_c'] * 1e15:+.3f} fC a cycle, reset {pump_figures['pfd_reset_s'] * 1e12:.1f} ps, "
-          f"lock error sample {pump_figures['lockerr_sample_s'] * 1e9:.3f} ns and lead "
-          f"{pump_figures['lockerr_lead_s'] * 1e9:.3f} ns")
+          f"{pump_figures['cp_q_offset_c'] * 1e15:+.3f} fC a cycle, reset {pump_figures['pfd_reset_s'] * 1e12:.1f} ps")
     band_kvco = band_curve[1] + 2 * band_curve[2] * vtune
     band_error = np.polynomial.polynomial.polyval(vtune, band_curve) - f_tuned
     print(f"band {code} curve over the window: f0 {band_curve[0] / 1e6:.3f} MHz, f1 "
@@ -499,8 +503,9 @@ def main(channel=CHANNEL):
                                                filter_values, vdd))
     with params_path.open("a") as file:
         file.write(f"# band {code}, the pump, detector, divider and filter come from this corner's block "
-                   "runs; the other bands, the other temperature, the start-up and preset entries hold "
-                   "the plan's values, which the step bench does not read\n")
+                   "runs; the other bands, the other temperature, the start-up and preset entries and "
+                   "the lock error's sample and lead times hold the plan's values, which the step bench "
+                   "does not read\n")
     folder = work / "model"
     folder.mkdir(parents=True, exist_ok=True)
     # The model's filter starts where its own band curve gives the channel. Its offset from the

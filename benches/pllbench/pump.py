@@ -265,6 +265,13 @@ def lock_line(records):
     return float(slope), float(static), residual, reset
 
 
+def model_charge(currents, static, reset, period=T_REF):
+    """The model's charge offset (C): what, added once a cycle, makes the model pump's charge zero
+    at the measured static offset."""
+    up, down, bleed = currents["cp_up_a"], currents["cp_dn_a"], currents["cp_bleed_a"]
+    return float(bleed * period - up * (static + reset) + down * reset)
+
+
 def derive(currents, records, vdd, period=T_REF):
     """Transfer-curve figures and the model's charge offset from the runs and the static currents.
 
@@ -283,14 +290,12 @@ def derive(currents, records, vdd, period=T_REF):
         raise MeasurementError("no run read the lead window")
     lead = float(np.mean(leads))
 
-    up, down, bleed = currents["cp_up_a"], currents["cp_dn_a"], currents["cp_bleed_a"]
-    q_offset = bleed * period - up * (static + reset) + down * reset
     return {
         **currents,
         "slope_lock_a": float(slope),
         "linearity_c": residual,
         "static_offset_s": float(static),
-        "cp_q_offset_c": float(q_offset),
+        "cp_q_offset_c": model_charge(currents, static, reset, period),
         "pfd_reset_s": reset,
         "lockerr_sample_s": sample,
         "lockerr_lead_s": lead,
@@ -313,14 +318,18 @@ def measure(header, netlist, vdd, work):
 
 
 def measure_lock(header, netlist, vdd, work):
-    """The pump currents, and the transfer's slope, static offset and reset delay from the runs
-    near lock alone (LOCK_LAGS), in work."""
+    """The pump currents, and the transfer's slope, static offset, reset delay and the model's
+    charge offset from the runs near lock alone (LOCK_LAGS), in work. Each lag is a run of its own,
+    so these are the figures that measure() gives; the lock error's timing needs its wide lags."""
     work = Path(work)
     currents = pump_currents(read_currents(run(current_deck(header, netlist, vdd), work, "currents")))
     log = run(transfer_deck(header, netlist, vdd, LOCK_LAGS), work, "transfer")
-    slope, static, residual, reset = lock_line(read_transfer(log, len(LOCK_LAGS)))
+    records = read_transfer(log, len(LOCK_LAGS))
+    slope, static, residual, reset = lock_line(records)
     return {**currents, "slope_lock_a": slope, "linearity_c": residual, "static_offset_s": static,
-            "pfd_reset_s": reset}
+            "cp_q_offset_c": model_charge(currents, static, reset), "pfd_reset_s": reset,
+            "transfer_lag_s": [r["lag"] for r in records],
+            "transfer_charge_c": [r["charge"] for r in records]}
 
 
 def transfer_plot(path, result, corner):
