@@ -7,11 +7,14 @@ MODEL_RTL       := $(filter-out rtl/mash111_cosim.sv,$(wildcard rtl/*.sv))
 MODEL_VERILATOR := verilator --binary --timing --timescale 1ns/1fs -O2 --build-jobs 4 \
                    -MAKEFLAGS "OPT_FAST=-O2 OPT_GLOBAL=-O2"
 
-.PHONY: model-sim
+.PHONY: model-sim logic-sim
 
 # MODEL BENCHES
 # The control logic's bench comes last, so that the model's own builds do not wait on it.
 model-sim: $(MODEL_DIR)/Vtb_step $(MODEL_DIR)/Vmodel_cases $(MODEL_DIR)/Vtb_piafrac
+
+# The logic bench's simulator alone, for a fault on the control logic.
+logic-sim: $(MODEL_DIR)/Vtb_piafrac
 
 $(MODEL_DIR)/Vtb_step: $(MODEL_BLOCKS) model/tb_step.sv rtl/mash111.sv
 	rm -rf $(MODEL_DIR)/step

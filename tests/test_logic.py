@@ -1,4 +1,7 @@
+import re
 import shutil
+import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -128,3 +131,23 @@ def test_reset_test_without_sources_fails(tmp_path):
     (tmp_path / "rtl").mkdir()
     with pytest.raises(logic.BenchError):
         logic.reset_test(tmp_path, tmp_path / "rtl")
+
+
+# FAULT BUILD
+
+def test_the_logic_fault_rebuilds_the_logic_simulator_alone():
+    root = RTL.parent
+    if shutil.which("make") is None:
+        pytest.fail("make is not installed")
+    config = tomllib.loads((root / "signoff" / "piafrac.toml").read_text())
+    fault = next(f for f in config["fault"] if f["name"] == "band_search_last_pair")
+    target = fault["build"].split()[-1]
+    assert fault["build"] == f"make {target}"
+    touched = re.findall(r"^\+\+\+ b/(\S+)", (root / fault["patch"]).read_text(), re.MULTILINE)
+    assert touched == ["rtl/band_search.sv"]
+    # a dry run as if the patched file were new: the logic bench's simulator is rebuilt, and no other
+    plan = subprocess.run(["make", "-n", "-W", touched[0], target], cwd=root, capture_output=True,
+                          text=True, check=True).stdout
+    built = re.findall(r"^cp \S+ (\S+)$", plan, re.MULTILINE)
+    assert [root / path for path in built] == [logic.SIMULATOR]
+    assert touched[0] in plan
