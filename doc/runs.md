@@ -34,6 +34,8 @@ failed stands in `signoff/pending` with its reason, and the run still exits 0.
 | Quiet VCO tail, first run | 7b1c7e0 | 2026-12-23, 06:21 to 07:12 | 50.7 min (3,040 s), over the 40-minute budget | SIGNOFF PASS for piafrac, SIGNOFF PASS for vco_tune, exit 0 |
 | CI 07919eb | 07919eb | 2026-12-23, 07:28 to 08:07 | 38.0 min (2,282 s) | SIGNOFF PASS for piafrac, SIGNOFF PASS for vco_tune, exit 0 |
 | CI 37aa02f | 37aa02f | 2026-12-23, 14:02 to 14:36 | 33.5 min (2,010 s; spec 1,538 s, faults 376 s) | SIGNOFF PASS for piafrac, SIGNOFF PASS for vco_tune, exit 0 |
+| Two-core run, first try | 89eb35f | 2026-12-23, 22:38 to 23:42 | stopped after 64 min, held to cores 0 and 1 | no verdict: stopped with the vco bench at three corners and the loop bench at tt done |
+| Six cores beside it | 89eb35f | 2026-12-23, 22:39 to 23:24 | 45.0 min (2,698 s; spec 2,268 s, faults 297 s) on cores 2 to 7 | SIGNOFF OPEN for piafrac (spec 22 of 26 items, the four open ones pending), SIGNOFF PASS for vco_tune, exit 0 |
 
 The acceptance rows are the CI runs recorded when each stage of the work was accepted. Their
 records give the wall time and that CI passed, but neither the commit nor the last lines.
@@ -106,6 +108,20 @@ We note below what each run showed.
   The spec part ended with the flow bench, which started at 26.1 minutes, last in the queue, and
   ran 5.9 minutes; the pump fault's model bench ran its three corners in two batches of 3.2 and
   2.6 minutes. CI stays under 40 minutes, but over the aim of 30.
+
+- 89eb35f, two runs side by side. The limits of the window comparator's rows and of the drawn
+  core and the quadrature variant were copied from the lock, and their rows stand in the pending
+  list. The cuts of the CPU budget below (up to the model bench's and the vco, noise and spur
+  benches') and the loop bench's new start were in. A fresh clone held to cores 0 and 1 (taskset)
+  and a second held to cores 2 to 7 ran at the same time, each with an empty HOME. The six-core
+  run ended SIGNOFF OPEN for piafrac, every failing item on the pending list, with spec 22 of 26
+  items and faults 3 of 3, and SIGNOFF PASS for vco_tune, in 45.0 minutes and 220 CPU minutes
+  (user 13,043 s, system 148 s). Side by side the two runs slowed each other: a step of the loop
+  deck at ff took 9.7 ms against 7.2 in CI 37aa02f, and the loop bench printed 37.6 / 31.9 /
+  50.9 CPU minutes. The two-core run had finished the vco bench at three corners and the loop
+  bench at tt (36.9 CPU minutes) after 64 minutes, and would have passed 110, so it was stopped.
+  Neither run is a measure of a machine of its own; the CPU table below comes from the runs
+  after further cuts.
 
 ### CPU of each bench in CI 07919eb
 
@@ -574,6 +590,112 @@ the next candidate. A trial at 20 ns at tt (on top of d95853c) gave jitter 0.856
 committed, since ss and ff were not run. The noise bench's plateau run (fit.band_curve, 12,895 steps) is the model bench's
 function and keeps its drift check. The tail runs keep 60 ns and 32 cycles: at ff their drift
 check needs them.
+
+### Small cuts with equal figures (commits c0146a0, 78cd145, 73b4422)
+
+All runs on 2026-12-23 (23:30 to 00:45 UTC), held to cores 2 to 7 (`taskset -c 2-7`) beside a CI run on
+cores 0 and 1 and other loop benches, which held most of the shared core tokens.
+Schematic blocks with the extracted bank. Scratch copies of commit dcc97a3 ("old") and of the
+changed tree ("new"); the VCO and pump runs below are the benches' own functions
+(`vco.tune`'s band search and precise search, `pump.measure` and `pump.measure_lock`) run on the
+header and netlist that `signoff sim signoff/piafrac.toml noise` wrote at each corner. CPU under
+that load is given as printed; step counts are the comparison.
+
+#### Tune's band search on the short runs (c0146a0; adopted, exact)
+
+`vco.tune` picked its band by successive approximation at vdd/2 with 25 ns / 24-cycle runs
+(4,821 steps each); it now takes the tuning curves' short runs (10 ns / 8 cycles read from the
+span of the count, 1,938 steps), as the noise bench's band search already did. The precise
+64-cycle search after it is unchanged, so with the same band it gives the same vtune exactly.
+
+| Channel, corner | Band, old / new | Band search, MHz at vdd/2 by band, old (full runs) | new (short runs) | Tuned vtune, free-running f |
+|---|---|---|---|---|
+| 19, tt | 7 / 7 | 4: 2490.43, 6: 2452.51, 7: 2433.98, 8: 2417.72 | 2488.41, 2450.54, 2431.97, 2415.79 | 0.691729 V, 2440.005 MHz |
+| 19, ss | 4 / 4 | 4: 2446.98, 5: 2426.77, 6: 2407.32, 8: 2369.97 | 2444.59, 2424.42, 2405.00, 2367.84 | 0.456966 V, 2439.982 MHz |
+| 19, ff | 9 / 9 | 8: 2456.25, 9: 2438.93, 10: 2422.77, 12: 2392.11 | 2454.76, 2437.43, 2421.28, 2390.63 | 0.643978 V, 2440.001 MHz |
+
+The short runs read 1.5 to 2.4 MHz below the full runs at every band, and the nearest band lies
+at least 6 MHz from the target, so the choice has room. Channels 0 and 39 at tt were queued but did not get a core token
+before the end (the machine's tokens were held by other loop benches), so they were not shown.
+Cost: four band runs a corner (at 19: four distinct bands each corner), 19,284 steps to 7,752, about
+0.4 CPU min a loop corner, 1.2 in CI (3 loop corners); `benches/dev/full_lock.py` likewise.
+
+#### Loop bench's pump at its lock lags (78cd145; adopted, exact)
+
+`model_blocks()` ran `pump.measure` (the currents sweep and 17 transfer lags); it now runs
+`pump.measure_lock` (the sweep and the 9 lock lags). Each lag is an ngspice run of its own
+(alterparam, reset), so the 9 lock runs are the same runs. The step bench (model/tb_step.sv
+around pll_model) reads cp_up_a, cp_dn_a, cp_bleed_a, cp_q_offset_c (chargepump) and
+pfd_reset_s (pfd); lockerr_sample_s and lockerr_lead_s set only the pfd's lockerr output, which
+tb_step connects and never reads. Rerunning the loop bench's four model runs at tt (first, lock,
+phase and frequency step, 1,920 cycles; parameter file of the loop bench at tt on main) with
+the measured lock error times, with the plan's (3.0 and 2.5 ns) and with 6.0 and 0.5 ns gave
+byte-identical step files, equal to the bench's own. The parameter file now holds the plan's
+values for the two and says so; cp_q_offset_c comes from the lock runs by the same formula
+(`pump.model_charge`).
+
+| Corner | Steps, 17 lags / 9 lags | CPU min (under load) | Slope near lock | Static offset | Model charge | Reset |
+|---|---|---|---|---|---|---|
+| tt | 27,692 / 14,666 | 1.20 / 0.64 | 87.1281 uA, equal | 0.94366 ns, equal | +0.4311 fC, equal | 292.51 ps, equal |
+| ss | 27,692 / 14,666 | 1.08 / 0.58 | 81.8476 uA, equal | 0.93409 ns, equal | +1.6555 fC, equal | 405.54 ps, equal |
+| ff | 27,727 / 14,693 | 1.30 / 0.66 | 92.5417 uA, equal | 0.95210 ns, equal | -0.6819 fC, equal | 214.35 ps, equal |
+
+Every figure equal to the last printed digit (the comparison is of the full floating-point
+values). The lock error's measured times (tt 3.015 / 2.488 ns, ss 3.422 / 2.719, ff 2.665 / 2.251)
+are no longer printed by the loop bench; the model bench measures and uses them as before.
+The loop's pump plot (pump_CORNER.png, not committed) shows the 9 lock lags. Cost: about 0.6 CPU
+min a loop corner, 1.8 in CI. The loop bench itself was not rerun: its inputs are equal.
+
+#### The logic fault's build (73b4422; adopted)
+
+band_search_last_pair patches rtl/band_search.sv, which only Vtb_piafrac (the logic bench's
+simulator, benches/logic.py) compiles. `make logic-sim` builds that binary alone; the fault's
+build is now `make logic-sim`. Scratch copies with every model, RTL and testbench source touched
+(as after a fresh patch): `make model-sim` 109 s wall, 189 s user + 14 s system; `make logic-sim`
+51 s wall, 80 s + 5 s: about 2 CPU min saved in CI. `python3 benches/logic.py` on the patched copy:
+4 failures (band_boundary, direct_word, offrange_high, fault_recovery), errors = 4,
+offrange_fault = 0, so logic_bench fails; on the clean copy: errors = 0, offrange_fault = 1,
+reset_unknowns = 0. `signoff run --only faults` was not run. A unit test dry-runs the fault's
+make target as if the patched file were new and checks that it rebuilds Vtb_piafrac and no other.
+
+#### Noise bench's push runs at 20 ns of settling (not adopted: tt old and ff new did not finish)
+
+`signoff sim signoff/piafrac.toml noise --corner tt,ss,ff -j 3`, old = dcc97a3 (PUSH_SETTLE 30 ns),
+new = the same with 20 ns. The old run at tt and the new run at ff did not get a core token to run
+their kick runs in the last 25 minutes and were stopped, so the table has gaps:
+
+| Figure | tt old / new | ss old / new | ff old / new |
+|---|---|---|---|
+| jitter_ps (limit 3, stretch 2.5; a tenth of the stretch margin 0.16 to 0.17) | not run / 0.8569 | 0.8044 / 0.8008 | 0.8719 / not run |
+| jitter_vco_ps, jitter_pump_ps | / 0.5978, 0.5455 | 0.4272, 0.5951 / 0.4203, 0.5951 | 0.6447, 0.5152 / |
+| vco_l_1mhz_dbc_hz (plan -117, missed) | / -113.49 | -115.30 / -115.40 | -113.06 / |
+| vco_white, vco_baseband at 1 MHz (dBc/Hz) | / -117.83, -115.48 | -118.52, -118.11 / -118.53, -118.30 | -117.72, -114.87 / |
+| l_1mhz_dbc_hz (in the loop) | / -107.40 | -106.46 / -106.49 | -107.85 / |
+| steps | / 95,693 | 99,413 / 95,663 | 99,500 / |
+| bench_cpu_min (under load) | / 3.74 | 3.78 / 3.68 | 4.58 / |
+
+The ss and ff old figures equal those of d95853c (above), so the model bench's plateau changes
+since then did not move the noise bench there. At tt the 20 ns run repeats the earlier trial
+(0.8569 ps, -113.49 dBc/Hz, 95,693 steps) exactly; the old tt figure of d95853c is 0.8605 ps,
+-113.43 dBc/Hz. Jitter moves by 0.004 ps at tt and ss against a tenth of the margin of 0.16. The
+VCO's free-running noise, a plan figure already missed, moves by 0.06 (tt) and 0.10 dB (ss); its
+baseband part, which the pushing sets, by 0.09 and 0.19 dB. ff at 20 ns is still to be run before
+the cut can be adopted. Saving: about 3,750 steps a corner, 0.15 CPU min, 0.5 in CI.
+
+#### Pump transfer deck with an earlier measured cycle (not adopted)
+
+`pump.measure` at MEASURED_CYCLE 2 in place of 3 (the stop at 20.7 ns in place of 31.1 ns):
+
+| Corner | Steps | Slope near lock | Static offset | Model charge | Reset | Lock error sample, lead |
+|---|---|---|---|---|---|---|
+| tt, cycle 3 / 2 | 27,692 / 18,456 | 87.128 / 87.121 uA | 0.94366 / 0.94321 ns | +0.431 / +0.472 fC | 292.51 / 292.50 ps | 3.015, 2.488 / 2.998, 2.483 ns |
+| ss, cycle 3 / 2 | 27,692 / 18,456 | 81.848 / 82.020 uA | 0.93409 / 0.93291 ns | +1.656 / +1.755 fC | 405.54 / 405.51 ps | 3.422, 2.719 / 3.406, 2.660 ns |
+
+The lock error flags of the 17 lags were the same. The second cycle still carries the start: the
+model's charge offset moves by 0.04 fC at tt and 0.10 fC (6%) at ss, and the slope by 0.2% at ss.
+Adopting it needs the model bench at tt, ss and ff (hop, cold start, bandwidth, peaking, frac
+spur) and the loop's pump answer at both settings; those runs were not made, so it is not adopted.
+ff at cycle 2 was queued and stopped before it ran.
 
 ### Core tokens under taskset
 
