@@ -2,9 +2,9 @@ import numpy as np
 import pytest
 
 from benches.pllbench import fit, loopdeck
-from benches.pllbench.loopbench import (PULSE_LEAD, REFERENCE_BUFFER_DELAY, block_powers, first_edge,
-                                        lock_point, model_error, model_params, model_start, read_step,
-                                        reference_start, run_cost)
+from benches.pllbench.loopbench import (FIT_SPAN, PULSE_LEAD, REFERENCE_BUFFER_DELAY, block_powers,
+                                        first_edge, lock_point, model_error, model_params, model_start,
+                                        read_step, reference_start, run_cost, settling_start)
 from benches.pllbench.loopdeck import DeckError, Meter, metered_levels
 from benches.pllbench.phase import MeasurementError
 
@@ -282,6 +282,29 @@ def test_lock_point_solves_the_quadratic():
     assert v == pytest.approx(0.5984, abs=1e-4)
     # below the fit's frequency at the guess the lock point moves down
     assert lock_point(coefficients, 2.394e9, 0.5) < 0.5
+
+
+def test_settling_start_is_where_the_unshifted_fit_gives_the_channel():
+    # the fit through 2,440.0 MHz at the tuned 0.60 V with 65 MHz/V: the channel 0.65 MHz up lies
+    # 10 mV above the tune
+    coefficients = np.polynomial.polynomial.polyfit([0.55, 0.60, 0.65], [2436.75e6, 2440.0e6, 2443.25e6], 2)
+    assert settling_start(coefficients, 2440.65e6, 0.60) == pytest.approx(0.610, abs=1e-6)
+    # half the gain puts it twice as far
+    half = np.polynomial.polynomial.polyfit([0.55, 0.60, 0.65], [2438.375e6, 2440.0e6, 2441.625e6], 2)
+    assert settling_start(half, 2440.65e6, 0.60) == pytest.approx(0.620, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["falling", "outside", "nan"])
+def test_settling_start_refuses_a_fit_that_cannot_give_the_channel(case):
+    frequencies = {"falling": [2443.25e6, 2440.0e6, 2436.75e6],
+                   "outside": [2436.75e6, 2440.0e6, 2443.25e6],
+                   "nan": [2436.75e6, float("nan"), 2443.25e6]}[case]
+    coefficients = np.polynomial.polynomial.polyfit([0.55, 0.60, 0.65], frequencies, 2)
+    # 4 MHz is 62 mV at 65 MHz/V, past the fit's outer points
+    channel = 2444.0e6 if case == "outside" else 2440.65e6
+    assert FIT_SPAN < 0.062
+    with pytest.raises(MeasurementError):
+        settling_start(coefficients, channel, 0.60)
 
 
 def test_loop_deck_solves_with_klu_and_runs_no_noise():

@@ -251,6 +251,17 @@ def lock_point(coefficients, f_channel, guess):
     return float(v)
 
 
+def settling_start(coefficients, f_channel, vtune):
+    """The settling run's own lock point: vtune (V) where the VCO bench's three-point fit, unshifted,
+    gives the channel. Refuses a point outside the fit's three points or on a falling stretch."""
+    v = lock_point(coefficients, f_channel, vtune)
+    slope = coefficients[1] + 2 * coefficients[2] * v
+    if not (np.isfinite(v) and abs(v - vtune) <= FIT_SPAN and slope > 0):
+        raise phase.MeasurementError(f"the VCO fit gives the channel at {v} V with {slope} Hz/V, "
+                                     f"against {vtune:.4f} V +- {FIT_SPAN} V from the tune")
+    return v
+
+
 def model_params(band_curve, code, pump_figures, divider_delay, filter_values, vdd):
     """Parameter file entries: the channel's band, pump, divider and filter from this corner's block
     runs. Bands other than the channel's and the start-up and preset entries keep the plan's
@@ -332,14 +343,14 @@ def settle_error(folder, raw_name, n_avg, threshold):
     return trace, t_ref, phase.corrected_phase_error(t_ref, t_div, t_vco, n_avg)
 
 
-def settling(header, netlist, vdd, coefficients, v_lock, divider_delay, lead, n_avg, folder,
+def settling(header, netlist, vdd, coefficients, start, divider_delay, lead, n_avg, folder,
              channel=CHANNEL):
-    """Settling run started START_OFFSET short of its own settled error, which a shorter run of the
-    same deck finds first."""
+    """Settling run from filter voltage start, started START_OFFSET short of its own settled error,
+    which a shorter run of the same deck finds first."""
     threshold = vdd / 2
 
     # SHORT FITTED RUN
-    short_cost = timed_run(settle.deck(header, netlist, vdd, coefficients, v_lock, divider_delay, channel,
+    short_cost = timed_run(settle.deck(header, netlist, vdd, coefficients, start, divider_delay, channel,
                                        SHORT_CYCLES, lead, "short.raw", SETTLE_STEP), folder, "short")
     short = settle_error(folder, "short.raw", n_avg, threshold)[2]
     short_settled = phase.lock_decision(short.corrected, WINDOW).mean
@@ -348,7 +359,7 @@ def settling(header, netlist, vdd, coefficients, v_lock, divider_delay, lead, n_
     # A later reference source edge moves every error by the same time, so the start is set from
     # the short run's first error.
     lead += short_settled - START_OFFSET - short.corrected[0]
-    cost = timed_run(settle.deck(header, netlist, vdd, coefficients, v_lock, divider_delay, channel,
+    cost = timed_run(settle.deck(header, netlist, vdd, coefficients, start, divider_delay, channel,
                                  SETTLE_CYCLES, lead, "settle.raw", SETTLE_STEP), folder, "settle")
     return {"short_cost": short_cost, "cost": cost, "lead": lead, "short_settled": short_settled,
             "short_start": float(short.corrected[0])}
@@ -391,9 +402,17 @@ def main(channel=CHANNEL):
             f = vco.frequency(code, v, header, netlist, vdd, work / "fit")
             return f, ngspice.last_entry().cpu_s / 60
 
+        def divider_block(folder):
+            delay = fit.divider_delay(header, netlist, vdd, code, folder)
+            return delay, ngspice.last_entry().cpu_s / 60
+
         tune_minutes = ngspice.cpu_minutes()
         fit_jobs = [pool.submit(fit_point, v) for v in (points[0], points[2])]
         blocks_job = pool.submit(model_blocks, header, netlist, vdd, temp, code, work)
+        # The divider's delay for the settling run and the model comes from its block run, as the
+        # model bench takes it, not from the loop's first run, so that neither depends on how the
+        # loop deck steps.
+        divider_job = pool.submit(divider_block, work / "divider")
 
         # FIRST DIVIDER EDGE AND DIVIDER DELAY, TRANSISTORS, REFERENCE HELD
         first = work / "first"
@@ -402,11 +421,16 @@ def main(channel=CHANNEL):
         (f_low, low_minutes), (f_high, high_minutes) = (job.result() for job in fit_jobs)
         cpu["tune_and_fit"] = tune_minutes + low_minutes + high_minutes
         frequencies = [f_low, f_tuned, f_high]
-        coefficients = settle.fit_vco(points, frequencies)
+        fit_coefficients = settle.fit_vco(points, frequencies)
         kvco = (frequencies[2] - frequencies[0]) / (2 * FIT_SPAN)
         print(f"VCO fit: {', '.join(f'{f / 1e6:.3f}' for f in frequencies)} MHz, Kvco {kvco / 1e6:.1f} MHz/V")
-        t_div_first, divider_delay = first_edge(first / "first.raw", threshold)
-        print(f"first divider edge {t_div_first * 1e9:.3f} ns, divider delay {divider_delay * 1e12:.1f} ps")
+        v_settle = settling_start(fit_coefficients, f_channel, vtune)
+        print(f"settling run's start: {v_settle:.5f} V, where the fit gives the channel "
+              f"({(v_settle - vtune) * 1e3:+.2f} mV from the tuned vtune)")
+        t_div_first, first_delay = first_edge(first / "first.raw", threshold)
+        divider_delay, cpu["divider"] = divider_job.result()
+        print(f"first divider edge {t_div_first * 1e9:.3f} ns; divider delay {divider_delay * 1e12:.1f} ps "
+              f"in its block run, {first_delay * 1e12:.1f} ps in the loop's first run")
 
         # LOCK POINT OF THE LOADED VCO
         # In the VCO bench the tank drives a divider cell held at divide-by-2, in the loop the whole
@@ -415,11 +439,11 @@ def main(channel=CHANNEL):
         # and the filter's start move to the loop's own lock point.
         estimate = loopdeck.static_lead() - settle.quantization_mean(channel, SETTLE_CYCLES)
         source_edge = reference_start(t_div_first, estimate)
-        probe = transistor_run(header, netlist, vdd, code, vtune, n_avg, coefficients, work / "probe",
+        probe = transistor_run(header, netlist, vdd, code, vtune, n_avg, fit_coefficients, work / "probe",
                                source_edge, cycles=PROBE_CYCLES, channel=channel)
         costs["probe"] = probe["cost"]
         vco_offset = float(np.mean(probe["vco_offset"][PROBE_SKIP:]))
-        coefficients = coefficients + np.array([vco_offset, 0.0, 0.0])
+        coefficients = fit_coefficients + np.array([vco_offset, 0.0, 0.0])
         v_lock = lock_point(coefficients, f_channel, vtune)
         print(f"loop VCO against the VCO bench: {', '.join(f'{x / 1e6:+.3f}' for x in probe['vco_offset'])} "
               f"MHz by divider period, {vco_offset / 1e6:+.3f} MHz after the first {PROBE_SKIP}; "
@@ -428,8 +452,10 @@ def main(channel=CHANNEL):
         # TRANSISTOR RUNS AND SETTLING RUN, SIDE BY SIDE
         # One start near the lock point: the probe's lock point and its error estimate. The twin is
         # unstepped; the phase step places the reference 40 ps early; the frequency step adds 20 mV
-        # to every filter capacitor. The settling run starts 40 ps short of its own settled error,
-        # on the side away from the pump's own gain error, with the reference buffer's typical delay.
+        # to every filter capacitor. The settling run takes nothing from the transistor runs: its
+        # VCO is the VCO bench's fit, started where that fit gives the channel, and its divider the
+        # block run's. It starts 40 ps short of its own settled error, on the side away from the
+        # pump's own gain error, with the reference buffer's typical delay.
         jobs = {
             "twin": pool.submit(transistor_run, header, netlist, vdd, code, v_lock, n_avg, coefficients,
                                 work / "twin", source_edge, channel=channel),
@@ -440,7 +466,7 @@ def main(channel=CHANNEL):
                                      channel=channel),
         }
         settle_folder = work / "settle"
-        settle_job = pool.submit(settling, header, netlist, vdd, coefficients, v_lock, divider_delay,
+        settle_job = pool.submit(settling, header, netlist, vdd, fit_coefficients, v_settle, divider_delay,
                                  estimate + REFERENCE_BUFFER_DELAY, n_avg, settle_folder, channel)
         runs = {name: job.result() for name, job in jobs.items()}
         settled = settle_job.result()
@@ -452,7 +478,8 @@ def main(channel=CHANNEL):
         costs[name] = run["cost"]
     costs["settle_short"] = settled["short_cost"]
     costs["settle"] = settled["cost"]
-    cpu["blocks"] = before_model - cpu["tune_and_fit"] - sum(cost.minutes for cost in costs.values())
+    cpu["blocks"] = (before_model - cpu["tune_and_fit"] - cpu["divider"]
+                     - sum(cost.minutes for cost in costs.values()))
 
     pump.transfer_plot(work / f"pump_{corner}.png", pump_figures, corner)
     print(f"pump bench: up {pump_figures['cp_up_a'] * 1e6:.2f} uA, down {pump_figures['cp_dn_a'] * 1e6:.2f} uA, "
@@ -478,7 +505,7 @@ def main(channel=CHANNEL):
     raw_static = float(np.mean(result.raw[-WINDOW:]))
     settle_answer = phase.pump_answer(result.raw[PUMP_SKIP:], phase.cycle_charges(
         trace["time"], trace["i(vpump)"], t_ref[result.cycle[PUMP_SKIP:]] - PULSE_LEAD, loopdeck.T_REF))
-    f_start = np.polynomial.polynomial.polyval(v_lock, coefficients)
+    f_start = np.polynomial.polynomial.polyval(v_settle, fit_coefficients)
     reference_delay = t_ref[0] - (settle.first_divider_edge(f_start, divider_delay)[1] - settled["lead"])
     start_offset = result.corrected[0] - decision.mean
     lock_plot(work / f"lock_{corner}.png", trace["time"], trace["v(vtune)"], t_ref[result.cycle],
@@ -572,7 +599,7 @@ def main(channel=CHANNEL):
               f"{answer.residual * 1e15:.2f} fC, charge {np.sum(run['charge']) * 1e15:+.1f} fC over "
               f"{STEP_CYCLES} cycles, C1 {run['c1'][0]:.5f} to {run['c1'][-1]:.5f} V, last 8 cycles "
               f"at {np.mean(run['corrected'][-8:]) * 1e9:.4f} ns")
-        print(f"{name} run on transistors: VCO against the settling run's fit, first three periods "
+        print(f"{name} run on transistors: VCO against the fit moved by the probe, first three periods "
               f"{', '.join(f'{x / 1e6:+.3f}' for x in offset[:3])} MHz, then "
               f"{np.mean(offset[3:]) / 1e6:+.3f} MHz on average")
     for name in ("phase", "frequency"):
@@ -584,7 +611,7 @@ def main(channel=CHANNEL):
     print(f"model start: {v_model:.5f} V, where band {code} gives the channel (Kvco {band_kvco_model / 1e6:.1f} "
           f"MHz/V), {(v_model - v_lock) * 1e3:+.2f} mV from the transistors' lock point, where the band "
           f"curve is {model_vco_offset / 1e6:+.3f} MHz from the channel")
-    print(f"static offsets: transistors {decision.mean * 1e9:.4f} ns (settling run), model "
+    print(f"static offsets: settling run {decision.mean * 1e9:.4f} ns, model "
           f"{model_static.mean * 1e9:.4f} ns, difference {(model_static.mean - decision.mean) * 1e12:+.2f} ps")
     print(f"transistor step {step_ms:.1f} ms, so a {SETTLE_CYCLES}-cycle run on transistors would take "
           f"about {full_minutes:.0f} min")
@@ -604,8 +631,12 @@ def main(channel=CHANNEL):
     print(f"model_vco_offset_mhz = {model_vco_offset / 1e6:.3f}")
     print(f"model_start_v = {v_model:.5f}")
     print(f"lock_point_v = {v_lock:.5f}")
+    print(f"settle_start_v = {v_settle:.5f}")
+    print(f"divider_delay_ps = {divider_delay * 1e12:.1f}")
+    print(f"first_run_divider_delay_ps = {first_delay * 1e12:.1f}")
     print(f"tune_fit_cpu_min = {cpu['tune_and_fit']:.2f}")
     print(f"blocks_cpu_min = {cpu['blocks']:.2f}")
+    print(f"divider_cpu_min = {cpu['divider']:.2f}")
     print(f"first_cpu_min = {cpu['first']:.2f}")
     print(f"probe_cpu_min = {cpu['probe']:.2f}")
     print(f"settle_short_cpu_min = {cpu['settle_short']:.2f}")
