@@ -225,7 +225,11 @@ xdivclock div_logic div vddd 0 sg13g2_buf_1
 .save {saved}
 .tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}
 
+* The modulator's d_cosim makes ngspice cut trtol from 7 to 1 for the whole circuit, which took
+* a quarter more steps, cut at every tank peak. xtrtol restores the time-step control of the
+* block runs that the model is fitted to; no analog code model sits in the loop.
 .control
+set xtrtol=7
 run
 rusage trantime
 set filetype=binary
