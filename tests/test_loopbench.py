@@ -314,6 +314,13 @@ def test_loop_deck_solves_with_klu_and_runs_no_noise():
     assert not [line for line in text.lower().splitlines() if line.split()[:1] in ([".noise"], ["noise"])]
 
 
+def test_loop_deck_restores_the_block_runs_truncation_control_before_it_runs():
+    text = loopdeck.deck("header.spice", "cells.spice", 1.2, 7, 0.69, 19, 50e-9, 4.6e-9, "loop.raw")
+    control = text[text.index(".control"):text.index(".endc")].splitlines()
+    assert "set xtrtol=7" in control
+    assert control.index("set xtrtol=7") < control.index("run")
+
+
 # START OF THE TRANSISTOR RUNS
 
 def test_reference_start_leads_the_first_divider_edge_by_the_estimate():

@@ -142,3 +142,13 @@ The loop bench tunes the channel's vtune until a 64-cycle count, 80 ns after sta
 - The search (vco.search_vtune) takes its slope from a least-squares line through every point measured, once the points span 200 kHz (the guess of 60 MHz/V before that). Its next point is the mean of the roots that this slope gives through each point within 100 kHz of the target, which averages their scatter. With no point that near, it steps from the nearest point. A falling slope or a root outside the window raises, as before.
 
 Unit tests: 400 synthetic bands of 52 to 73 MHz/V with curvature and a scatter of 18 kHz rms that depends on vtune alone. The replaced secant misses 5 of them: on one it went from -61 and -56 kHz at two points 0.9 mV apart to a 6 MHz/V slope and +683 kHz. The search meets all 400 in 4.0 runs on average. With the spans, tune took 4 runs at ss_cold and 3 at ff_hot, and 3 or 4 on channels 0 and 39 at tt, ss and ff, where the loop bench locked and met both agreement rows at every corner (`make loop-channels`, commit d531b42).
+
+## Settling run started from the probe's lock point
+
+The settling run took the VCO bench's three-point fit moved by the offset that the eight-cycle transistor probe measured, and it started at the probe's lock point. Its figures therefore followed how the loop deck stepped. With `set xtrtol=7` on the loop deck, the probe's lock point moved by 18 mV at ff and the settling run's drift by 0.178 ps, against 0.134 ps, a tenth of its margin, although the settling deck has no code model and did not change. Cause: the two-run form's settling run must be fitted to the block benches ("the settling run with behavioural oscillator and dividers, fitted to their benches at that corner"), and a figure of a transistor run had reached it.
+
+Fix. The settling run's VCO is now the fit unshifted, started where that fit gives the channel, within 0.3 mV of the tuned vtune. Its divider delay, and the model's, come from the divider's block run at the channel's band, which agrees with the first transistor run's to within 1.6 ps. The 40-cycle transistor runs keep the probe's lock point. The settling run now starts 14.3, 4.4 and 21.4 mV higher at tt, ss and ff. It locks at every corner. Its start lies -46.4, -43.4 and -48.0 ps from its settled error, its spread reads 0.828, 0.612 and 1.076 ps, and its settled error moved by 2.0, 0.3 and 0.6 ps. Its drift grew from -0.565, -0.249 and -0.652 ps to -0.752, -0.442 and -1.236 ps, against 2 ps. Why the drift follows the start voltage this much at ff was not investigated. With the settling run off the transistor runs, xtrtol moved none of the settling figures. Every figure that the transistor runs feed moved by less than a tenth of its margin, so xtrtol is back on the loop deck.
+
+With xtrtol, the probe read the loop's VCO +0.306, +0.290 and +0.201 MHz from the VCO bench's fit at tt, ss and ff, against +0.891, +0.290 and +1.391 MHz at trtol 1. So most of the offset that the note "Whole transistor loop still drifting after 192 cycles" put down to the divider's load on the tank came from the time-step control: at trtol 1 the tank runs up to 1.2 MHz faster than at the VCO bench's trtol 7 with the same 8 ps limit. Which of the two is nearer the circuit was not measured.
+
+Runs: `signoff sim signoff/piafrac.toml loop --corner tt,ss,ff -j 3` on 2026-12-23 and 24, commit ebd1f65, and the same with xtrtol (tree of commit 01209be), schematic blocks with the merged extraction of the bank, against CI 89eb35f.
