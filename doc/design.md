@@ -234,9 +234,12 @@ A 192-cycle loop run with every block on transistors needs about 250,000 time st
 of CPU a corner, so the loop bench takes the specification's two-run form at every corner.
 
 - Eight cycles on transistors first find the loop's own lock point. At the same vtune the VCO in
-  the loop runs a few hundred kHz faster than in the VCO bench, because the trapezoidal rule runs an
-  LC oscillator slow by about (2 pi f h)^2 / 12 and the loop cuts its steps at every edge
-  ([Loop design failures](failures/loop.md)).
+  the loop runs 0.2 to 0.3 MHz faster than in the VCO bench (the whole divider and the loop's edges
+  on the tank). Every transistor deck holds the divider's clock until 3.5 ns, so the first divider
+  edge falls well after the trace starts and the twin and its steps count alike. The deck sets
+  xtrtol to 7: the modulator's d_cosim would otherwise cut trtol to 1 for the whole circuit, which
+  cut the steps at every tank peak and ran the loop's VCO up to 1.4 MHz faster than the block runs
+  at the same 8 ps limit ([Loop design failures](failures/loop.md)).
 - Three 40-cycle runs have every analog block on transistors and the modulator in d_cosim. They
   start side by side from the probe's lock point and error estimate: an unstepped twin, the phase
   step (the reference 40 ps early) and the frequency step (20 mV more on every filter capacitor).
@@ -248,9 +251,10 @@ of CPU a corner, so the loop bench takes the specification's two-run form at eve
 - Beside them, the settling run keeps the bias, detector, pump and loop filter on transistors (the
   shared upper level `circuits/pllfront.sp` and the loop filter), with the reference and the divider
   edge through kit buffers. The VCO is a phase integrator whose frequency is a quadratic fitted to
-  transistor VCO runs at that corner, and the divider follows the modulator's bit-exact sequence
-  (benches/pllbench/mash.py, checked against the RTL in tests/test_mash.py) with the divider delay
-  measured on transistors at that corner. A 128-cycle run of the same deck finds its settled error,
+  the VCO bench's runs at that corner, unshifted, and the run starts where that fit gives the
+  channel. The divider follows the modulator's bit-exact sequence (benches/pllbench/mash.py,
+  checked against the RTL in tests/test_mash.py) with the divider delay of the divider's own block
+  run at that corner. The settling run therefore reads nothing from the transistor runs. A 128-cycle run of the same deck finds its settled error,
   and the 192-cycle run then starts 40 ps short of it. Locked means that over the last 32 cycles the
   corrected error stays within 10 ps of its own mean and that mean moves less than 2 ps from the 32
   cycles before. The run steps at most 25 ps, with breakpoints every 20 ps around each expected

@@ -195,7 +195,7 @@ minutes for the same step counts (to within a few steps), against 25.1 in CI 37a
 one settling deck took 1.93 and 2.34 ms a step in two runs of the same 109,2xx steps. Step counts
 and iterations are therefore the measure of each cut below; CPU is given as printed.
 
-#### xtrtol on the loop deck (commit 5bcdaf0; not adopted)
+#### xtrtol on the loop deck, first try (commit 5bcdaf0; taken out, then adopted after the settling run's change below)
 
 Run r1: commit 5bcdaf0 with KLU on the loop deck (the loop deck of 6011903; its settling deck
 still on the default solver).
@@ -313,6 +313,112 @@ The drift moves by 0.35 ps at tt and 0.34 ps at ff, so 30 ps is not adopted.
   give the 41st ratio of the count check, so they were not cut.
 - vco.tune (5 runs of 80 ns and 4 of 25 ns at tt, 2.5 to 3.4 CPU min), the first run and the probe
   were left alone here; the tuning search changed with the loop bench's start (below).
+
+#### Settling run from the block fits (commit ebd1f65; adopted)
+
+The settling chain (the 128-cycle short run and the 192-cycle run) took its VCO from the VCO
+bench's three-point fit moved by the offset that the eight-cycle transistor probe measured, started
+at the probe's lock point, and took the divider delay from the first transistor run. Its figures
+therefore followed the loop deck's step control: with xtrtol the probe's lock point moved by 18 mV
+at ff and the drift by 0.178 ps (xtrtol on the loop deck, above). The specification's two-run form
+asks for "the settling run with behavioural oscillator and dividers, fitted to their benches at
+that corner". Commit ebd1f65 gives the settling run:
+
+- the VCO bench's three-point fit, unshifted, started where that fit gives the channel
+  (`loopbench.settling_start`, which refuses a point outside the fit's three points or on a
+  falling stretch). That point lies within 0.3 mV of the tuned vtune;
+- the divider delay from the divider's block run at the channel's band (`fit.divider_delay`, the
+  model bench's run: preset high, word 25, 38 ns at 8 ps, 0.47 to 0.51 CPU minutes, run beside the
+  first run so it adds no wall time). The model's parameter file takes the same delay. Keeping the
+  first run's delay would have left one input of the settling run and the model on the loop deck's
+  step control. The two agree to within 1.6 ps: 331.6 / 29.0 / 260.9 ps from the block run against
+  332.3 / 27.4 / 261.3 ps from the first run at tt / ss / ff. Within the settling run the delay only
+  shifts every divider edge by a fixed phase.
+
+The 40-cycle transistor runs keep the probe's lock point and its moved fit. The bench prints the
+settling run's start (`settle_start_v`) beside the transistors' lock point (`lock_point_v`), both
+divider delays (`divider_delay_ps`, `first_run_divider_delay_ps`) and `divider_cpu_min`. The
+static offsets now read "settling run" and "model", and the transistor runs' VCO is reported
+against the fit moved by the probe.
+
+Runs, all `taskset -c 2-7 signoff sim signoff/piafrac.toml loop --corner tt,ss,ff -j 3`, schematic
+blocks with the merged extraction of the bank, 2026-12-23 23:35 to 2026-12-24 00:25 UTC. The two
+runs went side by side beside a CI run on cores 0 and 1 and other benches (load 6 to 11),
+so their CPU is not comparable with CI:
+
+- run m (method): commit ebd1f65, out build/r_method of the worktree.
+- run x (xtrtol): commit ebd1f65 with commit 5bcdaf0's hunk (tree 77464500, committed as 01209be),
+  out build/r_xtrtol, run from a scratch clone of the branch.
+- Old: CI 89eb35f (the divider hold included), and run r2 of commit f0d50d8 (before the hold).
+
+Run m's transistor runs gave CI 89eb35f's step counts to the step and its agreement, power and
+pump figures to the last digit. The loop bench is deterministic, so the only difference is the
+settling chain.
+
+##### Method: old against run m
+
+| Figure (limit) | tt r2 / CI / m | ss r2 / CI / m | ff r2 / CI / m |
+|---|---|---|---|
+| locked (1) | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |
+| spread_ps (10) | 0.934 / 0.906 / 0.828 | 0.663 / 0.656 / 0.612 | 0.980 / 0.991 / 1.076 |
+| drift_ps (2) | -0.567 / -0.565 / -0.752 | -0.248 / -0.249 / -0.442 | -0.664 / -0.652 / -1.236 |
+| phase_step_error_pct (20) | 2.82 / 2.76 / 2.76 | 2.14 / 2.21 / 2.21 | 6.40 / 6.34 / 6.34 |
+| freq_step_error_pct (20) | 2.98 / 3.64 / 3.64 | 4.45 / 4.80 / 4.80 | 6.89 / 7.43 / 7.43 |
+| power_mw (20 at tt) | 6.037 / 6.037 / 6.037 | 4.972 / 4.972 / 4.972 | 7.123 / 7.124 / 7.124 |
+| settling run's start, V | 0.67728 (r2 lock point) / 0.67732 / 0.69165 | 0.45271 / 0.45288 / 0.45724 | 0.62278 / 0.62260 / 0.64396 |
+| start_offset_ps (40, plan) | -45.2 / -45.3 / -46.4 | -43.1 / -43.1 / -43.4 | -48.1 / -48.0 / -48.0 |
+| static_offset_ns (settling run) | / 1.6281 / 1.6301 | / 1.6038 / 1.6041 | / 1.6295 / 1.6301 |
+| static_offset_difference_ps (model less settling run) | / -1.70 / -3.75 | / +13.08 / +12.72 | / +5.37 / +4.71 |
+| pump_gain_settle_ua | / 88.05 / 88.07 | / 82.69 / 82.68 | / 92.98 / 93.01 |
+
+r2 figures as recorded for f0d50d8 above; its row "settling run's start" is the probe's lock point
+of r2, which was the settling run's start then. Every row is met at every corner. The settling run
+now starts 14.3, 4.4 and 21.4 mV higher than before at tt, ss and ff (by the probe's offset:
++0.891, +0.290, +1.391 MHz). Its spread and settled error move by less than 0.1 ps and 2 ps, but its
+drift grows by 0.19 ps at tt and ss and by 0.58 ps at ff, where it is now -1.236 ps against 2 ps.
+Why the drift follows the start voltage this much was not investigated (loop design failures,
+Settling run started from the probe's lock point).
+
+##### xtrtol: run m against run x
+
+With the settling chain off the transistor runs, `set xtrtol=7` on the loop deck (the hunk of
+commit 5bcdaf0) was tried again. Every figure that the transistor runs feed must move by less than a
+tenth of its margin (taken from run m's figure):
+
+| Figure (limit) | tt m / x | ss m / x | ff m / x | Largest move, tenth of margin |
+|---|---|---|---|---|
+| phase_step_error_pct (20) | 2.76 / 2.37 | 2.21 / 2.14 | 6.34 / 5.12 | 1.22 at ff, 1.366 |
+| freq_step_error_pct (20) | 3.64 / 3.01 | 4.80 / 4.79 | 7.43 / 6.58 | 0.85 at ff, 1.257 |
+| power_mw (20) | 6.037 / 6.036 | 4.972 / 4.972 | 7.124 / 7.125 | 0.001, 1.396 at tt |
+| pump answer, phase step, against the slope (10 %) | 88.01 / 88.02 against 87.13 uA (+1.01 / +1.02 %) | 82.63 / 82.63 against 81.85 | 92.95 / 92.99 against 92.54 (+0.44 / +0.49 %) | 0.05 points at ff, 0.96 |
+| pump answer, frequency step | 87.97 / 87.96 | 82.66 / 82.66 | 93.00 / 93.02 | 0.02 points |
+| count_right, correction_right, pump_right | 1, 1, 1 / 1, 1, 1 | 1, 1, 1 / 1, 1, 1 | 1, 1, 1 / 1, 1, 1 | |
+| locked | 1 / 1 | 1 / 1 | 1 / 1 | |
+| spread_ps, drift_ps, start_offset_ps, static_offset_ns | equal | equal | equal | 0 |
+| settling runs' steps, short + 192-cycle | 72,961 + 109,286 both | 73,020 + 109,172 both | 73,151 + 109,187 both | |
+| lock_point_v (printed) | 0.67732 / 0.68662 | 0.45288 / 0.45288 | 0.62260 / 0.64079 | |
+| probe's VCO offset (printed) | +0.891 / +0.306 MHz | +0.290 / +0.290 | +1.391 / +0.201 | |
+| model_vco_offset_mhz (printed) | -1.446 / -0.925 | +0.254 / +0.254 | -1.395 / -0.365 | |
+
+The settling chain, the divider's block run and the model gave the same figures, step counts and
+inputs in both runs, as they no longer read any transistor run. Every figure fed by the transistor
+runs moves by less than a tenth of its margin, the closest being the phase agreement at ff (1.22
+points against 1.366). xtrtol is adopted (commit 01209be).
+
+Steps and CPU of the transistor runs (first, probe, twin, phase, frequency):
+
+| Corner | Steps, m | Steps, x | Transistor CPU min (three 40-cycle runs), m / x | bench_cpu_min, m / x |
+|---|---|---|---|---|
+| tt | 5,644, 15,090, 62,469, 62,468, 62,466 | 5,030, 13,448, 55,586, 55,581, 55,586 (-11%) | 26.71 / 20.61 | 40.23 / 33.71 |
+| ss | 5,030, 13,463, 55,601, 55,594, 55,604 | 5,030, 13,463, 55,604, 55,596, 55,601 (0%) | 19.39 / 18.31 | 31.86 / 31.41 |
+| ff | 6,702, 18,014, 74,452, 74,485, 74,536 | 5,030, 13,438, 55,576, 55,571, 55,576 (-25%) | 32.67 / 21.01 | 48.32 / 34.55 |
+
+Both runs under the same load (6 benches side by side on cores 2 to 7). Against CI 89eb35f
+(37.62 / 31.93 / 50.85 CPU minutes), the divider's block run adds about 0.5 CPU minutes a corner,
+and xtrtol takes 22,900 transistor steps at tt and 63,000 at ff, about 3 and 10 CPU minutes at
+CI 89eb35f's step times (7.5 to 8.7 ms a step at tt, 8.5 to 10.0 at ff); ss is unchanged. Not run: channels 0 and 39, the crossings, and
+`benches/dev/full_lock.py` (its settling chain still takes the moved fit, as a record of that
+one-off).
 
 ### Model bench
 
