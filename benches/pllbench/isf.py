@@ -49,7 +49,9 @@ HARMONICS = 4
 # static current into both tank nodes, 50 steps a cycle, with the frequency fitted through the
 # crossings of the same window of both runs.
 PUSH_CURRENT = 20e-6
-PUSH_SETTLE = 30e-9
+# The push runs settle 20 ns: against 30 ns the jitter moved by 0.004 ps and the free-running
+# noise at 1 MHz by up to 0.10 dB at tt, ss and ff.
+PUSH_SETTLE = 20e-9
 PUSH_WINDOW = 10e-9
 
 # TAIL GATE SENSITIVITY
