@@ -19,9 +19,10 @@ flow() {
 flow 3 grt
 
 # DETAILED ROUTE
-# Every core, counted past the one-thread setting that the sign-off gives its benches: the
-# longest step, and the flow bench ends the sign-off's queue.
-flow "$(getconf _NPROCESSORS_ONLN)" route
+# Every core this run may use (its affinity, which taskset narrows), counted past the one-thread
+# setting that the sign-off gives its benches: the longest step, and the flow bench ends the
+# sign-off's queue.
+flow "$(python3 -c 'import os; print(len(os.sched_getaffinity(0)))')" route
 
 # FILL AND REPORT
 flow 3 finish
