@@ -309,8 +309,9 @@ the row says so and the item is on the pending list (signoff/pending).
      - not graded
      - The whole of CI fits 180 CPU minutes, build and tests included, with a table of every bench
        and fault kept and summed against 180. Cheaper runs of the same physics, never weaker checks.
-     - The CPU budget in `the history of runs <runs.md>`__: each bench's printed CPU in the CI runs
-       held to two cores and on six cores, summed against 180, each cut with its paired runs.
+     - The CPU budget in `the history of runs <runs.md>`__: each bench's printed CPU in CI e3b7e19
+       held to two cores (89.8 minutes, 175.4 CPU minutes, 173.9 summed) beside CI 71648dd on
+       eight cores, summed against 180, each cut with its paired runs.
    * - DR30
      - The temperature case sorted hops by the search margin, not by the pump window, so it asked
        for a fallback where the loop correctly locks.

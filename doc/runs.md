@@ -36,6 +36,8 @@ failed stands in `signoff/pending` with its reason, and the run still exits 0.
 | CI 37aa02f | 37aa02f | 2026-12-23, 14:02 to 14:36 | 33.5 min (2,010 s; spec 1,538 s, faults 376 s) | SIGNOFF PASS for piafrac, SIGNOFF PASS for vco_tune, exit 0 |
 | Two-core run, first try | 89eb35f | 2026-12-23, 22:38 to 23:42 | stopped after 64 min, held to cores 0 and 1 | no verdict: stopped with the vco bench at three corners and the loop bench at tt done |
 | Six cores beside it | 89eb35f | 2026-12-23, 22:39 to 23:24 | 45.0 min (2,698 s; spec 2,268 s, faults 297 s) on cores 2 to 7 | SIGNOFF OPEN for piafrac (spec 22 of 26 items, the four open ones pending), SIGNOFF PASS for vco_tune, exit 0 |
+| CI 71648dd | 71648dd | 2026-12-24, 00:29 to 00:57 | 28.3 min (1,697 s; spec 1,323 s, faults 238 s) | SIGNOFF OPEN for piafrac (spec 22 of 26 items, the four open ones pending), SIGNOFF PASS for vco_tune, exit 0 |
+| Two cores, CI e3b7e19 | e3b7e19 | 2026-12-24, 02:06 to 03:36 | 89.8 min (5,386 s; spec 4,529 s, faults 678 s), held to cores 0 and 1 | SIGNOFF OPEN for piafrac (spec 22 of 26 items, the four open ones pending), SIGNOFF PASS for vco_tune, exit 0 |
 
 The acceptance rows are the CI runs recorded when each stage of the work was accepted. Their
 records give the wall time and that CI passed, but neither the commit nor the last lines.
@@ -122,6 +124,20 @@ We note below what each run showed.
   bench at tt (36.9 CPU minutes) after 64 minutes, and would have passed 110, so it was stopped.
   Neither run is a measure of a machine of its own; the CPU table below comes from the runs
   after further cuts.
+- CI 71648dd, on eight cores, with every cut of the CPU budget in but the noise bench's 20 ns push
+  runs and the flow's core count. spec passed 22 of 26 items (the four open ones are the window
+  comparator's, pending) and faults 3 of 3; vco_tune passed every check; 703 unit tests passed.
+  The whole run took 185.1 CPU minutes (user 10,973 s, system 131 s). The loop bench printed
+  30.02 / 28.85 / 30.80 CPU minutes and locked at tt, ss and ff (spread 0.828 / 0.612 / 1.076 ps,
+  drift -0.752 / -0.442 / -1.236 ps), with 2.37 / 2.14 / 5.12 % phase and 3.01 / 4.79 / 6.58 %
+  frequency step agreement and 6.036 / 4.972 / 7.125 mW.
+- Two cores, CI e3b7e19. A fresh clone with an empty HOME, `.ci/run` under /usr/bin/time and
+  `taskset -c 0,1`, nothing else running on the machine. It passed in 89.8 minutes, under the 110
+  that the budget allows a machine of two cores, and 175.4 CPU minutes (user 10,402 s, system
+  120 s): the CPU table above comes from it. spec passed 22 of 26 items in 4,529 s, the four open
+  ones being the window comparator's rows, pending; faults 3 of 3 in 678 s; vco_tune passed every
+  check. Every figure of the loop bench equals CI 71648dd's; the noise bench's jitter was 0.8569 /
+  0.8008 / 0.869 ps.
 
 ### CPU of each bench in CI 07919eb
 
@@ -173,7 +189,49 @@ process: on this 8-core machine a step of the loop deck took 7.2 ms with the mac
 loaded and 9.7 ms with eight ngspice processes beside each other. Every later change that adds a
 bench or a configuration adds its line here.
 
-CPU_TABLE
+The bench lines come from `bench_cpu_min` (and `tail_check_cpu_min`) in the logs of two CI runs
+of a fresh clone with an empty HOME. The two-core run is CI e3b7e19, held to cores 0 and 1 by
+`taskset -c 0,1` with nothing else running on the machine: it is the run that the budget is judged
+on. The eight-core column is CI 71648dd, before the noise bench's 20 ns push runs and the flow's
+core count. The five lines below the benches are not printed by any bench: they were timed once
+with /usr/bin/time in a fresh clone of e3b7e19 held to core 7 while the two-core run held cores 0
+and 1. The unit tests there took 167 s of wall time for 18 s of CPU, against 17.4 s of wall time
+inside the two-core run; the cause of the wait was not looked into.
+
+| Line | CPU min a corner, two-core run (tt / ss / ff) | Two-core run | Eight-core CI 71648dd |
+|---|---|---|---|
+| loop bench | 29.20 / 26.39 / 28.24 | 83.83 | 89.67 |
+| vco bench | 4.44 / 4.33 / 5.44 | 14.21 | 15.84 |
+| model bench | 4.77 / 4.84 / 5.36 | 14.97 | 16.57 |
+| model bench, fault chargepump_reference_width | 5.58 / 5.69 / 5.75 | 17.02 | 16.31 |
+| noise bench | 3.76 / 3.47 / 4.24 | 11.47 | 11.63 |
+| spur bench (3 corners, then 5 mismatch samples at tt) | 1.07 / 1.12 / 1.30; samples 1.32, 1.30, 1.39, 1.29, 1.09 | 9.88 | 9.65 |
+| flow bench (no corner) | 14.02 | 14.02 | 15.31 |
+| logic bench (no corner) | 0.02 | 0.02 | 0.02 |
+| logic bench, fault band_search_last_pair | 0.02 | 0.02 | 0.03 |
+| tail check on the clean copy (`make tail-check`) | 1.19 | 1.19 | 1.26 |
+| tail check, fault vco_bypass_well_vdd | 1.24 | 1.24 | 1.11 |
+| build (`make build`: lint, co-simulation, model, synthesis, layout of the bank) | 3.86 | 3.86 | not timed |
+| unit tests (`pytest tests`, 703 cases) | 0.31 | 0.31 | not timed |
+| fault band_search_last_pair's build (`make logic-sim` on the patched copy) | 1.31 | 1.31 | not timed |
+| vco_tune configuration (`signoff run signoff/vco_tune.toml`: DRC, LVS, extraction, spec, faults) | 0.40 | 0.40 | not timed |
+| packages (`apt-get` and `pip` in `.ci/run`) | 0.10 | 0.10 | not timed |
+| **Sum** | | **173.85** | 177.40 for the benches alone |
+| Whole run, user plus system time of `.ci/run` under /usr/bin/time | | **175.4** (10,402 s user, 120 s system) | 185.1 (10,973 s user, 131 s system) |
+
+The sum is 173.85 CPU minutes against 180, and the whole run's own CPU on two cores 175.4 (the
+difference is signoff's own work: netlists, the lock check, the fault copies). On eight cores the
+same benches take about 5% more CPU (177.4 against 167.9), since a step costs more with eight
+simulators beside each other, and the whole run there took 185.1 CPU minutes in 28.3 minutes of
+wall time. The margin on two cores is about 5 CPU minutes, so the next bench or configuration
+needs cuts of its own.
+
+Before the cuts (CI 4c44f69 on eight cores) the three largest lines were the loop bench (31.4 /
+24.3 / 39.2, 94.9), the model bench with its pump fault (9.5 / 9.2 / 9.9 and about 9.1 to 9.6 a
+corner under the fault, about 57) and the vco bench (9.4 / 8.9 / 10.2, 28.5); the whole run took
+267 CPU minutes and 139 minutes of wall time on two cores. After them the three largest are the
+loop bench (83.8), the model bench with its fault (32.0) and the flow bench (14.0), with the vco
+bench at 14.2.
 
 ### Cuts
 
@@ -764,29 +822,34 @@ offrange_fault = 0, so logic_bench fails; on the clean copy: errors = 0, offrang
 reset_unknowns = 0. `signoff run --only faults` was not run. A unit test dry-runs the fault's
 make target as if the patched file were new and checks that it rebuilds Vtb_piafrac and no other.
 
-#### Noise bench's push runs at 20 ns of settling (not adopted: tt old and ff new did not finish)
+#### Noise bench's push runs at 20 ns of settling (commit b201bcc; adopted)
 
 `signoff sim signoff/piafrac.toml noise --corner tt,ss,ff -j 3`, old = dcc97a3 (PUSH_SETTLE 30 ns),
 new = the same with 20 ns. The old run at tt and the new run at ff did not get a core token to run
-their kick runs in the last 25 minutes and were stopped, so the table has gaps:
+their kick runs in the last 25 minutes and were stopped. The old tt column gives the figures of
+d95853c, the new ff column a later run on its own, and the cells left empty were not printed by
+those runs:
 
 | Figure | tt old / new | ss old / new | ff old / new |
 |---|---|---|---|
-| jitter_ps (limit 3, stretch 2.5; a tenth of the stretch margin 0.16 to 0.17) | not run / 0.8569 | 0.8044 / 0.8008 | 0.8719 / not run |
-| jitter_vco_ps, jitter_pump_ps | / 0.5978, 0.5455 | 0.4272, 0.5951 / 0.4203, 0.5951 | 0.6447, 0.5152 / |
-| vco_l_1mhz_dbc_hz (plan -117, missed) | / -113.49 | -115.30 / -115.40 | -113.06 / |
-| vco_white, vco_baseband at 1 MHz (dBc/Hz) | / -117.83, -115.48 | -118.52, -118.11 / -118.53, -118.30 | -117.72, -114.87 / |
-| l_1mhz_dbc_hz (in the loop) | / -107.40 | -106.46 / -106.49 | -107.85 / |
-| steps | / 95,693 | 99,413 / 95,663 | 99,500 / |
-| bench_cpu_min (under load) | / 3.74 | 3.78 / 3.68 | 4.58 / |
+| jitter_ps (limit 3, stretch 2.5; a tenth of the stretch margin 0.16 to 0.17) | 0.8605 (d95853c) / 0.8569 | 0.8044 / 0.8008 | 0.8719 / 0.869 |
+| jitter_vco_ps, jitter_pump_ps | / 0.5978, 0.5455 | 0.4272, 0.5951 / 0.4203, 0.5951 | 0.6447, 0.5152 / 0.6407, 0.5152 |
+| vco_l_1mhz_dbc_hz (plan -117, missed) | -113.43 (d95853c) / -113.49 | -115.30 / -115.40 | -113.06 / -113.1 |
+| vco_white, vco_baseband at 1 MHz (dBc/Hz) | / -117.83, -115.48 | -118.52, -118.11 / -118.53, -118.30 | -117.72, -114.87 / -117.71, -114.94 |
+| l_1mhz_dbc_hz (in the loop) | / -107.40 | -106.46 / -106.49 | -107.85 / -107.87 |
+| steps | / 95,693 | 99,413 / 95,663 | 99,500 / 95,749 |
+| bench_cpu_min (under load) | / 3.74 | 3.78 / 3.68 | 4.58 / 4.28 |
 
 The ss and ff old figures equal those of d95853c (above), so the model bench's plateau changes
 since then did not move the noise bench there. At tt the 20 ns run repeats the earlier trial
 (0.8569 ps, -113.49 dBc/Hz, 95,693 steps) exactly; the old tt figure of d95853c is 0.8605 ps,
 -113.43 dBc/Hz. Jitter moves by 0.004 ps at tt and ss against a tenth of the margin of 0.16. The
 VCO's free-running noise, a plan figure already missed, moves by 0.06 (tt) and 0.10 dB (ss); its
-baseband part, which the pushing sets, by 0.09 and 0.19 dB. ff at 20 ns is still to be run before
-the cut can be adopted. Saving: about 3,750 steps a corner, 0.15 CPU min, 0.5 in CI.
+baseband part, which the pushing sets, by 0.09 and 0.19 dB. ff at 20 ns ran afterwards on its own
+(`signoff sim signoff/piafrac.toml noise --corner ff`, the working tree of b201bcc, whose summary
+prints three decimals): jitter 0.8719 to 0.869 ps, the free-running noise -113.06 to -113.1 dBc/Hz,
+its baseband part -114.87 to -114.94. Every figure moved by well under a tenth of its margin, so the
+cut was adopted. Saving: about 3,750 steps a corner, 0.15 CPU min, 0.5 in CI.
 
 #### Pump transfer deck with an earlier measured cycle (not adopted)
 
@@ -809,8 +872,10 @@ Every ngspice run holds one of as many machine-wide tokens as there are cores. T
 os.cpu_count(), which gives the machine's cores under taskset, so a run held to two cores started
 eight ngspice processes that time-sliced on two. The count now follows the cores that the process
 may run on (os.sched_getaffinity), which is the machine's count on a machine of two cores. The
-flow bench still counts the machine's cores for its detailed route (getconf), so under taskset its
-router starts eight threads.
+flow bench counted the machine's cores for its detailed route (getconf), so under taskset its router
+started eight threads. Since commit b613be8 it takes the cores that the run may use as well. The
+flow bench alone under `taskset -c 0,1` then gave the same slack as on eight cores (0.6589 ns setup,
+0.1067 ns hold), no routing violation, in 14.32 CPU minutes, against 15.31 in CI 71648dd on eight.
 
 ## Release run
 
