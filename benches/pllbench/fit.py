@@ -219,6 +219,15 @@ def plateau_deck(header, netlist, vdd, code, temp=None, count=PLATEAU_COUNT, poi
         "",
         vco.start_ic(vdd),
         f".ic v(vtune)={points[0]:.4f}",
+        *counted_run(stop, times, count),
+    ]
+    return "\n".join(lines)
+
+
+def counted_run(stop, times, count):
+    """The end of a counting deck: the tank saved on the VCO bench's step up to stop, then the
+    measures of count_lines."""
+    return [
         ".options method=trap",
         ".save v(tankp) v(tankn)",
         f".tran {vco.MAX_STEP:.3e} {stop:.4e} 0 {vco.MAX_STEP:.3e}",
@@ -230,7 +239,6 @@ def plateau_deck(header, netlist, vdd, code, temp=None, count=PLATEAU_COUNT, poi
         ".end",
         "",
     ]
-    return "\n".join(lines)
 
 
 def count_lines(times, count=PLATEAU_COUNT):
@@ -432,16 +440,7 @@ def count_deck(header, netlist, vdd, code, vtune, restart, temp=None, count=PLAT
         "",
         "* STATE OF THE SETTLING RUN",
         *(f".ic v({node})={value:.7f}" for node, value in restart.state.items()),
-        ".options method=trap",
-        ".save v(tankp) v(tankn)",
-        f".tran {vco.MAX_STEP:.3e} {times[-1][1]:.4e} 0 {vco.MAX_STEP:.3e}",
-        "",
-        ".control",
-        "run",
-        *count_lines(times, count),
-        ".endc",
-        ".end",
-        "",
+        *counted_run(times[-1][1], times, count),
     ]
     return "\n".join(lines)
 
