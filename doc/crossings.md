@@ -67,6 +67,7 @@ other blocks with the bank's merged extraction, on 2026-12-23.
 | vco at ss_cold, ff_hot | `signoff sim benches/crossings.toml vco --corner ss_cold,ff_hot -j 2` | build/crossings/lead-vco2 | 16fea6e | 9.49, 10.11 |
 | loop at the four crossings | `signoff sim benches/crossings.toml loop --corner ss_cold,ff_hot,ss_bcs,ff_wcs -j 4` | build/crossings/lead-loop | 16fea6e | stopped, stopped, 26.77, 40.96 |
 | loop at ss_cold, ff_hot, after the start's mend | `signoff sim benches/crossings.toml loop --corner ss_cold,ff_hot -j 2 --out build/crossings/loop` | build/crossings/loop | d531b42 | 32.88, 33.24 |
+| loop at ss_cold, ff_hot, on the loop deck with KLU and xtrtol and the settling run from the block fits (2026-12-24) | the same | build/crossings/loop of a fresh clone | 31259b1 | 34.12, 31.81 |
 | model at ff_hot | `signoff sim benches/crossings.toml model --corner ff_hot` | build/crossings/lead-model-ff_hot | 4f44597 | 15.29 |
 | model at ss_cold | `signoff sim benches/crossings.toml model --corner ss_cold -j 1` | build/crossings/cross-model-b | ae787dd | fit 9.62, then stopped |
 | model at ss_bcs, ff_wcs | `signoff sim benches/crossings.toml model --corner ff_hot,ss_bcs,ff_wcs -j 1` | build/crossings/cross-model | 409b02a | 8.94; fit 8.21, then stopped |
@@ -80,8 +81,11 @@ transistor run, which puts the first divider edge at 8.000 and 5.849 ns (2.151 n
 and the twin and both steps count their first divider period alike (Loop design failures, Loop bench
 starts at two crossings). Their every other printed figure: settling run started -39.9 / -48.5 ps
 from its settled error, static offset 1.6118 / 1.6151 ns against the model's 1.6197 / 1.6282 ns,
-pump answer 80.61 / 95.23 uA against the pump bench's 80.53 / 93.90 uA. The loop runs at ss_bcs and
-ff_wcs predate that hold.
+pump answer 80.61 / 95.23 uA against the pump bench's 80.53 / 93.90 uA. The rerun on 31259b1, with
+the loop deck's KLU and xtrtol and the settling run from the block fits, locked at both with the
+same first divider edges and pump answers: settling run started -40.3 / -48.5 ps from its settled
+error, static offset 1.6117 / 1.6153 ns against the model's 1.6197 / 1.6282 ns. The table below
+gives its figures. The loop runs at ss_bcs and ff_wcs predate the hold.
 
 The model runs on 409b02a and ae787dd predate the fit's later start and the bank's last 10 MHz; the
 noise runs on 409b02a and the spur runs at ss_bcs and ff_wcs predate the detector's keepers; the
@@ -94,9 +98,9 @@ spur runs at ss_cold and ff_hot were repeated after them with the same ref_spur_
 | range_low | 2.39 GHz max | 2.2479 met | 2.3228 met | 2.3835 met | 2.1972 met | vco, 16fea6e |
 | range_high | 2.49 GHz min | 2.5707 met | 2.6093 met | 2.6892 met | 2.4982 met | vco, 16fea6e |
 | band_overlap | 20% min | 37.7 met | 47.4 met | 42.3 met | 48.3 met | vco, 16fea6e |
-| lock | locked | locked (spread 0.785 ps, drift -0.496 ps) (d531b42) | locked (spread 1.202 ps, drift -0.954 ps) (d531b42) | locked (spread 1.25 ps, drift -1.18 ps) | locked (spread 0.74 ps, drift +0.17 ps) | loop, d531b42 at ss_cold and ff_hot, 16fea6e at the others |
-| phase_step_agreement | 20% max | 2.67 met (d531b42) | 3.02 met (d531b42) | 1.72 met | 6.76 met | loop, as lock |
-| freq_step_agreement | 20% max | 4.33 met (d531b42) | 5.07 met (d531b42) | 4.00 met | 7.57 met | loop, as lock |
+| lock | locked | locked (spread 0.602 ps, drift -0.838 ps) (31259b1) | locked (spread 1.218 ps, drift -0.974 ps) (31259b1) | locked (spread 1.25 ps, drift -1.18 ps) | locked (spread 0.74 ps, drift +0.17 ps) | loop, 31259b1 at ss_cold and ff_hot, 16fea6e at the others |
+| phase_step_agreement | 20% max | 2.82 met (31259b1) | 3.09 met (31259b1) | 1.72 met | 6.76 met | loop, as lock |
+| freq_step_agreement | 20% max | 4.42 met (31259b1) | 4.99 met (31259b1) | 4.00 met | 7.57 met | loop, as lock |
 | lock_typical, power | tt only | (locked, 4.762 mW printed) | (locked, 6.031 mW printed) | (5.645 mW printed) | (6.410 mW printed) | rows at tt alone |
 | hop_settle | 20 us max | 10.78 met (bench) | 8.627 met | 8.535 met | 11.30 met (bench) | model |
 | cold_start | 60 us max | 46.60 met (bench) | 44.631 met | 44.51 met | 46.79 met (bench) | model |

@@ -474,9 +474,10 @@ Steps and CPU of the transistor runs (first, probe, twin, phase, frequency):
 Both runs under the same load (6 benches side by side on cores 2 to 7). Against CI 89eb35f
 (37.62 / 31.93 / 50.85 CPU minutes), the divider's block run adds about 0.5 CPU minutes a corner,
 and xtrtol takes 22,900 transistor steps at tt and 63,000 at ff, about 3 and 10 CPU minutes at
-CI 89eb35f's step times (7.5 to 8.7 ms a step at tt, 8.5 to 10.0 at ff); ss is unchanged. Not run: channels 0 and 39, the crossings, and
-`benches/dev/full_lock.py` (its settling chain still takes the moved fit, as a record of that
-one-off).
+CI 89eb35f's step times (7.5 to 8.7 ms a step at tt, 8.5 to 10.0 at ff); ss is unchanged. Channels
+0 and 39 and the crossings ss_cold and ff_hot were rerun on the adopted code afterwards (Runs
+outside CI). Not run: `benches/dev/full_lock.py` (its settling chain still takes the moved fit, as a
+record of that one-off).
 
 ### Model bench
 
@@ -924,35 +925,40 @@ The runs at the crossings, with what they found and what stays open, are in [Cro
 
 ### Loop bench on channels 0 and 39
 
-`make loop-channels` runs `signoff sim signoff/piafrac.toml loop -D channel=N --corner tt,ss,ff -j 3 --out build/channels/loopN` for N = 0 and 39, outside CI. CI's loop bench still runs channel 19 (the configuration's channel variable). The runs were made on 2026-12-23 on commit d531b42, with schematic blocks and the extracted bank, while other loop benches shared the 8 core tokens. Channel 0 ran from the make target. Channel 39 ran by hand with the target's own command, started at 7879251, which changes only documents. Each bench printed its own CPU minutes. Lock takes the two-run form. Agreement is the twin-response figure. The first divider edge is that of the held-reference first run, with the divider's clock held until 3.5 ns.
+`make loop-channels` runs `signoff sim signoff/piafrac.toml loop -D channel=N --corner tt,ss,ff -j 3 --out build/channels/loopN` for N = 0 and 39, outside CI. CI's loop bench still runs channel 19 (the configuration's channel variable). The runs below were made on 2026-12-24, 03:44 to 04:21 UTC, in a fresh clone of commit 31259b1 (the loop deck with KLU and xtrtol, the settling run from the block fits), with schematic blocks and the extracted bank. The target's two commands ran side by side from one script, beside the two crossing runs of the next table, eight loop benches on the 8 core tokens. Each bench printed its own CPU minutes. Lock takes the two-run form. Agreement is the twin-response figure. The first divider edge is that of the held-reference first run, with the divider's clock held until 3.5 ns.
 
 | Channel | Corner | Band | Lock (spread, drift) | Phase step % | Frequency step % | Power mW | First divider edge | CPU min |
 |---|---|---|---|---|---|---|---|---|
-| 0 | tt | 9 | locked (0.743 ps, -0.346 ps) | 5.00 | 6.15 | 5.998 | 8.033 ns | 33.18 |
-| 0 | ss | 6 | locked (0.557 ps, 0.131 ps) | 3.52 | 5.72 | 4.942 | 8.150 ns | 31.29 |
-| 0 | ff | 11 | locked (1.208 ps, -0.759 ps) | 5.67 | 7.34 | 7.064 | 7.952 ns | 32.34 |
-| 39 | tt | 5 | locked (0.794 ps, -1.061 ps) | 0.87 | 1.17 | 6.026 | 7.787 ns | 33.63 |
-| 39 | ss | 2 | locked (0.555 ps, 0.060 ps) | 1.28 | 4.14 | 4.962 | 7.905 ns | 30.33 |
-| 39 | ff | 6 | locked (1.148 ps, -0.881 ps) | 4.17 | 6.12 | 7.105 | 7.709 ns | 33.06 |
+| 0 | tt | 9 | locked (0.683 ps, -0.259 ps) | 5.00 | 6.15 | 5.998 | 8.033 ns | 32.07 |
+| 0 | ss | 6 | locked (0.566 ps, 0.006 ps) | 3.54 | 5.72 | 4.942 | 8.150 ns | 31.07 |
+| 0 | ff | 11 | locked (1.383 ps, -0.549 ps) | 5.67 | 7.35 | 7.064 | 7.952 ns | 34.52 |
+| 39 | tt | 4 | locked (0.746 ps, -0.473 ps) | 1.14 | 3.91 | 6.026 | 7.789 ns | 32.66 |
+| 39 | ss | 2 | locked (0.560 ps, -0.416 ps) | 1.28 | 4.14 | 4.962 | 7.905 ns | 32.04 |
+| 39 | ff | 6 | locked (1.165 ps, -1.066 ps) | 4.17 | 6.12 | 7.105 | 7.709 ns | 34.95 |
 
-Every divider period of the stepped runs counted its word, and every pump answer lay within 10% of the pump bench. Each tune took 3 or 4 precise 80 ns runs.
+Every divider period of the stepped runs counted its word (count_right 1), and every pump answer lay within 10% of the pump bench (pump_right 1). The settling run started 39.7 to 52.1 ps from its settled error (start_offset_ps, printed; the plan asks about 40 ps); ff on channel 0 started furthest off.
+
+The first runs, on commit d531b42 (2026-12-23, before KLU, xtrtol and the settling run from the block fits), had locked at every corner too: channel 0 spread 0.743 / 0.557 / 1.208 ps and drift -0.346 / 0.131 / -0.759 ps at tt / ss / ff, agreement 5.00 / 3.52 / 5.67 % and 6.15 / 5.72 / 7.34 %; channel 39 spread 0.794 / 0.555 / 1.148 ps, drift -1.061 / 0.060 / -0.881 ps, agreement 0.87 / 1.28 / 4.17 % and 1.17 / 4.14 / 6.12 %. At tt channel 39 then took band 5; the band search on the short runs (commit c0146a0) takes band 4, where the same channel lies at 0.4389 V.
 
 ### Loop bench at ss_cold and ff_hot
 
-`signoff sim benches/crossings.toml loop --corner ss_cold,ff_hot -j 2 --out build/crossings/loop` ran on 2026-12-23 on commit d531b42, with schematic blocks and the extracted bank. The table gives every row that the loop bench prints there.
+`signoff sim benches/crossings.toml loop --corner ss_cold,ff_hot -j 2 --out build/crossings/loop` ran on 2026-12-24, 03:44 to 04:19 UTC, in the same clone of commit 31259b1 beside the channel runs above, with schematic blocks and the extracted bank. The table gives every row that the loop bench prints there.
 
 | Row | Limit | ss_cold | ff_hot |
 |---|---|---|---|
-| lock | locked | locked (spread 0.785 ps, drift -0.496 ps) | locked (spread 1.202 ps, drift -0.954 ps) |
+| lock | locked | locked (spread 0.602 ps, drift -0.838 ps) | locked (spread 1.218 ps, drift -0.974 ps) |
 | lock_typical (judged at tt in CI) | locked | locked | locked |
 | power | 20 mW max | 4.762 | 6.031 |
-| phase_step_agreement | 20% max | 2.67 | 3.02 |
-| freq_step_agreement | 20% max | 4.33 | 5.07 |
-| printed: settling run's start from its settled error | 40 ps (plan) | -39.9 ps | -48.5 ps |
-| printed: static offset, transistors / model | | 1.6118 / 1.6197 ns | 1.6151 / 1.6282 ns |
+| phase_step_agreement | 20% max | 2.82 | 3.09 |
+| freq_step_agreement | 20% max | 4.42 | 4.99 |
+| printed: band, vtune | | 5, 0.4684 V | 8, 0.4772 V |
+| printed: settling run's start from its settled error | 40 ps (plan) | -40.3 ps | -48.5 ps |
+| printed: static offset, settling run / model | | 1.6117 / 1.6197 ns | 1.6153 / 1.6282 ns |
 | printed: pump answer, phase / frequency step, and the pump bench's slope | within 10% | 80.61 / 80.69 and 80.53 uA | 95.23 / 95.24 and 93.90 uA |
 | printed: first divider edge (reference held) | at least 3.2 ns | 8.000 ns | 5.849 ns (2.151 ns before the hold) |
-| bench_cpu_min | | 32.88 | 33.24 |
+| bench_cpu_min | | 34.12 | 31.81 |
+
+The run on commit d531b42 (2026-12-23) had locked there as well: spread 0.785 / 1.202 ps, drift -0.496 / -0.954 ps, 2.67 / 3.02 % phase and 4.33 / 5.07 % frequency agreement, 32.88 / 33.24 CPU minutes.
 
 Earlier runs, superseded and kept in the loop design failures:
 - Commit 1bd9d6d held the divider's clock low. At ss_cold that run locked (spread 0.703 ps, drift -0.418 ps; 2.52% phase, 4.87% frequency; 38.44 CPU minutes). At ff_hot its first divider period counted 21 for a word of 25, so lock read 0 (19.45% and 14.37% came from slewing runs; 33.27 CPU minutes).

@@ -128,7 +128,7 @@ Cause. Both are the bench's start, not the loop: a first reference window that c
 
 Mend. Every transistor run of the loop bench (the first run with the reference held, the probe, the twin and both steps) now holds the divider's clock from the operating point until 3.5 ns. A switch from the level shifter's inner node to ground keeps the clock of the TSPC cells and the retimer high, and opens to 1 Tohm at 3.5 ns. The tank runs from time zero as before. No divider edge can come before release, so the first falls well past 3.2 ns, and the twin's and the steps' dividers start counting at one instant from one state, with tanks less than a hundredth of a cycle apart (20 mV at about 65 MHz/V is 1.3 MHz, over 3.5 ns). The steps keep the architecture's definition: the phase step's reference is 40 ps early from the run's start, the frequency step's 20 mV sit on every filter capacitor from time zero, and the VCO runs at the stepped frequency through the hold, so the divider's edges carry the phase it gains there. The model side is therefore unchanged. The bench also refuses a start whose first charge window, with the phase step's earlier reference, would open before time zero. In held-reference scratch runs of the first deck on channel 19, near the middle of the channel's band, the first divider edge fell at 5.85 ns at ff_hot (2.15 ns free), 8.00 ns at ss_cold (5.13 ns), 7.95 ns at tt (4.65 ns), 8.09 ns at ss (5.61 ns) and 7.86 ns at ff (4.56 ns), and every period counted its word.
 
-Runs after the mend: `signoff sim benches/crossings.toml loop --corner ss_cold,ff_hot -j 2 --out build/crossings/loop` (2026-12-23, commit d531b42, schematic blocks with the extracted bank). Both locked and met both agreement rows. At ss_cold the first divider edge fell at 8.000 ns, and the run gave spread 0.785 ps, drift -0.496 ps, phase 2.67% and frequency 4.33%, with the frequency step's first cycles -4.78, -10.87 and -16.89 ps against the model's -5.66, -11.31 and -16.90 ps (32.88 CPU minutes). At ff_hot the first edge fell at 5.849 ns, and the run gave spread 1.202 ps, drift -0.954 ps, phase 3.02% and frequency 5.07% (33.24 CPU minutes). Every divider period of the stepped runs counted its word, and both pump answers lay within 1.5% of the pump bench. The hold changes the start of every transistor run at tt, ss and ff too. Those corners were not rerun on channel 19 here; CI reruns them.
+Runs after the mend: `signoff sim benches/crossings.toml loop --corner ss_cold,ff_hot -j 2 --out build/crossings/loop` (2026-12-23, commit d531b42, schematic blocks with the extracted bank). Both locked and met both agreement rows. At ss_cold the first divider edge fell at 8.000 ns, and the run gave spread 0.785 ps, drift -0.496 ps, phase 2.67% and frequency 4.33%, with the frequency step's first cycles -4.78, -10.87 and -16.89 ps against the model's -5.66, -11.31 and -16.90 ps (32.88 CPU minutes). At ff_hot the first edge fell at 5.849 ns, and the run gave spread 1.202 ps, drift -0.954 ps, phase 3.02% and frequency 5.07% (33.24 CPU minutes). Every divider period of the stepped runs counted its word, and both pump answers lay within 1.5% of the pump bench. The hold changes the start of every transistor run at tt, ss and ff too. Those corners were not rerun on channel 19 here; CI reruns them. A rerun on commit 31259b1 (2026-12-24, the loop deck with KLU and xtrtol, the settling run from the block fits) locked at both again: spread 0.602 / 1.218 ps, drift -0.838 / -0.974 ps, phase 2.82 / 3.09 %, frequency 4.42 / 4.99 %, with the same first divider edges (History of runs, Loop bench at ss_cold and ff_hot).
 
 ## Divider held with its clock low
 
