@@ -97,7 +97,7 @@ CI 07919eb ended SIGNOFF PASS for piafrac (spec 22 of 22 items in 1,815 s, fault
 and SIGNOFF PASS for vco_tune, with exit 0 after 38.0 minutes of wall time on 8 cores. Since the
 window comparator's rows were locked, CI ends SIGNOFF OPEN for piafrac: CI 71648dd passed 22 of 26
 spec items, every failing one on the pending list, and its faults 3 of 3, in 28.3 minutes on 8
-cores. Held to two cores, CI e3b7e19 passed the same way in 89.8 minutes and 175.4 CPU minutes,
+cores, and CI a11781b the same in 34.4 minutes on a slower run of the machine. Held to two cores, CI e3b7e19 passed the same way in 89.8 minutes and 175.4 CPU minutes,
 and the [CPU budget](doc/runs.md#cpu-budget) gives what each bench costs against the 180 CPU
 minutes that a machine of two cores allows (173.9 summed). The
 [history of runs](doc/runs.md) gives every CI run, the release run and the failed runs, each with

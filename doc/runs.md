@@ -38,6 +38,7 @@ failed stands in `signoff/pending` with its reason, and the run still exits 0.
 | Six cores beside it | 89eb35f | 2026-12-23, 22:39 to 23:24 | 45.0 min (2,698 s; spec 2,268 s, faults 297 s) on cores 2 to 7 | SIGNOFF OPEN for piafrac (spec 22 of 26 items, the four open ones pending), SIGNOFF PASS for vco_tune, exit 0 |
 | CI 71648dd | 71648dd | 2026-12-24, 00:29 to 00:57 | 28.3 min (1,697 s; spec 1,323 s, faults 238 s) | SIGNOFF OPEN for piafrac (spec 22 of 26 items, the four open ones pending), SIGNOFF PASS for vco_tune, exit 0 |
 | Two cores, CI e3b7e19 | e3b7e19 | 2026-12-24, 02:06 to 03:36 | 89.8 min (5,386 s; spec 4,529 s, faults 678 s), held to cores 0 and 1 | SIGNOFF OPEN for piafrac (spec 22 of 26 items, the four open ones pending), SIGNOFF PASS for vco_tune, exit 0 |
+| CI a11781b | a11781b | 2026-12-24, 04:24 to 04:58 | 34.4 min (2,067 s; spec 1,622 s, faults 306 s) | SIGNOFF OPEN for piafrac (spec 22 of 26 items, the four open ones pending), SIGNOFF PASS for vco_tune, exit 0 |
 
 The acceptance rows are the CI runs recorded when each stage of the work was accepted. Their
 records give the wall time and that CI passed, but neither the commit nor the last lines.
@@ -138,6 +139,15 @@ We note below what each run showed.
   ones being the window comparator's rows, pending; faults 3 of 3 in 678 s; vco_tune passed every
   check. Every figure of the loop bench equals CI 71648dd's; the noise bench's jitter was 0.8569 /
   0.8008 / 0.869 ps.
+- CI a11781b, on eight cores, the last commit of the CPU budget's work (code as in e3b7e19 but
+  for one function of the model bench that writes the same decks). It passed the same way in 34.4
+  minutes and 229.8 CPU minutes (user 13,591 s, system 155 s). The loop bench took CI 71648dd's
+  step counts to the step and gave its figures to the last digit, but every bench took about a
+  quarter more CPU: a step of the twin run at tt cost 7.46 ms against 6.55 in CI 71648dd and 6.32
+  in the two-core run, the logic bench 0.04 CPU minutes against 0.02. The machine itself ran
+  slower during this run; the cause was not looked into. A two-core run at that speed would take
+  about a quarter more than CI e3b7e19's 175.4 CPU minutes, near 220 (an estimate, not a run), so
+  the budget holds on this machine at the speed of CI e3b7e19's run and not at a quarter less.
 
 ### CPU of each bench in CI 07919eb
 
