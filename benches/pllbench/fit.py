@@ -210,7 +210,6 @@ def plateau_deck(header, netlist, vdd, code, temp=None, count=PLATEAU_COUNT, poi
     """
     points = plateau_points(vdd) if points is None else list(points)
     times = plateau_times(count, len(points), START_TIME_LOW if points[0] < vdd / 2 else START_TIME)
-    stop = times[-1][1]
     lines = [
         *vco.head(f"piafrac vco plateaus band {code}", header, netlist, vdd, code,
                   "* vtune plateaus into the output section's capacitor",
@@ -219,18 +218,18 @@ def plateau_deck(header, netlist, vdd, code, temp=None, count=PLATEAU_COUNT, poi
         "",
         vco.start_ic(vdd),
         f".ic v(vtune)={points[0]:.4f}",
-        *counted_run(stop, times, count),
+        *counted_run(times, count),
     ]
     return "\n".join(lines)
 
 
-def counted_run(stop, times, count):
-    """The end of a counting deck: the tank saved on the VCO bench's step up to stop, then the
-    measures of count_lines."""
+def counted_run(times, count):
+    """The end of a counting deck: the tank saved on the VCO bench's step up to the end of the
+    last window in times, then the measures of count_lines."""
     return [
         ".options method=trap",
         ".save v(tankp) v(tankn)",
-        f".tran {vco.MAX_STEP:.3e} {stop:.4e} 0 {vco.MAX_STEP:.3e}",
+        f".tran {vco.MAX_STEP:.3e} {times[-1][1]:.4e} 0 {vco.MAX_STEP:.3e}",
         "",
         ".control",
         "run",
@@ -440,7 +439,7 @@ def count_deck(header, netlist, vdd, code, vtune, restart, temp=None, count=PLAT
         "",
         "* STATE OF THE SETTLING RUN",
         *(f".ic v({node})={value:.7f}" for node, value in restart.state.items()),
-        *counted_run(times[-1][1], times, count),
+        *counted_run(times, count),
     ]
     return "\n".join(lines)
 
