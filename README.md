@@ -68,10 +68,10 @@ integrator's [datasheet](doc/datasheet.md).
 | Violations after detailed routing | 0 | 0 max | flow |
 | vco_tune DRC errors, LVS, least-bit capacitance step | 0, match, 23.5 to 29.3 fF (23.5 at ff) | 0, match, 20 to 40 fF | signoff run of signoff/vco_tune.toml, Magic's extraction |
 
-Every row of the specification is met at every corner. The locked limits now also hold four rows
-of the lock detection that the window comparator brings (window_threshold,
-window_threshold_mismatch, lock_after_settle, stale_table_fallback), which is not built yet, so
-those rows stand in `signoff/pending` and the run ends `SIGNOFF OPEN`. The jitter row is met since the VCO's tail
+Every row of the specification that a built block measures is met at every corner. The locked
+limits now also hold four rows of the lock detection that the window comparator brings
+(window_threshold, window_threshold_mismatch, lock_after_settle, stale_table_fallback), which is
+not built yet, so those rows stand in `signoff/pending` and the run ends `SIGNOFF OPEN`. The jitter row is met since the VCO's tail
 mirrors a 110 uA reference 1:20 through a gate filter with a 6 kHz corner, bypassed while preset
 is high ([Noise and jitter](doc/design.md#noise-and-jitter)); the VCO's free-running noise still
 misses the plan's -117 dBc/Hz. The agreement rows compare twin responses, each side started from its
@@ -97,8 +97,8 @@ CI 07919eb ended SIGNOFF PASS for piafrac (spec 22 of 22 items in 1,815 s, fault
 and SIGNOFF PASS for vco_tune, with exit 0 after 38.0 minutes of wall time on 8 cores. Since the
 window comparator's rows were locked, CI ends SIGNOFF OPEN for piafrac: CI 71648dd passed 22 of 26
 spec items, every failing one on the pending list, and its faults 3 of 3, in 28.3 minutes on 8
-cores, and CI a11781b the same in 34.4 minutes on a slower run of the machine. Held to two cores, CI e3b7e19 passed the same way in 89.8 minutes and 175.4 CPU minutes,
-and the [CPU budget](doc/runs.md#cpu-budget) gives what each bench costs against the 180 CPU
+cores, and CI a11781b the same in 34.4 minutes on a slower run of the machine. Held to two
+cores, CI e3b7e19 passed the same way in 89.8 minutes and 175.4 CPU minutes, and the [CPU budget](doc/runs.md#cpu-budget) gives what each bench costs against the 180 CPU
 minutes that a machine of two cores allows (173.9 summed). The
 [history of runs](doc/runs.md) gives every CI run, the release run and the failed runs, each with
 its commit, date, wall time and verdict, and the CPU of each bench.
@@ -111,8 +111,8 @@ the stock OpenROAD flow scripts at `$FLOW_HOME`, `make`, `g++`, Python 3.11 with
 in `requirements.txt`, the IHP SG13G2 PDK under
 `$PDK_ROOT`, and `signoff`, the sign-off command of this machine, which judges every figure against
 the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run
-ends `SIGNOFF PASS` for vco_tune and `SIGNOFF OPEN` for piafrac: every row of the specification is
-met, and the four locked rows of the window comparator, which is not built yet, stand in
+ends `SIGNOFF PASS` for vco_tune and `SIGNOFF OPEN` for piafrac: every row that a built block
+measures is met, and the four locked rows of the window comparator, which is not built yet, stand in
 `signoff/pending`. The other items there are the project's own (the plan's free-running VCO noise,
 what remains of the one-off crossing runs, the model's pump compliance, the drawn VCO core and the
 quadrature variant), and they stay open.
