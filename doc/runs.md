@@ -39,6 +39,7 @@ failed stands in `signoff/pending` with its reason, and the run still exits 0.
 | CI 71648dd | 71648dd | 2026-12-24, 00:29 to 00:57 | 28.3 min (1,697 s; spec 1,323 s, faults 238 s) | SIGNOFF OPEN for piafrac (spec 22 of 26 items, the four open ones pending), SIGNOFF PASS for vco_tune, exit 0 |
 | Two cores, CI e3b7e19 | e3b7e19 | 2026-12-24, 02:06 to 03:36 | 89.8 min (5,386 s; spec 4,529 s, faults 678 s), held to cores 0 and 1 | SIGNOFF OPEN for piafrac (spec 22 of 26 items, the four open ones pending), SIGNOFF PASS for vco_tune, exit 0 |
 | CI a11781b | a11781b | 2026-12-24, 04:24 to 04:58 | 34.4 min (2,067 s; spec 1,622 s, faults 306 s) | SIGNOFF OPEN for piafrac (spec 22 of 26 items, the four open ones pending), SIGNOFF PASS for vco_tune, exit 0 |
+| CI 1a4f085 | 1a4f085 | 2026-12-24, 05:00 to 05:36 | 35.6 min (2,136 s; spec 1,670 s, faults 306 s) | SIGNOFF OPEN for piafrac (spec 22 of 26 items, the four open ones pending), SIGNOFF PASS for vco_tune, exit 0 |
 
 The acceptance rows are the CI runs recorded when each stage of the work was accepted. Their
 records give the wall time and that CI passed, but neither the commit nor the last lines.
@@ -148,6 +149,14 @@ We note below what each run showed.
   slower during this run; the cause was not looked into. A two-core run at that speed would take
   about a quarter more than CI e3b7e19's 175.4 CPU minutes, near 220 (an estimate, not a run), so
   the budget holds on this machine at the speed of CI e3b7e19's run and not at a quarter less.
+- CI 1a4f085, on eight cores, after the model bench's counted_run took its end from the count
+  windows (the same deck text byte for byte). It passed the same way in 35.6 minutes and 236.8 CPU
+  minutes (user 14,051 s, system 157 s), with the loop figures of CI 71648dd to the last digit
+  and a twin-run step at tt of 8.80 ms, slower still than in CI a11781b. Bench CPU (tt / ss /
+  ff): loop 39.08 / 36.49 / 39.30, model 6.88 / 6.60 / 6.78, model under the pump fault 7.54 /
+  7.75 / 6.80, vco 6.35 / 6.42 / 7.55, noise 4.70 / 4.80 / 5.38, spur 1.47 / 1.40 / 1.78 and
+  samples 1.55 to 1.84, flow 19.27, logic 0.02 and 0.03 under its fault, tail check 1.71 clean
+  and 1.54 under its fault: 227.9 for the benches against 167.9 in the two-core run.
 
 ### CPU of each bench in CI 07919eb
 
