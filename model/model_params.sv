@@ -36,6 +36,12 @@ package model_params;
     plan["lf_c3"]            = 0.7e-12;
     plan["lf_r_preset"]      = 150.0;
     plan["lf_v_preset"]      = 0.6;
+    plan["win_lo_up_v"]      = 0.305;
+    plan["win_lo_down_v"]    = 0.295;
+    plan["win_hi_up_v"]      = 0.905;
+    plan["win_hi_down_v"]    = 0.895;
+    plan["win_lo_delay_s"]   = 0.2e-6;
+    plan["win_hi_delay_s"]   = 0.2e-6;
     plan["vdd"]              = 1.2;
   endfunction
 

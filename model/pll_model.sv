@@ -11,6 +11,8 @@ module pll_model #(
     input  logic       other_temp,     // 1 = VCO curves fitted at the other end of the temperature range
     output logic       div,            // retimed divider output
     output logic       lockerr,
+    output logic       winlo,          // C1 below the pump window
+    output logic       winhi,          // C1 above the pump window
     // vtune, vco_phase and vco_freq are exact at every reference rising edge; read them 1 fs or
     // more after it, because the model brings them up to date in that time step
     output real        vtune,          // V
@@ -59,6 +61,14 @@ module pll_model #(
       .vtune_b    (vtune_b),
       .vtune_rate (vtune_rate),
       .vtune_id   (vtune_id)
+  );
+
+  tunewin window (
+      .ready  (bias_ready),
+      .sample (ref_clk),
+      .v_c1   (v_c1),
+      .lo     (winlo),
+      .hi     (winhi)
   );
 
   vco #(.WARM(WARM)) oscillator (

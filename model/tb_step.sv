@@ -54,6 +54,8 @@ module tb_step;
       .other_temp (other_temp),
       .div        (div),
       .lockerr    (lockerr),
+      .winlo      (),
+      .winhi      (),
       .vtune      (vtune),
       .vco_phase  (vco_phase),
       .vco_freq   (vco_freq)

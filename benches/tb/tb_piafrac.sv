@@ -57,7 +57,7 @@ module tb_piafrac;
   logic        pready, pslverr;
   logic        en, preset, locked, fault, irq;
   logic [3:0]  band, p;
-  logic        div, lockerr;
+  logic        div, lockerr, winlo, winhi;
   real         vtune, vco_phase, vco_freq;
   logic        other_temp = 1'b0;
 
@@ -100,6 +100,8 @@ module tb_piafrac;
       .other_temp (other_temp),
       .div        (div),
       .lockerr    (lockerr),
+      .winlo      (winlo),
+      .winhi      (winhi),
       .vtune      (vtune),
       .vco_phase  (vco_phase),
       .vco_freq   (vco_freq)

@@ -138,6 +138,8 @@ module model_cases;
       .other_temp (1'b0),
       .div        (start_div),
       .lockerr    (start_lockerr),
+      .winlo      (),
+      .winhi      (),
       .vtune      (start_vtune),
       .vco_phase  (start_phase),
       .vco_freq   (start_freq)
