@@ -1,5 +1,5 @@
 `timescale 1ns/1fs
-// Charge pump: i = Iup*up - Idn*dn - Ibleed, plus the switch charge once a cycle.
+// Charge pump: i = Iup s_up(v) up - Idn s_dn(v) dn - Ibleed s_bleed(v), plus the switch charge once a cycle.
 module chargepump (
     input  logic up,
     input  logic dn,
@@ -9,11 +9,20 @@ module chargepump (
     output real  q_out                 // C, switch charge delivered since time 0
 );
 
+  import model_params::RAIL_POINTS;
+  import model_params::RAIL_MV;
+
+  localparam int UP = 0, DN = 1, BLEED = 2;
+  localparam string KIND [3] = '{"up", "dn", "bleed"};
+
   real i_up;
   real i_dn;
   real i_bleed;
   real q_offset;
   real vdd;
+  real rail_v [RAIL_POINTS];           // V from the rail
+  real low_a [3][RAIL_POINTS];         // A, at rail_v above vss
+  real high_a [3][RAIL_POINTS];        // A, at rail_v below vdd
 
   initial begin
     i_up     = model_params::get("cp_up_a");
@@ -21,16 +30,38 @@ module chargepump (
     i_bleed  = model_params::get("cp_bleed_a");
     q_offset = model_params::get("cp_q_offset_c");
     vdd      = model_params::get("vdd");
+    for (int n = 0; n < RAIL_POINTS; n++) begin
+      rail_v[n] = RAIL_MV[n] / 1000.0;
+      for (int k = 0; k < 3; k++) begin
+        low_a[k][n]  = model_params::get($sformatf("cp_%s_low_%0dmv_a", KIND[k], RAIL_MV[n]));
+        high_a[k][n] = model_params::get($sformatf("cp_%s_high_%0dmv_a", KIND[k], RAIL_MV[n]));
+      end
+    end
   end
 
+  // COMPLIANCE
+  // Each share s is 1 across the window. Outside it a current is its swept value over its value at
+  // the window's end, straight between the sweep points and held past the rail.
+  function automatic real share(int kind, real v);
+    real from_rail = v < vdd / 2.0 ? v : vdd - v;
+    real swept [RAIL_POINTS];
+    if (from_rail >= rail_v[RAIL_POINTS - 1]) return 1.0;
+    swept = v < vdd / 2.0 ? low_a[kind] : high_a[kind];
+    if (from_rail <= 0.0) return swept[0] / swept[RAIL_POINTS - 1];
+    for (int n = 1; n < RAIL_POINTS; n++)
+      if (from_rail <= rail_v[n])
+        return (swept[n - 1] + (swept[n] - swept[n - 1]) * (from_rail - rail_v[n - 1])
+                / (rail_v[n] - rail_v[n - 1])) / swept[RAIL_POINTS - 1];
+    return 1.0;
+  endfunction
+
   // CURRENTS
-  // A side whose output devices have no headroom left at a rail gives no current, so vtune stays
-  // near the rails; the rail is seen at the filter's refresh step.
+  // The cp voltage is seen at the filter's refresh step.
   real source, sink;
 
   always_comb begin
-    source = (ready && up && v_out < vdd) ? i_up : 0.0;
-    sink   = (ready && v_out > 0.0) ? (dn ? i_dn : 0.0) + i_bleed : 0.0;
+    source = (ready && up) ? i_up * share(UP, v_out) : 0.0;
+    sink   = ready ? (dn ? i_dn * share(DN, v_out) : 0.0) + i_bleed * share(BLEED, v_out) : 0.0;
     i_out  = source - sink;
   end
 

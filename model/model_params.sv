@@ -2,9 +2,22 @@
 // Runtime parameters of the analog models: the plan's values, or the file named by +params.
 package model_params;
 
+  // Distance from the rail (mV) of the pump's compliance points; the last is the window's end.
+  localparam int RAIL_POINTS = 6;
+  localparam int RAIL_MV [RAIL_POINTS] = '{0, 50, 100, 150, 200, 300};
+
   real value [string];     // in use
   real plan  [string];     // plan values, also the list of known names
+  bit  optional [string];  // names a parameter file may leave out; a model that needs one stops
   bit  loaded = 0;
+
+  // OPTIONAL GROUPS
+  // The VCO's fall-off past the window and the window comparator, which a run that stays near
+  // lock does without.
+  localparam string TAIL_NAMES [4] = '{"vco_tail_low", "vco_tail_high", "vco_other_tail_low",
+                                       "vco_other_tail_high"};
+  localparam string WINDOW_NAMES [6] = '{"win_lo_up_v", "win_lo_down_v", "win_hi_up_v",
+                                         "win_hi_down_v", "win_lo_delay_s", "win_hi_delay_s"};
 
   // PLAN VALUES
   function automatic void plan_values();
@@ -20,6 +33,11 @@ package model_params;
       plan[$sformatf("vco_other_f0_%0d", k)] = 2620e6 - 22e6 * k - 0.6 * 60e6 - 21.9e6;
       plan[$sformatf("vco_other_f1_%0d", k)] = 60e6;
       plan[$sformatf("vco_other_f2_%0d", k)] = 0.0;
+      // past the window the gain falls by e every 0.14 V (tt, 27 C plateau runs)
+      foreach (TAIL_NAMES[n]) begin
+        plan[$sformatf("%s_%0d", TAIL_NAMES[n], k)] = 0.14;
+        optional[$sformatf("%s_%0d", TAIL_NAMES[n], k)] = 1'b1;
+      end
     end
     plan["div_delay_s"]      = 0.3e-9;
     plan["pfd_reset_s"]      = 150e-12;
@@ -29,6 +47,17 @@ package model_params;
     plan["cp_dn_a"]          = 88e-6;
     plan["cp_bleed_a"]       = 8e-6;
     plan["cp_q_offset_c"]    = 0.0;
+    // Compliance: a side leaves saturation 0.2 V from its own rail (square law), and keeps its
+    // full current toward the other rail.
+    foreach (RAIL_MV[k]) begin
+      real near = RAIL_MV[k] >= 200 ? 1.0 : 1.0 - (1.0 - RAIL_MV[k] / 200.0) ** 2;
+      plan[$sformatf("cp_up_low_%0dmv_a", RAIL_MV[k])]     = 88e-6;
+      plan[$sformatf("cp_up_high_%0dmv_a", RAIL_MV[k])]    = 88e-6 * near;
+      plan[$sformatf("cp_dn_low_%0dmv_a", RAIL_MV[k])]     = 88e-6 * near;
+      plan[$sformatf("cp_dn_high_%0dmv_a", RAIL_MV[k])]    = 88e-6;
+      plan[$sformatf("cp_bleed_low_%0dmv_a", RAIL_MV[k])]  = 8e-6 * near;
+      plan[$sformatf("cp_bleed_high_%0dmv_a", RAIL_MV[k])] = 8e-6;
+    end
     plan["lf_r1"]            = 20e3;
     plan["lf_c1"]            = 100e-12;
     plan["lf_c2"]            = 5e-12;
@@ -42,6 +71,7 @@ package model_params;
     plan["win_hi_down_v"]    = 0.895;
     plan["win_lo_delay_s"]   = 0.2e-6;
     plan["win_hi_delay_s"]   = 0.2e-6;
+    foreach (WINDOW_NAMES[n]) optional[WINDOW_NAMES[n]] = 1'b1;
     plan["vdd"]              = 1.2;
   endfunction
 
@@ -110,7 +140,7 @@ package model_params;
     end
     $fclose(fd);
     foreach (plan[key])
-      if (!seen.exists(key))
+      if (!seen.exists(key) && !optional.exists(key))
         $fatal(1, "%s:%0d: required parameter '%s' is missing", file, line_no, key);
   endfunction
 
@@ -148,8 +178,16 @@ package model_params;
 
   function automatic real get(string name);
     load();
-    if (!value.exists(name)) $fatal(1, "model parameter '%s' does not exist", name);
+    if (!value.exists(name)) begin
+      if (plan.exists(name)) $fatal(1, "model parameter '%s' is not in the parameter file", name);
+      $fatal(1, "model parameter '%s' does not exist", name);
+    end
     return value[name];
+  endfunction
+
+  function automatic bit given(string name);
+    load();
+    return value.exists(name);
   endfunction
 
 endpackage

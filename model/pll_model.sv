@@ -1,7 +1,8 @@
 `timescale 1ns/1fs
 // Closed-loop analog model of the synthesizer: bias, pfd, pump, filter, VCO and divider.
 module pll_model #(
-    parameter bit WARM = 0             // bias and VCO started before time 0, for the step bench
+    parameter bit WARM = 0,            // bias and VCO started before time 0, for the step bench
+    parameter bit WINDOW = 1           // window comparator built; without it winlo and winhi stay low
 ) (
     input  logic       ref_clk,        // reference
     input  logic       en,
@@ -63,13 +64,18 @@ module pll_model #(
       .vtune_id   (vtune_id)
   );
 
-  tunewin window (
-      .ready  (bias_ready),
-      .sample (ref_clk),
-      .v_c1   (v_c1),
-      .lo     (winlo),
-      .hi     (winhi)
-  );
+  if (WINDOW) begin : comparator
+    tunewin window (
+        .ready  (bias_ready),
+        .sample (ref_clk),
+        .v_c1   (v_c1),
+        .lo     (winlo),
+        .hi     (winhi)
+    );
+  end else begin : no_comparator
+    assign winlo = 1'b0;
+    assign winhi = 1'b0;
+  end
 
   vco #(.WARM(WARM)) oscillator (
       .ready        (bias_ready),

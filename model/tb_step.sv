@@ -45,7 +45,8 @@ module tb_step;
   end
 
   // MODEL AND MODULATOR
-  pll_model #(.WARM(1)) dut (
+  // The step runs stay near lock and never read the window, so its comparator is left out.
+  pll_model #(.WARM(1), .WINDOW(0)) dut (
       .ref_clk    (ref_clk),
       .en         (en),
       .preset     (preset),

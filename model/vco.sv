@@ -21,6 +21,7 @@ module vco #(
 );
 
   import model_params::get;
+  import model_params::given;
   import model_params::relax;
   import model_params::absolute;
   import model_params::now_s;
@@ -31,11 +32,22 @@ module vco #(
   real start_s, vdd, v_low, v_high;
 
   // BAND CURVES
-  // f = f0 + f1 v + f2 v^2 inside the pump window [v_low, v_high]. Outside it the curve is an
-  // extrapolation: straight on with the slope at the window end, with v held to [0, vdd].
+  // f = f0 + f1 v + f2 v^2 inside the pump window [v_low, v_high]. Past an end the varactors run
+  // out of capacitance swing, so the gain falls from its value there, s_end, by e every tail volts:
+  //   f = f(v_end) +/- s_end tail (1 - exp(-|v - v_end| / tail))
+  // with tail fitted for each band, side and temperature. v is held to [0, vdd], which the filter
+  // cannot leave. A run that stays near lock may leave the widths out of its parameter file.
+  localparam int BELOW = 0, ABOVE = 1;
+
+  localparam string SET_NAME [2] = '{"vco", "vco_other"};
+  localparam string SIDE_NAME [2] = '{"low", "high"};
+
   real f0 [2][16], f1 [2][16], f2 [2][16];
+  real tail [2][2][16];                // V: set, side, band
+  bit  tail_given [2][2][16];
 
   initial begin
+    string name;
     start_s = get("vco_start_s");
     vdd     = get("vdd");
     v_low   = get("vco_vlow");
@@ -47,14 +59,29 @@ module vco #(
       f0[1][k] = get($sformatf("vco_other_f0_%0d", k));
       f1[1][k] = get($sformatf("vco_other_f1_%0d", k));
       f2[1][k] = get($sformatf("vco_other_f2_%0d", k));
+      for (int set = 0; set < 2; set++)
+        for (int side = 0; side < 2; side++) begin
+          name = $sformatf("%s_tail_%s_%0d", SET_NAME[set], SIDE_NAME[side], k);
+          tail_given[set][side][k] = given(name);
+          tail[set][side][k] = tail_given[set][side][k] ? get(name) : 0.0;
+        end
     end
   end
 
   function automatic real curve(int set, int k, real v);
     real v_rail = v < 0.0 ? 0.0 : v > vdd ? vdd : v;
     real v_end = v_rail < v_low ? v_low : v_rail > v_high ? v_high : v_rail;
-    return f0[set][k] + f1[set][k] * v_end + f2[set][k] * v_end * v_end
-           + (f1[set][k] + 2.0 * f2[set][k] * v_end) * (v_rail - v_end);
+    real f_end = f0[set][k] + f1[set][k] * v_end + f2[set][k] * v_end * v_end;
+    real s_end = f1[set][k] + 2.0 * f2[set][k] * v_end;
+    int  side = v_rail > v_end ? ABOVE : BELOW;
+    real width;
+    if (v_rail == v_end) return f_end;
+    if (!tail_given[set][side][k])
+      $fatal(1, "vco: band %0d at %.4f V lies past the pump window, and the parameter file gives no fall-off there",
+             k, v_rail);
+    width = tail[set][side][k];
+    return f_end + (side == ABOVE ? 1.0 : -1.0) * s_end * width
+                   * (1.0 - $exp(-absolute(v_rail - v_end) / width));
   endfunction
 
   // START-UP

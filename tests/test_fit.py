@@ -558,3 +558,189 @@ def test_held_deck_holds_the_tank_at_coarse_steps():
     assert "iseed" not in deck
     stop = fit.STARTUP_EN_EDGE + fit.HOLD_RUN
     assert f".tran 10p {stop:.4e} 0 {fit.HOLD_MAX_STEP:.3e}" in deck
+
+
+# PARAMETER GROUPS
+
+def test_every_compliance_point_tail_and_window_entry_is_required():
+    names = fit.PUMP_COMPLIANCE
+    assert len(names) == len(set(names)) == 3 * 2 * 6
+    assert {"cp_up_high_50mv_a", "cp_dn_low_0mv_a", "cp_bleed_low_300mv_a"} <= set(names)
+    assert len(fit.VCO_TAILS) == 2 * 2 * fit.CODES
+    assert {"vco_tail_low_0", "vco_other_tail_high_15"} <= set(fit.VCO_TAILS)
+    assert set(names) | set(fit.VCO_TAILS) | set(fit.WINDOW) <= set(fit.REQUIRED)
+    assert set(fit.OPTIONAL) == set(fit.VCO_TAILS) | set(fit.WINDOW)
+    assert len(fit.REQUIRED) == len(set(fit.REQUIRED))
+
+
+@pytest.mark.parametrize("name", ["cp_up_high_50mv_a", "cp_bleed_low_100mv_a", "vco_tail_high_7",
+                                  "vco_other_tail_low_3", "win_hi_down_v"])
+def test_params_without_an_entry_fail(tmp_path, name):
+    path = tmp_path / "model.params"
+    fit.write_params(path, plan_params())
+    text = path.read_text()
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith(name + " ")) + "\n")
+    with pytest.raises(ParamsError, match=f"no value for {name}"):
+        fit.read_params(path)
+    path.write_text("\n".join(f"{name} 8.8uA" if line.startswith(name + " ") else line
+                              for line in text.splitlines()) + "\n")
+    with pytest.raises(ParamsError, match="not a number"):
+        fit.read_params(path)
+
+
+def test_a_run_near_lock_leaves_the_optional_groups_out(tmp_path):
+    path = tmp_path / "model.params"
+    params = {name: value for name, value in plan_params().items() if name not in fit.OPTIONAL}
+    fit.write_params(path, params, leave_out=fit.OPTIONAL)
+    text = path.read_text()
+    assert "vco_tail_low_0 " not in text and "win_lo_up_v " not in text
+    assert "cp_up_high_50mv_a " in text
+    assert fit.read_params(path, leave_out=fit.OPTIONAL).keys() == params.keys()
+    # without leave_out the same file is incomplete, and a left-out name may not be written
+    with pytest.raises(ParamsError, match="no value for vco_tail_low_0"):
+        fit.read_params(path)
+    with pytest.raises(ParamsError, match="no value for vco_tail_low_0"):
+        fit.write_params(tmp_path / "b.params", params)
+    with pytest.raises(ParamsError, match="unknown names win_lo_up_v"):
+        fit.write_params(tmp_path / "c.params", params | {"win_lo_up_v": 0.3}, leave_out=fit.OPTIONAL)
+    fit.write_params(tmp_path / "d.params", plan_params())
+    with pytest.raises(ParamsError, match="unknown name 'vco_tail_low_0'"):
+        fit.read_params(tmp_path / "d.params", leave_out=fit.OPTIONAL)
+
+
+def test_required_entries_cannot_be_left_out(tmp_path):
+    with pytest.raises(ParamsError, match="cp_up_high_0mv_a cannot be left out"):
+        fit.write_params(tmp_path / "a.params", plan_params(), leave_out=["cp_up_high_0mv_a"])
+    with pytest.raises(ParamsError, match="lf_r1 cannot be left out"):
+        fit.read_params(tmp_path / "a.params", leave_out=["lf_r1"])
+
+
+# VCO PAST THE PUMP WINDOW
+
+L_TANK = 2.5e-9
+
+
+def tank(c_fixed, c_varactor):
+    return 1 / (2 * np.pi * np.sqrt(L_TANK * (c_fixed + c_varactor)))
+
+
+def varactor(v):
+    """A varactor capacitance that saturates toward both rails (F)."""
+    return 0.30e-12 - 0.08e-12 * np.tanh((v - 0.6) / 0.35)
+
+
+def test_rail_points_exact_for_a_shared_varactor():
+    fixed = {code: 1.30e-12 - 0.03e-12 * code for code in range(fit.CODES)}
+    middles = {code: tank(c, varactor(0.6)) for code, c in fixed.items()}
+    rails = {code: (middles[code], tank(fixed[code], varactor(0.0)), tank(fixed[code], varactor(VDD)))
+             for code in fit.RAIL_BANDS}
+    points = fit.rail_points(middles, rails)
+    for code in range(fit.CODES):
+        assert points[code][0] == pytest.approx(tank(fixed[code], varactor(0.0)), rel=1e-12)
+        assert points[code][1] == pytest.approx(tank(fixed[code], varactor(VDD)), rel=1e-12)
+        assert points[code][0] < middles[code] < points[code][1]
+
+
+def test_rail_points_hold_the_nearer_rail_band_outside_them():
+    middles = {code: 2.60e9 - 20e6 * code for code in range(fit.CODES)}
+    terms = {5: (4.0e-21, -3.0e-21), 10: (6.0e-21, -5.0e-21)}
+    rails = {code: (middles[code], (middles[code] ** -2 + low) ** -0.5, (middles[code] ** -2 + high) ** -0.5)
+             for code, (low, high) in terms.items()}
+    points = fit.rail_points(middles, rails)
+    for code, reference in ((0, 5), (3, 5), (12, 10), (15, 10)):
+        low, high = terms[reference]
+        assert points[code][0] ** -2 - middles[code] ** -2 == pytest.approx(low, rel=1e-9)
+        assert points[code][1] ** -2 - middles[code] ** -2 == pytest.approx(high, rel=1e-9)
+
+
+def test_rail_points_refuse_a_falling_or_missing_rail_band():
+    middles = {code: 2.60e9 - 20e6 * code for code in range(fit.CODES)}
+    with pytest.raises(FitError, match="do not rise with vtune"):
+        fit.rail_points(middles, {5: (middles[5], middles[5] + 1e6, middles[5] + 2e6)})
+    with pytest.raises(FitError, match="one rail band or more"):
+        fit.rail_points(middles, {})
+
+
+@pytest.mark.parametrize("width", [0.08, 0.15, 0.30])
+def test_tail_width_known_answer(width):
+    slope, distance = 55e6, 0.3
+    rise = slope * width * (1 - np.exp(-distance / width))
+    assert fit.tail_width(rise, slope, distance) == pytest.approx(width, rel=1e-9)
+    # half the rise is a far narrower tail, not half the width
+    assert fit.tail_width(rise / 2, slope, distance) < width / 2
+
+
+@pytest.mark.parametrize("rise, slope, message", [
+    (20e6, 55e6, "straight on"), (0.0, 55e6, "straight on"), (-1e6, 55e6, "straight on"),
+    (5e6, -10e6, "gain of"), (5e6, 0.0, "gain of")])
+def test_tail_width_that_cannot_be_judged_fails(rise, slope, message):
+    with pytest.raises(FitError, match=message):
+        fit.tail_width(rise, slope, 0.3)
+
+
+def test_tail_widths_sides_are_not_swapped():
+    points = fit.plateau_points(VDD)
+    f0, f1, f2 = 2.40e9, 70e6, -8e6
+    curve = [f0 + f1 * v + f2 * v * v for v in points]
+    low, high = 0.12, 0.21
+    slope_low, slope_high = f1 + 2 * f2 * points[0], f1 + 2 * f2 * points[-1]
+    zero = curve[0] - slope_low * low * (1 - np.exp(-points[0] / low))
+    top = curve[-1] + slope_high * high * (1 - np.exp(-(VDD - points[-1]) / high))
+    widths = fit.tail_widths({4: curve}, {4: (zero, top)}, VDD)
+    assert widths[4] == pytest.approx((low, high), rel=1e-6)
+
+
+def test_rail_restart_moves_the_tuning_node_alone():
+    restart = fit.Restart({"tankp": 0.61, "vtune": 0.9, f"{fit.TUNE_NETS}sp0": 1.16}, 0.41e-9)
+    moved = fit.rail_restart(restart, VDD)
+    assert moved.state == {"tankp": 0.61, "vtune": VDD, f"{fit.TUNE_NETS}sp0": 1.16}
+    assert moved.period == restart.period and restart.state["vtune"] == 0.9
+    with pytest.raises(FitError, match="no vtune"):
+        fit.rail_restart(fit.Restart({"tankp": 0.61}, 0.41e-9), 0.0)
+
+
+def test_rail_frequencies_count_each_rail_from_its_window_end(monkeypatch, tmp_path):
+    decks = {}
+
+    def fake_run(deck, work, name):
+        decks[name] = deck
+        f = 2.45e9 if name.endswith("low") else 2.50e9
+        first = fit.RESTART_SETTLE + 0.1e-9
+        half = fit.RAIL_COUNT // 2
+        return (f"Doing analysis at TEMP = 105.000000 and TNOM = 27.000000\n"
+                f"plateau 0 {half / f * 1e12:.6f} {half / f * 1e12:.6f}\ntankswing 9.3e-01\n")
+    monkeypatch.setattr(fit, "run", fake_run)
+    states = [fit.Restart({"vtune": v, "tankp": 0.6 + v / 10}, 0.41e-9) for v in fit.plateau_points(VDD)]
+    result = fit.rail_frequencies("h", "n", VDD, 5, states, tmp_path, 105.0, True)
+    assert result == pytest.approx((2.45e9, 2.50e9), abs=10e3)
+    assert set(decks) == {"rail05_t105_low", "rail05_t105_high"}
+    assert ".ic v(vtune)=0.0000000" in decks["rail05_t105_low"] and ".ic v(tankp)=0.6300000" in decks["rail05_t105_low"]
+    assert ".ic v(vtune)=1.2000000" in decks["rail05_t105_high"] and ".ic v(tankp)=0.6900000" in decks["rail05_t105_high"]
+    assert "vtunesrc vtunesrc 0 1.200000" in decks["rail05_t105_high"] and ".temp 105" in decks["rail05_t105_high"]
+    assert f"rise={1 + fit.RAIL_COUNT}" in decks["rail05_t105_low"]
+
+
+# WINDOW COMPARATOR
+
+WINDOW_POINTS = {"win_lo_up_v": 0.309, "win_lo_down_v": 0.297, "win_hi_up_v": 0.905, "win_hi_down_v": 0.893,
+                 "win_lo_delay_s": 0.21e-6, "win_hi_delay_s": 0.18e-6}
+
+
+def test_switching_points_pass_through():
+    assert fit.switching_points(dict(WINDOW_POINTS)) == WINDOW_POINTS
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d.pop("win_hi_delay_s"), "expected"),
+    (lambda d: d.update(win_mid_v=0.6), "expected"),
+    (lambda d: d.update(win_lo_up_v=float("nan")), "not finite"),
+    (lambda d: d.update(win_lo_down_v=0.315), "out of order"),
+    (lambda d: d.update(win_hi_down_v=0.91), "out of order"),
+    (lambda d: d.update(win_lo_up_v=0.95, win_lo_down_v=0.94), "out of order"),
+    (lambda d: d.update(win_hi_delay_s=0.0), "delays"),
+])
+def test_switching_points_that_cannot_be_used_fail(change, message):
+    points = dict(WINDOW_POINTS)
+    change(points)
+    with pytest.raises(FitError, match=message):
+        fit.switching_points(points)

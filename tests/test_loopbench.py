@@ -69,11 +69,16 @@ def test_parameter_file_holds_the_measured_entries(tmp_path):
     pump = {"cp_up_a": 89e-6, "cp_dn_a": 88.5e-6, "cp_bleed_a": 8.1e-6, "cp_q_offset_c": 0.5e-15,
             "pfd_reset_s": 0.29e-9, "lockerr_sample_s": 3.0e-9, "lockerr_lead_s": 2.5e-9,
             "slope_lock_a": 86.5e-6}
+    pump |= {name: 80e-6 + 1e-7 * k for k, name in enumerate(fit.PUMP_COMPLIANCE)}
     filter_values = {"lf_r1": 20.1e3, "lf_c1": 99.7e-12, "lf_c2": 5.0e-12, "lf_r3": 8.05e3,
                      "lf_c3": 0.71e-12}
     params = model_params((2.3e9, 75e6, 4e6), 7, pump, 0.31e-9, filter_values, 1.2)
-    fit.write_params(tmp_path / "params.txt", params)
-    read = fit.read_params(tmp_path / "params.txt")
+    fit.write_params(tmp_path / "params.txt", params, leave_out=fit.OPTIONAL)
+    read = fit.read_params(tmp_path / "params.txt", leave_out=fit.OPTIONAL)
+    # the pump's compliance comes from this corner's sweep; the fall-off and the window are left out
+    assert read["cp_up_high_50mv_a"] == pytest.approx(pump["cp_up_high_50mv_a"])
+    assert read["cp_bleed_low_0mv_a"] == pytest.approx(pump["cp_bleed_low_0mv_a"])
+    assert not set(fit.OPTIONAL) & set(read)
     assert read["vco_f0_7"] == pytest.approx(2.3e9)
     assert read["vco_f1_7"] == pytest.approx(75e6)
     assert read["vco_f2_7"] == pytest.approx(4e6)
@@ -91,6 +96,10 @@ def test_parameter_file_holds_the_measured_entries(tmp_path):
     del pump["lockerr_sample_s"], pump["lockerr_lead_s"]
     assert model_params((2.3e9, 75e6, 4e6), 7, pump, 0.31e-9, filter_values, 1.2)["cp_up_a"] == pytest.approx(89e-6)
     del pump["cp_q_offset_c"]
+    with pytest.raises(KeyError):
+        model_params((2.3e9, 75e6, 4e6), 7, pump, 0.31e-9, filter_values, 1.2)
+    pump["cp_q_offset_c"] = 0.5e-15
+    del pump["cp_dn_low_50mv_a"]
     with pytest.raises(KeyError):
         model_params((2.3e9, 75e6, 4e6), 7, pump, 0.31e-9, filter_values, 1.2)
 

@@ -16,7 +16,19 @@ PLAN = {
     "lockerr_lead_s": 2.5e-9, "cp_up_a": 88e-6, "cp_dn_a": 88e-6, "cp_bleed_a": 8e-6,
     "cp_q_offset_c": 0.0, "lf_r1": 20e3, "lf_c1": 100e-12, "lf_c2": 5e-12, "lf_r3": 8e3,
     "lf_c3": 0.7e-12, "lf_r_preset": 150.0, "lf_v_preset": 0.6, "vdd": 1.2,
+    "win_lo_up_v": 0.305, "win_lo_down_v": 0.295, "win_hi_up_v": 0.905, "win_hi_down_v": 0.895,
+    "win_lo_delay_s": 0.2e-6, "win_hi_delay_s": 0.2e-6,
 }
+RAIL_MV = (0, 50, 100, 150, 200, 300)
+for _mv in RAIL_MV:
+    _near = 1.0 if _mv >= 200 else 1.0 - (1.0 - _mv / 200) ** 2
+    PLAN |= {f"cp_up_low_{_mv}mv_a": 88e-6, f"cp_up_high_{_mv}mv_a": 88e-6 * _near,
+             f"cp_dn_low_{_mv}mv_a": 88e-6 * _near, f"cp_dn_high_{_mv}mv_a": 88e-6,
+             f"cp_bleed_low_{_mv}mv_a": 8e-6 * _near, f"cp_bleed_high_{_mv}mv_a": 8e-6}
+TAILS = [f"{prefix}_tail_{side}_{k}" for prefix in ("vco", "vco_other") for side in ("low", "high")
+         for k in range(16)]
+WINDOW = ["win_lo_up_v", "win_lo_down_v", "win_hi_up_v", "win_hi_down_v", "win_lo_delay_s", "win_hi_delay_s"]
+PLAN |= {name: 0.14 for name in TAILS}
 for _k in range(16):
     _f0 = 2620e6 - 22e6 * _k - 0.6 * 60e6
     PLAN |= {f"vco_f0_{_k}": _f0, f"vco_f1_{_k}": 60e6, f"vco_f2_{_k}": 0.0,
@@ -32,10 +44,10 @@ def built():
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-def write_params(path, **changes):
+def write_params(path, leave_out=(), **changes):
     unknown = set(changes) - set(PLAN)
     assert not unknown, unknown
-    values = PLAN | changes
+    values = {name: value for name, value in (PLAN | changes).items() if name not in leave_out}
     lines = [f"{name} {number!r}" for name, number in values.items()]
     path.write_text("# test parameters\n" + "\n".join(lines) + "\n")
     return path
@@ -56,18 +68,37 @@ def value(text, name):
 
 
 # VCO
+# Band 5's fall-off is narrower below the window than above it, and narrower again at the other
+# temperature, so that a swapped side or set shows.
 CURVE = {"vco_f0_5": 2.0e9, "vco_f1_5": 1.5e8, "vco_f2_5": 4e7,
-         "vco_other_f0_5": 1.9e9, "vco_other_f1_5": 1.2e8, "vco_other_f2_5": -2e7}
+         "vco_other_f0_5": 1.9e9, "vco_other_f1_5": 1.2e8, "vco_other_f2_5": -2e7,
+         "vco_tail_low_5": 0.10, "vco_tail_high_5": 0.20, "vco_other_tail_low_5": 0.07,
+         "vco_other_tail_high_5": 0.13}
+TOP = 2.0e9 + 1.5e8 * 0.9 + 4e7 * 0.81           # at the window's high end
+TOP_SLOPE = 1.5e8 + 2 * 4e7 * 0.9
+BOTTOM = 2.0e9 + 1.5e8 * 0.3 + 4e7 * 0.09        # at the low end
+BOTTOM_SLOPE = 1.5e8 + 2 * 4e7 * 0.3
+OTHER_TOP = 1.9e9 + 1.2e8 * 0.9 - 2e7 * 0.81
+OTHER_TOP_SLOPE = 1.2e8 - 2 * 2e7 * 0.9
+
+
+def past(distance, width):
+    """Tuning past the window's end: the gain falls by e every width."""
+    return width * (1 - np.exp(-distance / width))
 
 
 @pytest.mark.parametrize("vtune, other, expected", [
     (0.5, 0, 2.0e9 + 1.5e8 * 0.5 + 4e7 * 0.25),
     (0.5, 1, 1.9e9 + 1.2e8 * 0.5 - 2e7 * 0.25),
-    # above the window: straight on from 0.9 V with the slope there
-    (1.05, 0, 2.0e9 + 1.5e8 * 0.9 + 4e7 * 0.81 + (1.5e8 + 2 * 4e7 * 0.9) * 0.15),
+    (0.9, 0, TOP),
+    # above the window: the gain falls off from the slope at 0.9 V
+    (1.05, 0, TOP + TOP_SLOPE * past(0.15, 0.20)),
     # beyond vdd: held at vdd
-    (1.5, 0, 2.0e9 + 1.5e8 * 0.9 + 4e7 * 0.81 + (1.5e8 + 2 * 4e7 * 0.9) * 0.3),
-    (0.1, 0, 2.0e9 + 1.5e8 * 0.3 + 4e7 * 0.09 - (1.5e8 + 2 * 4e7 * 0.3) * 0.2),
+    (1.2, 0, TOP + TOP_SLOPE * past(0.3, 0.20)),
+    (1.5, 0, TOP + TOP_SLOPE * past(0.3, 0.20)),
+    (0.1, 0, BOTTOM - BOTTOM_SLOPE * past(0.2, 0.10)),
+    (-0.3, 0, BOTTOM - BOTTOM_SLOPE * past(0.3, 0.10)),
+    (1.05, 1, OTHER_TOP + OTHER_TOP_SLOPE * past(0.15, 0.13)),
 ])
 def test_vco_frequency_from_the_fitted_curve(built, tmp_path, vtune, other, expected):
     params = write_params(tmp_path / "p.txt", **CURVE)
@@ -75,6 +106,25 @@ def test_vco_frequency_from_the_fitted_curve(built, tmp_path, vtune, other, expe
               f"+other={other}").stdout
     assert value(out, "freq_hz") == pytest.approx(expected, rel=1e-9)
     assert value(out, "phase_rate_hz") == pytest.approx(expected, rel=1e-9)
+
+
+def test_vco_held_near_the_window_end(built, tmp_path):
+    """Past the window the band tunes far less than straight on: 0.3 V past gives 0.78 of one
+    width's worth of the end slope, not 0.3 V of it."""
+    params = write_params(tmp_path / "p.txt", **CURVE)
+    out = run(CASES, "+case=vco", f"+params={params}", "+band=5", "+vtune=1.2").stdout
+    gained = value(out, "freq_hz") - TOP
+    assert gained == pytest.approx(TOP_SLOPE * 0.20 * (1 - np.exp(-1.5)), rel=1e-6)
+    assert gained < 0.6 * TOP_SLOPE * 0.3
+
+
+def test_vco_without_its_fall_off_stops_past_the_window(built, tmp_path):
+    params = write_params(tmp_path / "p.txt", leave_out=TAILS, **{k: v for k, v in CURVE.items() if "tail" not in k})
+    out = run(CASES, "+case=vco", f"+params={params}", "+band=5", "+vtune=0.6").stdout
+    assert value(out, "freq_hz") == pytest.approx(2.0e9 + 1.5e8 * 0.6 + 4e7 * 0.36, rel=1e-9)
+    result = run(CASES, "+case=vco", f"+params={params}", "+band=5", "+vtune=1.05", check=False)
+    assert result.returncode != 0
+    assert "band 5 at 1.0500 V lies past the pump window" in result.stdout + result.stderr
 
 
 # DETECTOR AND PUMP
@@ -92,6 +142,96 @@ def test_pump_charge_a_cycle(built, tmp_path, lead, flagged):
                 - PUMP["cp_bleed_a"] * T_REF + PUMP["cp_q_offset_c"])
     assert value(out, "charge_c") == pytest.approx(expected, abs=1e-18)
     assert value(out, "lockerr") == flagged
+
+
+# PUMP COMPLIANCE
+# Each current falls toward its own rail by its own shape, so that a swapped side, current or
+# point shows.
+COMPLIANCE = {"cp_up_a": 90e-6, "cp_dn_a": 80e-6, "cp_bleed_a": 7e-6}
+for _k, _mv in enumerate(RAIL_MV):
+    COMPLIANCE |= {f"cp_up_high_{_mv}mv_a": 85e-6 * (0.0, 0.3, 0.6, 0.8, 0.95, 1.0)[_k],
+                   f"cp_dn_low_{_mv}mv_a": 81e-6 * (0.0, 0.5, 0.7, 0.9, 1.0, 1.0)[_k],
+                   f"cp_bleed_low_{_mv}mv_a": 7.5e-6 * (0.0, 0.6, 0.8, 0.95, 1.0, 1.0)[_k],
+                   f"cp_up_low_{_mv}mv_a": 91e-6, f"cp_dn_high_{_mv}mv_a": 79e-6,
+                   f"cp_bleed_high_{_mv}mv_a": 7.2e-6}
+
+
+@pytest.mark.parametrize("up, dn, v, expected", [
+    # mid-supply and across the window: the vdd/2 currents
+    (1, 0, 0.6, 90e-6 - 7e-6),
+    (0, 1, 0.6, -80e-6 - 7e-6),
+    (0, 0, 0.31, -7e-6),
+    (1, 0, 0.89, 90e-6 - 7e-6),
+    # toward vdd the up current falls, the down current and the bleed do not
+    (1, 0, 1.2 - 0.075, 90e-6 * 0.45 - 7e-6),
+    (1, 0, 1.2 - 0.25, 90e-6 * 0.975 - 7e-6),
+    (1, 0, 1.2, -7e-6),
+    (1, 0, 1.3, -7e-6),
+    (0, 1, 1.2, -80e-6 - 7e-6),
+    # toward vss the down current and the bleed fall, the up current does not
+    (0, 1, 0.075, -80e-6 * 0.6 - 7e-6 * 0.7),
+    (0, 0, 0.025, -7e-6 * 0.3),
+    (1, 0, 0.0, 90e-6),
+    (0, 1, -0.1, 0.0),
+])
+def test_pump_current_against_the_cp_voltage(built, tmp_path, up, dn, v, expected):
+    params = write_params(tmp_path / "p.txt", **COMPLIANCE)
+    out = run(CASES, "+case=pump_held", f"+params={params}", f"+up={up}", f"+dn={dn}",
+              f"+v_pump={v}").stdout
+    assert value(out, "current_a") == pytest.approx(expected, abs=1e-12)
+
+
+def test_pump_without_a_compliance_point_fails(built, tmp_path):
+    path = write_params(tmp_path / "p.txt", leave_out=["cp_up_high_50mv_a"], **COMPLIANCE)
+    result = run(CASES, "+case=pump_held", f"+params={path}", check=False)
+    assert result.returncode != 0
+    assert "required parameter 'cp_up_high_50mv_a' is missing" in result.stdout + result.stderr
+
+
+# WINDOW COMPARATOR
+# Wide, unequal hysteresis and delays, so that a swapped threshold, edge or delay shows.
+WINDOW_POINTS = {"win_lo_down_v": 0.27, "win_lo_up_v": 0.33, "win_hi_up_v": 0.95, "win_hi_down_v": 0.88,
+                 "win_lo_delay_s": 0.3e-6, "win_hi_delay_s": 0.5e-6}
+RATE = 0.05e6               # V/s
+
+
+def triangle(t, low=0.2, high=1.0):
+    """C1 of the window case: from 0.6 V down to low, up to high and back, at RATE."""
+    down = (0.6 - low) / RATE
+    up = down + (high - low) / RATE
+    return np.where(t < down, 0.6 - RATE * t, np.where(t < up, low + RATE * (t - down), high - RATE * (t - up)))
+
+
+def window_edges(out):
+    return [(line.split()[0], float(line.split()[1]), int(line.split()[2])) for line in out.splitlines()
+            if line.startswith(("lo ", "hi "))]
+
+
+def test_window_switching_points_hysteresis_and_delays(built, tmp_path):
+    path = write_params(tmp_path / "p.txt", **WINDOW_POINTS)
+    out = run(CASES, "+case=window", f"+params={path}").stdout
+    edges = [edge for edge in window_edges(out) if edge[1] > 1e-9]
+    assert [(name, level) for name, _, level in edges] == [("lo", 1), ("lo", 0), ("hi", 1), ("hi", 0)]
+    expected = (("win_lo_down_v", "win_lo_delay_s"), ("win_lo_up_v", "win_lo_delay_s"),
+                ("win_hi_up_v", "win_hi_delay_s"), ("win_hi_down_v", "win_hi_delay_s"))
+    for (_, t, _), (threshold, delay) in zip(edges, expected):
+        # decided at the first 96 MHz sample past the threshold, then delayed
+        decided = triangle(np.array([t - WINDOW_POINTS[delay]]))[0]
+        assert abs(decided - WINDOW_POINTS[threshold]) < RATE * T_REF * 1.01
+
+
+def test_window_stays_in_between_its_ends(built, tmp_path):
+    path = write_params(tmp_path / "p.txt", **WINDOW_POINTS)
+    out = run(CASES, "+case=window", f"+params={path}", "+window_low_v=0.29", "+window_high_v=0.9").stdout
+    # 0.29 V is below the low end's rising point but not its falling one; 0.9 V short of the high end
+    assert [edge for edge in window_edges(out) if edge[1] > 1e-9] == []
+
+
+def test_window_without_its_thresholds_fails(built, tmp_path):
+    path = write_params(tmp_path / "p.txt", leave_out=WINDOW)
+    result = run(CASES, "+case=window", f"+params={path}", check=False)
+    assert result.returncode != 0
+    assert "model parameter 'win_lo_up_v' is not in the parameter file" in result.stdout + result.stderr
 
 
 # LOOP FILTER
@@ -267,6 +407,17 @@ def test_step_bench_settles_on_the_static_lead(built, tmp_path):
     assert error[0] == pytest.approx(40e-12, abs=2e-12)
     assert abs(np.mean(error[-32:])) < 1e-12
     assert np.ptp(vtune) > 1e-3
+
+
+def test_step_bench_runs_without_the_optional_groups(built, tmp_path):
+    """The loop bench's file leaves out the fall-off and the window comparator, which the step
+    bench neither builds nor reaches near lock."""
+    path = write_params(tmp_path / "near.txt", leave_out=TAILS + WINDOW, **STEP_PUMP)
+    out = tmp_path / "near.out"
+    first_div = 25 / 2400e6 + PLAN["div_delay_s"]
+    run(STEP, f"+params={path}", "+band=10", "+integer=25", "+fraction=0", "+v_c1=0.6", "+v_cp=0.6",
+        "+v_vtune=0.6", f"+ref_first_s={first_div - 1e-9}", "+cycles=40", f"+out={out}")
+    assert np.loadtxt(out).shape == (40, 4)
 
 
 def test_step_bench_without_pump_does_not_respond(built, tmp_path):

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from benches.pllbench.pump import (MeasurementError, derive, lock_line, pump_currents,
-                                   read_currents, read_transfer)
+from benches.pllbench.pump import (RAIL_MV, MeasurementError, compliance_name, derive, lock_line,
+                                   pump_currents, read_currents, read_transfer, sweep_points)
 
 UA = 1e-6
 NS = 1e-9
@@ -13,45 +13,96 @@ VDD = 1.2
 
 # STATIC CURRENTS
 
-def sweep_log(up=88 * UA, down=86 * UA, bleed=8 * UA):
-    """Ammeters read the current into each pump: bleed when idle, bleed - up, bleed + down."""
-    lines = ["Circuit: piafrac pump currents over the compliance window", ""]
-    for label, scale in (("low", 0.98), ("mid", 1.0), ("high", 1.01)):
-        lines.append(f"idle_{label}            =  {bleed * scale:.6e}")
-        lines.append(f"up_{label}              =  {(bleed - up) * scale:.6e}")
-        lines.append(f"dn_{label}              =  {(bleed + down) * scale:.6e}")
+def low_share(mv):
+    """Sink side near vss in the synthetic sweep: straight from the rail to the window's end."""
+    return min(mv / 300, 1.0)
+
+
+def high_share(mv):
+    """Source side near vdd: a different shape, so that swapped sides show."""
+    return min(mv / 300, 1.0) ** 0.5
+
+
+def sweep_log(up=88 * UA, down=86 * UA, bleed=8 * UA, rail_up=0.0):
+    """Ammeters read the current into each pump: bleed when idle, bleed - up, bleed + down. Up
+    falls toward vdd, down and the bleed toward vss; rail_up is the up current at vdd itself."""
+    points = {"mid": (1.0, 1.0)}
+    for mv in RAIL_MV:
+        points[f"low{mv}"] = (1.0, low_share(mv))
+        points[f"high{mv}"] = (high_share(mv), 1.0)
+    lines = ["Circuit: piafrac pump currents from rail to rail", ""]
+    for label, (source, sink) in points.items():
+        up_here = rail_up if label == "high0" else up * source
+        lines.append(f"idle_{label}            =  {bleed * sink:.6e}")
+        lines.append(f"up_{label}              =  {bleed * sink - up_here:.6e}")
+        lines.append(f"dn_{label}              =  {(bleed + down) * sink:.6e}")
     return "\n".join(lines) + "\n"
 
 
 def test_currents_come_out_with_their_signs():
-    result = pump_currents(read_currents(sweep_log()))
+    result = pump_currents(read_currents(sweep_log(), VDD))
     assert result["cp_up_a"] == pytest.approx(88 * UA)
     assert result["cp_dn_a"] == pytest.approx(86 * UA)
     assert result["cp_bleed_a"] == pytest.approx(8 * UA)
-    assert result["up_low_a"] == pytest.approx(0.98 * 88 * UA)
-    assert result["dn_high_a"] == pytest.approx(1.01 * 86 * UA)
-    assert result["bleed_high_a"] == pytest.approx(1.01 * 8 * UA)
+    assert result["up_low_a"] == pytest.approx(88 * UA)
+    assert result["dn_high_a"] == pytest.approx(86 * UA)
+    assert result["bleed_low_a"] == pytest.approx(8 * UA)
 
 
 def test_up_and_down_are_not_swapped():
-    result = pump_currents(read_currents(sweep_log(up=80 * UA, down=90 * UA)))
+    result = pump_currents(read_currents(sweep_log(up=80 * UA, down=90 * UA), VDD))
     assert result["cp_up_a"] == pytest.approx(80 * UA)
     assert result["cp_dn_a"] == pytest.approx(90 * UA)
 
 
+def test_compliance_points_fall_toward_their_own_rail():
+    result = pump_currents(read_currents(sweep_log(up=80 * UA, down=90 * UA), VDD))
+    assert result[compliance_name("up", "high", 50)] == pytest.approx(80 * UA * high_share(50))
+    assert result[compliance_name("up", "low", 50)] == pytest.approx(80 * UA)
+    assert result[compliance_name("dn", "low", 100)] == pytest.approx(90 * UA / 3)
+    assert result[compliance_name("dn", "high", 100)] == pytest.approx(90 * UA)
+    assert result[compliance_name("bleed", "low", 150)] == pytest.approx(4 * UA)
+    assert result[compliance_name("bleed", "high", 0)] == pytest.approx(8 * UA)
+    assert result[compliance_name("up", "high", 0)] == 0.0
+
+
+def test_sweep_points_sit_from_each_rail():
+    points = sweep_points(1.14)
+    assert points["mid"] == pytest.approx(0.57)
+    assert points["low50"] == pytest.approx(0.05)
+    assert points["high50"] == pytest.approx(1.09)
+    assert points["high0"] == pytest.approx(1.14)
+
+
+def test_small_reverse_current_at_the_rail_passes_and_a_large_one_fails():
+    pump_currents(read_currents(sweep_log(rail_up=-1 * UA), VDD))
+    with pytest.raises(MeasurementError, match="cp_up_high_0mv_a"):
+        pump_currents(read_currents(sweep_log(rail_up=-5 * UA), VDD))
+
+
 def test_a_pump_that_sources_on_down_fails():
-    with pytest.raises(MeasurementError, match="dn_low_a"):
-        pump_currents(read_currents(sweep_log(down=-10 * UA)))
+    with pytest.raises(MeasurementError, match="cp_dn_a"):
+        pump_currents(read_currents(sweep_log(down=-10 * UA), VDD))
 
 
 def test_missing_or_garbled_measure_fails():
     log = sweep_log()
-    with pytest.raises(MeasurementError, match="up_high"):
-        read_currents(log.replace("up_high", "up_hihg"))
+    with pytest.raises(MeasurementError, match="up_high50"):
+        read_currents(log.replace("up_high50 ", "up_hihg50 "), VDD)
+    with pytest.raises(MeasurementError, match="dn_low100"):
+        read_currents("\n".join(line for line in log.splitlines() if not line.startswith("dn_low100 ")), VDD)
     garbled = "\n".join("dn_mid = failed" if line.startswith("dn_mid") else line
                          for line in log.splitlines())
     with pytest.raises(MeasurementError, match="not a number"):
-        read_currents(garbled)
+        read_currents(garbled, VDD)
+
+
+def test_current_deck_sweeps_from_rail_to_rail():
+    from benches.pllbench.pump import current_deck
+    deck = current_deck("h.spice", "n.spice", 1.14)
+    assert ".dc vout 0 1.1450 0.0050" in deck
+    assert ".meas dc up_high50 find i(vup) at=1.0900" in deck
+    assert ".meas dc idle_low0 find i(vidle) at=0.0000" in deck
 
 
 # TRANSFER RUNS

@@ -5,8 +5,9 @@ from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
+from scipy.optimize import brentq
 
-from . import phase, raw, vco
+from . import phase, pump, raw, vco
 from .ngspice import bench_env, run, stdcell_include
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -42,6 +43,22 @@ PLATEAU_DRIFT = 1e-4
 # sample) the interpolated plateau points lie within 0.11 MHz and the gain within 0.9%; with
 # bands 0, 8 and 15 alone, 0.2 MHz and 1.6%.
 REFERENCE_BANDS = (0, 5, 10, 15)
+
+# VCO PAST THE PUMP WINDOW
+# Past the window the varactors run out of capacitance swing, and the model's gain falls from its
+# value at the window's end by e every tail volts (model/vco.sv). The two reference bands that
+# bracket the channels' bands are counted at each rail at both temperatures, restarted from the
+# state at the nearer window end with vtune moved to the rail (rail_restart). The other bands take
+# the varactor term at a rail as SHARED VARACTOR CURVE takes it at the window's ends, held at the
+# nearer rail band outside them, and each band's width is the one whose tail passes through its
+# rail point. Merged bank, tt, band 5: the restarts read 2496.26 and 2444.50 MHz at vdd and 0 V,
+# where plateaus of their own in the settling run, each counted from its own restart, read
+# 2496.35 and 2444.63 MHz, at about half the CPU; four cycles move them by 0.03 MHz from eight.
+RAIL_BANDS = (5, 10)
+RAIL_COUNT = 4
+TUNE_NODE = "vtune"
+TAIL_SIDES = ("low", "high")
+TAIL_SHARE = (0.02, 0.98)    # of the straight tuning at the end's gain, over the distance to the rail
 
 # TEMPERATURE
 # The other end of the range from each corner's temperature, with the same process, supply and
@@ -100,12 +117,27 @@ BIAS_SHARE = 0.9
 # LOOP FILTER
 FILTER_FREQUENCIES = (1e3, 30e3, 300e3, 1e6, 3e6, 10e6, 30e6, 100e6)
 
+# PARAMETER NAMES
+# A run that stays near lock (the loop bench's step runs) reads neither the VCO's fall-off nor the
+# window comparator, and may leave those two groups out of its file (OPTIONAL).
+PUMP_COMPLIANCE = [pump.compliance_name(kind, side, mv) for kind in ("up", "dn", "bleed")
+                   for side in ("low", "high") for mv in pump.RAIL_MV]
+VCO_TAILS = [f"{prefix}_tail_{side}_{code}" for prefix in ("vco", "vco_other") for side in TAIL_SIDES
+             for code in range(CODES)]
+WINDOW = ["win_lo_up_v", "win_lo_down_v", "win_hi_up_v", "win_hi_down_v", "win_lo_delay_s",
+          "win_hi_delay_s"]
+OPTIONAL = VCO_TAILS + WINDOW
+
 REQUIRED = (["bias_start_s", "vco_start_s", "vco_vlow", "vco_vhigh"]
             + [f"vco_{k}_{code}" for code in range(CODES) for k in ("f0", "f1", "f2")]
             + [f"vco_other_{k}_{code}" for code in range(CODES) for k in ("f0", "f1", "f2")]
+            + VCO_TAILS
             + ["div_delay_s", "pfd_reset_s", "lockerr_sample_s", "lockerr_lead_s",
-               "cp_up_a", "cp_dn_a", "cp_bleed_a", "cp_q_offset_c",
-               "lf_r1", "lf_c1", "lf_c2", "lf_r3", "lf_c3", "lf_r_preset", "lf_v_preset", "vdd"])
+               "cp_up_a", "cp_dn_a", "cp_bleed_a", "cp_q_offset_c"]
+            + PUMP_COMPLIANCE
+            + ["lf_r1", "lf_c1", "lf_c2", "lf_r3", "lf_c3", "lf_r_preset", "lf_v_preset"]
+            + WINDOW
+            + ["vdd"])
 
 
 class FitError(RuntimeError):
@@ -128,15 +160,26 @@ def other_temperature(temp):
 
 # PARAMETER FILE
 
-def write_params(path, params):
-    missing = [name for name in REQUIRED if name not in params]
+def _left_out(path, leave_out):
+    leave_out = set(leave_out)
+    if not leave_out <= set(OPTIONAL):
+        raise ParamsError(f"{path}: {', '.join(sorted(leave_out - set(OPTIONAL))[:5])} cannot be left out")
+    return leave_out
+
+
+def write_params(path, params, leave_out=()):
+    """The parameter file of params, every name of REQUIRED but those of OPTIONAL in leave_out."""
+    leave_out = _left_out(path, leave_out)
+    missing = [name for name in REQUIRED if name not in params and name not in leave_out]
     if missing:
         raise ParamsError(f"{path}: no value for {', '.join(missing[:5])}")
-    unknown = [name for name in params if name not in REQUIRED]
+    unknown = [name for name in params if name not in REQUIRED or name in leave_out]
     if unknown:
         raise ParamsError(f"{path}: unknown names {', '.join(unknown[:5])}")
     lines = ["# piafrac model parameters, SI units, fitted at one corner"]
     for name in REQUIRED:
+        if name in leave_out:
+            continue
         value = float(params[name])
         if not math.isfinite(value):
             raise ParamsError(f"{path}: {name} is {value}")
@@ -144,8 +187,9 @@ def write_params(path, params):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_params(path):
+def read_params(path, leave_out=()):
     path = Path(path)
+    leave_out = _left_out(path, leave_out)
     try:
         text = path.read_text()
     except FileNotFoundError:
@@ -159,7 +203,7 @@ def read_params(path):
         if len(fields) != 2:
             raise ParamsError(f"{path}:{number}: expected 'name value', got {stripped!r}")
         name, value = fields
-        if name not in REQUIRED:
+        if name not in REQUIRED or name in leave_out:
             raise ParamsError(f"{path}:{number}: unknown name {name!r}")
         if name in params:
             raise ParamsError(f"{path}:{number}: {name} given twice")
@@ -169,7 +213,7 @@ def read_params(path):
             raise ParamsError(f"{path}:{number}: {name} value {value!r} is not a number") from None
         if not math.isfinite(params[name]):
             raise ParamsError(f"{path}:{number}: {name} value {value!r} is not finite")
-    missing = [name for name in REQUIRED if name not in params]
+    missing = [name for name in REQUIRED if name not in params and name not in leave_out]
     if missing:
         raise ParamsError(f"{path}: no value for {', '.join(missing[:5])}"
                           + (f" and {len(missing) - 5} more" if len(missing) > 5 else ""))
@@ -475,6 +519,28 @@ def reference_curve(header, netlist, vdd, code, work, temp, override=False):
     return frequencies, states
 
 
+def rail_restart(restart, vtune):
+    """A Restart at a window end moved to vtune: the state with the tuning node at vtune. Every
+    other net keeps its value, since none of their DC values depends on vtune (the varactor
+    gates carry no current), and the tank takes its new frequency at once."""
+    if TUNE_NODE not in restart.state:
+        raise FitError(f"the restart state holds no {TUNE_NODE}")
+    return Restart({**restart.state, TUNE_NODE: float(vtune)}, restart.period)
+
+
+def rail_frequencies(header, netlist, vdd, code, states, work, temp, override=False):
+    """(f at 0 V, f at vdd) of a rail band, each counted over RAIL_COUNT cycles from the restart of
+    the nearer window end (states: the reference band's Restarts at the plateau points) with
+    vtune held at the rail."""
+    frequencies = []
+    for side, restart, vtune in (("low", states[0], 0.0), ("high", states[-1], vdd)):
+        name = f"rail{code:02d}_t{temp:g}_{side}"
+        log = run(count_deck(header, netlist, vdd, code, vtune, rail_restart(restart, vtune),
+                             temp if override else None, count=RAIL_COUNT), work, name)
+        frequencies.append(plateau_frequencies(_checked(log, temp, name), count=RAIL_COUNT, plateaus=1)[0])
+    return tuple(frequencies)
+
+
 def interpolated_restart(code, references):
     """Restart of a band at vdd/2 from those of the reference bands (code to Restart): the state
     of interpolated_state and the period interpolated as its voltages are."""
@@ -546,6 +612,65 @@ def shared_curves(middles, references):
         high = np.interp(y, spans[:, 0], spans[:, 2])
         curves[code] = [float((y + low) ** -0.5), float(middle), float((y + high) ** -0.5)]
     return curves
+
+
+def rail_points(middles, rails):
+    """Every band's frequencies at 0 V and at vdd (VCO PAST THE PUMP WINDOW).
+
+    middles maps each code to its frequency at vdd/2; rails maps each rail band to its frequencies
+    at vdd/2, 0 V and vdd. The varactor term at a rail, 1/f^2 there less 1/f^2 at vdd/2, is
+    interpolated in 1/f^2 at vdd/2 and held at the nearer rail band outside them.
+    """
+    if not rails:
+        raise FitError("the fall-off past the window needs one rail band or more")
+    rows = []
+    for code, (middle, zero, top) in rails.items():
+        if not zero < middle < top:
+            raise FitError(f"rail band {code} at 0 V, vdd/2 and vdd gives {zero / 1e6:.2f}, "
+                           f"{middle / 1e6:.2f} and {top / 1e6:.2f} MHz, which do not rise with vtune")
+        rows.append((middle ** -2, zero ** -2 - middle ** -2, top ** -2 - middle ** -2))
+    spans = np.array(sorted(rows))
+    if np.any(np.diff(spans[:, 0]) <= 0):
+        raise FitError("two rail bands share one frequency at vdd/2")
+    points = {}
+    for code, middle in middles.items():
+        if code in rails:
+            points[code] = tuple(float(f) for f in rails[code][1:])
+            continue
+        y = middle ** -2
+        points[code] = (float((y + np.interp(y, spans[:, 0], spans[:, 1])) ** -0.5),
+                        float((y + np.interp(y, spans[:, 0], spans[:, 2])) ** -0.5))
+    return points
+
+
+def tail_width(rise, slope, distance):
+    """Width w (V) of the tail slope w (1 - exp(-x / w)) that rises by rise over x = distance past
+    the window's end, where the gain is slope (Hz/V)."""
+    if not (slope > 0 and distance > 0):
+        raise FitError(f"a gain of {slope / 1e6:.2f} MHz/V at the window's end and {distance:.3f} V "
+                       "to the rail")
+    share = rise / (slope * distance)
+    # share = (1 - exp(-u)) / u with u = distance / w, which falls from 1 at u = 0 toward 0
+    if not TAIL_SHARE[0] < share < TAIL_SHARE[1]:
+        raise FitError(f"the band tunes {rise / 1e6:.2f} MHz over the {distance:.3f} V past the window, "
+                       f"{share:.3f} of what the gain at its end gives straight on")
+    u = brentq(lambda u: -np.expm1(-u) / u - share, 1e-9, 1e4, xtol=1e-12)
+    return float(distance / u)
+
+
+def tail_widths(curves, rails, vdd):
+    """Width below and above the window of every band (code to (low, high), V), from its curve's
+    quadratic at the window's ends and its frequencies at the rails (rail_points)."""
+    points = plateau_points(vdd)
+    low, high = points[0], points[-1]
+    widths = {}
+    for code, curve in curves.items():
+        f0, f1, f2 = quadratic(points, curve)
+        zero, top = rails[code]
+        below = tail_width(f0 + f1 * low + f2 * low ** 2 - zero, f1 + 2 * f2 * low, low)
+        above = tail_width(top - (f0 + f1 * high + f2 * high ** 2), f1 + 2 * f2 * high, vdd - high)
+        widths[code] = (below, above)
+    return widths
 
 
 def quadratic(vtunes, frequencies):
@@ -1073,6 +1198,28 @@ def bias_start(header, netlist, vdd, work):
     return values["ready"] - BIAS_EN_EDGE
 
 
+# WINDOW COMPARATOR
+
+def switching_points(points):
+    """The six win_* parameters from the transistor comparator's switching points and delays:
+    exactly those keys, finite, each comparator's rising point at or above its falling one (no
+    negative hysteresis), the low end's below the high end's, and delays above zero."""
+    if set(points) != set(WINDOW):
+        raise FitError(f"the window comparator gives {', '.join(sorted(points))}, expected "
+                       f"{', '.join(WINDOW)}")
+    values = {name: float(points[name]) for name in WINDOW}
+    if not all(math.isfinite(value) for value in values.values()):
+        raise FitError(f"the window comparator gives values that are not finite: {values}")
+    if not values["win_lo_down_v"] <= values["win_lo_up_v"] < values["win_hi_down_v"] <= values["win_hi_up_v"]:
+        raise FitError("the window comparator's switching points are out of order: low end "
+                       f"{values['win_lo_down_v']:.4f} / {values['win_lo_up_v']:.4f} V, high end "
+                       f"{values['win_hi_down_v']:.4f} / {values['win_hi_up_v']:.4f} V (falling / rising)")
+    if not (values["win_lo_delay_s"] > 0 and values["win_hi_delay_s"] > 0):
+        raise FitError(f"window comparator delays of {values['win_lo_delay_s']:.3e} and "
+                       f"{values['win_hi_delay_s']:.3e} s")
+    return values
+
+
 # FIT AT ONE CORNER
 
 def check_temperature_shift(curves, other_curves, temp, other):
@@ -1097,16 +1244,16 @@ def fit(header, netlist, vdd, temp, work, workers=6):
     """
     from concurrent.futures import ThreadPoolExecutor
 
-    from . import pump
+    from . import tunewin
 
     work = Path(work)
     start = child_cpu_seconds()
     other = other_temperature(temp)
     points = plateau_points(vdd)
 
-    # VCO BANDS AT BOTH TEMPERATURES, PUMP, PRESET AND BIAS
-    # The reference bands run over the whole window, the others at vdd/2 alone, each restarted
-    # from the reference bands' states once those are known.
+    # VCO BANDS AT BOTH TEMPERATURES, PUMP, WINDOW COMPARATOR, PRESET AND BIAS
+    # The reference bands run over the whole window, the others at vdd/2 alone, and the rail
+    # bands at both rails, each restarted from the reference bands' states once those are known.
     with ThreadPoolExecutor(max_workers=workers) as pool:
         def references(folder, at, override):
             return {code: pool.submit(reference_curve, header, netlist, vdd, code, work / folder, at,
@@ -1119,24 +1266,30 @@ def fit(header, netlist, vdd, temp, work, workers=6):
                                         interpolated_restart(code, starts), work / folder,
                                         f"band{code:02d}_t{at:g}_p1_count0", at, override)
                       for code in range(CODES) if code not in REFERENCE_BANDS}
-            return {code: frequencies for code, (frequencies, _) in done.items()}, middle
+            rails = {code: pool.submit(rail_frequencies, header, netlist, vdd, code, done[code][1],
+                                       work / folder, at, override) for code in RAIL_BANDS}
+            return {code: frequencies for code, (frequencies, _) in done.items()}, middle, rails
 
         here = references("vco", temp, False)
         there = references("vco_other", other, True)
         pump_job = pool.submit(pump.measure, header, netlist, vdd, work / "pump")
+        window_job = pool.submit(tunewin.switching_points, header, netlist, vdd, work / "tunewin")
         preset_job = pool.submit(preset_source, header, netlist, vdd, work / "preset")
         bias_job = pool.submit(bias_start, header, netlist, vdd, work / "bias")
         here = middles(here, "vco", temp, False)
         there = middles(there, "vco_other", other, True)
 
-        def collect(whole, middle):
+        def collect(whole, middle, rails):
             frequencies = {code: job.result() for code, job in middle.items()}
             frequencies.update({code: curve[1] for code, curve in whole.items()})
-            return shared_curves(dict(sorted(frequencies.items())), whole)
+            frequencies = dict(sorted(frequencies.items()))
+            rails = {code: (whole[code][1], *job.result()) for code, job in rails.items()}
+            return shared_curves(frequencies, whole), rail_points(frequencies, rails)
 
-        curves = collect(*here)
-        other_curves = collect(*there)
+        curves, rails = collect(*here)
+        other_curves, other_rails = collect(*there)
         shift = check_temperature_shift(curves, other_curves, temp, other)
+        tails = {"vco": tail_widths(curves, rails, vdd), "vco_other": tail_widths(other_curves, other_rails, vdd)}
 
         # BLOCKS NEAR THE MIDDLE CHANNEL
         near = min(range(CODES), key=lambda code: abs(curves[code][1] - vco.NEAR_CHANNEL))
@@ -1147,6 +1300,7 @@ def fit(header, netlist, vdd, temp, work, workers=6):
         filtered = filter_job.result()
         preset_voltage, preset_tau = preset_job.result()
         pumped = pump_job.result()
+        window = switching_points(window_job.result())
         startup = startup_job.result()
         params = {
             "bias_start_s": bias_job.result(),
@@ -1160,17 +1314,23 @@ def fit(header, netlist, vdd, temp, work, workers=6):
         for code in range(CODES):
             for power, value in enumerate(quadratic(points, table[code])):
                 params[f"{prefix}_f{power}_{code}"] = value
-    for name in ("pfd_reset_s", "lockerr_sample_s", "lockerr_lead_s", "cp_up_a", "cp_dn_a",
-                 "cp_bleed_a", "cp_q_offset_c"):
+    for prefix, widths in tails.items():
+        for code, pair in widths.items():
+            for side, width in zip(TAIL_SIDES, pair):
+                params[f"{prefix}_tail_{side}_{code}"] = width
+    for name in ["pfd_reset_s", "lockerr_sample_s", "lockerr_lead_s", "cp_up_a", "cp_dn_a",
+                 "cp_bleed_a", "cp_q_offset_c"] + PUMP_COMPLIANCE:
         if name not in pumped:
             raise FitError(f"the pump bench gives no {name}")
         params[name] = float(pumped[name])
     params.update(filtered)
+    params.update(window)
     # The Thevenin resistance is the one that gives C1 its measured settling.
     params["lf_v_preset"] = preset_voltage
     params["lf_r_preset"] = preset_tau / filtered["lf_c1"]
     params["vdd"] = vdd
     details = {"curves": curves, "other_curves": other_curves, "other_temp": other, "shift": shift,
+               "rails": rails, "other_rails": other_rails, "tails": tails,
                "near_band": near, "pump": pumped, "startup": startup,
                "cpu_s": child_cpu_seconds() - start}
     return params, details

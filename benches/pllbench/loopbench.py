@@ -269,9 +269,11 @@ def settling_start(coefficients, f_channel, vtune):
 
 
 def model_params(band_curve, code, pump_figures, divider_delay, filter_values, vdd):
-    """Parameter file entries: the channel's band, pump, divider and filter from this corner's block
-    runs. Bands other than the channel's, the start-up and preset entries and the lock error's
-    timing keep the plan's values; the step bench reads none of them."""
+    """Parameter file entries: the channel's band, pump with its compliance, divider and filter from
+    this corner's block runs. Bands other than the channel's, the start-up and preset entries and
+    the lock error's timing keep the plan's values; the step bench reads none of them. The VCO's
+    fall-off past the window and the window comparator are left out (fit.OPTIONAL): the step runs
+    stay near lock, and the model stops if vtune leaves the window."""
     low, high = vco.window(vdd)
     params = {"bias_start_s": 1.0e-6, "vco_start_s": 1.0e-6, "vco_vlow": low, "vco_vhigh": high,
               "lf_r_preset": 150.0, "lf_v_preset": vdd / 2, "vdd": vdd, "div_delay_s": divider_delay}
@@ -283,7 +285,7 @@ def model_params(band_curve, code, pump_figures, divider_delay, filter_values, v
             params[f"vco_{name}_{k}"] = value
         for name, value in zip(("f0", "f1", "f2"), (plan[0] - 21.9e6, plan[1], plan[2])):
             params[f"vco_other_{name}_{k}"] = value
-    for name in ("cp_up_a", "cp_dn_a", "cp_bleed_a", "cp_q_offset_c", "pfd_reset_s"):
+    for name in ["cp_up_a", "cp_dn_a", "cp_bleed_a", "cp_q_offset_c", "pfd_reset_s"] + fit.PUMP_COMPLIANCE:
         params[name] = pump_figures[name]
     params.update(PLAN_LOCK_ERROR)
     params.update(filter_values)
@@ -527,12 +529,13 @@ def main(channel=CHANNEL):
     before = ngspice.cpu_minutes()
     params_path = work / "model_params.txt"
     fit.write_params(params_path, model_params(band_curve, code, pump_figures, divider_delay,
-                                               filter_values, vdd))
+                                               filter_values, vdd), leave_out=fit.OPTIONAL)
     with params_path.open("a") as file:
-        file.write(f"# band {code}, the pump, detector, divider and filter come from this corner's block "
-                   "runs; the other bands, the other temperature, the start-up and preset entries and "
-                   "the lock error's sample and lead times hold the plan's values, which the step bench "
-                   "does not read\n")
+        file.write(f"# band {code}, the pump with its compliance, detector, divider and filter come from "
+                   "this corner's block runs; the other bands, the other temperature, the start-up and "
+                   "preset entries and the lock error's sample and lead times hold the plan's values, "
+                   "which the step bench does not read; the fall-off past the window and the window "
+                   "comparator are left out\n")
     folder = work / "model"
     folder.mkdir(parents=True, exist_ok=True)
     # The model's filter starts where its own band curve gives the channel. Its offset from the

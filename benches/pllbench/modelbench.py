@@ -10,7 +10,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import ble, fit, mash, ngspice, settling, spur, vco
+from . import ble, fit, mash, ngspice, pump, settling, spur, vco
 
 ROOT = Path(__file__).resolve().parents[2]
 TESTBENCH = ROOT / "build" / "model" / "Vtb_piafrac"
@@ -22,9 +22,21 @@ CHANNELS = range(40)
 COUNT = 2.4e6               # Hz, one count of the 1024-cycle band choice
 BAND_HZ = settling.BAND
 HOP_LIMIT = 20e-6           # s, a table hop settles within this (specification)
-TRACE_COLUMNS = ("t_s", "f_hz", "vtune", "band", "preset", "locked", "lost", "fault", "state")
+COLD_LIMIT = 60e-6          # s, and a cold start within this, as does a hop that falls back
+TRACE_COLUMNS = ("t_s", "f_hz", "vtune", "band", "preset", "locked", "lost", "fault", "state",
+                 "winlo", "winhi")
 SWEEP_COLUMNS = ("t_s", "f_hz")
-KEYS = ("start_s", "lock_s", "band", "search", "fault_cause", "channel")
+CHANGE_COLUMNS = ("t_s", "winlo", "winhi", "preset", "locked", "state")
+KEYS = ("start_s", "lock_s", "band", "search", "fault_cause", "channel", "stored", "refilled", "searched")
+
+# THE LOGIC'S TIMES
+# Reset values of the control logic: the lock hold-off, which must exceed the longest settling
+# from the loop's close by 20% (DR26), and the persistence of a window end before a table hop
+# falls back, which must be at least twice the longest excursion of a healthy run (DR25).
+HOLDOFF_S = 1344 / 96e6
+HOLDOFF_MARGIN = 0.20
+PERSISTENCE_S = 192 / 96e6
+PERSISTENCE_RATIO = 2.0
 
 # RUN LENGTHS
 # Each run goes at least 40 us past the settling point (the architecture, Budgets): cold start
@@ -32,7 +44,7 @@ KEYS = ("start_s", "lock_s", "band", "search", "fault_cause", "channel")
 COLD_RUN_US = 110
 HOP_RUN_US = 180
 HOLD_RUN_US = 150
-TEMPERATURE_RUN_US = 260
+STALE_RUN_US = 110
 TIMEOUT_S = 600
 WORKERS = 4
 
@@ -42,6 +54,8 @@ WORKERS = 4
 # mean frequency over every 4 reference cycles, 24 samples a 1 us window.
 SWEEP_HOP_US = 80
 SWEEP_EVERY = 4
+# The temperature sweep gives each hop room for a fallback: the cold-start limit and 40 us past it.
+TEMPERATURE_HOP_US = 110
 CPU_LINE = re.compile(r"^- Verilator: cpu ([0-9.eE+-]+) s", re.MULTILINE)
 
 
@@ -150,20 +164,133 @@ def run_testbench(scenario, params_path, folder, run_us, columns=TRACE_COLUMNS, 
 
 # TIMING (DR13) AND LOCK FLAG
 
-def settle_after(trace, channel, command):
-    """Settling time from the command, and the time lock first rises after it (or None).
+class Timing(NamedTuple):
+    what: str
+    command: float          # s
+    settled: float          # s from the command (DR13)
+    lock: float             # s from the command to the lock flag's rise
+    close: float            # s from the command to the loop's last close at or before settling
+    excursion: float        # s, longest run of winlo or winhi from that close to the lock
+    healthy: bool           # no fallback: its excursion counts against the persistence time
 
-    Raises if the lock flag rises before the frequency has settled.
-    """
-    t = trace["t_s"]
-    error = trace["f_hz"] - target_hz(channel)
-    settled = settling.settle_time(t, error, command)
-    after = np.flatnonzero((t > command) & (trace["locked"] > 0.5))
-    lock = float(t[after[0]]) if after.size else None
-    if lock is not None and lock < command + settled:
-        raise BenchError(f"channel {channel}: lock rises {(lock - command) * 1e6:.3f} us after the "
-                         f"command, before the frequency settles at {settled * 1e6:.3f} us")
-    return settled, lock
+    @property
+    def margin(self):
+        """Lock flag after settling (s); below zero the flag rose early."""
+        return self.lock - self.settled
+
+    @property
+    def from_close(self):
+        """Settling from the loop's close (s), which the lock hold-off must exceed."""
+        return max(self.settled - self.close, 0.0)
+
+
+def closes(t, preset, after):
+    """Times at which preset falls after `after`: the first sample with preset low that follows one
+    with it high."""
+    t, preset = np.asarray(t), np.asarray(preset) > 0.5
+    falls = np.flatnonzero(preset[:-1] & ~preset[1:]) + 1
+    return t[falls[t[falls] > after]]
+
+
+def last_close(t, preset, command, settled_at):
+    """The loop's last close after the command and at or before settled_at (s), or its first close
+    if it settled before closing; a run that never closes raises."""
+    found = closes(t, preset, command)
+    if found.size == 0:
+        raise BenchError(f"the loop never closes after the command at {command * 1e6:.3f} us")
+    before = found[found <= settled_at]
+    return float(before[-1] if before.size else found[0])
+
+
+def high_runs(t, level, start, end):
+    """(begin, end) of each run of level high between start and end (s). Each sample holds until the
+    next one, and the last until end."""
+    t, high = np.asarray(t, dtype=float), np.asarray(level) > 0.5
+    if t.size == 0 or end <= start:
+        return []
+    edges = np.flatnonzero(np.diff(high.astype(int)) != 0) + 1
+    bounds = np.concatenate(([0], edges, [t.size]))
+    runs = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        if not high[first]:
+            continue
+        begin = max(t[first], start)
+        stop = min(t[last] if last < t.size else end, end)
+        if stop > begin:
+            runs.append((float(begin), float(stop)))
+    return runs
+
+
+def longest_excursion(t, winlo, winhi, start, end):
+    """(duration, side) of the longest run of winlo or winhi high between start and end (s);
+    (0.0, None) without one."""
+    best = (0.0, None)
+    for side, level in (("low", winlo), ("high", winhi)):
+        for begin, stop in high_runs(t, level, start, end):
+            if stop - begin > best[0]:
+                best = (stop - begin, side)
+    return best
+
+
+def first_lock(t, locked, command, what):
+    """Time of the lock flag's first rise after the command (s); a run without one raises."""
+    after = np.flatnonzero((np.asarray(t) > command) & (np.asarray(locked) > 0.5))
+    if after.size == 0:
+        raise BenchError(f"{what}: lock never rises")
+    return float(t[after[0]])
+
+
+def timing(what, command, settled, lock, changes, healthy=True):
+    """A run's Timing from its settling (s from the command), its lock flag (absolute s) and the
+    trace or change log that holds t_s, preset, winlo and winhi."""
+    close = last_close(changes["t_s"], changes["preset"], command, command + settled)
+    excursion, _ = longest_excursion(changes["t_s"], changes["winlo"], changes["winhi"], close, lock)
+    return Timing(what, command, settled, lock - command, close - command, excursion, healthy)
+
+
+def run_timing(trace, channel, command, what, healthy=True):
+    """Timing of a run with a full trace: settling from the frequency error, the lock flag's first
+    rise, the close and the window's longest excursion. An early lock flag is a figure, not an
+    error (lock_margin)."""
+    settled = settling.settle_time(trace["t_s"], trace["f_hz"] - target_hz(channel), command)
+    lock = first_lock(trace["t_s"], trace["locked"], command, what)
+    return timing(what, command, settled, lock, trace, healthy)
+
+
+def lock_margin(timings):
+    """The Timing with the least lock margin (the first of equals)."""
+    if not timings:
+        raise BenchError("no timed runs for the lock margin")
+    return min(timings, key=lambda run: run.margin)
+
+
+def longest_from_close(timings):
+    """The Timing that settles last from its loop's close (the first of equals)."""
+    if not timings:
+        raise BenchError("no timed runs for the settling from the close")
+    return max(timings, key=lambda run: run.from_close)
+
+
+def longest_excursion_run(timings):
+    """The healthy Timing whose window goes out for longest (the first of equals); none raises."""
+    healthy = [run for run in timings if run.healthy]
+    if not healthy:
+        raise BenchError("no healthy runs for the window excursion")
+    return max(healthy, key=lambda run: run.excursion)
+
+
+def holdoff_margin(longest, holdoff=HOLDOFF_S):
+    """How far the hold-off exceeds the longest settling from the close, as a share of it."""
+    if not longest > 0:
+        raise BenchError(f"longest settling from the close of {longest * 1e6:.3f} us")
+    return holdoff / longest - 1
+
+
+def persistence_ratio(excursion, persistence=PERSISTENCE_S):
+    """The persistence time over the longest healthy excursion; inf without one."""
+    if excursion < 0:
+        raise BenchError(f"window excursion of {excursion * 1e6:.3f} us")
+    return persistence / excursion if excursion > 0 else float("inf")
 
 
 def check_hold(trace, channel, since):
@@ -267,12 +394,21 @@ class Hop(NamedTuple):
     group: str
     start: int
     end: int
-    band: int
+    band: int               # at the end of the hop
+    stored: int             # the entry the hop loaded
+    search: bool
+    refilled: bool          # a fill left the final band in the channel's entry
     command: float          # s
     settled: float          # s from the command (DR13)
     lock: float             # s from the command to the lock flag
+    close: float            # s from the command to the loop's last close at or before settling
+    excursion: float        # s, longest run of winlo or winhi from that close to the lock
     t: np.ndarray           # s, the trace around the hop
     f_hz: np.ndarray
+
+    def timing(self, healthy=True):
+        return Timing(f"{self.group} hop {self.start} to {self.end}", self.command, self.settled, self.lock,
+                      self.close, self.excursion, healthy)
 
 
 def farthest(channel):
@@ -305,12 +441,18 @@ def sweep_plans(sequence=None):
             "sequence": (sequence, ["sequence"] * (len(sequence) - 1))}
 
 
-def sweep_hops(events, trace, visits, groups, preset):
-    """The timed hops of one sweep, each cut from the trace between its command and the next.
+def temperature_plan():
+    """The temperature sweep: every channel from the one below it, after channel 39."""
+    visits = [39] + list(CHANNELS)
+    return visits, ["temperature"] * (len(visits) - 1)
 
-    Raises on a hop that searches, never raises the lock flag, raises it before the frequency
-    settles or holds a band outside the DR8 bound; a hop that settles late is returned and judged
-    by the row.
+
+def sweep_hops(events, trace, changes, visits, groups):
+    """The timed hops of one sweep, each cut from the trace and the change log between its command
+    and the next.
+
+    Raises on a hop that reports another channel, never raises the lock flag or has no trace; an
+    early lock flag or a late settling is returned and judged by the rows.
     """
     if len(events) != len(visits) - 1 or len(groups) != len(events):
         raise BenchError(f"sweep of {len(visits) - 1} hops: {len(events)} commands in the testbench output")
@@ -321,8 +463,9 @@ def sweep_hops(events, trace, visits, groups, preset):
         what = f"{groups[k]} hop {start} to {end}"
         if event.get("channel") != end:
             raise BenchError(f"{what}: the testbench reports channel {event.get('channel')}")
-        if event["search"]:
-            raise BenchError(f"{what}: the table hop started a search")
+        missing = [key for key in ("stored", "refilled") if key not in event]
+        if missing:
+            raise BenchError(f"{what}: the testbench reports no {', '.join(missing)}")
         command = event["start_s"]
         later = events[k + 1]["start_s"] if k + 1 < len(events) else np.inf
         if later <= command:
@@ -334,14 +477,28 @@ def sweep_hops(events, trace, visits, groups, preset):
         settled = settling.settle_time(t[keep], error, command)
         if event["lock_s"] < 0:
             raise BenchError(f"{what}: lock never rises")
-        lock = event["lock_s"] - command
-        if lock < settled:
-            raise BenchError(f"{what}: lock rises {lock * 1e6:.3f} us after the command, before the "
-                             f"frequency settles at {settled * 1e6:.3f} us")
-        band = int(event["band"])
-        check_band(preset, target_hz(end), band)
-        hops.append(Hop(groups[k], start, end, band, command, settled, lock, t[keep], trace["f_hz"][keep]))
+        # the change log's line at or before the command holds the levels at the command
+        first = np.searchsorted(changes["t_s"], command, side="right") - 1
+        last = np.searchsorted(changes["t_s"], later, side="left")
+        if first < 0 or last <= first:
+            raise BenchError(f"{what}: no change log around the command at {command * 1e6:.3f} us")
+        window = {name: column[first:last] for name, column in changes.items()}
+        run = timing(what, command, settled, event["lock_s"], window)
+        hops.append(Hop(groups[k], start, end, int(event["band"]), int(event["stored"]), bool(event["search"]),
+                        bool(event["refilled"]), command, settled, run.lock, run.close, run.excursion,
+                        t[keep], trace["f_hz"][keep]))
     return hops
+
+
+def check_table_hop(hop, preset):
+    """A table hop at the corner's temperature loads its entry, starts no search and holds a band
+    inside the DR8 bound."""
+    what = f"{hop.group} hop {hop.start} to {hop.end}"
+    if hop.search:
+        raise BenchError(f"{what}: the table hop started a search")
+    if hop.band != hop.stored:
+        raise BenchError(f"{what}: ends on band {hop.band}, its entry holds {hop.stored}")
+    check_band(preset, target_hz(hop.end), hop.band)
 
 
 def verilator_cpu(text):
@@ -352,16 +509,19 @@ def verilator_cpu(text):
     return float(found[0])
 
 
-def run_sweep(visits, groups, params_path, folder, preset):
+def run_sweep(visits, groups, params_path, folder, temperature=False, hop_us=SWEEP_HOP_US):
     """One sweep in the testbench and its hops; returns (hops, cpu_s) with the simulator's CPU
-    and this thread's CPU for reading and timing."""
+    and this thread's CPU for reading and timing. With temperature set the hops run at the other
+    end of the temperature range."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "hops.txt").write_text("".join(f"{channel}\n" for channel in visits))
     begin = time.thread_time()
-    events, trace = run_testbench("sweep", params_path, folder, SWEEP_HOP_US, SWEEP_COLUMNS,
-                                  hops=folder / "hops.txt", hop_us=SWEEP_HOP_US, trace_every=SWEEP_EVERY)
-    hops = sweep_hops(events, trace, visits, groups, preset)
+    events, trace = run_testbench("sweep", params_path, folder, hop_us, SWEEP_COLUMNS,
+                                  hops=folder / "hops.txt", hop_us=hop_us, trace_every=SWEEP_EVERY,
+                                  changes=folder / "changes.txt", temperature=int(temperature))
+    changes = read_trace(folder / "changes.txt", CHANGE_COLUMNS)
+    hops = sweep_hops(events, trace, changes, visits, groups)
     simulator = verilator_cpu((folder / "stdout.txt").read_text())
     return hops, simulator + time.thread_time() - begin
 
@@ -387,75 +547,106 @@ def group_lines(hops):
     return lines
 
 
-def temperature_class(params, band, channel):
-    """Where a band stored at the corner's temperature stands at the other end of the range:
-    'inside' the DR8 bound, 'outside' the pump window, or 'between' (either outcome holds)."""
-    target = target_hz(channel)
-    preset = preset_frequencies(params, "vco_other")
-    if abs(preset[band] - target) <= band_bound(preset, target):
-        return "inside"
-    if band_vtune(params, band, target, "vco_other") is None:
-        return "outside"
-    return "between"
+# TEMPERATURE CASE (DR30) AND STALE TABLE
+# C1 creeps onto its lock point on the R1 C1 tail, so a lock point just past a switching point is
+# crossed so late that the lock flag may rise first, and the window then sets the drift bit instead
+# (DR31). Past the guard the crossing comes within about ten us of the close (2 us times ln of a
+# 0.3 V approach over 2 mV), early enough to fall back.
+EDGE_GUARD_V = 2e-3
 
-
-def check_temperature_hop(params, channel, stored, final, searched, settled):
-    """Outcome of a table hop at the other temperature, raising where it breaks DR17.
-
-    A stored band inside the DR8 bound must lock within 20 us with no search. A hop that falls
-    back must refill a band inside the bound at that temperature. A band outside the bound that
-    still reaches the channel may lock without a search, and then within 20 us as any table hop.
-    """
-    kind = temperature_class(params, stored, channel)
-    if searched:
-        if kind == "inside":
-            raise BenchError(f"temperature hop on channel {channel}: band {stored} lies inside the "
-                             "bound at the other temperature, but the hop searched")
-        check_band(preset_frequencies(params, "vco_other"), target_hz(channel), final)
-        return kind, "fell back and refilled"
-    if settled > HOP_LIMIT:
-        raise BenchError(f"temperature hop on channel {channel}: band {stored} ({kind}) locked without "
-                         f"a search but settled after {settled * 1e6:.2f} us")
-    return kind, "locked without a search"
-
-
-def temperature_channels(params):
-    """One channel whose nearest band stays inside the bound at the other temperature and one
-    whose band misses it, each the clearest case of its class.
-
-    Only channels whose nearest band is nearer by more than two counts are taken, because there
-    the search must pick it (DR16) and the stored band is known before the run.
-    """
+def unambiguous_bands(params):
+    """Channel to band, for the channels whose nearest band is nearer by more than two counts:
+    there the search must pick it (DR16), so the stored band is known before the run."""
     here = preset_frequencies(params)
-    there = preset_frequencies(params, "vco_other")
-    chosen = {}
+    found = {}
     for channel in CHANNELS:
         target = target_hz(channel)
         first, second = np.sort(np.abs(here - target))[:2]
-        if second - first <= 2 * COUNT:
+        if second - first > 2 * COUNT:
+            found[channel] = int(np.argmin(np.abs(here - target)))
+    return found
+
+
+def window_group(params, band, channel, prefix="vco_other"):
+    """Where the band's fitted curve puts the channel's lock point: 'inside' the pump window and
+    the comparator's switching points, 'outside' the window and EDGE_GUARD_V past both switching
+    points of an end, or at an 'edge' between, where either outcome holds."""
+    vtune = needed_vtune(params, band, target_hz(channel), prefix)
+    if vtune is None:
+        return "outside"
+    low = (params["vco_vlow"], params["win_lo_down_v"], params["win_lo_up_v"])
+    high = (params["vco_vhigh"], params["win_hi_down_v"], params["win_hi_up_v"])
+    if max(low) < vtune < min(high):
+        return "inside"
+    if vtune < min(low) - EDGE_GUARD_V or vtune > max(high) + EDGE_GUARD_V:
+        return "outside"
+    return "edge"
+
+
+def outside_distance(params, band, channel, prefix="vco"):
+    """How far the lock point lies past the pump window (V), inf where the curve never reaches it."""
+    vtune = needed_vtune(params, band, target_hz(channel), prefix)
+    if vtune is None:
+        return float("inf")
+    return max(params["vco_vlow"] - vtune, vtune - params["vco_vhigh"])
+
+
+def check_temperature_hop(params, hop):
+    """The group of a table hop at the other temperature (window_group), raising where its outcome
+    contradicts it: inside, no search and settled within 20 us; outside, a search that refills the
+    entry with a band inside the DR8 bound there and settles within the cold-start limit; at an
+    edge, either, within the cold-start limit."""
+    group = window_group(params, hop.stored, hop.end)
+    what = f"temperature hop {hop.start} to {hop.end} on stored band {hop.stored} ({group})"
+    if hop.search:
+        if group == "inside":
+            raise BenchError(f"{what}: the hop searched")
+        if not hop.refilled:
+            raise BenchError(f"{what}: the hop searched but left band {hop.band} out of the entry")
+        check_band(preset_frequencies(params, "vco_other"), target_hz(hop.end), hop.band)
+    elif group == "outside":
+        raise BenchError(f"{what}: the hop locked without a search")
+    elif hop.band != hop.stored:
+        raise BenchError(f"{what}: ends on band {hop.band} without a search")
+    limit = HOP_LIMIT if group == "inside" else COLD_LIMIT
+    if hop.settled > limit:
+        raise BenchError(f"{what}: settled after {hop.settled * 1e6:.2f} us, past {limit * 1e6:g} us")
+    return group
+
+
+def temperature_lines(params, hops):
+    """Checked groups of the temperature sweep: one line a group with its count and slowest hop,
+    and the counts and worst settling by group."""
+    groups = {group: [] for group in ("inside", "edge", "outside")}
+    for hop in hops:
+        groups[check_temperature_hop(params, hop)].append(hop)
+    lines, figures = [], {}
+    for group, members in groups.items():
+        figures[f"temperature_{group}_hops"] = len(members)
+        if not members:
+            lines.append(f"temperature group {group}: no hops")
             continue
-        band = int(np.argmin(np.abs(here - target)))
-        kind = temperature_class(params, band, channel)
-        slack = band_bound(there, target) - abs(there[band] - target)
-        score = slack if kind == "inside" else -slack
-        if kind != "between" and (kind not in chosen or score > chosen[kind][1]):
-            chosen[kind] = (channel, score)
-    return {kind: channel for kind, (channel, _) in chosen.items()}
+        worst = worst_hop(members)
+        searched = sum(hop.search for hop in members)
+        lines.append(f"temperature group {group}: {len(members)} hops, {searched} fell back and refilled, "
+                     f"worst {worst.start} to {worst.end} on stored band {worst.stored} (final {worst.band}) "
+                     f"settled {worst.settled * 1e6:.2f} us")
+        figures[f"temperature_{group}_worst_us"] = worst.settled * 1e6
+    return lines, figures
 
 
-def stored_band(trace, command):
-    """The band a table hop loads: the code on the preset pulse that follows the command."""
-    after = np.flatnonzero((trace["t_s"] > command) & (trace["preset"] > 0.5))
-    if after.size == 0:
-        raise BenchError(f"no preset after the command at {command * 1e6:.3f} us")
-    run = after[:np.argmax(np.diff(np.append(after, after[-1] + 2)) > 1) + 1]
-    return int(trace["band"][run[-1]])
-
-
-def cold_starts(params_path, work, pool):
-    jobs = {channel: pool.submit(run_testbench, "coldstart", params_path, work / f"coldstart_{channel:02d}",
-                                 COLD_RUN_US, channel=channel) for channel in CHANNELS}
-    return {channel: job.result() for channel, job in jobs.items()}
+def stale_case(params, preferred=19):
+    """(channel, searched band, stale band) of the stale-table hop: the channel nearest preferred
+    whose search must pick its band (unambiguous_bands) and that has a band two codes off whose
+    lock point lies outside the window at the corner's temperature, the farther outside of two."""
+    bands = unambiguous_bands(params)
+    for channel in sorted(bands, key=lambda c: (abs(c - preferred), c)):
+        band = bands[channel]
+        options = [(outside_distance(params, stale, channel), stale) for stale in (band - 2, band + 2)
+                   if 0 <= stale < fit.CODES and window_group(params, stale, channel, "vco") == "outside"]
+        if options:
+            return channel, band, max(options)[1]
+    raise BenchError("no channel has a band two codes off whose lock point lies outside the window")
 
 
 def one_event(events, what):
@@ -523,6 +714,78 @@ def hop_plot(path, hop, corner, view):
     plt.close(figure)
 
 
+# PRINTED FIGURES
+
+def fit_lines(params, details):
+    """The fit's pump compliance, fall-off past the window and window comparator, as printed."""
+    lines = []
+    for kind, name in (("up", "up"), ("dn", "down"), ("bleed", "bleed")):
+        for side, rail in (("low", "vss"), ("high", "vdd")):
+            points = ", ".join(f"{params[pump.compliance_name(kind, side, mv)] * 1e6:.2f}"
+                               for mv in reversed(pump.RAIL_MV))
+            lines.append(f"pump {name} toward {rail}: {points} uA at "
+                         f"{', '.join(str(mv) for mv in reversed(pump.RAIL_MV))} mV from it "
+                         f"({params[f'cp_{kind}_a'] * 1e6:.2f} uA at vdd/2)")
+    for prefix, label, rails in (("vco", "corner", details["rails"]), ("vco_other", "other", details["other_rails"])):
+        for code in fit.RAIL_BANDS:
+            lines.append(f"band {code} at the {label} temperature: {rails[code][0] / 1e6:.2f} MHz at 0 V and "
+                         f"{rails[code][1] / 1e6:.2f} MHz at vdd, fall-off width "
+                         f"{params[f'{prefix}_tail_low_{code}']:.3f} V below the window and "
+                         f"{params[f'{prefix}_tail_high_{code}']:.3f} V above")
+        for side in fit.TAIL_SIDES:
+            widths = [params[f"{prefix}_tail_{side}_{code}"] for code in range(fit.CODES)]
+            lines.append(f"fall-off width {'below' if side == 'low' else 'above'} the window at the {label} "
+                         f"temperature: {min(widths):.3f} to {max(widths):.3f} V over the 16 bands")
+    lines.append(f"window comparator: low end {params['win_lo_down_v']:.4f} V falling, {params['win_lo_up_v']:.4f} V "
+                 f"rising, delay {params['win_lo_delay_s'] * 1e6:.3f} us; high end {params['win_hi_up_v']:.4f} V "
+                 f"rising, {params['win_hi_down_v']:.4f} V falling, delay {params['win_hi_delay_s'] * 1e6:.3f} us")
+    return lines
+
+
+def timing_lines(timings):
+    """Lock margin, window excursion and settling from the close over every timed run, with the
+    run that gave each and the logic's times against them."""
+    least = lock_margin(timings)
+    widest = longest_excursion_run(timings)
+    slowest = longest_from_close(timings)
+    ratio = persistence_ratio(widest.excursion)
+    lines = [f"least lock margin: {least.what}, settled {least.settled * 1e6:.3f} us and lock flag "
+             f"{least.lock * 1e6:.3f} us after the command ({len(timings)} runs)",
+             f"lock_margin_us = {least.margin * 1e6:.3f}"]
+    if widest.excursion > 0:
+        lines += [f"longest window excursion of a healthy run: {widest.what}, {widest.excursion * 1e6:.3f} us "
+                  f"between the close and the lock; persistence {PERSISTENCE_S * 1e6:.2f} us",
+                  f"window_excursion_us = {widest.excursion * 1e6:.3f}",
+                  f"window_persistence_ratio = {ratio:.2f}"]
+    else:
+        lines += [f"no healthy run showed the window out between its close and its lock, so the "
+                  f"persistence of {PERSISTENCE_S * 1e6:.2f} us has no excursion to exceed",
+                  "window_excursion_us = 0.000"]
+    margin = holdoff_margin(slowest.from_close)
+    lines += [f"longest settling from the loop's close: {slowest.what}, {slowest.from_close * 1e6:.3f} us "
+              f"(closed {slowest.close * 1e6:.3f} us and settled {slowest.settled * 1e6:.3f} us after the "
+              f"command); hold-off {HOLDOFF_S * 1e6:.2f} us",
+              f"settle_from_close_max_us = {slowest.from_close * 1e6:.3f}",
+              f"holdoff_margin_pct = {margin * 100:.1f}"]
+    return lines
+
+
+def logic_times_met(timings):
+    """Messages for the logic's times that the runs break: the hold-off under 20% above the
+    longest settling from the close (DR26), the persistence under twice the longest excursion."""
+    problems = []
+    slowest = longest_from_close(timings)
+    if holdoff_margin(slowest.from_close) < HOLDOFF_MARGIN:
+        problems.append(f"the hold-off of {HOLDOFF_S * 1e6:.2f} us exceeds the longest settling from the "
+                        f"close ({slowest.what}, {slowest.from_close * 1e6:.3f} us) by less than "
+                        f"{HOLDOFF_MARGIN:.0%}")
+    widest = longest_excursion_run(timings)
+    if persistence_ratio(widest.excursion) < PERSISTENCE_RATIO:
+        problems.append(f"the persistence of {PERSISTENCE_S * 1e6:.2f} us is less than twice the longest "
+                        f"window excursion ({widest.what}, {widest.excursion * 1e6:.3f} us)")
+    return problems
+
+
 # MAIN
 
 def main():
@@ -551,6 +814,8 @@ def main():
                  "cp_q_offset_c", "pfd_reset_s", "lockerr_sample_s", "lockerr_lead_s", "lf_r1", "lf_c1",
                  "lf_c2", "lf_r3", "lf_c3", "lf_r_preset", "lf_v_preset"):
         print(f"fitted {name} {params[name]:.4g}")
+    for line in fit_lines(params, details):
+        print(line)
     start = details["startup"]
     print(f"VCO start from en low with preset high (band {details['near_band']}): reference current "
           f"{start['reference_a'] * 1e6:.1f} uA, at 90% {start['reference_ready_s'] * 1e6:.3f} us after "
@@ -560,7 +825,7 @@ def main():
     print(f"vco_running_us = {start['running_s'] * 1e6:.4f}")
     print(f"vco_gate_settled_us = {start['gate_settled_s'] * 1e6:.4f}")
     print(f"fit_cpu_min = {details['cpu_s'] / 60:.2f}")
-    for name, prefix in (("plateau", "band"), ("held", "held"), ("startup", "startup"), ("swing", "swing"),
+    for name, prefix in (("plateau", "band"), ("rails", "rail"), ("held", "held"), ("startup", "startup"), ("swing", "swing"),
                          ("pump", "transfer"), ("pump_currents", "currents"), ("divider", "divider"),
                          ("filter", "filter"), ("preset", "preset"), ("bias", "bias")):
         cost = ngspice.profile(prefix=prefix)
@@ -594,8 +859,11 @@ def main():
     print(f"coldstart_worst_channel = {result['worst_cold']}")
     print(f"hop_worst_from = {result['worst_hop'][0]}")
     print(f"hop_worst_to = {result['worst_hop'][1]}")
-    print(f"temperature_locked_without_search = {int('locked without a search' in result['outcomes'])}")
-    print(f"temperature_fell_back = {int('fell back and refilled' in result['outcomes'])}")
+    for name, value in result["temperature"].items():
+        print(f"{name} = {value:.3f}" if name.endswith("_us") else f"{name} = {value}")
+    for line in timing_lines(result["timings"]):
+        print(line)
+    print(f"fallback_settle_us = {result['fallback_settle'] * 1e6:.3f}")
     print(f"model_cpu_min = {result['cpu_s'] / 60:.2f}")
     print(f"hop_sweep_cpu_min = {result['sweep_cpu_s'] / 60:.2f}")
     print(f"hop_settle_us = {result['hop_settle'] * 1e6:.3f}")
@@ -603,72 +871,87 @@ def main():
     print(f"frac_spur_channel = {result['spur_channel']}")
     print(f"frac_spur_dbc = {result['frac_spur']:.2f}")
     print(f"bench_cpu_min = {ngspice.cpu_minutes():.2f}")
+    problems = logic_times_met(result["timings"])
+    if problems:
+        raise BenchError("; ".join(problems))
 
 
 def simulate(params, params_path, work, corner, other_temp, view):
-    """The model around the RTL: cold starts, hops (pairs and sweeps over every channel), hold and the
-    temperature case, with asserts."""
+    """The model around the RTL: cold starts, hops (pairs and sweeps over every channel), hold, the
+    temperature sweep and the stale-table hop, with asserts; every run's timing for the lock margin."""
     start_cpu = fit.child_cpu_seconds()
     preset = preset_frequencies(params)
+    timings = []
+    stale_channel, stale_searched, stale_band = stale_case(params)
+    folder = work / "model"
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        # COLD START ON EVERY CHANNEL
-        colds = cold_starts(params_path, work / "model", pool)
-        cold = {}
-        for channel, (events, trace) in colds.items():
-            event = one_event(events, f"cold start on channel {channel}")
-            band = int(event["band"])
-            distance = check_band(preset, target_hz(channel), band)
-            settled, lock = settle_after(trace, channel, event["start_s"])
-            if lock is None:
-                raise BenchError(f"cold start on channel {channel}: lock never rises")
-            entry = settling.first_entry(trace["t_s"], trace["f_hz"] - target_hz(channel), event["start_s"])
-            cold[channel] = (settled, lock - event["start_s"], band)
-            print(f"cold start channel {channel:2d}: band {band:2d} ({distance / 1e6:5.2f} MHz from the "
-                  f"channel at vdd/2), settled {settled * 1e6:6.2f} us, first entry {entry * 1e6:6.2f} us, "
-                  f"lock flag {(lock - event['start_s']) * 1e6:6.2f} us")
-        worst_cold = max(cold, key=lambda c: cold[c][0])
-
-        # HOPS
+        visits, groups = temperature_plan()
+        temperature_job = pool.submit(run_sweep, visits, groups, params_path, folder / "temperature",
+                                      True, TEMPERATURE_HOP_US)
+        cold_jobs = {channel: pool.submit(run_testbench, "coldstart", params_path,
+                                          folder / f"coldstart_{channel:02d}", COLD_RUN_US, channel=channel)
+                     for channel in CHANNELS}
         pairs = hop_pairs(params)
-        hop_jobs = {pair: pool.submit(run_testbench, "hop", params_path, work / "model" / f"hop_{pair[0]:02d}_{pair[1]:02d}",
+        hop_jobs = {pair: pool.submit(run_testbench, "hop", params_path, folder / f"hop_{pair[0]:02d}_{pair[1]:02d}",
                                       HOP_RUN_US, **{"from": pair[0], "to": pair[1]}) for pair in pairs}
         plans = sweep_plans()
-        sweep_jobs = {name: pool.submit(run_sweep, visits, groups, params_path,
-                                        work / "model" / f"sweep_{name}", preset)
+        sweep_jobs = {name: pool.submit(run_sweep, visits, groups, params_path, folder / f"sweep_{name}")
                       for name, (visits, groups) in plans.items()}
         near_integer, offset = spur_channel()
-        hold_job = pool.submit(run_testbench, "hold", params_path, work / "model" / "hold", HOLD_RUN_US,
+        hold_job = pool.submit(run_testbench, "hold", params_path, folder / "hold", HOLD_RUN_US,
                                channel=near_integer)
-        temperature = temperature_channels(params)
-        temperature_jobs = {kind: pool.submit(run_testbench, "temperature", params_path,
-                                              work / "model" / f"temperature_{kind}", TEMPERATURE_RUN_US,
-                                              **{"from": 39 if channel < 20 else 0, "to": channel})
-                            for kind, channel in temperature.items()}
+        stale_job = pool.submit(run_testbench, "stale", params_path, folder / "stale", STALE_RUN_US,
+                                channel=stale_channel, stale_band=stale_band,
+                                **{"from": farthest(stale_channel)})
+
+        # COLD START ON EVERY CHANNEL
+        colds = {channel: job.result() for channel, job in cold_jobs.items()}
+        cold = {}
+        for channel, (events, trace) in colds.items():
+            what = f"cold start on channel {channel}"
+            event = one_event(events, what)
+            band = int(event["band"])
+            distance = check_band(preset, target_hz(channel), band)
+            run = run_timing(trace, channel, event["start_s"], what)
+            timings.append(run)
+            cold[channel] = run
+            entry = settling.first_entry(trace["t_s"], trace["f_hz"] - target_hz(channel), event["start_s"])
+            print(f"cold start channel {channel:2d}: band {band:2d} ({distance / 1e6:5.2f} MHz from the "
+                  f"channel at vdd/2), settled {run.settled * 1e6:6.2f} us, first entry {entry * 1e6:6.2f} us, "
+                  f"lock flag {run.lock * 1e6:6.2f} us, closed {run.close * 1e6:6.2f} us, window out "
+                  f"{run.excursion * 1e6:.3f} us")
+        worst_cold = max(cold, key=lambda c: cold[c].settled)
+
+        # HOPS
         hops = []
         for pair, job in hop_jobs.items():
+            what = f"hop {pair[0]} to {pair[1]}"
             events, trace = job.result()
-            event = one_event(events, f"hop {pair[0]} to {pair[1]}")
+            event = one_event(events, what)
             if event["search"]:
-                raise BenchError(f"hop {pair[0]} to {pair[1]}: the table hop started a search")
-            settled, lock = settle_after(trace, pair[1], event["start_s"])
-            if lock is None:
-                raise BenchError(f"hop {pair[0]} to {pair[1]}: lock never rises")
-            hops.append(Hop("pairs", pair[0], pair[1], int(event["band"]), event["start_s"], settled,
-                            lock - event["start_s"], trace["t_s"], trace["f_hz"]))
-            print(f"hop {pair[0]:2d} to {pair[1]:2d}: band {int(event['band'])}, settled "
-                  f"{settled * 1e6:.2f} us, lock flag {(lock - event['start_s']) * 1e6:.2f} us")
+                raise BenchError(f"{what}: the table hop started a search")
+            run = run_timing(trace, pair[1], event["start_s"], what)
+            timings.append(run)
+            hops.append(Hop("pairs", pair[0], pair[1], int(event["band"]), int(event["band"]), False, False,
+                            run.command, run.settled, run.lock, run.close, run.excursion, trace["t_s"],
+                            trace["f_hz"]))
+            print(f"{what:>12}: band {int(event['band'])}, settled {run.settled * 1e6:.2f} us, lock flag "
+                  f"{run.lock * 1e6:.2f} us, window out {run.excursion * 1e6:.3f} us")
 
         # SWEEPS OVER ALL 40 CHANNELS
         sweep_cpu = 0.0
         for name, job in sweep_jobs.items():
             found, cpu = job.result()
+            for hop in found:
+                check_table_hop(hop, preset)
+                timings.append(hop.timing())
             hops += found
             sweep_cpu += cpu
         with open(work / f"hops_{corner}.txt", "w") as table:
-            table.write("group from to band settled_us lock_us\n")
+            table.write("group from to band settled_us lock_us close_us window_out_us\n")
             for hop in hops:
                 table.write(f"{hop.group} {hop.start} {hop.end} {hop.band} {hop.settled * 1e6:.3f} "
-                            f"{hop.lock * 1e6:.3f}\n")
+                            f"{hop.lock * 1e6:.3f} {hop.close * 1e6:.3f} {hop.excursion * 1e6:.3f}\n")
         for line in group_lines(hops):
             print(line)
         print(f"hop sequence: {' '.join(str(channel) for channel in plans['sequence'][0])}")
@@ -679,42 +962,72 @@ def simulate(params, params_path, work, corner, other_temp, view):
         # HOLD AND FRACTIONAL SPUR
         events, trace = hold_job.result()
         event = one_event(events, "hold")
-        settled, lock = settle_after(trace, near_integer, event["start_s"])
-        if lock is None:
-            raise BenchError(f"hold on channel {near_integer}: lock never rises")
+        run = run_timing(trace, near_integer, event["start_s"], f"hold on channel {near_integer}")
+        timings.append(run)
+        lock = event["start_s"] + run.lock
         held = check_hold(trace, near_integer, lock)
         locked_part = trace["t_s"] >= lock
         frac_spur = spur.frac_spur_dbc(trace["f_hz"][locked_part], target_hz(near_integer), offset)
-        print(f"hold on channel {near_integer}: locked from {(lock - event['start_s']) * 1e6:.2f} us to "
+        print(f"hold on channel {near_integer}: locked from {run.lock * 1e6:.2f} us to "
               f"{trace['t_s'][-1] * 1e6:.1f} us, 1 us mean error within {held / 1e3:.2f} kHz, "
               f"fractional spur {frac_spur:.1f} dBc at {offset / 1e6:.3f} MHz")
 
-        # SEARCH AT ONE TEMPERATURE, HOP AT THE OTHER (DR17)
-        outcomes = {}
-        for kind, job in temperature_jobs.items():
-            channel = temperature[kind]
-            events, trace = job.result()
-            event = one_event(events, f"temperature hop on channel {channel}")
-            stored = stored_band(trace, event["start_s"])
-            settled, lock = settle_after(trace, channel, event["start_s"])
-            if lock is None:
-                raise BenchError(f"temperature hop on channel {channel}: lock never rises")
-            kind, outcome = check_temperature_hop(params, channel, stored, int(event["band"]),
-                                                  bool(event["search"]), settled)
-            outcomes[outcome] = channel
-            vtune = needed_vtune(params, stored, target_hz(channel), "vco_other")
-            print(f"temperature hop on channel {channel}: stored band {stored} is {kind} at "
-                  f"{other_temp:g} C (it needs vtune {vtune:.3f} V), {outcome}, final band "
-                  f"{int(event['band'])}, settled {settled * 1e6:.2f} us, lock flag "
-                  f"{(lock - event['start_s']) * 1e6:.2f} us")
+        # SEARCH AT ONE TEMPERATURE, HOP AT THE OTHER (DR30)
+        found, temperature_cpu = temperature_job.result()
+        lines, temperature = temperature_lines(params, found)
+        for hop in found:
+            timings.append(Timing(f"temperature hop {hop.start} to {hop.end}", hop.command, hop.settled,
+                                  hop.lock, hop.close, hop.excursion, not hop.search))
+            vtune = needed_vtune(params, hop.stored, target_hz(hop.end), "vco_other")
+            print(f"temperature hop {hop.start:2d} to {hop.end:2d}: stored band {hop.stored:2d} "
+                  f"({window_group(params, hop.stored, hop.end)}, lock point "
+                  f"{'beyond the curve' if vtune is None else f'{vtune:.3f} V'} at {other_temp:g} C), "
+                  f"{'fell back to band ' + str(hop.band) if hop.search else 'no search'}, settled "
+                  f"{hop.settled * 1e6:.2f} us, lock flag {hop.lock * 1e6:.2f} us, window out "
+                  f"{hop.excursion * 1e6:.3f} us")
+        for line in lines:
+            print(line)
+        print(f"temperature sweep: {len(found)} table hops at {other_temp:g} C after a search of every "
+              f"channel at the corner's temperature, {temperature_cpu / 60:.2f} CPU-min")
+
+        # STALE TABLE
+        events, trace = stale_job.result()
+        what = f"stale-table hop on channel {stale_channel}"
+        event = one_event(events, what)
+        stale = check_stale(params, event, stale_channel, stale_searched, stale_band)
+        stale_run = run_timing(trace, stale_channel, event["start_s"], what, healthy=False)
+        timings.append(stale_run)
+        print(f"{what}: searched band {stale_searched}, entry written to band {stale_band} (lock point "
+              f"{stale}), fell back to band {int(event['band'])} and refilled it, settled "
+              f"{stale_run.settled * 1e6:.2f} us, lock flag {stale_run.lock * 1e6:.2f} us")
     model_cpu = fit.child_cpu_seconds() - start_cpu
 
     # PLOTS
     events, trace = colds[worst_cold]
     coldstart_plot(work / f"coldstart_{corner}.png", trace, worst_cold, events[-1]["start_s"],
-                   cold[worst_cold][0], cold[worst_cold][1] + events[-1]["start_s"], corner, view)
+                   cold[worst_cold].settled, cold[worst_cold].lock + events[-1]["start_s"], corner, view)
     hop_plot(work / f"hop_worst_{corner}.png", slowest, corner, view)
-    return {"worst_cold": worst_cold, "coldstart": cold[worst_cold][0],
+    return {"worst_cold": worst_cold, "coldstart": cold[worst_cold].settled,
             "worst_hop": (slowest.start, slowest.end), "hop_settle": slowest.settled,
-            "outcomes": outcomes, "frac_spur": frac_spur, "spur_channel": near_integer,
+            "frac_spur": frac_spur, "spur_channel": near_integer, "timings": timings,
+            "fallback_settle": stale_run.settled, "temperature": temperature,
             "cpu_s": model_cpu, "sweep_cpu_s": sweep_cpu}
+
+
+def check_stale(params, event, channel, searched, stale):
+    """The stale-table hop: the search had stored the predicted band, the entry held the stale one,
+    and the hop fell back, refilled its entry with a band inside the DR8 bound and locked.
+    Returns the stale band's lock point as printed."""
+    what = f"stale-table hop on channel {channel}"
+    for key, expected in (("searched", searched), ("stored", stale), ("channel", channel)):
+        if event.get(key) != expected:
+            raise BenchError(f"{what}: the testbench reports {key} {event.get(key)}, expected {expected}")
+    if not event["search"]:
+        raise BenchError(f"{what}: band {stale} two codes off locked without a search")
+    if not event.get("refilled"):
+        raise BenchError(f"{what}: the fallback left band {int(event['band'])} out of the entry")
+    if event["lock_s"] < 0:
+        raise BenchError(f"{what}: lock never rises")
+    check_band(preset_frequencies(params), target_hz(channel), int(event["band"]))
+    vtune = needed_vtune(params, stale, target_hz(channel))
+    return "beyond the curve" if vtune is None else f"{vtune:.3f} V"

@@ -7,7 +7,13 @@ from .loopdeck import T_REF
 from .ngspice import run, stdcell_include
 
 ROOT = Path(__file__).resolve().parents[2]
-WINDOW_MARGIN = 0.3
+SWEEP_STEP = 0.005
+
+# COMPLIANCE POINTS
+# Distance from the rail (mV) at which each current is read below and above the window; the last
+# is the window's end. Every side of every current is read, the rail included.
+RAIL_MV = (0, 50, 100, 150, 200, 300)
+RAIL_LEAK = 0.02            # reverse current at a rail, as a share of the vdd/2 current
 MAX_STEP = 20e-12
 FIRST_EDGE = 5e-9
 SOURCE_EDGE = 100e-12
@@ -127,19 +133,18 @@ xcp{name} up{name} upb{name} dn{name} dnb{name} out{name} ib_cp{name} vdda 0 cha
 
 def current_deck(header, netlist, vdd):
     """Three pumps with their switches held by kit cells (idle, up on, down on), each with its own
-    bias cell, swept together over the output voltage."""
-    low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
+    bias cell, swept together over the output voltage from rail to rail."""
     states = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1)}
     pumps = []
     for name, (up, dn) in states.items():
         pumps.append(held_pump(name, up, dn) + f"\nv{name} out out{name} 0")
     measures = []
     for name in states:
-        for label, v in (("low", low), ("mid", vdd / 2), ("high", high)):
+        for label, v in sweep_points(vdd).items():
             measures.append(f".meas dc {name}_{label} find i(v{name}) at={v:.4f}")
     pump_lines = "\n\n".join(pumps)
     measure_lines = "\n".join(measures)
-    return f"""piafrac pump currents over the compliance window
+    return f"""piafrac pump currents from rail to rail
 .include {header}
 .include {netlist}
 {stdcell_include()}
@@ -154,7 +159,9 @@ xben en vddd vddd 0 sg13g2_buf_1
 vout out 0 {vdd / 2}
 {pump_lines}
 
-.dc vout {low:.4f} {high:.4f} {(high - low) / 4:.4f}
+* The sweep's grid holds every measured point, and runs one step past vdd so that the point at vdd
+* lies inside it.
+.dc vout 0 {vdd + SWEEP_STEP:.4f} {SWEEP_STEP:.4f}
 {measure_lines}
 .end
 """
@@ -172,11 +179,21 @@ def _number(text, what):
     return value
 
 
-def read_currents(log):
+def sweep_points(vdd):
+    """Output voltage of each measured point by its label: mid, and low{mV} or high{mV} from vss
+    or vdd."""
+    points = {"mid": vdd / 2}
+    for mv in RAIL_MV:
+        points[f"low{mv}"] = mv / 1000
+        points[f"high{mv}"] = vdd - mv / 1000
+    return points
+
+
+def read_currents(log, vdd):
     """Pump output currents (A) from the sweep's measures: {state_label: current into the pump}."""
     values = {}
     for state in ("idle", "up", "dn"):
-        for label in ("low", "mid", "high"):
+        for label in sweep_points(vdd):
             name = f"{state}_{label}"
             match = re.search(rf"^\s*{name}\s*=\s*(\S+)", log, re.MULTILINE)
             if match is None:
@@ -220,23 +237,43 @@ def read_transfer(log, count):
 
 # DERIVED FIGURES
 
+def compliance_name(kind, side, mv):
+    """Model parameter of one current at one compliance point, e.g. cp_up_high_50mv_a for the up
+    current 50 mV below vdd."""
+    return f"cp_{kind}_{side}_{mv}mv_a"
+
+
 def pump_currents(values):
-    """Up, down and bleed magnitudes (A) at the window ends and vdd/2.
+    """Up, down and bleed magnitudes (A) at vdd/2, at the window ends and at every compliance point.
 
     The ammeters read the current into each pump output, so the idle pump gives the bleed, the
     up pump the bleed less the up source, and the down pump the bleed plus the down sink.
     """
-    result = {}
-    for label, suffix in (("low", "_low_a"), ("mid", "_a"), ("high", "_high_a")):
+    def magnitudes(label):
         bleed = values[f"idle_{label}"]
-        up = bleed - values[f"up_{label}"]
-        down = values[f"dn_{label}"] - bleed
-        key = "cp_{}_a" if label == "mid" else "{}" + suffix
-        result[key.format("bleed")] = bleed
-        result[key.format("up")] = up
-        result[key.format("dn")] = down
+        return {"bleed": bleed, "up": bleed - values[f"up_{label}"],
+                "dn": values[f"dn_{label}"] - bleed}
+
+    result = {}
+    for kind, value in magnitudes("mid").items():
+        result[f"cp_{kind}_a"] = value
+    for side in ("low", "high"):
+        for mv in RAIL_MV:
+            for kind, value in magnitudes(f"{side}{mv}").items():
+                result[compliance_name(kind, side, mv)] = value
+                if mv == RAIL_MV[-1]:
+                    result[f"{kind}_{side}_a"] = value
+
+    # SIGNS
+    # Every point conducts the right way; at the rail itself a device may carry nothing, or a
+    # small reverse current.
     for name, value in result.items():
-        if not value > 0:
+        if name.endswith("_0mv_a"):
+            mid = result[f"cp_{name.split('_')[1]}_a"]
+            if value < -RAIL_LEAK * mid:
+                raise MeasurementError(f"{name} is {value * 1e6:.2f} uA, a reverse current past "
+                                       f"{RAIL_LEAK:.0%} of the vdd/2 current at the rail")
+        elif not value > 0:
             raise MeasurementError(f"{name} is {value * 1e6:.2f} uA, the pump does not conduct "
                                    "in that direction")
     return result
@@ -307,11 +344,11 @@ def derive(currents, records, vdd, period=T_REF):
 
 def measure(header, netlist, vdd, work):
     """Pump and detector figures at the corner of header, from two ngspice runs in work: pump
-    currents over the compliance window, the transfer curve around the lock pulse widths, the
+    currents from rail to rail, the transfer curve around the lock pulse widths, the
     static offset, the model's charge offset, the reset delay and the lock error's sample and lead
     times."""
     work = Path(work)
-    currents = pump_currents(read_currents(run(current_deck(header, netlist, vdd), work, "currents")))
+    currents = pump_currents(read_currents(run(current_deck(header, netlist, vdd), work, "currents"), vdd))
     lags = sorted(set(WIDE_LAGS) | set(LOCK_LAGS))
     log = run(transfer_deck(header, netlist, vdd, lags), work, "transfer")
     return derive(currents, read_transfer(log, len(lags)), vdd)
@@ -322,7 +359,7 @@ def measure_lock(header, netlist, vdd, work):
     charge offset from the runs near lock alone (LOCK_LAGS), in work. Each lag is a run of its own,
     so these are the figures that measure() gives; the lock error's timing needs its wide lags."""
     work = Path(work)
-    currents = pump_currents(read_currents(run(current_deck(header, netlist, vdd), work, "currents")))
+    currents = pump_currents(read_currents(run(current_deck(header, netlist, vdd), work, "currents"), vdd))
     log = run(transfer_deck(header, netlist, vdd, LOCK_LAGS), work, "transfer")
     records = read_transfer(log, len(LOCK_LAGS))
     slope, static, residual, reset = lock_line(records)

@@ -134,12 +134,14 @@ module tb_piafrac;
   int     edge_event = -1;        // last phase change before the previous edge
   real    f_hz = 0.0;
   int     trace_file = 0;
+  int     change_file = 0;        // a sweep's window, preset, lock and state changes
   bit     trace_on = 1'b1;
   int     trace_every = 0;        // a sweep's decimation, 0 for the full trace
   int     trace_cycles = 0;
   real    trace_phase = 0.0;
   real    trace_time = 0.0;
   real    previous_edge_s = 0.0;
+  string  last_change = "";
   real    band_freq [16];
   bit     band_seen [16];
   int     searches = 0;
@@ -213,8 +215,14 @@ module tb_piafrac;
     // A sweep writes the mean over every trace_every cycles, which keeps the phase that the
     // 1 us means are built from.
     if (trace_file != 0 && trace_on && trace_every == 0)
-      $fdisplay(trace_file, "%.12e %.3f %.6f %0d %0d %0d %0d %0d %0d", edge_s, f_hz,
-                vtune, band, preset, locked, lost_status, fault, state);
+      $fdisplay(trace_file, "%.12e %.3f %.6f %0d %0d %0d %0d %0d %0d %0d %0d", edge_s, f_hz,
+                vtune, band, preset, locked, lost_status, fault, state, winlo, winhi);
+    if (change_file != 0 && trace_on) begin
+      string levels;
+      levels = $sformatf("%0d %0d %0d %0d %0d", winlo, winhi, preset, locked, state);
+      if (levels != last_change) $fdisplay(change_file, "%.12e %s", edge_s, levels);
+      last_change = levels;
+    end
     if (trace_file != 0 && trace_on && trace_every > 0) begin
       trace_phase += f_hz * (edge_s - previous_edge_s);
       trace_time  += edge_s - previous_edge_s;
@@ -815,6 +823,23 @@ module tb_piafrac;
     $display("fault_cause = %0d", cause);
   endtask
 
+  // A table hop: the entry it loads, then the key lines, and whether a fill
+  // for this channel left the final band in its entry.
+  task automatic table_hop(input int channel, input real run_us);
+    bit valid;
+    int stored, code, fills_before;
+    read_entry(channel, valid, stored);
+    if (!valid) $fatal(1, "no valid entry for channel %0d before its table hop", channel);
+    fills_before = fills;
+    command(channel, CONTROL_HOP);
+    key_lines(run_us);
+    read_entry(channel, valid, code);
+    $display("stored = %0d", stored);
+    $display("refilled = %0d", fills > fills_before && last_fill_index == channel && valid
+                                && code == int'(band) ? 1 : 0);
+    $display("channel = %0d", channel);
+  endtask
+
   task automatic settle_on(input int channel, input logic [31:0] control);
     real lock_s;
     command(channel, control);
@@ -824,9 +849,11 @@ module tb_piafrac;
 
   // SWEEP
   // The band table is filled by a search of every channel, then the loop hops through the list
-  // from its first channel, each hop a table hop timed over hop_us.
+  // from its first channel, each hop a table hop timed over hop_us. With +temperature=1 the VCO
+  // takes its curves at the other end of the range from the first hop on.
   int  hop_list [$];
   real hop_us = 80.0;
+  int  temperature = 0;
 
   // Read as words, because %d would take x or z as a digit
   task automatic read_hop_list(input string name);
@@ -855,16 +882,30 @@ module tb_piafrac;
     run_for(18.0);
     trace_on = 1'b1;
     run_for(2.0);
-    for (int index = 1; index < hop_list.size(); index++) begin
-      command(hop_list[index], CONTROL_HOP);
-      key_lines(hop_us);
-      $display("channel = %0d", hop_list[index]);
-    end
+    if (temperature != 0) other_temp = 1'b1;
+    for (int index = 1; index < hop_list.size(); index++) table_hop(hop_list[index], hop_us);
+  endtask
+
+  // STALE TABLE
+  // The channel's entry is overwritten with stale_band through the registers, then the
+  // loop hops to it from the other channel.
+  task automatic stale_table(input int channel, input int from, input int stale_band);
+    bit valid;
+    int searched;
+    settle_on(channel, CONTROL_START);
+    settle_on(from, CONTROL_HOP);
+    read_entry(channel, valid, searched);
+    if (!valid) $fatal(1, "no valid entry for channel %0d after its search", channel);
+    write_register(ADDRESS_TABLE_INDEX, 32'(channel));
+    write_register(ADDRESS_TABLE_ENTRY, 32'h100 | 32'(stale_band));
+    if (bus_errors != 0) $fatal(1, "the table entry write for channel %0d failed", channel);
+    table_hop(channel, run_us);
+    $display("searched = %0d", searched);
   endtask
 
   // MAIN
-  string scenario, trace_name, hop_name;
-  int    channel = 19, from_channel = 0, to_channel = 39;
+  string scenario, trace_name, hop_name, change_name;
+  int    channel = 19, from_channel = 0, to_channel = 39, stale_band = -1;
   real   run_us = 100.0;
   real   watchdog_ns = 5.0e6;
 
@@ -877,19 +918,30 @@ module tb_piafrac;
     void'($value$plusargs("to=%d", to_channel));
     void'($value$plusargs("run_us=%f", run_us));
     void'($value$plusargs("hop_us=%f", hop_us));
+    void'($value$plusargs("temperature=%d", temperature));
     if (scenario == "sweep") begin
       if (!$value$plusargs("hops=%s", hop_name)) $fatal(1, "the sweep needs +hops=FILE");
       read_hop_list(hop_name);
       if (!$value$plusargs("trace_every=%d", trace_every) || trace_every < 1)
         $fatal(1, "the sweep needs +trace_every of 1 or more");
+      if (!$value$plusargs("changes=%s", change_name)) $fatal(1, "the sweep needs +changes=FILE");
       trace_on    = 1'b0;
       watchdog_ns = watchdog_ns + real'(hop_list.size()) * hop_us * 1.0e3;
+    end
+    if (scenario == "stale") begin
+      if (!$value$plusargs("stale_band=%d", stale_band) || stale_band < 0 || stale_band > 15)
+        $fatal(1, "the stale-table case needs +stale_band from 0 to 15");
     end
     if ($value$plusargs("trace=%s", trace_name)) begin
       trace_file = $fopen(trace_name, "w");
       if (trace_file == 0) $fatal(1, "cannot open trace file %s", trace_name);
       if (trace_every > 0) $fdisplay(trace_file, "t_s f_hz");
-      else $fdisplay(trace_file, "t_s f_hz vtune band preset locked lost fault state");
+      else $fdisplay(trace_file, "t_s f_hz vtune band preset locked lost fault state winlo winhi");
+    end
+    if (change_name != "") begin
+      change_file = $fopen(change_name, "w");
+      if (change_file == 0) $fatal(1, "cannot open change file %s", change_name);
+      $fdisplay(change_file, "t_s winlo winhi preset locked state");
     end
 
     #100;
@@ -913,18 +965,13 @@ module tb_piafrac;
         key_lines(run_us);
         $display("lost = %0d", lost_status);
       end
-      "temperature": begin
-        settle_on(to_channel, CONTROL_START);
-        settle_on(from_channel, CONTROL_HOP);
-        other_temp = 1'b1;
-        command(to_channel, CONTROL_HOP);
-        key_lines(run_us);
-      end
+      "stale": stale_table(channel, from_channel, stale_band);
       "sweep": sweep();
       default: $fatal(1, "unknown scenario %s", scenario);
     endcase
 
     if (trace_file != 0) $fclose(trace_file);
+    if (change_file != 0) $fclose(change_file);
     $finish;
   end
 

@@ -80,6 +80,57 @@ module model_cases;
       .q_out (q_out)
   );
 
+  // A pump with its switches held, at a forced cp voltage
+  logic held_up = 1'b0, held_dn = 1'b0;
+  real  held_v = 0.6, held_i, held_q;
+
+  chargepump held_pump (
+      .up    (held_up),
+      .dn    (held_dn),
+      .ready (1'b1),
+      .v_out (held_v),
+      .i_out (held_i),
+      .q_out (held_q)
+  );
+
+  // WINDOW COMPARATOR
+  // C1 follows a triangle from 0.6 V down to window_low_v, up to window_high_v and back to 0.6 V
+  // at window_rate_v_us, sampled on a 96 MHz clock.
+  logic window_clock = 1'b0, window_ready = 1'b0, window_lo, window_hi;
+  real  window_v = 0.6, window_low_v = 0.2, window_high_v = 1.0, window_rate_v_us = 0.05;
+
+  tunewin window (
+      .ready  (window_ready),
+      .sample (window_clock),
+      .v_c1   (window_v),
+      .lo     (window_lo),
+      .hi     (window_hi)
+  );
+
+  always @(window_lo) $display("lo %.12e %0d", now_s(), window_lo);
+  always @(window_hi) $display("hi %.12e %0d", now_s(), window_hi);
+
+  task automatic window_triangle();
+    real legs [3];
+    real t_leg, t0;
+    legs = '{0.6 - window_low_v, window_high_v - window_low_v, window_high_v - 0.6};
+    window_ready = 1'b1;
+    fork
+      forever #(T_REF * 0.5e9) window_clock = !window_clock;
+    join_none
+    foreach (legs[k]) begin
+      t0 = now_s();
+      t_leg = legs[k] / window_rate_v_us * 1e-6;
+      while (now_s() < t0 + t_leg) begin
+        #1;
+        window_v = k == 0 ? 0.6 - window_rate_v_us * 1e6 * (now_s() - t0)
+                 : k == 1 ? window_low_v + window_rate_v_us * 1e6 * (now_s() - t0)
+                 : window_high_v - window_rate_v_us * 1e6 * (now_s() - t0);
+      end
+    end
+    #1000;
+  endtask
+
   // Charge from the pump: the integral of its current plus its impulses
   real i_last = 0.0, t_last = 0.0;
 
@@ -163,7 +214,7 @@ module model_cases;
   end
 
   // CASES
-  int band_code = 0, other = 0;
+  int band_code = 0, other = 0, up_held = 0, dn_held = 0;
 
   initial begin
     void'($value$plusargs("case=%s", case_name));
@@ -172,6 +223,12 @@ module model_cases;
     void'($value$plusargs("vtune=%f", vtune_set));
     void'($value$plusargs("lead_s=%f", lead_s));
     void'($value$plusargs("p_delay_ns=%f", p_delay_ns));
+    void'($value$plusargs("up=%d", up_held));
+    void'($value$plusargs("dn=%d", dn_held));
+    void'($value$plusargs("v_pump=%f", held_v));
+    void'($value$plusargs("window_low_v=%f", window_low_v));
+    void'($value$plusargs("window_high_v=%f", window_high_v));
+    void'($value$plusargs("window_rate_v_us=%f", window_rate_v_us));
     band = 4'(band_code);
     other_temp = other != 0;
     traj_a[0] = vtune_set;
@@ -198,6 +255,12 @@ module model_cases;
           begin #((20e-9 + T_REF) * 1e9 - 0.5) $display("lockerr = %0d", lockerr); end
         join
       end
+      "pump_held": begin
+        held_up = up_held != 0;
+        held_dn = dn_held != 0;
+        #1 $display("current_a = %.9e", held_i);
+      end
+      "window": window_triangle();
       "filter_impulse": begin
         #10 filter_q = 50e-15;
         filter_samples('{11.0, 15.0, 30.0, 100.0, 1000.0, 5000.0});
