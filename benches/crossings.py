@@ -75,8 +75,8 @@ MMD_SWEEP = ("periods", "missing", "errors_next", "errors_late", "div_delay_ps",
 DECKS = {
     "bias": Deck(
         "benches/bias.sp",
-        ("ib_cp_ua", "ib_vco_ua", "ib_div_ua", "ib_buf_ua", "r1_kohm", "icp_r1_v", "supply_ua",
-         "own_power_uw", "start_us", "ib_off_na", "restart_ns"),
+        ("ib_cp_ua", "ib_vco_ua", "ib_div_ua", "ib_buf_ua", "ib_win_ua", "r1_kohm", "icp_r1_v",
+         "supply_ua", "own_power_uw", "start_us", "ib_off_na", "restart_ns"),
         (Check("icp_r1_v", 0.2 / 1.3 ** 0.5, 0.2 * 1.3 ** 0.5, "Icp R1 spread of 1.3 about 0.2 V"),
          Check("start_us", None, 2.0, "bias and VCO start in 2 us"),
          Check("restart_ns", None, 1000, "the sequencer's 1 us bias step"),

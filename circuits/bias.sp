@@ -1,4 +1,4 @@
-.subckt bias en ib_vco ib_cp ib_div ib_buf vdd vss
+.subckt bias en ib_vco ib_cp ib_div ib_buf ib_win vdd vss
 * Multi-finger junctions are region estimates: as=ad=w*0.29u/2 and ps=pd=w.
 
 * ENABLE
@@ -37,4 +37,5 @@ XMO1 ib_vco pa vdd vdd sg13_lv_pmos w=110u l=2u ng=11 as=16p ad=16p ps=110u pd=1
 XMO2 ib_cp pa vdd vdd sg13_lv_pmos w=10u l=2u as=2.9p ad=2.9p ps=20.58u pd=20.58u $ 1:1 with MPA1
 XMO3 ib_div pa vdd vdd sg13_lv_pmos w=10u l=2u as=2.9p ad=2.9p ps=20.58u pd=20.58u
 XMO4 ib_buf pa vdd vdd sg13_lv_pmos w=10u l=2u as=2.9p ad=2.9p ps=20.58u pd=20.58u
+XMO5 ib_win pa vdd vdd sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ 1:10, 1 uA for the window comparator
 .ends bias

@@ -4,7 +4,7 @@
 
 * BIAS
 * ib_buf stays unloaded, because the output buffer biases itself.
-xbias en ib_vco ib_cp ib_div ib_buf vdd vss bias
+xbias en ib_vco ib_cp ib_div ib_buf ib_win vdd vss bias
 
 * DETECTOR AND PUMP
 * The detector is held in reset while preset is high.

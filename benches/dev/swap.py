@@ -46,7 +46,7 @@ xdivbuf div divin vddd 0 sg13g2_buf_1
 """)
 
     if level >= 3:
-        parts.append("xbias vddd ib_vco ib_cp ib_div ib_buf vdda 0 bias\n"
+        parts.append("xbias vddd ib_vco ib_cp ib_div ib_buf ib_win vdda 0 bias\n"
                      "xloadv ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u\n"
                      "xloadd ib_div ib_div 0 0 sg13_lv_nmos w=2u l=1u\n"
                      "xloadb ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=1u")

@@ -823,7 +823,7 @@ xbpreset preset vddd vddd 0 sg13g2_buf_1
 {word}
 
 * BLOCKS AS IN THE PLL CELL
-xbias en ib_vco ib_cp ib_div ib_buf vdda 0 bias
+xbias en ib_vco ib_cp ib_div ib_buf ib_win vdda 0 bias
 xpresetb presetb preset vdda 0 sg13g2_inv_1
 xpfd ref div presetb up upb dn dnb lockerr vdda 0 pfd
 xcp up upb dn dnb cp ib_cp vdda 0 chargepump
@@ -902,7 +902,7 @@ xbdnb dnb vddd vddd 0 sg13g2_buf_1
 
 * PUMP, FILTER AND VCO
 vcp cp 0 dc {vdd / 2:.4f} ac 1
-xbias en ib_vco ib_cp ib_div ib_buf vdd 0 bias
+xbias en ib_vco ib_cp ib_div ib_buf ib_win vdd 0 bias
 xcp up upb dn dnb cp ib_cp vdd 0 chargepump
 xlf cp vtune preset vdd 0 loopfilter
 xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en preset vdd 0 vco
@@ -1042,7 +1042,7 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 vensrc ensrc 0 pwl(0 0 {BIAS_EN_EDGE:.4e} 0 {BIAS_EN_EDGE + 100e-12:.4e} {vdd})
 xben en ensrc vddd 0 sg13g2_buf_1
-xbias en ib_vco ib_cp ib_div ib_buf vdd 0 bias
+xbias en ib_vco ib_cp ib_div ib_buf ib_win vdd 0 bias
 vmeter ib_cp ib_pump 0
 xcp up upb dn dnb cp ib_pump vdd 0 chargepump
 xbup up 0 vddd 0 sg13g2_buf_1

@@ -397,7 +397,7 @@ vhold hold 0 dc {vtune:.4f} ac 1
 rhold hold cp 1e9
 xcpwire cp 0 cparasitic c=20f
 xlf cp vtune preset vdd 0 loopfilter
-xbias en ib_vco ib_cp ib_div ib_buf vdd 0 bias
+xbias en ib_vco ib_cp ib_div ib_buf ib_win vdd 0 bias
 xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en preset vdd 0 vco
 xcoil tankp tankn 0 coil coil_q={{coil_q}}
 xmcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -443,7 +443,7 @@ def edge_noise_deck(header, netlist, vdd):
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 xben en vddd vddd 0 sg13g2_buf_1
-xbias en ib_vco ib_cp ib_div ib_buf vdda 0 bias
+xbias en ib_vco ib_cp ib_div ib_buf ib_win vdda 0 bias
 xmvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmodin modin 0 vddd 0 sg13g2_buf_1

@@ -115,7 +115,7 @@ end
 def held_pump(name, up, dn):
     """One pump with its own bias cell, its switches held up or down by kit cells, driving
     out{name}; the bias cell's other outputs carry their diode loads."""
-    return f"""xbias{name} en ib_vco{name} ib_cp{name} ib_div{name} ib_buf{name} vdda 0 bias
+    return f"""xbias{name} en ib_vco{name} ib_cp{name} ib_div{name} ib_buf{name} ib_win{name} vdda 0 bias
 xloadvco{name} ib_vco{name} ib_vco{name} 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xloaddiv{name} ib_div{name} ib_div{name} 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xup{name} up{name} {'vddd' if up else '0'} vddd 0 sg13g2_buf_1

@@ -82,7 +82,7 @@ def load_lines():
     """What the tank drives in the loop besides the coil, and the VCO's bias."""
     diode = "sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u"
     return [
-        "xbias en ib_vco ib_cp ib_div ib_buf vdd 0 bias",
+        "xbias en ib_vco ib_cp ib_div ib_buf ib_win vdd 0 bias",
         "* the pump's input diode",
         f"xmcpload ib_cp ib_cp 0 0 {diode}",
         "",
@@ -684,7 +684,7 @@ def loaded_deck(header, netlist, vdd, code, vtune, ratio, settle=LOADED_SETTLE_T
         *head(f"piafrac loaded vco band {code} vtune {vtune:.6f} ratio {ratio}", header, netlist,
               vdd, code, "* vtune through the output section of the loop filter", f"{vtune:.6f}",
               kit_cells=True, word=word),
-        "xbias en ib_vco ib_cp ib_div ib_buf vdd 0 bias",
+        "xbias en ib_vco ib_cp ib_div ib_buf ib_win vdd 0 bias",
         "* the pump's input diode",
         "xmcpload ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
         "xmmd tankp tankn p0 p1 p2 p3 div ib_div vdd 0 mmd",
