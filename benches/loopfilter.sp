@@ -16,23 +16,23 @@ Xhighbuf preset_high vaux vaux 0 sg13g2_buf_1
 Xlowbuf preset_low 0 vaux 0 sg13g2_buf_1
 
 * FILTER PRESET FROM 0 V
-Xlf cp vtune preset vdd 0 loopfilter
+Xlf cp vtune c1 preset vdd 0 loopfilter
 Xcpwire cp 0 cparasitic c=20f
 * The varactor bias network on vtune is taken as 0.2 pF.
 Xvtload vtune 0 cparasitic c=0.2p
-.ic v(cp)=0 v(vtune)=0 v(xlf.c1node)=0
+.ic v(cp)=0 v(vtune)=0 v(c1)=0
 
 * DIVIDER RESISTANCE
-Xlfref cp_ref vtune_ref preset_high vaux 0 loopfilter
-Xlfpush cp_push vtune_push preset_high vaux 0 loopfilter
+Xlfref cp_ref vtune_ref c1_ref preset_high vaux 0 loopfilter
+Xlfpush cp_push vtune_push c1_push preset_high vaux 0 loopfilter
 ipush 0 cp_push dc 50u
 
 * OFF-STATE LEAKAGE AT THE PUMP WINDOW ENDS
 * Leakage figures are positive when the filter sinks current from cp.
 vholdlow cp_low 0 dc 0.3
-Xlflow cp_low vtune_low preset_low vaux 0 loopfilter
+Xlflow cp_low vtune_low c1_low preset_low vaux 0 loopfilter
 vholdhigh cp_high 0 dc {vdd-0.3}
-Xlfhigh cp_high vtune_high preset_low vaux 0 loopfilter
+Xlfhigh cp_high vtune_high c1_high preset_low vaux 0 loopfilter
 
 .control
 op
@@ -44,13 +44,13 @@ let cp_switch_ff = (@n.xlflow.xmsc.nsg13_lv_nmos[cgdol]+@n.xlflow.xmsc.nsg13_lv_
 print thevenin_ohm preset_mv leak_low_na leak_high_na cp_switch_ff
 
 tran 0.2n 1.2u uic
-meas tran c1_final find v(xlf.c1node) at=1u
-meas tran c1_at_200ns find v(xlf.c1node) at=210n
+meas tran c1_final find v(c1) at=1u
+meas tran c1_at_200ns find v(c1) at=210n
 meas tran cp_at_200ns find v(cp) at=210n
 meas tran vtune_at_200ns find v(vtune) at=210n
 let threshold = c1_final-1m
-meas tran c1_settled when v(xlf.c1node)=$&threshold cross=1
-meas tran c1_released find v(xlf.c1node) at=1.2u
+meas tran c1_settled when v(c1)=$&threshold cross=1
+meas tran c1_released find v(c1) at=1.2u
 meas tran preset_charge integ i(vsup) from=10n to=1u
 let settle_ns = (c1_settled-10.05e-9)*1e9
 let c1_error_mv = abs(c1_at_200ns-c1_final)*1e3

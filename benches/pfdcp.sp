@@ -35,11 +35,11 @@ Xpresetbuf preset presetsrc vdd 0 sg13g2_buf_1
 Xpfd ref div en up upb dn dnb lockerr vdd_pfd 0 pfd
 Xcp up upb dn dnb out ib vdd_cp 0 chargepump
 vsense out cp 0
-Xlf cp vtune preset vdd 0 loopfilter
+Xlf cp vtune c1 preset vdd 0 loopfilter
 * The varactor bias network on vtune is taken as 0.2 pF, and the lock detector input as a kit buffer.
 Xvtload vtune 0 cparasitic c=0.2p
 Xlockload lockbuf lockerr vdd 0 sg13g2_buf_1
-.ic v(cp)={vdd/2} v(vtune)={vdd/2} v(xlf.c1node)={vdd/2}
+.ic v(cp)={vdd/2} v(vtune)={vdd/2} v(c1)={vdd/2}
 
 * STATIC PUMP
 * A second pump with its switches held by sources gives the DC currents at the window ends.

@@ -103,7 +103,7 @@ def deck(header, netlist, vdd, code, vtune, source_edges, cycles, raw_name):
 .param period={T_REF:.6e} first={pump.FIRST_EDGE:.4e}
 
 {front}
-.ic v(cp)={vtune:.6f} v(vtune)={vtune:.6f} v(xlf.c1node)={vtune:.6f}
+.ic v(cp)={vtune:.6f} v(vtune)={vtune:.6f} v(c1)={vtune:.6f}
 .ic v(xfront.up)=0 v(xfront.dn)=0
 * the kit cells' inputs tied to a rail leave floating internal nodes at DC
 .options method=trap rshunt=1e10

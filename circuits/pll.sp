@@ -1,12 +1,13 @@
-.subckt pll ref en preset b0 b1 b2 b3 p0 p1 p2 p3 tankp tankn lop lon div lockerr vtune vdd vss
+.subckt pll ref en preset b0 b1 b2 b3 p0 p1 p2 p3 tankp tankn lop lon div lockerr winlo winhi vtune vdd vss
 
 * BIAS, DETECTOR AND PUMP
-xfront ref div en preset pump ib_vco ib_div lockerr vdd vss pllfront
+xfront ref div en preset pump ib_vco ib_div ib_win lockerr vdd vss pllfront
 * Zero volts: the benches read the pump's output current here.
 vpump pump cp 0
 
-* FILTER
-xlf cp vtune preset vdd vss loopfilter
+* FILTER AND WINDOW COMPARATOR
+xlf cp vtune c1 preset vdd vss loopfilter
+xwin c1 en ib_win winlo winhi vdd vss tunewin
 
 * OSCILLATOR, DIVIDER AND OUTPUT
 xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en preset vdd vss vco

@@ -1,4 +1,4 @@
-.subckt pllfront ref div en preset pump ib_vco ib_div lockerr vdd vss
+.subckt pllfront ref div en preset pump ib_vco ib_div ib_win lockerr vdd vss
 * Bias, detector and pump, shared by the pll cell and the settling run. pump goes to the loop
 * filter's cp input.
 

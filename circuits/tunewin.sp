@@ -32,13 +32,14 @@ XMPT taill pb vdd vdd sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMPS outl pb vdd vdd sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ lo second stage, 1 uA
 
 * LO COMPARATOR
-* PMOS pair near 0.3 V, in weak inversion for the least offset a microampere buys. The diode sits on
-* the c1 side so that the device on c1 sees a drain that hardly moves.
-XMP1 dl1 c1 taill vdd sg13_lv_pmos w=8u l=2u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ 0.55 mV of threshold spread
-XMP2 dl2 tl taill vdd sg13_lv_pmos w=8u l=2u as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMN1 dl1 dl1 vss vss sg13_lv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ long, little gm against the pair's
-XMN2 dl2 dl1 vss vss sg13_lv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMN3 outl dl2 vss vss sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ twice the load's W/L, trips at balance against XMPS
+* PMOS pair near 0.3 V. The diode sits on the c1 side so that the device on c1 sees a drain that
+* hardly moves. The pair leaves about 0.45 V above the load, which the load spends on strong
+* inversion, so the load's threshold spread reaches the input at a quarter of its size.
+XMP1 dl1 c1 taill vdd sg13_lv_pmos w=16u l=1u as=4.64p ad=4.64p ps=32.58u pd=32.58u $ weak inversion, 0.55 mV of threshold spread
+XMP2 dl2 tl taill vdd sg13_lv_pmos w=16u l=1u as=4.64p ad=4.64p ps=32.58u pd=32.58u
+XMN1 dl1 dl1 vss vss sg13_lv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ strong inversion, a quarter of the pair's gm
+XMN2 dl2 dl1 vss vss sg13_lv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMN3 outl dl2 vss vss sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ twice the load's W/L, trips at balance against XMPS
 XMLOFF outl enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ holds outl low while en is low
 XMLIP xal outl vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMLIN xal outl vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
@@ -52,12 +53,12 @@ XMLNN2 lo xal vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u p
 XCwlo lo vss cparasitic c=10f $ route to the logic's synchroniser
 
 * HI COMPARATOR
-* NMOS pair near vdd - 0.3 V, its diode again on the c1 side. NMOS matching is worse, so the pair
-* is twice the PMOS pair's area.
-XMN5 dh1 c1 tailh vss sg13_lv_nmos w=8u l=4u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ 0.69 mV of threshold spread
-XMN6 dh2 th tailh vss sg13_lv_nmos w=8u l=4u as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMP5 dh1 dh1 vdd vdd sg13_lv_pmos w=8u l=2u as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMP6 dh2 dh1 vdd vdd sg13_lv_pmos w=8u l=2u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* NMOS pair near vdd - 0.3 V, its diode again on the c1 side. Only about 0.15 V is left between the
+* pair's source and the load at ss, so the load stays in weak inversion and takes area instead.
+XMN5 dh1 c1 tailh vss sg13_lv_nmos w=16u l=4u as=4.64p ad=4.64p ps=32.58u pd=32.58u $ 0.49 mV of threshold spread
+XMN6 dh2 th tailh vss sg13_lv_nmos w=16u l=4u as=4.64p ad=4.64p ps=32.58u pd=32.58u
+XMP5 dh1 dh1 vdd vdd sg13_lv_pmos w=16u l=4u as=4.64p ad=4.64p ps=32.58u pd=32.58u $ weak inversion for headroom, so large for matching
+XMP6 dh2 dh1 vdd vdd sg13_lv_pmos w=16u l=4u as=4.64p ad=4.64p ps=32.58u pd=32.58u
 XMP7 outh dh2 vdd vdd sg13_lv_pmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the load's W/L, trips at balance against XMNS
 XMHOFF outh en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ holds outh high while en is low
 XMHIP xah outh vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u

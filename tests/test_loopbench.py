@@ -197,10 +197,10 @@ def test_a_hierarchy_that_cannot_be_metered_fails(case):
 def test_the_pll_cell_meters_each_leaf_once():
     text, meters = loopdeck.pll_levels()
     paths = [meter.path for meter in meters]
-    assert len(paths) == len(set(paths)) == 14
+    assert len(paths) == len(set(paths)) == 15
     assert sorted({meter.block for meter in meters}) == sorted(loopdeck.LEAVES)
     assert [meter.block for meter in meters].count("tspc23") == 3
-    assert text.count("vsupply_") == 14
+    assert text.count("vsupply_") == 15
 
 
 def power_trace(currents, vdd=1.2):

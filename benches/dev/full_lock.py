@@ -29,7 +29,7 @@ def window_figures(folder, vdd, n_avg, cycles, window=loopbench.WINDOW):
     threshold = vdd / 2
     meters = loopdeck.pll_levels()[1]
     trace = raw.read_raw(folder / "loop.raw", ["v(ref)", "v(div)", "v(tankp)", "v(tankn)", "i(vdda)",
-                                               "v(xpll.xlf.c1node)"] + [m.current for m in meters])
+                                               "v(xpll.c1)"] + [m.current for m in meters])
     t = trace["time"]
     t_ref = phase.rising_edges(t, trace["v(ref)"], threshold)
     t_div = phase.rising_edges(t, trace["v(div)"], threshold)
@@ -39,7 +39,7 @@ def window_figures(folder, vdd, n_avg, cycles, window=loopbench.WINDOW):
     start, stop = edges[-window], edges[-1]
     power = phase.average_power(t, trace["i(vdda)"], vdd, start, stop)
     blocks = loopbench.block_powers(t, trace, meters, vdd, start, stop, power)
-    c1 = np.interp(edges, t, trace["v(xpll.xlf.c1node)"])
+    c1 = np.interp(edges, t, trace["v(xpll.c1)"])
     return power, blocks, c1, stop - start
 
 

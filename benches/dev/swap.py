@@ -77,8 +77,8 @@ ibleed cp 0 8u
 rload ib_cp 0 60k""".replace("{h}", str(vdd / 2)))
 
     if level >= 1:
-        parts.append("xlf cp vtune 0 vdda 0 loopfilter\n"
-                     f".ic v(cp)={vstart} v(xlf.c1node)={vstart} v(vtune)={vstart}")
+        parts.append("xlf cp vtune c1 0 vdda 0 loopfilter\n"
+                     f".ic v(cp)={vstart} v(c1)={vstart} v(vtune)={vstart}")
     else:
         parts.append(f"""r1 cp c1 20k
 c1 c1 0 100p

@@ -827,7 +827,7 @@ xbias en ib_vco ib_cp ib_div ib_buf ib_win vdda 0 bias
 xpresetb presetb preset vdda 0 sg13g2_inv_1
 xpfd ref div presetb up upb dn dnb lockerr vdda 0 pfd
 xcp up upb dn dnb cp ib_cp vdda 0 chargepump
-xlf cp vtune preset vdda 0 loopfilter
+xlf cp vtune c1 preset vdda 0 loopfilter
 xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en preset vdda 0 vco
 xmmd tankp tankn p0 p1 p2 p3 div ib_div vdda 0 mmd
 xbuf tankp tankn lop lon en vdda 0 buffer
@@ -904,7 +904,7 @@ xbdnb dnb vddd vddd 0 sg13g2_buf_1
 vcp cp 0 dc {vdd / 2:.4f} ac 1
 xbias en ib_vco ib_cp ib_div ib_buf ib_win vdd 0 bias
 xcp up upb dn dnb cp ib_cp vdd 0 chargepump
-xlf cp vtune preset vdd 0 loopfilter
+xlf cp vtune c1 preset vdd 0 loopfilter
 xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en preset vdd 0 vco
 xcoil tankp tankn 0 coil coil_q={{coil_q}}
 xmdiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -915,8 +915,8 @@ foreach f {points}
   ac lin 1 $f $f
   let yr = real(-i(vcp))
   let yi = imag(-i(vcp))
-  let h1r = real(v(xlf.c1node))
-  let h1i = imag(v(xlf.c1node))
+  let h1r = real(v(c1))
+  let h1i = imag(v(c1))
   let h3r = real(v(vtune))
   let h3i = imag(v(vtune))
   echo "filter $f $&yr $&yi $&h1r $&h1i $&h3r $&h3i"
@@ -1001,19 +1001,19 @@ def preset_deck(header, netlist, vdd):
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 xbpreset preset vddd vddd 0 sg13g2_buf_1
-xlf cp vtune preset vdd 0 loopfilter
+xlf cp vtune c1 preset vdd 0 loopfilter
 xcpwire cp 0 cparasitic c=20f
 xvtload vtune 0 cparasitic c=0.2p
-.ic v(cp)=0 v(vtune)=0 v(xlf.c1node)=0
+.ic v(cp)=0 v(vtune)=0 v(c1)=0
 .options method=trap
 
 .control
 tran 0.1n 1u uic
-meas tran final find v(xlf.c1node) at=1u
+meas tran final find v(c1) at=1u
 let near = 0.9 * final
 let nearer = 0.99 * final
-meas tran tnear when v(xlf.c1node)=$&near rise=1
-meas tran tnearer when v(xlf.c1node)=$&nearer rise=1
+meas tran tnear when v(c1)=$&near rise=1
+meas tran tnearer when v(c1)=$&nearer rise=1
 print final tnear tnearer
 .endc
 .end

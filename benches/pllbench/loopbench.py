@@ -199,6 +199,7 @@ def transistor_run(header, netlist, vdd, code, vtune, n_avg, coefficients, folde
                        for a, b in zip(paired[:-1], paired[1:])])
 
     power = phase.average_power(time, trace["i(vdda)"], vdd, edges[-5], edges[-1])
+    late = time >= edges[-5]
     return {
         "cost": cost,
         "corrected": error.corrected[:cycles],
@@ -209,7 +210,8 @@ def transistor_run(header, netlist, vdd, code, vtune, n_avg, coefficients, folde
         "charge": charge,
         "answer": answer,
         "vco_offset": frequency - np.polynomial.polynomial.polyval(vtunes, coefficients),
-        "c1": np.interp(edges, time, trace["v(xpll.xlf.c1node)"]),
+        "c1": np.interp(edges, time, trace["v(xpll.c1)"]),
+        "window": float(max(np.max(trace["v(winlo)"][late]), np.max(trace["v(winhi)"][late]))),
         "power": power,
         "blocks": block_powers(time, trace, meters, vdd, edges[-5], edges[-1], power),
     }
@@ -671,4 +673,5 @@ def main(channel=CHANNEL):
     for block, power in runs["twin"]["blocks"].items():
         print(f"power_{block}_mw = {power * 1e3:.4f}")
     print(f"power_mw = {runs['twin']['power'] * 1e3:.3f}")
+    print(f"window_out_v = {runs['twin']['window']:.3f}")
     print(f"locked = {int(decision.locked and count_right and correction_right and pump_right)}")

@@ -25,7 +25,7 @@ def static_lead():
 
 
 SAVED = ("v(ref) v(div) v(tankp) v(tankn) v(vtune) i(vdda) v(p0) v(p1) v(p2) v(p3) v(xpll.cp) "
-         "v(xpll.xlf.c1node) i(v.xpll.vpump)")
+         "v(xpll.c1) i(v.xpll.vpump) v(winlo) v(winhi)")
 
 
 # SUPPLY METERS
@@ -33,8 +33,8 @@ SAVED = ("v(ref) v(div) v(tankp) v(tankn) v(vtune) i(vdda) v(p0) v(p1) v(p2) v(p
 # through a zero-volt source of its own. The upper levels are read from circuits/ and written into
 # the deck with only the leaf instances' supply node renamed, so they cannot drift from the files.
 UPPER_LEVELS = ("pll", "pllfront", "vco", "mmd")
-LEAVES = ("bias", "pfd", "chargepump", "loopfilter", "vco_core", "vco_tune", "cml23", "cml2cmos",
-          "tspc23", "retimer", "buffer", "sg13g2_inv_1")
+LEAVES = ("bias", "pfd", "chargepump", "loopfilter", "tunewin", "vco_core", "vco_tune", "cml23",
+          "cml2cmos", "tspc23", "retimer", "buffer", "sg13g2_inv_1")
 TOP_INSTANCE = "xpll"
 
 
@@ -206,18 +206,22 @@ xbpreset preset 0 vddd 0 sg13g2_buf_1
 {band}
 
 * SYNTHESIZER
-xpll ref en preset b0 b1 b2 b3 p0 p1 p2 p3 tankp tankn lop lon div lockerr vtune vdda 0 pll
+xpll ref en preset b0 b1 b2 b3 p0 p1 p2 p3 tankp tankn lop lon div lockerr winlo winhi vtune vdda 0 pll
 xcoil tankp tankn 0 coil coil_q={{coil_q}}
 clop lop 0 150f
 clon lon 0 150f
 xlockerr lockerr_logic lockerr vddd 0 sg13g2_buf_1
+* The window comparator's outputs rest in lock, so kit buffers stand in for the synchroniser
+* flops' D inputs (about 3 fF each): two sg13g2_dfrbp_1 put a fifth more transistors in every step.
+xwinlo winlo_logic winlo vddd 0 sg13g2_buf_1
+xwinhi winhi_logic winhi vddd 0 sg13g2_buf_1
 xdivclock div_logic div vddd 0 sg13g2_buf_1
 
 {mash.cosim_block(integer, fraction, vdd, clock='div_logic')}
 
 {divider_hold(release, vdd)}
 
-.ic v(xpll.cp)={start:.6f} v(xpll.vtune)={start:.6f} v(xpll.xlf.c1node)={start:.6f}
+.ic v(xpll.cp)={start:.6f} v(xpll.vtune)={start:.6f} v(xpll.c1)={start:.6f}
 {vco.start_ic(vdd, core='xpll.xvco.xcore.')}
 .ic v(xpll.xfront.up)=0 v(xpll.xfront.dn)=0
 * KLU takes the same iterations as the default solver for less CPU; the deck has no .noise.

@@ -396,7 +396,7 @@ xbpreset preset 0 vddd 0 sg13g2_buf_1
 vhold hold 0 dc {vtune:.4f} ac 1
 rhold hold cp 1e9
 xcpwire cp 0 cparasitic c=20f
-xlf cp vtune preset vdd 0 loopfilter
+xlf cp vtune c1 preset vdd 0 loopfilter
 xbias en ib_vco ib_cp ib_div ib_buf ib_win vdd 0 bias
 xvco tankp tankn vtune b0 b1 b2 b3 ib_vco en preset vdd 0 vco
 xcoil tankp tankn 0 coil coil_q={{coil_q}}
@@ -612,16 +612,16 @@ xrefbuf ref refin vddd 0 sg13g2_buf_4
 xdivbuf divd divin vddd 0 sg13g2_buf_1
 
 * BLOCKS
-xfront ref divd en preset cp ib_vco ib_div lockerr vdda 0 pllfront
+xfront ref divd en preset cp ib_vco ib_div ib_win lockerr vdda 0 pllfront
 xloadvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xlf cp vtune preset vdda 0 loopfilter
+xlf cp vtune c1 preset vdda 0 loopfilter
 xvtload vtune 0 cparasitic c=0.2p
 xlockload lockbuf lockerr vddd 0 sg13g2_buf_1
 xmmd tankp tankn p0 p1 p2 p3 div ib_div vdda 0 mmd
 xdivclock div_logic div vddd 0 sg13g2_buf_1
 xdivpfd div_pfd div vddd 0 sg13g2_buf_1
 
-.ic v(cp)={half:.4f} v(vtune)={half:.4f} v(xlf.c1node)={half:.4f}
+.ic v(cp)={half:.4f} v(vtune)={half:.4f} v(c1)={half:.4f}
 .options method=trap rshunt=1e10
 
 .control

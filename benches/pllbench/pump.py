@@ -49,11 +49,11 @@ xbpreset preset 0 vddd 0 sg13g2_buf_1
 
 * BIAS, DETECTOR, PUMP AND FILTER
 * The VCO and divider bias inputs are diodes like their mirrors.
-xfront ref div en preset pump ib_vco ib_div lockerr vdda 0 pllfront
+xfront ref div en preset pump ib_vco ib_div ib_win lockerr vdda 0 pllfront
 xloadvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xloaddiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 vpump pump cp 0
-xlf cp vtune preset vdda 0 loopfilter
+xlf cp vtune c1 preset vdda 0 loopfilter
 * varactor gates on vtune, and the lock detector's input
 xvtload vtune 0 cparasitic c=0.2p
 xlockload lockbuf lockerr vddd 0 sg13g2_buf_1
@@ -74,7 +74,7 @@ def transfer_deck(header, netlist, vdd, lags):
 .param period={T_REF:.6e} first={FIRST_EDGE:.4e} lag=0
 
 {_front(vdd)}
-.ic v(cp)={half} v(vtune)={half} v(xlf.c1node)={half}
+.ic v(cp)={half} v(vtune)={half} v(c1)={half}
 * A 10 Gohm shunt on every node, as in the loop deck: at ss, -40 C and 1.14 V the initial
 * operating point under the forced filter voltages fails without it. 0.1 nA a volt against 88 uA.
 .options method=trap rshunt=1e10

@@ -121,11 +121,11 @@ xben en vddd vddd 0 sg13g2_buf_1
 
 * BIAS, DETECTOR, PUMP AND FILTER AS IN THE PLL CELL
 * The VCO and divider bias inputs are diodes like their mirrors.
-xfront ref div en preset pump ib_vco ib_div lockerr vdda 0 pllfront
+xfront ref div en preset pump ib_vco ib_div ib_win lockerr vdda 0 pllfront
 xloadvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xloaddiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 vpump pump cp 0
-xlf cp vtune preset vdda 0 loopfilter
+xlf cp vtune c1 preset vdda 0 loopfilter
 cvtune vtune 0 {VTUNE_LOAD}
 xlockerr lockerr_logic lockerr vddd 0 sg13g2_buf_1
 
@@ -144,7 +144,7 @@ xdivload divload div vddd 0 sg13g2_buf_1
 * EDGE GRID
 {grid_source(grid)}
 
-.ic v(phase)=0 v(cp)={vtune} v(vtune)={vtune} v(xlf.c1node)={vtune}
+.ic v(phase)=0 v(cp)={vtune} v(vtune)={vtune} v(c1)={vtune}
 .ic v(xfront.up)=0 v(xfront.dn)=0
 * KLU takes the same iterations as the default solver for less CPU; the deck has no .noise.
 .options method=trap rshunt=1e10 klu
@@ -154,7 +154,7 @@ xdivload divload div vddd 0 sg13g2_buf_1
 run
 rusage trantime
 set filetype=binary
-write {raw_name} v(ref) v(div) v(phase) v(vtune) v(xlf.c1node) i(vpump)
+write {raw_name} v(ref) v(div) v(phase) v(vtune) v(c1) i(vpump)
 .endc
 .end
 """
