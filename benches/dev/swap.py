@@ -46,7 +46,7 @@ xdivbuf div divin vddd 0 sg13g2_buf_1
 """)
 
     if level >= 3:
-        parts.append("xbias vddd ib_vco ib_cp ib_div ib_buf vdda 0 bias\n"
+        parts.append("xbias vddd ib_vco ib_cp ib_div ib_buf ib_win vdda 0 bias\n"
                      "xloadv ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u\n"
                      "xloadd ib_div ib_div 0 0 sg13_lv_nmos w=2u l=1u\n"
                      "xloadb ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=1u")
@@ -77,8 +77,8 @@ ibleed cp 0 8u
 rload ib_cp 0 60k""".replace("{h}", str(vdd / 2)))
 
     if level >= 1:
-        parts.append("xlf cp vtune 0 vdda 0 loopfilter\n"
-                     f".ic v(cp)={vstart} v(xlf.c1node)={vstart} v(vtune)={vstart}")
+        parts.append("xlf cp vtune c1 0 vdda 0 loopfilter\n"
+                     f".ic v(cp)={vstart} v(c1)={vstart} v(vtune)={vstart}")
     else:
         parts.append(f"""r1 cp c1 20k
 c1 c1 0 100p
