@@ -827,7 +827,8 @@ def main():
     print(f"fit_cpu_min = {details['cpu_s'] / 60:.2f}")
     for name, prefix in (("plateau", "band"), ("rails", "rail"), ("held", "held"), ("startup", "startup"), ("swing", "swing"),
                          ("pump", "transfer"), ("pump_currents", "currents"), ("divider", "divider"),
-                         ("filter", "filter"), ("preset", "preset"), ("bias", "bias")):
+                         ("filter", "filter"), ("preset", "preset"), ("bias", "bias"),
+                         ("window_ramp", "ramp"), ("window_delay", "delay")):
         cost = ngspice.profile(prefix=prefix)
         print(f"fit_{name}_cpu_min = {cost.cpu_s / 60:.2f}")
         print(f"fit_{name}_steps = {cost.steps}")
