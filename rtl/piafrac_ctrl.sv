@@ -1,16 +1,18 @@
 // Control logic of the piafrac synthesizer.
 module piafrac_ctrl #(
     parameter int BIAS_CYCLES     = 96,    // 1 us at 96 MHz
-    parameter int VCO_CYCLES      = 96,    // 1 us
+    parameter int VCO_CYCLES      = 192,   // 2 us, 1.5 times the slowest tail gate settling
     parameter int PRESET_CYCLES   = 20,    // 0.2 us
     parameter int WORD_CYCLES     = 192,   // 2 us
     parameter int SETTLE_CYCLES   = 29,    // 0.3 us after each band change
     parameter int SAR_CYCLES      = 256,
     parameter int FINAL_CYCLES    = 1024,
     parameter int FAULT_WINDOW    = 7,     // counts of the final window
-    parameter int HOLDOFF_CYCLES  = 960,   // 10 us, worst-case settling
+    parameter int HOLDOFF_RESET   = 1344,  // 14.0 us, the register's reset value
     parameter int LOCK_CYCLES     = 128,
-    parameter int FALLBACK_CYCLES = 1472   // hold-off plus 512
+    parameter int PERSIST_CYCLES  = 192,   // 2 us, at least twice the longest healthy excursion
+    parameter int DRIFT_CYCLES    = 256,
+    parameter int FALLBACK_MARGIN = 512    // no-lock timeout past the hold-off
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -24,6 +26,8 @@ module piafrac_ctrl #(
     output logic        pready,
     output logic        pslverr,
     input  logic        lockerr,
+    input  logic        winlo,             // asynchronous, C1 below the pump window
+    input  logic        winhi,             // asynchronous, C1 above the pump window
     output logic        en,
     output logic        preset,
     output logic [3:0]  band,
@@ -33,7 +37,8 @@ module piafrac_ctrl #(
     output logic        irq
 );
 
-  localparam int COUNT_BITS = 12;
+  localparam int COUNT_BITS   = 12;
+  localparam int HOLDOFF_BITS = 12;
 
   // RESETS
   logic rst_ref_n, rst_div_n;
@@ -50,18 +55,40 @@ module piafrac_ctrl #(
       .rst_sync_n (rst_div_n)
   );
 
+  // WINDOW COMPARATOR
+  logic window_low, window_high;
+
+  sync_bit low_sync (
+      .clk   (clk_ref),
+      .rst_n (rst_ref_n),
+      .d     (winlo),
+      .q     (window_low)
+  );
+
+  sync_bit high_sync (
+      .clk   (clk_ref),
+      .rst_n (rst_ref_n),
+      .d     (winhi),
+      .q     (window_high)
+  );
+
   // REGISTERS
   logic        enable, start, hop, recalibrate, direct;
   logic [5:0]  channel, table_index;
   logic [24:0] word;
+  logic [HOLDOFF_BITS-1:0] holdoff;
   logic        table_write, table_write_valid, table_read_valid;
   logic [3:0]  table_write_code, table_read_code;
   logic [3:0]  state_code;
-  logic        lost;
+  logic        lost, drift;
   logic [2:0]  cause;
   logic [5:0]  channel_active;
 
-  regs registers (
+  regs #(
+      .HOLDOFF_BITS  (HOLDOFF_BITS),
+      .HOLDOFF_MIN   (LOCK_CYCLES),
+      .HOLDOFF_RESET (HOLDOFF_RESET)
+  ) registers (
       .clk               (clk_ref),
       .rst_n             (rst_ref_n),
       .psel              (psel),
@@ -79,6 +106,7 @@ module piafrac_ctrl #(
       .direct            (direct),
       .channel           (channel),
       .word              (word),
+      .holdoff           (holdoff),
       .table_write       (table_write),
       .table_index       (table_index),
       .table_write_valid (table_write_valid),
@@ -88,6 +116,9 @@ module piafrac_ctrl #(
       .state_code        (state_code),
       .locked            (locked),
       .lost              (lost),
+      .drift             (drift),
+      .window_low        (window_low),
+      .window_high       (window_high),
       .fault             (fault),
       .cause             (cause),
       .band              (band),
@@ -97,7 +128,7 @@ module piafrac_ctrl #(
 
   // SEQUENCER
   logic        table_valid, table_fill, table_clear;
-  logic [3:0]  table_code;
+  logic [3:0]  table_code, table_fill_code;
   logic        word_send, word_done;
   logic [24:0] word_active;
   logic        search_start, search_cancel, search_done, search_fault, search_too_slow;
@@ -109,7 +140,9 @@ module piafrac_ctrl #(
       .VCO_CYCLES      (VCO_CYCLES),
       .PRESET_CYCLES   (PRESET_CYCLES),
       .WORD_CYCLES     (WORD_CYCLES),
-      .FALLBACK_CYCLES (FALLBACK_CYCLES)
+      .PERSIST_CYCLES  (PERSIST_CYCLES),
+      .FALLBACK_MARGIN (FALLBACK_MARGIN),
+      .HOLDOFF_BITS    (HOLDOFF_BITS)
   ) control (
       .clk             (clk_ref),
       .rst_n           (rst_ref_n),
@@ -124,6 +157,7 @@ module piafrac_ctrl #(
       .table_valid     (table_valid),
       .table_code      (table_code),
       .table_fill      (table_fill),
+      .table_fill_code (table_fill_code),
       .table_clear     (table_clear),
       .word_send       (word_send),
       .word_active     (word_active),
@@ -134,8 +168,11 @@ module piafrac_ctrl #(
       .search_done     (search_done),
       .search_fault    (search_fault),
       .search_too_slow (search_too_slow),
+      .holdoff         (holdoff),
       .lock_flag       (lock_flag),
       .lost_flag       (lost_flag),
+      .window_low      (window_low),
+      .window_high     (window_high),
       .en              (en),
       .preset          (preset),
       .band            (band),
@@ -153,7 +190,7 @@ module piafrac_ctrl #(
       .clear        (table_clear),
       .fill         (table_fill),
       .fill_index   (channel_active),
-      .fill_code    (search_band),
+      .fill_code    (table_fill_code),
       .lookup_index (channel_active),
       .lookup_valid (table_valid),
       .lookup_code  (table_code),
@@ -200,17 +237,21 @@ module piafrac_ctrl #(
 
   // LOCK DETECT
   lock_detect #(
-      .HOLDOFF_CYCLES (HOLDOFF_CYCLES),
-      .LOCK_CYCLES    (LOCK_CYCLES),
-      .COUNT_BITS     (COUNT_BITS)
+      .HOLDOFF_BITS (HOLDOFF_BITS),
+      .LOCK_CYCLES  (LOCK_CYCLES),
+      .DRIFT_CYCLES (DRIFT_CYCLES),
+      .COUNT_BITS   (COUNT_BITS)
   ) lock (
       .clk        (clk_ref),
       .rst_n      (rst_ref_n),
       .clear      (preset || !en),
+      .holdoff    (holdoff),
       .lockerr    (lockerr),
+      .window_out (window_low || window_high),
       .edge_count (edge_count),
       .locked     (lock_flag),
-      .lost       (lost_flag)
+      .lost       (lost_flag),
+      .drift      (drift)
   );
 
   // DIVIDER DOMAIN

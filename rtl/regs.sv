@@ -1,5 +1,9 @@
 // APB register block of the synthesizer control.
-module regs (
+module regs #(
+    parameter int HOLDOFF_BITS  = 12,
+    parameter int HOLDOFF_MIN   = 128,   // the lock's clean run
+    parameter int HOLDOFF_RESET = 1344   // 14.0 us, 1.2 times the slowest settling
+) (
     input  logic        clk,
     input  logic        rst_n,
 
@@ -21,6 +25,7 @@ module regs (
     output logic        direct,
     output logic [5:0]  channel,
     output logic [24:0] word,
+    output logic [HOLDOFF_BITS-1:0] holdoff,
 
     // TABLE
     output logic        table_write,
@@ -34,6 +39,9 @@ module regs (
     input  logic [3:0]  state_code,
     input  logic        locked,
     input  logic        lost,
+    input  logic        drift,
+    input  logic        window_low,
+    input  logic        window_high,
     input  logic        fault,
     input  logic [2:0]  cause,
     input  logic [3:0]  band,
@@ -49,12 +57,14 @@ module regs (
   localparam logic [7:0] ADDRESS_TABLE_ENTRY = 8'h10;
   localparam logic [7:0] ADDRESS_STATUS      = 8'h14;
   localparam logic [7:0] ADDRESS_IRQ         = 8'h18;
+  localparam logic [7:0] ADDRESS_HOLDOFF     = 8'h1C;
 
   // Ratio 24.896 to 25.938 with a 20-bit fraction
   localparam logic [31:0] WORD_MIN   = 32'h018E_5605;
   localparam logic [31:0] WORD_MAX   = 32'h019F_020C;
   localparam logic [24:0] WORD_RESET = 25'h196_AAAB;  // 2440 MHz
   localparam logic [31:0] CHANNELS   = 32'd40;
+  localparam logic [31:0] HOLDOFF_MAX = 32'((1 << HOLDOFF_BITS) - 1);
 
   // ACCESS CHECK
   logic access, write_access, mapped, in_range, read_only;
@@ -74,6 +84,7 @@ module regs (
       ADDRESS_TABLE_ENTRY: ;
       ADDRESS_STATUS:      read_only = 1'b1;
       ADDRESS_IRQ:         ;
+      ADDRESS_HOLDOFF:     in_range = pwdata >= 32'(HOLDOFF_MIN) && pwdata <= HOLDOFF_MAX;
       default:             mapped = 1'b0;
     endcase
   end
@@ -82,8 +93,8 @@ module regs (
   assign pslverr = access && (!mapped || pwrite && (!in_range || read_only));
 
   // WRITABLE FIELDS
-  logic [2:0] irq_pending, irq_enable, irq_event;
-  logic [2:0] status_history;
+  logic [3:0] irq_pending, irq_enable, irq_event;
+  logic [3:0] status_history;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -95,6 +106,7 @@ module regs (
       channel     <= 6'd19;
       word        <= WORD_RESET;
       table_index <= '0;
+      holdoff     <= HOLDOFF_BITS'(HOLDOFF_RESET);
       irq_enable  <= '0;
     end else begin
       start       <= 1'b0;
@@ -112,7 +124,8 @@ module regs (
           ADDRESS_CHANNEL:     channel     <= pwdata[5:0];
           ADDRESS_WORD:        word        <= pwdata[24:0];
           ADDRESS_TABLE_INDEX: table_index <= pwdata[5:0];
-          ADDRESS_IRQ:         irq_enable  <= pwdata[10:8];
+          ADDRESS_IRQ:         irq_enable  <= pwdata[11:8];
+          ADDRESS_HOLDOFF:     holdoff     <= pwdata[HOLDOFF_BITS-1:0];
           default: ;
         endcase
       end
@@ -124,17 +137,17 @@ module regs (
   assign table_write_valid = pwdata[8];
 
   // INTERRUPTS
-  // Pending bits catch the rise of locked, lost and fault; writing 1 clears.
-  assign irq_event = {fault, lost, locked} & ~status_history;
+  // Pending bits catch the rise of locked, lost, fault and drift; writing 1 clears.
+  assign irq_event = {drift, fault, lost, locked} & ~status_history;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       status_history <= '0;
       irq_pending    <= '0;
     end else begin
-      status_history <= {fault, lost, locked};
+      status_history <= {drift, fault, lost, locked};
       if (write_access && paddr == ADDRESS_IRQ) begin
-        irq_pending <= (irq_pending & ~pwdata[2:0]) | irq_event;
+        irq_pending <= (irq_pending & ~pwdata[3:0]) | irq_event;
       end else begin
         irq_pending <= irq_pending | irq_event;
       end
@@ -153,9 +166,10 @@ module regs (
         ADDRESS_WORD:        prdata = {7'd0, word};
         ADDRESS_TABLE_INDEX: prdata = {26'd0, table_index};
         ADDRESS_TABLE_ENTRY: prdata = {23'd0, table_read_valid, 4'd0, table_read_code};
-        ADDRESS_STATUS:      prdata = {10'd0, channel_active, band, 1'b0, cause,
-                                       1'b0, fault, lost, locked, state_code};
-        ADDRESS_IRQ:         prdata = {21'd0, irq_enable, 5'd0, irq_pending};
+        ADDRESS_STATUS:      prdata = {8'd0, window_high, window_low, channel_active, band,
+                                       1'b0, cause, drift, fault, lost, locked, state_code};
+        ADDRESS_IRQ:         prdata = {20'd0, irq_enable, 4'd0, irq_pending};
+        ADDRESS_HOLDOFF:     prdata = 32'(holdoff);
         default: ;
       endcase
     end

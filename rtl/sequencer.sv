@@ -1,10 +1,12 @@
 // Start-up, hop and recovery sequence of the synthesizer.
 module sequencer #(
     parameter int BIAS_CYCLES     = 96,    // 1 us, bias current ready
-    parameter int VCO_CYCLES      = 96,    // 1 us, VCO running with the filter preset
+    parameter int VCO_CYCLES      = 192,   // 2 us, VCO and its tail gate settled with the filter preset
     parameter int PRESET_CYCLES   = 20,    // 0.2 us, filter to vdd/2 through 400 ohm
     parameter int WORD_CYCLES     = 192,   // 2 us for the word to reach the divider
-    parameter int FALLBACK_CYCLES = 1472   // hold-off plus 512, beyond the earliest lock
+    parameter int PERSIST_CYCLES  = 192,   // 2 us, window out in a row before it acts
+    parameter int FALLBACK_MARGIN = 512,   // no-lock timeout past the hold-off
+    parameter int HOLDOFF_BITS    = 12
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -23,6 +25,7 @@ module sequencer #(
     input  logic        table_valid,     // entry of channel_active
     input  logic [3:0]  table_code,
     output logic        table_fill,      // entry of channel_active
+    output logic [3:0]  table_fill_code,
     output logic        table_clear,
 
     // DIVIDER WORD
@@ -38,9 +41,12 @@ module sequencer #(
     input  logic        search_fault,
     input  logic        search_too_slow,
 
-    // LOCK DETECT
+    // LOCK DETECT AND WINDOW
+    input  logic [HOLDOFF_BITS-1:0] holdoff,
     input  logic        lock_flag,
     input  logic        lost_flag,
+    input  logic        window_low,      // synchronised
+    input  logic        window_high,     // synchronised
 
     // OUTPUTS
     output logic        en,
@@ -70,12 +76,21 @@ module sequencer #(
   localparam logic [2:0] CAUSE_RANGE_LOW  = 3'd2;  // end code, count above the window
   localparam logic [2:0] CAUSE_NO_DIVIDER = 3'd3;  // word never acknowledged
   localparam logic [2:0] CAUSE_NO_LOCK    = 3'd4;  // searched band did not lock
+  localparam logic [2:0] CAUSE_WINDOW     = 3'd5;  // searched band out of the window after its step
 
-  state_t      state, state_next;
-  logic [10:0] timer;
-  logic        forced;           // search even with a valid entry
-  logic        from_table;       // band of this attempt came from the table
-  logic [3:0]  band_held;
+  // The timer reaches the no-lock timeout, the hold-off plus the margin
+  localparam int TIMER_BITS   = HOLDOFF_BITS + 1;
+  localparam int PERSIST_BITS = $clog2(PERSIST_CYCLES);
+
+  state_t                  state, state_next;
+  logic [TIMER_BITS-1:0]   timer;
+  logic [TIMER_BITS-1:0]   fallback_end;
+  logic [PERSIST_BITS-1:0] window_timer;
+  logic                    forced;           // search even with a valid entry
+  logic                    from_table;       // band of this attempt came from the table
+  logic                    stepped;          // band of this attempt is a searched band stepped once
+  logic                    step_pending;     // next PRESET closes on band_held
+  logic [3:0]              band_held;
 
   // COMMAND
   logic [24:0] channel_ratio;
@@ -91,7 +106,21 @@ module sequencer #(
 
   assign command         = enable && (start || hop || recalibrate);
   assign retune          = (hop || recalibrate) && state != OFF;
-  assign table_hit       = !direct_active && !forced && table_valid;
+  assign table_hit       = !direct_active && !forced && !step_pending && table_valid;
+
+  // WINDOW
+  // Acts only between the close and the first lock: a table band falls back to a search, a
+  // searched band steps once toward the window, and a stepped band faults.
+  logic       window_out, window_expired, can_step;
+  logic [3:0] band_stepped;
+
+  assign window_out     = window_low || window_high;
+  assign window_expired = state == WAIT_LOCK && window_out
+                       && window_timer == PERSIST_BITS'(PERSIST_CYCLES - 1);
+  assign can_step       = !from_table && !stepped
+                       && (window_high ? band_held != 4'd0 : band_held != 4'd15);
+  assign band_stepped   = window_high ? band_held - 4'd1 : band_held + 4'd1;
+  assign fallback_end   = TIMER_BITS'(holdoff) + TIMER_BITS'(FALLBACK_MARGIN - 1);
 
   // NEXT STATE
   always_comb begin
@@ -106,15 +135,15 @@ module sequencer #(
       case (state)
         OFF: ;
         BIAS:
-          if (timer == 11'(BIAS_CYCLES - 1)) state_next = VCO_START;
+          if (timer == TIMER_BITS'(BIAS_CYCLES - 1)) state_next = VCO_START;
         VCO_START:
-          if (timer == 11'(VCO_CYCLES - 1)) state_next = PRESET;
+          if (timer == TIMER_BITS'(VCO_CYCLES - 1)) state_next = PRESET;
         PRESET:
-          if (timer >= 11'(PRESET_CYCLES - 1) && word_done && table_hit)
+          if (timer >= TIMER_BITS'(PRESET_CYCLES - 1) && word_done && (table_hit || step_pending))
             state_next = CLOSE;
-          else if (timer >= 11'(PRESET_CYCLES - 1) && word_done)
+          else if (timer >= TIMER_BITS'(PRESET_CYCLES - 1) && word_done)
             state_next = SEARCH;
-          else if (timer == 11'(WORD_CYCLES - 1))
+          else if (timer == TIMER_BITS'(WORD_CYCLES - 1))
             state_next = FAULT;
         SEARCH:
           if (search_done) state_next = CLOSE;
@@ -123,9 +152,13 @@ module sequencer #(
           state_next = WAIT_LOCK;
         WAIT_LOCK:
           if (lock_flag) state_next = LOCKED;
-          else if (timer == 11'(FALLBACK_CYCLES - 1) && from_table)
+          else if (window_expired && (from_table || can_step))
             state_next = PRESET;
-          else if (timer == 11'(FALLBACK_CYCLES - 1))
+          else if (window_expired)
+            state_next = FAULT;
+          else if (timer >= fallback_end && from_table)
+            state_next = PRESET;
+          else if (timer >= fallback_end)
             state_next = FAULT;
         LOCKED:
           if (lost_flag) state_next = PRESET;
@@ -135,14 +168,17 @@ module sequencer #(
     end
   end
 
-  // STATE AND TIMER
+  // STATE AND TIMERS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state <= OFF;
-      timer <= '0;
+      state        <= OFF;
+      timer        <= '0;
+      window_timer <= '0;
     end else begin
-      state <= state_next;
-      timer <= state_next != state || command ? '0 : timer + 1'b1;
+      state        <= state_next;
+      timer        <= state_next != state || command ? '0 : timer + 1'b1;
+      window_timer <= state_next == WAIT_LOCK && state == WAIT_LOCK && window_out && !command
+                      ? window_timer + 1'b1 : '0;
     end
   end
 
@@ -156,6 +192,8 @@ module sequencer #(
       direct_active  <= 1'b0;
       forced         <= 1'b0;
       from_table     <= 1'b0;
+      stepped        <= 1'b0;
+      step_pending   <= 1'b0;
       band_held      <= 4'b1000;
       lost           <= 1'b0;
       cause          <= CAUSE_NONE;
@@ -165,16 +203,21 @@ module sequencer #(
         word_active    <= direct ? word : channel_ratio;
         direct_active  <= direct;
         forced         <= 1'b0;
+        stepped        <= 1'b0;
+        step_pending   <= 1'b0;
         lost           <= 1'b0;
         cause          <= CAUSE_NONE;
       end else begin
         case (state)
           PRESET:
-            if (state_next == CLOSE) begin
+            if (state_next == CLOSE && step_pending) begin
+              step_pending <= 1'b0;
+            end else if (state_next == CLOSE) begin
               band_held  <= table_code;
               from_table <= 1'b1;
             end else if (state_next == SEARCH) begin
               from_table <= 1'b0;
+              stepped    <= 1'b0;
             end else if (state_next == FAULT) begin
               cause <= CAUSE_NO_DIVIDER;
             end
@@ -185,8 +228,15 @@ module sequencer #(
                 cause <= search_too_slow ? CAUSE_RANGE_HIGH : CAUSE_RANGE_LOW;
             end
           WAIT_LOCK:
-            if (state_next == PRESET) forced <= 1'b1;
-            else if (state_next == FAULT) cause <= CAUSE_NO_LOCK;
+            if (state_next == PRESET && window_expired && !from_table) begin
+              band_held    <= band_stepped;
+              stepped      <= 1'b1;
+              step_pending <= 1'b1;
+            end else if (state_next == PRESET) begin
+              forced <= 1'b1;
+            end else if (state_next == FAULT) begin
+              cause <= window_expired ? CAUSE_WINDOW : CAUSE_NO_LOCK;
+            end
           LOCKED:
             if (lost_flag) begin
               forced <= 1'b1;
@@ -199,7 +249,10 @@ module sequencer #(
   end
 
   // CONTROL STROBES
-  assign table_fill    = state == SEARCH && search_done && !direct_active && !command;
+  // A stepped band that locks refills the entry that its search filled.
+  assign table_fill      = !direct_active && !command
+                        && (state == SEARCH && search_done || state == WAIT_LOCK && lock_flag && stepped);
+  assign table_fill_code = state == SEARCH ? search_band : band_held;
   assign table_clear   = recalibrate;
   assign word_send     = state == PRESET && timer == '0;
   assign search_start  = state == PRESET && state_next == SEARCH;

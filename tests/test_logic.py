@@ -127,6 +127,17 @@ def test_reset_test_counts_a_band_left_out_of_reset(tmp_path):
     assert logic.reset_test(tmp_path, rtl) == 4
 
 
+def test_reset_test_counts_a_window_input_left_open(tmp_path, monkeypatch):
+    bench = tmp_path / "reset_test.sv"
+    text = logic.RESET_TEST.read_text()
+    port = "      .winhi   (winhi),\n"
+    assert text.count(port) == 1
+    bench.write_text(text.replace(port, ""))
+    monkeypatch.setattr(logic, "RESET_TEST", bench)
+    # the open input reaches STATUS.window_high through its synchroniser
+    assert logic.reset_test(tmp_path, copy_rtl(tmp_path / "rtl")) == 1
+
+
 def test_reset_test_without_sources_fails(tmp_path):
     (tmp_path / "rtl").mkdir()
     with pytest.raises(logic.BenchError):

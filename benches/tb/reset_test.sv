@@ -7,7 +7,7 @@ module reset_test;
   // STIMULUS
   // Every flop starts unknown; only the inputs are driven.
   logic        clk_ref, clk_div, rst_n;
-  logic        psel, penable, pwrite, lockerr;
+  logic        psel, penable, pwrite, lockerr, winlo, winhi;
   logic [7:0]  paddr;
   logic [31:0] pwdata;
 
@@ -28,6 +28,8 @@ module reset_test;
       .pready  (pready),
       .pslverr (pslverr),
       .lockerr (lockerr),
+      .winlo   (winlo),
+      .winhi   (winhi),
       .en      (en),
       .preset  (preset),
       .band    (band),
@@ -84,6 +86,8 @@ module reset_test;
     paddr   = 8'h00;
     pwdata  = 32'h0;
     lockerr = 1'b0;
+    winlo   = 1'b0;
+    winhi   = 1'b0;
     rst_n   = 1'b1;
     unknown = '0;
 
@@ -97,7 +101,17 @@ module reset_test;
       #1;
       sample();
     end
-    for (int address = 0; address <= 8'h18; address += 4) read(8'(address));
+    for (int address = 0; address <= 8'h1C; address += 4) read(8'(address));
+
+    // window inputs through their synchronisers into STATUS
+    winlo = 1'b1;
+    repeat (4) @(posedge clk_ref);
+    read(8'h14);
+    winlo = 1'b0;
+    winhi = 1'b1;
+    repeat (4) @(posedge clk_ref);
+    read(8'h14);
+    winhi = 1'b0;
     @(negedge clk_div);
     sample();
 

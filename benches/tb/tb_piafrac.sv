@@ -10,6 +10,7 @@ module tb_piafrac;
   localparam logic [7:0] ADDRESS_TABLE_ENTRY = 8'h10;
   localparam logic [7:0] ADDRESS_STATUS      = 8'h14;
   localparam logic [7:0] ADDRESS_IRQ         = 8'h18;
+  localparam logic [7:0] ADDRESS_HOLDOFF     = 8'h1C;
 
   localparam logic [31:0] CONTROL_ENABLE      = 32'h01;
   localparam logic [31:0] CONTROL_START       = 32'h02;
@@ -34,8 +35,12 @@ module tb_piafrac;
 
   // TIMING OF THE LOGIC AND THE PLAN
   localparam real NOMINAL_PERIOD_NS = 1.0e3 / 96.0;
-  localparam int  HOLDOFF_CYCLES    = 960;
-  localparam int  FALLBACK_CYCLES   = 1472;
+  localparam int  HOLDOFF_RESET     = 1344;
+  localparam int  LOCK_CYCLES       = 128;
+  localparam int  PERSIST_CYCLES    = 192;
+  localparam int  DRIFT_CYCLES      = 256;
+  localparam int  FALLBACK_MARGIN   = 512;
+  localparam int  VCO_CYCLES        = 192;
   localparam real LOCK_BAND_HZ      = 25.0e3;
   localparam real BAND_STEP_HZ      = 22.0e6;   // plan default of the model
 
@@ -64,10 +69,14 @@ module tb_piafrac;
   // Disturbances of the logic's inputs only, the model runs on
   logic        swallow = 1'b0;
   logic        lockerr_inject = 1'b0;
-  logic        clk_div, lockerr_seen;
+  logic        winlo_inject = 1'b0;
+  logic        winhi_inject = 1'b0;
+  logic        clk_div, lockerr_seen, winlo_seen, winhi_seen;
 
   assign clk_div      = div && !swallow;
   assign lockerr_seen = lockerr || lockerr_inject;
+  assign winlo_seen   = winlo || winlo_inject;
+  assign winhi_seen   = winhi || winhi_inject;
 
   piafrac_ctrl dut (
       .clk_ref (clk_ref),
@@ -82,6 +91,8 @@ module tb_piafrac;
       .pready  (pready),
       .pslverr (pslverr),
       .lockerr (lockerr_seen),
+      .winlo   (winlo_seen),
+      .winhi   (winhi_seen),
       .en      (en),
       .preset  (preset),
       .band    (band),
@@ -114,6 +125,8 @@ module tb_piafrac;
   logic        lost_status;
   logic [2:0]  cause;
   logic        table_fill;
+  logic [11:0] holdoff;
+  logic        window_low, window_high, drift;
 
   assign state          = dut.state_code;
   assign word_active    = dut.word_active;
@@ -121,6 +134,10 @@ module tb_piafrac;
   assign lost_status    = dut.lost;
   assign cause          = dut.cause;
   assign table_fill     = dut.table_fill;
+  assign holdoff        = dut.holdoff;
+  assign window_low     = dut.window_low;
+  assign window_high    = dut.window_high;
+  assign drift          = dut.drift;
 
   // REFERENCE-EDGE MONITOR
   // The model's phase is exact at the times it changes, but at some reference
@@ -146,16 +163,31 @@ module tb_piafrac;
   int     fills = 0;
   int     last_fill_index = -1;
   int     lock_rises = 0;
-  int     early_locks = 0;        // lock before the hold-off ended
+  int     early_locks = 0;        // lock before the hold-off and the clean run ended
   int     offset_locks = 0;       // lock with the 1 us mean off by 25 kHz or more
   int     preset_locked = 0;      // cycles with locked and preset both high
   real    preset_fall_s = 0.0;
   real    lock_rise_s = -1.0;
   real    worst_lock_offset_hz = 0.0;
   real    shortest_holdoff_s = 1.0;
+  int     holdoff_at_close = HOLDOFF_RESET;  // the register when preset last fell
+  real    window_rise_s = -1.0;   // last rise of the synchronised window, lo or hi
+  real    window_fall_s = -1.0;
+  real    fault_enter_s = -1.0;
+  bit     window_rise_high = 1'b0;
+  real    drift_rise_s = -1.0;
+  int     drift_rises = 0;
+  real    fallback_s = -1.0;      // last return from WAIT_LOCK to PRESET
+  real    fallback_vtune = 0.0;
+  int     fallbacks = 0;
+  real    search_start_s = -1.0;
+  real    drift_window_s = -1.0;  // window rise before the last drift rise
+  bit     drift_window_high = 1'b0;
   int     previous_state = 0;
   logic   previous_locked = 1'b0;
   logic   previous_preset = 1'b0;
+  logic   previous_window = 1'b0;
+  logic   previous_drift = 1'b0;
 
   // $realtime is copied before scaling because this Verilator release rounds
   // it to the time unit inside a product.
@@ -163,6 +195,10 @@ module tb_piafrac;
     real time_ns;
     time_ns = $realtime;
     return time_ns * 1.0e-9;
+  endfunction
+
+  function automatic real cycles_s(input int cycles);
+    return real'(cycles) * ref_period_ns * 1.0e-9;
   endfunction
 
   function automatic real target_hz();
@@ -229,7 +265,16 @@ module tb_piafrac;
     previous_edge_s = edge_s;
 
     // search and table activity
-    if (int'(state) == SEARCH && previous_state != SEARCH) searches++;
+    if (int'(state) == SEARCH && previous_state != SEARCH) begin
+      searches++;
+      search_start_s = edge_s;
+    end
+    if (int'(state) == FAULT && previous_state != FAULT) fault_enter_s = edge_s;
+    if (int'(state) == PRESET && previous_state == WAIT_LOCK) begin
+      fallbacks++;
+      fallback_s     = edge_s;
+      fallback_vtune = vtune;
+    end
     if (int'(state) == SEARCH && preset) begin
       band_freq[band] = f_hz;
       band_seen[band] = 1'b1;
@@ -240,8 +285,26 @@ module tb_piafrac;
     end
     previous_state = int'(state);
 
+    // window and drift
+    if ((window_low || window_high) && !previous_window) begin
+      window_rise_s    = edge_s;
+      window_rise_high = window_high;
+    end
+    if (!(window_low || window_high) && previous_window) window_fall_s = edge_s;
+    if (drift && !previous_drift) begin
+      drift_rises++;
+      drift_rise_s      = edge_s;
+      drift_window_s    = window_rise_s;
+      drift_window_high = window_rise_high;
+    end
+    previous_window = window_low || window_high;
+    previous_drift  = drift;
+
     // lock flag against preset and frequency
-    if (previous_preset && !preset) preset_fall_s = edge_s;
+    if (previous_preset && !preset) begin
+      preset_fall_s    = edge_s;
+      holdoff_at_close = int'(holdoff);
+    end
     if (preset && locked) preset_locked++;
     if (locked && !previous_locked) begin
       lock_rises++;
@@ -252,7 +315,7 @@ module tb_piafrac;
       if (lock_offset_hz > worst_lock_offset_hz) worst_lock_offset_hz = lock_offset_hz;
       if (lock_holdoff_s < shortest_holdoff_s) shortest_holdoff_s = lock_holdoff_s;
       if (lock_offset_hz >= LOCK_BAND_HZ) offset_locks++;
-      if (lock_holdoff_s < real'(HOLDOFF_CYCLES) * ref_period_ns * 1.0e-9) early_locks++;
+      if (lock_holdoff_s < cycles_s(holdoff_at_close + LOCK_CYCLES)) early_locks++;
     end
     previous_locked = locked;
     previous_preset = preset;
@@ -429,18 +492,21 @@ module tb_piafrac;
 
   // LOGIC SCENARIO CASES
   task automatic case_reset();
-    logic [31:0] status, word, channel;
+    logic [31:0] status, word, channel, hold, interrupts;
     read_register(ADDRESS_STATUS, status);
     read_register(ADDRESS_WORD, word);
     read_register(ADDRESS_CHANNEL, channel);
-    report("reset", status[6:0] == '0 && !en && !preset && !locked && !fault && !irq
-                    && word == WORD_RESET && channel == 32'd19,
-           $sformatf("status %h, word %h, channel %0d, en %b preset %b", status, word,
-                     channel, en, preset));
+    read_register(ADDRESS_HOLDOFF, hold);
+    read_register(ADDRESS_IRQ, interrupts);
+    report("reset", status[7:0] == '0 && status[23:22] == '0 && !en && !preset && !locked
+                    && !fault && !irq && word == WORD_RESET && channel == 32'd19
+                    && hold == 32'(HOLDOFF_RESET) && interrupts == '0,
+           $sformatf("status %h, word %h, channel %0d, hold-off %0d, irq %h, en %b preset %b",
+                     status, word, channel, hold, interrupts, en, preset));
   endtask
 
   task automatic case_cold_start(input int channel);
-    real lock_s, bias_s, vco_s, close_s;
+    real lock_s, bias_s, vco_s, preset_s, close_s;
     int  order [$];
     bit  valid, ordered;
     int  code;
@@ -448,6 +514,7 @@ module tb_piafrac;
     command(channel, CONTROL_START);
     bias_s = -1.0;
     vco_s  = -1.0;
+    preset_s = -1.0;
     close_s = -1.0;
     while (now_s() < command_s + 80.0e-6 && int'(state) != LOCKED && int'(state) != FAULT) begin
       @(posedge clk_ref);
@@ -455,6 +522,7 @@ module tb_piafrac;
         order.push_back(int'(state));
         if (int'(state) == BIAS) bias_s = now_s();
         if (int'(state) == VCO_START) vco_s = now_s();
+        if (int'(state) == PRESET) preset_s = now_s();
         if (int'(state) == CLOSE) close_s = now_s();
       end
     end
@@ -465,11 +533,15 @@ module tb_piafrac;
            && order[2] == PRESET && order[3] == SEARCH && order[4] == CLOSE
            && order[5] == WAIT_LOCK && order[6] == LOCKED;
     report("cold_start", ordered && lock_s > 0.0 && lock_s - command_s < 60.0e-6
-                         && vco_s - bias_s >= 0.99e-6 && valid && code == int'(band)
+                         && vco_s - bias_s >= 0.99e-6
+                         && preset_s - vco_s >= cycles_s(VCO_CYCLES) - 1.0e-9
+                         && preset_s - vco_s <= cycles_s(VCO_CYCLES) + 1.0e-9
+                         && valid && code == int'(band)
                          && int'(status[15:12]) == int'(band) && status[4] && en,
-           $sformatf("states %p, bias %.2f us, closed at %.2f us, lock at %.2f us, entry %0b/%0d, band %0d",
-                     order, (vco_s - bias_s) * 1.0e6, (close_s - command_s) * 1.0e6,
-                     (lock_s - command_s) * 1.0e6, valid, code, band));
+           $sformatf("states %p, bias %.2f us, VCO step %.2f us, closed at %.2f us, lock at %.2f us, entry %0b/%0d, band %0d",
+                     order, (vco_s - bias_s) * 1.0e6, (preset_s - vco_s) * 1.0e6,
+                     (close_s - command_s) * 1.0e6, (lock_s - command_s) * 1.0e6, valid, code,
+                     band));
   endtask
 
   task automatic case_band(input string name, input int channel, input bit searched);
@@ -626,47 +698,75 @@ module tb_piafrac;
                      second_code, others_valid, detail));
   endtask
 
-  // Table hop with the VCO at the other temperature end. A band within the
-  // bound must lock without a search. A loop that cannot acquire must fall
-  // back at its own timeout, search that channel and refill the entry. The
-  // model's pump keeps its current up to the rails, so a hop outside the
-  // pump window still locks there; the testbench holds lockerr high from the
-  // close to stand for the loop that cannot acquire.
-  task automatic temperature_hop(input int channel, input bit hold_lockerr, output bit ok,
-                                 output bit fell_back, output string detail);
-    real   lock_s, offset_hz, close_s, search_s;
-    bit    valid, reached, band_fits;
-    int    code, stored, fills_before;
+  // Table hop with the VCO at the other temperature end, sorted by the stored band's lock point.
+  // Inside the pump window the hop must lock without a search. Outside it the window must fall
+  // back the persistence time after it goes out, search that channel and refill the entry. The
+  // third kind holds lockerr high from the close, as a loop that cannot acquire inside the window
+  // would show, and must fall back at the no-lock timeout, the hold-off plus its margin.
+  localparam int NO_FALLBACK      = 0;
+  localparam int WINDOW_FALLBACK  = 1;
+  localparam int TIMEOUT_FALLBACK = 2;
+
+  // Waits for CLOSE and returns the edge at which preset fell, as the monitor saw it
+  task automatic wait_close(input real timeout_us, output bit reached, output real close_s);
+    wait_state(CLOSE, timeout_us, reached);
+    #1;
+    close_s = preset_fall_s;
+  endtask
+
+  task automatic temperature_hop(input int channel, input int expected, output bit ok,
+                                 output string detail);
+    real   lock_s, offset_hz, close_s, window_s, fallback_at_s;
+    bit    valid, reached, band_fits, fell_back, timed;
+    int    code, stored, fills_before, fallbacks_before;
     string band_detail, outcome;
     read_entry(channel, valid, stored);
-    fills_before = fills;
+    fills_before     = fills;
+    fallbacks_before = fallbacks;
     command(channel, CONTROL_HOP);
-    wait_state(CLOSE, 5.0, reached);
-    close_s        = now_s();
+    window_rise_s = -1.0;
+    wait_close(5.0, reached, close_s);
     offset_hz      = f_hz - target_hz();
-    lockerr_inject = hold_lockerr;
-    wait_state(SEARCH, 20.0, fell_back);
+    lockerr_inject = expected == TIMEOUT_FALLBACK;
+    wait_state(SEARCH, 30.0, fell_back);
     lockerr_inject = 1'b0;
-    search_s = now_s();
+    window_s      = window_rise_s;
+    fallback_at_s = fallback_s;
     wait_lock(80.0, lock_s);
     band_fits = band_ok(int'(band), target_hz(), band_detail);
     read_entry(channel, valid, code);
-    ok = reached && valid && lock_s > 0.0 && (band_fits || !fell_back && !hold_lockerr)
-      && (!fell_back || search_s - close_s >= real'(FALLBACK_CYCLES) * ref_period_ns * 1.0e-9
-                        && fills == fills_before + 1 && last_fill_index == channel
-                        && code == int'(band));
-    if (fell_back)
-      outcome = $sformatf("fallback search %.2f us after close", (search_s - close_s) * 1.0e6);
-    else
+    case (expected)
+      WINDOW_FALLBACK:
+        timed = window_s > close_s && fallback_at_s - window_s > cycles_s(PERSIST_CYCLES) - 1.0e-9
+             && fallback_at_s - window_s < cycles_s(PERSIST_CYCLES) + 1.0e-9;
+      TIMEOUT_FALLBACK:
+        timed = window_s < 0.0
+             && fallback_at_s - close_s > cycles_s(holdoff_at_close + FALLBACK_MARGIN) - 1.0e-9
+             && fallback_at_s - close_s < cycles_s(holdoff_at_close + FALLBACK_MARGIN + 2) + 1.0e-9;
+      default:
+        timed = 1'b1;
+    endcase
+    ok = reached && valid && lock_s > 0.0 && timed
+      && (expected == NO_FALLBACK ? !fell_back && fallbacks == fallbacks_before
+                                  : fell_back && band_fits && fills == fills_before + 1
+                                    && last_fill_index == channel && code == int'(band));
+    if (!fell_back)
       outcome = "no search";
-    if (hold_lockerr) outcome = {"lockerr held, ", outcome};
+    else if (window_s > 0.0)
+      outcome = $sformatf("window %s %.2f us after close, fallback %0.1f cycles later",
+                          window_rise_high ? "hi" : "lo", (window_s - close_s) * 1.0e6,
+                          (fallback_at_s - window_s) / cycles_s(1));
+    else
+      outcome = $sformatf("no-lock fallback %0.1f cycles after close",
+                          (fallback_at_s - close_s) / cycles_s(1));
+    if (expected == TIMEOUT_FALLBACK) outcome = {"lockerr held, ", outcome};
     detail = $sformatf("channel %0d band %0d preset %.2f MHz off, %s, %s, lock %.2f us",
                        channel, stored, offset_hz * 1.0e-6, outcome, band_detail,
                        (lock_s - command_s) * 1.0e6);
   endtask
 
   task automatic case_temperature(input int near_channel, input int far_channel);
-    bit    near_ok, far_ok, held_ok, near_search, far_search, held_search;
+    bit    near_ok, far_ok, held_ok;
     string near_detail, far_detail, held_detail, fit_detail;
     bit    near_fits;
     real   lock_s;
@@ -675,15 +775,345 @@ module tb_piafrac;
     command(far_channel, CONTROL_HOP);
     wait_lock(80.0, lock_s);
     other_temp = 1'b1;
-    temperature_hop(near_channel, 1'b0, near_ok, near_search, near_detail);
+    temperature_hop(near_channel, NO_FALLBACK, near_ok, near_detail);
     near_fits = band_ok(int'(band), target_hz(), fit_detail);
-    temperature_hop(far_channel, 1'b0, far_ok, far_search, far_detail);
-    temperature_hop(far_channel, 1'b1, held_ok, held_search, held_detail);
+    temperature_hop(far_channel, WINDOW_FALLBACK, far_ok, far_detail);
+    temperature_hop(far_channel, TIMEOUT_FALLBACK, held_ok, held_detail);
     other_temp = 1'b0;
     // the near hop must also sit within the bound at the new temperature
-    report("temperature", near_ok && !near_search && far_ok && held_ok && held_search
-                          && near_fits,
+    report("temperature", near_ok && far_ok && held_ok && near_fits,
            $sformatf("%s; %s; %s", near_detail, far_detail, held_detail));
+  endtask
+
+  // States after a close, and the band in each WAIT_LOCK, until `last` or the timeout
+  task automatic follow_states(input int last, input real timeout_us, output int order [$],
+                               output int bands [$]);
+    real deadline;
+    int  seen;
+    deadline = now_s() + timeout_us * 1.0e-6;
+    seen     = -1;
+    order    = {};
+    bands    = {};
+    while (now_s() < deadline && seen != last) begin
+      @(posedge clk_ref);
+      #1;
+      if (int'(state) != seen) begin
+        seen = int'(state);
+        order.push_back(seen);
+        if (seen == WAIT_LOCK) bands.push_back(int'(band));
+      end
+    end
+  endtask
+
+  // Locked loop warmed until C1 passes the window's high end. The VCO moves between its two
+  // temperature curves by a first-order sigma-delta on other_temp, one choice a reference cycle,
+  // so the loop follows a slow drift. Lock must hold with no preset and no search, and the drift
+  // bit and its interrupt must rise 256 cycles after the synchronised window went out.
+  task automatic ramp_temperature(input real from_share, input real to_share, input real time_us);
+    int  cycles;
+    real share, accumulator;
+    cycles      = int'(time_us * 1.0e-6 / cycles_s(1));
+    accumulator = 0.0;
+    for (int cycle = 1; cycle <= cycles; cycle++) begin
+      @(negedge clk_ref);
+      share = from_share + (to_share - from_share) * real'(cycle) / real'(cycles);
+      accumulator += share;
+      other_temp = accumulator >= 1.0;
+      if (other_temp) accumulator -= 1.0;
+    end
+    other_temp = to_share >= 1.0;
+  endtask
+
+  task automatic case_drift(input int channel);
+    real         lock_s, window_s, drift_s, top_vtune;
+    int          rises_before, searches_before, fallbacks_before, drifts_before, off_cycles;
+    bit          ramping;
+    logic [31:0] hot_status, cool_status, pending;
+    // the entry may be empty after the recalibrate case, so the hop may search
+    command(channel, CONTROL_HOP);
+    wait_lock(80.0, lock_s);
+    write_register(ADDRESS_IRQ, 32'h0000_080F);
+    rises_before     = lock_rises;
+    searches_before  = searches;
+    fallbacks_before = fallbacks;
+    drifts_before    = drift_rises;
+    off_cycles       = 0;
+    top_vtune        = 0.0;
+    ramping          = 1'b1;
+    fork
+      begin
+        ramp_temperature(0.0, 1.0, 10.0);
+        run_for(6.0);
+        read_register(ADDRESS_STATUS, hot_status);
+        read_register(ADDRESS_IRQ, pending);
+        ramp_temperature(1.0, 0.0, 10.0);
+        run_for(5.0);
+        read_register(ADDRESS_STATUS, cool_status);
+        ramping = 1'b0;
+      end
+      while (ramping) begin
+        @(posedge clk_ref);
+        #1;
+        if (!locked || preset || int'(state) != LOCKED) off_cycles++;
+        if (vtune > top_vtune) top_vtune = vtune;
+      end
+    join
+    window_s = drift_window_s;
+    drift_s  = drift_rise_s;
+    report("drift", lock_s > 0.0 && off_cycles == 0 && lock_rises == rises_before && !lost_status
+                    && searches == searches_before && fallbacks == fallbacks_before
+                    && drift_rises == drifts_before + 1 && drift_window_high
+                    && drift_s - window_s > cycles_s(DRIFT_CYCLES) - 1.0e-9
+                    && drift_s - window_s < cycles_s(DRIFT_CYCLES) + 1.0e-9
+                    && hot_status[4] && hot_status[7] && hot_status[23] && pending[3] && irq
+                    && cool_status[4] && cool_status[7] && !cool_status[23],
+           $sformatf("channel %0d, vtune up to %.3f V, window hi, drift %0.1f cycles later, status %h then %h, irq pending %h, %0d cycles out of lock, %0d searches",
+                     channel, top_vtune, (drift_s - window_s) / cycles_s(1), hot_status,
+                     cool_status, pending[3:0], off_cycles, searches - searches_before));
+    write_register(ADDRESS_IRQ, 32'h0000_000F);
+  endtask
+
+  // Stale entry two codes below its searched band: the VCO cannot reach the channel, C1 rails
+  // and the window goes out, so the hop falls back long before the no-lock timeout.
+  task automatic case_window_fallback(input int channel);
+    real   lock_s, close_s, window_s, fallback_at_s, search_s, rail_vtune;
+    bit    valid, reached, searched, band_fits;
+    int    stored, written, code, fills_before;
+    string band_detail;
+    read_entry(channel, valid, stored);
+    written = stored + 2;
+    write_register(ADDRESS_TABLE_INDEX, 32'(channel));
+    write_register(ADDRESS_TABLE_ENTRY, 32'h100 | 32'(written));
+    fills_before = fills;
+    command(channel, CONTROL_HOP);
+    window_rise_s = -1.0;
+    wait_close(5.0, reached, close_s);
+    wait_state(SEARCH, 30.0, searched);
+    #1;
+    search_s      = search_start_s;
+    window_s      = window_rise_s;
+    fallback_at_s = fallback_s;
+    rail_vtune    = fallback_vtune;
+    wait_lock(80.0, lock_s);
+    band_fits = band_ok(int'(band), target_hz(), band_detail);
+    read_entry(channel, valid, code);
+    report("window_fallback", valid && stored < 14 && reached && searched && window_s > close_s
+                              && window_rise_high
+                              && fallback_at_s - window_s > cycles_s(PERSIST_CYCLES) - 1.0e-9
+                              && fallback_at_s - window_s < cycles_s(PERSIST_CYCLES) + 1.0e-9
+                              && search_s - window_s < cycles_s(PERSIST_CYCLES + 64)
+                              && search_s - close_s < cycles_s(holdoff_at_close + FALLBACK_MARGIN) / 2.0
+                              && fills == fills_before + 1 && last_fill_index == channel
+                              && code == int'(band) && code == stored && band_fits && lock_s > 0.0,
+           $sformatf("channel %0d entry %0d written %0d, window %s %.2f us after close with vtune %.3f V at the fallback, fallback %0.1f cycles and search %0.1f cycles after it (timeout %0d cycles), refill %0d, %s, lock %.2f us",
+                     channel, stored, written, window_rise_high ? "hi" : "lo",
+                     (window_s - close_s) * 1.0e6, rail_vtune,
+                     (fallback_at_s - window_s) / cycles_s(1), (search_s - window_s) / cycles_s(1),
+                     holdoff_at_close + FALLBACK_MARGIN, code, band_detail,
+                     (lock_s - command_s) * 1.0e6));
+  endtask
+
+  // A searched band whose window stays out steps once toward the window and closes again. The
+  // testbench holds the logic's window input from the first close: hi on this case, so the step
+  // is code - 1, and held after the step, so the stepped band faults with its own cause.
+  task automatic case_window_step_fault(input int channel);
+    int          order [$], bands [$];
+    real         close_s, step_close_s, fault_s;
+    bit          reached, valid;
+    int          code, searches_before, fills_before;
+    logic [31:0] status, pending;
+    write_register(ADDRESS_TABLE_INDEX, 32'(channel));
+    write_register(ADDRESS_TABLE_ENTRY, 32'h0);
+    write_register(ADDRESS_IRQ, 32'h0000_040F);
+    fills_before = fills;
+    command(channel, CONTROL_HOP);
+    searches_before = command_searches;
+    window_rise_s   = -1.0;
+    wait_close(60.0, reached, close_s);
+    winhi_inject = 1'b1;
+    follow_states(FAULT, 40.0, order, bands);
+    fault_s      = fault_enter_s;
+    step_close_s = preset_fall_s;
+    read_register(ADDRESS_STATUS, status);
+    read_register(ADDRESS_IRQ, pending);
+    read_entry(channel, valid, code);
+    winhi_inject = 1'b0;
+    report("window_step_fault", reached && order.size() == 5 && order[0] == WAIT_LOCK
+                                && order[1] == PRESET && order[2] == CLOSE && order[3] == WAIT_LOCK
+                                && order[4] == FAULT && bands.size() == 2
+                                && bands[1] == bands[0] - 1
+                                && fallback_s - window_rise_s > cycles_s(PERSIST_CYCLES) - 1.0e-9
+                                && fallback_s - window_rise_s < cycles_s(PERSIST_CYCLES) + 1.0e-9
+                                && fault_s - step_close_s > cycles_s(PERSIST_CYCLES + 1) - 1.0e-9
+                                && fault_s - step_close_s < cycles_s(PERSIST_CYCLES + 1) + 1.0e-9
+                                && searches == searches_before + 1 && fills == fills_before + 1
+                                && fault && status[6] && int'(status[10:8]) == 5 && !locked
+                                && irq && pending[2] && valid && code == bands[0],
+           $sformatf("winhi held from the close, states %p, bands %p, step %0.1f cycles after the window, fault %0.1f cycles after the stepped close, cause %0d, irq %b pending %h, entry %b/%0d, searches %0d",
+                     order, bands, (fallback_s - window_rise_s) / cycles_s(1),
+                     (fault_s - step_close_s) / cycles_s(1), status[10:8], irq, pending[3:0],
+                     valid, code, searches - searches_before));
+    write_register(ADDRESS_IRQ, 32'h0000_000F);
+  endtask
+
+  // As above with lo held only until the step: the band one code lower in frequency (code + 1)
+  // has its lock point inside the window, locks, and the entry holds it.
+  task automatic case_window_step_lock(input int channel);
+    int    order [$], bands [$];
+    real   close_s, lock_s;
+    bit    reached, valid;
+    int    code, searches_before, fills_before;
+    fills_before = fills;
+    write_register(ADDRESS_TABLE_INDEX, 32'(channel));
+    write_register(ADDRESS_TABLE_ENTRY, 32'h0);
+    command(channel, CONTROL_HOP);
+    searches_before = command_searches;
+    window_rise_s   = -1.0;
+    wait_close(60.0, reached, close_s);
+    winlo_inject = 1'b1;
+    follow_states(PRESET, 10.0, order, bands);
+    winlo_inject = 1'b0;
+    wait_lock(40.0, lock_s);
+    bands.push_back(int'(band));
+    read_entry(channel, valid, code);
+    report("window_step_lock", reached && order.size() == 2 && order[0] == WAIT_LOCK
+                               && order[1] == PRESET && bands.size() == 2
+                               && bands[1] == bands[0] + 1 && !window_rise_high
+                               && fallback_s - window_rise_s > cycles_s(PERSIST_CYCLES) - 1.0e-9
+                               && fallback_s - window_rise_s < cycles_s(PERSIST_CYCLES) + 1.0e-9
+                               && lock_s > 0.0 && searches == searches_before + 1
+                               && fills == fills_before + 2 && last_fill_index == channel
+                               && valid && code == bands[1] && int'(cause) == 0,
+           $sformatf("winlo held from the close to the step, bands %p, step %0.1f cycles after the window, lock %.2f us, entry %b/%0d, fills %0d, searches %0d",
+                     bands, (fallback_s - window_rise_s) / cycles_s(1), (lock_s - command_s) * 1.0e6,
+                     valid, code, fills - fills_before, searches - searches_before));
+  endtask
+
+  // The testbench toggles the logic's window input after a table hop's close, out 100 cycles and
+  // in 100, so neither the persistence nor the 128 clean cycles complete. Lock must wait through
+  // the hold-off and after it, and rise 128 cycles after the window last came back in.
+  task automatic case_window_holds_lock(input int channel);
+    real lock_s, close_s, toggled_s;
+    bit  reached;
+    int  rises_before, fallbacks_before, toggles;
+    command(channel, CONTROL_HOP);
+    rises_before     = lock_rises;
+    fallbacks_before = fallbacks;
+    wait_close(5.0, reached, close_s);
+    toggles = 0;
+    while (now_s() < close_s + cycles_s(1600)) begin
+      winlo_inject = 1'b1;
+      repeat (100) @(posedge clk_ref);
+      winlo_inject = 1'b0;
+      repeat (100) @(posedge clk_ref);
+      toggles++;
+    end
+    toggled_s = now_s();
+    wait_lock(10.0, lock_s);
+    report("window_holds_lock", reached && lock_rises == rises_before + 1 && lock_s > toggled_s
+                                && fallbacks == fallbacks_before
+                                && lock_s - window_fall_s > cycles_s(LOCK_CYCLES)
+                                && lock_s - window_fall_s < cycles_s(LOCK_CYCLES + 2) + 1.0e-9,
+           $sformatf("winlo toggled 100 out, 100 in, %0d times over %0.1f cycles after the close (hold-off %0d), lock %0.1f cycles after the window last came in, %0d fallbacks",
+                     toggles, (toggled_s - close_s) / cycles_s(1), holdoff_at_close,
+                     (lock_s - window_fall_s) / cycles_s(1), fallbacks - fallbacks_before));
+  endtask
+
+  // A search that ends on band 0 has no step toward a window that reads hi, so the fault follows
+  // the persistence time at once. The reference is raised until channel 39 maps to 2625 MHz,
+  // just above band 0's preset frequency, and the testbench holds winhi from the close.
+  task automatic case_window_end_fault();
+    int          order [$], bands [$];
+    real         close_s;
+    bit          reached;
+    logic [31:0] status;
+    write_register(ADDRESS_CONTROL, 32'd0);
+    ref_period_ns = 1.0e3 / (96.0 * 2625.0 / 2480.0);
+    command(39, CONTROL_START);
+    window_rise_s = -1.0;
+    wait_close(60.0, reached, close_s);
+    winhi_inject = 1'b1;
+    follow_states(FAULT, 10.0, order, bands);
+    read_register(ADDRESS_STATUS, status);
+    winhi_inject = 1'b0;
+    report("window_end_fault", reached && order.size() == 2 && order[0] == WAIT_LOCK
+                               && order[1] == FAULT && bands.size() == 1 && bands[0] == 0
+                               && fault_enter_s - window_rise_s > cycles_s(PERSIST_CYCLES) - 1.0e-9
+                               && fault_enter_s - window_rise_s < cycles_s(PERSIST_CYCLES) + 1.0e-9
+                               && searches == command_searches + 1 && int'(status[10:8]) == 5,
+           $sformatf("channel at %.1f MHz, winhi held from the close, states %p, bands %p, fault %0.1f cycles after the window, cause %0d",
+                     target_hz() * 1.0e-6, order, bands,
+                     (fault_enter_s - window_rise_s) / cycles_s(1), status[10:8]));
+    write_register(ADDRESS_CONTROL, 32'd0);
+    ref_period_ns = NOMINAL_PERIOD_NS;
+  endtask
+
+  // Hold-off written through the register: the lock flag rises the hold-off plus the clean run
+  // after the close, and a hop with lockerr held falls back at the hold-off plus the margin.
+  task automatic case_holdoff_write(input int channel, input int cycles);
+    logic [31:0] readback, restored;
+    real         lock_s, lock_after_s, close_s, relock_s, timeout_s;
+    bit          reached, searched;
+    int          searches_before;
+    write_register(ADDRESS_HOLDOFF, 32'(cycles));
+    read_register(ADDRESS_HOLDOFF, readback);
+    command(channel, CONTROL_HOP);
+    searches_before = command_searches;
+    wait_lock(60.0, lock_s);
+    lock_after_s = lock_holdoff_s;
+    command(channel, CONTROL_HOP);
+    wait_close(5.0, reached, close_s);
+    lockerr_inject = 1'b1;
+    wait_state(SEARCH, 40.0, searched);
+    lockerr_inject = 1'b0;
+    timeout_s = fallback_s - close_s;
+    wait_lock(80.0, relock_s);
+    write_register(ADDRESS_HOLDOFF, 32'(HOLDOFF_RESET));
+    read_register(ADDRESS_HOLDOFF, restored);
+    report("holdoff_write", readback == 32'(cycles) && lock_s > 0.0
+                            && lock_after_s > cycles_s(cycles + LOCK_CYCLES) - 1.0e-9
+                            && lock_after_s < cycles_s(cycles + LOCK_CYCLES + 4)
+                            && reached && searched
+                            && timeout_s > cycles_s(cycles + FALLBACK_MARGIN) - 1.0e-9
+                            && timeout_s < cycles_s(cycles + FALLBACK_MARGIN + 2) + 1.0e-9
+                            && relock_s > 0.0 && searches == searches_before + 1
+                            && restored == 32'(HOLDOFF_RESET),
+           $sformatf("hold-off %0d cycles, lock %0.1f cycles after the close, lockerr held: fallback %0.1f cycles after the close, relock %.2f us, restored %0d",
+                     readback, lock_after_s / cycles_s(1), timeout_s / cycles_s(1),
+                     (relock_s - command_s) * 1.0e6, restored));
+  endtask
+
+  // Writes outside the hold-off's range are refused and change nothing
+  task automatic case_holdoff_range();
+    logic [7:0]  addresses [7];
+    logic [31:0] values_before [7], values_after [7];
+    logic [31:0] low, high;
+    logic        below_error, above_error, zero_error, wide_error, min_error, max_error;
+    bit          same;
+    int          fills_before;
+    addresses = '{ADDRESS_CONTROL, ADDRESS_CHANNEL, ADDRESS_WORD, ADDRESS_TABLE_INDEX,
+                  ADDRESS_STATUS, ADDRESS_IRQ, ADDRESS_HOLDOFF};
+    fills_before = fills;
+    foreach (addresses[index]) read_register(addresses[index], values_before[index]);
+    apb_write(ADDRESS_HOLDOFF, 32'(LOCK_CYCLES - 1), below_error);
+    apb_write(ADDRESS_HOLDOFF, 32'd4096, above_error);
+    apb_write(ADDRESS_HOLDOFF, 32'd0, zero_error);
+    apb_write(ADDRESS_HOLDOFF, 32'h0001_0000 | 32'(HOLDOFF_RESET), wide_error);
+    foreach (addresses[index]) read_register(addresses[index], values_after[index]);
+    same = 1'b1;
+    foreach (addresses[index]) same = same && values_after[index] == values_before[index];
+    apb_write(ADDRESS_HOLDOFF, 32'(LOCK_CYCLES), min_error);
+    read_register(ADDRESS_HOLDOFF, low);
+    apb_write(ADDRESS_HOLDOFF, 32'd4095, max_error);
+    read_register(ADDRESS_HOLDOFF, high);
+    write_register(ADDRESS_HOLDOFF, 32'(HOLDOFF_RESET));
+    report("holdoff_range", below_error && above_error && zero_error && wide_error && same
+                            && values_before[6] == 32'(HOLDOFF_RESET) && !min_error && !max_error
+                            && low == 32'(LOCK_CYCLES) && high == 32'd4095
+                            && fills == fills_before && int'(state) == LOCKED,
+           $sformatf("errors %b%b%b%b, registers unchanged %b, limits accepted %b%b (read %0d, %0d), status %h",
+                     below_error, above_error, zero_error, wide_error, same, !min_error,
+                     !max_error, low, high, values_after[4]));
   endtask
 
   // Direct word: searched every time and never written to the table
@@ -786,6 +1216,14 @@ module tb_piafrac;
     case_retune_during_search("hop_during_search", 30, 35, 1'b0);
     case_retune_during_search("recalibrate_during_search", 10, 10, 1'b1);
     case_temperature(5, 15);
+    case_drift(20);
+    case_window_fallback(20);
+    case_window_step_fault(25);
+    case_window_end_fault();
+    case_window_step_lock(5);
+    case_window_holds_lock(20);
+    case_holdoff_write(20, 2048);
+    case_holdoff_range();
     case_direct_word(32'h0198_5555);
     case_no_divider();
     case_offrange("offrange_high", 1.0e3 / 111.0, 0, 1);
