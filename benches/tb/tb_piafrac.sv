@@ -522,7 +522,7 @@ module tb_piafrac;
         order.push_back(int'(state));
         if (int'(state) == BIAS) bias_s = now_s();
         if (int'(state) == VCO_START) vco_s = now_s();
-        if (int'(state) == PRESET) preset_s = now_s();
+        if (int'(state) == PRESET && preset_s < 0.0) preset_s = now_s();
         if (int'(state) == CLOSE) close_s = now_s();
       end
     end
