@@ -207,50 +207,56 @@ def test_worst_of_nothing_fails():
 
 
 def test_holdoff_margin_and_persistence_ratio():
-    assert modelbench.holdoff_margin(11.2e-6, holdoff=14e-6) == pytest.approx(0.25)
-    assert modelbench.holdoff_margin(14e-6, holdoff=14e-6) == pytest.approx(0.0)
-    assert modelbench.persistence_ratio(0.5e-6, persistence=2e-6) == pytest.approx(4.0)
-    assert modelbench.persistence_ratio(0.0) == float("inf")
+    assert modelbench.holdoff_margin(11.2e-6, 14e-6) == pytest.approx(0.25)
+    assert modelbench.holdoff_margin(14e-6, 14e-6) == pytest.approx(0.0)
+    assert modelbench.persistence_ratio(0.5e-6, 2e-6) == pytest.approx(4.0)
+    assert modelbench.persistence_ratio(0.0, 2e-6) == float("inf")
     with pytest.raises(BenchError):
-        modelbench.holdoff_margin(0.0)
+        modelbench.holdoff_margin(0.0, 14e-6)
     with pytest.raises(BenchError):
-        modelbench.persistence_ratio(-1e-9)
+        modelbench.persistence_ratio(-1e-9, 2e-6)
+
+
+def test_logic_times_from_the_events():
+    events = [{"start_s": 1e-6 * k, "holdoff_cycles": 1344.0, "persist_cycles": 192.0} for k in range(3)]
+    assert modelbench.logic_times(events) == (pytest.approx(14.0e-6), pytest.approx(2.0e-6))
+    with pytest.raises(BenchError, match="expected one pair"):
+        modelbench.logic_times(events + [{"start_s": 0.0, "holdoff_cycles": 960.0, "persist_cycles": 192.0}])
+    with pytest.raises(BenchError, match="reports no hold-off"):
+        modelbench.logic_times(events + [{"start_s": 0.0, "holdoff_cycles": 1344.0}])
+    with pytest.raises(BenchError, match="expected one pair"):
+        modelbench.logic_times([])
+    with pytest.raises(BenchError, match="a hold-off of 0"):
+        modelbench.logic_times([{"start_s": 0.0, "holdoff_cycles": 0.0, "persist_cycles": 192.0}])
 
 
 def test_timing_lines_print_the_figures_and_their_runs():
-    text = "\n".join(modelbench.timing_lines(timings()))
+    text = "\n".join(modelbench.timing_lines(timings(), 14e-6, 2e-6))
     assert "least lock margin: stale-table hop on channel 19" in text
     assert "lock_margin_us = 0.500" in text
     assert "window_excursion_us = 0.800" in text
-    assert f"window_persistence_ratio = {modelbench.PERSISTENCE_S / 0.8e-6:.2f}" in text
+    assert "window_persistence_ratio = 2.50" in text
     assert "settle_from_close_max_us = 10.800" in text
-    assert f"holdoff_margin_pct = {(modelbench.HOLDOFF_S / 10.8e-6 - 1) * 100:.1f}" in text
-    assert modelbench.logic_times_met(timings()) == []
+    assert f"holdoff_margin_pct = {(14 / 10.8 - 1) * 100:.1f}" in text
+    assert modelbench.logic_times_met(timings(), 14e-6, 2e-6) == []
+
+
+def test_timing_lines_without_an_excursion():
+    runs = [run._replace(excursion=0.0) for run in timings()]
+    text = "\n".join(modelbench.timing_lines(runs, 14e-6, 2e-6))
+    assert "window_excursion_us = 0.000" in text and "window_persistence_ratio" not in text
+    assert modelbench.logic_times_met(runs, 14e-6, 2e-6) == []
 
 
 def test_logic_times_that_fall_short_are_named():
     Timing = modelbench.Timing
     slow = Timing("neighbour hop 32 to 33", 0.0, 12.5e-6, 14.0e-6, 0.2e-6, 1.2e-6, True)
-    problems = modelbench.logic_times_met(timings() + [slow])
+    problems = modelbench.logic_times_met(timings() + [slow], 14e-6, 2e-6)
     assert len(problems) == 2
     assert "neighbour hop 32 to 33, 12.300 us" in problems[0] and "20%" in problems[0]
     assert "neighbour hop 32 to 33, 1.200 us" in problems[1]
-
-
-def test_hold(tmp_path):
-    t = np.arange(1, int(60e-6 / T_REF)) * T_REF
-    f = modelbench.target_hz(5) + 10e3 * np.sin(2 * np.pi * t / 7e-6)
-    locked = t >= 5e-6
-    write_trace(tmp_path / "trace.txt", t, f, locked)
-    trace = modelbench.read_trace(tmp_path / "trace.txt")
-    assert modelbench.check_hold(trace, 5, 5e-6) == pytest.approx(10e3, rel=0.1)
-    trace["locked"][3000] = 0
-    with pytest.raises(BenchError, match="lock dropped"):
-        modelbench.check_hold(trace, 5, 5e-6)
-    trace["locked"][3000] = 1
-    trace["f_hz"] = trace["f_hz"] + 30e3
-    with pytest.raises(BenchError, match="reaches"):
-        modelbench.check_hold(trace, 5, 5e-6)
+    # a longer hold-off and persistence clear both
+    assert modelbench.logic_times_met(timings() + [slow], 15e-6, 2.5e-6) == []
 
 
 # BAND CHOICE
@@ -701,3 +707,45 @@ def test_sweep_hop_list_garbled_fails(testbench, tmp_path, content, message):
         modelbench.run_testbench("sweep", None, tmp_path, 80, modelbench.SWEEP_COLUMNS,
                                  hops=tmp_path / "hops.txt", hop_us=80, trace_every=4,
                                  changes=tmp_path / "changes.txt")
+
+
+PLAN = {"vdd": 1.2, "vco_vlow": 0.3, "vco_vhigh": 0.9, "win_lo_up_v": 0.305, "win_lo_down_v": 0.295,
+        "win_hi_up_v": 0.905, "win_hi_down_v": 0.895}
+for _band in range(16):
+    for _prefix, _shift in (("vco", 0.0), ("vco_other", -21.9e6)):
+        PLAN |= {f"{_prefix}_f0_{_band}": 2620e6 - 22e6 * _band - 0.6 * 60e6 + _shift,
+                 f"{_prefix}_f1_{_band}": 60e6, f"{_prefix}_f2_{_band}": 0.0}
+
+
+def test_temperature_sweep_in_the_testbench(testbench, tmp_path):
+    # the plan's curves sit 21.9 MHz lower at the other temperature: channel 17's band 8 still
+    # reaches it inside the window, channel 21's does not
+    visits = [39, 17, 21]
+    hops, cpu = modelbench.run_sweep(visits, ["temperature"] * 2, None, tmp_path / "sweep", True,
+                                     modelbench.TEMPERATURE_HOP_US)
+    assert [modelbench.window_group(PLAN, hop.stored, hop.end) for hop in hops] == ["inside", "outside"]
+    lines, figures = modelbench.temperature_lines(PLAN, hops)
+    assert figures["temperature_inside_hops"] == 1 and figures["temperature_outside_hops"] == 1
+    assert not hops[0].search and hops[1].search and hops[1].refilled and hops[1].band == 7
+    assert hops[0].settled < modelbench.HOP_LIMIT and hops[1].settled < modelbench.COLD_LIMIT
+    assert all(hop.settled < hop.lock for hop in hops)
+
+
+def test_stale_table_in_the_testbench(testbench, tmp_path):
+    channel, band, stale = modelbench.stale_case(PLAN)
+    assert (channel, band) == (19, 8) and stale in (6, 10)
+    events, trace = modelbench.run_testbench("stale", None, tmp_path, modelbench.STALE_RUN_US, channel=channel,
+                                             stale_band=stale, **{"from": modelbench.farthest(channel)})
+    event = modelbench.one_event(events, "stale")
+    modelbench.check_stale(PLAN, event, channel, band, stale)
+    # the logic's reset values: 1344 cycles of hold-off, 192 of persistence
+    assert modelbench.logic_times([event]) == (pytest.approx(14.0e-6), pytest.approx(2.0e-6))
+    run = modelbench.run_timing(trace, channel, event["start_s"], "stale", healthy=False)
+    assert 30e-6 < run.settled < modelbench.COLD_LIMIT and run.margin > 0
+    assert 30e-6 < run.close < run.settled
+
+
+@pytest.mark.parametrize("stale_band", ["16", "-1"])
+def test_stale_table_without_a_band_fails(testbench, tmp_path, stale_band):
+    with pytest.raises(BenchError, match="stale_band from 0 to 15"):
+        modelbench.run_testbench("stale", None, tmp_path, 110, channel=19, stale_band=stale_band)

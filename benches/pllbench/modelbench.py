@@ -27,15 +27,14 @@ TRACE_COLUMNS = ("t_s", "f_hz", "vtune", "band", "preset", "locked", "lost", "fa
                  "winlo", "winhi")
 SWEEP_COLUMNS = ("t_s", "f_hz")
 CHANGE_COLUMNS = ("t_s", "winlo", "winhi", "preset", "locked", "state")
-KEYS = ("start_s", "lock_s", "band", "search", "fault_cause", "channel", "stored", "refilled", "searched")
+KEYS = ("start_s", "lock_s", "band", "search", "fault_cause", "channel", "stored", "refilled", "searched",
+        "holdoff_cycles", "persist_cycles")
 
 # THE LOGIC'S TIMES
-# Reset values of the control logic: the lock hold-off, which must exceed the longest settling
-# from the loop's close by 20% (DR26), and the persistence of a window end before a table hop
-# falls back, which must be at least twice the longest excursion of a healthy run (DR25).
-HOLDOFF_S = 1344 / 96e6
+# The lock hold-off, which must exceed the longest settling from the loop's close by 20% (DR26),
+# and the persistence of a window end before a table hop falls back, which must be at least twice
+# the longest excursion of a healthy run (DR25). The testbench reports both from the logic.
 HOLDOFF_MARGIN = 0.20
-PERSISTENCE_S = 192 / 96e6
 PERSISTENCE_RATIO = 2.0
 
 # RUN LENGTHS
@@ -279,14 +278,30 @@ def longest_excursion_run(timings):
     return max(healthy, key=lambda run: run.excursion)
 
 
-def holdoff_margin(longest, holdoff=HOLDOFF_S):
+def logic_times(events):
+    """(hold-off, persistence) in s, from the cycles that every event reports; events that lack
+    them or disagree raise."""
+    found = set()
+    for event in events:
+        if "holdoff_cycles" not in event or "persist_cycles" not in event:
+            raise BenchError(f"the event at {event['start_s'] * 1e6:.3f} us reports no hold-off or persistence")
+        found.add((event["holdoff_cycles"], event["persist_cycles"]))
+    if len(found) != 1:
+        raise BenchError(f"the runs report hold-off and persistence cycles {sorted(found)}, expected one pair")
+    holdoff, persistence = found.pop()
+    if not (holdoff > 0 and persistence > 0):
+        raise BenchError(f"a hold-off of {holdoff:g} and a persistence of {persistence:g} cycles")
+    return holdoff / F_REF, persistence / F_REF
+
+
+def holdoff_margin(longest, holdoff):
     """How far the hold-off exceeds the longest settling from the close, as a share of it."""
     if not longest > 0:
         raise BenchError(f"longest settling from the close of {longest * 1e6:.3f} us")
     return holdoff / longest - 1
 
 
-def persistence_ratio(excursion, persistence=PERSISTENCE_S):
+def persistence_ratio(excursion, persistence):
     """The persistence time over the longest healthy excursion; inf without one."""
     if excursion < 0:
         raise BenchError(f"window excursion of {excursion * 1e6:.3f} us")
@@ -742,46 +757,46 @@ def fit_lines(params, details):
     return lines
 
 
-def timing_lines(timings):
+def timing_lines(timings, holdoff, persistence):
     """Lock margin, window excursion and settling from the close over every timed run, with the
-    run that gave each and the logic's times against them."""
+    run that gave each and the logic's times (s) against them."""
     least = lock_margin(timings)
     widest = longest_excursion_run(timings)
     slowest = longest_from_close(timings)
-    ratio = persistence_ratio(widest.excursion)
+    ratio = persistence_ratio(widest.excursion, persistence)
     lines = [f"least lock margin: {least.what}, settled {least.settled * 1e6:.3f} us and lock flag "
              f"{least.lock * 1e6:.3f} us after the command ({len(timings)} runs)",
              f"lock_margin_us = {least.margin * 1e6:.3f}"]
     if widest.excursion > 0:
         lines += [f"longest window excursion of a healthy run: {widest.what}, {widest.excursion * 1e6:.3f} us "
-                  f"between the close and the lock; persistence {PERSISTENCE_S * 1e6:.2f} us",
+                  f"between the close and the lock; persistence {persistence * 1e6:.2f} us",
                   f"window_excursion_us = {widest.excursion * 1e6:.3f}",
                   f"window_persistence_ratio = {ratio:.2f}"]
     else:
         lines += [f"no healthy run showed the window out between its close and its lock, so the "
-                  f"persistence of {PERSISTENCE_S * 1e6:.2f} us has no excursion to exceed",
+                  f"persistence of {persistence * 1e6:.2f} us has no excursion to exceed",
                   "window_excursion_us = 0.000"]
-    margin = holdoff_margin(slowest.from_close)
+    margin = holdoff_margin(slowest.from_close, holdoff)
     lines += [f"longest settling from the loop's close: {slowest.what}, {slowest.from_close * 1e6:.3f} us "
               f"(closed {slowest.close * 1e6:.3f} us and settled {slowest.settled * 1e6:.3f} us after the "
-              f"command); hold-off {HOLDOFF_S * 1e6:.2f} us",
+              f"command); hold-off {holdoff * 1e6:.2f} us",
               f"settle_from_close_max_us = {slowest.from_close * 1e6:.3f}",
               f"holdoff_margin_pct = {margin * 100:.1f}"]
     return lines
 
 
-def logic_times_met(timings):
-    """Messages for the logic's times that the runs break: the hold-off under 20% above the
+def logic_times_met(timings, holdoff, persistence):
+    """Messages for the logic's times (s) that the runs break: the hold-off under 20% above the
     longest settling from the close (DR26), the persistence under twice the longest excursion."""
     problems = []
     slowest = longest_from_close(timings)
-    if holdoff_margin(slowest.from_close) < HOLDOFF_MARGIN:
-        problems.append(f"the hold-off of {HOLDOFF_S * 1e6:.2f} us exceeds the longest settling from the "
+    if holdoff_margin(slowest.from_close, holdoff) < HOLDOFF_MARGIN:
+        problems.append(f"the hold-off of {holdoff * 1e6:.2f} us exceeds the longest settling from the "
                         f"close ({slowest.what}, {slowest.from_close * 1e6:.3f} us) by less than "
                         f"{HOLDOFF_MARGIN:.0%}")
     widest = longest_excursion_run(timings)
-    if persistence_ratio(widest.excursion) < PERSISTENCE_RATIO:
-        problems.append(f"the persistence of {PERSISTENCE_S * 1e6:.2f} us is less than twice the longest "
+    if persistence_ratio(widest.excursion, persistence) < PERSISTENCE_RATIO:
+        problems.append(f"the persistence of {persistence * 1e6:.2f} us is less than twice the longest "
                         f"window excursion ({widest.what}, {widest.excursion * 1e6:.3f} us)")
     return problems
 
@@ -862,7 +877,8 @@ def main():
     print(f"hop_worst_to = {result['worst_hop'][1]}")
     for name, value in result["temperature"].items():
         print(f"{name} = {value:.3f}" if name.endswith("_us") else f"{name} = {value}")
-    for line in timing_lines(result["timings"]):
+    holdoff, persistence = logic_times(result["events"])
+    for line in timing_lines(result["timings"], holdoff, persistence):
         print(line)
     print(f"fallback_settle_us = {result['fallback_settle'] * 1e6:.3f}")
     print(f"model_cpu_min = {result['cpu_s'] / 60:.2f}")
@@ -872,7 +888,7 @@ def main():
     print(f"frac_spur_channel = {result['spur_channel']}")
     print(f"frac_spur_dbc = {result['frac_spur']:.2f}")
     print(f"bench_cpu_min = {ngspice.cpu_minutes():.2f}")
-    problems = logic_times_met(result["timings"])
+    problems = logic_times_met(result["timings"], holdoff, persistence)
     if problems:
         raise BenchError("; ".join(problems))
 
@@ -882,7 +898,7 @@ def simulate(params, params_path, work, corner, other_temp, view):
     temperature sweep and the stale-table hop, with asserts; every run's timing for the lock margin."""
     start_cpu = fit.child_cpu_seconds()
     preset = preset_frequencies(params)
-    timings = []
+    timings, read = [], []
     stale_channel, stale_searched, stale_band = stale_case(params)
     folder = work / "model"
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -911,6 +927,7 @@ def simulate(params, params_path, work, corner, other_temp, view):
         for channel, (events, trace) in colds.items():
             what = f"cold start on channel {channel}"
             event = one_event(events, what)
+            read.append(event)
             band = int(event["band"])
             distance = check_band(preset, target_hz(channel), band)
             run = run_timing(trace, channel, event["start_s"], what)
@@ -929,6 +946,7 @@ def simulate(params, params_path, work, corner, other_temp, view):
             what = f"hop {pair[0]} to {pair[1]}"
             events, trace = job.result()
             event = one_event(events, what)
+            read.append(event)
             if event["search"]:
                 raise BenchError(f"{what}: the table hop started a search")
             run = run_timing(trace, pair[1], event["start_s"], what)
@@ -963,6 +981,7 @@ def simulate(params, params_path, work, corner, other_temp, view):
         # HOLD AND FRACTIONAL SPUR
         events, trace = hold_job.result()
         event = one_event(events, "hold")
+        read.append(event)
         run = run_timing(trace, near_integer, event["start_s"], f"hold on channel {near_integer}")
         timings.append(run)
         lock = event["start_s"] + run.lock
@@ -995,6 +1014,7 @@ def simulate(params, params_path, work, corner, other_temp, view):
         events, trace = stale_job.result()
         what = f"stale-table hop on channel {stale_channel}"
         event = one_event(events, what)
+        read.append(event)
         stale = check_stale(params, event, stale_channel, stale_searched, stale_band)
         stale_run = run_timing(trace, stale_channel, event["start_s"], what, healthy=False)
         timings.append(stale_run)
@@ -1010,7 +1030,7 @@ def simulate(params, params_path, work, corner, other_temp, view):
     hop_plot(work / f"hop_worst_{corner}.png", slowest, corner, view)
     return {"worst_cold": worst_cold, "coldstart": cold[worst_cold].settled,
             "worst_hop": (slowest.start, slowest.end), "hop_settle": slowest.settled,
-            "frac_spur": frac_spur, "spur_channel": near_integer, "timings": timings,
+            "frac_spur": frac_spur, "spur_channel": near_integer, "timings": timings, "events": read,
             "fallback_settle": stale_run.settled, "temperature": temperature,
             "cpu_s": model_cpu, "sweep_cpu_s": sweep_cpu}
 

@@ -1249,7 +1249,8 @@ module tb_piafrac;
 
   // MODEL SCENARIOS
   // Key lines describe the last command: start_s and lock_s are absolute
-  // times, search is 1 when a search ran after it.
+  // times, search is 1 when a search ran after it. The hold-off register and
+  // the window's persistence are the logic's own.
   task automatic key_lines(input real run_us);
     real lock_s;
     wait_lock(run_us, lock_s);
@@ -1259,6 +1260,8 @@ module tb_piafrac;
     $display("band = %0d", band);
     $display("search = %0d", searches > command_searches ? 1 : 0);
     $display("fault_cause = %0d", cause);
+    $display("holdoff_cycles = %0d", holdoff);
+    $display("persist_cycles = %0d", dut.PERSIST_CYCLES);
   endtask
 
   // A table hop: the entry it loads, then the key lines, and whether a fill
