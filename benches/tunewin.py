@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from pllbench import ngspice, raw, refspur, tunewin  # noqa: E402
+from pllbench import ngspice, raw, tunewin  # noqa: E402
 
 
 def main():
@@ -45,6 +45,5 @@ if __name__ == "__main__":
     sys.stdout.reconfigure(line_buffering=True)
     try:
         main()
-    except (tunewin.MeasurementError, refspur.MeasurementError, ngspice.SimulationError,
-            raw.RawFileError) as error:
+    except (tunewin.MeasurementError, ngspice.SimulationError, raw.RawFileError) as error:
         raise SystemExit(f"tunewin bench failed: {error}") from None

@@ -88,6 +88,8 @@ def test_parameter_file_holds_the_measured_entries(tmp_path):
     params = model_params((2.3e9, 75e6, 4e6), 7, pump, 0.31e-9, filter_values, 1.2)
     assert params["lockerr_sample_s"] == pytest.approx(3.0e-9)
     assert params["lockerr_lead_s"] == pytest.approx(2.5e-9)
+    # so does the window comparator, which the step bench leaves unconnected
+    assert (params["win_lo_up_v"], params["win_hi_down_v"]) == (pytest.approx(0.305), pytest.approx(0.895))
     del pump["lockerr_sample_s"], pump["lockerr_lead_s"]
     assert model_params((2.3e9, 75e6, 4e6), 7, pump, 0.31e-9, filter_values, 1.2)["cp_up_a"] == pytest.approx(89e-6)
     del pump["cp_q_offset_c"]

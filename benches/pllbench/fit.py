@@ -105,7 +105,9 @@ REQUIRED = (["bias_start_s", "vco_start_s", "vco_vlow", "vco_vhigh"]
             + [f"vco_other_{k}_{code}" for code in range(CODES) for k in ("f0", "f1", "f2")]
             + ["div_delay_s", "pfd_reset_s", "lockerr_sample_s", "lockerr_lead_s",
                "cp_up_a", "cp_dn_a", "cp_bleed_a", "cp_q_offset_c",
-               "lf_r1", "lf_c1", "lf_c2", "lf_r3", "lf_c3", "lf_r_preset", "lf_v_preset", "vdd"])
+               "lf_r1", "lf_c1", "lf_c2", "lf_r3", "lf_c3", "lf_r_preset", "lf_v_preset", "vdd",
+               "win_lo_up_v", "win_lo_down_v", "win_hi_up_v", "win_hi_down_v", "win_lo_delay_s",
+               "win_hi_delay_s"])
 
 
 class FitError(RuntimeError):

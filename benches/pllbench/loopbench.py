@@ -257,6 +257,8 @@ def lock_point(coefficients, f_channel, guess):
 # The lock error flag's sample and lead times feed nothing that the step bench writes (the same
 # step files with 3.0 and 6.0 ns, 2.5 and 0.5 ns), so the plan's values stand for them.
 PLAN_LOCK_ERROR = {"lockerr_sample_s": 3.0e-9, "lockerr_lead_s": 2.5e-9}
+PLAN_WINDOW = {"win_lo_up_v": 0.305, "win_lo_down_v": 0.295, "win_hi_up_v": 0.905, "win_hi_down_v": 0.895,
+               "win_lo_delay_s": 0.2e-6, "win_hi_delay_s": 0.2e-6}
 
 
 def settling_start(coefficients, f_channel, vtune):
@@ -272,8 +274,8 @@ def settling_start(coefficients, f_channel, vtune):
 
 def model_params(band_curve, code, pump_figures, divider_delay, filter_values, vdd):
     """Parameter file entries: the channel's band, pump, divider and filter from this corner's block
-    runs. Bands other than the channel's, the start-up and preset entries and the lock error's
-    timing keep the plan's values; the step bench reads none of them."""
+    runs. Bands other than the channel's, the start-up and preset entries, the lock error's timing
+    and the window comparator keep the plan's values; the step bench reads none of them."""
     low, high = vco.window(vdd)
     params = {"bias_start_s": 1.0e-6, "vco_start_s": 1.0e-6, "vco_vlow": low, "vco_vhigh": high,
               "lf_r_preset": 150.0, "lf_v_preset": vdd / 2, "vdd": vdd, "div_delay_s": divider_delay}
@@ -288,6 +290,7 @@ def model_params(band_curve, code, pump_figures, divider_delay, filter_values, v
     for name in ("cp_up_a", "cp_dn_a", "cp_bleed_a", "cp_q_offset_c", "pfd_reset_s"):
         params[name] = pump_figures[name]
     params.update(PLAN_LOCK_ERROR)
+    params.update(PLAN_WINDOW)
     params.update(filter_values)
     return params
 

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 from typing import NamedTuple
 
@@ -5,7 +6,6 @@ import numpy as np
 
 from . import raw
 from .ngspice import run, stdcell_include
-from .refspur import read_log
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -15,14 +15,19 @@ WINDOW_END = 0.3
 C1 = 100e-12                # the loop filter's C1, which takes every kick
 
 # RAMPS
-# c1 follows a slow source through R1 with C1 on it, as in the filter. Each window end is crossed
-# by a slow ramp of RAMP_SPAN either side, up and then down; between the ends the source moves
-# fast and then waits MOVE_SETTLE (ten R1 C1) before the next slow ramp.
-RAMP_SPAN = 0.05
+# c1 follows a slow source through R1 with C1 on it, as in the filter, up through both window ends
+# and down again. Within RAMP_SPAN of each end the source ramps at RAMP_RATE, where a point moved
+# by 0.3 mV or less when the rate was halved (tt, ss, ff). Out to RAMP_WIDE it ramps five times
+# faster, so that a point too far off to meet the limit still gets a figure; between the ends it
+# moves fast and then waits MOVE_SETTLE before the next ramp.
+RAMP_SPAN = 0.035
+RAMP_WIDE = 0.15
 RAMP_RATE = 1e3             # V/s, 1 mV/us
+WIDE_RATE = 5e3
 MOVE_RATE = 20e3
 MOVE_SETTLE = 5e-6
 RAMP_STEP = 0.25e-6
+START = WINDOW_END - RAMP_WIDE
 START_SETTLE = 3e-6         # from the operating point to the first ramp
 OFF_TIME = 5e-6             # en low at the end: the block must be off and its outputs low
 HOLD = 6e-6                 # plateaus on which the power is read
@@ -97,7 +102,10 @@ vensrc ensrc 0 pwl(0 {vdd} {en_fall:.6e} {vdd} {en_fall + 1e-9:.6e} 0)
 * C1 DRIVE
 {drive}
 
-.options method=gear reltol=1e-4
+* Gear: trap rang point to point on the block's slow nodes once en fell. A 1 Tohm shunt on every
+* node: a delay run at tt once stopped on a time step too small without it (1 pA a volt, against
+* 10 to 20 pA of gate current on c1).
+.options method=gear reltol=1e-4 rshunt=1e12
 .tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}
 
 .control
@@ -119,6 +127,7 @@ class Ramp(NamedTuple):
     rising: tuple           # (start, stop) of the half in which c1 rises
     falling: tuple
     plateaus: dict          # name -> (start, stop) of a power reading
+    en_fall: float
     off: tuple              # the end of the time with en low
     stop: float
 
@@ -127,9 +136,10 @@ def ramp_schedule(vdd, rate=RAMP_RATE):
     """Source points of the ramp run, its halves and its power plateaus."""
     low_end, high_end = WINDOW_END, vdd - WINDOW_END
     slow = 2 * RAMP_SPAN / rate
-    move = (high_end - low_end - 2 * RAMP_SPAN) / MOVE_RATE
+    wide = (RAMP_WIDE - RAMP_SPAN) / WIDE_RATE
+    move = (high_end - low_end - 2 * RAMP_WIDE) / MOVE_RATE
     t = START_SETTLE
-    points = [(0.0, low_end - RAMP_SPAN), (t, low_end - RAMP_SPAN)]
+    points = [(0.0, START), (t, START)]
     plateaus = {"below": (t - READ, t)}
     rising_start = t
 
@@ -138,23 +148,29 @@ def ramp_schedule(vdd, rate=RAMP_RATE):
         t += duration
         points.append((t, volts))
 
-    to(slow, low_end + RAMP_SPAN)
-    to(HOLD, low_end + RAMP_SPAN)
+    def through(end, direction):
+        to(wide, end - direction * RAMP_SPAN)
+        to(slow, end + direction * RAMP_SPAN)
+        to(wide, end + direction * RAMP_WIDE)
+
+    through(low_end, 1)
+    to(HOLD, low_end + RAMP_WIDE)
     plateaus["inside"] = (t - READ, t)
-    to(move, high_end - RAMP_SPAN)
-    to(MOVE_SETTLE, high_end - RAMP_SPAN)
-    to(slow, high_end + RAMP_SPAN)
-    to(HOLD, high_end + RAMP_SPAN)
+    to(move, high_end - RAMP_WIDE)
+    to(MOVE_SETTLE, high_end - RAMP_WIDE)
+    through(high_end, 1)
+    to(HOLD, high_end + RAMP_WIDE)
     plateaus["above"] = (t - READ, t)
     rising = (rising_start, t)
-    to(slow, high_end - RAMP_SPAN)
-    to(move, low_end + RAMP_SPAN)
-    to(MOVE_SETTLE, low_end + RAMP_SPAN)
-    to(slow, low_end - RAMP_SPAN)
-    to(HOLD, low_end - RAMP_SPAN)
+    through(high_end, -1)
+    to(move, low_end + RAMP_WIDE)
+    to(MOVE_SETTLE, low_end + RAMP_WIDE)
+    through(low_end, -1)
+    to(HOLD, low_end - RAMP_WIDE)
     falling = (rising[1], t)
-    return Ramp(tuple(points), rising, falling, plateaus, (t + OFF_TIME - READ, t + OFF_TIME),
-                t + OFF_TIME)
+    en_fall = t + 1e-6
+    stop = en_fall + OFF_TIME
+    return Ramp(tuple(points), rising, falling, plateaus, en_fall, (stop - READ, stop), stop)
 
 
 def ramp_deck(header, netlist, vdd, raw_name, rate=RAMP_RATE):
@@ -163,10 +179,10 @@ def ramp_deck(header, netlist, vdd, raw_name, rate=RAMP_RATE):
         f"vsrc src 0 pwl({pwl(schedule.points)})",
         "xr1 src c1 0 rppd w=1u l=77.6u b=0 $ 20 k, R1",
         "xc1 c1 0 cap_cmim w=258.2u l=258.2u $ 100 pF, C1",
-        f".ic v(c1)={WINDOW_END - RAMP_SPAN:.4f}",
+        f".ic v(c1)={START:.4f}",
     ])
     return _deck("piafrac window comparator, slow ramps through both window ends", header, netlist,
-                 vdd, drive, schedule.falling[1], schedule.stop, raw_name, RAMP_STEP), schedule
+                 vdd, drive, schedule.en_fall, schedule.stop, raw_name, RAMP_STEP), schedule
 
 
 class Steps(NamedTuple):
@@ -181,7 +197,7 @@ def step_schedule(points):
     order = (("lo", False, points["lo_up"], +1), ("lo", True, points["lo_down"], -1),
              ("hi", True, points["hi_up"], +1), ("hi", False, points["hi_down"], -1))
     t = DELAY_START
-    source = [(0.0, WINDOW_END - RAMP_SPAN), (t, WINDOW_END - RAMP_SPAN)]
+    source = [(0.0, START), (t, START)]
     steps = []
     for output, rising, level, direction in order:
         start = level - direction * OVERDRIVE
@@ -320,6 +336,20 @@ def check_off(trace, vdd, window):
     return float(np.max(np.abs(-trace["i(vwin)"][inside] + trace["i(vib)"][inside])))
 
 
+def read_value(log, name):
+    """The one value that the log prints as 'name = number'."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasurementError(f"{name} is printed {len(found)} times in the ngspice log, expected once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasurementError(f"{name} is {found[0]!r}, not a number") from None
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    return value
+
+
 def same_sample(first, second):
     if not first > 0 or abs(second / first - 1) > SAMPLE_MATCH:
         raise MeasurementError(f"the reference current reads {first * 1e6:.6f} uA in the ramp run and "
@@ -328,56 +358,51 @@ def same_sample(first, second):
 
 # RUNS
 
-def measure(header, netlist, vdd, work, rate=RAMP_RATE):
-    """Switching points, hysteresis, delays, kick, power and off current at the corner of header."""
-    work = Path(work)
-
-    # SLOW RAMPS
-    deck, ramps = ramp_deck(header, netlist, vdd, "ramp.raw", rate)
-    log = run(deck, work, "ramp")
-    ramp_bias = read_log(log, ["start_bias"])["start_bias"]
-    trace = raw.read_raw(work / "ramp.raw", SAVED.split())
-    points, times = switching_from_trace(trace, vdd, ramps)
+def ramp_results(log, raw_path, vdd, schedule):
+    """Switching points, kicks, power, off current and c1 current from the ramp run."""
+    trace = raw.read_raw(raw_path, SAVED.split())
+    time = trace["time"]
+    points, times = switching_from_trace(trace, vdd, schedule)
     error, worst = threshold_error(points, vdd)
-    kicks = {name: kick_charge(trace["time"], trace["i(vkick)"], t) for name, t in times.items()}
-    powers = {name: mean_power(trace["time"], trace["i(vwin)"], trace["i(vib)"], vdd, window)
-              for name, window in ramps.plateaus.items()}
-    off = check_off(trace, vdd, ramps.off)
-    leak = max(abs(np.interp(ramps.plateaus[name][1], trace["time"], trace["i(vkick)"]))
-               for name in ramps.plateaus)
-
-    # STEPS
-    deck, steps = delay_deck(header, netlist, vdd, points, "delay.raw")
-    log = run(deck, work, "delay")
-    same_sample(ramp_bias, read_log(log, ["start_bias"])["start_bias"])
-    delays = delays_from_trace(raw.read_raw(work / "delay.raw", SAVED.split()), vdd, steps)
-
     return {
         "points": points,
         "threshold_error": error,
         "worst": worst,
         "hysteresis": {"lo": points["lo_up"] - points["lo_down"],
                        "hi": points["hi_up"] - points["hi_down"]},
-        "delays": delays,
-        "kicks": kicks,
-        "powers": powers,
-        "off_current": off,
-        "c1_current": float(leak),
-        "reference_current": ramp_bias,
+        "kicks": {name: kick_charge(time, trace["i(vkick)"], t) for name, t in times.items()},
+        "powers": {name: mean_power(time, trace["i(vwin)"], trace["i(vib)"], vdd, window)
+                   for name, window in schedule.plateaus.items()},
+        "off_current": check_off(trace, vdd, schedule.off),
+        "c1_current": max(abs(float(np.interp(window[1], time, trace["i(vkick)"])))
+                          for window in schedule.plateaus.values()),
+        "reference_current": read_value(log, "start_bias"),
     }
+
+
+def delay_results(log, raw_path, vdd, schedule, reference_current):
+    """Delays of the step run, which must be the same mismatch sample as the ramp run."""
+    same_sample(reference_current, read_value(log, "start_bias"))
+    return delays_from_trace(raw.read_raw(raw_path, SAVED.split()), vdd, schedule)
+
+
+def measure(header, netlist, vdd, work, rate=RAMP_RATE):
+    """Switching points, hysteresis, delays, kick, power and off current at the corner of header."""
+    work = Path(work)
+    deck, ramps = ramp_deck(header, netlist, vdd, "ramp.raw", rate)
+    result = ramp_results(run(deck, work, "ramp"), work / "ramp.raw", vdd, ramps)
+    deck, steps = delay_deck(header, netlist, vdd, result["points"], "delay.raw")
+    result["delays"] = delay_results(run(deck, work, "delay"), work / "delay.raw", vdd, steps,
+                                     result["reference_current"])
+    return result
 
 
 def model_parameters(result):
     """The model's names for the switching points and delays (the slower edge of each output)."""
     points, delays = result["points"], result["delays"]
-    return {
-        "win_lo_up_v": points["lo_up"],
-        "win_lo_down_v": points["lo_down"],
-        "win_hi_up_v": points["hi_up"],
-        "win_hi_down_v": points["hi_down"],
-        "win_lo_delay_s": max(delays["lo_fall"], delays["lo_rise"]),
-        "win_hi_delay_s": max(delays["hi_rise"], delays["hi_fall"]),
-    }
+    values = (points["lo_up"], points["lo_down"], points["hi_up"], points["hi_down"],
+              max(delays["lo_fall"], delays["lo_rise"]), max(delays["hi_rise"], delays["hi_fall"]))
+    return dict(zip(MODEL_NAMES, values))
 
 
 def switching_points(header, netlist, vdd, work):
