@@ -28,6 +28,8 @@ Every figure in this sheet names one of these runs, or the document section that
 | tt blocks 2026-12-23 | the block decks benches/bias.sp (as in commit 6840c83, its VCO load a copy of the tail mirror's diode) and pfdcp.sp, each one ngspice-45 run, corner tt (mos_tt, res_typ, cap_typ, 1.20 V, 27 C), circuits of commit 7b1c7e0, 2026-12-23 at about 06:24 UTC, under a minute of CPU | schematic |
 | bank before re-centring | the vco bench on the extracted bank before the fixed capacitor was raised, which moved every band down by about 14 MHz (design note "Band bank and varactor layout failures", Varactor swing lost to the extracted diffusions) | extracted bank |
 | crossings | the one-off runs outside CI at ss -40 C, ff 105 C 1.14 V, ss with bcs and ff with wcs passives (Crossing corners, Results) | schematic blocks, extracted bank in the VCO rows |
+| logic run | `signoff sim signoff/piafrac.toml logic` on commit 0e79005, 2026-12-24, held to two cores, 0.04 CPU minutes | logic bench: the RTL around the model at the plan's values (Verilator), and the reset test (Icarus) |
+| flow run | `signoff sim signoff/piafrac.toml flow` on commit e044a0c (the same RTL as 0e79005), 2026-12-24, held to two cores, 13.85 CPU minutes and 8.4 minutes of wall time | flow bench (routed logic, the flow's own extraction) |
 | temperature drift | a scratch run of the vco bench's frequency measure at tt, band 8, vtune fixed at 0.692 V, at -40 and 105 C (the design review, DR12) | schematic |
 
 ## Block diagram
@@ -92,6 +94,8 @@ own bench.
 | pready | out | constant | tied high, no wait states |
 | pslverr | out | reference, combinational | error answer in the access phase (see Register map) |
 | lockerr | in | reference | from the pll. Settles about 3 ns after the reference edge and is sampled on the next one, about 7.4 ns later |
+| winlo | in | asynchronous | from the window comparator, high while C1 is below 0.3 V. Two flops synchronise it before any use |
+| winhi | in | asynchronous | from the window comparator, high while C1 is above vdd - 0.3 V. Two flops synchronise it before any use |
 | en | out | reference, from a flop | to pll en |
 | preset | out | reference, from a flop | to pll preset |
 | band[3:0] | out | reference, from flops | to pll b3..b0 |
@@ -123,16 +127,16 @@ reference cycles of 10.417 ns, and the times follow from the RTL's counts to wit
 |---|---|---|---|---|
 | OFF (0) | 0 | 0 | until enable and start, or enable and hop | |
 | BIAS (1) | 1 | 1 | 96 cycles, 1.00 us | 0 to 1.00 us |
-| VCO_START (2) | 1 | 1 | 96 cycles, 1.00 us | 1.00 to 2.00 us |
-| PRESET (3) | 1 | 1 | 20 cycles (0.21 us) and until the divider domain has taken the word. Fault (cause 3) after 192 cycles, 2.0 us, without it | 2.00 to 2.21 us |
-| SEARCH (4) | 1 | 1 | 3,275 cycles (34.11 us) at most. Skipped when the table holds a valid entry for the channel | 2.21 to 36.32 us |
-| CLOSE (5) | 1 | 0 | 1 cycle | 36.32 us |
-| WAIT_LOCK (6) | 1 | 0 | until the lock flag, at the earliest 1,088 cycles (11.33 us). After 1,472 cycles (15.33 us) without it, fault (cause 4) on a searched band, a new search on a stored one | lock flag from about 47.7 us |
+| VCO_START (2) | 1 | 1 | 192 cycles, 2.00 us | 1.00 to 3.00 us |
+| PRESET (3) | 1 | 1 | 20 cycles (0.21 us) and until the divider domain has taken the word. Fault (cause 3) after 192 cycles, 2.0 us, without it | 3.00 to 3.21 us |
+| SEARCH (4) | 1 | 1 | 3,275 cycles (34.11 us) at most. Skipped when the table holds a valid entry for the channel | 3.21 to 37.32 us |
+| CLOSE (5) | 1 | 0 | 1 cycle | 37.32 us |
+| WAIT_LOCK (6) | 1 | 0 | until the lock flag, at the earliest the hold-off plus 129 cycles (1,473 cycles, 15.34 us, at the reset hold-off). The window or the no-lock timeout can end it sooner (see Lock detection) | lock flag from about 52.7 us |
 | LOCKED (7) | 1 | 0 | until loss of lock or a command | |
 | FAULT (8) | 1 | 1 | until enable is cleared or a new command | |
 
-The budget behind these counts is in the architecture, Budgets: bias and VCO start 2 us, search
-34 us, loop settling 10 us. When en rises with the supply already up, the bias output reaches 90%
+The budget behind these counts is in the architecture, Budgets: bias 1 us and VCO start 2 us,
+search 34 us, loop settling 10 us. When en rises with the supply already up, the bias output reaches 90%
 of its final current in 172 ns at tt, and with en following a 1 us supply ramp in 0.84 us (tt
 blocks 2026-12-23, bias.sp). Both fit the 1 us BIAS state. The crossings were run before the VCO's
 output of the bias cell was raised from 10 to 110 uA, which added gate capacitance to its mirror,
@@ -141,7 +145,9 @@ bias.sp), they give 139 to 204 ns and 0.79 to 0.93 us. In VCO_START the tail
 gate's filter is bypassed: in the model bench's start-up run, which begins with en low and preset
 high and raises en through a kit buffer, the tank reaches 90% of its swing 0.68 / 0.82 / 0.56 us
 after en and the tail gate settles within 1% at 0.76 / 0.93 / 0.62 us at tt / ss / ff (CI 07919eb,
-schematic VCO core with the extracted bank), and the model's VCO runs from that point on. When
+schematic VCO core with the extracted bank), and the model's VCO runs from that point on. The VCO
+step lasts 2 us, 1.5 times the slowest settling of the tail gate, 1.32 us at ss and -40 C
+(crossings; the design review, DR27). It lasted 1 us before, which that crossing overran. When
 preset falls the bypass opens and the filter keeps the gate where it was: the frequency with
 preset low differs from that with preset high by +31.8 / +9.3 / +68.4 kHz (vco bench, CI 07919eb).
 
@@ -155,14 +161,46 @@ step plus one count of the channel (the architecture, Control logic, band_search
 ends on band 0 or 15 more than 7 counts (about 17 MHz) from the channel raises the fault with cause
 1 or 2.
 
-The lock detector is cleared while preset is high. It holds off for 960 cycles (10 us, the
-worst-case settling) and then asks for 128 cycles in a row with lockerr low. The cold-start figure
-of the model (below) is taken from the frequency error, never from the flag, and the model bench
-fails any run whose flag rises before the frequency has settled.
+## Lock detection
+
+The lock detector is cleared while preset is high. It then holds off for the number of reference
+cycles in HOLDOFF (1,344 cycles, 14.0 us, from reset), and asks for 128 cycles in a row with lockerr
+low and both window outputs low, each taken through two flops. The flag therefore rises at the
+earliest the hold-off plus 129 cycles after the close. The reset value exceeds by more than 20% the
+slowest settling that the model bench had found, 11.28 us at ss and 11.30 us at ff with wcs
+passives for a table hop, measured from the hop command (the design review, DR26). A 960-cycle
+hold-off let the flag rise 0 to 1 us before such a hop settled. Software may write any hold-off from
+128 to 4,095 cycles (1.33 to 42.7 us). The cold-start figure of the model (below) is taken from the
+frequency error, never from the flag, and the model bench fails any run whose flag rises before the
+frequency has settled.
+
+Loss of lock is reported after 4 flagged cycles of lockerr in any 16, or when the divider edge count
+drifts by 2 against the reference count (a cycle slip). The window never drops lock. While locked,
+lo or hi high for 256 cycles in a row sets STATUS.drift and the drift interrupt, and the loop keeps
+its LO. The bit stays set until the next preset (a command or a loss of lock), while STATUS.window_low
+and window_high show the synchronised comparator outputs as they are. A drift bit tells software that
+C1 has passed a pump-window end, where the loop's gain falls, so the table no longer fits the
+temperature and a recalibrate is due (see the temperature change below).
+
+Between the close and the first lock the sequencer watches the same two outputs. When lo or hi stays
+high for 192 cycles in a row (2 us, the persistence time), it acts on how the band was found.
+
+| Band in use | Window out for the persistence time | No lock by the hold-off plus 512 cycles (1,856 cycles, 19.33 us at reset) |
+|---|---|---|
+| from the table | back to PRESET, search the channel, refill the entry | the same |
+| from a search | one step toward the window (hi: code - 1, lo: code + 1), back through PRESET and closed on the stepped band without a search | fault, cause 4 |
+| stepped, or a searched band at code 0 with hi or at code 15 with lo | fault, cause 5 | fault, cause 4 |
+
+A stepped band that locks is written to the channel's entry, which the search had filled with the
+band before the step. A fault leaves the searched band in the entry. The persistence time is twice
+the longest excursion past a window end that a healthy hop or cold start may show, and at least
+2 us, since a ringing loop whose lock point sits near a window end can cross it briefly. The 2 us
+figure is the architecture's floor, and the model bench's excursions at every corner and crossing
+have yet to confirm it. It is one parameter of the RTL (PERSIST_CYCLES of piafrac_ctrl).
 
 ## Register map
 
-APB without wait states, byte addresses, one 32-bit register every 4 bytes. Only the seven
+APB without wait states, byte addresses, one 32-bit register every 4 bytes. Only the eight
 addresses below decode.
 
 | Offset | Register | Access | Reset |
@@ -174,6 +212,7 @@ addresses below decode.
 | 0x10 | TABLE_ENTRY | read and write, entry at TABLE_INDEX | 0x00000000 for every entry (invalid, band 0) |
 | 0x14 | STATUS | read only | 0x00138000 (OFF, band 8, channel 19) |
 | 0x18 | IRQ | read and write, pending bits clear on a 1 | 0x00000000 |
+| 0x1C | HOLDOFF | read and write | 0x00000540 (1,344 cycles, 14.0 us) |
 
 ### Fields
 
@@ -194,13 +233,18 @@ addresses below decode.
 | STATUS | 4 | locked | R | 0 | in LOCKED |
 | STATUS | 5 | lost | R | 0 | a loss of lock has been seen since the last command |
 | STATUS | 6 | fault | R | 0 | in FAULT |
-| STATUS | 10:8 | cause | R | 0 | 1: search ended at band 0 with the VCO still too slow (channel above the range). 2: ended at band 15 with the VCO still too fast (channel below the range). 3: the divider domain never took the word (no div clock). 4: a searched band did not lock. 0 after each command |
+| STATUS | 7 | drift | R | 0 | while locked, the window was out for 256 cycles in a row. Held until the next preset |
+| STATUS | 10:8 | cause | R | 0 | 1: search ended at band 0 with the VCO still too slow (channel above the range). 2: ended at band 15 with the VCO still too fast (channel below the range). 3: the divider domain never took the word (no div clock). 4: a searched band did not lock. 5: a searched band stayed out of the window after its one step, or could not step from code 0 or 15. 0 after each command |
 | STATUS | 15:12 | band | R | 8 | code on b3..b0 now, trial codes included during a search |
 | STATUS | 21:16 | channel | R | 19 | channel of the last command |
+| STATUS | 22 | window_low | R | 0 | winlo after its two flops, as it is now |
+| STATUS | 23 | window_high | R | 0 | winhi after its two flops, as it is now |
 | IRQ | 0 | lock pending | R, W1C | 0 | set when locked rises |
 | IRQ | 1 | lost pending | R, W1C | 0 | set when lost rises |
 | IRQ | 2 | fault pending | R, W1C | 0 | set when fault rises |
-| IRQ | 10:8 | enables | RW | 0 | enable of the pending bits 2:0, in the same order |
+| IRQ | 3 | drift pending | R, W1C | 0 | set when STATUS.drift rises |
+| IRQ | 11:8 | enables | RW | 0 | enable of the pending bits 3:0, in the same order |
+| HOLDOFF | 11:0 | hold-off | RW | 1344 | reference cycles from the close to the start of the 128 clean cycles, 128 to 4,095. The no-lock timeout is this value plus 512 |
 
 Every other bit reads 0.
 
@@ -214,15 +258,17 @@ no command pulse. The rules are these:
   refused, so a write with any bit above bit 5 set is refused too.
 - WORD compares the whole 32-bit write data with 0x018E5605 and 0x019F020C. A value outside, or any
   bit above bit 24, is refused.
+- HOLDOFF compares the whole 32-bit write data with 128 and 4,095. A value outside, or any bit
+  above bit 11, is refused.
 - A write to STATUS is refused. A read of STATUS is answered normally.
-- Any read or write of an address other than the seven above is refused, and a refused read
+- Any read or write of an address other than the eight above is refused, and a refused read
   returns 0.
 - CONTROL, TABLE_ENTRY and IRQ refuse nothing. Bits outside their fields are ignored, and every
   band code 0 to 15 is accepted.
 
 Two registers are rewritten whole on every write. Every CONTROL write sets enable and direct from
 the data, so a hop is written as 0x05 (0x15 in direct mode), and a write of 0x04 alone turns the
-synthesizer off. Every IRQ write sets the enables from bits 10:8, so a write that clears pending
+synthesizer off. Every IRQ write sets the enables from bits 11:8, so a write that clears pending
 bits must carry the enables it wants to keep. A pending bit whose event arrives in the same cycle
 as its clearing write stays set.
 
@@ -232,20 +278,25 @@ save the 40 entries and write them back, subject to the temperature limit below.
 
 ## Mode timing
 
-The logic times follow from the RTL's counts. The settling figures come from the model bench
-(CI 07919eb), which reads them from the model's frequency error: settled is the end of the last
-1 us window whose mean error exceeds 25 kHz (the architecture, Budgets).
+The logic times follow from the RTL's counts at the reset hold-off, and the logic bench
+(logic run) shows each of them on the model at the plan's values. The settling figures come
+from the model bench (CI 07919eb), which reads them from the model's frequency error: settled is
+the end of the last 1 us window whose mean error exceeds 25 kHz (the architecture, Budgets). CI
+07919eb ran the sequencer with a 1 us VCO step, so its cold starts settle 1 us sooner than the
+present logic would let them, and a 960-cycle hold-off, which moves no settling.
 
 | Mode | What the sequencer does | Lock flag after the command (RTL) | Settled within 25 kHz, tt / ss / ff (model, CI 07919eb) |
 |---|---|---|---|
-| Cold start | BIAS, VCO_START, PRESET, SEARCH, CLOSE, WAIT_LOCK | 47.7 us at the earliest | 45.67 / 47.07 / 44.31 us, worst of the 40 channels (limit 60 us) |
-| Start on a stored channel | as above, without SEARCH | 13.6 us at the earliest | not run |
-| Hop, table hit | PRESET (0.21 us), CLOSE, WAIT_LOCK | 11.6 us at the earliest | 9.82 / 11.19 / 8.42 us, worst of 163 table hops over all 40 channels (CI 07919eb; limit 20 us) |
-| Hop, no valid entry (the first hop to each channel after a recalibrate), or direct mode | PRESET, SEARCH, CLOSE, WAIT_LOCK, and fills the entry | 45.7 us at the earliest | not run separately |
-| Hold | LOCKED, watched by lockerr and the edge counts | | held (see below) |
-| Loss of lock | LOCKED to PRESET, SEARCH, refill, WAIT_LOCK. STATUS.lost and the lost interrupt rise | 45.7 us after the loss | not run |
-| Recalibrate | clears all 40 entries, then PRESET, SEARCH, refill on CHANNEL (in OFF it only clears) | 45.7 us at the earliest | not run |
-| Table hop with no lock (fallback) | WAIT_LOCK times out after 1,472 cycles, then PRESET, SEARCH, refill, WAIT_LOCK | 61.2 us at the earliest | not exercised by the fitted model (see Not yet verified) |
+| Cold start | BIAS, VCO_START, PRESET, SEARCH, CLOSE, WAIT_LOCK | 52.7 us at the earliest | 45.67 / 47.07 / 44.31 us with a 1 us VCO step, worst of the 40 channels (limit 60 us) |
+| Start on a stored channel | as above, without SEARCH | 18.6 us at the earliest | not run |
+| Hop, table hit | PRESET (0.21 us), CLOSE, WAIT_LOCK | 15.6 us at the earliest | 9.82 / 11.19 / 8.42 us, worst of 163 table hops over all 40 channels (CI 07919eb; limit 20 us) |
+| Hop, no valid entry (the first hop to each channel after a recalibrate), or direct mode | PRESET, SEARCH, CLOSE, WAIT_LOCK, and fills the entry | 49.7 us at the earliest | not run separately |
+| Hold | LOCKED, watched by lockerr and the edge counts. The window sets STATUS.drift only | | held (see below) |
+| Loss of lock | LOCKED to PRESET, SEARCH, refill, WAIT_LOCK. STATUS.lost and the lost interrupt rise | 49.5 us after the loss | not run |
+| Recalibrate | clears all 40 entries, then PRESET, SEARCH, refill on CHANNEL (in OFF it only clears) | 49.7 us at the earliest | not run |
+| Table hop with the window out (fallback) | 192 cycles of lo or hi in WAIT_LOCK, then PRESET, SEARCH, refill, WAIT_LOCK | 54.2 us for a band two codes off, whose window went out 2.3 us after the close (logic run) | not run yet |
+| Table hop with no lock (fallback) | WAIT_LOCK times out after the hold-off plus 512 cycles (1,856), then PRESET, SEARCH, refill, WAIT_LOCK | 69.2 us at the earliest | not exercised by the fitted model (see Not yet verified) |
+| Searched band with the window out | 192 cycles of lo or hi in WAIT_LOCK, then PRESET and CLOSE on the band one code toward the window, refill when it locks. Fault with cause 5 if its window stays out too | the search's lock plus the time the window takes to go out and 2.2 us | not run |
 
 Hops over all 40 channels (CI 07919eb, model around the RTL fitted to the schematic
 blocks and the extracted bank at each corner). 159 table hops in three runs, each after a search of
@@ -262,11 +313,14 @@ raised the lock flag after it had settled. The slowest, with the four hops acros
 | from the neighbour (40) | 9.65 us (33 to 34) | 10.96 us (32 to 33) | 8.42 us (35 to 36) |
 | BLE order (40) | 9.51 us (38 to 25) | 11.19 us (32 to 33) | 8.42 us (23 to 36) |
 
-The slowest hops at ss settle about 0.4 us before the lock flag rises, 11.56 us after the command.
+The slowest hops at ss settled about 0.4 us before the lock flag of CI 07919eb rose, 11.56 us after
+the command with the 960-cycle hold-off of that run. The 1,344-cycle hold-off raises it 15.56 us after
+the command (logic run).
 
 Hold. Loss of lock is reported after 4 flagged cycles of lockerr in any 16, or when the divider
 edge count drifts by 2 against the reference count (a cycle slip). The sequencer is back in
-PRESET two reference cycles after the fourth flagged sample. In CI 07919eb the model bench's hold
+PRESET two reference cycles after the fourth flagged sample. A window that stays out in lock sets
+STATUS.drift after 256 cycles and drops nothing. In CI 07919eb the model bench's hold
 case on the near-integer channel ran to 150 us after its start at each corner and kept the lock flag
 high, the loss flag low and every 1 us mean error within 25 kHz from the lock on. The bench stops on a failed hold before it prints the
 fractional spur of the same run, and it printed that spur at every corner.
@@ -279,7 +333,7 @@ CONTROL, and clearing enable is the way to stop it drawing current.
 
 Preset current. The loop filter's vdd/2 divider draws 2.44 mA (2.92 mW) whenever preset is high
 (tt blocks 2026-12-22, loopfilter.sp), that is in BIAS, VCO_START, PRESET, SEARCH and FAULT. A cold
-start therefore draws about 2.9 mW more than the locked figure below for about 36 us.
+start therefore draws about 2.9 mW more than the locked figure below for about 37 us.
 
 ### Temperature change after which software should recalibrate
 
@@ -315,9 +369,12 @@ margin. The margin measured 4.2 / 2.8 / 6.5 MHz at tt / ss / ff (bank before re-
 re-centring). A nearest-band entry has one count more, 3.9 MHz or 26 C at that crossing. The drift
 was measured at tt only, on the schematic bank, and the margin on the final bank is not recorded.
 
-Past the limit nothing fails. A table hop that does not lock falls back to a search for that
-channel after 15.33 us and refills its entry, so the hop locks after about 61 us instead of about
-12 us. A table hop at a fixed temperature never starts a search.
+Past the limit nothing fails. A table hop whose window stays out for 2 us between the close and
+its first lock falls back to a search for that channel and refills its entry, so the hop locks
+after about 54 us instead of about 16 us. A table hop that shows the window in but does not lock
+falls back at the hold-off plus 512 cycles and locks after about 69 us. A channel that drifts while
+locked keeps its LO and sets STATUS.drift. A table hop at a fixed temperature never starts a
+search.
 
 ## Loop parameters
 
@@ -368,9 +425,9 @@ are schematics with estimated wire loads.
 | Model against transistors, frequency step | 6.02% | 4.62% | 3.50% | 20% max | loop bench, as above | CI 07919eb |
 | Bank DRC and LVS | 0 errors, match | | | 0, match | signoff run of the bank's own configuration | CI 07919eb |
 | Bank least-bit capacitance step | 23.5 to 29.3 fF over the corners (23.5 at ff) | | | 20 to 40 fF | extracted bank | CI 07919eb |
-| Logic bench failures | 0 | | | 0 | logic bench, RTL around the model at the plan's values (Verilator) | CI 07919eb |
-| Fault on an off-range reference | raised | | | raised | logic bench | CI 07919eb |
-| Outputs unknown after reset | 0 | | | 0 | reset test (Icarus) | CI 07919eb |
+| Logic bench failures, 27 cases | 0 | | | 0 | logic bench, RTL around the model at the plan's values (Verilator) | logic run |
+| Fault on an off-range reference | raised | | | raised | logic bench | logic run |
+| Outputs unknown after reset | 0 | | | 0 | reset test (Icarus) | logic run |
 
 The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no
 periodic noise analysis and its devices are silent in a transient. Its three largest sources are
@@ -383,13 +440,13 @@ the tail filter's resistor far below (-128.7 / -132.4 / -126.0 dBc/Hz alone). Th
 the reference as a 96 MHz crystal oscillator with a -150 dBc/Hz floor, which reaches the output in
 band at about -122 dBc/Hz (N squared, 28 dB), so a noisier reference adds to it.
 
-The control logic, routed by the stock OpenROAD flow (CI 07919eb, routed layout with the
+The control logic, routed by the stock OpenROAD flow (flow run, routed layout with the
 flow's own extraction, 5% derate):
 
 | Figure | Value | Limit |
 |---|---|---|
-| Worst setup slack, slow corner (1.08 V, 125 C) | 0.659 ns (`modulator.p[0]` to port `p[0]`) | 0 ns min |
-| Worst hold slack, fast corner (1.32 V, -40 C) | 0.107 ns (`pwdata[14]` to `registers.word[14]`) | 0 ns min |
+| Worst setup slack, slow corner (1.08 V, 125 C) | 0.664 ns (`modulator.p[3]` to port `p[3]`) | 0 ns min |
+| Worst hold slack, fast corner (1.32 V, -40 C) | 0.106 ns (`modulator.integer_q[3]` to `modulator.integer_d1[3]`) | 0 ns min |
 | Violations after detailed routing | 0 | 0 max |
 
 ## Power
@@ -428,7 +485,7 @@ sine sources behind 200 ohm rather than from the tank, so their figures differ f
 | loopfilter | 1.3 nA leakage in lock. 2.44 mA (2.92 mW) while preset is high | | schematic | tt blocks 2026-12-22, loopfilter.sp |
 
 The control logic is not simulated for power. The flow's own estimate for piafrac_ctrl, with its
-default switching activity at the slow corner, is 6.24 mW (CI 07919eb); it is not a
+default switching activity at the slow corner, is 6.66 mW (flow run); it is not a
 simulated figure and the specification's power row does not count the logic.
 
 Not measured: the control logic with the modulator, the kit buffers between the logic and the pll,
@@ -443,7 +500,7 @@ whole IP with en low. With en low the buffer draws 28.5 nA (buffer.sp, tt blocks
 | vco_tune, the drawn bank with its varactors | 11,629 um2 | drawn, DRC and LVS clean (CI of commit 37aa02f) |
 | Loop filter capacitors C1, C2, C3 | about 70,200 um2 of cap_cmim plate, about 71,300 um2 with the kit's 0.6 um MIM spacing | estimate, not drawn |
 | Other large capacitors: VCO tail filter 56 pF, pump dump node 2.4 pF | about 38,900 um2 of plate | estimate, not drawn |
-| Control logic (piafrac_ctrl) | 82,033 um2 of cells (4,395 cells without fill, 713 of them flops) in a 186,778 um2 core, 44% utilisation | placed and routed by the stock OpenROAD flow (CI 07919eb) |
+| Control logic (piafrac_ctrl) | 88,477 um2 of cells (4,806 cells without fill, 754 of them flops) in a 200,825 um2 core, 44% utilisation | placed and routed by the stock OpenROAD flow (flow run) |
 | Other analog blocks | not estimated | not drawn |
 | Coil | not part of the IP | |
 
@@ -473,7 +530,8 @@ Every item that CI still lists as open, in plain words, with its best figure so 
   there: the model rows at ss, -40 C and at ff with wcs passives, whose temperature case stops on
   the lock-detection fault below (every figure printed before it meets its limit), and the loop
   rows at ss, -40 C and ff, 105 C, where the loop bench stops on its own start checks. At ss,
-  -40 C the VCO's tail gate settles 1.32 us after en, beyond the sequencer's 1 us VCO step.
+  -40 C the VCO's tail gate settles 1.32 us after en, beyond the 1 us VCO step of the sequencer
+  then, which now lasts 2 us (not yet rerun at that crossing).
 - Fallback in the model. The pump model keeps its full current up to the rails, so in the model
   bench's temperature case every stored band locked again without a search at tt, ss and ff, and
   the fallback (search, refill, settle) has not been exercised by the fitted model. The logic bench

@@ -132,8 +132,9 @@ The control logic is `rtl/piafrac_ctrl.sv` and the modules below it, one a file.
 96 MHz reference, except `mash111`, which runs on the retimed divider output. The channel word
 crosses into the divider domain by a request and acknowledge pair, and the divider edge count comes
 back as a 12-bit Gray count through two flops. Yosys alone (`make synth`, typical sg13g2 cells, as
-built by `.ci/run`) maps it to 3,656 cells and 63,844 um2, of which 713 are flops; the routed figures
-of the stock flow are under Control logic through the flow.
+built by `.ci/run`) maps it to 4,046 cells and 67,962 um2, of which 754 are flops (3,656 cells,
+63,844 um2 and 713 flops before the window comparator's logic); the routed figures of the stock flow
+are under Control logic through the flow.
 
 | Address | Register | Fields | Reset | Access |
 |---|---|---|---|---|
@@ -142,30 +143,42 @@ of the stock flow are under Control logic through the flow.
 | 0x08 | WORD | integer (24:20), fraction (19:0), 0x18E5605 to 0x19F020C (24.896 to 25.938) | 0x196AAAB | read and write |
 | 0x0C | TABLE_INDEX | entry (5:0), 0 to 39 | 0 | read and write |
 | 0x10 | TABLE_ENTRY | band (3:0), valid (8) of the entry at TABLE_INDEX | invalid | read and write |
-| 0x14 | STATUS | state (3:0), locked (4), lost (5), fault (6), cause (10:8), band (15:12), channel (21:16) | 0x00138000 | read only |
-| 0x18 | IRQ | pending lock, lost, fault (2:0), write 1 to clear; enables (10:8) | 0 | read and write |
+| 0x14 | STATUS | state (3:0), locked (4), lost (5), fault (6), drift (7), cause (10:8), band (15:12), channel (21:16), window lo (22) and hi (23) | 0x00138000 | read only |
+| 0x18 | IRQ | pending lock, lost, fault, drift (3:0), write 1 to clear; enables (11:8) | 0 | read and write |
+| 0x1C | HOLDOFF | hold-off (11:0) in reference cycles, 128 to 4,095 | 1,344 (14.0 us) | read and write |
 
 A write outside a field's range, a write to STATUS and any access to another address answer with
 PSLVERR and change nothing. PREADY is always high. The fault causes are 1 and 2 for a search that
 ended at band 0 or 15 with the count still below or above its window, 3 for a channel word that the
-divider domain never acknowledged, and 4 for a searched band that did not lock.
+divider domain never acknowledged, 4 for a searched band that did not lock, and 5 for a searched
+band whose window stayed out after its one step (or that could not step from code 0 or 15).
 
-The sequencer steps through off, bias (1 us), VCO start (1 us), preset (0.2 us), search or table
+The sequencer steps through off, bias (1 us), VCO start (2 us), preset (0.2 us), search or table
 load, close, wait for lock and locked. A hop written in the bias or VCO-start state restarts that
-1 us wait with the new channel; from any later state it goes back through preset. A hop or
+wait with the new channel; from any later state it goes back through preset. A hop or
 recalibrate written during a search ends that search and starts over with the new channel (by a
 table load where its entry is valid), so no entry mixes two channels. Every write to CONTROL sets
 enable and direct word too, so software writes them with each pulse (a write of 0x04 alone turns
 the synthesizer off); every write to IRQ sets the enables too. The integrator's [datasheet](datasheet.md)
 has the full register map. The search is a SAR over b3..b0 with 256-cycle counts of divider edges, then the SAR result
 and its neighbour across the target are compared by 1024-cycle counts and the nearer is kept. Each
-band change is followed by 0.3 us of settling. lock_detect is cleared while preset is high, holds
-off for 960 cycles (10 us, the worst-case settling) and then asks for 128 clean cycles of lockerr.
-It reports loss of lock after 4 flagged cycles in 16 or a drift of 2 in the divider-minus-reference
-edge count, and the sequencer then searches that channel again and refills its entry. A table hop
-that has not locked after 1472 cycles (15.3 us, the hold-off plus 512) falls back to a search and
-refills the entry, so a table filled at another temperature mends itself. A table hop at a fixed
-temperature never starts a search.
+band change is followed by 0.3 us of settling.
+
+The window comparator's lo and hi reach the logic through two flops each. lock_detect is cleared
+while preset is high, holds off for the cycles in HOLDOFF (1,344 from reset, 14.0 us, 1.2 times the
+slowest settling that the model bench had found, 11.30 us at ff with wcs passives) and then asks for
+128 cycles in a row with lockerr low and the window in. It reports loss of lock after 4 flagged
+cycles in 16 or a drift of 2 in the divider-minus-reference edge count, and the sequencer then
+searches that channel again and refills its entry. In lock the window only sets the drift bit, after
+256 cycles out in a row. Between the close and the first lock the sequencer counts the cycles in a
+row with the window out. After 192 (2 us, the persistence time, PERSIST_CYCLES) a table hop falls
+back to a search and refills the entry, so a table filled at another temperature mends itself. A
+searched band steps once toward the window instead (hi: code - 1, lo: code + 1) and closes again
+through preset, and the stepped band refills the entry when it locks. A stepped band whose window
+stays out, or a band at code 0 or 15 that cannot step, faults with cause 5. A table hop that has not
+locked by the hold-off plus 512 cycles falls back in the same way, and a searched band faults with
+cause 4. A table hop at a fixed temperature never starts a search. The logic bench has a case for
+each of these.
 
 ## Control logic through the flow
 
@@ -182,13 +195,15 @@ own reports.
 
 | Cells (no fill) | Cell area | Utilisation | Worst setup | Worst hold | Route violations | Flow time |
 |---|---|---|---|---|---|---|
-| 4,395 (713 flops, 451 repair buffers, 222 clock buffers and inverters) | 82,033 um2 in a 186,778 um2 core | 44% | 0.659 ns, slow (`modulator.p[0]` to port `p[0]`) | 0.107 ns, fast (`pwdata[14]` to `registers.word[14]`) | 0 | 7.3 min wall, 14.6 min CPU on 3 cores |
+| 4,806 (754 flops, 487 repair buffers, 231 clock buffers and inverters) | 88,477 um2 in a 200,825 um2 core | 44% | 0.664 ns, slow (`modulator.p[3]` to port `p[3]`) | 0.106 ns, fast (`modulator.integer_q[3]` to `modulator.integer_d1[3]`) | 0 | 8.4 min wall, 13.9 min CPU on 2 cores |
 
-These figures come from the flow bench in CI 93145b4 (routed layout, the flow's own extraction; CI 7d5f075 gave the same slacks);
-a `signoff sim` of the bench earlier that day gave the same slacks. Corner by corner, the worst
-setup and hold slack are 0.659 and 0.269 ns at slow and 0.938 and 0.107 ns at fast. The flow's
-power estimate for the logic, with its default switching activity at the slow corner, is 6.24 mW;
-it is not a simulated figure.
+These figures come from `signoff sim signoff/piafrac.toml flow` on commit e044a0c, 2026-12-24,
+held to two cores (routed layout, the flow's own extraction), with the window comparator's logic in.
+Corner by corner, the worst setup and hold slack are 0.664 and 0.256 ns at slow and 0.925 and
+0.106 ns at fast. Before that logic, the flow bench in CI 93145b4 gave 4,395 cells, 82,033 um2 in a
+186,778 um2 core, and 0.659 / 0.269 ns at slow and 0.938 / 0.107 ns at fast. The flow's power
+estimate for the logic, with its default switching activity at the slow corner, is 6.66 mW (6.24 mW
+before); it is not a simulated figure.
 
 ## Model
 

@@ -41,3 +41,15 @@ Run: logic scenario, hold case.
 OpenSTA on the first synthesised netlist at the slow library (1.08 V, 125 C, 10.4 ns, ideal clocks) gave -1.23 ns on a reference-domain path. The Gray to binary conversion of the divider edge count is a chain of 11 XOR gates, and it fed the window subtraction, the distance and the band choice in the same cycle. The converted count now has its own register. Both ends of every count window see the same extra cycle, so no count changes. On the final netlist the worst setup path in the reference domain has 4.30 ns of slack and the divider domain 3.06 ns, and the worst hold path at the fast library (1.32 V, -40 C) 0.12 ns, all with ideal clocks. The recovery checks of the reset nets still fail in this netlist, because it has no buffering of the reset fan-out, which the place and route flow adds.
 
 Run: `make synth`, then `sta` with the typical netlist read against sg13g2_stdcell_slow_1p08V_125C.lib.
+
+## Temperature case passed a hop locked outside the pump window
+
+The temperature case accepted a table hop to channel 15 with band 9 at the other temperature end, 31.9 MHz below the channel, as a hop without a search. The plan model's VCO runs straight on past the pump window, so the loop locked in 11.6 us with vtune near 1.13 V, far past the window's 0.9 V end, where the circuit's pump and VCO have lost their gain. lockerr and the edge count cannot tell such a loop from lock (the design review, DR25 and DR30). With the window comparator in the logic, the same hop now falls back 192 cycles after the synchronised hi rises (2.52 us after the close), searches band 8 and locks 54.4 us after the hop. The case now requires that fallback. It still holds lockerr high on a third hop, whose refilled band lies inside the window, to show the no-lock timeout at the hold-off plus 512 cycles.
+
+Run: logic scenario, before the window logic (commit ad734e4) and after it.
+
+## Drift case started its ramp before the hop had locked
+
+The first drift case waited 40 us for its hop to channel 20 to lock. The recalibrate case had emptied that entry, so the hop searched and needed about 50 us. The case passed only because that search ended with its count exactly on target, which skips the neighbour's 1,024-cycle window and gave lock at 38.7 us. On a scratch copy with a 191-cycle persistence, whose earlier cases ran on slightly different timing, the ramp began in WAIT_LOCK and the case failed for that reason alone. It now waits up to 80 us and requires the lock before the ramp.
+
+Run: logic scenario on commit e044a0c and on a scratch copy of it with PERSIST_CYCLES at 191.
