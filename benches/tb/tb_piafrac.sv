@@ -34,13 +34,12 @@ module tb_piafrac;
   localparam int FAULT     = 8;
 
   // TIMING OF THE LOGIC AND THE PLAN
+  // The hold-off's reset value, the persistence and the timeout's margin are read from the RTL's
+  // parameters (dut.HOLDOFF_RESET, dut.PERSIST_CYCLES, dut.FALLBACK_MARGIN), which may be raised.
   localparam real NOMINAL_PERIOD_NS = 1.0e3 / 96.0;
-  localparam int  HOLDOFF_RESET     = 1344;
   localparam int  LOCK_CYCLES       = 128;
-  localparam int  PERSIST_CYCLES    = 192;
   localparam int  DRIFT_CYCLES      = 256;
-  localparam int  FALLBACK_MARGIN   = 512;
-  localparam int  VCO_CYCLES        = 192;
+  localparam real VCO_STEP_S        = 2.0e-6;
   localparam real LOCK_BAND_HZ      = 25.0e3;
   localparam real BAND_STEP_HZ      = 22.0e6;   // plan default of the model
 
@@ -170,7 +169,7 @@ module tb_piafrac;
   real    lock_rise_s = -1.0;
   real    worst_lock_offset_hz = 0.0;
   real    shortest_holdoff_s = 1.0;
-  int     holdoff_at_close = HOLDOFF_RESET;  // the register when preset last fell
+  int     holdoff_at_close = 0;   // the register when preset last fell
   real    window_rise_s = -1.0;   // last rise of the synchronised window, lo or hi
   real    window_fall_s = -1.0;
   real    fault_enter_s = -1.0;
@@ -500,7 +499,7 @@ module tb_piafrac;
     read_register(ADDRESS_IRQ, interrupts);
     report("reset", status[7:0] == '0 && status[23:22] == '0 && !en && !preset && !locked
                     && !fault && !irq && word == WORD_RESET && channel == 32'd19
-                    && hold == 32'(HOLDOFF_RESET) && interrupts == '0,
+                    && hold == 32'(dut.HOLDOFF_RESET) && interrupts == '0,
            $sformatf("status %h, word %h, channel %0d, hold-off %0d, irq %h, en %b preset %b",
                      status, word, channel, hold, interrupts, en, preset));
   endtask
@@ -534,8 +533,8 @@ module tb_piafrac;
            && order[5] == WAIT_LOCK && order[6] == LOCKED;
     report("cold_start", ordered && lock_s > 0.0 && lock_s - command_s < 60.0e-6
                          && vco_s - bias_s >= 0.99e-6
-                         && preset_s - vco_s >= cycles_s(VCO_CYCLES) - 1.0e-9
-                         && preset_s - vco_s <= cycles_s(VCO_CYCLES) + 1.0e-9
+                         && preset_s - vco_s >= VCO_STEP_S - 1.0e-8
+                         && preset_s - vco_s <= VCO_STEP_S + 1.0e-8
                          && valid && code == int'(band)
                          && int'(status[15:12]) == int'(band) && status[4] && en,
            $sformatf("states %p, bias %.2f us, VCO step %.2f us, closed at %.2f us, lock at %.2f us, entry %0b/%0d, band %0d",
@@ -737,12 +736,12 @@ module tb_piafrac;
     read_entry(channel, valid, code);
     case (expected)
       WINDOW_FALLBACK:
-        timed = window_s > close_s && fallback_at_s - window_s > cycles_s(PERSIST_CYCLES) - 1.0e-9
-             && fallback_at_s - window_s < cycles_s(PERSIST_CYCLES) + 1.0e-9;
+        timed = window_s > close_s && fallback_at_s - window_s > cycles_s(dut.PERSIST_CYCLES) - 1.0e-9
+             && fallback_at_s - window_s < cycles_s(dut.PERSIST_CYCLES) + 1.0e-9;
       TIMEOUT_FALLBACK:
         timed = window_s < 0.0
-             && fallback_at_s - close_s > cycles_s(holdoff_at_close + FALLBACK_MARGIN) - 1.0e-9
-             && fallback_at_s - close_s < cycles_s(holdoff_at_close + FALLBACK_MARGIN + 2) + 1.0e-9;
+             && fallback_at_s - close_s > cycles_s(holdoff_at_close + dut.FALLBACK_MARGIN) - 1.0e-9
+             && fallback_at_s - close_s < cycles_s(holdoff_at_close + dut.FALLBACK_MARGIN + 2) + 1.0e-9;
       default:
         timed = 1'b1;
     endcase
@@ -899,37 +898,44 @@ module tb_piafrac;
     read_entry(channel, valid, code);
     report("window_fallback", valid && stored < 14 && reached && searched && window_s > close_s
                               && window_rise_high
-                              && fallback_at_s - window_s > cycles_s(PERSIST_CYCLES) - 1.0e-9
-                              && fallback_at_s - window_s < cycles_s(PERSIST_CYCLES) + 1.0e-9
-                              && search_s - window_s < cycles_s(PERSIST_CYCLES + 64)
-                              && search_s - close_s < cycles_s(holdoff_at_close + FALLBACK_MARGIN) / 2.0
+                              && fallback_at_s - window_s > cycles_s(dut.PERSIST_CYCLES) - 1.0e-9
+                              && fallback_at_s - window_s < cycles_s(dut.PERSIST_CYCLES) + 1.0e-9
+                              && search_s - window_s < cycles_s(dut.PERSIST_CYCLES + 64)
+                              && search_s - close_s < cycles_s(holdoff_at_close + dut.FALLBACK_MARGIN) / 2.0
                               && fills == fills_before + 1 && last_fill_index == channel
                               && code == int'(band) && code == stored && band_fits && lock_s > 0.0,
            $sformatf("channel %0d entry %0d written %0d, window %s %.2f us after close with vtune %.3f V at the fallback, fallback %0.1f cycles and search %0.1f cycles after it (timeout %0d cycles), refill %0d, %s, lock %.2f us",
                      channel, stored, written, window_rise_high ? "hi" : "lo",
                      (window_s - close_s) * 1.0e6, rail_vtune,
                      (fallback_at_s - window_s) / cycles_s(1), (search_s - window_s) / cycles_s(1),
-                     holdoff_at_close + FALLBACK_MARGIN, code, band_detail,
+                     holdoff_at_close + dut.FALLBACK_MARGIN, code, band_detail,
                      (lock_s - command_s) * 1.0e6));
   endtask
 
   // A searched band whose window stays out steps once toward the window and closes again. The
   // testbench holds the logic's window input from the first close: hi on this case, so the step
   // is code - 1, and held after the step, so the stepped band faults with its own cause.
-  task automatic case_window_step_fault(input int channel);
-    int          order [$], bands [$];
-    real         close_s, step_close_s, fault_s;
-    bit          reached, valid;
-    int          code, searches_before, fills_before;
-    logic [31:0] status, pending;
+  // Empties the channel's entry, so that the hop searches, and waits for the close
+  task automatic searched_hop(input int channel, output int fills_before,
+                              output int searches_before, output bit reached);
+    real close_s;
     write_register(ADDRESS_TABLE_INDEX, 32'(channel));
     write_register(ADDRESS_TABLE_ENTRY, 32'h0);
-    write_register(ADDRESS_IRQ, 32'h0000_040F);
     fills_before = fills;
     command(channel, CONTROL_HOP);
     searches_before = command_searches;
     window_rise_s   = -1.0;
     wait_close(60.0, reached, close_s);
+  endtask
+
+  task automatic case_window_step_fault(input int channel);
+    int          order [$], bands [$];
+    real         step_close_s, fault_s;
+    bit          reached, valid;
+    int          code, searches_before, fills_before;
+    logic [31:0] status, pending;
+    write_register(ADDRESS_IRQ, 32'h0000_040F);
+    searched_hop(channel, fills_before, searches_before, reached);
     winhi_inject = 1'b1;
     follow_states(FAULT, 40.0, order, bands);
     fault_s      = fault_enter_s;
@@ -942,10 +948,10 @@ module tb_piafrac;
                                 && order[1] == PRESET && order[2] == CLOSE && order[3] == WAIT_LOCK
                                 && order[4] == FAULT && bands.size() == 2
                                 && bands[1] == bands[0] - 1
-                                && fallback_s - window_rise_s > cycles_s(PERSIST_CYCLES) - 1.0e-9
-                                && fallback_s - window_rise_s < cycles_s(PERSIST_CYCLES) + 1.0e-9
-                                && fault_s - step_close_s > cycles_s(PERSIST_CYCLES + 1) - 1.0e-9
-                                && fault_s - step_close_s < cycles_s(PERSIST_CYCLES + 1) + 1.0e-9
+                                && fallback_s - window_rise_s > cycles_s(dut.PERSIST_CYCLES) - 1.0e-9
+                                && fallback_s - window_rise_s < cycles_s(dut.PERSIST_CYCLES) + 1.0e-9
+                                && fault_s - step_close_s > cycles_s(dut.PERSIST_CYCLES + 1) - 1.0e-9
+                                && fault_s - step_close_s < cycles_s(dut.PERSIST_CYCLES + 1) + 1.0e-9
                                 && searches == searches_before + 1 && fills == fills_before + 1
                                 && fault && status[6] && int'(status[10:8]) == 5 && !locked
                                 && irq && pending[2] && valid && code == bands[0],
@@ -960,16 +966,10 @@ module tb_piafrac;
   // has its lock point inside the window, locks, and the entry holds it.
   task automatic case_window_step_lock(input int channel);
     int    order [$], bands [$];
-    real   close_s, lock_s;
+    real   lock_s;
     bit    reached, valid;
     int    code, searches_before, fills_before;
-    fills_before = fills;
-    write_register(ADDRESS_TABLE_INDEX, 32'(channel));
-    write_register(ADDRESS_TABLE_ENTRY, 32'h0);
-    command(channel, CONTROL_HOP);
-    searches_before = command_searches;
-    window_rise_s   = -1.0;
-    wait_close(60.0, reached, close_s);
+    searched_hop(channel, fills_before, searches_before, reached);
     winlo_inject = 1'b1;
     follow_states(PRESET, 10.0, order, bands);
     winlo_inject = 1'b0;
@@ -979,8 +979,8 @@ module tb_piafrac;
     report("window_step_lock", reached && order.size() == 2 && order[0] == WAIT_LOCK
                                && order[1] == PRESET && bands.size() == 2
                                && bands[1] == bands[0] + 1 && !window_rise_high
-                               && fallback_s - window_rise_s > cycles_s(PERSIST_CYCLES) - 1.0e-9
-                               && fallback_s - window_rise_s < cycles_s(PERSIST_CYCLES) + 1.0e-9
+                               && fallback_s - window_rise_s > cycles_s(dut.PERSIST_CYCLES) - 1.0e-9
+                               && fallback_s - window_rise_s < cycles_s(dut.PERSIST_CYCLES) + 1.0e-9
                                && lock_s > 0.0 && searches == searches_before + 1
                                && fills == fills_before + 2 && last_fill_index == channel
                                && valid && code == bands[1] && int'(cause) == 0,
@@ -1001,7 +1001,8 @@ module tb_piafrac;
     fallbacks_before = fallbacks;
     wait_close(5.0, reached, close_s);
     toggles = 0;
-    while (now_s() < close_s + cycles_s(1600)) begin
+    // past the hold-off and short of the no-lock timeout
+    while (now_s() < close_s + cycles_s(holdoff_at_close + 256)) begin
       winlo_inject = 1'b1;
       repeat (100) @(posedge clk_ref);
       winlo_inject = 1'b0;
@@ -1038,8 +1039,8 @@ module tb_piafrac;
     winhi_inject = 1'b0;
     report("window_end_fault", reached && order.size() == 2 && order[0] == WAIT_LOCK
                                && order[1] == FAULT && bands.size() == 1 && bands[0] == 0
-                               && fault_enter_s - window_rise_s > cycles_s(PERSIST_CYCLES) - 1.0e-9
-                               && fault_enter_s - window_rise_s < cycles_s(PERSIST_CYCLES) + 1.0e-9
+                               && fault_enter_s - window_rise_s > cycles_s(dut.PERSIST_CYCLES) - 1.0e-9
+                               && fault_enter_s - window_rise_s < cycles_s(dut.PERSIST_CYCLES) + 1.0e-9
                                && searches == command_searches + 1 && int'(status[10:8]) == 5,
            $sformatf("channel at %.1f MHz, winhi held from the close, states %p, bands %p, fault %0.1f cycles after the window, cause %0d",
                      target_hz() * 1.0e-6, order, bands,
@@ -1068,16 +1069,16 @@ module tb_piafrac;
     lockerr_inject = 1'b0;
     timeout_s = fallback_s - close_s;
     wait_lock(80.0, relock_s);
-    write_register(ADDRESS_HOLDOFF, 32'(HOLDOFF_RESET));
+    write_register(ADDRESS_HOLDOFF, 32'(dut.HOLDOFF_RESET));
     read_register(ADDRESS_HOLDOFF, restored);
     report("holdoff_write", readback == 32'(cycles) && lock_s > 0.0
                             && lock_after_s > cycles_s(cycles + LOCK_CYCLES) - 1.0e-9
                             && lock_after_s < cycles_s(cycles + LOCK_CYCLES + 4)
                             && reached && searched
-                            && timeout_s > cycles_s(cycles + FALLBACK_MARGIN) - 1.0e-9
-                            && timeout_s < cycles_s(cycles + FALLBACK_MARGIN + 2) + 1.0e-9
+                            && timeout_s > cycles_s(cycles + dut.FALLBACK_MARGIN) - 1.0e-9
+                            && timeout_s < cycles_s(cycles + dut.FALLBACK_MARGIN + 2) + 1.0e-9
                             && relock_s > 0.0 && searches == searches_before + 1
-                            && restored == 32'(HOLDOFF_RESET),
+                            && restored == 32'(dut.HOLDOFF_RESET),
            $sformatf("hold-off %0d cycles, lock %0.1f cycles after the close, lockerr held: fallback %0.1f cycles after the close, relock %.2f us, restored %0d",
                      readback, lock_after_s / cycles_s(1), timeout_s / cycles_s(1),
                      (relock_s - command_s) * 1.0e6, restored));
@@ -1098,7 +1099,7 @@ module tb_piafrac;
     apb_write(ADDRESS_HOLDOFF, 32'(LOCK_CYCLES - 1), below_error);
     apb_write(ADDRESS_HOLDOFF, 32'd4096, above_error);
     apb_write(ADDRESS_HOLDOFF, 32'd0, zero_error);
-    apb_write(ADDRESS_HOLDOFF, 32'h0001_0000 | 32'(HOLDOFF_RESET), wide_error);
+    apb_write(ADDRESS_HOLDOFF, 32'h0001_0000 | 32'(dut.HOLDOFF_RESET), wide_error);
     foreach (addresses[index]) read_register(addresses[index], values_after[index]);
     same = 1'b1;
     foreach (addresses[index]) same = same && values_after[index] == values_before[index];
@@ -1106,9 +1107,9 @@ module tb_piafrac;
     read_register(ADDRESS_HOLDOFF, low);
     apb_write(ADDRESS_HOLDOFF, 32'd4095, max_error);
     read_register(ADDRESS_HOLDOFF, high);
-    write_register(ADDRESS_HOLDOFF, 32'(HOLDOFF_RESET));
+    write_register(ADDRESS_HOLDOFF, 32'(dut.HOLDOFF_RESET));
     report("holdoff_range", below_error && above_error && zero_error && wide_error && same
-                            && values_before[6] == 32'(HOLDOFF_RESET) && !min_error && !max_error
+                            && values_before[6] == 32'(dut.HOLDOFF_RESET) && !min_error && !max_error
                             && low == 32'(LOCK_CYCLES) && high == 32'd4095
                             && fills == fills_before && int'(state) == LOCKED,
            $sformatf("errors %b%b%b%b, registers unchanged %b, limits accepted %b%b (read %0d, %0d), status %h",
