@@ -28,8 +28,8 @@ Every figure in this sheet names one of these runs, or the document section that
 | tt blocks 2026-12-23 | the block decks benches/bias.sp (as in commit 6840c83, its VCO load a copy of the tail mirror's diode) and pfdcp.sp, each one ngspice-45 run, corner tt (mos_tt, res_typ, cap_typ, 1.20 V, 27 C), circuits of commit 7b1c7e0, 2026-12-23 at about 06:24 UTC, under a minute of CPU | schematic |
 | bank before re-centring | the vco bench on the extracted bank before the fixed capacitor was raised, which moved every band down by about 14 MHz (design note "Band bank and varactor layout failures", Varactor swing lost to the extracted diffusions) | extracted bank |
 | crossings | the one-off runs outside CI at ss -40 C, ff 105 C 1.14 V, ss with bcs and ff with wcs passives (Crossing corners, Results) | schematic blocks, extracted bank in the VCO rows |
-| logic run | `signoff sim signoff/piafrac.toml logic` on commit 0e79005, 2026-12-24, held to two cores, 0.04 CPU minutes | logic bench: the RTL around the model at the plan's values (Verilator), and the reset test (Icarus) |
-| flow run | `signoff sim signoff/piafrac.toml flow` on commit e044a0c (the same RTL as 0e79005), 2026-12-24, held to two cores, 13.85 CPU minutes and 8.4 minutes of wall time | flow bench (routed logic, the flow's own extraction) |
+| logic run | `signoff sim signoff/piafrac.toml logic` on commit fe0e917, 2026-12-24, held to two cores, 0.05 CPU minutes | logic bench: the RTL around the model at the plan's values (Verilator), and the reset test (Icarus) |
+| flow run | `signoff sim signoff/piafrac.toml flow` on commit e044a0c (the same RTL as fe0e917), 2026-12-24, held to two cores, 13.85 CPU minutes and 8.4 minutes of wall time | flow bench (routed logic, the flow's own extraction) |
 | temperature drift | a scratch run of the vco bench's frequency measure at tt, band 8, vtune fixed at 0.692 V, at -40 and 105 C (the design review, DR12) | schematic |
 
 ## Block diagram
