@@ -10,7 +10,7 @@ module lock_detect #(
     input  logic                    clk,
     input  logic                    rst_n,
     input  logic                    clear,        // preset high or loop open
-    input  logic [HOLDOFF_BITS-1:0] holdoff,      // cycles, 2 or more
+    input  logic [HOLDOFF_BITS-1:0] holdoff,      // cycles, 1 or more
     input  logic                    lockerr,      // settles 3 ns after the reference edge
     input  logic                    window_out,   // lo or hi, synchronised
     input  logic [COUNT_BITS-1:0]   edge_count,   // divider edges, free running

@@ -2,7 +2,7 @@
 module regs #(
     parameter int HOLDOFF_BITS  = 12,
     parameter int HOLDOFF_MIN   = 128,   // the lock's clean run
-    parameter int HOLDOFF_RESET = 1344   // 14.0 us, 1.2 times the slowest settling
+    parameter int HOLDOFF_RESET = 1344   // 14.0 us, over 1.2 times the slowest settling
 ) (
     input  logic        clk,
     input  logic        rst_n,
