@@ -31,6 +31,7 @@ Every figure in this sheet names one of these runs, or the document section that
 | logic run | `signoff sim signoff/piafrac.toml logic` on commit fe0e917, 2026-12-24, held to two cores, 0.05 CPU minutes | logic bench: the RTL around the model at the plan's values (Verilator), and the reset test (Icarus) |
 | flow run | `signoff sim signoff/piafrac.toml flow` on commit e044a0c (the same RTL as fe0e917), 2026-12-24, held to two cores, 13.85 CPU minutes and 8.4 minutes of wall time | flow bench (routed logic, the flow's own extraction) |
 | temperature drift | a scratch run of the vco bench's frequency measure at tt, band 8, vtune fixed at 0.692 V, at -40 and 105 C (the design review, DR12) | schematic |
+| model runs 2026-12-24 | `signoff sim signoff/piafrac.toml model --corner C` at tt, ss and ff, one corner at a time held to three cores, commit af7bf36, 2026-12-24 (the history of runs) | model bench: the model fitted to the schematic blocks with the extracted bank, its fall-off past the pump window and the window comparator's switching points from transistor runs at the corner, around the control logic with its window inputs and the 1,344-cycle hold-off |
 
 ## Block diagram
 
@@ -280,25 +281,24 @@ save the 40 entries and write them back, subject to the temperature limit below.
 
 The logic times follow from the RTL's counts at the reset hold-off, and the logic bench
 (logic run) shows each of them on the model at the plan's values. The settling figures come
-from the model bench (CI 07919eb), which reads them from the model's frequency error: settled is
-the end of the last 1 us window whose mean error exceeds 25 kHz (the architecture, Budgets). CI
-07919eb ran the sequencer with a 1 us VCO step, so its cold starts settle 1 us sooner than the
-present logic would let them, and a 960-cycle hold-off, which moves no settling.
+from the model bench (model runs 2026-12-24), which reads them from the model's frequency error:
+settled is the end of the last 1 us window whose mean error exceeds 25 kHz (the architecture,
+Budgets).
 
-| Mode | What the sequencer does | Lock flag after the command (RTL) | Settled within 25 kHz, tt / ss / ff (model, CI 07919eb) |
+| Mode | What the sequencer does | Lock flag after the command (RTL) | Settled within 25 kHz, tt / ss / ff (model runs 2026-12-24) |
 |---|---|---|---|
-| Cold start | BIAS, VCO_START, PRESET, SEARCH, CLOSE, WAIT_LOCK | 52.7 us at the earliest | 45.67 / 47.07 / 44.31 us with a 1 us VCO step, worst of the 40 channels (limit 60 us) |
+| Cold start | BIAS, VCO_START, PRESET, SEARCH, CLOSE, WAIT_LOCK | 52.7 us at the earliest | 47.21 / 48.33 / 45.87 us, worst of the 40 channels (limit 60 us) |
 | Start on a stored channel | as above, without SEARCH | 18.6 us at the earliest | not run |
-| Hop, table hit | PRESET (0.21 us), CLOSE, WAIT_LOCK | 15.6 us at the earliest | 9.82 / 11.19 / 8.42 us, worst of 163 table hops over all 40 channels (CI 07919eb; limit 20 us) |
+| Hop, table hit | PRESET (0.21 us), CLOSE, WAIT_LOCK | 15.6 us at the earliest | 10.03 / 11.33 / 8.75 us, worst of 163 table hops over all 40 channels (limit 20 us) |
 | Hop, no valid entry (the first hop to each channel after a recalibrate), or direct mode | PRESET, SEARCH, CLOSE, WAIT_LOCK, and fills the entry | 49.7 us at the earliest | not run separately |
 | Hold | LOCKED, watched by lockerr and the edge counts. The window sets STATUS.drift only | | held (see below) |
 | Loss of lock | LOCKED to PRESET, SEARCH, refill, WAIT_LOCK. STATUS.lost and the lost interrupt rise | 49.5 us after the loss | not run |
 | Recalibrate | clears all 40 entries, then PRESET, SEARCH, refill on CHANNEL (in OFF it only clears) | 49.7 us at the earliest | not run |
-| Table hop with the window out (fallback) | 192 cycles of lo or hi in WAIT_LOCK, then PRESET, SEARCH, refill, WAIT_LOCK | 54.2 us for a band two codes off, whose window went out 2.3 us after the close (logic run) | not run yet |
-| Table hop with no lock (fallback) | WAIT_LOCK times out after the hold-off plus 512 cycles (1,856), then PRESET, SEARCH, refill, WAIT_LOCK | 69.2 us at the earliest | not exercised by the fitted model (see Not yet verified) |
+| Table hop with the window out (fallback) | 192 cycles of lo or hi in WAIT_LOCK, then PRESET, SEARCH, refill, WAIT_LOCK | 54.2 us for a band two codes off, whose window went out 2.3 us after the close (logic run) | 49.21 / 46.74 / 44.64 us for channel 19 with its entry two codes off; 37.6 to 53.2 us for the hops of the temperature sweep that fell back (below) |
+| Table hop with no lock (fallback) | WAIT_LOCK times out after the hold-off plus 512 cycles (1,856), then PRESET, SEARCH, refill, WAIT_LOCK | 69.2 us at the earliest | not reached: every table hop of the model runs that could not lock fell back on the window first |
 | Searched band with the window out | 192 cycles of lo or hi in WAIT_LOCK, then PRESET and CLOSE on the band one code toward the window, refill when it locks. Fault with cause 5 if its window stays out too | the search's lock plus the time the window takes to go out and 2.2 us | not run |
 
-Hops over all 40 channels (CI 07919eb, model around the RTL fitted to the schematic
+Hops over all 40 channels (model runs 2026-12-24, model around the RTL fitted to the schematic
 blocks and the extracted bank at each corner). 159 table hops in three runs, each after a search of
 every channel fills the table: every channel from the farthest one, every channel from its
 neighbour, and the 40 channels in the order a Bluetooth LE link first reaches them (37, 38, 39, then
@@ -307,23 +307,28 @@ raised the lock flag after it had settled. The slowest, with the four hops acros
 
 | Group | tt | ss | ff |
 |---|---|---|---|
-| across the band (4) | 9.82 us (26 to 35) | 9.77 us (39 to 0) | 8.37 us (11 to 19) |
-| from the farthest channel (40) | 9.31 us (39 to 16) | 10.65 us (39 to 3) | 8.18 us (39 to 19) |
-| back to the farthest (39) | 7.89 us (20 to 0) | 10.12 us (23 to 0) | 7.96 us (21 to 0) |
-| from the neighbour (40) | 9.65 us (33 to 34) | 10.96 us (32 to 33) | 8.42 us (35 to 36) |
-| BLE order (40) | 9.51 us (38 to 25) | 11.19 us (32 to 33) | 8.42 us (23 to 36) |
+| across the band (4) | 10.03 us (30 to 39) | 9.39 us (38 to 28) | 8.75 us (6 to 23) |
+| from the farthest channel (40) | 9.57 us (39 to 19) | 11.06 us (39 to 17) | 8.35 us (39 to 15) |
+| back to the farthest (39) | 9.46 us (20 to 0) | 9.88 us (19 to 0) | 8.39 us (19 to 0) |
+| from the neighbour (40) | 9.95 us (29 to 30) | 11.30 us (26 to 27) | 8.63 us (5 to 6) |
+| BLE order (40) | 10.01 us (14 to 20) | 11.33 us (28 to 37) | 8.65 us (2 to 0) |
 
-The slowest hops at ss settled about 0.4 us before the lock flag of CI 07919eb rose, 11.56 us after
-the command with the 960-cycle hold-off of that run. The 1,344-cycle hold-off raises it 15.56 us after
-the command (logic run).
+The lock flag rose 15.56 us after every table hop command that locked without a search. Over every
+run of the bench (40 cold starts, the 163 hops, the hold, the 40 hops of the temperature sweep and
+the stale-table hop) the least time from settling to the lock flag was 5.23 us at tt (temperature
+hop 16 to 17), 4.23 us at ss (hop 28 to 37 in BLE order) and 6.59 us at ff (temperature hop 38 to
+39). The longest settling from the loop's last close was 10.12 / 11.11 / 8.76 us, which the
+1,344-cycle (14.0 us) hold-off exceeds by 38.4 / 26.0 / 59.9%. No run that locked without a
+fallback showed winlo or winhi between its close and its lock at any corner.
 
 Hold. Loss of lock is reported after 4 flagged cycles of lockerr in any 16, or when the divider
 edge count drifts by 2 against the reference count (a cycle slip). The sequencer is back in
 PRESET two reference cycles after the fourth flagged sample. A window that stays out in lock sets
-STATUS.drift after 256 cycles and drops nothing. In CI 07919eb the model bench's hold
+STATUS.drift after 256 cycles and drops nothing. In the model runs 2026-12-24 the model bench's hold
 case on the near-integer channel ran to 150 us after its start at each corner and kept the lock flag
-high, the loss flag low and every 1 us mean error within 25 kHz from the lock on. The bench stops on a failed hold before it prints the
-fractional spur of the same run, and it printed that spur at every corner.
+high, the loss flag low and every 1 us mean error within 3.42 / 3.19 / 3.92 kHz from the lock on. The
+bench stops on a failed hold before it prints the fractional spur of the same run, and it printed
+that spur at every corner.
 
 Commands during a sequence. A hop or recalibrate during SEARCH cancels the search and starts
 again from PRESET with the new channel, so no entry ever holds a band found for another channel.
@@ -376,6 +381,23 @@ falls back at the hold-off plus 512 cycles and locks after about 69 us. A channe
 locked keeps its LO and sets STATUS.drift. A table hop at a fixed temperature never starts a
 search.
 
+The model bench shows this at each corner (model runs 2026-12-24). It searches all 40 channels at
+the corner's temperature, then hops to each of them with the VCO at the other end of the range,
+and sorts each hop by where its stored band's fitted curve puts the lock point at that
+temperature. A lock point inside the pump window and the window comparator's switching points must
+lock without a search within 20 us. One more than 2 mV past the switching points of a window end
+must fall back, refill its entry and settle within 60 us. Between the two (edge) either may happen.
+
+| Temperature sweep | tt (to 105 C) | ss (to -40 C) | ff (to 105 C) |
+|---|---|---|---|
+| Hops inside the window, slowest | 24, 10.34 us | 16, 10.23 us | 4, 8.97 us |
+| Hops at a window edge, how many fell back, slowest | 2, 1, 43.98 us | 4, 0, 10.40 us | 2, 1, 50.35 us |
+| Hops outside the window, all fell back, slowest | 14, 50.36 us | 20, 53.23 us | 34, 49.54 us |
+
+A table entry written two bands off through TABLE_ENTRY (channel 19, the band whose lock point lies
+farther outside the window) falls back the same way and settles 49.21 / 46.74 / 44.64 us after
+the hop command (fallback_settle_us, limit 60 us).
+
 ## Loop parameters
 
 | Quantity | Value | Source |
@@ -386,6 +408,9 @@ search.
 | Pump transfer slope near lock | 87.1 uA | same run |
 | Static lead (pump balance) | 0.961 ns at tt | same run |
 | lockerr | sampled 3.04 ns after the reference edge, divider lead flagged beyond 2.49 ns, clear at 1 ns leads and set at 4 ns either way | same run |
+| Pump current toward the rails | up 64.6 / 38.1 / 0 uA at 100 / 50 / 0 mV below vdd, down 70.1 / 44.5 / 0 uA and bleed 6.9 / 4.8 / 0 uA at 100 / 50 / 0 mV above vss; up, down and bleed within 2% of their vdd/2 values 0.3 V from either rail | model runs 2026-12-24 at tt, the fit's rail-to-rail sweep |
+| VCO past the pump window | the gain falls from its value at the window's end by e every 0.13 to 0.17 V below the window and 0.15 to 0.21 V above it at tt and 27 C; 0.11 to 0.26 V over the three corners at both ends of the temperature range | model runs 2026-12-24, the fit's count runs at 0 V and vdd |
+| Window comparator | lo at 0.2959 V falling and 0.3046 V rising, hi at 0.9042 V rising and 0.8958 V falling, delays 0.052 and 0.094 us at tt | model runs 2026-12-24, the fit's transistor runs of tunewin |
 | Loop filter | R1 20 kohm, C1 100 pF, C2 5 pF, R3 8 kohm, C3 0.5 pF (rppd, cap_cmim) | loopfilter circuit |
 | Zero, second and third pole | 79.6 kHz, 1.67 MHz, 39.8 MHz | computed from the filter values |
 | Preset | 597.5 mV through 126 ohm, C1 within 1 mV in 108 ns, 2.44 mA while preset is high | tt blocks 2026-12-22, loopfilter.sp, schematic |
@@ -396,8 +421,8 @@ search.
 | VCO frequency with preset low less with preset high | +31.8 / +9.3 / +68.4 kHz (plan: within 0.2 MHz) | CI 07919eb, vco bench, from the tail filter's settled state |
 | Divider | ratios 16 to 31 (four 2/3 cells), 21 to 29 in use. Counts 16 and 31 at 2.8 GHz, 351 ps delay at 2.2 and 2.8 GHz, 19.4 fF on each tank node | tt blocks 2026-12-22, mmd.sp, schematic |
 | Modulator | MASH 1-1-1, 20-bit fraction, 91.55 Hz step, LSB dither from x^23 + x^18 + 1, output -3 to +4 | mash111 RTL |
-| Closed-loop bandwidth | 0.904 to 1.008 / 0.969 to 1.063 / 0.861 to 0.938 MHz over every band the search can pick for each channel | CI 07919eb, model bench, model |
-| Peaking | 1.115 / 1.219 / 1.293 dB | same run |
+| Closed-loop bandwidth | 0.893 to 1.016 / 0.959 to 1.067 / 0.856 to 0.952 MHz over every band the search can pick for each channel | model runs 2026-12-24, model bench, model |
+| Peaking | 1.121 / 1.226 / 1.298 dB | same run |
 
 ## Results
 
@@ -411,14 +436,16 @@ are schematics with estimated wire loads.
 | Lowest frequency (band 15) | 2.2953 GHz | 2.2442 GHz | 2.3372 GHz | 2.39 GHz max | vco bench, extracted bank | CI 07919eb |
 | Highest frequency (band 0) | 2.6025 GHz | 2.5620 GHz | 2.6335 GHz | 2.49 GHz min | vco bench, extracted bank | CI 07919eb |
 | Least band overlap | 45.0% | 36.2% | 53.9% | 20% min | vco bench, extracted bank | CI 07919eb |
-| Worst table hop, 163 hops over all 40 channels | 9.82 us (26 to 35) | 11.19 us (32 to 33) | 8.42 us (35 to 36) | 20 us max | model bench, model | CI 07919eb |
-| Worst cold start | 45.67 us (channel 24) | 47.07 us (channel 33) | 44.31 us (channel 1) | 60 us max | model bench, model | CI 07919eb |
-| Least closed-loop bandwidth | 0.904 MHz | 0.969 MHz | 0.861 MHz | 0.6 MHz min | model bench, model | CI 07919eb |
-| Greatest closed-loop bandwidth | 1.008 MHz | 1.063 MHz | 0.938 MHz | 1.5 MHz max | model bench, model | CI 07919eb |
-| Greatest peaking | 1.115 dB | 1.219 dB | 1.293 dB | 1.5 dB max | model bench, model | CI 07919eb |
+| Worst table hop, 163 hops over all 40 channels | 10.03 us (30 to 39) | 11.33 us (28 to 37) | 8.75 us (6 to 23) | 20 us max | model bench, model | model runs 2026-12-24 |
+| Worst cold start | 47.21 us (channel 3) | 48.33 us (channel 37) | 45.87 us (channel 23) | 60 us max | model bench, model | model runs 2026-12-24 |
+| Least time from settling to the lock flag, 245 runs | 5.23 us (temperature hop 16 to 17) | 4.23 us (hop 28 to 37) | 6.59 us (temperature hop 38 to 39) | 0 us min | model bench, model | model runs 2026-12-24 |
+| Table entry two bands off, settled after the fallback | 49.21 us | 46.74 us | 44.64 us | 60 us max | model bench, model | model runs 2026-12-24 |
+| Least closed-loop bandwidth | 0.893 MHz | 0.959 MHz | 0.856 MHz | 0.6 MHz min | model bench, model | model runs 2026-12-24 |
+| Greatest closed-loop bandwidth | 1.016 MHz | 1.067 MHz | 0.952 MHz | 1.5 MHz max | model bench, model | model runs 2026-12-24 |
+| Greatest peaking | 1.121 dB | 1.226 dB | 1.298 dB | 1.5 dB max | model bench, model | model runs 2026-12-24 |
 | Integrated jitter, 10 kHz to 10 MHz, channel 19 | 0.83 ps | 0.81 ps | 0.89 ps | 3 ps max (2.5 ps stretch) | noise bench, estimate from .noise and the VCO's impulse sensitivity, extracted bank | CI 07919eb |
 | Reference spur, channel 39 | -67.03 dBc | -69.24 dBc | -64.59 dBc | -40 dBc max | spur bench, schematic detector and pump, extracted bank gain. Five mismatch samples at tt: -67.24 to -66.69 dBc | CI 07919eb |
-| Fractional spur, near-integer channel, 2 MHz offset (stretch) | -88.2 dBc | -89.2 dBc | -85.0 dBc | -45 dBc max | model bench, model | CI 07919eb |
+| Fractional spur, near-integer channel, 2 MHz offset (stretch) | -90.6 dBc | -90.7 dBc | -90.0 dBc | -45 dBc max | model bench, model | model runs 2026-12-24 |
 | Power of all analog blocks in lock | 6.04 mW | 4.98 mW | 7.13 mW | 20 mW max at tt | loop bench, transistor run | CI 07919eb |
 | Lock, two-run form | locked | locked | locked | locked | loop bench: settling run with the VCO and divider fitted at the corner, three 40-cycle runs on transistors, extracted bank | CI 07919eb |
 | Model against transistors, phase step | 5.60% | 5.09% | 4.12% | 20% max | loop bench, twin responses of the model and the transistors | CI 07919eb |
@@ -527,15 +554,16 @@ Every item that CI still lists as open, in plain words, with its best figure so 
   (Crossing corners, Results on the design as it stands; schematic blocks, extracted bank). Every
   row measured there is met, among them range_low 2.3835 GHz at ss with bcs passives and
   range_high 2.4982 GHz at ff with wcs passives on the bank with 17.35 um fixed halves. Not measured
-  there: the model rows at ss, -40 C and at ff with wcs passives, whose temperature case stops on
-  the lock-detection fault below (every figure printed before it meets its limit), and the loop
+  there: the model rows at ss, -40 C and at ff with wcs passives, whose temperature case stopped on
+  a lock flag before settling (every figure printed before it met its limit), the fault that the
+  window comparator and its logic now address and that has not been rerun there, and the loop
   rows at ss, -40 C and ff, 105 C, where the loop bench stops on its own start checks. At ss,
   -40 C the VCO's tail gate settles 1.32 us after en, beyond the 1 us VCO step of the sequencer
   then, which now lasts 2 us (not yet rerun at that crossing).
-- Fallback in the model. The pump model keeps its full current up to the rails, so in the model
-  bench's temperature case every stored band locked again without a search at tt, ss and ff, and
-  the fallback (search, refill, settle) has not been exercised by the fitted model. The logic bench
-  covers it by holding lockerr high.
+- Window excursions of healthy runs. No run of the model bench that locked without a fallback
+  showed winlo or winhi between its close and its lock at tt, ss or ff (model runs 2026-12-24), so
+  the window's 2 us persistence has not yet met an excursion of a healthy run. The crossings, where
+  lock points lie nearer the window's ends, have not been run with the window comparator.
 - Lock of the whole transistor loop. The one 192-cycle run with every block on transistors, at tt,
   crept by 4.2 ps between its last two 32-cycle windows, against 2 ps. It started about 6 mV above
   the loop's own lock point, which the loop bench now finds first. The run has not been repeated.

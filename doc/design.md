@@ -209,18 +209,33 @@ before); it is not a simulated figure.
 
 `model/` holds a real-number model of every analog block, one a file: bias (start-up time), vco
 (phase integrated from the fitted band curves f(band, vtune), with a second set fitted at the other
-end of the temperature range), mmd (ratio 16 + p, read 1 ns after the divider edge, and the fitted
-delay), pfd (reset delay, lockerr sample and lead window), chargepump (up, down and bleed currents
-and the charge a cycle that places the balance where the pump bench finds it) and loopfilter (the
-exact state of R1, C1, C2, R3 and C3, with the preset source). `model/pll_model.sv` closes them into
-the analog loop. Each model bench run fits the parameters from its own block runs at the corner
-(all 16 bands over the pump window at both temperatures, the pump and detector bench, the divider
-delay, an AC fit of the loop filter, the bias start-up and the VCO's start: a run that begins with
-en low and preset high, raises en through a kit buffer and ends 40 ns after the tail gate has
-settled, which a cheaper run with the tank held finds first), writes them to its run folder and runs
-`piafrac_ctrl` around the model in Verilator: cold start on all 40 channels, hops across the band
-both ways, hold, and a search at one temperature followed by hops at the other. Without a
-parameter file the model takes the plan's values, which the logic bench uses.
+end of the temperature range, and past the pump window a gain that falls from its value at the
+window's end by e every fitted width), mmd (ratio 16 + p, read 1 ns after the divider edge, and the
+fitted delay), pfd (reset delay, lockerr sample and lead window), chargepump (up, down and bleed
+currents, each falling toward its rail as the rail-to-rail sweep gives it, and the charge a cycle
+that places the balance where the pump bench finds it), loopfilter (the exact state of R1, C1, C2,
+R3 and C3, with the preset source) and tunewin (the window comparator on C1, with the switching
+points and delays of its transistor runs). `model/pll_model.sv` closes them into the analog loop.
+Each model bench run fits the parameters from its own block runs at the corner (all 16 bands over
+the pump window at both temperatures, bands 5 and 10 at 0 V and vdd at both temperatures, the pump
+and detector bench with its currents swept from rail to rail, the window comparator's slow ramps
+and delay steps, the divider delay, an AC fit of the loop filter, the bias start-up and the VCO's
+start: a run that begins with en low and preset high, raises en through a kit buffer and ends
+40 ns after the tail gate has settled, which a cheaper run with the tank held finds first), writes
+them to its run folder and runs `piafrac_ctrl` around the model in Verilator: cold start on all 40
+channels, hops across the band both ways, hold, a sweep that searches every channel at the
+corner's temperature and then hops to all 40 at the other end of the range, and a hop to a channel
+whose table entry was written two bands off through the registers. Without a parameter file the
+model takes the plan's values, which the logic bench uses.
+
+The VCO's fall-off comes from count runs at the rails, each restarted from the state at the nearer
+window end with vtune moved to the rail (eight runs a corner, 4,550 steps at tt). The other bands
+take the varactor's share of 1/f^2 at a rail from bands 5 and 10 as the shared varactor curve does
+inside the window, and each band's width is the one whose tail passes through its rail point. At
+tt the widths came out 0.13 to 0.17 V below the window and 0.15 to 0.25 V above it. The loop
+bench's step runs stay near lock, so its parameter file leaves out the fall-off and the window
+comparator, and the model stops if vtune leaves the window there; its pump compliance comes from
+the same rail-to-rail sweep at its corner.
 
 It then makes 159 table hops in three long runs, each of which first fills the band table by a
 search of every channel: every channel from the farthest one (with the hop back between them),
@@ -239,9 +254,26 @@ CI 07919eb (model fitted with the extracted bank); `make model` copies the slowe
 
 Hop and cold-start times are read from the model's frequency error, never from the lock flag.
 Settled is the end of the last 1 us window whose mean error exceeds 25 kHz, in a run that goes on
-at least 40 us past it, and the bench fails if the lock flag rises before that point. The
-bandwidth and peaking come from the linear loop (`model/linear_loop.py`) with the same fitted
-parameters, over every band the search can pick for each channel.
+at least 40 us past it. An early lock flag does not stop the bench: lock_margin_us is the least
+time from settling to the flag's rise over every cold start, hop, sweep, the hold, the
+temperature sweep and the stale-table hop, and the bench prints the run that gave it. Over the
+same runs it prints the longest settling from the loop's last close against the hold-off, which
+must exceed it by 20%, and the longest run of winlo or winhi between a healthy run's close and its
+lock against the window's persistence, which must be at least twice it. The testbench reads both
+times from the logic, and the bench fails if either falls short, after it has printed every
+figure.
+
+The temperature sweep sorts each hop by its stored band's fitted curve at the other temperature:
+a lock point inside the window and both switching points must settle within 20 us with no search,
+one more than 2 mV past a window end's switching points must fall back, refill the entry with a
+band inside the DR8 bound and settle within 60 us, and one between (edge) may do either within
+60 us. The bench fails on a hop whose outcome contradicts its group, and prints the count and the
+slowest settling of each group. The stale-table hop overwrites the entry of channel 19 (or of the
+nearest channel whose searched band is certain) with the band two codes away whose lock point lies
+farther outside the window, and fallback_settle_us is its settling from the hop command. The
+bandwidth and peaking come from the linear loop
+(`model/linear_loop.py`) with the same fitted parameters, over every band the search can pick for
+each channel.
 
 ## Lock on transistors
 

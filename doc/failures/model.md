@@ -74,3 +74,29 @@ Cause. The lock detection fault above (Lock flag before the frequency settles): 
 What remains. The design change to lock detection listed above. The model bench at ss_cold stops the same way on channel 32 (lock flag at 11.56 us, settled at 12.36 us; merge commit ae787dd, build/crossings/cross-model-b). Until then hop_settle, cold_start, the bandwidth rows, peaking and frac_spur at ff_wcs and ss_cold are not printed, although the runs before the temperature case met them.
 
 Run: `signoff sim benches/crossings.toml model --corner ff_hot,ss_bcs,ff_wcs -j 1 --out build/crossings/cross-model` (commit 409b02a).
+
+## Fall-off names built from a conditional on string literals
+
+The first model bench run with the fitted fall-off stopped in the cold start on channel 0 at tt: "vco: band 9 at 0.2991 V lies past the pump window, and the parameter file gives no fall-off there", although the file held all 64 widths.
+
+Cause. vco.sv built each width's name as `$sformatf("vco_%stail_%s_%0d", set != 0 ? "other_" : "", side == ABOVE ? "high" : "low", k)`. String literals in a conditional are packed vectors, so the shorter one of each pair is padded with zero bytes and no name matched the file's.
+
+Fix. The names come from two arrays of strings, and a model case (tests/test_model_sv.py) reads a different width on each side and at each temperature.
+
+Run: the model bench at tt (`signoff sim signoff/piafrac.toml model --corner tt`), before and after the fix.
+
+## Fall-off fitted at each corner, on lock detection without the window
+
+With the pump's compliance from a rail-to-rail sweep and the VCO's fall-off fitted at tt (bands 5 and 10 at 0 V and vdd at both temperatures), the new temperature sweep stopped on its second hop: channel 1's stored band 9 needs 0.922 V at 105 C, and the hop locked without a search 11.56 us after the command while C1 had been above the window's end for 5.12 us. The fall-off lets the loop reach such a lock point slowly, so 14 of the 40 hops (lock points 0.905 to 1.001 V) locked without a search in this state, the lock-detection fault of the attempts above (DR25).
+
+Cause. The logic's lock detection did not look at the window.
+
+Fix. The control logic's lock detection and fallback on the window comparator (lock only with the window in after the hold-off register, a table hop whose window stays out for 192 cycles before its first lock falls back). With it, at tt every hop of the sweep whose lock point lies outside the window fell back and settled 37.6 to 50.4 us after the command, and the 24 inside it settled within 10.4 us without a search (Fall-off restored on lock detection with the window, below).
+
+Runs: the model bench at tt before the merge of the logic (stopped as above) and after it.
+
+## Fall-off restored on lock detection with the window
+
+With the logic's window inputs, the model keeps the measured fall-off at every corner: the pump's currents from a rail-to-rail DC sweep and the VCO's gain past the window from count runs at both rails of bands 5 and 10, at both ends of the temperature range, each restarted from the state at the nearer window end (0.19 CPU minutes and 4,550 steps at tt). The temperature sweep then shows fallbacks at every corner (14 / 20 / 34 hops of 40 at tt / ss / ff, settled within 50.4 / 53.2 / 49.5 us), the stale-table hop falls back and settles in 49.2 / 46.7 / 44.6 us, and the lock flag rises at least 5.2 / 4.2 / 6.6 us after the frequency settles over every run. No healthy run showed the window out between its close and its lock, so the window's persistence has not yet been tried against an excursion.
+
+Runs: `signoff sim signoff/piafrac.toml model --corner tt` (then ss, ff) on commit af7bf36.
