@@ -33,6 +33,7 @@ def main():
     print(f"power_uw = {max(result['powers'].values()) * 1e6:.2f}")
     print(f"off_current_na = {result['off_current'] * 1e9:.2f}")
     print(f"reference_ua = {result['reference_current'] * 1e6:.3f}")
+    print(f"runs_repeated = {result['retries']}")
 
     # CPU AND STEPS
     for line in ngspice.profile_lines("tunewin_ngspice"):

@@ -33,16 +33,23 @@ XMPS outl pb vdd vdd sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u 
 
 * LO COMPARATOR
 * PMOS pair near 0.3 V. The diode sits on the c1 side so that the device on c1 sees a drain that
-* hardly moves. The pair leaves about 0.45 V above the load, which the load spends on strong
-* inversion, so the load's threshold spread reaches the input at a quarter of its size.
+* hardly moves. The pair's source sits near 0.7 V, so the load can take strong inversion and still
+* leave 0.3 V across the pair at ss, and the load's threshold spread reaches the input at a
+* quarter of its size.
 XMP1 dl1 c1 taill vdd sg13_lv_pmos w=16u l=1u as=4.64p ad=4.64p ps=32.58u pd=32.58u $ weak inversion, 0.55 mV of threshold spread
 XMP2 dl2 tl taill vdd sg13_lv_pmos w=16u l=1u as=4.64p ad=4.64p ps=32.58u pd=32.58u
 XMN1 dl1 dl1 vss vss sg13_lv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ strong inversion, a quarter of the pair's gm
 XMN2 dl2 dl1 vss vss sg13_lv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMN3 outl dl2 vss vss sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ twice the load's W/L, trips at balance against XMPS
 XMLOFF outl enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ holds outl low while en is low
-XMLIP xal outl vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMLIN xal outl vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* Schmitt inverter: outl moves at 1 uA into its gate load, and a plain inverter at its threshold
+* let the output glitch on the millivolts that its own edges put back onto outl.
+XMLIP1 lsp outl vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMLIP2 xal outl lsp vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMLIPF lsp xal vss vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMLIN2 xal outl lsn vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMLIN1 lsn outl vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMLINF lsn xal vdd vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMLJP xbl xal vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMLJN xbl xal vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 * lo = en and not xal
@@ -53,16 +60,21 @@ XMLNN2 lo xal vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u p
 XCwlo lo vss cparasitic c=10f $ route to the logic's synchroniser
 
 * HI COMPARATOR
-* NMOS pair near vdd - 0.3 V, its diode again on the c1 side. Only about 0.15 V is left between the
-* pair's source and the load at ss, so the load stays in weak inversion and takes area instead.
+* NMOS pair near vdd - 0.3 V, its diode again on the c1 side. Only about 0.12 V is left across the
+* pair at ss, so the load stays in weak inversion and takes area instead.
 XMN5 dh1 c1 tailh vss sg13_lv_nmos w=16u l=4u as=4.64p ad=4.64p ps=32.58u pd=32.58u $ 0.49 mV of threshold spread
 XMN6 dh2 th tailh vss sg13_lv_nmos w=16u l=4u as=4.64p ad=4.64p ps=32.58u pd=32.58u
 XMP5 dh1 dh1 vdd vdd sg13_lv_pmos w=16u l=4u as=4.64p ad=4.64p ps=32.58u pd=32.58u $ weak inversion for headroom, so large for matching
 XMP6 dh2 dh1 vdd vdd sg13_lv_pmos w=16u l=4u as=4.64p ad=4.64p ps=32.58u pd=32.58u
 XMP7 outh dh2 vdd vdd sg13_lv_pmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ twice the load's W/L, trips at balance against XMNS
 XMHOFF outh en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ holds outh high while en is low
-XMHIP xah outh vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMHIN xah outh vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* Schmitt inverter, as on lo
+XMHIP1 hsp outh vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMHIP2 xah outh hsp vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMHIPF hsp xah vss vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMHIN2 xah outh hsn vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMHIN1 hsn outh vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMHINF hsn xah vdd vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMHJP xbh xah vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMHJN xbh xah vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 * hi = en and not xbh

@@ -300,3 +300,34 @@ def test_outputs_high_with_en_low_fail(tmp_path):
     trace["v(lo)"][trace["time"] > schedule.off[0]] = VDD
     with pytest.raises(MeasurementError, match="while en is low"):
         tunewin.check_off(trace, VDD, schedule.off)
+
+
+# RUNS THAT STOP
+
+def test_a_run_stopped_on_its_time_step_runs_again_at_a_shorter_step(monkeypatch):
+    steps = []
+
+    def fake_run(deck, work, name):
+        steps.append(float(deck))
+        if len(steps) == 1:
+            raise tunewin.SimulationError("ngspice failed: doAnalyses: TRAN:  Timestep too small")
+        return "log"
+
+    monkeypatch.setattr(tunewin, "run", fake_run)
+    log, schedule, retries = tunewin.run_stepped(lambda step: (str(step), "schedule"), 1e-6, ".", "x")
+    assert (log, schedule, retries) == ("log", "schedule", 1)
+    assert steps == [1e-6, pytest.approx(tunewin.RETRY_SCALE * 1e-6)]
+
+
+@pytest.mark.parametrize("message", ["Timestep too small", "error on line 3"])
+def test_a_run_that_keeps_stopping_fails(monkeypatch, message):
+    calls = []
+
+    def fake_run(deck, work, name):
+        calls.append(deck)
+        raise tunewin.SimulationError(f"ngspice failed: {message}")
+
+    monkeypatch.setattr(tunewin, "run", fake_run)
+    with pytest.raises(tunewin.SimulationError):
+        tunewin.run_stepped(lambda step: (str(step), "schedule"), 1e-6, ".", "x")
+    assert len(calls) == (tunewin.RETRIES + 1 if "Timestep" in message else 1)

@@ -5,7 +5,7 @@ from typing import NamedTuple
 import numpy as np
 
 from . import raw
-from .ngspice import run, stdcell_include
+from .ngspice import SimulationError, run, stdcell_include
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -40,13 +40,21 @@ KICK_AFTER = 3e-6
 KICK_BASE = 5e-6
 
 # DELAY
-# The pin driven through 1 kohm with 1 ns edges, from OVERDRIVE on one side of a measured
-# switching point to OVERDRIVE on the other.
+# The pin driven through 1 kohm with 10 ns edges, from OVERDRIVE on one side of a measured
+# switching point to OVERDRIVE on the other. With 1 ns edges two delay runs of 15 stopped on a
+# time step too small.
 OVERDRIVE = 0.05
-STEP_EDGE = 1e-9
+STEP_EDGE = 10e-9
 STEP_HOLD = 2e-6
 DELAY_START = 2e-6
 DELAY_STEP = 40e-9
+
+# RETRIES
+# About one run in 15 stopped on a time step too small as an output switched, the trouble node a
+# rail-tied enable node (enb in the bias cell or in tunewin), under Gear or trap alike. The same
+# deck at 0.8 of the maximum step ran through in 8 of 9 such cases.
+RETRIES = 2
+RETRY_SCALE = 0.8
 
 SAMPLE_MATCH = 1e-6         # relative, the reference current at time 0 in both runs of one sample
 SAVED = "v(c1) v(lo) v(hi) v(en) i(vkick) i(vwin) i(vib)"
@@ -173,7 +181,7 @@ def ramp_schedule(vdd, rate=RAMP_RATE):
     return Ramp(tuple(points), rising, falling, plateaus, en_fall, (stop - READ, stop), stop)
 
 
-def ramp_deck(header, netlist, vdd, raw_name, rate=RAMP_RATE):
+def ramp_deck(header, netlist, vdd, raw_name, rate=RAMP_RATE, max_step=RAMP_STEP):
     schedule = ramp_schedule(vdd, rate)
     drive = "\n".join([
         f"vsrc src 0 pwl({pwl(schedule.points)})",
@@ -182,7 +190,7 @@ def ramp_deck(header, netlist, vdd, raw_name, rate=RAMP_RATE):
         f".ic v(c1)={START:.4f}",
     ])
     return _deck("piafrac window comparator, slow ramps through both window ends", header, netlist,
-                 vdd, drive, schedule.en_fall, schedule.stop, raw_name, RAMP_STEP), schedule
+                 vdd, drive, schedule.en_fall, schedule.stop, raw_name, max_step), schedule
 
 
 class Steps(NamedTuple):
@@ -212,14 +220,14 @@ def step_schedule(points):
     return Steps(tuple(source), tuple(steps), t)
 
 
-def delay_deck(header, netlist, vdd, points, raw_name):
+def delay_deck(header, netlist, vdd, points, raw_name, max_step=DELAY_STEP):
     schedule = step_schedule(points)
     drive = "\n".join([
         f"vsrc src 0 pwl({pwl(schedule.points)})",
         "xrstep src c1 0 rppd w=1u l=3.9u b=0 $ 1 k",
     ])
     return _deck("piafrac window comparator, delay at 50 mV overdrive", header, netlist, vdd, drive,
-                 2 * schedule.stop, schedule.stop, raw_name, DELAY_STEP), schedule
+                 2 * schedule.stop, schedule.stop, raw_name, max_step), schedule
 
 
 # MEASUREMENTS
@@ -386,14 +394,29 @@ def delay_results(log, raw_path, vdd, schedule, reference_current):
     return delays_from_trace(raw.read_raw(raw_path, SAVED.split()), vdd, schedule)
 
 
+def run_stepped(make_deck, max_step, work, name):
+    """(log, schedule, retries) of a run whose deck make_deck(max_step) writes. A run that stops on
+    a time step too small is run again at a shorter maximum step, up to RETRIES times."""
+    for retries in range(RETRIES + 1):
+        deck, schedule = make_deck(max_step * RETRY_SCALE ** retries)
+        try:
+            return run(deck, work, name), schedule, retries
+        except SimulationError as error:
+            if "Timestep too small" not in str(error) or retries == RETRIES:
+                raise
+
+
 def measure(header, netlist, vdd, work, rate=RAMP_RATE):
     """Switching points, hysteresis, delays, kick, power and off current at the corner of header."""
     work = Path(work)
-    deck, ramps = ramp_deck(header, netlist, vdd, "ramp.raw", rate)
-    result = ramp_results(run(deck, work, "ramp"), work / "ramp.raw", vdd, ramps)
-    deck, steps = delay_deck(header, netlist, vdd, result["points"], "delay.raw")
-    result["delays"] = delay_results(run(deck, work, "delay"), work / "delay.raw", vdd, steps,
-                                     result["reference_current"])
+    log, ramps, ramp_retries = run_stepped(
+        lambda step: ramp_deck(header, netlist, vdd, "ramp.raw", rate, step), RAMP_STEP, work, "ramp")
+    result = ramp_results(log, work / "ramp.raw", vdd, ramps)
+    log, steps, delay_retries = run_stepped(
+        lambda step: delay_deck(header, netlist, vdd, result["points"], "delay.raw", step), DELAY_STEP,
+        work, "delay")
+    result["delays"] = delay_results(log, work / "delay.raw", vdd, steps, result["reference_current"])
+    result["retries"] = ramp_retries + delay_retries
     return result
 
 

@@ -1,0 +1,59 @@
+# tunewin
+
+## No headroom under the hi pair
+
+The first cut gave the hi comparator an NMOS pair of 16/2 um on a PMOS mirror of 2/4 um. At
+1 uA the pair's gate-source voltage is only about 0.27 V, so with its inputs at vdd - 0.3 V its
+source sat at 0.63 V while the mirror's diode held the drains at vdd - 0.5 V. The pair ran in triode
+with 10 to 60 mV across it: both halves carried the same current with c1 54 mV below the tap, the
+first stage had a gain of about 2, and the second stage's output crept over 25 mV of input instead
+of switching. The pair is now 16/4 um (a larger gate-source voltage) and the mirror 16/4 um in
+weak inversion (a smaller one), which leaves 0.12 V across the pair at ss (0.15 V at tt) and
+gives a clean switch within a fraction of a millivolt.
+
+Run: scratch operating points of the block at tt with c1 stepped through the hi tap, and the
+block's own DC sweeps up and down through both ends.
+
+## Reference switched between two ladder nodes chattered
+
+The first hysteresis took each comparator's reference from one of two ladder nodes 8 mV apart,
+through a pair of switches driven by the comparator's output. On a ramp of 0.5 mV/us at tt, lo rose,
+fell 6 ns later and rose again 17 ns after that. The switch that opened put its channel charge on
+the reference gate, which had no other hold in that moment, while the second stage still crossed the
+inverter's threshold slowly. A 1 pF capacitor on each ladder node did not cure it: lo rose, fell 9
+ns later and rose again 240 ns after that, with the reference 2 mV on the wrong side of c1 for tens
+of nanoseconds.
+
+Each reference is now one fixed tap, and the comparator's output shorts a hysteresis unit in the
+ladder's series string on the side of the tap away from its rail. The tap then only ever moves
+toward the new state, and the switch's gate charge pushes the same way (an NMOS switch for lo, a
+PMOS switch for hi). The capacitors are gone. No run since has shown a second edge, at 0.5 and 1
+mV/us at tt, ss and ff and at 2 mV/us at tt.
+
+Run: the tunewin bench's ramp deck at tt at 1 and 0.5 mV/us (scratch runs outside signoff,
+schematic).
+
+## Load mismatch moved lo by 7 mV
+
+With the lo pair at 8/2 um and its NMOS mirror at 2/4 um in moderate inversion, the mirror's gm
+was about three quarters of the pair's, so its threshold difference reached the input almost whole.
+Mismatch sample 2 at tt had 5.5 mV between the mirror's halves and put lo 7 mV low, and five
+samples spread lo over 10 mV. The pair is now 16/1 um in weak inversion and the mirror 1/8 um in
+strong inversion, which it can afford because the PMOS pair's source sits near 0.7 V: 0.3 V
+stays across the pair at ss. Over 20
+fixed seeds in DC sweeps the lo spread fell from 1.70 to 1.00 mV (one sigma), and with the hi
+mirror at 16/4 um instead of 8/2 um the hi spread fell from 1.54 to 1.05 mV. Sample 2 now puts lo
+4.7 mV low, and the worst of the five samples reads 8.9 mV from its window end at tt.
+
+Run: `signoff sim signoff/piafrac.toml tunewin --corner tt` with its five mismatch samples before
+and after, and scratch DC sweeps of the block over seeds 1 to 20 with the kit's mismatch models.
+
+## Bench: trapezoidal ringing and a stopped delay run
+
+Two faults of the bench rather than the block. With the trapezoidal rule and 1 us steps the slow
+nodes rang from point to point once en fell, and the off current read 1.1 uA; Gear integration
+reads 10 to 24 nA there. A delay run at tt once stopped on a time step too small at a node of the
+enable path; a 1 Tohm shunt on every node (1 pA a volt, against 10 to 20 pA of gate current on c1)
+cured it and moves no switching point by more than the bench's own 0.3 mV.
+
+Run: the tunewin bench's ramp and delay decks at tt (scratch runs outside signoff, schematic).
