@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test unit signoff pending loop model vco noise tail-check loop-channels crossings crossings-vco crossings-model crossings-loop crossings-noise crossings-spur clean
+.PHONY: all build test unit signoff pending loop model vco noise tail-check loop-channels crossings crossings-vco crossings-model crossings-loop crossings-noise crossings-spur crossings-tunewin clean
 
 all: build
 
@@ -68,6 +68,10 @@ crossings-vco: layout-merged
 
 crossings-model crossings-loop crossings-noise crossings-spur: crossings-%: build
 	signoff sim benches/crossings.toml $* --corner $(CROSSING_CORNERS) -j 2 --out build/crossings/$*
+
+# the window comparator needs no build, and its mismatch row runs at tt alone
+crossings-tunewin:
+	signoff sim benches/crossings.toml tunewin --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/crossings/tunewin
 
 clean:
 	rm -rf build

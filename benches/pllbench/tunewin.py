@@ -17,7 +17,7 @@ C1 = 100e-12                # the loop filter's C1, which takes every kick
 # RAMPS
 # c1 follows a slow source through R1 with C1 on it, as in the filter, up through both window ends
 # and down again. Within RAMP_SPAN of each end the source ramps at RAMP_RATE, where a point moved
-# by 0.3 mV or less when the rate was halved (tt, ss, ff). Out to RAMP_WIDE it ramps five times
+# by 0.35 mV or less when the rate was halved (tt, ss, ff). Out to RAMP_WIDE it ramps five times
 # faster, so that a point too far off to meet the limit still gets a figure; between the ends it
 # moves fast and then waits MOVE_SETTLE before the next ramp.
 RAMP_SPAN = 0.035

@@ -22,9 +22,9 @@ same four corners through `benches/crossings.toml`, with the drawn vco_tune bank
 is part of CI. `benches/crossings.toml` is the CI configuration with the four crossings added, so
 `signoff sim benches/crossings.toml BENCH --corner CROSSING` runs any bench of the specification at a
 crossing and judges its rows there (`make crossings-vco`, `crossings-model`, `crossings-loop`,
-`crossings-noise`, `crossings-spur`). The block decks take about 6 CPU minutes a crossing (mmd 3 to
-5, pfdcp about 2, the rest 20 s), the VCO bench 9 to 11, the model bench about 9, the noise bench
-about 4.5 and the spur bench about 1.3 a run.
+`crossings-noise`, `crossings-spur`, `crossings-tunewin`). The block decks take about 6 CPU minutes a
+crossing (mmd 3 to 5, pfdcp about 2, the rest 20 s), the VCO bench 9 to 11, the model bench about 9,
+the noise bench about 4.5, the spur bench about 1.3 and the tunewin bench about 0.15 a run.
 The block decks hold no bipolar device, so only the VCO configuration names the hbt corner.
 
 Every block figure below is from a schematic. Each VCO table names the bank that was simulated; the
@@ -127,6 +127,27 @@ What is still not met at the crossings:
   of the pending item on the model's pump compliance; it needs a design change to lock detection.
 - The VCO's tail gate settles 1.32 us after en at ss_cold, beyond the sequencer's 1 us VCO step (VCO
   design failures, Gate settling beyond the VCO step at ss, -40 C). Not a row of the specification.
+
+## Window comparator
+
+Run: `make crossings-tunewin` (`signoff sim benches/crossings.toml tunewin` at the four crossings,
+no mismatch samples), commit 32f78fb, 2026-12-24, schematic bias cell and tunewin. The window
+threshold row is met at every crossing; the CI corners' figures are in the datasheet (Window
+comparator).
+
+| Figure | ss_cold | ff_hot | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| lo falls / rises (mV) | 289.4 / 281.0 | 289.2 / 280.9 | 289.7 / 281.2 | 319.5 / 310.0 |
+| hi rises / falls (mV) | 859.2 / 850.8 | 859.2 / 850.7 | 858.9 / 850.6 | 949.7 / 940.3 |
+| threshold_error_mv (30 max) | 19.15 | 19.21 | 18.94 | 19.74 |
+| hysteresis lo / hi (mV) | 8.43 / 8.40 | 8.32 / 8.48 | 8.46 / 8.37 | 9.47 / 9.44 |
+| delay lo falling / rising (ns) | 48.9 / 53.9 | 56.9 / 49.8 | 62.3 / 47.8 | 45.0 / 60.9 |
+| delay hi rising / falling (ns) | 67.3 / 95.8 | 73.6 / 95.3 | 68.1 / 95.6 | 88.3 / 91.1 |
+| kick (fC on C1) | 0.26 | 0.57 | 0.22 | 0.50 |
+| power (uW) | 8.83 | 10.79 | 10.95 | 10.30 |
+| current 5 us after en falls (nA) | 8.5 | 116.1 | 25.1 | 11.2 |
+
+The off current at ff_hot is the block's own leakage at ff and 105 C with en low.
 
 ## Results on the quiet tail
 

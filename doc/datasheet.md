@@ -29,6 +29,8 @@ Every figure in this sheet names one of these runs, or the document section that
 | bank before re-centring | the vco bench on the extracted bank before the fixed capacitor was raised, which moved every band down by about 14 MHz (design note "Band bank and varactor layout failures", Varactor swing lost to the extracted diffusions) | extracted bank |
 | crossings | the one-off runs outside CI at ss -40 C, ff 105 C 1.14 V, ss with bcs and ff with wcs passives (Crossing corners, Results) | schematic blocks, extracted bank in the VCO rows |
 | temperature drift | a scratch run of the vco bench's frequency measure at tt, band 8, vtune fixed at 0.692 V, at -40 and 105 C (the design review, DR12) | schematic |
+| tunewin 32f78fb | `signoff sim signoff/piafrac.toml tunewin --corner tt,ss,ff`, five fixed-seed mismatch samples at each corner, commit 32f78fb, 2026-12-24 at about 07:45 UTC, cores 0 to 2 | schematic bias cell and window comparator |
+| tunewin crossings 32f78fb | the same bench at ss -40 C, ff 105 C 1.14 V, ss with bcs and ff with wcs passives (`make crossings-tunewin`), same commit and day | schematic |
 
 ## Block diagram
 
@@ -41,6 +43,7 @@ ref 96 MHz --->| pfd --up/dn--> chargepump --> loopfilter --vtune--> vco_tune + 
                | retimer <-- tspc23 x3 <-- cml2cmos <-- cml23 <-----------------------------+   |
                |                ^ p1..p3                 ^ p0                               |   |
                | bias: 10 uA to chargepump, cml23; 110 uA to vco_core   buffer <------------+   |---> lop, lon
+               | tunewin: window comparator on the filter's C1 node, 1 uA from bias             |---> winlo, winhi
                +--------------------------------------------------------------------------------+
                    | div     | lockerr           ^ en, preset, b0..b3, p0..p3
                    v         v                   |   (through kit buffers)
@@ -62,7 +65,7 @@ div clocks the modulator (clk_div) and is counted by the band search and the loc
 | vdd | supply | 1.2 V +-5% | every analog block |
 | vss | supply | ground | every analog block and the bank |
 | ref | in | 96 MHz, CMOS levels | reference into the detector (rising edges) |
-| en | in | from the logic | bias, VCO core and output buffer on. Low turns them off |
+| en | in | from the logic | bias, VCO core, output buffer and window comparator on. Low turns them off |
 | preset | in | from the logic | while high, the detector is held in reset, the loop filter is tied to its vdd/2 divider and the resistor of the VCO tail's gate filter is bypassed |
 | b0..b3 | in | from the logic, static while locked | band code, b0 the least significant bit. A higher code gives a lower frequency |
 | p0..p3 | in | divider domain | modulus word, ratio = 16 + p, set by the modulator after each div edge |
@@ -70,6 +73,8 @@ div clocks the modulator (clk_div) and is counted by the band search and the loc
 | lop, lon | out | RF, 2.4 GHz, rail to rail | LO outputs, designed for the mixer's 150 fF per side |
 | div | out | divider domain, 82 to 119 MHz in lock, up to 133 MHz during a search | retimed divider output, to clk_div of the logic |
 | lockerr | out | reference domain | high when a detector pulse is still on 3 ns after the reference edge, or when the divider leads by more than about 2.5 ns |
+| winlo | out | asynchronous, rail to rail | high while the loop filter's C1 node is below 0.3 V, the low end of the pump window (Window comparator). Low while en is low. Sample it through two flops |
+| winhi | out | asynchronous, rail to rail | high while C1 is above vdd - 0.3 V, the high end of the pump window. Low while en is low. Sample it through two flops |
 | vtune | out | analog | loop filter output (the VCO control voltage), for observation only. Leave it open or probe it at high impedance, because any load or leakage here moves the loop |
 
 The coil belongs to the integrator. The benches use a pi model of a 2.5 nH differential coil with
@@ -342,6 +347,72 @@ channel after 15.33 us and refills its entry, so the hop locks after about 61 us
 | Closed-loop bandwidth | 0.904 to 1.008 / 0.969 to 1.063 / 0.861 to 0.938 MHz over every band the search can pick for each channel | CI 07919eb, model bench, model |
 | Peaking | 1.115 / 1.219 / 1.293 dB | same run |
 
+## Window comparator
+
+tunewin watches the loop filter's C1 node, which carries vtune's DC level without the pump's
+ripple, and tells the logic when the loop has run out of its pump window: winlo is high while C1 is
+below 0.3 V and winhi while it is above vdd - 0.3 V. The lock detector needs both low, the sequencer
+falls back to a search when either stays high after a table hop, and in lock either one sets the
+drift status (the architecture, Control logic and Temperature). The two comparators run
+continuously, with no clock near the filter, and C1 reaches only two gates.
+
+An rppd ladder of 1.2 Mohm, on only while en is high, sets the references at vdd/4 and 3 vdd/4,
+which lie within 15 mV of the window ends over the supply range. Each comparator shorts a 32 kohm
+unit of the ladder beside its own tap while its output is high, which moves the tap by vdd/150
+towards the other switching point, so the hysteresis is a resistor ratio of vdd. lo uses a PMOS
+pair and hi an NMOS pair, each on 1 uA from the bias cell's ib_win output, then a second stage of
+1 uA, a Schmitt inverter and a NOR with en that holds the output low while en is low.
+
+```
+ vdd --296k--+--32k--+--------544k--------+--32k--+--296k-- foot --[en]-- vss
+             th      |                    |       tl
+              \_[hi]_/                    \_[lo]_/        (a switch across each hysteresis unit,
+                                                          closed while its own output is high)
+ c1 ----> NMOS pair (c1 : th) -> mirror -> 1 uA stage -> Schmitt -> NOR(not en) ----> winhi
+ c1 ----> PMOS pair (c1 : tl) -> mirror -> 1 uA stage -> Schmitt -> NOR(not en) ----> winlo
+ ib_win (1 uA) -> NMOS diode -> pair tails and second-stage loads
+```
+
+| Port | Direction | Function |
+|---|---|---|
+| c1 | in | the loop filter's C1 node, gates only |
+| en | in | ladder and outputs on; low turns the block off and holds lo and hi low |
+| ib | in | 1 uA from the bias cell's ib_win (1:10 of its 10 uA lines) |
+| lo, hi | out | winlo and winhi of the pll, rail to rail, into the logic's synchroniser flops |
+| vdd, vss | supply | |
+
+The tunewin bench drives C1 from a slow source through 20 kohm of rppd with 100 pF of cap_cmim on
+the node, and ramps it up and down through both window ends at 1 mV/us (five times faster more than
+35 mV from an end). A point moved by 0.35 mV or less when the rate was halved at tt, ss and ff. Each
+switching point is C1 where the output crosses mid-rail, loaded by a sg13g2_dfrbp_1 D input. The
+delay runs from the pin crossing a switching point to the output's mid-rail, for a step of 50 mV on
+each side of it through 1 kohm with 10 ns edges. The kick is the charge into the pin around a
+switching, as a step on 100 pF. Figures from run tunewin 32f78fb, schematic:
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| lo falls, C1 rising | 304.6 mV | 289.6 mV | 319.6 mV | |
+| lo rises, C1 falling | 295.7 mV | 281.2 mV | 310.2 mV | |
+| hi rises, C1 rising | 904.4 mV | 859.0 mV | 949.6 mV | |
+| hi falls, C1 falling | 895.5 mV | 850.6 mV | 940.8 mV | |
+| Largest distance from its window end | 4.58 mV | 19.01 mV | 19.58 mV | 30 mV |
+| Same, five mismatch samples | 4.54 to 8.88 mV | 18.12 to 23.77 mV | 19.51 to 20.95 mV | 30 mV (judged at tt) |
+| Hysteresis, lo / hi | 8.88 / 8.85 mV | 8.41 / 8.44 mV | 9.34 / 8.82 mV | 5 to 20 mV (plan) |
+| Delay at 50 mV overdrive, lo falling / rising | 53.5 / 55.2 ns | 68.6 / 56.9 ns | 41.5 / 53.0 ns | |
+| Delay at 50 mV overdrive, hi rising / falling | 71.7 / 96.3 ns | 73.6 / 109.6 ns | 77.6 / 82.1 ns | |
+| Kick on C1 (100 pF) | 3.9 uV | 3.7 uV | 5.5 uV | 0.1 mV (plan) |
+| Power, the block and its 1 uA reference | 10.5 uW | 8.9 uW | 12.6 uW | 20 uW (plan) |
+| Current into c1, C1 from 0.15 V to vdd - 0.15 V | 119 pA | 196 pA | 73 pA | |
+| Current 5 us after en falls | 13.6 nA | 24.9 nA | 11.2 nA | |
+
+The current into c1 is the input gates' tunnelling current, largest with C1 near vdd; it shifts the
+loop's balance by under 0.03 ps. At the four crossings (run tunewin crossings 32f78fb) the largest
+distance is 19.15 mV at ss -40 C, 19.21 mV at ff 105 C 1.14 V, 18.94 mV at ss with bcs passives and
+19.74 mV at ff with wcs passives, with hysteresis of 8.3 to 9.5 mV. About 15 mV of every figure at
+ss and ff is the ladder's own vdd/4 against the fixed 0.3 V, and half the hysteresis is most of the
+rest. The same measurement gives the model its six window parameters (the four points and the slower
+delay of each output) at each corner.
+
 ## Results
 
 Corners: tt is tt, 1.20 V, 27 C, typical passives, coil Q 11. ss is ss, 1.14 V, 105 C, wcs
@@ -426,6 +497,7 @@ sine sources behind 200 ohm rather than from the tank, so their figures differ f
 | pfd and chargepump | 0.276 mW | 1 ns reference lead. Detector 43.4 uA, pump 176.4 uA (its PMOS reference branch at 40 uA, for less flicker noise), with its 10 uA bias | schematic | tt blocks 2026-12-23, pfdcp.sp |
 | bias | 0.029 mW | own current, without its outputs of 10, 10, 10 and 110 uA (0.198 mW with them) | schematic | tt blocks 2026-12-23, bias.sp |
 | loopfilter | 1.3 nA leakage in lock. 2.44 mA (2.92 mW) while preset is high | | schematic | tt blocks 2026-12-22, loopfilter.sp |
+| tunewin | 10.5 uW with C1 inside the window, its 1 uA reference counted (8.9 uW at ss, 12.6 uW at ff) | c1 at 0.45 V, both outputs low | schematic | tunewin 32f78fb |
 
 The control logic is not simulated for power. The flow's own estimate for piafrac_ctrl, with its
 default switching activity at the slow corner, is 6.24 mW (CI 07919eb); it is not a

@@ -48,12 +48,36 @@ mirror at 16/4 um instead of 8/2 um the hi spread fell from 1.54 to 1.05 mV. Sam
 Run: `signoff sim signoff/piafrac.toml tunewin --corner tt` with its five mismatch samples before
 and after, and scratch DC sweeps of the block over seeds 1 to 20 with the kit's mismatch models.
 
-## Bench: trapezoidal ringing and a stopped delay run
+## Output glitched while its second stage crossed the threshold
 
-Two faults of the bench rather than the block. With the trapezoidal rule and 1 us steps the slow
-nodes rang from point to point once en fell, and the off current read 1.1 uA; Gear integration
-reads 10 to 24 nA there. A delay run at tt once stopped on a time step too small at a node of the
-enable path; a 1 Tohm shunt on every node (1 pA a volt, against 10 to 20 pA of gate current on c1)
-cured it and moves no switching point by more than the bench's own 0.3 mV.
+With plain inverters after the 1 uA second stages, the planted fault tunewin_hysteresis_unit put
+hi's switching point at 1.01 V at ff, where the pair has a little less headroom and the second
+stage's output crept through the inverter's threshold. hi rose, fell 1 ns later and rose again 2 ns
+after that: the inverter's own edges, through its gate-drain capacitance, moved the slow node back
+and forth by about 10 mV across the threshold before the ladder's feedback took hold. At tt the same
+run stopped on a time step too small at that moment. The clean block showed no such glitch in 21
+runs, but nothing in it prevented one. Both first inverters are now Schmitt inverters (six
+transistors, 0.5/0.3 um), so a slow second stage can no longer hand the output an edge and take it
+back. The fault now reads 62.1 / 73.5 / 50.5 mV at tt / ss / ff instead of stopping the bench.
 
-Run: the tunewin bench's ramp and delay decks at tt (scratch runs outside signoff, schematic).
+Run: `signoff sim signoff/piafrac.toml tunewin --corner tt,ss,ff --samples 0` on a scratch copy with
+the fault's patch applied, before and after (schematic).
+
+## Bench: trapezoidal ringing and runs stopped on their time step
+
+Three faults of the bench rather than the block. With the trapezoidal rule and 1 us steps the slow
+nodes rang from point to point once en fell, and the off current read 1.1 uA; Gear integration reads
+10 to 25 nA there. A delay run at tt stopped on a time step too small at a node of the enable path,
+and a 1 Tohm shunt on every node (1 pA a volt, against 70 to 200 pA of gate current on c1) ran it
+through. With 1 ns edges on the delay steps two of 15 mismatch runs still stopped; 10 ns edges cured
+those. After that about one run in 15 still stopped as an output switched, always naming a rail-tied
+enable node (enb in the bias cell or in tunewin, or en), under Gear and trap alike and with the kit
+flops' clock held either way, while a separate enable buffer for the bias cell, wire capacitors on
+en and enb, a shunt of 10 Gohm, a larger gmin and more iterations a step each only moved the failure
+to other runs. The same deck at 0.8 of its maximum step ran through in 8 of 9 such cases, so the
+bench now reruns a stopped run at 0.8 and then 0.64 of its step and prints how many runs it repeated
+(runs_repeated). In run tunewin 32f78fb two of the 18 runs were repeated once. A run that stops
+three times fails.
+
+Run: the tunewin bench's ramp and delay decks at tt, ss and ff and their mismatch samples, 35 decks
+under each setting (scratch runs outside signoff, schematic).
