@@ -6,22 +6,10 @@ from benches.pllbench.raw import RawFileError
 from benches.pllbench.tunewin import (MODEL_NAMES, MeasurementError, crossings, delay_results,
                                       kick_charge, mean_power, model_parameters, one_edge,
                                       ramp_results, ramp_schedule, step_schedule, threshold_error)
+from test_loopbench import write_ascii_raw
 
 VDD = 1.2
 POINTS = {"lo_up": 0.3046, "lo_down": 0.2962, "hi_up": 0.9042, "hi_down": 0.8958}
-
-
-def write_ascii_raw(path, columns):
-    names = list(columns)
-    points = len(columns["time"])
-    lines = ["Title: tunewin", "Date: today", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{k}\t{name}\t{'time' if name == 'time' else 'voltage'}" for k, name in enumerate(names)]
-    lines.append("Values:")
-    for k in range(points):
-        lines.append(f" {k}\t{columns[names[0]][k]:.15e}")
-        lines += [f"\t{columns[name][k]:.15e}" for name in names[1:]]
-    path.write_text("\n".join(lines) + "\n")
 
 
 # SYNTHETIC RAMP RUN

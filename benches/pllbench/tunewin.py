@@ -1,4 +1,3 @@
-import re
 from pathlib import Path
 from typing import NamedTuple
 
@@ -6,6 +5,8 @@ import numpy as np
 
 from . import raw
 from .ngspice import SimulationError, run, stdcell_include
+from .phase import MeasurementError, rising_edges
+from .refspur import read_log
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -60,10 +61,6 @@ SAMPLE_MATCH = 1e-6         # relative, the reference current at time 0 in both 
 SAVED = "v(c1) v(lo) v(hi) v(en) i(vkick) i(vwin) i(vib)"
 MODEL_NAMES = ("win_lo_up_v", "win_lo_down_v", "win_hi_up_v", "win_hi_down_v",
                "win_lo_delay_s", "win_hi_delay_s")
-
-
-class MeasurementError(RuntimeError):
-    pass
 
 
 class Edge(NamedTuple):
@@ -234,18 +231,9 @@ def delay_deck(header, netlist, vdd, points, raw_name, max_step=DELAY_STEP):
 
 def crossings(time, signal, level):
     """Every crossing of level, interpolated, as Edges in time order."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or signal.shape != time.shape or time.size < 2:
-        raise MeasurementError(f"time and signal must be 1-D of equal length, got {time.shape} "
-                               f"and {signal.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasurementError("time or signal holds values that are not finite")
-    above = signal >= level
-    k = np.flatnonzero(above[1:] != above[:-1])
-    fraction = (level - signal[k]) / (signal[k + 1] - signal[k])
-    times = time[k] + fraction * (time[k + 1] - time[k])
-    return [Edge(float(t), bool(above[j + 1])) for t, j in zip(times, k)]
+    rises = rising_edges(time, signal, level)
+    falls = rising_edges(time, -np.asarray(signal, dtype=float), -level)
+    return sorted([Edge(float(t), True) for t in rises] + [Edge(float(t), False) for t in falls])
 
 
 def one_edge(edges, window, rising, name):
@@ -344,20 +332,6 @@ def check_off(trace, vdd, window):
     return float(np.max(np.abs(-trace["i(vwin)"][inside] + trace["i(vib)"][inside])))
 
 
-def read_value(log, name):
-    """The one value that the log prints as 'name = number'."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE)
-    if len(found) != 1:
-        raise MeasurementError(f"{name} is printed {len(found)} times in the ngspice log, expected once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasurementError(f"{name} is {found[0]!r}, not a number") from None
-    if not np.isfinite(value):
-        raise MeasurementError(f"{name} is not finite")
-    return value
-
-
 def same_sample(first, second):
     if not first > 0 or abs(second / first - 1) > SAMPLE_MATCH:
         raise MeasurementError(f"the reference current reads {first * 1e6:.6f} uA in the ramp run and "
@@ -384,13 +358,13 @@ def ramp_results(log, raw_path, vdd, schedule):
         "off_current": check_off(trace, vdd, schedule.off),
         "c1_current": max(abs(float(np.interp(window[1], time, trace["i(vkick)"])))
                           for window in schedule.plateaus.values()),
-        "reference_current": read_value(log, "start_bias"),
+        "reference_current": read_log(log, ["start_bias"])["start_bias"],
     }
 
 
 def delay_results(log, raw_path, vdd, schedule, reference_current):
     """Delays of the step run, which must be the same mismatch sample as the ramp run."""
-    same_sample(reference_current, read_value(log, "start_bias"))
+    same_sample(reference_current, read_log(log, ["start_bias"])["start_bias"])
     return delays_from_trace(raw.read_raw(raw_path, SAVED.split()), vdd, schedule)
 
 
