@@ -6,22 +6,10 @@ from benches.pllbench.raw import RawFileError
 from benches.pllbench.tunewin import (MODEL_NAMES, MeasurementError, crossings, delay_results,
                                       kick_charge, mean_power, model_parameters, one_edge,
                                       ramp_results, ramp_schedule, step_schedule, threshold_error)
+from test_loopbench import write_ascii_raw
 
 VDD = 1.2
 POINTS = {"lo_up": 0.3046, "lo_down": 0.2962, "hi_up": 0.9042, "hi_down": 0.8958}
-
-
-def write_ascii_raw(path, columns):
-    names = list(columns)
-    points = len(columns["time"])
-    lines = ["Title: tunewin", "Date: today", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{k}\t{name}\t{'time' if name == 'time' else 'voltage'}" for k, name in enumerate(names)]
-    lines.append("Values:")
-    for k in range(points):
-        lines.append(f" {k}\t{columns[names[0]][k]:.15e}")
-        lines += [f"\t{columns[name][k]:.15e}" for name in names[1:]]
-    path.write_text("\n".join(lines) + "\n")
 
 
 # SYNTHETIC RAMP RUN
@@ -300,3 +288,34 @@ def test_outputs_high_with_en_low_fail(tmp_path):
     trace["v(lo)"][trace["time"] > schedule.off[0]] = VDD
     with pytest.raises(MeasurementError, match="while en is low"):
         tunewin.check_off(trace, VDD, schedule.off)
+
+
+# RUNS THAT STOP
+
+def test_a_run_stopped_on_its_time_step_runs_again_at_a_shorter_step(monkeypatch):
+    steps = []
+
+    def fake_run(deck, work, name):
+        steps.append(float(deck))
+        if len(steps) == 1:
+            raise tunewin.SimulationError("ngspice failed: doAnalyses: TRAN:  Timestep too small")
+        return "log"
+
+    monkeypatch.setattr(tunewin, "run", fake_run)
+    log, schedule, retries = tunewin.run_stepped(lambda step: (str(step), "schedule"), 1e-6, ".", "x")
+    assert (log, schedule, retries) == ("log", "schedule", 1)
+    assert steps == [1e-6, pytest.approx(tunewin.RETRY_SCALE * 1e-6)]
+
+
+@pytest.mark.parametrize("message", ["Timestep too small", "error on line 3"])
+def test_a_run_that_keeps_stopping_fails(monkeypatch, message):
+    calls = []
+
+    def fake_run(deck, work, name):
+        calls.append(deck)
+        raise tunewin.SimulationError(f"ngspice failed: {message}")
+
+    monkeypatch.setattr(tunewin, "run", fake_run)
+    with pytest.raises(tunewin.SimulationError):
+        tunewin.run_stepped(lambda step: (str(step), "schedule"), 1e-6, ".", "x")
+    assert len(calls) == (tunewin.RETRIES + 1 if "Timestep" in message else 1)

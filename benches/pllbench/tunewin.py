@@ -1,11 +1,12 @@
-import re
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
 from . import raw
-from .ngspice import run, stdcell_include
+from .ngspice import SimulationError, run, stdcell_include
+from .phase import MeasurementError, rising_edges
+from .refspur import read_log
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -17,7 +18,7 @@ C1 = 100e-12                # the loop filter's C1, which takes every kick
 # RAMPS
 # c1 follows a slow source through R1 with C1 on it, as in the filter, up through both window ends
 # and down again. Within RAMP_SPAN of each end the source ramps at RAMP_RATE, where a point moved
-# by 0.3 mV or less when the rate was halved (tt, ss, ff). Out to RAMP_WIDE it ramps five times
+# by 0.35 mV or less when the rate was halved (tt, ss, ff). Out to RAMP_WIDE it ramps five times
 # faster, so that a point too far off to meet the limit still gets a figure; between the ends it
 # moves fast and then waits MOVE_SETTLE before the next ramp.
 RAMP_SPAN = 0.035
@@ -40,22 +41,26 @@ KICK_AFTER = 3e-6
 KICK_BASE = 5e-6
 
 # DELAY
-# The pin driven through 1 kohm with 1 ns edges, from OVERDRIVE on one side of a measured
-# switching point to OVERDRIVE on the other.
+# The pin driven through 1 kohm with 10 ns edges, from OVERDRIVE on one side of a measured
+# switching point to OVERDRIVE on the other. With 1 ns edges two delay runs of 15 stopped on a
+# time step too small.
 OVERDRIVE = 0.05
-STEP_EDGE = 1e-9
+STEP_EDGE = 10e-9
 STEP_HOLD = 2e-6
 DELAY_START = 2e-6
 DELAY_STEP = 40e-9
+
+# RETRIES
+# About one run in 15 stopped on a time step too small as an output switched, the trouble node a
+# rail-tied enable node (enb in the bias cell or in tunewin), under Gear or trap alike. The same
+# deck at 0.8 of the maximum step ran through in 8 of 9 such cases.
+RETRIES = 2
+RETRY_SCALE = 0.8
 
 SAMPLE_MATCH = 1e-6         # relative, the reference current at time 0 in both runs of one sample
 SAVED = "v(c1) v(lo) v(hi) v(en) i(vkick) i(vwin) i(vib)"
 MODEL_NAMES = ("win_lo_up_v", "win_lo_down_v", "win_hi_up_v", "win_hi_down_v",
                "win_lo_delay_s", "win_hi_delay_s")
-
-
-class MeasurementError(RuntimeError):
-    pass
 
 
 class Edge(NamedTuple):
@@ -173,7 +178,7 @@ def ramp_schedule(vdd, rate=RAMP_RATE):
     return Ramp(tuple(points), rising, falling, plateaus, en_fall, (stop - READ, stop), stop)
 
 
-def ramp_deck(header, netlist, vdd, raw_name, rate=RAMP_RATE):
+def ramp_deck(header, netlist, vdd, raw_name, rate=RAMP_RATE, max_step=RAMP_STEP):
     schedule = ramp_schedule(vdd, rate)
     drive = "\n".join([
         f"vsrc src 0 pwl({pwl(schedule.points)})",
@@ -182,7 +187,7 @@ def ramp_deck(header, netlist, vdd, raw_name, rate=RAMP_RATE):
         f".ic v(c1)={START:.4f}",
     ])
     return _deck("piafrac window comparator, slow ramps through both window ends", header, netlist,
-                 vdd, drive, schedule.en_fall, schedule.stop, raw_name, RAMP_STEP), schedule
+                 vdd, drive, schedule.en_fall, schedule.stop, raw_name, max_step), schedule
 
 
 class Steps(NamedTuple):
@@ -212,32 +217,23 @@ def step_schedule(points):
     return Steps(tuple(source), tuple(steps), t)
 
 
-def delay_deck(header, netlist, vdd, points, raw_name):
+def delay_deck(header, netlist, vdd, points, raw_name, max_step=DELAY_STEP):
     schedule = step_schedule(points)
     drive = "\n".join([
         f"vsrc src 0 pwl({pwl(schedule.points)})",
         "xrstep src c1 0 rppd w=1u l=3.9u b=0 $ 1 k",
     ])
     return _deck("piafrac window comparator, delay at 50 mV overdrive", header, netlist, vdd, drive,
-                 2 * schedule.stop, schedule.stop, raw_name, DELAY_STEP), schedule
+                 2 * schedule.stop, schedule.stop, raw_name, max_step), schedule
 
 
 # MEASUREMENTS
 
 def crossings(time, signal, level):
     """Every crossing of level, interpolated, as Edges in time order."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or signal.shape != time.shape or time.size < 2:
-        raise MeasurementError(f"time and signal must be 1-D of equal length, got {time.shape} "
-                               f"and {signal.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasurementError("time or signal holds values that are not finite")
-    above = signal >= level
-    k = np.flatnonzero(above[1:] != above[:-1])
-    fraction = (level - signal[k]) / (signal[k + 1] - signal[k])
-    times = time[k] + fraction * (time[k + 1] - time[k])
-    return [Edge(float(t), bool(above[j + 1])) for t, j in zip(times, k)]
+    rises = rising_edges(time, signal, level)
+    falls = rising_edges(time, -np.asarray(signal, dtype=float), -level)
+    return sorted([Edge(float(t), True) for t in rises] + [Edge(float(t), False) for t in falls])
 
 
 def one_edge(edges, window, rising, name):
@@ -336,20 +332,6 @@ def check_off(trace, vdd, window):
     return float(np.max(np.abs(-trace["i(vwin)"][inside] + trace["i(vib)"][inside])))
 
 
-def read_value(log, name):
-    """The one value that the log prints as 'name = number'."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE)
-    if len(found) != 1:
-        raise MeasurementError(f"{name} is printed {len(found)} times in the ngspice log, expected once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasurementError(f"{name} is {found[0]!r}, not a number") from None
-    if not np.isfinite(value):
-        raise MeasurementError(f"{name} is not finite")
-    return value
-
-
 def same_sample(first, second):
     if not first > 0 or abs(second / first - 1) > SAMPLE_MATCH:
         raise MeasurementError(f"the reference current reads {first * 1e6:.6f} uA in the ramp run and "
@@ -376,24 +358,39 @@ def ramp_results(log, raw_path, vdd, schedule):
         "off_current": check_off(trace, vdd, schedule.off),
         "c1_current": max(abs(float(np.interp(window[1], time, trace["i(vkick)"])))
                           for window in schedule.plateaus.values()),
-        "reference_current": read_value(log, "start_bias"),
+        "reference_current": read_log(log, ["start_bias"])["start_bias"],
     }
 
 
 def delay_results(log, raw_path, vdd, schedule, reference_current):
     """Delays of the step run, which must be the same mismatch sample as the ramp run."""
-    same_sample(reference_current, read_value(log, "start_bias"))
+    same_sample(reference_current, read_log(log, ["start_bias"])["start_bias"])
     return delays_from_trace(raw.read_raw(raw_path, SAVED.split()), vdd, schedule)
+
+
+def run_stepped(make_deck, max_step, work, name):
+    """(log, schedule, retries) of a run whose deck make_deck(max_step) writes. A run that stops on
+    a time step too small is run again at a shorter maximum step, up to RETRIES times."""
+    for retries in range(RETRIES + 1):
+        deck, schedule = make_deck(max_step * RETRY_SCALE ** retries)
+        try:
+            return run(deck, work, name), schedule, retries
+        except SimulationError as error:
+            if "Timestep too small" not in str(error) or retries == RETRIES:
+                raise
 
 
 def measure(header, netlist, vdd, work, rate=RAMP_RATE):
     """Switching points, hysteresis, delays, kick, power and off current at the corner of header."""
     work = Path(work)
-    deck, ramps = ramp_deck(header, netlist, vdd, "ramp.raw", rate)
-    result = ramp_results(run(deck, work, "ramp"), work / "ramp.raw", vdd, ramps)
-    deck, steps = delay_deck(header, netlist, vdd, result["points"], "delay.raw")
-    result["delays"] = delay_results(run(deck, work, "delay"), work / "delay.raw", vdd, steps,
-                                     result["reference_current"])
+    log, ramps, ramp_retries = run_stepped(
+        lambda step: ramp_deck(header, netlist, vdd, "ramp.raw", rate, step), RAMP_STEP, work, "ramp")
+    result = ramp_results(log, work / "ramp.raw", vdd, ramps)
+    log, steps, delay_retries = run_stepped(
+        lambda step: delay_deck(header, netlist, vdd, result["points"], "delay.raw", step), DELAY_STEP,
+        work, "delay")
+    result["delays"] = delay_results(log, work / "delay.raw", vdd, steps, result["reference_current"])
+    result["retries"] = ramp_retries + delay_retries
     return result
 
 
