@@ -32,6 +32,7 @@ CASES = (
     "window_step_lock",
     "window_holds_lock",
     "holdoff_write",
+    "holdoff_at_close",
     "holdoff_range",
     "direct_word",
     "no_divider",

@@ -85,6 +85,15 @@ set_input_delay {*}$at_ref 0.0 [get_ports rst_n]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
+# winlo and winhi are the window comparator's outputs on C1, asynchronous to
+# both clocks. Each is taken by the first of two reference flops (sync_bit), and
+# the sequencer acts on the synchronised level only after 128 or 192 cycles, so
+# like rst_n they only need a bound: 5 ns to the synchroniser, no hold check.
+set window_inputs [get_ports {winlo winhi}]
+set_input_delay {*}$at_ref 0.0 $window_inputs
+set_max_delay 5.0 -ignore_clock_latency -from $window_inputs
+set_false_path -hold -from $window_inputs
+
 # CLOCK-DOMAIN CROSSINGS
 # Only these paths cross between the domains. Each is bounded in time rather
 # than cut, and its hold check between unrelated clocks is dropped: the

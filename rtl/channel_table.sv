@@ -10,6 +10,7 @@ module channel_table #(
     input  logic       fill,
     input  logic [5:0] fill_index,
     input  logic [3:0] fill_code,
+    input  logic       drop,           // window fault: empty the entry at fill_index
     input  logic [5:0] lookup_index,
     output logic       lookup_valid,
     output logic [3:0] lookup_code,
@@ -43,6 +44,8 @@ module channel_table #(
         end else if (fill && fill_index == 6'(entry)) begin
           code[entry]  <= fill_code;
           valid[entry] <= 1'b1;
+        end else if (drop && fill_index == 6'(entry)) begin
+          valid[entry] <= 1'b0;
         end
       end
     end

@@ -10,7 +10,7 @@ module lock_detect #(
     input  logic                    clk,
     input  logic                    rst_n,
     input  logic                    clear,        // preset high or loop open
-    input  logic [HOLDOFF_BITS-1:0] holdoff,      // cycles, 1 or more
+    input  logic [HOLDOFF_BITS-1:0] holdoff,      // cycles, 1 or more, steady from the close
     input  logic                    lockerr,      // settles 3 ns after the reference edge
     input  logic                    window_out,   // lo or hi, synchronised
     input  logic [COUNT_BITS-1:0]   edge_count,   // divider edges, free running
@@ -64,7 +64,6 @@ module lock_detect #(
   logic [DRIFT_BITS-1:0] drift_timer;
 
   // SEQUENCE
-  // The hold-off ends on a compare with >=, so a shorter value written during the count still ends it.
   logic [HOLDOFF_BITS-1:0] timer;
 
   always_ff @(posedge clk or negedge rst_n) begin

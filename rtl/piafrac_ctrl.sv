@@ -127,13 +127,14 @@ module piafrac_ctrl #(
   );
 
   // SEQUENCER
-  logic        table_valid, table_fill, table_clear;
+  logic        table_valid, table_fill, table_clear, table_drop;
   logic [3:0]  table_code, table_fill_code;
   logic        word_send, word_done;
   logic [24:0] word_active;
   logic        search_start, search_cancel, search_done, search_fault, search_too_slow;
   logic [3:0]  search_band;
   logic        lock_flag, lost_flag;
+  logic [HOLDOFF_BITS-1:0] holdoff_taken;
 
   sequencer #(
       .BIAS_CYCLES     (BIAS_CYCLES),
@@ -142,7 +143,8 @@ module piafrac_ctrl #(
       .WORD_CYCLES     (WORD_CYCLES),
       .PERSIST_CYCLES  (PERSIST_CYCLES),
       .FALLBACK_MARGIN (FALLBACK_MARGIN),
-      .HOLDOFF_BITS    (HOLDOFF_BITS)
+      .HOLDOFF_BITS    (HOLDOFF_BITS),
+      .HOLDOFF_RESET   (HOLDOFF_RESET)
   ) control (
       .clk             (clk_ref),
       .rst_n           (rst_ref_n),
@@ -159,6 +161,7 @@ module piafrac_ctrl #(
       .table_fill      (table_fill),
       .table_fill_code (table_fill_code),
       .table_clear     (table_clear),
+      .table_drop      (table_drop),
       .word_send       (word_send),
       .word_active     (word_active),
       .word_done       (word_done),
@@ -169,6 +172,7 @@ module piafrac_ctrl #(
       .search_fault    (search_fault),
       .search_too_slow (search_too_slow),
       .holdoff         (holdoff),
+      .holdoff_taken   (holdoff_taken),
       .lock_flag       (lock_flag),
       .lost_flag       (lost_flag),
       .window_low      (window_low),
@@ -191,6 +195,7 @@ module piafrac_ctrl #(
       .fill         (table_fill),
       .fill_index   (channel_active),
       .fill_code    (table_fill_code),
+      .drop         (table_drop),
       .lookup_index (channel_active),
       .lookup_valid (table_valid),
       .lookup_code  (table_code),
@@ -245,7 +250,7 @@ module piafrac_ctrl #(
       .clk        (clk_ref),
       .rst_n      (rst_ref_n),
       .clear      (preset || !en),
-      .holdoff    (holdoff),
+      .holdoff    (holdoff_taken),
       .lockerr    (lockerr),
       .window_out (window_low || window_high),
       .edge_count (edge_count),

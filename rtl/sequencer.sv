@@ -6,7 +6,8 @@ module sequencer #(
     parameter int WORD_CYCLES     = 192,   // 2 us for the word to reach the divider
     parameter int PERSIST_CYCLES  = 192,   // 2 us, window out in a row before it acts
     parameter int FALLBACK_MARGIN = 512,   // no-lock timeout past the hold-off
-    parameter int HOLDOFF_BITS    = 12
+    parameter int HOLDOFF_BITS    = 12,
+    parameter int HOLDOFF_RESET   = 1344   // the register's reset value
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -27,6 +28,7 @@ module sequencer #(
     output logic        table_fill,      // entry of channel_active
     output logic [3:0]  table_fill_code,
     output logic        table_clear,
+    output logic        table_drop,      // entry of channel_active
 
     // DIVIDER WORD
     output logic        word_send,
@@ -43,6 +45,7 @@ module sequencer #(
 
     // LOCK DETECT AND WINDOW
     input  logic [HOLDOFF_BITS-1:0] holdoff,
+    output logic [HOLDOFF_BITS-1:0] holdoff_taken,  // at the close, to lock_detect
     input  logic        lock_flag,
     input  logic        lost_flag,
     input  logic        window_low,      // synchronised
@@ -120,7 +123,7 @@ module sequencer #(
   assign can_step       = !from_table && !stepped
                        && (window_high ? band_held != 4'd0 : band_held != 4'd15);
   assign band_stepped   = window_high ? band_held - 4'd1 : band_held + 4'd1;
-  assign fallback_end   = TIMER_BITS'(holdoff) + TIMER_BITS'(FALLBACK_MARGIN - 1);
+  assign fallback_end   = TIMER_BITS'(holdoff_taken) + TIMER_BITS'(FALLBACK_MARGIN - 1);
 
   // NEXT STATE
   always_comb begin
@@ -179,6 +182,17 @@ module sequencer #(
       timer        <= state_next != state || command ? '0 : timer + 1'b1;
       window_timer <= state_next == WAIT_LOCK && state == WAIT_LOCK && window_out && !command
                       ? window_timer + 1'b1 : '0;
+    end
+  end
+
+  // HOLD-OFF
+  // Taken when the loop closes, so that a write during WAIT_LOCK acts from the next close and
+  // never moves the lock flag or the timeout of the attempt under way.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      holdoff_taken <= HOLDOFF_BITS'(HOLDOFF_RESET);
+    end else if (state_next == CLOSE) begin
+      holdoff_taken <= holdoff;
     end
   end
 
@@ -249,11 +263,14 @@ module sequencer #(
   end
 
   // CONTROL STROBES
-  // A stepped band that locks refills the entry that its search filled.
+  // A stepped band that locks refills the entry that its search filled; a window fault empties
+  // it, so that the next hop to the channel searches again.
   assign table_fill      = !direct_active && !command
                         && (state == SEARCH && search_done || state == WAIT_LOCK && lock_flag && stepped);
   assign table_fill_code = state == SEARCH ? search_band : band_held;
   assign table_clear   = recalibrate;
+  assign table_drop    = !direct_active && !command
+                      && state == WAIT_LOCK && state_next == FAULT && window_expired;
   assign word_send     = state == PRESET && timer == '0;
   assign search_start  = state == PRESET && state_next == SEARCH;
   assign search_cancel = state == SEARCH && state_next != SEARCH;

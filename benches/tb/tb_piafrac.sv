@@ -914,7 +914,9 @@ module tb_piafrac;
 
   // A searched band whose window stays out steps once toward the window and closes again. The
   // testbench holds the logic's window input from the first close: hi on this case, so the step
-  // is code - 1, and held after the step, so the stepped band faults with its own cause.
+  // is code - 1, and held after the step, so the stepped band faults with its own cause. The
+  // fault clears the valid bit of the entry that the search filled, so that the next hop to the
+  // channel searches again instead of repeating the step and the fault.
   // Empties the channel's entry, so that the hop searches, and waits for the close
   task automatic searched_hop(input int channel, output int fills_before,
                               output int searches_before, output bit reached);
@@ -954,8 +956,8 @@ module tb_piafrac;
                                 && fault_s - step_close_s < cycles_s(dut.PERSIST_CYCLES + 1) + 1.0e-9
                                 && searches == searches_before + 1 && fills == fills_before + 1
                                 && fault && status[6] && int'(status[10:8]) == 5 && !locked
-                                && irq && pending[2] && valid && code == bands[0],
-           $sformatf("winhi held from the close, states %p, bands %p, step %0.1f cycles after the window, fault %0.1f cycles after the stepped close, cause %0d, irq %b pending %h, entry %b/%0d, searches %0d",
+                                && irq && pending[2] && !valid && code == bands[0],
+           $sformatf("winhi held from the close, states %p, bands %p, step %0.1f cycles after the window, fault %0.1f cycles after the stepped close, cause %0d, irq %b pending %h, entry after the fault %b/%0d, searches %0d",
                      order, bands, (fallback_s - window_rise_s) / cycles_s(1),
                      (fault_s - step_close_s) / cycles_s(1), status[10:8], irq, pending[3:0],
                      valid, code, searches - searches_before));
@@ -1022,12 +1024,15 @@ module tb_piafrac;
 
   // A search that ends on band 0 has no step toward a window that reads hi, so the fault follows
   // the persistence time at once. The reference is raised until channel 39 maps to 2625 MHz,
-  // just above band 0's preset frequency, and the testbench holds winhi from the close.
+  // just above band 0's preset frequency, and the testbench holds winhi from the close. The
+  // fault clears the entry that the search filled.
   task automatic case_window_end_fault();
     int          order [$], bands [$];
     real         close_s;
-    bit          reached;
+    bit          reached, valid;
+    int          code, fills_before;
     logic [31:0] status;
+    fills_before = fills;
     write_register(ADDRESS_CONTROL, 32'd0);
     ref_period_ns = 1.0e3 / (96.0 * 2625.0 / 2480.0);
     command(39, CONTROL_START);
@@ -1036,15 +1041,18 @@ module tb_piafrac;
     winhi_inject = 1'b1;
     follow_states(FAULT, 10.0, order, bands);
     read_register(ADDRESS_STATUS, status);
+    read_entry(39, valid, code);
     winhi_inject = 1'b0;
     report("window_end_fault", reached && order.size() == 2 && order[0] == WAIT_LOCK
                                && order[1] == FAULT && bands.size() == 1 && bands[0] == 0
                                && fault_enter_s - window_rise_s > cycles_s(dut.PERSIST_CYCLES) - 1.0e-9
                                && fault_enter_s - window_rise_s < cycles_s(dut.PERSIST_CYCLES) + 1.0e-9
-                               && searches == command_searches + 1 && int'(status[10:8]) == 5,
-           $sformatf("channel at %.1f MHz, winhi held from the close, states %p, bands %p, fault %0.1f cycles after the window, cause %0d",
+                               && searches == command_searches + 1 && int'(status[10:8]) == 5
+                               && fills == fills_before + 1 && !valid,
+           $sformatf("channel at %.1f MHz, winhi held from the close, states %p, bands %p, fault %0.1f cycles after the window, cause %0d, entry filled %0d, after the fault %b/%0d",
                      target_hz() * 1.0e-6, order, bands,
-                     (fault_enter_s - window_rise_s) / cycles_s(1), status[10:8]));
+                     (fault_enter_s - window_rise_s) / cycles_s(1), status[10:8],
+                     fills - fills_before, valid, code));
     write_register(ADDRESS_CONTROL, 32'd0);
     ref_period_ns = NOMINAL_PERIOD_NS;
   endtask
@@ -1082,6 +1090,84 @@ module tb_piafrac;
            $sformatf("hold-off %0d cycles, lock %0.1f cycles after the close, lockerr held: fallback %0.1f cycles after the close, relock %.2f us, restored %0d",
                      readback, lock_after_s / cycles_s(1), timeout_s / cycles_s(1),
                      (relock_s - command_s) * 1.0e6, restored));
+  endtask
+
+  // A hold-off written about 1400 cycles after the close, before the lock, leaves the attempt
+  // under way on the value taken at its close: lock at that value plus the clean run, with no
+  // fault and no fallback. The next close takes the new value. Each write lands on an attempt
+  // that took the previous one, so a lower and a higher value each reach a searched band and a
+  // table hop. The lower value lies below the write's time less the timeout's margin, so a live
+  // compare would end the attempt at once; at 600 the model's hops that took it were still
+  // 43.9 kHz off at the lock flag (lock_frequency), at 800 13.1 kHz.
+  localparam int HOLDOFF_WRITE_CYCLES = 1400;
+  localparam int HOLDOFF_LOWER        = 800;
+  localparam int HOLDOFF_HIGHER       = 4095;
+
+  // One hop with `expected` in the register at its close; `written` of 0 writes nothing
+  task automatic holdoff_attempt(input int channel, input bit searched, input int expected,
+                                 input int written, output bit ok, output string detail);
+    real         close_s, lock_s, written_s;
+    bit          reached;
+    int          taken, fills_before, searches_before, fallbacks_before, state_at_write;
+    logic [31:0] readback;
+    string       kind, write_detail, lock_detail;
+    fallbacks_before = fallbacks;
+    if (searched) begin
+      searched_hop(channel, fills_before, searches_before, reached);
+    end else begin
+      command(channel, CONTROL_HOP);
+      searches_before = command_searches;
+      wait_close(5.0, reached, close_s);
+    end
+    close_s        = preset_fall_s;
+    taken          = holdoff_at_close;
+    written_s      = close_s;
+    state_at_write = WAIT_LOCK;
+    if (written > 0) begin
+      while (now_s() < close_s + cycles_s(HOLDOFF_WRITE_CYCLES) && int'(state) == WAIT_LOCK)
+        @(posedge clk_ref);
+      write_register(ADDRESS_HOLDOFF, 32'(written));
+      written_s      = now_s();
+      state_at_write = int'(state);
+    end
+    wait_lock(60.0, lock_s);
+    read_register(ADDRESS_HOLDOFF, readback);
+    ok = reached && taken == expected && state_at_write == WAIT_LOCK && lock_s > 0.0
+      && lock_s - close_s > cycles_s(taken + LOCK_CYCLES) - 1.0e-9
+      && lock_s - close_s < cycles_s(taken + LOCK_CYCLES + 4)
+      && fault_enter_s < command_s && int'(cause) == 0 && fallbacks == fallbacks_before
+      && searches == searches_before + (searched ? 1 : 0)
+      && readback == 32'(written > 0 ? written : expected);
+    // string variables, since Verilator pads string literals of a ternary to the longer one
+    kind         = "table";
+    write_detail = "";
+    if (searched) kind = "searched";
+    if (written > 0)
+      write_detail = $sformatf(", %0d written %0.1f cycles after the close", written,
+                               (written_s - close_s) / cycles_s(1));
+    if (lock_s > 0.0)
+      lock_detail = $sformatf("lock %0.1f cycles after the close", (lock_s - close_s) / cycles_s(1));
+    else
+      lock_detail = $sformatf("no lock, state %0d cause %0d", state, cause);
+    detail = $sformatf("%s %0d took %0d%s, %s, %0d fallbacks, %0d searches", kind, channel, taken,
+                       write_detail, lock_detail, fallbacks - fallbacks_before,
+                       searches - searches_before);
+  endtask
+
+  task automatic case_holdoff_at_close(input int table_channel, input int search_channel);
+    bit    ok [6];
+    string detail [6];
+    holdoff_attempt(search_channel, 1'b1, dut.HOLDOFF_RESET, HOLDOFF_HIGHER, ok[0], detail[0]);
+    holdoff_attempt(table_channel, 1'b0, HOLDOFF_HIGHER, HOLDOFF_LOWER, ok[1], detail[1]);
+    holdoff_attempt(search_channel, 1'b1, HOLDOFF_LOWER, 0, ok[2], detail[2]);
+    write_register(ADDRESS_HOLDOFF, 32'(dut.HOLDOFF_RESET));
+    holdoff_attempt(table_channel, 1'b0, dut.HOLDOFF_RESET, HOLDOFF_HIGHER, ok[3], detail[3]);
+    holdoff_attempt(search_channel, 1'b1, HOLDOFF_HIGHER, HOLDOFF_LOWER, ok[4], detail[4]);
+    holdoff_attempt(table_channel, 1'b0, HOLDOFF_LOWER, 0, ok[5], detail[5]);
+    write_register(ADDRESS_HOLDOFF, 32'(dut.HOLDOFF_RESET));
+    report("holdoff_at_close", ok[0] && ok[1] && ok[2] && ok[3] && ok[4] && ok[5],
+           $sformatf("%s; %s; %s; %s; %s; %s", detail[0], detail[1], detail[2], detail[3],
+                     detail[4], detail[5]));
   endtask
 
   // Writes outside the hold-off's range are refused and change nothing
@@ -1224,6 +1310,7 @@ module tb_piafrac;
     case_window_step_lock(5);
     case_window_holds_lock(20);
     case_holdoff_write(20, 2048);
+    case_holdoff_at_close(20, 30);
     case_holdoff_range();
     case_direct_word(32'h0198_5555);
     case_no_divider();
