@@ -28,8 +28,8 @@ Every figure in this sheet names one of these runs, or the document section that
 | tt blocks 2026-12-23 | the block decks benches/bias.sp (as in commit 6840c83, its VCO load a copy of the tail mirror's diode) and pfdcp.sp, each one ngspice-45 run, corner tt (mos_tt, res_typ, cap_typ, 1.20 V, 27 C), circuits of commit 7b1c7e0, 2026-12-23 at about 06:24 UTC, under a minute of CPU | schematic |
 | bank before re-centring | the vco bench on the extracted bank before the fixed capacitor was raised, which moved every band down by about 14 MHz (design note "Band bank and varactor layout failures", Varactor swing lost to the extracted diffusions) | extracted bank |
 | crossings | the one-off runs outside CI at ss -40 C, ff 105 C 1.14 V, ss with bcs and ff with wcs passives (Crossing corners, Results) | schematic blocks, extracted bank in the VCO rows |
-| logic run | `signoff sim signoff/piafrac.toml logic` on commit fe0e917, 2026-12-24, held to two cores, 0.05 CPU minutes | logic bench: the RTL around the model at the plan's values (Verilator), and the reset test (Icarus) |
-| flow run | `signoff sim signoff/piafrac.toml flow` on commit e044a0c (the same RTL as fe0e917), 2026-12-24, held to two cores, 13.85 CPU minutes and 8.4 minutes of wall time | flow bench (routed logic, the flow's own extraction) |
+| logic run | `signoff sim signoff/piafrac.toml logic` on commit 5a5cdeb, 2026-12-24, held to two cores, 0.04 CPU minutes | logic bench: the RTL around the model at the plan's values (Verilator), and the reset test (Icarus) |
+| flow run | `signoff sim signoff/piafrac.toml flow` on commit 5a5cdeb, 2026-12-24, held to two cores, 16.30 CPU minutes and 9.2 minutes of wall time | flow bench (routed logic, the flow's own extraction) |
 | temperature drift | a scratch run of the vco bench's frequency measure at tt, band 8, vtune fixed at 0.692 V, at -40 and 105 C (the design review, DR12) | schematic |
 
 ## Block diagram
@@ -131,7 +131,7 @@ reference cycles of 10.417 ns, and the times follow from the RTL's counts to wit
 | PRESET (3) | 1 | 1 | 20 cycles (0.21 us) and until the divider domain has taken the word. Fault (cause 3) after 192 cycles, 2.0 us, without it | 3.00 to 3.21 us |
 | SEARCH (4) | 1 | 1 | 3,275 cycles (34.11 us) at most. Skipped when the table holds a valid entry for the channel | 3.21 to 37.32 us |
 | CLOSE (5) | 1 | 0 | 1 cycle | 37.32 us |
-| WAIT_LOCK (6) | 1 | 0 | until the lock flag, at the earliest the hold-off plus 129 cycles (1,473 cycles, 15.34 us, at the reset hold-off). The window or the no-lock timeout can end it sooner (see Lock detection) | lock flag from about 52.7 us |
+| WAIT_LOCK (6) | 1 | 0 | until the lock flag, at the earliest the hold-off taken at the close plus 129 cycles (1,473 cycles, 15.34 us, at the reset hold-off). The window or the no-lock timeout can end it sooner (see Lock detection) | lock flag from about 52.7 us |
 | LOCKED (7) | 1 | 0 | until loss of lock or a command | |
 | FAULT (8) | 1 | 1 | until enable is cleared or a new command | |
 
@@ -170,9 +170,11 @@ earliest the hold-off plus 129 cycles after the close. The reset value exceeds b
 slowest settling that the model bench had found, 11.28 us at ss and 11.30 us at ff with wcs
 passives for a table hop, measured from the hop command (the design review, DR26). A 960-cycle
 hold-off let the flag rise 0 to 1 us before such a hop settled. Software may write any hold-off from
-128 to 4,095 cycles (1.33 to 42.7 us). The cold-start figure of the model (below) is taken from the
-frequency error, never from the flag, and the model bench fails any run whose flag rises before the
-frequency has settled.
+128 to 4,095 cycles (1.33 to 42.7 us). The sequencer takes the register's value when the loop closes
+(preset falls) and uses that copy for both the hold-off and the no-lock timeout of the attempt, so a
+write acts from the next close and never ends or stretches the attempt under way. The cold-start
+figure of the model (below) is taken from the frequency error, never from the flag, and the model
+bench fails any run whose flag rises before the frequency has settled.
 
 Loss of lock is reported after 4 flagged cycles of lockerr in any 16, or when the divider edge count
 drifts by 2 against the reference count (a cycle slip). The window never drops lock. While locked,
@@ -192,7 +194,9 @@ high for 192 cycles in a row (2 us, the persistence time), it acts on how the ba
 | stepped, or a searched band at code 0 with hi or at code 15 with lo | fault, cause 5 | fault, cause 4 |
 
 A stepped band that locks is written to the channel's entry, which the search had filled with the
-band before the step. A fault leaves the searched band in the entry. The persistence time is twice
+band before the step. A fault with cause 5 clears that entry's valid bit (its band code stays
+readable), so that the next hop to the channel searches again rather than repeating the step and the
+fault. A fault with cause 4 leaves the searched band in the entry. The persistence time is twice
 the longest excursion past a window end that a healthy hop or cold start may show, and at least
 2 us, since a ringing loop whose lock point sits near a window end can cross it briefly. The 2 us
 figure is the architecture's floor, and the model bench's excursions at every corner and crossing
@@ -228,7 +232,7 @@ addresses below decode.
 | WORD | 19:0 | fraction | RW | 0xAAAAB | fraction of N, in units of 2^-20. The whole register must lie within 0x018E5605 to 0x019F020C (24.896 to 25.938) |
 | TABLE_INDEX | 5:0 | entry | RW | 0 | table entry 0 to 39 that TABLE_ENTRY reads and writes |
 | TABLE_ENTRY | 3:0 | band | RW | 0 | band code of the entry |
-| TABLE_ENTRY | 8 | valid | RW | 0 | the entry is used by a hop |
+| TABLE_ENTRY | 8 | valid | RW | 0 | the entry is used by a hop. Cleared by recalibrate, and for its own channel by a fault with cause 5 |
 | STATUS | 3:0 | state | R | 0 | sequencer state, coded as in the start-up table |
 | STATUS | 4 | locked | R | 0 | in LOCKED |
 | STATUS | 5 | lost | R | 0 | a loss of lock has been seen since the last command |
@@ -244,7 +248,7 @@ addresses below decode.
 | IRQ | 2 | fault pending | R, W1C | 0 | set when fault rises |
 | IRQ | 3 | drift pending | R, W1C | 0 | set when STATUS.drift rises |
 | IRQ | 11:8 | enables | RW | 0 | enable of the pending bits 3:0, in the same order |
-| HOLDOFF | 11:0 | hold-off | RW | 1344 | reference cycles from the close to the start of the 128 clean cycles, 128 to 4,095. The no-lock timeout is this value plus 512 |
+| HOLDOFF | 11:0 | hold-off | RW | 1344 | reference cycles from the close to the start of the 128 clean cycles, 128 to 4,095. The no-lock timeout is this value plus 512. Taken at each close: a write acts from the next close, and the attempt under way keeps the value it closed with |
 
 Every other bit reads 0.
 
@@ -272,9 +276,11 @@ synthesizer off. Every IRQ write sets the enables from bits 11:8, so a write tha
 bits must carry the enables it wants to keep. A pending bit whose event arrives in the same cycle
 as its clearing write stays set.
 
-A TABLE_ENTRY write wins over a fill by the search and over a recalibrate clear in the same cycle.
-The table survives enable low and is cleared as a whole only by rst_n or recalibrate. Software can therefore
-save the 40 entries and write them back, subject to the temperature limit below.
+A TABLE_ENTRY write wins over a fill by the search, over the clear of a cause-5 fault and over a
+recalibrate clear in the same cycle. The table survives enable low and is cleared as a whole only by
+rst_n or recalibrate; a fault with cause 5 clears the valid bit of its own channel's entry.
+Software can therefore save the 40 entries and write them back, subject to the temperature limit
+below.
 
 ## Mode timing
 
@@ -296,7 +302,7 @@ present logic would let them, and a 960-cycle hold-off, which moves no settling.
 | Recalibrate | clears all 40 entries, then PRESET, SEARCH, refill on CHANNEL (in OFF it only clears) | 49.7 us at the earliest | not run |
 | Table hop with the window out (fallback) | 192 cycles of lo or hi in WAIT_LOCK, then PRESET, SEARCH, refill, WAIT_LOCK | 54.2 us for a band two codes off, whose window went out 2.3 us after the close (logic run) | not run yet |
 | Table hop with no lock (fallback) | WAIT_LOCK times out after the hold-off plus 512 cycles (1,856), then PRESET, SEARCH, refill, WAIT_LOCK | 69.2 us at the earliest | not exercised by the fitted model (see Not yet verified) |
-| Searched band with the window out | 192 cycles of lo or hi in WAIT_LOCK, then PRESET and CLOSE on the band one code toward the window, refill when it locks. Fault with cause 5 if its window stays out too | the search's lock plus the time the window takes to go out and 2.2 us | not run |
+| Searched band with the window out | 192 cycles of lo or hi in WAIT_LOCK, then PRESET and CLOSE on the band one code toward the window, refill when it locks. Fault with cause 5 if its window stays out too, which clears the channel's entry | the search's lock plus the time the window takes to go out and 2.2 us | not run |
 
 Hops over all 40 channels (CI 07919eb, model around the RTL fitted to the schematic
 blocks and the extracted bank at each corner). 159 table hops in three runs, each after a search of
@@ -425,7 +431,7 @@ are schematics with estimated wire loads.
 | Model against transistors, frequency step | 6.02% | 4.62% | 3.50% | 20% max | loop bench, as above | CI 07919eb |
 | Bank DRC and LVS | 0 errors, match | | | 0, match | signoff run of the bank's own configuration | CI 07919eb |
 | Bank least-bit capacitance step | 23.5 to 29.3 fF over the corners (23.5 at ff) | | | 20 to 40 fF | extracted bank | CI 07919eb |
-| Logic bench failures, 27 cases | 0 | | | 0 | logic bench, RTL around the model at the plan's values (Verilator) | logic run |
+| Logic bench failures, 28 cases | 0 | | | 0 | logic bench, RTL around the model at the plan's values (Verilator) | logic run |
 | Fault on an off-range reference | raised | | | raised | logic bench | logic run |
 | Outputs unknown after reset | 0 | | | 0 | reset test (Icarus) | logic run |
 
@@ -445,8 +451,8 @@ flow's own extraction, 5% derate):
 
 | Figure | Value | Limit |
 |---|---|---|
-| Worst setup slack, slow corner (1.08 V, 125 C) | 0.664 ns (`modulator.p[3]` to port `p[3]`) | 0 ns min |
-| Worst hold slack, fast corner (1.32 V, -40 C) | 0.106 ns (`modulator.integer_q[3]` to `modulator.integer_d1[3]`) | 0 ns min |
+| Worst setup slack, slow corner (1.08 V, 125 C) | 0.667 ns (`modulator.p[0]` to port `p[0]`) | 0 ns min |
+| Worst hold slack, fast corner (1.32 V, -40 C) | 0.097 ns (port `pwdata[19]` to `registers.word[19]`) | 0 ns min |
 | Violations after detailed routing | 0 | 0 max |
 
 ## Power
@@ -485,7 +491,7 @@ sine sources behind 200 ohm rather than from the tank, so their figures differ f
 | loopfilter | 1.3 nA leakage in lock. 2.44 mA (2.92 mW) while preset is high | | schematic | tt blocks 2026-12-22, loopfilter.sp |
 
 The control logic is not simulated for power. The flow's own estimate for piafrac_ctrl, with its
-default switching activity at the slow corner, is 6.66 mW (flow run); it is not a
+default switching activity at the slow corner, is 6.56 mW (flow run); it is not a
 simulated figure and the specification's power row does not count the logic.
 
 Not measured: the control logic with the modulator, the kit buffers between the logic and the pll,
@@ -500,7 +506,7 @@ whole IP with en low. With en low the buffer draws 28.5 nA (buffer.sp, tt blocks
 | vco_tune, the drawn bank with its varactors | 11,629 um2 | drawn, DRC and LVS clean (CI of commit 37aa02f) |
 | Loop filter capacitors C1, C2, C3 | about 70,200 um2 of cap_cmim plate, about 71,300 um2 with the kit's 0.6 um MIM spacing | estimate, not drawn |
 | Other large capacitors: VCO tail filter 56 pF, pump dump node 2.4 pF | about 38,900 um2 of plate | estimate, not drawn |
-| Control logic (piafrac_ctrl) | 88,477 um2 of cells (4,806 cells without fill, 754 of them flops) in a 200,825 um2 core, 44% utilisation | placed and routed by the stock OpenROAD flow (flow run) |
+| Control logic (piafrac_ctrl) | 89,145 um2 of cells (5,266 cells without fill, 766 of them flops) in a 203,391 um2 core, 44% utilisation | placed and routed by the stock OpenROAD flow (flow run) |
 | Other analog blocks | not estimated | not drawn |
 | Coil | not part of the IP | |
 

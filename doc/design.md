@@ -145,7 +145,7 @@ are under Control logic through the flow.
 | 0x10 | TABLE_ENTRY | band (3:0), valid (8) of the entry at TABLE_INDEX | invalid | read and write |
 | 0x14 | STATUS | state (3:0), locked (4), lost (5), fault (6), drift (7), cause (10:8), band (15:12), channel (21:16), window lo (22) and hi (23) | 0x00138000 | read only |
 | 0x18 | IRQ | pending lock, lost, fault, drift (3:0), write 1 to clear; enables (11:8) | 0 | read and write |
-| 0x1C | HOLDOFF | hold-off (11:0) in reference cycles, 128 to 4,095 | 1,344 (14.0 us) | read and write |
+| 0x1C | HOLDOFF | hold-off (11:0) in reference cycles, 128 to 4,095, taken at each close | 1,344 (14.0 us) | read and write |
 
 A write outside a field's range, a write to STATUS and any access to another address answer with
 PSLVERR and change nothing. PREADY is always high. The fault causes are 1 and 2 for a search that
@@ -167,15 +167,17 @@ band change is followed by 0.3 us of settling.
 The window comparator's lo and hi reach the logic through two flops each. lock_detect is cleared
 while preset is high, holds off for the cycles in HOLDOFF (1,344 from reset, 14.0 us, 1.2 times the
 slowest settling that the model bench had found, 11.30 us at ff with wcs passives) and then asks for
-128 cycles in a row with lockerr low and the window in. It reports loss of lock after 4 flagged
-cycles in 16 or a drift of 2 in the divider-minus-reference edge count, and the sequencer then
-searches that channel again and refills its entry. In lock the window only sets the drift bit, after
-256 cycles out in a row. Between the close and the first lock the sequencer counts the cycles in a
-row with the window out. After 192 (2 us, the persistence time, PERSIST_CYCLES) a table hop falls
+128 cycles in a row with lockerr low and the window in. The sequencer copies HOLDOFF when the loop
+closes and gives the copy to lock_detect and to its own no-lock timeout, so a write acts from the
+next close. lock_detect reports loss of lock after 4 flagged cycles in 16 or a drift of 2 in the
+divider-minus-reference edge count, and the sequencer then searches that channel again and
+refills its entry. In lock the window only sets the drift bit, after 256 cycles out in a row.
+Between the close and the first lock the sequencer counts the cycles in a row with the window out. After 192 (2 us, the persistence time, PERSIST_CYCLES) a table hop falls
 back to a search and refills the entry, so a table filled at another temperature mends itself. A
 searched band steps once toward the window instead (hi: code - 1, lo: code + 1) and closes again
 through preset, and the stepped band refills the entry when it locks. A stepped band whose window
-stays out, or a band at code 0 or 15 that cannot step, faults with cause 5. A table hop that has not
+stays out, or a band at code 0 or 15 that cannot step, faults with cause 5 and clears the channel's
+entry, so the next hop to it searches again. A table hop that has not
 locked by the hold-off plus 512 cycles falls back in the same way, and a searched band faults with
 cause 4. A table hop at a fixed temperature never starts a search. The logic bench has a case for
 each of these.
@@ -186,7 +188,8 @@ each of these.
 SG13G2 into `build/flow/`, with its settings in `flow/config.mk` and its constraints in
 `flow/piafrac_ctrl.sdc`. The reference clock is constrained at 10.4 ns and the divider clock at
 7.5 ns. Only the four crossings (the word request, the word bus, the acknowledge and the Gray count)
-and the asynchronous reset are bounded rather than timed between the two clocks. p0..p3 must
+and the asynchronous inputs (the reset and the window comparator's lo and hi) are bounded rather
+than timed between the two clocks. p0..p3 must
 settle within 1.14 ns of the divider edge, 1 ns before the first cell reads p0 six input cycles
 after it at 2.8 GHz. The flow repairs and reports the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 Liberty corners with a 5% derate. The flow bench (`benches/flow.py`) runs the script from an empty
@@ -195,15 +198,18 @@ own reports.
 
 | Cells (no fill) | Cell area | Utilisation | Worst setup | Worst hold | Route violations | Flow time |
 |---|---|---|---|---|---|---|
-| 4,806 (754 flops, 487 repair buffers, 231 clock buffers and inverters) | 88,477 um2 in a 200,825 um2 core | 44% | 0.664 ns, slow (`modulator.p[3]` to port `p[3]`) | 0.106 ns, fast (`modulator.integer_q[3]` to `modulator.integer_d1[3]`) | 0 | 8.4 min wall, 13.9 min CPU on 2 cores |
+| 5,266 (766 flops, 531 repair buffers, 239 clock buffers and inverters) | 89,145 um2 in a 203,391 um2 core | 44% | 0.667 ns, slow (`modulator.p[0]` to port `p[0]`) | 0.097 ns, fast (port `pwdata[19]` to `registers.word[19]`) | 0 | 9.2 min wall, 16.3 min CPU on 2 cores |
 
-These figures come from `signoff sim signoff/piafrac.toml flow` on commit e044a0c, 2026-12-24,
-held to two cores (routed layout, the flow's own extraction), with the window comparator's logic in.
-Corner by corner, the worst setup and hold slack are 0.664 and 0.256 ns at slow and 0.925 and
-0.106 ns at fast. Before that logic, the flow bench in CI 93145b4 gave 4,395 cells, 82,033 um2 in a
-186,778 um2 core, and 0.659 / 0.269 ns at slow and 0.938 / 0.107 ns at fast. The flow's power
-estimate for the logic, with its default switching activity at the slow corner, is 6.66 mW (6.24 mW
-before); it is not a simulated figure.
+These figures come from `signoff sim signoff/piafrac.toml flow` on commit 5a5cdeb, 2026-12-24,
+held to two cores (routed layout, the flow's own extraction), with the hold-off taken at the close,
+the clear of a cause-5 entry and the bound on winlo and winhi in. Corner by corner, the worst setup
+and hold slack are 0.667 and 0.253 ns at slow and 0.939 and 0.097 ns at fast. The run before them,
+on commit e044a0c, gave 4,806 cells, 88,477 um2 in a 200,825 um2 core, and 0.664 / 0.256 ns at slow
+and 0.925 / 0.106 ns at fast in 13.9 CPU minutes. The synthesis script of `make synth`, run on both
+RTLs at the typical library, maps the new one to 4,118 cells against 4,046, 12 of them the flops of
+the hold-off's copy. The flow's power estimate for the logic, with its
+default switching activity at the slow corner, is 6.56 mW (6.66 mW before); it is not a simulated
+figure.
 
 ## Model
 

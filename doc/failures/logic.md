@@ -53,3 +53,9 @@ Run: logic scenario, before the window logic (commit ad734e4) and after it.
 The first drift case waited 40 us for its hop to channel 20 to lock. The recalibrate case had emptied that entry, so the hop searched and needed about 50 us. The case passed only because that search ended with its count exactly on target, which skips the neighbour's 1,024-cycle window and gave lock at 38.7 us. On a scratch copy with a 191-cycle persistence, whose earlier cases ran on slightly different timing, the ramp began in WAIT_LOCK and the case failed for that reason alone. It now waits up to 80 us and requires the lock before the ramp.
 
 Run: logic scenario on commit e044a0c and on a scratch copy of it with PERSIST_CYCLES at 191.
+
+## A hold-off written during acquisition ended the attempt
+
+On commit 710447d, 600 written to HOLDOFF 1,400 cycles after the close made a cold start on channel 20 fault with cause 4, and made a table hop fall back and lock 56.78 us after the hop instead of 15.56 us; 4,095 written at the same point changed nothing, and the flag rose 1,473 cycles after the close while the register read 4,095. The sequencer compared its timer, which counts from the close, with the live register plus 511, so a value below the time already spent in WAIT_LOCK less 511 tripped the no-lock timeout on the next cycle, while lock_detect had already left its own hold-off. The sequencer now copies the register when the loop closes (preset falls) and gives the copy to lock_detect and to its own timeout, so a write acts from the next close. The logic bench's holdoff_at_close case writes 800 or 4,095 about 1,400 cycles after the close, each on a searched band and on a table hop; each attempt must lock at the value it closed with plus 128 cycles with no fault and no fallback, and the next hop must take the new value. 800 rather than 600, because a hop that took 600 raised the flag 43.9 kHz off in the model (the lock_frequency case fails at 25 kHz); 800 is still below 1,400 less 512, so a live compare ends the attempt at once. On the old RTL the case fails: the table hop that had taken 4,095 fell back after the write of 800 and locked 5,630 cycles after the close, and the searched band that had taken 4,095 faulted with cause 4.
+
+Run: logic scenario with holdoff_at_close on the RTL of commit 2564896 (the logic of 710447d) and on commit 5a5cdeb.
