@@ -31,7 +31,7 @@ Every figure in this sheet names one of these runs, or the document section that
 | logic run | `signoff sim signoff/piafrac.toml logic` on commit 5a5cdeb, 2026-12-24, held to two cores, 0.04 CPU minutes | logic bench: the RTL around the model at the plan's values (Verilator), and the reset test (Icarus) |
 | flow run | `signoff sim signoff/piafrac.toml flow` on commit 5a5cdeb, 2026-12-24, held to two cores, 16.30 CPU minutes and 9.2 minutes of wall time | flow bench (routed logic, the flow's own extraction) |
 | temperature drift | a scratch run of the vco bench's frequency measure at tt, band 8, vtune fixed at 0.692 V, at -40 and 105 C (the design review, DR12) | schematic |
-| model runs 2026-12-24 | `signoff sim signoff/piafrac.toml model --corner C` at tt, ss and ff, one corner at a time held to three cores, commit af7bf36, 2026-12-24 (the history of runs) | model bench: the model fitted to the schematic blocks with the extracted bank, its fall-off past the pump window and the window comparator's switching points from transistor runs at the corner, around the control logic with its window inputs and the 1,344-cycle hold-off |
+| model runs 2026-12-24 | `signoff sim signoff/piafrac.toml model --corner C` at tt, ss and ff, one corner at a time held to three cores, commit 5281a0c, 2026-12-24 (the history of runs) | model bench: the model fitted to the schematic blocks with the extracted bank, its fall-off past the pump window and the window comparator's switching points from transistor runs at the corner, around the control logic with its window inputs and the 1,344-cycle hold-off |
 | tunewin 32f78fb | `signoff sim signoff/piafrac.toml tunewin --corner tt,ss,ff`, five fixed-seed mismatch samples at each corner, commit 32f78fb, 2026-12-24 at about 07:45 UTC, cores 0 to 2 | schematic bias cell and window comparator |
 | tunewin crossings 32f78fb | the same bench at ss -40 C, ff 105 C 1.14 V, ss with bcs and ff with wcs passives (`make crossings-tunewin`), same commit and day | schematic |
 
@@ -305,7 +305,7 @@ Budgets).
 | Hold | LOCKED, watched by lockerr and the edge counts. The window sets STATUS.drift only | | held (see below) |
 | Loss of lock | LOCKED to PRESET, SEARCH, refill, WAIT_LOCK. STATUS.lost and the lost interrupt rise | 49.5 us after the loss | not run |
 | Recalibrate | clears all 40 entries, then PRESET, SEARCH, refill on CHANNEL (in OFF it only clears) | 49.7 us at the earliest | not run |
-| Table hop with the window out (fallback) | 192 cycles of lo or hi in WAIT_LOCK, then PRESET, SEARCH, refill, WAIT_LOCK | 54.2 us for a band two codes off, whose window went out 2.3 us after the close (logic run) | 49.21 / 46.74 / 44.64 us for channel 19 with its entry two codes off; 37.6 to 53.2 us for the hops of the temperature sweep that fell back (below) |
+| Table hop with the window out (fallback) | 192 cycles of lo or hi in WAIT_LOCK, then PRESET, SEARCH, refill, WAIT_LOCK | 54.2 us for a band two codes off, whose window went out 2.3 us after the close (logic run) | 49.21 / 46.74 / 44.64 us for channel 19 with its entry two codes off; 34.7 to 53.2 us for the hops of the temperature sweep that fell back (below) |
 | Table hop with no lock (fallback) | WAIT_LOCK times out after the hold-off plus 512 cycles (1,856), then PRESET, SEARCH, refill, WAIT_LOCK | 69.2 us at the earliest | not reached: every table hop of the model runs that could not lock fell back on the window first |
 | Searched band with the window out | 192 cycles of lo or hi in WAIT_LOCK, then PRESET and CLOSE on the band one code toward the window, refill when it locks. Fault with cause 5 if its window stays out too, which clears the channel's entry | the search's lock plus the time the window takes to go out and 2.2 us | not run |
 
@@ -326,10 +326,10 @@ raised the lock flag after it had settled. The slowest, with the four hops acros
 
 The lock flag rose 15.56 us after every table hop command that locked without a search. Over every
 run of the bench (40 cold starts, the 163 hops, the hold, the 40 hops of the temperature sweep and
-the stale-table hop) the least time from settling to the lock flag was 5.23 us at tt (temperature
-hop 16 to 17), 4.23 us at ss (hop 28 to 37 in BLE order) and 6.59 us at ff (temperature hop 38 to
-39). The longest settling from the loop's last close was 10.12 / 11.11 / 8.76 us, which the
-1,344-cycle (14.0 us) hold-off exceeds by 38.4 / 26.0 / 59.9%. No run that locked without a
+the stale-table hop) the least time from settling to the lock flag was 5.19 us at tt (temperature
+hop 33 to 34), 4.23 us at ss (hop 28 to 37 in BLE order) and 6.61 us at ff (temperature hop 30 to
+31). The longest settling from the loop's last close was 10.16 / 11.11 / 8.73 us, which the
+1,344-cycle (14.0 us) hold-off exceeds by 37.8 / 26.0 / 60.4%. No run that locked without a
 fallback showed winlo or winhi between its close and its lock at any corner.
 
 Hold. Loss of lock is reported after 4 flagged cycles of lockerr in any 16, or when the divider
@@ -401,9 +401,9 @@ must fall back, refill its entry and settle within 60 us. Between the two (edge)
 
 | Temperature sweep | tt (to 105 C) | ss (to -40 C) | ff (to 105 C) |
 |---|---|---|---|
-| Hops inside the window, slowest | 24, 10.34 us | 16, 10.23 us | 4, 8.97 us |
-| Hops at a window edge, how many fell back, slowest | 2, 1, 43.98 us | 4, 0, 10.40 us | 2, 1, 50.35 us |
-| Hops outside the window, all fell back, slowest | 14, 50.36 us | 20, 53.23 us | 34, 49.54 us |
+| Hops inside the window, slowest | 24, 10.37 us | 16, 10.23 us | 4, 8.95 us |
+| Hops at a window edge, how many fell back, slowest | 2, 1, 44.19 us | 4, 0, 10.40 us | 2, 1, 50.40 us |
+| Hops outside the window, all fell back, slowest | 14, 50.27 us | 20, 53.23 us | 34, 49.54 us |
 
 A table entry written two bands off through TABLE_ENTRY (channel 19, the band whose lock point lies
 farther outside the window) falls back the same way and settles 49.21 / 46.74 / 44.64 us after
@@ -421,7 +421,7 @@ the hop command (fallback_settle_us, limit 60 us).
 | lockerr | sampled 3.04 ns after the reference edge, divider lead flagged beyond 2.49 ns, clear at 1 ns leads and set at 4 ns either way | same run |
 | Pump current toward the rails | up 64.6 / 38.1 / 0 uA at 100 / 50 / 0 mV below vdd, down 70.1 / 44.5 / 0 uA and bleed 6.9 / 4.8 / 0 uA at 100 / 50 / 0 mV above vss; up, down and bleed within 2% of their vdd/2 values 0.3 V from either rail | model runs 2026-12-24 at tt, the fit's rail-to-rail sweep |
 | VCO past the pump window | the gain falls from its value at the window's end by e every 0.13 to 0.17 V below the window and 0.15 to 0.21 V above it at tt and 27 C; 0.11 to 0.26 V over the three corners at both ends of the temperature range | model runs 2026-12-24, the fit's count runs at 0 V and vdd |
-| Window comparator | lo at 0.2959 V falling and 0.3046 V rising, hi at 0.9042 V rising and 0.8958 V falling, delays 0.052 and 0.094 us at tt | model runs 2026-12-24, the fit's transistor runs of tunewin |
+| Window comparator | lo at 0.2957 V falling and 0.3046 V rising, hi at 0.9044 V rising and 0.8955 V falling, delays 0.055 and 0.096 us at tt | model runs 2026-12-24, the fit's transistor runs of tunewin |
 | Loop filter | R1 20 kohm, C1 100 pF, C2 5 pF, R3 8 kohm, C3 0.5 pF (rppd, cap_cmim) | loopfilter circuit |
 | Zero, second and third pole | 79.6 kHz, 1.67 MHz, 39.8 MHz | computed from the filter values |
 | Preset | 597.5 mV through 126 ohm, C1 within 1 mV in 108 ns, 2.44 mA while preset is high | tt blocks 2026-12-22, loopfilter.sp, schematic |
@@ -515,7 +515,7 @@ are schematics with estimated wire loads.
 | Least band overlap | 45.0% | 36.2% | 53.9% | 20% min | vco bench, extracted bank | CI 07919eb |
 | Worst table hop, 163 hops over all 40 channels | 10.03 us (30 to 39) | 11.33 us (28 to 37) | 8.75 us (6 to 23) | 20 us max | model bench, model | model runs 2026-12-24 |
 | Worst cold start | 47.21 us (channel 3) | 48.33 us (channel 37) | 45.87 us (channel 23) | 60 us max | model bench, model | model runs 2026-12-24 |
-| Least time from settling to the lock flag, 245 runs | 5.23 us (temperature hop 16 to 17) | 4.23 us (hop 28 to 37) | 6.59 us (temperature hop 38 to 39) | 0 us min | model bench, model | model runs 2026-12-24 |
+| Least time from settling to the lock flag, 245 runs | 5.19 us (temperature hop 33 to 34) | 4.23 us (hop 28 to 37) | 6.61 us (temperature hop 30 to 31) | 0 us min | model bench, model | model runs 2026-12-24 |
 | Table entry two bands off, settled after the fallback | 49.21 us | 46.74 us | 44.64 us | 60 us max | model bench, model | model runs 2026-12-24 |
 | Least closed-loop bandwidth | 0.893 MHz | 0.959 MHz | 0.856 MHz | 0.6 MHz min | model bench, model | model runs 2026-12-24 |
 | Greatest closed-loop bandwidth | 1.016 MHz | 1.067 MHz | 0.952 MHz | 1.5 MHz max | model bench, model | model runs 2026-12-24 |

@@ -91,12 +91,12 @@ With the pump's compliance from a rail-to-rail sweep and the VCO's fall-off fitt
 
 Cause. The logic's lock detection did not look at the window.
 
-Fix. The control logic's lock detection and fallback on the window comparator (lock only with the window in after the hold-off register, a table hop whose window stays out for 192 cycles before its first lock falls back). With it, at tt every hop of the sweep whose lock point lies outside the window fell back and settled 37.6 to 50.4 us after the command, and the 24 inside it settled within 10.4 us without a search (Fall-off restored on lock detection with the window, below).
+Fix. The control logic's lock detection and fallback on the window comparator (lock only with the window in after the hold-off register, a table hop whose window stays out for 192 cycles before its first lock falls back). With it, at tt every hop of the sweep whose lock point lies outside the window fell back and settled 40.1 to 50.3 us after the command, and the 24 inside it settled within 10.4 us without a search (Fall-off restored on lock detection with the window, below).
 
 Runs: the model bench at tt before the merge of the logic (stopped as above) and after it.
 
 ## Fall-off restored on lock detection with the window
 
-With the logic's window inputs, the model keeps the measured fall-off at every corner: the pump's currents from a rail-to-rail DC sweep and the VCO's gain past the window from count runs at both rails of bands 5 and 10, at both ends of the temperature range, each restarted from the state at the nearer window end (0.19 CPU minutes and 4,550 steps at tt). The temperature sweep then shows fallbacks at every corner (14 / 20 / 34 hops of 40 at tt / ss / ff, settled within 50.4 / 53.2 / 49.5 us), the stale-table hop falls back and settles in 49.2 / 46.7 / 44.6 us, and the lock flag rises at least 5.2 / 4.2 / 6.6 us after the frequency settles over every run. No healthy run showed the window out between its close and its lock, so the window's persistence has not yet been tried against an excursion.
+With the logic's window inputs, the model keeps the measured fall-off at every corner: the pump's currents from a rail-to-rail DC sweep and the VCO's gain past the window from count runs at both rails of bands 5 and 10, at both ends of the temperature range, each restarted from the state at the nearer window end (about 0.2 CPU minutes and 4,550 steps at tt). The temperature sweep then shows fallbacks at every corner (the 14 / 20 / 34 hops of 40 whose lock point lies outside the window at tt / ss / ff and one edge hop at tt and at ff, every fallback settled within 50.3 / 53.2 / 50.4 us), the stale-table hop falls back and settles in 49.2 / 46.7 / 44.6 us, and the lock flag rises at least 5.2 / 4.2 / 6.6 us after the frequency settles over every run. No healthy run showed the window out between its close and its lock, so the window's persistence has not yet been tried against an excursion.
 
-Runs: `signoff sim signoff/piafrac.toml model --corner tt` (then ss, ff) on commit af7bf36.
+Runs: `signoff sim signoff/piafrac.toml model --corner tt` (then ss, ff) on commit 5281a0c.
