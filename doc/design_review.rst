@@ -9,7 +9,9 @@ DR17. A review of the built specification, which read the netlists, the benches'
 the pending list and the failure notes, reran CI in a fresh clone and ran checks of its own, added
 DR18 to DR20, and a reading of the plan revised after it added DR21 to DR24. A review of the plan
 beyond the specification (lock detection, CI time, the drawn core and the quadrature variant)
-added DR25 to DR32. Each finding below was
+added DR25 to DR32. A reviewer who had no part in the design then read the built window
+comparator and lock-detection logic against the architecture, with short runs of its own on the kit
+and on the RTL, and found DR33 to DR37. Each finding below was
 checked against the plan's own numbers, and the fix is in the architecture. No limit was eased.
 
 The last column names the test or run that covers the finding. Where that test does not exist yet,
@@ -279,34 +281,44 @@ the row says so and the item is on the pending list (signoff/pending).
      - In the model bench's temperature case at ss with -40 C and at ff with wcs passives, a stored
        band that barely reaches its channel leaves the loop near a rail, where it slips a few ps a
        cycle with lockerr clean, and the lock flag rose before the frequency settled.
-     - not graded
+     - high
      - A window comparator (tunewin) on the filter's C1 node. Lock needs the window in for the 128
-       clean cycles, a table hop whose window stays out falls back to a search, drift in lock is a
-       status bit.
-     - Not built yet: the rows window_threshold, window_threshold_mismatch, lock_after_settle and
-       stale_table_fallback stand in signoff/pending.
+       clean cycles, a table hop whose window stays out falls back to a search, a searched band out
+       of the window steps once and then faults (cause 5), drift in lock is a status bit. The model's
+       pump and VCO carry their measured fall-off past the window, fitted at each corner.
+     - The tunewin bench's rows window_threshold and window_threshold_mismatch at every corner. The
+       model bench's lock_margin_us (row lock_after_settle) over every run, its stale-table hop
+       (fallback_settle_us, row stale_table_fallback) and its temperature sweep over all 40
+       channels, in CI. The logic bench's cases window_fallback, window_step_fault,
+       window_end_fault, window_step_lock and window_holds_lock. Not yet rerun at the crossings
+       (crossing_corners in signoff/pending).
    * - DR26
      - The worst table hop settles in 11.28 us at ss and 11.30 us at ff with wcs passives, while the
        flag may rise at the 10 us hold-off plus 128 cycles.
-     - not graded
-     - The hold-off is a register whose reset value exceeds the longest settling at every corner and
-       crossing by 20% or more.
-     - Not built yet: lock_after_settle in signoff/pending.
+     - high
+     - The hold-off is the register HOLDOFF, reset 1,344 cycles (14.0 us), 1.2 times the 11.30 us
+       above rounded up. The model bench prints the longest settling from the loop's close and the
+       margin of the reset value over it, and fails below 20%.
+     - The model bench's lock_margin_us and hold-off margin at tt, ss and ff in CI; the logic bench's
+       holdoff_write, holdoff_range, holdoff_at_close and lock_holdoff. The crossings have not been
+       rerun with the register (crossing_corners).
    * - DR27
      - At ss and -40 C the tail gate settles 1.32 us after en, past the sequencer's 1 us VCO step.
-     - not graded
-     - The VCO step lasts 2 us.
-     - Not built yet: crossing_corners in signoff/pending.
+     - medium
+     - The VCO step lasts 2 us (192 cycles).
+     - The logic bench's cold_start case times the step at 2.00 us, and the model bench's cold start
+       runs with it. The vco bench's gate settling at ss -40 C is from before the change and has not
+       been rerun (crossing_corners).
    * - DR28
      - In the quadrature variant only I carries the first divider cell's input, so I lags Q by
        about 6 degrees.
-     - not graded
+     - medium
      - Q carries a copy of cml23's input load.
      - Not built yet: quadrature_variant in signoff/pending.
    * - DR29
      - CI took 267 CPU minutes and 139 minutes of wall time in a fresh clone held to two cores,
        against CI's limit of 120 minutes on a machine that may have only two cores.
-     - not graded
+     - high
      - The whole of CI fits 180 CPU minutes, build and tests included, with a table of every bench
        and fault kept and summed against 180. Cheaper runs of the same physics, never weaker checks.
      - The CPU budget in `the history of runs <runs.md>`__: each bench's printed CPU in CI e3b7e19
@@ -315,18 +327,77 @@ the row says so and the item is on the pending list (signoff/pending).
    * - DR30
      - The temperature case sorted hops by the search margin, not by the pump window, so it asked
        for a fallback where the loop correctly locks.
-     - not graded
-     - Each hop is sorted by its stored band's fitted curve at the hop temperature.
-     - Not built yet: it comes with the window comparator (lock_after_settle and
-       stale_table_fallback in signoff/pending).
+     - medium
+     - Each hop is sorted by its stored band's fitted curve at the hop temperature against the window
+       as the comparator sees it: inside (lock point past both release points by more than 2 mV, no
+       search and settled within 20 us), outside (beyond a trip point, a fallback that refills and
+       settles within 60 us) and edge (between, either outcome within 60 us). The 2 mV guard is an
+       estimate from the R1 C1 tail, not a measurement (DR34).
+     - The model bench's temperature sweep over all 40 channels at tt, ss and ff, which prints the
+       count and worst settling of each group and fails on a hop whose outcome contradicts its group.
    * - DR31
      - A fallback watched in hold would preset and search a locked LO that drifts past a window end.
-     - not graded
-     - The window triggers a fallback only between the loop's closing and its first lock.
-     - Not built yet: it comes with the window comparator in the logic.
+     - high
+     - The window triggers a fallback only between the loop's closing and its first lock. In lock,
+       256 cycles out in a row set the drift bit and its interrupt, and lock stays.
+     - The logic bench's drift case (lock and the LO held, no preset or search, the drift bit and its
+       interrupt 256 cycles after the window went out) and window_holds_lock.
    * - DR32
      - The drawn core's configuration had no locked limits.
-     - not graded
+     - medium
      - vco_core.limits.toml is locked with the tank swing and the core current.
      - The locked file is copied into signoff/. The drawn core is not built yet: vco_core_drawn in
        signoff/pending.
+   * - DR33
+     - A hold-off written during acquisition ended the attempt at once. The sequencer compared the
+       live register with a timer that counts from the close, so 600 written 1,400 cycles after the
+       close of a searched band gave FAULT with cause 4 and the LO was lost, a table hop fell back
+       (lock at 56.78 us instead of 15.56 us), and 4095 written then had no effect.
+     - high
+     - The sequencer copies HOLDOFF at each close, and the copy serves both lock_detect's hold-off and
+       the no-lock timeout, so a write acts from the next close.
+     - The logic bench's holdoff_at_close (800 and 4095 written about 1,404 cycles after the close on
+       searched and table hops), which fails on the RTL before the fix.
+   * - DR34
+     - The comparator's thresholds sit within 30 mV of the window ends but not outside them: at ff
+       (1.26 V) the ladder puts lo at 0.3105 and 0.3195 V and hi at 0.9406 and 0.9494 V, inside the
+       pump window. In runs of the plan's model with the measured switching points, a lock point
+       3.4 mV above lo's release point at tt undershot below it after the close and crept back on
+       the R1 C1 tail, the window stayed out for 199 cycles and the hop fell back (lock at 53.49 us
+       instead of 15.56 us). Lock points 5.4 and 6.4 mV above gave 184 and 155 cycles. At ss a lock
+       point at 0.850 V, outside the window, lies below hi's trip point and locked without a search.
+     - medium
+     - Not fixed in the circuit: the architecture's taps at vdd/4 and 3 vdd/4 cannot keep both
+       switching points outside the window at 1.26 V and within 30 mV of it at 1.14 V. The
+       temperature sort judges each hop against the comparator's own switching points at the corner
+       (DR30), so such hops are sorted by what the logic sees. Open: the sort's 2 mV guard is below
+       the 3.4 mV at which a fallback was seen, and no healthy run has measured an excursion near a
+       release point. A hop whose lock point falls there is a bench failure, not a silent pass.
+     - The model bench's temperature sweep at every corner (no contradiction at tt, ss or ff in the
+       runs of 5281a0c) and its window_excursion_us, zero in every healthy run there. The crossings
+       are to be rerun (crossing_corners).
+   * - DR35
+     - Two of ten mismatch samples of the tunewin bench at ss -40 C stopped on a time step too small
+       where an output switched (nodes hi and the enable inverter). A check that stops fails.
+     - low
+     - Schmitt inverters after both second stages, so an output no longer glitches while its slow
+       stage crosses the threshold. A run that still stops on a time step too small is run again at
+       0.8 of its maximum step, at most twice, and the bench prints how many runs were repeated.
+     - The tunewin bench at every corner and its five samples at tt in CI, and the crossing runs
+       (doc/failures/tunewin.md).
+   * - DR36
+     - winlo and winhi were unconstrained in the logic's timing constraints, and a cause-5 fault left
+       its channel's table entry valid, so the next hop repeated the step and the fault.
+     - low
+     - winlo and winhi get the asynchronous input's max delay with the hold check false, as rst_n. A
+       cause-5 fault clears its channel's valid bit.
+     - The flow's check_setup clean on the routed logic and the flow rows met; the logic bench's
+       window_step_fault and window_end_fault, which expect the entry cleared.
+   * - DR37
+     - About 0.2 to 0.3 us after en rises, lo pulses high for about 30 ns at every corner, and hi too
+       at ss -40 C, before the ladder and the second stages settle.
+     - low
+     - None in the circuit: the logic ignores the window until WAIT_LOCK, at least 3 us after en.
+       The datasheet states it. The model's comparator, gated by the bias being ready, does not show
+       the pulse.
+     - The logic's sequence (the window acts only in WAIT_LOCK), in every logic bench case.

@@ -501,6 +501,12 @@ ss and ff is the ladder's own vdd/4 against the fixed 0.3 V, and half the hyster
 rest. The same measurement gives the model its six window parameters (the four points and the slower
 delay of each output) at each corner.
 
+While the ladder and the second stages start, about 0.2 to 0.3 us after en rises, lo pulses high for
+about 30 ns at every corner, and hi too at ss -40 C (runs of the independent review of the design,
+schematic). The logic looks at the window only between the loop's close and its first lock, at least
+3 us after en, so the pulse has no effect, but a design that samples winlo or winhi sooner must wait
+for it to pass. The model's comparator starts with the bias and does not show it.
+
 ## Results
 
 Corners: tt is tt, 1.20 V, 27 C, typical passives, coil Q 11. ss is ss, 1.14 V, 105 C, wcs
