@@ -13,14 +13,16 @@ while the bank absorbs process and temperature. A multi-modulus divider (16 to 3
                 | div            | ib          |                          |
               retimer <- tspc23 x3 <- cml2cmos <- cml23 <-----------------+
                             ^ p1..p3               ^ p0
- bias -> 10 uA to chargepump and cml23, 110 uA to vco_core's tail mirror
+ bias -> 10 uA to chargepump and cml23, 110 uA to vco_core's tail mirror, 1 uA to tunewin
+ tunewin on the filter's C1 node -> winlo, winhi (C1 out of the pump window) to the logic
  mash111 (clocked by div) -> p0..p3 through kit buffers
 ```
 
 The circuits are hand-written ngspice subcircuits on the kit's sg13_lv devices, rppd and cap_cmim,
 one leaf block a file in `circuits/`. The upper levels `vco`, `mmd` and `pll` only instantiate
 leaves. The modulator is `rtl/mash111.sv`, which acts in the transistor loop through ngspice's
-d_cosim with Verilator.
+d_cosim with Verilator. The control logic in `rtl/` searches the band, keeps a band for each
+channel, and flags lock only once the window comparator shows the loop inside its pump window.
 
 ## Results
 
@@ -68,10 +70,10 @@ integrator's [datasheet](doc/datasheet.md).
 | Violations after detailed routing | 0 | 0 max | flow |
 | vco_tune DRC errors, LVS, least-bit capacitance step | 0, match, 23.5 to 29.3 fF (23.5 at ff) | 0, match, 20 to 40 fF | signoff run of signoff/vco_tune.toml, Magic's extraction |
 
-Every row of the specification that a built block measures is met at every corner. The locked
-limits now also hold four rows of the lock detection that the window comparator brings
-(window_threshold, window_threshold_mismatch, lock_after_settle, stale_table_fallback), which is
-not built yet, so those rows stand in `signoff/pending` and the run ends `SIGNOFF OPEN`. The jitter row is met since the VCO's tail
+Every row of the specification is met at every corner, the four rows of the lock detection
+included: the window comparator's thresholds (window_threshold, window_threshold_mismatch), the lock
+flag's margin after settling (lock_after_settle) and the stale-table fallback
+(stale_table_fallback). The jitter row is met since the VCO's tail
 mirrors a 110 uA reference 1:20 through a gate filter with a 6 kHz corner, bypassed while preset
 is high ([Noise and jitter](doc/design.md#noise-and-jitter)); the VCO's free-running noise still
 misses the plan's -117 dBc/Hz. The agreement rows compare twin responses, each side started from its
@@ -112,9 +114,8 @@ in `requirements.txt`, the IHP SG13G2 PDK under
 `$PDK_ROOT`, and `signoff`, the sign-off command of this machine, which judges every figure against
 the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run
 ends `SIGNOFF PASS` for vco_tune and `SIGNOFF OPEN` for piafrac: every row that a built block
-measures is met, and the four locked rows of the window comparator, which is not built yet, stand in
-`signoff/pending`. The other items there are the project's own (the plan's free-running VCO noise,
-what remains of the one-off crossing runs, the model's pump compliance, the drawn VCO core and the
+measures is met. The items in `signoff/pending` are the project's own (the plan's free-running VCO
+noise, the crossing runs not yet repeated on the window comparator, the drawn VCO core and the
 quadrature variant), and they stay open.
 
 Three commands do the whole set-up and work on a fresh machine:
@@ -139,6 +140,7 @@ loop bench on channels 0 and 39 at tt, ss and ff, outside CI, whose loop bench r
 | band_search_last_pair | the band search takes the last two bands it tried as its final pair | logic_bench |
 | chargepump_reference_width | the pump's NMOS reference unit drawn at half width, so every copy doubles | bandwidth_max (model) |
 | vco_bypass_well_vdd | the tail filter's bypass PMOS with its n-well on vdd, which leaks into the filtered gate | `make tail-check` (the vco bench's preset-high-to-low frequency check at ss) |
+| tunewin_hysteresis_unit | the window comparator's lo hysteresis unit drawn at 620 um instead of 62 um | window_threshold (tunewin) |
 | missing_via4 | the via stack under each bank unit stops at Metal4 | lvs of vco_tune |
 | bit0_as_bit1 | band bit 0 sized like bit 1 in schematic and drawing alike | lsb_step of vco_tune |
 
@@ -159,7 +161,7 @@ complete them.
 | Folder | Contents |
 |---|---|
 | circuits/ | one leaf block a file, and the upper levels vco, mmd, pllfront and pll |
-| benches/ | the vco, model, loop, logic, flow, spur and noise command benches, block testbenches, the crossing runner, the coil model and bench support in pllbench/ |
+| benches/ | the vco, tunewin, model, loop, logic, flow, spur and noise command benches, block testbenches, the crossing runner, the coil model and bench support in pllbench/ |
 | benches/tb/ | the closed-loop testbench of the control logic around the model, and the reset test |
 | benches/dev/ | the development loop that swaps behavioural blocks for transistors one stage at a time |
 | rtl/ | the control logic, mash111.sv and its d_cosim wrapper |
