@@ -30,9 +30,10 @@ Each figure below names the bench that made it and its source: the real-number m
 block runs at that corner, the schematic, or the extracted layout of the drawn bank (vco_tune, the
 one drawn block). Every bench of the piafrac configuration simulates the bank's extraction with
 its parallel fingers merged and every wiring capacitor kept; the other blocks are schematics with
-estimated wire loads. Unless a row says otherwise, the figures come from the whole `signoff run`
-that `.ci/run` made in a fresh clone of commit 07919eb on 2026-12-23 (CI 07919eb), which also fed the
-integrator's [datasheet](doc/datasheet.md).
+estimated wire loads. Rows marked CI bb52f85 come from the whole `signoff run` that `.ci/run` made in a fresh clone
+of commit bb52f85 on 2026-12-24, with the window comparator and its lock detection; the others, from
+blocks that did not change, come from CI 07919eb on 2026-12-23, which also fed the integrator's
+[datasheet](doc/datasheet.md).
 
 | Figure | Value (tt / ss / ff) | Limit | Bench and source |
 |---|---|---|---|
@@ -49,25 +50,31 @@ integrator's [datasheet](doc/datasheet.md).
 | Phase noise at 1 MHz, in the loop | -107.2 / -106.7 / -107.8 dBc/Hz | | noise, estimate, extracted bank |
 | VCO free-running noise at 1 MHz (white part, slow part) | -113.8 (-118.0, -115.9) / -115.0 (-118.4, -117.7) / -112.8 (-117.6, -114.6) dBc/Hz | -117 dBc/Hz (plan, missed) | noise, estimate, extracted bank |
 | What the tail filter's resistor and the tail device each give alone at 1 MHz | -128.7 and -117.9 / -132.4 and -119.6 / -126.0 and -117.2 dBc/Hz | printed | noise, estimate |
-| Worst table hop, 163 hops over all 40 channels, settled within 25 kHz | 9.82 / 11.19 / 8.42 us | 20 us max | model |
-| Worst cold start to settled | 45.67 (ch 24) / 47.07 (ch 33) / 44.31 (ch 1) us | 60 us max | model |
-| Least closed-loop bandwidth | 0.904 / 0.969 / 0.861 MHz | 0.6 MHz min | model (linear loop, every band and channel) |
-| Greatest closed-loop bandwidth | 1.008 / 1.063 / 0.938 MHz | 1.5 MHz max | model |
-| Greatest peaking | 1.115 / 1.219 / 1.293 dB | 1.5 dB max | model |
-| Fractional spur, channel 0, 2 MHz offset | -88.2 / -89.2 / -85.0 dBc | -45 dBc max (stretch) | model |
-| Lock, two-run form | locked: spread 0.96 / 0.78 / 0.92 ps, drift -0.25 / -0.18 / -0.84 ps | within 10 ps, under 2 ps | loop, settling run (fitted VCO and divider) and three 40-cycle runs on transistors with the extracted bank |
+| Worst table hop, 163 hops over all 40 channels, settled within 25 kHz | 10.03 / 11.33 / 8.75 us | 20 us max | model (CI bb52f85) |
+| Worst cold start to settled, with the 2 us VCO step | 47.21 / 48.33 / 45.87 us | 60 us max | model (CI bb52f85) |
+| Least closed-loop bandwidth | 0.893 / 0.959 / 0.856 MHz | 0.6 MHz min | model (linear loop, every band and channel) (CI bb52f85) |
+| Greatest closed-loop bandwidth | 1.016 / 1.067 / 0.952 MHz | 1.5 MHz max | model (CI bb52f85) |
+| Greatest peaking | 1.121 / 1.226 / 1.298 dB | 1.5 dB max | model (CI bb52f85) |
+| Fractional spur, near-integer channel | -90.64 / -90.70 / -90.03 dBc | -45 dBc max (stretch) | model (CI bb52f85) |
+| Window comparator, largest distance of a switching point from its window end | 4.58 / 19.01 / 19.58 mV; 4.54 to 8.88 mV over 5 mismatch samples at tt | 30 mV max | tunewin, schematic (CI bb52f85) |
+| Window comparator, hysteresis lo / hi, delay at 50 mV overdrive, kick on C1, power | 8.88 / 8.85 mV, 53 to 96 ns, 3.9 uV, 10.5 uW at tt (8.4 to 9.3 mV, 42 to 110 ns, 3.7 to 5.5 uV, 8.9 to 12.6 uW over the corners) | 5 to 20 mV, under 0.1 mV, under 20 uW (plan) | tunewin, schematic (CI bb52f85) |
+| Least time from settling to the lock flag, over every run | 5.19 / 4.23 / 6.61 us | 0 us min | model, 245 runs a corner (CI bb52f85) |
+| Table hop with its entry two codes off (window fallback), settled | 49.21 / 46.74 / 44.64 us | 60 us max | model (CI bb52f85) |
+| Temperature hops, searched at one end and hopped at the other: inside / edge / outside the window | 24 / 2 / 14, 16 / 4 / 20, 4 / 2 / 34 hops; worst 10.37 / 10.23 / 8.95 us inside, every outside hop fell back and settled within 50.27 / 53.23 / 49.54 us | 20 us inside, 60 us outside | model (CI bb52f85) |
+| Longest settling from the loop's close, and the hold-off's margin over it | 10.16 / 11.11 / 8.73 us, 37.8 / 26.0 / 60.4 % over the 14.0 us hold-off | 20 % min (plan) | model (CI bb52f85) |
+| Lock, two-run form | locked: spread 0.828 / 0.589 / 1.084 ps, drift -0.752 / -0.436 / -1.312 ps | within 10 ps, under 2 ps | loop, settling run (fitted VCO and divider) and three 40-cycle runs on transistors with the extracted bank (CI bb52f85) |
 | Lock, 192 cycles with every block on transistors (one-off, tt only) | locked: spread 1.04 ps, drift +0.07 ps, settled 1.6158 ns (settling run 1.6173 ns), 6.02 mW, 33.3 CPU min for 287,993 steps | within 10 ps, under 2 ps | `python3 benches/dev/full_lock.py` in the environment of `signoff sim signoff/piafrac.toml loop --corner tt`, 2026-12-23, commit 409b02a, schematics with the extracted bank, from the loop bench's probe start ([Loop design failures](doc/failures/loop.md#whole-transistor-loop-from-the-probes-lock-point)) |
 | Settling run's start from its settled error | -45.6 / -41.9 / -47.5 ps | 40 ps (plan) | loop, settling run |
-| Power of all analog blocks in lock | 6.04 / 4.98 / 7.13 mW (vco_core 2.38 / 2.04 / 2.76, buffer 1.71 / 1.36 / 1.96) | 20 mW max (at tt) | loop, transistor twin run, a supply meter on each leaf |
-| Model against transistors, phase step | 5.60 / 5.09 / 4.12 % | 20 % max | loop, twin responses of the model and the transistors |
-| Model against transistors, frequency step | 6.02 / 4.62 / 3.50 % | 20 % max | loop, as above |
+| Power of all analog blocks in lock, the window comparator included | 6.047 / 4.981 / 7.138 mW | 20 mW max at tt | loop, transistor run (CI bb52f85) |
+| Model against transistors, phase step | 2.31 / 2.16 / 5.06 % | 20 % max | loop, twin responses of the model and the transistors (CI bb52f85) |
+| Model against transistors, frequency step | 3.00 / 4.82 / 6.57 % | 20 % max | loop, as above (CI bb52f85) |
 | Model's VCO against the loop's at the transistors' lock point | -0.55 / -0.69 / -2.17 MHz | printed | loop |
 | Static offset, transistors / model / difference | 1.6173 / 1.6236 ns / +6.3 ps, 1.6129 / 1.6144 ns / +1.4 ps, 1.6337 / 1.6327 ns / -1.0 ps | printed | loop (settling run and the model's own settling) |
 | Pump answer in the stepped runs, and its transfer slope near lock | 87.6 / 82.9 / 93.3 uA and 87.1 / 81.8 / 92.6 uA | within 10 % of each other | loop, schematic |
-| Logic bench failures, fault on an off-range reference, unknowns after reset | 0, raised, 0 | 0, raised, 0 | logic (Verilator around the model at the plan's values; Icarus) |
-| Worst setup slack, slow and fast Liberty corners, 5% derate | 0.659 ns | 0 ns min | flow, routed logic with the flow's own extraction |
-| Worst hold slack, as above | 0.107 ns | 0 ns min | flow |
-| Violations after detailed routing | 0 | 0 max | flow |
+| Logic bench failures (28 cases), fault on an off-range reference, unknowns after reset | 0, raised, 0 | 0, raised, 0 | logic (Verilator around the model at the plan's values; Icarus) (CI bb52f85) |
+| Worst setup slack, slow and fast Liberty corners, 5% derate | 0.667 ns | 0 ns min | flow, routed logic with the flow's own extraction (CI bb52f85) |
+| Worst hold slack, as above | 0.097 ns | 0 ns min | flow (CI bb52f85) |
+| Violations after detailed routing | 0 | 0 max | flow (CI bb52f85) |
 | vco_tune DRC errors, LVS, least-bit capacitance step | 0, match, 23.5 to 29.3 fF (23.5 at ff) | 0, match, 20 to 40 fF | signoff run of signoff/vco_tune.toml, Magic's extraction |
 
 Every row of the specification is met at every corner, the four rows of the lock detection
@@ -95,13 +102,14 @@ the model. `make loop`, `make vco` and `make model` copy the same plots from a `
 tt. The cold start is the model around the control RTL at tt, on the channel with the slowest cold
 start.
 
-CI 07919eb ended SIGNOFF PASS for piafrac (spec 22 of 22 items in 1,815 s, faults 3 of 3 in 351 s)
-and SIGNOFF PASS for vco_tune, with exit 0 after 38.0 minutes of wall time on 8 cores. Since the
-window comparator's rows were locked, CI ends SIGNOFF OPEN for piafrac: CI 71648dd passed 22 of 26
-spec items, every failing one on the pending list, and its faults 3 of 3, in 28.3 minutes on 8
-cores, and CI a11781b the same in 34.4 minutes on a slower run of the machine. Held to two
-cores, CI e3b7e19 passed the same way in 89.8 minutes and 175.4 CPU minutes, and the [CPU budget](doc/runs.md#cpu-budget) gives what each bench costs against the 180 CPU
-minutes that a machine of two cores allows (173.9 summed). The
+CI bb52f85, with the window comparator and its lock detection, ended SIGNOFF PASS for piafrac
+(spec 26 of 26 items in 1,390 s, faults 4 of 4 in 230 s) and SIGNOFF PASS for vco_tune, with exit 0
+after 30.8 minutes of wall time on 8 cores. Its benches took 187.7 CPU minutes and the whole run
+200.8, so the CI budget of 180 CPU minutes, which lets a machine of two cores land a change within
+120 minutes, is missed by an estimated 4 minutes on two cores (`ci_cpu_budget` in
+`signoff/pending`; the [CPU budget](doc/runs.md#cpu-budget) gives each bench's cost). The last
+two-core run, CI e3b7e19 before the window comparator, passed in 89.8 minutes and 175.4 CPU
+minutes. The
 [history of runs](doc/runs.md) gives every CI run, the release run and the failed runs, each with
 its commit, date, wall time and verdict, and the CPU of each bench.
 
@@ -113,10 +121,9 @@ the stock OpenROAD flow scripts at `$FLOW_HOME`, `make`, `g++`, Python 3.11 with
 in `requirements.txt`, the IHP SG13G2 PDK under
 `$PDK_ROOT`, and `signoff`, the sign-off command of this machine, which judges every figure against
 the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run
-ends `SIGNOFF PASS` for vco_tune and `SIGNOFF OPEN` for piafrac: every row that a built block
-measures is met. The items in `signoff/pending` are the project's own (the plan's free-running VCO
-noise, the crossing runs not yet repeated on the window comparator, the drawn VCO core and the
-quadrature variant), and they stay open.
+ends `SIGNOFF PASS` for vco_tune and for piafrac: every row of the specification is met. The items in `signoff/pending` are the project's own (the plan's free-running VCO
+noise, the crossing runs not yet repeated on the window comparator, the CI budget of 180 CPU
+minutes, the drawn VCO core and the quadrature variant), and they stay open.
 
 Three commands do the whole set-up and work on a fresh machine:
 

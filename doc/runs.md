@@ -40,6 +40,9 @@ failed stands in `signoff/pending` with its reason, and the run still exits 0.
 | Two cores, CI e3b7e19 | e3b7e19 | 2026-12-24, 02:06 to 03:36 | 89.8 min (5,386 s; spec 4,529 s, faults 678 s), held to cores 0 and 1 | SIGNOFF OPEN for piafrac (spec 22 of 26 items, the four open ones pending), SIGNOFF PASS for vco_tune, exit 0 |
 | CI a11781b | a11781b | 2026-12-24, 04:24 to 04:58 | 34.4 min (2,067 s; spec 1,622 s, faults 306 s) | SIGNOFF OPEN for piafrac (spec 22 of 26 items, the four open ones pending), SIGNOFF PASS for vco_tune, exit 0 |
 | CI 1a4f085 | 1a4f085 | 2026-12-24, 05:00 to 05:36 | 35.6 min (2,136 s; spec 1,670 s, faults 306 s) | SIGNOFF OPEN for piafrac (spec 22 of 26 items, the four open ones pending), SIGNOFF PASS for vco_tune, exit 0 |
+| Two cores, window comparator, first try | 8074c21 | 2026-12-24, 09:08 to 10:02 | stopped by hand after 54 min, held to cores 0 and 1 beside the six-core run below, to free the machine for the eight-core run | no verdict: stopped with the vco bench at three corners done and the loop bench at tt and ss running |
+| Six cores beside it, window comparator | 8074c21 | 2026-12-24, 09:08 to 09:53 | 44.3 min (2,658 s; spec 2,036 s, faults 388 s) on cores 2 to 7, 216.4 CPU min (12,818 s user, 168 s system) | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
+| CI bb52f85 | bb52f85 | 2026-12-24, 10:02 to 10:33 | 30.8 min (1,847 s; spec 1,390 s, faults 230 s), 200.8 CPU min (11,901 s user, 147 s system) | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
 
 The acceptance rows are the CI runs recorded when each stage of the work was accepted. Their
 records give the wall time and that CI passed, but neither the commit nor the last lines.
@@ -208,42 +211,58 @@ process: on this 8-core machine a step of the loop deck took 7.2 ms with the mac
 loaded and 9.7 ms with eight ngspice processes beside each other. Every later change that adds a
 bench or a configuration adds its line here.
 
-The bench lines come from `bench_cpu_min` (and `tail_check_cpu_min`) in the logs of two CI runs
-of a fresh clone with an empty HOME. The two-core run is CI e3b7e19, held to cores 0 and 1 by
-`taskset -c 0,1` with nothing else running on the machine: it is the run that the budget is judged
-on. The eight-core column is CI 71648dd, before the noise bench's 20 ns push runs and the flow's
-core count. The five lines below the benches are not printed by any bench: they were timed once
-with /usr/bin/time in a fresh clone of e3b7e19 held to core 7 while the two-core run held cores 0
-and 1. The unit tests there took 167 s of wall time for 18 s of CPU, against 17.4 s of wall time
-inside the two-core run; the cause of the wait was not looked into.
+The budget is judged on a two-core run of a fresh clone with an empty HOME, held to cores 0 and 1
+by `taskset -c 0,1` with nothing else on the machine. The last one is CI e3b7e19, before the window
+comparator. With the comparator, its bench, its fault and the lock cases of the model bench, the
+two-core run has not been repeated: its first try was stopped to free the machine for the eight-core
+run (the CI runs above). The column for CI bb52f85 is that eight-core run, where each bench
+carries some contention. The five lines below the benches are not printed by any bench: in the
+two-core column they were timed once with /usr/bin/time in a fresh clone of e3b7e19 held to core 7,
+and in the bb52f85 column they are the figures of runs outside CI named in the line.
 
-| Line | CPU min a corner, two-core run (tt / ss / ff) | Two-core run | Eight-core CI 71648dd |
-|---|---|---|---|
-| loop bench | 29.20 / 26.39 / 28.24 | 83.83 | 89.67 |
-| vco bench | 4.44 / 4.33 / 5.44 | 14.21 | 15.84 |
-| model bench | 4.77 / 4.84 / 5.36 | 14.97 | 16.57 |
-| model bench, fault chargepump_reference_width | 5.58 / 5.69 / 5.75 | 17.02 | 16.31 |
-| noise bench | 3.76 / 3.47 / 4.24 | 11.47 | 11.63 |
-| spur bench (3 corners, then 5 mismatch samples at tt) | 1.07 / 1.12 / 1.30; samples 1.32, 1.30, 1.39, 1.29, 1.09 | 9.88 | 9.65 |
-| flow bench (no corner) | 14.02 | 14.02 | 15.31 |
-| logic bench (no corner) | 0.02 | 0.02 | 0.02 |
-| logic bench, fault band_search_last_pair | 0.02 | 0.02 | 0.03 |
-| tail check on the clean copy (`make tail-check`) | 1.19 | 1.19 | 1.26 |
-| tail check, fault vco_bypass_well_vdd | 1.24 | 1.24 | 1.11 |
-| build (`make build`: lint, co-simulation, model, synthesis, layout of the bank) | 3.86 | 3.86 | not timed |
-| unit tests (`pytest tests`, 703 cases) | 0.31 | 0.31 | not timed |
-| fault band_search_last_pair's build (`make logic-sim` on the patched copy) | 1.31 | 1.31 | not timed |
-| vco_tune configuration (`signoff run signoff/vco_tune.toml`: DRC, LVS, extraction, spec, faults) | 0.40 | 0.40 | not timed |
-| packages (`apt-get` and `pip` in `.ci/run`) | 0.10 | 0.10 | not timed |
-| **Sum** | | **173.85** | 177.40 for the benches alone |
-| Whole run, user plus system time of `.ci/run` under /usr/bin/time | | **175.4** (10,402 s user, 120 s system) | 185.1 (10,973 s user, 131 s system) |
+| Line | CPU min a corner, two-core run e3b7e19 (tt / ss / ff) | Two-core run e3b7e19 | Eight-core CI 71648dd | Eight-core CI bb52f85, tt / ss / ff | CI bb52f85 |
+|---|---|---|---|---|---|
+| loop bench | 29.20 / 26.39 / 28.24 | 83.83 | 89.67 | 33.22 / 32.24 / 33.62 | 99.08 |
+| vco bench | 4.44 / 4.33 / 5.44 | 14.21 | 15.84 | 5.19 / 4.97 / 5.74 | 15.90 |
+| model bench | 4.77 / 4.84 / 5.36 | 14.97 | 16.57 | 5.92 / 5.71 / 6.67 | 18.30 |
+| model bench, fault chargepump_reference_width | 5.58 / 5.69 / 5.75 | 17.02 | 16.31 | 5.46 / 5.60 / 5.22 | 16.28 |
+| tunewin bench (3 corners, then 5 mismatch samples at tt) | | | | 0.18 / 0.13 / 0.14; samples 0.15, 0.16, 0.13, 0.17, 0.13 | 1.19 |
+| tunewin bench, fault tunewin_hysteresis_unit | | | | 0.14 / 0.16 / 0.12 | 0.42 |
+| noise bench | 3.76 / 3.47 / 4.24 | 11.47 | 11.63 | 3.54 / 3.49 / 3.63 | 10.66 |
+| spur bench (3 corners, then 5 mismatch samples at tt) | 1.07 / 1.12 / 1.30; samples 1.32, 1.30, 1.39, 1.29, 1.09 | 9.88 | 9.65 | 1.12 / 1.05 / 1.26; samples 1.18, 1.27, 1.16, 1.12, 1.06 | 9.22 |
+| flow bench (no corner) | 14.02 | 14.02 | 15.31 | 14.40 | 14.40 |
+| logic bench (no corner) | 0.02 | 0.02 | 0.02 | 0.04 | 0.04 |
+| logic bench, fault band_search_last_pair | 0.02 | 0.02 | 0.03 | 0.04 | 0.04 |
+| tail check on the clean copy (`make tail-check`) | 1.19 | 1.19 | 1.26 | 1.16 | 1.16 |
+| tail check, fault vco_bypass_well_vdd | 1.24 | 1.24 | 1.11 | 1.02 | 1.02 |
+| build (`make build`: lint, co-simulation, model, synthesis, layout of the bank) | 3.86 | 3.86 | not timed | not timed again | 3.86 (e3b7e19) |
+| unit tests (`pytest tests`) | 0.31 (703 cases) | 0.31 | not timed | 839 cases in 19.8 s of wall time on the merged tree | 0.33 |
+| fault band_search_last_pair's build (`make logic-sim` on the patched copy) | 1.31 | 1.31 | not timed | 1.96, timed on two cores beside other simulations | 1.96 |
+| vco_tune configuration (`signoff run signoff/vco_tune.toml`: DRC, LVS, extraction, spec, faults) | 0.40 | 0.40 | not timed | not timed again | 0.40 (e3b7e19) |
+| packages (`apt-get` and `pip` in `.ci/run`) | 0.10 | 0.10 | not timed | not timed again | 0.10 (e3b7e19) |
+| **Sum** | | **173.85** | 177.40 for the benches alone | | **194.36**, of which 187.71 for the benches |
+| Whole run, user plus system time of `.ci/run` under /usr/bin/time | | **175.4** (10,402 s user, 120 s system) | 185.1 (10,973 s user, 131 s system) | | 200.8 (11,901 s user, 147 s system) |
 
-The sum is 173.85 CPU minutes against 180, and the whole run's own CPU on two cores 175.4 (the
-difference is signoff's own work: netlists, the lock check, the fault copies). On eight cores the
-same benches take about 5% more CPU (177.4 against 167.9), since a step costs more with eight
-simulators beside each other, and the whole run there took 185.1 CPU minutes in 28.3 minutes of
-wall time. The margin on two cores is about 5 CPU minutes, so the next bench or configuration
-needs cuts of its own.
+The two-core sum of e3b7e19 was 173.85 CPU minutes against 180, and the whole run's own CPU on
+two cores 175.4 (the difference is signoff's own work: netlists, the lock check, the fault copies).
+On eight cores the same benches took about 5% more CPU in CI 71648dd (177.4 against 167.9) and the
+whole run 185.1 CPU minutes in 28.3 minutes of wall time.
+
+CI bb52f85 takes 187.7 CPU minutes for its benches on eight cores, 10.3 more than CI 71648dd. The
+benches that did not change (vco, noise, spur, tail check) take 38.0 there against 39.5 in 71648dd, so the machine ran at about
+the same speed. What grew:
+
+- The loop bench, 99.1 against 89.7. It takes exactly the same steps (55,586 in the twin run at
+  tt), and a step of the twin run costs 7.59 ms against 6.55, since the pll now holds the window
+  comparator's 34 transistors and two kit buffers on its outputs.
+- The model bench and its fault, 34.6 against 32.9: the comparator's runs (0.13 to 0.17 CPU min
+  a corner), the fall-off's rail count runs (0.17 to 0.20) and the 40-hop temperature sweep.
+- The tunewin bench and its fault, 1.6, which are new.
+
+Scaled by the 5% of eight cores against two, the benches would take about 178 CPU minutes on two
+cores and the table's sum about 184, an estimate rather than a run. The budget of 180 is therefore
+missed by about 4 CPU minutes: the item `ci_cpu_budget` in signoff/pending. The loop bench is the
+place to cut, since it carries half the budget and grew most.
 
 Before the cuts (CI 4c44f69 on eight cores) the three largest lines were the loop bench (31.4 /
 24.3 / 39.2, 94.9), the model bench with its pump fault (9.5 / 9.2 / 9.9 and about 9.1 to 9.6 a
