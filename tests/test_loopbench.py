@@ -3,8 +3,9 @@ import pytest
 
 from benches.pllbench import fit, loopdeck
 from benches.pllbench.loopbench import (FIT_SPAN, PULSE_LEAD, REFERENCE_BUFFER_DELAY, block_powers,
-                                        first_edge, lock_point, model_error, model_params, model_start,
-                                        read_step, reference_start, run_cost, settling_start)
+                                        first_edge, lock_point, loop_divider_delay, model_error,
+                                        model_params, model_start, read_step, reference_start, run_cost,
+                                        settling_start)
 from benches.pllbench.loopdeck import DeckError, Meter, metered_levels
 from benches.pllbench.phase import MeasurementError
 
@@ -274,25 +275,40 @@ def divider_trace(path, first_div, delay, f_vco=2.4e9, divide=25, count=4):
     write_ascii_raw(path, {"time": t, "v(div)": div, "v(tankp)": tank / 2, "v(tankn)": -tank / 2})
 
 
-def test_first_edge_gives_the_edge_and_the_delay(tmp_path):
+def test_first_edge_and_the_loop_divider_delay(tmp_path):
     # the tank rises at whole periods, so a divider edge 100 ps after one reads 100 ps
     period = 1 / 2.4e9
     first = 10 * period + 100e-12
     divider_trace(tmp_path / "first.raw", first, 100e-12)
-    edge, delay = first_edge(tmp_path / "first.raw", 0.6)
-    assert edge == pytest.approx(first, abs=2e-12)
-    assert delay == pytest.approx(100e-12, abs=2e-12)
+    assert first_edge(tmp_path / "first.raw", 0.6) == pytest.approx(first, abs=2e-12)
+    assert loop_divider_delay(tmp_path / "first.raw", 0.6) == pytest.approx(100e-12, abs=2e-12)
 
 
-def test_first_edge_needs_three_divider_edges(tmp_path):
+def test_the_delay_follows_the_divider_edge(tmp_path):
+    # a later edge reads a longer delay, not the tank's period less it
+    divider_trace(tmp_path / "first.raw", 10 / 2.4e9 + 300e-12, 300e-12)
+    assert loop_divider_delay(tmp_path / "first.raw", 0.6) == pytest.approx(300e-12, abs=2e-12)
+
+
+def test_first_edge_needs_one_divider_edge(tmp_path):
+    divider_trace(tmp_path / "first.raw", 5e-9, 100e-12, count=1)
+    assert first_edge(tmp_path / "first.raw", 0.6) == pytest.approx(5e-9, abs=2e-12)
+    divider_trace(tmp_path / "none.raw", 5e-9, 100e-12, count=0)
+    with pytest.raises(SystemExit, match="no edge"):
+        first_edge(tmp_path / "none.raw", 0.6)
+
+
+def test_loop_divider_delay_needs_three_divider_edges(tmp_path):
     divider_trace(tmp_path / "first.raw", 5e-9, 100e-12, count=2)
     with pytest.raises(SystemExit, match="2 edges"):
-        first_edge(tmp_path / "first.raw", 0.6)
+        loop_divider_delay(tmp_path / "first.raw", 0.6)
 
 
 def test_first_edge_of_a_missing_file_fails(tmp_path):
     with pytest.raises(Exception, match="no such file"):
         first_edge(tmp_path / "first.raw", 0.6)
+    with pytest.raises(Exception, match="no such file"):
+        loop_divider_delay(tmp_path / "first.raw", 0.6)
 
 
 def test_lock_point_solves_the_quadratic():

@@ -22,6 +22,7 @@ from pllbench import loopbench, loopdeck, ngspice, phase, raw, settle, vco  # no
 
 CYCLES = loopbench.SETTLE_CYCLES
 JOBS = 2
+FIRST_RUN = 40e-9          # three divider edges, for the divider delay that the settling run takes
 
 
 def window_figures(folder, vdd, n_avg, cycles, window=loopbench.WINDOW):
@@ -64,7 +65,7 @@ def main():
         first = work / "first"
         first_job = pool.submit(loopbench.timed_run,
                                 loopdeck.deck(header, netlist, vdd, code, vtune, channel,
-                                              loopbench.FIRST_RUN, None, "first.raw"), first, "first")
+                                              FIRST_RUN, None, "first.raw"), first, "first")
         f_high = vco.frequency(code, points[2], header, netlist, vdd, work / "fit")
         frequencies = [low_job.result(), f_tuned, f_high]
         first_job.result()
@@ -73,7 +74,8 @@ def main():
         print(f"VCO fit: {', '.join(f'{f / 1e6:.3f}' for f in frequencies)} MHz, Kvco {kvco / 1e6:.1f} MHz/V")
 
         # FIRST DIVIDER EDGE AND DIVIDER DELAY
-        t_div_first, divider_delay = loopbench.first_edge(first / "first.raw", threshold)
+        t_div_first = loopbench.first_edge(first / "first.raw", threshold)
+        divider_delay = loopbench.loop_divider_delay(first / "first.raw", threshold)
         print(f"first divider edge {t_div_first * 1e9:.3f} ns, divider delay {divider_delay * 1e12:.1f} ps")
 
         # LOCK POINT OF THE LOADED VCO, FROM THE TRANSISTOR PROBE

@@ -18,7 +18,9 @@ START_OFFSET = 40e-12
 FILTER_STEP = 0.02
 WINDOW = 32
 FIT_SPAN = 0.05
-FIRST_RUN = 40e-9
+# The run with the reference held ends past its first divider edge, which falls 4.4 to 4.6 ns after
+# the divider's release; the divider delay in the loop comes from the probe's later edges.
+FIRST_RUN = 16e-9
 REFERENCE_BUFFER_DELAY = 85e-12
 TRANSISTOR_STEP = 8e-12
 PULSE_LEAD = 1.5e-9         # charge windows open this far ahead of each reference edge
@@ -219,16 +221,28 @@ def transistor_run(header, netlist, vdd, code, vtune, n_avg, coefficients, folde
 
 # MODEL
 
-def first_edge(raw_path, threshold):
-    """(first divider edge, divider delay) of the run with the reference held (s). The delay is taken
-    from the VCO edge before each later divider edge, modulo a VCO period."""
+def divider_and_vco_edges(raw_path, threshold):
+    """Rising edges of the divider and of the tank's differential voltage in a loop deck's trace (s)."""
     trace = raw.read_raw(raw_path, ["v(div)", "v(tankp)", "v(tankn)"])
-    t_div = phase.rising_edges(trace["time"], trace["v(div)"], threshold)
-    t_vco = phase.rising_edges(trace["time"], trace["v(tankp)"] - trace["v(tankn)"], 0.0)
+    return (phase.rising_edges(trace["time"], trace["v(div)"], threshold),
+            phase.rising_edges(trace["time"], trace["v(tankp)"] - trace["v(tankn)"], 0.0))
+
+
+def first_edge(raw_path, threshold):
+    """First divider edge of the run with the reference held (s)."""
+    t_div = divider_and_vco_edges(raw_path, threshold)[0]
+    if len(t_div) < 1:
+        raise SystemExit(f"the divider gave no edge in {FIRST_RUN * 1e9:.0f} ns")
+    return float(t_div[0])
+
+
+def loop_divider_delay(raw_path, threshold):
+    """Divider delay in a loop deck's run (s): from the VCO edge before each divider edge after the
+    first, modulo a VCO period, over two edges or more."""
+    t_div, t_vco = divider_and_vco_edges(raw_path, threshold)
     if len(t_div) < 3:
-        raise SystemExit(f"the divider gave {len(t_div)} edges in {FIRST_RUN * 1e9:.0f} ns")
-    delays = [edge - t_vco[np.searchsorted(t_vco, edge) - 1] for edge in t_div[1:]]
-    return float(t_div[0]), float(np.mean(delays))
+        raise SystemExit(f"the divider gave {len(t_div)} edges, three needed for its delay")
+    return float(np.mean([edge - t_vco[np.searchsorted(t_vco, edge) - 1] for edge in t_div[1:]]))
 
 
 def reference_start(t_div_first, estimate):
@@ -437,10 +451,10 @@ def main(channel=CHANNEL):
         v_settle = settling_start(fit_coefficients, f_channel, vtune)
         print(f"settling run's start: {v_settle:.5f} V, where the fit gives the channel "
               f"({(v_settle - vtune) * 1e3:+.2f} mV from the tuned vtune)")
-        t_div_first, first_delay = first_edge(first / "first.raw", threshold)
+        t_div_first = first_edge(first / "first.raw", threshold)
         divider_delay, cpu["divider"] = divider_job.result()
         print(f"first divider edge {t_div_first * 1e9:.3f} ns; divider delay {divider_delay * 1e12:.1f} ps "
-              f"in its block run, {first_delay * 1e12:.1f} ps in the loop's first run")
+              "in its block run")
 
         # LOCK POINT OF THE LOADED VCO
         # In the VCO bench the tank drives a divider cell held at divide-by-2, in the loop the whole
@@ -452,12 +466,14 @@ def main(channel=CHANNEL):
         probe = transistor_run(header, netlist, vdd, code, vtune, n_avg, fit_coefficients, work / "probe",
                                source_edge, cycles=PROBE_CYCLES, channel=channel)
         costs["probe"] = probe["cost"]
+        loop_delay = loop_divider_delay(work / "probe" / "loop.raw", threshold)
         vco_offset = float(np.mean(probe["vco_offset"][PROBE_SKIP:]))
         coefficients = fit_coefficients + np.array([vco_offset, 0.0, 0.0])
         v_lock = lock_point(coefficients, f_channel, vtune)
         print(f"loop VCO against the VCO bench: {', '.join(f'{x / 1e6:+.3f}' for x in probe['vco_offset'])} "
               f"MHz by divider period, {vco_offset / 1e6:+.3f} MHz after the first {PROBE_SKIP}; "
-              f"lock point {v_lock:.5f} V ({(v_lock - vtune) * 1e3:+.2f} mV from the VCO bench)")
+              f"lock point {v_lock:.5f} V ({(v_lock - vtune) * 1e3:+.2f} mV from the VCO bench); "
+              f"divider delay {loop_delay * 1e12:.1f} ps in the loop")
 
         # TRANSISTOR RUNS AND SETTLING RUN, SIDE BY SIDE
         # One start near the lock point: the probe's lock point and its error estimate. The twin is
@@ -643,7 +659,7 @@ def main(channel=CHANNEL):
     print(f"lock_point_v = {v_lock:.5f}")
     print(f"settle_start_v = {v_settle:.5f}")
     print(f"divider_delay_ps = {divider_delay * 1e12:.1f}")
-    print(f"first_run_divider_delay_ps = {first_delay * 1e12:.1f}")
+    print(f"loop_divider_delay_ps = {loop_delay * 1e12:.1f}")
     print(f"tune_fit_cpu_min = {cpu['tune_and_fit']:.2f}")
     print(f"blocks_cpu_min = {cpu['blocks']:.2f}")
     print(f"divider_cpu_min = {cpu['divider']:.2f}")
