@@ -29,7 +29,10 @@ export FAST_LIB_FILES  = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+# Half of each bin for cells, not 0.60: every Metal1 pin lands on Metal2 by a
+# Via1, and at 0.60 the cells packed the middle of the core, where most of the
+# detailed router's Metal2 violations were. The core at 40% has the room.
+export PLACE_DENSITY    = 0.50
 
 # TIMING REPAIR
 # Hold is repaired to 100 ps above zero so that the routed parasitics, which
@@ -50,7 +53,8 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 
 # ROUTING
 # The stock tracks miss the cells' grid: 0.48 um in x and 0.42 um in y on
-# Metal1 to Metal5, and a 0.3 layer adjustment for the global router.
+# Metal1 to Metal5, and a 0.3 layer adjustment for the global router, 0.8 on
+# Metal2, which the cells' pins take (fastroute.tcl).
 export MAKE_TRACKS  = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
