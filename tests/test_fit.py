@@ -86,7 +86,7 @@ def test_quadratic_needs_three_points():
 # PLATEAU MEASURE
 
 def plateau_log(frequencies, count=fit.PLATEAU_COUNT, drift=0.0, missing=None):
-    times = fit.plateau_times(count)
+    times = [(30e-9 + 30e-9 * k, 50e-9 + 30e-9 * k) for k in range(len(frequencies))]
     lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
     for k, ((start, _), f) in enumerate(zip(times, frequencies)):
         half = count // 2
@@ -124,23 +124,6 @@ def test_plateau_dead_oscillator_fails():
     log = plateau_log([2.40e9, 2.42e9, 2.44e9]).replace("tankswing 9.3e-01", "tankswing 2.0e-03")
     with pytest.raises(FitError, match="did not start"):
         fit.plateau_frequencies(log)
-
-
-def test_vtune_steps_hold_through_each_measure():
-    points = fit.plateau_points(VDD)
-    times = fit.plateau_times()
-    pairs = np.array([float(x) for x in fit.vtune_pwl(points, times).split()]).reshape(-1, 2)
-    for (start, end), v in zip(times, points):
-        window = np.linspace(start - fit.PLATEAU_SETTLE + fit.RAMP_TIME, end, 50)
-        assert np.interp(window, pairs[:, 0], pairs[:, 1]) == pytest.approx(v)
-    assert points == pytest.approx([0.3, 0.6, 0.9])
-
-
-def test_plateau_deck_overrides_temperature_after_header():
-    deck = fit.plateau_deck("/h.spice", "/n.spice", VDD, 5, temp=105.0)
-    lines = deck.splitlines()
-    assert lines.index(".temp 105") > lines.index(".include /h.spice")
-    assert ".temp" not in fit.plateau_deck("/h.spice", "/n.spice", VDD, 5)
 
 
 # TEMPERATURE
@@ -243,28 +226,6 @@ def test_single_plateau_log():
         fit.plateau_frequencies(plateau_log([2.40e9, 2.42e9, 2.44e9]), plateaus=1)
     with pytest.raises(FitError, match=r"plateaus \[0\]"):
         fit.plateau_frequencies(log)
-
-
-def test_single_plateau_deck_measures_at_its_point():
-    deck = fit.plateau_deck("h.spice", "n.spice", VDD, 8, points=[VDD / 2])
-    start, stop = fit.plateau_times(plateaus=1)[0]
-    assert start == pytest.approx(fit.START_TIME)
-    assert f"pwl(0.0000e+00 {VDD / 2:.6f})" in deck
-    assert f".ic v(vtune)={VDD / 2:.4f}" in deck
-    assert "plateau 1" not in deck and f"{stop:.4e}" in deck
-
-
-def test_window_deck_starts_later_from_the_low_end():
-    deck = fit.plateau_deck("h.spice", "n.spice", VDD, 0)
-    low = fit.plateau_times(start_time=fit.START_TIME_LOW)
-    assert fit.START_TIME_LOW > fit.START_TIME
-    assert low[0][0] == pytest.approx(fit.START_TIME_LOW)
-    for k, (start, _) in enumerate(low):
-        assert f"meas tran p{k}first when v(tankp)=v(tankn) rise=1 td={start:.4e}" in deck
-    assert f"{low[-1][1]:.4e}" in deck
-    # started at vdd/2, the first plateau is measured from the shorter start
-    high_first = fit.plateau_deck("h.spice", "n.spice", VDD, 0, points=[VDD / 2, 0.9 * VDD])
-    assert f"rise=1 td={fit.START_TIME:.4e}" in high_first
 
 
 # RESTARTED PLATEAUS

@@ -14,20 +14,10 @@ ROOT = Path(__file__).resolve().parents[2]
 CODES = vco.CODES
 
 # VCO PLATEAUS
-# Each run starts up at one plateau and steps vtune to the next. Each step is a 1 ns ramp through a
-# 500 ohm source into the 0.5 pF of the loop's output section: with the 8 k of that section the
-# step alone would take about 30 ns to settle. The varactor bias taps and diffusions move at
-# start-up and after each step and recover with about 8 ns through their 10 k feeds. On the merged
-# bank (band 8 at tt, against 60 ns plateaus) a plateau read 30 ns after start-up is 0.11 to 0.17
-# MHz low, and one read 18 ns after a step 0.07 to 0.17 MHz low.
-START_TIME = 30e-9
-# A run that starts below vdd/2, where the varactors hold the most charge, settles 10 ns longer:
-# at ff, 105 C and 1.14 V band 0 read at 30 ns on 0.3 V still fell by 0.28 MHz between the halves
-# of its count, and from 40 ns on it held within 20 kHz.
-START_TIME_LOW = 40e-9
-# A plateau after a step is read 24 ns after it: at ff and 105 C band 15 read 18 ns after the step to
-# the window's high end still moved by 1.17e-4 between the halves of its count, and at 24 ns by 0.12e-4.
-PLATEAU_SETTLE = 24e-9
+# A step of vtune is a 1 ns ramp through a 500 ohm source into the 0.5 pF of the loop's output
+# section: with the 8 k of that section the step alone would take about 30 ns to settle. The
+# varactor bias taps and diffusions move at start-up and after each step and recover with about
+# 8 ns through their 10 k feeds, so each plateau is read from a restarted run (RESTARTED PLATEAUS).
 PLATEAU_COUNT = 8
 RAMP_TIME = 1e-9
 TUNE_SOURCE_OHM = 500
@@ -227,46 +217,6 @@ def plateau_points(vdd):
     return [low, vdd / 2, high]
 
 
-def plateau_times(count=PLATEAU_COUNT, plateaus=3, start_time=START_TIME):
-    """(start of measure, end of plateau) for each plateau; the first is measured from start_time."""
-    slowest = 1 / vco.F_SLOWEST
-    length = PLATEAU_SETTLE + (count + 2) * slowest
-    starts = [start_time - PLATEAU_SETTLE + k * length for k in range(plateaus)]
-    return [(start + PLATEAU_SETTLE, start + length) for start in starts]
-
-
-def vtune_pwl(points, times):
-    """pwl() of the tuning source: each plateau from its ramp until the next ramp."""
-    pairs = [(0.0, points[0])]
-    for k in range(1, len(points)):
-        edge = times[k - 1][1]
-        pairs += [(edge, points[k - 1]), (edge + RAMP_TIME, points[k])]
-    return " ".join(f"{t:.4e} {v:.6f}" for t, v in pairs)
-
-
-def plateau_deck(header, netlist, vdd, code, temp=None, count=PLATEAU_COUNT, points=None):
-    """Free-running VCO, loaded as in the loop, with vtune stepped through points in plateaus
-    (the window's low end, vdd/2 and its high end unless given).
-
-    temp overrides the header's temperature for the other end of the range. ngspice prints six
-    digits, which limit crossing times near 80 ns to 0.1 ps and a plateau to about 70 kHz, so the
-    two half-window spans are echoed in ps instead (10 fs).
-    """
-    points = plateau_points(vdd) if points is None else list(points)
-    times = plateau_times(count, len(points), START_TIME_LOW if points[0] < vdd / 2 else START_TIME)
-    lines = [
-        *vco.head(f"piafrac vco plateaus band {code}", header, netlist, vdd, code,
-                  "* vtune plateaus into the output section's capacitor",
-                  f"pwl({vtune_pwl(points, times)})", TUNE_SOURCE_OHM, temp),
-        *vco.load_lines(),
-        "",
-        vco.start_ic(vdd),
-        f".ic v(vtune)={points[0]:.4f}",
-        *counted_run(times, count),
-    ]
-    return "\n".join(lines)
-
-
 def counted_run(times, count):
     """The end of a counting deck: the tank saved on the VCO bench's step up to the end of the
     last window in times, then the measures of count_lines."""
@@ -286,7 +236,9 @@ def counted_run(times, count):
 
 def count_lines(times, count=PLATEAU_COUNT):
     """Measures of the control section: count cycles of each plateau from its start, its two
-    half-window spans echoed in ps, and the tank's swing from the first start to the last end."""
+    half-window spans echoed in ps, and the tank's swing from the first start to the last end.
+    ngspice prints six digits, which limit crossing times near 80 ns to 0.1 ps, so the spans are
+    echoed instead (10 fs)."""
     half = count // 2
     measures = []
     for k, (start, _) in enumerate(times):
@@ -341,18 +293,6 @@ def plateau_frequencies(log, count=PLATEAU_COUNT, plateaus=3):
     return frequencies
 
 
-def band_curve(header, netlist, vdd, code, work, temp, override=False, points=None):
-    """Frequencies at the plateaus (the window's ends and vdd/2 unless given); override sets temp
-    after the header's own."""
-    points = plateau_points(vdd) if points is None else list(points)
-    name = f"band{code:02d}_t{temp:g}" + ("" if len(points) == 3 else f"_p{len(points)}")
-    log = run(plateau_deck(header, netlist, vdd, code, temp if override else None, points=points),
-              work, name)
-    if abs(temperature_of(log) - temp) > 1e-6:
-        raise FitError(f"{name}: ngspice ran at {temperature_of(log):g} C, not {temp:g} C")
-    return plateau_frequencies(log, plateaus=len(points))
-
-
 # RESTARTED PLATEAUS
 # The model bench's plateaus come from two short runs instead. In steady state the cycle mean of
 # every net inside vco_tune equals its DC value, since each reaches the rest of the circuit only
@@ -386,7 +326,7 @@ def restart_ends(plateaus):
 
 
 def settling_deck(header, netlist, vdd, code, points, temp=None, raw_name="settling.raw"):
-    """The plateau deck's oscillator and loads from the plain start through points, each held
+    """Free-running VCO, loaded as in the loop, from the plain start through points, each held
     until its end in restart_ends, with every vector written for restart_states."""
     points = list(points)
     ends = restart_ends(len(points))
@@ -472,7 +412,7 @@ def restart_states(trace, ends, cycles=RESTART_CYCLES):
 
 
 def count_deck(header, netlist, vdd, code, vtune, restart, temp=None, count=PLATEAU_COUNT):
-    """The plateau deck's oscillator and loads with vtune held, restarted from a Restart,
+    """The settling deck's oscillator and loads with vtune held, restarted from a Restart,
     counting from RESTART_SETTLE as a plateau of plateau_frequencies. The run ends two of the
     restart's periods after the count's last edge would come, at the latest."""
     times = [(RESTART_SETTLE, RESTART_SETTLE + (count + 2) * restart.period)]

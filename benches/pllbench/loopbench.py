@@ -103,7 +103,7 @@ def model_blocks(header, netlist, vdd, temp, code, work):
     loop filter."""
     pump_figures = pump.measure_lock(header, netlist, vdd, work / "pump")
     band_curve = fit.quadratic(fit.plateau_points(vdd),
-                               fit.band_curve(header, netlist, vdd, code, work / "band", temp))
+                               fit.reference_curve(header, netlist, vdd, code, work / "band", temp)[0])
     filter_values = fit.loop_filter(header, netlist, vdd, code, work / "filter")
     return pump_figures, band_curve, filter_values
 

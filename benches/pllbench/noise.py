@@ -676,7 +676,7 @@ def channel_band(header, netlist, vdd, temp, target, work):
 
     code = vco.choose_band(target, at_mid)
     points = fit.plateau_points(vdd)
-    f0, f1, f2 = fit.quadratic(points, fit.band_curve(header, netlist, vdd, code, work / "curve", temp))
+    f0, f1, f2 = fit.quadratic(points, fit.reference_curve(header, netlist, vdd, code, work / "curve", temp)[0])
 
     def offset(v):
         return f0 + f1 * v + f2 * v**2 - target
