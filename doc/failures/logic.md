@@ -59,3 +59,9 @@ Run: logic scenario on commit e044a0c and on a scratch copy of it with PERSIST_C
 On commit 710447d, 600 written to HOLDOFF 1,400 cycles after the close made a cold start on channel 20 fault with cause 4, and made a table hop fall back and lock 56.78 us after the hop instead of 15.56 us; 4,095 written at the same point changed nothing, and the flag rose 1,473 cycles after the close while the register read 4,095. The sequencer compared its timer, which counts from the close, with the live register plus 511, so a value below the time already spent in WAIT_LOCK less 511 tripped the no-lock timeout on the next cycle, while lock_detect had already left its own hold-off. The sequencer now copies the register when the loop closes (preset falls) and gives the copy to lock_detect and to its own timeout, so a write acts from the next close. The logic bench's holdoff_at_close case writes 800 or 4,095 about 1,400 cycles after the close, each on a searched band and on a table hop; each attempt must lock at the value it closed with plus 128 cycles with no fault and no fallback, and the next hop must take the new value. 800 rather than 600, because a hop that took 600 raised the flag 43.9 kHz off in the model (the lock_frequency case fails at 25 kHz); 800 is still below 1,400 less 512, so a live compare ends the attempt at once. On the old RTL the case fails: the table hop that had taken 4,095 fell back after the write of 800 and locked 5,630 cycles after the close, and the searched band that had taken 4,095 faulted with cause 4.
 
 Run: logic scenario with holdoff_at_close on the RTL of commit 2564896 (the logic of 710447d) and on commit 5a5cdeb.
+
+## Detailed route spent most of the flow's CPU on Metal2 conflicts
+
+The flow bench took 14 to 15 CPU minutes in CI, most of it in the detailed router, whose iterations 1 and 2 each cost about as much as iteration 0 while about 620 Metal2 violations stood (1,854, 628, 618, 3 and 0 after iterations 0 to 4). After iteration 1 the report held 308 shorts and 125 spacings between two signal nets, nearly all in the middle of the rows and away from the power stripes, where one net's vertical through-route on Metal2 crossed another net's Via1 pin access or its short hop between pins. Every one of the 18,003 Metal1 pins lands on Metal2, yet the global router's uniform 30% adjustment left Metal2 as free as the other layers, so it routed 27% of Metal2's capacity and 1% of Metal4's. The other 183 markers were same-net spacings at 5 nm jogs that follow pins centred 5 nm off the 0.48 um track (nand2 A at 1.435 um), which come from the cells and were left alone. Metal2 is now reduced by 80% in the global route (fastroute.tcl), which moves most through-routes to Metal4, and the placement density is 0.50 instead of 0.60, which spreads the packed middle of the core. The violations after iterations 0 to 3 fell to 920, 110, 81 and 0, the route's CPU by more than half, and the slack rose from 0.6671 to 0.6942 ns (setup) and from 0.0971 to 0.1030 ns (hold); the routed wire grew from 161 to 175 mm. The Metal2 adjustment alone cut the route less and once needed an antenna diode and a second incremental route, so a later change to the logic can bring that second route back.
+
+Run: `python3 benches/flow.py` under `taskset -c 6,7` on a loaded machine, once each for the old setting (32.58 CPU min), the Metal2 adjustment alone (26.55) and both changes (17.96); `detailed_route -droute_end_iter 1` on the old setting's 5_1_grt.odb for the violation report.
