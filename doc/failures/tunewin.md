@@ -81,3 +81,8 @@ three times fails.
 
 Run: the tunewin bench's ramp and delay decks at tt, ss and ff and their mismatch samples, 35 decks
 under each setting (scratch runs outside signoff, schematic).
+## Bench time-out counted the wait for core tokens
+
+CI of commit c4e9b68 on eight cores ended SIGNOFF FAIL with spec ERROR: two of the five mismatch samples of the tunewin bench at tt had not finished after the bench's 10 minutes, so window_threshold_mismatch had no value for them. Each sample needs only about 0.35 CPU minutes, but each of its ngspice runs first waits for one of the machine's core tokens, and the loop bench's transistor runs held them. The machine ran at about half the speed of CI bb52f85 that day (the unchanged vco bench took 11.07 / 11.05 / 11.89 CPU minutes against 5.19 / 4.97 / 5.74), so a loop run held its token for 15 minutes or more, and sample 4 wrote its first deck at 17:54 and had no result by the time-out. The bench's time-out is now 60 minutes, which covers the longest run that can hold a token; its own work and its rows are unchanged.
+
+Run: `.ci/run` in a fresh clone of c4e9b68 with an empty HOME, 2026-12-24, 17:37 to 18:40 UTC, eight cores.
