@@ -550,13 +550,13 @@ the tail filter's resistor far below (-128.7 / -132.4 / -126.0 dBc/Hz alone). Th
 the reference as a 96 MHz crystal oscillator with a -150 dBc/Hz floor, which reaches the output in
 band at about -122 dBc/Hz (N squared, 28 dB), so a noisier reference adds to it.
 
-The control logic, routed by the stock OpenROAD flow (flow run, routed layout with the
-flow's own extraction, 5% derate):
+The control logic, routed by the stock OpenROAD flow (flow bench in CI of commit c4e9b68, routed
+layout with the flow's own extraction, 5% derate):
 
 | Figure | Value | Limit |
 |---|---|---|
-| Worst setup slack, slow corner (1.08 V, 125 C) | 0.667 ns (`modulator.p[0]` to port `p[0]`) | 0 ns min |
-| Worst hold slack, fast corner (1.32 V, -40 C) | 0.097 ns (port `pwdata[19]` to `registers.word[19]`) | 0 ns min |
+| Worst setup slack, slow corner (1.08 V, 125 C) | 0.694 ns (`modulator.p[0]` to port `p[0]`) | 0 ns min |
+| Worst hold slack, fast corner (1.32 V, -40 C) | 0.103 ns (port `pwdata[13]` to `registers.word[13]`) | 0 ns min |
 | Violations after detailed routing | 0 | 0 max |
 
 ## Power
@@ -611,7 +611,7 @@ whole IP with en low. With en low the buffer draws 28.5 nA (buffer.sp, tt blocks
 | vco_tune, the drawn bank with its varactors | 11,629 um2 | drawn, DRC and LVS clean (CI of commit 37aa02f) |
 | Loop filter capacitors C1, C2, C3 | about 70,200 um2 of cap_cmim plate, about 71,300 um2 with the kit's 0.6 um MIM spacing | estimate, not drawn |
 | Other large capacitors: VCO tail filter 56 pF, pump dump node 2.4 pF | about 38,900 um2 of plate | estimate, not drawn |
-| Control logic (piafrac_ctrl) | 89,145 um2 of cells (5,266 cells without fill, 766 of them flops) in a 203,391 um2 core, 44% utilisation | placed and routed by the stock OpenROAD flow (flow run) |
+| Control logic (piafrac_ctrl) | 91,016 um2 of cells (5,310 cells without fill, 766 of them flops) in a 203,391 um2 core, 45% utilisation | placed and routed by the stock OpenROAD flow (flow bench in CI of commit c4e9b68) |
 | Other analog blocks | not estimated | not drawn |
 | Coil | not part of the IP | |
 

@@ -198,12 +198,17 @@ own reports.
 
 | Cells (no fill) | Cell area | Utilisation | Worst setup | Worst hold | Route violations | Flow time |
 |---|---|---|---|---|---|---|
-| 5,266 (766 flops, 531 repair buffers, 239 clock buffers and inverters) | 89,145 um2 in a 203,391 um2 core | 44% | 0.667 ns, slow (`modulator.p[0]` to port `p[0]`) | 0.097 ns, fast (port `pwdata[19]` to `registers.word[19]`) | 0 | 9.2 min wall, 16.3 min CPU on 2 cores |
+| 5,310 (766 flops, 526 repair buffers, 285 clock buffers and inverters, 3 antenna diodes) | 91,016 um2 in a 203,391 um2 core | 45% | 0.694 ns, slow (`modulator.p[0]` to port `p[0]`) | 0.103 ns, fast (port `pwdata[13]` to `registers.word[13]`) | 0 | 7.8 min wall, 21.4 min CPU on 8 cores beside the other benches |
 
-These figures come from `signoff sim signoff/piafrac.toml flow` on commit 5a5cdeb, 2026-12-24,
-held to two cores (routed layout, the flow's own extraction), with the hold-off taken at the close,
-the clear of a cause-5 entry and the bound on winlo and winhi in. Corner by corner, the worst setup
-and hold slack are 0.667 and 0.253 ns at slow and 0.939 and 0.097 ns at fast. The run before them,
+These figures come from the flow bench in CI of commit c4e9b68, 2026-12-24 (routed layout, the
+flow's own extraction), with Metal2 reduced by 80% in the global route and a placement density of
+0.50 ([Logic design failures](failures/logic.md#detailed-route-spent-most-of-the-flows-cpu-on-metal2-conflicts)).
+Corner by corner, the worst setup and hold slack are 0.694 and 0.260 ns at slow and 0.955 and
+0.103 ns at fast. That CI run's machine ran at about half its usual speed, so its CPU minutes read
+high. Before that change, `signoff sim signoff/piafrac.toml flow` on commit 5a5cdeb held to two
+cores gave 5,266 cells (531 repair buffers, 239 clock buffers and inverters), 89,145 um2 (44%),
+and 0.667 and 0.253 ns at slow and 0.939 and 0.097 ns at fast, in 9.2 minutes of wall time and
+16.3 of CPU. The run before that,
 on commit e044a0c, gave 4,806 cells, 88,477 um2 in a 200,825 um2 core, and 0.664 / 0.256 ns at slow
 and 0.925 / 0.106 ns at fast in 13.9 CPU minutes. The synthesis script of `make synth`, run on both
 RTLs at the typical library, maps the new one to 4,118 cells against 4,046, 12 of them the flops of

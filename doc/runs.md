@@ -43,6 +43,9 @@ failed stands in `signoff/pending` with its reason, and the run still exits 0.
 | Two cores, window comparator, first try | 8074c21 | 2026-12-24, 09:08 to 10:02 | stopped by hand after 54 min, held to cores 0 and 1 beside the six-core run below, to free the machine for the eight-core run | no verdict: stopped with the vco bench at three corners done and the loop bench at tt and ss running |
 | Six cores beside it, window comparator | 8074c21 | 2026-12-24, 09:08 to 09:53 | 44.3 min (2,658 s; spec 2,036 s, faults 388 s) on cores 2 to 7, 216.4 CPU min (12,818 s user, 168 s system) | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
 | CI bb52f85 | bb52f85 | 2026-12-24, 10:02 to 10:33 | 30.8 min (1,847 s; spec 1,390 s, faults 230 s), 200.8 CPU min (11,901 s user, 147 s system) | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
+| Two cores, CPU cuts, first try | c4e9b68 | 2026-12-24, 17:04 to 17:28 | stopped by hand after 24 min, held to cores 0 and 1: the machine ran at about half its usual speed (the vco bench 8.88 / 8.48 CPU min at tt / ss against 4.44 / 4.33 in the two-core run of e3b7e19, the same 143,814 steps a corner) | no verdict: the vco bench at three corners done and the loop bench at tt running |
+| CI c4e9b68 | c4e9b68 | 2026-12-24, 17:37 to 18:40 | 62.5 min (spec 2,991 s, faults 483 s), 440.2 CPU min (26,161 s user, 252 s system) | SIGNOFF FAIL for piafrac (spec ERROR: two tunewin mismatch samples timed out waiting for core tokens), vco_tune not run, exit 2 |
+| CI 7d10c75 | 7d10c75 | 2026-12-24, 18:49 to 19:47 | 57.4 min (spec 2,646 s, faults 475 s), 396.3 CPU min (23,557 s user, 220 s system), with the machine at about 0.48 of CI bb52f85's speed | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
 
 The acceptance rows are the CI runs recorded when each stage of the work was accepted. Their
 records give the wall time and that CI passed, but neither the commit nor the last lines.
@@ -161,6 +164,19 @@ We note below what each run showed.
   samples 1.55 to 1.84, flow 19.27, logic 0.02 and 0.03 under its fault, tail check 1.71 clean
   and 1.54 under its fault: 227.9 for the benches against 167.9 in the two-core run.
 
+- CI c4e9b68, the CPU budget's cuts in. Every figure of every bench equals CI 7d10c75's below,
+  but two of the tunewin bench's five mismatch samples at tt had not finished when the bench's
+  10-minute time-out came, so window_threshold_mismatch had no value for them and spec ended in
+  ERROR. Their runs were waiting for core tokens that the loop bench's transistor runs held
+  ([Window comparator design failures](failures/tunewin.md#bench-time-out-counted-the-wait-for-core-tokens)).
+  Its faults passed 4 of 4.
+- CI 7d10c75, the tunewin bench's time-out at 60 minutes. Every row met: the model, tunewin, logic,
+  lock and power figures equal CI bb52f85's to the last digit; the agreement moved from 2.31 /
+  2.16 / 5.06 to 2.63 / 2.11 / 5.16 % (phase) and from 3.00 / 4.82 / 6.57 to 3.35 / 4.79 / 6.70 %
+  (frequency), with the loop's model on the restarted band curve; the jitter is 0.8575 / 0.8008 /
+  0.8690 ps; the flow's slack 0.6942 ns setup and 0.1030 ns hold. The machine ran at about 0.48 of
+  CI bb52f85's speed, which the CPU budget below takes into account.
+
 ### CPU of each bench in CI 07919eb
 
 | Bench | tt | ss | ff | Runs in CI, faults counted | CPU min in CI |
@@ -263,6 +279,45 @@ Scaled by the 5% of eight cores against two, the benches would take about 178 CP
 cores and the table's sum about 184, an estimate rather than a run. The budget of 180 is therefore
 missed by about 4 CPU minutes: the item `ci_cpu_budget` in signoff/pending. The loop bench is the
 place to cut, since it carries half the budget and grew most.
+
+### After the cuts of commits 565c6f2 to 7d10c75
+
+CI 7d10c75 ran on a machine at about half the speed of CI bb52f85, so its CPU minutes are given as
+printed and beside them divided by the slow-down that the unchanged work shows. The vco, model,
+spur and tunewin benches did the same runs with the same steps in both (the vco bench 143,814 steps
+a corner, the model bench's figures equal to the last digit) and took 93.11 CPU minutes against
+44.61, a factor of 2.087; a step of the loop's twin run, the same 55,586 steps, took 15.85 ms
+against 7.59 (2.09). The speed-adjusted column is that estimate, not a run.
+
+| Line | CI 7d10c75, tt / ss / ff | CI 7d10c75 | Divided by 2.087 | CI bb52f85 |
+|---|---|---|---|---|
+| loop bench | 66.97 / 65.67 / 72.27 | 204.91 | 98.2 | 99.08 |
+| vco bench | 10.13 / 10.10 / 11.05 | 31.28 | 15.0 | 15.90 |
+| model bench | 13.55 / 13.80 / 12.73 | 40.08 | 19.2 | 18.30 |
+| model bench, fault chargepump_reference_width | 11.76 / 11.82 / 11.68 | 35.26 | 16.9 | 16.28 |
+| tunewin bench, 3 corners and 5 samples | 0.240 / 0.244 / 0.202; samples 0.221, 0.304, 0.313, 0.369, 0.324 | 2.22 | 1.06 | 1.19 |
+| tunewin bench, fault tunewin_hysteresis_unit | 0.268 / 0.297 / 0.322 | 0.89 | 0.43 | 0.42 |
+| noise bench | 6.85 / 7.28 / 6.45 | 20.58 | 9.86 | 10.66 |
+| spur bench, 3 corners and 5 samples | 2.25 / 2.17 / 2.73; samples 2.52, 2.64, 2.45, 2.47, 2.30 | 19.53 | 9.36 | 9.22 |
+| flow bench | 17.01 | 17.01 | 8.15 | 14.40 |
+| logic bench and its fault | 0.08 and 0.08 | 0.16 | 0.08 | 0.08 |
+| **Benches** | | **371.9** | **178.2** | **187.71** |
+| build, `make build` in a fresh clone on two cores, nothing else running (17:29 UTC) | | 8.23 | 3.94 | 12.72 at the same speed for 58806bb (6.09 divided) |
+| **Whole run, user plus system time of `.ci/run`** | | **396.3** | **189.9** | 200.8 |
+
+At CI bb52f85's speed the benches would take about 178.2 CPU minutes on eight cores, 9.5 fewer,
+and the whole run about 190, 10.9 fewer. The loop bench saves less than its steps promise (0.9 of
+the 2.1 minutes that the shorter first run and band curve take out at that speed), since its
+share of the factor is an average. The flow bench gives the largest cut (8.2 against 14.4), then
+the build (3.9 against 6.1) and the noise bench (9.9 against 10.7). Scaled by the 5% that eight
+cores cost over two, the whole run comes to about 180 CPU minutes on two cores, at the budget with
+no margin; that is an estimate, and the two-core run that would judge it could not be made at the
+machine's speed that day, so `ci_cpu_budget` stays in signoff/pending. The wall time on eight cores,
+57.4 minutes as run, would be about 27.5 minutes at CI bb52f85's speed. The next cuts with most in
+them are the settling chain's 128-cycle short run (about 6 CPU minutes a corner together with the
+192-cycle run), the model bench, which the pump fault runs again at three corners, and the vco
+bench's 54 tuning-curve runs, whose settling the restarted plateaus of the model bench could take
+out.
 
 Before the cuts (CI 4c44f69 on eight cores) the three largest lines were the loop bench (31.4 /
 24.3 / 39.2, 94.9), the model bench with its pump fault (9.5 / 9.2 / 9.9 and about 9.1 to 9.6 a
@@ -915,6 +970,72 @@ flow bench counted the machine's cores for its detailed route (getconf), so unde
 started eight threads. Since commit b613be8 it takes the cores that the run may use as well. The
 flow bench alone under `taskset -c 0,1` then gave the same slack as on eight cores (0.6589 ns setup,
 0.1067 ns hold), no routing violation, in 14.32 CPU minutes, against 15.31 in CI 71648dd on eight.
+
+### Cuts after the window comparator (commits 565c6f2 to 511b761)
+
+Four changes, each the same work done more cheaply; no run and no check was removed. The runs
+below shared the 8-core machine with other benches and builds (load 2 to 8), which on this machine
+raises the CPU of the same work by up to a factor of two, so step counts and figures are the
+comparison and CPU minutes are given as printed.
+
+**Model build (565c6f2).** The step bench (Vtb_step) and the block cases of the unit tests
+(Vmodel_cases) are compiled at -O0. They run for seconds in a whole CI run, while their C++ took
+157 s and 364 s of CPU at -O2; at -O0 it took 72 s and 117 s. The step bench's 1,920-cycle run of
+the loop bench at tt took 0.88 s against 0.09 s with a byte-identical output, and the 51 tests that
+run both binaries 3.8 s against 1.9 s. The model bench's and the logic bench's testbench
+(Vtb_piafrac) stays at -O2: at -O0 its compile took 96 s against 290 s, but the logic bench ran in
+55 s against 5 s and the model bench runs it for about a minute a corner; at -O1 its compile took
+264 s against 242 s at -O2 (both on cores 2 to 5). Keeping its object files for the logic fault's
+rebuild saves nothing, since every one of its 31 files was compiled again.
+`make build` in fresh clones side by side, commit 58806bb held to cores 0 and 1 and commit c4e9b68
+to cores 2 and 3, nothing else on the machine (2026-12-24, 17:29 UTC): 763 s of CPU (737.9 s user,
+25.3 s system) in 434 s of wall time before, 494 s (471.0 s user, 23.5 s system) in 283 s after.
+The build line of the CPU table had carried 3.86 minutes, timed on e3b7e19 before the window
+comparator's model and cases; the old build now takes 12.7.
+
+**Loop bench's first run (7cbb824).** The run with the reference held now ends at 16 ns, past the
+first divider edge (7.71 to 8.15 ns in the loop bench's runs on channels 0 and 39, 8.00 and 5.85 ns
+at ss_cold and ff_hot, below), instead of 40 ns: 2,030 steps against 5,030 at tt. Its deck is
+otherwise the same, and the first divider edge came out at 7.91020444 ns in both. The divider delay
+in the loop, printed only, is now read from the probe's later edges (`loop_divider_delay_ps`,
+332.0 ps at tt) instead of the first run's two later edges (332.4 ps); the block run gives 331.6 ps.
+
+**Flow (9313888).** The global route now reduces Metal2's capacity by 80% and placement packs each
+bin to 0.50 instead of 0.60, which took the detailed router's violations after iterations 0 to 3
+from 1,854, 628, 618 and 3 to 920, 110, 81 and 0 ([Logic design failures](failures/logic.md#detailed-route-spent-most-of-the-flows-cpu-on-metal2-conflicts)).
+`python3 benches/flow.py` under `taskset -c 6,7`, one run a setting on the loaded machine:
+
+| Setting | bench_cpu_min | Global route CPU | Detailed route CPU | Setup / hold slack | Route violations |
+|---|---|---|---|---|---|
+| Old (58806bb) | 32.58 | 228 s | 1,454 s | 0.6671 / 0.0971 ns | 0 |
+| Metal2 at 0.8 alone | 26.55 | 173 s | 1,228 s, and a second route of 3.1 CPU min after an antenna diode | 0.6718 / 0.1046 ns | 0 |
+| Metal2 at 0.8 and density 0.50 (adopted) | 17.96 | 194 s | 665 s | 0.6942 / 0.1030 ns | 0 |
+| The adopted setting again, lighter load | 20.18 | | | 0.6942 / 0.1030 ns | 0 |
+
+The routed wire grows from 161 to 175 mm. The two changes were not run apart at density 0.50.
+
+**Band curve of the loop and noise benches (511b761).** Both benches took the channel's band over
+the window from the plain plateau deck, 12,895 steps. They now take it as the model bench does,
+from a settling run and one restarted count run a plateau (`fit.reference_curve`), about 4,000
+steps; the plain plateau deck, which nothing else ran, is gone. Noise bench at tt: 87,123 steps
+against 95,693, jitter 0.8575 ps against 0.8569 ps (b201bcc) and the VCO's free-running noise at
+1 MHz -113.49 dBc/Hz, unchanged. Loop bench at tt: band 7 reads f0 2397.854 MHz, f1 64.534 MHz/V,
+f2 -6.450 MHz/V2 against 2398.041, 63.565 and -5.539, and the model's start moves from 0.70319 to
+0.70239 V, where its Kvco is 55.5 MHz/V against 55.8. That run also held the tune cut below, which
+moves the transistor runs, so its agreement figures (2.69 and 3.33 %) are not those of the adopted
+code; CI 7d10c75 gives those (2.63 / 2.11 / 5.16 % and 3.35 / 4.79 / 6.70 %).
+
+Tried and not kept:
+
+- The tune's precise runs counting after 60 ns instead of 80 ns (band 7 at its tuned vtune read
+  1.2 kHz below the 80 ns run, and 29 kHz below after 40 ns, against the tune's 20 kHz). At tt the
+  settling run's start moved by 0.02 mV and its fit's low point by 24 kHz, and the settling run's
+  drift from -0.752 to -1.027 ps, against a tenth of its margin of 0.125 ps, so it was taken out
+  again.
+- A probe of 6 cycles instead of 8: the probe's pump answer needs three cycles past the four it
+  skips, and the bench stopped there.
+- OpenMP's passive wait policy on the flow: 34.54 against 35.00 CPU minutes under the same load,
+  the same slack; the router's threads were not spinning.
 
 ## Release run
 
