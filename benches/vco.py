@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from pllbench import fit  # noqa: E402
 from pllbench import vco  # noqa: E402
 from pllbench import ngspice  # noqa: E402
 from pllbench.ngspice import bench_env  # noqa: E402
@@ -29,13 +30,13 @@ def curves_plot(path, curves, vdd, corner, view):
 
 
 def main():
-    header, netlist, work, corner, vdd, _temp = bench_env()
+    header, netlist, work, corner, vdd, temp = bench_env()
     work.mkdir(parents=True, exist_ok=True)
 
     # TUNING CURVES
     view = vco.bank_view(netlist)
     print(f"vco_tune netlist: {view}")
-    curves = vco.tuning_curves(header, netlist, vdd, work / "curves")
+    curves = fit.tuning_curves(header, netlist, vdd, temp, work / "curves")
     near = vco.nearest_band(curves, vdd)
 
     # GAIN, CORE POWER AND THE TAIL NODE'S MEAN

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -318,7 +320,7 @@ def test_bank_view(tmp_path):
 
 # TAIL PUSHING AND GATE FILTER
 
-from benches.pllbench import vco  # noqa: E402
+from benches.pllbench import fit, vco  # noqa: E402
 
 
 def tail_log(f=2.44e9, count=32, swing=0.93, gate=(0.463714, 0.0170021, -0.000968, -2.2), tail=0.3356):
@@ -492,7 +494,11 @@ def run_bench(monkeypatch, tmp_path, capsys, tail):
     monkeypatch.setattr(bench, "bench_env", lambda: BenchEnv("h", "n", tmp_path, "tt", VDD, 27.0))
     monkeypatch.setattr(bench.vco, "bank_view", lambda netlist: "extracted")
     curves = fine(bands())
-    monkeypatch.setattr(bench.vco, "tuning_curves", lambda *args, **kw: curves)
+
+    def tuning_curves(header, netlist, vdd, temp, work):
+        assert (header, netlist, vdd, temp) == ("h", "n", VDD, 27.0)
+        return curves
+    monkeypatch.setattr(bench.fit, "tuning_curves", tuning_curves)
     monkeypatch.setattr(bench.vco, "gain_and_core", lambda *args, **kw: {
         "kvco_hz_per_v": 60 * MHZ, "power_w": 2.4e-3, "tail_mean_v": 0.3356})
     monkeypatch.setattr(bench.vco, "tail_figures", tail)
@@ -612,23 +618,159 @@ def test_transient_decks_take_klu():
         assert ".options sparse" not in deck
 
 
-def test_tuning_curves_take_the_short_runs(monkeypatch, tmp_path):
-    calls = []
-    truth = fine(bands(), codes=(0, 7, 15))
+# TUNING CURVES FROM RESTARTED PLATEAUS
 
-    def fake(code, vtune, header, netlist, vdd, work, settle=vco.SETTLE_TIME, count=vco.COUNT,
-             span=False):
-        calls.append((code, round(vtune, 3), settle, count, span))
-        vtunes, frequencies = truth[code]
-        return float(np.interp(vtune, vtunes, frequencies))
-    monkeypatch.setattr(vco, "frequency", fake)
-    curves = vco.tuning_curves("h", "n", VDD, tmp_path)
-    assert {call[2:] for call in calls} == {(vco.CURVE_SETTLE_TIME, vco.CURVE_COUNT, True)}
-    assert vco.CURVE_SETTLE_TIME == pytest.approx(10e-9) and vco.CURVE_COUNT == 8
-    # bands 0 and 15 and the band nearest 2.44 GHz get five points, each band and point run once
-    near = vco.nearest_band(curves, VDD)
-    assert sorted(code for code in curves if len(curves[code][0]) == 5) == sorted({0, 15, near})
-    assert len(calls) == len(set(calls)) == 13 * 3 + 3 * 5
+def marker(code, k):
+    """A net of the settling run's state at band code and plateau k: square in the code, so that
+    a state interpolated from the wrong reference bands misses."""
+    return code ** 2 + 0.01 * k
+
+
+def interpolated_marker(code, k):
+    low = max(c for c in fit.REFERENCE_BANDS if c <= code)
+    high = min(c for c in fit.REFERENCE_BANDS if c >= code)
+    share = 0.0 if high == low else (code - low) / (high - low)
+    return (1 - share) * low ** 2 + share * high ** 2 + 0.01 * k
+
+
+def truth(code, vtune, top=2602 * MHZ):
+    return top - 22 * MHZ * code + 60 * MHZ * (vtune - VDD / 2) - 8 * MHZ * (vtune - VDD / 2) ** 2
+
+
+def vtune_held(deck):
+    return float(deck.split("vtunesrc vtunesrc 0 ")[1].split()[0])
+
+
+def ic_of(deck, node):
+    values = [float(line.split("=")[1]) for line in deck.splitlines() if line.startswith(f".ic v({node})=")]
+    assert len(values) == 1, node
+    return values[0]
+
+
+def fake_curve_runs(monkeypatch, top=2602 * MHZ, temp=27.0, count_log=None, trace_of=None):
+    """fit.run and fit.raw.read_raw standing in for ngspice: a settling run writes a trace whose
+    marker net gives its band and plateau, and a count run reads truth at its band and vtune.
+    Returns the list of (name, deck) run."""
+    runs = []
+    settling = {}
+
+    def run(deck, work, name):
+        runs.append((name, deck))
+        title = deck.splitlines()[0]
+        log = f"Doing analysis at TEMP = {temp:.6f} and TNOM = 27.000000\n"
+        if title.startswith("piafrac vco settling run band "):
+            raw_name = deck.split("write ")[1].split()[0]
+            settling[raw_name] = deck
+            (work / raw_name).write_bytes(b"")
+            return log
+        assert title.startswith("piafrac vco count band ")
+        code = int(title.split()[-1])
+        vtune = vtune_held(deck)
+        f = truth(code, vtune, top)
+        half = fit.PLATEAU_COUNT // 2
+        lines = log + f"plateau 0 {half / f * 1e12:.6f} {half / f * 1e12:.6f}\ntankswing 9.3e-01\n"
+        return lines if count_log is None else count_log(code, vtune, lines)
+
+    def read_raw(path):
+        deck = settling[Path(path).name]
+        code = int(deck.splitlines()[0].split()[-1])
+        pairs = np.array([float(x) for x in deck.split("pwl(")[1].split(")")[0].split()]).reshape(-1, 2)
+        ends = fit.restart_ends(len(pairs) // 2 + 1)
+        time = np.arange(0, ends[-1] + 1e-12, 4e-12)
+        coil = -np.sin(2 * np.pi * 2.4e9 * time)
+        plateau = np.searchsorted(ends, time, side="right").clip(max=len(ends) - 1)
+        trace = {"time": time, "v(tankp)": 0.6 + 0.5 * coil, "v(tankn)": 0.6 - 0.5 * coil,
+                 "v(xcoil.mid)": 0.6 - 0.5 * coil, f"v({fit.TUNE_NETS}sp0)": np.full_like(time, 0.86),
+                 "v(vtune)": np.interp(time, pairs[:, 0], pairs[:, 1]),
+                 "v(marker)": marker(code, plateau)}
+        return trace if trace_of is None else trace_of(code, trace)
+
+    monkeypatch.setattr(fit, "run", run)
+    monkeypatch.setattr(fit.raw, "read_raw", read_raw)
+    return runs
+
+
+def bits_of(deck):
+    return [int(line.split()[2] == "vdd") for k in range(4) for line in deck.splitlines()
+            if line.startswith(f"rband{k} b{k} ")]
+
+
+@pytest.mark.parametrize("top, near", [(2602 * MHZ, 7), (2660 * MHZ, 10)])
+def test_tuning_curves_count_every_point_from_a_restart(monkeypatch, tmp_path, top, near):
+    runs = fake_curve_runs(monkeypatch, top)
+    curves = fit.tuning_curves("h", "n", VDD, 27.0, tmp_path)
+    fine_points = vco.curve_points(VDD, True)
+    assert vco.nearest_band(curves, VDD) == near
+    # one settling run a reference band, through the five fine points
+    settling = [(name, deck) for name, deck in runs if name.endswith("_settling")]
+    assert sorted(int(deck.splitlines()[0].split()[-1]) for _, deck in settling) == list(fit.REFERENCE_BANDS)
+    for _, deck in settling:
+        pwl = [float(x) for x in deck.split("pwl(")[1].split(")")[0].split()][1::2]
+        assert sorted(set(np.round(pwl, 6))) == pytest.approx(fine_points)
+    # one count a band and point, at the band's own code: five points for bands 0, 15 and the
+    # nearest band, the window's ends and vdd/2 for the others
+    counts = [(int(deck.splitlines()[0].split()[-1]), vtune_held(deck), deck)
+              for name, deck in runs if not name.endswith("_settling")]
+    assert len(runs) == len({name for name, _ in runs}) == 4 + 13 * 3 + 3 * 5
+    assert len({(code, round(v, 6)) for code, v, _ in counts}) == len(counts) == 13 * 3 + 3 * 5
+    for code in range(CODES):
+        vtunes = sorted(v for c, v, _ in counts if c == code)
+        expected = fine_points if code in (0, 15, near) else vco.curve_points(VDD)
+        assert vtunes == pytest.approx(expected)
+        assert curves[code][0] == pytest.approx(expected)
+        assert curves[code][1] == pytest.approx([truth(code, v, top) for v in expected], abs=1e3)
+    for code, vtune, deck in counts:
+        assert bits_of(deck) == [(code >> k) & 1 for k in range(4)]
+        # the state of the same point, the band's own or interpolated between its references
+        k = int(np.argmin(np.abs(np.array(fine_points) - vtune)))
+        assert ic_of(deck, "vtune") == pytest.approx(vtune, abs=1e-6)
+        assert ic_of(deck, "marker") == pytest.approx(interpolated_marker(code, k), abs=1e-6)
+    # band 7's state at vdd/2 lies between bands 5 and 10, not 0 and 15
+    assert interpolated_marker(7, 2) == pytest.approx(55.02)
+
+
+def test_tuning_curves_fail_on_a_missing_or_garbled_input(monkeypatch, tmp_path):
+    def garbled(code, vtune, log):
+        return log.replace("plateau 0 ", "plateau 0 x") if code == 9 else log
+    fake_curve_runs(monkeypatch, count_log=garbled)
+    with pytest.raises(fit.FitError, match="garbled"):
+        fit.tuning_curves("h", "n", VDD, 27.0, tmp_path)
+
+    def missing(code, vtune, log):
+        return log.replace("tankswing", "swing") if code == 15 else log
+    fake_curve_runs(monkeypatch, count_log=missing)
+    with pytest.raises(fit.FitError, match="no swing"):
+        fit.tuning_curves("h", "n", VDD, 27.0, tmp_path)
+
+    def no_coil(code, trace):
+        if code == 10:
+            del trace["v(xcoil.mid)"]
+        return trace
+    fake_curve_runs(monkeypatch, trace_of=no_coil)
+    with pytest.raises(fit.FitError, match="no v\\(xcoil.mid\\)"):
+        fit.tuning_curves("h", "n", VDD, 27.0, tmp_path)
+
+    def no_marker(code, trace):
+        if code == 10:
+            del trace["v(marker)"]
+        return trace
+    fake_curve_runs(monkeypatch, trace_of=no_marker)
+    with pytest.raises(fit.FitError, match="not of band 10"):
+        fit.tuning_curves("h", "n", VDD, 27.0, tmp_path)
+
+    # a log at another temperature than the corner's
+    fake_curve_runs(monkeypatch, temp=105.0)
+    with pytest.raises(fit.FitError, match="ran at 105 C, not 27 C"):
+        fit.tuning_curves("h", "n", VDD, 27.0, tmp_path)
+    fake_curve_runs(monkeypatch)
+    with pytest.raises(fit.FitError, match="fine bands"):
+        fit.tuning_curves("h", "n", VDD, 27.0, tmp_path, fine_codes=(0, 16))
+
+
+def test_curve_indices_pick_the_fine_points():
+    assert fit.curve_indices(VDD, False) == [0, 2, 4]
+    assert fit.curve_indices(1.14, False) == [0, 2, 4]
+    assert fit.curve_indices(VDD, True) == [0, 1, 2, 3, 4]
 
 
 def test_tune_searches_the_bands_with_the_short_runs(monkeypatch, tmp_path):

@@ -1,6 +1,7 @@
 import math
 import re
 import resource
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
@@ -441,11 +442,10 @@ def count_frequency(header, netlist, vdd, code, vtune, restart, work, name, temp
     return plateau_frequencies(_checked(log, temp, name), plateaus=1)[0]
 
 
-def reference_curve(header, netlist, vdd, code, work, temp, override=False):
-    """A reference band over the window: (frequencies, Restarts) at the plateau points,
-    from a settling run and one count run a plateau (RESTARTED PLATEAUS)."""
+def settled_restarts(header, netlist, vdd, code, points, work, temp, override=False):
+    """Restarts of a band at points (V), from one settling run through them (RESTARTED
+    PLATEAUS); its waveform is deleted once read."""
     work = Path(work)
-    points = plateau_points(vdd)
     name = f"band{code:02d}_t{temp:g}"
     raw_name = f"{name}_settling.raw"
     log = run(settling_deck(header, netlist, vdd, code, points, temp if override else None, raw_name),
@@ -453,6 +453,16 @@ def reference_curve(header, netlist, vdd, code, work, temp, override=False):
     _checked(log, temp, f"{name}_settling")
     states = restart_states(raw.read_raw(work / raw_name), restart_ends(len(points)))
     (work / raw_name).unlink()
+    return states
+
+
+def reference_curve(header, netlist, vdd, code, work, temp, override=False):
+    """A reference band over the window: (frequencies, Restarts) at the plateau points,
+    from a settling run and one count run a plateau (RESTARTED PLATEAUS)."""
+    work = Path(work)
+    points = plateau_points(vdd)
+    name = f"band{code:02d}_t{temp:g}"
+    states = settled_restarts(header, netlist, vdd, code, points, work, temp, override)
     frequencies = [count_frequency(header, netlist, vdd, code, vtune, restart, work, f"{name}_count{k}",
                                    temp, override)
                    for k, (vtune, restart) in enumerate(zip(points, states))]
@@ -482,8 +492,9 @@ def rail_frequencies(header, netlist, vdd, code, states, work, temp, override=Fa
 
 
 def interpolated_restart(code, references):
-    """Restart of a band at vdd/2 from those of the reference bands (code to Restart): the state
-    of interpolated_state and the period interpolated as its voltages are."""
+    """Restart of a band at a plateau point from those of the reference bands at the same point
+    (code to Restart): the state of interpolated_state and the period interpolated as its
+    voltages are."""
     codes = sorted(references)
     low = max((c for c in codes if c <= code), default=None)
     high = min((c for c in codes if c >= code), default=None)
@@ -495,8 +506,9 @@ def interpolated_restart(code, references):
 
 
 def interpolated_state(code, references):
-    """Restart state of a band at vdd/2 from those of the reference bands (code to state): each
-    node's voltage interpolated linearly in the code between the references on either side. The
+    """Restart state of a band at a plateau point from those of the reference bands at the same
+    point (code to state): each node's voltage interpolated linearly in the code between the
+    references on either side. The
     switch nets of each bank bit come from the nearest reference whose bit is set alike, since
     the bit's switch, not the code, sets how they swing."""
     codes = sorted(references)
@@ -520,6 +532,76 @@ def interpolated_state(code, references):
             raise FitError(f"no reference band sets bit {k} as band {code} does")
         state[node] = references[min(alike, key=lambda c: (abs(c - code), c))][node]
     return state
+
+
+# VCO BENCH CURVES
+# The VCO bench's tuning curves come from restarted plateaus too, every band and point counted on
+# its own at its own bank code. The reference bands' settling runs go through the five points of
+# the fine curve, so that every point a band may need has a state: the end bands and the band
+# nearest 2.44 GHz count all five, the others the window's ends and vdd/2 (fine points 0, 2 and
+# 4). The reference bands count from their own states, the others from states interpolated
+# between the reference bands on either side at the same point. Runs from the plain start,
+# counted after 10 ns, read low since the varactor diffusions recover from the start through
+# their 10 k feeds, and their 54 runs took 105,084 of the bench's 143,814 steps. Extracted bank,
+# tt: the 4 settling and 54 count runs take 52,915 steps, and against plain starts counted over
+# 64 cycles after 80 ns, bands 2, 7, 8 and 13 (interpolated, ten points) read within 0.06 MHz,
+# where the runs from the plain start read 1.6 to 2.3 MHz low.
+CURVE_JOBS = 2          # runs at a time, as the tail runs take them
+
+
+def curve_indices(vdd, fine):
+    """Indices into the fine curve's points (vco.curve_points) of a curve's points."""
+    every = vco.curve_points(vdd, True)
+    indices = []
+    for v in vco.curve_points(vdd, fine):
+        match = np.flatnonzero(np.isclose(every, v, rtol=0, atol=1e-9))
+        if match.size != 1:
+            raise FitError(f"vtune {v:.4f} V is not one of the fine curve's points")
+        indices.append(int(match[0]))
+    return indices
+
+
+def tuning_curves(header, netlist, vdd, temp, work, fine_codes=(0, CODES - 1), jobs=CURVE_JOBS):
+    """Frequencies of every band over the pump window, {code: (vtunes, frequencies)}, from
+    restarted plateaus (VCO BENCH CURVES), jobs runs at a time.
+
+    The bands of fine_codes and the band nearest 2.44 GHz at vdd/2 get the five points of the fine
+    curve, the others three. temp (C) is the corner's, which every log must state.
+    """
+    work = Path(work)
+    points = vco.curve_points(vdd, True)
+    coarse = curve_indices(vdd, False)
+    fine = curve_indices(vdd, True)
+    if not set(fine_codes) <= set(range(CODES)):
+        raise FitError(f"fine bands {sorted(fine_codes)} outside 0 to {CODES - 1}")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        settling = {code: pool.submit(settled_restarts, header, netlist, vdd, code, points, work, temp)
+                    for code in REFERENCE_BANDS}
+        states = {code: job.result() for code, job in settling.items()}
+
+        def restart(code, k):
+            if code in states:
+                return states[code][k]
+            return interpolated_restart(code, {c: restarts[k] for c, restarts in states.items()})
+
+        def counts(code, indices):
+            return {k: pool.submit(count_frequency, header, netlist, vdd, code, points[k], restart(code, k),
+                                   work, f"band{code:02d}_t{temp:g}_p{k}_count", temp)
+                    for k in indices}
+
+        jobs_by_band = {code: counts(code, fine if code in fine_codes else coarse) for code in range(CODES)}
+        found = {code: {k: job.result() for k, job in band.items()} for code, band in jobs_by_band.items()}
+
+        def curve(code):
+            indices = sorted(found[code])
+            return (np.array([points[k] for k in indices]), np.array([found[code][k] for k in indices]))
+
+        curves = {code: curve(code) for code in range(CODES)}
+        near = vco.nearest_band(curves, vdd)
+        more = counts(near, [k for k in fine if k not in found[near]])
+        found[near].update({k: job.result() for k, job in more.items()})
+        curves[near] = curve(near)
+    return curves
 
 
 def shared_curves(middles, references):
@@ -1182,8 +1264,6 @@ def fit(header, netlist, vdd, temp, work, workers=6):
     Returns (params, details); details holds the plateau frequencies at both temperatures, the
     pump bench's own figures, the temperature shift and the CPU time of the runs in seconds.
     """
-    from concurrent.futures import ThreadPoolExecutor
-
     from . import tunewin
 
     work = Path(work)

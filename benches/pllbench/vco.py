@@ -18,10 +18,12 @@ NEAR_CHANNEL = 2.44e9
 # 64 cycles, so that its result holds to a few kHz.
 SETTLE_TIME = 25e-9
 COUNT = 24
-# The tuning curves and the band search take short runs, 8 cycles after 10 ns, read from the span
-# of the count. The varactors' diffusions recover from the start through their 10 k feeds, so such
-# a run reads 1.5 to 2.0 MHz below one of 24 cycles after 25 ns (band 7 at tt), by much the same
-# amount over the window.
+# The band searches, tune's and the noise bench's, take short runs, 8 cycles after 10 ns, read
+# from the span of the count. The varactors' diffusions recover from the start through their 10 k
+# feeds, so such a run reads 1.5 to 2.0 MHz below one of 24 cycles after 25 ns (band 7 at tt), by
+# much the same amount over the window. The tuning curves take restarted plateaus instead
+# (fit.tuning_curves, VCO BENCH CURVES), which read within 0.06 MHz of settled runs in half the
+# steps.
 CURVE_SETTLE_TIME = 10e-9
 CURVE_COUNT = 8
 TUNE_SETTLE_TIME = 80e-9
@@ -339,7 +341,7 @@ def tune(target_hz, header, netlist, vdd, work):
     mid = vdd / 2
     cache = {}
 
-    # The band search takes the tuning curves' short runs, as the noise bench's does.
+    # The band search takes the short runs, as the noise bench's does.
     def at_mid(code):
         if code not in cache:
             cache[code] = frequency(code, mid, header, netlist, vdd, work, CURVE_SETTLE_TIME, CURVE_COUNT,
@@ -357,32 +359,9 @@ def tune(target_hz, header, netlist, vdd, work):
 
 
 def curve_points(vdd, fine=False):
+    """vtunes of a tuning curve over the pump window: three, or five with fine."""
     low, high = window(vdd)
     return list(np.linspace(low, high, 5 if fine else 3))
-
-
-def tuning_curves(header, netlist, vdd, work, fine_codes=(0, CODES - 1), settle=CURVE_SETTLE_TIME,
-                  count=CURVE_COUNT):
-    """Frequencies of every band over the pump window: {code: (vtunes, frequencies)}.
-
-    The end bands and the band nearest 2.44 GHz at vdd/2 get five points, the others three.
-    """
-    work = Path(work)
-
-    def measure(code, vtune):
-        return frequency(code, vtune, header, netlist, vdd, work, settle, count, span=True)
-
-    curves = {}
-    for code in range(CODES):
-        points = curve_points(vdd, code in fine_codes)
-        curves[code] = (np.array(points), np.array([measure(code, v) for v in points]))
-    near = nearest_band(curves, vdd)
-    if near not in fine_codes:
-        points = curve_points(vdd, True)
-        known = dict(zip(curves[near][0], curves[near][1]))
-        curves[near] = (np.array(points), np.array([known[v] if v in known else measure(near, v)
-                                                    for v in points]))
-    return curves
 
 
 def _at(curve, vtune):
