@@ -1037,6 +1037,57 @@ Tried and not kept:
 - OpenMP's passive wait policy on the flow: 34.54 against 35.00 CPU minutes under the same load,
   the same slack; the router's threads were not spinning.
 
+### vco bench's tuning curves from restarted plateaus (commit 647ef6e)
+
+The vco bench's tuning curves took each of the 16 bands at 5 fine points from a plain start, each
+run long enough to settle and count: 105,084 of its 143,814 steps at tt. They are now taken as the
+loop and model benches take a band (`fit.tuning_curves`): one settling run a reference band
+(0, 5, 10 and 15) through the five points, then one count run a band and point, each at its own
+band code, the bands between the references restarted from states interpolated between them.
+No band or point was dropped, and every one is still counted at its own code. Runs of the bench
+alone (`signoff sim signoff/piafrac.toml vco --corner C`) on the 8-core machine while it ran at
+about half its usual speed:
+
+| Corner | Steps, old | Steps, new | bench_cpu_min, old | bench_cpu_min, new |
+|---|---|---|---|---|
+| tt | 143,814 | 91,645 | 9.805 | 7.05 |
+| ss | 143,814 | 92,170 | 10.096 | 7.736 |
+| ff | 143,825 | 91,239 | 11.044 | 7.67 |
+
+The curves' part fell from 105,084 to 52,915 steps at tt. Figures, old against new (schematic):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| f_low_ghz | 2.2850 / 2.2868 | 2.2335 / 2.2353 | 2.3275 / 2.3291 |
+| f_high_ghz | 2.5882 / 2.5901 | 2.5467 / 2.5491 | 2.6203 / 2.6217 |
+| overlap_pct | 45.4250 / 45.0605 | 36.4449 / 36.1193 | 54.3797 / 53.8630 |
+| kvco_ratio | 1.3373 / 1.3147 | 1.4243 / 1.2950 | 1.3344 / 1.2855 |
+| band_margin_mhz | 4.7287 / 4.3565 | 2.5249 / 2.8991 | 7.0693 / 6.6270 |
+
+kvco_mhz_per_v, the power and the tail figures did not change. The new figures are the better
+ones: against plain starts counted for 64 cycles after 80 ns at tt, the restarted runs read within
+0.06 MHz, where the old short plain runs read 1.6 to 2.3 MHz low, since their count began before
+the tank's amplitude had settled. KLU in the count decks made ngspice stop with "out of memory",
+so they keep the default solver.
+
+Looked at and not kept:
+
+- The loop bench's settling run cannot be made shorter. Its mean over the last 32 cycles at 32,
+  64 and 128 cycles reads 1612, 1600 and 1624 ps at tt, still on the R1·C1 tail; a start predicted
+  from the model would be off by -3.75, +12.7 and +4.7 ps at tt, ss and ff, where the lock form
+  needs a start within 40 ps.
+- The pump fault cannot move to a cheaper row: ref_spur reads -65 to -70 dBc against a limit of
+  -40 and does not see a doubled current, and bandwidth_max is bound to the model's
+  bw_max_mhz.
+- The model build: the model simulator's build takes 482 s of user CPU of about 515 s, of which
+  Vtb_piafrac takes about 298 s and its root__0.cpp (a coroutine of 38,012 lines) 104 s. -O0 on
+  that file changed nothing, clang 14 was far slower, Verilator's no_inline_task stops with
+  IMPURE, and `--output-split-cfuncs 2000` built in 248 s against 298 s with an identical sweep
+  output, on a machine whose speed moved too much to tell; it was not compared side by side and
+  is not adopted.
+- Smaller cuts judged not worth their risk: an earlier measured cycle in the pump deck, restarts
+  for the tune's 80 ns runs and for the vco bench's gain and tail runs, and further flow settings.
+
 ## Release run
 
 `signoff run --release` ran once on both configurations, in a fresh clone of commit fca2527 (the
