@@ -742,21 +742,15 @@ def test_tuning_curves_fail_on_a_missing_or_garbled_input(monkeypatch, tmp_path)
     with pytest.raises(fit.FitError, match="no swing"):
         fit.tuning_curves("h", "n", VDD, 27.0, tmp_path)
 
-    def no_coil(code, trace):
-        if code == 10:
-            del trace["v(xcoil.mid)"]
-        return trace
-    fake_curve_runs(monkeypatch, trace_of=no_coil)
-    with pytest.raises(fit.FitError, match="no v\\(xcoil.mid\\)"):
-        fit.tuning_curves("h", "n", VDD, 27.0, tmp_path)
-
-    def no_marker(code, trace):
-        if code == 10:
-            del trace["v(marker)"]
-        return trace
-    fake_curve_runs(monkeypatch, trace_of=no_marker)
-    with pytest.raises(fit.FitError, match="not of band 10"):
-        fit.tuning_curves("h", "n", VDD, 27.0, tmp_path)
+    # a trace of band 10 without the coil's mid node, then without the band's marker
+    for vector, message in (("v(xcoil.mid)", "no v\\(xcoil.mid\\)"), ("v(marker)", "not of band 10")):
+        def without(code, trace, vector=vector):
+            if code == 10:
+                del trace[vector]
+            return trace
+        fake_curve_runs(monkeypatch, trace_of=without)
+        with pytest.raises(fit.FitError, match=message):
+            fit.tuning_curves("h", "n", VDD, 27.0, tmp_path)
 
     # a log at another temperature than the corner's
     fake_curve_runs(monkeypatch, temp=105.0)

@@ -30,53 +30,52 @@ Each figure below names the bench that made it and its source: the real-number m
 block runs at that corner, the schematic, or the extracted layout of the drawn bank (vco_tune, the
 one drawn block). Every bench of the piafrac configuration simulates the bank's extraction with
 its parallel fingers merged and every wiring capacitor kept; the other blocks are schematics with
-estimated wire loads. Rows marked CI 7d10c75 come from the whole `signoff run` that `.ci/run` made in a fresh clone
-of commit 7d10c75 on 2026-12-24, with the window comparator and its lock detection and the cuts of
-the CPU budget (the model, tunewin, logic and lock rows are the same to the last digit in CI
-bb52f85); the others, from
-blocks that did not change, come from CI 07919eb on 2026-12-23, which also fed the integrator's
-[datasheet](doc/datasheet.md).
+estimated wire loads. Every row except the one-off run on transistors comes from the whole
+`signoff run` that `.ci/run` made in a fresh clone of commit 8f4a402 with an empty HOME on
+2026-12-24 (CI 8f4a402), with the window comparator and its lock detection, the cuts of the CPU
+budget and the vco bench's tuning curves from restarted plateaus; the integrator's
+[datasheet](doc/datasheet.md) cites the same run.
 
 | Figure | Value (tt / ss / ff) | Limit | Bench and source |
 |---|---|---|---|
-| Lowest frequency, band 15 | 2.2953 / 2.2442 / 2.3372 GHz | 2.39 GHz max | vco, extracted bank |
-| Highest frequency, band 0 | 2.6025 / 2.5620 / 2.6335 GHz | 2.49 GHz min | vco, extracted bank |
-| Least band overlap | 45.0 / 36.2 / 53.9 % | 20 % min | vco, extracted bank |
-| Kvco at vdd/2, band nearest 2440 MHz | 64.2 / 66.4 / 63.6 MHz/V | 52 to 73 (plan) | vco, extracted bank |
-| VCO core power | 2.38 / 2.05 / 2.77 mW | | vco, extracted bank |
-| VCO tail pushing (20 uA taken from the tail node) | -43.9 / -36.1 / -44.3 kHz/uA | printed | vco, extracted bank |
-| VCO frequency with preset low less with preset high (the tail filter's bypass open against closed) | +31.8 / +9.3 / +68.4 kHz | 0.2 MHz (plan) | vco, from the filter's settled state, extracted bank |
-| Reference spur, channel 39 | -67.03 / -69.24 / -64.59 dBc | -40 dBc max | spur, schematic detector, pump and filter with the extracted bank |
-| Reference spur, 5 mismatch samples at tt | -67.24 to -66.69 dBc | -40 dBc max | spur, as above |
-| Integrated jitter, 10 kHz to 10 MHz, channel 19 | 0.858 / 0.801 / 0.869 ps (VCO 0.60 / 0.42 / 0.64, pump 0.54 / 0.60 / 0.52) | 3 ps max, 2.5 ps stretch | noise, estimate from .noise and the VCO's impulse sensitivity, extracted bank (CI 7d10c75) |
-| Phase noise at 1 MHz, in the loop | -107.4 / -106.5 / -107.9 dBc/Hz | | noise, estimate, extracted bank (CI 7d10c75) |
-| VCO free-running noise at 1 MHz (white part, slow part) | -113.5 (-117.8, -115.5) / -115.4 (-118.5, -118.3) / -113.1 (-117.7, -115.0) dBc/Hz | -117 dBc/Hz (plan, missed) | noise, estimate, extracted bank (CI 7d10c75) |
-| What the tail filter's resistor and the tail device each give alone at 1 MHz | -128.7 and -117.9 / -132.4 and -119.6 / -126.0 and -117.2 dBc/Hz | printed | noise, estimate |
-| Worst table hop, 163 hops over all 40 channels, settled within 25 kHz | 10.03 / 11.33 / 8.75 us | 20 us max | model (CI 7d10c75) |
-| Worst cold start to settled, with the 2 us VCO step | 47.21 / 48.33 / 45.87 us | 60 us max | model (CI 7d10c75) |
-| Least closed-loop bandwidth | 0.893 / 0.959 / 0.856 MHz | 0.6 MHz min | model (linear loop, every band and channel) (CI 7d10c75) |
-| Greatest closed-loop bandwidth | 1.016 / 1.067 / 0.952 MHz | 1.5 MHz max | model (CI 7d10c75) |
-| Greatest peaking | 1.121 / 1.226 / 1.298 dB | 1.5 dB max | model (CI 7d10c75) |
-| Fractional spur, near-integer channel | -90.64 / -90.70 / -90.03 dBc | -45 dBc max (stretch) | model (CI 7d10c75) |
-| Window comparator, largest distance of a switching point from its window end | 4.58 / 19.01 / 19.58 mV; 4.54 to 8.88 mV over 5 mismatch samples at tt | 30 mV max | tunewin, schematic (CI 7d10c75) |
-| Window comparator, hysteresis lo / hi, delay at 50 mV overdrive, kick on C1, power | 8.88 / 8.85 mV, 53 to 96 ns, 3.9 uV, 10.5 uW at tt (8.4 to 9.3 mV, 42 to 110 ns, 3.7 to 5.5 uV, 8.9 to 12.6 uW over the corners) | 5 to 20 mV, under 0.1 mV, under 20 uW (plan) | tunewin, schematic (CI 7d10c75) |
-| Least time from settling to the lock flag, over every run | 5.19 / 4.23 / 6.61 us | 0 us min | model, 245 runs a corner (CI 7d10c75) |
-| Table hop with its entry two codes off (window fallback), settled | 49.21 / 46.74 / 44.64 us | 60 us max | model (CI 7d10c75) |
-| Temperature hops, searched at one end and hopped at the other: inside / edge / outside the window | 24 / 2 / 14, 16 / 4 / 20, 4 / 2 / 34 hops; worst 10.37 / 10.23 / 8.95 us inside, every outside hop fell back and settled within 50.27 / 53.23 / 49.54 us | 20 us inside, 60 us outside | model (CI 7d10c75) |
-| Longest settling from the loop's close, and the hold-off's margin over it | 10.16 / 11.11 / 8.73 us, 37.8 / 26.0 / 60.4 % over the 14.0 us hold-off | 20 % min (plan) | model (CI 7d10c75) |
-| Lock, two-run form | locked: spread 0.828 / 0.589 / 1.084 ps, drift -0.752 / -0.436 / -1.312 ps | within 10 ps, under 2 ps | loop, settling run (fitted VCO and divider) and three 40-cycle runs on transistors with the extracted bank (CI 7d10c75) |
+| Lowest frequency, band 15 | 2.2868 / 2.2353 / 2.3291 GHz | 2.39 GHz max | vco, extracted bank |
+| Highest frequency, band 0 | 2.5901 / 2.5491 / 2.6217 GHz | 2.49 GHz min | vco, extracted bank |
+| Least band overlap | 45.1 / 36.1 / 53.9 % | 20 % min | vco, extracted bank |
+| Kvco at vdd/2, band nearest 2440 MHz, and its ratio across the pump window | 63.7 / 67.4 / 63.9 MHz/V, ratio 1.31 / 1.30 / 1.29 | 52 to 73 (plan) | vco, extracted bank |
+| VCO core power | 2.39 / 2.05 / 2.76 mW | | vco, extracted bank |
+| VCO tail pushing (20 uA taken from the tail node) | -43.5 / -36.5 / -44.5 kHz/uA | printed | vco, extracted bank |
+| VCO frequency with preset low less with preset high (the tail filter's bypass open against closed) | +31.4 / +9.4 / +63.2 kHz | 0.2 MHz (plan) | vco, from the filter's settled state, extracted bank |
+| Reference spur, channel 39 | -67.68 / -69.79 / -64.87 dBc | -40 dBc max | spur, schematic detector, pump and filter with the extracted bank |
+| Reference spur, 5 mismatch samples at tt | -67.89 to -66.33 dBc | -40 dBc max | spur, as above |
+| Integrated jitter, 10 kHz to 10 MHz, channel 19 | 0.858 / 0.801 / 0.869 ps (VCO 0.60 / 0.42 / 0.64, pump 0.54 / 0.60 / 0.52) | 3 ps max, 2.5 ps stretch | noise, estimate from .noise and the VCO's impulse sensitivity, extracted bank |
+| Phase noise at 1 MHz, in the loop | -107.4 / -106.5 / -107.9 dBc/Hz | | noise, estimate, extracted bank |
+| VCO free-running noise at 1 MHz (white part, slow part) | -113.5 (-117.8, -115.5) / -115.4 (-118.5, -118.3) / -113.1 (-117.7, -115.0) dBc/Hz | -117 dBc/Hz (plan, missed) | noise, estimate, extracted bank |
+| What the tail filter's resistor and the tail device each give alone at 1 MHz | -128.3 and -117.5 / -133.1 and -120.2 / -126.3 and -117.5 dBc/Hz | printed | noise, estimate |
+| Worst table hop, 163 hops over all 40 channels, settled within 25 kHz | 10.03 / 11.33 / 8.75 us | 20 us max | model |
+| Worst cold start to settled, with the 2 us VCO step | 47.21 / 48.33 / 45.87 us | 60 us max | model |
+| Least closed-loop bandwidth | 0.893 / 0.959 / 0.856 MHz | 0.6 MHz min | model (linear loop, every band and channel) |
+| Greatest closed-loop bandwidth | 1.016 / 1.067 / 0.952 MHz | 1.5 MHz max | model |
+| Greatest peaking | 1.121 / 1.226 / 1.298 dB | 1.5 dB max | model |
+| Fractional spur, near-integer channel | -90.64 / -90.70 / -90.03 dBc | -45 dBc max (stretch) | model |
+| Window comparator, largest distance of a switching point from its window end | 4.58 / 19.01 / 19.58 mV; 4.54 to 8.88 mV over 5 mismatch samples at tt | 30 mV max | tunewin, schematic |
+| Window comparator, hysteresis lo / hi, delay at 50 mV overdrive, kick on C1, power | 8.88 / 8.85 mV, 53 to 96 ns, 3.9 uV, 10.5 uW at tt (8.4 to 9.3 mV, 42 to 110 ns, 3.7 to 5.5 uV, 8.9 to 12.6 uW over the corners) | 5 to 20 mV, under 0.1 mV, under 20 uW (plan) | tunewin, schematic |
+| Least time from settling to the lock flag, over every run | 5.19 / 4.23 / 6.61 us | 0 us min | model, 245 runs a corner |
+| Table hop with its entry two codes off (window fallback), settled | 49.21 / 46.74 / 44.64 us | 60 us max | model |
+| Temperature hops, searched at one end and hopped at the other: inside / edge / outside the window | 24 / 2 / 14, 16 / 4 / 20, 4 / 2 / 34 hops; worst 10.37 / 10.23 / 8.95 us inside, every outside hop fell back and settled within 50.27 / 53.23 / 49.54 us | 20 us inside, 60 us outside | model |
+| Longest settling from the loop's close, and the hold-off's margin over it | 10.16 / 11.11 / 8.73 us, 37.8 / 26.0 / 60.4 % over the 14.0 us hold-off | 20 % min (plan) | model |
+| Lock, two-run form | locked: spread 0.828 / 0.589 / 1.084 ps, drift -0.752 / -0.436 / -1.312 ps | within 10 ps, under 2 ps | loop, settling run (fitted VCO and divider) and three 40-cycle runs on transistors with the extracted bank |
 | Lock, 192 cycles with every block on transistors (one-off, tt only) | locked: spread 1.04 ps, drift +0.07 ps, settled 1.6158 ns (settling run 1.6173 ns), 6.02 mW, 33.3 CPU min for 287,993 steps | within 10 ps, under 2 ps | `python3 benches/dev/full_lock.py` in the environment of `signoff sim signoff/piafrac.toml loop --corner tt`, 2026-12-23, commit 409b02a, schematics with the extracted bank, from the loop bench's probe start ([Loop design failures](doc/failures/loop.md#whole-transistor-loop-from-the-probes-lock-point)) |
-| Settling run's start from its settled error | -45.6 / -41.9 / -47.5 ps | 40 ps (plan) | loop, settling run |
-| Power of all analog blocks in lock, the window comparator included | 6.047 / 4.981 / 7.138 mW | 20 mW max at tt | loop, transistor run (CI 7d10c75) |
-| Model against transistors, phase step | 2.63 / 2.11 / 5.16 % | 20 % max | loop, twin responses of the model and the transistors (CI 7d10c75) |
-| Model against transistors, frequency step | 3.35 / 4.79 / 6.70 % | 20 % max | loop, as above (CI 7d10c75) |
-| Model's VCO against the loop's at the transistors' lock point | -0.55 / -0.69 / -2.17 MHz | printed | loop |
-| Static offset, transistors / model / difference | 1.6173 / 1.6236 ns / +6.3 ps, 1.6129 / 1.6144 ns / +1.4 ps, 1.6337 / 1.6327 ns / -1.0 ps | printed | loop (settling run and the model's own settling) |
-| Pump answer in the stepped runs, and its transfer slope near lock | 87.6 / 82.9 / 93.3 uA and 87.1 / 81.8 / 92.6 uA | within 10 % of each other | loop, schematic |
-| Logic bench failures (28 cases), fault on an off-range reference, unknowns after reset | 0, raised, 0 | 0, raised, 0 | logic (Verilator around the model at the plan's values; Icarus) (CI 7d10c75) |
-| Worst setup slack, slow and fast Liberty corners, 5% derate | 0.694 ns | 0 ns min | flow, routed logic with the flow's own extraction (CI 7d10c75) |
-| Worst hold slack, as above | 0.103 ns | 0 ns min | flow (CI 7d10c75) |
-| Violations after detailed routing | 0 | 0 max | flow (CI 7d10c75) |
+| Settling run's start from its settled error | -46.4 / -43.4 / -48.0 ps | 40 ps (plan) | loop, settling run |
+| Power of all analog blocks in lock, the window comparator included | 6.047 / 4.981 / 7.138 mW | 20 mW max at tt | loop, transistor run |
+| Model against transistors, phase step | 2.63 / 2.11 / 5.16 % | 20 % max | loop, twin responses of the model and the transistors |
+| Model against transistors, frequency step | 3.35 / 4.79 / 6.70 % | 20 % max | loop, as above |
+| Model's VCO against the loop's at the transistors' lock point | -0.88 / +0.36 / -0.27 MHz | printed | loop |
+| Static offset, transistors / model / difference | 1.6301 / 1.6264 ns / -3.8 ps, 1.6041 / 1.6168 ns / +12.7 ps, 1.6301 / 1.6348 ns / +4.7 ps | printed | loop (settling run and the model's own settling) |
+| Pump answer in the stepped runs, and its transfer slope near lock | 88.0 / 82.6 / 93.0 uA and 87.1 / 81.9 / 92.5 uA | within 10 % of each other | loop, schematic |
+| Logic bench failures (28 cases), fault on an off-range reference, unknowns after reset | 0, raised, 0 | 0, raised, 0 | logic (Verilator around the model at the plan's values; Icarus) |
+| Worst setup slack, slow and fast Liberty corners, 5% derate | 0.694 ns | 0 ns min | flow, routed logic with the flow's own extraction |
+| Worst hold slack, as above | 0.103 ns | 0 ns min | flow |
+| Violations after detailed routing | 0 | 0 max | flow |
 | vco_tune DRC errors, LVS, least-bit capacitance step | 0, match, 23.5 to 29.3 fF (23.5 at ff) | 0, match, 20 to 40 fF | signoff run of signoff/vco_tune.toml, Magic's extraction |
 
 Every row of the specification is met at every corner, the four rows of the lock detection
@@ -99,7 +98,7 @@ met yet or not built yet, the plan's figures and the one-off runs included, is l
 ![Cold start at typical](doc/plots/coldstart_tt.png)
 
 The vco, loop and model benches write these plots, and the ones here come from the run folders of
-CI 07919eb. The step responses are each stepped run less its unstepped twin, on transistors and on
+CI 8f4a402. The step responses are each stepped run less its unstepped twin, on transistors and on
 the model. `make loop`, `make vco` and `make model` copy the same plots from a `signoff sim` run at
 tt. The cold start is the model around the control RTL at tt, on the channel with the slowest cold
 start.

@@ -11,7 +11,7 @@ channels so that a hop skips the search, and reports lock and loss of lock. The 
 the circuits (ngspice subcircuits on the kit's devices), the control logic (SystemVerilog, top
 piafrac_ctrl) and a real-number model of every analog block. The coil is not part of the IP.
 
-The last full CI run (CI 07919eb) ends SIGNOFF PASS for both configurations: every row of the
+The last full CI run (CI 8f4a402) ends SIGNOFF PASS for both configurations: every row of the
 specification is met at every corner. The items that stay open are outside the specification's
 rows, and each is listed under "Not yet verified" at the end of this sheet with its best figure.
 
@@ -23,13 +23,12 @@ Every figure in this sheet names one of these runs, or the document section that
 
 | Run | What was run | Source of the figures |
 |---|---|---|
-| CI 07919eb | `signoff run` of both configurations by `.ci/run` in a fresh clone of commit 07919eb, 2026-12-23, from 07:28 UTC (the history of runs) | vco, spur and noise benches on the extracted bank with its parallel fingers merged, model bench (model, with the 159 hops over all 40 channels), loop bench (transistors with the extracted bank), logic bench, flow bench (routed logic) |
+| CI 8f4a402 | `signoff run` of both configurations by `.ci/run` in a fresh clone of commit 8f4a402 with an empty HOME, 2026-12-24, from 22:53 UTC on 8 cores (the history of runs) | vco, spur and noise benches on the extracted bank with its parallel fingers merged, tunewin bench (schematic bias cell and window comparator, five mismatch samples at tt), model bench (model, with the 163 hops over all 40 channels and the lock cases), loop bench (transistors with the extracted bank), logic bench, flow bench (routed logic), and the bank's own configuration |
 | tt blocks 2026-12-22 | the block decks benches/bias.sp, buffer.sp, loopfilter.sp, pfdcp.sp and mmd.sp, each one ngspice-45 run with one thread, corner tt (mos_tt, res_typ, cap_typ, 1.20 V, 27 C), circuits of commit eaac620, 2026-12-22, 15:04 to 15:07 UTC, 3 minutes of CPU in all | schematic |
 | tt blocks 2026-12-23 | the block decks benches/bias.sp (as in commit 6840c83, its VCO load a copy of the tail mirror's diode) and pfdcp.sp, each one ngspice-45 run, corner tt (mos_tt, res_typ, cap_typ, 1.20 V, 27 C), circuits of commit 7b1c7e0, 2026-12-23 at about 06:24 UTC, under a minute of CPU | schematic |
 | bank before re-centring | the vco bench on the extracted bank before the fixed capacitor was raised, which moved every band down by about 14 MHz (design note "Band bank and varactor layout failures", Varactor swing lost to the extracted diffusions) | extracted bank |
 | crossings | the one-off runs outside CI at ss -40 C, ff 105 C 1.14 V, ss with bcs and ff with wcs passives (Crossing corners, Results) | schematic blocks, extracted bank in the VCO rows |
 | logic run | `signoff sim signoff/piafrac.toml logic` on commit 5a5cdeb, 2026-12-24, held to two cores, 0.04 CPU minutes | logic bench: the RTL around the model at the plan's values (Verilator), and the reset test (Icarus) |
-| flow run | `signoff sim signoff/piafrac.toml flow` on commit 5a5cdeb, 2026-12-24, held to two cores, 16.30 CPU minutes and 9.2 minutes of wall time | flow bench (routed logic, the flow's own extraction) |
 | temperature drift | a scratch run of the vco bench's frequency measure at tt, band 8, vtune fixed at 0.692 V, at -40 and 105 C (the design review, DR12) | schematic |
 | model runs 2026-12-24 | `signoff sim signoff/piafrac.toml model --corner C` at tt, ss and ff, one corner at a time held to three cores, commit 5281a0c, 2026-12-24 (the history of runs) | model bench: the model fitted to the schematic blocks with the extracted bank, its fall-off past the pump window and the window comparator's switching points from transistor runs at the corner, around the control logic with its window inputs and the 1,344-cycle hold-off |
 | tunewin 32f78fb | `signoff sim signoff/piafrac.toml tunewin --corner tt,ss,ff`, five fixed-seed mismatch samples at each corner, commit 32f78fb, 2026-12-24 at about 07:45 UTC, cores 0 to 2 | schematic bias cell and window comparator |
@@ -150,12 +149,12 @@ and gave 15 to 78 ns and 0.75 to 0.87 us then; rerun on the new bias (2026-12-23
 bias.sp), they give 139 to 204 ns and 0.79 to 0.93 us. In VCO_START the tail
 gate's filter is bypassed: in the model bench's start-up run, which begins with en low and preset
 high and raises en through a kit buffer, the tank reaches 90% of its swing 0.68 / 0.82 / 0.56 us
-after en and the tail gate settles within 1% at 0.76 / 0.93 / 0.62 us at tt / ss / ff (CI 07919eb,
+after en and the tail gate settles within 1% at 0.76 / 0.93 / 0.62 us at tt / ss / ff (CI 8f4a402,
 schematic VCO core with the extracted bank), and the model's VCO runs from that point on. The VCO
 step lasts 2 us, 1.5 times the slowest settling of the tail gate, 1.32 us at ss and -40 C
 (crossings; the design review, DR27). It lasted 1 us before, which that crossing overran. When
 preset falls the bypass opens and the filter keeps the gate where it was: the frequency with
-preset low differs from that with preset high by +31.8 / +9.3 / +68.4 kHz (vco bench, CI 07919eb).
+preset low differs from that with preset high by +31.4 / +9.4 / +63.2 kHz (vco bench, CI 8f4a402).
 
 The search is a SAR over b3..b0 with the filter preset and the detector held in reset. Each of the
 four SAR steps waits 29 cycles (0.3 us) for the bank and then counts divider edges over 256
@@ -425,14 +424,14 @@ the hop command (fallback_settle_us, limit 60 us).
 | Loop filter | R1 20 kohm, C1 100 pF, C2 5 pF, R3 8 kohm, C3 0.5 pF (rppd, cap_cmim) | loopfilter circuit |
 | Zero, second and third pole | 79.6 kHz, 1.67 MHz, 39.8 MHz | computed from the filter values |
 | Preset | 597.5 mV through 126 ohm, C1 within 1 mV in 108 ns, 2.44 mA while preset is high | tt blocks 2026-12-22, loopfilter.sp, schematic |
-| Kvco at vdd/2, band nearest 2440 MHz | 64.2 / 66.4 / 63.6 MHz/V at tt / ss / ff (plan 52 to 73 MHz/V). The bank before re-centring read 63.8 / 65.9 / 62.9 MHz/V, and the schematic bank 75.5 / 78.5 / 76.5 MHz/V | CI 07919eb, vco bench, extracted bank; bank before re-centring; the architecture, Loop parameters |
+| Kvco at vdd/2, band nearest 2440 MHz | 63.7 / 67.4 / 63.9 MHz/V at tt / ss / ff (plan 52 to 73 MHz/V), varying by a ratio of 1.31 / 1.30 / 1.29 across the pump window. The bank before re-centring read 63.8 / 65.9 / 62.9 MHz/V, and the schematic bank 75.5 / 78.5 / 76.5 MHz/V | CI 8f4a402, vco bench, extracted bank; bank before re-centring; the architecture, Loop parameters |
 | VCO core | NMOS tail mirrored 1:20 from the bias cell's 110 uA, about 2 mA while oscillating; its gate filtered by 470 kohm and 56 pF (a 6 kHz corner), whose resistor is bypassed while preset is high or en is low. 16 bands of about 22 MHz, code 0 highest | vco_core circuit; the architecture, Blocks and ports |
-| Tuning range | 2.295 to 2.603 / 2.244 to 2.562 / 2.337 to 2.634 GHz | CI 07919eb, vco bench, extracted bank |
-| VCO tail pushing | -43.9 / -36.1 / -44.3 kHz per uA taken from the tail node | CI 07919eb, vco bench, extracted bank |
-| VCO frequency with preset low less with preset high | +31.8 / +9.3 / +68.4 kHz (plan: within 0.2 MHz) | CI 07919eb, vco bench, from the tail filter's settled state |
+| Tuning range | 2.287 to 2.590 / 2.235 to 2.549 / 2.329 to 2.622 GHz | CI 8f4a402, vco bench, extracted bank |
+| VCO tail pushing | -43.5 / -36.5 / -44.5 kHz per uA taken from the tail node | CI 8f4a402, vco bench, extracted bank |
+| VCO frequency with preset low less with preset high | +31.4 / +9.4 / +63.2 kHz (plan: within 0.2 MHz) | CI 8f4a402, vco bench, from the tail filter's settled state |
 | Divider | ratios 16 to 31 (four 2/3 cells), 21 to 29 in use. Counts 16 and 31 at 2.8 GHz, 351 ps delay at 2.2 and 2.8 GHz, 19.4 fF on each tank node | tt blocks 2026-12-22, mmd.sp, schematic |
 | Modulator | MASH 1-1-1, 20-bit fraction, 91.55 Hz step, LSB dither from x^23 + x^18 + 1, output -3 to +4 | mash111 RTL |
-| Closed-loop bandwidth | 0.893 to 1.016 / 0.959 to 1.067 / 0.856 to 0.952 MHz over every band the search can pick for each channel | model runs 2026-12-24, model bench, model |
+| Closed-loop bandwidth | 0.893 to 1.016 / 0.959 to 1.067 / 0.856 to 0.952 MHz over every band the search can pick for each channel | CI 8f4a402, model bench, model |
 | Peaking | 1.121 / 1.226 / 1.298 dB | same run |
 
 ## Window comparator
@@ -511,46 +510,47 @@ for it to pass. The model's comparator starts with the bias and does not show it
 
 Corners: tt is tt, 1.20 V, 27 C, typical passives, coil Q 11. ss is ss, 1.14 V, 105 C, wcs
 passives, Q 10. ff is ff, 1.26 V, -40 C, bcs passives, Q 12. The bank vco_tune is the only drawn
-block, and every bench of CI 07919eb simulates its extraction (capacitance only, parallel fingers merged). The other blocks
+block, and every bench of CI 8f4a402 simulates its extraction (capacitance only, parallel fingers merged). The other blocks
 are schematics with estimated wire loads.
 
 | Figure | tt | ss | ff | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency (band 15) | 2.2953 GHz | 2.2442 GHz | 2.3372 GHz | 2.39 GHz max | vco bench, extracted bank | CI 07919eb |
-| Highest frequency (band 0) | 2.6025 GHz | 2.5620 GHz | 2.6335 GHz | 2.49 GHz min | vco bench, extracted bank | CI 07919eb |
-| Least band overlap | 45.0% | 36.2% | 53.9% | 20% min | vco bench, extracted bank | CI 07919eb |
-| Worst table hop, 163 hops over all 40 channels | 10.03 us (30 to 39) | 11.33 us (28 to 37) | 8.75 us (6 to 23) | 20 us max | model bench, model | model runs 2026-12-24 |
-| Worst cold start | 47.21 us (channel 3) | 48.33 us (channel 37) | 45.87 us (channel 23) | 60 us max | model bench, model | model runs 2026-12-24 |
-| Least time from settling to the lock flag, 245 runs | 5.19 us (temperature hop 33 to 34) | 4.23 us (hop 28 to 37) | 6.61 us (temperature hop 30 to 31) | 0 us min | model bench, model | model runs 2026-12-24 |
-| Table entry two bands off, settled after the fallback | 49.21 us | 46.74 us | 44.64 us | 60 us max | model bench, model | model runs 2026-12-24 |
-| Least closed-loop bandwidth | 0.893 MHz | 0.959 MHz | 0.856 MHz | 0.6 MHz min | model bench, model | model runs 2026-12-24 |
-| Greatest closed-loop bandwidth | 1.016 MHz | 1.067 MHz | 0.952 MHz | 1.5 MHz max | model bench, model | model runs 2026-12-24 |
-| Greatest peaking | 1.121 dB | 1.226 dB | 1.298 dB | 1.5 dB max | model bench, model | model runs 2026-12-24 |
-| Integrated jitter, 10 kHz to 10 MHz, channel 19 | 0.83 ps | 0.81 ps | 0.89 ps | 3 ps max (2.5 ps stretch) | noise bench, estimate from .noise and the VCO's impulse sensitivity, extracted bank | CI 07919eb |
-| Reference spur, channel 39 | -67.03 dBc | -69.24 dBc | -64.59 dBc | -40 dBc max | spur bench, schematic detector and pump, extracted bank gain. Five mismatch samples at tt: -67.24 to -66.69 dBc | CI 07919eb |
-| Fractional spur, near-integer channel, 2 MHz offset (stretch) | -90.6 dBc | -90.7 dBc | -90.0 dBc | -45 dBc max | model bench, model | model runs 2026-12-24 |
-| Power of all analog blocks in lock | 6.04 mW | 4.98 mW | 7.13 mW | 20 mW max at tt | loop bench, transistor run | CI 07919eb |
-| Lock, two-run form | locked | locked | locked | locked | loop bench: settling run with the VCO and divider fitted at the corner, three 40-cycle runs on transistors, extracted bank | CI 07919eb |
-| Model against transistors, phase step | 5.60% | 5.09% | 4.12% | 20% max | loop bench, twin responses of the model and the transistors | CI 07919eb |
-| Model against transistors, frequency step | 6.02% | 4.62% | 3.50% | 20% max | loop bench, as above | CI 07919eb |
-| Bank DRC and LVS | 0 errors, match | | | 0, match | signoff run of the bank's own configuration | CI 07919eb |
-| Bank least-bit capacitance step | 23.5 to 29.3 fF over the corners (23.5 at ff) | | | 20 to 40 fF | extracted bank | CI 07919eb |
-| Logic bench failures, 28 cases | 0 | | | 0 | logic bench, RTL around the model at the plan's values (Verilator) | logic run |
-| Fault on an off-range reference | raised | | | raised | logic bench | logic run |
-| Outputs unknown after reset | 0 | | | 0 | reset test (Icarus) | logic run |
+| Lowest frequency (band 15) | 2.2868 GHz | 2.2353 GHz | 2.3291 GHz | 2.39 GHz max | vco bench, extracted bank | CI 8f4a402 |
+| Highest frequency (band 0) | 2.5901 GHz | 2.5491 GHz | 2.6217 GHz | 2.49 GHz min | vco bench, extracted bank | CI 8f4a402 |
+| Least band overlap | 45.1% | 36.1% | 53.9% | 20% min | vco bench, extracted bank | CI 8f4a402 |
+| Worst table hop, 163 hops over all 40 channels | 10.03 us (30 to 39) | 11.33 us (28 to 37) | 8.75 us (6 to 23) | 20 us max | model bench, model | CI 8f4a402 |
+| Worst cold start | 47.21 us (channel 3) | 48.33 us (channel 37) | 45.87 us (channel 23) | 60 us max | model bench, model | CI 8f4a402 |
+| Least time from settling to the lock flag, 245 runs | 5.19 us (temperature hop 33 to 34) | 4.23 us (hop 28 to 37) | 6.61 us (temperature hop 30 to 31) | 0 us min | model bench, model | CI 8f4a402 |
+| Table entry two bands off, settled after the fallback | 49.21 us | 46.74 us | 44.64 us | 60 us max | model bench, model | CI 8f4a402 |
+| Least closed-loop bandwidth | 0.893 MHz | 0.959 MHz | 0.856 MHz | 0.6 MHz min | model bench, model | CI 8f4a402 |
+| Greatest closed-loop bandwidth | 1.016 MHz | 1.067 MHz | 0.952 MHz | 1.5 MHz max | model bench, model | CI 8f4a402 |
+| Greatest peaking | 1.121 dB | 1.226 dB | 1.298 dB | 1.5 dB max | model bench, model | CI 8f4a402 |
+| Integrated jitter, 10 kHz to 10 MHz, channel 19 | 0.86 ps | 0.80 ps | 0.87 ps | 3 ps max (2.5 ps stretch) | noise bench, estimate from .noise and the VCO's impulse sensitivity, extracted bank | CI 8f4a402 |
+| Reference spur, channel 39 | -67.68 dBc | -69.79 dBc | -64.87 dBc | -40 dBc max | spur bench, schematic detector and pump, extracted bank gain. Five mismatch samples at tt: -67.89 to -66.33 dBc | CI 8f4a402 |
+| Fractional spur, near-integer channel, 2 MHz offset (stretch) | -90.6 dBc | -90.7 dBc | -90.0 dBc | -45 dBc max | model bench, model | CI 8f4a402 |
+| Power of all analog blocks in lock, the window comparator included | 6.05 mW | 4.98 mW | 7.14 mW | 20 mW max at tt | loop bench, transistor run | CI 8f4a402 |
+| Lock, two-run form | locked | locked | locked | locked | loop bench: settling run with the VCO and divider fitted at the corner, three 40-cycle runs on transistors, extracted bank | CI 8f4a402 |
+| Model against transistors, phase step | 2.63% | 2.11% | 5.16% | 20% max | loop bench, twin responses of the model and the transistors | CI 8f4a402 |
+| Model against transistors, frequency step | 3.35% | 4.79% | 6.70% | 20% max | loop bench, as above | CI 8f4a402 |
+| Bank DRC and LVS | 0 errors, match | | | 0, match | signoff run of the bank's own configuration | CI 8f4a402 |
+| Bank least-bit capacitance step | 23.5 to 29.3 fF over the corners (23.5 at ff) | | | 20 to 40 fF | extracted bank | CI 8f4a402 |
+| Logic bench failures, 28 cases | 0 | | | 0 | logic bench, RTL around the model at the plan's values (Verilator) | CI 8f4a402 |
+| Fault on an off-range reference | raised | | | raised | logic bench | CI 8f4a402 |
+| Outputs unknown after reset | 0 | | | 0 | reset test (Icarus) | CI 8f4a402 |
 
 The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no
 periodic noise analysis and its devices are silent in a transient. Its three largest sources are
-the VCO 0.55 ps, the pump 0.55 ps and the modulator 0.18 ps at tt; the pump 0.59, the VCO 0.45 and
-the bias cell 0.17 ps at ss; the VCO 0.67, the pump 0.51 and the modulator 0.19 ps at ff (CI 07919eb).
-The VCO's free-running noise at 1 MHz is -113.8 / -115.0 / -112.8 dBc/Hz at tt / ss / ff, short of
-the plan's -117 dBc/Hz: its white part alone is -118.0 / -118.4 / -117.6 dBc/Hz, and the slow part
-comes mostly from the tail device's own flicker noise (-117.9 / -119.6 / -117.2 dBc/Hz alone), with
-the tail filter's resistor far below (-128.7 / -132.4 / -126.0 dBc/Hz alone). The estimate takes
+the VCO 0.60 ps, the pump 0.54 ps and the modulator 0.17 ps at tt; the pump 0.60, the VCO 0.42 and
+the bias cell 0.18 ps at ss; the VCO 0.64, the pump 0.52 and the modulator 0.20 ps at ff (CI 8f4a402).
+The VCO's free-running noise at 1 MHz is -113.5 / -115.4 / -113.1 dBc/Hz at tt / ss / ff, short of
+the plan's -117 dBc/Hz: its white part alone is -117.8 / -118.5 / -117.7 dBc/Hz, and the slow part
+comes mostly from the tail device's own flicker noise (-117.5 / -120.2 / -117.5 dBc/Hz alone), then
+the cross-coupled pairs (-120.6 / -123.2 / -119.4 dBc/Hz alone), with the tail filter's resistor far
+below (-128.3 / -133.1 / -126.3 dBc/Hz alone). The estimate takes
 the reference as a 96 MHz crystal oscillator with a -150 dBc/Hz floor, which reaches the output in
 band at about -122 dBc/Hz (N squared, 28 dB), so a noisier reference adds to it.
 
-The control logic, routed by the stock OpenROAD flow (flow bench in CI of commit c4e9b68, routed
+The control logic, routed by the stock OpenROAD flow (flow bench in CI 8f4a402, routed
 layout with the flow's own extraction, 5% derate):
 
 | Figure | Value | Limit |
@@ -562,41 +562,42 @@ layout with the flow's own extraction, 5% derate):
 ## Power
 
 Power by block in lock, from the loop bench's twin run with every block on transistors and a zero-volt
-supply meter on each leaf of the pll cell (CI 07919eb, schematic blocks with the extracted bank). The
+supply meter on each leaf of the pll cell (CI 8f4a402, schematic blocks with the extracted bank). The
 meters' sum equals the supply's figure within 0.1%, which the bench checks. The bias cell's figure
 includes the currents that its outputs source into the other blocks (10 uA each to the pump, the
 divider and the buffer, 110 uA to the VCO's tail mirror).
 
 | Block | tt | ss | ff |
 |---|---|---|---|
-| vco_core | 2.378 mW | 2.041 mW | 2.759 mW |
-| buffer | 1.712 mW | 1.355 mW | 1.956 mW |
+| vco_core | 2.379 mW | 2.041 mW | 2.757 mW |
+| buffer | 1.712 mW | 1.355 mW | 1.957 mW |
 | cml23 | 0.806 mW | 0.680 mW | 0.951 mW |
 | cml2cmos | 0.416 mW | 0.268 mW | 0.628 mW |
-| chargepump | 0.211 mW | 0.187 mW | 0.239 mW |
-| bias | 0.186 mW | 0.166 mW | 0.207 mW |
+| chargepump | 0.210 mW | 0.184 mW | 0.239 mW |
+| bias | 0.187 mW | 0.167 mW | 0.209 mW |
 | vco_tune | 0.137 mW | 0.111 mW | 0.170 mW |
 | tspc23 x3 | 0.123 mW | 0.108 mW | 0.140 mW |
 | pfd | 0.052 mW | 0.046 mW | 0.060 mW |
 | retimer | 0.015 mW | 0.014 mW | 0.017 mW |
+| tunewin | 0.009 mW | 0.008 mW | 0.011 mW |
 | loopfilter and the detector's enable inverter | under 0.1 uW | under 0.1 uW | under 0.1 uW |
-| All analog blocks in lock | 6.035 mW | 4.976 mW | 7.126 mW |
+| All analog blocks in lock | 6.047 mW | 4.981 mW | 7.138 mW |
 
 The block decks at tt give the same blocks on their own. They drive the buffer and the divider from
 sine sources behind 200 ohm rather than from the tank, so their figures differ from the loop's.
 
 | Block | Power at tt | Conditions | Source | Run |
 |---|---|---|---|---|
-| vco_core | 2.38 mW | in the vco bench (2.05 mW at ss, 2.77 mW at ff) | extracted bank | CI 07919eb |
+| vco_core | 2.39 mW | in the vco bench (2.05 mW at ss, 2.76 mW at ff) | extracted bank | CI 8f4a402 |
 | buffer | 1.69 mW | 2.44 GHz, 0.4 V peak on each tank node, 150 fF on each output | schematic | tt blocks 2026-12-22, buffer.sp |
 | cml23, cml2cmos, tspc23 x3, retimer (mmd) | 1.36 mW at 2.2 GHz, 1.42 mW at 2.8 GHz | modulus sequence 25, 22, 29, 21, 27, 24, with its 10 uA bias | schematic | tt blocks 2026-12-22, mmd.sp |
 | pfd and chargepump | 0.276 mW | 1 ns reference lead. Detector 43.4 uA, pump 176.4 uA (its PMOS reference branch at 40 uA, for less flicker noise), with its 10 uA bias | schematic | tt blocks 2026-12-23, pfdcp.sp |
 | bias | 0.029 mW | own current, without its outputs of 10, 10, 10 and 110 uA (0.198 mW with them) | schematic | tt blocks 2026-12-23, bias.sp |
 | loopfilter | 1.3 nA leakage in lock. 2.44 mA (2.92 mW) while preset is high | | schematic | tt blocks 2026-12-22, loopfilter.sp |
-| tunewin | 10.5 uW with C1 inside the window, its 1 uA reference counted (8.9 uW at ss, 12.6 uW at ff) | c1 at 0.45 V, both outputs low | schematic | tunewin 32f78fb |
+| tunewin | 10.5 uW with C1 inside the window, its 1 uA reference counted (8.9 uW at ss, 12.6 uW at ff) | c1 at 0.45 V, both outputs low | schematic | CI 8f4a402, tunewin bench |
 
 The control logic is not simulated for power. The flow's own estimate for piafrac_ctrl, with its
-default switching activity at the slow corner, is 6.56 mW (flow run); it is not a
+default switching activity at the slow corner, is 7.12 mW (CI 8f4a402, the flow's final power report; 10.9 mW at the fast corner); it is not a
 simulated figure and the specification's power row does not count the logic.
 
 Not measured: the control logic with the modulator, the kit buffers between the logic and the pll,
@@ -611,7 +612,7 @@ whole IP with en low. With en low the buffer draws 28.5 nA (buffer.sp, tt blocks
 | vco_tune, the drawn bank with its varactors | 11,629 um2 | drawn, DRC and LVS clean (CI of commit 37aa02f) |
 | Loop filter capacitors C1, C2, C3 | about 70,200 um2 of cap_cmim plate, about 71,300 um2 with the kit's 0.6 um MIM spacing | estimate, not drawn |
 | Other large capacitors: VCO tail filter 56 pF, pump dump node 2.4 pF | about 38,900 um2 of plate | estimate, not drawn |
-| Control logic (piafrac_ctrl) | 91,016 um2 of cells (5,310 cells without fill, 766 of them flops) in a 203,391 um2 core, 45% utilisation | placed and routed by the stock OpenROAD flow (flow bench in CI of commit c4e9b68) |
+| Control logic (piafrac_ctrl) | 91,016 um2 of cells (5,310 cells without fill, 766 of them flops) in a 203,391 um2 core, 45% utilisation | placed and routed by the stock OpenROAD flow (flow bench in CI 8f4a402) |
 | Other analog blocks | not estimated | not drawn |
 | Coil | not part of the IP | |
 
@@ -629,10 +630,10 @@ sized the same way.
 
 Every item that CI still lists as open, in plain words, with its best figure so far.
 
-- VCO free-running noise. -113.8 / -115.0 / -112.8 dBc/Hz at 1 MHz at tt / ss / ff (CI 07919eb,
+- VCO free-running noise. -113.5 / -115.4 / -113.1 dBc/Hz at 1 MHz at tt / ss / ff (CI 8f4a402,
   estimate), against the plan's -117 dBc/Hz, although the jitter row is met with margin. One
   attempt is recorded: the quiet tail took the slow part from about -98 to -115.9 / -117.7 / -114.6
-  dBc/Hz. The white part alone is -118.0 / -118.4 / -117.6 dBc/Hz, so -117 needs a lower white part
+  dBc/Hz. The white part alone is -117.8 / -118.5 / -117.7 dBc/Hz, so -117 needs a lower white part
   as well as a quieter tail device and cross-coupled pairs.
 - Crossings. Every bench of the specification ran once at the four crossings on 2026-12-23
   (Crossing corners, Results on the design as it stands; schematic blocks, extracted bank). Every

@@ -213,8 +213,10 @@ on commit e044a0c, gave 4,806 cells, 88,477 um2 in a 200,825 um2 core, and 0.664
 and 0.925 / 0.106 ns at fast in 13.9 CPU minutes. The synthesis script of `make synth`, run on both
 RTLs at the typical library, maps the new one to 4,118 cells against 4,046, 12 of them the flops of
 the hold-off's copy. The flow's power estimate for the logic, with its
-default switching activity at the slow corner, is 6.56 mW (6.66 mW before); it is not a simulated
-figure.
+default switching activity at the slow corner, is 7.12 mW in CI 8f4a402, after commit 9313888
+spread the cells (placement density 0.50 against 0.60) and the routed wire grew from 161 to
+175 mm; it was 6.56 mW in the flow run of commit 5a5cdeb (6.66 mW before that). It is not a
+simulated figure.
 
 ## Model
 

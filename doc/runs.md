@@ -46,6 +46,7 @@ failed stands in `signoff/pending` with its reason, and the run still exits 0.
 | Two cores, CPU cuts, first try | c4e9b68 | 2026-12-24, 17:04 to 17:28 | stopped by hand after 24 min, held to cores 0 and 1: the machine ran at about half its usual speed (the vco bench 8.88 / 8.48 CPU min at tt / ss against 4.44 / 4.33 in the two-core run of e3b7e19, the same 143,814 steps a corner) | no verdict: the vco bench at three corners done and the loop bench at tt running |
 | CI c4e9b68 | c4e9b68 | 2026-12-24, 17:37 to 18:40 | 62.5 min (spec 2,991 s, faults 483 s), 440.2 CPU min (26,161 s user, 252 s system) | SIGNOFF FAIL for piafrac (spec ERROR: two tunewin mismatch samples timed out waiting for core tokens), vco_tune not run, exit 2 |
 | CI 7d10c75 | 7d10c75 | 2026-12-24, 18:49 to 19:47 | 57.4 min (spec 2,646 s, faults 475 s), 396.3 CPU min (23,557 s user, 220 s system), with the machine at about 0.48 of CI bb52f85's speed | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
+| CI 8f4a402 | 8f4a402 | 2026-12-24, 22:53 to 23:21 | 28.3 min (spec 1,272 s, faults 264 s), 188.5 CPU min (11,161 s user, 152 s system) | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune (DRC, LVS, extraction, spec 2 of 2, faults 2 of 2), exit 0 |
 
 The acceptance rows are the CI runs recorded when each stage of the work was accepted. Their
 records give the wall time and that CI passed, but neither the commit nor the last lines.
@@ -176,6 +177,16 @@ We note below what each run showed.
   (frequency), with the loop's model on the restarted band curve; the jitter is 0.8575 / 0.8008 /
   0.8690 ps; the flow's slack 0.6942 ns setup and 0.1030 ns hold. The machine ran at about 0.48 of
   CI bb52f85's speed, which the CPU budget below takes into account.
+- CI 8f4a402, the vco bench's tuning curves from restarted plateaus, on eight cores with an empty
+  HOME and the machine at its usual speed (a Python loop of 20 million additions took 1.30 s,
+  against 1.34 s on an earlier day). Every row met. The model, tunewin, logic, jitter, lock, power
+  and agreement figures equal, to the last digit, those that the README's results table gave for
+  CI 7d10c75; the flow's slack is 0.6942 ns setup and 0.1030 ns hold again. The vco bench's
+  figures are those of its own section below (f_low 2.2868 / 2.2353 / 2.3291 GHz, f_high 2.5901 /
+  2.5491 / 2.6217 GHz, overlap 45.06 / 36.12 / 53.86 %, Kvco at vdd/2 63.69 / 67.36 / 63.94
+  MHz/V). The reference spur reads -67.68 / -69.79 / -64.87 dBc, and -67.89 to -66.33 dBc over
+  the five samples at tt (-67.03 / -69.24 / -64.59 and -67.24 to -66.69 in CI 07919eb; the
+  README did not give CI 7d10c75's).
 
 ### CPU of each bench in CI 07919eb
 
