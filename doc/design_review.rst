@@ -324,9 +324,9 @@ the row says so and the item is on the pending list (signoff/pending).
      - The CPU budget in `the history of runs <runs.md>`__: each bench's printed CPU in CI e3b7e19
        held to two cores (89.8 minutes, 175.4 CPU minutes, 173.9 summed) beside CI 71648dd on
        eight cores, summed against 180, each cut with its paired runs. With the window comparator
-       the budget is open again (`ci_cpu_budget` in signoff/pending): CI 7d10c75 on eight cores,
-       divided by the machine's slow-down that day, comes to about 180 on two cores, an estimate;
-       the two-core run of c4e9b68 was stopped at that speed.
+       the budget is open again (`ci_cpu_budget` in signoff/pending): CI 8f4a402 took 188.5 CPU
+       minutes on eight cores, and the same commit held to two cores passed in 104.5 minutes but
+       took 205.0 CPU minutes on a slower hour.
    * - DR30
      - The temperature case sorted hops by the search margin, not by the pump window, so it asked
        for a fallback where the loop correctly locks.

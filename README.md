@@ -103,18 +103,14 @@ the model. `make loop`, `make vco` and `make model` copy the same plots from a `
 tt. The cold start is the model around the control RTL at tt, on the channel with the slowest cold
 start.
 
-CI 7d10c75 ended SIGNOFF PASS for piafrac (spec 26 of 26 items in 2,646 s, faults 4 of 4 in
-475 s) and SIGNOFF PASS for vco_tune, with exit 0, after 57.4 minutes of wall time on 8 cores, over the 40 that CI must stay under, and
-396.3 CPU minutes. The machine ran at about 0.48 of the speed of CI bb52f85 that day: the benches
-whose work did not change (vco, model, spur, tunewin) took 2.09 times their CPU there, and a step of
-the loop's twin run 15.85 ms against 7.59 for the same 55,586 steps. Divided by that factor the run
-comes to about 190 CPU minutes and 27.5 minutes on 8 cores against 200.8 and 30.8 for CI bb52f85,
-and to about 180 on two cores, at the CI budget of 180 CPU minutes that lets a machine of two cores
-land a change within 120 minutes. That is an estimate: the two-core run was started and stopped,
-since at that speed it could not show the budget, and `ci_cpu_budget` stays in `signoff/pending`
-(the [CPU budget](doc/runs.md#cpu-budget) gives each bench's cost and the cuts). The last
-two-core run, CI e3b7e19 before the window comparator, passed in 89.8 minutes and 175.4 CPU
-minutes. The
+CI 8f4a402 ended SIGNOFF PASS for piafrac (spec 26 of 26 items in 1,272 s, faults 4 of 4 in
+264 s) and SIGNOFF PASS for vco_tune, with exit 0, after 28.3 minutes of wall time on 8 cores and
+188.5 CPU minutes. A second fresh clone of the same commit held to two cores (`taskset -c 0,1`)
+passed the same way with the same figures in 104.5 minutes, inside the 120 that CI allows a
+machine of two cores, but in 205.0 CPU minutes, with the machine slower that hour. Both are over
+the budget of 180 CPU minutes that gives a two-core machine its margin, so `ci_cpu_budget` stays in
+`signoff/pending` with what is left to cut (the [CPU budget](doc/runs.md#cpu-budget) gives each
+bench's cost in both runs). The
 [history of runs](doc/runs.md) gives every CI run, the release run and the failed runs, each with
 its commit, date, wall time and verdict, and the CPU of each bench.
 

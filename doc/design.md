@@ -95,16 +95,16 @@ that difference to 0.2 MHz at ss, 105 C, with a planted fault (the n-well on vdd
 
 The noise bench reads the tail's noise through the frequency moved by a step at its gate, and the
 other devices' noise one device at a time ([VCO phase noise failures](failures/noise_vco.md)). The
-jitter is 0.83 / 0.81 / 0.89 ps at tt / ss / ff (CI 07919eb): the VCO 0.55 / 0.45 / 0.67 ps, the pump
-0.55 / 0.59 / 0.51 ps, the modulator and the bias cell under 0.2 ps. The VCO's free-running noise
-at 1 MHz is -113.8 / -115.0 / -112.8 dBc/Hz against the plan's -117: the white part alone is
--118.0 / -118.4 / -117.6, the tail device's own flicker noise -117.9 / -119.6 / -117.2 and the
-cross-coupled pairs -121.0 / -122.6 / -119.1 dBc/Hz alone, and the filter resistor -128.7 / -132.4
-/ -126.0 dBc/Hz. That figure stays in the pending list with its first attempt.
+jitter is 0.86 / 0.80 / 0.87 ps at tt / ss / ff (CI 8f4a402): the VCO 0.60 / 0.42 / 0.64 ps, the pump
+0.54 / 0.60 / 0.52 ps, the modulator and the bias cell 0.20 ps or less. The VCO's free-running noise
+at 1 MHz is -113.5 / -115.4 / -113.1 dBc/Hz against the plan's -117: the white part alone is
+-117.8 / -118.5 / -117.7, the tail device's own flicker noise -117.5 / -120.2 / -117.5 and the
+cross-coupled pairs -120.6 / -123.2 / -119.4 dBc/Hz alone, and the filter resistor -128.3 / -133.1
+/ -126.3 dBc/Hz. That figure stays in the pending list with its first attempt.
 
 ![Phase noise by source at ff](plots/phase_noise_ff.png)
 
-The noise bench wrote this plot at ff, the worst corner, in CI 07919eb (estimate from .noise and the
+The noise bench wrote this plot at ff, the worst corner, in CI 8f4a402 (estimate from .noise and the
 impulse sensitivity, extracted bank).
 
 ## Crossings
@@ -260,7 +260,7 @@ the standard's sample data in Vol 6, Part C). The bench fails on a hop that sear
 outside the DR8 bound or never raises the lock flag; hop_settle_us is the slowest of these and the
 four hops across the band, and the bench prints the slowest of each group. The runs add about one
 CPU-minute a corner. The plot is the slowest hop of all three corners, at ss, from the run folder of
-CI 07919eb (model fitted with the extracted bank); `make model` copies the slowest hop of a
+CI 8f4a402 (model fitted with the extracted bank); `make model` copies the slowest hop of a
 `signoff sim` run at tt to doc/plots/hop_worst_tt.png.
 
 ![Slowest table hop, at ss](plots/hop_worst_ss.png)

@@ -47,6 +47,7 @@ failed stands in `signoff/pending` with its reason, and the run still exits 0.
 | CI c4e9b68 | c4e9b68 | 2026-12-24, 17:37 to 18:40 | 62.5 min (spec 2,991 s, faults 483 s), 440.2 CPU min (26,161 s user, 252 s system) | SIGNOFF FAIL for piafrac (spec ERROR: two tunewin mismatch samples timed out waiting for core tokens), vco_tune not run, exit 2 |
 | CI 7d10c75 | 7d10c75 | 2026-12-24, 18:49 to 19:47 | 57.4 min (spec 2,646 s, faults 475 s), 396.3 CPU min (23,557 s user, 220 s system), with the machine at about 0.48 of CI bb52f85's speed | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
 | CI 8f4a402 | 8f4a402 | 2026-12-24, 22:53 to 23:21 | 28.3 min (spec 1,272 s, faults 264 s), 188.5 CPU min (11,161 s user, 152 s system) | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune (DRC, LVS, extraction, spec 2 of 2, faults 2 of 2), exit 0 |
+| Two cores, CI 8f4a402 | 8f4a402 | 2026-12-24 23:22 to 2026-12-25 01:07 | 104.5 min (spec 5,136 s, faults 896 s), held to cores 0 and 1, 205.0 CPU min (12,151 s user, 150 s system), with the machine slower than during the eight-core run | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
 
 The acceptance rows are the CI runs recorded when each stage of the work was accepted. Their
 records give the wall time and that CI passed, but neither the commit nor the last lines.
@@ -187,6 +188,14 @@ We note below what each run showed.
   MHz/V). The reference spur reads -67.68 / -69.79 / -64.87 dBc, and -67.89 to -66.33 dBc over
   the five samples at tt (-67.03 / -69.24 / -64.59 and -67.24 to -66.69 in CI 07919eb; the
   README did not give CI 7d10c75's).
+- Two cores, CI 8f4a402. A second fresh clone of the same commit with an empty HOME, `.ci/run`
+  under /usr/bin/time and `taskset -c 0,1`, started when the eight-core run had ended, with
+  nothing else running but short speed probes. Every figure of report.json equals the eight-core
+  run's (28 of 28), and both configurations passed, in 104.5 minutes of wall time, under the 120
+  that CI allows a machine of two cores, but in 205.0 CPU minutes, over the budget of 180. The
+  machine ran slower than during the eight-core run: the same Python loop took 1.46 to 2.56 s on
+  free cores against 1.30 s before it, and a step of the loop's twin run at tt, the same 55,586
+  steps, 7.97 ms against 7.42.
 
 ### CPU of each bench in CI 07919eb
 
@@ -239,10 +248,10 @@ loaded and 9.7 ms with eight ngspice processes beside each other. Every later ch
 bench or a configuration adds its line here.
 
 The budget is judged on a two-core run of a fresh clone with an empty HOME, held to cores 0 and 1
-by `taskset -c 0,1` with nothing else on the machine. The last one is CI e3b7e19, before the window
-comparator. With the comparator, its bench, its fault and the lock cases of the model bench, the
-two-core run has not been repeated: its first try was stopped to free the machine for the eight-core
-run (the CI runs above). The column for CI bb52f85 is that eight-core run, where each bench
+by `taskset -c 0,1` with nothing else on the machine. The table below is from CI e3b7e19, before the
+window comparator. The last two-core run, of commit 8f4a402 with the comparator, its bench, its
+fault and the lock cases of the model bench, is in its own section further down (CI 8f4a402 on
+eight and on two cores). The column for CI bb52f85 is that eight-core run, where each bench
 carries some contention. The five lines below the benches are not printed by any bench: in the
 two-core column they were timed once with /usr/bin/time in a fresh clone of e3b7e19 held to core 7,
 and in the bb52f85 column they are the figures of runs outside CI named in the line.
@@ -336,6 +345,53 @@ corner under the fault, about 57) and the vco bench (9.4 / 8.9 / 10.2, 28.5); th
 267 CPU minutes and 139 minutes of wall time on two cores. After them the three largest are the
 loop bench (83.8), the model bench with its fault (32.0) and the flow bench (14.0), with the vco
 bench at 14.2.
+
+### CI 8f4a402 on eight and on two cores
+
+Both runs are of commit 8f4a402, with the vco bench's tuning curves from restarted plateaus (its
+own section below), in fresh clones with an empty HOME: CI 8f4a402 on eight cores, then the
+two-core run held to cores 0 and 1. Each bench's CPU is as it printed it (`bench_cpu_min`; the
+tail check's `tail_check_cpu_min`). The line "the rest" is the whole run's CPU less the benches:
+the build, the unit tests, the logic fault's build, the vco_tune configuration, the packages, the
+tail check on the clean copy and signoff's own work.
+
+| Line | CI 8f4a402, eight cores, tt / ss / ff | CI 8f4a402 | Two cores, tt / ss / ff | Two cores |
+|---|---|---|---|---|
+| loop bench | 32.23 / 31.09 / 33.56 | 96.88 | 34.05 / 33.60 / 38.49 | 106.14 |
+| vco bench | 3.58 / 3.46 / 3.68 | 10.72 | 3.64 / 3.51 / 3.37 | 10.52 |
+| model bench | 6.19 / 6.34 / 5.85 | 18.38 | 6.90 / 6.88 / 7.27 | 21.05 |
+| model bench, fault chargepump_reference_width | 6.12 / 6.25 / 6.70 | 19.07 | 7.70 / 7.11 / 7.19 | 22.00 |
+| tunewin bench, 3 corners and 5 samples | 0.145 / 0.129 / 0.129; samples 0.137, 0.125, 0.130, 0.157, 0.130 | 1.08 | 0.243 / 0.178 / 0.163; samples 0.192, 0.140, 0.193, 0.160, 0.142 | 1.41 |
+| tunewin bench, fault tunewin_hysteresis_unit | 0.163 / 0.153 / 0.140 | 0.46 | 0.228 / 0.201 / 0.180 | 0.61 |
+| noise bench | 3.42 / 3.30 / 3.45 | 10.17 | 3.43 / 3.73 / 3.60 | 10.76 |
+| spur bench, 3 corners and 5 samples | 1.19 / 1.07 / 1.28; samples 1.25, 1.20, 1.20, 1.16, 1.17 | 9.52 | 1.13 / 1.11 / 1.19; samples 1.08, 1.23, 1.22, 1.30, 1.12 | 9.38 |
+| flow bench | 9.46 | 9.46 | 8.88 | 8.88 |
+| logic bench and its fault | 0.04 and 0.05 | 0.09 | 0.04 and 0.05 | 0.09 |
+| tail check, fault vco_bypass_well_vdd | 1.16 | 1.16 | 1.34 | 1.34 |
+| **Benches** | | **176.99** | | **192.18** |
+| the rest | | 11.6 | | 12.8 |
+| **Whole run, user plus system time of `.ci/run`** | | **188.5** | | **205.0** |
+| Wall time | | 28.3 min | | 104.5 min |
+
+The two runs took the same steps (55,586 in the loop's twin run at tt, 109,286 in its settling
+run) and gave the same figures, but the machine was slower during the two-core run: a step of the
+twin run at tt took 7.97 ms against 7.42, the model bench 21.05 CPU minutes against 18.38, and a
+Python loop of 20 million additions 1.46 to 2.56 s on free cores against 1.30 s before it. So the
+two-core run carries the machine's slow-down rather than less contention, and neither run meets
+the budget: 188.5 CPU minutes on eight cores at the usual speed, 8.5 over 180, and 205.0 on two
+cores that day, 25 over, although the two-core run landed in 104.5 minutes, inside the 120 of CI.
+Against CI bb52f85 (200.8 on eight cores) the cuts took out 12.3 CPU minutes, the vco bench's
+restarted plateaus 5.2 of them (10.72 against 15.90) and the flow bench 4.9 (9.46 against 14.40).
+`ci_cpu_budget` stays in signoff/pending.
+
+What is left is structural rather than a setting. The loop bench is 55% of the benches and its
+three transistor runs of 40 cycles (about 21 CPU minutes a corner) carry the agreement rows. The
+model bench counts twice, since the pump fault must move a row of the model and so repeats it at
+three corners (37.5 CPU minutes together); a minute taken from its fit saves two. The benches
+settle the same reference bands at the same corner several times over, each with its own points:
+the vco bench's curves (5 points, 52,915 steps at tt), the model bench's fit (3 points at two
+temperatures, 25,659 steps a temperature), the loop bench's tune and the noise bench's band
+curve; and the loop and noise benches run the same pump transfer deck (14,661 steps each at tt).
 
 ### Cuts
 
