@@ -647,6 +647,16 @@ def ic_of(deck, node):
     return values[0]
 
 
+def band_of(deck):
+    """Band code of a settling or count deck, from its title."""
+    return int(deck.splitlines()[0].split()[-1])
+
+
+def pwl_values(deck):
+    """Times and voltages of the deck's vtune pwl, in the order written."""
+    return [float(x) for x in deck.split("pwl(")[1].split(")")[0].split()]
+
+
 def fake_curve_runs(monkeypatch, top=2602 * MHZ, temp=27.0, count_log=None, trace_of=None):
     """fit.run and fit.raw.read_raw standing in for ngspice: a settling run writes a trace whose
     marker net gives its band and plateau, and a count run reads truth at its band and vtune.
@@ -673,8 +683,8 @@ def fake_curve_runs(monkeypatch, top=2602 * MHZ, temp=27.0, count_log=None, trac
 
     def read_raw(path):
         deck = settling[Path(path).name]
-        code = int(deck.splitlines()[0].split()[-1])
-        pairs = np.array([float(x) for x in deck.split("pwl(")[1].split(")")[0].split()]).reshape(-1, 2)
+        code = band_of(deck)
+        pairs = np.array(pwl_values(deck)).reshape(-1, 2)
         ends = fit.restart_ends(len(pairs) // 2 + 1)
         time = np.arange(0, ends[-1] + 1e-12, 4e-12)
         coil = -np.sin(2 * np.pi * 2.4e9 * time)
@@ -703,13 +713,13 @@ def test_tuning_curves_count_every_point_from_a_restart(monkeypatch, tmp_path, t
     assert vco.nearest_band(curves, VDD) == near
     # one settling run a reference band, through the five fine points
     settling = [(name, deck) for name, deck in runs if name.endswith("_settling")]
-    assert sorted(int(deck.splitlines()[0].split()[-1]) for _, deck in settling) == list(fit.REFERENCE_BANDS)
+    assert sorted(band_of(deck) for _, deck in settling) == list(fit.REFERENCE_BANDS)
     for _, deck in settling:
-        pwl = [float(x) for x in deck.split("pwl(")[1].split(")")[0].split()][1::2]
+        pwl = pwl_values(deck)[1::2]
         assert sorted(set(np.round(pwl, 6))) == pytest.approx(fine_points)
     # one count a band and point, at the band's own code: five points for bands 0, 15 and the
     # nearest band, the window's ends and vdd/2 for the others
-    counts = [(int(deck.splitlines()[0].split()[-1]), vtune_held(deck), deck)
+    counts = [(band_of(deck), vtune_held(deck), deck)
               for name, deck in runs if not name.endswith("_settling")]
     assert len(runs) == len({name for name, _ in runs}) == 4 + 13 * 3 + 3 * 5
     assert len({(code, round(v, 6)) for code, v, _ in counts}) == len(counts) == 13 * 3 + 3 * 5
