@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test unit signoff pending loop model vco noise tail-check loop-channels crossings crossings-vco crossings-model crossings-loop crossings-noise crossings-spur crossings-tunewin clean
+.PHONY: all build test unit signoff pending loop model vco noise tail-check loop-channels crossings spread crossings-vco crossings-model crossings-loop crossings-noise crossings-spur crossings-tunewin clean
 
 all: build
 
@@ -61,8 +61,8 @@ tail-check:
 crossings:
 	$(PYTHON) benches/crossings.py
 
-# every bench with corners, at the four crossings, outside CI (benches/crossings.toml)
-CROSSING_CORNERS := ss_cold,ff_hot,ss_bcs,ff_wcs
+# every bench with corners, at the six crossings, outside CI (benches/crossings.toml)
+CROSSING_CORNERS := ss_cold,ff_hot,ss_bcs,ff_wcs,ff_wcs_hot,ss_bcs_cold
 crossings-vco: layout-merged
 	signoff sim benches/crossings.toml vco --corner $(CROSSING_CORNERS) -j 2 --out build/crossings/vco
 
@@ -75,3 +75,8 @@ crossings-tunewin:
 
 clean:
 	rm -rf build
+
+# the bank's band 0 top and band 15 bottom with one factor moved from tt at a time (benches/spread.toml)
+SPREAD_CORNERS := tt_mos_ff,tt_cap_wcs,tt_res_bcs,tt_vdd_126,tt_temp_105,tt_q_10,tt_mos_ss,tt_cap_bcs,tt_res_wcs,tt_vdd_114,tt_temp_m40,tt_q_12
+spread: layout-merged
+	signoff sim benches/spread.toml vco --corner $(SPREAD_CORNERS) -j 4 --out build/spread/vco

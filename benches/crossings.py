@@ -21,9 +21,14 @@ class CrossingError(RuntimeError):
 @dataclass(frozen=True)
 class Condition:
     process: str
-    passives: str
+    passives: str    # the res corner, and the cap corner unless cap names its own
     vdd: float
     temp: float
+    cap: str = ""
+
+    @property
+    def cap_corner(self):
+        return self.cap or self.passives
 
 
 # CONDITIONS
@@ -34,6 +39,10 @@ CROSSINGS = {
     "ff_hot": Condition("ff", "bcs", 1.14, 105),
     "ss_bcs": Condition("ss", "bcs", 1.14, 105),
     "ff_wcs": Condition("ff", "wcs", 1.26, -40),
+    # The frequency extremes: the res and cap corners apart, each on the side that moves the bank
+    # the same way as the transistors, supply and temperature (benches/crossings.toml).
+    "ff_wcs_hot": Condition("ff", "bcs", 1.26, 105, cap="wcs"),
+    "ss_bcs_cold": Condition("ss", "wcs", 1.14, -40, cap="bcs"),
 }
 CI_CORNERS = {
     "tt": Condition("tt", "typ", 1.2, 27),
@@ -143,7 +152,7 @@ def rewrite(text, condition, root=ROOT):
     swaps = [
         (r"(cornerMOSlv\.lib\s+)mos_tt\b", rf"\g<1>mos_{condition.process}"),
         (r"(cornerRES\.lib\s+)res_typ\b", rf"\g<1>res_{condition.passives}"),
-        (r"(cornerCAP\.lib\s+)cap_typ\b", rf"\g<1>cap_{condition.passives}"),
+        (r"(cornerCAP\.lib\s+)cap_typ\b", rf"\g<1>cap_{condition.cap_corner}"),
         (r"^\.param vdd=1\.2$", f".param vdd={condition.vdd:g}"),
     ]
     for pattern, replacement in swaps:
@@ -343,7 +352,7 @@ def main():
 
     for name in condition_names:
         condition = CONDITIONS[name]
-        print(f"{name}: mos_{condition.process}, res and cap {condition.passives}, "
+        print(f"{name}: mos_{condition.process}, res {condition.passives}, cap {condition.cap_corner}, "
               f"vdd {condition.vdd:g} V, {condition.temp:g} C")
     print()
     results = run_all(deck_names, condition_names, args.out, args.jobs)

@@ -33,6 +33,15 @@ def test_rewrite_sets_corner_supply_and_temperature():
     assert "mos_tt" not in text and "typ" not in text
 
 
+def test_rewrite_takes_the_cap_corner_apart_from_the_res_corner():
+    text = rewrite(DECK, Condition("ff", "bcs", 1.26, 105, cap="wcs"), root=Path("/project"))
+    assert ".lib /kit/cornerRES.lib res_bcs\n" in text
+    assert ".lib /kit/cornerCAP.lib cap_wcs\n" in text
+    text = rewrite(DECK, Condition("ss", "wcs", 1.14, -40, cap="bcs"), root=Path("/project"))
+    assert ".lib /kit/cornerRES.lib res_wcs\n" in text
+    assert ".lib /kit/cornerCAP.lib cap_bcs\n" in text
+
+
 def test_rewrite_replaces_an_existing_temperature():
     text = rewrite(DECK.replace(".param vdd=1.2", ".temp 27\n.param vdd=1.2"),
                    Condition("ff", "wcs", 1.26, 105))

@@ -138,7 +138,9 @@ python3 -m pip install -r requirements.txt && make test    # build, unit tests, 
 synthesises the control logic, draws the bank, runs the unit tests with pytest, runs `signoff run` on
 every configuration in `signoff/` (the flow bench takes the logic through the stock OpenROAD flow
 there) and prints the pending list. `make flow` runs the flow alone. `make loop-channels` runs the
-loop bench on channels 0 and 39 at tt, ss and ff, outside CI, whose loop bench runs channel 19. CI runs
+loop bench on channels 0 and 39 at tt, ss and ff, outside CI, whose loop bench runs channel 19.
+`make crossings-vco` and its siblings run a bench at the six crossings, and `make spread` the vco bench
+with one factor moved from tt at a time (doc/crossings.md), both outside CI. CI runs
 `.ci/run`, which installs the packages and calls `make test`.
 
 ## Planted faults

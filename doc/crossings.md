@@ -2,7 +2,9 @@
 
 CI runs every bench at the three corners of the specification (tt, ss at 105 C and ff at -40 C).
 Before the corners count as closed, each block's shortest bench also runs once, outside CI, at the
-crossings that the supply and temperature ranges allow, the four conditions below.
+crossings that the supply and temperature ranges allow, the four conditions below, and at the two
+conditions that move the bank's frequency furthest (ff_wcs_hot and ss_bcs_cold, Frequency extremes
+and the bank's spread).
 The slow-cold and fast-hot crossings keep the passives of their CI corner, and the passive crossings
 keep the supply and temperature of their transistors' CI corner. The VCO bench takes the coil Q of
 the transistors' CI corner (10 with ss, 12 with ff).
@@ -13,6 +15,8 @@ the transistors' CI corner (10 with ss, 12 with ff).
 | ff_hot | ff | bcs | 1.14 V | 105 C | 12 |
 | ss_bcs | ss | bcs | 1.14 V | 105 C | 10 |
 | ff_wcs | ff | wcs | 1.26 V | -40 C | 12 |
+| ff_wcs_hot | ff | res bcs, cap and hbt wcs | 1.26 V | 105 C | 12 |
+| ss_bcs_cold | ss | res wcs, cap and hbt bcs | 1.14 V | -40 C | 10 |
 
 `make crossings` runs `benches/crossings.py`, which copies each block deck into
 build/crossings/CROSSING/DECK/, sets the kit's corner sections, vdd and .temp there, runs one ngspice
@@ -29,6 +33,60 @@ The block decks hold no bipolar device, so only the VCO configuration names the 
 
 Every block figure below is from a schematic. Each VCO table names the bank that was simulated; the
 benches of the specification ran with the extracted bank.
+
+## Frequency extremes and the bank's spread (2026-12-25)
+
+The CI corners pair slow MOS with high-capacitance passives and heat, and fast MOS with
+low-capacitance passives and cold, so their frequency shifts partly cancel. The kit's res and cap
+corners are independent and the coil's Q does not follow the MOS corner, so the conditions that move
+the bank furthest pair every factor that lowers its frequency, and every factor that raises it. The
+spread below measures each factor apart; the two new crossings put them together.
+
+Runs: `make spread` (`signoff sim benches/spread.toml vco --corner tt_mos_ff,...`, the vco bench with
+tt moved by one factor at a time) and `signoff sim benches/crossings.toml vco --corner
+ff_wcs_hot,ss_bcs_cold -j 2`, commit 5c0012d with the crossings of this section added, schematic
+of the other blocks with the bank's merged extraction, 5.4 to 7.1 CPU minutes a run on a machine at
+about half its usual speed. The tt figures are CI 8f4a402's (f_low 2.2868 GHz, f_high 2.5901 GHz).
+Band 0's top is f_high_ghz, band 15's bottom f_low_ghz, each over the pump window (0.3 V to
+vdd - 0.3 V); the window comparator's narrower span (DR41) is not applied here yet.
+
+| Factor moved from tt | Band 0 top, low end (MHz from tt) | Band 15 bottom, low end | Band 0 top, high end | Band 15 bottom, high end | Band 0 top, span in MHz |
+|---|---|---|---|---|---|
+| MOS corner | ff: 2.5607 (-29.4) | ff: 2.2647 (-22.1) | ss: 2.6162 (+26.1) | ss: 2.3066 (+19.8) | 55.5 |
+| cap corner | wcs: 2.5185 (-71.6) | wcs: 2.2138 (-73.0) | bcs: 2.6683 (+78.2) | bcs: 2.3673 (+80.5) | 149.8 |
+| res corner | bcs: 2.5800 (-10.1) | bcs: 2.2790 (-7.8) | wcs: 2.5997 (+9.6) | wcs: 2.2934 (+6.6) | 19.7 |
+| supply | 1.26 V: 2.5840 (-6.1) | 1.26 V: 2.2808 (-6.0) | 1.14 V: 2.5964 (+6.3) | 1.14 V: 2.2930 (+6.2) | 12.4 |
+| temperature | 105 C: 2.5744 (-15.7) | 105 C: 2.2759 (-10.9) | -40 C: 2.6000 (+9.9) | -40 C: 2.2937 (+6.9) | 25.6 |
+| coil Q | 12: 2.5830 (-7.1) | 12: 2.2819 (-4.9) | 10: 2.5981 (+8.0) | 10: 2.2918 (+5.0) | 15.1 |
+
+The cap corner is more than half of the spread; the MOS corner and temperature follow. The res
+corner (which the tail follows through the bias cell), the supply and the coil's Q make 47 MHz of
+band 0's 278 MHz together, the part that the tail's design rather than the kit sets; how much of it
+a change of the tail would take out was not run.
+
+The coil's Q moves the bank the other way from the plan's pairing. The architecture (Frequency plan)
+put Q 10 at the low end and Q 12 at the high end, but a lower Q raises the frequency here (+8.0 MHz
+at Q 10, -7.1 MHz at Q 12, with the other factors at tt), so each crossing takes the other Q.
+Both pairings were run:
+
+| Crossing | Band 0 top | Band 15 bottom | Overlap | Kvco at vdd/2 | Kvco ratio | Band margin |
+|---|---|---|---|---|---|---|
+| ff_wcs_hot with Q 10, as planned | 2.4659 GHz | 2.1739 GHz | 45.19% | 66.27 MHz/V | 1.781 | 2.38 MHz |
+| ff_wcs_hot with Q 12 (kept) | **2.4537 GHz** | 2.1651 GHz | 43.98% | 63.20 MHz/V | 1.564 | 2.66 MHz |
+| ss_bcs_cold with Q 12, as planned | 2.7135 GHz | 2.4038 GHz | 42.66% | 61.35 MHz/V | 1.458 | 2.75 MHz |
+| ss_bcs_cold with Q 10 (kept) | 2.7296 GHz | **2.4129 GHz** | 45.64% | 66.87 MHz/V | 1.527 | 3.56 MHz |
+
+With Q 12, ff_wcs_hot's band 0 reaches 12.2 MHz less, and with Q 10 ss_bcs_cold's band 15 starts
+9.1 MHz higher, so the crossings take those (benches/crossings.toml). The sum of the single moves
+predicts 2.4501 and 2.4118 GHz, within 3.6 and 1.1 MHz of the runs.
+Both range rows miss at the new crossings: band 0 reaches 2.4537 GHz against the 2.49 GHz of the
+specification (2.495 GHz with the plan's 5 MHz to spare), and band 15 starts at 2.4129 GHz against
+2.39 (2.385). Between the two the bank moves by a frequency ratio of 1.112 (band 0's top) to 1.114
+(band 15's bottom), against the 1.105 that the plan took from the Q it had paired. To reach both
+with 5 MHz to spare the bank must span 2.495 x 1.112 / 2.385 = 1.164 at one condition, a
+capacitance ratio of 1.354 against today's 1.280 (2.7296 / 2.4129 at ss_bcs_cold), less whatever
+the design cuts from the spread first. Not done here: the cut, the wider bank and its drawing, and
+the other benches at these two crossings (signoff/pending, crossing_corners).
 
 ## Criteria
 

@@ -393,6 +393,57 @@ the vco bench's curves (5 points, 52,915 steps at tt), the model bench's fit (3 
 temperatures, 25,659 steps a temperature), the loop bench's tune and the noise bench's band
 curve; and the loop and noise benches run the same pump transfer deck (14,661 steps each at tt).
 
+### Third attempt: where the CPU goes, measured apart (2026-12-25)
+
+The machine ran at about half its usual speed all day: the vco bench at tt took 7.20 CPU minutes
+for the same 91,645 steps that took 3.58 in CI 8f4a402 (2.01 times), a step of the loop's twin run
+14.30 ms against 7.42 (1.93 times), and the Python loop of 20 million additions 2.56 to 5.13 s
+against 1.30. A two-core run could not judge the budget that day, so each candidate below was
+measured apart on the free machine, in runs of commit 5c0012d (`signoff sim signoff/piafrac.toml
+BENCH --corner tt`, and scratch copies of its decks and flow). Every run took CI 8f4a402's steps.
+
+Shares of each bench at tt (CPU minutes as printed that day):
+
+| Bench | Total | Parts |
+|---|---|---|
+| loop | 59.37 | twin 13.25, phase step 13.47, frequency step 13.15 (67% together); settling chain 10.39 (short run 4.48, 192-cycle run 5.91); tune and fit 3.46; probe 2.77; blocks 1.32; divider 0.96; first run 0.55; model 0.06 |
+| model | 11.56 | fit 9.05 (plateaus at both temperatures 4.03, pump 1.90, divider 1.01, start-up 0.85, rails 0.39, window comparator 0.31, swing 0.25, others 0.31); model runs 2.51 (hop sweep 1.44) |
+| noise | 5.91 | the VCO's phase noise 2.98; band, pump, filter and device noise 2.93 (20 runs, 87,123 steps) |
+| spur | 2.70 | band and lock point 1.26 (six 12 ns runs), probe 0.41, lock run 1.03 |
+| vco | 7.20 | 91,645 steps |
+
+The build in a fresh clone, one target at a time, user CPU: lint 2.0 s, co-simulation library 11.5 s,
+Vtb_step 48.2 s, Vmodel_cases 99.5 s, Vtb_piafrac 270.9 s, synthesis 11.6 s, the bank's layout
+4.6 s (7.9 minutes with system time). The logic fault's build makes Vtb_piafrac once more.
+
+Candidates tried, none adopted:
+
+- The flow with one thread in every step. Alone on the free machine the flow as it runs in CI
+  (three threads to global route, every core for the detailed route) took 1,204 s user and 47 s
+  system in 406 s of wall time; with one thread throughout it took 956 s and 19 s, but 970 s of
+  wall time. The detailed router went through the same violations (920, 110, 81, then 0) and took
+  613 s of CPU against 769, and 613 s of wall time against 129. Pin access runs twice, in the
+  stock global route step and again in the detailed route (133 and 138 CPU seconds on one thread).
+  On two cores the flow already runs two or three threads (8.88 CPU minutes in the two-core run
+  of 8f4a402 against 9.46 on eight), so one thread would save well under a minute where the
+  budget is judged, and add about 4 minutes at the usual speed to the end of CI's queue on eight.
+- The loop deck's six kit buffers that hold en, preset and b0 to b3 replaced by ideal sources. A
+  60 ns scratch run of the twin deck at tt took 133.2 s against 139.9 s (4.7% less), about
+  3 CPU minutes over the three corners' transistor runs. b0 to b3 reach the gates of the bank's
+  switches directly, where the tank couples through each switch's gate capacitance, so a stiff
+  source in place of a gate's output would change what the runs simulate. Not the same physics.
+- The model bench's repetition under the pump fault, the settling chain's short run and the
+  transistor runs were looked at again, as in the section above: the fault must move a row of the
+  model and every model row holds at three corners; the short run places the 192-cycle run's
+  start 40 ps from its own settled error, as the architecture asks (a start placed from the model
+  would lie 27 to 44 ps off); the 40-cycle runs are the specification's.
+
+This third attempt found no cut of the same physics beyond a minute or two. `ci_cpu_budget` stays
+in signoff/pending with its best figures (CI 8f4a402: 188.5 CPU minutes on eight cores at the
+usual speed; 205.0 on two cores, which landed in 104.5 minutes). What would move it is a change of
+the benches' structure: the reference bands, the pump transfer and the divider delay that the
+loop, model and noise benches each settle again at the same corner.
+
 ### Cuts
 
 Each cut below is a cheaper run of the same physics. Where a run's step count or length came down,
