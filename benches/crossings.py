@@ -135,9 +135,9 @@ DECKS = {
                   lambda f: 100 * min(f["dn_low_ua"], f["dn_high_ua"]) / f["dn_mid_ua"]))),
     "mmd": Deck(
         "benches/mmd.sp",
-        tuple(f"{fin}.{name}" for fin in ("2.2e9", "2.8e9") for name in MMD_SWEEP)
+        tuple(f"{fin}.{name}" for fin in ("2.05e9", "2.9e9") for name in MMD_SWEEP)
         + ("16.count", "31.count", "cin_p_ff", "cin_n_ff"),
-        tuple(Check(f"{fin}.{name}", low, high, reason) for fin in ("2.2e9", "2.8e9")
+        tuple(Check(f"{fin}.{name}", low, high, reason) for fin in ("2.05e9", "2.9e9")
               for name, low, high, reason in (("periods", 7, 7, "seven periods counted"),
                                               ("missing", None, 0, "every div edge present"),
                                               ("errors_next", None, 0, "each word sets the next period")))

@@ -84,7 +84,7 @@ let words[5] = 24
 let fin = 0
 
 * MODULUS SEQUENCE AT BOTH ENDS OF THE SEARCH RANGE
-foreach f 2.2e9 2.8e9
+foreach f 2.05e9 2.9e9
   alterparam fin = $f
   alterparam sequence = 1
   reset
@@ -141,15 +141,15 @@ end
 
 * EXTREME RATIOS WITH STATIC WORDS
 foreach r 16 31
-  alterparam fin = 2.8e9
+  alterparam fin = 2.9e9
   alterparam sequence = 0
   alterparam ratio = $r
   reset
-  let tstop = 20e-9 + 5*$r/2.8e9
+  let tstop = 20e-9 + 5*$r/2.9e9
   tran 7p $&tstop
   meas tran ta when v(div)=$&vhalf rise=3
   meas tran tb when v(div)=$&vhalf rise=5
-  let count = (tb - ta)*2.8e9/2
+  let count = (tb - ta)*2.9e9/2
   echo "ratio $r"
   print count
 end

@@ -11,7 +11,8 @@ DR18 to DR20, and a reading of the plan revised after it added DR21 to DR24. A r
 beyond the specification (lock detection, CI time, the drawn core and the quadrature variant)
 added DR25 to DR32. A reviewer who had no part in the design then read the built window
 comparator and lock-detection logic against the architecture, with short runs of its own on the kit
-and on the RTL, and found DR33 to DR37. Each finding below was
+and on the RTL, and found DR33 to DR37. A review of the VCO's range at the pairings that the
+corners leave out added DR38 to DR42. Each finding below was
 checked against the plan's own numbers, and the fix is in the architecture. No limit was eased.
 
 The last column names the test or run that covers the finding. Where that test does not exist yet,
@@ -404,3 +405,53 @@ the row says so and the item is on the pending list (signoff/pending).
        The datasheet states it. The model's comparator, gated by the bias being ready, does not show
        the pulse.
      - The logic's sequence (the window acts only in WAIT_LOCK), in every logic bench case.
+   * - DR38
+     - The CI corners and the four crossings pair the tank's frequency shifts so that they partly
+       cancel. At the two pairings left out the range rows miss: on 2026-12-25 the vco bench gave
+       band 0 at 2.4537 GHz at ff_wcs_hot against 2.49, and band 15 at 2.4129 GHz at ss_bcs_cold
+       against 2.39 (with coil Q 12 and 10: the plan's pairing, Q 10 and 12, gave 2.4659 and
+       2.4038 GHz, since a lower Q raises the frequency here).
+     - high
+     - The two crossings are added with res, cap and coil_q set apart (benches/crossings.toml), the
+       spread is measured one factor at a time (make spread; the cap corner 150 MHz of band 0's
+       278, the MOS corner 56, temperature 26, res 20, coil Q 15, supply 12). Not built yet: the
+       cut of the spread and the bank widened to a frequency ratio of 1.164 at one condition
+       (capacitance ratio 1.354 against 1.280), with the varactor and Icp where overlap and the
+       search margin need them.
+     - The vco bench at the six crossings (doc/crossings.md, Frequency extremes and the bank's
+       spread); range_low and range_high miss there and stand in signoff/pending under
+       crossing_corners.
+   * - DR39
+     - The loop bench's step model carries no fall-off past the pump window, so a brief excursion
+       of vtune past a window end in its first cycles stops the bench.
+     - medium
+     - Not built yet: the step model gets the model bench's fall-off, fitted at the corner.
+     - None yet; to be the loop bench on channels 0, 19 and 39 at every corner and crossing, and a
+       unit test that drives the step model past each window end.
+   * - DR40
+     - The model bench's temperature case stops on a hop that can never settle (a channel searched
+       cold with no band hot), and every model row at that condition goes unmeasured.
+     - medium
+     - Not built yet: such a hop becomes a counted outcome that the logic ends in the fault status
+       with the range cause, printed as a figure whose miss fails the bench after every other
+       figure.
+     - None yet; to be the model bench at every corner and crossing, and a test with a band table
+       that cannot reach one channel.
+   * - DR41
+     - At 1.26 V the window comparator's switching points lie inside the pump window over which the
+       range, overlap and search margin are judged, so a band counted as reaching a channel may
+       not lock there.
+     - medium
+     - Not built yet: range, overlap and margin judged over the part of the window inside the
+       comparator's switching points at the corner, and a table hop at 1.26 V with its lock point
+       at 0.305 V in the model bench.
+     - None yet; the vco bench still judges over 0.3 V to vdd - 0.3 V.
+   * - DR42
+     - The widened bank runs below the divider's checked range of 2.2 to 2.8 GHz, and band search
+       counts the divider at every band.
+     - medium
+     - The mmd deck drives its modulus sequence at 2.05 and 2.9 GHz and counts the ratios 16 and 31
+       at 2.9 GHz: the lowest band 15 frequency of any corner or crossing (2.1651 GHz at
+       ff_wcs_hot) and the highest band 0 frequency (2.7296 GHz at ss_bcs_cold) with 5% to spare.
+     - The mmd deck at tt, ss, ff and the six crossings (2026-12-25: every word and both ratios
+       counted everywhere; doc/crossings.md). To be checked again against the widened bank.

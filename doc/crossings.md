@@ -88,6 +88,18 @@ capacitance ratio of 1.354 against today's 1.280 (2.7296 / 2.4129 at ss_bcs_cold
 the design cuts from the spread first. Not done here: the cut, the wider bank and its drawing, and
 the other benches at these two crossings (signoff/pending, crossing_corners).
 
+The divider's range (DR42). The lowest band 15 frequency that the vco bench finds is 2.1651 GHz at
+ff_wcs_hot and the highest band 0 frequency 2.7296 GHz at ss_bcs_cold, so with 5% to spare the
+divider must count from 2.057 to 2.866 GHz. The mmd deck now drives its modulus sequence at 2.05
+and 2.9 GHz and counts the ratios 16 and 31 at 2.9 GHz. Run: `python3 benches/crossings.py --decks
+mmd --corners all --jobs 8 --out build/crossings/mmd_range` (2026-12-25, schematic). At tt, ss, ff
+and all six crossings every divider period counted its word (periods 7, missing 0, errors_next 0
+at both frequencies) and the ratios counted 16 and 31. The delay from the input edge to div is
+351 / 464 / 276 ps at 2.05 GHz at tt / ss / ff and 293 to 450 ps at the crossings (313 ps at
+ff_wcs_hot, 421 ps at ss_bcs_cold); at 2.9 GHz the deck prints it modulo the input's 345 ps period
+(6.7 ps at tt for 351 ps). The widened bank will reach further, so the deck's two frequencies are
+checked again against its runs.
+
 ## Criteria
 
 The decks print figures without limits, so the script holds them to the figures of the plan.
@@ -107,8 +119,8 @@ The decks print figures without limits, so the script holds them to the figures 
 | pfdcp | sample_delay_ns, lead_delay_ns | 2.4 to 3.6 ns, 2.0 to 3.0 ns | 3 ns and about 2.5 ns within 20% |
 | pfdcp | lockerr at 1 ns and 4 ns, both leads | 0, 1 | clear at the lock lead, flagged at 4 ns |
 | pfdcp | pump current at the window ends | 90% of mid-rail | compliance 0.3 V to vdd - 0.3 V |
-| mmd | missing, errors_next at 2.2 and 2.8 GHz | 0 | the divider counts each word from 2.2 to 2.8 GHz |
-| mmd | count at ratios 16 and 31 | 16, 31 | the ends of the ratio range |
+| mmd | missing, errors_next at 2.05 and 2.9 GHz | 0 | the divider counts each word from the lowest band 15 frequency to the highest band 0 frequency of any corner or crossing, with 5% to spare (DR42; 2.2 and 2.8 GHz before 2026-12-25) |
+| mmd | count at ratios 16 and 31, at 2.9 GHz | 16, 31 | the ends of the ratio range (at 2.8 GHz before 2026-12-25) |
 
 ## Results on the design as it stands
 

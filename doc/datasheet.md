@@ -429,7 +429,7 @@ the hop command (fallback_settle_us, limit 60 us).
 | Tuning range | 2.287 to 2.590 / 2.235 to 2.549 / 2.329 to 2.622 GHz | CI 8f4a402, vco bench, extracted bank |
 | VCO tail pushing | -43.5 / -36.5 / -44.5 kHz per uA taken from the tail node | CI 8f4a402, vco bench, extracted bank |
 | VCO frequency with preset low less with preset high | +31.4 / +9.4 / +63.2 kHz (plan: within 0.2 MHz) | CI 8f4a402, vco bench, from the tail filter's settled state |
-| Divider | ratios 16 to 31 (four 2/3 cells), 21 to 29 in use. Counts 16 and 31 at 2.8 GHz, 351 ps delay at 2.2 and 2.8 GHz, 19.4 fF on each tank node | tt blocks 2026-12-22, mmd.sp, schematic |
+| Divider | ratios 16 to 31 (four 2/3 cells), 21 to 29 in use. Counts every word of its modulus sequence at 2.05 and 2.9 GHz and the ratios 16 and 31 at 2.9 GHz at tt, ss, ff and the six crossings (the bank's 2.165 to 2.730 GHz with 5% to spare), 351 ps delay at 2.05 GHz at tt, 19.4 fF on each tank node | mmd range runs 2026-12-25 (doc/crossings.md, Frequency extremes), mmd.sp, schematic |
 | Modulator | MASH 1-1-1, 20-bit fraction, 91.55 Hz step, LSB dither from x^23 + x^18 + 1, output -3 to +4 | mash111 RTL |
 | Closed-loop bandwidth | 0.893 to 1.016 / 0.959 to 1.067 / 0.856 to 0.952 MHz over every band the search can pick for each channel | CI 8f4a402, model bench, model |
 | Peaking | 1.121 / 1.226 / 1.298 dB | same run |
@@ -590,7 +590,7 @@ sine sources behind 200 ohm rather than from the tank, so their figures differ f
 |---|---|---|---|---|
 | vco_core | 2.39 mW | in the vco bench (2.05 mW at ss, 2.76 mW at ff) | extracted bank | CI 8f4a402 |
 | buffer | 1.69 mW | 2.44 GHz, 0.4 V peak on each tank node, 150 fF on each output | schematic | tt blocks 2026-12-22, buffer.sp |
-| cml23, cml2cmos, tspc23 x3, retimer (mmd) | 1.36 mW at 2.2 GHz, 1.42 mW at 2.8 GHz | modulus sequence 25, 22, 29, 21, 27, 24, with its 10 uA bias | schematic | tt blocks 2026-12-22, mmd.sp |
+| cml23, cml2cmos, tspc23 x3, retimer (mmd) | 1.35 mW at 2.05 GHz, 1.43 mW at 2.9 GHz | modulus sequence 25, 22, 29, 21, 27, 24, with its 10 uA bias | schematic | mmd range runs 2026-12-25, mmd.sp, tt |
 | pfd and chargepump | 0.276 mW | 1 ns reference lead. Detector 43.4 uA, pump 176.4 uA (its PMOS reference branch at 40 uA, for less flicker noise), with its 10 uA bias | schematic | tt blocks 2026-12-23, pfdcp.sp |
 | bias | 0.029 mW | own current, without its outputs of 10, 10, 10 and 110 uA (0.198 mW with them) | schematic | tt blocks 2026-12-23, bias.sp |
 | loopfilter | 1.3 nA leakage in lock. 2.44 mA (2.92 mW) while preset is high | | schematic | tt blocks 2026-12-22, loopfilter.sp |
