@@ -6,6 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from pllbench import fit  # noqa: E402
 from pllbench import vco  # noqa: E402
 from pllbench import ngspice  # noqa: E402
+from pllbench import tunewin  # noqa: E402
 from pllbench.ngspice import bench_env  # noqa: E402
 
 
@@ -33,15 +34,26 @@ def main():
     header, netlist, work, corner, vdd, temp = bench_env()
     work.mkdir(parents=True, exist_ok=True)
 
+    # LOCK WINDOW
+    # A band counts only where the logic can lock on it (DR41): inside the pump window and between
+    # the window comparator's release points at this corner.
+    points = tunewin.release_points(header, netlist, vdd, work / "tunewin")
+    ends = vco.lock_window(vdd, points)
+    print(f"lock window {ends[0]:.4f} to {ends[1]:.4f} V: the pump window {vco.window(vdd)[0]:.3f} to "
+          f"{vco.window(vdd)[1]:.3f} V inside lo's release at {points['lo_up']:.4f} V and hi's at "
+          f"{points['hi_down']:.4f} V")
+    print(f"lock_window_low_v = {ends[0]:.4f}")
+    print(f"lock_window_high_v = {ends[1]:.4f}")
+
     # TUNING CURVES
     view = vco.bank_view(netlist)
     print(f"vco_tune netlist: {view}")
-    curves = fit.tuning_curves(header, netlist, vdd, temp, work / "curves")
+    curves = fit.tuning_curves(header, netlist, vdd, temp, work / "curves", ends=ends)
     near = vco.nearest_band(curves, vdd)
 
     # GAIN, CORE POWER AND THE TAIL NODE'S MEAN
     core = vco.gain_and_core(near, header, netlist, vdd, work / "gain")
-    result = vco.figures(curves, vdd, core["kvco_hz_per_v"])
+    result = vco.figures(curves, vdd, core["kvco_hz_per_v"], ends)
 
     for code, (vtunes, frequencies) in sorted(curves.items()):
         points = "  ".join(f"{v:.3f} V {f / 1e6:.2f} MHz" for v, f in zip(vtunes, frequencies))

@@ -442,10 +442,13 @@ the row says so and the item is on the pending list (signoff/pending).
        range, overlap and search margin are judged, so a band counted as reaching a channel may
        not lock there.
      - medium
-     - Not built yet: range, overlap and margin judged over the part of the window inside the
-       comparator's switching points at the corner, and a table hop at 1.26 V with its lock point
-       at 0.305 V in the model bench.
-     - None yet; the vco bench still judges over 0.3 V to vdd - 0.3 V.
+     - The vco bench measures the comparator's release points at its corner (the tunewin bench's
+       ramp run) and takes every tuning curve from the lock window, lo's rising point or 0.3 V to
+       hi's falling point or vdd - 0.3 V, so range, overlap, the search margin and the Kvco ratio
+       are judged there (0.3046 to 0.8955 V at tt, 0.3 to 0.84 V at ss, 0.3196 to 0.9408 V at
+       ff). Not built yet: the model bench's table hop at 1.26 V with its lock point at 0.305 V.
+     - The vco bench at tt, ss and ff in CI (lock_window_low_v and lock_window_high_v printed) and
+       its unit tests of the window; the model bench's hop is still to come.
    * - DR42
      - The widened bank runs below the divider's checked range of 2.2 to 2.8 GHz, and band search
        counts the divider at every band.

@@ -109,15 +109,15 @@ def test_read_figures_sections_keep_sweeps_apart():
 
 
 def test_mmd_log_with_a_lost_edge_fails():
-    log = "\n".join(["fin = 2.2e9", "periods = 7", "missing = 0", "errors_next = 0",
+    log = "\n".join(["fin = 2.05e9", "periods = 7", "missing = 0", "errors_next = 0",
                      "errors_late = 7", "div_delay_ps = 330", "div_delay_spread_ps = 1",
-                     "power_mw = 1.3", "fin = 2.8e9", "periods = 7", "missing = 1",
+                     "power_mw = 1.3", "fin = 2.9e9", "periods = 7", "missing = 1",
                      "errors_next = 0", "errors_late = 7", "div_delay_ps = 325",
                      "div_delay_spread_ps = 3", "power_mw = 1.4", "ratio 16", "count = 16",
                      "ratio 31", "count = 31", "cin_p_ff = 19.4", "cin_n_ff = 19.3"])
     figures = read_figures(log, DECKS["mmd"])
     misses = judge(figures, DECKS["mmd"], CONDITIONS["tt"])
-    assert [miss[0] for miss in misses] == ["2.8e9.missing"]
+    assert [miss[0] for miss in misses] == ["2.9e9.missing"]
 
 
 def test_check_temperature():

@@ -319,3 +319,27 @@ def test_a_run_that_keeps_stopping_fails(monkeypatch, message):
     with pytest.raises(tunewin.SimulationError):
         tunewin.run_stepped(lambda step: (str(step), "schedule"), 1e-6, ".", "x")
     assert len(calls) == (tunewin.RETRIES + 1 if "Timestep" in message else 1)
+
+
+# RELEASE POINTS ALONE
+
+def test_release_points_come_from_the_ramp_run_alone(monkeypatch, tmp_path):
+    trace, _ = ramp_trace()
+    decks = []
+
+    def fake_run(deck, work, name):
+        decks.append(name)
+        write_ascii_raw(tmp_path / "ramp.raw", trace)
+        return "start_bias = 1.2e-06\n"
+
+    monkeypatch.setattr(tunewin, "run", fake_run)
+    points = tunewin.release_points("h", "n", VDD, tmp_path)
+    assert decks == ["ramp"]
+    for name, value in POINTS.items():
+        assert points[name] == pytest.approx(value, abs=0.2e-3)
+
+
+def test_release_points_fail_on_a_missing_ramp_trace(monkeypatch, tmp_path):
+    monkeypatch.setattr(tunewin, "run", lambda deck, work, name: "start_bias = 1.2e-06\n")
+    with pytest.raises(RawFileError):
+        tunewin.release_points("h", "n", VDD, tmp_path)

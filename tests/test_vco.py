@@ -64,6 +64,68 @@ def test_gain_ratio_sees_a_curved_band():
     assert figures(curves, VDD, 60 * MHZ)["kvco_ratio"] == pytest.approx(slopes.max() / slopes.min())
 
 
+# LOCK WINDOW (DR41)
+# The comparator's switching points at tt, ss and ff as the tunewin bench gave them (CI 8f4a402).
+TT_POINTS = {"lo_down": 0.2957, "lo_up": 0.3046, "hi_down": 0.8955, "hi_up": 0.9044}
+SS_POINTS = {"lo_down": 0.2812, "lo_up": 0.2896, "hi_down": 0.8506, "hi_up": 0.8590}
+
+
+def test_lock_window_takes_lo_rising_and_hi_falling_inside_the_pump_window():
+    assert vco.lock_window(VDD, TT_POINTS) == pytest.approx((0.3046, 0.8955))
+    # at 1.14 V both release points lie outside 0.3 V to vdd - 0.3 V
+    assert vco.lock_window(1.14, SS_POINTS) == pytest.approx((0.3, 0.84))
+
+
+def test_lock_window_takes_each_end_on_its_own():
+    points = dict(TT_POINTS, lo_down=0.28, lo_up=0.29)
+    assert vco.lock_window(VDD, points) == pytest.approx((0.3, 0.8955))
+    points = dict(TT_POINTS, hi_down=0.91, hi_up=0.92)
+    assert vco.lock_window(VDD, points) == pytest.approx((0.3046, 0.9))
+
+
+@pytest.mark.parametrize("change", [
+    {"lo_up": 0.2900},                      # lo's rising point below its falling one
+    {"hi_down": 0.9100},                    # hi's falling point above its rising one
+    {"lo_up": float("nan")},
+    {"lo_down": 0.65, "lo_up": 0.66},       # lo above vdd/2: no window around it
+])
+def test_lock_window_refuses_garbled_points(change):
+    with pytest.raises(MeasurementError):
+        vco.lock_window(VDD, dict(TT_POINTS, **change))
+
+
+def test_lock_window_refuses_a_missing_point():
+    points = dict(TT_POINTS)
+    del points["hi_down"]
+    with pytest.raises(MeasurementError):
+        vco.lock_window(VDD, points)
+
+
+def test_curve_points_run_from_end_to_end_through_vdd_half():
+    assert vco.curve_points(VDD, True) == pytest.approx([0.3, 0.45, 0.6, 0.75, 0.9])
+    assert vco.curve_points(VDD, True, (0.3046, 0.8955)) == pytest.approx(
+        [0.3046, 0.4523, 0.6, 0.74775, 0.8955])
+    assert vco.curve_points(VDD, False, (0.3046, 0.8955)) == pytest.approx([0.3046, 0.6, 0.8955])
+    with pytest.raises(MeasurementError):
+        vco.curve_points(VDD, True, (0.62, 0.9))
+
+
+def test_figures_over_the_lock_window_read_the_curves_at_its_ends():
+    ends = (0.3046, 0.8955)
+    vtunes = np.array(vco.curve_points(VDD, True, ends))
+    curves = {code: (vtunes, 2.62e9 - 18e6 - 22e6 * code + 60e6 * (vtunes - VDD / 2))
+              for code in range(16)}
+    result = figures(curves, VDD, 60 * MHZ, ends)
+    assert result["f_high_ghz"] == pytest.approx((2.62e9 - 18e6 + 60e6 * (0.8955 - 0.6)) / 1e9, abs=1e-9)
+    assert result["f_low_ghz"] == pytest.approx((2.62e9 - 18e6 - 330e6 - 60e6 * (0.6 - 0.3046)) / 1e9,
+                                                abs=1e-9)
+    band = 60e6 * (0.8955 - 0.3046)
+    assert result["overlap_pct"] == pytest.approx(100 * (band - 22e6) / band)
+    # the pump window's ends are not points of these curves
+    with pytest.raises(MeasurementError):
+        figures(curves, VDD, 60 * MHZ)
+
+
 def test_falling_band_fails():
     curves = fine(bands())
     vtunes, frequencies = curves[7]
@@ -494,9 +556,13 @@ def run_bench(monkeypatch, tmp_path, capsys, tail):
     monkeypatch.setattr(bench, "bench_env", lambda: BenchEnv("h", "n", tmp_path, "tt", VDD, 27.0))
     monkeypatch.setattr(bench.vco, "bank_view", lambda netlist: "extracted")
     curves = fine(bands())
+    # release points outside the pump window, so that the lock window is the pump window itself
+    monkeypatch.setattr(bench.tunewin, "release_points", lambda *args: {
+        "lo_down": 0.28, "lo_up": 0.29, "hi_down": 0.91, "hi_up": 0.92})
 
-    def tuning_curves(header, netlist, vdd, temp, work):
+    def tuning_curves(header, netlist, vdd, temp, work, ends):
         assert (header, netlist, vdd, temp) == ("h", "n", VDD, 27.0)
+        assert ends == pytest.approx((0.3, 0.9))
         return curves
     monkeypatch.setattr(bench.fit, "tuning_curves", tuning_curves)
     monkeypatch.setattr(bench.vco, "gain_and_core", lambda *args, **kw: {
@@ -528,6 +594,8 @@ def bench_tail(shift_hz):
 def test_bench_prints_the_tail_figures_and_passes_a_small_shift(monkeypatch, tmp_path, capsys):
     code, out, err = run_bench(monkeypatch, tmp_path, capsys, bench_tail(0.05e6))
     assert code == 0
+    assert "lock_window_low_v = 0.3000" in out
+    assert "lock_window_high_v = 0.9000" in out
     assert "tail_pushing_khz_per_ua = -40.0000" in out
     assert "f_preset_high_mhz = 2440.0000" in out
     assert "f_preset_low_mhz = 2440.0500" in out
@@ -737,6 +805,21 @@ def test_tuning_curves_count_every_point_from_a_restart(monkeypatch, tmp_path, t
         assert ic_of(deck, "marker") == pytest.approx(interpolated_marker(code, k), abs=1e-6)
     # band 7's state at vdd/2 lies between bands 5 and 10, not 0 and 15
     assert interpolated_marker(7, 2) == pytest.approx(55.02)
+
+
+def test_tuning_curves_run_over_the_ends_they_are_given(monkeypatch, tmp_path):
+    runs = fake_curve_runs(monkeypatch, 2602 * MHZ)
+    ends = (0.3046, 0.8955)
+    curves = fit.tuning_curves("h", "n", VDD, 27.0, tmp_path, ends=ends)
+    fine_points = vco.curve_points(VDD, True, ends)
+    near = vco.nearest_band(curves, VDD)
+    settling = [deck for name, deck in runs if name.endswith("_settling")]
+    assert len(settling) == len(fit.REFERENCE_BANDS)
+    for deck in settling:
+        assert sorted(set(np.round(pwl_values(deck)[1::2], 6))) == pytest.approx(fine_points)
+    for code in range(CODES):
+        expected = fine_points if code in (0, 15, near) else [ends[0], VDD / 2, ends[1]]
+        assert curves[code][0] == pytest.approx(expected)
 
 
 def test_tuning_curves_fail_on_a_missing_or_garbled_input(monkeypatch, tmp_path):

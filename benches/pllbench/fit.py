@@ -549,11 +549,11 @@ def interpolated_state(code, references):
 CURVE_JOBS = 2          # runs at a time, as the tail runs take them
 
 
-def curve_indices(vdd, fine):
+def curve_indices(vdd, fine, ends=None):
     """Indices into the fine curve's points (vco.curve_points) of a curve's points."""
-    every = vco.curve_points(vdd, True)
+    every = vco.curve_points(vdd, True, ends)
     indices = []
-    for v in vco.curve_points(vdd, fine):
+    for v in vco.curve_points(vdd, fine, ends):
         match = np.flatnonzero(np.isclose(every, v, rtol=0, atol=1e-9))
         if match.size != 1:
             raise FitError(f"vtune {v:.4f} V is not one of the fine curve's points")
@@ -561,17 +561,18 @@ def curve_indices(vdd, fine):
     return indices
 
 
-def tuning_curves(header, netlist, vdd, temp, work, fine_codes=(0, CODES - 1), jobs=CURVE_JOBS):
-    """Frequencies of every band over the pump window, {code: (vtunes, frequencies)}, from
-    restarted plateaus (VCO BENCH CURVES), jobs runs at a time.
+def tuning_curves(header, netlist, vdd, temp, work, fine_codes=(0, CODES - 1), jobs=CURVE_JOBS,
+                  ends=None):
+    """Frequencies of every band from end to end (the pump window unless ends are given),
+    {code: (vtunes, frequencies)}, from restarted plateaus (VCO BENCH CURVES), jobs runs at a time.
 
     The bands of fine_codes and the band nearest 2.44 GHz at vdd/2 get the five points of the fine
     curve, the others three. temp (C) is the corner's, which every log must state.
     """
     work = Path(work)
-    points = vco.curve_points(vdd, True)
-    coarse = curve_indices(vdd, False)
-    fine = curve_indices(vdd, True)
+    points = vco.curve_points(vdd, True, ends)
+    coarse = curve_indices(vdd, False, ends)
+    fine = curve_indices(vdd, True, ends)
     if not set(fine_codes) <= set(range(CODES)):
         raise FitError(f"fine bands {sorted(fine_codes)} outside 0 to {CODES - 1}")
     with ThreadPoolExecutor(max_workers=jobs) as pool:

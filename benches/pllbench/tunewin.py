@@ -380,6 +380,16 @@ def run_stepped(make_deck, max_step, work, name):
                 raise
 
 
+def release_points(header, netlist, vdd, work):
+    """The four switching points of the ramp run alone (lo_up, lo_down, hi_up, hi_down, V), for a
+    bench that needs only where the comparator releases (the vco bench's lock window, DR41)."""
+    work = Path(work)
+    log, ramps, _ = run_stepped(
+        lambda step: ramp_deck(header, netlist, vdd, "ramp.raw", RAMP_RATE, step), RAMP_STEP, work, "ramp")
+    trace = raw.read_raw(work / "ramp.raw", SAVED.split())
+    return switching_from_trace(trace, vdd, ramps)[0]
+
+
 def measure(header, netlist, vdd, work, rate=RAMP_RATE):
     """Switching points, hysteresis, delays, kick, power and off current at the corner of header."""
     work = Path(work)

@@ -358,10 +358,38 @@ def tune(target_hz, header, netlist, vdd, work):
     return code, vtune, f
 
 
-def curve_points(vdd, fine=False):
-    """vtunes of a tuning curve over the pump window: three, or five with fine."""
+def lock_window(vdd, points):
+    """(low, high) vtune over which the logic can lock on a band (DR41): the pump window, 0.3 V to
+    vdd - 0.3 V, cut by the window comparator's release points at the corner. lo falls as c1 rises
+    past lo_up and hi falls as c1 falls past hi_down; a loop settled between the two shows neither,
+    whichever side it came from. points holds the comparator's four switching points (V)."""
+    names = ("lo_down", "lo_up", "hi_down", "hi_up")
+    missing = [name for name in names if name not in points]
+    if missing:
+        raise MeasurementError(f"the window comparator gives no {', '.join(missing)}")
+    values = {name: float(points[name]) for name in names}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise MeasurementError(f"the window comparator's switching points are not finite: {values}")
+    if not values["lo_down"] <= values["lo_up"] < values["hi_down"] <= values["hi_up"]:
+        raise MeasurementError("the window comparator's switching points are out of order: "
+                               + ", ".join(f"{name} {values[name]:.4f} V" for name in names))
     low, high = window(vdd)
-    return list(np.linspace(low, high, 5 if fine else 3))
+    low, high = max(low, values["lo_up"]), min(high, values["hi_down"])
+    if not low < vdd / 2 < high:
+        raise MeasurementError(f"the lock window {low:.4f} to {high:.4f} V does not hold vdd/2")
+    return low, high
+
+
+def curve_points(vdd, fine=False, ends=None):
+    """vtunes of a tuning curve: three, or five with fine, from the ends (the pump window unless
+    given, else the lock window) through vdd/2, with the others halfway between."""
+    low, high = window(vdd) if ends is None else ends
+    mid = vdd / 2
+    if not low < mid < high:
+        raise MeasurementError(f"curve ends {low:.4f} and {high:.4f} V do not hold vdd/2")
+    if fine:
+        return [low, (low + mid) / 2, mid, (mid + high) / 2, high]
+    return [low, mid, high]
 
 
 def _at(curve, vtune):
@@ -376,15 +404,16 @@ def nearest_band(curves, vdd, target_hz=NEAR_CHANNEL):
     return min(curves, key=lambda code: abs(_at(curves[code], vdd / 2) - target_hz))
 
 
-def figures(curves, vdd, kvco_mid):
-    """Range, overlap, gain and band-search margin from the tuning curves.
+def figures(curves, vdd, kvco_mid, ends=None):
+    """Range, overlap, gain and band-search margin from the tuning curves, over the ends (the pump
+    window unless given; the bench gives the lock window, DR41), where each curve has a point.
 
     kvco_mid is the slope in Hz/V at vdd/2 of the band nearest 2.44 GHz.
     """
     codes = sorted(curves)
     if codes != list(range(CODES)):
         raise MeasurementError(f"curves for bands {codes}, expected 0 to {CODES - 1}")
-    low, high = window(vdd)
+    low, high = window(vdd) if ends is None else ends
     mid = vdd / 2
     f_low = {c: _at(curves[c], low) for c in codes}
     f_mid = {c: _at(curves[c], mid) for c in codes}
