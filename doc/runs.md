@@ -48,6 +48,7 @@ failed stands in `signoff/pending` with its reason, and the run still exits 0.
 | CI 7d10c75 | 7d10c75 | 2026-12-24, 18:49 to 19:47 | 57.4 min (spec 2,646 s, faults 475 s), 396.3 CPU min (23,557 s user, 220 s system), with the machine at about 0.48 of CI bb52f85's speed | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
 | CI 8f4a402 | 8f4a402 | 2026-12-24, 22:53 to 23:21 | 28.3 min (spec 1,272 s, faults 264 s), 188.5 CPU min (11,161 s user, 152 s system) | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune (DRC, LVS, extraction, spec 2 of 2, faults 2 of 2), exit 0 |
 | Two cores, CI 8f4a402 | 8f4a402 | 2026-12-24 23:22 to 2026-12-25 01:07 | 104.5 min (spec 5,136 s, faults 896 s), held to cores 0 and 1, 205.0 CPU min (12,151 s user, 150 s system), with the machine slower than during the eight-core run | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
+| CI 7c259d5 | 7c259d5 | 2026-12-25, from 03:55 | stopped by make after the unit tests, about 3 minutes | no verdict: one unit test failed (test_mmd_log_with_a_lost_edge_fails), exit 2 |
 
 The acceptance rows are the CI runs recorded when each stage of the work was accepted. Their
 records give the wall time and that CI passed, but neither the commit nor the last lines.
@@ -196,6 +197,10 @@ We note below what each run showed.
   machine ran slower than during the eight-core run: the same Python loop took 1.46 to 2.56 s on
   free cores against 1.30 s before it, and a step of the loop's twin run at tt, the same 55,586
   steps, 7.97 ms against 7.42.
+- CI 7c259d5, the divider's deck moved to 2.05 and 2.9 GHz (DR42). The unit tests stopped it: the
+  crossing runner's test still fed the mmd deck's reader a log at 2.2 and 2.8 GHz, which now lacks
+  every figure the deck names. The full test suite had not been run after the deck's change, only
+  the runner's own runs. The test's log moved to the new frequencies in commit ce0a6b4.
 
 ### CPU of each bench in CI 07919eb
 
