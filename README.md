@@ -34,14 +34,17 @@ estimated wire loads. Every row except the one-off run on transistors comes from
 `signoff run` that `.ci/run` made in a fresh clone of commit 8f4a402 with an empty HOME on
 2026-12-24 (CI 8f4a402), with the window comparator and its lock detection, the cuts of the CPU
 budget and the vco bench's tuning curves from restarted plateaus; the integrator's
-[datasheet](doc/datasheet.md) cites the same run.
+[datasheet](doc/datasheet.md) cites the same run. The vco rows marked CI cf7aeb3 come from the
+whole run of commit cf7aeb3 on 2026-12-25, where the vco bench judges the bands over the lock
+window (DR41); every other figure of that run equals CI 8f4a402's to the last digit.
 
 | Figure | Value (tt / ss / ff) | Limit | Bench and source |
 |---|---|---|---|
-| Lowest frequency, band 15 | 2.2868 / 2.2353 / 2.3291 GHz | 2.39 GHz max | vco, extracted bank |
-| Highest frequency, band 0 | 2.5901 / 2.5491 / 2.6217 GHz | 2.49 GHz min | vco, extracted bank |
-| Least band overlap | 45.1 / 36.1 / 53.9 % | 20 % min | vco, extracted bank |
-| Kvco at vdd/2, band nearest 2440 MHz, and its ratio across the pump window | 63.7 / 67.4 / 63.9 MHz/V, ratio 1.31 / 1.30 / 1.29 | 52 to 73 (plan) | vco, extracted bank |
+| Lowest frequency, band 15, over the lock window | 2.2869 / 2.2353 / 2.3298 GHz | 2.39 GHz max | vco, extracted bank, CI cf7aeb3 |
+| Highest frequency, band 0, over the lock window | 2.5898 / 2.5491 / 2.6208 GHz | 2.49 GHz min | vco, extracted bank, CI cf7aeb3 |
+| Least band overlap, over the lock window | 44.4 / 36.1 / 51.6 % | 20 % min | vco, extracted bank, CI cf7aeb3 |
+| Kvco at vdd/2, band nearest 2440 MHz, and its ratio across the lock window | 63.7 / 67.4 / 63.9 MHz/V, ratio 1.31 / 1.30 / 1.25 | 52 to 73 (plan) | vco, extracted bank, CI cf7aeb3 |
+| Lock window: the pump window inside the window comparator's release points | 0.3046 to 0.8955 / 0.3 to 0.84 / 0.3196 to 0.9408 V | printed (DR41) | vco, schematic window comparator, CI cf7aeb3 |
 | VCO core power | 2.39 / 2.05 / 2.76 mW | | vco, extracted bank |
 | VCO tail pushing (20 uA taken from the tail node) | -43.5 / -36.5 / -44.5 kHz/uA | printed | vco, extracted bank |
 | VCO frequency with preset low less with preset high (the tail filter's bypass open against closed) | +31.4 / +9.4 / +63.2 kHz | 0.2 MHz (plan) | vco, from the filter's settled state, extracted bank |

@@ -11,8 +11,8 @@ channels so that a hop skips the search, and reports lock and loss of lock. The 
 the circuits (ngspice subcircuits on the kit's devices), the control logic (SystemVerilog, top
 piafrac_ctrl) and a real-number model of every analog block. The coil is not part of the IP.
 
-The last full CI run (CI 8f4a402) ends SIGNOFF PASS for both configurations: every row of the
-specification is met at every corner. The items that stay open are outside the specification's
+The last two full CI runs (CI 8f4a402 and CI cf7aeb3) end SIGNOFF PASS for both configurations:
+every row of the specification is met at every corner. The items that stay open are outside the specification's
 rows, and each is listed under "Not yet verified" at the end of this sheet with its best figure.
 
 ## Runs cited
@@ -24,6 +24,8 @@ Every figure in this sheet names one of these runs, or the document section that
 | Run | What was run | Source of the figures |
 |---|---|---|
 | CI 8f4a402 | `signoff run` of both configurations by `.ci/run` in a fresh clone of commit 8f4a402 with an empty HOME, 2026-12-24, from 22:53 UTC on 8 cores (the history of runs) | vco, spur and noise benches on the extracted bank with its parallel fingers merged, tunewin bench (schematic bias cell and window comparator, five mismatch samples at tt), model bench (model, with the 163 hops over all 40 channels and the lock cases), loop bench (transistors with the extracted bank), logic bench, flow bench (routed logic), and the bank's own configuration |
+| CI cf7aeb3 | `signoff run` of both configurations by `.ci/run` in a fresh clone of commit cf7aeb3 with an empty HOME, 2026-12-25, from 04:03 UTC on 8 cores, the machine at about half its usual speed (the history of runs) | as CI 8f4a402; the vco bench judges the bands over the lock window (DR41), and every figure but the vco bench's equals CI 8f4a402's |
+| mmd range runs 2026-12-25 | `python3 benches/crossings.py --decks mmd --corners all --jobs 8` with the mmd deck of commit 7c259d5 (2.05 and 2.9 GHz), tt, ss, ff and the six crossings (Crossing corners, Frequency extremes) | schematic |
 | tt blocks 2026-12-22 | the block decks benches/bias.sp, buffer.sp, loopfilter.sp, pfdcp.sp and mmd.sp, each one ngspice-45 run with one thread, corner tt (mos_tt, res_typ, cap_typ, 1.20 V, 27 C), circuits of commit eaac620, 2026-12-22, 15:04 to 15:07 UTC, 3 minutes of CPU in all | schematic |
 | tt blocks 2026-12-23 | the block decks benches/bias.sp (as in commit 6840c83, its VCO load a copy of the tail mirror's diode) and pfdcp.sp, each one ngspice-45 run, corner tt (mos_tt, res_typ, cap_typ, 1.20 V, 27 C), circuits of commit 7b1c7e0, 2026-12-23 at about 06:24 UTC, under a minute of CPU | schematic |
 | bank before re-centring | the vco bench on the extracted bank before the fixed capacitor was raised, which moved every band down by about 14 MHz (design note "Band bank and varactor layout failures", Varactor swing lost to the extracted diffusions) | extracted bank |
@@ -424,9 +426,9 @@ the hop command (fallback_settle_us, limit 60 us).
 | Loop filter | R1 20 kohm, C1 100 pF, C2 5 pF, R3 8 kohm, C3 0.5 pF (rppd, cap_cmim) | loopfilter circuit |
 | Zero, second and third pole | 79.6 kHz, 1.67 MHz, 39.8 MHz | computed from the filter values |
 | Preset | 597.5 mV through 126 ohm, C1 within 1 mV in 108 ns, 2.44 mA while preset is high | tt blocks 2026-12-22, loopfilter.sp, schematic |
-| Kvco at vdd/2, band nearest 2440 MHz | 63.7 / 67.4 / 63.9 MHz/V at tt / ss / ff (plan 52 to 73 MHz/V), varying by a ratio of 1.31 / 1.30 / 1.29 across the pump window. The bank before re-centring read 63.8 / 65.9 / 62.9 MHz/V, and the schematic bank 75.5 / 78.5 / 76.5 MHz/V | CI 8f4a402, vco bench, extracted bank; bank before re-centring; the architecture, Loop parameters |
+| Kvco at vdd/2, band nearest 2440 MHz | 63.7 / 67.4 / 63.9 MHz/V at tt / ss / ff (plan 52 to 73 MHz/V), varying by a ratio of 1.31 / 1.30 / 1.25 across the lock window (CI cf7aeb3; 1.29 at ff across the pump window in CI 8f4a402). The bank before re-centring read 63.8 / 65.9 / 62.9 MHz/V, and the schematic bank 75.5 / 78.5 / 76.5 MHz/V | CI 8f4a402, vco bench, extracted bank; bank before re-centring; the architecture, Loop parameters |
 | VCO core | NMOS tail mirrored 1:20 from the bias cell's 110 uA, about 2 mA while oscillating; its gate filtered by 470 kohm and 56 pF (a 6 kHz corner), whose resistor is bypassed while preset is high or en is low. 16 bands of about 22 MHz, code 0 highest | vco_core circuit; the architecture, Blocks and ports |
-| Tuning range | 2.287 to 2.590 / 2.235 to 2.549 / 2.329 to 2.622 GHz | CI 8f4a402, vco bench, extracted bank |
+| Tuning range, over the lock window | 2.287 to 2.590 / 2.235 to 2.549 / 2.330 to 2.621 GHz | CI cf7aeb3, vco bench, extracted bank |
 | VCO tail pushing | -43.5 / -36.5 / -44.5 kHz per uA taken from the tail node | CI 8f4a402, vco bench, extracted bank |
 | VCO frequency with preset low less with preset high | +31.4 / +9.4 / +63.2 kHz (plan: within 0.2 MHz) | CI 8f4a402, vco bench, from the tail filter's settled state |
 | Divider | ratios 16 to 31 (four 2/3 cells), 21 to 29 in use. Counts every word of its modulus sequence at 2.05 and 2.9 GHz and the ratios 16 and 31 at 2.9 GHz at tt, ss, ff and the six crossings (the bank's 2.165 to 2.730 GHz with 5% to spare), 351 ps delay at 2.05 GHz at tt, 19.4 fF on each tank node | mmd range runs 2026-12-25 (doc/crossings.md, Frequency extremes), mmd.sp, schematic |
@@ -515,9 +517,10 @@ are schematics with estimated wire loads.
 
 | Figure | tt | ss | ff | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency (band 15) | 2.2868 GHz | 2.2353 GHz | 2.3291 GHz | 2.39 GHz max | vco bench, extracted bank | CI 8f4a402 |
-| Highest frequency (band 0) | 2.5901 GHz | 2.5491 GHz | 2.6217 GHz | 2.49 GHz min | vco bench, extracted bank | CI 8f4a402 |
-| Least band overlap | 45.1% | 36.1% | 53.9% | 20% min | vco bench, extracted bank | CI 8f4a402 |
+| Lowest frequency (band 15), over the lock window | 2.2869 GHz | 2.2353 GHz | 2.3298 GHz | 2.39 GHz max | vco bench, extracted bank | CI cf7aeb3 |
+| Highest frequency (band 0), over the lock window | 2.5898 GHz | 2.5491 GHz | 2.6208 GHz | 2.49 GHz min | vco bench, extracted bank | CI cf7aeb3 |
+| Least band overlap, over the lock window | 44.4% | 36.1% | 51.6% | 20% min | vco bench, extracted bank | CI cf7aeb3 |
+| Lock window (pump window inside the window comparator's release points) | 0.3046 to 0.8955 V | 0.3 to 0.84 V | 0.3196 to 0.9408 V | printed (DR41) | vco bench, schematic window comparator | CI cf7aeb3 |
 | Worst table hop, 163 hops over all 40 channels | 10.03 us (30 to 39) | 11.33 us (28 to 37) | 8.75 us (6 to 23) | 20 us max | model bench, model | CI 8f4a402 |
 | Worst cold start | 47.21 us (channel 3) | 48.33 us (channel 37) | 45.87 us (channel 23) | 60 us max | model bench, model | CI 8f4a402 |
 | Least time from settling to the lock flag, 245 runs | 5.19 us (temperature hop 33 to 34) | 4.23 us (hop 28 to 37) | 6.61 us (temperature hop 30 to 31) | 0 us min | model bench, model | CI 8f4a402 |

@@ -49,6 +49,7 @@ failed stands in `signoff/pending` with its reason, and the run still exits 0.
 | CI 8f4a402 | 8f4a402 | 2026-12-24, 22:53 to 23:21 | 28.3 min (spec 1,272 s, faults 264 s), 188.5 CPU min (11,161 s user, 152 s system) | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune (DRC, LVS, extraction, spec 2 of 2, faults 2 of 2), exit 0 |
 | Two cores, CI 8f4a402 | 8f4a402 | 2026-12-24 23:22 to 2026-12-25 01:07 | 104.5 min (spec 5,136 s, faults 896 s), held to cores 0 and 1, 205.0 CPU min (12,151 s user, 150 s system), with the machine slower than during the eight-core run | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
 | CI 7c259d5 | 7c259d5 | 2026-12-25, from 03:55 | stopped by make after the unit tests, about 3 minutes | no verdict: one unit test failed (test_mmd_log_with_a_lost_edge_fails), exit 2 |
+| CI cf7aeb3 | cf7aeb3 | 2026-12-25, 04:03 to 04:58 | 54.6 min (spec 2,556 s, faults 491 s), 386.5 CPU min (22,969 s user, 224 s system), with the machine at about 0.48 of CI 8f4a402's speed | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
 
 The acceptance rows are the CI runs recorded when each stage of the work was accepted. Their
 records give the wall time and that CI passed, but neither the commit nor the last lines.
@@ -201,6 +202,34 @@ We note below what each run showed.
   crossing runner's test still fed the mmd deck's reader a log at 2.2 and 2.8 GHz, which now lacks
   every figure the deck names. The full test suite had not been run after the deck's change, only
   the runner's own runs. The test's log moved to the new frequencies in commit ce0a6b4.
+- CI cf7aeb3, with the two frequency-extreme crossings (outside CI), the divider's deck at 2.05 and
+  2.9 GHz and the vco bench's lock window (DR41). Both configurations passed. 27 of the 28 figures of
+  report.json equal CI 8f4a402's to the last digit; range_low, whose worst is at ff, moved from
+  2.3291 to 2.3298 GHz, since the lock window starts at lo's release, 0.3196 V, there. The vco
+  bench's other figures: f_high 2.5898 / 2.5491 / 2.6208 GHz, overlap 44.38 / 36.12 / 51.63 %,
+  Kvco ratio 1.309 / 1.295 / 1.252, band margin 4.19 / 2.90 / 5.88 MHz (tt / ss / ff; ss, whose
+  window is the pump window, equal to the last digit). The machine ran at about half its usual
+  speed: a step of the loop's twin run took 16.95 ms against 7.42 for the same 55,586 steps, and
+  the benches that did not change took 346.4 CPU minutes against 166.3 (2.08 times). The vco
+  bench took 19.08 CPU minutes for 282,181 steps (about 2,400 more a corner for the comparator's ramp
+  run) against 10.72. Divided by 2.08 the whole run comes to about 186 CPU minutes and 26 minutes
+  of wall time on eight cores, an estimate, not a run; as run it took 54.6 minutes, over the 40.
+
+| Bench (CPU min as printed) | tt / ss / ff, and samples | CI cf7aeb3 | CI 8f4a402 |
+|---|---|---|---|
+| loop | 69.64 / 65.94 / 73.34 | 208.92 | 96.88 |
+| vco | 6.14 / 6.32 / 6.62 | 19.08 | 10.72 |
+| model | 11.28 / 11.23 / 11.82 | 34.33 | 18.38 |
+| model, fault chargepump_reference_width | 12.31 / 12.54 / 11.34 | 36.19 | 19.07 |
+| tunewin, 3 corners and 5 samples | 0.239 / 0.250 / 0.237; 0.239, 0.280, 0.219, 0.285, 0.292 | 2.04 | 1.08 |
+| tunewin, fault tunewin_hysteresis_unit | 0.311 / 0.274 / 0.343 | 0.93 | 0.46 |
+| noise | 8.21 / 8.37 / 7.67 | 24.25 | 10.17 |
+| spur, 3 corners and 5 samples | 2.21 / 2.34 / 2.76; 2.41, 2.73, 2.43, 2.46, 2.54 | 19.88 | 9.52 |
+| flow | 17.56 | 17.56 | 9.46 |
+| logic and its fault | 0.10 and 0.12 | 0.22 | 0.09 |
+| tail check, fault vco_bypass_well_vdd | 2.11 | 2.11 | 1.16 |
+| **Benches** | | **365.5** | **176.99** |
+| **Whole run** | | **386.5** | **188.5** |
 
 ### CPU of each bench in CI 07919eb
 
