@@ -88,6 +88,27 @@ capacitance ratio of 1.354 against today's 1.280 (2.7296 / 2.4129 at ss_bcs_cold
 the design cuts from the spread first. Not done here: the cut, the wider bank and its drawing, and
 the other benches at these two crossings (signoff/pending, crossing_corners).
 
+The vco bench over the lock window (DR41) at the six crossings: `signoff sim benches/crossings.toml
+vco --corner ss_cold,ff_hot,ss_bcs,ff_wcs,ff_wcs_hot,ss_bcs_cold -j 6 --out
+build/crossings/vco_dr41`, commit a5ee163 (the code of CI cf7aeb3), 2026-12-25, schematic of the
+other blocks with the bank's merged extraction, 6.7 to 7.5 CPU minutes a run at about half the
+machine's usual speed. At 1.14 V the comparator releases outside the pump window, so the lock
+window is the pump window there; at 1.26 V lo releases at 0.3193 to 0.3195 V and hi at 0.9403 to
+0.9405 V.
+
+| Crossing | Lock window | Band 15 bottom | Band 0 top | Least overlap | Kvco at vdd/2 | Kvco ratio | Band margin |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 0.3 to 0.84 V | 2.2482 GHz | 2.5710 GHz | 37.41% | 68.34 MHz/V | 1.611 | 1.88 MHz |
+| ff_hot | 0.3 to 0.84 V | 2.3230 GHz | 2.6094 GHz | 47.22% | 66.81 MHz/V | 1.275 | 4.12 MHz |
+| ss_bcs | 0.3 to 0.84 V | 2.3836 GHz | 2.6892 GHz | 42.18% | 61.37 MHz/V | 1.281 | 3.33 MHz |
+| ff_wcs | 0.3195 to 0.9403 V | 2.1982 GHz | 2.4977 GHz | 45.74% | 69.23 MHz/V | 1.439 | 4.26 MHz |
+| ff_wcs_hot | 0.3193 to 0.9405 V | 2.1656 GHz | **2.4527 GHz** (2.49 min) | 41.30% | 63.20 MHz/V | 1.503 | 2.20 MHz |
+| ss_bcs_cold | 0.3 to 0.84 V | **2.4129 GHz** (2.39 max) | 2.7296 GHz | 45.64% | 66.87 MHz/V | 1.527 | 3.56 MHz |
+
+Over the lock window ff_wcs still reaches 2.49 GHz, by 7.7 MHz (2.4982 GHz over the pump window
+before), and ss_bcs starts at 2.3836 GHz, 6.4 MHz under 2.39. The two new crossings miss as over
+the pump window; at ff_wcs_hot band 0 loses another 1.0 MHz to the lock window.
+
 The divider's range (DR42). The lowest band 15 frequency that the vco bench finds is 2.1651 GHz at
 ff_wcs_hot and the highest band 0 frequency 2.7296 GHz at ss_bcs_cold, so with 5% to spare the
 divider must count from 2.057 to 2.866 GHz. The mmd deck now drives its modulus sequence at 2.05
