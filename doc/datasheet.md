@@ -379,7 +379,9 @@ writes) once the die temperature has moved by 15 C since the table was filled. T
 depend on the step, only on the count and the drift.
 
 Whether a stored band still locks depends on the band-search margin, the half-range of the band
-over the pump window less half a step and one count, which the vco bench prints at every corner.
+over the lock window (the pump window inside the window comparator's release points, DR41; over the
+pump window before CI cf7aeb3) less half a step and one count, which the vco bench prints at every
+corner.
 An entry at the edge of the bound locks without a search as long as the drift stays within that
 margin. The margin measured 4.2 / 2.8 / 6.5 MHz at tt / ss / ff (bank before re-centring), or 28 /
 18 / 43 C of drift at the tt rate, and 1.50 MHz, or 10 C, at ss and -40 C (crossings, bank before
