@@ -50,6 +50,7 @@ failed stands in `signoff/pending` with its reason, and the run still exits 0.
 | Two cores, CI 8f4a402 | 8f4a402 | 2026-12-24 23:22 to 2026-12-25 01:07 | 104.5 min (spec 5,136 s, faults 896 s), held to cores 0 and 1, 205.0 CPU min (12,151 s user, 150 s system), with the machine slower than during the eight-core run | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
 | CI 7c259d5 | 7c259d5 | 2026-12-25, from 03:55 | stopped by make after the unit tests, about 3 minutes | no verdict: one unit test failed (test_mmd_log_with_a_lost_edge_fails), exit 2 |
 | CI cf7aeb3 | cf7aeb3 | 2026-12-25, 04:03 to 04:58 | 54.6 min (spec 2,556 s, faults 491 s), 386.5 CPU min (22,969 s user, 224 s system), with the machine at about 0.48 of CI 8f4a402's speed | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
+| CI 05e74a6 | 05e74a6 | 2026-12-25, 05:11 to 06:19 | 67.6 min (spec 3,088 s, faults 644 s), 463.8 CPU min (27,535 s user, 292 s system), with the machine slower still (a twin-run step 19.19 ms against 7.42 in CI 8f4a402) | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
 
 The acceptance rows are the CI runs recorded when each stage of the work was accepted. Their
 records give the wall time and that CI passed, but neither the commit nor the last lines.
@@ -230,6 +231,11 @@ We note below what each run showed.
 | tail check, fault vco_bypass_well_vdd | 2.11 | 2.11 | 1.16 |
 | **Benches** | | **365.5** | **176.99** |
 | **Whole run** | | **386.5** | **188.5** |
+
+- CI 05e74a6, the last commit of the day's code (later commits change docs and the pending list
+  only). Both configurations passed and all 28 figures of report.json equal CI cf7aeb3's. The
+  machine ran at about 0.39 of its usual speed (a step of the twin run 19.19 ms for the same
+  55,586 steps), so the run took 67.6 minutes and 463.8 CPU minutes; neither judges the budget.
 
 ### CPU of each bench in CI 07919eb
 
