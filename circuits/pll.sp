@@ -1,9 +1,7 @@
 .subckt pll ref en preset b0 b1 b2 b3 p0 p1 p2 p3 tankp tankn lop lon div lockerr winlo winhi vtune vdd vss
 
 * BIAS, DETECTOR AND PUMP
-xfront ref div en preset pump ib_vco ib_div ib_win lockerr vdd vss pllfront
-* Zero volts: the benches read the pump's output current here.
-vpump pump cp 0
+xfront ref div en preset cp ib_vco ib_div ib_win lockerr vdd vss pllfront
 
 * FILTER AND WINDOW COMPARATOR
 xlf cp vtune c1 preset vdd vss loopfilter

@@ -458,3 +458,8 @@ the row says so and the item is on the pending list (signoff/pending).
        ff_wcs_hot) and the highest band 0 frequency (2.7296 GHz at ss_bcs_cold) with 5% to spare.
      - The mmd deck at tt, ss, ff and the six crossings (2026-12-25: every word and both ratios
        counted everywhere; doc/crossings.md). To be checked again against the widened bank.
+   * - NL1
+     - A zero-volt source in the pll cell parted the pump from the loop filter.
+     - low
+     - The pll cell joins them on one net, and the loop deck adds its own meter.
+     - tests/test_circuits.py, on every subcircuit under circuits/.

@@ -6,7 +6,7 @@ from benches.pllbench.loopbench import (FIT_SPAN, PULSE_LEAD, REFERENCE_BUFFER_D
                                         first_edge, lock_point, loop_divider_delay, model_error,
                                         model_params, model_start, read_step, reference_start, run_cost,
                                         settling_start)
-from benches.pllbench.loopdeck import DeckError, Meter, metered_levels
+from benches.pllbench.loopdeck import DeckError, Meter, metered_levels, port_meter
 from benches.pllbench.phase import MeasurementError
 
 REF_PERIOD = 1 / 96e6
@@ -204,6 +204,58 @@ def test_a_hierarchy_that_cannot_be_metered_fails(case):
     with pytest.raises(DeckError):
         metered_levels([top, middle], top="nothing" if case == "no top" else "top", prefix="xtop",
                        leaves=("leaf",))
+
+
+# PUMP METER
+PARENT = """.subckt parent in out vdd vss
+xs in net vdd vss source
+xl net out vdd vss load
+.ends parent
+"""
+SOURCE = """.subckt source a drive vdd vss
+x0 a drive vdd vss leaf
+.ends source
+"""
+
+
+def test_the_port_meter_parts_the_port_from_its_net():
+    texts = port_meter([PARENT, SOURCE], "parent", "source", "drive", "vdrive")
+    lines = "\n".join(texts).splitlines()
+    index = lines.index("xs in drive vdd vss source")
+    # the source's first node is the port, so its current is the one that leaves the port
+    assert lines[index + 1] == "vdrive drive net 0"
+    assert "xl net out vdd vss load" in lines
+    assert "\n".join(texts).count("vdrive") == 1
+    assert texts[1] == SOURCE.rstrip("\n")
+
+
+@pytest.mark.parametrize("case", ["no instance", "two instances", "no port", "node in use", "short line",
+                                  "no parent"])
+def test_a_port_that_cannot_be_metered_fails(case):
+    parent, port = PARENT, "drive"
+    if case == "no instance":
+        parent = parent.replace("xs in net vdd vss source", "xs in net vdd vss load")
+    elif case == "two instances":
+        parent = parent.replace("xl net out vdd vss load", "xl net out vdd vss source")
+    elif case == "no port":
+        port = "sense"
+    elif case == "node in use":
+        parent = parent.replace("xl net out", "xl net drive")
+    elif case == "short line":
+        parent = parent.replace("xs in net vdd vss source", "xs in net vss source")
+    with pytest.raises(DeckError):
+        port_meter([parent, SOURCE], "nothing" if case == "no parent" else "parent", "source", port,
+                   "vdrive")
+
+
+def test_the_pll_cell_joins_pump_and_filter_and_the_deck_meters_the_pump():
+    pll = (loopdeck.ROOT / "circuits" / "pll.sp").read_text().splitlines()
+    assert "xfront ref div en preset cp ib_vco ib_div ib_win lockerr vdd vss pllfront" in pll
+    lines = loopdeck.pll_levels()[0].splitlines()
+    index = lines.index("xfront ref div en preset pump ib_vco ib_div ib_win lockerr vdd vss pllfront")
+    assert lines[index + 1] == f"{loopdeck.PUMP_METER} pump cp 0"
+    assert "xlf cp vtune c1 preset vdd_xlf vss loopfilter" in lines
+    assert loopdeck.PUMP_CURRENT == "i(v.xpll.vpump)" and loopdeck.PUMP_CURRENT in loopdeck.SAVED.split()
 
 
 def test_the_pll_cell_meters_each_leaf_once():

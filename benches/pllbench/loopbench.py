@@ -192,7 +192,7 @@ def transistor_run(header, netlist, vdd, code, vtune, n_avg, coefficients, folde
 
     # Pump charge of each cycle from its own output current, over whole reference periods. The
     # first cycles hold the pump's own start from its operating point and are left out of the line.
-    charge = phase.cycle_charges(time, trace["i(v.xpll.vpump)"], edges - PULSE_LEAD, loopdeck.T_REF)
+    charge = phase.cycle_charges(time, trace[loopdeck.PUMP_CURRENT], edges - PULSE_LEAD, loopdeck.T_REF)
     answer = phase.pump_answer(error.raw[PUMP_SKIP:cycles], charge[PUMP_SKIP:])
 
     # VCO against the fit: frequency over each divider period against vtune averaged over it.

@@ -24,18 +24,21 @@ def static_lead():
     return BLEED_OVER_PUMP * T_REF
 
 
+TOP_INSTANCE = "xpll"
+PUMP_METER = "vpump"
+PUMP_CURRENT = f"i(v.{TOP_INSTANCE}.{PUMP_METER})"
 SAVED = ("v(ref) v(div) v(tankp) v(tankn) v(vtune) i(vdda) v(p0) v(p1) v(p2) v(p3) v(xpll.cp) "
-         "v(xpll.c1) i(v.xpll.vpump) v(winlo) v(winhi)")
+         f"v(xpll.c1) {PUMP_CURRENT} v(winlo) v(winhi)")
 
 
 # SUPPLY METERS
 # The loop deck reads the power of each block: every leaf instance under the pll cell takes vdd
 # through a zero-volt source of its own. The upper levels are read from circuits/ and written into
-# the deck with only the leaf instances' supply node renamed, so they cannot drift from the files.
+# the deck with only the leaf instances' supply node and the pump's meter (below) changed, so they
+# cannot drift from the files.
 UPPER_LEVELS = ("pll", "pllfront", "vco", "mmd")
 LEAVES = ("bias", "pfd", "chargepump", "loopfilter", "tunewin", "vco_core", "vco_tune", "cml23",
           "cml2cmos", "tspc23", "retimer", "buffer", "sg13g2_inv_1")
-TOP_INSTANCE = "xpll"
 
 
 class DeckError(ValueError):
@@ -88,9 +91,7 @@ def metered_levels(texts, top="pll", prefix=TOP_INSTANCE, leaves=LEAVES):
     port tied to vdd elsewhere on the line is kept. Returns (subcircuit text, meters). An instance
     of a cell that is neither an upper level in texts nor a leaf raises.
     """
-    bodies = {}
-    for text in texts:
-        bodies.update(_subckts(text))
+    bodies = _subckts("\n".join(texts))
     if top not in bodies:
         raise DeckError(f"no subcircuit {top} among the upper levels")
     written = {}
@@ -129,9 +130,53 @@ def metered_levels(texts, top="pll", prefix=TOP_INSTANCE, leaves=LEAVES):
     return "\n\n".join(written[name] for name in bodies if name in written), meters
 
 
+# PUMP METER
+# The pll cell joins the pump's output and the filter's cp input on one net. The deck parts them
+# again with a zero-volt source, through which the loop bench reads the pump's output current.
+def port_meter(texts, parent, cell, port, source):
+    """The subcircuits in texts with a zero-volt source on port of the one instance of cell in parent.
+
+    The instance's node on that port is renamed after the port, and the source runs from there to
+    the net, so its current is the one that leaves the port. Returns the subcircuits' texts.
+    """
+    bodies = _subckts("\n".join(texts))
+    for name in (parent, cell):
+        if name not in bodies:
+            raise DeckError(f"no subcircuit {name} among the upper levels")
+    ports = [name.lower() for name in bodies[cell][0].split()[2:]]
+    if port not in ports:
+        raise DeckError(f"subcircuit {cell} has no port {port}")
+
+    lines = bodies[parent]
+    in_use = {field.lower() for field in lines[0].split()[2:]}
+    found = []
+    for index, line in enumerate(lines[1:-1], start=1):
+        fields = line.split()
+        if fields and fields[0][0] not in "*.+":
+            in_use.update(field.lower() for field in fields[1:] if "=" not in field)
+        parsed = _instance(line)
+        if parsed is not None and parsed[2] == cell:
+            found.append(index)
+    if port in in_use:
+        raise DeckError(f"node {port} is already in use in {parent}")
+    if len(found) != 1:
+        raise DeckError(f"{len(found)} instances of {cell} in {parent}, one expected")
+
+    index = found[0]
+    fields = lines[index].split()
+    if len(_instance(lines[index])[1]) != len(ports):
+        raise DeckError(f"{fields[0]} in {parent} does not connect every port of {cell}")
+    position = 1 + ports.index(port)
+    net = fields[position]
+    fields[position] = port
+    bodies[parent] = [*lines[:index], " ".join(fields), f"{source} {port} {net} 0", *lines[index + 1:]]
+    return ["\n".join(body) for body in bodies.values()]
+
+
 def pll_levels():
-    """The metered upper levels of the pll cell from circuits/."""
-    return metered_levels([(ROOT / "circuits" / f"{name}.sp").read_text() for name in UPPER_LEVELS])
+    """The metered upper levels of the pll cell from circuits/, with the pump's meter."""
+    texts = [(ROOT / "circuits" / f"{name}.sp").read_text() for name in UPPER_LEVELS]
+    return metered_levels(port_meter(texts, "pll", "pllfront", "pump", PUMP_METER))
 
 
 # DIVIDER HOLD

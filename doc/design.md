@@ -304,8 +304,9 @@ of CPU a corner, so the loop bench takes the specification's two-run form at eve
   start side by side from the probe's lock point and error estimate: an unstepped twin, the phase
   step (the reference 40 ps early) and the frequency step (20 mV more on every filter capacitor).
   Each stepped run must show that every divider period counts 16 plus the word on p0..p3. The
-  pump's charge is read from its own output current (a zero-volt source between the pump and the
-  filter in the pll upper level), over whole reference cycles, and its slope against the raw error
+  pump's charge is read from its own output current (a zero-volt source that the loop deck places
+  between the pump and the filter, which are one net in the pll cell), over whole reference cycles,
+  and its slope against the raw error
   must lie within 10% of the pump bench's transfer slope, which also fixes the correction's sign.
   The power figure is taken from the twin.
 - Beside them, the settling run keeps the bias, detector, pump and loop filter on transistors (the

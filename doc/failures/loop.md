@@ -20,7 +20,7 @@ Run: scratch settling run at tt, first 20 ns.
 
 ## Pump answer read from the filter's voltages
 
-The ten-cycle transistor runs took the pump's answer as the difference of the charge held on the filter (C1, C2 and C3 times their node voltages, read half a period after a reference edge) between a run started late and one started early, over the difference of their summed errors. It read 72, 60 and 103 uA at tt, ss and ff, and 36 to 98 uA at tt on channels 0, 19 and 39, against a pump bench slope of about 86.5 uA. vtune carries about 52 mV peak to peak of ripple at the VCO's harmonics, so C3 times v(vtune) read at one instant is off by up to 13 fC, and four such readings went into a difference of about 60 fC. The pump is now read from its own output current: a zero-volt source between the pump and the filter in the pll upper level, integrated over whole reference periods that open 1.5 ns ahead of each reference edge, and the answer is the slope of a straight line through the charge of each cycle against the raw error of that cycle. The first four cycles, where the pump's dump node is still leaving its operating point (14 fC off the line in the second cycle), are left out. At tt (the 76 uA pump) the phase-step and frequency-step runs read 76.13 and 76.12 uA against the pump bench's transfer slope of 75.12 uA (+1.3%), with every cycle within 0.66 fC of the line, and they balance at a raw error of 0.9334 and 0.9336 ns against the bench's 0.9336 ns. The bench now gates the answer within 10% of the pump bench's slope.
+The ten-cycle transistor runs took the pump's answer as the difference of the charge held on the filter (C1, C2 and C3 times their node voltages, read half a period after a reference edge) between a run started late and one started early, over the difference of their summed errors. It read 72, 60 and 103 uA at tt, ss and ff, and 36 to 98 uA at tt on channels 0, 19 and 39, against a pump bench slope of about 86.5 uA. vtune carries about 52 mV peak to peak of ripple at the VCO's harmonics, so C3 times v(vtune) read at one instant is off by up to 13 fC, and four such readings went into a difference of about 60 fC. The pump is now read from its own output current: a zero-volt source that the loop deck places between the pump and the filter, integrated over whole reference periods that open 1.5 ns ahead of each reference edge, and the answer is the slope of a straight line through the charge of each cycle against the raw error of that cycle. The first four cycles, where the pump's dump node is still leaving its operating point (14 fC off the line in the second cycle), are left out. At tt (the 76 uA pump) the phase-step and frequency-step runs read 76.13 and 76.12 uA against the pump bench's transfer slope of 75.12 uA (+1.3%), with every cycle within 0.66 fC of the line, and they balance at a raw error of 0.9334 and 0.9336 ns against the bench's 0.9336 ns. The bench now gates the answer within 10% of the pump bench's slope.
 
 Run: the loop bench at tt, channel 19.
 
@@ -152,3 +152,9 @@ Fix. The settling run's VCO is now the fit unshifted, started where that fit giv
 With xtrtol, the probe read the loop's VCO +0.306, +0.290 and +0.201 MHz from the VCO bench's fit at tt, ss and ff, against +0.891, +0.290 and +1.391 MHz at trtol 1. So most of the offset that the note "Whole transistor loop still drifting after 192 cycles" put down to the divider's load on the tank came from the time-step control: at trtol 1 the tank runs up to 1.2 MHz faster than at the VCO bench's trtol 7 with the same 8 ps limit. Which of the two is nearer the circuit was not measured.
 
 Runs: `signoff sim signoff/piafrac.toml loop --corner tt,ss,ff -j 3` on 2026-12-23 and 24, commit ebd1f65, and the same with xtrtol (tree of commit 01209be), schematic blocks with the merged extraction of the bank, against CI 89eb35f.
+
+## Pump meter inside the pll cell
+
+The loop bench read the pump's output current through a zero-volt source, vpump, that stood in the pll cell itself, between pllfront's pump output and the loop filter's cp input. Electrically it was a wire and moved no figure, but it placed an ideal element between two of the IP's analog blocks in the product netlist, where a top-level LVS or an integrator's own flow meets a voltage source with no device behind it. No check read circuits/ for such elements, and the loop bench read the current at that very source, so no run could show it. The pll cell now joins the pump and the filter on one net, cp, and the loop deck parts them again with a meter of its own when it writes the upper levels into the deck (`port_meter` in benches/pllbench/loopdeck.py). tests/test_circuits.py fails on any V, I, E, F, G, H, B, S, W or A element inside a subcircuit under circuits/, and it failed on that one line before the change.
+
+Runs: the loop deck written before and after the change, which differ by one comment line, and `signoff sim signoff/piafrac.toml loop --corner tt` after it on 2026-12-25 (schematic blocks with the extracted bank), whose figures equal CI 8f4a402's to the last digit.
