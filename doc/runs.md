@@ -51,6 +51,7 @@ failed stands in `signoff/pending` with its reason, and the run still exits 0.
 | CI 7c259d5 | 7c259d5 | 2026-12-25, from 03:55 | stopped by make after the unit tests, about 3 minutes | no verdict: one unit test failed (test_mmd_log_with_a_lost_edge_fails), exit 2 |
 | CI cf7aeb3 | cf7aeb3 | 2026-12-25, 04:03 to 04:58 | 54.6 min (spec 2,556 s, faults 491 s), 386.5 CPU min (22,969 s user, 224 s system), with the machine at about 0.48 of CI 8f4a402's speed | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
 | CI 05e74a6 | 05e74a6 | 2026-12-25, 05:11 to 06:19 | 67.6 min (spec 3,088 s, faults 644 s), 463.8 CPU min (27,535 s user, 292 s system), with the machine slower still (a twin-run step 19.19 ms against 7.42 in CI 8f4a402) | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
+| CI fd964fd | fd964fd | 2026-12-25, 15:45 to 16:23 | 37.6 min (spec 1,675 s, faults 333 s), 250.9 CPU min (14,848 s user, 208 s system), with the machine slower than in CI 8f4a402 (a twin-run step 10.79 ms against 7.42) | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
 
 The acceptance rows are the CI runs recorded when each stage of the work was accepted. Their
 records give the wall time and that CI passed, but neither the commit nor the last lines.
@@ -236,6 +237,28 @@ We note below what each run showed.
   only). Both configurations passed and all 28 figures of report.json equal CI cf7aeb3's. The
   machine ran at about 0.39 of its usual speed (a step of the twin run 19.19 ms for the same
   55,586 steps), so the run took 67.6 minutes and 463.8 CPU minutes; neither judges the budget.
+- CI fd964fd, with the pump and the loop filter on one net in the pll cell and the pump's meter
+  written by the loop deck (the deck differs from before by one comment line). Both configurations
+  passed and all 28 figures of report.json equal CI cf7aeb3's; the loop bench took the same steps
+  (55,586 in the twin run at tt, 109,286 in the settling run). No bench's work changed, so the CPU
+  below is the machine's speed that hour (the loop bench 1.38 times CI 8f4a402's, the vco bench
+  1.22 times) and does not judge the budget.
+
+| Bench (CPU min as printed) | tt / ss / ff, and samples | CI fd964fd | CI 8f4a402 |
+|---|---|---|---|
+| loop | 44.65 / 42.68 / 45.96 | 133.29 | 96.88 |
+| vco | 4.18 / 4.32 / 4.57 | 13.07 | 10.72 |
+| model | 7.90 / 7.92 / 7.52 | 23.34 | 18.38 |
+| model, fault chargepump_reference_width | 7.88 / 8.27 / 7.94 | 24.09 | 19.07 |
+| tunewin, 3 corners and 5 samples | 0.207 / 0.151 / 0.161; 0.186, 0.198, 0.205, 0.180, 0.170 | 1.46 | 1.08 |
+| tunewin, fault tunewin_hysteresis_unit | 0.247 / 0.243 / 0.208 | 0.70 | 0.46 |
+| noise | 3.87 / 4.03 / 3.98 | 11.88 | 10.17 |
+| spur, 3 corners and 5 samples | 1.32 / 1.11 / 1.30; 1.17, 1.38, 1.35, 1.34, 1.40 | 10.37 | 9.52 |
+| flow | 13.53 | 13.53 | 9.46 |
+| logic and its fault | 0.05 and 0.05 | 0.10 | 0.09 |
+| tail check, fault vco_bypass_well_vdd | 1.44 | 1.44 | 1.16 |
+| **Benches** | | **233.3** | **176.99** |
+| **Whole run** | | **250.9** | **188.5** |
 
 ### CPU of each bench in CI 07919eb
 

@@ -157,4 +157,4 @@ Runs: `signoff sim signoff/piafrac.toml loop --corner tt,ss,ff -j 3` on 2026-12-
 
 The loop bench read the pump's output current through a zero-volt source, vpump, that stood in the pll cell itself, between pllfront's pump output and the loop filter's cp input. Electrically it was a wire and moved no figure, but it placed an ideal element between two of the IP's analog blocks in the product netlist, where a top-level LVS or an integrator's own flow meets a voltage source with no device behind it. No check read circuits/ for such elements, and the loop bench read the current at that very source, so no run could show it. The pll cell now joins the pump and the filter on one net, cp, and the loop deck parts them again with a meter of its own when it writes the upper levels into the deck (`port_meter` in benches/pllbench/loopdeck.py). tests/test_circuits.py fails on any V, I, E, F, G, H, B, S, W or A element inside a subcircuit under circuits/, and it failed on that one line before the change.
 
-Runs: the loop deck written before and after the change, which differ by one comment line, and `signoff sim signoff/piafrac.toml loop --corner tt` after it on 2026-12-25 (schematic blocks with the extracted bank), whose figures equal CI 8f4a402's to the last digit.
+Runs: the loop deck written before and after the change, which differ by one comment line, and `signoff sim signoff/piafrac.toml loop --corner tt` after it on 2026-12-25 (schematic blocks with the extracted bank), whose figures equal CI 8f4a402's to the last digit, and CI fd964fd, whose 28 figures equal CI cf7aeb3's.
