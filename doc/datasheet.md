@@ -69,7 +69,7 @@ div clocks the modulator (clk_div) and is counted by the band search and the loc
 | vdd | supply | 1.2 V +-5% | every analog block |
 | vss | supply | ground | every analog block and the bank |
 | ref | in | 96 MHz, CMOS levels | reference into the detector (rising edges) |
-| en | in | from the logic | bias, VCO core, output buffer and window comparator on. Low turns them off |
+| en | in | from the logic | bias, VCO core, output buffer and window comparator on. Low turns them off. The divider's level shifter (cml2cmos) and the bank's varactor bias ladder (vco_tune) have no enable and stay on |
 | preset | in | from the logic | while high, the detector is held in reset, the loop filter is tied to its vdd/2 divider and the resistor of the VCO tail's gate filter is bypassed |
 | b0..b3 | in | from the logic, static while locked | band code, b0 the least significant bit. A higher code gives a lower frequency |
 | p0..p3 | in | divider domain | modulus word, ratio = 16 + p, set by the modulator after each div edge |
@@ -346,7 +346,8 @@ Commands during a sequence. A hop or recalibrate during SEARCH cancels the searc
 again from PRESET with the new channel, so no entry ever holds a band found for another channel.
 A hop during BIAS or VCO_START takes the new channel and restarts that state's 1 us wait. A start
 always restarts from BIAS. In FAULT the VCO runs with the filter preset until software writes
-CONTROL, and clearing enable is the way to stop it drawing current.
+CONTROL. Clearing enable stops the VCO, the bias and the preset divider, but the divider's level
+shifter and the bank's varactor bias ladder keep drawing current.
 
 Preset current. The loop filter's vdd/2 divider draws 2.44 mA (2.92 mW) whenever preset is high
 (tt blocks 2026-12-22, loopfilter.sp), that is in BIAS, VCO_START, PRESET, SEARCH and FAULT. A cold
@@ -606,9 +607,12 @@ default switching activity at the slow corner, is 7.12 mW (CI 8f4a402, the flow'
 simulated figure and the specification's power row does not count the logic.
 
 Not measured: the control logic with the modulator, the kit buffers between the logic and the pll,
-the split of the divider's power between its CML and TSPC cells, and the supply current of the
-whole IP with en low. With en low the buffer draws 28.5 nA (buffer.sp, tt blocks 2026-12-22) and the bias outputs fall to
-0.04 nA (bias.sp, tt blocks 2026-12-23). The other blocks' off current is not measured; the VCO tail's gate falls through its bypass to about the PMOS threshold and then through the filter resistor.
+and the split of the divider's power between its CML and TSPC cells. With en low the buffer draws
+28.5 nA (buffer.sp, tt blocks 2026-12-22) and the bias outputs fall to 0.04 nA (bias.sp, tt blocks
+2026-12-23), and the VCO tail's gate falls through its bypass to about the PMOS threshold and then
+through the filter resistor. Two blocks have no enable and draw supply current with en low: the
+divider's level shifter (cml2cmos), whose tail's gate is on vdd, and the bank's varactor bias ladder
+in vco_tune, an rppd divider from vdd to vss. Their current is not measured.
 
 ## Area
 
