@@ -52,6 +52,7 @@ failed stands in `signoff/pending` with its reason, and the run still exits 0.
 | CI cf7aeb3 | cf7aeb3 | 2026-12-25, 04:03 to 04:58 | 54.6 min (spec 2,556 s, faults 491 s), 386.5 CPU min (22,969 s user, 224 s system), with the machine at about 0.48 of CI 8f4a402's speed | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
 | CI 05e74a6 | 05e74a6 | 2026-12-25, 05:11 to 06:19 | 67.6 min (spec 3,088 s, faults 644 s), 463.8 CPU min (27,535 s user, 292 s system), with the machine slower still (a twin-run step 19.19 ms against 7.42 in CI 8f4a402) | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
 | CI fd964fd | fd964fd | 2026-12-25, 15:45 to 16:23 | 37.6 min (spec 1,675 s, faults 333 s), 250.9 CPU min (14,848 s user, 208 s system), with the machine slower than in CI 8f4a402 (a twin-run step 10.79 ms against 7.42) | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
+| CI bc4ce63 | bc4ce63 | 2026-12-25, 17:09 to 17:46 | 37.2 min (spec 1,671 s, faults 319 s), 241.9 CPU min (14,316 s user, 198 s system), with the machine slower than in CI 8f4a402 (a twin-run step 10.88 ms against 7.42) | SIGNOFF PASS for piafrac (spec 26 of 26, faults 4 of 4), SIGNOFF PASS for vco_tune, exit 0 |
 
 The acceptance rows are the CI runs recorded when each stage of the work was accepted. Their
 records give the wall time and that CI passed, but neither the commit nor the last lines.
@@ -259,6 +260,28 @@ We note below what each run showed.
 | tail check, fault vco_bypass_well_vdd | 1.44 | 1.44 | 1.16 |
 | **Benches** | | **233.3** | **176.99** |
 | **Whole run** | | **250.9** | **188.5** |
+
+- CI bc4ce63, whose commits since fd964fd change documents only. Both configurations passed, and
+  the loop bench took the same steps (55,586 in the twin run at tt). Its figures in report.json
+  that CI fd964fd's record names (power 6.047 mW, phase step 5.16 %, frequency step 6.70 %) are the same. This run's fault log has a
+  tail check for the clean copy as well as for the fault, and both are listed below. The CPU is
+  again the machine's speed that hour, not a change of work, and does not judge the budget.
+
+| Bench (CPU min as printed) | tt / ss / ff, and samples | CI bc4ce63 |
+|---|---|---|
+| loop | 43.23 / 42.30 / 42.32 | 127.85 |
+| vco | 4.41 / 4.34 / 4.71 | 13.46 |
+| model | 7.68 / 8.14 / 8.11 | 23.93 |
+| model, fault chargepump_reference_width | 6.72 / 6.72 / 8.29 | 21.73 |
+| tunewin, 3 corners and 5 samples | 0.205 / 0.146 / 0.193; 0.228, 0.205, 0.191, 0.189, 0.211 | 1.57 |
+| tunewin, fault tunewin_hysteresis_unit | 0.193 / 0.174 / 0.157 | 0.52 |
+| noise | 4.01 / 4.17 / 4.30 | 12.48 |
+| spur, 3 corners and 5 samples | 1.39 / 1.31 / 1.39; 1.41, 1.58, 1.59, 1.46, 1.33 | 11.46 |
+| flow | 11.33 | 11.33 |
+| logic and its fault | 0.04 and 0.04 | 0.08 |
+| tail check, clean copy and fault vco_bypass_well_vdd | 1.30 and 1.29 | 2.59 |
+| **Benches** | | **227.0** |
+| **Whole run** | | **241.9** |
 
 ### CPU of each bench in CI 07919eb
 
